@@ -1,0 +1,25 @@
+* THD of a pseudo-differential pair of gm cells (how a fully-differential filter would use
+* them): 50 mV peak differential split +/-25 mV onto the two V+ inputs, V- at the common
+* mode, THD of the difference of the output currents (one-period DFT after 10 periods).
+* dut: gm
+* thd_key: thd_pd_pct
+.param ibias=5u fin=2.2e6 vpk=50m
+.include corner.inc
+Vdd vdd 0 {vsup}
+Ira vdd irefa {ibias}
+Irb vdd irefb {ibias}
+Vc cm 0 {vsup/2}
+Vpa inpa cm sin(0 {vpk/2} {fin})
+Vpb inpb cm sin(0 {-vpk/2} {fin})
+Voa outa cm 0
+Vob outb cm 0
+XA vdd 0 inpa cm outa irefa gm
+XB vdd 0 inpb cm outb irefb gm
+.control
+set num_threads=1
+tran 2n 5.0e-6 0 2n
+let idiff = i(voa) - i(vob)
+set nfreqs=10
+fourier 2.2e6 idiff > fourier.txt
+.endc
+.end

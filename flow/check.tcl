@@ -1,0 +1,332 @@
+#!/usr/bin/env tclsh
+# flow/check.tcl -- hold every measured figure against the specification table.
+#
+# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-corners LIST?
+#
+#   DIR   (default <repo>/run) holds DIR/<block>/<bench>/<corner>/meas.txt,
+#         lines "key value" (SI units, '#' comments). Corner "mc" is the
+#         Monte Carlo summary. DIR/hand/hand/tt_1v2/meas.txt is the hand file
+#         that bounds written "hand:KEY*F" refer to.
+#   FILE  spec table (default spec/spec.tsv) and unmet list (spec/unmet.tsv).
+#   LIST  comma list of the corners this run simulated (default all six); rows are
+#         held only at those (the Monte Carlo summary, corner mc, always).
+#
+# Exit 0 when nothing failed, 1 otherwise. Format and rules: spec/README.md.
+
+set repo [file dirname [file dirname [file normalize [info script]]]]
+set opt(-root)  [file join $repo run]
+set opt(-spec)  [file join $repo spec spec.tsv]
+set opt(-unmet) [file join $repo spec unmet.tsv]
+set opt(-corners) all
+foreach {k v} $argv {
+    if {![info exists opt($k)] || $v eq ""} {
+        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-corners LIST?"
+        exit 2
+    }
+    set opt($k) $v
+}
+if {[llength $argv] % 2} {
+    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-corners LIST?"
+    exit 2
+}
+
+set CORNERS {tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08}
+set ALLCORNERS [concat $CORNERS mc]
+set KINDS {binding stretch issue}
+set COLS {id block kind figure key corners unit brief lo hi reason}
+# units with an engineering prefix when printed
+set PREFIXED {A Hz S V V/rtHz F H Ohm s}
+
+set npass 0
+set nfail 0
+set errors {}
+proc err {msg} { lappend ::errors $msg; incr ::nfail }
+
+proc isnum {s} {
+    if {![string is double -strict $s]} { return 0 }
+    set l [string tolower $s]
+    if {[string match *nan* $l] || [string match *inf* $l]} { return 0 }
+    return 1
+}
+
+# ---------------------------------------------------------------- number text
+proc eng {v unit} {
+    if {![isnum $v]} { return $v }
+    if {$unit in $::PREFIXED} {
+        if {$v == 0} { return "0 $unit" }
+        set e [expr {int(floor(log10(abs($v)) / 3.0)) * 3}]
+        if {$e > 12} { set e 12 }
+        if {$e < -18} { set e -18 }
+        set p [dict get {-18 a -15 f -12 p -9 n -6 u -3 m 0 "" 3 k 6 M 9 G 12 T} $e]
+        set m [expr {$v / pow(10, $e)}]
+        return "[format %.4g $m] $p$unit"
+    }
+    if {$unit in {1 count fraction}} { return [format %.4g $v] }
+    return "[format %.4g $v] $unit"
+}
+
+# Parse the brief column into bounds in the row's unit.
+# Forms: "<= N u", ">= N u", "== N u", "N u +/-T%". Returns dict lo hi (tol),
+# or "" when the text states no bound.
+proc prefixval {numtxt utxt rowunit} {
+    set v $numtxt
+    if {$utxt eq "" || $utxt eq $rowunit} { return $v }
+    if {$utxt eq "%" && $rowunit eq "fraction"} { return [expr {$v / 100.0}] }
+    if {$utxt eq "mm2" && $rowunit eq "m2"} { return [expr {$v * 1e-6}] }
+    if {$utxt eq "um2" && $rowunit eq "m2"} { return [expr {$v * 1e-12}] }
+    set pre [string index $utxt 0]
+    set rest [string range $utxt 1 end]
+    set pf {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 M 1e6 G 1e9}
+    if {$rest eq $rowunit && [dict exists $pf $pre]} {
+        return [expr {$v * [dict get $pf $pre]}]
+    }
+    error "unit '$utxt' does not convert to '$rowunit'"
+}
+proc briefbounds {txt rowunit} {
+    set t [string trim $txt]
+    set num {([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)}
+    if {[regexp "^(<=|>=|==)\\s*$num\\s*(\\S*)(?:\\s.*)?\$" $t -> op n u]} {
+        set v [prefixval $n $u $rowunit]
+        switch -- $op {
+            <= { return [dict create lo - hi $v] }
+            >= { return [dict create lo $v hi -] }
+            == { return [dict create lo $v hi $v] }
+        }
+    }
+    if {[regexp "^$num\\s*(\\S*)\\s*\\+/-\\s*$num\\s*%\$" $t -> n u tol]} {
+        set c [prefixval $n $u $rowunit]
+        set d [expr {abs($c) * $tol / 100.0}]
+        return [dict create lo [expr {$c - $d}] hi [expr {$c + $d}] tol [expr {$tol / 100.0}]]
+    }
+    return ""
+}
+
+# Is a limit x within the allowed revision of the brief's figure b?
+proc within_revision {x b unit} {
+    if {$unit eq "dB"} { return [expr {abs($x - $b) <= 6.0 + 1e-12}] }
+    if {$unit eq "deg"} { return [expr {abs($x - $b) <= 10.0 + 1e-12}] }
+    if {$b == 0 || $x == 0} { return [expr {$x == $b}] }
+    if {($x < 0) != ($b < 0)} { return 0 }
+    set r [expr {double($x) / $b}]
+    return [expr {$r >= 0.5 - 1e-12 && $r <= 2.0 + 1e-12}]
+}
+
+# ---------------------------------------------------------------- spec table
+proc read_tsv {path ncols what} {
+    if {![file readable $path]} { err "$what: cannot read $path"; return {} }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set rows {}
+    set header 1
+    set ln 0
+    foreach line $lines {
+        incr ln
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        set cells [split $line \t]
+        if {$header} { set header 0; set hdr $cells; continue }
+        if {[llength $cells] != $ncols} {
+            err "$what line $ln: [llength $cells] tab-separated columns, want $ncols"
+            continue
+        }
+        lappend rows [list $ln $cells]
+    }
+    if {$header} { err "$what: $path has no header line" ; return {} }
+    return [list $hdr $rows]
+}
+
+lassign [read_tsv $opt(-spec) [llength $COLS] "spec"] hdr specrows
+if {[info exists hdr] && $hdr ne "" && $hdr ne $COLS} {
+    err "spec: header is '[join $hdr { }]', want '[join $COLS { }]'"
+}
+set spec {}
+set order {}
+foreach item $specrows {
+    lassign $item ln cells
+    set r {}
+    foreach c $COLS v $cells { dict set r $c [string trim $v] }
+    set id [dict get $r id]
+    set where "spec line $ln ($id)"
+    if {$id eq "" || [dict exists $spec $id]} { err "$where: empty or duplicate id"; continue }
+    set ok 1
+    if {[dict get $r kind] ni $KINDS} { err "$where: kind '[dict get $r kind]' not one of $KINDS"; set ok 0 }
+    foreach c {block key unit} {
+        if {[dict get $r $c] in {"" -}} { err "$where: empty $c"; set ok 0 }
+    }
+    set cs [dict get $r corners]
+    if {$cs eq "all"} { set cs $CORNERS } else { set cs [split $cs ,] }
+    if {[llength $cs] == 0} { err "$where: no corners"; set ok 0 }
+    foreach c $cs {
+        if {$c ni $ALLCORNERS} { err "$where: unknown corner '$c'"; set ok 0 }
+    }
+    if {[llength [lsort -unique $cs]] != [llength $cs]} { err "$where: corner listed twice"; set ok 0 }
+    dict set r clist $cs
+    foreach b {lo hi} {
+        set v [dict get $r $b]
+        if {$v eq "-" || [isnum $v]} { continue }
+        if {[regexp {^hand:([A-Za-z0-9_]+)(?:\*([-+0-9.eE]+))?$} $v -> hk hf] && ($hf eq "" || [isnum $hf])} {
+            continue
+        }
+        err "$where: malformed $b bound '$v' (number, '-' or hand:KEY*F)"; set ok 0
+    }
+    set lo [dict get $r lo]; set hi [dict get $r hi]
+    if {[isnum $lo] && [isnum $hi] && $lo > $hi} { err "$where: lo $lo > hi $hi"; set ok 0 }
+    if {[dict get $r kind] eq "stretch" && ($lo ne "-" || $hi ne "-")} {
+        err "$where: a stretch row gates nothing, its lo/hi must be '-'"; set ok 0
+    }
+    if {[dict get $r kind] eq "binding"} {
+        # the brief column must state the brief's figure; the limit may differ
+        # from it by a factor of 2 at most (6 dB, 10 deg).
+        if {$lo eq "-" && $hi eq "-"} { err "$where: binding row without a bound"; set ok 0 }
+        if {[catch {briefbounds [dict get $r brief] [dict get $r unit]} bb]} {
+            err "$where: brief figure '[dict get $r brief]': $bb"; set ok 0
+        } elseif {$bb eq ""} {
+            err "$where: brief figure '[dict get $r brief]' is not a bound (<= N u, >= N u, == N u, N u +/-T%)"; set ok 0
+        } else {
+            foreach b {lo hi} {
+                set bv [dict get $bb $b]; set sv [dict get $r $b]
+                if {$bv eq "-" && $sv eq "-"} continue
+                if {$bv eq "-"} { err "$where: $b bound $sv where the brief has none"; set ok 0; continue }
+                if {$sv eq "-"} { err "$where: brief's $b bound [eng $bv [dict get $r unit]] dropped"; set ok 0; continue }
+                if {![isnum $sv]} { err "$where: binding $b bound must be a number to compare with the brief"; set ok 0; continue }
+                if {![within_revision $sv $bv [dict get $r unit]]} {
+                    err "$where: $b bound [eng $sv [dict get $r unit]] revised beyond 2x (6 dB, 10 deg) of the brief's [eng $bv [dict get $r unit]]"
+                    set ok 0
+                }
+            }
+            if {[dict exists $bb tol] && [isnum $lo] && [isnum $hi] && $lo + $hi != 0} {
+                set t [expr {($hi - $lo) / abs($hi + $lo)}]
+                if {![within_revision $t [dict get $bb tol] 1]} {
+                    err "$where: tolerance [format %.3g [expr {$t*100}]]% revised beyond 2x of the brief's [format %.3g [expr {[dict get $bb tol]*100}]]%"
+                    set ok 0
+                }
+            }
+        }
+    }
+    if {$ok} { dict set spec $id $r; lappend order $id }
+}
+
+# ---------------------------------------------------------------- unmet list
+set unmet {}
+lassign [read_tsv $opt(-unmet) 2 "unmet"] uhdr urows
+if {[info exists uhdr] && $uhdr ne "" && $uhdr ne {id note}} { err "unmet: header is '[join $uhdr { }]', want 'id note'" }
+foreach item $urows {
+    lassign $item ln cells
+    lassign $cells id note
+    set id [string trim $id]
+    if {[dict exists $unmet $id]} { err "unmet line $ln: '$id' listed twice"; continue }
+    if {![dict exists $spec $id]} { err "unmet line $ln: '$id' is not a row of the spec table"; continue }
+    if {[dict get $spec $id kind] eq "stretch"} { err "unmet line $ln: '$id' is a stretch row; only gating rows (binding, issue) stand on the unmet list"; continue }
+    dict set unmet $id $note
+}
+
+# ---------------------------------------------------------------- measurements
+# meas(block,corner,key) = {value file}
+array set meas {}
+set nfiles 0
+if {![file isdirectory $opt(-root)]} {
+    err "measurements: no directory $opt(-root)"
+} else {
+    foreach path [lsort [glob -nocomplain -directory $opt(-root) */*/*/meas.txt]] {
+        set parts [file split $path]
+        lassign [lrange $parts end-3 end-1] block bench corner
+        if {$corner ni $ALLCORNERS} { err "measurements: $path: unknown corner '$corner'"; continue }
+        incr nfiles
+        set f [open $path]; set lines [split [read $f] \n]; close $f
+        set ln 0
+        set seen {}
+        foreach line $lines {
+            incr ln
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[llength $line] != 2 || ![isnum [lindex $line 1]]} {
+                err "measurements: $path line $ln: want 'key number', got '$line'"; continue
+            }
+            lassign $line k v
+            if {[dict exists $seen $k]} { err "measurements: $path: key $k twice"; continue }
+            dict set seen $k 1
+            if {[info exists meas($block,$corner,$k)]} {
+                err "measurements: $block $corner key $k measured twice: [lindex $meas($block,$corner,$k) 1] and $path"
+                continue
+            }
+            set meas($block,$corner,$k) [list $v $path]
+        }
+    }
+    if {$nfiles == 0} { err "measurements: no meas.txt under $opt(-root)" }
+}
+
+# resolve a bound: number, '-', or hand:KEY*F -> {ok value-or-message}
+proc bound {b} {
+    if {$b eq "-" || [isnum $b]} { return [list 1 $b] }
+    regexp {^hand:([A-Za-z0-9_]+)(?:\*(.*))?$} $b -> hk hf
+    if {$hf eq ""} { set hf 1 }
+    if {![info exists ::meas(hand,tt_1v2,$hk)]} { return [list 0 "hand value $hk not found"] }
+    return [list 1 [expr {[lindex $::meas(hand,tt_1v2,$hk) 0] * $hf}]]
+}
+
+# ---------------------------------------------------------------- evaluate
+set lines {}          ;# per corner: list of table lines
+set rowfails {}
+foreach id $order {
+    set r [dict get $spec $id]
+    set kind [dict get $r kind]; set unit [dict get $r unit]
+    set onunmet [dict exists $unmet $id]
+    set allmet 1
+    lassign [bound [dict get $r lo]] lok lo
+    lassign [bound [dict get $r hi]] hok hi
+    set lim [expr {$lok && $hok ? "[eng $lo $unit] .. [eng $hi $unit]" : "?"}]
+    if {$lo eq "-" && $hi eq "-"} { set lim "-" }
+    set gated [expr {$kind ne "stretch" && $lim ne "-"}]
+    foreach c [dict get $r clist] {
+        if {$opt(-corners) ne "all" && $c ne "mc" && $c ni [split $opt(-corners) ,]} continue
+        set key "[dict get $r block],$c,[dict get $r key]"
+        set have [info exists meas($key)]
+        set v [expr {$have ? [lindex $meas($key) 0] : ""}]
+        set mtxt [expr {$have ? [eng $v $unit] : "not measured"}]
+        set note ""
+        if {$kind eq "stretch"} {
+            set verdict stretch
+        } elseif {!$have} {
+            set allmet 0
+            if {$onunmet} { set verdict unmet } else {
+                set verdict FAIL; set note "not measured and not on the unmet list"
+            }
+        } elseif {!($lok && $hok)} {
+            set allmet 0
+            set verdict FAIL
+            set note [expr {$lok ? $hi : $lo}]
+        } elseif {!$gated} {
+            set verdict print
+        } else {
+            set met [expr {($lo eq "-" || $v >= $lo) && ($hi eq "-" || $v <= $hi)}]
+            if {!$met} { set allmet 0 }
+            if {$onunmet} { set verdict unmet } elseif {$met} { set verdict pass } else {
+                set verdict FAIL; set note "missed"
+            }
+        }
+        if {$verdict eq "pass"} { incr npass }
+        if {$verdict eq "FAIL"} { incr nfail }
+        dict lappend lines $c [list $id [dict get $r block] $mtxt $lim [dict get $r brief] $verdict $note]
+    }
+    if {$onunmet && $gated && $allmet} {
+        lappend rowfails "FAIL $id: met at all its corners: take it off the unmet list"
+        incr nfail
+    }
+}
+
+# ---------------------------------------------------------------- report
+set fmt "%-18s %-12s %-14s %-26s %-16s %-7s %s"
+puts "check: spec [file tail $opt(-spec)], unmet [file tail $opt(-unmet)], measurements $opt(-root) ($nfiles files)"
+if {[llength $errors]} {
+    puts "\nERRORS ([llength $errors])"
+    foreach e $errors { puts "  FAIL $e" }
+}
+foreach c $ALLCORNERS {
+    if {![dict exists $lines $c]} continue
+    puts "\n== corner $c =="
+    puts [format $fmt id block measured limit brief verdict ""]
+    foreach l [dict get $lines $c] { puts [string trimright [format $fmt {*}$l]] }
+}
+if {[llength $rowfails]} { puts ""; foreach l $rowfails { puts $l } }
+puts "\nUNMET ([dict size $unmet] rows)"
+dict for {id note} $unmet { puts "  $id\t$note" }
+puts "check: $npass passed, $nfail failed"
+exit [expr {$nfail > 0}]

@@ -1,0 +1,36 @@
+# Shared helpers of the flow scripts: kit check, corner table, small file utilities.
+set ::root [file normalize [file join [file dirname [info script]] ..]]
+
+proc kit_check {} {
+    # Without the kit nothing here means anything: say nokit and stop non-zero.
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
+        puts "nokit: \$PDK_ROOT/ihp-sg13g2/libs.tech not found"
+        exit 2
+    }
+    set ::env(PDK) ihp-sg13g2
+    return $::env(PDK_ROOT)/ihp-sg13g2
+}
+
+# corner name -> MOS lib section, CAP lib section, supply.
+# Slow MOS is paired with the largest MIM (cap_wcs), fast with the smallest: worst f_u spread.
+proc corner {name} {
+    if {![regexp {^(tt|ss|ff)_1v(2|08)$} $name -> m v]} { error "unknown corner $name" }
+    set cap [dict get {tt cap_typ ss cap_wcs ff cap_bcs} $m]
+    set vdd [dict get {2 1.2 08 1.08} $v]
+    return [list mos_$m $cap $vdd]
+}
+set ::all_corners {tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08}
+
+proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
+proc spit {f d} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $d; close $h }
+
+# key value file (meas.txt) -> dict
+proc read_meas {f} {
+    set d {}
+    foreach line [split [slurp $f] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set d [lindex $line 0] [lindex $line 1]
+    }
+    return $d
+}

@@ -1,0 +1,31 @@
+# Netlist the schematics with xschem in batch: simulation netlists (subckt libraries)
+# and the LVS netlist (M/C prefixes, .subckt with PININFO). A missing symbol fails.
+# usage: tclsh flow/netlist.tcl OUTDIR
+source [file join [file dirname [info script]] common.tcl]
+set kit [kit_check]
+set out [file normalize [lindex $argv 0]]
+file mkdir $out
+set rc $kit/libs.tech/xschem/xschemrc
+# xschem resolves gm.sym from the schematic's folder: netlist from a staging copy
+set stage $out/stage
+file delete -force $stage; file mkdir $stage
+foreach f {cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym} {
+    file copy -force $::root/$f $stage/
+}
+proc xs {sch name args} {
+    global rc stage out
+    cd $stage
+    set cmd [list xschem -n -s -q -x --rcfile $rc {*}$args -o $out -N $name $stage/$sch]
+    if {[catch {exec {*}$cmd 2>@1} msg]} { puts "xschem failed on $sch: $msg"; exit 1 }
+    set txt [slurp $out/$name]
+    if {[string match "*IS MISSING*" $txt]} { puts "netlist $name: a symbol IS MISSING"; exit 1 }
+    return $txt
+}
+foreach cell {gm integ} {
+    set txt [xs $cell.sch $cell.spice]
+    # xschem comments out the top .subckt of a simulation netlist: restore it as a library
+    regsub -all -line {^\*\*(\.subckt|\.ends)} $txt {\1} txt
+    spit $out/$cell.spice $txt
+    xs $cell.sch ${cell}_lvs.spice --tcl {set lvs_netlist 1}
+    puts "netlist $cell: [regexp -all -line {^[XMC]\S+ } $txt] instances -> $out/$cell.spice, ${cell}_lvs.spice"
+}
