@@ -108,6 +108,7 @@ test: kit
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))"
 
 datasheet:
+	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	$(TCL) flow/datasheet.tcl
 
 clean:

@@ -55,5 +55,96 @@ echo "tune_ratio $&ratio" >> meas.txt
 echo "idd $&idd" >> meas.txt
 echo "iin $&iin" >> meas.txt
 echo "iout_dc $&iout" >> meas.txt
+* headroom: the smallest Vds - Vdsat (PSP vdss) over every transistor of the cell
+let vmarg = 10
+let m = @n.x1.xmb0.nsg13_lv_nmos[vds] - @n.x1.xmb0.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xmb1.nsg13_lv_nmos[vds] - @n.x1.xmb1.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xmb4.nsg13_lv_nmos[vds] - @n.x1.xmb4.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xmr1.nsg13_lv_nmos[vds] - @n.x1.xmr1.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm1a.nsg13_lv_nmos[vds] - @n.x1.xm1a.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm1b.nsg13_lv_nmos[vds] - @n.x1.xm1b.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm3a.nsg13_lv_nmos[vds] - @n.x1.xm3a.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm3b.nsg13_lv_nmos[vds] - @n.x1.xm3b.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm7a.nsg13_lv_nmos[vds] - @n.x1.xm7a.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm7b.nsg13_lv_nmos[vds] - @n.x1.xm7b.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm8a.nsg13_lv_nmos[vds] - @n.x1.xm8a.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm8b.nsg13_lv_nmos[vds] - @n.x1.xm8b.nsg13_lv_nmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xmb2.nsg13_lv_pmos[vds] - @n.x1.xmb2.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xmb3.nsg13_lv_pmos[vds] - @n.x1.xmb3.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm2a.nsg13_lv_pmos[vds] - @n.x1.xm2a.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm2b.nsg13_lv_pmos[vds] - @n.x1.xm2b.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm4a.nsg13_lv_pmos[vds] - @n.x1.xm4a.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm4b.nsg13_lv_pmos[vds] - @n.x1.xm4b.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm5a.nsg13_lv_pmos[vds] - @n.x1.xm5a.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm5b.nsg13_lv_pmos[vds] - @n.x1.xm5b.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm6a.nsg13_lv_pmos[vds] - @n.x1.xm6a.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+let m = @n.x1.xm6b.nsg13_lv_pmos[vds] - @n.x1.xm6b.nsg13_lv_pmos[vdss]
+if m < vmarg
+  let vmarg = m
+end
+echo "vsat_margin $&vmarg" >> meas.txt
 .endc
 .end

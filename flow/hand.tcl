@@ -82,5 +82,9 @@ append r [format "- series RLC with R = 2.7 kOhm: Q = sqrt(L/C)/R = **%.3f** (pa
 append r [format "- 200 mV / 79.5 uA at 3 MHz: L = |Z|/(2 pi f) = **%.4f mH** (paper: about 0.13 mH)\n" [expr {$Lp*1e3}]]
 append r [format "- the same 0.13 mH from two of these cells at I0: C1 = L gm^2 = %.2f pF\n" [expr {$C1_for_L*1e12}]]
 spit $::root/run/hand/hand_sizing.md $r
+# the hand G(I0) curve for the datasheet plot
+set d "# iref_A G_hand_S\n"
+for {set i 2.5e-6} {$i <= 10.01e-6} {set i [expr {$i + 0.25e-6}]} { append d "$i [G_hand $i]\n" }
+spit $::root/run/hand/hand_G.dat $d
 puts [string trim $r]
 if {abs($n_units - $ndrawn) > 1} { puts "hand: the schematic draws $ndrawn units, the hand sizing wants $n_units"; exit 1 }

@@ -37,6 +37,8 @@ foreach s $steps {
         ring { lassign [run $::env(PYTHON_EXE) $::root/flow/ringcheck.py $gds $variant] rc out }
         pex  {
             cd $dir
+            # R and C: extresist on top of the C and coupling-C extraction
+            set ::env(GDS) $gds; set ::env(OUT) $dir/integ_pex.spice; set ::env(RES) 1
             lassign [run magic -dnull -noconsole -rcfile $magicrc $::root/flow/extract.tcl] rc out
             if {![file exists $dir/integ_pex.spice]} { set rc 1; append out "\nPEX $variant: no integ_pex.spice" } else { append out "\nPEX $variant: integ_pex.spice" }
         }

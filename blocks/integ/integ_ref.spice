@@ -26,15 +26,16 @@ M7A d4 d4 vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 M7B d4 d4 vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 M8A out d4 vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 M8B out d4 vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
-* dummies at the row ends
-MDN1A vss vss vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-MDN1B vss vss vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-MDP2A vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-MDP2B vdd vdd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-MDP5A vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-MDP5B vdd vdd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-MDN7A vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
-MDN7B vss vss vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
+* dummies at the row ends; gate on the opposite rail (KLayout LVS drops a device whose
+* four terminals share one net), drain = source = bulk on the rail
+MDN1A vss vdd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+MDN1B vss vdd vss vss sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+MDP2A vdd vss vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+MDP2B vdd vss vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+MDP5A vdd vss vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+MDP5B vdd vss vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+MDN7A vss vdd vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
+MDN7B vss vdd vss vss sg13_lv_nmos w=4u l=2u ng=1 m=1
 .ends
 
 .subckt integ vdd vss vin vcm out iref

@@ -206,8 +206,8 @@ C {lab_pin.sym} 940 660 0 1 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 660 0 0 {name=MDN1A l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1160 630 1160 600 {lab=vss}
 C {lab_pin.sym} 1160 600 1 0 {name=l89 sig_type=std_logic lab=vss}
-N 1120 660 1080 660 {lab=vss}
-C {lab_pin.sym} 1080 660 0 0 {name=l90 sig_type=std_logic lab=vss}
+N 1120 660 1080 660 {lab=vdd}
+C {lab_pin.sym} 1080 660 0 0 {name=l90 sig_type=std_logic lab=vdd}
 N 1160 690 1160 720 {lab=vss}
 C {lab_pin.sym} 1160 720 3 0 {name=l91 sig_type=std_logic lab=vss}
 N 1160 660 1200 660 {lab=vss}
@@ -215,8 +215,8 @@ C {lab_pin.sym} 1200 660 0 1 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 660 0 0 {name=MDN1B l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 630 1420 600 {lab=vss}
 C {lab_pin.sym} 1420 600 1 0 {name=l93 sig_type=std_logic lab=vss}
-N 1380 660 1340 660 {lab=vss}
-C {lab_pin.sym} 1340 660 0 0 {name=l94 sig_type=std_logic lab=vss}
+N 1380 660 1340 660 {lab=vdd}
+C {lab_pin.sym} 1340 660 0 0 {name=l94 sig_type=std_logic lab=vdd}
 N 1420 690 1420 720 {lab=vss}
 C {lab_pin.sym} 1420 720 3 0 {name=l95 sig_type=std_logic lab=vss}
 N 1420 660 1460 660 {lab=vss}
@@ -224,8 +224,8 @@ C {lab_pin.sym} 1460 660 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 880 0 0 {name=MDP2A l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 120 910 120 940 {lab=vdd}
 C {lab_pin.sym} 120 940 3 0 {name=l97 sig_type=std_logic lab=vdd}
-N 80 880 40 880 {lab=vdd}
-C {lab_pin.sym} 40 880 0 0 {name=l98 sig_type=std_logic lab=vdd}
+N 80 880 40 880 {lab=vss}
+C {lab_pin.sym} 40 880 0 0 {name=l98 sig_type=std_logic lab=vss}
 N 120 850 120 820 {lab=vdd}
 C {lab_pin.sym} 120 820 1 0 {name=l99 sig_type=std_logic lab=vdd}
 N 120 880 160 880 {lab=vdd}
@@ -233,8 +233,8 @@ C {lab_pin.sym} 160 880 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 880 0 0 {name=MDP2B l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 910 380 940 {lab=vdd}
 C {lab_pin.sym} 380 940 3 0 {name=l101 sig_type=std_logic lab=vdd}
-N 340 880 300 880 {lab=vdd}
-C {lab_pin.sym} 300 880 0 0 {name=l102 sig_type=std_logic lab=vdd}
+N 340 880 300 880 {lab=vss}
+C {lab_pin.sym} 300 880 0 0 {name=l102 sig_type=std_logic lab=vss}
 N 380 850 380 820 {lab=vdd}
 C {lab_pin.sym} 380 820 1 0 {name=l103 sig_type=std_logic lab=vdd}
 N 380 880 420 880 {lab=vdd}
@@ -242,8 +242,8 @@ C {lab_pin.sym} 420 880 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 880 0 0 {name=MDP5A l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 640 910 640 940 {lab=vdd}
 C {lab_pin.sym} 640 940 3 0 {name=l105 sig_type=std_logic lab=vdd}
-N 600 880 560 880 {lab=vdd}
-C {lab_pin.sym} 560 880 0 0 {name=l106 sig_type=std_logic lab=vdd}
+N 600 880 560 880 {lab=vss}
+C {lab_pin.sym} 560 880 0 0 {name=l106 sig_type=std_logic lab=vss}
 N 640 850 640 820 {lab=vdd}
 C {lab_pin.sym} 640 820 1 0 {name=l107 sig_type=std_logic lab=vdd}
 N 640 880 680 880 {lab=vdd}
@@ -251,8 +251,8 @@ C {lab_pin.sym} 680 880 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 880 0 0 {name=MDP5B l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 910 900 940 {lab=vdd}
 C {lab_pin.sym} 900 940 3 0 {name=l109 sig_type=std_logic lab=vdd}
-N 860 880 820 880 {lab=vdd}
-C {lab_pin.sym} 820 880 0 0 {name=l110 sig_type=std_logic lab=vdd}
+N 860 880 820 880 {lab=vss}
+C {lab_pin.sym} 820 880 0 0 {name=l110 sig_type=std_logic lab=vss}
 N 900 850 900 820 {lab=vdd}
 C {lab_pin.sym} 900 820 1 0 {name=l111 sig_type=std_logic lab=vdd}
 N 900 880 940 880 {lab=vdd}
@@ -260,8 +260,8 @@ C {lab_pin.sym} 940 880 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 880 0 0 {name=MDN7A l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1160 850 1160 820 {lab=vss}
 C {lab_pin.sym} 1160 820 1 0 {name=l113 sig_type=std_logic lab=vss}
-N 1120 880 1080 880 {lab=vss}
-C {lab_pin.sym} 1080 880 0 0 {name=l114 sig_type=std_logic lab=vss}
+N 1120 880 1080 880 {lab=vdd}
+C {lab_pin.sym} 1080 880 0 0 {name=l114 sig_type=std_logic lab=vdd}
 N 1160 910 1160 940 {lab=vss}
 C {lab_pin.sym} 1160 940 3 0 {name=l115 sig_type=std_logic lab=vss}
 N 1160 880 1200 880 {lab=vss}
@@ -269,8 +269,8 @@ C {lab_pin.sym} 1200 880 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 880 0 0 {name=MDN7B l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 850 1420 820 {lab=vss}
 C {lab_pin.sym} 1420 820 1 0 {name=l117 sig_type=std_logic lab=vss}
-N 1380 880 1340 880 {lab=vss}
-C {lab_pin.sym} 1340 880 0 0 {name=l118 sig_type=std_logic lab=vss}
+N 1380 880 1340 880 {lab=vdd}
+C {lab_pin.sym} 1340 880 0 0 {name=l118 sig_type=std_logic lab=vdd}
 N 1420 910 1420 940 {lab=vss}
 C {lab_pin.sym} 1420 940 3 0 {name=l119 sig_type=std_logic lab=vss}
 N 1420 880 1460 880 {lab=vss}

@@ -1,0 +1,95 @@
+# integ and gm datasheet
+
+Made by `make datasheet` (flow/datasheet.tcl) from run/ on 2026-12-16. Bias as the hand sizing picked it: I0 = 5 uA from the reference pin; V+ and V- at VDD/2.
+Corners: MOS tt/ss/ff at 1.2 V and 1.08 V, the MIM corner paired (ss with cap_wcs, ff with cap_bcs), 27 C.
+
+| row | figure | corners run | min | typ (tt 1.2 V) | max | limit | brief | result |
+|---|---|---|---|---|---|---|---|---|
+| gm_G_nom | G at nominal bias | 6 | 243.4 uS | 319.6 uS | 370.5 uS | - | - | printed |
+| gm_mono | G monotonic in bias | 6 | 1  | 1  | 1  | 1 ..  | - | pass |
+| gm_tune_ratio | G(top bias)/G(bottom bias) | 6 | 2.607  | 2.655  | 2.74  | 1.875 ..  | - | pass |
+| gm_thd | THD, 50 mV pk diff at 2.2 MHz | 6 | 5.767% | 6.401% | 6.98% |  .. 1% | - | unmet (on the list) |
+| gm_idd | supply current incl. reference | 3 | 26.36 uA | 29.97 uA | 33.88 uA |  .. 40 uA | - | pass |
+| gm_iin | DC input current at V+ | 6 | 748.1 nA | 1.104 uA | 1.235 uA | - | - | printed |
+| gm_vn | input-referred noise at 2.2 MHz | 6 | 15.12 nV/rtHz | 15.82 nV/rtHz | 17.36 nV/rtHz | - | - | printed |
+| integ_fu_tt | unity-gain frequency | 1 | 2.327 MHz | 2.327 MHz | 2.327 MHz | 2.024 MHz .. 2.474 MHz | - | pass |
+| integ_fu_corners | unity-gain frequency | 5 | 1.614 MHz | 2.327 MHz | 2.99 MHz | - | - | printed |
+| integ_ph_fu | phase at f_u | 6 | -95.7deg | -94.65deg | -93.57deg | -100deg .. -80deg | - | pass |
+| integ_a0 | low-frequency gain | 6 | 39.97dB | 41.52dB | 42.11dB | 30dB ..  | - | pass |
+| integ_idd | supply current | 3 | 26.36 uA | 29.97 uA | 33.88 uA |  .. 40 uA | - | pass |
+| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 | 1  |  | 1  | 950 m ..  | - | pass |
+| pex_fu_tt | unity-gain frequency, extracted | - | - | - | - | 2.024 MHz .. 2.474 MHz | - | not measured |
+| pex_ph_fu | phase at f_u, extracted | - | - | - | - | -100deg .. -80deg | - | not measured |
+| pex_a0 | low-frequency gain, extracted | - | - | - | - | 30dB ..  | - | not measured |
+| pex_idd | supply current, extracted | - | - | - | - |  .. 40 uA | - | not measured |
+| gm_thd_pd | THD of a pseudo-differential pair of gm cells, 50 mV pk differential at 2.2 MHz | 6 | 0.8314% | 0.8962% | 1.017% | - | - | printed |
+
+Monte Carlo (mismatch, ss 1.08 V, fixed seeds 1..4): f_u mean 1.608 MHz, sigma/mean 0.75 %, yield within +/-10 % of the no-mismatch 1.614 MHz: 1.
+
+## Sign-off of the integ layout
+
+| step | verdict |
+|---|---|
+| drc | not run |
+| lvs | not run |
+| ring | not run |
+| pex | not run |
+
+Planted faults (each must be caught):
+
+| fault | verdict |
+|---|---|
+
+## Bode plot
+
+![integ Bode plot](integ_bode.png)
+
+## gm against bias
+
+![G against I0 at every corner run, with the hand model](gm_tune.png)
+
+## Unmet list (binding and issue rows not yet met)
+
+- # Binding rows not yet met. CI prints this list; no release while it holds a row.
+- A_f0 : filter_A not built yet
+- A_fmin_tune : filter_A not built yet
+- A_fmax_tune : filter_A not built yet
+- A_Q : filter_A not built yet
+- A_idd : filter_A not built yet
+- A_thd : filter_A not built yet
+- A_mc_yield : filter_A not built yet
+- A_mc_osc : filter_A not built yet
+- A_area : filter_A not built yet
+- B_f0 : filter_B not built yet
+- B_fmin_tune : filter_B not built yet
+- B_fmax_tune : filter_B not built yet
+- B_Q : filter_B not built yet
+- B_idd : filter_B not built yet
+- B_thd : filter_B not built yet
+- B_mc_yield : filter_B not built yet
+- B_mc_osc : filter_B not built yet
+- B_area : filter_B not built yet
+- C_f0 : filter_C not built yet
+- C_fmin_tune : filter_C not built yet
+- C_fmax_tune : filter_C not built yet
+- C_Q : filter_C not built yet
+- C_idd : filter_C not built yet
+- C_thd : filter_C not built yet
+- C_mc_yield : filter_C not built yet
+- C_mc_osc : filter_C not built yet
+- C_area : filter_C not built yet
+- base_f0 : filter_base not built yet
+- base_fmin_tune : filter_base not built yet
+- base_fmax_tune : filter_base not built yet
+- base_Q : filter_base not built yet
+- base_idd : filter_base not built yet
+- base_thd : filter_base not built yet
+- base_mc_yield : filter_base not built yet
+- base_mc_osc : filter_base not built yet
+- base_area : filter_base not built yet
+- sim_L_zdev : sim_L not built yet
+- sim_C_zdev : sim_C not built yet
+- sim_R_zdev : sim_R not built yet
+- sim_FDNC_zdev : sim_FDNC not built yet
+- sim_FDNR_zdev : sim_FDNR not built yet
+- gm_thd : gm cell THD at 50 mV pk is ~6% (weak-inversion class-AB core: HD2 from N/P asymmetry, HD3 from the exponential law); fully-differential use cancels HD2 - see cells/gm/README.md
