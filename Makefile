@@ -37,6 +37,7 @@ help:
 	@echo "make faults     the planted faults, each must be caught"
 	@echo "make check      hold every measured figure against spec/spec.tsv, print the unmet list"
 	@echo "make datasheet  docs/ from the results (needs gnuplot)"
+	@echo "make selftest   the checker's and the flow's own planted faults"
 	@echo "make clean      remove run/"
 
 kit:
@@ -76,7 +77,7 @@ FORCE_MC:
 # ---- layout, sign-off, extraction --------------------------------------------------
 signoff: run/integ/layout/good/signoff.ok
 run/integ/layout/good/signoff.ok: $(NET) blocks/integ/integ_layout.tcl flow/layout.tcl flow/drc.tcl flow/lvs.tcl flow/ringcheck.py
-	$(TCL) flow/layout.tcl good build drc lvs ring
+	$(TCL) flow/layout.tcl good build drc lvs ring area
 	touch $@
 pex: run/integ/layout/good/integ_pex.spice $(foreach c,$(PEX_CORNERS),run/integ_pex/integ_ac/$(c)/meas.txt)
 run/integ/layout/good/integ_pex.spice: run/integ/layout/good/signoff.ok flow/extract.tcl
@@ -96,6 +97,7 @@ check:
 
 selftest:
 	$(TCL) tests/check_selftest.tcl
+	$(TCL) tests/flow_selftest.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
 test: kit

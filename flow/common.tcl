@@ -11,6 +11,12 @@ proc kit_check {} {
     return $::env(PDK_ROOT)/ihp-sg13g2
 }
 
+# the Python that has the klayout module (the kit's run_drc.py / run_lvs.py need it)
+proc klayout_python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} { return $::env(PYTHON_EXE) }
+    return python3
+}
+
 # corner name -> MOS lib section, CAP lib section, supply.
 # Slow MOS is paired with the largest MIM (cap_wcs), fast with the smallest: worst f_u spread.
 proc corner {name} {

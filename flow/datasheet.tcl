@@ -9,7 +9,8 @@ set hand [read_meas $run/hand/hand/tt_1v2/meas.txt]
 
 proc eng {v unit} {
     if {![string is double -strict $v]} { return $v }
-    if {$unit in {% dB deg fraction -} || $v == 0} { return [format %.4g $v] }
+    if {$unit eq "m2"} { return [format "%.4g m" [expr {$v*1e6}]] }   ;# shown as mm2
+    if {$unit in {% dB deg fraction - ""} || $v == 0} { return [format %.4g $v] }
     foreach {m p} {1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p} {
         if {abs($v) >= $m*0.9995} { return [format "%.4g %s" [expr {$v/$m}] $p] }
     }
@@ -83,9 +84,9 @@ append md "\nPlanted faults (each must be caught):\n\n| fault | verdict |\n|---|
 foreach f [lsort [glob -nocomplain -directory $run/integ/layout -tails -type d *]] {
     if {$f eq "good"} continue
     set v ""
-    foreach s {drc lvs ring pex} {
+    foreach s {drc lvs ring pex fault} {
         set o $run/integ/layout/$f/$s.out
-        if {[file exists $o]} { foreach l [split [slurp $o] \n] { if {[regexp {^(DRC|LVS|RING) } $l]} { append v "$l; " } } }
+        if {[file exists $o]} { foreach l [split [slurp $o] \n] { if {[regexp {^(DRC|LVS|RING|FAULT) } $l]} { append v "[string map [list $::root/ {}] $l]; " } } }
     }
     if {$v ne ""} { append md "| $f | [string trimright $v {; }] |\n" }
 }

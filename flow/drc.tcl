@@ -11,13 +11,10 @@ if {$top eq ""} { set top integ }
 set gds [file normalize $gds]
 if {$rundir eq ""} { set rundir [file join [file dirname $gds] drc] }
 set rundir [file normalize $rundir]
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
-    puts "nokit"; exit 3
-}
+source [file join [file dirname [info script]] common.tcl]
+kit_check
 if {![file exists $gds]} { puts "DRC $variant: no GDS ($gds)"; exit 2 }
-set py python3
-if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} { set py $env(PYTHON_EXE) }
+set py [klayout_python]
 set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 file delete -force $rundir
 file mkdir $rundir

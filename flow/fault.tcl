@@ -6,6 +6,13 @@
 source [file join [file dirname [info script]] common.tcl]
 kit_check
 lassign $argv fault step clean
+# every verdict line also goes to run/integ/layout/FAULT/fault.out (the datasheet reads it)
+rename puts _puts
+proc puts {args} {
+    _puts {*}$args
+    set msg [lindex $args end]
+    if {[llength $args] == 1 && [regexp {^FAULT } $msg]} { set h [open $::root/run/integ/layout/$::fault/fault.out a]; _puts $h $msg; close $h }
+}
 set rc [catch {exec tclsh $::root/flow/layout.tcl $fault build $step 2>@1} out]
 puts $out
 if {!$rc} { puts "FAULT $fault: NOT CAUGHT by $step"; exit 1 }

@@ -1,7 +1,7 @@
 # Build one layout variant of integ in its own clean run folder and run one sign-off check.
 # usage: tclsh flow/layout.tcl VARIANT ?STEP ...?
 #   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap
-#   STEP    build drc lvs ring pex (build runs first, also when the GDS is missing)
+#   STEP    build drc lvs ring pex area (build runs first, also when the GDS is missing)
 # Each step prints its verdict line; the exit code is that of the first failing step.
 source [file join [file dirname [info script]] common.tcl]
 set kit [kit_check]
@@ -34,7 +34,7 @@ foreach s $steps {
     switch -- $s {
         drc  { lassign [run tclsh $::root/flow/drc.tcl $gds $variant] rc out }
         lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
-        ring { lassign [run $::env(PYTHON_EXE) $::root/flow/ringcheck.py $gds $variant] rc out }
+        ring { lassign [run [klayout_python] $::root/flow/ringcheck.py $gds $variant] rc out }
         pex  {
             cd $dir
             # R and C: extresist on top of the C and coupling-C extraction
@@ -42,11 +42,17 @@ foreach s $steps {
             lassign [run magic -dnull -noconsole -rcfile $magicrc $::root/flow/extract.tcl] rc out
             if {![file exists $dir/integ_pex.spice]} { set rc 1; append out "\nPEX $variant: no integ_pex.spice" } else { append out "\nPEX $variant: integ_pex.spice" }
         }
+        area {
+            # the block's bounding box, kept as a measurement (block integ, corner tt_1v2)
+            set py "import klayout.db as db; l=db.Layout(); l.read('$gds'); b=l.top_cell().dbbox(); print('AREA $variant: %.2f x %.2f um = %.5f mm2' % (b.width(), b.height(), b.width()*b.height()*1e-6)); print('area %.6g' % (b.width()*b.height()*1e-12))"
+            lassign [run [klayout_python] -c $py] rc out
+            if {!$rc} { spit $::root/run/integ/layout_area/tt_1v2/meas.txt "[lindex [split $out \n] end]\n" }
+        }
         default { error "unknown step $s" }
     }
     spit $dir/$s.out $out
     # echo only the verdict lines
-    foreach l [split $out \n] { if {[regexp {^(DRC|LVS|RING|PEX|nokit)} $l]} { puts $l } }
+    foreach l [split $out \n] { if {[regexp {^(DRC|LVS|RING|PEX|AREA|nokit)} $l]} { puts $l } }
     if {$rc && !$first} { set first $rc }
 }
 exit $first

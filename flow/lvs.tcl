@@ -15,15 +15,12 @@ set gds [file normalize $gds]
 set net [file normalize $net]
 if {$rundir eq ""} { set rundir [file join [file dirname $gds] lvs] }
 set rundir [file normalize $rundir]
-set env(PDK) ihp-sg13g2
-if {![info exists env(PDK_ROOT)] || ![file isdirectory $env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
-    puts "nokit"; exit 3
-}
+source [file join [file dirname [info script]] common.tcl]
+kit_check
 foreach f [list $gds $net] {
     if {![file exists $f]} { puts "LVS $variant: MISMATCH (missing input $f)"; exit 2 }
 }
-set py python3
-if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} { set py $env(PYTHON_EXE) }
+set py [klayout_python]
 set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 file delete -force $rundir
 file mkdir $rundir

@@ -1,16 +1,17 @@
 # Netlist the schematics with xschem in batch: simulation netlists (subckt libraries)
 # and the LVS netlist (M/C prefixes, .subckt with PININFO). A missing symbol fails.
-# usage: tclsh flow/netlist.tcl OUTDIR
+# usage: tclsh flow/netlist.tcl OUTDIR ?SRCROOT?   (SRCROOT: where cells/ and blocks/ are; default the repo)
 source [file join [file dirname [info script]] common.tcl]
 set kit [kit_check]
 set out [file normalize [lindex $argv 0]]
+set src [expr {[llength $argv] > 1 ? [file normalize [lindex $argv 1]] : $::root}]
 file mkdir $out
 set rc $kit/libs.tech/xschem/xschemrc
 # xschem resolves gm.sym from the schematic's folder: netlist from a staging copy
 set stage $out/stage
 file delete -force $stage; file mkdir $stage
 foreach f {cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym} {
-    file copy -force $::root/$f $stage/
+    file copy -force $src/$f $stage/
 }
 proc xs {sch name args} {
     global rc stage out

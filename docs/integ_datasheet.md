@@ -6,39 +6,47 @@ Corners: MOS tt/ss/ff at 1.2 V and 1.08 V, the MIM corner paired (ss with cap_wc
 | row | figure | corners run | min | typ (tt 1.2 V) | max | limit | brief | result |
 |---|---|---|---|---|---|---|---|---|
 | gm_G_nom | G at nominal bias | 6 | 243.4 uS | 319.6 uS | 370.5 uS | - | - | printed |
-| gm_mono | G monotonic in bias | 6 | 1  | 1  | 1  | 1 ..  | - | pass |
-| gm_tune_ratio | G(top bias)/G(bottom bias) | 6 | 2.607  | 2.655  | 2.74  | 1.875 ..  | - | pass |
+| gm_mono | G monotonic in bias | 6 | 1 | 1 | 1 | 1 ..  | - | pass |
+| gm_tune_ratio | G(top bias)/G(bottom bias) | 6 | 2.607 | 2.655 | 2.74 | 1.875 ..  | - | pass |
 | gm_thd | THD, 50 mV pk diff at 2.2 MHz | 6 | 5.767% | 6.401% | 6.98% |  .. 1% | - | unmet (on the list) |
-| gm_idd | supply current incl. reference | 3 | 26.36 uA | 29.97 uA | 33.88 uA |  .. 40 uA | - | pass |
+| gm_idd | supply current incl. reference | 3 | 26.36 uA | 29.98 uA | 33.92 uA |  .. 40 uA | - | pass |
 | gm_iin | DC input current at V+ | 6 | 748.1 nA | 1.104 uA | 1.235 uA | - | - | printed |
 | gm_vn | input-referred noise at 2.2 MHz | 6 | 15.12 nV/rtHz | 15.82 nV/rtHz | 17.36 nV/rtHz | - | - | printed |
 | integ_fu_tt | unity-gain frequency | 1 | 2.327 MHz | 2.327 MHz | 2.327 MHz | 2.024 MHz .. 2.474 MHz | - | pass |
 | integ_fu_corners | unity-gain frequency | 5 | 1.614 MHz | 2.327 MHz | 2.99 MHz | - | - | printed |
 | integ_ph_fu | phase at f_u | 6 | -95.7deg | -94.65deg | -93.57deg | -100deg .. -80deg | - | pass |
 | integ_a0 | low-frequency gain | 6 | 39.97dB | 41.52dB | 42.11dB | 30dB ..  | - | pass |
-| integ_idd | supply current | 3 | 26.36 uA | 29.97 uA | 33.88 uA |  .. 40 uA | - | pass |
-| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 | 1  |  | 1  | 950 m ..  | - | pass |
-| pex_fu_tt | unity-gain frequency, extracted | - | - | - | - | 2.024 MHz .. 2.474 MHz | - | not measured |
-| pex_ph_fu | phase at f_u, extracted | - | - | - | - | -100deg .. -80deg | - | not measured |
-| pex_a0 | low-frequency gain, extracted | - | - | - | - | 30dB ..  | - | not measured |
-| pex_idd | supply current, extracted | - | - | - | - |  .. 40 uA | - | not measured |
+| integ_idd | supply current | 3 | 26.36 uA | 29.98 uA | 33.92 uA |  .. 40 uA | - | pass |
+| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 | 1 |  | 1 | 0.95 ..  | - | pass |
+| pex_fu_tt | unity-gain frequency, extracted | 1 | 2.289 MHz | 2.289 MHz | 2.289 MHz | 2.024 MHz .. 2.474 MHz | - | pass |
+| pex_ph_fu | phase at f_u, extracted | 3 | -96.18deg | -95.09deg | -94.07deg | -100deg .. -80deg | - | pass |
+| pex_a0 | low-frequency gain, extracted | 3 | 39.94dB | 41.48dB | 42.07dB | 30dB ..  | - | pass |
+| pex_idd | supply current, extracted | 2 | 29.92 uA | 29.92 uA | 33.82 uA |  .. 40 uA | - | pass |
 | gm_thd_pd | THD of a pseudo-differential pair of gm cells, 50 mV pk differential at 2.2 MHz | 6 | 0.8314% | 0.8962% | 1.017% | - | - | printed |
+| gm_headroom | smallest Vds - Vdsat over the cell's transistors | 6 | 52.09 mV | 91.36 mV | 110.1 mV | 30 mV ..  | - | pass |
+| integ_area | layout area (bounding box, guard ring included) | 1 | 0.02843 mm2 | 0.02843 mm2 | 0.02843 mm2 | - | - | printed |
 
-Monte Carlo (mismatch, ss 1.08 V, fixed seeds 1..4): f_u mean 1.608 MHz, sigma/mean 0.75 %, yield within +/-10 % of the no-mismatch 1.614 MHz: 1.
+Monte Carlo (mismatch, ss 1.08 V, fixed seeds 1..40): f_u mean 1.612 MHz, sigma/mean 1.53 %, yield within +/-10 % of the no-mismatch 1.614 MHz: 1.
 
 ## Sign-off of the integ layout
 
 | step | verdict |
 |---|---|
-| drc | not run |
-| lvs | not run |
-| ring | not run |
-| pex | not run |
+| drc | DRC good: 0 violations (32.4 s) |
+| lvs | LVS good: match (7.3 s) |
+| ring | RING good: ok (closed p-tap ring 144.40 x 196.72 um, width 0.80 um, 1992 contacts, encloses devices bbox 126.5 x 187.6 um) |
+| pex | PEX good: integ_pex.spice |
 
 Planted faults (each must be caught):
 
 | fault | verdict |
 |---|---|
+| cap_quarter | LVS cap_quarter: MISMATCH (7.4 s; deck says no match; see run/integ/layout/cap_quarter/lvs); FAULT cap_quarter: extracted f_u = 8.35e+06 Hz, 3.72 x the hand value; FAULT cap_quarter: checker fails pex_fu_tt (caught); FAULT cap_quarter: caught by lvs |
+| half_width | LVS half_width: MISMATCH (7.7 s; deck says no match; see run/integ/layout/half_width/lvs); FAULT half_width: caught by lvs |
+| out_open | LVS out_open: MISMATCH (7.7 s; deck says no match; see run/integ/layout/out_open/lvs); FAULT out_open: caught by lvs |
+| ring_gap | DRC ring_gap: 0 violations (35.1 s); RING ring_gap: FAIL ring open (p-tap around the block has a gap; no closed loop); FAULT ring_gap: caught by ring |
+| ring_removed | RING ring_removed: FAIL ring missing (no p-tap structure around the devices); FAULT ring_removed: caught by ring |
+| spacing | DRC spacing: 1 violations (35.1 s); FAULT spacing: caught by drc |
 
 ## Bode plot
 
