@@ -1,7 +1,7 @@
 # Specification table and unmet list
 
 `spec/spec.tsv` is the one specification table; `flow/check.tcl` holds every
-measured figure against it. `spec/unmet.tsv` is the one list of binding rows
+measured figure against it. `spec/unmet.tsv` is the one list of gating rows (binding and issue)
 not yet met.
 
 ## spec.tsv
@@ -34,7 +34,7 @@ the reason column; the brief's figure stays printed beside the limit.
 
 ## unmet.tsv
 
-Columns `id`, `note`. Only binding rows may stand on it. For a listed row the
+Columns `id`, `note`. Only gating rows (binding, issue) may stand on it; stretch rows never. For a listed row the
 checker prints `unmet` instead of failing. Once a listed row is measured and
 met at all its corners the checker fails with "met: take it off the unmet
 list". A binding or issue row not on the list fails when it is missed or not
