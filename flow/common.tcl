@@ -17,6 +17,19 @@ proc klayout_python {} {
     return python3
 }
 
+# run one of the kit's KLayout decks (drc or lvs) in a fresh run folder; its exit code is
+# not the verdict (run_drc.py exits 1 on violations, run_lvs.py 0 on mismatch), so it is
+# caught and the callers read the deck's outputs.  Returns {log seconds}.
+proc run_kit_deck {kind rundir args} {
+    set deck $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/$kind/run_$kind.py
+    file delete -force $rundir
+    file mkdir $rundir
+    set log [file join $rundir ${kind}_stdout.log]
+    set t0 [clock milliseconds]
+    catch {exec [klayout_python] $deck {*}$args --run_dir=$rundir >& $log}
+    return [list $log [expr {([clock milliseconds] - $t0) / 1000.0}]]
+}
+
 # corner name -> MOS lib section, CAP lib section, supply.
 # Slow MOS is paired with the largest MIM (cap_wcs), fast with the smallest: worst f_u spread.
 proc corner {name} {

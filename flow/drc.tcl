@@ -14,15 +14,7 @@ set rundir [file normalize $rundir]
 source [file join [file dirname [info script]] common.tcl]
 kit_check
 if {![file exists $gds]} { puts "DRC $variant: no GDS ($gds)"; exit 2 }
-set py [klayout_python]
-set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
-file delete -force $rundir
-file mkdir $rundir
-set log [file join $rundir drc_stdout.log]
-set t0 [clock milliseconds]
-# run_drc.py exits 1 on violations: that is not a deck failure, so catch it
-catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$rundir --no_density >& $log} err
-set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+lassign [run_kit_deck drc $rundir --path=$gds --topcell=$top --no_density] log dt
 set dbs [glob -nocomplain -directory $rundir *.lyrdb]
 if {[llength $dbs] == 0} {
     puts "DRC $variant: deck did not run (no .lyrdb in $rundir; see $log)"

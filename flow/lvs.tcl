@@ -20,14 +20,7 @@ kit_check
 foreach f [list $gds $net] {
     if {![file exists $f]} { puts "LVS $variant: MISMATCH (missing input $f)"; exit 2 }
 }
-set py [klayout_python]
-set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
-file delete -force $rundir
-file mkdir $rundir
-set log [file join $rundir lvs_stdout.log]
-set t0 [clock milliseconds]
-catch {exec $py $deck --layout=$gds --netlist=$net --topcell=$top --run_dir=$rundir >& $log} err
-set dt [expr {([clock milliseconds] - $t0) / 1000.0}]
+lassign [run_kit_deck lvs $rundir --layout=$gds --netlist=$net --topcell=$top] log dt
 set txt ""
 foreach f [concat [list $log] [glob -nocomplain -directory $rundir *.log]] {
     set h [open $f]; append txt [read $h]; close $h
@@ -69,7 +62,7 @@ sys.exit(1 if bad else 0)
 close $h
 set xbad 0
 foreach db [glob -nocomplain -directory $rundir *.lvsdb] {
-    if {[catch {exec $py $diag $db} d]} { set xbad 1 }
+    if {[catch {exec [klayout_python] $diag $db} d]} { set xbad 1 }
     set diagtxt [regsub {\n?child process exited abnormally} $d ""]
 }
 if {![info exists diagtxt]} { set diagtxt "" }
