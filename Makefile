@@ -1,13 +1,26 @@
 # ungyre: gm-C band-pass study on IHP SG13G2.  `make help` lists the targets.
 export PDK := ihp-sg13g2
 SHELL := /bin/bash
+# a missing or empty HOME (fresh machine, CI): the tools get one inside run/
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/run/home
+else ifeq ($(wildcard $(HOME)/.),)
+export HOME := $(CURDIR)/run/home
+endif
+$(shell mkdir -p $(HOME) 2>/dev/null)
 TCL := tclsh
-CORNERS ?= tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08
-CI_CORNERS := tt_1v2 ss_1v08 ff_1v2
-PEX_CORNERS := tt_1v2 ss_1v08 ff_1v2
-MC_RUNS ?= 40
-MC_CORNER := ss_1v08
-MC_TOL := 0.10
+# corners and Monte Carlo settings come from spec/ (corners.tsv, mc.tsv), never from here
+SPECQ = $(shell $(TCL) flow/specq.tcl $(1))
+ALL_CORNERS := $(call SPECQ,corners all)
+CORNERS ?= $(ALL_CORNERS)
+CI_CORNERS := $(call SPECQ,corners ci)
+PEX_CORNERS := $(call SPECQ,corners pex)
+TYP := $(call SPECQ,typical)
+MC_CORNER := $(call SPECQ,mc corner)
+MC_RUNS_FULL := $(call SPECQ,mc runs_full)
+MC_RUNS_CI := $(call SPECQ,mc runs_ci)
+MC_RUNS ?= $(MC_RUNS_FULL)
+$(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
 GM_BENCHES := gm_tune gm_thd gm_thd_pd gm_noise
 FAULTS := cap_quarter.lvs half_width.lvs out_open.lvs spacing.drc ring_removed.ring ring_gap.ring.drc
 comma := ,
@@ -15,7 +28,7 @@ empty :=
 space := $(empty) $(empty)
 
 NET := run/netlist/integ.spice
-HAND := run/hand/hand/tt_1v2/meas.txt
+HAND := run/hand/hand/$(TYP)/meas.txt
 SCH := cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym
 
 .PHONY: all help kit netlist hand sim mc layout signoff pex faults check test datasheet selftest clean
@@ -28,7 +41,7 @@ help:
 	@echo "make            whole flow: netlists, hand sizing, benches at $(words $(CORNERS)) corners,"
 	@echo "                Monte Carlo ($(MC_RUNS) runs), layout, DRC, LVS, ring check, extraction,"
 	@echo "                re-simulation, planted faults, the check against spec/, datasheets in docs/"
-	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of 10 runs, the whole"
+	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
 	@echo "                sign-off and every planted fault, the checker and its self-test"
 	@echo "make mc         Monte Carlo of f_u at $(MC_CORNER) (MC_RUNS=$(MC_RUNS))"
 	@echo "make sim        benches at CORNERS=\"$(CORNERS)\""
@@ -49,11 +62,11 @@ netlist: $(NET)
 $(NET): $(SCH) flow/netlist.tcl | kit
 	$(TCL) flow/netlist.tcl run/netlist
 
-run/hand/devchar/tt_1v2/meas.txt: bench/devchar.sp flow/bench.tcl $(NET)
+run/hand/devchar/$(TYP)/meas.txt: bench/devchar.sp flow/bench.tcl $(NET)
 	rm -f $(HAND)
-	$(TCL) flow/bench.tcl hand devchar tt_1v2
+	$(TCL) flow/bench.tcl hand devchar $(TYP)
 hand: $(HAND)
-$(HAND): run/hand/devchar/tt_1v2/meas.txt flow/hand.tcl
+$(HAND): run/hand/devchar/$(TYP)/meas.txt flow/hand.tcl
 	$(TCL) flow/hand.tcl
 
 # ---- benches: one run folder per block/bench/corner --------------------------------
@@ -61,7 +74,7 @@ define gmbench
 run/gm/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl gm $(1) $(2)
 endef
-$(foreach b,$(GM_BENCHES),$(foreach c,tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08,$(eval $(call gmbench,$(b),$(c)))))
+$(foreach b,$(GM_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmbench,$(b),$(c)))))
 run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl integ integ_ac $*
 SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES),run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt)
@@ -70,7 +83,7 @@ sim: $(SIM_OUT)
 mc: run/integ/integ_mc/mc/meas.txt
 run/integ/integ_mc/mc/meas.txt: bench/integ_mc.sp flow/mc.tcl run/integ/integ_ac/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
 	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS)
-	$(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu $(MC_TOL)
+	$(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu integ_fu_tol
 .PHONY: FORCE_MC
 FORCE_MC:
 
@@ -103,7 +116,7 @@ selftest:
 test: kit
 	$(MAKE) selftest
 	$(MAKE) sim CORNERS="$(CI_CORNERS)"
-	$(MAKE) mc MC_RUNS=10
+	$(MAKE) mc MC_RUNS=$(MC_RUNS_CI)
 	$(MAKE) signoff
 	$(MAKE) pex
 	$(MAKE) faults

@@ -2,32 +2,48 @@
 # usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-param k=v ...?
 #   BLOCK  names the run folder (run/BLOCK/BENCH/CORNER); the bench deck is bench/BENCH.sp
 #   NETLIST defaults to run/netlist/<cell>.spice for the cell the deck instantiates.
-# The deck writes `key value` lines to meas.txt; no meas.txt or an ngspice error fails.
+# The deck writes `key value` lines to meas.txt. Fails on: no meas.txt, an ngspice error, and
+# every message by which ngspice admits it did not converge (it then goes on with a bogus
+# operating point and exits 0). Bad arguments fail before any run folder is touched.
 source [file join [file dirname [info script]] common.tcl]
 set kit [kit_check]
-lassign $argv block bench cname
-set dut ""; set params {}
-foreach {k v} [lrange $argv 3 end] {
-    switch -- $k { -dut { set dut [file normalize $v] } -param { lappend params $v } default { error "bad option $k" } }
+proc usage {msg} {
+    puts "bench: $msg"
+    puts "usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-param k=v ...?"
+    exit 2
 }
-lassign [corner $cname] mos cap vdd
+if {[llength $argv] < 3} { usage "want BLOCK BENCH CORNER" }
+lassign $argv block bench cname
+foreach {what v} [list block $block bench $bench] {
+    if {![regexp {^[A-Za-z0-9_]+$} $v]} { usage "bad $what name '$v'" }
+}
+set dut ""; set params {}
+set opts [lrange $argv 3 end]
+if {[llength $opts] % 2} { usage "option [lindex $opts end] without a value" }
+foreach {k v} $opts {
+    switch -- $k { -dut { set dut [file normalize $v] } -param { lappend params $v } default { usage "bad option $k" } }
+}
+if {[catch {corner $cname} c]} { usage $c }
+lassign $c mos cap vdd temp
+set src $::root/bench/$bench.sp
+if {![file readable $src]} { usage "no bench deck bench/$bench.sp" }
+set deck [slurp $src]
+if {$dut eq ""} {
+    if {![regexp {\* *dut: *(\S+)} $deck -> cell]} { usage "bench/$bench.sp names no '* dut: CELL'" }
+    set dut $::root/run/netlist/$cell.spice
+}
+if {![file readable $dut]} { puts "bench $block/$bench/$cname: no netlist $dut (make netlist first)"; exit 1 }
+
 set dir $::root/run/$block/$bench/$cname
 file delete -force $dir; file mkdir $dir
 file copy -force $kit/libs.tech/ngspice/.spiceinit $dir/.spiceinit
-set deck [slurp $::root/bench/$bench.sp]
 # mismatch benches ask for the _mismatch sections
 if {[regexp {\* *mismatch} $deck]} { set mos ${mos}_mismatch; set cap ${cap}_mismatch }
-if {$dut eq ""} {
-    regexp {\* *dut: *(\S+)} $deck -> cell
-    set dut $::root/run/netlist/$cell.spice
-}
-if {![file exists $dut]} { puts "bench $block/$bench/$cname: no netlist $dut"; exit 1 }
 # the bias is the one the hand sizing picked (a -param ibias=... still overrides it)
-set hand $::root/run/hand/hand/tt_1v2/meas.txt
-if {[file exists $hand] && [dict exists [read_meas $hand] I0_hand]} {
-    set params [linsert $params 0 "ibias=[dict get [read_meas $hand] I0_hand]"]
+if {[file exists $::hand_meas] && [dict exists [read_meas $::hand_meas] I0_hand]} {
+    set params [linsert $params 0 "ibias=[dict get [read_meas $::hand_meas] I0_hand]"]
 }
-set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n"
+set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n"
 foreach p $params { append inc ".param $p\n" }
 append inc ".include $dut\n"
 spit $dir/corner.inc $inc
@@ -43,8 +59,16 @@ if {[file exists fourier.txt] && [regexp {THD: *([-0-9.eE+]+) *%} [slurp fourier
     if {![info exists tkey]} { set tkey thd_pct }
     puts $h "$tkey $thd"; close $h
 }
-if {$rc || [regexp -line {^(Error|ERROR)|fatal error|Simulation interrupted|doAnalyses: } $log] || ![file exists meas.txt] || [file size meas.txt]==0} {
-    puts "bench $block/$bench/$cname: FAILED ($dt s), see run/$block/$bench/$cname/ngspice.log"
+# A clean deck converges by plain Newton: gmin or source stepping (even when it ends well),
+# a singular matrix, a timestep too small or an iteration limit all mean a sick circuit.
+set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|iteration limit|no convergence|convergence (problem|failed)|op failed|solution failed|failed to converge|trouble with node}
+set why ""
+if {$rc} { set why "ngspice exited non-zero" }
+if {[regexp -nocase -line "^.*($nonconv).*\$" $log line]} { set why "did not converge: [string trim $line]" }
+if {[regexp -line {^(Error|ERROR)[^\n]*|^.*fatal error.*$|^.*Simulation interrupted.*$|^doAnalyses: .*$} $log line]} { set why [string trim $line] }
+if {$why eq "" && (![file exists meas.txt] || [file size meas.txt] == 0)} { set why "no meas.txt" }
+if {$why ne ""} {
+    puts "bench $block/$bench/$cname: FAILED ($dt s): $why; see run/$block/$bench/$cname/ngspice.log"
     puts [join [lrange [split $log \n] end-15 end] \n]
     exit 1
 }

@@ -5,10 +5,10 @@
 #
 #   DIR   (default <repo>/run) holds DIR/<block>/<bench>/<corner>/meas.txt,
 #         lines "key value" (SI units, '#' comments). Corner "mc" is the
-#         Monte Carlo summary. DIR/hand/hand/tt_1v2/meas.txt is the hand file
+#         Monte Carlo summary. DIR/hand/hand/<typical corner>/meas.txt is the hand file
 #         that bounds written "hand:KEY*F" refer to.
 #   FILE  spec table (default spec/spec.tsv) and unmet list (spec/unmet.tsv).
-#   LIST  comma list of the corners this run simulated (default all six); rows are
+#   LIST  comma list of the corners this run simulated (default all of spec/corners.tsv); rows are
 #         held only at those (the Monte Carlo summary, corner mc, always).
 #
 # Exit 0 when nothing failed, 1 otherwise. Format and rules: spec/README.md.
@@ -30,7 +30,8 @@ if {[llength $argv] % 2} {
     exit 2
 }
 
-set CORNERS {tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08}
+source [file join $repo flow spectab.tcl]
+if {[catch {set CORNERS [spectab::corner_names]; set TYP [spectab::typical]} msg]} { puts "check: $msg"; exit 2 }
 set ALLCORNERS [concat $CORNERS mc]
 set KINDS {binding stretch issue}
 set COLS {id block kind figure key corners unit brief lo hi reason}
@@ -258,8 +259,8 @@ proc bound {b} {
     if {$b eq "-" || [isnum $b]} { return [list 1 $b] }
     regexp {^hand:([A-Za-z0-9_]+)(?:\*(.*))?$} $b -> hk hf
     if {$hf eq ""} { set hf 1 }
-    if {![info exists ::meas(hand,tt_1v2,$hk)]} { return [list 0 "hand value $hk not found"] }
-    return [list 1 [expr {[lindex $::meas(hand,tt_1v2,$hk) 0] * $hf}]]
+    if {![info exists ::meas(hand,$::TYP,$hk)]} { return [list 0 "hand value $hk not found"] }
+    return [list 1 [expr {[lindex $::meas(hand,$::TYP,$hk) 0] * $hf}]]
 }
 
 # ---------------------------------------------------------------- evaluate

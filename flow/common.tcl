@@ -1,6 +1,13 @@
 # Shared helpers of the flow scripts: kit check, corner table, small file utilities.
 set ::root [file normalize [file join [file dirname [info script]] ..]]
 
+# xschem fails without a HOME it can write (and crashes when HOME is unset): on a fresh machine
+# or under CI with no HOME, give the tools one inside run/.
+if {![info exists ::env(HOME)] || $::env(HOME) eq "" || ![file isdirectory $::env(HOME)] || ![file writable $::env(HOME)]} {
+    set ::env(HOME) [file join $::root run home]
+    file mkdir $::env(HOME)
+}
+
 proc kit_check {} {
     # Without the kit nothing here means anything: say nokit and stop non-zero.
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2/libs.tech]} {
@@ -30,15 +37,18 @@ proc run_kit_deck {kind rundir args} {
     return [list $log [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
-# corner name -> MOS lib section, CAP lib section, supply.
-# Slow MOS is paired with the largest MIM (cap_wcs), fast with the smallest: worst f_u spread.
+# corner name -> {MOS lib section, CAP lib section, supply, temperature}, from spec/corners.tsv
+source [file join [file dirname [info script]] spectab.tcl]
 proc corner {name} {
-    if {![regexp {^(tt|ss|ff)_1v(2|08)$} $name -> m v]} { error "unknown corner $name" }
-    set cap [dict get {tt cap_typ ss cap_wcs ff cap_bcs} $m]
-    set vdd [dict get {2 1.2 08 1.08} $v]
-    return [list mos_$m $cap $vdd]
+    set t [spectab::corners]
+    if {![dict exists $t $name]} { error "unknown corner '$name' (spec/corners.tsv has [join [dict keys $t] {, }])" }
+    dict with t $name {}
+    return [list $mos $cap $vdd $temp]
 }
-set ::all_corners {tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08}
+set ::all_corners [spectab::corner_names]
+set ::typ_corner [spectab::typical]
+# the hand-sizing results (bounds written hand:KEY*F refer to them)
+set ::hand_meas [file join $::root run hand hand $::typ_corner meas.txt]
 
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc spit {f d} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $d; close $h }

@@ -1,0 +1,85 @@
+# Readers of the data tables in spec/ (corners.tsv, mc.tsv). Sourced by flow/common.tcl,
+# flow/check.tcl and flow/specq.tcl; every reader of a corner or a Monte Carlo setting goes
+# through here, so spec/ stays the one source. A malformed table is an error naming the
+# file and line.
+namespace eval spectab {
+    variable dir [file normalize [file join [file dirname [info script]] .. spec]]
+}
+
+# rows of a tab-separated table with header `cols` -> list of {line dict}
+proc spectab::read {path cols} {
+    if {![file readable $path]} { error "spec: cannot read $path" }
+    set h [open $path]; set lines [split [::read $h] \n]; close $h
+    set rows {}; set hdr ""; set ln 0
+    foreach line $lines {
+        incr ln
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        set cells [split $line \t]
+        if {$hdr eq ""} {
+            set hdr $cells
+            if {$hdr ne $cols} { error "spec: $path line $ln: header '[join $hdr { }]', want '[join $cols { }]'" }
+            continue
+        }
+        if {[llength $cells] != [llength $cols]} {
+            error "spec: $path line $ln: [llength $cells] tab-separated columns, want [llength $cols] ([join $cols { }])"
+        }
+        set d {}
+        foreach c $cols v $cells { dict set d $c [string trim $v] }
+        lappend rows [list $ln $d]
+    }
+    if {$hdr eq ""} { error "spec: $path has no header line" }
+    return $rows
+}
+
+# corner name -> dict mos cap vdd temp ci pex, in table order
+proc spectab::corners {{path ""}} {
+    if {$path eq ""} { set path [file join $spectab::dir corners.tsv] }
+    set out {}
+    foreach r [spectab::read $path {name mos cap vdd temp ci pex typ}] {
+        lassign $r ln d
+        set where "spec: $path line $ln"
+        dict with d {}
+        if {![regexp {^[a-z]{2}_1v[0-9]+$} $name]} { error "$where: corner name '$name' (want like tt_1v2)" }
+        if {[dict exists $out $name]} { error "$where: corner $name twice" }
+        if {![regexp {^mos_(tt|ss|ff|sf|fs)$} $mos]} { error "$where: mos '$mos' is not a cornerMOSlv.lib section" }
+        if {![regexp {^cap_(typ|wcs|bcs)$} $cap]} { error "$where: cap '$cap' is not a cornerCAP.lib section" }
+        foreach k {vdd temp} { if {![string is double -strict [set $k]]} { error "$where: $k '[set $k]' is not a number" } }
+        foreach k {ci pex typ} { if {[set $k] ni {yes no}} { error "$where: $k '[set $k]' (want yes or no)" } }
+        dict set out $name [dict remove $d name]
+    }
+    if {![dict size $out]} { error "spec: $path names no corner" }
+    set t [dict keys [dict filter $out script {k v} {expr {[dict get $v typ] eq "yes"}}]]
+    if {[llength $t] != 1} { error "spec: $path: want exactly one corner with typ = yes, have [llength $t]" }
+    return $out
+}
+
+# names of the corners, all or those with column ci / pex = yes
+proc spectab::corner_names {{which all} {path ""}} {
+    set names {}
+    dict for {n d} [spectab::corners $path] {
+        if {$which eq "all" || [dict get $d $which] eq "yes"} { lappend names $n }
+    }
+    return $names
+}
+
+# the typical corner
+proc spectab::typical {{path ""}} { return [spectab::corner_names typ $path] }
+
+# Monte Carlo settings -> dict key value
+proc spectab::mc {{path ""}} {
+    if {$path eq ""} { set path [file join $spectab::dir mc.tsv] }
+    set out {}
+    foreach r [spectab::read $path {key value reason}] {
+        lassign $r ln d
+        dict set out [dict get $d key] [dict get $d value]
+    }
+    foreach k {corner runs_full runs_ci seed_first integ_fu_tol filter_f0_tol filter_q_lo filter_q_hi} {
+        if {![dict exists $out $k]} { error "spec: $path has no '$k'" }
+        if {$k ne "corner" && ![string is double -strict [dict get $out $k]]} { error "spec: $path: $k '[dict get $out $k]' is not a number" }
+    }
+    foreach k {runs_full runs_ci seed_first} {
+        if {![string is integer -strict [dict get $out $k]] || [dict get $out $k] < 1} { error "spec: $path: $k must be a whole number >= 1" }
+    }
+    if {[dict get $out corner] ni [spectab::corner_names]} { error "spec: $path: Monte Carlo corner '[dict get $out corner]' is not in corners.tsv" }
+    return $out
+}

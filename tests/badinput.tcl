@@ -1,0 +1,61 @@
+#!/usr/bin/env tclsh
+# Bad input gives a clear error and touches no other run folder: every case of
+# tests/cases/badinput/ (format in its README) must exit non-zero, print its pattern, and leave
+# run/ as it was outside the one folder the case owns.
+set here [file dirname [file normalize [info script]]]
+set repo [file dirname $here]
+set cases [file join $here cases badinput]
+proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
+
+# path -> "mtime size" of every file and folder under run/ (run/home excluded: tools' scratch)
+proc snapshot {} {
+    set out {}
+    set todo [list [file join $::repo run]]
+    while {[llength $todo]} {
+        set d [lindex $todo 0]; set todo [lrange $todo 1 end]
+        foreach p [glob -nocomplain -directory $d *] {
+            if {[file tail $p] eq "home" && $d eq [file join $::repo run]} continue
+            file lstat $p st
+            dict set out $p "$st(mtime) $st(size)"
+            if {$st(type) eq "directory"} { lappend todo $p }
+        }
+    }
+    return $out
+}
+
+cd $repo
+set pass 0; set fail 0
+foreach c [lsort [glob -nocomplain -directory $cases -type d *]] {
+    set name [file tail $c]
+    set cmd ""; set pat ""; set own ""
+    foreach l [split [slurp $c/case.txt] \n] {
+        if {[regexp {^cmd (.*)$} $l -> cmd]} { set cmd [string map [list @CASE@ $c] $cmd] }
+        regexp {^pattern (.*)$} $l -> pat
+        if {[regexp {^own (.*)$} $l -> o]} { set own [file join $repo $o] }
+    }
+    if {$cmd eq "" || $pat eq ""} { puts "FAIL $name: case.txt wants cmd and pattern"; incr fail; continue }
+    if {$own ne ""} { file delete -force $own }
+    set before [snapshot]
+    set rc [catch {exec {*}$cmd < /dev/null 2>@1} out]
+    set after [snapshot]
+    set touched {}
+    dict for {p v} $after {
+        if {$own ne "" && [string first $own/ $p/] == 0} continue
+        if {![dict exists $before $p] || [dict get $before $p] ne $v} { lappend touched $p }
+    }
+    dict for {p v} $before {
+        if {$own ne "" && [string first $own/ $p/] == 0} continue
+        if {![dict exists $after $p]} { lappend touched "$p (removed)" }
+    }
+    set first [lindex [split [string trim $out] \n] 0]
+    if {!$rc} { puts "FAIL $name: exit 0 on bad input"; incr fail } elseif {![regexp -- $pat $out]} {
+        puts "FAIL $name: output does not say '$pat':\n$out"; incr fail
+    } elseif {[llength $touched]} {
+        puts "FAIL $name: touched run folders not its own: [join [lrange $touched 0 4] {, }]"; incr fail
+    } else {
+        puts "ok   badinput $name: [string range [lindex [regexp -inline -line -- ".*$pat.*" $out] 0] 0 150]"; incr pass
+    }
+    if {$own ne ""} { file delete -force $own }
+}
+puts "badinput: $pass passed, $fail failed"
+exit [expr {$fail > 0}]

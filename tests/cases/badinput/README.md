@@ -1,0 +1,10 @@
+# Bad input cases
+
+Each folder holds `case.txt` and the inputs it needs; `tests/badinput.tcl` runs them all.
+Each must end non-zero with a clear message (the `pattern`), and touch no run folder but its
+own (`own`, relative to the repository; the snapshot of `run/` before and after must agree
+outside it).
+
+    cmd ARGS...     the command, run from the repository root; @CASE@ is this case's folder
+    pattern REGEX   the output must match it (the message names the fault)
+    own PATH        the one run folder the command may create or change (optional)
