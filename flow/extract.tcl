@@ -1,12 +1,15 @@
-# Magic RC extraction (C and coupling C; no R) of the integ layout.
+# Magic extraction of the integ layout: C and coupling C, plus R with RES=1.
 # Run from the variant's run folder (it writes .ext files into the current folder):
 #   cd run/integ/layout/<variant>
-#   GDS=integ.gds OUT=integ_pex.spice \
+#   GDS=integ.gds OUT=integ_pex.spice SCHEM=../../../netlist/integ_lvs.spice \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         ../../../../flow/extract.tcl
-# Output: subckt `integ` with pins in the order  vdd vss vin vcm out iref
+# Output: subckt `integ` with exactly the schematic's pins, in the schematic's order
 # (devices come out as the kit's subckts sg13_lv_nmos/sg13_lv_pmos/cap_cmim).
 # Env:
+#   SCHEM=<lvs netlist>  the pin list is read from its `.subckt integ ...` line, or
+#   PINS="p1 p2 ..."     the pin list itself (wins over SCHEM). One of them is required.
+#   PORTFIX=0  take the GDS's ports on trust (the old behaviour; only for the planted fault)
 #   RES=1      also extract wire resistance (ext2sim + extresist, tolerance 10)
 #   OPCHECK=1  afterwards write op_check.spice (+ copy the kit .spiceinit) beside
 #              the output and run a quick ngspice .op with the kit .lib lines;
@@ -16,7 +19,27 @@ if {[info exists env(GDS)]} { set GDS $env(GDS) }
 set OUT integ_pex.spice
 if {[info exists env(OUT)]} { set OUT $env(OUT) }
 set TOP integ
-set PINS {vdd vss vin vcm out iref}
+# the pin list comes from the schematic, never from the GDS
+proc schem_pins {f top} {
+    # `.subckt top p1 p2 ...` with `+` continuation lines
+    set h [open $f]; set txt [read $h]; close $h
+    regsub -all {\n\+} $txt " " txt
+    foreach l [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" [string trim $l] -> rest]} {
+            set pins {}
+            foreach t $rest { if {[string first = $t] < 0} { lappend pins $t } }
+            return $pins
+        }
+    }
+    return {}
+}
+if {[info exists env(PINS)] && [string trim $env(PINS)] ne ""} {
+    set PINS $env(PINS)
+} elseif {[info exists env(SCHEM)]} {
+    set PINS [schem_pins $env(SCHEM) $TOP]
+} else { set PINS {} }
+if {![llength $PINS]} { puts stderr "extract: no pin list (set SCHEM or PINS)"; quit -noprompt }
+puts "extract: pins from schematic: $PINS"
 
 if {![file exists $GDS]} { puts stderr "extract: no $GDS"; quit -noprompt }
 drc off
@@ -30,17 +53,40 @@ load $TOP
 select top cell
 puts "extract: flat cell [cellname list self] bbox [box values]"
 
-# pin order: re-index the ports vdd vss vin vcm out iref = 1..6
-set i 1
-foreach p $PINS {
-    if {[catch {findlabel $p} e]} { puts stderr "extract: no label $p ($e)"; incr i; continue }
-    select area label
-    catch {port make $i}
-    catch {port index $i}
-    puts "extract: port $p -> [port index] [port name]"
-    select clear
-    incr i
+proc port_list {} {
+    # {name index} of every port of the edit cell, in index order
+    set l {}
+    set p [port first]
+    for {set k 0} {$p >= 0 && $k < 1000} {incr k} { lappend l [list [port $p name] $p]; set p [port $p next] }
+    return $l
 }
+puts "extract: ports as read from the GDS: [port_list]"
+if {!([info exists env(PORTFIX)] && $env(PORTFIX) eq "0")} {
+    # GDS has no port index and Magic's guess depends on the element order (a KLayout
+    # round trip turned internal labels into ports): drop every port, then make exactly
+    # the schematic's pins ports, indexed 1..n in the schematic's order.
+    foreach pi [port_list] {
+        set n [lindex $pi 0]
+        if {[lsearch -exact $PINS $n] < 0} { catch {port $n remove} }
+    }
+    set i 1
+    foreach p $PINS {
+        if {[catch {port $p index} old] || $old eq ""} {
+            # a plain label: make it a port (findlabel leaves the box on that label only)
+            if {[catch {findlabel $p; port make $i} e]} { puts stderr "extract: no label $p ($e)" }
+        }
+        catch {port $p index $i}
+        incr i
+    }
+    set got [port_list]
+    set want {}; set i 1
+    foreach p $PINS { lappend want [list $p $i]; incr i }
+    if {$got ne $want} { puts "extract: PORT FIX FAILED: ports $got, wanted $want" }
+} else {
+    puts "extract: PORTFIX=0: ports taken from the GDS as they are"
+}
+puts "extract: ports for extraction: [port_list]"
+select clear
 
 extract style ngspice()
 extract do local

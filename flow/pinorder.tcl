@@ -1,0 +1,36 @@
+#!/usr/bin/env tclsh
+# The extracted netlist's pins must be the schematic's pins, in the schematic's order:
+# a bench instantiates the DUT by position, so a swapped pin re-simulates another circuit.
+# usage: tclsh flow/pinorder.tcl <extracted.spice> <schematic_lvs.spice> <variant> [topcell]
+# prints "PINS <variant>: ok (...)" or "PINS <variant>: FAIL extracted (...) schematic (...)";
+# exit 0 only on ok.
+if {[llength $argv] < 3} {
+    puts stderr "usage: tclsh flow/pinorder.tcl <extracted.spice> <schematic_lvs.spice> <variant> \[topcell\]"
+    exit 2
+}
+lassign $argv ext sch variant top
+if {$top eq ""} { set top integ }
+
+# pins of `.subckt TOP ...` (continuation lines joined, parameters dropped); "" if absent
+proc subckt_pins {f top} {
+    if {![file exists $f]} { return "" }
+    set h [open $f]; set txt [read $h]; close $h
+    regsub -all {\n\+} $txt " " txt
+    foreach l [split $txt \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" [string trim $l] -> rest]} {
+            set pins {}
+            foreach t $rest { if {[string first = $t] < 0} { lappend pins $t } }
+            return $pins
+        }
+    }
+    return ""
+}
+set got [subckt_pins $ext $top]
+set want [subckt_pins $sch $top]
+if {![llength $want]} { puts "PINS $variant: FAIL (no .subckt $top in schematic $sch)"; exit 1 }
+if {$got eq $want} {
+    puts "PINS $variant: ok ($want)"
+    exit 0
+}
+puts "PINS $variant: FAIL extracted ($got) schematic ($want)"
+exit 1

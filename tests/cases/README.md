@@ -16,6 +16,20 @@ only by that check (the others still pass):
 | `ring_removed` | p-tap guard ring not drawn                                                        | flow/ringcheck.py    | `RING ring_removed: FAIL ring missing` |
 | `ring_gap`     | 3 um gap cut in the top side of the guard ring (Activ, pSD, Cont, Metal1), DRC clean | flow/ringcheck.py | `RING ring_gap: FAIL ring open`; DRC stays 0 |
 
+The same three layout faults are also caught on the extracted (re-simulated) netlist by
+netgen (`tclsh flow/layout.tcl <fault> build netgen`): `NETGEN cap_quarter: MISMATCH (property
+errors ...)`, `NETGEN half_width: MISMATCH (netlists do not match ...)` (Magic sees the
+half-width fingers' stubs miss, so nets split, not only W), `NETGEN out_open: MISMATCH
+(netlists do not match ...)`.
+
+Extraction pin order (flow/layout.tcl variants, not FAULT values; built from the good layout):
+
+| variant           | what is planted                                                             | caught by          | expected |
+|-------------------|------------------------------------------------------------------------------|--------------------|----------|
+| `pin_order`       | extracted with the schematic's pin list rotated by one (env PINS)            | flow/pinorder.tcl  | `PINS pin_order: FAIL extracted (vss vin vcm out iref vdd) schematic (vdd vss vin vcm out iref)`; netgen still matches (it pairs pins by name) |
+| `roundtrip_trust` | GDS read+written by KLayout, extracted with the port fix off (PORTFIX=0)     | flow/pinorder.tcl  | `PINS roundtrip_trust: FAIL extracted (a b d3 d4 pb rb vdd vss vin vcm out iref) ...` |
+| `roundtrip`       | GDS read+written by KLayout, normal extraction: must PASS                    | -                  | `PINS roundtrip: ok (vdd vss vin vcm out iref)`, `NETGEN roundtrip: match` |
+
 LVS reference: `blocks/integ/integ_ref.spice`, whose dummies have the gate on the
 opposite rail (MDN*: gate vdd, MDP*: gate vss): the kit's KLayout extractor drops a
 MOS whose four terminals sit on one net, so all-on-one-rail dummies can never match.
