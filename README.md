@@ -47,7 +47,8 @@ A machine without the kit prints `nokit` and fails.
     cells/gm/           gm.sch, gm.sym, README (what was added to the core and why)
     blocks/integ/       integ.sch, integ.sym, integ_layout.tcl (Magic), README
     bench/              ngspice decks with their control scripts, one per bench kind
-    flow/               tclsh: netlist, bench, hand, mc, layout, drc, lvs, extract, fault,
+    flow/               tclsh: netlist, bench, hand, mc, layout, drc, lvs, extract, pinorder,
+                        lvs_netgen, fault,
                         check, datasheet; ringcheck.py (KLayout Python)
     tests/              check_selftest.tcl and its cases in tests/cases/
     docs/               integ datasheet with plots, hand sizing
