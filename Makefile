@@ -20,6 +20,7 @@ MC_CORNER := $(call SPECQ,mc corner)
 MC_RUNS_FULL := $(call SPECQ,mc runs_full)
 MC_RUNS_CI := $(call SPECQ,mc runs_ci)
 MC_RUNS ?= $(MC_RUNS_FULL)
+MC_SEED := $(call SPECQ,mc seed_first)
 $(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
 GM_BENCHES := gm_tune gm_thd gm_thd_pd gm_noise
 FAULTS := cap_quarter.lvs half_width.lvs out_open.lvs spacing.drc ring_removed.ring ring_gap.ring.drc
@@ -128,3 +129,7 @@ datasheet:
 
 clean:
 	rm -rf run
+
+# one variable, as make resolved it (tests/spec_consistency.tcl holds them against spec/)
+print-%:
+	@echo $($*)

@@ -1,25 +1,48 @@
-# Datasheets from the results: docs/integ_datasheet.md (gm and integ, pre- and post-layout,
-# min/typ/max over the corners run, limit, pass/fail), docs/hand_sizing.md, PNG plots.
-# usage: tclsh flow/datasheet.tcl ?OUTDIR?   (default docs)
+# Datasheet from the results: docs/integ_datasheet.md (gm, integ and the extracted integ: min,
+# typ and max over the corners run, each with the corner it came from, limit, pass/fail),
+# docs/hand_sizing.md and PNG plots (gnuplot).
+# usage: tclsh flow/datasheet.tcl ?-out DIR? ?-noplots?     (default docs/, with plots)
+#        tclsh flow/datasheet.tcl -limits                    print "id<TAB>limit" as written here
+# Every number comes from run/ as it is now: a row whose corners were not run says so, and the
+# Monte Carlo line is the summary of the run in run/ (tests/datasheet_check.tcl holds both).
 source [file join [file dirname [info script]] common.tcl]
-set out [file normalize [expr {[llength $argv] ? [lindex $argv 0] : "$::root/docs"}]]
-file mkdir $out
+set out $::root/docs; set plots 1; set limits_only 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -out     { set out [file normalize [lindex $argv [incr i]]] }
+        -noplots { set plots 0 }
+        -limits  { set limits_only 1 }
+        default  { puts "datasheet: unknown option [lindex $argv $i]"; exit 2 }
+    }
+}
 set run $::root/run
-set hand [read_meas $run/hand/hand/tt_1v2/meas.txt]
 
 proc eng {v unit} {
     if {![string is double -strict $v]} { return $v }
-    if {$unit eq "m2"} { return [format "%.4g m" [expr {$v*1e6}]] }   ;# shown as mm2
-    if {$unit in {% dB deg fraction - ""} || $v == 0} { return [format %.4g $v] }
-    foreach {m p} {1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p} {
-        if {abs($v) >= $m*0.9995} { return [format "%.4g %s" [expr {$v/$m}] $p] }
+    if {$unit eq "m2"} { return [format "%.4g mm2" [expr {$v*1e6}]] }
+    if {$unit in {% dB deg}} { return [format "%.4g %s" $v $unit] }
+    if {$unit in {fraction 1 count -} || $v == 0} { return [format %.4g $v] }
+    foreach {m p} {1e9 G 1e6 M 1e3 k 1 "" 1e-3 m 1e-6 u 1e-9 n 1e-12 p 1e-15 f} {
+        if {abs($v) >= $m*0.9995} { return [format "%.4g %s%s" [expr {$v/$m}] $p $unit] }
     }
-    return [format %.3g $v]
+    return [format "%.3g %s" $v $unit]
 }
+set hand [expr {[file exists $::hand_meas] ? [read_meas $::hand_meas] : {}}]
 proc bound {b} {
-    global hand
-    if {[regexp {^hand:(\w+)\*(\S+)$} $b -> k f]} { return [expr {[dict get $hand $k]*$f}] }
+    if {[regexp {^hand:(\w+)\*(\S+)$} $b -> k f]} {
+        if {![dict exists $::hand $k]} { return "" }
+        return [expr {[dict get $::hand $k]*$f}]
+    }
     return $b
+}
+proc limit_text {lo hi unit} {
+    if {$lo eq "-" && $hi eq "-"} { return "-" }
+    set l [expr {$lo eq "-" ? "" : [eng [bound $lo] $unit]}]
+    set h [expr {$hi eq "-" ? "" : [eng [bound $hi] $unit]}]
+    if {$l ne "" && $l eq $h} { return "== $l" }
+    if {$l eq ""} { return "<= $h" }
+    if {$h eq ""} { return ">= $l" }
+    return "$l .. $h"
 }
 # measured value of KEY for BLOCK at CORNER, from whichever bench holds it
 proc meas {block corner key} {
@@ -36,87 +59,106 @@ foreach line [split [slurp $::root/spec/spec.tsv] \n] {
     if {[lindex $c 1] ni {gm integ integ_pex}} continue
     lappend rows $c
 }
+if {$limits_only} {
+    foreach c $rows { lassign $c id block kind figure key corners unit brief lo hi; puts "$id\t[limit_text $lo $hi $unit]" }
+    exit 0
+}
+if {![dict size $hand]} { puts "datasheet: no hand sizing in run/ (make hand)"; exit 1 }
 set unmet {}
-foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] { if {$line ne ""} { lappend unmet [lindex [split $line \t] 0] } }
-
+foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
+    if {$line ne "" && [string index $line 0] ne "#"} { lappend unmet [lindex [split $line \t] 0] }
+}
+file mkdir $out
+set ct [spectab::corners]
+set ran [lmap k $::all_corners { expr {[llength [glob -nocomplain $run/*/*/$k/meas.txt]] ? $k : [continue]} }]
 set md "# integ and gm datasheet\n\nMade by \`make datasheet\` (flow/datasheet.tcl) from run/ on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
-append md "Bias as the hand sizing picked it: I0 = [eng [dict get $hand I0_hand] A]A from the reference pin; V+ and V- at VDD/2.\n"
-append md "Corners: MOS tt/ss/ff at 1.2 V and 1.08 V, the MIM corner paired (ss with cap_wcs, ff with cap_bcs), 27 C.\n\n"
-append md "| row | figure | corners run | min | typ (tt 1.2 V) | max | limit | brief | result |\n|---|---|---|---|---|---|---|---|---|\n"
+append md "Bias as the hand sizing picked it: I0 = [eng [dict get $hand I0_hand] A] from the reference pin; V+ and V- at VDD/2.\n\n"
+append md "Corners (spec/corners.tsv; those run for this sheet are marked):\n\n| corner | MOS | MIM | VDD | T | run |\n|---|---|---|---|---|---|\n"
+dict for {k d} $ct {
+    append md "| $k | [dict get $d mos] | [dict get $d cap] | [dict get $d vdd] V | [dict get $d temp] C | [expr {$k in $ran ? "yes" : "no"}] |\n"
+}
+append md "\nmin and max are over the corners the row names and that were run, each with its corner; typ is at the typical corner $::typ_corner.\n\n"
+append md "| row | figure | corners run | min | typ | max | limit | brief | result |\n|---|---|---|---|---|---|---|---|---|\n"
+set errors 0
 foreach c $rows {
     lassign $c id block kind figure key corners unit brief lo hi reason
     set cl [expr {$corners eq "all" ? $::all_corners : [split $corners ,]}]
-    set vals {}; set cr {}
+    set vals {}
     foreach k $cl {
         set v [meas $block $k $key]
-        if {$v ne ""} { lappend vals $v; lappend cr $k }
+        if {$v ne ""} { lappend vals [list $v $k] }
     }
-    set lob [bound $lo]; set hib [bound $hi]
-    set unit [expr {$unit in {1 - fraction} ? "" : $unit}]
-    set lim [expr {$lo eq "-" && $hi eq "-" ? "-" : "[expr {$lo eq "-" ? "" : "[eng $lob $unit]$unit"}] .. [expr {$hi eq "-" ? "" : "[eng $hib $unit]$unit"}]"}]
+    set lim [limit_text $lo $hi $unit]
     if {![llength $vals]} {
-        append md "| $id | $figure | - | - | - | - | $lim | $brief | not measured |\n"; continue
+        append md "| $id | $figure | 0 of [llength $cl] | - | - | - | $lim | $brief | not measured |\n"; continue
     }
-    set mn [tcl::mathfunc::min {*}$vals]; set mx [tcl::mathfunc::max {*}$vals]
-    set typ [meas $block tt_1v2 $key]
+    set srt [lsort -real -index 0 $vals]
+    lassign [lindex $srt 0] mn mnk
+    lassign [lindex $srt end] mx mxk
+    set typ [expr {$::typ_corner in $cl ? [meas $block $::typ_corner $key] : ""}]
+    if {$typ ne "" && !($mn <= $typ && $typ <= $mx)} { puts "datasheet: $id: typ $typ outside min $mn .. max $mx"; incr errors }
     set ok 1
-    foreach v $vals { if {($lo ne "-" && $v < $lob) || ($hi ne "-" && $v > $hib)} { set ok 0 } }
+    set lob [bound $lo]; set hib [bound $hi]
+    foreach vk $vals { set v [lindex $vk 0]; if {($lo ne "-" && $v < $lob) || ($hi ne "-" && $v > $hib)} { set ok 0 } }
     set res [expr {$lim eq "-" ? "printed" : ($ok ? "pass" : "FAIL")}]
     if {$id in $unmet} { set res "unmet (on the list)" }
-    append md "| $id | $figure | [llength $cr] | [eng $mn $unit]$unit | [eng $typ $unit]$unit | [eng $mx $unit]$unit | $lim | $brief | $res |\n"
+    set one [expr {[llength $vals] == 1}]
+    append md "| $id | $figure | [llength $vals] of [llength $cl] | [eng $mn $unit] ($mnk) | [expr {$typ eq "" ? "-" : [eng $typ $unit]}] | [eng $mx $unit] ($mxk) | $lim | $brief | $res |\n"
 }
-# Monte Carlo
+# Monte Carlo: the summary of the run in run/, its seeds and tolerance as that run used them
 set mcf $run/integ/integ_mc/mc/meas.txt
 if {[file exists $mcf]} {
     set m [read_meas $mcf]
-    append md "\nMonte Carlo (mismatch, ss 1.08 V, fixed seeds 1..[dict get $m mc_runs]): f_u mean [eng [dict get $m fu_mean] Hz]Hz, sigma/mean [format %.2f [expr {100*[dict get $m fu_sigma_rel]}]] %, "
-    append md "yield within +/-10 % of the no-mismatch [eng [dict get $m fu_nominal] Hz]Hz: [format %.3g [dict get $m mc_yield]].\n"
-}
-# sign-off
+    set mcc [dict get [spectab::mc] corner]
+    set nrun [llength [lmap l [split [slurp $run/integ/integ_mc/$mcc/mc_runs.dat] \n] { expr {[regexp {^\s*[0-9]} $l] ? $l : [continue]} }]]
+    if {$nrun != [dict get $m mc_runs]} { puts "datasheet: Monte Carlo summary says [dict get $m mc_runs] runs, mc_runs.dat holds $nrun: stale summary"; incr errors }
+    append md "\nMonte Carlo (mismatch, $mcc, [dict get $m mc_runs] runs, fixed seeds [dict get $m mc_seed_first]..[dict get $m mc_seed_last]): f_u mean [eng [dict get $m fu_mean] Hz], sigma/mean [format %.2f [expr {100*[dict get $m fu_sigma_rel]}]] %, "
+    append md "yield within +/-[format %g [expr {100*[dict get $m mc_tol]}]] % of the no-mismatch [eng [dict get $m fu_nominal] Hz]: [format %.4g [dict get $m mc_yield]].\n"
+} else { append md "\nMonte Carlo: not run.\n" }
+# sign-off: the verdict lines of the good layout and of every planted fault
 append md "\n## Sign-off of the integ layout\n\n| step | verdict |\n|---|---|\n"
-foreach s {drc lvs ring pex} {
-    set f $run/integ/layout/good/$s.out
-    set v "not run"
-    if {[file exists $f]} { foreach l [split [slurp $f] \n] { if {[regexp {^(DRC|LVS|RING|PEX) } $l]} { set v $l } } }
-    append md "| $s | $v |\n"
-}
-append md "\nPlanted faults (each must be caught):\n\n| fault | verdict |\n|---|---|\n"
-foreach f [lsort [glob -nocomplain -directory $run/integ/layout -tails -type d *]] {
-    if {$f eq "good"} continue
-    set v ""
-    foreach s {drc lvs ring pex fault} {
-        set o $run/integ/layout/$f/$s.out
-        if {[file exists $o]} { foreach l [split [slurp $o] \n] { if {[regexp {^(DRC|LVS|RING|FAULT) } $l]} { append v "[string map [list $::root/ {}] $l]; " } } }
+foreach f [lsort [glob -nocomplain -directory $run/integ/layout/good *.out]] {
+    foreach l [split [slurp $f] \n] {
+        if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|AREA) } $l]} { append md "| [file rootname [file tail $f]] | [string map [list $::root/ {} | /] $l] |\n" }
     }
-    if {$v ne ""} { append md "| $f | [string trimright $v {; }] |\n" }
 }
-# plots
-set gp "set terminal pngcairo size 800,520 font ',10' noenhanced\n"
-if {[catch {exec gnuplot --version}]} { puts "datasheet: gnuplot missing (apt-get install gnuplot-nox)"; exit 1 }
-set bode {}
-foreach {lbl f} [list "schematic" $run/integ/integ_ac/tt_1v2/bode.dat "extracted layout" $run/integ_pex/integ_ac/tt_1v2/bode.dat] {
-    if {[file exists $f]} { lappend bode $lbl $f }
+append md "\nPlanted faults (each must be caught by the check named):\n\n| fault | verdict |\n|---|---|\n"
+foreach f [lsort [glob -nocomplain -directory $run/integ/layout -type d *]] {
+    if {![file exists $f/fault.out]} continue
+    set v [lmap l [split [string trim [slurp $f/fault.out]] \n] { string map [list $::root/ {} | /] $l }]
+    append md "| [file tail $f] | [join $v {; }] |\n"
 }
-if {[llength $bode]} {
-    set p "${gp}set output '$out/integ_bode.png'\nset multiplot layout 2,1 title 'integ, tt 1.2 V'\nset logscale x\nset grid\nset ylabel '|out/in| (dB)'\n"
-    set pl {}; foreach {l f} $bode { lappend pl "'$f' using 1:(20*log10(\$2)) with lines title '$l'" }
-    append p "plot [join $pl ,]\nset ylabel 'phase (deg)'\nset xlabel 'f (Hz)'\n"
-    set pl {}; foreach {l f} $bode { lappend pl "'$f' using 1:4 with lines title '$l'" }
-    append p "plot [join $pl ,]\nunset multiplot\n"
-    spit $run/plots/bode.gp $p; exec gnuplot $run/plots/bode.gp
-    append md "\n## Bode plot\n\n!\[integ Bode plot\](integ_bode.png)\n"
+if {$plots} {
+    if {[catch {exec gnuplot --version}]} { puts "datasheet: gnuplot missing (apt-get install gnuplot-nox)"; exit 1 }
+    set gp "set terminal pngcairo size 800,520 font ',10' noenhanced\n"
+    set bode {}
+    foreach {lbl f} [list "schematic" $run/integ/integ_ac/$::typ_corner/bode.dat "extracted layout" $run/integ_pex/integ_ac/$::typ_corner/bode.dat] {
+        if {[file exists $f]} { lappend bode $lbl $f }
+    }
+    if {[llength $bode]} {
+        set p "${gp}set output '$out/integ_bode.png'\nset multiplot layout 2,1 title 'integ, $::typ_corner'\nset logscale x\nset grid\nset ylabel '|out/in| (dB)'\n"
+        set pl {}; foreach {l f} $bode { lappend pl "'$f' using 1:(20*log10(\$2)) with lines title '$l'" }
+        append p "plot [join $pl ,]\nset ylabel 'phase (deg)'\nset xlabel 'f (Hz)'\n"
+        set pl {}; foreach {l f} $bode { lappend pl "'$f' using 1:4 with lines title '$l'" }
+        append p "plot [join $pl ,]\nunset multiplot\n"
+        spit $run/plots/bode.gp $p; exec gnuplot $run/plots/bode.gp
+        append md "\n## Bode plot\n\n!\[integ Bode plot\](integ_bode.png)\n"
+    }
+    set pl {}
+    foreach k $::all_corners {
+        set f $run/gm/gm_tune/$k/gm_tune.dat
+        if {[file exists $f]} { lappend pl "'$f' using (\$1*1e6):(\$2*1e6) with linespoints title '$k'" }
+    }
+    lappend pl "'$run/hand/hand_G.dat' using (\$1*1e6):(\$2*1e6) with lines dashtype 2 lw 2 title 'hand (EKV)'"
+    spit $run/plots/gm.gp "${gp}set output '$out/gm_tune.png'\nset grid\nset xlabel 'I0 (uA)'\nset ylabel 'G (uS)'\nset key left top\nplot [join $pl ,]\n"
+    exec gnuplot $run/plots/gm.gp
+    append md "\n## gm against bias\n\n!\[G against I0 at every corner run, with the hand model\](gm_tune.png)\n"
 }
-set pl {}
-foreach k $::all_corners {
-    set f $run/gm/gm_tune/$k/gm_tune.dat
-    if {[file exists $f]} { lappend pl "'$f' using (\$1*1e6):(\$2*1e6) with linespoints title '$k'" }
-}
-lappend pl "'$run/hand/hand_G.dat' using (\$1*1e6):(\$2*1e6) with lines dashtype 2 lw 2 title 'hand (EKV)'"
-spit $run/plots/gm.gp "${gp}set output '$out/gm_tune.png'\nset grid\nset xlabel 'I0 (uA)'\nset ylabel 'G (uS)'\nset key left top\nplot [join $pl ,]\n"
-exec gnuplot $run/plots/gm.gp
-append md "\n## gm against bias\n\n!\[G against I0 at every corner run, with the hand model\](gm_tune.png)\n"
 append md "\n## Unmet list (binding and issue rows not yet met)\n\n"
-foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] { if {$line ne ""} { append md "- [string map {\t { : }} $line]\n" } }
+foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
+    if {$line ne "" && [string index $line 0] ne "#"} { append md "- [string map {\t { : }} $line]\n" }
+}
 spit $out/integ_datasheet.md $md
-file copy -force $run/hand/hand_sizing.md $out/hand_sizing.md
-puts "datasheet: $out/integ_datasheet.md, integ_bode.png, gm_tune.png, hand_sizing.md"
+if {[file exists $run/hand/hand_sizing.md]} { file copy -force $run/hand/hand_sizing.md $out/hand_sizing.md }
+puts "datasheet: $out/integ_datasheet.md[expr {$plots ? ", integ_bode.png, gm_tune.png" : ""}], hand_sizing.md"
+exit [expr {$errors > 0}]

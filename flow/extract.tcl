@@ -11,9 +11,7 @@
 #   PINS="p1 p2 ..."     the pin list itself (wins over SCHEM). One of them is required.
 #   PORTFIX=0  take the GDS's ports on trust (the old behaviour; only for the planted fault)
 #   RES=1      also extract wire resistance (ext2sim + extresist, tolerance 10)
-#   OPCHECK=1  afterwards write op_check.spice (+ copy the kit .spiceinit) beside
-#              the output and run a quick ngspice .op with the kit .lib lines;
-#              prints v(out), v(iref), i(vdd) and the extra C on `out`.
+# Prints the extra parasitic C on `out`.
 set GDS integ.gds
 if {[info exists env(GDS)]} { set GDS $env(GDS) }
 set OUT integ_pex.spice
@@ -126,29 +124,4 @@ foreach line [split $txt "\n"] {
 }
 puts [format "extract: %d cap_cmim out-vss; extra parasitic C from out (and its RC sub-nodes) to other nets = %.2f fF" $ncap [expr {$cout * 1e15}]]
 
-if {[info exists env(OPCHECK)] && $env(OPCHECK) eq "1"} {
-    set dir [file dirname [file normalize $OUT]]
-    set lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-    file copy -force $lib/.spiceinit [file join $dir .spiceinit]
-    set deck [file join $dir op_check.spice]
-    set h [open $deck w]
-    puts $h "* quick .op of the extracted integ netlist (kit models)"
-    puts $h ".lib $lib/models/cornerMOSlv.lib mos_tt"
-    puts $h ".lib $lib/models/cornerCAP.lib cap_typ"
-    puts $h ".include [file normalize $OUT]"
-    puts $h "X1 vdd 0 vin vcm out iref integ"
-    puts $h "VDD vdd 0 1.2\nVIN vin 0 0.6\nVCM vcm 0 0.6\nIREF vdd iref 10u"
-    puts $h ".control\nop\nprint v(out) v(iref) i(VDD)\n.endc\n.end"
-    close $h
-    set env(PDK) ihp-sg13g2
-    set cwd [pwd]; cd $dir
-    set rc [catch {exec ngspice -b op_check.spice 2>@1} res]
-    cd $cwd
-    set okop 0
-    foreach line [split $res "\n"] {
-        if {[regexp {^(v\(out\)|v\(iref\)|i\(vdd\)) = } $line]} { puts "extract: op $line"; incr okop }
-        if {[regexp -nocase {error} $line]} { puts "extract: ngspice: $line" }
-    }
-    if {$okop < 3} { puts "extract: OP CHECK FAILED" } else { puts "extract: op check ok" }
-}
 quit -noprompt

@@ -4,11 +4,11 @@
 #   G = n_n*gm_n(I0) + gm_p(I0)
 # (the input NMOS diode's source follows V+ and its body does not, so node a moves n_n
 # times V+; the PMOS sits in its own well, body on source).
-# usage: tclsh flow/hand.tcl  -> run/hand/hand/tt_1v2/meas.txt and run/hand/hand_sizing.md
+# usage: tclsh flow/hand.tcl  -> run/hand/hand/<typical corner>/meas.txt and run/hand/hand_sizing.md
 source [file join [file dirname [info script]] common.tcl]
 set UT 0.025852
 set pi 3.141592653589793
-set dev [read_meas $::root/run/hand/devchar/tt_1v2/meas.txt]
+set dev [read_meas $::root/run/hand/devchar/$::typ_corner/meas.txt]
 dict with dev {}
 proc fit {glo gop ilo iop} {
     global UT
@@ -25,8 +25,17 @@ proc gm_ekv {i n ispec} { global UT; set ic [expr {$i/$ispec}]; return [expr {$i
 proc G_hand {i} { global n_n ispec_n n_p ispec_p; return [expr {$n_n*[gm_ekv $i $n_n $ispec_n] + [gm_ekv $i $n_p $ispec_p]}] }
 
 # --- bias: the filter budget picks I0 ---------------------------------------------------
-set f0 2.2e6;  set ftop 3.0e6
-set budget 200e-6; set cells 5         ;# largest rival (FDNR) has five transconductors
+# the targets are the table's: f0 the centre of the f0 row, the budget the supply-current row
+proc specrow {id} {
+    foreach l [split [slurp $::root/spec/spec.tsv] \n] {
+        set c [split $l \t]
+        if {[lindex $c 0] eq $id} { return [dict create lo [lindex $c 8] hi [lindex $c 9]] }
+    }
+    error "hand: spec/spec.tsv has no row $id"
+}
+set f0 [expr {([dict get [specrow A_f0] lo] + [dict get [specrow A_f0] hi]) / 2.0}]
+set budget [dict get [specrow A_idd] hi]
+set cells 5                            ;# largest rival (FDNR) has five transconductors
 set branches 6                         ;# reference, replica, core, M3/M4, output: 5, +1 for quiescent above I0
 set i0_max [expr {$budget/$cells/$branches}]
 set I0 [expr {round(0.75*$i0_max*2e6)/2e6}]   ;# 25% kept for the supply's corner spread; 0.5 uA steps
@@ -60,14 +69,14 @@ set C1_for_L [expr {$L*$G*$G}]
 set m ""
 append m "fu_hand $fu_hand\nG_hand $G\nI0_hand $I0\nC_need $C_need\nC_drawn $drawn\nn_units_hand $n_units\nn_units_drawn $ndrawn\n"
 append m "n_n $n_n\nn_p $n_p\nispec_n $ispec_n\nispec_p $ispec_p\npaper_f0 $f0p\npaper_Q $Qp\npaper_L $Lp\n"
-spit $::root/run/hand/hand/tt_1v2/meas.txt $m
+spit $::hand_meas $m
 
 set r "# Hand sizing (made by flow/hand.tcl from run/hand/devchar)\n\n"
 append r "## Device model (EKV, fitted at tt, 1.2 V)\n\n| | n | Ispec (W/L as drawn) |\n|---|---|---|\n"
 append r [format "| NMOS 24u/0.5u, Vsb = VDD/2 | %.3f | %.2f uA |\n" $n_n [expr {$ispec_n*1e6}]]
 append r [format "| PMOS 64u/0.5u, body on source | %.3f | %.2f uA |\n\n" $n_p [expr {$ispec_p*1e6}]]
 append r "## Bias from the budget\n\n"
-append r [format "200 uA over %d cells, %d branches of I0 each: I0 <= %.2f uA; with 25%% kept for the corner spread of the supply, **I0 = %.1f uA**.\n\n" $cells $branches [expr {$i0_max*1e6}] [expr {$I0*1e6}]]
+append r [format "%.0f uA over %d cells, %d branches of I0 each: I0 <= %.2f uA; with 25%% kept for the corner spread of the supply, **I0 = %.1f uA**.\n\n" [expr {$budget*1e6}] $cells $branches [expr {$i0_max*1e6}] [expr {$I0*1e6}]]
 append r [format "G = n_n gm_n + gm_p = %.1f uS at I0.\n\n" [expr {$G*1e6}]]
 append r "## Integrator cap\n\n"
 append r [format "C = G/(2 pi 2.2 MHz) = %.2f pF; unit cap_cmim %gu x %gu = %.4f pF (area and perimeter terms of the kit model) -> %d units.\n" [expr {$C_need*1e12}] $wu $lu [expr {$c_unit*1e12}] $n_units]

@@ -25,7 +25,7 @@ set pexnet $dir/integ_pex.spice
 set post [dict create roundtrip roundtrip roundtrip_trust roundtrip pin_order ""]
 proc run {args} {
     # stream the tool's verdict lines; keep the full output in the folder
-    set rc [catch {exec {*}$args 2>@1} out]
+    set rc [catch {exec {*}$args < /dev/null 2>@1} out]
     return [list $rc $out]
 }
 proc build {} {
@@ -35,8 +35,16 @@ proc build {} {
     set ::env(OUT) $gds
     set ::env(FAULT) [expr {$variant eq "good" || [dict exists $::post $variant] ? "" : $variant}]
     set t0 [clock milliseconds]
-    lassign [run magic -dnull -noconsole -rcfile $magicrc $::root/blocks/integ/integ_layout.tcl] rc out
+    # LAYOUT_SCRIPT: another generator (the bad-input case feeds a broken one)
+    set script $::root/blocks/integ/integ_layout.tcl
+    if {[info exists ::env(LAYOUT_SCRIPT)] && $::env(LAYOUT_SCRIPT) ne ""} { set script [file normalize $::env(LAYOUT_SCRIPT)] }
+    lassign [run magic -dnull -noconsole -rcfile $magicrc $script] rc out
     spit $dir/magic_build.log $out
+    # Magic reports a Tcl error in its script and still exits 0
+    if {[regexp -line {^Error parsing .*$} $out err]} {
+        file delete -force $gds
+        puts "BUILD $variant: Magic script error: $err (see run/integ/layout/$variant/magic_build.log)"; exit 1
+    }
     if {![file exists $gds]} { puts "BUILD $variant: no GDS (see run/integ/layout/$variant/magic_build.log)"; exit 1 }
     if {[dict exists $::post $variant] && [dict get $::post $variant] eq "roundtrip"} {
         # read and write once with klayout.db: same shapes, KLayout's element order
@@ -66,6 +74,7 @@ proc pex {} {
     set t0 [clock milliseconds]
     lassign [run magic -dnull -noconsole -rcfile $magicrc $::root/flow/extract.tcl] rc out
     set dt [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
+    if {[regexp -line {^Error parsing .*$} $out err]} { file delete -force $pexnet; return [list 1 "$out\nPEX $variant: Magic script error: $err"] }
     if {![file exists $pexnet]} { return [list 1 "$out\nPEX $variant: no integ_pex.spice"] }
     append out "\nPEX $variant: integ_pex.spice ($dt s)"
     # the pin assertion is part of the extraction: a bench instantiates the DUT by position

@@ -7,7 +7,7 @@ set repo [file dirname $here]
 set cases [file join $here cases badinput]
 proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 
-# path -> "mtime size" of every file and folder under run/ (run/home excluded: tools' scratch)
+# path -> "mtime size" of every file under run/, "dir" for a folder (run/home excluded: tools' scratch)
 proc snapshot {} {
     set out {}
     set todo [list [file join $::repo run]]
@@ -16,8 +16,8 @@ proc snapshot {} {
         foreach p [glob -nocomplain -directory $d *] {
             if {[file tail $p] eq "home" && $d eq [file join $::repo run]} continue
             file lstat $p st
-            dict set out $p "$st(mtime) $st(size)"
-            if {$st(type) eq "directory"} { lappend todo $p }
+            # a folder counts by being there (its mtime moves when the case's own folder comes and goes)
+            if {$st(type) eq "directory"} { dict set out $p dir; lappend todo $p } else { dict set out $p "$st(mtime) $st(size)" }
         }
     }
     return $out
