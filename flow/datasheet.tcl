@@ -74,19 +74,19 @@ if {[file exists $mcf]} {
 }
 # sign-off
 append md "\n## Sign-off of the integ layout\n\n| step | verdict |\n|---|---|\n"
-foreach s {drc lvs ring pex} {
+foreach s {drc lvs ring conn pex} {
     set f $run/integ/layout/good/$s.out
     set v "not run"
-    if {[file exists $f]} { foreach l [split [slurp $f] \n] { if {[regexp {^(DRC|LVS|RING|PEX) } $l]} { set v $l } } }
+    if {[file exists $f]} { foreach l [split [slurp $f] \n] { if {[regexp {^(DRC|LVS|RING|CONN|PEX) } $l]} { set v $l } } }
     append md "| $s | $v |\n"
 }
 append md "\nPlanted faults (each must be caught):\n\n| fault | verdict |\n|---|---|\n"
 foreach f [lsort [glob -nocomplain -directory $run/integ/layout -tails -type d *]] {
     if {$f eq "good"} continue
     set v ""
-    foreach s {drc lvs ring pex fault} {
+    foreach s {drc lvs ring conn pex fault} {
         set o $run/integ/layout/$f/$s.out
-        if {[file exists $o]} { foreach l [split [slurp $o] \n] { if {[regexp {^(DRC|LVS|RING|FAULT) } $l]} { append v "[string map [list $::root/ {}] $l]; " } } }
+        if {[file exists $o]} { foreach l [split [slurp $o] \n] { if {[regexp {^(DRC|LVS|RING|CONN|FAULT) } $l]} { append v "[string map [list $::root/ {}] $l]; " } } }
     }
     if {$v ne ""} { append md "| $f | [string trimright $v {; }] |\n" }
 }

@@ -1,11 +1,13 @@
 # A planted fault must be caught by its check, else this fails.
-# usage: tclsh flow/fault.tcl FAULT STEP ?also-clean STEP?
+# usage: tclsh flow/fault.tcl FAULT STEP ?STEP that must still pass ...?
 #   e.g. fault.tcl spacing drc;  fault.tcl ring_gap ring drc  (the gap must pass DRC: the
-#   kit deck does not see it, which is why the ring check exists)
+#   kit deck does not see it, which is why the ring check exists);
+#   fault.tcl vss_via_cut conn drc lvs (substrate-joined: only the metal-only check sees it)
 # cap_quarter is also extracted and re-simulated: the checker must then fail f_u at tt.
 source [file join [file dirname [info script]] common.tcl]
 kit_check
-lassign $argv fault step clean
+lassign $argv fault step
+set clean [lrange $argv 2 end]
 # every verdict line also goes to run/integ/layout/FAULT/fault.out (the datasheet reads it)
 rename puts _puts
 proc puts {args} {
@@ -17,7 +19,7 @@ set rc [catch {exec tclsh $::root/flow/layout.tcl $fault build $step 2>@1} out]
 puts $out
 if {!$rc} { puts "FAULT $fault: NOT CAUGHT by $step"; exit 1 }
 if {$clean ne ""} {
-    set rc2 [catch {exec tclsh $::root/flow/layout.tcl $fault $clean 2>@1} out2]
+    set rc2 [catch {exec tclsh $::root/flow/layout.tcl $fault {*}$clean 2>@1} out2]
     puts $out2
     if {$rc2} { puts "FAULT $fault: expected to pass $clean"; exit 1 }
 }

@@ -1,7 +1,8 @@
 # Build one layout variant of integ in its own clean run folder and run one sign-off check.
 # usage: tclsh flow/layout.tcl VARIANT ?STEP ...?
-#   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap
-#   STEP    build drc lvs ring pex area (build runs first, also when the GDS is missing)
+#   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap |
+#           island | ring_tie_cut | vss_via_cut | vdd_via_cut | finger_split
+#   STEP    build drc lvs ring conn pex area (build runs first, also when the GDS is missing)
 # Each step prints its verdict line; the exit code is that of the first failing step.
 source [file join [file dirname [info script]] common.tcl]
 set kit [kit_check]
@@ -35,6 +36,7 @@ foreach s $steps {
         drc  { lassign [run tclsh $::root/flow/drc.tcl $gds $variant] rc out }
         lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
         ring { lassign [run [klayout_python] $::root/flow/ringcheck.py $gds $variant] rc out }
+        conn { lassign [run [klayout_python] $::root/flow/conncheck.py $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
         pex  {
             cd $dir
             # R and C: extresist on top of the C and coupling-C extraction
@@ -52,7 +54,12 @@ foreach s $steps {
     }
     spit $dir/$s.out $out
     # echo only the verdict lines
-    foreach l [split $out \n] { if {[regexp {^(DRC|LVS|RING|PEX|AREA|nokit)} $l]} { puts $l } }
+    set nl 0
+    foreach l [split $out \n] {
+        if {[regexp {^(DRC|LVS|RING|CONN|PEX|AREA|nokit)} $l]} { puts $l }
+        # conn: its first reasons too (the rest stay in conn.out)
+        if {$s eq "conn" && [string match "  *" $l] && [incr nl] <= 8} { puts $l }
+    }
     if {$rc && !$first} { set first $rc }
 }
 exit $first

@@ -3,7 +3,14 @@
 #   OUT=<path>/integ.gds FAULT=<fault|empty> \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         <repo>/blocks/integ/integ_layout.tcl
-# FAULT: "" (good), cap_quarter, half_width, out_open, spacing, ring_removed, ring_gap
+# FAULT: "" (good), cap_quarter, half_width, out_open, spacing, ring_removed, ring_gap,
+#        island, ring_tie_cut, vss_via_cut, vdd_via_cut, finger_split
+#   half_width   M3A fingers 2 um, fully wired (LVS must fail on W only, not on nets)
+#   island       floating Metal3 strip over row B's `out` track (touches nothing)
+#   ring_tie_cut via1 of the ring-to-vss-spine jog left out (ring reaches vss only via substrate)
+#   vss_via_cut  via2 of row A's vss track to the vss spine left out (taps/sources via substrate only)
+#   vdd_via_cut  via2 of row D's vdd track to the vdd spine left out
+#   finger_split M1A drawn 2 fingers, M1B 4 (same total W of M1A||M1B, so LVS matches)
 #
 # Structure (all dimensions in um):
 #   - p-tap guard ring (vss) around everything
@@ -21,7 +28,7 @@ set FAULT ""
 if {[info exists env(FAULT)]} { set FAULT $env(FAULT) }
 set OUT "integ.gds"
 if {[info exists env(OUT)]} { set OUT $env(OUT) }
-set known {"" cap_quarter half_width out_open spacing ring_removed ring_gap}
+set known {"" cap_quarter half_width out_open spacing ring_removed ring_gap island ring_tie_cut vss_via_cut vdd_via_cut finger_split}
 if {[lsearch -exact $known $FAULT] < 0} {
     puts stderr "integ_layout: unknown FAULT '$FAULT'"
     quit -noprompt
@@ -99,7 +106,8 @@ proc place_dev {name type l nf wf x0 oyc} {
 # Build one row. Returns the y of the row top (after gate channel).
 # ybot = bottom of the S/D channel.
 proc build_row {items ybot rtype} {
-    global WF TRP TRW GAP WELLGAP TAPW SPX XROW FAULT w_m3a
+    global WF TRP TRW GAP WELLGAP TAPW SPX XROW FAULT w_m3a ROWI TRK
+    incr ROWI
     # ---- pass 1: nets used in S/D channel and gate channel
     set sdnets {}; set gnets {}
     foreach it $items {
@@ -150,7 +158,7 @@ proc build_row {items ybot rtype} {
             pnt m1 [expr {$cx - 0.18}] $m1lo [expr {$cx + 0.18}] [expr {$dhi - 0.07}]
             pnt $dt $x $dlo [expr {$x + $TAPW}] $dhi
             pnt $ct [expr {$cx - 0.15}] [expr {$dlo + 0.15}] [expr {$cx + 0.15}] [expr {$dhi - 0.15}]
-            lappend sdx [list $n $cx]
+            lappend sdx [list $n $cx $WF]
             set x [expr {$x + $TAPW + $GAP}]
             continue
         }
@@ -163,9 +171,9 @@ proc build_row {items ybot rtype} {
         for {set c 0} {$c <= $nf} {incr c} {
             set xc [expr {$cx + ($c - $nf / 2.0) * $p}]
             if {$c % 2 == 0} { set n $s } else { set n $d }
-            lappend sdx [list $n $xc]
+            lappend sdx [list $n $xc $wf]
         }
-        lappend gx [list $g $cx]
+        lappend gx [list $g $cx $wf]
         set x [expr {$x + $bw + $GAP}]
     }
     if {$wnet ne ""} { lappend wells [list $wnet $wx0 [expr {$x - $GAP + 0.4}]] }
@@ -178,25 +186,29 @@ proc build_row {items ybot rtype} {
     }
 
     # ---- S/D stubs and tracks
-    set yfull [expr {$oy - $WF / 2.0 - 0.025}]
     foreach t $sdx {
-        lassign $t n xc
-        set wf $WF
+        # stub reaches this device's own finger metal (narrow fingers included)
+        lassign $t n xc wf
+        set yfull [expr {$oy - $wf / 2.0 - 0.025}]
         set ty $TY($n)
         pnt m1 [expr {$xc - 0.13}] [expr {$ty - 0.15}] [expr {$xc + 0.13}] [expr {$yfull + 0.2}]
         via via1 $xc $ty
         if {![info exists XMAX($n)] || $xc > $XMAX($n)} { set XMAX($n) $xc }
     }
     foreach t $gx {
-        lassign $t n xc
+        lassign $t n xc wf
         set ty $GY($n)
-        pnt m1 [expr {$xc - 0.13}] [expr {$oy + $WF / 2.0 + 0.045}] [expr {$xc + 0.13}] [expr {$ty + 0.15}]
+        pnt m1 [expr {$xc - 0.13}] [expr {$oy + $wf / 2.0 + 0.045}] [expr {$xc + 0.13}] [expr {$ty + 0.15}]
         via via1 $xc $ty
         if {![info exists GXMAX($n)] || $xc > $GXMAX($n)} { set GXMAX($n) $xc }
     }
     foreach n $sdnets {
         set ty $TY($n)
         pnt m2 [expr {$SPX($n) - 0.2}] [expr {$ty - $TRW / 2.0}] [expr {$XMAX($n) + 0.2}] [expr {$ty + $TRW / 2.0}]
+        set TRK($n,$ROWI) [list $SPX($n) $XMAX($n) $ty]
+        # planted: the row's only via to its supply spine left out
+        if {($FAULT eq "vss_via_cut" && $n eq "vss" && $ROWI == 0) ||
+            ($FAULT eq "vdd_via_cut" && $n eq "vdd" && $ROWI == 3)} { continue }
         via via2 $SPX($n) $ty
         spine_touch $n $ty
     }
@@ -312,6 +324,11 @@ lappend rows p {
     {dev MB3_1 p 2 12 a pb vdd} {tap vdd} {dev MB3_2 p 2 12 a pb vdd} {tap vdd}
 }
 
+if {$FAULT eq "finger_split"} {
+    # M1A 2 fingers, M1B 4: same 24 um for the pair, so LVS (which merges them) matches
+    set rows [string map {{dev M1A n 0.5 3} {dev M1A n 0.5 2} {dev M1B n 0.5 3} {dev M1B n 0.5 4}} $rows]
+}
+set ROWI -1
 set y [expr {$tbar1 + 2.0}]
 set xmax [expr {$XROW + $cbw}]
 foreach {rt items} $rows {
@@ -320,6 +337,11 @@ foreach {rt items} $rows {
     set y [expr {$ytop + 1.5}]
 }
 set ytopall [expr {$y - 1.5}]
+if {$FAULT eq "island"} {
+    # floating Metal3 strip over row B's out track (no vias): couples to out only
+    lassign $TRK(out,1) tx0 tx1 ty
+    pnt m3 [expr {$tx1 - 6.0}] [expr {$ty - 0.15}] [expr {$tx1 - 1.0}] [expr {$ty + 0.15}]
+}
 
 # ------------------------------------------------------------ guard ring (p-tap, vss)
 set RW 0.8
@@ -347,7 +369,8 @@ if {$FAULT ne "ring_removed"} {
 # vss spine lands on the ring (bottom side): via1 on ring, m2 jog, via2 on spine
 set xv $SPX(vss)
 pnt m2 [expr {$xv - 0.2}] 0.25 [expr {$xv + 0.2}] 1.55
-via via1 $xv 0.4
+# ring_tie_cut: the via1 on the ring left out (the ring's only metal tie to vss)
+if {$FAULT ne "ring_tie_cut"} { via via1 $xv 0.4 }
 via via2 $xv 1.3
 spine_touch vss 1.3
 

@@ -22,7 +22,8 @@ one thread. `make help` lists the other targets (`mc`, `sim`, `signoff`, `pex`, 
 What they print:
 - one line per bench (`bench integ/integ_ac/tt_1v2: 5 figures in 0.2 s`) and Monte Carlo
   progress and yield;
-- `DRC good: 0 violations`, `LVS good: match`, `RING good: ok`, `PEX good: ...`;
+- `DRC good: 0 violations`, `LVS good: match`, `RING good: ok`, `CONN good: ok ...` (metal-only
+  supply and finger check), `PEX good: ...`;
 - one `FAULT <name>: caught by <check>` line per planted fault;
 - the checker's table per corner (measured, limit, brief's figure, verdict), then the
   `UNMET (N rows)` list, then `check: N passed, M failed`.
@@ -48,6 +49,6 @@ A machine without the kit prints `nokit` and fails.
     blocks/integ/       integ.sch, integ.sym, integ_layout.tcl (Magic), README
     bench/              ngspice decks with their control scripts, one per bench kind
     flow/               tclsh: netlist, bench, hand, mc, layout, drc, lvs, extract, fault,
-                        check, datasheet; ringcheck.py (KLayout Python)
+                        check, datasheet; ringcheck.py, conncheck.py (KLayout Python)
     tests/              check_selftest.tcl and its cases in tests/cases/
     docs/               integ datasheet with plots, hand sizing

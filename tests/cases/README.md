@@ -4,17 +4,26 @@
 
 Each variant is built in its own clean folder `run/integ/layout/<variant>/` with
 `OUT=<that folder>/integ.gds FAULT=<fault>`; the empty FAULT is the good layout
-(DRC 0, LVS match, RING ok). Each fault must be caught by the named check and
-only by that check (the others still pass):
+(DRC 0, LVS match, RING ok, CONN ok). Each fault must be caught by the named check;
+"passes" lists the checks that do not see it (measured, `flow/layout.tcl V drc lvs ring conn`):
 
-| FAULT          | what is planted                                                                 | caught by            | expected |
-|----------------|----------------------------------------------------------------------------------|----------------------|----------|
-| `cap_quarter`  | all 16 cap_cmim units drawn 15u x 15u (a quarter of the area) instead of 30u x 30u | flow/lvs.tcl         | `LVS cap_quarter: MISMATCH` (cap w/l, A/P differ) |
-| `half_width`   | M3A drawn with 2 um fingers (w = 6u instead of 12u)                               | flow/lvs.tcl         | `LVS half_width: MISMATCH` (W differs) |
-| `out_open`     | TopMetal1 strap from the `out` spine to the cap array top plates cut (2 um gap)   | flow/lvs.tcl         | `LVS out_open: MISMATCH` (caps on a floating net) |
-| `spacing`      | Metal2 bump on a track, 0.10 um from the next track of another net (M2.b 0.21)     | flow/drc.tcl         | `DRC spacing: 1 violations` (M2.b) |
-| `ring_removed` | p-tap guard ring not drawn                                                        | flow/ringcheck.py    | `RING ring_removed: FAIL ring missing` |
-| `ring_gap`     | 3 um gap cut in the top side of the guard ring (Activ, pSD, Cont, Metal1), DRC clean | flow/ringcheck.py | `RING ring_gap: FAIL ring open`; DRC stays 0 |
+| FAULT          | what is planted                                                                 | caught by            | passes | expected |
+|----------------|----------------------------------------------------------------------------------|----------------------|--------|----------|
+| `cap_quarter`  | all 16 cap_cmim units drawn 15u x 15u (a quarter of the area) instead of 30u x 30u | flow/lvs.tcl (+ re-simulated f_u) | drc ring conn | `LVS cap_quarter: MISMATCH` (cap w/l, A/P differ) |
+| `half_width`   | M3A drawn with 2 um fingers (w = 6u instead of 12u), S/D and gate stubs reach the narrow fingers | flow/lvs.tcl, flow/conncheck.py | drc ring | `LVS half_width: MISMATCH`, only device line `MatchWithWarning ... (L=0.5,W=18) \| ... 1.M3A (L=0.5,W=24)` (nets a/d3/vcm/vss are paired by name but flagged Mismatch because that device is; against a netlist with M3A w=6u it matches); `finger M3A: schematic ng=3 wf=4u l=0.5u, layout 3 gates wf=2u` |
+| `out_open`     | TopMetal1 strap from the `out` spine to the cap array top plates cut (2 um gap)   | flow/lvs.tcl, flow/conncheck.py | drc ring | `LVS out_open: MISMATCH` (caps on a floating net); `island: floating metal (tm1)` |
+| `spacing`      | Metal2 bump on a track, 0.10 um from the next track of another net (M2.b 0.21)     | flow/drc.tcl         | lvs ring conn | `DRC spacing: 1 violations` (M2.b) |
+| `ring_removed` | p-tap guard ring not drawn                                                        | flow/ringcheck.py    | drc lvs conn | `RING ring_removed: FAIL ring missing` |
+| `ring_gap`     | 3 um gap cut in the top side of the guard ring (Activ, pSD, Cont, Metal1), DRC clean | flow/ringcheck.py | drc lvs conn | `RING ring_gap: FAIL ring open`; DRC stays 0 |
+| `island`       | floating Metal3 strip 5 x 0.3 um over row B's `out` Metal2 track, no via        | flow/conncheck.py    | drc lvs ring | `island: floating metal (m3) 5.00 x 0.30 um`; the extracted netlist is singular (ngspice `singular matrix: check node x1.m3_...#`, gmin and source stepping fail, bogus op, exit 0) |
+| `ring_tie_cut` | via1 of the ring-to-vss-spine jog left out: the ring's only metal tie to vss     | flow/conncheck.py    | drc lvs ring | `supply: p-tap at (72.20,98.36) um (size 144.4 x 196.7) on an unlabelled metal net`; LVS and Magic extraction join it through the substrate |
+| `vss_via_cut`  | via2 of row A's vss track to the vss spine left out (MB0/MB1/MB4 sources, row A taps reach vss only through the substrate) | flow/conncheck.py | drc lvs ring | `supply/net: NMOS S/D ... of MB0 ... on an unlabelled metal net (schematic: vss)`, p-taps of row A likewise |
+| `vdd_via_cut`  | via2 of row D's vdd track to the vdd spine left out (M5/M6 sources, row D n-taps) | flow/lvs.tcl, flow/conncheck.py | drc ring | `LVS vdd_via_cut: MISMATCH` (n-wells are not joined, so the row's vdd is a net of its own); `supply/net: PMOS S/D ...` |
+| `finger_split` | M1A drawn with 2 fingers, M1B with 4 (4 um each; 24 um for the pair as in the schematic) | flow/conncheck.py | drc lvs ring | `finger M1A: schematic ng=3 wf=4u l=0.5u, layout 2 gates wf=4u`, `finger M1B: ... layout 4 gates` (LVS merges parallel devices and ignores ng) |
+
+Schematic-side fault of the finger check: netlist a staged copy of `cells/gm/gm.sch` with
+M1A `ng=2` (`tclsh flow/netlist.tcl OUT SRC`) and run conncheck of the good GDS against it:
+`finger M1A: schematic ng=2 wf=6u l=0.5u, layout 3 gates wf=4u l=0.5u` (LVS still matches).
 
 LVS reference: `blocks/integ/integ_ref.spice`, whose dummies have the gate on the
 opposite rail (MDN*: gate vdd, MDP*: gate vss): the kit's KLayout extractor drops a
