@@ -1,12 +1,13 @@
 # Build one layout variant of integ in its own clean run folder and run one sign-off check.
 # usage: tclsh flow/layout.tcl VARIANT ?STEP ...?
-#   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap
+#   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap |
+#           island | ring_tie_cut | vss_via_cut | vdd_via_cut | finger_split
 #           roundtrip        the good layout, its GDS read and written once by KLayout (which
 #                            reorders elements): the extraction's pins must still be right
 #           pin_order        planted fault: the good layout extracted with a permuted pin list
 #           roundtrip_trust  planted fault: the round-tripped GDS extracted with the port fix
 #                            off (PORTFIX=0, the old behaviour): internal labels become pins
-#   STEP    build drc lvs ring pex pins netgen area (build runs first, also when the GDS is missing)
+#   STEP    build drc lvs ring conn pex pins netgen area (build runs first, also when the GDS is missing)
 #           pex     R+C extraction, pins from the schematic LVS netlist; also asserts the pins
 #           pins    extracted .subckt pins == schematic pins, in order   (PINS ... line)
 #           netgen  netgen LVS of the re-simulated (R+C) netlist          (NETGEN ... line)
@@ -97,6 +98,7 @@ foreach s $steps {
         drc  { lassign [run tclsh $::root/flow/drc.tcl $gds $variant] rc out }
         lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
         ring { lassign [run [klayout_python] $::root/flow/ringcheck.py $gds $variant] rc out }
+        conn { lassign [run [klayout_python] $::root/flow/conncheck.py $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
         pex    { lassign [pex] rc out }
         pins   { pex_fresh; lassign [run tclsh $::root/flow/pinorder.tcl $pexnet $schem $variant] rc out }
         netgen { pex_fresh; lassign [run tclsh $::root/flow/lvs_netgen.tcl $pexnet $schem $variant $dir/netgen] rc out }
@@ -110,7 +112,12 @@ foreach s $steps {
     }
     spit $dir/$s.out $out
     # echo only the verdict lines
-    foreach l [split $out \n] { if {[regexp {^(DRC|LVS|RING|PEX|PINS|NETGEN|AREA|nokit)} $l]} { puts $l } }
+    set nl 0
+    foreach l [split $out \n] {
+        if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|AREA|nokit)} $l]} { puts $l }
+        # conn: its first reasons too (the rest stay in conn.out)
+        if {$s eq "conn" && [string match "  *" $l] && [incr nl] <= 8} { puts $l }
+    }
     if {$rc && !$first} { set first $rc }
 }
 exit $first
