@@ -1,50 +1,52 @@
-# A planted fault must be caught by its check, else this fails.
-# usage: tclsh flow/fault.tcl FAULT STEP ?STEP that must still pass ...?
-#   e.g. fault.tcl spacing drc;  fault.tcl ring_gap ring drc  (the gap must pass DRC: the
-#   kit deck does not see it, which is why the ring check exists);
-#   fault.tcl vss_via_cut conn drc lvs (substrate-joined: only the metal-only check sees it)
-# cap_quarter is also extracted and re-simulated: the checker must then fail f_u at tt.
+# A planted fault must be caught by the checks named for it, and for the reason it was planted.
+# usage: tclsh flow/fault.tcl FAULT      (one row of tests/cases/faults.tsv)
+#        tclsh flow/fault.tcl -list      (the faults, for the Makefile)
+# Builds the variant in run/integ/layout/FAULT/, runs every check of caught_by (each must fail)
+# and of must_pass (each must pass: the checks that cannot see the fault), then looks for each
+# expect regex in their output. Verdict lines go to run/integ/layout/FAULT/fault.out too.
 source [file join [file dirname [info script]] common.tcl]
+set table $::root/tests/cases/faults.tsv
+if {[catch {spectab::read $table {fault caught_by must_pass expect what}} rows]} { puts "fault: $rows"; exit 2 }
+set faults {}
+foreach r $rows { dict set faults [dict get [lindex $r 1] fault] [lindex $r 1] }
+if {[lindex $argv 0] eq "-list"} { puts [dict keys $faults]; exit 0 }
 kit_check
-lassign $argv fault step
-set clean [lrange $argv 2 end]
-# every verdict line also goes to run/integ/layout/FAULT/fault.out (the datasheet reads it)
-rename puts _puts
-proc puts {args} {
-    _puts {*}$args
-    set msg [lindex $args end]
-    if {[llength $args] == 1 && [regexp {^FAULT } $msg]} { set h [open $::root/run/integ/layout/$::fault/fault.out a]; _puts $h $msg; close $h }
+set fault [lindex $argv 0]
+if {![dict exists $faults $fault]} { puts "fault: '$fault' is not a row of tests/cases/faults.tsv"; exit 2 }
+dict with faults $fault {}
+if {$must_pass eq "-"} { set must_pass {} }
+set dir $::root/run/integ/layout/$fault
+proc layout {args} {
+    set rc [catch {exec tclsh $::root/flow/layout.tcl $::fault {*}$args < /dev/null 2>@1} out]
+    return [list $rc $out]
 }
-set rc [catch {exec tclsh $::root/flow/layout.tcl $fault build $step 2>@1} out]
+set verdicts {}
+proc say {msg} { puts $msg; lappend ::verdicts $msg }
+
+lassign [layout build] rc out
 puts $out
-if {!$rc} { puts "FAULT $fault: NOT CAUGHT by $step"; exit 1 }
-if {$clean ne ""} {
-    set rc2 [catch {exec tclsh $::root/flow/layout.tcl $fault {*}$clean 2>@1} out2]
-    puts $out2
-    if {$rc2} { puts "FAULT $fault: expected to pass $clean"; exit 1 }
+if {$rc} { say "FAULT $fault: build failed"; spit $dir/fault.out [join $::verdicts \n]\n; exit 1 }
+set all ""
+set missed {}; set blind {}
+foreach s $caught_by {
+    lassign [layout $s] rc out
+    puts $out
+    append all $out\n [expr {[file exists $dir/$s.out] ? [slurp $dir/$s.out] : ""}] \n
+    if {!$rc} { lappend missed $s }
 }
-if {$fault eq "cap_quarter"} {
-    # the extracted faulty block, re-simulated at tt, held against the f_u row
-    set dir $::root/run/integ/layout/$fault
-    if {[catch {exec tclsh $::root/flow/layout.tcl $fault pex 2>@1} o]} { puts $o; puts "FAULT $fault: extraction failed"; exit 1 }
-    if {[catch {exec tclsh $::root/flow/bench.tcl fault_cap_quarter integ_ac tt_1v2 -dut $dir/integ_pex.spice 2>@1} o]} { puts $o; exit 1 }
-    set tree $::root/run/fault_check
-    file delete -force $tree
-    file mkdir $tree/hand/hand/tt_1v2 $tree/integ_pex/integ_ac/tt_1v2
-    file copy $::root/run/hand/hand/tt_1v2/meas.txt $tree/hand/hand/tt_1v2/
-    file copy $::root/run/fault_cap_quarter/integ_ac/tt_1v2/meas.txt $tree/integ_pex/integ_ac/tt_1v2/
-    # only the f_u row of the extracted block is asked here
-    set spec {}
-    foreach l [split [slurp $::root/spec/spec.tsv] \n] {
-        if {[regexp {^id\t} $l] || [regexp {^pex_fu_tt\t} $l]} { lappend spec $l }
-    }
-    spit $tree/spec.tsv [join $spec \n]\n
-    spit $tree/unmet.tsv "id\tnote\n"
-    set crc [catch {exec tclsh $::root/flow/check.tcl -root $tree -spec $tree/spec.tsv -unmet $tree/unmet.tsv -corners tt_1v2} cout]
-    set fu [dict get [read_meas $tree/integ_pex/integ_ac/tt_1v2/meas.txt] fu]
-    set hand [dict get [read_meas $tree/hand/hand/tt_1v2/meas.txt] fu_hand]
-    puts [format "FAULT cap_quarter: extracted f_u = %.3g Hz, %.2f x the hand value" $fu [expr {$fu/$hand}]]
-    if {!$crc} { puts $cout; puts "FAULT $fault: the checker did NOT catch f_u"; exit 1 }
-    puts "FAULT $fault: checker fails pex_fu_tt (caught)"
+foreach s $must_pass {
+    lassign [layout $s] rc out
+    puts $out
+    if {$rc} { lappend blind $s }
 }
-puts "FAULT $fault: caught by $step"
+set nomatch {}
+foreach e [split [string map {" && " \x01} $expect] \x01] {
+    if {![regexp -- $e $all]} { lappend nomatch $e }
+}
+set ok [expr {![llength $missed] && ![llength $blind] && ![llength $nomatch]}]
+if {[llength $missed]} { say "FAULT $fault: NOT CAUGHT by [join $missed {, }]" }
+if {[llength $blind]}  { say "FAULT $fault: expected to pass [join $blind {, }] (which cannot see it), but it failed" }
+if {[llength $nomatch]} { say "FAULT $fault: caught, but not for the planted reason: no '[join $nomatch {', '}]' in the output" }
+if {$ok} { say "FAULT $fault: caught by [join $caught_by {, }][expr {[llength $must_pass] ? " (still passes [join $must_pass {, }])" : ""}]" }
+spit $dir/fault.out [join $::verdicts \n]\n
+exit [expr {!$ok}]

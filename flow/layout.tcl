@@ -2,15 +2,17 @@
 # usage: tclsh flow/layout.tcl VARIANT ?STEP ...?
 #   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap |
 #           island | ring_tie_cut | vss_via_cut | vdd_via_cut | finger_split
+#           ng_change        the good layout against the schematic with M1A ng=2 (same w)
 #           roundtrip        the good layout, its GDS read and written once by KLayout (which
 #                            reorders elements): the extraction's pins must still be right
 #           pin_order        planted fault: the good layout extracted with a permuted pin list
 #           roundtrip_trust  planted fault: the round-tripped GDS extracted with the port fix
 #                            off (PORTFIX=0, the old behaviour): internal labels become pins
-#   STEP    build drc lvs ring conn pex pins netgen area (build runs first, also when the GDS is missing)
+#   STEP    build drc lvs ring conn pex pins netgen sim area (build runs first, also when the GDS is missing)
 #           pex     R+C extraction, pins from the schematic LVS netlist; also asserts the pins
 #           pins    extracted .subckt pins == schematic pins, in order   (PINS ... line)
 #           netgen  netgen LVS of the re-simulated (R+C) netlist          (NETGEN ... line)
+#           sim     the extracted netlist re-simulated at the typical corner, its rows checked (SIM)
 #           pins and netgen extract first when integ_pex.spice is missing or older than the GDS
 # Each step prints its verdict line; the exit code is that of the first failing step.
 source [file join [file dirname [info script]] common.tcl]
@@ -21,9 +23,11 @@ set dir $::root/run/integ/layout/$variant
 set gds $dir/integ.gds
 set magicrc $kit/libs.tech/magic/ihp-sg13g2.magicrc
 set schem $::root/run/netlist/integ_lvs.spice
+# ng_change: the good layout against a schematic whose M1A has ng=2 (same w), netlisted here
+if {$variant eq "ng_change"} { set schem $dir/net/integ_lvs.spice }
 set pexnet $dir/integ_pex.spice
 # variants that are the good layout, altered after the build or at extraction
-set post [dict create roundtrip roundtrip roundtrip_trust roundtrip pin_order ""]
+set post [dict create roundtrip roundtrip roundtrip_trust roundtrip pin_order "" ng_change ""]
 proc run {args} {
     # stream the tool's verdict lines; keep the full output in the folder
     set rc [catch {exec {*}$args < /dev/null 2>@1} out]
@@ -53,6 +57,15 @@ proc build {} {
         set py "import klayout.db as db; l=db.Layout(); l.read('$dir/integ_magic.gds'); l.write('$gds')"
         lassign [run [klayout_python] -c $py] rc out
         if {$rc || ![file exists $gds]} { puts "BUILD $variant: KLayout round trip failed: $out"; exit 1 }
+    }
+    if {$variant eq "ng_change"} {
+        set src $dir/src
+        foreach f {cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym} { file mkdir [file dirname $src/$f]; file copy $::root/$f $src/$f }
+        set t [slurp $src/cells/gm/gm.sch]
+        if {![regsub {(name=M1A\s[^\n]*\mng=)3\M} $t {\12} t]} { puts "BUILD $variant: M1A ng=3 not found in cells/gm/gm.sch"; exit 1 }
+        spit $src/cells/gm/gm.sch $t
+        lassign [run tclsh $::root/flow/netlist.tcl $dir/net $src] rc out
+        if {$rc} { puts "BUILD $variant: netlist of the changed schematic failed: $out"; exit 1 }
     }
     puts "BUILD $variant: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
 }
@@ -90,23 +103,60 @@ proc pex_fresh {} {
     spit $dir/pex.out $out
     foreach l [split $out \n] { if {[regexp {^PEX} $l]} { puts $l } }
 }
+# the extracted netlist re-simulated at the typical corner: the bench must converge and the
+# extracted block's rows of the table must pass there
+proc sim {} {
+    global variant pexnet
+    set c $::typ_corner
+    set blk fault_$variant
+    lassign [run tclsh $::root/flow/bench.tcl $blk integ_ac $c -dut $pexnet] brc bout
+    set out $bout
+    set mf $::root/run/$blk/integ_ac/$c/meas.txt
+    if {$brc} { append out "\nSIM $variant: bench [expr {[regexp {did not converge[^;]*} $bout why] ? $why : "failed"}]" }
+    if {![file exists $mf]} { return [list 1 "$out\nSIM $variant: no measurements"] }
+    set tree $::root/run/$blk/check
+    file delete -force $tree
+    spit $tree/hand/hand/$c/meas.txt [slurp $::hand_meas]
+    spit $tree/integ_pex/integ_ac/$c/meas.txt [slurp $mf]
+    set spec {}
+    foreach l [split [slurp $::root/spec/spec.tsv] \n] { if {[regexp {^id\t} $l] || [lindex [split $l \t] 1] eq "integ_pex"} { lappend spec $l } }
+    spit $tree/spec.tsv [join $spec \n]\n
+    spit $tree/unmet.tsv "id\tnote\n"
+    lassign [run tclsh $::root/flow/check.tcl -root $tree -spec $tree/spec.tsv -unmet $tree/unmet.tsv -corners $c] crc cout
+    set failed {}
+    foreach l [split $cout \n] { if {[regexp {^(\w+)\s.*\sFAIL\M} $l -> id]} { lappend failed $id } }
+    set m [read_meas $mf]
+    set fig [join [lmap k {idd vout_dc fu} { expr {[dict exists $m $k] ? "$k [dict get $m $k]" : [continue]} }] ", "]
+    append out "\n$cout\nSIM $variant: $c: $fig; " [expr {$crc ? "checker fails [join $failed {, }]" : "the integ_pex rows pass"}]
+    return [list [expr {$brc || $crc}] $out]
+}
 if {"build" in $steps || ![file exists $gds]} { build }
 set first 0
 foreach s $steps {
     if {$s eq "build"} continue
     switch -- $s {
         drc  { lassign [run tclsh $::root/flow/drc.tcl $gds $variant] rc out }
-        lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
+        lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $schem $variant] rc out }
         ring { lassign [run [klayout_python] $::root/flow/ringcheck.py $gds $variant] rc out }
-        conn { lassign [run [klayout_python] $::root/flow/conncheck.py $gds $::root/run/netlist/integ_lvs.spice $variant] rc out }
+        conn { lassign [run [klayout_python] $::root/flow/conncheck.py $gds $schem $variant] rc out }
         pex    { lassign [pex] rc out }
         pins   { pex_fresh; lassign [run tclsh $::root/flow/pinorder.tcl $pexnet $schem $variant] rc out }
         netgen { pex_fresh; lassign [run tclsh $::root/flow/lvs_netgen.tcl $pexnet $schem $variant $dir/netgen] rc out }
+        sim    { pex_fresh; lassign [sim] rc out }
         area {
-            # the block's bounding box, kept as a measurement (block integ, corner tt_1v2)
+            # the block's bounding box from KLayout on the GDS, kept as a measurement (block
+            # integ, typical corner); Magic's own bounding box of the same cell is its second
+            # measurement (xcheck.txt)
             set py "import klayout.db as db; l=db.Layout(); l.read('$gds'); b=l.top_cell().dbbox(); print('AREA $variant: %.2f x %.2f um = %.5f mm2' % (b.width(), b.height(), b.width()*b.height()*1e-6)); print('area %.6g' % (b.width()*b.height()*1e-12))"
             lassign [run [klayout_python] -c $py] rc out
-            if {!$rc} { spit $::root/run/integ/layout_area/tt_1v2/meas.txt "[lindex [split $out \n] end]\n" }
+            if {!$rc && $variant eq "good"} {
+                set ad $::root/run/integ/layout_area/$::typ_corner
+                file delete -force $ad
+                spit $ad/meas.txt "[lindex [split $out \n] end]\n"
+                if {[regexp {integ_layout: bbox ([0-9.]+) x ([0-9.]+) um} [slurp $dir/magic_build.log] -> w h]} {
+                    spit $ad/xcheck.txt "area [expr {$w * $h * 1e-12}]\n"
+                }
+            }
         }
         default { error "unknown step $s" }
     }
@@ -114,7 +164,7 @@ foreach s $steps {
     # echo only the verdict lines
     set nl 0
     foreach l [split $out \n] {
-        if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|AREA|nokit)} $l]} { puts $l }
+        if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|SIM|AREA|nokit)} $l]} { puts $l }
         # conn: its first reasons too (the rest stay in conn.out)
         if {$s eq "conn" && [string match "  *" $l] && [incr nl] <= 8} { puts $l }
     }
