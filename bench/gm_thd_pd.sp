@@ -4,7 +4,11 @@
 * dut: gm
 * thd_key: thd_pd_pct
 .param ibias=5u fin=2.2e6 vpk=50m
+* second THD (xcheck.txt): the checker's own DFT over the last xc_nper periods of the waveform
+.param xc_nper=4
 .include corner.inc
+.csparam fin={fin}
+.csparam xc_nper={xc_nper}
 Vdd vdd 0 {vsup}
 Ira vdd irefa {ibias}
 Irb vdd irefb {ibias}
@@ -20,6 +24,11 @@ set num_threads=1
 tran 2n 5.0e-6 0 2n
 let idiff = i(voa) - i(vob)
 set nfreqs=10
-fourier 2.2e6 idiff > fourier.txt
+fourier $&fin idiff > fourier.txt
+set wr_singlescale
+set wr_vecnames
+wrdata xc_thd.dat idiff
+let nh = $nfreqs - 1
+echo "thd_pd_pct @thd xc_thd.dat $&fin end $&xc_nper idiff $&nh" > xcheck.txt
 .endc
 .end

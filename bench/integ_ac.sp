@@ -1,20 +1,40 @@
 * gm-C integrator AC: unity-gain frequency, phase there, low-frequency gain, supply current.
 * idd is all the current from the supply, the reference current included.
 * A 1 GH bench inductor holds the output DC at the common mode (open above ~1 Hz).
+* Second measurements (xcheck.txt, held by flow/xcheck.tcl): a sine at the ac f_u through a
+* .tran (gain and phase by the checker's DFT), idd/vout_dc as .tran averages, and a0 from
+* two DC slopes (G from V(vin), output conductance from V(out) moved by Vx behind the inductor).
 * dut: integ
 .param ibias=5u
+* tran check: sine amplitude, quiet periods before it, periods in the DFT window, points a period
+.param xc_amp=5m xc_nlead=1 xc_nwin=2 xc_ppp=48
+* DC-slope step for the a0 check (small against the 26 mV thermal voltage)
+.param xc_dv=1m
 .include corner.inc
+.csparam xc_amp={xc_amp}
+.csparam xc_nlead={xc_nlead}
+.csparam xc_nwin={xc_nwin}
+.csparam xc_ppp={xc_ppp}
+.csparam xc_dv={xc_dv}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
 Vc cm 0 {vsup/2}
-Vi vin cm 0 ac 1
-Lsrv out cm 1G
+* zero-amplitude sine: op and ac as before; the tran check sets it
+Vi vin cm 0 ac 1 sin(0 0 1)
+Lsrv out lx 1G
+* 0 V in series with the inductor: moves V(out) at DC for the output-conductance slope
+Vx lx cm 0
+* 0 A at op/ac; the tran check sets it to the op inductor current, so the 1 GH inductor carries
+* ~0 A in the .tran (a carried DC current puts its round-off, times 2L/dt, on V(out))
+Ix out cm 0
 X1 vdd 0 vin cm out iref integ
 .control
 set num_threads=1
 op
 let idd = -i(vdd)
 let vout_dc = v(out) - v(cm)
+let il = i(lsrv)
+set ilx = "$&il"
 echo "idd $&idd" > meas.txt
 echo "vout_dc $&vout_dc" >> meas.txt
 ac dec 40 10 1g
@@ -28,5 +48,44 @@ wrdata bode.dat mag ph
 echo "fu $&fu" >> meas.txt
 echo "ph_fu $&ph_fu" >> meas.txt
 echo "a0_db $&a0_db" >> meas.txt
+* keep f_u as text: the next analyses open new plots without it
+set fux = "$&fu"
+* ---- second measurements ----
+* plot-independent text copies (every analysis opens a new plot)
+let dvm = -xc_dv
+set dvp = "$&xc_dv"
+set dvm = "$&dvm"
+let tper = 1/$fux
+let td = xc_nlead*tper
+let tstop = (xc_nlead + xc_nwin)*tper
+let tmax = tper/xc_ppp
+set td = "$&td"
+set tstop = "$&tstop"
+set tmax = "$&tmax"
+set amp = "$&xc_amp"
+set nwin = "$&xc_nwin"
+set nlead = "$&xc_nlead"
+* a0 = G/gout: i(vx) = G v(vin) - gout v(out) at DC (the inductor is a short there)
+dc Vi $dvm $dvp $dvp
+let gdc = (i(vx)[2] - i(vx)[0])/(2*$dvp)
+set gdc = "$&gdc"
+dc Vx $dvm $dvp $dvp
+let godc = -(i(vx)[2] - i(vx)[0])/(2*$dvp)
+let a0x = 20*log10($gdc/godc)
+echo "a0_db $&a0x" > xcheck.txt
+* sine at the ac f_u, starting at a zero crossing after the quiet lead-in
+alter Ix dc = $ilx
+alter @vi[sin] = [ 0 $amp $fux $td ]
+tran $tmax $tstop 0 $tmax
+let vin_d = v(vin) - v(cm)
+let vout_d = v(out) - v(cm)
+let idd_t = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata xc_tran.dat vin_d vout_d idd_t
+echo "fu @gain xc_tran.dat $fux $td $nwin vin_d vout_d" >> xcheck.txt
+echo "ph_fu @phase xc_tran.dat $fux $td $nwin vin_d vout_d" >> xcheck.txt
+echo "idd @mean xc_tran.dat $fux $td $nwin idd_t" >> xcheck.txt
+echo "vout_dc @mean xc_tran.dat $fux 0 $nlead vout_d" >> xcheck.txt
 .endc
 .end

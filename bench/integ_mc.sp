@@ -1,9 +1,14 @@
 * Mismatch Monte Carlo of the integrator's unity-gain frequency (fixed seeds 1..mc_runs).
 * mismatch
 * dut: integ
+* Second f_u per run (third column of mc_runs.dat): f1 x |H(f1)| at one frequency on the
+* -20 dB/dec slope, far above the loss pole f_u/A0 (~f_u/100) and below f_u, where |H| = f_u/f.
+* flow/xcheck.tcl recomputes the summary (yield, mean, sigma) from that column.
 .param ibias=5u mc_runs=10
+.param xc_f1=400k
 .include corner.inc
 .csparam mc_runs={mc_runs}
+.csparam xc_f1={xc_f1}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
 Vc cm 0 {vsup/2}
@@ -12,7 +17,8 @@ Lsrv out cm 1G
 X1 vdd 0 vin cm out iref integ
 .control
 set num_threads=1
-echo "# seed fu_Hz" > mc_runs.dat
+echo "# seed fu_Hz fu_slope_Hz" > mc_runs.dat
+set f1 = "$&xc_f1"
 let k = 1
 while k <= mc_runs
   setseed $&k
@@ -20,11 +26,17 @@ while k <= mc_runs
   ac dec 40 100k 100meg
   let mag = abs(v(out))
   meas ac fu when mag=1 fall=1
-  echo "$&k $&fu" >> mc_runs.dat
+  meas ac h1 find mag at=$f1
+  let fux = $f1*h1
+  echo "$&k $&fu $&fux" >> mc_runs.dat
   echo "mc $&k/$&mc_runs"
   destroy all
   let k = k + 1
 end
 echo "mc_done $&mc_runs" > meas.txt
+* second values: the runs counted in mc_runs.dat; the summary from column fu_slope_Hz against
+* the nominal bench's second f_u (the checker's DFT of the integ_ac .tran)
+echo "mc_done @rows mc_runs.dat" > xcheck.txt
+echo "@mc mc_runs.dat fu_slope_Hz integ_ac fu" >> xcheck.txt
 .endc
 .end

@@ -1,0 +1,374 @@
+#!/usr/bin/env tclsh
+# flow/xcheck.tcl -- every measured figure measured twice: hold each key of every bench's
+# meas.txt against a second value found by another method, with the tolerance of spec/xcheck.tsv.
+#
+# usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-mctol TOL?
+#   DIR    run tree (default <repo>/run): DIR/<block>/<bench>/<corner>/meas.txt; corner "mc" is
+#          a Monte Carlo summary (flow/mc.tcl).
+#   FILE   tolerance table (default spec/xcheck.tsv).
+#   TOL    Monte Carlo yield window, as given to flow/mc.tcl (default: MC_TOL in the Makefile).
+#
+# The second value of a key comes from xcheck.txt beside meas.txt, one line per key:
+#   KEY NUMBER                                   computed by the deck (another analysis)
+#   KEY @gain  FILE F T0 NPER IN OUT             F x |OUT/IN| at F        (DFT, below)
+#   KEY @phase FILE F T0 NPER IN OUT             angle(OUT/IN) at F, deg
+#   KEY @mean  FILE F T0 NPER COL                average over NPER whole periods
+#   KEY @thd   FILE F T0 NPER COL NH             THD over harmonics 2..NH, %
+#   KEY @vsat  FILE INST                         smallest Vds - Vdsat, EKV estimate (below)
+#   KEY @rows  FILE                              number of data rows
+#   @mc FILE COLNAME NOMBENCH NOMKEY             the Monte Carlo summary's second values
+# FILE is a wrdata file (one time column, vector names on the first line); T0 "end" means
+# the last NPER periods of it. Every key of meas.txt needs a second value and a table row,
+# every second value a key: anything else fails. Exit 1 on any failure.
+
+source [file join [file dirname [info script]] common.tcl]
+set opt(-root)  [file join $::root run]
+set opt(-table) [file join $::root spec xcheck.tsv]
+set opt(-mctol) ""
+if {[llength $argv] % 2} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-mctol TOL?"; exit 2 }
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-mctol TOL?"; exit 2 }
+    set opt($k) $v
+}
+if {$opt(-mctol) eq "" && [file exists $::root/Makefile]} {
+    regexp -line {^MC_TOL\s*:?=\s*(\S+)} [slurp $::root/Makefile] -> opt(-mctol)
+}
+
+set nok 0; set nfail 0; set nskip 0
+proc fail {msg} { incr ::nfail; puts "xcheck $msg FAIL" }
+
+proc isnum {s} {
+    expr {[string is double -strict $s] && ![regexp -nocase {nan|inf} $s]}
+}
+
+# ---------------------------------------------------------------- the one DFT
+# Fourier coefficients of y(t) at harmonics HARMS of F over NPER whole periods from T0.
+# The samples (any time step) are interpolated linearly onto PPP points a period, so the
+# window holds a whole number of periods (coherent: no leakage). Returns {re im} per harmonic:
+# harmonic 0 is the mean, harmonic h the complex amplitude A e^{j phi} of A cos(h w t + phi).
+proc dft {t y f t0 nper harms {ppp 256}} {
+    set n [llength $t]
+    set T [expr {1.0/$f}]
+    if {$t0 eq "end"} { set t0 [expr {[lindex $t end] - $nper*$T}] }
+    set t1 [expr {$t0 + $nper*$T}]
+    # window inside the data; the decks print times to 6 digits, so allow 1e-4 of a period
+    set slack [expr {1e-4*$T}]
+    if {$n < 2 || $t0 < [lindex $t 0] - $slack || $t1 > [lindex $t end] + $slack} {
+        error "window [format %.4g $t0]..[format %.4g $t1] s outside the waveform [lindex $t 0]..[lindex $t end] s"
+    }
+    set M [expr {int(round($nper*$ppp))}]
+    set ys {}
+    set j 0
+    for {set k 0} {$k < $M} {incr k} {
+        set tk [expr {$t0 + $k*$T/$ppp}]
+        while {$j < $n-2 && [lindex $t $j+1] < $tk} { incr j }
+        set ta [lindex $t $j]; set tb [lindex $t $j+1]
+        set ya [lindex $y $j]; set yb [lindex $y $j+1]
+        set u [expr {$tb > $ta ? ($tk-$ta)/($tb-$ta) : 0.0}]
+        lappend ys [expr {$ya + ($yb-$ya)*$u}]
+    }
+    set pi [expr {acos(-1.0)}]
+    set out {}
+    foreach h $harms {
+        set re 0.0; set im 0.0; set k 0
+        set dw [expr {2.0*$pi*$h/$ppp}]
+        foreach v $ys {
+            set re [expr {$re + $v*cos($dw*$k)}]
+            set im [expr {$im - $v*sin($dw*$k)}]
+            incr k
+        }
+        set s [expr {$h == 0 ? 1.0/$M : 2.0/$M}]
+        lappend out [list [expr {$re*$s}] [expr {$im*$s}]]
+    }
+    return $out
+}
+proc cabs {z} { lassign $z a b; expr {hypot($a,$b)} }
+proc cdeg {z} { lassign $z a b; expr {atan2($b,$a)*180.0/acos(-1.0)} }
+proc wrapdeg {d} { set d [expr {fmod($d + 180.0, 360.0)}]; if {$d <= 0} { set d [expr {$d + 360.0}] }; expr {$d - 180.0} }
+
+# wrdata file (wr_singlescale, wr_vecnames) -> dict name -> list
+proc read_wave {f} {
+    set lines [split [string trim [slurp $f]] \n]
+    set names [lindex $lines 0]
+    set d {}
+    foreach nm $names { dict set d $nm {} }
+    foreach l [lrange $lines 1 end] {
+        if {[llength $l] != [llength $names]} continue
+        foreach nm $names v $l { dict lappend d $nm $v }
+    }
+    return $d
+}
+proc wave_col {w name f} {
+    if {![dict exists $w $name]} { error "no column $name in [file tail $f]" }
+    return [dict get $w $name]
+}
+
+# ---------------------------------------------------------------- Vds - Vdsat estimate
+# Vds from the node voltages (netlist topology), Vdsat from the EKV long-channel form
+# Vdsat = 2 UT sqrt(IC + 1/4) + 3 UT, IC from the op gm/Id: gm n UT / Id = 2/(1 + sqrt(1 + 4 IC)),
+# n = 1 + gmb/gm. Returns {margin device psp_device psp_margin est_of_psp_device psp_margins}.
+set UT [expr {1.380649e-23*(27 + 273.15)/1.602176634e-19}]  ;# ngspice's default 27 C
+proc subckt_mos {netlist cell} {
+    set ports {}; set devs {}; set in 0
+    foreach line [split [slurp $netlist] \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)\s+(.*)$} $l -> nm rest]} {
+            set in [expr {[string equal -nocase $nm $cell]}]
+            if {$in} { set ports [lsearch -all -inline -not -regexp $rest {=}] }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
+        if {$in && [regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_(n|p)mos)\M} $l -> nm d g s b model np]} {
+            lappend devs [list [string tolower $nm] $d $s $model $np]
+        }
+    }
+    return [list $ports $devs]
+}
+# node voltage of a subckt node: ports map to the instance's nets, the rest to INST.node
+proc nodev {val ports conn il node} {
+    set i [lsearch -exact $ports $node]
+    if {$i >= 0} { set node [lindex $conn $i]; set key [string tolower $node] } else { set key $il.[string tolower $node] }
+    if {$node eq "0"} { return 0.0 }
+    if {![dict exists $val $key]} { error "no node voltage $key in op dump" }
+    return [dict get $val $key]
+}
+proc vsat_estimate {dir opfile inst} {
+    set deck [slurp $dir/deck.sp]
+    if {![regexp -nocase -line "^[string map {. \\.} $inst]\\s+(.*)\$" $deck -> rest]} { error "no instance $inst in deck.sp" }
+    set conn [lrange $rest 0 end-1]; set cell [lindex $rest end]
+    if {![regexp -line {^\.include\s+(\S+)} [slurp $dir/corner.inc] -> net]} { error "no .include in corner.inc" }
+    # a relative path is read from the run folder (as ngspice does)
+    set net [file join $dir $net]
+    lassign [subckt_mos $net $cell] ports devs
+    if {[llength $devs] == 0} { error "no MOS in subckt $cell of $net" }
+    set val {}
+    foreach line [split [slurp $dir/$opfile] \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)} $line -> k v]} { dict set val [string tolower $k] $v }
+    }
+    set il [string tolower $inst]
+    set best {}; set pbest {}
+    foreach dv $devs {
+        lassign $dv nm d s model np
+        set pre "@n.$il.$nm.n$model"
+        # dummies (all terminals on rails) are not dumped: skip what has no op values
+        if {![dict exists $val "$pre\[gm\]"]} continue
+        foreach q {gm gmb ids vds vdss} { set $q [dict get $val "$pre\[$q\]"] }
+        set vd [nodev $val $ports $conn $il $d]; set vs [nodev $val $ports $conn $il $s]
+        set vdsn [expr {$np eq "n" ? $vd - $vs : $vs - $vd}]
+        set n [expr {1.0 + abs($gmb)/abs($gm)}]
+        set r [expr {2.0*abs($ids)/(abs($gm)*$n*$::UT) - 1.0}]
+        set ic [expr {max(0.0, ($r*$r - 1.0)/4.0)}]
+        set vdsat [expr {2.0*$::UT*sqrt($ic + 0.25) + 3.0*$::UT}]
+        set m [expr {$vdsn - $vdsat}]
+        dict set est $nm $m
+        if {$best eq "" || $m < [lindex $best 0]} { set best [list $m $nm] }
+        set pm [expr {$vds - $vdss}]
+        dict set psp $nm $pm
+        if {$pbest eq "" || $pm < [lindex $pbest 0]} { set pbest [list $pm $nm] }
+    }
+    if {$best eq ""} { error "no transistor op values in $opfile" }
+    return [list [lindex $best 0] [lindex $best 1] [lindex $pbest 1] [lindex $pbest 0] [dict get $est [lindex $pbest 1]] $psp]
+}
+
+# ---------------------------------------------------------------- tolerance table
+set rows {}
+if {![file readable $opt(-table)]} { fail "table: cannot read $opt(-table)"; puts "xcheck: 0 ok, 1 failed"; exit 1 }
+set hdr ""
+foreach line [split [slurp $opt(-table)] \n] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    set c [split $line \t]
+    if {$hdr eq ""} {
+        set hdr $c
+        if {$hdr ne {key method kind tol reason}} { fail "table: header '[join $hdr { }]', want 'key method kind tol reason'" }
+        continue
+    }
+    lassign $c key method kind tol reason
+    if {[llength $c] != 5 || $kind ni {rel abs band skip} || ($kind ne "skip" && (![isnum $tol] || $tol < 0))
+        || ($kind eq "band" && $tol < 1) || [string trim $reason] eq "" || [dict exists $rows $key]} {
+        fail "table: bad or duplicate row '$line'"
+        continue
+    }
+    dict set rows $key [list $method $kind $tol $reason]
+}
+set used {}
+
+# most specific row first: block/bench/key, bench/key, key
+proc find_row {block bench key} {
+    foreach k [list $block/$bench/$key $bench/$key $key $block/$bench/*] {
+        if {[dict exists $::rows $k]} { lappend ::used $k; return [dict get $::rows $k] }
+    }
+    return ""
+}
+
+# compare and print one line
+proc hold {where key corner a b row {note ""}} {
+    lassign $row method kind tol reason
+    set head "$where $key $corner:"
+    if {![isnum $a] || ![isnum $b]} { fail "$head [list $a] vs [list $b] (not a number) \[$method\]"; return }
+    switch -- $kind {
+        rel {
+            set den [expr {max(abs($a), abs($b))}]
+            set d [expr {$den == 0 ? 0.0 : abs($a - $b)/$den}]
+            set ok [expr {$d <= $tol}]
+            set txt [format "rel %.3g%%, tol %.3g%%" [expr {100*$d}] [expr {100*$tol}]]
+        }
+        abs {
+            set d [expr {abs($a - $b)}]
+            set ok [expr {$d <= $tol}]
+            set txt [format "abs %.3g, tol %.3g" $d $tol]
+        }
+        band {
+            # same sign and a/b within [1/tol, tol]
+            set ok [expr {$a != 0 && $b != 0 && ($a > 0) == ($b > 0)}]
+            set r [expr {$b != 0 ? double($a)/$b : "inf"}]
+            if {$ok} { set ok [expr {$r <= $tol && $r >= 1.0/$tol}] }
+            set txt [format "ratio %s, band x%g" [expr {[isnum $r] ? [format %.3g $r] : $r}] $tol]
+        }
+    }
+    set line "$head [format %.6g $a] vs [format %.6g $b] ($txt)"
+    if {$note ne ""} { append line " $note" }
+    if {$ok} { incr ::nok; puts "xcheck $line ok" } else { fail "$line \[second: $method\]" }
+}
+
+# second value of one xcheck.txt line (list of words after the key)
+proc second {dir spec} {
+    set m [lindex $spec 0]
+    if {[string index $m 0] ne "@"} { return [list $m ""] }
+    set args [lrange $spec 1 end]
+    switch -- $m {
+        @gain - @phase {
+            lassign $args f fr t0 nper in out
+            set w [read_wave $dir/$f]
+            set t [wave_col $w time $f]
+            set xi [lindex [dft $t [wave_col $w $in $f] $fr $t0 $nper 1] 0]
+            set xo [lindex [dft $t [wave_col $w $out $f] $fr $t0 $nper 1] 0]
+            if {$m eq "@gain"} { return [list [expr {$fr*[cabs $xo]/[cabs $xi]}] ""] }
+            return [list [wrapdeg [expr {[cdeg $xo] - [cdeg $xi]}]] ""]
+        }
+        @mean {
+            lassign $args f fr t0 nper col
+            set w [read_wave $dir/$f]
+            return [list [lindex [dft [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper 0] 0 0] ""]
+        }
+        @thd {
+            lassign $args f fr t0 nper col nh
+            set w [read_wave $dir/$f]
+            set hs {}; for {set h 1} {$h <= $nh} {incr h} { lappend hs $h }
+            set X [dft [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper $hs]
+            set s 0.0
+            foreach z [lrange $X 1 end] { set s [expr {$s + [cabs $z]**2}] }
+            return [list [expr {100.0*sqrt($s)/[cabs [lindex $X 0]]}] ""]
+        }
+        @vsat {
+            lassign $args f inst
+            lassign [vsat_estimate $dir $f $inst] m dev pdev pm pest psp
+            return [list $m "limiting: est $dev, psp $pdev" [list $dev $pdev $pest $psp]]
+        }
+        @rows {
+            set n 0
+            foreach l [split [slurp $dir/[lindex $args 0]] \n] { if {[string trim $l] ne "" && ![string match #* [string trim $l]]} { incr n } }
+            return [list $n ""]
+        }
+    }
+    error "unknown method $m"
+}
+
+# ---------------------------------------------------------------- walk the run tree
+set metas [lsort [glob -nocomplain -directory $opt(-root) */*/*/meas.txt]]
+if {[llength $metas] == 0} { fail "no meas.txt under $opt(-root)" }
+set mcdecl {}
+foreach mf $metas {
+    set dir [file dirname $mf]
+    set corner [file tail $dir]; set bench [file tail [file dirname $dir]]; set block [file tail [file dirname [file dirname $dir]]]
+    set where $block/$bench
+    set meas [read_meas $mf]
+    if {$corner eq "mc"} { lappend mcsum [list $dir $block $bench $meas]; continue }
+    set xc {}
+    set xf $dir/xcheck.txt
+    if {[file exists $xf]} {
+        foreach line [split [slurp $xf] \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} continue
+            if {[lindex $line 0] eq "@mc"} { dict set mcdecl $block/$bench [list $dir {*}[lrange $line 1 end]]; continue }
+            if {[dict exists $xc [lindex $line 0]]} { fail "$where [lindex $line 0] $corner: second value given twice"; continue }
+            dict set xc [lindex $line 0] [lrange $line 1 end]
+        }
+    }
+    foreach key [dict keys $meas] {
+        set row [find_row $block $bench $key]
+        if {$row eq ""} { fail "$where $key $corner: no row in [file tail $opt(-table)]"; continue }
+        if {[lindex $row 1] eq "skip"} { incr nskip; puts "xcheck $where $key $corner: skip ([lindex $row 3])"; continue }
+        if {![dict exists $xc $key]} { fail "$where $key $corner: no second measurement (xcheck.txt)"; continue }
+        if {[catch {second $dir [dict get $xc $key]} res]} { fail "$where $key $corner: second value: $res"; continue }
+        lassign $res b note extra
+        set a [dict get $meas $key]
+        if {$extra ne "" && [isnum $a]} {
+            # @vsat: the limiting device named both ways. A different name is only fine when the
+            # estimate puts the PSP-limiting device within the tolerance of its own minimum.
+            lassign $extra dev pdev pest psp
+            if {$dev ne $pdev && abs($pest - $b) > [lindex $row 2]} {
+                fail "$where $key $corner: limiting device est $dev vs psp $pdev (est margin of $pdev [format %.4g $pest])"
+                continue
+            }
+            # and the measured figure must be the PSP margin of that device, not another one's
+            set near ""
+            dict for {d v} $psp { if {$near eq "" || abs($v - $a) < abs([dict get $psp $near] - $a)} { set near $d } }
+            append note ", meas is $near's"
+            if {$near ne $pdev} {
+                fail "$where $key $corner: [format %.6g $a] is the PSP margin of $near, the smallest is $pdev ([format %.6g [dict get $psp $pdev]])"
+                continue
+            }
+        }
+        hold $where $key $corner $a $b $row $note
+    }
+    foreach key [dict keys $xc] {
+        if {![dict exists $meas $key]} { fail "$where $key $corner: second value for a key meas.txt does not hold" }
+    }
+}
+
+# ---------------------------------------------------------------- Monte Carlo summaries
+foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
+    lassign $item dir block bench meas
+    set where $block/$bench
+    if {![dict exists $mcdecl $where]} {
+        foreach key [dict keys $meas] { fail "$where $key mc: no second measurement (no @mc line in the run's xcheck.txt)" }
+        continue
+    }
+    lassign [dict get $mcdecl $where] rdir f colname nomb nomkey
+    set rc [catch {
+        set lines [split [string trim [slurp $rdir/$f]] \n]
+        set names [regsub {^#\s*} [lindex $lines 0] ""]
+        set ci [lsearch -exact $names $colname]
+        if {$ci < 0} { error "no column $colname in $f" }
+        set vals {}
+        foreach l [lrange $lines 1 end] { if {[llength $l] > $ci && [isnum [lindex $l $ci]]} { lappend vals [lindex $l $ci] } }
+        set n [llength $vals]
+        if {$n == 0} { error "no runs in $f" }
+        # the nominal's second value at the Monte Carlo corner
+        set ndir $opt(-root)/$block/$nomb/[file tail $rdir]
+        set nxc {}
+        foreach l [split [slurp $ndir/xcheck.txt] \n] { if {[lindex $l 0] eq $nomkey} { set nxc [lrange $l 1 end] } }
+        if {$nxc eq ""} { error "no second $nomkey in $ndir/xcheck.txt" }
+        set nom [lindex [second $ndir $nxc] 0]
+        if {![isnum $opt(-mctol)]} { error "no Monte Carlo tolerance (-mctol)" }
+        set good 0; set sum 0.0
+        foreach v $vals { if {abs($v/$nom - 1.0) <= $opt(-mctol)} { incr good }; set sum [expr {$sum + $v}] }
+        set mean [expr {$sum/$n}]
+        set sq 0.0
+        foreach v $vals { set sq [expr {$sq + ($v-$mean)**2}] }
+        set sec [dict create mc_yield [expr {double($good)/$n}] mc_runs $n ${nomkey}_mean $mean \
+                     ${nomkey}_sigma_rel [expr {sqrt($sq/$n)/$mean}] ${nomkey}_nominal $nom]
+    } msg]
+    if {$rc} { foreach key [dict keys $meas] { fail "$where $key mc: second value: $msg" }; continue }
+    foreach key [dict keys $meas] {
+        set row [find_row $block $bench $key]
+        if {$row eq ""} { fail "$where $key mc: no row in [file tail $opt(-table)]"; continue }
+        if {[lindex $row 1] eq "skip"} { incr nskip; puts "xcheck $where $key mc: skip ([lindex $row 3])"; continue }
+        if {![dict exists $sec $key]} { fail "$where $key mc: no second measurement (summary key not recomputed)"; continue }
+        hold $where $key mc [dict get $meas $key] [dict get $sec $key] $row
+    }
+}
+
+foreach k [dict keys $rows] { if {$k ni $used} { puts "xcheck note: row $k not used by this run tree" } }
+puts "xcheck: $nok ok, $nfail failed, $nskip skipped"
+exit [expr {$nfail > 0}]

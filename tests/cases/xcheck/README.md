@@ -1,0 +1,12 @@
+# flow/xcheck.tcl cases (tests/xcheck_selftest.tcl)
+
+`good/` is a small run tree copied from a run at tt_1v2 (plus integ_ac at ss_1v08, the Monte
+Carlo corner): every bench's meas.txt and xcheck.txt, the waveforms and op dump the checker
+reads (the THD waveforms cut to the last periods the DFT uses), and the gm netlist the Vdsat
+estimate reads (`gm.spice`, included by `gm/gm_tune/tt_1v2/corner.inc`). It must pass.
+
+Every other folder holds copies of good files with one value planted (doubled, sign-swapped,
+min for max, swapped with another key, a missing second value or tolerance row, a DFT window
+outside the waveform) and a `case.txt` (`expect`, `pattern`, optional `table_drop KEY`).
+`fault_*` must fail with the named key; `pass_within_tol` (G 5 % off) must still pass.
+`XC_VERBOSE=1 tclsh tests/xcheck_selftest.tcl` also prints each case's FAIL lines.
