@@ -23,7 +23,6 @@ MC_RUNS ?= $(MC_RUNS_FULL)
 MC_SEED := $(call SPECQ,mc seed_first)
 $(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
 GM_BENCHES := gm_tune gm_thd gm_thd_pd gm_noise
-FAULTS := cap_quarter.lvs half_width.lvs out_open.lvs spacing.drc ring_removed.ring ring_gap.ring.drc
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -32,26 +31,31 @@ NET := run/netlist/integ.spice
 HAND := run/hand/hand/$(TYP)/meas.txt
 SCH := cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym
 
-.PHONY: all help kit netlist hand sim mc layout signoff pex faults check test datasheet selftest clean
+.PHONY: all help kit netlist hand sim mc signoff pex faults check xcheck test ci-run datasheet selftest runtests clean
 all: kit
 	$(MAKE) sim mc signoff pex faults
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CORNERS))"
+	$(MAKE) xcheck
 	$(MAKE) datasheet
+	$(MAKE) runtests selftest
 
 help:
 	@echo "make            whole flow: netlists, hand sizing, benches at $(words $(CORNERS)) corners,"
 	@echo "                Monte Carlo ($(MC_RUNS) runs), layout, DRC, LVS, ring check, extraction,"
 	@echo "                re-simulation, planted faults, the check against spec/, datasheets in docs/"
 	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
-	@echo "                sign-off and every planted fault, the checker and its self-test"
+	@echo "                sign-off, every planted fault, check, xcheck and every self-test"
 	@echo "make mc         Monte Carlo of f_u at $(MC_CORNER) (MC_RUNS=$(MC_RUNS))"
 	@echo "make sim        benches at CORNERS=\"$(CORNERS)\""
-	@echo "make signoff    layout of integ, DRC, LVS, guard-ring check"
-	@echo "make pex        extraction and re-simulation at $(PEX_CORNERS)"
-	@echo "make faults     the planted faults, each must be caught"
+	@echo "make signoff    layout of integ: DRC (with antenna rules), LVS, guard ring, metal-only"
+	@echo "                connectivity and fingers, area; pins after a KLayout round trip"
+	@echo "make pex        extraction (pins asserted, netgen LVS) and re-simulation at $(PEX_CORNERS)"
+	@echo "make faults     the planted faults of tests/cases/faults.tsv, each caught by its checks"
 	@echo "make check      hold every measured figure against spec/spec.tsv, print the unmet list"
+	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv)"
 	@echo "make datasheet  docs/ from the results (needs gnuplot)"
-	@echo "make selftest   the checker's and the flow's own planted faults"
+	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/"
+	@echo "make runtests   DRC verdict cases and the datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
 
 kit:
@@ -83,45 +87,64 @@ sim: $(SIM_OUT)
 
 mc: run/integ/integ_mc/mc/meas.txt
 run/integ/integ_mc/mc/meas.txt: bench/integ_mc.sp flow/mc.tcl run/integ/integ_ac/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
-	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS)
+	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
 	$(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu integ_fu_tol
 .PHONY: FORCE_MC
 FORCE_MC:
 
 # ---- layout, sign-off, extraction --------------------------------------------------
-signoff: run/integ/layout/good/signoff.ok
-run/integ/layout/good/signoff.ok: $(NET) blocks/integ/integ_layout.tcl flow/layout.tcl flow/drc.tcl flow/lvs.tcl flow/ringcheck.py
-	$(TCL) flow/layout.tcl good build drc lvs ring area
+LAYOUT_DEPS := $(NET) blocks/integ/integ_layout.tcl flow/layout.tcl flow/drc.tcl flow/lvs.tcl flow/ringcheck.py flow/conncheck.py
+signoff: run/integ/layout/good/signoff.ok run/integ/layout/roundtrip/signoff.ok
+run/integ/layout/good/signoff.ok: $(LAYOUT_DEPS)
+	$(TCL) flow/layout.tcl good build drc lvs ring conn area
 	touch $@
-pex: run/integ/layout/good/integ_pex.spice $(foreach c,$(PEX_CORNERS),run/integ_pex/integ_ac/$(c)/meas.txt)
-run/integ/layout/good/integ_pex.spice: run/integ/layout/good/signoff.ok flow/extract.tcl
-	$(TCL) flow/layout.tcl good pex
-run/integ_pex/integ_ac/%/meas.txt: run/integ/layout/good/integ_pex.spice bench/integ_ac.sp $(HAND)
+# the good layout after a KLayout round trip: the extraction's pins must still be the schematic's
+run/integ/layout/roundtrip/signoff.ok: $(LAYOUT_DEPS) flow/extract.tcl flow/pinorder.tcl flow/lvs_netgen.tcl
+	$(TCL) flow/layout.tcl roundtrip build pex netgen
+	touch $@
+pex: run/integ/layout/good/pex.ok $(foreach c,$(PEX_CORNERS),run/integ_pex/integ_ac/$(c)/meas.txt)
+# extraction (its pins asserted against the schematic) and netgen LVS of that very netlist
+run/integ/layout/good/pex.ok: run/integ/layout/good/signoff.ok flow/extract.tcl flow/pinorder.tcl flow/lvs_netgen.tcl
+	$(TCL) flow/layout.tcl good pex netgen
+	touch $@
+run/integ_pex/integ_ac/%/meas.txt: run/integ/layout/good/pex.ok bench/integ_ac.sp $(HAND)
 	$(TCL) flow/bench.tcl integ_pex integ_ac $* -dut run/integ/layout/good/integ_pex.spice
 
-# FAULT.CHECK[.CHECK that must still pass]; each one a target of its own, so -j runs them side by side
+# the planted faults of tests/cases/faults.tsv, one target each so that -j runs them side by side
+FAULTS := $(shell $(TCL) flow/fault.tcl -list)
 faults: $(foreach f,$(FAULTS),fault-$(f))
 fault-%: $(NET) $(HAND)
-	$(TCL) flow/fault.tcl $(subst ., ,$*)
+	$(TCL) flow/fault.tcl $*
 
-# ---- the check -----------------------------------------------------------------------
+# ---- the checks ----------------------------------------------------------------------
 CHECK_CORNERS ?= all
 check:
 	$(TCL) flow/check.tcl -corners $(CHECK_CORNERS)
-
+# every figure measured twice
+xcheck:
+	$(TCL) flow/xcheck.tcl
+# the checks of the checks (no simulation): checker, gates, flow, bad input, xcheck, spec/
 selftest:
 	$(TCL) tests/check_selftest.tcl
+	$(TCL) tests/gates.tcl
 	$(TCL) tests/flow_selftest.tcl
+	$(TCL) tests/badinput.tcl
+	$(TCL) tests/xcheck_selftest.tcl
+	$(TCL) tests/spec_consistency.tcl
+# the checks that need a run: DRC verdicts on the good run, the datasheet against run/
+runtests:
+	$(TCL) tests/drc_selftest.tcl
+	$(TCL) tests/datasheet_check.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
+ci-run: sim mc signoff pex faults
 test: kit
 	$(MAKE) selftest
-	$(MAKE) sim CORNERS="$(CI_CORNERS)"
-	$(MAKE) mc MC_RUNS=$(MC_RUNS_CI)
-	$(MAKE) signoff
-	$(MAKE) pex
-	$(MAKE) faults
+	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI)
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))"
+	$(MAKE) xcheck
+	$(MAKE) runtests
+	@echo "test: all passed"
 
 datasheet:
 	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }

@@ -6,11 +6,10 @@
 * 1/f noise left out (2.2 MHz). Of the reference chain MB1 and MB2 reach node a alone (through
 * the MB2/MB3 mirror); MB0 moves a and b together (cancels in I3 - I4), MR1 is a cascode: both left out.
 * dut: gm
-.param ibias=5u
-.param xc_gamma=0.6667 xc_tc=27
+.param xc_gamma=0.6667
 .include corner.inc
 .csparam xc_gamma={xc_gamma}
-.csparam xc_tc={xc_tc}
+.csparam tcorner={tcorner}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
 Vc cm 0 {vsup/2}
@@ -47,7 +46,7 @@ let wr = wa*gmb3/gmb2
 * G: V+ moves a by (1 + gmb1/(gm1+gds1)) (M1 body on vss), b by 1 (M2 body on source)
 let gx = wp*g3*(1 + gb1/(g1 + gd1)) + wn*g4
 let sgi = wr^2*(gmb1 + gmb2) + wa^2*(g1 + gmb3) + wb^2*(g2 + gmb4) + wp^2*(g3 + g5) + g6 + wn^2*(g4 + g7) + g8
-let kt = boltz*(xc_tc - kelvin)
+let kt = boltz*(tcorner - kelvin)
 let vnx = sqrt(4*kt*xc_gamma*sgi)/gx
 echo "vn_2m2 $&vnx" > xcheck.txt
 noise v(out) Vp lin 1 2.2e6 2.2e6

@@ -1,7 +1,7 @@
 * gm-cell THD: 50 mV peak differential at 2.2 MHz, out held at the common mode,
 * THD of the output current by a one-period DFT after 10 settling periods (coherent).
 * dut: gm
-.param ibias=5u fin=2.2e6 vpk=50m
+.param fin=2.2e6 vpk=50m
 * second THD (xcheck.txt): the checker's own DFT over the last xc_nper periods of the waveform
 .param xc_nper=4
 .include corner.inc

@@ -3,7 +3,7 @@
 * mode, THD of the difference of the output currents (one-period DFT after 10 periods).
 * dut: gm
 * thd_key: thd_pd_pct
-.param ibias=5u fin=2.2e6 vpk=50m
+.param fin=2.2e6 vpk=50m
 * second THD (xcheck.txt): the checker's own DFT over the last xc_nper periods of the waveform
 .param xc_nper=4
 .include corner.inc

@@ -4,10 +4,11 @@
 * over whole periods of a small sine, and each transistor's op values (opdev.txt) for the
 * checker's own Vds - Vdsat estimate.
 * dut: gm
-.param ibias=5u
+* ibias: the hand sizing's I0, given by flow/bench.tcl
 * DC-slope step, tran sine amplitude/frequency/periods/points a period
 .param xc_dv=1m xc_amp=1m xc_f=2.2e6 xc_nwin=2 xc_ppp=64
 .include corner.inc
+.csparam ibias={ibias}
 .csparam xc_dv={xc_dv}
 .csparam xc_amp={xc_amp}
 .csparam xc_f={xc_f}
@@ -27,15 +28,15 @@ let dvm = -xc_dv
 set dvp = "$&xc_dv"
 set dvm = "$&dvm"
 let gd = vector(7)
-* bias sweep 2.5..10 uA (half to twice the nominal 5 uA)
+* bias sweep from half to twice the nominal I0 (3.0/1.6 MHz needs a ratio of 1.875 at least)
 let ib = vector(7)
-let ib[0]=2.5u
-let ib[1]=3.5u
-let ib[2]=4.2u
-let ib[3]=5u
-let ib[4]=6u
-let ib[5]=8u
-let ib[6]=10u
+let ib[0] = 0.5*ibias
+let ib[1] = 0.7*ibias
+let ib[2] = 0.84*ibias
+let ib[3] = ibias
+let ib[4] = 1.2*ibias
+let ib[5] = 1.6*ibias
+let ib[6] = 2*ibias
 let g = vector(7)
 let k = 0
 echo "# iref_A G_S" > gm_tune.dat
@@ -75,7 +76,7 @@ echo "G_nom $&gdnom" > xcheck.txt
 echo "gmono $&monod" >> xcheck.txt
 echo "tune_ratio $&ratiod" >> xcheck.txt
 * operating point at the nominal bias
-alter Ir dc = 5u
+alter Ir dc = ibias
 op
 let idd = -i(vdd)
 let iin = i(vp)

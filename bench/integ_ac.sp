@@ -5,7 +5,6 @@
 * .tran (gain and phase by the checker's DFT), idd/vout_dc as .tran averages, and a0 from
 * two DC slopes (G from V(vin), output conductance from V(out) moved by Vx behind the inductor).
 * dut: integ
-.param ibias=5u
 * tran check: sine amplitude, quiet periods before it, periods in the DFT window, points a period
 .param xc_amp=5m xc_nlead=1 xc_nwin=2 xc_ppp=48
 * DC-slope step for the a0 check (small against the 26 mV thermal voltage)

@@ -1,13 +1,14 @@
-* Mismatch Monte Carlo of the integrator's unity-gain frequency (fixed seeds 1..mc_runs).
+* Mismatch Monte Carlo of the integrator's unity-gain frequency: runs mc_runs, fixed seeds
+* seed_first .. seed_first+mc_runs-1 (both from spec/mc.tsv through the Makefile).
 * mismatch
 * dut: integ
 * Second f_u per run (third column of mc_runs.dat): f1 x |H(f1)| at one frequency on the
 * -20 dB/dec slope, far above the loss pole f_u/A0 (~f_u/100) and below f_u, where |H| = f_u/f.
 * flow/xcheck.tcl recomputes the summary (yield, mean, sigma) from that column.
-.param ibias=5u mc_runs=10
 .param xc_f1=400k
 .include corner.inc
 .csparam mc_runs={mc_runs}
+.csparam seed_first={seed_first}
 .csparam xc_f1={xc_f1}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
@@ -21,14 +22,15 @@ echo "# seed fu_Hz fu_slope_Hz" > mc_runs.dat
 set f1 = "$&xc_f1"
 let k = 1
 while k <= mc_runs
-  setseed $&k
+  let seed = seed_first + k - 1
+  setseed $&seed
   reset
   ac dec 40 100k 100meg
   let mag = abs(v(out))
   meas ac fu when mag=1 fall=1
   meas ac h1 find mag at=$f1
   let fux = $f1*h1
-  echo "$&k $&fu $&fux" >> mc_runs.dat
+  echo "$&seed $&fu $&fux" >> mc_runs.dat
   echo "mc $&k/$&mc_runs"
   destroy all
   let k = k + 1

@@ -39,11 +39,15 @@ file delete -force $dir; file mkdir $dir
 file copy -force $kit/libs.tech/ngspice/.spiceinit $dir/.spiceinit
 # mismatch benches ask for the _mismatch sections
 if {[regexp {\* *mismatch} $deck]} { set mos ${mos}_mismatch; set cap ${cap}_mismatch }
-# the bias is the one the hand sizing picked (a -param ibias=... still overrides it)
+# the bias is the one the hand sizing picked (a -param ibias=... still overrides it); a deck
+# that does not set its own (only devchar, which the hand sizing is made from) needs it
 if {[file exists $::hand_meas] && [dict exists [read_meas $::hand_meas] I0_hand]} {
     set params [linsert $params 0 "ibias=[dict get [read_meas $::hand_meas] I0_hand]"]
+} elseif {[regexp {\{ibias\}} $deck] && ![regexp -line {^\.param.*\mibias\s*=} $deck] && ![string match ibias=* [lsearch -inline $params ibias=*]]} {
+    file delete -force $dir
+    puts "bench $block/$bench/$cname: no hand sizing ($::hand_meas): run make hand first"; exit 1
 }
-set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n"
+set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n.param tcorner=$temp\n"
 foreach p $params { append inc ".param $p\n" }
 append inc ".include $dut\n"
 spit $dir/corner.inc $inc

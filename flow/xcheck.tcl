@@ -2,11 +2,11 @@
 # flow/xcheck.tcl -- every measured figure measured twice: hold each key of every bench's
 # meas.txt against a second value found by another method, with the tolerance of spec/xcheck.tsv.
 #
-# usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-mctol TOL?
+# usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE?
 #   DIR    run tree (default <repo>/run): DIR/<block>/<bench>/<corner>/meas.txt; corner "mc" is
 #          a Monte Carlo summary (flow/mc.tcl).
 #   FILE   tolerance table (default spec/xcheck.tsv).
-#   TOL    Monte Carlo yield window, as given to flow/mc.tcl (default: MC_TOL in the Makefile).
+# The Monte Carlo yield window is <block>_<key>_tol of spec/mc.tsv, as flow/mc.tcl uses it.
 #
 # The second value of a key comes from xcheck.txt beside meas.txt, one line per key:
 #   KEY NUMBER                                   computed by the deck (another analysis)
@@ -24,14 +24,10 @@
 source [file join [file dirname [info script]] common.tcl]
 set opt(-root)  [file join $::root run]
 set opt(-table) [file join $::root spec xcheck.tsv]
-set opt(-mctol) ""
-if {[llength $argv] % 2} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-mctol TOL?"; exit 2 }
+if {[llength $argv] % 2} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE?"; exit 2 }
 foreach {k v} $argv {
-    if {![info exists opt($k)]} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-mctol TOL?"; exit 2 }
+    if {![info exists opt($k)]} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE?"; exit 2 }
     set opt($k) $v
-}
-if {$opt(-mctol) eq "" && [file exists $::root/Makefile]} {
-    regexp -line {^MC_TOL\s*:?=\s*(\S+)} [slurp $::root/Makefile] -> opt(-mctol)
 }
 
 set nok 0; set nfail 0; set nskip 0
@@ -274,7 +270,8 @@ proc second {dir spec} {
 }
 
 # ---------------------------------------------------------------- walk the run tree
-set metas [lsort [glob -nocomplain -directory $opt(-root) */*/*/meas.txt]]
+# planted-fault and bad-input runs (fault_*, badinput*) are judged by their own checks
+set metas [lsort [lsearch -all -inline -not -regexp [glob -nocomplain -directory $opt(-root) */*/*/meas.txt] {/(fault_|badinput)[^/]*/[^/]+/[^/]+/meas.txt$}]]
 if {[llength $metas] == 0} { fail "no meas.txt under $opt(-root)" }
 set mcdecl {}
 foreach mf $metas {
@@ -350,14 +347,20 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
         foreach l [split [slurp $ndir/xcheck.txt] \n] { if {[lindex $l 0] eq $nomkey} { set nxc [lrange $l 1 end] } }
         if {$nxc eq ""} { error "no second $nomkey in $ndir/xcheck.txt" }
         set nom [lindex [second $ndir $nxc] 0]
-        if {![isnum $opt(-mctol)]} { error "no Monte Carlo tolerance (-mctol)" }
+        set mcs [spectab::mc]
+        if {![dict exists $mcs ${block}_${nomkey}_tol]} { error "no Monte Carlo tolerance ${block}_${nomkey}_tol in spec/mc.tsv" }
+        set tol [dict get $mcs ${block}_${nomkey}_tol]
+        # the seeds as the data file has them (first column)
+        set seeds {}
+        foreach l [lrange $lines 1 end] { if {[llength $l] > $ci && [isnum [lindex $l $ci]]} { lappend seeds [lindex $l 0] } }
         set good 0; set sum 0.0
-        foreach v $vals { if {abs($v/$nom - 1.0) <= $opt(-mctol)} { incr good }; set sum [expr {$sum + $v}] }
+        foreach v $vals { if {abs($v/$nom - 1.0) <= $tol} { incr good }; set sum [expr {$sum + $v}] }
         set mean [expr {$sum/$n}]
         set sq 0.0
         foreach v $vals { set sq [expr {$sq + ($v-$mean)**2}] }
         set sec [dict create mc_yield [expr {double($good)/$n}] mc_runs $n ${nomkey}_mean $mean \
-                     ${nomkey}_sigma_rel [expr {sqrt($sq/$n)/$mean}] ${nomkey}_nominal $nom]
+                     ${nomkey}_sigma_rel [expr {sqrt($sq/$n)/$mean}] ${nomkey}_nominal $nom \
+                     mc_tol $tol mc_seed_first [lindex $seeds 0] mc_seed_last [lindex $seeds end]]
     } msg]
     if {$rc} { foreach key [dict keys $meas] { fail "$where $key mc: second value: $msg" }; continue }
     foreach key [dict keys $meas] {
