@@ -69,7 +69,10 @@ set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|it
 set why ""
 if {$rc} { set why "ngspice exited non-zero" }
 if {[regexp -nocase -line "^.*($nonconv).*\$" $log line]} { set why "did not converge: [string trim $line]" }
-if {[regexp -line {^(Error|ERROR)[^\n]*|^.*fatal error.*$|^.*Simulation interrupted.*$|^doAnalyses: .*$} $log line]} { set why [string trim $line] }
+# (non-convergence is named first: the errors that follow it are its consequences)
+if {[regexp -line {^(Error|ERROR)[^\n]*|^.*fatal error.*$|^.*Simulation interrupted.*$|^doAnalyses: .*$} $log line]} {
+    set why [expr {[string match "did not converge*" $why] ? "$why; then [string trim $line]" : [string trim $line]}]
+}
 if {$why eq "" && (![file exists meas.txt] || [file size meas.txt] == 0)} { set why "no meas.txt" }
 if {$why ne ""} {
     puts "bench $block/$bench/$cname: FAILED ($dt s): $why; see run/$block/$bench/$cname/ngspice.log"

@@ -41,6 +41,8 @@ foreach c [lsort [glob -nocomplain -directory $cases -type d *]] {
     set touched {}
     dict for {p v} $after {
         if {$own ne "" && [string first $own/ $p/] == 0} continue
+        # a folder above its own that the case had to make
+        if {$own ne "" && $v eq "dir" && ![dict exists $before $p] && [string first $p/ $own/] == 0} continue
         if {![dict exists $before $p] || [dict get $before $p] ne $v} { lappend touched $p }
     }
     dict for {p v} $before {

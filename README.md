@@ -6,9 +6,12 @@ specification table lives in `spec/spec.tsv`, and `spec/unmet.tsv` lists the row
 
 Built so far: the shared cell `gm` (the four-transistor class-AB transconductor) and `integ`
 (one gm driving a MIM cap array). Both go through the full path: schematic, benches over
-corners and mismatch, the check against the table, Magic layout, KLayout DRC and LVS, a
-guard-ring check, Magic RC extraction and re-simulation. Every step also has a planted fault
-that must be caught.
+corners and mismatch, the check against the table, Magic layout, KLayout DRC (antenna rules
+on) and LVS, a guard-ring check, a metal-only connectivity and finger check, Magic RC
+extraction (its pins asserted, netgen LVS of the very netlist re-simulated) and
+re-simulation. Every step has planted faults that must be caught (`tests/cases/faults.tsv`),
+every figure is measured a second way (`make xcheck`), and every gate of the table is tested
+just past its limit (`tests/gates.tcl`).
 
 ## The two commands
 
@@ -17,25 +20,35 @@ that must be caught.
 
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
 one thread. `make help` lists the other targets (`mc`, `sim`, `signoff`, `pex`, `faults`,
-`check`, `datasheet`).
+`check`, `xcheck`, `datasheet`, `selftest`, `runtests`). Corners, Monte Carlo settings and
+the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
+Makefile (`tests/spec_consistency.tcl` holds every other use against them).
 
 What they print:
 - one line per bench (`bench integ/integ_ac/tt_1v2: 5 figures in 0.2 s`) and Monte Carlo
   progress and yield;
-- `DRC good: 0 violations`, `LVS good: match`, `RING good: ok`, `CONN good: ok ...` (metal-only
-  supply and finger check), `PEX good: ...`;
-- one `FAULT <name>: caught by <check>` line per planted fault;
+- `DRC good: 0 violations (deck verdict pass, antenna rules on, ...)`, `LVS good: match`,
+  `RING good: ok`, `CONN good: ok ...` (metal-only supply and finger check), `PEX good: ...`,
+  `PINS good: ok (vdd vss vin vcm out iref)`, `NETGEN good: match`;
+- one `FAULT <name>: caught by <checks> (still passes <checks>)` line per planted fault;
+- the self-tests: `gates: N rows, M cases, all caught`, `badinput: ...`, `spec-consistency:`;
 - the checker's table per corner (measured, limit, brief's figure, verdict), then the
-  `UNMET (N rows)` list, then `check: N passed, M failed`.
+  `UNMET (N rows)` list, then `check: N passed, M failed`;
+- one `xcheck <block>/<bench> KEY CORNER: a vs b (...) ok` line per figure, then
+  `xcheck: N ok, 0 failed`.
 
 A machine without the kit prints `nokit` and fails.
 
 ## Set-up
 
 - The kit: `$PDK_ROOT/ihp-sg13g2` (the recipes export `PDK=ihp-sg13g2` themselves).
-  `$PYTHON_EXE` must have the klayout module; `.ci/run` falls back to `python3`.
+  `$PYTHON_EXE` must have the klayout module; `.ci/run` falls back to `python3` and installs
+  the module from PyPI when it is missing. `.ci/run` installs the Debian packages it uses
+  (tcl, make, git) when missing and names any EDA tool missing from PATH.
+- HOME may be empty, missing or unset: the flow then gives the tools one in `run/home`
+  (xschem fails without one).
 - Tools used, with the versions on this machine: ngspice 45, xschem 3.4.7 (the brief names
-  3.4), Magic 8.3.629, KLayout 0.30.8, tclsh 8.6.16. `make datasheet` also needs gnuplot
+  3.4), Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, tclsh 8.6.16. `make datasheet` also needs gnuplot
   (`apt-get install gnuplot-nox`); `make` installs it when it is missing and apt-get is
   there, and `make test` does not need it.
 - Nothing is downloaded. GDS, waveforms, extraction output and logs stay in `run/`, which
@@ -44,12 +57,15 @@ A machine without the kit prints `nokit` and fails.
 ## Layout of the tree
 
     Makefile            make | make test | make mc | make help
-    spec/               spec.tsv (brief figure, limit, reason), unmet.tsv, README
+    spec/               spec.tsv (brief figure, limit, reason), unmet.tsv, corners.tsv,
+                        mc.tsv (Monte Carlo settings), xcheck.tsv (second methods), README
     cells/gm/           gm.sch, gm.sym, README (what was added to the core and why)
     blocks/integ/       integ.sch, integ.sym, integ_layout.tcl (Magic), README
     bench/              ngspice decks with their control scripts, one per bench kind
     flow/               tclsh: netlist, bench, hand, mc, layout, drc, lvs, lvs_netgen, extract,
                         pinorder, fault, check, xcheck, datasheet, spectab/specq (spec/ readers);
                         ringcheck.py, conncheck.py (KLayout Python)
-    tests/              check_selftest.tcl and its cases in tests/cases/
+    tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
+                        DRC verdicts, datasheet) and their cases in tests/cases/, including
+                        faults.tsv, the list of planted faults
     docs/               integ datasheet with plots, hand sizing

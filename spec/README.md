@@ -15,7 +15,7 @@ Tab-separated, first non-comment line the header, `#` lines are comments:
 | kind    | `binding` (the brief's rows), `stretch` (measured, printed, gates nothing), `issue` (cell rows added by an issue; gate like binding) |
 | figure  | what is measured, in words |
 | key     | measurement name looked up in `meas.txt` |
-| corners | comma list of `tt_1v2 tt_1v08 ss_1v2 ss_1v08 ff_1v2 ff_1v08`, or `all` (the six), or `mc` (Monte Carlo summary) |
+| corners | comma list of corners of `corners.tsv`, or `all` (every corner there), or `mc` (Monte Carlo summary) |
 | unit    | SI unit of value and bounds: A, Hz, S, V, V/rtHz, dB, deg, %, fraction, count, m2, 1 |
 | brief   | the brief's figure as text, or `-` |
 | lo, hi  | bounds in SI units, `-` for none, or `hand:KEY*F` = F x KEY from the hand file |
@@ -49,3 +49,26 @@ are `run/hand/hand/tt_1v2/meas.txt` (e.g. `fu_hand`).
 
     tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE?
     tclsh tests/check_selftest.tcl     # good tree + planted faults in tests/cases/check/
+
+## corners.tsv, mc.tsv
+
+`corners.tsv` is the one corner table: name, MOS section of `cornerMOSlv.lib`, MIM section
+of `cornerCAP.lib`, VDD, temperature, and three flags: `ci` (run by `make test`), `pex` (the
+extracted netlist is re-simulated there) and `typ` (the one typical corner). `mc.tsv` holds
+the Monte Carlo settings: corner, runs (full and CI), first seed, and the yield windows
+(integrator f_u, filter f0 and Q). `flow/spectab.tcl` reads both for every script;
+`flow/specq.tcl` prints them for the Makefile; `tests/spec_consistency.tcl` holds every other
+place that names a corner, a Monte Carlo setting or a limit against them.
+
+## xcheck.tsv
+
+One row per key a bench writes: the second method that measures it again, and how close the
+two must be (`rel`, `abs`, `band`; `skip` only for computed, unmeasured files). Checked by
+`flow/xcheck.tcl`.
+
+## Gate cases
+
+`tests/cases/gates/<id>.tsv` holds, for every gating row and each of its bounds, a value just
+past the bound (must fail) and one just inside (must pass) at each corner of the row. They are
+generated (`tclsh tests/gates.tcl gen tests/cases/gates`); `tests/gates.tcl` fails when the
+committed cases differ from a fresh generation, then runs them all through the checker.

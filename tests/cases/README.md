@@ -1,5 +1,13 @@
 # Test cases
 
+Folders: `check/` (the checker's self-test), `gates/` (generated gate cases, see spec/README.md),
+`badinput/` (bad input: clear error, no other run folder touched), `drc/` (DRC verdicts),
+`datasheet/` (planted datasheet faults), `xcheck/` (second-measurement checker), and
+`faults.tsv`, the one list of planted layout/extraction/schematic faults that `make faults`
+builds and `flow/fault.tcl` holds: each must fail every check of its `caught_by`, pass every
+check of its `must_pass`, and print its `expect` patterns (the reason it was planted). The
+table below describes them; `faults.tsv` is what runs.
+
 ## integ layout: planted faults (blocks/integ/integ_layout.tcl, env FAULT)
 
 Each variant is built in its own clean folder `run/integ/layout/<variant>/` with
