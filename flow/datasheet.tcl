@@ -37,8 +37,22 @@ proc bound {b} {
 }
 proc limit_text {lo hi unit} {
     if {$lo eq "-" && $hi eq "-"} { return "-" }
+    # a bound relative to the hand sizing is written as such, then its value when known
+    set sym ""
+    if {[string match hand:* $lo] || [string match hand:* $hi]} {
+        set sym [limit_join [bound_sym $lo] [bound_sym $hi]]
+        if {![dict size $::hand]} { return $sym }
+    }
     set l [expr {$lo eq "-" ? "" : [eng [bound $lo] $unit]}]
     set h [expr {$hi eq "-" ? "" : [eng [bound $hi] $unit]}]
+    set num [limit_join $l $h]
+    return [expr {$sym eq "" ? $num : "$sym = $num"}]
+}
+proc bound_sym {b} {
+    if {[regexp {^hand:(\w+)\*(\S+)$} $b -> k f]} { return "$f $k" }
+    return [expr {$b eq "-" ? "" : $b}]
+}
+proc limit_join {l h} {
     if {$l ne "" && $l eq $h} { return "== $l" }
     if {$l eq ""} { return "<= $h" }
     if {$h eq ""} { return ">= $l" }

@@ -117,7 +117,10 @@ foreach l [split [exec tclsh $repo/flow/datasheet.tcl -limits] \n] {
     lassign [split $l \t] id lim
     set row [lindex [regexp -inline -line [string map [list @ID@ $id] {^\| @ID@ \|.*$}] $ds] 0]
     if {[regexp {\| ([^|]*) \| ([^|]*) \| ([^|]*) \|\s*$} $row -> dl]} {
-        hold "docs/integ_datasheet.md row $id" limit [string trim $dl] $lim
+        # without a hand sizing in run/ a hand-relative limit is only its symbolic part
+        set dl [string trim $dl]
+        if {[string first " = " $lim] < 0 && [string first " = " $dl] >= 0} { set dl [string range $dl 0 [expr {[string first " = " $dl] - 1}]] }
+        hold "docs/integ_datasheet.md row $id" limit $dl $lim
     } else { puts "FAIL spec-consistency: docs/integ_datasheet.md has no row $id"; incr bad }
 }
 if {$bad} { puts "spec-consistency: $bad of $nchk uses disagree with spec/"; exit 1 }

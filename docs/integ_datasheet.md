@@ -24,13 +24,13 @@ min and max are over the corners the row names and that were run, each with its 
 | gm_idd | supply current incl. reference | 3 of 3 | 26.36 uA (ss_1v2) | 29.98 uA | 33.92 uA (ff_1v2) | <= 40 uA | - | pass |
 | gm_iin | DC input current at V+ | 6 of 6 | 748.1 nA (ss_1v08) | 1.104 uA | 1.235 uA (ff_1v2) | - | - | printed |
 | gm_vn | input-referred noise at 2.2 MHz | 6 of 6 | 15.12 nV/rtHz (ff_1v2) | 15.82 nV/rtHz | 17.36 nV/rtHz (ss_1v08) | - | - | printed |
-| integ_fu_tt | unity-gain frequency | 1 of 1 | 2.327 MHz (tt_1v2) | 2.327 MHz | 2.327 MHz (tt_1v2) | 2.024 MHz .. 2.474 MHz | - | pass |
+| integ_fu_tt | unity-gain frequency | 1 of 1 | 2.327 MHz (tt_1v2) | 2.327 MHz | 2.327 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 2.024 MHz .. 2.474 MHz | - | pass |
 | integ_fu_corners | unity-gain frequency | 5 of 5 | 1.614 MHz (ss_1v08) | - | 2.99 MHz (ff_1v2) | - | - | printed |
 | integ_ph_fu | phase at f_u | 6 of 6 | -95.7 deg (ff_1v2) | -94.65 deg | -93.57 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
 | integ_a0 | low-frequency gain | 6 of 6 | 39.97 dB (ss_1v08) | 41.52 dB | 42.11 dB (ff_1v2) | >= 30 dB | - | pass |
 | integ_idd | supply current | 3 of 3 | 26.36 uA (ss_1v2) | 29.98 uA | 33.92 uA (ff_1v2) | <= 40 uA | - | pass |
 | integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 of 1 | 1 (mc) | - | 1 (mc) | >= 0.95 | - | pass |
-| pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 2.289 MHz (tt_1v2) | 2.289 MHz | 2.289 MHz (tt_1v2) | 2.024 MHz .. 2.474 MHz | - | pass |
+| pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 2.289 MHz (tt_1v2) | 2.289 MHz | 2.289 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 2.024 MHz .. 2.474 MHz | - | pass |
 | pex_ph_fu | phase at f_u, extracted | 3 of 3 | -96.18 deg (ff_1v2) | -95.09 deg | -94.07 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
 | pex_a0 | low-frequency gain, extracted | 3 of 3 | 39.94 dB (ss_1v08) | 41.48 dB | 42.07 dB (ff_1v2) | >= 30 dB | - | pass |
 | pex_idd | supply current, extracted | 2 of 2 | 29.92 uA (tt_1v2) | 29.92 uA | 33.82 uA (ff_1v2) | <= 40 uA | - | pass |
@@ -38,9 +38,9 @@ min and max are over the corners the row names and that were run, each with its 
 | gm_headroom | smallest Vds - Vdsat over the cell's transistors | 6 of 6 | 52.09 mV (ss_1v08) | 91.36 mV | 110.1 mV (ss_1v2) | >= 30 mV | - | pass |
 | integ_area | layout area (bounding box, guard ring included) | 1 of 1 | 0.02843 mm2 (tt_1v2) | 0.02843 mm2 | 0.02843 mm2 (tt_1v2) | - | - | printed |
 | integ_vout_dc | output DC at the held node, out - vcm | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | -1 mV .. 1 mV | - | pass |
-| integ_idd_alive | supply current, lower bound (block alive) | 6 of 6 | 23.93 uA (ss_1v08) | 29.98 uA | 33.92 uA (ff_1v2) | >= 15 uA | - | pass |
+| integ_idd_alive | supply current, lower bound (block alive) | 6 of 6 | 23.93 uA (ss_1v08) | 29.98 uA | 33.92 uA (ff_1v2) | >= 3 I0_hand = >= 15 uA | - | pass |
 | pex_vout_dc | output DC at the held node, extracted | 3 of 3 | 0 (tt_1v2) | 0 | 0 (ff_1v2) | -1 mV .. 1 mV | - | pass |
-| pex_idd_alive | supply current, lower bound, extracted | 3 of 3 | 23.89 uA (ss_1v08) | 29.92 uA | 33.82 uA (ff_1v2) | >= 15 uA | - | pass |
+| pex_idd_alive | supply current, lower bound, extracted | 3 of 3 | 23.89 uA (ss_1v08) | 29.92 uA | 33.82 uA (ff_1v2) | >= 3 I0_hand = >= 15 uA | - | pass |
 
 Monte Carlo (mismatch, ss_1v08, 40 runs, fixed seeds 1..40): f_u mean 1.612 MHz, sigma/mean 1.53 %, yield within +/-10 % of the no-mismatch 1.614 MHz: 1.
 
