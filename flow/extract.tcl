@@ -18,23 +18,11 @@ set OUT integ_pex.spice
 if {[info exists env(OUT)]} { set OUT $env(OUT) }
 set TOP integ
 # the pin list comes from the schematic, never from the GDS
-proc schem_pins {f top} {
-    # `.subckt top p1 p2 ...` with `+` continuation lines
-    set h [open $f]; set txt [read $h]; close $h
-    regsub -all {\n\+} $txt " " txt
-    foreach l [split $txt \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" [string trim $l] -> rest]} {
-            set pins {}
-            foreach t $rest { if {[string first = $t] < 0} { lappend pins $t } }
-            return $pins
-        }
-    }
-    return {}
-}
+source [file join [file dirname [file normalize [info script]]] spicepins.tcl]
 if {[info exists env(PINS)] && [string trim $env(PINS)] ne ""} {
     set PINS $env(PINS)
 } elseif {[info exists env(SCHEM)]} {
-    set PINS [schem_pins $env(SCHEM) $TOP]
+    set PINS [subckt_pins $env(SCHEM) $TOP]
 } else { set PINS {} }
 if {![llength $PINS]} { puts stderr "extract: no pin list (set SCHEM or PINS)"; quit -noprompt }
 puts "extract: pins from schematic: $PINS"

@@ -16,6 +16,7 @@
 #           pins and netgen extract first when integ_pex.spice is missing or older than the GDS
 # Each step prints its verdict line; the exit code is that of the first failing step.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] spicepins.tcl]
 set kit [kit_check]
 set variant [lindex $argv 0]
 set steps [lrange $argv 1 end]
@@ -79,8 +80,7 @@ proc pex {} {
     unset -nocomplain ::env(PINS) ::env(PORTFIX)
     if {$variant eq "pin_order"} {
         # planted fault: the schematic's pins rotated by one (vss vin ... iref vdd)
-        regsub -all {\n\+} [slurp $schem] " " txt
-        regexp -line {^\.subckt\s+integ\s+([^=\n]*?)\s*$} $txt -> pins
+        set pins [subckt_pins $schem integ]
         set ::env(PINS) [concat [lrange $pins 1 end] [lindex $pins 0]]
     }
     if {$variant eq "roundtrip_trust"} { set ::env(PORTFIX) 0 }

@@ -11,20 +11,7 @@ if {[llength $argv] < 3} {
 lassign $argv ext sch variant top
 if {$top eq ""} { set top integ }
 
-# pins of `.subckt TOP ...` (continuation lines joined, parameters dropped); "" if absent
-proc subckt_pins {f top} {
-    if {![file exists $f]} { return "" }
-    set h [open $f]; set txt [read $h]; close $h
-    regsub -all {\n\+} $txt " " txt
-    foreach l [split $txt \n] {
-        if {[regexp -nocase "^\\.subckt\\s+$top\\s+(.*)$" [string trim $l] -> rest]} {
-            set pins {}
-            foreach t $rest { if {[string first = $t] < 0} { lappend pins $t } }
-            return $pins
-        }
-    }
-    return ""
-}
+source [file join [file dirname [info script]] spicepins.tcl]
 set got [subckt_pins $ext $top]
 set want [subckt_pins $sch $top]
 if {![llength $want]} { puts "PINS $variant: FAIL (no .subckt $top in schematic $sch)"; exit 1 }

@@ -12,3 +12,9 @@ common-mode reference (it carries the class-AB current I3 - I4).
   and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`.
 - `integ_ref.spice`: the hand-written netlist the layout was started from; the signed-off
   netlist is the one xschem makes (`run/netlist/integ_lvs.spice`).
+- Sign-off of the layout: KLayout DRC with antenna rules (`flow/drc.tcl`), KLayout LVS
+  (`flow/lvs.tcl`), the guard-ring check (`flow/ringcheck.py`), the metal-only supply and
+  finger check (`flow/conncheck.py`: every tap and every source the schematic ties to a rail
+  reaches its pin through metal, every device has the schematic's gate count and width per
+  finger), the extraction's pin order (`flow/pinorder.tcl`) and netgen LVS of the
+  re-simulated netlist (`flow/lvs_netgen.tcl`). Planted faults: `tests/cases/faults.tsv`.
