@@ -63,3 +63,15 @@ proc read_meas {f} {
     }
     return $d
 }
+
+# arguments of a two-input sign-off check (layout or extracted netlist, schematic netlist,
+# variant, optional run folder and top cell) -> {in1 in2 variant rundir top}, paths normalized,
+# the run folder by default SUB beside the first input
+proc deck_args {argv usage sub} {
+    if {[llength $argv] < 3} { puts stderr "usage: $usage"; exit 2 }
+    lassign $argv a b variant rundir top
+    if {$top eq ""} { set top integ }
+    set a [file normalize $a]
+    if {$rundir eq ""} { set rundir [file join [file dirname $a] $sub] }
+    return [list $a [file normalize $b] $variant [file normalize $rundir] $top]
+}

@@ -27,6 +27,7 @@ from collections import defaultdict
 
 try:
     import klayout.db as db
+    from gdsload import load_top
 except ImportError:
     print("CONN: klayout python module missing (run with $PYTHON_EXE)")
     sys.exit(2)
@@ -165,16 +166,10 @@ def main():
     if not sch:
         print(f"CONN {variant}: FAIL no MOS in schematic {netf} ({top})")
         return 2
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except Exception as e:  # noqa
-        print(f"CONN {variant}: FAIL cannot read {gds}: {e}")
+    got = load_top(gds, top, "CONN", variant)
+    if got is None:
         return 2
-    cell = ly.cell(top)
-    if cell is None:
-        print(f"CONN {variant}: FAIL no top cell {top}")
-        return 2
+    ly, cell = got
     cell.flatten(-1, True)
     dbu = ly.dbu
 

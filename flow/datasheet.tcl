@@ -67,11 +67,9 @@ proc meas {block corner key} {
     return ""
 }
 set rows {}
-foreach line [split [slurp $::root/spec/spec.tsv] \n] {
-    if {$line eq "" || [string index $line 0] eq "#" || [string match "id\t*" $line]} continue
-    set c [split $line \t]
-    if {[lindex $c 1] ni {gm integ integ_pex}} continue
-    lappend rows $c
+foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit brief lo hi reason}] {
+    set c [dict values [lindex $r 1]]
+    if {[lindex $c 1] in {gm integ integ_pex}} { lappend rows $c }
 }
 if {$limits_only} {
     foreach c $rows { lassign $c id block kind figure key corners unit brief lo hi; puts "$id\t[limit_text $lo $hi $unit]" }

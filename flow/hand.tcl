@@ -27,9 +27,8 @@ proc G_hand {i} { global n_n ispec_n n_p ispec_p; return [expr {$n_n*[gm_ekv $i 
 # --- bias: the filter budget picks I0 ---------------------------------------------------
 # the targets are the table's: f0 the centre of the f0 row, the budget the supply-current row
 proc specrow {id} {
-    foreach l [split [slurp $::root/spec/spec.tsv] \n] {
-        set c [split $l \t]
-        if {[lindex $c 0] eq $id} { return [dict create lo [lindex $c 8] hi [lindex $c 9]] }
+    foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit brief lo hi reason}] {
+        if {[dict get [lindex $r 1] id] eq $id} { return [lindex $r 1] }
     }
     error "hand: spec/spec.tsv has no row $id"
 }

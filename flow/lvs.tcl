@@ -5,17 +5,8 @@
 # exits 0 even on mismatch). The deck compares MOS W and L and cap_cmim A/P;
 # parameter mismatches make the comparison fail, so they fail here too.
 # prints "LVS <variant>: match" or "LVS <variant>: MISMATCH"; exit 0 only on match.
-if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh flow/lvs.tcl <gds> <netlist> <variant> \[run_dir\] \[topcell\]"
-    exit 2
-}
-lassign $argv gds net variant rundir top
-if {$top eq ""} { set top integ }
-set gds [file normalize $gds]
-set net [file normalize $net]
-if {$rundir eq ""} { set rundir [file join [file dirname $gds] lvs] }
-set rundir [file normalize $rundir]
 source [file join [file dirname [info script]] common.tcl]
+lassign [deck_args $argv "tclsh flow/lvs.tcl <gds> <netlist> <variant> \[run_dir\] \[topcell\]" lvs] gds net variant rundir top
 kit_check
 foreach f [list $gds $net] {
     if {![file exists $f]} { puts "LVS $variant: MISMATCH (missing input $f)"; exit 2 }

@@ -11,17 +11,8 @@
 #
 # netgen prints "match uniquely" even when W or area differ, so property errors fail too.
 # prints "NETGEN <variant>: match" or "NETGEN <variant>: MISMATCH ..."; exit 0 only on match.
-if {[llength $argv] < 3} {
-    puts stderr "usage: tclsh flow/lvs_netgen.tcl <extracted.spice> <schematic_lvs.spice> <variant> \[rundir\] \[topcell\]"
-    exit 2
-}
-lassign $argv ext sch variant rundir top
-if {$top eq ""} { set top integ }
-set ext [file normalize $ext]
-set sch [file normalize $sch]
-if {$rundir eq ""} { set rundir [file join [file dirname $ext] netgen] }
-set rundir [file normalize $rundir]
 source [file join [file dirname [info script]] common.tcl]
+lassign [deck_args $argv "tclsh flow/lvs_netgen.tcl <extracted.spice> <schematic_lvs.spice> <variant> \[rundir\] \[topcell\]" netgen] ext sch variant rundir top
 set kit [kit_check]
 set setup $kit/libs.tech/netgen/ihp-sg13g2_setup.tcl
 foreach f [list $ext $sch $setup] {

@@ -18,6 +18,7 @@ import sys
 
 try:
     import klayout.db as db
+    from gdsload import load_top
 except ImportError:
     print("RING: klayout python module missing (run with $PYTHON_EXE)")
     sys.exit(2)
@@ -32,16 +33,10 @@ def main():
         return 2
     gds, variant = sys.argv[1], sys.argv[2]
     top = sys.argv[3] if len(sys.argv) > 3 else "integ"
-    ly = db.Layout()
-    try:
-        ly.read(gds)
-    except Exception as e:  # noqa
-        print(f"RING {variant}: FAIL cannot read {gds}: {e}")
+    got = load_top(gds, top, "RING", variant)
+    if got is None:
         return 2
-    cell = ly.cell(top)
-    if cell is None:
-        print(f"RING {variant}: FAIL no top cell {top}")
-        return 2
+    ly, cell = got
     dbu = ly.dbu
 
     def reg(ln):

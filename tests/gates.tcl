@@ -47,16 +47,7 @@ proc around {b side unit} {
 }
 
 # spec rows (header, comments skipped) -> list of dicts
-proc rows {} {
-    set out {}; set hdr 1
-    foreach line [split [slurp $::spec] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        if {$hdr} { set hdr 0; continue }
-        set r {}; foreach c $::COLS v [split $line \t] { dict set r $c $v }
-        lappend out $r
-    }
-    return $out
-}
+proc rows {} { lmap r [spectab::read $::spec $::COLS] { lindex $r 1 } }
 
 proc gen {dir} {
     file delete -force $dir; file mkdir $dir
