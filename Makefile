@@ -22,7 +22,7 @@ MC_RUNS_CI := $(call SPECQ,mc runs_ci)
 MC_RUNS ?= $(MC_RUNS_FULL)
 MC_SEED := $(call SPECQ,mc seed_first)
 $(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
-GM_BENCHES := gm_tune gm_thd gm_thd_pd gm_noise
+GM_BENCHES := gm_tune gm_thd gm_ac gm_noise
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -80,9 +80,12 @@ run/gm/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl gm $(1) $(2)
 endef
 $(foreach b,$(GM_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmbench,$(b),$(c)))))
+# the cell's dynamic range, from its THD curve, noise and supply current at the same corner
+run/gm/gm_dr/%/meas.txt: run/gm/gm_thd/%/meas.txt run/gm/gm_noise/%/meas.txt run/gm/gm_tune/%/meas.txt flow/dr.tcl flow/dft.tcl
+	$(TCL) flow/dr.tcl $*
 run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl integ integ_ac $*
-SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES),run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt)
+SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt)
 sim: $(SIM_OUT)
 
 mc: run/integ/integ_mc/mc/meas.txt

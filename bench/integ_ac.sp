@@ -1,20 +1,27 @@
-* gm-C integrator AC: unity-gain frequency, phase there, low-frequency gain, supply current.
+* gm-C integrator AC: unity-gain frequency, phase there, gain against loss, supply current.
 * idd is all the current from the supply, the reference current included.
 * A 1 GH bench inductor holds the output DC at the common mode (open above ~1 Hz).
+* a0_db is the integrator's gain over its loss where the filter works: 20 log10(G(f_u)/gout),
+* G(f_u) the transconductance at f_u (output shorted at ac by Cs), gout the output conductance
+* (DC slope of the output current against V(out), moved by Vx behind the inductor). A lossy
+* integrator lowers a filter's Q as Q/(1 + 2Q/a0). (The cell's G is larger at DC, where the
+* gate pseudo-resistors bypass the attenuation, so the gain at 100 Hz would flatter it.)
 * Second measurements (xcheck.txt, held by flow/xcheck.tcl): a sine at the ac f_u through a
-* .tran (gain and phase by the checker's DFT), idd/vout_dc as .tran averages, and a0 from
-* two DC slopes (G from V(vin), output conductance from V(out) moved by Vx behind the inductor).
+* .tran (gain and phase by the checker's DFT), idd/vout_dc as .tran averages; a0 from G(f_u) by
+* a .tran with the output shorted (the checker's DFT) over gout as the real part of the output
+* admittance in an .ac at xc_fg.
 * dut: integ
 * tran check: sine amplitude, quiet periods before it, periods in the DFT window, points a period
 .param xc_amp=5m xc_nlead=1 xc_nwin=2 xc_ppp=48
 * DC-slope step for the a0 check (small against the 26 mV thermal voltage)
-.param xc_dv=1m
+.param xc_dv=1m xc_fg=1e3
 .include corner.inc
 .csparam xc_amp={xc_amp}
 .csparam xc_nlead={xc_nlead}
 .csparam xc_nwin={xc_nwin}
 .csparam xc_ppp={xc_ppp}
 .csparam xc_dv={xc_dv}
+.csparam xc_fg={xc_fg}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
 Vc cm 0 {vsup/2}
@@ -26,6 +33,9 @@ Vx lx cm 0
 * 0 A at op/ac; the tran check sets it to the op inductor current, so the 1 GH inductor carries
 * ~0 A in the .tran (a carried DC current puts its round-off, times 2L/dt, on V(out))
 Ix out cm 0
+* ac short of the output for G(f_u): 1e-18 F (open) except where altered to 1 F
+Cs out sh 1e-18
+Vsh sh cm 0
 X1 vdd 0 vin cm out iref integ
 .control
 set num_threads=1
@@ -41,19 +51,26 @@ let mag = abs(v(out))
 let ph = 180/pi*cph(v(out))
 meas ac fu when mag=1 fall=1
 meas ac ph_fu find ph at=fu
-meas ac a0 find mag at=100
-let a0_db = 20*log10(a0)
 wrdata bode.dat mag ph
 echo "fu $&fu" >> meas.txt
 echo "ph_fu $&ph_fu" >> meas.txt
-echo "a0_db $&a0_db" >> meas.txt
 * keep f_u as text: the next analyses open new plots without it
 set fux = "$&fu"
+* gain over loss: G(f_u) with the output shorted, gout from a DC slope of V(out)
+alter Cs = 1
+ac lin 1 $fux $fux
+let gfu = mag(i(vsh))
+set gfu = "$&gfu"
+alter Cs = 1e-18
+let dvo = -xc_dv
+set dvop = "$&xc_dv"
+set dvom = "$&dvo"
+dc Vx $dvom $dvop $dvop
+let gout = -(i(vx)[2] - i(vx)[0])/(2*$dvop)
+let a0_db = 20*log10($gfu/gout)
+echo "a0_db $&a0_db" >> meas.txt
 * ---- second measurements ----
 * plot-independent text copies (every analysis opens a new plot)
-let dvm = -xc_dv
-set dvp = "$&xc_dv"
-set dvm = "$&dvm"
 let tper = 1/$fux
 let td = xc_nlead*tper
 let tstop = (xc_nlead + xc_nwin)*tper
@@ -64,14 +81,27 @@ set tmax = "$&tmax"
 set amp = "$&xc_amp"
 set nwin = "$&xc_nwin"
 set nlead = "$&xc_nlead"
-* a0 = G/gout: i(vx) = G v(vin) - gout v(out) at DC (the inductor is a short there)
-dc Vi $dvm $dvp $dvp
-let gdc = (i(vx)[2] - i(vx)[0])/(2*$dvp)
-set gdc = "$&gdc"
-dc Vx $dvm $dvp $dvp
-let godc = -(i(vx)[2] - i(vx)[0])/(2*$dvp)
-let a0x = 20*log10($gdc/godc)
-echo "a0_db $&a0x" > xcheck.txt
+* a0: gout as the real part of the output admittance at xc_fg (input at ac ground), G(f_u) from
+* a .tran with the output shorted (below)
+alter Cs = 1
+alter Vi ac = 0
+alter Vsh ac = 1
+set fg = "$&xc_fg"
+ac lin 1 $fg $fg
+let goac = -real(i(vsh))
+set goac = "$&goac"
+alter Vsh ac = 0
+alter Vi ac = 1
+* G(f_u): the same sine as below, output shorted
+alter @vi[sin] = [ 0 $amp $fux $td ]
+tran $tmax $tstop 0 $tmax
+let vin_s = v(vin) - v(cm)
+let ish = i(vsh)
+set wr_singlescale
+set wr_vecnames
+wrdata xc_short.dat vin_s ish
+alter Cs = 1e-18
+echo "a0_db @db xc_short.dat $fux $td $nwin vin_s ish $goac" > xcheck.txt
 * sine at the ac f_u, starting at a zero crossing after the quiet lead-in
 alter Ix dc = $ilx
 alter @vi[sin] = [ 0 $amp $fux $td ]

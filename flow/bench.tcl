@@ -47,22 +47,57 @@ if {[file exists $::hand_meas] && [dict exists [read_meas $::hand_meas] I0_hand]
     file delete -force $dir
     puts "bench $block/$bench/$cname: no hand sizing ($::hand_meas): run make hand first"; exit 1
 }
-set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n.param tcorner=$temp\n"
+# itl1: the cell's quasi-floating gates hang on ~1e8 ohm pseudo-resistors; from a cold start plain
+# Newton needs up to ~250 iterations there (seen at ss), more than ngspice's default 100
+set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n.param tcorner=$temp\n.options itl1=1000\n"
 foreach p $params { append inc ".param $p\n" }
 append inc ".include $dut\n"
 spit $dir/corner.inc $inc
-spit $dir/deck.sp $deck
+# Control lines made from the DUT's transistor list (the deck names the instance):
+#   *@margin INST KEY   KEY = smallest Vds - vdss (PSP op values) over the transistors of INST
+#   *@opdump INST FILE  op values (gm gmb ids vds vdss) of the same transistors, then every node
+# The list leaves out dummies (MD*, all terminals on rails) and the gate pseudo-resistors (MPR*,
+# which sit at Vds = 0 by design); saturation matters for every other transistor.
+proc inst_mos {deck dut inst} {
+    if {![regexp -nocase -line "^[string map {. \\.} $inst]\\s+(.*)\$" $deck -> rest]} { error "no instance $inst in the deck" }
+    set cell [lindex $rest end]
+    set devs {}; set in 0
+    foreach line [split [slurp $dut] \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)} $l -> nm]} { set in [string equal -nocase $nm $cell]; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
+        if {$in && [regexp -nocase {^x(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\M} $l -> nm model]} {
+            if {[regexp -nocase {^m(d|pr)} $nm]} continue
+            lappend devs "@n.[string tolower $inst].x[string tolower $nm].n$model"
+        }
+    }
+    if {![llength $devs]} { error "no transistor in subckt $cell of $dut" }
+    return $devs
+}
+set out {}
+foreach line [split $deck \n] {
+    if {[regexp {^\*@margin\s+(\S+)\s+(\S+)} $line -> inst key]} {
+        if {[catch {inst_mos $deck $dut $inst} devs]} { usage "bench/$bench.sp: $devs" }
+        lappend out "let opm_min = 10"
+        foreach d $devs { lappend out "let opm = $d\[vds\] - $d\[vdss\]" "if opm < opm_min" "  let opm_min = opm" "end" }
+        lappend out "echo \"$key \$&opm_min\" >> meas.txt"
+        continue
+    }
+    if {[regexp {^\*@opdump\s+(\S+)\s+(\S+)} $line -> inst f]} {
+        if {[catch {inst_mos $deck $dut $inst} devs]} { usage "bench/$bench.sp: $devs" }
+        set r ">"
+        foreach d $devs { lappend out "print $d\[gm\] $d\[gmb\] $d\[ids\] $d\[vds\] $d\[vdss\] $r $f"; set r ">>" }
+        lappend out "print all >> $f"
+        continue
+    }
+    lappend out $line
+}
+spit $dir/deck.sp [join $out \n]
 set t0 [clock milliseconds]
 cd $dir
 set rc [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} msg]
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 set log [slurp ngspice.log]
-# ngspice prints the one-period DFT (fourier) to a file: carry its THD into meas.txt
-if {[file exists fourier.txt] && [regexp {THD: *([-0-9.eE+]+) *%} [slurp fourier.txt] -> thd]} {
-    set h [open meas.txt a]; regexp {thd_key: *(\S+)} [slurp deck.sp] -> tkey
-    if {![info exists tkey]} { set tkey thd_pct }
-    puts $h "$tkey $thd"; close $h
-}
 # A clean deck converges by plain Newton: gmin or source stepping (even when it ends well),
 # a singular matrix, a timestep too small or an iteration limit all mean a sick circuit.
 set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|iteration limit|no convergence|convergence (problem|failed)|op failed|solution failed|failed to converge|trouble with node}
