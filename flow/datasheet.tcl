@@ -1,6 +1,6 @@
-# Datasheet from the results: docs/integ_datasheet.md (gm, integ and the extracted integ: min,
-# typ and max over the corners run, each with the corner it came from, limit, pass/fail),
-# docs/hand_sizing.md and PNG plots (gnuplot).
+# Datasheets from the results: docs/gm_datasheet.md (the cell) and docs/integ_datasheet.md (integ
+# and the extracted integ): min, typ and max over the corners run, each with the corner it came
+# from, limit, pass/fail; docs/hand_sizing.md and PNG plots (gnuplot).
 # usage: tclsh flow/datasheet.tcl ?-out DIR? ?-noplots?     (default docs/, with plots)
 #        tclsh flow/datasheet.tcl -limits                    print "id<TAB>limit" as written here
 # Every number comes from run/ as it is now: a row whose corners were not run says so, and the
@@ -83,40 +83,55 @@ foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
 file mkdir $out
 set ct [spectab::corners]
 set ran [lmap k $::all_corners { expr {[llength [glob -nocomplain $run/*/*/$k/meas.txt]] ? $k : [continue]} }]
-set md "# integ and gm datasheet\n\nMade by \`make datasheet\` (flow/datasheet.tcl) from run/ on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
-append md "Bias as the hand sizing picked it: I0 = [eng [dict get $hand I0_hand] A] from the reference pin; V+ and V- at VDD/2.\n\n"
-append md "Corners (spec/corners.tsv; those run for this sheet are marked):\n\n| corner | MOS | MIM | VDD | T | run |\n|---|---|---|---|---|---|\n"
-dict for {k d} $ct {
-    append md "| $k | [dict get $d mos] | [dict get $d cap] | [dict get $d vdd] V | [dict get $d temp] C | [expr {$k in $ran ? "yes" : "no"}] |\n"
+# head of a sheet: what made it, the bias, the corners
+proc sheet_head {title} {
+    global hand ct ran
+    set md "# $title\n\nMade by \`make datasheet\` (flow/datasheet.tcl) from run/ on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]. "
+    append md "Bias as the hand sizing picked it: [eng [dict get $hand I0_hand] A] into the reference pin iref; the inputs at VDD/2.\n\n"
+    append md "Corners (spec/corners.tsv; those run for this sheet are marked):\n\n| corner | MOS | MIM | VDD | T | run |\n|---|---|---|---|---|---|\n"
+    dict for {k d} $ct {
+        append md "| $k | [dict get $d mos] | [dict get $d cap] | [dict get $d vdd] V | [dict get $d temp] C | [expr {$k in $ran ? "yes" : "no"}] |\n"
+    }
+    append md "\nmin and max are over the corners the row names and that were run, each with its corner; typ is at the typical corner $::typ_corner.\n\n"
+    return $md
 }
-append md "\nmin and max are over the corners the row names and that were run, each with its corner; typ is at the typical corner $::typ_corner.\n\n"
-append md "| row | figure | corners run | min | typ | max | limit | brief | result |\n|---|---|---|---|---|---|---|---|---|\n"
+# the table of the spec rows of BLOCKS
+proc sheet_rows {blocks} {
+    global rows unmet errors
+    set md "| row | figure | corners run | min | typ | max | limit | brief | result |\n|---|---|---|---|---|---|---|---|---|\n"
+    foreach c $rows {
+        lassign $c id block kind figure key corners unit brief lo hi reason
+        if {$block ni $blocks} continue
+        set cl [expr {$corners eq "all" ? $::all_corners : [split $corners ,]}]
+        set vals {}
+        foreach k $cl {
+            set v [meas $block $k $key]
+            if {$v ne ""} { lappend vals [list $v $k] }
+        }
+        set lim [limit_text $lo $hi $unit]
+        if {![llength $vals]} {
+            append md "| $id | $figure | 0 of [llength $cl] | - | - | - | $lim | $brief | not measured |\n"; continue
+        }
+        set srt [lsort -real -index 0 $vals]
+        lassign [lindex $srt 0] mn mnk
+        lassign [lindex $srt end] mx mxk
+        set typ [expr {$::typ_corner in $cl ? [meas $block $::typ_corner $key] : ""}]
+        if {$typ ne "" && !($mn <= $typ && $typ <= $mx)} { puts "datasheet: $id: typ $typ outside min $mn .. max $mx"; incr errors }
+        set ok 1
+        set lob [bound $lo]; set hib [bound $hi]
+        foreach vk $vals { set v [lindex $vk 0]; if {($lo ne "-" && $v < $lob) || ($hi ne "-" && $v > $hib)} { set ok 0 } }
+        set res [expr {$lim eq "-" ? "printed" : ($ok ? "pass" : "FAIL")}]
+        if {$id in $unmet} { set res "unmet (on the list)" }
+        append md "| $id | $figure | [llength $vals] of [llength $cl] | [eng $mn $unit] ($mnk) | [expr {$typ eq "" ? "-" : [eng $typ $unit]}] | [eng $mx $unit] ($mxk) | $lim | $brief | $res |\n"
+    }
+    return $md
+}
 set errors 0
-foreach c $rows {
-    lassign $c id block kind figure key corners unit brief lo hi reason
-    set cl [expr {$corners eq "all" ? $::all_corners : [split $corners ,]}]
-    set vals {}
-    foreach k $cl {
-        set v [meas $block $k $key]
-        if {$v ne ""} { lappend vals [list $v $k] }
-    }
-    set lim [limit_text $lo $hi $unit]
-    if {![llength $vals]} {
-        append md "| $id | $figure | 0 of [llength $cl] | - | - | - | $lim | $brief | not measured |\n"; continue
-    }
-    set srt [lsort -real -index 0 $vals]
-    lassign [lindex $srt 0] mn mnk
-    lassign [lindex $srt end] mx mxk
-    set typ [expr {$::typ_corner in $cl ? [meas $block $::typ_corner $key] : ""}]
-    if {$typ ne "" && !($mn <= $typ && $typ <= $mx)} { puts "datasheet: $id: typ $typ outside min $mn .. max $mx"; incr errors }
-    set ok 1
-    set lob [bound $lo]; set hib [bound $hi]
-    foreach vk $vals { set v [lindex $vk 0]; if {($lo ne "-" && $v < $lob) || ($hi ne "-" && $v > $hib)} { set ok 0 } }
-    set res [expr {$lim eq "-" ? "printed" : ($ok ? "pass" : "FAIL")}]
-    if {$id in $unmet} { set res "unmet (on the list)" }
-    set one [expr {[llength $vals] == 1}]
-    append md "| $id | $figure | [llength $vals] of [llength $cl] | [eng $mn $unit] ($mnk) | [expr {$typ eq "" ? "-" : [eng $typ $unit]}] | [eng $mx $unit] ($mxk) | $lim | $brief | $res |\n"
-}
+set gmd [sheet_head "gm datasheet: the balanced class-AB transconductor"]
+append gmd "Pins vdd vss inp inn outp outn iref; I(outp) = -I(outn) = G (V(inp) - V(inn)), G tuned by the current into iref. Design: cells/gm/README.md; the candidates weighed against it: docs/gm_candidates.md.\n\n"
+append gmd [sheet_rows gm]
+set md [sheet_head "integ datasheet: gm-C integrator on the gm cell"]
+append md [sheet_rows {integ integ_pex}]
 # Monte Carlo: the summary of the run in run/, its seeds and tolerance as that run used them
 set mcf $run/integ/integ_mc/mc/meas.txt
 if {[file exists $mcf]} {
@@ -162,15 +177,28 @@ if {$plots} {
         if {[file exists $f]} { lappend pl "'$f' using (\$1*1e6):(\$2*1e6) with linespoints title '$k'" }
     }
     lappend pl "'$run/hand/hand_G.dat' using (\$1*1e6):(\$2*1e6) with lines dashtype 2 lw 2 title 'hand (EKV)'"
-    spit $run/plots/gm.gp "${gp}set output '$out/gm_tune.png'\nset grid\nset xlabel 'I0 (uA)'\nset ylabel 'G (uS)'\nset key left top\nplot [join $pl ,]\n"
+    spit $run/plots/gm.gp "${gp}set output '$out/gm_tune.png'\nset grid\nset xlabel 'iref (uA)'\nset ylabel 'G at 2.2 MHz (uS)'\nset key left top\nplot [join $pl ,]\n"
     exec gnuplot $run/plots/gm.gp
-    append md "\n## gm against bias\n\n!\[G against I0 at every corner run, with the hand model\](gm_tune.png)\n"
+    set pl {}
+    foreach k $::all_corners {
+        set f $run/gm/gm_thd/$k/gm_thd.dat
+        if {[file exists $f]} { lappend pl "'$f' using (\$1*1e3):2 with linespoints title '$k'" }
+    }
+    set f $run/gm/gm_thd/$::typ_corner/gm_thd.dat
+    if {[file exists $f]} { lappend pl "'$f' using (\$1*1e3):3 with linespoints dashtype 2 title '$::typ_corner, outp - outn'" }
+    if {[llength $pl]} {
+        spit $run/plots/thd.gp "${gp}set output '$out/gm_thd.png'\nset grid\nset logscale xy\nset xlabel 'peak differential input (mV), 2.2 MHz'\nset ylabel 'THD (%)'\nset key left top\nset arrow from graph 0, first 1 to graph 1, first 1 nohead dashtype 3\nplot [join $pl ,]\n"
+        exec gnuplot $run/plots/thd.gp
+        append gmd "\n## THD against amplitude\n\n!\[THD of I(outp) against the peak differential input at every corner run, and of I(outp) - I(outn) at $::typ_corner; the dotted line is 1 %\](gm_thd.png)\n"
+    }
+    append gmd "\n## G against bias\n\n!\[G at 2.2 MHz against iref at every corner run, with the hand model\](gm_tune.png)\n"
 }
 append md "\n## Unmet list (binding and issue rows not yet met)\n\n"
 foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
     if {$line ne "" && [string index $line 0] ne "#"} { append md "- [string map {\t { : }} $line]\n" }
 }
 spit $out/integ_datasheet.md $md
+spit $out/gm_datasheet.md $gmd
 if {[file exists $run/hand/hand_sizing.md]} { file copy -force $run/hand/hand_sizing.md $out/hand_sizing.md }
-puts "datasheet: $out/integ_datasheet.md[expr {$plots ? ", integ_bode.png, gm_tune.png" : ""}], hand_sizing.md"
+puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_tune.png, integ_bode.png" : ""}], hand_sizing.md"
 exit [expr {$errors > 0}]

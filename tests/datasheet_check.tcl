@@ -27,7 +27,8 @@ proc same {a b} { expr {abs($a - $b) <= 1e-3 * max(abs($a), abs($b)) + 1e-30} }
 set run [file join $repo run]
 set out [file join $run datasheet_check]
 if {[catch {exec tclsh [file join $repo flow datasheet.tcl] -out $out -noplots 2>@1} msg]} { puts "FAIL datasheet: $msg"; exit 1 }
-set md [slurp $out/integ_datasheet.md]
+# both sheets (the cell, and the integrator with its Monte Carlo line)
+set md "[slurp $out/gm_datasheet.md]\n[slurp $out/integ_datasheet.md]"
 set spec {}
 foreach l [split [slurp $repo/spec/spec.tsv] \n] { set c [split $l \t]; if {[llength $c] == 11} { dict set spec [lindex $c 0] $c } }
 set typ [spectab::typical]

@@ -1,5 +1,8 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vsup=1.2
-.param ibias=5e-6
+.temp 27
+.param tcorner=27
+.options itl1=1000
+.param ibias=5e-7
 .include ../../../gm.spice

@@ -1,227 +1,437 @@
-* gm against bias: G = d i(out) / d (V+ - V-) with out held at the common mode.
-* Second measurements (xcheck.txt, held by flow/xcheck.tcl): G from a DC slope of i(vo) over a
-* small .dc of V+ at every bias (gmono, tune_ratio from those), idd/iin/iout_dc as .tran averages
-* over whole periods of a small sine, and each transistor's op values (opdev.txt) for the
-* checker's own Vds - Vdsat estimate.
+* gm against bias: G = |I(outp)| / (V(inp) - V(inn)) at 2.2 MHz (the filters' frequency) with both
+* outputs held at the common mode, over seven bias currents from half to twice the nominal.
+* (At DC the gate pseudo-resistors bypass the capacitive attenuation and G is larger; the filter
+* works at 2.2 MHz, so G is taken there.) Operating point at the nominal bias: supply current,
+* DC input current, DC output current, headroom (smallest Vds - vdss of the cell's transistors).
+* Second measurements (xcheck.txt): G from a .tran with a 1 mV sine at every bias (peak-to-peak of
+* I(outp) over the last whole period), gmono and tune_ratio from those; idd/iin/iout_dc as .tran
+* averages over whole periods; the headroom by the checker's EKV estimate from the op dump.
 * dut: gm
-.param ibias=5u
-* DC-slope step, tran sine amplitude/frequency/periods/points a period
-.param xc_dv=1m xc_amp=1m xc_f=2.2e6 xc_nwin=2 xc_ppp=64
+* ibias: the hand sizing's reference current, given by flow/bench.tcl
+.param fin=2.2e6 xc_amp=1m xc_nlead=3 xc_nwin=2 xc_ppp=64
 .include corner.inc
-.csparam xc_dv={xc_dv}
+.csparam ibias={ibias}
+.csparam fin={fin}
 .csparam xc_amp={xc_amp}
-.csparam xc_f={xc_f}
+.csparam xc_nlead={xc_nlead}
 .csparam xc_nwin={xc_nwin}
 .csparam xc_ppp={xc_ppp}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
 Vc cm 0 {vsup/2}
-* zero-amplitude sine: op and ac as before; the tran check sets it
-Vp inp cm 0 ac 1 sin(0 0 1)
-Vn inn cm 0
-Vo out cm 0
-X1 vdd 0 inp inn out iref gm
+* zero-amplitude sines: op and ac as they are; the tran checks set them
+Vp inp cm 0 ac 0.5 sin(0 0 1)
+Vn inn cm 0 ac -0.5 sin(0 0 1)
+Vop outp cm 0
+Von outn cm 0
+X1 vdd 0 inp inn outp outn iref gm
 .control
 set num_threads=1
-let dvm = -xc_dv
-set dvp = "$&xc_dv"
-set dvm = "$&dvm"
-let gd = vector(7)
-* bias sweep 2.5..10 uA (half to twice the nominal 5 uA)
+set f = "$&fin"
+let tper = 1/fin
+let t1 = (xc_nlead + xc_nwin)*tper
+let t0 = t1 - tper
+let tmax = tper/xc_ppp
+let ah = xc_amp/2
+let am = -xc_amp/2
+set t0 = "$&t0"
+set t1 = "$&t1"
+set tmax = "$&tmax"
+set ah = "$&ah"
+set am = "$&am"
+set amp = "$&xc_amp"
+set nwin = "$&xc_nwin"
+* bias sweep from half to twice the nominal (3.0/1.6 MHz needs a ratio of 1.875 at least)
 let ib = vector(7)
-let ib[0]=2.5u
-let ib[1]=3.5u
-let ib[2]=4.2u
-let ib[3]=5u
-let ib[4]=6u
-let ib[5]=8u
-let ib[6]=10u
+let ib[0] = 0.5*ibias
+let ib[1] = 0.7*ibias
+let ib[2] = 0.84*ibias
+let ib[3] = ibias
+let ib[4] = 1.2*ibias
+let ib[5] = 1.6*ibias
+let ib[6] = 2*ibias
 let g = vector(7)
+let gt = vector(7)
+echo "# iref_A G_S G_tran_S" > gm_tune.dat
 let k = 0
-echo "# iref_A G_S" > gm_tune.dat
 while k < 7
   alter Ir dc = ib[k]
-  ac lin 1 1k 1k
-  let g[k] = mag(i(vo))
+  ac lin 1 $f $f
+  let g[k] = mag(i(vop))
+  alter @vp[sin] = [ 0 $ah $f ]
+  alter @vn[sin] = [ 0 $am $f ]
+  tran $tmax $t1 0 $tmax
+  meas tran ipp pp i(vop) from=$t0 to=$t1
+  * peak-to-peak current over twice the peak differential input
+  let gt[k] = ipp/(2*xc_amp)
+  alter @vp[sin] = [ 0 0 1 ]
+  alter @vn[sin] = [ 0 0 1 ]
   let ibk = ib[k]
   let gk = g[k]
-  echo "$&ibk $&gk" >> gm_tune.dat
-  dc Vp $dvm $dvp $dvp
-  let gd[k] = (i(vo)[2] - i(vo)[0])/(2*$dvp)
+  let gtk = gt[k]
+  echo "$&ibk $&gk $&gtk" >> gm_tune.dat
   destroy all
   let k = k + 1
 end
 let mono = 1
+let monot = 1
 let k = 1
 while k < 7
   if g[k] <= g[k-1]
     let mono = 0
   end
-  let k = k + 1
-end
-let ratio = g[6]/g[0]
-* the same two figures from the DC slopes
-let monod = 1
-let k = 1
-while k < 7
-  if gd[k] <= gd[k-1]
-    let monod = 0
+  if gt[k] <= gt[k-1]
+    let monot = 0
   end
   let k = k + 1
 end
-let ratiod = gd[6]/gd[0]
-let gdnom = gd[3]
-echo "G_nom $&gdnom" > xcheck.txt
-echo "gmono $&monod" >> xcheck.txt
-echo "tune_ratio $&ratiod" >> xcheck.txt
-* operating point at the nominal bias
-alter Ir dc = 5u
-op
-let idd = -i(vdd)
-let iin = i(vp)
-let iout = i(vo)
+let ratio = g[6]/g[0]
+let ratiot = gt[6]/gt[0]
 let gnom = g[3]
+let gnomt = gt[3]
 echo "G_nom $&gnom" > meas.txt
 echo "gmono $&mono" >> meas.txt
 echo "tune_ratio $&ratio" >> meas.txt
+echo "G_nom $&gnomt" > xcheck.txt
+echo "gmono $&monot" >> xcheck.txt
+echo "tune_ratio $&ratiot" >> xcheck.txt
+* operating point at the nominal bias
+alter Ir dc = ibias
+op
+let idd = -i(vdd)
+let iin = i(vp)
+let iout = i(vop)
 echo "idd $&idd" >> meas.txt
 echo "iin $&iin" >> meas.txt
 echo "iout_dc $&iout" >> meas.txt
-* headroom: the smallest Vds - Vdsat (PSP vdss) over every transistor of the cell
-let vmarg = 10
-let m = @n.x1.xmb0.nsg13_lv_nmos[vds] - @n.x1.xmb0.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm_min = 10
+let opm = @n.x1.xmb0.nsg13_lv_nmos[vds] - @n.x1.xmb0.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xmb1.nsg13_lv_nmos[vds] - @n.x1.xmb1.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmb1.nsg13_lv_nmos[vds] - @n.x1.xmb1.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xmb4.nsg13_lv_nmos[vds] - @n.x1.xmb4.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmr1.nsg13_lv_nmos[vds] - @n.x1.xmr1.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xmr1.nsg13_lv_nmos[vds] - @n.x1.xmr1.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmb2.nsg13_lv_pmos[vds] - @n.x1.xmb2.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm1a.nsg13_lv_nmos[vds] - @n.x1.xm1a.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmcb1.nsg13_lv_pmos[vds] - @n.x1.xmcb1.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm1b.nsg13_lv_nmos[vds] - @n.x1.xm1b.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmcb2.nsg13_lv_nmos[vds] - @n.x1.xmcb2.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm3a.nsg13_lv_nmos[vds] - @n.x1.xm3a.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmcb3.nsg13_lv_nmos[vds] - @n.x1.xmcb3.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm3b.nsg13_lv_nmos[vds] - @n.x1.xm3b.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmcb4.nsg13_lv_nmos[vds] - @n.x1.xmcb4.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm7a.nsg13_lv_nmos[vds] - @n.x1.xm7a.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmcb5.nsg13_lv_pmos[vds] - @n.x1.xmcb5.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm7b.nsg13_lv_nmos[vds] - @n.x1.xm7b.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmcb6.nsg13_lv_pmos[vds] - @n.x1.xmcb6.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm8a.nsg13_lv_nmos[vds] - @n.x1.xm8a.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmb3p.nsg13_lv_pmos[vds] - @n.x1.xmb3p.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm8b.nsg13_lv_nmos[vds] - @n.x1.xm8b.nsg13_lv_nmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmb4p.nsg13_lv_nmos[vds] - @n.x1.xmb4p.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xmb2.nsg13_lv_pmos[vds] - @n.x1.xmb2.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm1pa.nsg13_lv_nmos[vds] - @n.x1.xm1pa.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xmb3.nsg13_lv_pmos[vds] - @n.x1.xmb3.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm2pa.nsg13_lv_pmos[vds] - @n.x1.xm2pa.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm2a.nsg13_lv_pmos[vds] - @n.x1.xm2a.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm1pb.nsg13_lv_nmos[vds] - @n.x1.xm1pb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm2b.nsg13_lv_pmos[vds] - @n.x1.xm2b.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm2pb.nsg13_lv_pmos[vds] - @n.x1.xm2pb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm4a.nsg13_lv_pmos[vds] - @n.x1.xm4a.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm3pa.nsg13_lv_nmos[vds] - @n.x1.xm3pa.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm4b.nsg13_lv_pmos[vds] - @n.x1.xm4b.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm4pa.nsg13_lv_pmos[vds] - @n.x1.xm4pa.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm5a.nsg13_lv_pmos[vds] - @n.x1.xm5a.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm5pa.nsg13_lv_pmos[vds] - @n.x1.xm5pa.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm5b.nsg13_lv_pmos[vds] - @n.x1.xm5b.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm6pa.nsg13_lv_pmos[vds] - @n.x1.xm6pa.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm6a.nsg13_lv_pmos[vds] - @n.x1.xm6a.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xmc6pa.nsg13_lv_pmos[vds] - @n.x1.xmc6pa.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-let m = @n.x1.xm6b.nsg13_lv_pmos[vds] - @n.x1.xm6b.nsg13_lv_pmos[vdss]
-if m < vmarg
-  let vmarg = m
+let opm = @n.x1.xm7pa.nsg13_lv_nmos[vds] - @n.x1.xm7pa.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
 end
-echo "vsat_margin $&vmarg" >> meas.txt
-* ---- second measurements at the nominal op ----
-* op values of every transistor and the node voltages (print all) for the checker's estimate
+let opm = @n.x1.xm8pa.nsg13_lv_nmos[vds] - @n.x1.xm8pa.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc8pa.nsg13_lv_nmos[vds] - @n.x1.xmc8pa.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm3pb.nsg13_lv_nmos[vds] - @n.x1.xm3pb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm4pb.nsg13_lv_pmos[vds] - @n.x1.xm4pb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm5pb.nsg13_lv_pmos[vds] - @n.x1.xm5pb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm6pb.nsg13_lv_pmos[vds] - @n.x1.xm6pb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc6pb.nsg13_lv_pmos[vds] - @n.x1.xmc6pb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm7pb.nsg13_lv_nmos[vds] - @n.x1.xm7pb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm8pb.nsg13_lv_nmos[vds] - @n.x1.xm8pb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc8pb.nsg13_lv_nmos[vds] - @n.x1.xmc8pb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmq3p.nsg13_lv_pmos[vds] - @n.x1.xmq3p.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xms3p.nsg13_lv_nmos[vds] - @n.x1.xms3p.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmq4p.nsg13_lv_nmos[vds] - @n.x1.xmq4p.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xms4p.nsg13_lv_pmos[vds] - @n.x1.xms4p.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmb3n.nsg13_lv_pmos[vds] - @n.x1.xmb3n.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmb4n.nsg13_lv_nmos[vds] - @n.x1.xmb4n.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm1na.nsg13_lv_nmos[vds] - @n.x1.xm1na.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm2na.nsg13_lv_pmos[vds] - @n.x1.xm2na.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm1nb.nsg13_lv_nmos[vds] - @n.x1.xm1nb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm2nb.nsg13_lv_pmos[vds] - @n.x1.xm2nb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm3na.nsg13_lv_nmos[vds] - @n.x1.xm3na.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm4na.nsg13_lv_pmos[vds] - @n.x1.xm4na.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm5na.nsg13_lv_pmos[vds] - @n.x1.xm5na.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm6na.nsg13_lv_pmos[vds] - @n.x1.xm6na.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc6na.nsg13_lv_pmos[vds] - @n.x1.xmc6na.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm7na.nsg13_lv_nmos[vds] - @n.x1.xm7na.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm8na.nsg13_lv_nmos[vds] - @n.x1.xm8na.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc8na.nsg13_lv_nmos[vds] - @n.x1.xmc8na.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm3nb.nsg13_lv_nmos[vds] - @n.x1.xm3nb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm4nb.nsg13_lv_pmos[vds] - @n.x1.xm4nb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm5nb.nsg13_lv_pmos[vds] - @n.x1.xm5nb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm6nb.nsg13_lv_pmos[vds] - @n.x1.xm6nb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc6nb.nsg13_lv_pmos[vds] - @n.x1.xmc6nb.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm7nb.nsg13_lv_nmos[vds] - @n.x1.xm7nb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xm8nb.nsg13_lv_nmos[vds] - @n.x1.xm8nb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmc8nb.nsg13_lv_nmos[vds] - @n.x1.xmc8nb.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmq3n.nsg13_lv_pmos[vds] - @n.x1.xmq3n.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xms3n.nsg13_lv_nmos[vds] - @n.x1.xms3n.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xmq4n.nsg13_lv_nmos[vds] - @n.x1.xmq4n.nsg13_lv_nmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+let opm = @n.x1.xms4n.nsg13_lv_pmos[vds] - @n.x1.xms4n.nsg13_lv_pmos[vdss]
+if opm < opm_min
+  let opm_min = opm
+end
+echo "vsat_margin $&opm_min" >> meas.txt
 print @n.x1.xmb0.nsg13_lv_nmos[gm] @n.x1.xmb0.nsg13_lv_nmos[gmb] @n.x1.xmb0.nsg13_lv_nmos[ids] @n.x1.xmb0.nsg13_lv_nmos[vds] @n.x1.xmb0.nsg13_lv_nmos[vdss] > opdev.txt
 print @n.x1.xmb1.nsg13_lv_nmos[gm] @n.x1.xmb1.nsg13_lv_nmos[gmb] @n.x1.xmb1.nsg13_lv_nmos[ids] @n.x1.xmb1.nsg13_lv_nmos[vds] @n.x1.xmb1.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xmb4.nsg13_lv_nmos[gm] @n.x1.xmb4.nsg13_lv_nmos[gmb] @n.x1.xmb4.nsg13_lv_nmos[ids] @n.x1.xmb4.nsg13_lv_nmos[vds] @n.x1.xmb4.nsg13_lv_nmos[vdss] >> opdev.txt
 print @n.x1.xmr1.nsg13_lv_nmos[gm] @n.x1.xmr1.nsg13_lv_nmos[gmb] @n.x1.xmr1.nsg13_lv_nmos[ids] @n.x1.xmr1.nsg13_lv_nmos[vds] @n.x1.xmr1.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm1a.nsg13_lv_nmos[gm] @n.x1.xm1a.nsg13_lv_nmos[gmb] @n.x1.xm1a.nsg13_lv_nmos[ids] @n.x1.xm1a.nsg13_lv_nmos[vds] @n.x1.xm1a.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm1b.nsg13_lv_nmos[gm] @n.x1.xm1b.nsg13_lv_nmos[gmb] @n.x1.xm1b.nsg13_lv_nmos[ids] @n.x1.xm1b.nsg13_lv_nmos[vds] @n.x1.xm1b.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm3a.nsg13_lv_nmos[gm] @n.x1.xm3a.nsg13_lv_nmos[gmb] @n.x1.xm3a.nsg13_lv_nmos[ids] @n.x1.xm3a.nsg13_lv_nmos[vds] @n.x1.xm3a.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm3b.nsg13_lv_nmos[gm] @n.x1.xm3b.nsg13_lv_nmos[gmb] @n.x1.xm3b.nsg13_lv_nmos[ids] @n.x1.xm3b.nsg13_lv_nmos[vds] @n.x1.xm3b.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm7a.nsg13_lv_nmos[gm] @n.x1.xm7a.nsg13_lv_nmos[gmb] @n.x1.xm7a.nsg13_lv_nmos[ids] @n.x1.xm7a.nsg13_lv_nmos[vds] @n.x1.xm7a.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm7b.nsg13_lv_nmos[gm] @n.x1.xm7b.nsg13_lv_nmos[gmb] @n.x1.xm7b.nsg13_lv_nmos[ids] @n.x1.xm7b.nsg13_lv_nmos[vds] @n.x1.xm7b.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm8a.nsg13_lv_nmos[gm] @n.x1.xm8a.nsg13_lv_nmos[gmb] @n.x1.xm8a.nsg13_lv_nmos[ids] @n.x1.xm8a.nsg13_lv_nmos[vds] @n.x1.xm8a.nsg13_lv_nmos[vdss] >> opdev.txt
-print @n.x1.xm8b.nsg13_lv_nmos[gm] @n.x1.xm8b.nsg13_lv_nmos[gmb] @n.x1.xm8b.nsg13_lv_nmos[ids] @n.x1.xm8b.nsg13_lv_nmos[vds] @n.x1.xm8b.nsg13_lv_nmos[vdss] >> opdev.txt
 print @n.x1.xmb2.nsg13_lv_pmos[gm] @n.x1.xmb2.nsg13_lv_pmos[gmb] @n.x1.xmb2.nsg13_lv_pmos[ids] @n.x1.xmb2.nsg13_lv_pmos[vds] @n.x1.xmb2.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xmb3.nsg13_lv_pmos[gm] @n.x1.xmb3.nsg13_lv_pmos[gmb] @n.x1.xmb3.nsg13_lv_pmos[ids] @n.x1.xmb3.nsg13_lv_pmos[vds] @n.x1.xmb3.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm2a.nsg13_lv_pmos[gm] @n.x1.xm2a.nsg13_lv_pmos[gmb] @n.x1.xm2a.nsg13_lv_pmos[ids] @n.x1.xm2a.nsg13_lv_pmos[vds] @n.x1.xm2a.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm2b.nsg13_lv_pmos[gm] @n.x1.xm2b.nsg13_lv_pmos[gmb] @n.x1.xm2b.nsg13_lv_pmos[ids] @n.x1.xm2b.nsg13_lv_pmos[vds] @n.x1.xm2b.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm4a.nsg13_lv_pmos[gm] @n.x1.xm4a.nsg13_lv_pmos[gmb] @n.x1.xm4a.nsg13_lv_pmos[ids] @n.x1.xm4a.nsg13_lv_pmos[vds] @n.x1.xm4a.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm4b.nsg13_lv_pmos[gm] @n.x1.xm4b.nsg13_lv_pmos[gmb] @n.x1.xm4b.nsg13_lv_pmos[ids] @n.x1.xm4b.nsg13_lv_pmos[vds] @n.x1.xm4b.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm5a.nsg13_lv_pmos[gm] @n.x1.xm5a.nsg13_lv_pmos[gmb] @n.x1.xm5a.nsg13_lv_pmos[ids] @n.x1.xm5a.nsg13_lv_pmos[vds] @n.x1.xm5a.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm5b.nsg13_lv_pmos[gm] @n.x1.xm5b.nsg13_lv_pmos[gmb] @n.x1.xm5b.nsg13_lv_pmos[ids] @n.x1.xm5b.nsg13_lv_pmos[vds] @n.x1.xm5b.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm6a.nsg13_lv_pmos[gm] @n.x1.xm6a.nsg13_lv_pmos[gmb] @n.x1.xm6a.nsg13_lv_pmos[ids] @n.x1.xm6a.nsg13_lv_pmos[vds] @n.x1.xm6a.nsg13_lv_pmos[vdss] >> opdev.txt
-print @n.x1.xm6b.nsg13_lv_pmos[gm] @n.x1.xm6b.nsg13_lv_pmos[gmb] @n.x1.xm6b.nsg13_lv_pmos[ids] @n.x1.xm6b.nsg13_lv_pmos[vds] @n.x1.xm6b.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmcb1.nsg13_lv_pmos[gm] @n.x1.xmcb1.nsg13_lv_pmos[gmb] @n.x1.xmcb1.nsg13_lv_pmos[ids] @n.x1.xmcb1.nsg13_lv_pmos[vds] @n.x1.xmcb1.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmcb2.nsg13_lv_nmos[gm] @n.x1.xmcb2.nsg13_lv_nmos[gmb] @n.x1.xmcb2.nsg13_lv_nmos[ids] @n.x1.xmcb2.nsg13_lv_nmos[vds] @n.x1.xmcb2.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmcb3.nsg13_lv_nmos[gm] @n.x1.xmcb3.nsg13_lv_nmos[gmb] @n.x1.xmcb3.nsg13_lv_nmos[ids] @n.x1.xmcb3.nsg13_lv_nmos[vds] @n.x1.xmcb3.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmcb4.nsg13_lv_nmos[gm] @n.x1.xmcb4.nsg13_lv_nmos[gmb] @n.x1.xmcb4.nsg13_lv_nmos[ids] @n.x1.xmcb4.nsg13_lv_nmos[vds] @n.x1.xmcb4.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmcb5.nsg13_lv_pmos[gm] @n.x1.xmcb5.nsg13_lv_pmos[gmb] @n.x1.xmcb5.nsg13_lv_pmos[ids] @n.x1.xmcb5.nsg13_lv_pmos[vds] @n.x1.xmcb5.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmcb6.nsg13_lv_pmos[gm] @n.x1.xmcb6.nsg13_lv_pmos[gmb] @n.x1.xmcb6.nsg13_lv_pmos[ids] @n.x1.xmcb6.nsg13_lv_pmos[vds] @n.x1.xmcb6.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmb3p.nsg13_lv_pmos[gm] @n.x1.xmb3p.nsg13_lv_pmos[gmb] @n.x1.xmb3p.nsg13_lv_pmos[ids] @n.x1.xmb3p.nsg13_lv_pmos[vds] @n.x1.xmb3p.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmb4p.nsg13_lv_nmos[gm] @n.x1.xmb4p.nsg13_lv_nmos[gmb] @n.x1.xmb4p.nsg13_lv_nmos[ids] @n.x1.xmb4p.nsg13_lv_nmos[vds] @n.x1.xmb4p.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm1pa.nsg13_lv_nmos[gm] @n.x1.xm1pa.nsg13_lv_nmos[gmb] @n.x1.xm1pa.nsg13_lv_nmos[ids] @n.x1.xm1pa.nsg13_lv_nmos[vds] @n.x1.xm1pa.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm2pa.nsg13_lv_pmos[gm] @n.x1.xm2pa.nsg13_lv_pmos[gmb] @n.x1.xm2pa.nsg13_lv_pmos[ids] @n.x1.xm2pa.nsg13_lv_pmos[vds] @n.x1.xm2pa.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm1pb.nsg13_lv_nmos[gm] @n.x1.xm1pb.nsg13_lv_nmos[gmb] @n.x1.xm1pb.nsg13_lv_nmos[ids] @n.x1.xm1pb.nsg13_lv_nmos[vds] @n.x1.xm1pb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm2pb.nsg13_lv_pmos[gm] @n.x1.xm2pb.nsg13_lv_pmos[gmb] @n.x1.xm2pb.nsg13_lv_pmos[ids] @n.x1.xm2pb.nsg13_lv_pmos[vds] @n.x1.xm2pb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm3pa.nsg13_lv_nmos[gm] @n.x1.xm3pa.nsg13_lv_nmos[gmb] @n.x1.xm3pa.nsg13_lv_nmos[ids] @n.x1.xm3pa.nsg13_lv_nmos[vds] @n.x1.xm3pa.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm4pa.nsg13_lv_pmos[gm] @n.x1.xm4pa.nsg13_lv_pmos[gmb] @n.x1.xm4pa.nsg13_lv_pmos[ids] @n.x1.xm4pa.nsg13_lv_pmos[vds] @n.x1.xm4pa.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm5pa.nsg13_lv_pmos[gm] @n.x1.xm5pa.nsg13_lv_pmos[gmb] @n.x1.xm5pa.nsg13_lv_pmos[ids] @n.x1.xm5pa.nsg13_lv_pmos[vds] @n.x1.xm5pa.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm6pa.nsg13_lv_pmos[gm] @n.x1.xm6pa.nsg13_lv_pmos[gmb] @n.x1.xm6pa.nsg13_lv_pmos[ids] @n.x1.xm6pa.nsg13_lv_pmos[vds] @n.x1.xm6pa.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmc6pa.nsg13_lv_pmos[gm] @n.x1.xmc6pa.nsg13_lv_pmos[gmb] @n.x1.xmc6pa.nsg13_lv_pmos[ids] @n.x1.xmc6pa.nsg13_lv_pmos[vds] @n.x1.xmc6pa.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm7pa.nsg13_lv_nmos[gm] @n.x1.xm7pa.nsg13_lv_nmos[gmb] @n.x1.xm7pa.nsg13_lv_nmos[ids] @n.x1.xm7pa.nsg13_lv_nmos[vds] @n.x1.xm7pa.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm8pa.nsg13_lv_nmos[gm] @n.x1.xm8pa.nsg13_lv_nmos[gmb] @n.x1.xm8pa.nsg13_lv_nmos[ids] @n.x1.xm8pa.nsg13_lv_nmos[vds] @n.x1.xm8pa.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmc8pa.nsg13_lv_nmos[gm] @n.x1.xmc8pa.nsg13_lv_nmos[gmb] @n.x1.xmc8pa.nsg13_lv_nmos[ids] @n.x1.xmc8pa.nsg13_lv_nmos[vds] @n.x1.xmc8pa.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm3pb.nsg13_lv_nmos[gm] @n.x1.xm3pb.nsg13_lv_nmos[gmb] @n.x1.xm3pb.nsg13_lv_nmos[ids] @n.x1.xm3pb.nsg13_lv_nmos[vds] @n.x1.xm3pb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm4pb.nsg13_lv_pmos[gm] @n.x1.xm4pb.nsg13_lv_pmos[gmb] @n.x1.xm4pb.nsg13_lv_pmos[ids] @n.x1.xm4pb.nsg13_lv_pmos[vds] @n.x1.xm4pb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm5pb.nsg13_lv_pmos[gm] @n.x1.xm5pb.nsg13_lv_pmos[gmb] @n.x1.xm5pb.nsg13_lv_pmos[ids] @n.x1.xm5pb.nsg13_lv_pmos[vds] @n.x1.xm5pb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm6pb.nsg13_lv_pmos[gm] @n.x1.xm6pb.nsg13_lv_pmos[gmb] @n.x1.xm6pb.nsg13_lv_pmos[ids] @n.x1.xm6pb.nsg13_lv_pmos[vds] @n.x1.xm6pb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmc6pb.nsg13_lv_pmos[gm] @n.x1.xmc6pb.nsg13_lv_pmos[gmb] @n.x1.xmc6pb.nsg13_lv_pmos[ids] @n.x1.xmc6pb.nsg13_lv_pmos[vds] @n.x1.xmc6pb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm7pb.nsg13_lv_nmos[gm] @n.x1.xm7pb.nsg13_lv_nmos[gmb] @n.x1.xm7pb.nsg13_lv_nmos[ids] @n.x1.xm7pb.nsg13_lv_nmos[vds] @n.x1.xm7pb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm8pb.nsg13_lv_nmos[gm] @n.x1.xm8pb.nsg13_lv_nmos[gmb] @n.x1.xm8pb.nsg13_lv_nmos[ids] @n.x1.xm8pb.nsg13_lv_nmos[vds] @n.x1.xm8pb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmc8pb.nsg13_lv_nmos[gm] @n.x1.xmc8pb.nsg13_lv_nmos[gmb] @n.x1.xmc8pb.nsg13_lv_nmos[ids] @n.x1.xmc8pb.nsg13_lv_nmos[vds] @n.x1.xmc8pb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmq3p.nsg13_lv_pmos[gm] @n.x1.xmq3p.nsg13_lv_pmos[gmb] @n.x1.xmq3p.nsg13_lv_pmos[ids] @n.x1.xmq3p.nsg13_lv_pmos[vds] @n.x1.xmq3p.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xms3p.nsg13_lv_nmos[gm] @n.x1.xms3p.nsg13_lv_nmos[gmb] @n.x1.xms3p.nsg13_lv_nmos[ids] @n.x1.xms3p.nsg13_lv_nmos[vds] @n.x1.xms3p.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmq4p.nsg13_lv_nmos[gm] @n.x1.xmq4p.nsg13_lv_nmos[gmb] @n.x1.xmq4p.nsg13_lv_nmos[ids] @n.x1.xmq4p.nsg13_lv_nmos[vds] @n.x1.xmq4p.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xms4p.nsg13_lv_pmos[gm] @n.x1.xms4p.nsg13_lv_pmos[gmb] @n.x1.xms4p.nsg13_lv_pmos[ids] @n.x1.xms4p.nsg13_lv_pmos[vds] @n.x1.xms4p.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmb3n.nsg13_lv_pmos[gm] @n.x1.xmb3n.nsg13_lv_pmos[gmb] @n.x1.xmb3n.nsg13_lv_pmos[ids] @n.x1.xmb3n.nsg13_lv_pmos[vds] @n.x1.xmb3n.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmb4n.nsg13_lv_nmos[gm] @n.x1.xmb4n.nsg13_lv_nmos[gmb] @n.x1.xmb4n.nsg13_lv_nmos[ids] @n.x1.xmb4n.nsg13_lv_nmos[vds] @n.x1.xmb4n.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm1na.nsg13_lv_nmos[gm] @n.x1.xm1na.nsg13_lv_nmos[gmb] @n.x1.xm1na.nsg13_lv_nmos[ids] @n.x1.xm1na.nsg13_lv_nmos[vds] @n.x1.xm1na.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm2na.nsg13_lv_pmos[gm] @n.x1.xm2na.nsg13_lv_pmos[gmb] @n.x1.xm2na.nsg13_lv_pmos[ids] @n.x1.xm2na.nsg13_lv_pmos[vds] @n.x1.xm2na.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm1nb.nsg13_lv_nmos[gm] @n.x1.xm1nb.nsg13_lv_nmos[gmb] @n.x1.xm1nb.nsg13_lv_nmos[ids] @n.x1.xm1nb.nsg13_lv_nmos[vds] @n.x1.xm1nb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm2nb.nsg13_lv_pmos[gm] @n.x1.xm2nb.nsg13_lv_pmos[gmb] @n.x1.xm2nb.nsg13_lv_pmos[ids] @n.x1.xm2nb.nsg13_lv_pmos[vds] @n.x1.xm2nb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm3na.nsg13_lv_nmos[gm] @n.x1.xm3na.nsg13_lv_nmos[gmb] @n.x1.xm3na.nsg13_lv_nmos[ids] @n.x1.xm3na.nsg13_lv_nmos[vds] @n.x1.xm3na.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm4na.nsg13_lv_pmos[gm] @n.x1.xm4na.nsg13_lv_pmos[gmb] @n.x1.xm4na.nsg13_lv_pmos[ids] @n.x1.xm4na.nsg13_lv_pmos[vds] @n.x1.xm4na.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm5na.nsg13_lv_pmos[gm] @n.x1.xm5na.nsg13_lv_pmos[gmb] @n.x1.xm5na.nsg13_lv_pmos[ids] @n.x1.xm5na.nsg13_lv_pmos[vds] @n.x1.xm5na.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm6na.nsg13_lv_pmos[gm] @n.x1.xm6na.nsg13_lv_pmos[gmb] @n.x1.xm6na.nsg13_lv_pmos[ids] @n.x1.xm6na.nsg13_lv_pmos[vds] @n.x1.xm6na.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmc6na.nsg13_lv_pmos[gm] @n.x1.xmc6na.nsg13_lv_pmos[gmb] @n.x1.xmc6na.nsg13_lv_pmos[ids] @n.x1.xmc6na.nsg13_lv_pmos[vds] @n.x1.xmc6na.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm7na.nsg13_lv_nmos[gm] @n.x1.xm7na.nsg13_lv_nmos[gmb] @n.x1.xm7na.nsg13_lv_nmos[ids] @n.x1.xm7na.nsg13_lv_nmos[vds] @n.x1.xm7na.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm8na.nsg13_lv_nmos[gm] @n.x1.xm8na.nsg13_lv_nmos[gmb] @n.x1.xm8na.nsg13_lv_nmos[ids] @n.x1.xm8na.nsg13_lv_nmos[vds] @n.x1.xm8na.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmc8na.nsg13_lv_nmos[gm] @n.x1.xmc8na.nsg13_lv_nmos[gmb] @n.x1.xmc8na.nsg13_lv_nmos[ids] @n.x1.xmc8na.nsg13_lv_nmos[vds] @n.x1.xmc8na.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm3nb.nsg13_lv_nmos[gm] @n.x1.xm3nb.nsg13_lv_nmos[gmb] @n.x1.xm3nb.nsg13_lv_nmos[ids] @n.x1.xm3nb.nsg13_lv_nmos[vds] @n.x1.xm3nb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm4nb.nsg13_lv_pmos[gm] @n.x1.xm4nb.nsg13_lv_pmos[gmb] @n.x1.xm4nb.nsg13_lv_pmos[ids] @n.x1.xm4nb.nsg13_lv_pmos[vds] @n.x1.xm4nb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm5nb.nsg13_lv_pmos[gm] @n.x1.xm5nb.nsg13_lv_pmos[gmb] @n.x1.xm5nb.nsg13_lv_pmos[ids] @n.x1.xm5nb.nsg13_lv_pmos[vds] @n.x1.xm5nb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm6nb.nsg13_lv_pmos[gm] @n.x1.xm6nb.nsg13_lv_pmos[gmb] @n.x1.xm6nb.nsg13_lv_pmos[ids] @n.x1.xm6nb.nsg13_lv_pmos[vds] @n.x1.xm6nb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xmc6nb.nsg13_lv_pmos[gm] @n.x1.xmc6nb.nsg13_lv_pmos[gmb] @n.x1.xmc6nb.nsg13_lv_pmos[ids] @n.x1.xmc6nb.nsg13_lv_pmos[vds] @n.x1.xmc6nb.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xm7nb.nsg13_lv_nmos[gm] @n.x1.xm7nb.nsg13_lv_nmos[gmb] @n.x1.xm7nb.nsg13_lv_nmos[ids] @n.x1.xm7nb.nsg13_lv_nmos[vds] @n.x1.xm7nb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xm8nb.nsg13_lv_nmos[gm] @n.x1.xm8nb.nsg13_lv_nmos[gmb] @n.x1.xm8nb.nsg13_lv_nmos[ids] @n.x1.xm8nb.nsg13_lv_nmos[vds] @n.x1.xm8nb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmc8nb.nsg13_lv_nmos[gm] @n.x1.xmc8nb.nsg13_lv_nmos[gmb] @n.x1.xmc8nb.nsg13_lv_nmos[ids] @n.x1.xmc8nb.nsg13_lv_nmos[vds] @n.x1.xmc8nb.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmq3n.nsg13_lv_pmos[gm] @n.x1.xmq3n.nsg13_lv_pmos[gmb] @n.x1.xmq3n.nsg13_lv_pmos[ids] @n.x1.xmq3n.nsg13_lv_pmos[vds] @n.x1.xmq3n.nsg13_lv_pmos[vdss] >> opdev.txt
+print @n.x1.xms3n.nsg13_lv_nmos[gm] @n.x1.xms3n.nsg13_lv_nmos[gmb] @n.x1.xms3n.nsg13_lv_nmos[ids] @n.x1.xms3n.nsg13_lv_nmos[vds] @n.x1.xms3n.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xmq4n.nsg13_lv_nmos[gm] @n.x1.xmq4n.nsg13_lv_nmos[gmb] @n.x1.xmq4n.nsg13_lv_nmos[ids] @n.x1.xmq4n.nsg13_lv_nmos[vds] @n.x1.xmq4n.nsg13_lv_nmos[vdss] >> opdev.txt
+print @n.x1.xms4n.nsg13_lv_pmos[gm] @n.x1.xms4n.nsg13_lv_pmos[gmb] @n.x1.xms4n.nsg13_lv_pmos[ids] @n.x1.xms4n.nsg13_lv_pmos[vds] @n.x1.xms4n.nsg13_lv_pmos[vdss] >> opdev.txt
 print all >> opdev.txt
 echo "vsat_margin @vsat opdev.txt X1" >> xcheck.txt
-* averages over whole periods of a small sine on V+
-let tper = 1/xc_f
+* averages over whole periods of a small sine
 let tstop = xc_nwin*tper
-let tmax = tper/xc_ppp
 set tstop = "$&tstop"
-set tmax = "$&tmax"
-set fx = "$&xc_f"
-set nwin = "$&xc_nwin"
-alter @vp[sin] = [ 0 $&xc_amp $fx ]
+alter @vp[sin] = [ 0 $ah $f ]
+alter @vn[sin] = [ 0 $am $f ]
 tran $tmax $tstop 0 $tmax
 let idd_t = -i(vdd)
 let iin_t = i(vp)
-let iout_t = i(vo)
+let iout_t = i(vop)
 set wr_singlescale
 set wr_vecnames
 wrdata xc_tran.dat idd_t iin_t iout_t
-echo "idd @mean xc_tran.dat $fx 0 $nwin idd_t" >> xcheck.txt
-echo "iin @mean xc_tran.dat $fx 0 $nwin iin_t" >> xcheck.txt
-echo "iout_dc @mean xc_tran.dat $fx 0 $nwin iout_t" >> xcheck.txt
+echo "idd @mean xc_tran.dat $f 0 $nwin idd_t" >> xcheck.txt
+echo "iin @mean xc_tran.dat $f 0 $nwin iin_t" >> xcheck.txt
+echo "iout_dc @mean xc_tran.dat $f 0 $nwin iout_t" >> xcheck.txt
 .endc
 .end
