@@ -23,7 +23,7 @@ N 380 30 380 60 {lab=vss}
 C {lab_pin.sym} 380 60 3 0 {name=l7 sig_type=std_logic lab=vss}
 N 380 0 420 0 {lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MR1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MR1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 -30 640 -60 {lab=pb}
 C {lab_pin.sym} 640 -60 1 0 {name=l9 sig_type=std_logic lab=pb}
 N 600 0 560 0 {lab=pb}
@@ -340,7 +340,7 @@ N 640 1290 640 1260 {lab=ap}
 C {lab_pin.sym} 640 1260 1 0 {name=l147 sig_type=std_logic lab=ap}
 N 640 1320 680 1320 {lab=vdd}
 C {lab_pin.sym} 680 1320 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1320 0 0 {name=MQ4P l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1320 0 0 {name=MQ4P l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 900 1290 900 1260 {lab=r4p}
 C {lab_pin.sym} 900 1260 1 0 {name=l149 sig_type=std_logic lab=r4p}
 N 860 1320 820 1320 {lab=r4p}
@@ -358,7 +358,7 @@ N 1160 1290 1160 1260 {lab=vdd}
 C {lab_pin.sym} 1160 1260 1 0 {name=l155 sig_type=std_logic lab=vdd}
 N 1160 1320 1200 1320 {lab=vdd}
 C {lab_pin.sym} 1200 1320 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1320 0 0 {name=MPR4P l=24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1320 0 0 {name=MPR4P l=24u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 1290 1420 1260 {lab=g4p}
 C {lab_pin.sym} 1420 1260 1 0 {name=l157 sig_type=std_logic lab=g4p}
 N 1380 1320 1340 1320 {lab=r4p}
@@ -612,7 +612,7 @@ N 1160 2390 1160 2360 {lab=an}
 C {lab_pin.sym} 1160 2360 1 0 {name=l267 sig_type=std_logic lab=an}
 N 1160 2420 1200 2420 {lab=vdd}
 C {lab_pin.sym} 1200 2420 0 1 {name=l268 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2420 0 0 {name=MQ4N l=2u w=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2420 0 0 {name=MQ4N l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 2390 1420 2360 {lab=r4n}
 C {lab_pin.sym} 1420 2360 1 0 {name=l269 sig_type=std_logic lab=r4n}
 N 1380 2420 1340 2420 {lab=r4n}
@@ -630,7 +630,7 @@ N 120 2610 120 2580 {lab=vdd}
 C {lab_pin.sym} 120 2580 1 0 {name=l275 sig_type=std_logic lab=vdd}
 N 120 2640 160 2640 {lab=vdd}
 C {lab_pin.sym} 160 2640 0 1 {name=l276 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2640 0 0 {name=MPR4N l=24u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2640 0 0 {name=MPR4N l=24u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 2610 380 2580 {lab=g4n}
 C {lab_pin.sym} 380 2580 1 0 {name=l277 sig_type=std_logic lab=g4n}
 N 340 2640 300 2640 {lab=r4n}

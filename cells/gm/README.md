@@ -1,39 +1,75 @@
-# gm: the four-transistor class-AB transconductor
+# gm: the balanced class-AB transconductor
 
-`I(out) = G (V(inp) - V(inn))`, tuned by the reference current into `iref`.
-Pins: `vdd vss inp inn out iref`. Schematic `gm.sch`, symbol `gm.sym`.
+`I(outp) = -I(outn) = G (V(inp) - V(inn))`, tuned by the reference current into `iref`
+(nominal 0.5 uA, picked by `flow/hand.tcl` from the filter budget).
+Pins: `vdd vss inp inn outp outn iref`. Schematic `gm.sch`, symbol `gm.sym`; the
+datasheet is `docs/gm_datasheet.md`, the candidates it was chosen from `docs/gm_candidates.md`.
 
-## The core (the brief's four transistors, Figure 1 of refs/000)
+Every number below is from `make` (run/gm/*/<corner>, the six corners of spec/corners.tsv)
+unless it says otherwise.
 
-M1 (NMOS, diode) and M2 (PMOS, diode) are stacked with their sources on V+ (`inp`);
-the bias sources force the same current through both, so `inp` draws (almost) no current
-and the gate nodes `a` = V+ + Vgs1 and `b` = V+ - Vsg2 follow V+. M3 and M4 copy those
-gate voltages with their sources on V- (`inn`): with V+ > V- M3 conducts more and M4 less,
-and `I3 - I4` is the class-AB signal current. V- is the low-impedance side of the cell:
-it carries `I3 - I4`, so in the integrator it sits on the common-mode reference.
+## The core: the brief's four transistors, twice
 
-## What was added to the core, and why (numbers from `make`, run/gm/*/<corner>)
+Each half (P on `inp`, N on `inn`) is the four-transistor class-AB cell of refs/000 Figure 1:
+the input drives the sources of two diodes, M1 (NMOS) and M2 (PMOS, own well), whose gate
+nodes `a` = V + Vgs1 and `b` = V - Vsg2 follow it; M3 and M4 copy those gate voltages onto a
+source node, and `I3 - I4` is the class-AB signal current. The spine's cell put V- on that
+source node, so V- had to carry the output current and came out 5 % stronger than V+.
+Here both halves put their M3/M4 sources on **one shared node `x`** that nothing else
+touches, so
 
-At 1.2 V with V+ = V- = VDD/2 the core stacks Vgs(M1) + Vsg(M2) + two Vdsat between the
-rails; at ss and 1.08 V (0.54 V a side) a strong-inversion core does not fit. What made it fit:
+- both inputs are alike (high impedance, gate-side): G from V+ against G from V- is
+  0.998-0.998 (row gm_gpgn; the spine cell: 0.95);
+- by KCL at `x` the two halves' core currents are equal and opposite: each half's output
+  mirror gives one output, and `Ip = -In` is built in (row gm_match: 0.009-0.011 % at 50 mV;
+  only mirror errors are left);
+- a common-mode input moves `x` with it and no current flows: CMRR 53.4-55.7 dB at 2.2 MHz
+  (row gm_cmrr, >= 40 dB; the spine cell: 26 dB). What is left is the charge of `x`'s own
+  capacitance (M4's well is on `x`), which the two outputs share equally;
+- the differential input splits +-v/2 over the halves, and the N/P asymmetry of each half
+  (its HD2) cancels between them in `Ip - In` (gm_thd_diff).
 
-| addition | why |
+## What was added to the core, and why
+
+| addition | why (measured) |
 |---|---|
-| M1-M4 in weak/moderate inversion (NMOS 24u/0.5u, PMOS 64u/0.5u at I0 = 5 uA; IC about 0.15) | lowest Vgs for the current: the PMOS Vsg sets the bottom margin, the NMOS Vgs (with body effect) the top |
-| M2, M4 in their own n-wells, body on source (`inp`, `inn`) | removes the PMOS body effect (0.6 V of Vsb otherwise) |
-| bias sources from `iref`: NMOS mirror MB0/MB1/MB4 48u/2u, PMOS MB2/MB3 96u/2u | transistor current sources, wide for low Vdsat, long for output resistance |
-| replica MR1 in the PMOS reference branch | gives MB1 about the drain voltage of MB4, so the top (MB3) and bottom (MB4) currents agree; the rest of the difference flows out of `inp` (print row gm_iin, about 1 uA, that is I/G = 3 mV of offset) |
-| output mirrors M5/M6 (PMOS 128u/1u) and M7/M8 (NMOS 8u/2u) | turn I3 and I4 into one push-pull output; M5 wide so `d3` stays high enough for M3, M7/M8 long and narrow so the NMOS mirror ratio stays near 1 |
-| matched pairs split in halves (M1A/B ... M8A/B) with dummies MD* | common-centroid A B B A rows in layout; the dummies' gates sit on the opposite rail because KLayout LVS drops a device whose four terminals share one net |
+| **quasi-floating core gates**: MIM dividers CC3/CP3 (in -> g3 -> vss) and CC4/CP4 (in -> g4 -> vss), 11.5u x 11.5u = 200 fF each | the linear range. A four-transistor class-AB core in weak/moderate inversion follows an exponential (sinh): 1 % THD at about 10 mV on the spine. More inversion cancels the square law but does not fit 1.08 V (candidate `inversion` in docs/gm_candidates.md). The gates take k = CC/(CC + CP + Cgate) of the input: 0.46 for the NMOS, 0.35 for the PMOS (hand sizing; `.ac` 0.457/0.342), so the cores see about 0.4 of the swing and the cell reaches 1 % THD at 226-250 mV peak differential (gm_v1pct) instead of ~10 mV. The caps couple **from the inputs**, not from the diode nodes `a`/`b`: the diodes then only set the gates' DC, and their poles leave the signal path (excess phase -3.4 to -3.8 deg at 2.2 MHz, gm_ph; from `a`/`b` it was about -5 deg in the sizing runs) |
+| gate DC through **pseudo-resistors** MPR3 (PMOS a -> g3) and MPR4 (NMOS b -> g4), biased by replica diodes MQ3/MQ4 at ~15 nA from sinks MS3/MS4 | the gates need the DC of `a` and `b` (the class-AB quiescent current) without a signal path. A pseudo-resistor's value must sit well above 1/(2 pi 2.2 MHz C) so the divider is capacitive at f0, and well below ~1 GOhm so the thin oxide's gate leakage (8 pA seen on a 12 um2 NMOS) does not move the gate DC. The replica gives the pseudo-resistor a Vgs that tracks the process: 1.4e7 to 5.7e7 Ohm over the corners in the sizing runs, a corner at a few kHz. At DC the pseudo-resistors bypass the dividers, so G at DC is about 2.5 x G at 2.2 MHz: every G of this cell is taken at 2.2 MHz (gm_tune) |
+| **balanced pair on one source node** (above) | two outputs, Ip = -In, CMRR, both inputs alike |
+| M2, M4 in their own n-wells (M2 body on its input, M4 on `x`) | no PMOS body effect (0.6 V of Vsb otherwise) |
+| input diodes M1/M2 at a quarter of the core's current density ratio (M3/M1 = 4 by width, diode branch 2 iref) | the diodes only set DC now: less current there (the core runs 8 iref a half) |
+| **cascoded output mirrors** M5/M6 + MC6 (PMOS), M7/M8 + MC8 (NMOS), gates `vcp`/`vcn` from replica stacks MCB1-6 that copy M5 and M7 | the attenuation divides G, not the output current, so the output conductance of plain mirrors (about 2 uS) left an integrator only 27 dB of gain over loss (sizing run); with cascodes G(f_u)/gout = 45-47 dB (integ_a0, >= 30 dB). The replicas put Vds(M6) = Vsg(M5) and Vds(M8) = Vgs(M7), so the mirrors copy 1:1 |
+| transistor bias from `iref`: NMOS MB0 (diode), MB1, MB4P/N; PMOS MB2 (pb), MB3P/N; MR1 | transistor current sources, long (L = 2u) for output resistance; MR1 gives MB1 a drain voltage nearer the sinks' |
+| matched parts split in A/B halves (M1-M8, MC6, MC8) and dummies MD* | common-centroid rows in the layout (P A, N A, N B, P B); the dummies' gates sit on the opposite rail because KLayout LVS drops a device whose four terminals share one net |
 
-Headroom is a measured row (`gm_headroom`: the smallest Vds - Vdsat of all the cell's
-transistors). The last `make` gave 91 mV at tt/1.2 V, 52 mV at ss/1.08 V and 54 mV at ff.
+Supply current 23.1-25.4 uA at 1.2 V (gm_idd, <= 200 uA / 7 = 28.57 uA: rival A has seven
+transconductors, floating L 2 + floating C 4 + floating R 1, and a cell counts both halves and
+its bias branches). By the mirror ratios the cell takes 40 iref; it runs about 20 % above that
+because M3 sits at a lower Vds than the M1 diode it copies.
 
-## Known limit: linearity
+Headroom is a row (gm_headroom: the smallest Vds - vdss of every transistor but the dummies
+and the pseudo-resistors, which sit at Vds = 0 by design): 34.6 mV at ff/1.08 V (the NMOS
+replica diode MQ4 at its few nA), 36.8 mV at ss/1.08 V (the sinks MB4), >= 70 mV at 1.2 V.
 
-A weak-inversion class-AB core follows an exponential law. At 50 mV peak differential the
-cell's THD is about 6 % (HD2 about 5 % from the NMOS/PMOS asymmetry, HD3 about 3 %). That
-row (`gm_thd`) is on the unmet list. Driving the cell as a pseudo-differential pair (how a
-fully-differential filter would use it, bench `gm_thd_pd`) cancels HD2. The run measured
-0.83 % to 1.02 % over the six corners. Degeneration with triode MOS (tried by hand) brought
-HD3 down but put ss/1.08 V out of saturation and cut the tuning range below 3.0/1.6.
+## Linearity and noise (docs/gm_datasheet.md plots THD against amplitude at every corner)
+
+| | 10 mV | 25 mV | 50 mV | 100 mV | 200 mV | 400 mV |
+|---|---|---|---|---|---|---|
+| THD of I(outp), worst corner | 0.042 % | 0.10 % | 0.21 % | 0.42 % | 0.90 % | 2.0 % |
+
+The single output's THD grows about linearly with amplitude (HD2 of the output mirrors,
+whose N and P halves do not copy alike); in `Ip - In` that cancels and HD3 is left
+(0.08-0.13 % at 100 mV, gm_thd_diff). Rows: gm_thd (50 mV) and gm_thd100 (100 mV), both
+<= 1 % at all six corners.
+
+The price of the attenuation is noise: 75-78 nV/rtHz input-referred at 2.2 MHz (gm_vn), about
+four times the spine cell's 16 nV/rtHz. Most of it is the output mirrors' channel noise, which
+the attenuation does not divide while it divides G. Over f0/Q (550 kHz) that is 56-58 uV
+(gm_vn_int), and with the input at 1 % THD the cell's dynamic range is 68.8-69.9 dB
+(gm_dr), 55.4-55.9 dB per microampere (gm_dr_ua: DR - 10 log10(idd/1 uA)). The spine cell
+gave about 55.6 dB at 30 uA (10 mV at 1 % over 11.7 uV), that is 40.8 dB per microampere.
+
+## Candidates (measured)
+
+<!-- candidates:begin -->
+<!-- candidates:end -->
