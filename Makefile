@@ -45,7 +45,7 @@ help:
 	@echo "                re-simulation, planted faults, the check against spec/, datasheets in docs/"
 	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
 	@echo "                sign-off, every planted fault, check, xcheck and every self-test"
-	@echo "make mc         Monte Carlo of f_u at $(MC_CORNER) (MC_RUNS=$(MC_RUNS))"
+	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset"
 	@echo "make sim        benches at CORNERS=\"$(CORNERS)\""
 	@echo "make signoff    layout of integ: DRC (with antenna rules), LVS, guard ring, metal-only"
 	@echo "                connectivity and fingers, area; pins after a KLayout round trip"
@@ -88,10 +88,14 @@ run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt)
 sim: $(SIM_OUT)
 
-mc: run/integ/integ_mc/mc/meas.txt
+mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt
 run/integ/integ_mc/mc/meas.txt: bench/integ_mc.sp flow/mc.tcl run/integ/integ_ac/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
 	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
 	$(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu integ_fu_tol
+# the cell's mismatch spread: G (yield within gm_G_nom_tol), worst output match, CMRR, DC offset
+run/gm/gm_mc/mc/meas.txt: bench/gm_mc.sp flow/mc.tcl run/gm/gm_tune/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
+	$(TCL) flow/bench.tcl gm gm_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
+	$(TCL) flow/mc.tcl gm gm_mc gm_tune $(MC_CORNER) G_nom gm_G_nom_tol match_pct:max:match_max_pct cmrr_db:min:cmrr_min_db ioff_A:absmax:ioff_max_A
 .PHONY: FORCE_MC
 FORCE_MC:
 

@@ -1,8 +1,10 @@
 # Monte Carlo summary: yield of runs whose figure stays within +/-TOL of the no-mismatch
-# value at the same corner; TOL is the setting TOLKEY of spec/mc.tsv.
-# usage: tclsh flow/mc.tcl BLOCK MCBENCH NOMBENCH CORNER KEY TOLKEY
+# value at the same corner; TOL is the setting TOLKEY of spec/mc.tsv. The figure is the second
+# column of mc_runs.dat; EXTRA COL:STAT:KEY adds KEY = STAT (min, max or absmax) of column COL.
+# usage: tclsh flow/mc.tcl BLOCK MCBENCH NOMBENCH CORNER KEY TOLKEY ?COL:STAT:KEY ...?
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv block mcb nomb cname key tolkey
+set extras [lrange $argv 6 end]
 set mc [spectab::mc]
 if {![dict exists $mc $tolkey]} { puts "mc $block: spec/mc.tsv has no '$tolkey'"; exit 2 }
 set tol [dict get $mc $tolkey]
@@ -27,5 +29,21 @@ if {$nnum == 0} { puts "mc $block: no run gave a number"; exit 1 }
 set mean [expr {$sum/$nnum}]
 set sigma [expr {sqrt(max(0.0, $sq/$nnum - $mean*$mean))}]
 set out "mc_yield [expr {double($good)/$n}]\nmc_runs $n\nmc_seed_first [lindex $seeds 0]\nmc_seed_last [lindex $seeds end]\nmc_tol $tol\n${key}_mean $mean\n${key}_sigma_rel [expr {$sigma/$mean}]\n${key}_nominal $nom\n"
+# extra statistics of other columns, named in the data file's header
+set hdr [regsub {^\s*#\s*} [lindex [split [slurp $::root/run/$block/$mcb/$cname/mc_runs.dat] \n] 0] ""]
+set more ""
+foreach x $extras {
+    lassign [split $x :] col stat xkey
+    set ci [lsearch -exact $hdr $col]
+    if {$ci < 0 || $stat ni {min max absmax}} { puts "mc $block: bad statistic '$x' (columns: $hdr)"; exit 2 }
+    set vs {}
+    foreach line [split [slurp $::root/run/$block/$mcb/$cname/mc_runs.dat] \n] {
+        if {[regexp {^\s*#} $line] || [llength $line] <= $ci || ![string is double -strict [lindex $line $ci]]} continue
+        lappend vs [expr {$stat eq "absmax" ? abs([lindex $line $ci]) : [lindex $line $ci]}]
+    }
+    if {![llength $vs]} { puts "mc $block: no numbers in column $col"; exit 1 }
+    set v [expr {$stat eq "min" ? [tcl::mathfunc::min {*}$vs] : [tcl::mathfunc::max {*}$vs]}]
+    append out "$xkey $v\n"; append more ", $xkey [format %.4g $v]"
+}
 spit $::root/run/$block/$mcb/mc/meas.txt $out
-puts "mc $block $cname: $good/$n runs (seeds [lindex $seeds 0]..[lindex $seeds end]) within +/-[expr {$tol*100}]% of nominal $key [format %.4g $nom], sigma/mean [format %.2f%% [expr {100*$sigma/$mean}]]"
+puts "mc $block $cname: $good/$n runs (seeds [lindex $seeds 0]..[lindex $seeds end]) within +/-[expr {$tol*100}]% of nominal $key [format %.4g $nom], sigma/mean [format %.2f%% [expr {100*$sigma/$mean}]]$more"

@@ -18,7 +18,8 @@
 #   KEY @thd   FILE F T0 NPER COL NH             THD over harmonics 2..NH, %
 #   KEY @vsat  FILE INST                         smallest Vds - Vdsat, EKV estimate (below)
 #   KEY @rows  FILE                              number of data rows
-#   @mc FILE COLNAME NOMBENCH NOMKEY             the Monte Carlo summary's second values
+#   @mc FILE COLNAME NOMBENCH NOMKEY ?COL:STAT:KEY ...?  the Monte Carlo summary's second values
+#                                                (extras: KEY = min, max or absmax of column COL)
 # FILE is a wrdata file (one time column, vector names on the first line); T0 "end" means
 # the last NPER periods of it. Every key of meas.txt needs a second value and a table row,
 # every second value a key: anything else fails. Exit 1 on any failure.
@@ -280,6 +281,7 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
         continue
     }
     lassign [dict get $mcdecl $where] rdir f colname nomb nomkey
+    set extras [lrange [dict get $mcdecl $where] 5 end]
     set rc [catch {
         set lines [split [string trim [slurp $rdir/$f]] \n]
         set names [regsub {^#\s*} [lindex $lines 0] ""]
@@ -309,6 +311,15 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
         set sec [dict create mc_yield [expr {double($good)/$n}] mc_runs $n ${nomkey}_mean $mean \
                      ${nomkey}_sigma_rel [expr {sqrt($sq/$n)/$mean}] ${nomkey}_nominal $nom \
                      mc_tol $tol mc_seed_first [lindex $seeds 0] mc_seed_last [lindex $seeds end]]
+        foreach x $extras {
+            lassign [split $x :] col stat xkey
+            set xi [lsearch -exact $names $col]
+            if {$xi < 0 || $stat ni {min max absmax}} { error "bad statistic $x" }
+            set vs {}
+            foreach l [lrange $lines 1 end] { if {[llength $l] > $xi && [isnum [lindex $l $xi]]} { lappend vs [expr {$stat eq "absmax" ? abs([lindex $l $xi]) : [lindex $l $xi]}] } }
+            if {![llength $vs]} { error "no numbers in column $col" }
+            dict set sec $xkey [expr {$stat eq "min" ? [tcl::mathfunc::min {*}$vs] : [tcl::mathfunc::max {*}$vs]}]
+        }
     } msg]
     if {$rc} { foreach key [dict keys $meas] { fail "$where $key mc: second value: $msg" }; continue }
     foreach key [dict keys $meas] {
