@@ -1,28 +1,35 @@
-# Magic layout generator for block `integ` (IHP SG13G2).
+# Magic layout generator for block `integ` (IHP SG13G2): the balanced class-AB gm
+# (cells/gm/gm.sch: 74 MOS, 8 cap_cmim 11.5u) and the 4-unit integrating array (cap_cmim 22u).
 # Run from inside a clean run folder:
 #   OUT=<path>/integ.gds FAULT=<fault|empty> \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         <repo>/blocks/integ/integ_layout.tcl
 # FAULT: "" (good), cap_quarter, half_width, out_open, spacing, ring_removed, ring_gap,
 #        island, ring_tie_cut, vss_via_cut, vdd_via_cut, finger_split
-#   half_width   M3A fingers 2 um, fully wired (LVS must fail on W only, not on nets)
-#   island       floating Metal3 strip over row B's `out` track (touches nothing)
+#   cap_quarter  the 4 integrating units drawn 11u x 11u (a quarter of the area)
+#   half_width   M3PA finger 2 um instead of 4, fully wired (LVS must fail on W only, not on nets)
+#   out_open     TopMetal1 bar cut between the out spine stack and the array
+#   spacing      Metal2 bump 0.10 um from the next track (another net)
+#   island       floating Metal3 strip over an `out` track (touches nothing)
 #   ring_tie_cut via1 of the ring-to-vss-spine jog left out (ring reaches vss only via substrate)
-#   vss_via_cut  via2 of row A's vss track to the vss spine left out (taps/sources via substrate only)
-#   vdd_via_cut  via2 of row D's vdd track to the vdd spine left out
-#   finger_split M1A drawn 2 fingers, M1B 4 (same total W of M1A||M1B, so LVS matches)
+#   vss_via_cut  via2 of the bias row's vss track to the vss spine left out
+#   vdd_via_cut  via2 of the mirror row's vdd track to the vdd spine left out (its well floats)
+#   finger_split M2PA drawn 4 fingers, M2PB 6 (same total W of M2PA||M2PB, so LVS matches)
 #
-# Structure (all dimensions in um):
-#   - p-tap guard ring (vss) around everything
-#   - M3 vertical "spines" (one per net) on the left
-#   - 16 x cap_cmim 30x30 in a 4x4 array at the bottom; top plates (TopMetal1)
-#     strapped by a TopMetal1 bar to the `out` spine, bottom plates (Metal5)
-#     strapped by a Metal5 bar to the `vss` spine
-#   - device rows above the array. Each row: an M2 track channel below the
-#     devices for source/drain/tap nets, the devices (fingers vertical,
-#     4 um per finger, gate contacts on top), an M2 track channel above for
-#     gate nets. M1 stubs drop from every S/D column / gate bar to the track
-#     of its net (via1); every track ends on its net's spine (via2).
+# Structure (all dimensions in um), bottom to top inside a p-tap guard ring (vss):
+#   - Metal5 vss bar, 4 x cap_cmim 22u in a row on one Metal5 sheet (bottom plates, vss);
+#     top plates strapped by TopMetal1 tabs to a TopMetal1 bar that runs right to the `out` spine
+#   - 8 x cap_cmim 11.5u in a row; TopMetal1 and Metal5 tabs up into a Metal4 track channel
+#     (TopVia1/Via4 stacks), each track on its net's Metal3 spine (Via3)
+#   - 5 device rows (NMOS bias, NMOS core, PMOS core, PMOS mirror, PMOS bias). Matched
+#     groups in P A, N A, N B, P B order (mirrors common-centroid), dummies at group ends.
+#     Devices bottom-aligned, fingers vertical, gate bar on top. Below each row an M2 channel:
+#     its lower tracks take the gates of the row below, its upper tracks the S/D and taps of
+#     the row above; M1 stubs + via1 drop onto the net's track. Tracks are packed per channel
+#     (left-edge), so nets that do not overlap in x share a track height.
+#   - one vertical Metal3 spine per net (vss at the left edge, out at the right, the others
+#     near their terminals, over the rows); via2/via3 where the spine crosses its own tracks. Net labels
+#     on the spines, the six pins as ports.
 
 set FAULT ""
 if {[info exists env(FAULT)]} { set FAULT $env(FAULT) }
@@ -48,309 +55,462 @@ proc bx {x1 y1 x2 y2} {
     box values [r5 $x1]um [r5 $y1]um [r5 $x2]um [r5 $y2]um
 }
 proc pnt {layer x1 y1 x2 y2} { bx $x1 $y1 $x2 $y2; paint $layer }
-# square via pad (area 0.3 x 0.3 gives one 0.19 cut with 0.055 enclosure)
+# square via pad (0.3 x 0.3 gives one 0.19 cut)
 proc via {type x y {h 0.15}} { pnt $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc min2 {a b} { expr {$a < $b ? $a : $b} }
+proc max2 {a b} { expr {$a > $b ? $a : $b} }
+proc bail {msg} { puts "Error parsing integ_layout: $msg"; puts stderr "integ_layout: $msg"; quit -noprompt }
 
 # ------------------------------------------------------------ parameters
-set WF 4.0            ;# finger width
-set TRP 0.8           ;# track pitch
-set TRW 0.3           ;# track width
-set GAP 0.6           ;# gap between row items (bbox to bbox)
-set WELLGAP 2.2       ;# gap between n-wells of different nets
-set TAPW 0.6          ;# tap diffusion width
-
-# nets -> spine x
-set NETS {vss vdd vin vcm out iref a b d3 d4 pb rb}
-set SX0 2.5
+set TRP 0.6           ;# M2 track pitch (0.3 wide, 0.3 space)
+set TRW 0.3
+set CTP 0.7           ;# M4 track pitch in the cap channel
+set SPP 0.7           ;# spine column pitch (0.4 wide M3)
 set SPW 0.4
-set i 0
-foreach n $NETS { set SPX($n) [expr {$SX0 + $i * 1.0}]; incr i }
-set XROW [expr {$SX0 + [llength $NETS] * 1.0 + 1.0}]   ;# left edge of rows / caps
+set GAPN 0.4          ;# NMOS bbox to bbox
+set GAPP 0.2          ;# PMOS bbox to bbox (their bbox carries 0.31 of n-well)
+set TAPW 0.6          ;# tap diffusion width
+set TAPG 0.6          ;# tap to device
+set NWM 0.4           ;# n-well beyond a group's first/last item
+set NWGAP 1.9         ;# n-wells of different nets (NW.b1 1.8)
+set RW 0.8            ;# guard ring width
+set RM 1.2            ;# ring inner edge to the block
+set X0 [expr {$RW + $RM}]
+# the vss spine runs down the left edge to the array's Metal5 bar, the out spine down the
+# right edge (beside the cascodes at the row ends) to the TopMetal1 bar
+set SPX(vss) [expr {$X0 + 0.2}]
+set XC [expr {$X0 + 0.9}]           ;# caps start here
+set XSP [expr {$XC + 0.5}]          ;# other spines start here
+# caps
+set UBIG 22.0
+set UPITCH 23.3                     ;# TopMetal1 plates 1.7 apart (TM1.b 1.64)
+set USMALL 11.5
+set SPITCH 13.3                     ;# Metal5 plates 0.6 apart (Mn.f, wide metal)
 
-# spine extent bookkeeping
-foreach n $NETS { set SPYLO($n) 1e9; set SPYHI($n) -1e9 }
+# ------------------------------------------------------------ device rows (bottom to top)
+# {tap NET}  {well NET} (PMOS rows: opens an n-well group)  {dev NAME L NF WF D G S}
+# Dummies: drain = source = bulk on their rail, gate on the OPPOSITE rail (MDN*: vdd,
+# MDP*: vss). A MOS with all four terminals on one net is dropped by KLayout's extractor;
+# with the gate on the other rail the dummy is a harmless MOS decap.
+set ROWS {}
+# 0: NMOS bias, long-L replicas MQ4/MPR4 (P and N halves mirrored)
+lappend ROWS n {
+    {tap vss} {dev MB0 2 1 4 iref iref vss} {dev MB1 2 1 4 rb iref vss} {dev MCB4 2 1 4 vcp iref vss}
+    {tap vss} {dev MR1 0.5 1 4 pb pb rb} {dev MCB2 0.5 1 1 vcn vcn cn} {dev MCB3 1 1 1 cn cn vss}
+    {tap vss} {dev MB4P 2 2 4 bp iref vss} {dev MB4N 2 2 4 bn iref vss}
+    {tap vss} {dev MQ4P 2 2 0.5 r4p r4p bp} {dev MPR4P 24 1 0.3 g4p r4p bp}
+    {tap vss} {dev MPR4N 24 1 0.3 g4n r4n bn} {dev MQ4N 2 2 0.5 r4n r4n bn} {tap vss}
+}
+# 1: NMOS core M1, M3; mirrors M7/M8 common-centroid; cascodes MC8; MS3 (L 25)
+lappend ROWS n {
+    {tap vss} {dev MDN1A 0.8 1 1 vss vdd vss} {dev M1PA 0.8 1 1 ap ap vin} {dev M1NA 0.8 1 1 an an vcm}
+    {dev M1NB 0.8 1 1 an an vcm} {dev M1PB 0.8 1 1 ap ap vin} {dev MDN1B 0.8 1 1 vss vdd vss}
+    {tap vss} {dev M3PA 0.8 1 4 d3p g3p x} {dev M3NA 0.8 1 4 d3n g3n x} {dev M3NB 0.8 1 4 d3n g3n x}
+    {dev M3PB 0.8 1 4 d3p g3p x}
+    {tap vss} {dev MDN7A 1 1 4 vss vdd vss} {dev M7PA 1 1 4 d4p d4p vss} {dev M8PA 1 1 4 c8p d4p vss}
+    {dev M7NA 1 1 4 d4n d4n vss} {dev M8NA 1 1 4 c8n d4n vss} {dev M8NB 1 1 4 c8n d4n vss}
+    {dev M7NB 1 1 4 d4n d4n vss} {dev M8PB 1 1 4 c8p d4p vss} {dev M7PB 1 1 4 d4p d4p vss}
+    {dev MDN7B 1 1 4 vss vdd vss}
+    {tap vss} {dev MS3P 25 1 0.5 r3p iref vss} {tap vss} {dev MS3N 25 1 0.5 r3n iref vss}
+    {tap vss} {dev MC8PA 0.5 1 4 out vcn c8p} {dev MC8NA 0.5 1 4 vcm vcn c8n} {dev MC8NB 0.5 1 4 vcm vcn c8n}
+    {dev MC8PB 0.5 1 4 out vcn c8p} {tap vss}
+}
+# 2: PMOS core: M2 in wells on their sources (vin, vcm), M4 in the x well; MS4 (vdd well)
+lappend ROWS p {
+    {well vdd} {tap vdd} {dev MDP2A 0.8 1 1 vdd vss vdd}
+    {well vin} {tap vin} {dev M2PA 0.8 5 1 bp bp vin}
+    {well vcm} {tap vcm} {dev M2NA 0.8 5 1 bn bn vcm} {dev M2NB 0.8 5 1 bn bn vcm} {tap vcm}
+    {well vin} {dev M2PB 0.8 5 1 bp bp vin} {tap vin}
+    {well vdd} {dev MDP2B 0.8 1 1 vdd vss vdd} {tap vdd} {dev MS4P 4.2 1 0.5 r4p pb vdd}
+    {dev MS4N 4.2 1 0.5 r4n pb vdd} {tap vdd}
+    {well x} {tap x} {dev M4PA 0.8 5 4 d4p g4p x} {dev M4NA 0.8 5 4 d4n g4n x}
+    {dev M4NB 0.8 5 4 d4n g4n x} {dev M4PB 0.8 5 4 d4p g4p x} {tap x}
+}
+# 3: PMOS mirrors M5/M6 common-centroid, diodes MQ3, cascodes MC6 at the out end
+lappend ROWS p {
+    {well vdd} {tap vdd} {dev MDP5A 0.5 1 4 vdd vss vdd} {dev M5PA 0.5 8 4 d3p d3p vdd}
+    {dev M6PA 0.5 8 4 c6p d3p vdd} {dev M5NA 0.5 8 4 d3n d3n vdd} {dev M6NA 0.5 8 4 c6n d3n vdd}
+    {tap vdd} {dev M6NB 0.5 8 4 c6n d3n vdd} {dev M5NB 0.5 8 4 d3n d3n vdd} {dev M6PB 0.5 8 4 c6p d3p vdd}
+    {dev M5PB 0.5 8 4 d3p d3p vdd} {dev MDP5B 0.5 1 4 vdd vss vdd}
+    {tap vdd} {dev MQ3P 2 4 0.5 r3p r3p ap} {dev MQ3N 2 4 0.5 r3n r3n an}
+    {tap vdd} {dev MC6PA 0.5 3 4 out vcp c6p} {dev MC6NA 0.5 3 4 vcm vcp c6n} {dev MC6NB 0.5 3 4 vcm vcp c6n}
+    {dev MC6PB 0.5 3 4 out vcp c6p} {tap vdd}
+}
+# 4: PMOS bias; long-L MPR3 at the left, their drains (g3p, g3n) above the M3 group
+lappend ROWS p {
+    {well vdd} {tap vdd} {dev MPR3P 16 1 0.5 g3p r3p ap} {dev MPR3N 16 1 0.5 g3n r3n an}
+    {tap vdd} {dev MB2 2 3 4 pb pb vdd} {dev MCB1 2 3 4 vcn pb vdd}
+    {tap vdd} {dev MB3P 2 6 4 ap pb vdd} {dev MB3N 2 6 4 an pb vdd}
+    {tap vdd} {dev MCB5 0.5 1 3 vcp vcp cp} {dev MCB6 0.5 2 4 cp cp vdd} {tap vdd}
+}
+# planted variants of single devices: name -> {L NF WF}
+set TWEAK {}
+if {$FAULT eq "half_width"} { dict set TWEAK M3PA {0.8 1 2} }
+if {$FAULT eq "finger_split"} { dict set TWEAK M2PA {0.8 4 1}; dict set TWEAK M2PB {0.8 6 1} }
+
+# 8 small caps {name top bottom}: the g3 dividers at the left (under the M3 group), the g4
+# dividers at the right (under M4), P and N halves mirrored in each
+set SCAPS {
+    {CC3P vin g3p} {CP3P g3p vss} {CP3N g3n vss} {CC3N vcm g3n}
+    {CC4P vin g4p} {CP4P g4p vss} {CP4N g4n vss} {CC4N vcm g4n}
+}
+# the quasi-floating gates: every fF on them moves the divider, so their spines keep clear
+set QUIET {g3p g4p g3n g4n}
+set QCLR 2.1
+
+# ------------------------------------------------------------ pass 1: devices and x placement
+# Magic refuses an exact copy of a cell on top of itself: each device is made at its own x
+# (y parked below the block) and moved to its row once the channels are sized
+proc mkdev {name type l nf wf x} {
+    if {$type eq "n"} { set g sg13g2::sg13_lv_nmos } else { set g sg13g2::sg13_lv_pmos }
+    bx $x -200 $x -200
+    magic::gencell $g $name w $wf l $l nf $nf topc 1 botc 0 \
+        viasrc 0 viadrn 0 viagate 0 conn_gates 1 guard 0 full_metal 1 doports 0
+    select cell $name
+    set b [box values]
+    select clear
+    return [list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]]
+}
+
+# terminals: TERM(channel,part) = list of {net x}; part lo = gates of the row below,
+# up = S/D and taps of the row above; "cap" = the cap channel
+set NR [expr {[llength $ROWS] / 2}]
+set R 0
+set XMAX 0
+foreach {rt items} $ROWS {
+    set RT($R) $rt
+    set DEVS($R) {}; set TAPS($R) {}; set WELLS($R) {}
+    set x $X0; set prev ""; set lastr $X0; set wnet ""; set WR 0
+    foreach it $items {
+        switch -- [lindex $it 0] {
+            well {
+                if {$wnet ne ""} {
+                    set wx2 [expr {$lastr + $NWM}]
+                    lappend WELLS($R) [list $wnet $wx0 $wx2]
+                    set x [expr {$wx2 + $NWGAP + $NWM}]
+                } else { set x [expr {$x + $NWM}] }
+                set wnet [lindex $it 1]; set wx0 [expr {$x - $NWM}]; set prev ""
+            }
+            tap {
+                if {$prev ne ""} { set x [expr {$lastr + $TAPG}] }
+                lappend TAPS($R) [list [lindex $it 1] $x]
+                lappend TERM($R,up) [list [lindex $it 1] [expr {$x + $TAPW / 2.0}]]
+                set lastr [expr {$x + $TAPW}]; set prev tap
+            }
+            dev {
+                lassign $it - name l nf wf d g s
+                if {[dict exists $TWEAK $name]} { lassign [dict get $TWEAK $name] l nf wf }
+                if {$prev eq "tap"} { set x [expr {$lastr + $TAPG}] } elseif {$prev eq "dev"} {
+                    set x [expr {$lastr + ($rt eq "n" ? $GAPN : $GAPP)}]
+                }
+                lassign [mkdev $name $rt $l $nf $wf $x] bw bh
+                set cx [expr {$x + $bw / 2.0}]
+                lappend DEVS($R) [list $name $l $nf $wf $d $g $s $x $bw $bh]
+                # S/D columns: even = source, odd = drain (the generator's fingers are symmetric)
+                set p [expr {$l + 0.38}]
+                for {set c 0} {$c <= $nf} {incr c} {
+                    lappend TERM($R,up) [list [expr {$c % 2 ? $d : $s}] [expr {$cx + ($c - $nf / 2.0) * $p}] $wf]
+                }
+                lappend TERM([expr {$R + 1}],lo) [list $g $cx $wf]
+                set lastr [expr {$x + $bw}]; set prev dev
+                if {$wf > $WR} { set WR $wf }
+            }
+        }
+    }
+    if {$wnet ne ""} { lappend WELLS($R) [list $wnet $wx0 [expr {$lastr + $NWM}]]; set lastr [expr {$lastr + $NWM}] }
+    puts [format "integ_layout: row %d (%s): %d devices, %d taps, x %.2f .. %.2f" $R $rt [llength $DEVS($R)] [llength $TAPS($R)] $X0 $lastr]
+    set ROWW($R) $WR
+    if {$lastr > $XMAX} { set XMAX $lastr }
+    incr R
+}
+
+# small caps: x of each cap, its TopMetal1 tab (top net) and Metal5 tab (bottom net)
+set i 0
+foreach c $SCAPS {
+    lassign $c name top bot
+    set x0 [expr {$XC + $i * $SPITCH}]
+    set SCX($name) $x0
+    lappend TERM(cap) [list $top [expr {$x0 + 2.0}] tm1] [list $bot [expr {$x0 + 10.7}] m5]
+    incr i
+}
+set xcapend [expr {$XC + ([llength $SCAPS] - 1) * $SPITCH + $USMALL + 1.2}]
+set xarr1 [expr {$XC + 3 * $UPITCH + $UBIG + 1.2}]
+set SPX(out) [expr {[max2 $xcapend $xarr1] + 0.9}]
+if {$SPX(out) + 1.0 > $XMAX} { set XMAX [expr {$SPX(out) + 1.0}] }
+
+# ------------------------------------------------------------ spines: one column per net
+set PARTS {cap}
+for {set c 0} {$c <= $NR} {incr c} { lappend PARTS $c,lo $c,up }
+set NETX {}
+foreach pt $PARTS {
+    if {![info exists TERM($pt)]} { set TERM($pt) {} }
+    foreach t $TERM($pt) { dict lappend NETX [lindex $t 0] [lindex $t 1] }
+}
+set used {}
+foreach n {vss out} { lappend used [list $n $SPX($n)] }
+# the quiet nets first, then nets with many terminals; each takes the free column nearest
+# its median x (QCLR from a quiet spine, SPP between the others)
+set order [lsort -decreasing -command {apply {{a b} {expr {[llength [dict get $::NETX $a]] - [llength [dict get $::NETX $b]]}}}} [dict keys $NETX]]
+set order [concat $QUIET [lmap n $order {expr {$n in $QUIET ? [continue] : $n}}]]
+foreach n $order {
+    if {[info exists SPX($n)]} continue
+    set xs [lsort -real [dict get $NETX $n]]
+    set med [lindex $xs [expr {[llength $xs] / 2}]]
+    set k0 [expr {max(0, round(($med - $XSP) / $SPP))}]
+    for {set dk 0} {$dk < 400} {incr dk} {
+        set hit ""
+        foreach k [list [expr {$k0 + $dk}] [expr {$k0 - $dk}]] {
+            if {$k < 0} continue
+            set sx [expr {$XSP + $k * $SPP}]
+            set free 1
+            foreach u $used {
+                lassign $u m ux
+                set clr [expr {$m in $QUIET || $n in $QUIET ? $QCLR : $SPP}]
+                if {abs($ux - $sx) < $clr - 0.01} { set free 0; break }
+            }
+            if {$free} { set hit $sx; break }
+        }
+        if {$hit ne ""} break
+    }
+    set SPX($n) $hit
+    lappend used [list $n $hit]
+}
+
+# ------------------------------------------------------------ tracks: left-edge per channel part
+proc leftedge {segs minsp} {
+    set ends {}; set res {}
+    foreach s [lsort -real -index 1 $segs] {
+        lassign $s n lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $minsp > $lo} { incr t }
+        if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+        dict set res $n [list $t $lo $hi]
+    }
+    return [list $res [llength $ends]]
+}
+foreach pt $PARTS {
+    set xs {}
+    foreach t $TERM($pt) { dict lappend xs [lindex $t 0] [lindex $t 1] }
+    set segs {}
+    dict for {n l} $xs {
+        lappend l $SPX($n)
+        set l [lsort -real $l]
+        set pad [expr {$pt eq "cap" ? 0.9 : 0.3}]
+        lappend segs [list $n [expr {[lindex $l 0] - $pad}] [expr {[lindex $l end] + $pad}]]
+    }
+    lassign [leftedge $segs 0.4] TRK($pt) NTR($pt)
+}
+
+# ------------------------------------------------------------ y plan
+set Yvb0 $X0                        ;# Metal5 vss bar under the array
+set Yvb1 [expr {$Yvb0 + 1.3}]
+set Yb $Yvb1                        ;# array Metal5 sheet bottom
+set Ybt [expr {$Yb + $UBIG + 1.2}]  ;# sheet top
+set TB0 [expr {$Yb + 0.8 + $UBIG - 0.4 + 1.7}]   ;# TopMetal1 bar 1.7 above the plates
+set TB1 [expr {$TB0 + 2.0}]
+set Ys [expr {$TB1 + 1.0}]          ;# small caps (Metal5) bottom
+set Yst [expr {$Ys + $USMALL + 1.2}]
+# cap channel: track 0 lowest
+set CY0 [expr {$Yst + 1.0}]
+set T [expr {$CY0 + ($NTR(cap) - 1) * $CTP + 1.0}]
+for {set c 0} {$c <= $NR} {incr c} {
+    set nl $NTR($c,lo); set nu $NTR($c,up)
+    for {set i 0} {$i < $nl} {incr i} { set TY($c,lo,$i) [expr {$T + 0.40 + $i * $TRP}] }
+    if {$c == $NR} { set YTOP [expr {$T + 0.40 + ($nl - 1) * $TRP + 0.15}]; break }
+    set u0 [expr {$nl ? $T + 0.40 + $nl * $TRP : $T + 0.40}]
+    set yb [expr {$u0 + ($nu - 1) * $TRP + 0.40}]
+    # n-wells of two PMOS rows at least NW.b1 apart
+    if {$c > 0 && $RT([expr {$c - 1}]) eq "p" && $RT($c) eq "p" && $yb < $T + 2.25} { set yb [expr {$T + 2.25}] }
+    set YB($c) $yb
+    for {set i 0} {$i < $nu} {incr i} { set TY($c,up,$i) [expr {$yb - 0.40 - $i * $TRP}] }
+    set T [expr {$yb + $ROWW($c) + 0.30}]
+}
+for {set i 0} {$i < $NTR(cap)} {incr i} { set TY(cap,$i) [expr {$CY0 + $i * $CTP}] }
+
+# spine extents
+foreach n [dict keys $NETX] { set SPYLO($n) 1e9; set SPYHI($n) -1e9 }
 proc spine_touch {net y} {
     global SPYLO SPYHI
     if {$y < $SPYLO($net)} { set SPYLO($net) $y }
     if {$y > $SPYHI($net)} { set SPYHI($net) $y }
 }
 
-# ------------------------------------------------------------ devices
-# item formats:
-#   {tap NET}                                     substrate / well tap column
-#   {well NET}                                    (pmos rows) start n-well group
-#   {gapx DX}                                     extra horizontal gap
-#   {dev NAME TYPE L NF D G S}                    TYPE = n | p
-set w_m3a $WF
-if {$FAULT eq "half_width"} { set w_m3a [expr {$WF / 2.0}] }
-
-proc place_dev {name type l nf wf x0 oyc} {
-    # place gencell so that its left bbox edge is x0 and its origin y is oyc
-    if {$type eq "n"} { set g sg13g2::sg13_lv_nmos } else { set g sg13g2::sg13_lv_pmos }
-    bx 0 0 0 0
-    magic::gencell $g $name w $wf l $l nf $nf topc 1 botc 0 \
-        viasrc 0 viadrn 0 viagate 0 conn_gates 1 guard 0 full_metal 1 doports 0
-    select cell $name
-    set b [box values]
-    set bw [expr {[lindex $b 2] - [lindex $b 0]}]
-    set bh [expr {[lindex $b 3] - [lindex $b 1]}]
-    # origin is at the bbox x centre; the top of the bbox (gate poly) is
-    # wf/2 + 0.275 above the origin
-    set top [expr {$wf / 2.0 + 0.275}]
-    set lly [expr {$oyc + $top - $bh}]
-    move to [r5 $x0]um [r5 $lly]um
-    select clear
-    return [list $bw [expr {$x0 + $bw / 2.0}]]
-}
-
-# Build one row. Returns the y of the row top (after gate channel).
-# ybot = bottom of the S/D channel.
-proc build_row {items ybot rtype} {
-    global WF TRP TRW GAP WELLGAP TAPW SPX XROW FAULT w_m3a ROWI TRK
-    incr ROWI
-    # ---- pass 1: nets used in S/D channel and gate channel
-    set sdnets {}; set gnets {}
-    foreach it $items {
-        set k [lindex $it 0]
-        if {$k eq "tap"} {
-            set n [lindex $it 1]; if {[lsearch $sdnets $n] < 0} { lappend sdnets $n }
-        } elseif {$k eq "dev"} {
-            lassign $it k name type l nf d g s
-            foreach n [list $s $d] { if {[lsearch $sdnets $n] < 0} { lappend sdnets $n } }
-            if {[lsearch $gnets $g] < 0} { lappend gnets $g }
-        }
+# ------------------------------------------------------------ draw: device rows
+for {set R 0} {$R < $NR} {incr R} {
+    set yb $YB($R); set WR $ROWW($R)
+    foreach dv $DEVS($R) {
+        lassign $dv name l nf wf d g s x bw bh
+        # bottom-aligned: Activ from yb; the generator's origin is wf/2 + 0.095 above it
+        set oy [expr {$yb + $wf / 2.0 + 0.095}]
+        select cell $name
+        move to [r5 $x]um [r5 [expr {$oy + $wf / 2.0 + 0.275 - $bh}]]um
+        select clear
     }
-    set i 0
-    foreach n $sdnets { set TY($n) [expr {$ybot + 0.15 + $i * $TRP}]; incr i }
-    set ytop_sd [expr {$ybot + 0.15 + ($i - 1) * $TRP}]
-    set oy [expr {$ytop_sd + 0.15 + 0.7 + 2.45}]
-    set i 0
-    foreach n $gnets { set GY($n) [expr {$oy + $WF / 2.0 + 0.275 + 0.75 + $i * $TRP}]; incr i }
-    set ytop [expr {$oy + $WF / 2.0 + 0.275 + 0.75 + ($i - 1) * $TRP + 0.15}]
-    # diffusion extents of a 4um finger relative to origin
-    set dlo [expr {$oy - $WF / 2.0 - 0.095}]
-    set dhi [expr {$oy + $WF / 2.0 - 0.095}]
-    set m1lo [expr {$oy - $WF / 2.0 - 0.025}]
-
-    # ---- pass 2: place
-    set x $XROW
-    set sdx {}  ;# list of {net x}
-    set gx {}
-    set wells {}; set wnet ""; set wx0 0
-    set first 1
-    foreach it $items {
-        set k [lindex $it 0]
-        if {$k eq "gapx"} { set x [expr {$x + [lindex $it 1]}]; continue }
-        if {$k eq "well"} {
-            if {$wnet ne ""} {
-                lappend wells [list $wnet $wx0 [expr {$x - $GAP + 0.4}]]
-                set x [expr {$x - $GAP + 0.4 + $WELLGAP + 0.4}]
-            } else {
-                set x [expr {$x + 0.4}]
-            }
-            set wnet [lindex $it 1]; set wx0 [expr {$x - 0.4}]
-            continue
-        }
-        if {$k eq "tap"} {
-            set n [lindex $it 1]
-            set cx [expr {$x + $TAPW / 2.0}]
-            if {$rtype eq "n"} { set dt psd; set ct psc } else { set dt nsd; set ct nsc }
-            pnt m1 [expr {$cx - 0.18}] $m1lo [expr {$cx + 0.18}] [expr {$dhi - 0.07}]
-            pnt $dt $x $dlo [expr {$x + $TAPW}] $dhi
-            pnt $ct [expr {$cx - 0.15}] [expr {$dlo + 0.15}] [expr {$cx + 0.15}] [expr {$dhi - 0.15}]
-            lappend sdx [list $n $cx $WF]
-            set x [expr {$x + $TAPW + $GAP}]
-            continue
-        }
-        # device
-        lassign $it k name type l nf d g s
-        set wf $WF
-        if {$name eq "M3A"} { set wf $w_m3a }
-        lassign [place_dev $name $type $l $nf $wf $x $oy] bw cx
-        set p [expr {$l + 0.38}]
-        for {set c 0} {$c <= $nf} {incr c} {
-            set xc [expr {$cx + ($c - $nf / 2.0) * $p}]
-            if {$c % 2 == 0} { set n $s } else { set n $d }
-            lappend sdx [list $n $xc $wf]
-        }
-        lappend gx [list $g $cx $wf]
-        set x [expr {$x + $bw + $GAP}]
+    foreach tp $TAPS($R) {
+        lassign $tp n x
+        set cx [expr {$x + $TAPW / 2.0}]
+        if {$RT($R) eq "n"} { set dt psd; set ct psc } else { set dt nsd; set ct nsc }
+        pnt $dt $x $yb [expr {$x + $TAPW}] [expr {$yb + $WR}]
+        pnt $ct [expr {$cx - 0.15}] [expr {$yb + 0.15}] [expr {$cx + 0.15}] [expr {$yb + $WR - 0.15}]
+        pnt m1 [expr {$cx - 0.18}] [expr {$yb + 0.07}] [expr {$cx + 0.18}] [expr {$yb + $WR - 0.07}]
     }
-    if {$wnet ne ""} { lappend wells [list $wnet $wx0 [expr {$x - $GAP + 0.4}]] }
-    set xend [expr {$x - $GAP}]
-
-    # ---- n-wells (pmos rows)
-    foreach w $wells {
+    foreach w $WELLS($R) {
         lassign $w n x1 x2
-        pnt nwell $x1 [expr {$oy - $WF / 2.0 - 0.405}] $x2 [expr {$oy + $WF / 2.0 + 0.215}]
+        pnt nwell $x1 [expr {$yb - 0.31}] $x2 [expr {$yb + $WR + 0.31}]
     }
-
-    # ---- S/D stubs and tracks
-    foreach t $sdx {
-        # stub reaches this device's own finger metal (narrow fingers included)
-        lassign $t n xc wf
-        set yfull [expr {$oy - $wf / 2.0 - 0.025}]
-        set ty $TY($n)
-        pnt m1 [expr {$xc - 0.13}] [expr {$ty - 0.15}] [expr {$xc + 0.13}] [expr {$yfull + 0.2}]
-        via via1 $xc $ty
-        if {![info exists XMAX($n)] || $xc > $XMAX($n)} { set XMAX($n) $xc }
+    # S/D and tap stubs down to the channel below
+    foreach t $TERM($R,up) {
+        lassign $t n x wf
+        if {$wf eq ""} { set wf $WR }
+        set ty $TY($R,up,[lindex [dict get $TRK($R,up) $n] 0])
+        set top [min2 [expr {$yb + 0.27}] [expr {$yb + $wf - 0.07}]]
+        pnt m1 [expr {$x - 0.13}] [expr {$ty - 0.15}] [expr {$x + 0.13}] $top
+        via via1 $x $ty
     }
-    foreach t $gx {
-        lassign $t n xc wf
-        set ty $GY($n)
-        pnt m1 [expr {$xc - 0.13}] [expr {$oy + $wf / 2.0 + 0.045}] [expr {$xc + 0.13}] [expr {$ty + 0.15}]
-        via via1 $xc $ty
-        if {![info exists GXMAX($n)] || $xc > $GXMAX($n)} { set GXMAX($n) $xc }
+    # gate stubs up to the channel above (from the gate bar, wf + 0.14 above the Activ bottom)
+    set c [expr {$R + 1}]
+    foreach t $TERM($c,lo) {
+        lassign $t n x wf
+        set ty $TY($c,lo,[lindex [dict get $TRK($c,lo) $n] 0])
+        pnt m1 [expr {$x - 0.13}] [expr {$yb + $wf + 0.14}] [expr {$x + 0.13}] [expr {$ty + 0.15}]
+        via via1 $x $ty
     }
-    foreach n $sdnets {
-        set ty $TY($n)
-        pnt m2 [expr {$SPX($n) - 0.2}] [expr {$ty - $TRW / 2.0}] [expr {$XMAX($n) + 0.2}] [expr {$ty + $TRW / 2.0}]
-        set TRK($n,$ROWI) [list $SPX($n) $XMAX($n) $ty]
-        # planted: the row's only via to its supply spine left out
-        if {($FAULT eq "vss_via_cut" && $n eq "vss" && $ROWI == 0) ||
-            ($FAULT eq "vdd_via_cut" && $n eq "vdd" && $ROWI == 3)} { continue }
-        via via2 $SPX($n) $ty
-        spine_touch $n $ty
-    }
-    foreach n $gnets {
-        set ty $GY($n)
-        pnt m2 [expr {$SPX($n) - 0.2}] [expr {$ty - $TRW / 2.0}] [expr {$GXMAX($n) + 0.2}] [expr {$ty + $TRW / 2.0}]
-        via via2 $SPX($n) $ty
-        spine_touch $n $ty
-    }
-    if {$FAULT eq "spacing" && [llength $sdnets] >= 2} {
-        # metal2 bump on track 0 reaching to 0.10 um of track 1 (different net)
-        set n0 [lindex $sdnets 0]
-        set xb [expr {$XROW - 1.1}]
-        set y0 [expr {$TY($n0) + $TRW / 2.0}]
-        set y1 [expr {$TY([lindex $sdnets 1]) - $TRW / 2.0 - 0.10}]
-        pnt m2 $xb $y0 [expr {$xb + 0.6}] $y1
-        set ::FAULT "spacing_done"
-    }
-    return [list $ytop $xend]
 }
 
-# ------------------------------------------------------------ cap array
-set cw 30.0
-if {$FAULT eq "cap_quarter"} { set cw 15.0 }
-set CAPY0 5.0
-bx 0 0 0 0
-magic::gencell sg13g2::cap_cmim CARR w $cw l $cw nx 4 ny 4 bconnect 1 tconnect 1 doports 0
-select cell CARR
-set b [box values]
-set cbw [expr {[lindex $b 2] - [lindex $b 0]}]
-set cbh [expr {[lindex $b 3] - [lindex $b 1]}]
-move to [r5 $XROW]um [r5 $CAPY0]um
-select clear
-set ccx [expr {$XROW + $cbw / 2.0}]
-set ccy [expr {$CAPY0 + $cbh / 2.0}]
-set cpitch [expr {$cw + 1.8}]
-set ctop [expr {$CAPY0 + $cbh}]
-set cbot $CAPY0
-# top plate strap (TopMetal1) above the array
-set tbar0 [expr {$ctop + 0.7}]
-set tbar1 [expr {$tbar0 + 2.0}]
-for {set c 0} {$c < 4} {incr c} {
-    set xc [expr {$ccx + ($c - 1.5) * $cpitch}]
-    pnt m6 [expr {$xc - 0.82}] [expr {$ctop - 0.2}] [expr {$xc + 0.82}] $tbar0
-    # bottom plate tabs (Metal5) down to the bottom bar
-    pnt m5 [expr {$xc - 0.5}] [expr {$cbot - 0.7}] [expr {$xc + 0.5}] [expr {$cbot + 0.05}]
+# ------------------------------------------------------------ draw: M2 tracks, via2 to spines
+set VIACUT {}
+if {$FAULT eq "vss_via_cut"} { set VIACUT [list 0,up vss] }
+if {$FAULT eq "vdd_via_cut"} { set VIACUT [list 3,up vdd] }
+for {set c 0} {$c <= $NR} {incr c} {
+    foreach part {lo up} {
+        set pt $c,$part
+        dict for {n v} $TRK($pt) {
+            lassign $v t lo hi
+            set ty $TY($pt,$t)
+            pnt m2 $lo [expr {$ty - $TRW / 2.0}] $hi [expr {$ty + $TRW / 2.0}]
+            lappend SEGS [list $pt $n $lo $hi $ty]
+            spine_touch $n $ty
+            # planted: the track's only via to its supply spine left out
+            if {$VIACUT eq [list $pt $n]} continue
+            via via2 $SPX($n) $ty
+        }
+    }
 }
-set xr [expr {$ccx + 1.5 * $cpitch + 0.82}]
+
+# ------------------------------------------------------------ draw: integrating array (4 x 22u, out - vss)
+set ub $UBIG
+if {$FAULT eq "cap_quarter"} { set ub [expr {$UBIG / 2.0}] }
+for {set i 0} {$i < 4} {incr i} {
+    set xc [expr {$XC + ($UBIG + 1.2) / 2.0 + $i * $UPITCH}]
+    set yc [expr {$Yb + ($UBIG + 1.2) / 2.0}]
+    set h [expr {($ub + 1.2) / 2.0}]
+    bx [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc - $h}] [expr {$yc - $h}]
+    magic::gencell sg13g2::cap_cmim C[expr {$i + 1}] w $ub l $ub nx 1 ny 1 bconnect 1 tconnect 1 doports 0
+    # TopMetal1 tab from the top plate (0.2 inside the MIM) up to the bar
+    pnt m6 [expr {$xc - 2.0}] [expr {$yc + $ub / 2.0 - 1.0}] [expr {$xc + 2.0}] $TB0
+}
+# one Metal5 sheet under the units (bottom plates) and the bar to the vss spine
+pnt m5 $XC $Yb $xarr1 $Ybt
+set xv $SPX(vss)
+pnt m5 [expr {$xv - 0.5}] $Yvb0 $xarr1 $Yvb1
+set ys [expr {($Yvb0 + $Yvb1) / 2.0}]
+pnt m4 [expr {$xv - 0.3}] [expr {$ys - 0.3}] [expr {$xv + 0.3}] [expr {$ys + 0.3}]
+via via4 $xv $ys
+via via3 $xv $ys
+spine_touch vss $ys
+# TopMetal1 bar above the units, to a stack on the out spine
 set xo $SPX(out)
 if {$FAULT eq "out_open"} {
-    # TopMetal1 strap cut between the out spine stack and the cap array
-    pnt m6 [expr {$xo - 1.0}] $tbar0 [expr {$XROW - 1.0}] $tbar1
-    pnt m6 [expr {$XROW + 1.0}] $tbar0 $xr $tbar1
+    pnt m6 $XC $TB0 [expr {$xarr1 + 0.3}] $TB1
+    pnt m6 [expr {$xarr1 + 2.3}] $TB0 [expr {$xo + 1.0}] $TB1
 } else {
-    pnt m6 [expr {$xo - 1.0}] $tbar0 $xr $tbar1
+    pnt m6 $XC $TB0 [expr {$xo + 1.0}] $TB1
 }
-set ys [expr {($tbar0 + $tbar1) / 2.0}]
+set ys [expr {($TB0 + $TB1) / 2.0}]
 pnt m5 [expr {$xo - 0.5}] [expr {$ys - 0.5}] [expr {$xo + 0.5}] [expr {$ys + 0.5}]
 via via5 $xo $ys 0.31
 pnt m4 [expr {$xo - 0.3}] [expr {$ys - 0.3}] [expr {$xo + 0.3}] [expr {$ys + 0.3}]
 via via4 $xo $ys
 via via3 $xo $ys
 spine_touch out $ys
-# bottom plate bar (Metal5) below the array, to the vss spine
-set bb1 [expr {$cbot - 0.7}]
-set bb0 [expr {$bb1 - 1.3}]
-set xv $SPX(vss)
-pnt m5 [expr {$xv - 0.5}] $bb0 $xr $bb1
-set ys [expr {($bb0 + $bb1) / 2.0}]
-pnt m4 [expr {$xv - 0.3}] [expr {$ys - 0.3}] [expr {$xv + 0.3}] [expr {$ys + 0.3}]
-via via4 $xv $ys
-via via3 $xv $ys
-spine_touch vss $ys
 
-# ------------------------------------------------------------ rows
-# NOTE dummies: drain/source/bulk on their rail, gate on the OPPOSITE rail
-# (MDN*: gate = vdd, MDP*: gate = vss). A MOS with all four terminals on one
-# net is dropped by KLayout's extractor, so the kit LVS cannot match the
-# all-on-one-rail dummies of integ_ref.spice. With the gate on the other rail
-# the dummy is a (harmless) MOS decap: its channel is on but both ends sit on
-# the same rail.
-set rows {}
-# A: nmos bias
-lappend rows n {
-    {tap vss} {dev MB0 n 2 12 iref iref vss} {tap vss} {dev MB1 n 2 12 rb iref vss} {tap vss}
-    {dev MB4 n 2 12 b iref vss} {tap vss} {dev MR1 n 0.5 6 pb pb rb} {tap vss}
+# ------------------------------------------------------------ draw: small caps and their M4 channel
+foreach c $SCAPS {
+    lassign $c name top bot
+    set x0 $SCX($name)
+    bx $x0 $Ys $x0 $Ys
+    magic::gencell sg13g2::cap_cmim $name w $USMALL l $USMALL nx 1 ny 1 bconnect 1 tconnect 1 doports 0
+    # top plate: TopMetal1 tab, TopVia1 + Via4 onto the M4 track
+    set xt [expr {$x0 + 2.0}]
+    set ty $TY(cap,[lindex [dict get $TRK(cap) $top] 0])
+    pnt m6 [expr {$xt - 0.82}] [expr {$Ys + $USMALL}] [expr {$xt + 0.82}] [expr {$ty + 0.82}]
+    via via5 $xt $ty 0.31
+    via via4 $xt $ty
+    # bottom plate: Metal5 tab, Via4 onto the M4 track
+    set xb [expr {$x0 + 10.7}]
+    set ty $TY(cap,[lindex [dict get $TRK(cap) $bot] 0])
+    pnt m5 [expr {$xb - 0.3}] [expr {$Yst - 0.2}] [expr {$xb + 0.3}] [expr {$ty + 0.3}]
+    via via4 $xb $ty
 }
-# B: nmos core pairs (M1/M3) and output mirror (M7/M8)
-lappend rows n {
-    {tap vss} {dev MDN1A n 0.5 1 vss vdd vss} {dev M1A n 0.5 3 a a vin} {dev M3A n 0.5 3 d3 a vcm}
-    {dev M3B n 0.5 3 d3 a vcm} {dev M1B n 0.5 3 a a vin} {dev MDN1B n 0.5 1 vss vdd vss} {tap vss}
-    {gapx 3.0}
-    {tap vss} {dev MDN7A n 2 1 vss vdd vss} {dev M7A n 2 1 d4 d4 vss} {dev M8A n 2 1 out d4 vss}
-    {dev M8B n 2 1 out d4 vss} {dev M7B n 2 1 d4 d4 vss} {dev MDN7B n 2 1 vss vdd vss} {tap vss}
-}
-# C: pmos pairs M2 (well vin) / M4 (well vcm)
-lappend rows p {
-    {well vdd} {tap vdd} {dev MDP2A p 0.5 1 vdd vss vdd}
-    {well vin} {tap vin} {dev M2A p 0.5 8 b b vin}
-    {well vcm} {tap vcm} {dev M4A p 0.5 8 d4 b vcm} {dev M4B p 0.5 8 d4 b vcm} {tap vcm}
-    {well vin} {dev M2B p 0.5 8 b b vin} {tap vin}
-    {well vdd} {dev MDP2B p 0.5 1 vdd vss vdd} {tap vdd}
-}
-# D: pmos output mirrors M5/M6 (well vdd)
-lappend rows p {
-    {well vdd} {tap vdd} {dev MDP5A p 1 1 vdd vss vdd} {dev M5A p 1 16 d3 d3 vdd} {tap vdd}
-    {dev M6A p 1 16 out d3 vdd} {tap vdd} {dev M6B p 1 16 out d3 vdd} {tap vdd}
-    {dev M5B p 1 16 d3 d3 vdd} {dev MDP5B p 1 1 vdd vss vdd} {tap vdd}
-}
-# E: pmos bias (MB2, MB3 each drawn as two 12-finger halves for latch-up tap distance)
-lappend rows p {
-    {well vdd} {tap vdd} {dev MB2_1 p 2 12 pb pb vdd} {tap vdd} {dev MB2_2 p 2 12 pb pb vdd} {tap vdd}
-    {dev MB3_1 p 2 12 a pb vdd} {tap vdd} {dev MB3_2 p 2 12 a pb vdd} {tap vdd}
+dict for {n v} $TRK(cap) {
+    lassign $v t lo hi
+    set ty $TY(cap,$t)
+    pnt m4 $lo [expr {$ty - 0.15}] $hi [expr {$ty + 0.15}]
+    via via3 $SPX($n) $ty
+    spine_touch $n $ty
 }
 
-if {$FAULT eq "finger_split"} {
-    # M1A 2 fingers, M1B 4: same 24 um for the pair, so LVS (which merges them) matches
-    set rows [string map {{dev M1A n 0.5 3} {dev M1A n 0.5 2} {dev M1B n 0.5 3} {dev M1B n 0.5 4}} $rows]
+# ------------------------------------------------------------ planted: spacing, island
+if {$FAULT eq "spacing"} {
+    # Metal2 bump on one track reaching to 0.10 um of the next track (another net)
+    set done 0
+    foreach a $SEGS {
+        lassign $a pa na loa hia ya
+        foreach b $SEGS {
+            lassign $b pb nb lob hib yb
+            if {$pa ne $pb || $na eq $nb || abs($yb - $ya - $TRP) > 0.01} continue
+            set x1 [max2 $loa $lob]; set x2 [min2 $hia $hib]
+            if {$x2 - $x1 < 2.0} continue
+            set xb [expr {($x1 + $x2) / 2.0 - 0.3}]
+            pnt m2 $xb [expr {$ya + $TRW / 2.0}] [expr {$xb + 0.6}] [expr {$yb - $TRW / 2.0 - 0.10}]
+            puts "integ_layout: spacing bump at x $xb between $na and $nb ($pa)"
+            set done 1; break
+        }
+        if {$done} break
+    }
+    if {!$done} { bail "spacing: no two overlapping tracks of different nets" }
 }
-set ROWI -1
-set y [expr {$tbar1 + 2.0}]
-set xmax [expr {$XROW + $cbw}]
-foreach {rt items} $rows {
-    lassign [build_row $items $y $rt] ytop xend
-    if {$xend > $xmax} { set xmax $xend }
-    set y [expr {$ytop + 1.5}]
-}
-set ytopall [expr {$y - 1.5}]
 if {$FAULT eq "island"} {
-    # floating Metal3 strip over row B's out track (no vias): couples to out only
-    lassign $TRK(out,1) tx0 tx1 ty
-    pnt m3 [expr {$tx1 - 6.0}] [expr {$ty - 0.15}] [expr {$tx1 - 1.0}] [expr {$ty + 0.15}]
+    # floating Metal3 strip (5 x 0.3) over an out track, clear of every spine
+    set done 0
+    foreach a $SEGS {
+        lassign $a pt n lo hi ty
+        if {$n ne "out"} continue
+        for {set xa [expr {$hi - 5.5}]} {$xa > $lo + 0.5} {set xa [expr {$xa - 0.1}]} {
+            set ok 1
+            foreach m [dict keys $NETX] {
+                if {$SPYLO($m) - 0.3 > $ty || $SPYHI($m) + 0.3 < $ty} continue
+                if {$SPX($m) + 0.5 > $xa && $SPX($m) - 0.5 < $xa + 5.0} { set ok 0; break }
+            }
+            if {$ok} {
+                pnt m3 $xa [expr {$ty - 0.15}] [expr {$xa + 5.0}] [expr {$ty + 0.15}]
+                puts "integ_layout: island at x $xa y $ty ($pt)"
+                set done 1; break
+            }
+        }
+        if {$done} break
+    }
+    if {!$done} { bail "island: no out track with 5 um clear of spines" }
 }
 
 # ------------------------------------------------------------ guard ring (p-tap, vss)
-set RW 0.8
+set xmax $XMAX
+foreach s $SEGS { if {[lindex $s 3] > $xmax} { set xmax [lindex $s 3] } }
 set rx0 0.0; set ry0 0.0
-set rx1 [expr {$xmax + 1.5 + $RW}]
-set ry1 [expr {$ytopall + 1.5 + $RW}]
+set rx1 [expr {$xmax + $RM + $RW}]
+set ry1 [expr {$YTOP + $RM + $RW}]
 proc ring_side {x1 y1 x2 y2} {
-    # diffusion strip x1..x2,y1..y2 with a contact row down its middle
-    global RW
+    # diffusion strip with a contact row down its middle
     pnt m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
     pnt psd $x1 $y1 $x2 $y2
     pnt psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
@@ -361,44 +521,48 @@ if {$FAULT ne "ring_removed"} {
     ring_side $rx0 $ry0 [expr {$rx0 + $RW}] $ry1
     ring_side [expr {$rx1 - $RW}] $ry0 $rx1 $ry1
     if {$FAULT eq "ring_gap"} {
+        # contacts cut back 0.3 beyond the gap (a cut at the diffusion end breaks Cnt.c)
         set gx0 [expr {($rx0 + $rx1) / 2.0}]
-        bx $gx0 [expr {$ry1 - $RW - 0.01}] [expr {$gx0 + 3.0}] [expr {$ry1 + 0.01}]
-        erase psc; erase psd; erase m1
+        set gy0 [expr {$ry1 - $RW}]
+        bx [expr {$gx0 - 0.3}] [expr {$gy0 - 0.01}] [expr {$gx0 + 3.3}] [expr {$ry1 + 0.01}]
+        erase psc
+        pnt psd [expr {$gx0 - 0.3}] $gy0 [expr {$gx0 + 3.3}] $ry1
+        pnt m1 [expr {$gx0 - 0.3}] [expr {$gy0 + 0.1}] [expr {$gx0 + 3.3}] [expr {$ry1 - 0.1}]
+        bx $gx0 [expr {$gy0 - 0.01}] [expr {$gx0 + 3.0}] [expr {$ry1 + 0.01}]
+        erase psd; erase m1
     }
 }
-# vss spine lands on the ring (bottom side): via1 on ring, m2 jog, via2 on spine
-set xv $SPX(vss)
+# vss spine lands on the ring (bottom side): via1 on the ring, M2 jog, via2 on the spine
 pnt m2 [expr {$xv - 0.2}] 0.25 [expr {$xv + 0.2}] 1.55
-# ring_tie_cut: the via1 on the ring left out (the ring's only metal tie to vss)
 if {$FAULT ne "ring_tie_cut"} { via via1 $xv 0.4 }
 via via2 $xv 1.3
 spine_touch vss 1.3
 
-# ------------------------------------------------------------ spines + ports
-foreach n $NETS {
-    if {$SPYHI($n) < $SPYLO($n)} { puts stderr "net $n has no spine contacts"; continue }
-    pnt m3 [expr {$SPX($n) - $SPW / 2.0}] [expr {$SPYLO($n) - 0.2}] [expr {$SPX($n) + $SPW / 2.0}] [expr {$SPYHI($n) + 0.2}]
+# ------------------------------------------------------------ spines, labels, ports
+foreach n [dict keys $NETX] {
+    if {$SPYHI($n) < $SPYLO($n)} { bail "net $n has no spine contacts" }
+    set y1 [expr {$SPYLO($n) - 0.2}]; set y2 [max2 [expr {$SPYHI($n) + 0.2}] [expr {$y1 + 0.6}]]
+    pnt m3 [expr {$SPX($n) - $SPW / 2.0}] $y1 [expr {$SPX($n) + $SPW / 2.0}] $y2
+    set SPTOP($n) $y2
 }
-foreach n {vdd vss vin vcm out iref} {
-    set yl [expr {$SPYHI($n) - 0.1}]
+set PINS {vdd vss vin vcm out iref}
+foreach n $PINS { if {![dict exists $NETX $n]} { bail "pin $n not drawn" } }
+# pins first, in the schematic's order
+foreach n [concat $PINS [lmap m [dict keys $NETX] {expr {$m in $PINS ? [continue] : $m}}]] {
+    set yl [expr {$SPTOP($n) - 0.3}]
     bx [expr {$SPX($n) - 0.2}] $yl [expr {$SPX($n) + 0.2}] [expr {$yl + 0.2}]
     label $n c metal3
-    select area label
-    port make
-    select clear
+    # pins are ports; internal nets plain labels, for readable extraction and the metal-only check
+    if {[lsearch -exact $PINS $n] >= 0} {
+        select area label
+        port make
+        select clear
+    }
 }
-
-# internal nets: plain labels (not ports) on their spines, for readable extraction
-foreach n {a b d3 d4 pb rb} {
-    if {$SPYHI($n) < $SPYLO($n)} { continue }
-    set yl [expr {$SPYHI($n) - 0.1}]
-    bx [expr {$SPX($n) - 0.2}] $yl [expr {$SPX($n) + 0.2}] [expr {$yl + 0.2}]
-    label $n c metal3
-}
-
 select top cell
 set b [box values]
 puts [format "integ_layout: bbox %.3f x %.3f um = %.5f mm2" [expr {[lindex $b 2]-[lindex $b 0]}] [expr {[lindex $b 3]-[lindex $b 1]}] [expr {([lindex $b 2]-[lindex $b 0])*([lindex $b 3]-[lindex $b 1])*1e-6}]]
+puts "integ_layout: [llength [dict keys $NETX]] nets, tracks per channel: [join [lmap p $PARTS {string cat $p=$NTR($p)}] { }]"
 gds write $OUT
 puts "integ_layout: wrote $OUT"
 quit -noprompt
