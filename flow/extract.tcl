@@ -94,7 +94,7 @@ ext2spice subcircuit top on
 ext2spice -o $OUT
 puts "extract: wrote $OUT (RES=$RES)"
 
-# ---- extra capacitance on `out` (all C elements touching out; the 16 cap_cmim excluded)
+# ---- extra capacitance on `out` (all C elements touching out; the array's cap_cmim excluded)
 set f [open $OUT]; set txt [read $f]; close $f
 set cout 0.0
 set ncap 0

@@ -2,7 +2,7 @@
 # usage: tclsh flow/layout.tcl VARIANT ?STEP ...?
 #   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap |
 #           island | ring_tie_cut | vss_via_cut | vdd_via_cut | finger_split
-#           ng_change        the good layout against the schematic with M1A ng=2 (same w)
+#           ng_change        the good layout against the schematic with M3PA ng=2 (same w)
 #           roundtrip        the good layout, its GDS read and written once by KLayout (which
 #                            reorders elements): the extraction's pins must still be right
 #           pin_order        planted fault: the good layout extracted with a permuted pin list
@@ -24,7 +24,7 @@ set dir $::root/run/integ/layout/$variant
 set gds $dir/integ.gds
 set magicrc $kit/libs.tech/magic/ihp-sg13g2.magicrc
 set schem $::root/run/netlist/integ_lvs.spice
-# ng_change: the good layout against a schematic whose M1A has ng=2 (same w), netlisted here
+# ng_change: the good layout against a schematic whose M3PA has ng=2 (same w), netlisted here
 if {$variant eq "ng_change"} { set schem $dir/net/integ_lvs.spice }
 set pexnet $dir/integ_pex.spice
 # variants that are the good layout, altered after the build or at extraction
@@ -63,7 +63,7 @@ proc build {} {
         set src $dir/src
         foreach f {cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym} { file mkdir [file dirname $src/$f]; file copy $::root/$f $src/$f }
         set t [slurp $src/cells/gm/gm.sch]
-        if {![regsub {(name=M1A\s[^\n]*\mng=)3\M} $t {\12} t]} { puts "BUILD $variant: M1A ng=3 not found in cells/gm/gm.sch"; exit 1 }
+        if {![regsub {(name=M3PA\s[^\n]*\mng=)1\M} $t {\12} t]} { puts "BUILD $variant: M3PA ng=1 not found in cells/gm/gm.sch"; exit 1 }
         spit $src/cells/gm/gm.sch $t
         lassign [run tclsh $::root/flow/netlist.tcl $dir/net $src] rc out
         if {$rc} { puts "BUILD $variant: netlist of the changed schematic failed: $out"; exit 1 }
