@@ -1,17 +1,28 @@
 # integ: gm-C integrator
 
-One `gm` driving 16 unit `cap_cmim` (30u x 30u, 21.7 pF) to `vss`: f_u = G/(2 pi C).
-Pins `vdd vss vin vcm out iref`. `vcm` is V- of the cell and must be a low-impedance
-common-mode reference (it carries the class-AB current I3 - I4).
+One `gm` (cells/gm: balanced class-AB cell, 74 MOS and 8 cap_cmim 11.5u x 11.5u) driving
+4 unit `cap_cmim` (22u x 22u) from `out` to `vss`: f_u = G/(2 pi C).
+Pins `vdd vss vin vcm out iref` (gm: inp = vin, inn = vcm, outp = out, outn = vcm). `vcm`
+must be a low-impedance common-mode reference: it takes the cell's complementary output.
 
 - Sizing: `flow/hand.tcl` picks I0 = 5 uA from the 200 uA filter budget and the cap count
   from G_hand (docs/hand_sizing.md).
 - Benches: `bench/integ_ac.sp` (f_u, phase at f_u, gain at 100 Hz, supply current; a
   1 GH bench inductor holds the output DC), `bench/integ_mc.sp` (mismatch Monte Carlo).
 - Layout: `integ_layout.tcl` (Magic), sign-off and planted faults through `flow/layout.tcl`
-  and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`.
-- `integ_ref.spice`: the hand-written netlist the layout was started from; the signed-off
-  netlist is the one xschem makes (`run/netlist/integ_lvs.spice`).
+  and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
+  reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
+- Layout plan (117.4 x 104.1 um = 0.0122 mm2 inside its vss p-tap ring): at the bottom the
+  4 integrating units on one Metal5 sheet (vss), their TopMetal1 plates on a TopMetal1 bar
+  to the `out` spine at the right; above them the 8 attenuator caps (g3 dividers left, g4
+  dividers right, P and N halves mirrored) with TopMetal1/Metal5 tabs into a Metal4 channel;
+  then 5 device rows: NMOS bias (+ MQ4/MPR4), NMOS core (M1, M3, M7/M8, MS3, MC8), PMOS core
+  (M2 in wells on vin/vcm, M4 in the x well, MS4), PMOS mirrors (M5/M6, MQ3, MC6), PMOS
+  bias (MPR3, MB2, MCB1, MB3, MCB5/6). Matched groups are drawn P A, N A, N B, P B (M5/M6
+  and M7/M8 interleaved common-centroid) with the schematic's dummies MDN1, MDP2, MDP5, MDN7
+  at the group ends. Each net has one Metal3 spine; between rows Metal2 channels whose
+  tracks are packed per channel. The quasi-floating gates g3p/g4p/g3n/g4n keep 2.1 um of
+  clearance to other spines: every fF there moves the CC/CP divider, hence G.
 - Sign-off of the layout: KLayout DRC with antenna rules (`flow/drc.tcl`), KLayout LVS
   (`flow/lvs.tcl`), the guard-ring check (`flow/ringcheck.py`), the metal-only supply and
   finger check (`flow/conncheck.py`: every tap and every source the schematic ties to a rail
