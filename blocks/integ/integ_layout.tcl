@@ -96,10 +96,10 @@ set ROWS {}
 # 0: NMOS bias, long-L replicas MQ4/MPR4 (P and N halves mirrored)
 lappend ROWS n {
     {tap vss} {dev MB0 2 1 4 iref iref vss} {dev MB1 2 1 4 rb iref vss} {dev MCB4 2 1 4 vcp iref vss}
-    {tap vss} {dev MR1 0.5 1 4 pb pb rb} {dev MCB2 0.5 1 1 vcn vcn cn} {dev MCB3 1 1 1 cn cn vss}
+    {tap vss} {dev MR1 4 1 0.3 pb pb rb} {dev MCB2 0.5 1 1 vcn vcn cn} {dev MCB3 1 1 1 cn cn vss}
     {tap vss} {dev MB4P 2 2 4 bp iref vss} {dev MB4N 2 2 4 bn iref vss}
-    {tap vss} {dev MQ4P 2 2 0.5 r4p r4p bp} {dev MPR4P 24 1 0.3 g4p r4p bp}
-    {tap vss} {dev MPR4N 24 1 0.3 g4n r4n bn} {dev MQ4N 2 2 0.5 r4n r4n bn} {tap vss}
+    {tap vss} {dev MQ4P 2 1 0.5 r4p r4p bp} {dev MPR4P 32 1 0.3 g4p r4p bp}
+    {tap vss} {dev MPR4N 32 1 0.3 g4n r4n bn} {dev MQ4N 2 1 0.5 r4n r4n bn} {tap vss}
 }
 # 1: NMOS core M1, M3; mirrors M7/M8 common-centroid; cascodes MC8; MS3 (L 25)
 lappend ROWS n {

@@ -358,7 +358,7 @@ N 1160 1290 1160 1260 {lab=vdd}
 C {lab_pin.sym} 1160 1260 1 0 {name=l155 sig_type=std_logic lab=vdd}
 N 1160 1320 1200 1320 {lab=vdd}
 C {lab_pin.sym} 1200 1320 0 1 {name=l156 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1320 0 0 {name=MPR4P l=24u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1320 0 0 {name=MPR4P l=32u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 1290 1420 1260 {lab=g4p}
 C {lab_pin.sym} 1420 1260 1 0 {name=l157 sig_type=std_logic lab=g4p}
 N 1380 1320 1340 1320 {lab=r4p}
@@ -630,7 +630,7 @@ N 120 2610 120 2580 {lab=vdd}
 C {lab_pin.sym} 120 2580 1 0 {name=l275 sig_type=std_logic lab=vdd}
 N 120 2640 160 2640 {lab=vdd}
 C {lab_pin.sym} 160 2640 0 1 {name=l276 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2640 0 0 {name=MPR4N l=24u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2640 0 0 {name=MPR4N l=32u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 2610 380 2580 {lab=g4n}
 C {lab_pin.sym} 380 2580 1 0 {name=l277 sig_type=std_logic lab=g4n}
 N 340 2640 300 2640 {lab=r4n}
