@@ -2,13 +2,14 @@
 * idd is all the current from the supply, the reference current included.
 * A 1 GH bench inductor holds the output DC at the common mode (open above ~1 Hz).
 * a0_db is the integrator's gain over its loss where the filter works: 20 log10(G(f_u)/gout),
-* G(f_u) the transconductance at f_u (output shorted at ac by Cs), gout the output conductance
-* (DC slope of the output current against V(out), moved by Vx behind the inductor). A lossy
+* G(f_u) the transconductance at f_u (of a copy X2 whose output Vsh2 holds at the common mode,
+* with its own supply), gout the output conductance (DC slope of the output current against
+* V(out), moved by Vx behind the inductor). A lossy
 * integrator lowers a filter's Q as Q/(1 + 2Q/a0). (The cell's G is larger at DC, where the
 * gate pseudo-resistors bypass the attenuation, so the gain at 100 Hz would flatter it.)
 * Second measurements (xcheck.txt, held by flow/xcheck.tcl): a sine at the ac f_u through a
-* .tran (gain and phase by the checker's DFT), idd/vout_dc as .tran averages; a0 from G(f_u) by
-* a .tran with the output shorted (the checker's DFT) over gout as the real part of the output
+* .tran (gain and phase by the checker's DFT), idd/vout_dc as .tran averages; a0 from the copy's
+* G(f_u) in the same .tran (the checker's DFT) over gout as the real part of the copy's output
 * admittance in an .ac at xc_fg.
 * dut: integ
 * tran check: sine amplitude, quiet periods before it, periods in the DFT window, points a period
@@ -33,10 +34,15 @@ Vx lx cm 0
 * 0 A at op/ac; the tran check sets it to the op inductor current, so the 1 GH inductor carries
 * ~0 A in the .tran (a carried DC current puts its round-off, times 2L/dt, on V(out))
 Ix out cm 0
-* ac short of the output for G(f_u): 1e-18 F (open) except where altered to 1 F
-Cs out sh 1e-18
-Vsh sh cm 0
 X1 vdd 0 vin cm out iref integ
+* a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+* the copy for G(f_u) and the output admittance: its own supply, its output held at the common mode
+Vdd2 vdd2 0 {vsup}
+Ir2 vdd2 iref2 {ibias}
+Vsh2 sh2 cm 0
+X2 vdd2 0 vin cm sh2 iref2 integ
+*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
 .control
 set num_threads=1
 op
@@ -56,12 +62,10 @@ echo "fu $&fu" >> meas.txt
 echo "ph_fu $&ph_fu" >> meas.txt
 * keep f_u as text: the next analyses open new plots without it
 set fux = "$&fu"
-* gain over loss: G(f_u) with the output shorted, gout from a DC slope of V(out)
-alter Cs = 1
+* gain over loss: the copy's G(f_u), gout from a DC slope of V(out)
 ac lin 1 $fux $fux
-let gfu = mag(i(vsh))
+let gfu = mag(i(vsh2))
 set gfu = "$&gfu"
-alter Cs = 1e-18
 let dvo = -xc_dv
 set dvop = "$&xc_dv"
 set dvom = "$&dvo"
@@ -81,27 +85,16 @@ set tmax = "$&tmax"
 set amp = "$&xc_amp"
 set nwin = "$&xc_nwin"
 set nlead = "$&xc_nlead"
-* a0: gout as the real part of the output admittance at xc_fg (input at ac ground), G(f_u) from
-* a .tran with the output shorted (below)
-alter Cs = 1
+* a0: gout as the real part of the copy's output admittance at xc_fg (input at ac ground), G(f_u)
+* from the copy's output current in the .tran below
 alter Vi ac = 0
-alter Vsh ac = 1
+alter Vsh2 ac = 1
 set fg = "$&xc_fg"
 ac lin 1 $fg $fg
-let goac = -real(i(vsh))
+let goac = -real(i(vsh2))
 set goac = "$&goac"
-alter Vsh ac = 0
+alter Vsh2 ac = 0
 alter Vi ac = 1
-* G(f_u): the same sine as below, output shorted
-alter @vi[sin] = [ 0 $amp $fux $td ]
-tran $tmax $tstop 0 $tmax
-let vin_s = v(vin) - v(cm)
-let ish = i(vsh)
-set wr_singlescale
-set wr_vecnames
-wrdata xc_short.dat vin_s ish
-alter Cs = 1e-18
-echo "a0_db @db xc_short.dat $fux $td $nwin vin_s ish $goac" > xcheck.txt
 * sine at the ac f_u, starting at a zero crossing after the quiet lead-in
 alter Ix dc = $ilx
 alter @vi[sin] = [ 0 $amp $fux $td ]
@@ -109,9 +102,11 @@ tran $tmax $tstop 0 $tmax
 let vin_d = v(vin) - v(cm)
 let vout_d = v(out) - v(cm)
 let idd_t = -i(vdd)
+let ish = i(vsh2)
 set wr_singlescale
 set wr_vecnames
-wrdata xc_tran.dat vin_d vout_d idd_t
+wrdata xc_tran.dat vin_d vout_d idd_t ish
+echo "a0_db @db xc_tran.dat $fux $td $nwin vin_d ish $goac" > xcheck.txt
 echo "fu @gain xc_tran.dat $fux $td $nwin vin_d vout_d" >> xcheck.txt
 echo "ph_fu @phase xc_tran.dat $fux $td $nwin vin_d vout_d" >> xcheck.txt
 echo "idd @mean xc_tran.dat $fux $td $nwin idd_t" >> xcheck.txt

@@ -47,9 +47,7 @@ if {[file exists $::hand_meas] && [dict exists [read_meas $::hand_meas] I0_hand]
     file delete -force $dir
     puts "bench $block/$bench/$cname: no hand sizing ($::hand_meas): run make hand first"; exit 1
 }
-# itl1: the cell's quasi-floating gates hang on ~1e8 ohm pseudo-resistors; from a cold start plain
-# Newton needs up to ~250 iterations there (seen at ss), more than ngspice's default 100
-set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n.param tcorner=$temp\n.options itl1=1000\n"
+set inc ".lib cornerMOSlv.lib $mos\n.lib cornerCAP.lib $cap\n.param vsup=$vdd\n.temp $temp\n.param tcorner=$temp\n"
 foreach p $params { append inc ".param $p\n" }
 append inc ".include $dut\n"
 spit $dir/corner.inc $inc
@@ -74,8 +72,45 @@ proc inst_mos {deck dut inst} {
     if {![llength $devs]} { error "no transistor in subckt $cell of $dut" }
     return $devs
 }
+# *@nodeset INST NET=DV ...  .nodeset v(NET) = vsup/2 + DV for nets of the cell INST instantiates,
+# found in it or one subcircuit down (the schematic's integ holds gm; the extracted integ is flat).
+# The cell's quasi-floating gates hang on pseudo-resistors: from an all-zero start Newton can
+# wander and ngspice falls back on gmin stepping; a start near the diode nodes avoids that.
+proc cell_nets {dut cell} {
+    set nets {}; set subs {}; set in 0
+    foreach line [split [slurp $dut] \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)\s+(.*)$} $l -> nm rest]} { set in [string equal -nocase $nm $cell]; if {$in} { lappend nets {*}[lsearch -all -inline -not -regexp $rest {=}] }; continue }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
+        if {!$in || ![regexp -nocase {^[xmcr]} $l]} continue
+        set toks [lsearch -all -inline -not -regexp [lrange $l 1 end] {=}]
+        lappend nets {*}[lrange $toks 0 end-1]
+        if {[string match -nocase x* $l]} { lappend subs [list [string tolower [lindex $l 0]] [lindex $toks end]] }
+    }
+    return [list [lsort -unique [string tolower $nets]] $subs]
+}
+proc net_path {dut inst cell net} {
+    lassign [cell_nets $dut $cell] nets subs
+    if {$net in $nets} { return "[string tolower $inst].$net" }
+    foreach s $subs {
+        lassign $s xn sc
+        if {$net in [lindex [cell_nets $dut $sc] 0]} { return "[string tolower $inst].$xn.$net" }
+    }
+    error "no net $net in $cell or one level below"
+}
 set out {}
 foreach line [split $deck \n] {
+    if {[regexp {^\*@nodeset\s+(\S+)\s+(.*)$} $line -> inst specs]} {
+        if {![regexp -nocase -line "^[string map {. \\.} $inst]\\s+(.*)\$" $deck -> rest]} { usage "bench/$bench.sp: no instance $inst" }
+        set ns ".nodeset"
+        foreach sp $specs {
+            lassign [split $sp =] net dv
+            if {[catch {net_path $dut $inst [lindex $rest end] [string tolower $net]} p]} { usage "bench/$bench.sp: $p" }
+            append ns " v($p)=\{vsup/2+$dv\}"
+        }
+        lappend out $ns
+        continue
+    }
     if {[regexp {^\*@margin\s+(\S+)\s+(\S+)} $line -> inst key]} {
         if {[catch {inst_mos $deck $dut $inst} devs]} { usage "bench/$bench.sp: $devs" }
         lappend out "let opm_min = 10"

@@ -1,5 +1,5 @@
 # Magic layout generator for block `integ` (IHP SG13G2): the balanced class-AB gm
-# (cells/gm/gm.sch: 74 MOS, 8 cap_cmim 11.5u) and the 4-unit integrating array (cap_cmim 22u).
+# (cells/gm/gm.sch: 74 MOS, 8 cap_cmim 14u) and the 4-unit integrating array (cap_cmim 22u).
 # Run from inside a clean run folder:
 #   OUT=<path>/integ.gds FAULT=<fault|empty> \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
@@ -19,7 +19,7 @@
 # Structure (all dimensions in um), bottom to top inside a p-tap guard ring (vss):
 #   - Metal5 vss bar, 4 x cap_cmim 22u in a row on one Metal5 sheet (bottom plates, vss);
 #     top plates strapped by TopMetal1 tabs to a TopMetal1 bar that runs right to the `out` spine
-#   - 8 x cap_cmim 11.5u in a row; TopMetal1 and Metal5 tabs up into a Metal4 track channel
+#   - 8 x cap_cmim 14u in a row; TopMetal1 and Metal5 tabs up into a Metal4 track channel
 #     (TopVia1/Via4 stacks), each track on its net's Metal3 spine (Via3)
 #   - 5 device rows (NMOS bias, NMOS core, PMOS core, PMOS mirror, PMOS bias). Matched
 #     groups in P A, N A, N B, P B order (mirrors common-centroid), dummies at group ends.
@@ -84,8 +84,9 @@ set XSP [expr {$XC + 0.5}]          ;# other spines start here
 # caps
 set UBIG 22.0
 set UPITCH 23.3                     ;# TopMetal1 plates 1.7 apart (TM1.b 1.64)
-set USMALL 11.5
-set SPITCH 13.3                     ;# Metal5 plates 0.6 apart (Mn.f, wide metal)
+set USMALL 14
+set SPITCH [expr {$USMALL + 1.8}]   ;# Metal5 plates 0.6 apart (Mn.f, wide metal)
+set BTAB [expr {$USMALL - 0.8}]    ;# x of the bottom-plate Metal5 tab in a small cap
 
 # ------------------------------------------------------------ device rows (bottom to top)
 # {tap NET}  {well NET} (PMOS rows: opens an n-well group)  {dev NAME L NF WF D G S}
@@ -230,7 +231,7 @@ foreach c $SCAPS {
     lassign $c name top bot
     set x0 [expr {$XC + $i * $SPITCH}]
     set SCX($name) $x0
-    lappend TERM(cap) [list $top [expr {$x0 + 2.0}] tm1] [list $bot [expr {$x0 + 10.7}] m5]
+    lappend TERM(cap) [list $top [expr {$x0 + 2.0}] tm1] [list $bot [expr {$x0 + $BTAB}] m5]
     incr i
 }
 set xcapend [expr {$XC + ([llength $SCAPS] - 1) * $SPITCH + $USMALL + 1.2}]
@@ -447,7 +448,7 @@ foreach c $SCAPS {
     via via5 $xt $ty 0.31
     via via4 $xt $ty
     # bottom plate: Metal5 tab, Via4 onto the M4 track
-    set xb [expr {$x0 + 10.7}]
+    set xb [expr {$x0 + $BTAB}]
     set ty $TY(cap,[lindex [dict get $TRK(cap) $bot] 0])
     pnt m5 [expr {$xb - 0.3}] [expr {$Yst - 0.2}] [expr {$xb + 0.3}] [expr {$ty + 0.3}]
     via via4 $xb $ty

@@ -293,22 +293,22 @@ N 380 1130 380 1160 {lab=c8p}
 C {lab_pin.sym} 380 1160 3 0 {name=l127 sig_type=std_logic lab=c8p}
 N 380 1100 420 1100 {lab=vss}
 C {lab_pin.sym} 420 1100 0 1 {name=l128 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 620 1100 0 0 {name=CC3P model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 620 1100 0 0 {name=CC3P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 620 1070 660 1070 {lab=inp}
 C {lab_pin.sym} 660 1070 0 1 {name=l129 sig_type=std_logic lab=inp}
 N 620 1130 660 1130 {lab=g3p}
 C {lab_pin.sym} 660 1130 0 1 {name=l130 sig_type=std_logic lab=g3p}
-C {sg13g2_pr/cap_cmim.sym} 880 1100 0 0 {name=CP3P model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 1100 0 0 {name=CP3P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 880 1070 920 1070 {lab=g3p}
 C {lab_pin.sym} 920 1070 0 1 {name=l131 sig_type=std_logic lab=g3p}
 N 880 1130 920 1130 {lab=vss}
 C {lab_pin.sym} 920 1130 0 1 {name=l132 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1140 1100 0 0 {name=CC4P model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 1100 0 0 {name=CC4P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 1140 1070 1180 1070 {lab=inp}
 C {lab_pin.sym} 1180 1070 0 1 {name=l133 sig_type=std_logic lab=inp}
 N 1140 1130 1180 1130 {lab=g4p}
 C {lab_pin.sym} 1180 1130 0 1 {name=l134 sig_type=std_logic lab=g4p}
-C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CP4P model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CP4P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 1400 1070 1440 1070 {lab=g4p}
 C {lab_pin.sym} 1440 1070 0 1 {name=l135 sig_type=std_logic lab=g4p}
 N 1400 1130 1440 1130 {lab=vss}
@@ -565,22 +565,22 @@ N 900 2230 900 2260 {lab=c8n}
 C {lab_pin.sym} 900 2260 3 0 {name=l247 sig_type=std_logic lab=c8n}
 N 900 2200 940 2200 {lab=vss}
 C {lab_pin.sym} 940 2200 0 1 {name=l248 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1140 2200 0 0 {name=CC3N model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1140 2200 0 0 {name=CC3N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 1140 2170 1180 2170 {lab=inn}
 C {lab_pin.sym} 1180 2170 0 1 {name=l249 sig_type=std_logic lab=inn}
 N 1140 2230 1180 2230 {lab=g3n}
 C {lab_pin.sym} 1180 2230 0 1 {name=l250 sig_type=std_logic lab=g3n}
-C {sg13g2_pr/cap_cmim.sym} 1400 2200 0 0 {name=CP3N model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 2200 0 0 {name=CP3N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 1400 2170 1440 2170 {lab=g3n}
 C {lab_pin.sym} 1440 2170 0 1 {name=l251 sig_type=std_logic lab=g3n}
 N 1400 2230 1440 2230 {lab=vss}
 C {lab_pin.sym} 1440 2230 0 1 {name=l252 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 100 2420 0 0 {name=CC4N model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 2420 0 0 {name=CC4N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 100 2390 140 2390 {lab=inn}
 C {lab_pin.sym} 140 2390 0 1 {name=l253 sig_type=std_logic lab=inn}
 N 100 2450 140 2450 {lab=g4n}
 C {lab_pin.sym} 140 2450 0 1 {name=l254 sig_type=std_logic lab=g4n}
-C {sg13g2_pr/cap_cmim.sym} 360 2420 0 0 {name=CP4N model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 2420 0 0 {name=CP4N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 N 360 2390 400 2390 {lab=g4n}
 C {lab_pin.sym} 400 2390 0 1 {name=l255 sig_type=std_logic lab=g4n}
 N 360 2450 400 2450 {lab=vss}
