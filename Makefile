@@ -22,7 +22,7 @@ MC_RUNS_CI := $(call SPECQ,mc runs_ci)
 MC_RUNS ?= $(MC_RUNS_FULL)
 MC_SEED := $(call SPECQ,mc seed_first)
 $(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
-GM_BENCHES := gm_tune gm_thd gm_ac gm_noise
+GM_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_drift
 comma := ,
 empty :=
 space := $(empty) $(empty)

@@ -14,6 +14,7 @@
 #   KEY @phase FILE F T0 NPER IN OUT             angle(OUT/IN) at F, deg
 #   KEY @ratio FILE F T0 NPER IN OUT SCALE       SCALE x |OUT/IN| at F
 #   KEY @db    FILE F T0 NPER IN OUT REF         20 log10(|OUT/IN| / REF) at F
+#   KEY @grow  FILE F T0A T0B NPER COL           100 (|COL at F from T0B| / |COL at F from T0A| - 1)
 #   KEY @mean  FILE F T0 NPER COL                average over NPER whole periods
 #   KEY @thd   FILE F T0 NPER COL NH             THD over harmonics 2..NH, %
 #   KEY @vsat  FILE INST                         smallest Vds - Vdsat, EKV estimate (below)
@@ -194,6 +195,14 @@ proc second {dir spec} {
             set xo [lindex [dft $t [wave_col $w $out $f] $fr $t0 $nper 1] 0]
             if {$m eq "@db"} { return [list [expr {20*log10([cabs $xo]/[cabs $xi]/$scale)}] ""] }
             return [list [expr {$scale*[cabs $xo]/[cabs $xi]}] ""]
+        }
+        @grow {
+            lassign $args f fr ta tb nper col
+            set w [read_wave $dir/$f]
+            set t [wave_col $w time $f]; set y [wave_col $w $col $f]
+            set xa [lindex [dft $t $y $fr $ta $nper 1] 0]
+            set xb [lindex [dft $t $y $fr $tb $nper 1] 0]
+            return [list [expr {100.0*([cabs $xb]/[cabs $xa] - 1.0)}] ""]
         }
         @mean {
             lassign $args f fr t0 nper col
