@@ -57,6 +57,26 @@ help:
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/"
 	@echo "make runtests   DRC verdict cases and the datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
+	@echo "make candidates the gm candidates for linear range (cells/gm/candidates/) at every corner, same"
+	@echo "                supply current: docs/gm_candidates.md, the table in cells/gm/README.md, xcheck"
+
+# ---- transconductor candidates (issue items 5, 6): flow/cand.tcl, bench/gm_cand*.sp ---------
+# bias at the typical corner (the reference first: the others match its supply current), then one
+# run per candidate and corner, side by side under -j; the table and the second values at the end
+CANDS := $(shell $(TCL) flow/cand.tcl list)
+CAND_REF := $(shell $(TCL) flow/cand.tcl ref)
+CAND_BIAS = run/cand/$(1)/gm_cand_bias/$(TYP)/meas.txt
+define candrules
+$(call CAND_BIAS,$(1)): cells/gm/candidates/$(1).spice cells/gm/candidates/candidates.tsv bench/gm_cand_bias.sp flow/cand.tcl flow/bench.tcl $(NET) $(if $(filter $(1),$(CAND_REF)),,$(call CAND_BIAS,$(CAND_REF)))
+	$(TCL) flow/cand.tcl bias $(1)
+$(foreach k,$(ALL_CORNERS),run/cand/$(1)/gm_cand/$(k)/cand.ok): run/cand/$(1)/gm_cand/%/cand.ok: $(call CAND_BIAS,$(1)) bench/gm_cand.sp flow/dft.tcl
+	$(TCL) flow/cand.tcl run $(1) $$*
+endef
+$(foreach c,$(CANDS),$(eval $(call candrules,$(c))))
+.PHONY: candidates
+candidates: $(foreach c,$(CANDS),$(foreach k,$(ALL_CORNERS),run/cand/$(c)/gm_cand/$(k)/cand.ok))
+	$(TCL) flow/cand.tcl table
+	$(TCL) flow/xcheck.tcl -root run/cand
 
 kit:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech" || { echo "nokit: PDK_ROOT/ihp-sg13g2/libs.tech not found"; exit 2; }

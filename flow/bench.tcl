@@ -1,6 +1,7 @@
 # Run one ngspice bench in its own run folder.
 # usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-param k=v ...?
-#   BLOCK  names the run folder (run/BLOCK/BENCH/CORNER); the bench deck is bench/BENCH.sp
+#   BLOCK  names the run folder (run/BLOCK/BENCH/CORNER), one level or two (cand/NAME); the bench
+#          deck is bench/BENCH.sp
 #   NETLIST defaults to run/netlist/<cell>.spice for the cell the deck instantiates.
 # The deck writes `key value` lines to meas.txt. Fails on: no meas.txt, an ngspice error, and
 # every message by which ngspice admits it did not converge (it then goes on with a bogus
@@ -14,8 +15,8 @@ proc usage {msg} {
 }
 if {[llength $argv] < 3} { usage "want BLOCK BENCH CORNER" }
 lassign $argv block bench cname
-foreach {what v} [list block $block bench $bench] {
-    if {![regexp {^[A-Za-z0-9_]+$} $v]} { usage "bad $what name '$v'" }
+foreach {what v re} [list block $block {^[A-Za-z0-9_]+(/[A-Za-z0-9_]+)?$} bench $bench {^[A-Za-z0-9_]+$}] {
+    if {![regexp $re $v]} { usage "bad $what name '$v'" }
 }
 set dut ""; set params {}
 set opts [lrange $argv 3 end]

@@ -37,67 +37,8 @@ proc isnum {s} {
     expr {[string is double -strict $s] && ![regexp -nocase {nan|inf} $s]}
 }
 
-# ---------------------------------------------------------------- the one DFT
-# Fourier coefficients of y(t) at harmonics HARMS of F over NPER whole periods from T0.
-# The samples (any time step) are interpolated linearly onto PPP points a period, so the
-# window holds a whole number of periods (coherent: no leakage). Returns {re im} per harmonic:
-# harmonic 0 is the mean, harmonic h the complex amplitude A e^{j phi} of A cos(h w t + phi).
-proc dft {t y f t0 nper harms {ppp 256}} {
-    set n [llength $t]
-    set T [expr {1.0/$f}]
-    if {$t0 eq "end"} { set t0 [expr {[lindex $t end] - $nper*$T}] }
-    set t1 [expr {$t0 + $nper*$T}]
-    # window inside the data; the decks print times to 6 digits, so allow 1e-4 of a period
-    set slack [expr {1e-4*$T}]
-    if {$n < 2 || $t0 < [lindex $t 0] - $slack || $t1 > [lindex $t end] + $slack} {
-        error "window [format %.4g $t0]..[format %.4g $t1] s outside the waveform [lindex $t 0]..[lindex $t end] s"
-    }
-    set M [expr {int(round($nper*$ppp))}]
-    set ys {}
-    set j 0
-    for {set k 0} {$k < $M} {incr k} {
-        set tk [expr {$t0 + $k*$T/$ppp}]
-        while {$j < $n-2 && [lindex $t $j+1] < $tk} { incr j }
-        set ta [lindex $t $j]; set tb [lindex $t $j+1]
-        set ya [lindex $y $j]; set yb [lindex $y $j+1]
-        set u [expr {$tb > $ta ? ($tk-$ta)/($tb-$ta) : 0.0}]
-        lappend ys [expr {$ya + ($yb-$ya)*$u}]
-    }
-    set pi [expr {acos(-1.0)}]
-    set out {}
-    foreach h $harms {
-        set re 0.0; set im 0.0; set k 0
-        set dw [expr {2.0*$pi*$h/$ppp}]
-        foreach v $ys {
-            set re [expr {$re + $v*cos($dw*$k)}]
-            set im [expr {$im - $v*sin($dw*$k)}]
-            incr k
-        }
-        set s [expr {$h == 0 ? 1.0/$M : 2.0/$M}]
-        lappend out [list [expr {$re*$s}] [expr {$im*$s}]]
-    }
-    return $out
-}
-proc cabs {z} { lassign $z a b; expr {hypot($a,$b)} }
-proc cdeg {z} { lassign $z a b; expr {atan2($b,$a)*180.0/acos(-1.0)} }
-proc wrapdeg {d} { set d [expr {fmod($d + 180.0, 360.0)}]; if {$d <= 0} { set d [expr {$d + 360.0}] }; expr {$d - 180.0} }
-
-# wrdata file (wr_singlescale, wr_vecnames) -> dict name -> list
-proc read_wave {f} {
-    set lines [split [string trim [slurp $f]] \n]
-    set names [lindex $lines 0]
-    set d {}
-    foreach nm $names { dict set d $nm {} }
-    foreach l [lrange $lines 1 end] {
-        if {[llength $l] != [llength $names]} continue
-        foreach nm $names v $l { dict lappend d $nm $v }
-    }
-    return $d
-}
-proc wave_col {w name f} {
-    if {![dict exists $w $name]} { error "no column $name in [file tail $f]" }
-    return [dict get $w $name]
-}
+# the one DFT (dft, cabs, cdeg, wrapdeg, read_wave, wave_col, thd_pct)
+source [file join [file dirname [info script]] dft.tcl]
 
 # ---------------------------------------------------------------- Vds - Vdsat estimate
 # Vds from the node voltages (netlist topology), Vdsat from the EKV long-channel form
@@ -249,11 +190,7 @@ proc second {dir spec} {
         @thd {
             lassign $args f fr t0 nper col nh
             set w [read_wave $dir/$f]
-            set hs {}; for {set h 1} {$h <= $nh} {incr h} { lappend hs $h }
-            set X [dft [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper $hs]
-            set s 0.0
-            foreach z [lrange $X 1 end] { set s [expr {$s + [cabs $z]**2}] }
-            return [list [expr {100.0*sqrt($s)/[cabs [lindex $X 0]]}] ""]
+            return [list [thd_pct [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper $nh] ""]
         }
         @vsat {
             lassign $args f inst
