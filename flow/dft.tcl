@@ -1,5 +1,6 @@
-# The one DFT of the flow (flow/xcheck.tcl, flow/dr.tcl): Fourier coefficients of a written
-# waveform over whole periods, and the waveform reader.
+# flow/dft.tcl -- the one DFT of the flow, and the waveform reader it works on. Sourced by
+# flow/xcheck.tcl (second values @gain, @phase, @ratio, @db, @grow, @mean, @thd), flow/dr.tcl and
+# flow/cand.tcl (the THD curves measured a second way).
 # Fourier coefficients of y(t) at harmonics HARMS of F over NPER whole periods from T0.
 # The samples (any time step) are interpolated linearly onto PPP points a period, so the
 # window holds a whole number of periods (coherent: no leakage). Returns {re im} per harmonic:
@@ -61,12 +62,18 @@ proc wave_col {w name f} {
     return [dict get $w $name]
 }
 
-# THD in % of column COL of a wrdata file over harmonics 2..NH (NPER whole periods from T0)
-proc wave_thd {f fr t0 nper col nh} {
-    set w [read_wave $f]
+# THD of column COL of a wrdata waveform over harmonics 2..NH, in %, by the DFT above over
+# NPER whole periods of F from T0 (end: the last NPER periods)
+proc thd_pct {t y f t0 nper nh} {
     set hs {}; for {set h 1} {$h <= $nh} {incr h} { lappend hs $h }
-    set X [dft [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper $hs]
+    set X [dft $t $y $f $t0 $nper $hs]
     set s 0.0
     foreach z [lrange $X 1 end] { set s [expr {$s + [cabs $z]**2}] }
     return [expr {100.0*sqrt($s)/[cabs [lindex $X 0]]}]
+}
+
+# THD in % of column COL of a wrdata file (NPER whole periods of FR from T0)
+proc wave_thd {f fr t0 nper col nh} {
+    set w [read_wave $f]
+    return [thd_pct [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper $nh]
 }
