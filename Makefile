@@ -33,7 +33,7 @@ SCH := cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ
 
 .PHONY: all help kit netlist hand sim mc signoff pex faults check xcheck test ci-run datasheet selftest runtests clean
 all: kit
-	$(MAKE) sim mc signoff pex faults
+	$(MAKE) sim mc signoff pex faults candidates
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CORNERS))"
 	$(MAKE) xcheck
 	$(MAKE) datasheet
@@ -42,9 +42,11 @@ all: kit
 help:
 	@echo "make            whole flow: netlists, hand sizing, benches at $(words $(CORNERS)) corners,"
 	@echo "                Monte Carlo ($(MC_RUNS) runs), layout, DRC, LVS, ring check, extraction,"
-	@echo "                re-simulation, planted faults, the check against spec/, datasheets in docs/"
+	@echo "                re-simulation, planted faults, the gm candidates, the check against spec/,"
+	@echo "                datasheets in docs/"
 	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
-	@echo "                sign-off, every planted fault, check, xcheck and every self-test"
+	@echo "                sign-off, every planted fault, the candidates at $(TYP), check, xcheck and"
+	@echo "                every self-test"
 	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset"
 	@echo "make sim        benches at CORNERS=\"$(CORNERS)\""
 	@echo "make signoff    layout of integ: DRC (with antenna rules), LVS, guard ring, metal-only"
@@ -73,9 +75,12 @@ $(foreach k,$(ALL_CORNERS),run/cand/$(1)/gm_cand/$(k)/cand.ok): run/cand/$(1)/gm
 	$(TCL) flow/cand.tcl run $(1) $$*
 endef
 $(foreach c,$(CANDS),$(eval $(call candrules,$(c))))
-.PHONY: candidates
+.PHONY: candidates candidates-ci
 candidates: $(foreach c,$(CANDS),$(foreach k,$(ALL_CORNERS),run/cand/$(c)/gm_cand/$(k)/cand.ok))
 	$(TCL) flow/cand.tcl table
+	$(TCL) flow/xcheck.tcl -root run/cand
+# CI: every candidate at the typical corner and its second values (the table wants all corners)
+candidates-ci: $(foreach c,$(CANDS),run/cand/$(c)/gm_cand/$(TYP)/cand.ok)
 	$(TCL) flow/xcheck.tcl -root run/cand
 
 kit:
@@ -164,7 +169,7 @@ runtests:
 	$(TCL) tests/datasheet_check.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
-ci-run: sim mc signoff pex faults
+ci-run: sim mc signoff pex faults candidates-ci
 test: kit
 	$(MAKE) selftest
 	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI)

@@ -106,10 +106,11 @@ foreach line [split $deck \n] {
         set ns ".nodeset"
         foreach sp $specs {
             lassign [split $sp =] net dv
-            if {[catch {net_path $dut $inst [lindex $rest end] [string tolower $net]} p]} { usage "bench/$bench.sp: $p" }
+            # a net the DUT does not have (another cell given with -dut) gets no start
+            if {[catch {net_path $dut $inst [lindex $rest end] [string tolower $net]} p]} { lappend out "* no start: $p"; continue }
             append ns " v($p)=\{vsup/2+$dv\}"
         }
-        lappend out $ns
+        if {$ns ne ".nodeset"} { lappend out $ns }
         continue
     }
     if {[regexp {^\*@margin\s+(\S+)\s+(\S+)} $line -> inst key]} {

@@ -29,19 +29,14 @@ proc die {msg} { puts "cand: $msg"; exit 1 }
 # length of the THD .tran
 proc candidates {} {
     set f [file join $::cdir candidates.tsv]
-    set d {}; set hdr ""
-    foreach line [split [slurp $f] \n] {
-        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
-        set c [split $line \t]
-        if {$hdr eq ""} {
-            set hdr $c
-            if {$hdr ne {name bias iref periods notes}} { die "$f: header '[join $hdr { }]', want 'name bias iref periods notes'" }
-            continue
-        }
-        lassign $c name bias iref periods notes
-        if {[llength $c] != 5 || ![regexp {^[a-z0-9_]+$} $name] || $bias ni {ref match} || ![string is double -strict $iref] || $iref <= 0
+    if {[catch {spectab::read $f {name bias iref periods notes}} rows]} { die $rows }
+    set d {}
+    foreach r $rows {
+        lassign $r ln row
+        dict with row {}
+        if {![regexp {^[a-z0-9_]+$} $name] || $bias ni {ref match} || ![string is double -strict $iref] || $iref <= 0
             || ![string is integer -strict $periods] || $periods < 12} {
-            die "$f: bad row '$line'"
+            die "$f line $ln: bad row"
         }
         if {![file readable [file join $::cdir $name.spice]]} { die "$f: no netlist $name.spice" }
         dict set d $name [list $bias $iref $periods $notes]
@@ -187,21 +182,6 @@ proc do_bias {name} {
         [expr {int([dict get $m bias_steps])}] $n]
 }
 
-# THD list -> {amplitude flag}: the first crossing of LEVEL % by log-log interpolation; flag 0 in
-# range, 1 never reached (amplitude = the largest, a lower bound), -1 above it already at the
-# smallest (amplitude = the smallest, an upper bound)
-proc crossing {amps thds level} {
-    if {[lindex $thds 0] >= $level} { return [list [lindex $amps 0] -1] }
-    for {set k 1} {$k < [llength $amps]} {incr k} {
-        set t1 [lindex $thds $k]
-        if {$t1 >= $level} {
-            set a0 [expr {log([lindex $amps $k-1])}]; set a1 [expr {log([lindex $amps $k])}]
-            set t0 [expr {log([lindex $thds $k-1])}]; set t1 [expr {log($t1)}]
-            return [list [expr {exp($a0 + (log($level) - $t0)*($a1 - $a0)/($t1 - $t0))}] 0]
-        }
-    }
-    return [list [lindex $amps end] 1]
-}
 proc mkey {a} { return "[expr {round($a*1000)}]m" }
 
 proc do_run {name corner} {

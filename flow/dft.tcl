@@ -1,4 +1,5 @@
-# flow/dft.tcl -- the one DFT of the flow, and the waveform reader it works on. Sourced by
+# flow/dft.tcl -- the one DFT of the flow, the waveform reader it works on, and the THD helpers
+# (THD of a waveform, the amplitude where a THD curve crosses a level). Sourced by
 # flow/xcheck.tcl (second values @gain, @phase, @ratio, @db, @grow, @mean, @thd), flow/dr.tcl and
 # flow/cand.tcl (the THD curves measured a second way).
 # Fourier coefficients of y(t) at harmonics HARMS of F over NPER whole periods from T0.
@@ -76,4 +77,20 @@ proc thd_pct {t y f t0 nper nh} {
 proc wave_thd {f fr t0 nper col nh} {
     set w [read_wave $f]
     return [thd_pct [wave_col $w time $f] [wave_col $w $col $f] $fr $t0 $nper $nh]
+}
+
+# THD list -> {amplitude flag}: the first crossing of LEVEL % by log-log interpolation; flag 0 in
+# range, 1 never reached (amplitude = the largest, a lower bound), -1 above it already at the
+# smallest (amplitude = the smallest, an upper bound)
+proc crossing {amps thds level} {
+    if {[lindex $thds 0] >= $level} { return [list [lindex $amps 0] -1] }
+    for {set k 1} {$k < [llength $amps]} {incr k} {
+        set t1 [lindex $thds $k]
+        if {$t1 >= $level} {
+            set a0 [expr {log([lindex $amps $k-1])}]; set a1 [expr {log([lindex $amps $k])}]
+            set t0 [expr {log([lindex $thds $k-1])}]; set t1 [expr {log($t1)}]
+            return [list [expr {exp($a0 + (log($level) - $t0)*($a1 - $a0)/($t1 - $t0))}] 0]
+        }
+    }
+    return [list [lindex $amps end] 1]
 }

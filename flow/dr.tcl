@@ -22,17 +22,10 @@ proc curve {d} {
     dict for {k v} $d { if {[regexp {^thd([0-9]+)_pct$} $k -> mv]} { lappend pts [list [expr {$mv*1e-3}] $v] } }
     return [lsort -real -index 0 $pts]
 }
-# first crossing of 1 % between two measured points, log-log; the largest amplitude if never reached
+# first crossing of 1 % on the curve (flow/dft.tcl), the largest amplitude if never reached
 proc v1pct {pts} {
     if {[llength $pts] < 2} { error "fewer than two points on the THD curve" }
-    foreach p [lrange $pts 0 end-1] q [lrange $pts 1 end] {
-        lassign $p a0 t0; lassign $q a1 t1
-        if {$t0 < 1.0 && $t1 >= 1.0} {
-            return [expr {exp(log($a0) + (log($a1) - log($a0))*(log(1.0) - log($t0))/(log($t1) - log($t0)))}]
-        }
-        if {$t0 >= 1.0} { return $a0 }
-    }
-    return [lindex $pts end 0]
+    return [lindex [crossing [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}] 1.0] 0]
 }
 proc xsecond {f key} {
     foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }

@@ -82,7 +82,10 @@ foreach l [split [slurp $repo/spec/spec.tsv] \n] {
             regexp {MC yield (\w+) ([0-9.]+) V} $figure -> fm fv
             hold "spec.tsv $id figure" "corner" "${fm} ${fv} V" "$mcm 1.$mcv V"
         } else {
-            regexp {within \+/-([0-9.]+)%} $figure -> t; hold "spec.tsv $id figure" "tolerance" [expr {$t / 100.0}] [expr {double([dict get $mc ${block}_fu_tol])}]
+            # the block's one yield window of spec/mc.tsv (integ_fu_tol, gm_G_nom_tol)
+            set tk [lsearch -all -inline -regexp [dict keys $mc] "^${block}_.*_tol\$"]
+            if {[llength $tk] != 1} { puts "FAIL spec-consistency: spec/mc.tsv has [llength $tk] yield windows for $block ([join $tk { }]), want one"; incr bad; continue }
+            regexp {within \+/-([0-9.]+)%} $figure -> t; hold "spec.tsv $id figure" "tolerance" [expr {$t / 100.0}] [expr {double([dict get $mc $tk])}]
             regexp {MC yield (\w+):} $figure -> fc; hold "spec.tsv $id figure" "corner" $fc $mcname
         }
     }
@@ -99,8 +102,8 @@ hold README.md "make test Monte Carlo runs" $rn [dict get $mc runs_ci]
 regexp -line {^\s*make\s+#.*Monte Carlo of (\d+)} $rd -> fn
 hold README.md "make Monte Carlo runs" $fn [dict get $mc runs_full]
 
-# 6. the committed datasheet: corner table, Monte Carlo line, limits
-set ds [slurp $repo/docs/integ_datasheet.md]
+# 6. the committed datasheets (the cell's and the integrator's): corner table, Monte Carlo line, limits
+set ds "[slurp $repo/docs/gm_datasheet.md]\n[slurp $repo/docs/integ_datasheet.md]"
 dict for {k d} $ct {
     incr nchk
     set re [string map [list @K@ $k] {\| @K@ \| ([^|]*) \| ([^|]*) \| ([^|]*) V \| ([^|]*) C \|}]
@@ -121,7 +124,7 @@ foreach l [split [exec tclsh $repo/flow/datasheet.tcl -limits] \n] {
         set dl [string trim $dl]
         if {[string first " = " $lim] < 0 && [string first " = " $dl] >= 0} { set dl [string range $dl 0 [expr {[string first " = " $dl] - 1}]] }
         hold "docs/integ_datasheet.md row $id" limit $dl $lim
-    } else { puts "FAIL spec-consistency: docs/integ_datasheet.md has no row $id"; incr bad }
+    } else { puts "FAIL spec-consistency: docs/gm_datasheet.md, integ_datasheet.md have no row $id"; incr bad }
 }
 if {$bad} { puts "spec-consistency: $bad of $nchk uses disagree with spec/"; exit 1 }
 puts "spec-consistency: $nchk uses of corners, Monte Carlo settings and limits agree with spec/"

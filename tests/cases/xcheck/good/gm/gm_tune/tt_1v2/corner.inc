@@ -3,6 +3,5 @@
 .param vsup=1.2
 .temp 27
 .param tcorner=27
-.options itl1=1000
 .param ibias=5e-7
 .include ../../../gm.spice

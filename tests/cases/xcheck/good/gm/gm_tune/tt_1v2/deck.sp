@@ -25,6 +25,8 @@ Vn inn cm 0 ac -0.5 sin(0 0 1)
 Vop outp cm 0
 Von outn cm 0
 X1 vdd 0 inp inn outp outn iref gm
+* a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
+.nodeset v(x1.ap)={vsup/2+0.35} v(x1.an)={vsup/2+0.35} v(x1.g3p)={vsup/2+0.35} v(x1.g3n)={vsup/2+0.35} v(x1.bp)={vsup/2+-0.35} v(x1.bn)={vsup/2+-0.35} v(x1.g4p)={vsup/2+-0.35} v(x1.g4n)={vsup/2+-0.35} v(x1.x)={vsup/2+0}
 .control
 set num_threads=1
 set f = "$&fin"

@@ -4,23 +4,30 @@ Resistor-less, bias-tunable gm-C band-pass filters on IHP SG13G2 (1.2 V CMOS) fo
 2.2 MHz IF of an OOK wake-up receiver. The user's brief is `../shared/BRIEF.md`. Its
 specification table lives in `spec/spec.tsv`, and `spec/unmet.tsv` lists the rows not yet met.
 
-Built so far: the shared cell `gm` (the four-transistor class-AB transconductor) and `integ`
-(one gm driving a MIM cap array). Both go through the full path: schematic, benches over
-corners and mismatch, the check against the table, Magic layout, KLayout DRC (antenna rules
-on) and LVS, a guard-ring check, a metal-only connectivity and finger check, Magic RC
-extraction (its pins asserted, netgen LVS of the very netlist re-simulated) and
-re-simulation. Every step has planted faults that must be caught (`tests/cases/faults.tsv`),
+Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
+balanced class-AB transconductor: two of the brief's four-transistor cores on one shared
+source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
+attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at about
+200 mV peak differential, CMRR above 50 dB (cells/gm/README.md, docs/gm_datasheet.md; the
+candidates it was chosen from: docs/gm_candidates.md). Both go through the full path:
+schematic, benches over corners and mismatch, the check against the table, Magic layout,
+KLayout DRC (antenna rules on) and LVS, a guard-ring check, a metal-only connectivity and
+finger check, Magic RC extraction (its pins asserted, netgen LVS of the very netlist
+re-simulated) and re-simulation. Every step has planted faults that must be caught (`tests/cases/faults.tsv`),
 every figure is measured a second way (`make xcheck`), and every gate of the table is tested
 just past its limit (`tests/gates.tcl`).
 
 ## The two commands
 
-    make        # the whole flow with reports (six corners, Monte Carlo of 40, docs/)
-    make test   # the CI subset (tt_1v2, ss_1v08, ff_1v2, Monte Carlo of 10); .ci/run calls it
+    make        # the whole flow with reports (six corners, Monte Carlo of 40, the gm
+                # candidates, docs/)
+    make test   # the CI subset (tt_1v2, ss_1v08, ff_1v2, Monte Carlo of 10) and the
+                # candidates at tt_1v2; .ci/run calls it
 
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
 one thread. `make help` lists the other targets (`mc`, `sim`, `signoff`, `pex`, `faults`,
-`check`, `xcheck`, `datasheet`, `selftest`, `runtests`). Corners, Monte Carlo settings and
+`candidates`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores `make -j8`
+takes about 20 minutes, most of it the chosen candidate's 400-period settling runs. Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
 
@@ -59,13 +66,15 @@ A machine without the kit prints `nokit` and fails.
     Makefile            make | make test | make mc | make help
     spec/               spec.tsv (brief figure, limit, reason), unmet.tsv, corners.tsv,
                         mc.tsv (Monte Carlo settings), xcheck.tsv (second methods), README
-    cells/gm/           gm.sch, gm.sym, README (what was added to the core and why)
+    cells/gm/           gm.sch, gm.sym, README (what was added to the core and why, the
+                        candidates' table); candidates/ (the candidates as SPICE, their list)
     blocks/integ/       integ.sch, integ.sym, integ_layout.tcl (Magic), README
     bench/              ngspice decks with their control scripts, one per bench kind
-    flow/               tclsh: netlist, bench, hand, mc, layout, drc, lvs, lvs_netgen, extract,
-                        pinorder, fault, check, xcheck, datasheet, spectab/specq (spec/ readers);
+    flow/               tclsh: netlist, bench, hand, mc, dr (dynamic range), cand (candidates),
+                        layout, drc, lvs, lvs_netgen, extract, pinorder, fault, check, xcheck,
+                        dft (the one DFT), datasheet, spectab/specq (spec/ readers);
                         ringcheck.py, conncheck.py (KLayout Python)
     tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
                         DRC verdicts, datasheet) and their cases in tests/cases/, including
                         faults.tsv, the list of planted faults
-    docs/               integ datasheet with plots, hand sizing
+    docs/               gm and integ datasheets with plots, the gm candidates, hand sizing

@@ -1,18 +1,20 @@
 # integ: gm-C integrator
 
-One `gm` (cells/gm: balanced class-AB cell, 74 MOS and 8 cap_cmim 11.5u x 11.5u) driving
+One `gm` (cells/gm: balanced class-AB cell, 74 MOS and 8 cap_cmim 14u x 14u) driving
 4 unit `cap_cmim` (22u x 22u) from `out` to `vss`: f_u = G/(2 pi C).
 Pins `vdd vss vin vcm out iref` (gm: inp = vin, inn = vcm, outp = out, outn = vcm). `vcm`
 must be a low-impedance common-mode reference: it takes the cell's complementary output.
 
-- Sizing: `flow/hand.tcl` picks I0 = 5 uA from the 200 uA filter budget and the cap count
-  from G_hand (docs/hand_sizing.md).
-- Benches: `bench/integ_ac.sp` (f_u, phase at f_u, gain at 100 Hz, supply current; a
-  1 GH bench inductor holds the output DC), `bench/integ_mc.sp` (mismatch Monte Carlo).
+- Sizing: `flow/hand.tcl` picks iref = 0.5 uA from the 200 uA filter budget (seven cells in
+  the largest rival) and the cap count from G_hand (docs/hand_sizing.md).
+- Benches: `bench/integ_ac.sp` (f_u, phase at f_u, gain over loss at f_u = G(f_u)/gout,
+  supply current; a 1 GH bench inductor holds the output DC), `bench/integ_mc.sp` (mismatch
+  Monte Carlo). The Bode plot (docs/integ_datasheet.md) shows a step below a few kHz: there the
+  gate pseudo-resistors bypass the cell's attenuators and G is about 2.4 times larger.
 - Layout: `integ_layout.tcl` (Magic), sign-off and planted faults through `flow/layout.tcl`
   and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
-- Layout plan (117.4 x 104.1 um = 0.0122 mm2 inside its vss p-tap ring): at the bottom the
+- Layout plan (132.7 x 106.0 um = 0.0141 mm2 inside its vss p-tap ring): at the bottom the
   4 integrating units on one Metal5 sheet (vss), their TopMetal1 plates on a TopMetal1 bar
   to the `out` spine at the right; above them the 8 attenuator caps (g3 dividers left, g4
   dividers right, P and N halves mirrored) with TopMetal1/Metal5 tabs into a Metal4 channel;

@@ -1,9 +1,10 @@
 # flow/xcheck.tcl cases (tests/xcheck_selftest.tcl)
 
-`good/` is a small run tree copied from a run at tt_1v2 (plus integ_ac at ss_1v08, the Monte
-Carlo corner): every bench's meas.txt and xcheck.txt, the waveforms and op dump the checker
-reads (the THD waveforms cut to the last periods the DFT uses), and the gm netlist the Vdsat
-estimate reads (`gm.spice`, included by `gm/gm_tune/tt_1v2/corner.inc`). It must pass.
+`good/` is a small run tree copied from a run at tt_1v2 (plus integ_ac and the Monte Carlo
+runs at ss_1v08, the Monte Carlo corner): every bench's meas.txt and xcheck.txt, the waveforms
+and op dump the checker reads (the THD waveforms cut to the periods the DFT uses: the last 4
+of gm_thd at 50 and 100 mV, periods 10-11 and the last of gm_drift), and the gm netlist the
+Vdsat estimate reads (`gm.spice`, included by `gm/gm_tune/tt_1v2/corner.inc`). It must pass.
 
 Every other folder holds copies of good files with one value planted (doubled, sign-swapped,
 min for max, swapped with another key, a missing second value or tolerance row, a DFT window
