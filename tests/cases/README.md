@@ -24,7 +24,7 @@ Each variant is built in its own clean folder `run/integ/layout/<variant>/` with
 | `ring_removed` | p-tap guard ring not drawn                                                        | flow/ringcheck.py    | drc lvs conn | `RING ring_removed: FAIL ring missing` (the rows' own taps keep LU.b) |
 | `ring_gap`     | 3 um gap cut in the top side of the guard ring (Activ, pSD, Cont, Metal1; contacts cut back 0.3 um more), DRC clean | flow/ringcheck.py | drc lvs conn | `RING ring_gap: FAIL ring open`; DRC stays 0 |
 | `island`       | floating Metal3 strip 5 x 0.3 um over an `out` Metal2 track, clear of every spine, no via | flow/conncheck.py, re-simulation | drc lvs ring | `island: floating metal (m3) 5.00 x 0.30 um`; the extracted netlist is singular (ngspice `singular matrix: check node x1.m3_...#`) |
-| `ring_tie_cut` | via1 of the ring-to-vss-spine jog left out: the ring's only metal tie to vss     | flow/conncheck.py    | drc lvs ring sim | `supply: p-tap at (58.70,52.02) um (size 117.4 x 104.0) on an unlabelled metal net, not on vss`; LVS and Magic extraction join it through the substrate |
+| `ring_tie_cut` | via1 of the ring-to-vss-spine jog left out: the ring's only metal tie to vss     | flow/conncheck.py    | drc lvs ring sim | `supply: p-tap at (66.30,52.98) um (size 132.6 x 106.0) on an unlabelled metal net, not on vss`; LVS and Magic extraction join it through the substrate |
 | `vss_via_cut`  | via2 of the NMOS bias row's vss track to the vss spine left out (MB0/MB1/MCB3/MCB4/MB4 sources, the row's taps reach vss only through the substrate) | flow/conncheck.py | drc lvs ring | `supply/net: NMOS S/D ... of MB0 ... on an unlabelled metal net (schematic: vss)`, p-taps of the row likewise |
 | `vdd_via_cut`  | via2 of the PMOS mirror row's vdd track to the vdd spine left out (M5/M6 sources, the row's n-taps) | flow/lvs.tcl, flow/conncheck.py | drc ring | `LVS vdd_via_cut: MISMATCH` (n-wells of different rows are not joined, so the row's vdd is a net of its own); `supply/net: PMOS S/D ... (schematic: vdd)` |
 | `finger_split` | M2PA drawn with 4 fingers, M2PB with 6 (1 um each; 10 um for the pair as in the schematic) | flow/conncheck.py | drc lvs ring | `finger M2PA: schematic ng=5 wf=1u l=0.8u, layout 4 gates wf=1u`, `finger M2PB: ... layout 6 gates` (LVS merges parallel devices and ignores ng) |
