@@ -60,15 +60,11 @@ spit $dir/corner.inc $inc
 proc inst_mos {deck dut inst} {
     if {![regexp -nocase -line "^[string map {. \\.} $inst]\\s+(.*)\$" $deck -> rest]} { error "no instance $inst in the deck" }
     set cell [lindex $rest end]
-    set devs {}; set in 0
-    foreach line [split [slurp $dut] \n] {
-        set l [string trim $line]
-        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)} $l -> nm]} { set in [string equal -nocase $nm $cell]; continue }
-        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
-        if {$in && [regexp -nocase {^x(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\M} $l -> nm model]} {
-            if {[regexp -nocase {^m(d|pr)} $nm]} continue
-            lappend devs "@n.[string tolower $inst].x[string tolower $nm].n$model"
-        }
+    set devs {}
+    foreach d [lindex [subckt_mos $dut $cell] 1] {
+        lassign $d nm - - model
+        if {[regexp {^xm(d|pr)} $nm]} continue
+        lappend devs "@n.[string tolower $inst].$nm.n$model"
     }
     if {![llength $devs]} { error "no transistor in subckt $cell of $dut" }
     return $devs

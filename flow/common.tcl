@@ -75,3 +75,21 @@ proc deck_args {argv usage sub} {
     if {$rundir eq ""} { set rundir [file join [file dirname $a] $sub] }
     return [list $a [file normalize $b] $variant [file normalize $rundir] $top]
 }
+
+# the MOS of subckt CELL in a netlist: {ports {{xname d s model n|p} ...}} (flow/bench.tcl, flow/xcheck.tcl)
+proc subckt_mos {netlist cell} {
+    set ports {}; set devs {}; set in 0
+    foreach line [split [slurp $netlist] \n] {
+        set l [string trim $line]
+        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)\s+(.*)$} $l -> nm rest]} {
+            set in [expr {[string equal -nocase $nm $cell]}]
+            if {$in} { set ports [lsearch -all -inline -not -regexp $rest {=}] }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
+        if {$in && [regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_(n|p)mos)\M} $l -> nm d g s b model np]} {
+            lappend devs [list [string tolower $nm] $d $s $model $np]
+        }
+    }
+    return [list $ports $devs]
+}

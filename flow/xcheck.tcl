@@ -49,22 +49,6 @@ source [file join [file dirname [info script]] dft.tcl]
 # Vdsat = 2 UT sqrt(IC + 1/4) + 3 UT, IC from the op gm/Id: gm n UT / Id = 2/(1 + sqrt(1 + 4 IC)),
 # n = 1 + gmb/gm. Returns {margin device psp_device psp_margin est_of_psp_device psp_margins}.
 set UT [expr {1.380649e-23*(27 + 273.15)/1.602176634e-19}]  ;# ngspice's default 27 C
-proc subckt_mos {netlist cell} {
-    set ports {}; set devs {}; set in 0
-    foreach line [split [slurp $netlist] \n] {
-        set l [string trim $line]
-        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)\s+(.*)$} $l -> nm rest]} {
-            set in [expr {[string equal -nocase $nm $cell]}]
-            if {$in} { set ports [lsearch -all -inline -not -regexp $rest {=}] }
-            continue
-        }
-        if {[regexp -nocase {^\.ends} $l]} { set in 0; continue }
-        if {$in && [regexp -nocase {^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_(n|p)mos)\M} $l -> nm d g s b model np]} {
-            lappend devs [list [string tolower $nm] $d $s $model $np]
-        }
-    }
-    return [list $ports $devs]
-}
 # node voltage of a subckt node: ports map to the instance's nets, the rest to INST.node
 proc nodev {val ports conn il node} {
     set i [lsearch -exact $ports $node]
