@@ -22,7 +22,7 @@ MC_RUNS_CI := $(call SPECQ,mc runs_ci)
 MC_RUNS ?= $(MC_RUNS_FULL)
 MC_SEED := $(call SPECQ,mc seed_first)
 $(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
-GM_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_drift
+GM_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_drift gm_port
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -56,7 +56,7 @@ help:
 	@echo "make check      hold every measured figure against spec/spec.tsv, print the unmet list"
 	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv)"
 	@echo "make datasheet  docs/ from the results (needs gnuplot)"
-	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/"
+	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table"
 	@echo "make runtests   DRC verdict cases and the datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
 	@echo "make candidates the gm candidates for linear range (cells/gm/candidates/) at every corner, same"
@@ -163,6 +163,7 @@ selftest:
 	$(TCL) tests/badinput.tcl
 	$(TCL) tests/xcheck_selftest.tcl
 	$(TCL) tests/spec_consistency.tcl
+	$(TCL) tests/frozen_table.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/
 runtests:
 	$(TCL) tests/drc_selftest.tcl

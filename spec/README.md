@@ -32,6 +32,22 @@ rows), or a +/- tolerance is widened or narrowed beyond 2x. The brief may be
 revised once, at the first milestone, from hand analysis, with the reason in
 the reason column; the brief's figure stays printed beside the limit.
 
+## Frozen binding rows
+
+From the first milestone on the binding rows never change again. Frozen are every
+`kind = binding` row of `spec.tsv` (all columns: brief figure, limits, corners, reason, ...),
+the whole corner table `corners.tsv` (the corners those rows name) and the `mc.tsv` settings
+that define the binding Monte Carlo row (`corner`, `filter_f0_tol`, `filter_q_lo`,
+`filter_q_hi`, `filter_f0_ref`: value and reason). The frozen copy is
+`tests/cases/frozen/{binding,corners,mc}.tsv`, written by
+
+    tclsh tests/frozen_table.tcl gen      # once, when the milestone fixes the table
+
+`tests/frozen_table.tcl` (part of `make selftest`) fails on any difference: a binding cell
+edited (cells compare whitespace-trimmed), a binding row dropped, added or moved to another
+kind, a corner line changed, added, dropped or reordered, a frozen Monte Carlo setting changed
+or dropped. Comments and the stretch and issue rows stay free.
+
 ## unmet.tsv
 
 Columns `id`, `note`. Only gating rows (binding, issue) may stand on it; stretch rows never. For a listed row the
