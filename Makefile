@@ -34,6 +34,7 @@ SCH := cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ
 .PHONY: all help kit netlist hand sim mc signoff pex faults check xcheck test ci-run datasheet selftest runtests clean
 all: kit
 	$(MAKE) sim mc signoff pex faults candidates
+	$(MAKE) milestone-doc
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CORNERS))"
 	$(MAKE) xcheck
 	$(MAKE) datasheet
@@ -53,6 +54,8 @@ help:
 	@echo "                connectivity and fingers, area; pins after a KLayout round trip"
 	@echo "make pex        extraction (pins asserted, netgen LVS) and re-simulation at $(PEX_CORNERS)"
 	@echo "make faults     the planted faults of tests/cases/faults.tsv, each caught by its checks"
+	@echo "make milestone  the first milestone's hand analysis of the four filters at CORNERS (with the"
+	@echo "                cell again at $(QBIAS) of its bias); make milestone-doc: docs/milestone1.md"
 	@echo "make check      hold every measured figure against spec/spec.tsv, print the unmet list"
 	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv)"
 	@echo "make datasheet  docs/ from the results (needs gnuplot)"
@@ -113,6 +116,29 @@ run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt)
 sim: $(SIM_OUT)
 
+# ---- first milestone: hand analysis of the four filters (flow/milestone.tcl, docs/milestone1.md) ----
+# the cell again at the low bias some filters use (block gm_q), then each filter at each corner: the
+# design is made at the typical corner, the Monte Carlo prediction at the Monte Carlo corner
+M1_FILTERS := $(shell $(TCL) flow/milestone.tcl list)
+QBIAS := $(shell $(TCL) flow/milestone.tcl qbias)
+M1_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_port
+define gmqbench
+run/gm_q/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)
+	$(TCL) flow/bench.tcl gm_q $(1) $(2) -bias $(QBIAS)
+endef
+$(foreach b,$(M1_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmqbench,$(b),$(c)))))
+M1_CELL = $(foreach b,$(M1_BENCHES),run/gm/$(b)/$(1)/meas.txt run/gm_q/$(b)/$(1)/meas.txt)
+define m1rule
+run/m1_$(1)/hand/$(2)/meas.txt: $(call M1_CELL,$(2)) $(call M1_CELL,$(TYP)) run/gm/gm_mc/mc/meas.txt run/integ/layout/good/signoff.ok flow/milestone.tcl flow/mna.tcl bench/m1_macro.sp
+	$(TCL) flow/milestone.tcl run $(1) $(2)
+endef
+$(foreach f,$(M1_FILTERS),$(foreach c,$(ALL_CORNERS),$(eval $(call m1rule,$(f),$(c)))))
+.PHONY: milestone milestone-doc
+milestone: $(foreach f,$(M1_FILTERS),$(foreach c,$(CORNERS),run/m1_$(f)/hand/$(c)/meas.txt))
+milestone-doc: milestone
+	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	$(TCL) flow/milestone.tcl doc
+
 mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt
 run/integ/integ_mc/mc/meas.txt: bench/integ_mc.sp flow/mc.tcl run/integ/integ_ac/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
 	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
@@ -170,7 +196,7 @@ runtests:
 	$(TCL) tests/datasheet_check.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
-ci-run: sim mc signoff pex faults candidates-ci
+ci-run: sim mc signoff pex faults candidates-ci milestone
 test: kit
 	$(MAKE) selftest
 	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI)

@@ -1,8 +1,9 @@
 # Run one ngspice bench in its own run folder.
-# usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-param k=v ...?
+# usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-bias REL? ?-param k=v ...?
 #   BLOCK  names the run folder (run/BLOCK/BENCH/CORNER), one level or two (cand/NAME); the bench
 #          deck is bench/BENCH.sp
 #   NETLIST defaults to run/netlist/<cell>.spice for the cell the deck instantiates.
+#   REL     the bias as a multiple of the hand sizing's (a filter's cells at another mirror ratio).
 # The deck writes `key value` lines to meas.txt. Fails on: no meas.txt, an ngspice error, and
 # every message by which ngspice admits it did not converge (it then goes on with a bogus
 # operating point and exits 0). Bad arguments fail before any run folder is touched.
@@ -10,7 +11,7 @@ source [file join [file dirname [info script]] common.tcl]
 set kit [kit_check]
 proc usage {msg} {
     puts "bench: $msg"
-    puts "usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-param k=v ...?"
+    puts "usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-bias REL? ?-param k=v ...?"
     exit 2
 }
 if {[llength $argv] < 3} { usage "want BLOCK BENCH CORNER" }
@@ -18,11 +19,16 @@ lassign $argv block bench cname
 foreach {what v re} [list block $block {^[A-Za-z0-9_]+(/[A-Za-z0-9_]+)?$} bench $bench {^[A-Za-z0-9_]+$}] {
     if {![regexp $re $v]} { usage "bad $what name '$v'" }
 }
-set dut ""; set params {}
+set dut ""; set params {}; set brel 1.0
 set opts [lrange $argv 3 end]
 if {[llength $opts] % 2} { usage "option [lindex $opts end] without a value" }
 foreach {k v} $opts {
-    switch -- $k { -dut { set dut [file normalize $v] } -param { lappend params $v } default { usage "bad option $k" } }
+    switch -- $k {
+        -dut { set dut [file normalize $v] }
+        -param { lappend params $v }
+        -bias { if {![string is double -strict $v] || $v <= 0} { usage "bad -bias '$v' (a positive multiple)" }; set brel $v }
+        default { usage "bad option $k" }
+    }
 }
 if {[catch {corner $cname} c]} { usage $c }
 lassign $c mos cap vdd temp
@@ -43,7 +49,7 @@ if {[regexp {\* *mismatch} $deck]} { set mos ${mos}_mismatch; set cap ${cap}_mis
 # the bias is the one the hand sizing picked (a -param ibias=... still overrides it); a deck
 # that does not set its own (only devchar, which the hand sizing is made from) needs it
 if {[file exists $::hand_meas] && [dict exists [read_meas $::hand_meas] I0_hand]} {
-    set params [linsert $params 0 "ibias=[dict get [read_meas $::hand_meas] I0_hand]"]
+    set params [linsert $params 0 "ibias=[expr {$brel*[dict get [read_meas $::hand_meas] I0_hand]}]"]
 } elseif {[regexp {\{ibias\}} $deck] && ![regexp -line {^\.param.*\mibias\s*=} $deck] && ![string match ibias=* [lsearch -inline $params ibias=*]]} {
     file delete -force $dir
     puts "bench $block/$bench/$cname: no hand sizing ($::hand_meas): run make hand first"; exit 1
@@ -127,24 +133,12 @@ foreach line [split $deck \n] {
 }
 spit $dir/deck.sp [join $out \n]
 set t0 [clock milliseconds]
-cd $dir
-set rc [catch {exec ngspice -b deck.sp > ngspice.log 2>@1} msg]
+set why [ngspice_run $dir deck.sp meas.txt]
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-set log [slurp ngspice.log]
-# A clean deck converges by plain Newton: gmin or source stepping (even when it ends well),
-# a singular matrix, a timestep too small or an iteration limit all mean a sick circuit.
-set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|iteration limit|no convergence|convergence (problem|failed)|op failed|solution failed|failed to converge|trouble with node}
-set why ""
-if {$rc} { set why "ngspice exited non-zero" }
-if {[regexp -nocase -line "^.*($nonconv).*\$" $log line]} { set why "did not converge: [string trim $line]" }
-# (non-convergence is named first: the errors that follow it are its consequences)
-if {[regexp -line {^(Error|ERROR)[^\n]*|^.*fatal error.*$|^.*Simulation interrupted.*$|^doAnalyses: .*$} $log line]} {
-    set why [expr {[string match "did not converge*" $why] ? "$why; then [string trim $line]" : [string trim $line]}]
-}
-if {$why eq "" && (![file exists meas.txt] || [file size meas.txt] == 0)} { set why "no meas.txt" }
 if {$why ne ""} {
     puts "bench $block/$bench/$cname: FAILED ($dt s): $why; see run/$block/$bench/$cname/ngspice.log"
-    puts [join [lrange [split $log \n] end-15 end] \n]
+    puts [join [lrange [split [slurp $dir/ngspice.log] \n] end-15 end] \n]
     exit 1
 }
+cd $dir
 puts "bench $block/$bench/$cname: [llength [dict keys [read_meas meas.txt]]] figures in $dt s"

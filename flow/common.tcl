@@ -93,3 +93,25 @@ proc subckt_mos {netlist cell} {
     }
     return [list $ports $devs]
 }
+
+# Run ngspice on DECK in DIR (log in DIR/ngspice.log); "" when it ran clean, else why not. A clean
+# deck converges by plain Newton: gmin or source stepping (even when it ends well), a singular
+# matrix, a timestep too small or an iteration limit all mean a sick circuit, and ngspice then
+# goes on with a bogus operating point and exits 0. OUT: a file the deck must write.
+proc ngspice_run {dir deck {out ""}} {
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b $deck > ngspice.log 2>@1} msg]
+    cd $here
+    set log [slurp $dir/ngspice.log]
+    set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|iteration limit|no convergence|convergence (problem|failed)|op failed|solution failed|failed to converge|trouble with node}
+    set why ""
+    if {$rc} { set why "ngspice exited non-zero" }
+    if {[regexp -nocase -line "^.*($nonconv).*\$" $log line]} { set why "did not converge: [string trim $line]" }
+    # (non-convergence is named first: the errors that follow it are its consequences)
+    if {[regexp -line {^(Error|ERROR)[^\n]*|^.*fatal error.*$|^.*Simulation interrupted.*$|^doAnalyses: .*$} $log line]} {
+        set why [expr {[string match "did not converge*" $why] ? "$why; then [string trim $line]" : [string trim $line]}]
+    }
+    if {$why eq "" && $out ne "" && (![file exists $dir/$out] || [file size $dir/$out] == 0)} { set why "no $out" }
+    return $why
+}

@@ -4,6 +4,14 @@ Resistor-less, bias-tunable gm-C band-pass filters on IHP SG13G2 (1.2 V CMOS) fo
 2.2 MHz IF of an OOK wake-up receiver. The user's brief is `../shared/BRIEF.md`. Its
 specification table lives in `spec/spec.tsv`, and `spec/unmet.tsv` lists the rows not yet met.
 
+**First milestone (docs/milestone1.md):** hand analysis of the three rivals and the baseline
+with the measured cell, and the table fixed. `flow/milestone.tcl` draws each filter with the
+cell's measured model (G, excess phase, port admittances, noise, supply, a polynomial fitted
+to its harmonics), trims its caps at the typical corner and predicts f0, Q, swings, THD, noise,
+DR, figure of merit, stability, sensitivities, the corner spread with the bias that brings f0
+back, and the Monte Carlo spread; ngspice runs the same models (`bench/m1_macro.sp`) for the
+second values. The binding rows are frozen in `tests/cases/frozen/` (`tests/frozen_table.tcl`).
+
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
 balanced class-AB transconductor: two of the brief's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
@@ -21,12 +29,12 @@ just past its limit (`tests/gates.tcl`).
 
     make        # the whole flow with reports (six corners, Monte Carlo of 40, the gm
                 # candidates, docs/)
-    make test   # the CI subset (tt_1v2, ss_1v08, ff_1v2, Monte Carlo of 10) and the
-                # candidates at tt_1v2; .ci/run calls it
+    make test   # the CI subset (tt_1v2, ss_1v08, ff_1v2, Monte Carlo of 10), the
+                # candidates at tt_1v2 and the milestone's analysis; .ci/run calls it
 
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
 one thread. `make help` lists the other targets (`mc`, `sim`, `signoff`, `pex`, `faults`,
-`candidates`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores `make -j8`
+`candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores `make -j8`
 takes about 20 minutes, most of it the chosen candidate's 400-period settling runs. Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
@@ -70,11 +78,14 @@ A machine without the kit prints `nokit` and fails.
                         candidates' table); candidates/ (the candidates as SPICE, their list)
     blocks/integ/       integ.sch, integ.sym, integ_layout.tcl (Magic), README
     bench/              ngspice decks with their control scripts, one per bench kind
-    flow/               tclsh: netlist, bench, hand, mc, dr (dynamic range), cand (candidates),
+                        (m1_macro.sp: the template the milestone fills with a filter model)
+    flow/               tclsh: netlist, bench, hand, milestone (+ milestone_doc, mna: the nodal
+                        solver), mc, dr (dynamic range), cand (candidates),
                         layout, drc, lvs, lvs_netgen, extract, pinorder, fault, check, xcheck,
                         dft (the one DFT), datasheet, spectab/specq (spec/ readers);
                         ringcheck.py, conncheck.py (KLayout Python)
     tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
                         DRC verdicts, datasheet) and their cases in tests/cases/, including
                         faults.tsv, the list of planted faults
-    docs/               gm and integ datasheets with plots, the gm candidates, hand sizing
+    docs/               gm and integ datasheets with plots, the gm candidates, hand sizing,
+                        milestone1.md (the four filters' hand analysis, the verdict, the table)
