@@ -184,6 +184,8 @@ if {[dict exists $R base $mcc mc_sigma_f0]} {
     set cells {}; foreach f $four { lappend cells [format "%.3g / %.3g" [v $f $mcc mc_yield_trim] [v $f $mcc mc_yield_untrim]] }
     append d [row "predicted yield: trimmed / untrimmed reading" {*}$cells ">= [lindex [lim base_mc_yield] 0]"]
 }
+set hh [read_meas $::hand_meas]
+append d "\nSupply current, branch by branch: each cell draws what its benches measured ([fmt [dict get $mt n idd] uA] at the nominal bias, [fmt [dict get $mt q idd] uA] at [expr {$QBIAS}] of it); by its mirror ratios that is [format %.0f [dict get $hh branches_hand]] iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin ([fmt [dict get $hh I0_hand] uA]).\n"
 append d "\nThe figure of merit is P/(N f0 DR) with P = VDD x supply, N = 2 and DR the amplitude ratio of the 1 % THD output (rms) to the integrated output noise, as for the anchors: an 18th-order 3 MHz Bluetooth gm-C IF filter, 6 mW at 58 dB, about 140 fJ; a 5th-order 1 MHz polyphase filter, 1 mW at 68 dB (simulated), about 78 fJ. At 240 uW and N = 2, 78 fJ needs 57 dB.\n\n"
 append d "!\[|H| of the four filters' models at $typ, for a 50 mV input; the dashed lines are the f0 row's limits\](milestone1_response.png)\n\n"
 

@@ -201,6 +201,8 @@ Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their
 | Monte Carlo sigma f0 / Q (ss_1v08, predicted) | 3.1 % / 7.4 % | 3.2 % / 20 % | 4.1 % / 18 % | 2.4 % / 6.2 % | - |
 | predicted yield: trimmed / untrimmed reading | 0 / 0 | 0 / 0 | 1 / 0.113 | 1 / 0.0371 | >= 0.95 |
 
+Supply current, branch by branch: each cell draws what its benches measured (23.1 uA at the nominal bias, 3.85 uA at 0.125 of it); by its mirror ratios that is 40 iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin (0.5 uA).
+
 The figure of merit is P/(N f0 DR) with P = VDD x supply, N = 2 and DR the amplitude ratio of the 1 % THD output (rms) to the integrated output noise, as for the anchors: an 18th-order 3 MHz Bluetooth gm-C IF filter, 6 mW at 58 dB, about 140 fJ; a 5th-order 1 MHz polyphase filter, 1 mW at 68 dB (simulated), about 78 fJ. At 240 uW and N = 2, 78 fJ needs 57 dB.
 
 ![|H| of the four filters' models at tt_1v2, for a 50 mV input; the dashed lines are the f0 row's limits](milestone1_response.png)

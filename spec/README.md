@@ -88,3 +88,16 @@ two must be (`rel`, `abs`, `band`; `skip` only for computed, unmeasured files). 
 past the bound (must fail) and one just inside (must pass) at each corner of the row. They are
 generated (`tclsh tests/gates.tcl gen tests/cases/gates`); `tests/gates.tcl` fails when the
 committed cases differ from a fresh generation, then runs them all through the checker.
+
+## First milestone figures (run/m1_*)
+
+`flow/milestone.tcl run FILTER CORNER` writes the hand analysis of filter A, B, C or base at a
+corner into three folders: `run/m1_FILTER/hand/CORNER` (f0, Q, gain, -3 dB edges, output noise,
+supply, oscillation flag, and for a stable filter THD at 50 mV, the 1 % THD input, DR and figure
+of merit), `swing/` (each cell's input and each cap's voltage at f0 and both edges) and
+`design/` (knobs, caps, bias trim, tuning, area estimate, sensitivities, Monte Carlo prediction:
+computed, held by nothing). The first two have second values from ngspice on the same model
+(bench/m1_macro.sp; rows `hand/*` and `m1_*/swing/*` of xcheck.tsv). These are predictions, not
+the filters' measurements: no spec row reads them (the filters' own rows wait for blocks
+filter_A ... filter_base). The cell at an eighth of the bias, which the baseline uses for its
+input and damping cells, is measured as block `gm_q` by the gm benches (`bench.tcl -bias`).

@@ -82,6 +82,14 @@ after 400 periods, where 1 % is not reached by 400 mV at three corners. For the 
 this means f0 moves with the signal level over tens of microseconds: the first milestone
 has to weigh it against the swing each cell sees.
 
+## At an eighth of the bias (block gm_q, for the first milestone)
+
+The gm benches also run the cell at 0.125 of its bias (`make milestone`, run/gm_q): G is about
+4.4 times smaller, THD at 50 mV about 3.9 times larger, the excess phase about -8 deg and the
+headroom about 32 mV at tt_1v2 (docs/milestone1.md has the table per corner). Linearity does not
+come cheaper with less current: such a cell only serves where a resonator filters its
+harmonics (the baseline's input and damping cells).
+
 ## Noise and dynamic range
 
 The price of the attenuation is noise: 71-75 nV/rtHz input-referred at 2.2 MHz (gm_vn),
