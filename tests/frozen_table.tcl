@@ -47,28 +47,14 @@ proc diffcells {var what fd ld} {
 proc compare {spec corners mc frozen} {
     set out {}; set n {? ? ?}
     if {[catch {
-        set cols [header $frozen/binding.tsv]
-        lassign [table $frozen/binding.tsv $cols] fz
-        lassign [table $spec $cols] lv twice
-        foreach k $twice { lappend out "spec row $k: twice in [rel $spec]" }
-        dict for {id fd} $fz {
-            if {![dict exists $lv $id]} { lappend out "spec row $id: frozen binding row missing from [rel $spec]"; continue }
-            diffcells out "spec row $id" $fd [dict get $lv $id]
-        }
+        lassign [held out "spec row" "frozen binding row missing from" $frozen/binding.tsv $spec] fz lv
         dict for {id ld} $lv {
             if {[dict get $ld kind] eq "binding" && ![dict exists $fz $id]} { lappend out "spec row $id: binding row not in the frozen copy (added)" }
         }
         lset n 0 [dict size $fz]
     } err]} { lappend out $err }
     if {[catch {
-        set cols [header $frozen/corners.tsv]
-        lassign [table $frozen/corners.tsv $cols] fz
-        lassign [table $corners $cols] lv twice
-        foreach k $twice { lappend out "corner $k: twice in [rel $corners]" }
-        dict for {k fd} $fz {
-            if {![dict exists $lv $k]} { lappend out "corner $k: dropped from [rel $corners]"; continue }
-            diffcells out "corner $k" $fd [dict get $lv $k]
-        }
+        lassign [held out corner "dropped from" $frozen/corners.tsv $corners] fz lv
         dict for {k -} $lv { if {![dict exists $fz $k]} { lappend out "corner $k: not in the frozen copy (added)" } }
         # table order is the order of every corner list (make, datasheet)
         set fo [lmap k [dict keys $fz] { if {![dict exists $lv $k]} continue; set k }]
@@ -77,14 +63,7 @@ proc compare {spec corners mc frozen} {
         lset n 1 [dict size $fz]
     } err]} { lappend out $err }
     if {[catch {
-        set cols [header $frozen/mc.tsv]
-        lassign [table $frozen/mc.tsv $cols] fz
-        lassign [table $mc $cols] lv twice
-        foreach k $twice { lappend out "mc key $k: twice in [rel $mc]" }
-        dict for {k fd} $fz {
-            if {![dict exists $lv $k]} { lappend out "mc key $k: dropped from [rel $mc]"; continue }
-            diffcells out "mc key $k" $fd [dict get $lv $k]
-        }
+        lassign [held out "mc key" "dropped from" $frozen/mc.tsv $mc] fz lv
         # a defining key that was missing at the freeze would change the binding row's meaning
         foreach k $::MCKEYS {
             if {[dict exists $lv $k] && ![dict exists $fz $k]} { lappend out "mc key $k: defines the binding Monte Carlo row, not in the frozen copy (added)" }
@@ -92,6 +71,21 @@ proc compare {spec corners mc frozen} {
         lset n 2 [dict size $fz]
     } err]} { lappend out $err }
     return [list $out $n]
+}
+
+# one frozen table against its live one: rows twice, frozen rows dropped, cells changed (into
+# OUTV); returns {frozen live} as dicts by key
+proc held {outv what gone frozenf livef} {
+    upvar $outv out
+    set cols [header $frozenf]
+    lassign [table $frozenf $cols] fz
+    lassign [table $livef $cols] lv twice
+    foreach k $twice { lappend out "$what $k: twice in [rel $livef]" }
+    dict for {k fd} $fz {
+        if {![dict exists $lv $k]} { lappend out "$what $k: $gone [rel $livef]"; continue }
+        diffcells out "$what $k" $fd [dict get $lv $k]
+    }
+    return [list $fz $lv]
 }
 
 proc gen {dir spec corners mc} {

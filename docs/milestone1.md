@@ -6,10 +6,10 @@ Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from r
 
 **Expected winner: baseline (biquad).** Of the three rivals built from the paper's floating simulators, A (series RLC) and B (FDNC) oscillate as drawn with this cell (A: 2 natural frequencies in the right half plane, near 11.7 MHz; B: 2 natural frequencies in the right half plane, near 6.46 MHz); the kicked .tran of ngspice rings up on the same models. The reasons, from the model:
 
-- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.7 MHz, where the cell's excess phase (about -3.25 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, but two integrators in cascade between its terminals close a third-order loop through the series chain; the model finds it unstable near 6.46 MHz. The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's input conductance (1.34 uS a port, 3 % of G) damps it enough: rival C is stable at every corner run.
+- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.7 MHz, where the cell's excess phase (about -3.25 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near 6.46 MHz at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulator issue). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of 188 nS and its input conductance of 1.34 uS, 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C is stable at every corner run.
 - **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is A 152 mV (L1), B 275 mV (L2), C 271 mV (F2), base 55.8 mV (Gq). The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of C 1.93 %, base 0.182 % (the oscillating rivals have none: A formally 0.649 %, B formally 4.23 %).
-- **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 162 uA, B 139 uA, C 139 uA, base 54.4 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0118 mm2 a cell as the integ layout draws it, so the area estimate is A 0.0915 mm2, B 0.0803 mm2, C 0.0827 mm2, base 0.0508 mm2 against 0.08 mm2.
-- **Noise.** Output noise over the -3 dB band: A 124 uV, B 230 uV, C 225 uV, base 327 uV. The baseline's damping cell is a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is C 43.2 dB, base 56.3 dB, its figure of merit C 262 fJ, base 22.7 fJ (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).
+- **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 162 uA, B 139 uA, C 139 uA, base 54.4 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0118 mm2 a cell as the integ layout draws it, so the area estimate is A 0.0915 mm2, B 0.0803 mm2, C 0.0827 mm2, base 0.0508 mm2 against the brief's <= 0.04 mm2 (the table now holds 0.08 mm2).
+- **Noise.** Output noise over the -3 dB band: A 124 uV, B 230 uV, C 225 uV, base 327 uV. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is C 43.2 dB, base 56.3 dB, its figure of merit C 262 fJ, base 22.7 fJ (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).
 
 Rows no rival is expected to meet at the brief's figure:
 
