@@ -29,7 +29,7 @@ space := $(empty) $(empty)
 
 NET := run/netlist/integ.spice
 HAND := run/hand/hand/$(TYP)/meas.txt
-SCH := cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym
+SCH := cells/gm/gm.sch cells/gm/gm.sym $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
 .PHONY: all help kit netlist hand sim mc signoff pex faults check xcheck test ci-run datasheet selftest runtests clean
 all: kit
@@ -48,7 +48,10 @@ help:
 	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
 	@echo "                sign-off, every planted fault, the candidates at $(TYP), check, xcheck and"
 	@echo "                every self-test"
-	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset"
+	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset,"
+	@echo "                each simulator's element value"
+	@echo "make sims       the five floating simulators' benches at CORNERS (impedance, ring, tuning, swing,"
+	@echo "                the paper's transient); part of make sim"
 	@echo "make sim        benches at CORNERS=\"$(CORNERS)\""
 	@echo "make signoff    layout of integ: DRC (with antenna rules), LVS, guard ring, metal-only"
 	@echo "                connectivity and fingers, area; pins after a KLayout round trip"
@@ -113,7 +116,7 @@ run/gm/gm_dr/%/meas.txt: run/gm/gm_thd/%/meas.txt run/gm/gm_noise/%/meas.txt run
 	$(TCL) flow/dr.tcl $*
 run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl integ integ_ac $*
-SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt)
+SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt) $(SIM_RUNS)
 sim: $(SIM_OUT)
 
 # ---- first milestone: hand analysis of the four filters (flow/milestone.tcl, docs/milestone1.md) ----
@@ -139,7 +142,30 @@ milestone-doc: milestone
 	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	$(TCL) flow/milestone.tcl doc
 
-mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt
+# ---- the five floating immittance simulators (blocks/sims.tsv, flow/sim.tcl): one deck per bench
+# kind for all five; sim_sw reads the milestone's swings (typical corner); the paper's transient runs
+# at the typical corner for the simulators that have one
+SIMS := $(shell $(TCL) flow/sim.tcl list)
+SIM_BENCHES := sim_z sim_osc sim_tune
+SIM_PAPER := $(shell $(TCL) flow/sim.tcl paper)
+SIM_LARGE := $(shell $(TCL) flow/sim.tcl large)
+SIM_DEPS := flow/sim.tcl flow/bench.tcl flow/dft.tcl blocks/sims.tsv bench/sim_dut.inc bench/sim_ref.inc bench/sim_ideal.inc $(NET) $(HAND)
+M1_SWING := $(foreach f,$(M1_FILTERS),run/m1_$(f)/hand/$(TYP)/meas.txt)
+define simrule
+run/$(1)/$(2)/%/meas.txt: bench/$(2).sp $(SIM_DEPS) $(if $(filter sim_sw,$(2)),$$(M1_SWING))
+	$(TCL) flow/sim.tcl run $(1) $(2) $$*
+endef
+$(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES) sim_sw sim_paper,$(eval $(call simrule,$(s),$(b)))))
+SIM_RUNS = $(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES),$(foreach c,$(CORNERS),run/$(s)/$(b)/$(c)/meas.txt))) \
+	$(foreach s,$(SIM_LARGE),$(foreach c,$(CORNERS),run/$(s)/sim_sw/$(c)/meas.txt)) $(foreach s,$(SIM_PAPER),run/$(s)/sim_paper/$(TYP)/meas.txt)
+.PHONY: sims
+sims: $(SIM_RUNS)
+
+mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt $(foreach s,$(SIMS),run/$(s)/sim_mc/mc/meas.txt)
+# each simulator's element value under mismatch (spread printed, yield within sim_val_tol)
+run/%/sim_mc/mc/meas.txt: run/%/sim_z/$(MC_CORNER)/meas.txt bench/sim_mc.sp $(SIM_DEPS) FORCE_MC
+	$(TCL) flow/sim.tcl run $* sim_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
+	$(TCL) flow/mc.tcl $* sim_mc sim_z $(MC_CORNER) val_f0 $*_val_f0_tol
 run/integ/integ_mc/mc/meas.txt: bench/integ_mc.sp flow/mc.tcl run/integ/integ_ac/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
 	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
 	$(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu integ_fu_tol
@@ -190,6 +216,7 @@ selftest:
 	$(TCL) tests/xcheck_selftest.tcl
 	$(TCL) tests/spec_consistency.tcl
 	$(TCL) tests/frozen_table.tcl
+	$(TCL) tests/sim_second.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/
 runtests:
 	$(TCL) tests/drc_selftest.tcl

@@ -1,8 +1,10 @@
 # Run one ngspice bench in its own run folder.
-# usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-bias REL? ?-param k=v ...?
+# usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-cell CELL? ?-bias REL? ?-param k=v ...?
 #   BLOCK  names the run folder (run/BLOCK/BENCH/CORNER), one level or two (cand/NAME); the bench
 #          deck is bench/BENCH.sp
 #   NETLIST defaults to run/netlist/<cell>.spice for the cell the deck instantiates.
+#   CELL    for a deck that serves several blocks ('* dut: {DUT}'): the subckt written for {DUT}.
+#   -sub NAME=TEXT  writes TEXT for {NAME} in the deck (a node a template names per block)
 #   REL     the bias as a multiple of the hand sizing's (a filter's cells at another mirror ratio).
 # The deck writes `key value` lines to meas.txt. Fails on: no meas.txt, an ngspice error, and
 # every message by which ngspice admits it did not converge (it then goes on with a bogus
@@ -11,7 +13,7 @@ source [file join [file dirname [info script]] common.tcl]
 set kit [kit_check]
 proc usage {msg} {
     puts "bench: $msg"
-    puts "usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-bias REL? ?-param k=v ...?"
+    puts "usage: tclsh flow/bench.tcl BLOCK BENCH CORNER ?-dut NETLIST? ?-cell CELL? ?-bias REL? ?-param k=v ...?"
     exit 2
 }
 if {[llength $argv] < 3} { usage "want BLOCK BENCH CORNER" }
@@ -19,12 +21,14 @@ lassign $argv block bench cname
 foreach {what v re} [list block $block {^[A-Za-z0-9_]+(/[A-Za-z0-9_]+)?$} bench $bench {^[A-Za-z0-9_]+$}] {
     if {![regexp $re $v]} { usage "bad $what name '$v'" }
 }
-set dut ""; set params {}; set brel 1.0
+set dut ""; set params {}; set brel 1.0; set dutcell ""; set subs {}
 set opts [lrange $argv 3 end]
 if {[llength $opts] % 2} { usage "option [lindex $opts end] without a value" }
 foreach {k v} $opts {
     switch -- $k {
         -dut { set dut [file normalize $v] }
+        -sub { if {![regexp {^([A-Z0-9_]+)=([A-Za-z0-9_. ]+)$} $v -> sk sv]} { usage "bad -sub '$v' (NAME=TEXT)" }; lappend subs "{$sk}" $sv }
+        -cell { if {![regexp {^[A-Za-z0-9_]+$} $v]} { usage "bad cell name '$v'" }; set dutcell $v }
         -param { lappend params $v }
         -bias { if {![string is double -strict $v] || $v <= 0} { usage "bad -bias '$v' (a positive multiple)" }; set brel $v }
         default { usage "bad option $k" }
@@ -35,6 +39,17 @@ lassign $c mos cap vdd temp
 set src $::root/bench/$bench.sp
 if {![file readable $src]} { usage "no bench deck bench/$bench.sp" }
 set deck [slurp $src]
+# *@include FILE: the text of bench/FILE in its place (parts several decks share)
+while {[regexp -line {^\*@include\s+(\S+)\s*$} $deck line inc]} {
+    if {![file readable $::root/bench/$inc]} { usage "bench/$bench.sp: no bench/$inc" }
+    set deck [string map [list $line [string trimright [slurp $::root/bench/$inc]]] $deck]
+}
+set deck [string map $subs $deck]
+if {[regexp {\{[A-Z0-9_]+\}} [string map [list "{DUT}" ""] $deck] tok]} { usage "bench/$bench.sp: nothing given for $tok (-sub)" }
+if {[string match "*{DUT}*" $deck]} {
+    if {$dutcell eq ""} { usage "bench/$bench.sp serves several blocks: give -cell CELL" }
+    set deck [string map [list "{DUT}" $dutcell] $deck]
+} elseif {$dutcell ne ""} { usage "bench/$bench.sp has no {DUT} for -cell" }
 if {$dut eq ""} {
     if {![regexp {\* *dut: *(\S+)} $deck -> cell]} { usage "bench/$bench.sp names no '* dut: CELL'" }
     set dut $::root/run/netlist/$cell.spice
@@ -75,7 +90,7 @@ proc inst_mos {deck dut inst} {
     if {![llength $devs]} { error "no transistor in subckt $cell of $dut" }
     return $devs
 }
-# *@nodeset INST NET=DV ...  .nodeset v(NET) = vsup/2 + DV for nets of the cell INST instantiates,
+# *@nodeset INST NET=DV ... ?skip=GLOB?  .nodeset v(NET) = vsup/2 + DV for nets of the cell INST instantiates,
 # found in it or one subcircuit down (the schematic's integ holds gm; the extracted integ is flat).
 # The cell's quasi-floating gates hang on pseudo-resistors: from an all-zero start Newton can
 # wander and ngspice falls back on gmin stepping; a start near the diode nodes avoids that.
@@ -92,25 +107,37 @@ proc cell_nets {dut cell} {
     }
     return [list [lsort -unique [string tolower $nets]] $subs]
 }
+# (a block of several cells gets the start in every cell instance that has the net)
 proc net_path {dut inst cell net} {
     lassign [cell_nets $dut $cell] nets subs
-    if {$net in $nets} { return "[string tolower $inst].$net" }
+    if {$net in $nets} { return [list "[string tolower $inst].$net"] }
+    set paths {}
     foreach s $subs {
         lassign $s xn sc
-        if {$net in [lindex [cell_nets $dut $sc] 0]} { return "[string tolower $inst].$xn.$net" }
+        if {$net in [lindex [cell_nets $dut $sc] 0]} { lappend paths "[string tolower $inst].$xn.$net" }
     }
-    error "no net $net in $cell or one level below"
+    if {![llength $paths]} { error "no net $net in $cell or one level below" }
+    return $paths
 }
 set out {}
 foreach line [split $deck \n] {
     if {[regexp {^\*@nodeset\s+(\S+)\s+(.*)$} $line -> inst specs]} {
         if {![regexp -nocase -line "^[string map {. \\.} $inst]\\s+(.*)\$" $deck -> rest]} { usage "bench/$bench.sp: no instance $inst" }
         set ns ".nodeset"
+        # skip=PATTERN: cell instances (glob) that get no start (a cell at another bias)
+        set skip {}
+        foreach sp [lsearch -all -inline -glob $specs skip=*] { lappend skip [string range $sp 5 end] }
+        set specs [lsearch -all -inline -not -glob $specs skip=*]
         foreach sp $specs {
             lassign [split $sp =] net dv
             # a net the DUT does not have (another cell given with -dut) gets no start
-            if {[catch {net_path $dut $inst [lindex $rest end] [string tolower $net]} p]} { lappend out "* no start: $p"; continue }
-            append ns " v($p)=\{vsup/2+$dv\}"
+            if {[catch {net_path $dut $inst [lindex $rest end] [string tolower $net]} ps]} { lappend out "* no start: $ps"; continue }
+            foreach p $ps {
+                set path [split $p .]
+                set skipped 0
+                foreach g $skip { if {[llength $path] > 2 && [string match $g [lindex $path end-1]]} { set skipped 1 } }
+                if {!$skipped} { append ns " v($p)=\{vsup/2+$dv\}" }
+            }
         }
         if {$ns ne ".nodeset"} { lappend out $ns }
         continue

@@ -23,12 +23,7 @@ set VIN 0.05                 ;# the brief's THD row: 50 mV peak differential inp
 set ORDER 2                  ;# every rival is a second-order band-pass (N of the figure of merit)
 
 # ---------------------------------------------------------------- the table's targets
-proc specrow {id} {
-    foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit brief lo hi reason}] {
-        if {[dict get [lindex $r 1] id] eq $id} { return [lindex $r 1] }
-    }
-    error "milestone: spec/spec.tsv has no row $id"
-}
+proc specrow {id} { spectab::row $id }
 proc mid {id} { expr {([dict get [specrow $id] lo] + [dict get [specrow $id] hi]) / 2.0} }
 set F0 [mid base_f0]
 set QT [mid base_Q]

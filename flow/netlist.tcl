@@ -10,8 +10,15 @@ set rc $kit/libs.tech/xschem/xschemrc
 # xschem resolves gm.sym from the schematic's folder: netlist from a staging copy
 set stage $out/stage
 file delete -force $stage; file mkdir $stage
-foreach f {cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym} {
-    file copy -force $src/$f $stage/
+# every cell and block with a schematic: cells/gm, blocks/<name>/<name>.sch
+set cells {gm}
+foreach d [lsort [glob -nocomplain -directory $src/blocks -type d *]] {
+    set b [file tail $d]
+    if {[file exists $d/$b.sch]} { lappend cells $b }
+}
+foreach c $cells {
+    set d [expr {$c eq "gm" ? "$src/cells/gm" : "$src/blocks/$c"}]
+    foreach ext {sch sym} { file copy -force $d/$c.$ext $stage/ }
 }
 proc xs {sch name args} {
     global rc stage out
@@ -22,7 +29,7 @@ proc xs {sch name args} {
     if {[string match "*IS MISSING*" $txt]} { puts "netlist $name: a symbol IS MISSING"; exit 1 }
     return $txt
 }
-foreach cell {gm integ} {
+foreach cell $cells {
     set txt [xs $cell.sch $cell.spice]
     # xschem comments out the top .subckt of a simulation netlist: restore it as a library
     regsub -all -line {^\*\*(\.subckt|\.ends)} $txt {\1} txt

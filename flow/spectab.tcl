@@ -83,3 +83,12 @@ proc spectab::mc {{path ""}} {
     if {[dict get $out corner] ni [spectab::corner_names]} { error "spec: $path: Monte Carlo corner '[dict get $out corner]' is not in corners.tsv" }
     return $out
 }
+
+# one row of spec/spec.tsv -> dict of its columns (flow/milestone.tcl, flow/sim.tcl)
+proc spectab::row {id {path ""}} {
+    if {$path eq ""} { set path [file join $spectab::dir spec.tsv] }
+    foreach r [spectab::read $path {id block kind figure key corners unit brief lo hi reason}] {
+        if {[dict get [lindex $r 1] id] eq $id} { return [lindex $r 1] }
+    }
+    error "spec: $path has no row $id"
+}

@@ -126,5 +126,18 @@ foreach l [split [exec tclsh $repo/flow/datasheet.tcl -limits] \n] {
         hold "docs/integ_datasheet.md row $id" limit $dl $lim
     } else { puts "FAIL spec-consistency: docs/gm_datasheet.md, integ_datasheet.md have no row $id"; incr bad }
 }
+# 7. the simulators' table (blocks/sims.tsv) against their schematics: the MIM units on each
+#    integrating node (cap CM1 holds nc1 units, CM2 nc2) and the held node, which the ideal and
+#    the DC hold of the benches take from the table
+foreach l [split [slurp $repo/blocks/sims.tsv] \n] {
+    if {[string index $l 0] eq "#" || [string match block\t* $l] || [string trim $l] eq ""} continue
+    lassign [split $l \t] b zp ge nc1 nc2 unit swing paper hold
+    set sch [slurp $repo/blocks/$b/$b.sch]
+    foreach {cap n} [list CM1 $nc1 CM2 $nc2] {
+        set m [expr {[regexp "name=$cap model=cap_cmim \[^\}\]*\\mm=(\\d+)" $sch -> mm] ? $mm : 0}]
+        hold "blocks/$b/$b.sch $cap" "units (m)" $m $n
+    }
+    if {$hold ne "-"} { hold "blocks/$b/$b.sch" "held node $hold" [regexp "lab=$hold\\M" $sch] 1 }
+}
 if {$bad} { puts "spec-consistency: $bad of $nchk uses disagree with spec/"; exit 1 }
 puts "spec-consistency: $nchk uses of corners, Monte Carlo settings and limits agree with spec/"

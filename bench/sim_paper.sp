@@ -1,0 +1,64 @@
+* refs/000's transient of a floating simulator (Section 3): a sine of pamp at pf across it (copy XA,
+* b held), the current out of b, at pmult times the nominal iref. For the floating L the paper reads
+* 79.5 uA and 89.77 deg at 200 mV, 3 MHz with its bias set for 0.13 mH; for the floating C 87 uA at
+* 100 mV, 3 MHz (the stretch rows hold the brief's figures; flow/sim.tcl gives pamp, pf, pmult).
+* Figures: i_3m       current amplitude (fundamental, ngspice fourier over the last period)
+*          phase_3m   angle of V(a) - V(b) over that of the current, deg (+90 an inductor, -90 a capacitor)
+*          val_3m     the element value from |V/I| at pf (H for L, F for C)
+*          iref_3m    the block's reference current of the run
+* Second values: the checker's DFT over the last nwin periods of the written samples (flow/sim.tcl);
+* iref_3m the supply current of the reference source read back from the op.
+* dut: {DUT}
+* ibias: the hand sizing's reference current, given by flow/bench.tcl
+.param nramp=2 nlead=8 nwin=4 ppp=200
+.include corner.inc
+.csparam ibias={ibias}
+.csparam pamp={pamp}
+.csparam pf={pf}
+.csparam pmult={pmult}
+.csparam zp={zp}
+.csparam nramp={nramp}
+.csparam nlead={nlead}
+.csparam nwin={nwin}
+.csparam ppp={ppp}
+Vc cm 0 {vsup/2}
+*@include sim_dut.inc
+.control
+set num_threads=1
+set nfreqs=10
+let ir = pmult*ibias
+set ir = "$&ir"
+alter Ir1 dc = $ir
+op
+set f = "$&pf"
+set a = "$&pamp"
+let tper = 1/pf
+let tstop = (nlead + nwin)*tper
+let tstep = tper/ppp
+set tstop = "$&tstop"
+set tstep = "$&tstep"
+let tr = nramp*tper
+set tr = "$&tr"
+set nw = "$&nwin"
+alter @vsa[sin] = [ 0 $a $f ]
+alter vtr dc = $tr
+tran $tstep $tstop 0 $tstep
+let va = v(a1) - v(b1)
+let ib = i(v2a)
+fourier $f ib va
+let iamp = fourier11[1][1]
+let vamp = fourier12[1][1]
+let ph = fourier12[2][1] - fourier11[2][1]
+let ph = ph - 360*floor((ph + 180)/360)
+let w = 2*pi*pf
+let zm = vamp/iamp
+let val = (zp gt 0)*zm/w + (zp lt 0)/(w*zm)
+echo "i_3m $&iamp" > meas.txt
+echo "phase_3m $&ph" >> meas.txt
+echo "val_3m $&val" >> meas.txt
+echo "iref_3m $ir" >> meas.txt
+set wr_singlescale
+set wr_vecnames
+wrdata xc_paper.dat va ib
+.endc
+.end

@@ -1,0 +1,18 @@
+* (bench/sim_ref.inc, inlined by flow/bench.tcl) The ideal element's parts, measured at the corner:
+* reference cell (G at f0 and its input capacitance), a second one for its output capacitance,
+* both at the first cell's bias (set in .control), and one unit of the drawn MIM
+Vdd3 vdd3 0 {vsup}
+Ir3 vdd3 iref3 {ibias}
+Ir4 vdd3 iref4 {ibias}
+Vrp rp cm 0 ac 1
+Vrn rn cm 0
+Vro ro cm 0
+Vrq rq cm 0
+XR1 vdd3 0 rp rn ro rq iref3 gm
+Vso so cm 0 ac 1
+XR2 vdd3 0 cm cm so sq iref4 gm
+Vsq sq cm 0
+Vcu cu 0 {vsup/2} ac 1
+XCU cu 0 cap_cmim w=22e-6 l=22e-6 m=1
+*@nodeset XR1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+*@nodeset XR2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0

@@ -1,0 +1,84 @@
+* Floating immittance simulator at the swing the first milestone puts across it in its rival
+* (docs/milestone1.md: the first cell's input at f0 for 50 mV into the filter, flow/sim.tcl takes it
+* from run/m1_*/swing). One template for all five. Copy XA (b held) gets a sine of vsw peak at f0 on a,
+* copy XB (the same, independent) one of xc_small, both switched on over nramp periods; the current
+* out of b of each.
+* Figures: thd_sw_pct   THD of XA's current out of b, harmonics 2..9 (ngspice fourier, last period,
+*                       its drift over the period taken out by a straight line)
+*          zerr_sw_db   20 log10 of |Z_tr| at vsw over |Z_tr| at xc_small (fourier fundamentals)
+*          vsw          the swing used (V peak)
+* Second values (flow/sim.tcl): the checker's DFT over the last nwin periods, the drift taken out by
+* a quadratic through the period means; vsw from the milestone's file again.
+* dut: {DUT}
+* ibias: the hand sizing's reference current, given by flow/bench.tcl; vsw f0 by flow/sim.tcl
+.param xc_small=2m nramp=2 nlead=8 nwin=4 ppp=200
+.include corner.inc
+.csparam f0={f0}
+.csparam vsw={vsw}
+.csparam xc_small={xc_small}
+.csparam nramp={nramp}
+.csparam nlead={nlead}
+.csparam nwin={nwin}
+.csparam ppp={ppp}
+Vc cm 0 {vsup/2}
+*@include sim_dut.inc
+Vdd2 vdd2 0 {vsup}
+Ir2 vdd2 iref2 {ibias}
+Vss ss 0 sin(0 0 1)
+Bs a2 a2x V={v(ss)*(time < v(tra) ? 0.5 - 0.5*cos(pi*time/v(tra)) : 1)}
+V1s a2x cm 0
+V2s b2 cm 0
+XB vdd2 0 a2 b2 cm iref2 {DUT}
+Xhb {HOLDB} cm dchold
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 y=0 xc=0 c=0 x1=0 x2=0 skip=xcd
+.control
+set num_threads=1
+set nfreqs=10
+set f = "$&f0"
+set asw = "$&vsw"
+set asm = "$&xc_small"
+let tper = 1/f0
+let tstop = (nlead + nwin)*tper
+let tstep = tper/ppp
+set tstop = "$&tstop"
+set tstep = "$&tstep"
+let tr = nramp*tper
+set tr = "$&tr"
+set nw = "$&nwin"
+alter @vsa[sin] = [ 0 $asw $f ]
+alter vtr dc = $tr
+alter @vss[sin] = [ 0 $asm $f ]
+tran $tstep $tstop 0 $tstep
+let va = v(a1) - v(b1)
+let ib = i(v2a)
+let vs = v(a2) - v(b2)
+let is = i(v2s)
+* the drift of the last period taken out by a straight-line fit (means over the period): the
+* integrating nodes charge with the rectified current, which the rival's loop would hold
+let t1 = tstop - tper
+set t1 = "$&t1"
+let tib = time*ib
+let tis = time*is
+let tt = time*time
+meas tran mt avg time from=$t1 to=$tstop
+meas tran mtt avg tt from=$t1 to=$tstop
+meas tran mib avg ib from=$t1 to=$tstop
+meas tran mis avg is from=$t1 to=$tstop
+meas tran mtib avg tib from=$t1 to=$tstop
+meas tran mtis avg tis from=$t1 to=$tstop
+let vt = mtt - mt*mt
+let ibd = ib - mib - (mtib - mt*mib)/vt*(time - mt)
+let isd = is - mis - (mtis - mt*mis)/vt*(time - mt)
+fourier $f ibd va isd vs
+let thd = thd11
+let zsw = fourier12[1][1]/fourier11[1][1]
+let zss = fourier14[1][1]/fourier13[1][1]
+let zerr = 20*log10(zsw/zss)
+echo "thd_sw_pct $&thd" > meas.txt
+echo "zerr_sw_db $&zerr" >> meas.txt
+echo "vsw $asw" >> meas.txt
+set wr_singlescale
+set wr_vecnames
+wrdata xc_sw.dat ib va is vs
+.endc
+.end

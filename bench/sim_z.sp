@@ -1,0 +1,200 @@
+* Floating immittance simulator: impedance against its ideal element, one template for all five.
+* Copy XA has terminal b held at the common mode and a driven (grounded drive): Y11 = I into a,
+* Y21 = -(I out of b). Copy XF has both terminals floating, driven +-1/2 about the common mode.
+*   Z_tr  = V(a)/I(out of b), terminal b held: the floating element itself (refs/000 eq. 4, the series
+*           arm of the cell's pi model; the terminals' shunts to ground, eqs. 13-19 y_A y_B, left out)
+*   Z_gnd = V(a)/I(into a), b held;  Z_flt = (V(a)-V(b))/I(into a), both floating
+* The ideal element, refs/000 eqs. 5-9: Z = (j w)^zp (C_n1 C_n2)^sign(zp) G^gexp, with G the cell's
+* transconductance at f0 and C_n the total capacitance on each integrating node: nc units of the
+* drawn cap_cmim plus one cell input and one cell output (the paper's C1 + C_P1 + C_+2). G, the
+* ports and the unit cap are measured here at the corner: a reference cell XR1 (inputs driven,
+* outputs held) and XR2 (outp driven) biased at the current the block's mirror gives its first
+* cell, and a reference unit XCU.
+* Figures: zdev_db      worst |20 log10 |Z_tr/Z_id|| on ac dec 10 from f0/sqrt10 to f0 sqrt10 (11 points)
+*          zdev_flt_db, zdev_gnd_db  the same for Z_flt and Z_gnd (printed: they include the shunts)
+*          f1db_lo, f1db_hi  the band about f0 where |Z_tr| stays within 1 dB (dense sweep)
+*          zmag_f0, ph_err_f0  |Z_tr| at f0, its phase minus zp 90 deg
+*          val_f0       the element value at f0 from |Z_tr| (Ohm, H, F, Ohm s2, F s)
+*          flt_db 20 log10 |I out of b / I into a| at f0;
+*          csh_a        capacitance from a to ground, Im(Y11 + Y21)/w at f0;  idd (the block)
+* Second values (flow/sim.tcl writes xcheck.txt): a .tran with a small sine at each of the 11 decade
+* frequencies (switched on over xc_nramp periods, sim_dut.inc), fundamentals by the checker's DFT, for
+* every figure of the decade and of f0; the 1 dB
+* band by log interpolation of the 1 dB crossing on the dense sweep; idd as the .tran's mean.
+* dut: {DUT}
+* ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
+* flow/sim.tcl (dotran 0: no .tran, for an element that runs away: blocks/sims.tsv second = rev)
+.param xc_amp=2m xc_nramp=2 xc_nlead=4 xc_nwin=3 xc_ppp=64 npd=50
+.include corner.inc
+.csparam f0={f0}
+.csparam zp={zp}
+.csparam gexp={gexp}
+.csparam nc1={nc1}
+.csparam nc2={nc2}
+.csparam xc_amp={xc_amp}
+.csparam xc_nramp={xc_nramp}
+.csparam xc_nlead={xc_nlead}
+.csparam xc_nwin={xc_nwin}
+.csparam xc_ppp={xc_ppp}
+.csparam npd={npd}
+.csparam dotran={dotran}
+Vdd vdd 0 {vsup}
+Ir2 vdd iref2 {ibias}
+Vc cm 0 {vsup/2}
+* grounded drive: copy XA
+*@include sim_dut.inc
+* floating drive: +-1/2 about the common mode
+Vsf sf 0 sin(0 0 1)
+Bf a2 a2x V={v(sf)*(time < v(tra) ? 0.5 - 0.5*cos(pi*time/v(tra)) : 1)}
+V1f a2x cm 0 ac 0.5
+Bfn b2 b2x V={-v(sf)*(time < v(tra) ? 0.5 - 0.5*cos(pi*time/v(tra)) : 1)}
+V2f b2x cm 0 ac 0.5 180
+XF vdd 0 a2 b2 cm iref2 {DUT}
+* its DC hold as copy XA's (sim_dut.inc)
+Xhf {HOLDF} cm dchold
+*@include sim_ref.inc
+* a Newton start near the cells' diode nodes (flow/bench.tcl: every cell of the block)
+*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 y=0 xc=0 c=0 x1=0 x2=0 skip=xcd
+.control
+set num_threads=1
+* the first cell's bias current from the block's mirror (MP1 feeds the first cell)
+op
+let icell = abs(@n.xa.xmp1.nsg13_lv_pmos[ids])
+let idd = -i(vdd1)
+echo "idd $&idd" > meas.txt
+* the same op's supply of copy XF (its own Vdd): idd's second value where the .tran cannot serve
+let iddf = -i(vdd)
+echo "$&iddf" > idd_xf.txt
+echo "# icell $&icell" >> meas.txt
+set icell = "$&icell"
+*@include sim_ideal.inc
+echo "# G $&g cin $&cin cout $&cout cunit $&cu Cn1 $&cn1 Cn2 $&cn2" >> meas.txt
+echo "# val_id $vid" >> meas.txt
+* ---- dense sweep: usable range, plots
+let fa = 10k
+let fb = 100meg
+set fa = "$&fa"
+set fb = "$&fb"
+set npd = "$&npd"
+ac dec $npd $fa $fb
+let w = 2*pi*real(frequency)
+let ztr = 1/i(v2a)
+let zgn = 1/(-i(v1a))
+let zfl = 1/(-i(v1f))
+let zid = $kid * exp(zp*ln(w))
+let dtr = db(ztr) - db(zid)
+let dgn = db(zgn) - db(zid)
+let dfl = db(zfl) - db(zid)
+let ptr = 180/pi*cph(ztr)
+set wr_singlescale
+set wr_vecnames
+wrdata z_dense.dat mag(ztr) ptr mag(zid) mag(zgn) mag(zfl) dtr dgn dfl
+* contiguous band within 1 dB about f0: walk out from f0
+let nf = length(frequency)
+let k0 = 0
+while real(frequency[k0]) < f0
+  let k0 = k0 + 1
+end
+let k = k0
+while k > 0 & abs(dtr[k]) <= 1
+  let k = k - 1
+end
+let flo1 = real(frequency[k])
+let k = k0
+while k < nf - 1 & abs(dtr[k]) <= 1
+  let k = k + 1
+end
+let fhi1 = real(frequency[k])
+echo "f1db_lo $&flo1" >> meas.txt
+echo "f1db_hi $&fhi1" >> meas.txt
+* ---- the decade about f0, 11 points
+let fl = f0/sqrt(10)
+let fh = f0*sqrt(10)
+set fl = "$&fl"
+set fh = "$&fh"
+ac dec 10 $fl $fh
+let w = 2*pi*real(frequency)
+let ztr = 1/i(v2a)
+let zgn = 1/(-i(v1a))
+let zfl = 1/(-i(v1f))
+let zid = $kid * exp(zp*ln(w))
+let adtr = abs(db(ztr) - db(zid))
+let adgn = abs(db(zgn) - db(zid))
+let adfl = abs(db(zfl) - db(zid))
+let zd = vecmax(adtr)
+let zdg = vecmax(adgn)
+let zdf = vecmax(adfl)
+echo "zdev_db $&zd" >> meas.txt
+echo "zdev_gnd_db $&zdg" >> meas.txt
+echo "zdev_flt_db $&zdf" >> meas.txt
+wrdata z_decade.dat mag(ztr) mag(zid) mag(zfl)
+* f0: the sixth point of the decade
+let zm = mag(ztr[5])
+let pe = 180/pi*cph(ztr[5]) - 90*zp
+let pe = pe - 360*floor((pe + 180)/360)
+let vf = exp($svs*(ln(zm) - zp*ln(w[5])))
+let ia = -i(v1a)
+let ib = i(v2a)
+let fdb = db(ib[5]) - db(ia[5])
+let ysh = -i(v1a) - i(v2a)
+let csh = imag(ysh[5])/w[5]
+echo "zmag_f0 $&zm" >> meas.txt
+echo "ph_err_f0 $&pe" >> meas.txt
+echo "val_f0 $&vf" >> meas.txt
+echo "flt_db $&fdb" >> meas.txt
+echo "csh_a $&csh" >> meas.txt
+* ---- second values. The drive reversed (b driven, a held) over the same decade: Z_tr again as
+* V(b)/I out of a, for an element whose .tran runs away (blocks/sims.tsv second = rev)
+alter V1a ac = 0
+alter V2a ac = 1
+alter V1f ac = 0.5
+alter @v1f[acphase] = 180
+alter @v2f[acphase] = 0
+ac dec 10 $fl $fh
+let zr = 1/i(v1a)
+let zgr = 1/(-i(v2a))
+let zfr = 1/(-i(v2f))
+let ir = -i(v2a)
+let io = i(v1a)
+wrdata z_rev.dat real(zr) imag(zr) mag(zgr) mag(zfr) real(ir) imag(ir) real(io) imag(io)
+alter V1a ac = 1
+alter V2a ac = 0
+* a small sine at each decade frequency through a .tran; flow/sim.tcl takes the
+* fundamentals by the checker's DFT and writes xcheck.txt (Z_tr, Z_flt, Z_gnd, the supply's mean)
+echo "kid $kid zp $&zp f0 $f" > ideal.txt
+set amp = "$&xc_amp"
+let ah = xc_amp/2
+let am = -xc_amp/2
+set ah = "$&ah"
+set am = "$&am"
+set nlead = "$&xc_nlead"
+set nwin = "$&xc_nwin"
+set ppp = "$&xc_ppp"
+if dotran
+foreach jj 0 1 2 3 4 5 6 7 8 9 10
+  let fj = $fl*10^($jj/10)
+  let tper = 1/fj
+  let tstop = ($nlead + $nwin)*tper
+  let tstep = tper/$ppp
+  set fj = "$&fj"
+  set tstop = "$&tstop"
+  set tstep = "$&tstep"
+  let tr = xc_nramp*tper
+  set tr = "$&tr"
+  alter vtr dc = $tr
+  alter @vsa[sin] = [ 0 $amp $fj ]
+  alter @vsf[sin] = [ 0 $ah $fj ]
+  tran $tstep $tstop 0 $tstep
+  let va = v(a1) - v(b1)
+  let ib = i(v2a)
+  let ia = -i(v1a)
+  let vd = v(a2) - v(b2)
+  let iaf = -i(v1f)
+  let idd_t = -i(vdd1)
+  wrdata xc_t$jj va ib ia vd iaf idd_t
+  echo "$jj $fj" >> xc_freqs.txt
+  destroy all
+end
+end
+.endc
+.end
