@@ -61,7 +61,7 @@ help:
 	@echo "                cell again at $(QBIAS) of its bias); make milestone-doc: docs/milestone1.md"
 	@echo "make check      hold every measured figure against spec/spec.tsv, print the unmet list"
 	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv)"
-	@echo "make datasheet  docs/ from the results (needs gnuplot)"
+	@echo "make datasheet  docs/ from the results (needs gnuplot): the datasheets and docs/simulators.md"
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table"
 	@echo "make runtests   DRC verdict cases and the datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
@@ -235,6 +235,7 @@ test: kit
 datasheet:
 	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 	$(TCL) flow/datasheet.tcl
+	$(TCL) flow/simdoc.tcl
 
 clean:
 	rm -rf run

@@ -2,11 +2,17 @@
 * V1a (ac) in series with Ba, b held at the common mode by V2a; own supply Vdd1
 * and reference Ir1. DC hold (bench only, as integ_ac's 1 GH inductor): an element whose integrators
 * are in cascade with no loop (the FDNC) has no operating point of its own with its terminals held;
-* dchold pulls its node {HOLDA} to the common mode with 1 mS through a 0.16 Hz low-pass (nothing at
+* dchold pulls its nodes {HOLDA1}, {HOLDA2} to the common mode with 1 mS through a 0.16 Hz low-pass (nothing at
 * the frequencies measured; a .tran of microseconds keeps the op's hold current). An inductor did not
 * do: ngspice stalls at the first time step with one on a node inside a subcircuit.
+* Newton needs more than ngspice's 100 op iterations for a deck of three or four blocks of up to five
+* cells (each block alone converges; together they did not at some corners): 300, still plain Newton
+.options itl1=300
 Vdd1 vdd1 0 {vsup}
-Ir1 vdd1 iref1 {ibias}
+* bm: the reference current as a multiple of the nominal (bench/sim_tune.sp's sweep, by alterparam), and
+* nsd the shift of the cells' diode nodes with it (weak inversion: n UT ln(bm)) for the Newton start
+.param bm=1 nsd=0
+Ir1 vdd1 iref1 {ibias*bm}
 * .tran drive: the sine of Vsa (zero amplitude until a deck sets it) switched on smoothly over the
 * time Vtr gives (a raised cosine): a sine switched on at once leaves an integrator with a DC offset
 * and a double integrator with a ramp (the FDNC), and the tran's op sees the source's value at t = 0.
@@ -24,5 +30,6 @@ Rlp l1 l2 1
 Clp l2 0 1
 Gh n ref l2 0 1m
 .ends
-Xha {HOLDA} cm dchold
-*@nodeset XA ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 y=0 xc=0 c=0 x1=0 x2=0 skip=xcd
+Xha1 {HOLDA1} cm dchold
+Xha2 {HOLDA2} cm dchold
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 {START} skip=xcd

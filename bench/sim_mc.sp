@@ -1,8 +1,10 @@
 * Mismatch Monte Carlo of a floating simulator's element value at f0: runs mc_runs, fixed seeds
 * seed_first .. seed_first+mc_runs-1 (spec/mc.tsv through flow/sim.tcl). One template for all five.
-* Per run: the value from |Z_tr| at f0 (copy XA, b held); second value from the reactive part of
-* Z_tr (the resistive part for R), value = |Im Z| w^-zp (Re Z for R), inverted for zp < 0: the two
-* differ by the cosine of the element's phase error (a few %), not by a factor 2 or a sign.
+* Per run: the value from |Z_tr| at f0 (copy XA, b held: V(a)/I out of b); second value from the
+* drive reversed (b driven, a held: V(b)/I out of a), the same element read the other way: the two
+* differ by the run's mismatch between the halves, not by a factor 2 or a sign. The block's
+* supply current per run (column idd, plotted in docs/simulators.md): a run whose op went wrong shows
+* there (flow/common.tcl: a run may reach its op by gmin stepping).
 * mismatch
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp f0 by flow/sim.tcl
@@ -16,21 +18,31 @@ Vc cm 0 {vsup/2}
 .control
 set num_threads=1
 set f = "$&f0"
-echo "# seed val val2" > mc_runs.dat
+echo "# seed val val2 idd" > mc_runs.dat
 let k = 1
 while k <= mc_runs
   let seed = seed_first + k - 1
   setseed $&seed
   reset
+  op
+  let idd = -i(vdd1)
+  set idd = "$&idd"
   ac lin 1 $f $f
   let w = 2*pi*f0
-  let z = 1/i(v2a)
-  let zm = mag(z)
-  let zr = (zp eq 0)*abs(real(z)) + (zp ne 0)*abs(imag(z))
+  let zm = 1/mag(i(v2a))
   let sv = 1 - 2*(zp lt 0)
+  set svs = "$&sv"
   let v1 = exp(sv*(ln(zm) - zp*ln(w)))
-  let v2 = exp(sv*(ln(zr) - zp*ln(w)))
-  echo "$&seed $&v1 $&v2" >> mc_runs.dat
+  set v1 = "$&v1"
+  alter V1a ac = 0
+  alter V2a ac = 1
+  ac lin 1 $f $f
+  let zr = 1/mag(i(v1a))
+  let v2 = exp($svs*(ln(zr) - zp*ln(2*pi*f0)))
+  set v2 = "$&v2"
+  alter V1a ac = 1
+  alter V2a ac = 0
+  echo "$&seed $v1 $v2 $idd" >> mc_runs.dat
   echo "mc $&k/$&mc_runs"
   destroy all
   let k = k + 1

@@ -5,12 +5,12 @@
 * (b for XA, a for XB), peak-to-peak over an early and a late window of the same length.
 * Figures: osc      1 when XA's late ring is larger than its early one (growth; a decaying ring below
 *                   the floor ith counts as none), else 0
-*          ring_db  20 log10 of late over early ring (XA)
+*          ring_db  20 log10 of late over early ring (XA), each at least the floor ith
 * Second values: osc from copy XB (kicked on b, read at a); ring_db from the waveform by flow/sim.tcl
 * (the same windows of the written samples, a straight line fitted by least squares).
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl
-.param kick=10m tkick=20n t1=2u t2=12u twin=2u tstep=2n ith=10p
+.param kick=10m tkick=20n t1=2u t2=12u twin=2u tstep=2n ith=10p ilc=1u
 .include corner.inc
 .csparam kick={kick}
 .csparam tkick={tkick}
@@ -19,6 +19,7 @@
 .csparam twin={twin}
 .csparam tstep={tstep}
 .csparam ith={ith}
+.csparam ilc={ilc}
 Vc cm 0 {vsup/2}
 *@include sim_dut.inc
 Vdd2 vdd2 0 {vsup}
@@ -26,8 +27,9 @@ Ir2 vdd2 iref2 {ibias}
 V1b a2 cm 0
 V2b b2 cm 0 pulse(0 {kick} 100n 1n 1n {tkick} 1)
 XB vdd2 0 a2 b2 cm iref2 {DUT}
-Xhb {HOLDB} cm dchold
-*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 y=0 xc=0 c=0 x1=0 x2=0 skip=xcd
+Xhb1 {HOLDB1} cm dchold
+Xhb2 {HOLDB2} cm dchold
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 {START} skip=xcd
 .control
 set num_threads=1
 let tend = t2 + twin
@@ -68,15 +70,20 @@ foreach w 1 2
   let ra$w = sqrt(abs(va - ca*ca/vt))
   let rb$w = sqrt(abs(vb - cb*cb/vt))
 end
-let osca = (ra2 gt ra1)*(ra2 gt ith)
-let oscb = (rb2 gt rb1)*(rb2 gt ith)
-let rdb = 20*log10(ra2/ra1)
+* growing, or a limit cycle already at full size: a stable element's ring from this kick starts
+* below G kick = 0.4 uA and only decays
+let osca = ((ra2 gt ra1)*(ra2 gt ith) + (ra2 gt ilc)) gt 0
+let oscb = ((rb2 gt rb1)*(rb2 gt ith) + (rb2 gt ilc)) gt 0
+* (a window below the floor reads as the floor: a ratio of two numerical noises means nothing)
+let fa2 = (ra2 + ith + abs(ra2 - ith))/2
+let fa1 = (ra1 + ith + abs(ra1 - ith))/2
+let rdb = 20*log10(fa2/fa1)
 echo "osc $&osca" > meas.txt
 echo "ring_db $&rdb" >> meas.txt
 echo "osc $&oscb" > xcheck.txt
 set wr_singlescale
 set wr_vecnames
 wrdata ring.dat ia ib
-echo "$&t1 $&t2 $&twin" > windows.txt
+echo "$&t1 $&t2 $&twin $&ith" > windows.txt
 .endc
 .end

@@ -14,5 +14,5 @@ XR2 vdd3 0 cm cm so sq iref4 gm
 Vsq sq cm 0
 Vcu cu 0 {vsup/2} ac 1
 XCU cu 0 cap_cmim w=22e-6 l=22e-6 m=1
-*@nodeset XR1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
-*@nodeset XR2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+*@nodeset XR1 ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0
+*@nodeset XR2 ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0

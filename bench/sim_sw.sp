@@ -29,8 +29,9 @@ Bs a2 a2x V={v(ss)*(time < v(tra) ? 0.5 - 0.5*cos(pi*time/v(tra)) : 1)}
 V1s a2x cm 0
 V2s b2 cm 0
 XB vdd2 0 a2 b2 cm iref2 {DUT}
-Xhb {HOLDB} cm dchold
-*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 y=0 xc=0 c=0 x1=0 x2=0 skip=xcd
+Xhb1 {HOLDB1} cm dchold
+Xhb2 {HOLDB2} cm dchold
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 {START} skip=xcd
 .control
 set num_threads=1
 set nfreqs=10
@@ -53,22 +54,24 @@ let va = v(a1) - v(b1)
 let ib = i(v2a)
 let vs = v(a2) - v(b2)
 let is = i(v2s)
-* the drift of the last period taken out by a straight-line fit (means over the period): the
-* integrating nodes charge with the rectified current, which the rival's loop would hold
-let t1 = tstop - tper
+* the drift taken out: the parabola through the means of the last three whole periods (a whole
+* period's mean holds no harmonic); the integrating nodes charge with the rectified current, which
+* the rival's loop would hold (the FDNC's second integrator makes it a parabola)
+let t2 = tstop - tper
+let t1 = t2 - tper
+let t0 = t1 - tper
+set t2 = "$&t2"
 set t1 = "$&t1"
-let tib = time*ib
-let tis = time*is
-let tt = time*time
-meas tran mt avg time from=$t1 to=$tstop
-meas tran mtt avg tt from=$t1 to=$tstop
-meas tran mib avg ib from=$t1 to=$tstop
-meas tran mis avg is from=$t1 to=$tstop
-meas tran mtib avg tib from=$t1 to=$tstop
-meas tran mtis avg tis from=$t1 to=$tstop
-let vt = mtt - mt*mt
-let ibd = ib - mib - (mtib - mt*mib)/vt*(time - mt)
-let isd = is - mis - (mtis - mt*mis)/vt*(time - mt)
+set t0 = "$&t0"
+meas tran mb0 avg ib from=$t0 to=$t1
+meas tran mb1 avg ib from=$t1 to=$t2
+meas tran mb2 avg ib from=$t2 to=$tstop
+meas tran ms0 avg is from=$t0 to=$t1
+meas tran ms1 avg is from=$t1 to=$t2
+meas tran ms2 avg is from=$t2 to=$tstop
+let x = (time - t1 - tper/2)/tper
+let ibd = ib - mb1 - (mb2 - mb0)/2*x - (mb2 - 2*mb1 + mb0)/2*x*x
+let isd = is - ms1 - (ms2 - ms0)/2*x - (ms2 - 2*ms1 + ms0)/2*x*x
 fourier $f ibd va isd vs
 let thd = thd11
 let zsw = fourier12[1][1]/fourier11[1][1]

@@ -3,13 +3,15 @@
 * f0 (copy XA, b held: V(a)/I out of b), and the ideal value from the reference cell at the current
 * the block's mirror then gives its first cell (G, ports, unit cap: sim_ref.inc, sim_ideal.inc).
 * Figures: val_lo, val_hi  the value at the lowest and highest multiple
-*          tune_span     val_lo/val_hi (R 1/G, L 1/G^2, FDNC 1/G^3, FDNR G: the span follows G;
+*          tune_span     val_lo/val_hi (R 1/G, L 1/G^2, FDNC 1/G^3, FDNR D 1/G: the span follows G;
 *                        C = C1 G1 G3/(G2 G4) does not move with a common bias)
 *          tune_rev      steps where the value moves against its ideal's step (ideal steps > 1 %)
 *          tune_dev_pct  the largest |value/ideal - 1| over the multiples, %
 * Second values (flow/sim.tcl writes xcheck.txt): a .tran with a small sine at f0 at every multiple,
 * |Z_tr| by the checker's DFT, the same figures from it (an element that runs away, blocks/sims.tsv
 * second = rev: the .ac with the drive reversed, column valrev of tune.dat).
+* gmin ok: the sweep takes the cells to 3x their bias, far from the .nodeset start (sim_C at 3x found
+* its op, 255 uA and every node within 4 mV of 2.5x's, only by gmin stepping at tt_1v2)
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
 * flow/sim.tcl
@@ -43,12 +45,15 @@ set tr = "$&tr"
 set amp = "$&xc_amp"
 echo "# the figures: flow/sim.tcl from tune.dat" > meas.txt
 echo "# mult iref val ideal G valrev" > tune.dat
+* Each bias from a fresh start (reset) whose diode nodes are shifted by n UT ln(bias).
 foreach m {MULTS}
-* each bias from the deck's own start (.nodeset), not from the last run's end
+  let nsdv = 1.2*0.02585*ln($m)
+  set nsdv = "$&nsdv"
+  alterparam bm = $m
+  alterparam nsd = $nsdv
   reset
   let ir = $m*ibias
   set ir = "$&ir"
-  alter Ir1 dc = $ir
   op
   let icell = abs(@n.xa.xmp1.nsg13_lv_pmos[ids])
   set icell = "$&icell"
@@ -76,7 +81,6 @@ foreach m {MULTS}
     set wr_singlescale
     set wr_vecnames
     wrdata xc_m$m va ib
-    alter @vsa[sin] = [ 0 0 1 ]
   end
   destroy all
 end

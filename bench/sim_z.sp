@@ -51,10 +51,11 @@ Bfn b2 b2x V={-v(sf)*(time < v(tra) ? 0.5 - 0.5*cos(pi*time/v(tra)) : 1)}
 V2f b2x cm 0 ac 0.5 180
 XF vdd 0 a2 b2 cm iref2 {DUT}
 * its DC hold as copy XA's (sim_dut.inc)
-Xhf {HOLDF} cm dchold
+Xhf1 {HOLDF1} cm dchold
+Xhf2 {HOLDF2} cm dchold
 *@include sim_ref.inc
 * a Newton start near the cells' diode nodes (flow/bench.tcl: every cell of the block)
-*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 y=0 xc=0 c=0 x1=0 x2=0 skip=xcd
+*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 {START} skip=xcd
 .control
 set num_threads=1
 * the first cell's bias current from the block's mirror (MP1 feeds the first cell)

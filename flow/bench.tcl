@@ -27,7 +27,7 @@ if {[llength $opts] % 2} { usage "option [lindex $opts end] without a value" }
 foreach {k v} $opts {
     switch -- $k {
         -dut { set dut [file normalize $v] }
-        -sub { if {![regexp {^([A-Z0-9_]+)=([A-Za-z0-9_. ]+)$} $v -> sk sv]} { usage "bad -sub '$v' (NAME=TEXT)" }; lappend subs "{$sk}" $sv }
+        -sub { if {![regexp {^([A-Z0-9_]+)=([A-Za-z0-9_. =-]+)$} $v -> sk sv]} { usage "bad -sub '$v' (NAME=TEXT)" }; lappend subs "{$sk}" $sv }
         -cell { if {![regexp {^[A-Za-z0-9_]+$} $v]} { usage "bad cell name '$v'" }; set dutcell $v }
         -param { lappend params $v }
         -bias { if {![string is double -strict $v] || $v <= 0} { usage "bad -bias '$v' (a positive multiple)" }; set brel $v }
@@ -128,6 +128,8 @@ foreach line [split $deck \n] {
         set skip {}
         foreach sp [lsearch -all -inline -glob $specs skip=*] { lappend skip [string range $sp 5 end] }
         set specs [lsearch -all -inline -not -glob $specs skip=*]
+        # "-": no further nets (a template's per-block slot left empty)
+        set specs [lsearch -all -inline -not -exact $specs -]
         foreach sp $specs {
             lassign [split $sp =] net dv
             # a net the DUT does not have (another cell given with -dut) gets no start
@@ -160,7 +162,9 @@ foreach line [split $deck \n] {
 }
 spit $dir/deck.sp [join $out \n]
 set t0 [clock milliseconds]
-set why [ngspice_run $dir deck.sp meas.txt]
+# a Monte Carlo deck, or one that says "* gmin ok: WHY", may reach an op by completed gmin stepping
+set relax [regexp -line {^\* *(mismatch|gmin ok:)} $deck]
+set why [ngspice_run $dir deck.sp meas.txt $relax]
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
 if {$why ne ""} {
     puts "bench $block/$bench/$cname: FAILED ($dt s): $why; see run/$block/$bench/$cname/ngspice.log"
@@ -168,4 +172,5 @@ if {$why ne ""} {
     exit 1
 }
 cd $dir
-puts "bench $block/$bench/$cname: [llength [dict keys [read_meas meas.txt]]] figures in $dt s"
+set gm [expr {$relax && $::ngspice_gmin ? ", $::ngspice_gmin analyses reached their op by gmin stepping" : ""}]
+puts "bench $block/$bench/$cname: [llength [dict keys [read_meas meas.txt]]] figures in $dt s$gm"

@@ -98,12 +98,19 @@ proc subckt_mos {netlist cell} {
 # deck converges by plain Newton: gmin or source stepping (even when it ends well), a singular
 # matrix, a timestep too small or an iteration limit all mean a sick circuit, and ngspice then
 # goes on with a bogus operating point and exits 0. OUT: a file the deck must write.
-proc ngspice_run {dir deck {out ""}} {
+# A deck that runs its circuit away from its Newton start (RELAX 1: a Monte Carlo draw, a bias sweep
+# to 3x) may reach an op by gmin stepping that completes: the homotopy still ends on a true solution.
+# It fails when the stepping fails. The count is left in ::ngspice_gmin for the caller to print.
+proc ngspice_run {dir deck {out ""} {mc 0}} {
     set here [pwd]
     cd $dir
     set rc [catch {exec ngspice -b $deck > ngspice.log 2>@1} msg]
     cd $here
     set log [slurp $dir/ngspice.log]
+    set ::ngspice_gmin [regexp -all {Dynamic gmin stepping completed} $log]
+    if {$mc && ![regexp -nocase {gmin stepping failed} $log]} {
+        regsub -all -line {^.*(Starting dynamic gmin stepping|Dynamic gmin stepping completed).*$} $log "" log
+    }
     set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|iteration limit|no convergence|convergence (problem|failed)|op failed|solution failed|failed to converge|trouble with node}
     set why ""
     if {$rc} { set why "ngspice exited non-zero" }

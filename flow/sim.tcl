@@ -92,8 +92,8 @@ proc figs_text {d} { set s ""; dict for {k v} $d { append s "$k $v\n" }; return 
 proc second_sim_tune {dir row} {
     set pi [expr {acos(-1)}]; set f0 [f0]; set zp [dict get $row zp]
     set ac {}; set tr {}
-    foreach line [split [slurp $dir/tune.dat] \n] {
-        if {[string index $line 0] eq "#" || [llength $line] < 6} continue
+    foreach line [lsort -real -index 0 [lsearch -all -inline -not -regexp [split [slurp $dir/tune.dat] \n] {^#|^\s*$}]] {
+        if {[llength $line] < 6} continue
         lassign $line m ir v id g vr
         lappend ac [list $m $v $id]
         if {[dict get $row second] eq "rev"} { lappend tr [list $m $vr $id]; continue }
@@ -105,12 +105,12 @@ proc second_sim_tune {dir row} {
     spit $dir/xcheck.txt [figs_text [tune_figs $tr]]
 }
 # sim_osc: ring_db again: in each window the rms left after a straight line fitted by least squares
-# (time-weighted, as ngspice's avg), from the written samples
+# (time-weighted, as ngspice's avg), from the written samples, at least the floor
 proc second_sim_osc {dir row} {
-    lassign [slurp $dir/windows.txt] t1 t2 tw
+    lassign [slurp $dir/windows.txt] t1 t2 tw ith
     set w [read_wave $dir/ring.dat]
     set t [wave_col $w time $dir/ring.dat]; set y [wave_col $w ia $dir/ring.dat]
-    foreach k {1 2} ts [list $t1 $t2] { set r($k) [ring_rms $t $y $ts [expr {$ts + $tw}]] }
+    foreach k {1 2} ts [list $t1 $t2] { set r($k) [expr {max($ith, [ring_rms $t $y $ts [expr {$ts + $tw}]])}] }
     set h [open $dir/xcheck.txt a]; puts $h "ring_db [expr {20*log10($r(2)/$r(1))}]"; close $h
 }
 proc ring_rms {t y ta tb} {
@@ -260,7 +260,7 @@ set cmd [lindex $argv 0]
 switch -- $cmd {
     list { puts [dict keys [sims]]; exit 0 }
     paper { puts [dict keys [dict filter [sims] script {k r} {expr {[dict get $r paper] ne "-"}}]]; exit 0 }
-    large { puts [dict keys [dict filter [sims] script {k r} {expr {[dict get $r second] eq "tran"}}]]; exit 0 }
+    large { puts [dict keys [dict filter [sims] script {k r} {expr {[dict get $r large] eq "yes"}}]]; exit 0 }
     f0 { puts [f0]; exit 0 }
     run {}
     default { puts "usage: tclsh flow/sim.tcl list | run BLOCK BENCH CORNER"; exit 2 }
@@ -273,12 +273,19 @@ set params [list -param f0=[f0]]
 foreach k {zp nc1 nc2} { lappend params -param $k=[dict get $row $k] }
 lappend params -param gexp=[dict get $row ge] -param dotran=[expr {[dict get $row second] eq "tran"}]
 # the DC hold of an element with no operating point of its own (bench copies XA, XF)
-set hold [dict get $row hold]
-foreach {k x} {HOLDA xa HOLDF xf HOLDB xb} { lappend params -sub $k=[expr {$hold eq "-" ? "nohold_$x" : "$x.$hold"}] }
+# (two slots a copy: nodes of blocks/sims.tsv's hold, the rest on dangling nodes)
+set hold [expr {[dict get $row hold] eq "-" ? {} : [split [dict get $row hold] ,]}]
+if {[llength $hold] > 2} { puts "sim: $block holds more than two nodes (blocks/sims.tsv)"; exit 2 }
+foreach {k x} {HOLDA xa HOLDF xf HOLDB xb} {
+    foreach i {1 2} {
+        set n [lindex $hold $i-1]
+        lappend params -sub $k$i=[expr {$n eq "" ? "nohold_$x$i" : "$x.$n"}]
+    }
+}
 switch -- $bench {
     sim_tune { lappend params -sub MULTS=$TUNE_MULTS }
     sim_sw {
-        if {[dict get $row second] eq "rev"} { puts "sim: $block runs away with its terminals held: no large-signal bench (blocks/sims.tsv)"; exit 2 }
+        if {[dict get $row large] ne "yes"} { puts "sim: $block has no steady state at large signal with its terminals held: no bench sim_sw (blocks/sims.tsv)"; exit 2 }
         if {[catch {swing $row} v]} { puts "sim $block/$bench/$cname: $v"; exit 1 }
         lappend params -param vsw=$v
     }
@@ -292,6 +299,7 @@ switch -- $bench {
         if {$cname ne [dict get $mc corner]} { puts "sim: the Monte Carlo runs at [dict get $mc corner] (spec/mc.tsv)"; exit 2 }
     }
 }
+lappend params -sub START=[dict get $row start]
 set rc [catch {exec tclsh $::root/flow/bench.tcl $block $bench $cname -cell $block {*}$params {*}[lrange $argv 4 end] 2>@1} msg]
 puts $msg
 if {$rc} { exit 1 }

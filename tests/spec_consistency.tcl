@@ -137,7 +137,7 @@ foreach l [split [slurp $repo/blocks/sims.tsv] \n] {
         set m [expr {[regexp "name=$cap model=cap_cmim \[^\}\]*\\mm=(\\d+)" $sch -> mm] ? $mm : 0}]
         hold "blocks/$b/$b.sch $cap" "units (m)" $m $n
     }
-    if {$hold ne "-"} { hold "blocks/$b/$b.sch" "held node $hold" [regexp "lab=$hold\\M" $sch] 1 }
+    if {$hold ne "-"} { foreach n [split $hold ,] { hold "blocks/$b/$b.sch" "held node $n" [regexp "lab=$n\\M" $sch] 1 } }
 }
 if {$bad} { puts "spec-consistency: $bad of $nchk uses disagree with spec/"; exit 1 }
 puts "spec-consistency: $nchk uses of corners, Monte Carlo settings and limits agree with spec/"
