@@ -12,6 +12,17 @@ DR, figure of merit, stability, sensitivities, the corner spread with the bias t
 back, and the Monte Carlo spread; ngspice runs the same models (`bench/m1_macro.sp`) for the
 second values. The binding rows are frozen in `tests/cases/frozen/` (`tests/frozen_table.tcl`).
 
+**The five floating immittance simulators (docs/simulators.md)** of refs/000 Figures 3-7 are built
+in transistors with the cell: `blocks/sim_R`, `sim_L`, `sim_C`, `sim_FDNC`, `sim_FDNR` (xschem, one
+reference-current pin mirrored inside to every cell; their ideal elements and bench settings in
+`blocks/sims.tsv`). One deck per bench kind serves all five (`bench/sim_*.sp` through
+`flow/sim.tcl`): impedance against the ideal over four decades, floating and grounded, the kicked
+ring with both terminals held, bias tuning, the first milestone's swing, refs/000's transient and a
+Monte Carlo of each element value. R and L track their ideal within 1 dB over the decade about f0 at
+every corner; C (the gyrator's own resonance), the FDNC (excess phase at the decade's top) and the
+FDNR (it oscillates with its terminals held) do not, and stand on the unmet list with the measured
+figure and the cause (each block's README).
+
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
 balanced class-AB transconductor: two of the brief's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
@@ -33,9 +44,11 @@ just past its limit (`tests/gates.tcl`).
                 # candidates at tt_1v2 and the milestone's analysis; .ci/run calls it
 
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
-one thread. `make help` lists the other targets (`mc`, `sim`, `signoff`, `pex`, `faults`,
+one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `signoff`, `pex`, `faults`,
 `candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores `make -j8`
-takes about 20 minutes, most of it the chosen candidate's 400-period settling runs. Corners, Monte Carlo settings and
+takes about 20 minutes, most of it the chosen candidate's 400-period settling runs; the five
+simulators' benches at six corners and their Monte Carlo add about 9 minutes (measured with `make -j8
+sims mc`). Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
 
@@ -77,10 +90,13 @@ A machine without the kit prints `nokit` and fails.
     cells/gm/           gm.sch, gm.sym, README (what was added to the core and why, the
                         candidates' table); candidates/ (the candidates as SPICE, their list)
     blocks/integ/       integ.sch, integ.sym, integ_layout.tcl (Magic), README
+    blocks/sim_*/       the five floating simulators: .sch, .sym, README; blocks/sims.tsv their
+                        ideal elements and bench settings
     bench/              ngspice decks with their control scripts, one per bench kind
                         (m1_macro.sp: the template the milestone fills with a filter model)
     flow/               tclsh: netlist, bench, hand, milestone (+ milestone_doc, mna: the nodal
-                        solver), mc, dr (dynamic range), cand (candidates),
+                        solver), mc, dr (dynamic range), cand (candidates), sim (the simulators'
+                        benches and second values) and simdoc (docs/simulators.md),
                         layout, drc, lvs, lvs_netgen, extract, pinorder, fault, check, xcheck,
                         dft (the one DFT), datasheet, spectab/specq (spec/ readers);
                         ringcheck.py, conncheck.py (KLayout Python)

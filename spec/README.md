@@ -76,6 +76,17 @@ the Monte Carlo settings: corner, runs (full and CI), first seed, and the yield 
 `flow/specq.tcl` prints them for the Makefile; `tests/spec_consistency.tcl` holds every other
 place that names a corner, a Monte Carlo setting or a limit against them.
 
+## The floating simulators (issue 8)
+
+Rows `sim_<X>_*` hold the five simulators of blocks/sim_* (bench/sim_*.sp through flow/sim.tcl):
+the brief's proof row `sim_<X>_zdev` (binding, tt_1v2) and its every-corner copy `_zdev_c` (issue),
+the first milestone's `_thd_sw`, `_zerr_sw`, `_osc`, the bias tuning's `_tune_rev` (issue, gating),
+the rest printed. `zdev_db` is of Z_tr = V(a)/I out of b with b held, the floating element (refs/000
+eq. 4); the terminal impedances with their shunts are printed beside it (`_zdev_flt`, `_zdev_gnd`).
+Their ideal element, cap units, DC hold and large-signal bench are `blocks/sims.tsv` (held against the
+schematics by tests/spec_consistency.tcl); the Monte Carlo window of each is `<block>_val_f0_tol` in
+mc.tsv (printed, not gated).
+
 ## xcheck.tsv
 
 One row per key a bench writes: the second method that measures it again, and how close the

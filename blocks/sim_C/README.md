@@ -1,0 +1,36 @@
+# sim_C: floating capacitor (refs/000 Figure 4)
+
+`C = G1 G3 C1/(G2 G4)`. Cell C1 reads `a - b` into the cap-less node `y`; C2 integrates `y` on node
+`xc` (CM1: one 22u x 22u unit, 0.73 pF, plus ports: 1.15 pF); C4 returns `xc` to `y` inverted (a
+gyrator); C3 reads `y` and returns G3 V(y) from `a` to `b`. With equal cells C = C_xc. Pins
+`vdd vss a b vcm iref`.
+
+- **Sizing**: rival A's floating C at the milestone's ideal value (C0/Q, one unit).
+- **Added: damping cell CD** (a gm wired as a conductance from `y` to `vcm`, at half the bias, its own
+  mirror copy MP5 at half width). Without it the gyrator on `y` rings up: `y` carries two cell
+  inputs (~0.8 pF), the cells' excess phase undamps the loop (refs/000 eq. 15 with y_C = s C_y, and
+  the first milestone). Half bias is the floor issue 14 measured in the rival. Price: R = g_y/G^2 in
+  series with C, 22-29 deg of phase at f0, and one more cell's supply.
+- **Newton start**: `y` and `xc` get a start at the common mode (blocks/sims.tsv `start`): with the
+  damping cell at another bias than the nominal start assumes, ngspice otherwise fell back on gmin
+  stepping.
+- **Bias**: as sim_R; a common `iref` does not tune C (G1 G3/(G2 G4) stays 1): span 1.33 from 0.4x
+  to 3x, all of it from the y resonance moving with G.
+- **Measured**: C = 1.13-1.45 pF at f0 (ideal 1.15 pF at tt); |Z_tr| 3.9-4.4 dB off over the decade,
+  1 dB band 0.32-2.4 MHz at tt_1v2 and none at four corners (**sim_C_zdev not met**, on
+  spec/unmet.tsv). Cause: L = C_y/G^2 of the gyrator in series with C resonates near 6.9 MHz, inside
+  the decade; by hand, pulling it above 20 MHz would need C_y C_xc below about 0.1 pF^2, with
+  this cell's 0.4 pF inputs on both nodes. Stable at every corner (the damping cell). Supply 89-115 uA. Monte Carlo: sigma 7.4 %,
+  32 of 40 within +/-10 %.
+- **The paper's transient** (100 mV, 3 MHz): 2.5 uA (paper 87 uA, its C about 46 pF) at -60 deg.
+- **Not met**: THD at the milestone's 135 mV, 3.5-7.2 % (sim_C_thd_sw).
+
+## Benches and where the numbers are
+
+One deck per bench kind serves all five simulators (`bench/sim_*.sp`, run through `flow/sim.tcl`,
+the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units, the DC hold and the
+Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
+terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
+`sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
+`sim_mc` (mismatch at ss_1v08), `sim_paper` (refs/000's transient, tt_1v2). Every figure has its second value (`make xcheck`). The plots and
+the per-corner tables: `docs/simulators.md`.

@@ -1,0 +1,31 @@
+# sim_FDNC: floating frequency-dependent negative conductance (refs/000 Figure 5)
+
+`Z = s^2 C1 C2/(G1 G2 G3)`. Cell F1 reads `a - b` and integrates it on `x1` (CM1, 16 units:
+12.1 pF with ports); F2 integrates `x1` on `x2` (CM2, one unit: 1.15 pF); F3 reads `x2` and returns
+G3 V(x2) from `a` to `b`. Pins `vdd vss a b vcm iref`.
+
+- **Sizing**: rival B's FDNC at the milestone's ideal values (C1 = Q C0, C2 = C0/Q, so that `x1`
+  stays at the input's level).
+- **DC**: two integrators in cascade and no loop: with its terminals held it has no operating point
+  of its own. The first cell's offset, amplified by the second integrator, put `x2` 257 mV off and F3
+  carried 30 uA (measured before the hold). The benches hold `x1` and `x2` at the common mode with a
+  DC-only servo (blocks/sims.tsv `hold x1,x2`; bench/sim_dut.inc), as integ_ac holds its output; in
+  rival B the loop through the terminals does this.
+- **Measured**: |Z_tr| 0.86-2.06 dB off over the decade (1.17 dB at tt_1v2; **sim_FDNC_zdev not
+  met**); 1 dB band 0.25-0.29 MHz to 5.5-7.6 MHz: at the decade's top the three cells' excess phase
+  takes |Z| down (-1.3 dB, +23 deg at 7 MHz, tt). Phase +3.5-3.9 deg at f0. Stable, monotonic in bias
+  (span 31.6, 1/G^3). Supply 59-75 uA. Monte Carlo: sigma 7.2 %, 33 of 40 within +/-10 %.
+- **No large-signal bench**: at the milestone's 245 mV with its terminals held the integrators charge
+  with the cells' rectified current and `x2` reaches a rail within microseconds (20 % THD, |Z| 14-20
+  dB off, two windows disagreeing): not a steady state. sim_FDNC_thd_sw and _zerr_sw stay on the
+  unmet list for rival B (issue 14).
+
+## Benches and where the numbers are
+
+One deck per bench kind serves all five simulators (`bench/sim_*.sp`, run through `flow/sim.tcl`,
+the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units, the DC hold and the
+Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
+terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
+`sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
+`sim_mc` (mismatch at ss_1v08). Every figure has its second value (`make xcheck`). The plots and
+the per-corner tables: `docs/simulators.md`.

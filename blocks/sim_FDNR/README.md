@@ -1,0 +1,30 @@
+# sim_FDNR: floating frequency-dependent negative resistance (refs/000 Figure 6)
+
+`Z = 1/(s^2 D)`, `D = G1 G3 C1 C2/(G2 G4 G5)`. Cell F1 reads `a - b` into the cap-less node `y`; F2
+and F4 integrate `y` on `x1` (CM1, 16 units) and `x1` on `x2` (CM2, one unit); F5 returns `x2` to
+`y` inverted; F3 reads `y` and returns G3 V(y) from `a` to `b`. As the paper draws it. Pins
+`vdd vss a b vcm iref`.
+
+- **Sizing**: rival C's FDNR at the milestone's ideal values (C1 = Q C0, C2 = C0/Q).
+- **It oscillates with its terminals held**, at every corner: after a 10 mV kick the current out of
+  the held terminal rings at 15-26 uA rms (ss_1v08, tt_1v2) and does not decay (a limit cycle; sim_FDNR_osc on the
+  unmet list). `y`, `x1`, `x2` are a loop of three integrators with an inversion (refs/000 eq. 19):
+  with lossless nodes its characteristic polynomial s^3 C1 C2 C_y + G^3 has roots on the right for
+  any C_y. Hand analysis (Routh, nodes `x2` and `y` lossy by k G each): stable for k^3 > C2 C_y/(C1
+  (C2 + C_y)), about k > 0.34 here, but a loss of 0.34 G on `x2` (1.15 pF, w C = 16 uS at f0) is
+  comparable with its susceptance and moves |Z| by several dB: no damping keeps both the 1 dB and
+  stability, so none is added. In rival C its terminals are not held and the outer loop through R
+  damps it (issue 14 measures it there).
+- **Measured** (.ac, the linearization of an oscillating circuit): |Z_tr| 19-28 dB off over the
+  decade; its second values come from an .ac with the drive reversed, since every .tran runs away
+  (blocks/sims.tsv `second rev`). No large-signal bench. Monte Carlo of the .ac value: sigma 6.5 %.
+
+## Benches and where the numbers are
+
+One deck per bench kind serves all five simulators (`bench/sim_*.sp`, run through `flow/sim.tcl`,
+the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units, the DC hold and the
+Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
+terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
+`sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
+`sim_mc` (mismatch at ss_1v08). Every figure has its second value (`make xcheck`). The plots and
+the per-corner tables: `docs/simulators.md`.

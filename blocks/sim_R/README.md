@@ -1,0 +1,29 @@
+# sim_R: floating resistor (refs/000 Figure 7)
+
+`R = 1/G1`. One gm cell reads `a - b` and returns its current from `a` to `b` (inp = a, inn = b,
+outp = b, outn = a). Pins `vdd vss a b vcm iref` (the order of every simulator); `vcm` is unused by
+the cell here and kept so that the five share one symbol shape.
+
+- **Bias**: `iref` (nominal 0.5 uA, the cell's) into the NMOS diode MN0; MN1 copies it into the PMOS
+  diode MP0; MP1 gives the cell its reference. All four are long (W/L 0.5u/10u NMOS, 1u/10u PMOS):
+  with 2 um devices in weak inversion the two mirrors copied 1.47:1 from their drain voltages
+  (measured: 0.73 uA for 0.5 uA); at 10 um the cell gets 0.49-0.51 uA over the corners.
+- **Measured** (run/, six corners): R = 22.7-27.0 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
+  |Z_tr| within 0.16-0.20 dB of ideal over the decade at every corner (**sim_R_zdev met**); 1 dB band
+  42-58 kHz to 29-32 MHz (below it the cell's G rises 2.4x towards DC: the pseudo-resistors bypass its
+  attenuators). Phase +3.2-3.6 deg at f0 (the cell's excess phase). Terminal shunt 0.40-0.45 pF (one
+  cell input). Supply 20-26 uA. Monotonic in bias, span 3.25 from 0.4x to 3x. Stable at every corner.
+  Monte Carlo (40 runs, ss_1v08): sigma 4.0 %, every run within +/-10 %.
+- **Not met**: THD of the current at the milestone's 229 mV (the rival C swing) with `b` held,
+  2.2-3.1 % against 1 % (sim_R_thd_sw on spec/unmet.tsv): the cell reads the swing with half of it
+  as common mode; |Z| moves -0.5 to -0.7 dB there (sim_R_zerr_sw, met).
+
+## Benches and where the numbers are
+
+One deck per bench kind serves all five simulators (`bench/sim_*.sp`, run through `flow/sim.tcl`,
+the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units, the DC hold and the
+Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
+terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
+`sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
+`sim_mc` (mismatch at ss_1v08). Every figure has its second value (`make xcheck`). The plots and
+the per-corner tables: `docs/simulators.md`.
