@@ -117,8 +117,6 @@ run/gm/gm_dr/%/meas.txt: run/gm/gm_thd/%/meas.txt run/gm/gm_noise/%/meas.txt run
 	$(TCL) flow/dr.tcl $*
 run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl integ integ_ac $*
-SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt) $(SIM_RUNS)
-sim: $(SIM_OUT)
 
 # ---- first milestone: hand analysis of the four filters (flow/milestone.tcl, docs/milestone1.md) ----
 # the cell again at the low bias some filters use (block gm_q), then each filter at each corner: the
@@ -161,6 +159,10 @@ SIM_RUNS = $(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES),$(foreach c,$(CORNERS)
 	$(foreach s,$(SIM_LARGE),$(foreach c,$(CORNERS),run/$(s)/sim_sw/$(c)/meas.txt)) $(foreach s,$(SIM_PAPER),run/$(s)/sim_paper/$(TYP)/meas.txt)
 .PHONY: sims
 sims: $(SIM_RUNS)
+
+# every bench at CORNERS (after the simulators' list: a rule's prerequisites are expanded where it stands)
+SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt) $(SIM_RUNS)
+sim: $(SIM_OUT)
 
 mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt $(foreach s,$(SIMS),run/$(s)/sim_mc/mc/meas.txt)
 # each simulator's element value under mismatch (spread printed, yield within sim_val_tol)
