@@ -2,9 +2,9 @@
 * ring growing? One template for all five. Copy XA gets a kick pulse on a (sim_dut.inc's drive: kick
 * rising over tkick as a raised cosine, then back to 0); copy XB, independent of it, a 10 mV, 20 ns
 * pulse on b. The ring is the current out of the held terminal
-* (b for XA, a for XB), peak-to-peak over an early and a late window of the same length.
-* Figures: osc      1 when XA's late ring is larger than its early one (growth; a decaying ring below
-*                   the floor ith counts as none), else 0
+* (b for XA, a for XB): its rms after a straight-line fit, over an early and a late window.
+* Figures: osc      1 when XA's late ring is larger than its early one and above the floor ith
+*                   (growth), or above ilc (a limit cycle), else 0
 *          ring_db  20 log10 of late over early ring (XA), each at least the floor ith
 * Second values: osc from copy XB (kicked on b, read at a); ring_db from the waveform by flow/sim.tcl
 * (the same windows of the written samples, a straight line fitted by least squares).

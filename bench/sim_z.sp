@@ -19,8 +19,9 @@
 *          csh_a        capacitance from a to ground, Im(Y11 + Y21)/w at f0;  idd (the block)
 * Second values (flow/sim.tcl writes xcheck.txt): a .tran with a small sine at each of the 11 decade
 * frequencies (switched on over xc_nramp periods, sim_dut.inc), fundamentals by the checker's DFT, for
-* every figure of the decade and of f0; the 1 dB
-* band by log interpolation of the 1 dB crossing on the dense sweep; idd as the .tran's mean.
+* every figure of the decade and of f0 (second = rev: the .ac with the drive reversed); the 1 dB band by
+* log interpolation of the 1 dB crossing on the dense sweep; idd as the .tran's mean (rev: copy XF's
+* supply at the op).
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
 * flow/sim.tcl (dotran 0: no .tran, for an element that runs away: blocks/sims.tsv second = rev)
@@ -128,7 +129,6 @@ let zdf = vecmax(adfl)
 echo "zdev_db $&zd" >> meas.txt
 echo "zdev_gnd_db $&zdg" >> meas.txt
 echo "zdev_flt_db $&zdf" >> meas.txt
-wrdata z_decade.dat mag(ztr) mag(zid) mag(zfl)
 * f0: the sixth point of the decade
 let zm = mag(ztr[5])
 let pe = 180/pi*cph(ztr[5]) - 90*zp
