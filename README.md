@@ -48,7 +48,7 @@ one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `signoff`,
 `candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores `make -j8`
 takes about 20 minutes, most of it the chosen candidate's 400-period settling runs; the five
 simulators' benches at six corners and their Monte Carlo add about 9 minutes (measured with `make -j8
-sims mc`). On 2 cores (`taskset -c 0,1`, empty HOME) `.ci/run` takes 24 minutes on a clean clone. Corners, Monte Carlo settings and
+sims mc`). On 2 cores (`taskset -c 0,1`, empty HOME) `.ci/run` took 24 and 32 minutes on a clean clone (two runs). Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
 
