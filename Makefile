@@ -86,8 +86,8 @@ CAND_BIAS = run/cand/$(1)/gm_cand_bias/$(TYP)/bias.txt
 define candrules
 $(call CAND_BIAS,$(1)): cells/gm/candidates/$(1).spice cells/gm/candidates/candidates.tsv bench/gm_cand_bias.sp flow/cand.tcl flow/bench.tcl $(NET) $(if $(filter $(1),$(CAND_REF)),,$(call CAND_BIAS,$(CAND_REF)))
 	$(TCL) flow/cand.tcl bias $(1)
-$(foreach k,$(ALL_CORNERS),run/cand/$(1)/gm_cand/$(k)/cand.ok): run/cand/$(1)/gm_cand/%/cand.ok: $(call CAND_BIAS,$(1)) bench/gm_cand.sp flow/dft.tcl
-	CAND_NPER_MAX=$(CAND_NPER_MAX) $(TCL) flow/cand.tcl run $(1) $$*
+$(foreach k,$(ALL_CORNERS),run/cand/$(1)/gm_cand/$(k)/cand.ok): run/cand/$(1)/gm_cand/%/cand.ok: $(call CAND_BIAS,$(1)) bench/gm_cand.sp flow/dft.tcl run/param/CAND_NPER_MAX
+	$(TCL) flow/cand.tcl run $(1) $$*$(if $(CAND_NPER_MAX), -nper_max $(CAND_NPER_MAX))
 endef
 $(foreach c,$(CANDS),$(eval $(call candrules,$(c))))
 .PHONY: candidates candidates-ci
@@ -97,6 +97,14 @@ candidates: $(foreach c,$(CANDS),$(foreach k,$(ALL_CORNERS),run/cand/$(c)/gm_can
 # CI: every candidate at the typical corner and its second values (the table wants all corners)
 candidates-ci: $(foreach c,$(CANDS),run/cand/$(c)/gm_cand/$(TYP)/cand.ok)
 	$(TCL) flow/xcheck.tcl -root run/cand
+
+# a run length that make and make test set differently, kept as a file (run/param/NAME holds the
+# value, rewritten only when it changes): a result made with the other length is out of date, so
+# `make` after `make test` runs the long forms again
+run/param/%: FORCE_PARAM
+	@mkdir -p $(@D); v='$($*)'; [ -f $@ ] && [ "$$(cat $@)" = "$$v" ] || echo "$$v" > $@
+.PHONY: FORCE_PARAM
+FORCE_PARAM:
 
 kit:
 	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech" || { echo "nokit: PDK_ROOT/ihp-sg13g2/libs.tech not found"; exit 2; }
@@ -116,7 +124,7 @@ $(HAND) &: run/hand/devchar/$(TYP)/meas.txt flow/hand.tcl
 
 # ---- benches: one run folder per block/bench/corner --------------------------------
 define gmbench
-run/gm/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)
+run/gm/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)$(if $(filter gm_drift,$(1)), run/param/GM_DRIFT_NRUN)
 	$(TCL) flow/bench.tcl gm $(1) $(2)$(if $(and $(filter gm_drift,$(1)),$(GM_DRIFT_NRUN)), -param nrun=$(GM_DRIFT_NRUN))
 endef
 $(foreach b,$(GM_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmbench,$(b),$(c)))))
@@ -194,7 +202,7 @@ run/$(1)/filt_osc/%/meas.txt: bench/filt_osc.sp $(FILT_DEPS) run/netlist/$(1)_pr
 	$(TCL) flow/filt.tcl run $(1) filt_osc $$*
 run/$(1)/filt_thd/%/meas.txt: bench/filt_thd.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt
 	$(TCL) flow/filt.tcl run $(1) filt_thd $$*
-run/$(1)/filt_drift/%/meas.txt: bench/filt_drift.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt
+run/$(1)/filt_drift/%/meas.txt: bench/filt_drift.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt run/param/FILT_NBURST
 	$(TCL) flow/filt.tcl run $(1) filt_drift $$* -param nburst=$(FILT_NBURST)
 run/$(1)/filt_mc/mc/meas.txt: bench/filt_mc.sp $(FILT_DEPS) run/$(1)/filt_tune/$(MC_CORNER)/meas.txt FORCE_MC
 	$(TCL) flow/filt.tcl run $(1) filt_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)

@@ -1,5 +1,6 @@
 * Large-signal drift of the gm cell: a 100 mV peak differential sine at 2.2 MHz held for nrun
-* periods (make: 400; make test's short form: fewer, -param nrun from the Makefile), outputs held at the common mode. The quasi-floating gates take their DC through the
+* periods (make: 400; make test's short form: fewer, -param nrun from the Makefile), outputs held
+* at the common mode. The quasi-floating gates take their DC through the
 * pseudo-resistors, which rectify the part of the swing across them: the gates' DC moves with the
 * signal's amplitude and settles with their R C (tens of us), and the class-AB quiescent current
 * and G move with it. (gm_thd measures after 11 periods, before this settles.)

@@ -197,7 +197,7 @@ proc do_bias {name} {
 
 proc mkey {a} { return "[expr {round($a*1000)}]m" }
 
-proc do_run {name corner} {
+proc do_run {name corner {nper_max ""}} {
     set cands [candidates]
     if {![dict exists $cands $name]} { die "unknown candidate '$name' ([join [dict keys $cands] {, }])" }
     if {$corner ni $::all_corners} { die "unknown corner '$corner' (spec/corners.tsv has [join $::all_corners {, }])" }
@@ -209,8 +209,8 @@ proc do_run {name corner} {
     }
     set t0 [clock milliseconds]
     set periods [lindex [dict get $cands $name] 2]
-    # make test's short form: at most CAND_NPER_MAX periods (the settling att needs runs in make)
-    if {[info exists ::env(CAND_NPER_MAX)] && [string is integer -strict $::env(CAND_NPER_MAX)]} { set periods [expr {min($periods, $::env(CAND_NPER_MAX))}] }
+    # make test's short form: at most nper_max periods (the settling att needs 400, run by make)
+    if {$nper_max ne ""} { set periods [expr {min($periods, $nper_max)}] }
     set m [bench $name gm_cand $corner [list iref_a=[dict get $b iref] nper=$periods]]
     set dir [file join $::outroot $name gm_cand $corner]
     set su [read_meas $dir/setup.txt]
@@ -448,7 +448,11 @@ switch -- [lindex $argv 0] {
 switch -- [lindex $argv 0] {
     list - ref {}
     bias  { if {[llength $argv] != 2} { die "usage: tclsh flow/cand.tcl bias NAME" }; do_bias [lindex $argv 1] }
-    run   { if {[llength $argv] != 3} { die "usage: tclsh flow/cand.tcl run NAME CORNER" }; do_run {*}[lrange $argv 1 2] }
+    run   {
+        set use "usage: tclsh flow/cand.tcl run NAME CORNER ?-nper_max N?"
+        if {[llength $argv] ni {3 5} || ([llength $argv] == 5 && ([lindex $argv 3] ne "-nper_max" || ![string is integer -strict [lindex $argv 4]] || [lindex $argv 4] < 1))} { die $use }
+        do_run {*}[lrange $argv 1 2] [lindex $argv 4]
+    }
     table { do_table }
     default { die "usage: tclsh flow/cand.tcl list | ref | bias NAME | run NAME CORNER | table" }
 }

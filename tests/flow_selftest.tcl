@@ -21,5 +21,31 @@ set h [open $tmp/src/blocks/integ/integ.sch]; set t [read $h]; close $h
 set t [string map {{C {gm.sym}} {C {gm_renamed_away.sym}}} $t]
 set h [open $tmp/src/blocks/integ/integ.sch w]; puts -nonewline $h $t; close $h
 expect_fail missing_symbol {IS MISSING} tclsh $root/flow/netlist.tcl $tmp/net $tmp/src
+# a short form's run length is a prerequisite (run/param/NAME): a result of make test's length is
+# out of date for make. The stamp is rewritten only when the value changes...
+proc expect {name cond msg} {
+    global pass fail
+    if {$cond} { puts "ok   $name"; incr pass } else { puts "FAIL $name: $msg"; incr fail }
+}
+set st $root/run/param/SELFTEST_STAMP
+file delete $st
+proc stamp {v} { exec make -s -C $::root run/param/SELFTEST_STAMP SELFTEST_STAMP=$v 2>@1; file mtime $::st [expr {[clock seconds] - 100}] }
+stamp 7
+set t0 [file mtime $st]
+exec make -s -C $root run/param/SELFTEST_STAMP SELFTEST_STAMP=7 2>@1
+expect stamp_same [expr {[file mtime $st] == $t0}] "the stamp was rewritten for the same value"
+exec make -s -C $root run/param/SELFTEST_STAMP SELFTEST_STAMP=8 2>@1
+set h [open $st]; set v [string trim [read $h]]; close $h
+expect stamp_changed [expr {[file mtime $st] > $t0 && $v eq "8"}] "a new value left the stamp at '$v'"
+file delete $st
+# ...and every length make test passes to ci-run (other than the corners, and the Monte Carlo's
+# runs, which always re-run) is one some rule depends on
+catch {exec make -s -p -q -C $root print-TYP 2>/dev/null} db
+set line ""; regexp {\$\(MAKE\) ci-run ([^\n]*)} $db - line
+set lens [lmap {- v} [regexp -all -inline {([A-Z_]+)=} $line] { if {$v in {CORNERS MC_RUNS}} continue; set v }]
+expect stamp_lengths [llength $lens] "make test's ci-run line not found in make's database, or it sets no run length"
+foreach var $lens {
+    expect stamp_$var [regexp -line "^run/\[^:\]*:.* run/param/${var}( |\$)" $db] "no rule depends on run/param/$var: make after make test keeps its short-form results"
+}
 puts "flow_selftest: $pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -63,7 +63,8 @@ one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `filters`,
 took 51 minutes from an empty run/ (issue 13: the longest single runs are the chosen candidate's
 400-period settling at each corner, about 15 minutes each, and the filter's 400-period burst).
 `make test` runs the short forms: three corners, Monte Carlo of 10, a 20-period burst for the
-filter, 40 periods for the candidates and the cell's drift bench. On 2 cores (`taskset -c 0,1`,
+filter, 40 periods for the candidates and the cell's drift bench (run/param/ keeps each length,
+so `make` after `make test` runs the long forms again). On 2 cores (`taskset -c 0,1`,
 empty HOME) `.ci/run` took 23 and 30 minutes on two clean-clone runs of issue 13 (44 and 57 CPU-minutes for
 the same work: the host's speed varied); the simulators' impedance, tuning and ring benches take about
 half of it, the planted faults a seventh. Corners, Monte Carlo settings and
