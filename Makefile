@@ -164,7 +164,7 @@ SIMS := $(shell $(TCL) flow/sim.tcl list)
 SIM_BENCHES := sim_z sim_osc sim_tune
 SIM_PAPER := $(shell $(TCL) flow/sim.tcl paper)
 SIM_LARGE := $(shell $(TCL) flow/sim.tcl large)
-SIM_DEPS := flow/sim.tcl flow/bench.tcl flow/dft.tcl blocks/sims.tsv bench/sim_dut.inc bench/sim_ref.inc bench/sim_ideal.inc $(NET) $(HAND)
+SIM_DEPS := flow/sim.tcl flow/bench.tcl flow/dft.tcl blocks/sims.tsv bench/sim_dut.inc bench/sim_ref.inc bench/sim_ideal.inc bench/sim_xc.inc $(NET) $(HAND)
 M1_SWING := $(foreach f,$(M1_FILTERS),run/m1_$(f)/hand/$(TYP)/meas.txt)
 define simrule
 run/$(1)/$(2)/%/meas.txt: bench/$(2).sp $(SIM_DEPS) $(if $(filter sim_sw,$(2)),$$(M1_SWING))

@@ -15,8 +15,7 @@
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
 * flow/sim.tcl
-* (the .tran's lead and points a period as bench/sim_z.sp's: a fundamental, no harmonics)
-.param xc_amp=2m xc_nramp=2 xc_nlead=4 xc_nwin=3 xc_ppp=64
+*@include sim_xc.inc
 .include corner.inc
 .csparam ibias={ibias}
 .csparam f0={f0}
@@ -24,11 +23,6 @@
 .csparam gexp={gexp}
 .csparam nc1={nc1}
 .csparam nc2={nc2}
-.csparam xc_amp={xc_amp}
-.csparam xc_nramp={xc_nramp}
-.csparam xc_nlead={xc_nlead}
-.csparam xc_nwin={xc_nwin}
-.csparam xc_ppp={xc_ppp}
 .csparam dotran={dotran}
 Vc cm 0 {vsup/2}
 *@include sim_dut.inc

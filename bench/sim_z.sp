@@ -25,18 +25,14 @@
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
 * flow/sim.tcl (dotran 0: no .tran, for an element that runs away: blocks/sims.tsv second = rev)
-.param xc_amp=2m xc_nramp=2 xc_nlead=4 xc_nwin=3 xc_ppp=64 npd=50
+*@include sim_xc.inc
+.param npd=50
 .include corner.inc
 .csparam f0={f0}
 .csparam zp={zp}
 .csparam gexp={gexp}
 .csparam nc1={nc1}
 .csparam nc2={nc2}
-.csparam xc_amp={xc_amp}
-.csparam xc_nramp={xc_nramp}
-.csparam xc_nlead={xc_nlead}
-.csparam xc_nwin={xc_nwin}
-.csparam xc_ppp={xc_ppp}
 .csparam npd={npd}
 .csparam dotran={dotran}
 Vdd vdd 0 {vsup}
