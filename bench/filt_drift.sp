@@ -5,7 +5,9 @@
 * nburst = 400, `make test` a short burst (flow/filt.tcl, Makefile).
 *   thd_s_pct     THD of V(out), harmonics 2..9, over the burst's last xc_nwin whole periods (ngspice's
 *                 integrals of V(out) times each harmonic's cos and sin)
-*   f0_s          the ring's f0 after the burst (flow/filt.tcl: zero crossings and decay of burst.dat)
+*   f0_s          the ring's f0 after the burst (flow/filt.tcl ring_prony on burst.dat: a two-pole
+*                 linear prediction that takes the output's DC, which steps and drifts as the burst
+*                 ends, with the ring; zero crossings about the level before would read it low)
 *   f0_shift_pct  f0_s over the small-signal ring's f0 (filt_ac's kicked ring, the same method), %
 * Second values: THD by the checker's DFT over the burst's last xc_nwin periods; f0_s and the shift
 * from the phase of V(out)/V(in) at fin over those periods against filt_ac's small sine's phase:

@@ -147,6 +147,62 @@ proc ring_fq {t y tk {floor 0.01}} {
     set w0 [expr {hypot($wd, $sig)}]
     return [list [expr {$w0/(2*$::pi)}] [expr {$w0/(2*$sig)}]]
 }
+# f0 and Q of the ring in Y after TK by a two-pole linear prediction (Prony): Y resampled NS points
+# a period of F over NPER periods from half a period after TK, u[n] = a1 u[n-1] + a2 u[n-2] + c + d n
+# by least squares, the poles the roots of z^2 - a1 z - a2. The c + d n terms take a baseline that
+# is not Y's level before TK, or that moves: after a burst the output's DC relaxes while it rings,
+# which biases ring_fq's zero crossings (0.6-0.8 % low after filt_drift's 400 periods)
+proc ring_prony {t y tk f {nper 4} {ns 50}} {
+    set dt [expr {1.0/($f*$ns)}]; set ta [expr {$tk + 0.5/$f}]; set m [expr {$nper*$ns}]
+    if {[lindex $t end] < $ta + $m*$dt} { error "ring: the samples end before [format %.3g [expr {$ta + $m*$dt}]] s" }
+    set u {}; set k 1
+    for {set i 0} {$i <= $m} {incr i} {
+        set ti [expr {$ta + $i*$dt}]
+        while {[lindex $t $k] < $ti} { incr k }
+        set t0 [lindex $t $k-1]; set y0 [lindex $y $k-1]
+        lappend u [expr {$y0 + ([lindex $y $k] - $y0)*($ti - $t0)/([lindex $t $k] - $t0)}]
+    }
+    set mu [expr {[tcl::mathfunc::sum {*}$u]/[llength $u]}]
+    set u [lmap v $u { expr {$v - $mu} }]
+    set rows {}; set rhs {}
+    for {set i 2} {$i <= $m} {incr i} {
+        lappend rows [list [lindex $u $i-1] [lindex $u $i-2] 1.0 [expr {2.0*$i/$m - 1}]]
+        lappend rhs [lindex $u $i]
+    }
+    lassign [lsq $rows $rhs] a1 a2
+    if {$a1*$a1 + 4*$a2 >= 0} { error "ring: no complex pole pair (a1 $a1, a2 $a2)" }
+    set r [expr {sqrt(-$a2)}]
+    set wd [expr {acos($a1/(2*$r))/$dt}]; set sig [expr {-log($r)/$dt}]
+    if {$sig <= 0} { error "ring: it grows (sigma [format %.3g $sig] 1/s)" }
+    set w0 [expr {hypot($wd, $sig)}]
+    list [expr {$w0/(2*$::pi)}] [expr {$w0/(2*$sig)}]
+}
+# least squares A x = b through the normal equations, Gauss with partial pivoting (a few columns)
+proc lsq {rows rhs} {
+    set n [llength [lindex $rows 0]]
+    for {set i 0} {$i < $n} {incr i} { for {set j 0} {$j <= $n} {incr j} { set M($i,$j) 0.0 } }
+    foreach r $rows b $rhs {
+        for {set i 0} {$i < $n} {incr i} {
+            set ri [lindex $r $i]
+            for {set j 0} {$j < $n} {incr j} { set M($i,$j) [expr {$M($i,$j) + $ri*[lindex $r $j]}] }
+            set M($i,$n) [expr {$M($i,$n) + $ri*$b}]
+        }
+    }
+    for {set c 0} {$c < $n} {incr c} {
+        set p $c
+        for {set i $c} {$i < $n} {incr i} { if {abs($M($i,$c)) > abs($M($p,$c))} { set p $i } }
+        if {$M($p,$c) == 0} { error "lsq: singular" }
+        for {set j 0} {$j <= $n} {incr j} { set x $M($c,$j); set M($c,$j) $M($p,$j); set M($p,$j) $x }
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i == $c} continue
+            set q [expr {$M($i,$c)/$M($c,$c)}]
+            for {set j $c} {$j <= $n} {incr j} { set M($i,$j) [expr {$M($i,$j) - $q*$M($c,$j)}] }
+        }
+    }
+    set x {}
+    for {set i 0} {$i < $n} {incr i} { lappend x [expr {$M($i,$n)/$M($i,$i)}] }
+    return $x
+}
 # least squares line y = a + b x -> {a b}
 proc linfit {x y} {
     set n [llength $x]; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
@@ -412,10 +468,12 @@ proc second_filt_drift {dir block} {
     lassign [slurp $dir/xc_par.txt] f tb t0 nwin
     set ac [file join [file dirname [file dirname $dir]] filt_ac [file tail $dir]]
     set q [dict get [read_meas $ac/meas.txt] Q]
-    set f0r [lindex [xsecond $ac/xcheck.txt f0] 0]
+    # the ring after the burst against filt_ac's kicked ring, both by ring_prony (its baseline moves)
+    set wa [read_wave $ac/ring.dat]
+    set f0r [lindex [ring_prony [wave_col $wa time ring.dat] [wave_col $wa vo ring.dat] [xparam $ac tk0] $f] 0]
     set w [read_wave $dir/burst.dat]
     set t [wave_col $w time burst.dat]
-    set f0s [lindex [ring_fq $t [wave_col $w vo burst.dat] $tb] 0]
+    set f0s [lindex [ring_prony $t [wave_col $w vo burst.dat] $tb $f] 0]
     addm $dir "f0_s $f0s\nf0_shift_pct [expr {100*($f0s/$f0r - 1)}]\n"
     # second: the driven phase at fin, after the burst against filt_ac's small sine
     set ps [expr {[cdeg [lindex [dft $t [wave_col $w vo burst.dat] $f $t0 $nwin 1] 0]] - [cdeg [lindex [dft $t [wave_col $w vi burst.dat] $f $t0 $nwin 1] 0]]}]

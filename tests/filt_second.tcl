@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # tests/filt_second.tcl -- the arithmetic of flow/filt.tcl on inputs with known answers (written
-# here, no simulation): the ring's f0 and Q, the band-pass edges, the loop gain from Middlebrook's two
+# here, no simulation): the ring's f0 and Q (zero crossings, linear prediction), the band-pass edges, the loop gain from Middlebrook's two
 # injections and its phase margin, the tuning ends within the limits, the Monte Carlo windows, the
 # THD curve's 1 % crossing. Each has a planted wrong input that must move the result.
 set here [file dirname [file normalize [info script]]]
@@ -45,6 +45,25 @@ lassign [ring 2.2e6 1.5 3e-7] t y
 lassign [ring_fq $t $y 3e-7] f q
 near "ring f0 at Q 1.5 (wd and sigma combined)" [expr {$f/2.2e6}] 1.0 0.005
 differ "wd alone at Q 1.5" [expr {$f*sqrt(1 - 1/(4.0*$q*$q))/2.2e6}] 1.0 0.05
+# ring_prony: the same rings, and one after a burst: the output's DC under the signal is not its
+# DC once the input stops (filt_drift: 0.26 mV apart at tt_1v2 against a 50 mV ring); here 0.5 %
+# of the ring's start, and drifting on. ring_fq takes the level before TK as its baseline and reads
+# the crossings off; the linear prediction's c + d n terms take the step and the drift
+lassign [ring 2.2e6 4.0 3e-7] t y
+lassign [ring_prony $t $y 3e-7 2.2e6] f q
+near "prony f0 (Q 4, 40 points a period)" [expr {$f/2.2e6}] 1.0 0.002
+near "prony Q" [expr {$q/4.0}] 1.0 0.01
+lassign [ring 1.3e6 12.0 3e-7 40 20] t y
+lassign [ring_prony $t $y 3e-7 1.4e6] f q
+near "prony f0 (Q 12, F 8 % off)" [expr {$f/1.3e6}] 1.0 0.002
+lassign [ring 2.2e6 3.6 3e-7 100 6] t y
+set yd [lmap tt $t v $y { expr {$tt < 3e-7 ? $v : $v + 2.5e-5 + 1.0*($tt - 3e-7)} }]
+lassign [ring_prony $t $yd 3e-7 2.2e6] f q
+near "prony f0 on a stepped, drifting baseline (Q 3.6)" [expr {$f/2.2e6}] 1.0 0.003
+differ "ring_fq on the stepped, drifting baseline" [expr {[lindex [ring_fq $t $yd 3e-7] 0]/2.2e6}] 1.0 0.005
+# planted: a decay with no ring has no complex pole pair
+set ye [lmap tt $t { expr {$tt < 3e-7 ? 0.6 : 0.6 + 5e-3*exp(-($tt - 3e-7)/2e-7)} }]
+if {[catch {ring_prony $t $ye 3e-7 2.2e6} err] && [string match "*no complex pole pair*" $err]} { incr npass; puts "ok   planted: prony on a plain decay ($err)" } else { incr nfail; puts "FAIL planted: prony on a plain decay gave $err" }
 # the band-pass edges: geometric mean f0, distance f0/Q
 lassign [edges 2.2e6 4.0] lo hi
 near "edges: sqrt(flo fhi) = f0" [expr {sqrt($lo*$hi)}] 2.2e6 1

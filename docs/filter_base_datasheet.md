@@ -71,8 +71,8 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 34.7 fJ (ff_1v2) | 40.54 fJ | 53.52 fJ (ss_1v08) | - | - | printed |
 | base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 84.53 aJ (ff_1v2) | 107.2 aJ | 199.1 aJ (ss_1v08) | - | - | printed |
 | base_thd_s | THD at 50 mV, f0, after the cells' gates settle under the signal (burst) | 6 of 6 | 0.1429 % (ff_1v2) | 0.1491 % | 0.3132 % (ss_1v08) | - | - | printed |
-| base_f0_s | f0 after the 50 mV burst (the ring after it) | 6 of 6 | 1.796 MHz (ss_1v08) | 2.265 MHz | 2.57 MHz (ff_1v2) | - | - | printed |
-| base_f0_shift | f0 after the 50 mV burst over the small-signal f0, both by the ring | 6 of 6 | 1.55 % (ss_1v08) | 1.883 % | 2.169 % (ss_1v2) | -5 % .. 5 % | - | pass |
+| base_f0_s | f0 after the 50 mV burst (the ring after it) | 6 of 6 | 1.8 MHz (ss_1v08) | 2.282 MHz | 2.596 MHz (ff_1v2) | - | - | printed |
+| base_f0_shift | f0 after the 50 mV burst over the small-signal f0, both by the ring | 6 of 6 | 1.87 % (ss_1v08) | 2.57 % | 3.263 % (ff_1v08) | -5 % .. 5 % | - | pass |
 | base_osc | kicked ring growing at the nominal bias and both tuning ends (0.4x, 3x) | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
 | base_ring_db | kicked ring, late over early rms, the worst of the three biases | 6 of 6 | -49.36 dB (ss_1v08) | -44.78 dB | -29.68 dB (ss_1v2) | - | - | printed |
 | base_mc_untrim | MC yield ss 1.08 V untrimmed: f0 within +/-15% of the table's f0 at the nominal bias, 2<=Q<=8, none growing | 1 of 1 | 0.05 (mc) | - | 0.05 (mc) | - | - | printed |
@@ -133,12 +133,12 @@ The tuning ends are the lowest and highest f0 of the sweep whose supply stays wi
 
 | corner | THD at 50.0 mV | input at 1 % THD | DR | FOM (DR amplitude) | FOM (DR power) | THD after the burst | f0 after the burst | f0 shift |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v2 | 0.141 % | 170.3 mV | 51.6 dB | 40.54 fJ | 107.2 aJ | 0.149 % | 2.265 MHz | +1.88 % |
-| tt_1v08 | 0.182 % | 146.8 mV | 50.1 dB | 42.41 fJ | 132.6 aJ | 0.195 % | 2.075 MHz | +1.82 % |
-| ss_1v2 | 0.177 % | 148.2 mV | 50.8 dB | 46.88 fJ | 135.2 aJ | 0.197 % | 1.977 MHz | +2.17 % |
-| ss_1v08 | 0.293 % | 117.1 mV | 48.6 dB | 53.52 fJ | 199.1 aJ | 0.313 % | 1.796 MHz | +1.55 % |
-| ff_1v2 | 0.146 % | 190.4 mV | 52.3 dB | 34.7 fJ | 84.53 aJ | 0.143 % | 2.57 MHz | +2.02 % |
-| ff_1v08 | 0.163 % | 160.8 mV | 50.6 dB | 37.07 fJ | 108.8 aJ | 0.159 % | 2.374 MHz | +2.12 % |
+| tt_1v2 | 0.141 % | 170.3 mV | 51.6 dB | 40.54 fJ | 107.2 aJ | 0.149 % | 2.282 MHz | +2.57 % |
+| tt_1v08 | 0.182 % | 146.8 mV | 50.1 dB | 42.41 fJ | 132.6 aJ | 0.195 % | 2.09 MHz | +2.24 % |
+| ss_1v2 | 0.177 % | 148.2 mV | 50.8 dB | 46.88 fJ | 135.2 aJ | 0.197 % | 1.986 MHz | +1.99 % |
+| ss_1v08 | 0.293 % | 117.1 mV | 48.6 dB | 53.52 fJ | 199.1 aJ | 0.313 % | 1.8 MHz | +1.87 % |
+| ff_1v2 | 0.146 % | 190.4 mV | 52.3 dB | 34.7 fJ | 84.53 aJ | 0.143 % | 2.596 MHz | +3.13 % |
+| ff_1v08 | 0.163 % | 160.8 mV | 50.6 dB | 37.07 fJ | 108.8 aJ | 0.159 % | 2.394 MHz | +3.26 % |
 
 DR: the output at 1 % THD (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. The burst: 400 periods of the THD row's sine at f0, after which the cells' quasi-floating gates have followed the amplitude; f0 after it from the filter's own ring.
 

@@ -58,8 +58,8 @@ Made by `make` (flow/filtdoc.tcl) from run/ and spec/. Rows: the brief's (bindin
 | fom_amp | issue | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | - | 34.7 fJ .. 53.52 fJ | - | - | - | - |
 | fom_pow | issue | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | - | 84.53 aJ .. 199.1 aJ | - | - | - | - |
 | thd_s | issue | THD at 50 mV, f0, after the cells' gates settle under the signal (burst) | - | 0.1429 % .. 0.3132 % | - | - | - | - |
-| f0_s | issue | f0 after the 50 mV burst (the ring after it) | - | 1.796 MHz .. 2.57 MHz | - | - | - | - |
-| f0_shift | issue | f0 after the 50 mV burst over the small-signal f0, both by the ring | - | 2.169 % (ss_1v2) pass | - | - | - | baseline |
+| f0_s | issue | f0 after the 50 mV burst (the ring after it) | - | 1.8 MHz .. 2.596 MHz | - | - | - | - |
+| f0_shift | issue | f0 after the 50 mV burst over the small-signal f0, both by the ring | - | 3.263 % (ff_1v08) pass | - | - | - | baseline |
 | osc | issue | kicked ring growing at the nominal bias and both tuning ends (0.4x, 3x) | - | 0 (tt_1v2) pass | - | - | - | baseline |
 | ring_db | issue | kicked ring, late over early rms, the worst of the three biases | - | -49.36 dB .. -29.68 dB | - | - | - | - |
 | mc_untrim | issue | MC yield ss 1.08 V untrimmed: f0 within +/-15% of the table's f0 at the nominal bias, 2<=Q<=8, none growing | - | 0.05 | - | - | - | - |
