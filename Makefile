@@ -52,11 +52,12 @@ help:
 	@echo "                sign-off, every planted fault, the candidates at $(TYP), check, xcheck and"
 	@echo "                every self-test"
 	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset,"
-	@echo "                each simulator's element value, each filter's f0, Q and stability (trimmed bias)"
+	@echo "                each simulator's element value, each filter's f0, Q and stability (nominal bias;"
+	@echo "                the trimmed reading printed)"
 	@echo "make sims       the five floating simulators' benches at CORNERS (impedance, ring, tuning, swing,"
 	@echo "                the paper's transient); part of make sim"
 	@echo "make filters    the band-pass filters' benches at CORNERS (blocks/filters.tsv: $(FILTERS)): response,"
-	@echo "                noise, PSRR, DC paths, tuning, THD, settling burst ($(FILT_NBURST) periods), stability,"
+	@echo "                noise, PSRR, DC paths, tuning, THD and f0 after the burst in steady state, stability,"
 	@echo "                and their Monte Carlo; part of make sim and make mc"
 	@echo "make sim        benches at CORNERS=\"$(CORNERS)\""
 	@echo "make signoff    layout of integ: DRC (with antenna rules), LVS, guard ring, metal-only"
@@ -178,14 +179,12 @@ sims: $(SIM_RUNS)
 
 # ---- the band-pass filters (blocks/filters.tsv, flow/filt.tcl): one deck per bench kind for every
 # filter, each run on the block's netlist with the benches' probes (run/netlist/BLOCK_probe.spice).
-# filt_thd and filt_drift drive the f0 filt_ac found at their corner; the Monte Carlo trims the bias by
-# filt_tune's search at its corner. filt_drift's burst: FILT_NBURST periods (make: the cells' gates
-# settle over about 400; make test: a short burst, the bench's short form)
+# filt_thd drives the f0 filt_ac found at its corner, each amplitude until the output is in steady
+# state (bench/filt_thd.sp), the same in make and make test; the Monte Carlo reads its window about
+# spec/mc.tsv's f0 and the corner's own (filt_ac there), and its printed trimmed reading takes the bias
+# of filt_tune's search at its corner
 FILTERS := $(shell $(TCL) flow/filt.tcl list)
-FILT_BENCHES := filt_ac filt_tune filt_osc filt_thd filt_drift
-FILT_NBURST_FULL := 400
-FILT_NBURST_CI := 20
-FILT_NBURST ?= $(FILT_NBURST_FULL)
+FILT_BENCHES := filt_ac filt_tune filt_osc filt_thd
 # make test's short forms of the 400-period runs: the candidates' THD (the settling att) and the
 # cell's drift bench (gm_drift's nrun) cut to this many periods
 CAND_NPER_CI := 40
@@ -202,9 +201,7 @@ run/$(1)/filt_osc/%/meas.txt: bench/filt_osc.sp $(FILT_DEPS) run/netlist/$(1)_pr
 	$(TCL) flow/filt.tcl run $(1) filt_osc $$*
 run/$(1)/filt_thd/%/meas.txt: bench/filt_thd.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt
 	$(TCL) flow/filt.tcl run $(1) filt_thd $$*
-run/$(1)/filt_drift/%/meas.txt: bench/filt_drift.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt run/param/FILT_NBURST
-	$(TCL) flow/filt.tcl run $(1) filt_drift $$* -param nburst=$(FILT_NBURST)
-run/$(1)/filt_mc/mc/meas.txt: bench/filt_mc.sp $(FILT_DEPS) run/$(1)/filt_tune/$(MC_CORNER)/meas.txt FORCE_MC
+run/$(1)/filt_mc/mc/meas.txt: bench/filt_mc.sp $(FILT_DEPS) run/$(1)/filt_tune/$(MC_CORNER)/meas.txt run/$(1)/filt_ac/$(MC_CORNER)/meas.txt FORCE_MC
 	$(TCL) flow/filt.tcl run $(1) filt_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
 endef
 $(foreach f,$(FILTERS),$(eval $(call filtrule,$(f))))
@@ -271,6 +268,7 @@ selftest:
 	$(TCL) tests/xcheck_selftest.tcl
 	$(TCL) tests/spec_consistency.tcl
 	$(TCL) tests/frozen_table.tcl
+	$(TCL) tests/spec_text.tcl
 	$(TCL) tests/sim_second.tcl
 	$(TCL) tests/filt_second.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/
@@ -282,7 +280,7 @@ runtests:
 ci-run: sim mc signoff pex faults candidates-ci milestone
 test: kit
 	$(MAKE) selftest
-	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) FILT_NBURST=$(FILT_NBURST_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI)
+	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI)
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))"
 	$(MAKE) xcheck
 	$(MAKE) runtests

@@ -10,21 +10,23 @@
 *              output conductance) reads megohms
 *   f0 gain_pk flo fhi  peak of |V(out)/V(in)| and its -3 dB edges (.ac); Q = f0/(fhi - flo)
 *   psrr_1m    20 log10 of |V(out)/V(in)| over |V(out)/V(vdd)|, both at 1 MHz
-*   vnoise_int output noise integrated over flo..fhi (.noise); vnoise_in the same at the input
-*              (ngspice's inoise_total: the output density over |H|^2, integrated)
+*   vnoise_int output noise integrated over flo..fhi (.noise, 2 npd points a decade); vnoise_in the
+*              same at the input (ngspice's inoise_total: the output density over |H|^2, integrated)
+*   vnoise_grid_pct  how far the integrals move from npd to 2 npd points a decade, the larger, %
 * Second values (xcheck.txt): f0, Q, flo, fhi from the ring after a current kick into out (.tran;
 * flow/filt.tcl: the frequency and decay of its zero crossings and peaks); gain_pk, idd, ivcm from a
 * sine at f0 through .tran (the checker's DFT and means), dc_off the same .tran's node means
 * (flow/filt.tcl); rdc_max from an .ac at 1 mHz of a 1 A current into each node; psrr_1m from two
-* .tran at 1 MHz (a sine on vdd, then one at the input); vnoise_* by flow/filt.tcl's trapezoids over
-* the densities of a wide .noise (noise.dat, also the datasheet's plot).
+* .tran at 1 MHz (a sine on vdd, then one at the input); vnoise_int, vnoise_in by flow/filt.tcl's
+* trapezoids over the densities of a wide .noise (noise.dat, 400 a decade, also the datasheet's
+* plot), vnoise_grid_pct by its trapezoids over the two band grids' densities.
 * gmin ok: at the slow corners the DC-resistance probe's ops (1 uA into a node) and the 1 mHz .ac's
 * op reach their solution by completed gmin stepping (seen at ss_1v2 and ss_1v08; the first op, on
 * which the other figures rest, by plain Newton); the .ac and .tran second values read the same nodes
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl
 .param xc_amp=5m xc_ppp=50 xc_nlead=6 xc_nwin=4 dinj=1u
-.param kper=8 fpsrr=1e6 vpsrr=10m
+.param kper=8 fpsrr=1e6 vpsrr=10m npd=1000
 .include corner.inc
 .csparam xc_amp={xc_amp}
 .csparam xc_ppp={xc_ppp}
@@ -34,6 +36,7 @@
 .csparam kper={kper}
 .csparam fpsrr={fpsrr}
 .csparam vpsrr={vpsrr}
+.csparam npd={npd}
 *@include filt_dut.inc
 .control
 set num_threads=1
@@ -109,18 +112,36 @@ let psrr = 20*log10($h1m/hdd)
 echo "psrr_1m $&psrr" >> meas.txt
 alter vdd ac = 0
 alter vin ac = 1
-* ---- noise over the -3 dB band, and a wide band for the density (plot, second value)
-* (after noise the integrated plot is current, the densities' one the previous)
-noise v(out) vin dec 100 $flo $fhi
+* ---- noise over the -3 dB band on two grids, npd and 2 npd points a decade: the figures from the
+* finer one, the grid's share printed and bounded (vnoise_grid_pct); a wide band for the density
+* (plot, second value). After noise the integrated plot is current, the densities' one the previous
+noise v(out) vin dec $&npd $flo $fhi
+let vno1 = onoise_total
+let vni1 = inoise_total
+set vno1 = "$&vno1"
+set vni1 = "$&vni1"
+setplot previous
+let on = onoise_spectrum
+let inn = inoise_spectrum
+wrdata noise_band1.dat on inn
+let npd2 = 2*npd
+noise v(out) vin dec $&npd2 $flo $fhi
 let vno = onoise_total
 let vni = inoise_total
+let gro = 100*abs($vno1/vno - 1)
+let gri = 100*abs($vni1/vni - 1)
+let grid = gro
+if gri gt gro
+  let grid = gri
+end
 echo "vnoise_int $&vno" >> meas.txt
 echo "vnoise_in $&vni" >> meas.txt
+echo "vnoise_grid_pct $&grid" >> meas.txt
 setplot previous
 let on = onoise_spectrum
 let inn = inoise_spectrum
 wrdata noise_band.dat on inn
-noise v(out) vin dec 100 100k 50Meg
+noise v(out) vin dec 400 100k 50Meg
 setplot previous
 let on = onoise_spectrum
 let inn = inoise_spectrum

@@ -1,26 +1,42 @@
-* Band-pass filter distortion: a sine at the filter's f0 (fin, the corner's filt_ac f0) against the
-* peak differential input V(in) - V(vcm) ({AMPS}, V), one template for every filter.
-*   thd<mV>_pct   THD of V(out), harmonics 2..9: ngspice fourier of the last whole period after
-*                 xc_nset periods (the start transient of a resonator of Q 4 decays by e in 1.3 periods)
-*   thd_pct       the same at the table's amplitude vrow (the THD row)
-*   gain_vrow     |V(out)|/|V(in)| of the fundamentals at vrow
-* spec.dat: the harmonics 2..9 at vrow over the fundamental (fourier), for the datasheet's plot.
-* Second values: the checker's own DFT over the last xc_nwin whole periods of the written waveforms
-* (xc_thd_<mV>.dat); flow/filt.tcl adds the input at 1 % THD, the dynamic range and the figure of
-* merit, each with its second value.
+* Band-pass filter distortion in steady state: a sine at the filter's f0 (fin, the corner's filt_ac f0)
+* at each peak differential input V(in) - V(vcm) of {AMPS} (V), one template for every filter.
+* The cells' quasi-floating gates rectify the signal and their DC, the cells' bias and the output
+* amplitude move over hundreds of periods (cells/gm/README.md). So each amplitude is one .tran,
+* paused (ngspice stop) after xc_nset + xc_nwin periods for the early reading, then every nchk
+* periods: from nmin periods on, the output's fundamental over the last period is held against the
+* one nchk periods before, and the run ends in steady state once they differ by drift_tol % or less
+* (drift_tol from the drift row of spec/spec.tsv, through flow/filt.tcl), or at nmax periods.
+*   thd<mV>_pct   THD of V(out), harmonics 2..9, over the last period in steady state (ngspice fourier)
+*   drift<mV>_pct the change of V(out)'s fundamental over the last nchk periods, % (signed; its row bounds it)
+*   vout<mV>      V(out)'s fundamental amplitude in steady state, V (the dynamic range's output)
+*   thd_e_pct     THD at vrow over period xc_nset + xc_nwin, before the gates settle
+*   thd_pct       the THD row: the worse of thd_e_pct and the steady-state THD at vrow
+*   gain_vrow     |V(out)|/|V(in)| of the fundamentals at vrow, steady state
+* At vrow the input then stops at a zero crossing (whole periods: Vts) and the filter rings for
+* nring periods (burst.dat): flow/filt.tcl reads f0_s and f0_shift_pct from that ring.
+* design.txt: the periods each amplitude ran (nper<mV>). spec.dat: the harmonics 2..9 at vrow.
+* Second values: the checker's own DFT over xc_nwin whole periods of the written waveforms
+* (xc_thd_<mV>.dat; the early window from xc_nset periods); flow/filt.tcl adds the drift over the
+* same nchk periods, the input at 1 % THD, the dynamic range and the figures of merit, f0_s.
 * dut: {DUT}
-* ibias: the hand sizing's reference current, given by flow/bench.tcl; fin and vrow by flow/filt.tcl
-.param xc_nset=8 xc_nwin=4 xc_ppp=100
-* harmonics of 1e-4 of the fundamental need the .tran tighter than ngspice's reltol 1e-3: at 1e-3
-* a 100 mV THD read 0.377 %, at 1e-4 0.335 % and at 1e-5 0.335 % (tt_1v2; 400 points a period gave
-* 0.340 %), and the run is no slower
+* ibias: the hand sizing's reference current, given by flow/bench.tcl; fin, vrow, drift_tol by flow/filt.tcl
+* 50 points a period: measured at tt_1v2 after 400 periods (runs of this deck's settings, not
+* re-run by the flow), THD at 100 mV read 0.334 % at 50 points, 0.344 % at 100; at 200 mV 4.60 % and
+* 4.64 %. Harmonics of 1e-4 of the fundamental need reltol 1e-4 (a 100 mV THD read 0.377 % at
+* ngspice's 1e-3, 0.335 % at 1e-4 and 1e-5).
+.param xc_nset=8 xc_nwin=4 xc_ppp=50 nmin=400 nchk=50 nmax=800 nring=6
 .options reltol=1e-4
 .include corner.inc
 .csparam fin={fin}
 .csparam vrow={vrow}
+.csparam drift_tol={drift_tol}
 .csparam xc_nset={xc_nset}
 .csparam xc_nwin={xc_nwin}
 .csparam xc_ppp={xc_ppp}
+.csparam nmin={nmin}
+.csparam nchk={nchk}
+.csparam nmax={nmax}
+.csparam nring={nring}
 *@include filt_dut.inc
 .control
 set num_threads=1
@@ -30,45 +46,114 @@ set wr_vecnames
 set f = "$&fin"
 let tper = 1/fin
 let tstep = tper/xc_ppp
-let tstop = (xc_nset + xc_nwin)*tper
 let tsw = 2*tper
+let tstop = (nmax + nring)*tper
+let te = (xc_nset + xc_nwin)*tper
+let t0e = xc_nset*tper
 set tstep = "$&tstep"
-set tstop = "$&tstop"
 set tsw = "$&tsw"
+set tstop = "$&tstop"
+set te = "$&te"
+set t0e = "$&t0e"
 set nw = "$&xc_nwin"
-echo "# vpk_V thd_pct" > thd.dat
-set n = 0
+echo "# vpk_V thd_pct periods" > thd.dat
+echo "# the periods each amplitude ran to steady state (bench/filt_thd.sp)" > design.txt
+* nf counts fourier's analyses: its vectors are fourier<nf>1 (vo) and fourier<nf>2 (vi)
+set nf = 0
 foreach a {AMPS}
+  delete all
+  reset
   let mv = floor($a*1000 + 0.5)
   set mv = "$&mv"
+  let isrow = abs($a - vrow) lt 1u
   alter @vsa[sin] = [ 0 $a $f ]
   alter vtr dc = $tsw
+  alter vts dc = 1
+  * the pauses: the early window's end, every nchk periods from nmin - nchk on, and at vrow the
+  * ring's end after each
+  stop when time = $te
+  let j = nmin - nchk
+  while j le nmax
+    let tj = j*tper
+    set tj = "$&tj"
+    stop when time = $tj
+    if isrow
+      let tr = (j + nring)*tper
+      set tr = "$&tr"
+      stop when time = $tr
+    end
+    let j = j + nchk
+  end
   tran $tstep $tstop 0 $tstep
-  let vi = v(in) - v(cm)
   let vo = v(out)
+  let vi = v(in) - v(cm)
   fourier $f vo vi
-  let nn = $n + 1
-  set n = "$&nn"
-  let t = thd{$n}1
+  let nn = $nf + 1
+  set nf = "$&nn"
+  let the = thd{$nf}1
+  let aprev = 0
+  let done = 0
+  let k = 0
+  while done eq 0
+    resume
+    let tn = time[length(time) - 1]
+    let k = floor(tn/tper + 0.5)
+    let r = (k - nmin)/nchk
+    if floor(r) eq r
+      let vo = v(out)
+      let vi = v(in) - v(cm)
+      fourier $f vo vi
+      let nn = $nf + 1
+      set nf = "$&nn"
+      let amp = fourier{$nf}1[1][1]
+      if k ge nmin
+        let drift = 100*(amp/aprev - 1)
+        let done = (abs(drift) le drift_tol) or (k ge nmax)
+      end
+      let aprev = amp
+    end
+  end
+  echo "thd $mv mV: steady state after $&k periods"
+  let t = thd{$nf}1
   echo "thd{$mv}_pct $&t" >> meas.txt
-  echo "$a $&t" >> thd.dat
-  wrdata xc_thd_{$mv}.dat vi vo
+  echo "drift{$mv}_pct $&drift" >> meas.txt
+  echo "vout{$mv} $&amp" >> meas.txt
+  echo "nper{$mv} $&k" >> design.txt
+  echo "$a $&t $&k" >> thd.dat
+  set tn = "$&tn"
   echo "thd{$mv}_pct @thd xc_thd_{$mv}.dat $f end $nw vo 9" >> xcheck.txt
-  if abs($a - vrow) lt 1u
-    echo "thd_pct $&t" >> meas.txt
-    echo "thd_pct @thd xc_thd_{$mv}.dat $f end $nw vo 9" >> xcheck.txt
-    let g = fourier{$n}1[1][1]/fourier{$n}2[1][1]
+  if isrow
+    let g = fourier{$nf}1[1][1]/fourier{$nf}2[1][1]
+    let tmx = the
+    if t gt the
+      let tmx = t
+    end
+    echo "thd_e_pct $&the" >> meas.txt
+    echo "thd_pct $&tmx" >> meas.txt
     echo "gain_vrow $&g" >> meas.txt
+    echo "thd_e_pct @thd xc_thd_{$mv}.dat $f $t0e $nw vo 9" >> xcheck.txt
     echo "gain_vrow @ratio xc_thd_{$mv}.dat $f end $nw vi vo 1" >> xcheck.txt
     echo "# harmonic magnitude_over_fundamental" > spec.dat
     let h = 2
     while h le 9
-      let r = fourier{$n}1[1][h]/fourier{$n}1[1][1]
-      echo "$&h $&r" >> spec.dat
+      let hr = fourier{$nf}1[1][h]/fourier{$nf}1[1][1]
+      echo "$&h $&hr" >> spec.dat
       let h = h + 1
     end
+    wrdata xc_thd_{$mv}.dat vi vo
+    * the burst ends at a zero of the input (whole periods) and the filter rings
+    alter vts dc = $tn
+    resume
+    let vo = v(out)
+    let vi = v(in) - v(cm)
+    wrdata burst.dat vi vo
+    echo "$f $tn $&xc_nwin $&nchk" > xc_par.txt
+  else
+    wrdata xc_thd_{$mv}.dat vi vo
   end
   destroy all
 end
+echo "# vrow drift_tol nmin nchk nmax" >> design.txt
+echo "settings $&vrow $&drift_tol $&nmin $&nchk $&nmax" >> design.txt
 .endc
 .end

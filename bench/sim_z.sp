@@ -1,18 +1,24 @@
 * Floating immittance simulator: impedance against its ideal element, one template for all five.
 * Copy XA has terminal b held at the common mode and a driven (grounded drive): Y11 = I into a,
 * Y21 = -(I out of b). Copy XF has both terminals floating, driven +-1/2 about the common mode.
-*   Z_tr  = V(a)/I(out of b), terminal b held: the floating element itself (refs/000 eq. 4, the series
-*           arm of the cell's pi model; the terminals' shunts to ground, eqs. 13-19 y_A y_B, left out)
+*   Z_tr  = V(a)/I(out of b), terminal b held: the element between its terminals (the paper's eq. 4,
+*           "Simple Topology of Tunable Floating Immittance Function Simulators without External
+*           Resistor", sec. 2.1: the series arm of the cell's pi model, without the terminals' shunts
+*           y_A y_B of sec. 2.3, eqs. 13-19)
 *   Z_gnd = V(a)/I(into a), b held;  Z_flt = (V(a)-V(b))/I(into a), both floating
+* A floating element's current into a equals its current out of b, so it must track its ideal both as
+* Z_tr and as Z_gnd: one that tracks it only as Z_tr is not floating. The binding figure is the worse.
 * The ideal element, refs/000 eqs. 5-9: Z = (j w)^zp (C_n1 C_n2)^sign(zp) G^gexp, with G the cell's
 * transconductance at f0 and C_n the total capacitance on each integrating node: nc units of the
 * drawn cap_cmim plus one cell input and one cell output (the paper's C1 + C_P1 + C_+2). G, the
 * ports and the unit cap are measured here at the corner: a reference cell XR1 (inputs driven,
 * outputs held) and XR2 (outp driven) biased at the current the block's mirror gives its first
 * cell, and a reference unit XCU.
-* Figures: zdev_db      worst |20 log10 |Z_tr/Z_id|| on ac dec 10 from f0/sqrt10 to f0 sqrt10 (11 points)
-*          zdev_flt_db, zdev_gnd_db  the same for Z_flt and Z_gnd (printed: they include the shunts)
-*          f1db_lo, f1db_hi  the band about f0 where |Z_tr| stays within 1 dB (dense sweep)
+* Figures: zdev_db      worst over the decade (ac dec 10, f0/sqrt10 to f0 sqrt10, 11 points) of both
+*                       |20 log10 |Z_tr/Z_id|| and |20 log10 |Z_gnd/Z_id||: the binding figure
+*          zdev_tr_db, zdev_gnd_db, zdev_flt_db  the same for Z_tr, Z_gnd, Z_flt alone (printed)
+*          f1db_lo, f1db_hi  the band about f0 where |Z_tr| stays within 1 dB (dense sweep): of Z_tr
+*                       alone, the element between its terminals (Z_gnd is in zdev_db only)
 *          zmag_f0, ph_err_f0  |Z_tr| at f0, its phase minus zp 90 deg
 *          val_f0       the element value at f0 from |Z_tr| (Ohm, H, F, Ohm s2, F s)
 *          flt_db 20 log10 |I out of b / I into a| at f0;
@@ -119,10 +125,13 @@ let zid = $kid * exp(zp*ln(w))
 let adtr = abs(db(ztr) - db(zid))
 let adgn = abs(db(zgn) - db(zid))
 let adfl = abs(db(zfl) - db(zid))
-let zd = vecmax(adtr)
+let zdt = vecmax(adtr)
 let zdg = vecmax(adgn)
 let zdf = vecmax(adfl)
+* binding: the worse of Z_tr and Z_gnd (no ternary in let: comparisons give 1 or 0)
+let zd = (zdt ge zdg)*zdt + (zdt lt zdg)*zdg
 echo "zdev_db $&zd" >> meas.txt
+echo "zdev_tr_db $&zdt" >> meas.txt
 echo "zdev_gnd_db $&zdg" >> meas.txt
 echo "zdev_flt_db $&zdf" >> meas.txt
 * f0: the sixth point of the decade

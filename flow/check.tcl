@@ -34,7 +34,7 @@ source [file join $repo flow spectab.tcl]
 if {[catch {set CORNERS [spectab::corner_names]; set TYP [spectab::typical]} msg]} { puts "check: $msg"; exit 2 }
 set ALLCORNERS [concat $CORNERS mc]
 set KINDS {binding stretch issue}
-set COLS {id block kind figure key corners unit brief lo hi reason}
+set COLS {id block kind figure key corners unit specification lo hi reason}
 # units with an engineering prefix when printed
 set PREFIXED {A Hz S V V/rtHz F H Ohm s J}
 
@@ -66,7 +66,7 @@ proc eng {v unit} {
     return "[format %.4g $v] $unit"
 }
 
-# Parse the brief column into bounds in the row's unit.
+# Parse the specification column into bounds in the row's unit.
 # Forms: "<= N u", ">= N u", "== N u", "N u +/-T%". Returns dict lo hi (tol),
 # or "" when the text states no bound.
 proc prefixval {numtxt utxt rowunit} {
@@ -83,7 +83,7 @@ proc prefixval {numtxt utxt rowunit} {
     }
     error "unit '$utxt' does not convert to '$rowunit'"
 }
-proc briefbounds {txt rowunit} {
+proc specbounds {txt rowunit} {
     set t [string trim $txt]
     set num {([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)}
     if {[regexp "^(<=|>=|==)\\s*$num\\s*(\\S*)(?:\\s.*)?\$" $t -> op n u]} {
@@ -102,14 +102,10 @@ proc briefbounds {txt rowunit} {
     return ""
 }
 
-# Is a limit x within the allowed revision of the brief's figure b?
-proc within_revision {x b unit} {
-    if {$unit eq "dB"} { return [expr {abs($x - $b) <= 6.0 + 1e-12}] }
-    if {$unit eq "deg"} { return [expr {abs($x - $b) <= 10.0 + 1e-12}] }
-    if {$b == 0 || $x == 0} { return [expr {$x == $b}] }
-    if {($x < 0) != ($b < 0)} { return 0 }
-    set r [expr {double($x) / $b}]
-    return [expr {$r >= 0.5 - 1e-12 && $r <= 2.0 + 1e-12}]
+# A binding limit is the specification's figure: equal up to the rounding of its conversion
+# to SI units (1e-9 relative). A limit never changes, whatever a text allows.
+proc same_limit {x b} {
+    return [expr {abs($x - $b) <= 1e-9 * max(abs($x), abs($b))}]
 }
 
 # ---------------------------------------------------------------- spec table
@@ -174,29 +170,21 @@ foreach item $specrows {
         err "$where: a stretch row gates nothing, its lo/hi must be '-'"; set ok 0
     }
     if {[dict get $r kind] eq "binding"} {
-        # the brief column must state the brief's figure; the limit may differ
-        # from it by a factor of 2 at most (6 dB, 10 deg).
+        # the specification column states the specification's figure; the limit is that figure
         if {$lo eq "-" && $hi eq "-"} { err "$where: binding row without a bound"; set ok 0 }
-        if {[catch {briefbounds [dict get $r brief] [dict get $r unit]} bb]} {
-            err "$where: brief figure '[dict get $r brief]': $bb"; set ok 0
+        if {[catch {specbounds [dict get $r specification] [dict get $r unit]} bb]} {
+            err "$where: specification figure '[dict get $r specification]': $bb"; set ok 0
         } elseif {$bb eq ""} {
-            err "$where: brief figure '[dict get $r brief]' is not a bound (<= N u, >= N u, == N u, N u +/-T%)"; set ok 0
+            err "$where: specification figure '[dict get $r specification]' is not a bound (<= N u, >= N u, == N u, N u +/-T%)"; set ok 0
         } else {
             foreach b {lo hi} {
                 set bv [dict get $bb $b]; set sv [dict get $r $b]
                 if {$bv eq "-" && $sv eq "-"} continue
-                if {$bv eq "-"} { err "$where: $b bound $sv where the brief has none"; set ok 0; continue }
-                if {$sv eq "-"} { err "$where: brief's $b bound [eng $bv [dict get $r unit]] dropped"; set ok 0; continue }
-                if {![isnum $sv]} { err "$where: binding $b bound must be a number to compare with the brief"; set ok 0; continue }
-                if {![within_revision $sv $bv [dict get $r unit]]} {
-                    err "$where: $b bound [eng $sv [dict get $r unit]] revised beyond 2x (6 dB, 10 deg) of the brief's [eng $bv [dict get $r unit]]"
-                    set ok 0
-                }
-            }
-            if {[dict exists $bb tol] && [isnum $lo] && [isnum $hi] && $lo + $hi != 0} {
-                set t [expr {($hi - $lo) / abs($hi + $lo)}]
-                if {![within_revision $t [dict get $bb tol] 1]} {
-                    err "$where: tolerance [format %.3g [expr {$t*100}]]% revised beyond 2x of the brief's [format %.3g [expr {[dict get $bb tol]*100}]]%"
+                if {$bv eq "-"} { err "$where: $b bound $sv where the specification has none"; set ok 0; continue }
+                if {$sv eq "-"} { err "$where: the specification's $b bound [eng $bv [dict get $r unit]] dropped"; set ok 0; continue }
+                if {![isnum $sv]} { err "$where: binding $b bound must be a number to compare with the specification"; set ok 0; continue }
+                if {![same_limit $sv $bv]} {
+                    err "$where: $b bound [eng $sv [dict get $r unit]] is not the specification's [eng $bv [dict get $r unit]] (a binding limit equals the specification's figure)"
                     set ok 0
                 }
             }
@@ -305,7 +293,7 @@ foreach id $order {
         }
         if {$verdict eq "pass"} { incr npass }
         if {$verdict eq "FAIL"} { incr nfail }
-        dict lappend lines $c [list $id [dict get $r block] $mtxt $lim [dict get $r brief] $verdict $note]
+        dict lappend lines $c [list $id [dict get $r block] $mtxt $lim [dict get $r specification] $verdict $note]
     }
     if {$onunmet && $gated && $allmet} {
         lappend rowfails "FAIL $id: met at all its corners: take it off the unmet list"
@@ -323,7 +311,7 @@ if {[llength $errors]} {
 foreach c $ALLCORNERS {
     if {![dict exists $lines $c]} continue
     puts "\n== corner $c =="
-    puts [format $fmt id block measured limit brief verdict ""]
+    puts [format $fmt id block measured limit specification verdict ""]
     foreach l [dict get $lines $c] { puts [string trimright [format $fmt {*}$l]] }
 }
 if {[llength $rowfails]} { puts ""; foreach l $rowfails { puts $l } }

@@ -113,6 +113,10 @@ proc ngspice_run {dir deck {out ""} {mc 0}} {
     if {$mc && ![regexp -nocase {gmin stepping failed} $log]} {
         regsub -all -line {^.*(Starting dynamic gmin stepping|Dynamic gmin stepping completed).*$} $log "" log
     }
+    # a deck that pauses its .tran on purpose (ngspice stop) gets one "pause requested" a stop
+    if {[regexp -line {^\s*stop when } [slurp $dir/$deck]]} {
+        regsub -all -line {^doAnalyses: pause requested$} $log "" log
+    }
     set nonconv {singular matrix|gmin stepping|source stepping|timestep too small|iteration limit|no convergence|convergence (problem|failed)|op failed|solution failed|failed to converge|trouble with node}
     set why ""
     if {$rc} { set why "ngspice exited non-zero" }

@@ -23,7 +23,7 @@ interp alias {} limit_text {} sheet::limit_text
 set hand $sheet::hand; set hdes $sheet::hdes
 set rows [lmap c $sheet::rows { expr {[lindex $c 1] in {gm integ integ_pex} ? $c : [continue]} }]
 if {$limits_only} {
-    foreach c $rows { lassign $c id block kind figure key corners unit brief lo hi; puts "$id\t[limit_text $lo $hi $unit]" }
+    foreach c $rows { lassign $c id block kind figure key corners unit specification lo hi; puts "$id\t[limit_text $lo $hi $unit]" }
     exit 0
 }
 if {![dict size $hand] || ![dict exists $hdes I0_hand]} { puts "datasheet: no hand sizing in run/ (make hand)"; exit 1 }

@@ -151,7 +151,7 @@ proc ring_fq {t y tk {floor 0.01}} {
 # a period of F over NPER periods from half a period after TK, u[n] = a1 u[n-1] + a2 u[n-2] + c + d n
 # by least squares, the poles the roots of z^2 - a1 z - a2. The c + d n terms take a baseline that
 # is not Y's level before TK, or that moves: after a burst the output's DC relaxes while it rings,
-# which biases ring_fq's zero crossings (0.6-0.8 % low after filt_drift's 400 periods)
+# which biases ring_fq's zero crossings (0.6-0.8 % low after a 400-period burst)
 proc ring_prony {t y tk f {nper 4} {ns 50}} {
     set dt [expr {1.0/($f*$ns)}]; set ta [expr {$tk + 0.5/$f}]; set m [expr {$nper*$ns}]
     if {[lindex $t end] < $ta + $m*$dt} { error "ring: the samples end before [format %.3g [expr {$ta + $m*$dt}]] s" }
@@ -268,6 +268,14 @@ proc second_filt_ac {dir block} {
     append x "psrr_1m [expr {20*log10(([cabs $hi]/[cabs $vi])/([cabs $hd]/[cabs $vd]))}]\n"
     append x "vnoise_int [band_rms $dir/noise.dat on [dict get $m flo] [dict get $m fhi]]\n"
     append x "vnoise_in [band_rms $dir/noise.dat inn [dict get $m flo] [dict get $m fhi]]\n"
+    # the grid's share by trapezoids over the two band grids' densities
+    set g 0.0
+    foreach col {on inn} {
+        set a1 [band_rms $dir/noise_band1.dat $col [dict get $m flo] [dict get $m fhi]]
+        set a2 [band_rms $dir/noise_band.dat $col [dict get $m flo] [dict get $m fhi]]
+        set g [expr {max($g, 100*abs($a1/$a2 - 1))}]
+    }
+    append x "vnoise_grid_pct $g\n"
     addx $dir $x
 }
 # the limits a tuning point must keep: the block's supply row and the cell's headroom row
@@ -349,43 +357,93 @@ proc thd_curve {d} {
     dict for {k v} $d { if {[regexp {^thd([0-9]+)_pct$} $k -> mv]} { lappend pts [list [expr {$mv*1e-3}] $v] } }
     lsort -real -index 0 $pts
 }
-# the input at 1 % THD (log-log on the curve, flow/dft.tcl), the dynamic range at the output
-# (1 % THD output, rms, over the output noise in the -3 dB band) and the figure of merit
-# P/(N f0 DR) with N = 2 and DR as an amplitude ratio, then as a power ratio. {} when 1 % is not
+# y at x on the polyline {x y} of PTS, log-log between the two points around x (the ends beyond)
+proc at_loglog {pts x} {
+    set k 1
+    while {$k < [llength $pts] - 1 && [lindex $pts $k 0] < $x} { incr k }
+    lassign [lindex $pts $k-1] x0 y0; lassign [lindex $pts $k] x1 y1
+    expr {exp(log($y0) + (log($x) - log($x0))*(log($y1) - log($y0))/(log($x1) - log($x0)))}
+}
+# the input at 1 % THD (log-log on the steady-state curve PTS {amplitude thd}, flow/dft.tcl), the
+# output there (log-log on VOUTS {amplitude output amplitude}, both measured), the dynamic range at
+# the output (that output, rms, over the output noise in the -3 dB band) and the figure of merit
+# P/(N f0 DR) with N = 2 and DR as an amplitude ratio, then as a power ratio. When 1 % is not
 # reached: the largest amplitude, a lower bound (flag 1)
-proc dr_figs {pts gain vno idd vdd f0} {
+proc dr_figs {pts vouts vno idd vdd f0} {
     lassign [crossing [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}] 1.0] v1 flag
-    set dr [expr {20*log10($v1*$gain/sqrt(2)/$vno)}]
+    set vo1 [at_loglog $vouts $v1]
+    set dr [expr {20*log10($vo1/sqrt(2)/$vno)}]
     set p [expr {$vdd*$idd}]
-    list v1pct $v1 dr_db $dr fom_amp_J [expr {$p/(2*$f0*pow(10, $dr/20.0))}] fom_pow_J [expr {$p/(2*$f0*pow(10, $dr/10.0))}]
+    list v1pct $v1 vo1pct $vo1 dr_db $dr fom_amp_J [expr {$p/(2*$f0*pow(10, $dr/20.0))}] fom_pow_J [expr {$p/(2*$f0*pow(10, $dr/10.0))}]
 }
 proc xsecond {f key} {
     foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
     error "no second $key in $f"
+}
+# the largest |drift<mV>_pct| of D (every amplitude of the curve must be in steady state)
+proc drift_max {d} {
+    set m ""
+    dict for {k v} $d { if {[regexp {^drift[0-9]+_pct$} $k]} { set m [expr {$m eq "" ? abs($v) : max($m, abs($v))}] } }
+    if {$m eq ""} { error "no drift<mV>_pct figure" }
+    return $m
 }
 proc second_filt_thd {dir block} {
     set m [read_meas $dir/meas.txt]
     set ac [file join [file dirname [file dirname $dir]] filt_ac [file tail $dir]]
     set a [read_meas $ac/meas.txt]
     set vdd [lindex [corner [file tail $dir]] 2]
+    lassign [slurp $dir/xc_par.txt] f tb nwin nchk
     set pts [thd_curve $m]
-    if {[lindex $pts end 1] < 1.0} { addm $dir "# 1 % THD not reached: v1pct is the largest amplitude, a lower bound; dr_db and fom_* follow from it\n" }
-    addm $dir [join [lmap {k v} [dr_figs $pts [dict get $a gain_pk] [dict get $a vnoise_int] [dict get $a idd] $vdd [dict get $a f0]] { list $k $v }] \n]\n
-    # second: the curve by the checker's DFT, the filt_ac figures' second values
-    set pts2 {}
+    set vouts [lmap p $pts { set mv [expr {int(round([lindex $p 0]*1e3))}]; list [lindex $p 0] [dict get $m vout$mv] }]
+    if {[lindex $pts end 1] < 1.0} { addm $dir "# 1 % THD not reached: v1pct is the largest amplitude, a lower bound; vo1pct, dr_db and fom_* follow from it\n" }
+    addm $dir [join [lmap {k v} [dr_figs $pts $vouts [dict get $a vnoise_int] [dict get $a idd] $vdd [dict get $a f0]] { list $k $v }] \n]\n
+    addm $dir "drift_max_pct [drift_max $m]\n"
+    # the ring after the burst at vrow against filt_ac's kicked ring, both by ring_prony (its baseline moves)
+    set wa [read_wave $ac/ring.dat]
+    set f0r [lindex [ring_prony [wave_col $wa time ring.dat] [wave_col $wa vo ring.dat] [xparam $ac tk0] $f] 0]
+    set w [read_wave $dir/burst.dat]
+    set t [wave_col $w time burst.dat]
+    set f0s [lindex [ring_prony $t [wave_col $w vo burst.dat] $tb $f] 0]
+    addm $dir "f0_s $f0s\nf0_shift_pct [expr {100*($f0s/$f0r - 1)}]\n"
+    # second values: each amplitude's waveform by the checker's DFT over xc_nwin whole periods: THD,
+    # output amplitude, and its change against the window nchk periods before
+    set pts2 {}; set vouts2 {}; set x ""; set dmax 0.0
     foreach p $pts {
         set mv [expr {int(round([lindex $p 0]*1e3))}]
-        lassign [xsecond $dir/xcheck.txt thd${mv}_pct] - f fr t0 nper col nh
-        lappend pts2 [list [lindex $p 0] [wave_thd $dir/$f $fr $t0 $nper $col $nh]]
+        lassign [xsecond $dir/xcheck.txt thd${mv}_pct] - wf fr t0 nper col nh
+        set ww [read_wave $dir/$wf]; set tt [wave_col $ww time $wf]; set yy [wave_col $ww vo $wf]
+        lappend pts2 [list [lindex $p 0] [thd_pct $tt $yy $fr end $nper $nh]]
+        set te [expr {[lindex $tt end] - $nchk/$fr - $nper/$fr}]
+        set ve [cabs [lindex [dft $tt $yy $fr end $nper 1] 0]]
+        set d [expr {100*($ve/[cabs [lindex [dft $tt $yy $fr $te $nper 1] 0]] - 1)}]
+        lappend vouts2 [list [lindex $p 0] $ve]
+        append x "vout$mv $ve\ndrift${mv}_pct $d\n"
+        set dmax [expr {max($dmax, abs($d))}]
     }
-    lassign [xsecond $ac/xcheck.txt gain_pk] - f fr t0 nper in out
-    set w [read_wave $ac/$f]; set t [wave_col $w time $f]
-    set g [expr {[cabs [lindex [dft $t [wave_col $w $out $f] $fr $t0 $nper 1] 0]]/[cabs [lindex [dft $t [wave_col $w $in $f] $fr $t0 $nper 1] 0]]}]
-    lassign [xsecond $ac/xcheck.txt idd] - f fr t0 nper col
-    set w [read_wave $ac/$f]; set t [wave_col $w time $f]
-    set idd [lindex [dft $t [wave_col $w $col $f] $fr $t0 $nper 0] 0 0]
-    set x [dr_figs $pts2 $g [lindex [xsecond $ac/xcheck.txt vnoise_int] 0] $idd $vdd [lindex [xsecond $ac/xcheck.txt f0] 0]]
-    addx $dir [join [lmap {k v} $x { list $k $v }] \n]\n
+    append x "drift_max_pct $dmax\n"
+    # the THD row: the worse of the early and the steady-state windows, both by the DFT
+    lassign [xsecond $dir/xcheck.txt thd_e_pct] - wf fr t0 nper col nh
+    set mv [expr {int(round([thd_amp $block]*1e3))}]
+    set ts ""
+    foreach p $pts2 { if {int(round([lindex $p 0]*1e3)) == $mv} { set ts [lindex $p 1] } }
+    if {$ts eq ""} { error "the THD row's $mv mV is not on the curve" }
+    append x "thd_pct [expr {max([wave_thd $dir/$wf $fr $t0 $nper $col $nh], $ts)}]\n"
+    # f0 after the burst: the driven phase at fin over the burst's last window against filt_ac's small
+    # sine: a second-order band-pass moves its phase at f0 by 2Q ln(f0'/f0)
+    set q [dict get $a Q]
+    set t0 [expr {$tb - $nwin/$f}]
+    set ps [expr {[cdeg [lindex [dft $t [wave_col $w vo burst.dat] $f $t0 $nwin 1] 0]] - [cdeg [lindex [dft $t [wave_col $w vi burst.dat] $f $t0 $nwin 1] 0]]}]
+    lassign [xsecond $ac/xcheck.txt gain_pk] - sf sfr - snw sin sout
+    set ws [read_wave $ac/$sf]; set ts [wave_col $ws time $sf]
+    set p0 [expr {[cdeg [lindex [dft $ts [wave_col $ws $sout $sf] $sfr end $snw 1] 0]] - [cdeg [lindex [dft $ts [wave_col $ws $sin $sf] $sfr end $snw 1] 0]]}]
+    set r [expr {exp([wrapdeg [expr {$ps - $p0}]]*$::pi/180/(2*$q))}]
+    append x "f0_s [expr {$f0r*$r}]\nf0_shift_pct [expr {100*($r - 1)}]\n"
+    # the dynamic range from the DFT's curve and output, and filt_ac's second values
+    lassign [xsecond $ac/xcheck.txt idd] - wf fr t0 nper col
+    set wi [read_wave $ac/$wf]
+    set idd [lindex [dft [wave_col $wi time $wf] [wave_col $wi $col $wf] $fr $t0 $nper 0] 0 0]
+    foreach {k v} [dr_figs $pts2 $vouts2 [lindex [xsecond $ac/xcheck.txt vnoise_int] 0] $idd $vdd [lindex [xsecond $ac/xcheck.txt f0] 0]] { append x "$k $v\n" }
+    addx $dir $x
 }
 # The loop gain from Middlebrook's two injections at the opened loop (bench/filt_dut.inc Vbrk, Ibrk):
 # Tv = -V(bx)/V(by) with Vbrk driven, Ti = i_x/i_y with Ibrk driven (i_x = i(vbrk), the current from
@@ -464,27 +522,8 @@ proc wmean_sq {t y a b base} {
     if {$w == 0} { error "no samples in [format %.3g $a]..[format %.3g $b] s" }
     expr {$base eq "" ? $s/$w : sqrt($s/$w)}
 }
-proc second_filt_drift {dir block} {
-    lassign [slurp $dir/xc_par.txt] f tb t0 nwin
-    set ac [file join [file dirname [file dirname $dir]] filt_ac [file tail $dir]]
-    set q [dict get [read_meas $ac/meas.txt] Q]
-    # the ring after the burst against filt_ac's kicked ring, both by ring_prony (its baseline moves)
-    set wa [read_wave $ac/ring.dat]
-    set f0r [lindex [ring_prony [wave_col $wa time ring.dat] [wave_col $wa vo ring.dat] [xparam $ac tk0] $f] 0]
-    set w [read_wave $dir/burst.dat]
-    set t [wave_col $w time burst.dat]
-    set f0s [lindex [ring_prony $t [wave_col $w vo burst.dat] $tb $f] 0]
-    addm $dir "f0_s $f0s\nf0_shift_pct [expr {100*($f0s/$f0r - 1)}]\n"
-    # second: the driven phase at fin, after the burst against filt_ac's small sine
-    set ps [expr {[cdeg [lindex [dft $t [wave_col $w vo burst.dat] $f $t0 $nwin 1] 0]] - [cdeg [lindex [dft $t [wave_col $w vi burst.dat] $f $t0 $nwin 1] 0]]}]
-    lassign [xsecond $ac/xcheck.txt gain_pk] - sf sfr - snw sin sout
-    set ws [read_wave $ac/$sf]; set ts [wave_col $ws time $sf]
-    set p0 [expr {[cdeg [lindex [dft $ts [wave_col $ws $sout $sf] $sfr end $snw 1] 0]] - [cdeg [lindex [dft $ts [wave_col $ws $sin $sf] $sfr end $snw 1] 0]]}]
-    set r [expr {exp([wrapdeg [expr {$ps - $p0}]]*$::pi/180/(2*$q))}]
-    addx $dir "f0_s [expr {$f0r*$r}]\nf0_shift_pct [expr {100*($r - 1)}]\n"
-}
-# The Monte Carlo's trim: the bias multiple filt_tune's search found for the table's f0 at the Monte
-# Carlo corner, and the no-mismatch f0 it reached there (spec/mc.tsv filter_f0_ref = trimmed)
+# The Monte Carlo's trimmed reading (printed): the bias multiple filt_tune's search found for the
+# table's f0 at the Monte Carlo corner, and the no-mismatch f0 it reached there
 proc mc_trim {block corner} {
     set f $::root/run/$block/filt_tune/$corner/pts.dat
     if {![file exists $f]} { error "no $f (filt_tune at $corner first)" }
@@ -497,24 +536,37 @@ proc mc_trim {block corner} {
     }
     error "$f has no row for $ft Hz"
 }
-# the summary of runs {seed f0 q f0u qu grow dcoff}: yield against the trimmed f0 (tol of spec/mc.tsv
-# about F0REF, Q window, none growing), the untrimmed reading (about the table's f0 at the nominal
-# bias), spreads
-proc mc_summary {runs f0ref ftab} {
+# the references the yields are read about: REF (spec/mc.tsv filter_f0_ref, the binding row), OWN
+# (the corner's own no-mismatch f0 at the same bias, filt_ac there), TRIM (the no-mismatch f0 at the
+# trimmed bias); as a dict
+proc mc_refs {block corner} {
+    set mc [spectab::mc]
+    set ref [dict get $mc filter_f0_ref]
+    if {![string is double -strict $ref] || $ref <= 0} { error "spec/mc.tsv filter_f0_ref '$ref' is not a frequency" }
+    set af $::root/run/$block/filt_ac/$corner/meas.txt
+    if {![file exists $af]} { error "no $af (filt_ac at $corner first)" }
+    dict create ref $ref own [dict get [read_meas $af] f0] trim [lindex [mc_trim $block $corner] 1]
+}
+# the summary of runs {seed f0 q grow dcoff f0t qt growt}: the binding yield (f0 within the tol of
+# spec/mc.tsv about REF, Q window, not growing, all at the binding bias), the same about the corner's
+# own f0 (OWN), the trimmed reading (f0t about TRIM, qt, growt), growth counts and spreads
+proc mc_summary {runs refs} {
     set mc [spectab::mc]
     set tol [dict get $mc filter_f0_tol]; set ql [dict get $mc filter_q_lo]; set qh [dict get $mc filter_q_hi]
-    set n [llength $runs]; set good 0; set goodu 0; set nosc 0; set dco 0.0
+    set n [llength $runs]; set good 0; set gown 0; set gtrim 0; set nosc 0; set nosct 0; set dco 0.0
     set fs {}; set qs {}
     foreach r $runs {
-        lassign $r - f0 q f0u qu gr dc
-        set inq [expr {$q >= $ql && $q <= $qh}]
-        if {abs($f0/$f0ref - 1) <= $tol && $inq && !$gr} { incr good }
-        if {abs($f0u/$ftab - 1) <= $tol && $qu >= $ql && $qu <= $qh && !$gr} { incr goodu }
-        if {$gr} { incr nosc }
+        lassign $r - f0 q gr dc f0t qt grt
+        set inq [expr {$q >= $ql && $q <= $qh && !$gr}]
+        if {abs($f0/[dict get $refs ref] - 1) <= $tol && $inq} { incr good }
+        if {abs($f0/[dict get $refs own] - 1) <= $tol && $inq} { incr gown }
+        if {abs($f0t/[dict get $refs trim] - 1) <= $tol && $qt >= $ql && $qt <= $qh && !$grt} { incr gtrim }
+        incr nosc $gr; incr nosct $grt
         set dco [expr {max($dco, $dc)}]
         lappend fs $f0; lappend qs $q
     }
-    list mc_runs $n mc_yield [expr {double($good)/$n}] mc_osc $nosc mc_yield_untrim [expr {double($goodu)/$n}] \
+    list mc_runs $n mc_yield [expr {double($good)/$n}] mc_osc $nosc mc_yield_own [expr {double($gown)/$n}] \
+        mc_yield_trim [expr {double($gtrim)/$n}] mc_osc_trim $nosct \
         f0_sigma_rel [sigrel $fs] q_sigma_rel [sigrel $qs] q_min [tcl::mathfunc::min {*}$qs] q_max [tcl::mathfunc::max {*}$qs] dc_off_max $dco
 }
 proc sigrel {xs} {
@@ -524,32 +576,38 @@ proc sigrel {xs} {
 }
 proc tcl::mathfunc::sum {args} { set s 0.0; foreach a $args { set s [expr {$s + $a}] }; return $s }
 proc second_filt_mc {dir block} {
-    lassign [mc_trim $block [file tail $dir]] bmt f0ref
-    set ftab [expr {([rowb $block f0 lo] + [rowb $block f0 hi])/2.0}]
+    set refs [mc_refs $block [file tail $dir]]
     set tk [xparam $dir tk0]
-    set runs {}; set runs2 {}; set d2 "# seed f0_ring q_ring pm_deg grow_pm\n"
+    set runs {}; set runs2 {}; set d2 "# seed f0_ring q_ring pm_deg grow_pm f0t_ring qt_ring\n"
     foreach l [split [slurp $dir/mc_runs.dat] \n] {
-        if {[llength $l] != 10 || ![string is integer -strict [lindex $l 0]]} continue
-        lassign $l sd f0 q f0u qu idd dco gr rdb dct
-        lappend runs [list $sd $f0 $q $f0u $qu $gr $dco]
-        set w [read_wave $dir/ring_$sd.dat]
-        lassign [ring_fq [wave_col $w time ring_$sd.dat] [wave_col $w vo ring_$sd.dat] $tk] fr qr
+        if {[llength $l] != 11 || ![string is integer -strict [lindex $l 0]]} continue
+        lassign $l sd f0 q idd dco gr rdb dct f0t qt grt
+        lappend runs [list $sd $f0 $q $gr $dco $f0t $qt $grt]
+        set rn [ring_fq {*}[ring_file $dir ring_$sd.dat] $tk]
+        set rt [ring_fq {*}[ring_file $dir ringt_$sd.dat] $tk]
         set pm [phase_margin [loop_gain $dir/lgv_$sd.dat $dir/lgi_$sd.dat]]
         if {$pm eq ""} { error "seed $sd: the loop gain never crosses 1" }
-        # (the untrimmed reading's second: the trimmed one scaled by the run's own f0u/f0)
-        lappend runs2 [list $sd $fr $qr [expr {$fr*$f0u/$f0}] [expr {$qr*$qu/$q}] [expr {$pm <= 0}] $dct]
-        append d2 "$sd $fr $qr $pm [expr {$pm <= 0}]\n"
+        # growth a second way: the loop gain's phase margin at the binding bias, the sign of the
+        # trimmed ring's fitted decay (a growing ring fits a negative Q)
+        lappend runs2 [list $sd {*}$rn [expr {$pm <= 0}] $dct {*}$rt [expr {[lindex $rt 1] <= 0}]]
+        append d2 "$sd $rn $pm [expr {$pm <= 0}] $rt\n"
     }
     if {![llength $runs]} { error "no runs in mc_runs.dat" }
     spit $dir/mc_second.dat $d2
     set s [file join [file dirname $dir] mc]
     file delete -force $s; file mkdir $s
-    set m [mc_summary $runs $f0ref $ftab]
-    set x [mc_summary $runs2 $f0ref $ftab]
-    spit $s/meas.txt "# [llength $runs] runs at [file tail $dir], bias [format %.4g $bmt] x nominal (no-mismatch f0 [format %.5g $f0ref] Hz there)\n[join [lmap {k v} $m { list $k $v }] \n]\n"
+    set m [mc_summary $runs $refs]
+    set x [mc_summary $runs2 $refs]
+    set bn [xparam $dir bnom]; set bt [xparam $dir bmt]
+    spit $s/meas.txt "# [llength $runs] runs at [file tail $dir], bias [format %.4g $bn] x nominal (f0 window about [format %.5g [dict get $refs ref]] Hz; the corner's own no-mismatch f0 [format %.5g [dict get $refs own]] Hz); trimmed reading at [format %.4g $bt] x nominal (no-mismatch f0 [format %.5g [dict get $refs trim]] Hz)\n[join [lmap {k v} $m { list $k $v }] \n]\n"
     spit $s/xcheck.txt [join [lmap {k v} $x { list $k $v }] \n]\n
-    puts [format "mc %s: %d runs, yield %.3g (untrimmed %.3g), %d growing, f0 sigma %.2f %%, Q %.3g..%.3g" $block [llength $runs] \
-        [dict get $m mc_yield] [dict get $m mc_yield_untrim] [dict get $m mc_osc] [expr {100*[dict get $m f0_sigma_rel]}] [dict get $m q_min] [dict get $m q_max]]
+    puts [format "mc %s: %d runs, yield %.3g (about the corner's own f0 %.3g, trimmed %.3g), %d growing (trimmed %d), f0 sigma %.2f %%, Q %.3g..%.3g" $block [llength $runs] \
+        [dict get $m mc_yield] [dict get $m mc_yield_own] [dict get $m mc_yield_trim] [dict get $m mc_osc] [dict get $m mc_osc_trim] [expr {100*[dict get $m f0_sigma_rel]}] [dict get $m q_min] [dict get $m q_max]]
+}
+# a ring file's {time vo}
+proc ring_file {dir f} {
+    set w [read_wave $dir/$f]
+    list [wave_col $w time $f] [wave_col $w vo $f]
 }
 # a .param of the deck as run (deck.sp, or corner.inc for one the flow gave: the later wins, as in ngspice)
 proc xparam {dir name} {
@@ -573,7 +631,8 @@ proc spice_num {v} {
 # the bias multiples of the tuning sweep: at least 9, 0.4x to 3x
 set TUNE_MULTS {0.4 0.5 0.6 0.7 0.85 1 1.2 1.5 2 2.5 3}
 # the THD curve's peak differential inputs (V): the row's amplitude among them, 1 % inside them
-set THD_AMPS {0.025 0.05 0.1 0.2 0.4}
+# (at tt_1v2 in steady state 0.34 % at 100 mV and about 4 % at 200 mV)
+set THD_AMPS {0.05 0.1 0.15 0.2}
 
 # ---------------------------------------------------------------- main
 # (sourced by tests for its procedures: then nothing runs)
@@ -598,16 +657,11 @@ switch -- $bench {
         set tg [list [rowb $block fmin_tune hi] [expr {([rowb $block f0 lo] + [rowb $block f0 hi])/2.0}] [rowb $block fmax_tune lo]]
         lappend params -sub MULTS=$TUNE_MULTS -sub TARGETS=$tg
     }
-    filt_drift {
-        set af $::root/run/$block/filt_ac/$cname/meas.txt
-        if {![file exists $af]} { puts "filt $block/$bench/$cname: no $af (filt_ac first)"; exit 1 }
-        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=[thd_amp $block]
-    }
     filt_mc {
         set mc [spectab::mc]
         if {$cname ne [dict get $mc corner]} { puts "filt: the Monte Carlo runs at [dict get $mc corner] (spec/mc.tsv)"; exit 2 }
-        if {[catch {mc_trim $block $cname} tr]} { puts "filt $block/$bench/$cname: $tr"; exit 1 }
-        lappend params -param bmt=[lindex $tr 0]
+        if {[catch {mc_refs $block $cname} tr]} { puts "filt $block/$bench/$cname: $tr"; exit 1 }
+        lappend params -param bnom=[dict get $mc filter_bias] -param bmt=[lindex [mc_trim $block $cname] 0]
     }
     filt_osc { lappend params -sub MULTS=[list [lindex $TUNE_MULTS 0] 1 [lindex $TUNE_MULTS end]] }
     filt_thd {
@@ -616,7 +670,7 @@ switch -- $bench {
         if {![file exists $af]} { puts "filt $block/$bench/$cname: no $af (filt_ac first)"; exit 1 }
         set vrow [thd_amp $block]
         if {[lsearch -real $THD_AMPS $vrow] < 0} { puts "filt: the THD row's [expr {$vrow*1e3}] mV is not on the curve ($THD_AMPS)"; exit 2 }
-        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -sub AMPS=$THD_AMPS
+        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[rowb $block thd_drift hi] -sub AMPS=$THD_AMPS
     }
 }
 set pf $::root/run/netlist/${block}_probe.spice

@@ -1,5 +1,5 @@
 # The filters' reports from run/: docs/<block>_datasheet.md (with PNG plots) for every filter of
-# blocks/filters.tsv that has runs, and docs/ranking.md (the brief's rows down, the filters across).
+# blocks/filters.tsv that has runs, and docs/ranking.md (the specification's rows down, the filters across).
 # usage: tclsh flow/filtdoc.tcl ?-out DIR? ?-noplots?
 # Every number comes from run/ as it is now; a filter with no runs is "not built". The first
 # milestone's model is held against the transistors figure by figure (the model's table); a figure
@@ -61,8 +61,8 @@ set MODEL {
     idd22     "supply at 2.2 MHz"                 {design idd_trim}      {filt_tune idd_22}        rel  1
     mc_sf     "MC sigma of f0"                    {design mc_sigma_f0}   {mc f0_sigma_rel}         rel  1
     mc_sq     "MC sigma of Q"                     {design mc_sigma_q}    {mc q_sigma_rel}          rel  1
-    mc_y      "MC yield, trimmed"                 {design mc_yield_trim} {mc mc_yield}             frac 1
-    mc_yu     "MC yield, untrimmed"               {design mc_yield_untrim} {mc mc_yield_untrim}    frac 1
+    mc_y      "MC yield, trimmed"                 {design mc_yield_trim} {mc mc_yield_trim}        frac 1
+    mc_yu     "MC yield, nominal bias"            {design mc_yield_untrim} {mc mc_yield}           frac 1
 }
 proc model_val {m1 where corner} {
     lassign $where fold key
@@ -216,12 +216,15 @@ proc datasheet {block} {
         gp ${block}_spectrum "set logscale y\nset xlabel 'harmonic'\nset ylabel 'over the fundamental'\nset xtics 1\nset boxwidth 0.6\nset style fill solid 0.5\nplot '$::run/$block/filt_thd/$tc/spec.dat' using 1:2 with boxes title '[expr {[thd_amp $block]*1e3}] mV at f0, $tc'\n"
         append md "!\[THD of V(out) against the input at f0, every corner run; dotted: 1 %\](${block}_thd.png)\n\n!\[The harmonics 2..9 at the THD row's amplitude, $tc (ngspice fourier of the last period)\](${block}_spectrum.png)\n\n"
     }
-    append md "| corner | THD at [expr {[thd_amp $block]*1e3}] mV | input at 1 % THD | DR | FOM (DR amplitude) | FOM (DR power) | THD after the burst | f0 after the burst | f0 shift |\n|---|---|---|---|---|---|---|---|---|\n"
+    append md "| corner | THD at [expr {[thd_amp $block]*1e3}] mV (row) | early | steady state | input at 1 % THD | output there | DR | FOM (DR amplitude) | FOM (DR power) | f0 after the burst | f0 shift | largest drift | periods run |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach c $cs {
-        append md "| $c | [ff "%.3g %%" [mv $block filt_thd $c thd_pct]] | [fmt [mv $block filt_thd $c v1pct] V] | [ff "%.1f dB" [mv $block filt_thd $c dr_db]] | [fmt [mv $block filt_thd $c fom_amp_J] J] | [fmt [mv $block filt_thd $c fom_pow_J] J] | [ff "%.3g %%" [mv $block filt_drift $c thd_s_pct]] | [fmt [mv $block filt_drift $c f0_s] Hz] | [ff "%+.2f %%" [mv $block filt_drift $c f0_shift_pct]] |\n"
+        set mvr [expr {int(round([thd_amp $block]*1e3))}]
+        set np ""
+        set df $::run/$block/filt_thd/$c/design.txt
+        if {[file exists $df]} { set np [join [lmap {k v} [read_meas $df] { expr {[string match nper* $k] ? "[string range $k 4 end] mV: [format %.0f $v]" : [continue]} }] {, }] }
+        append md "| $c | [ff "%.3g %%" [mv $block filt_thd $c thd_pct]] | [ff "%.3g %%" [mv $block filt_thd $c thd_e_pct]] | [ff "%.3g %%" [mv $block filt_thd $c thd${mvr}_pct]] | [fmt [mv $block filt_thd $c v1pct] V] | [fmt [mv $block filt_thd $c vo1pct] V] | [ff "%.1f dB" [mv $block filt_thd $c dr_db]] | [fmt [mv $block filt_thd $c fom_amp_J] J] | [fmt [mv $block filt_thd $c fom_pow_J] J] | [fmt [mv $block filt_thd $c f0_s] Hz] | [ff "%+.2f %%" [mv $block filt_thd $c f0_shift_pct]] | [ff "%.3f %%" [mv $block filt_thd $c drift_max_pct]] | [expr {$np eq "" ? "-" : $np}] |\n"
     }
-    set nb [expr {[file exists $::run/$block/filt_drift/$tc/deck.sp] ? [xparam $::run/$block/filt_drift/$tc nburst] : "-"}]
-    append md "\nDR: the output at 1 % THD (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. The burst: [format %.0f $nb] periods of the THD row's sine at f0, after which the cells' quasi-floating gates have followed the amplitude; f0 after it from the filter's own ring.\n"
+    append md "\nEach amplitude is one .tran at f0 run until the output is in steady state (bench/filt_thd.sp): from 400 periods on, the output's fundamental is held against its value 50 periods before, and the run ends once it moved by no more than the drift row allows (largest drift: the largest such change of the amplitudes run). The THD row is the worse of the early reading (over the 12th period, before the cells' quasi-floating gates settle) and the steady-state one. DR: the measured output at the 1 % THD input (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. After the THD row's amplitude is in steady state the input stops at a zero crossing; f0 after the burst is the filter's own ring then.\n"
     append md "\n## Noise\n\n"
     if {$::plots} {
         set pl [lmap c $cs { format {'%s' using 1:2 with lines title '%s'} $::run/$block/filt_ac/$c/noise.dat $c }]
@@ -239,17 +242,17 @@ proc datasheet {block} {
         set m [read_meas $mf]
         set hd [string trim [lindex [split [slurp $mf] \n] 0] "# "]
         set mcs [spectab::mc]
-        append md "Mismatch at $mcc: $hd; seeds [dict get $mcs seed_first]..[expr {[dict get $mcs seed_first] + [dict get $m mc_runs] - 1}]. Yield (f0 within +/-[format %g [expr {100*[dict get $mcs filter_f0_tol]}]] % of that f0, [dict get $mcs filter_q_lo] <= Q <= [dict get $mcs filter_q_hi], none growing): **[format %.3g [dict get $m mc_yield]]**; untrimmed (nominal bias, about the table's f0): [format %.3g [dict get $m mc_yield_untrim]]; growing: [format %.0f [dict get $m mc_osc]]; f0 sigma [format %.2f [expr {100*[dict get $m f0_sigma_rel]}]] %, Q sigma [format %.2f [expr {100*[dict get $m q_sigma_rel]}]] %, Q [format %.3g [dict get $m q_min]] .. [format %.3g [dict get $m q_max]]; largest node offset [fmt [dict get $m dc_off_max] V].\n\n"
+        append md "Mismatch at $mcc: $hd; seeds [dict get $mcs seed_first]..[expr {[dict get $mcs seed_first] + [dict get $m mc_runs] - 1}]. Yield (the binding row: every run at [format %g [dict get $mcs filter_bias]] x the nominal reference current, f0 within +/-[format %g [expr {100*[dict get $mcs filter_f0_tol]}]] % of [fmt [dict get $mcs filter_f0_ref] Hz], [dict get $mcs filter_q_lo] <= Q <= [dict get $mcs filter_q_hi], none growing): **[format %.3g [dict get $m mc_yield]]**, growing: [format %.0f [dict get $m mc_osc]]; about the corner's own no-mismatch f0 at that bias: [format %.3g [dict get $m mc_yield_own]]; at the trimmed bias about its no-mismatch f0 (a per-die trim, which does not exist yet): [format %.3g [dict get $m mc_yield_trim]], growing: [format %.0f [dict get $m mc_osc_trim]]; f0 sigma [format %.2f [expr {100*[dict get $m f0_sigma_rel]}]] %, Q sigma [format %.2f [expr {100*[dict get $m q_sigma_rel]}]] %, Q [format %.3g [dict get $m q_min]] .. [format %.3g [dict get $m q_max]]; largest node offset [fmt [dict get $m dc_off_max] V].\n\n"
         if {$::plots} {
             set d $::run/$block/filt_mc/$mcc/mc_runs.dat
-            gp ${block}_mc "set multiplot layout 1,2 title '$block Monte Carlo, $mcc, [dict get $m mc_runs] runs'\nset style fill solid 0.5\nset ylabel 'runs'\nset xlabel 'f0 (MHz), trimmed bias'\nbw = 0.01\nplot '$d' using (bw*floor(\$2/1e6/bw)):(1) smooth freq with boxes notitle\nset xlabel 'Q'\nbw = 0.05\nplot '$d' using (bw*floor(\$3/bw)):(1) smooth freq with boxes notitle\nunset multiplot\n"
-            append md "!\[Monte Carlo histograms of f0 and Q at the trimmed bias\](${block}_mc.png)\n\n"
+            gp ${block}_mc "set multiplot layout 1,2 title '$block Monte Carlo, $mcc, [dict get $m mc_runs] runs'\nset style fill solid 0.5\nset ylabel 'runs'\nset xlabel 'f0 (MHz), nominal bias'\nbw = 0.01\nplot '$d' using (bw*floor(\$2/1e6/bw)):(1) smooth freq with boxes notitle\nset xlabel 'Q'\nbw = 0.05\nplot '$d' using (bw*floor(\$3/bw)):(1) smooth freq with boxes notitle\nunset multiplot\n"
+            append md "!\[Monte Carlo histograms of f0 and Q at the nominal bias\](${block}_mc.png)\n\n"
         }
     } else { append md "Not run.\n\n" }
     append md "\n## The first milestone's model against the transistors\n\nThe model of docs/milestone1.md (the measured cell as a macro model, run/m1_[dict get $row m1]) beside this block's benches, per corner (its Monte Carlo at $mcc).\n\n"
     append md [model_section $block]
     set e [area_est $block]
-    append md "\n## Area\n\nNot laid out yet. Pre-layout estimate: [expr {$e eq "" ? "-" : "[fmt [lindex $e 0] m2] ([lindex $e 1] gm cells at [fmt [lindex $e 2] m2], the cell as the integ layout draws it, and [fmt [lindex $e 3] m2] of cap_cmim units with their spacing)"}] against the table's [fmt [rowb $block area hi] m2] (the brief's [dict get [spectab::row [dict get $row prefix]_area] brief]).\n"
+    append md "\n## Area\n\nNot laid out yet. Pre-layout estimate: [expr {$e eq "" ? "-" : "[fmt [lindex $e 0] m2] ([lindex $e 1] gm cells at [fmt [lindex $e 2] m2], the cell as the integ layout draws it, and [fmt [lindex $e 3] m2] of cap_cmim units with their spacing)"}] against the specification's [dict get [spectab::row [dict get $row prefix]_area] specification].\n"
     append md "\n## Unmet rows of this block\n\n"
     set n 0
     foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
@@ -285,7 +288,7 @@ proc area_est {block} {
 set MIM_GAP 2.0   ;# um around each MIM unit: plate spacing and the top-plate strap (flow/milestone.tcl's estimate)
 
 # ---------------------------------------------------------------- the ranking
-# the filters of the table: prefix -> block (from the f0 rows), in the brief's order
+# the filters of the table: prefix -> block (from the f0 rows), in the specification's order
 proc ranked {} {
     set out {}
     foreach {pf name} {base baseline A A B B C C} {
@@ -333,7 +336,7 @@ proc rank_cell {r built} {
 }
 proc ranking {} {
     set F [ranked]
-    set rows [lmap r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit brief lo hi reason}] { lindex $r 1 }]
+    set rows [lmap r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit specification lo hi reason}] { lindex $r 1 }]
     # the row names a filter shares: binding, then stretch, then the rows added (issue), in table order
     set order {}
     foreach kind {binding stretch issue} {
@@ -342,11 +345,11 @@ proc ranking {} {
             set pf [lindex [split [dict get $r id] _] 0]
             if {![dict exists $F $pf]} continue
             set suf [string range [dict get $r id] [string length $pf]+1 end]
-            if {$suf ni $order} { lappend order $suf; dict set kinds $suf $kind; dict set figs $suf [dict get $r figure]; dict set briefs $suf [dict get $r brief] }
+            if {$suf ni $order} { lappend order $suf; dict set kinds $suf $kind; dict set figs $suf [dict get $r figure]; dict set specs $suf [dict get $r specification] }
         }
     }
-    set md "# Ranking: the four filters on one table\n\nMade by \`make\` (flow/filtdoc.tcl) from run/ and spec/. Rows: the brief's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is \"not built\"; \"-\": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).\n\n"
-    append md "| row | kind | figure | brief | [join [lmap pf [dict keys $F] { lindex [dict get $F $pf] 0 }] { | }] | winner |\n|---|---|---|---|[string repeat ---| [dict size $F]]---|\n"
+    set md "# Ranking: the four filters on one table\n\nMade by \`make\` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is \"not built\"; \"-\": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).\n\n"
+    append md "| row | kind | figure | specification | [join [lmap pf [dict keys $F] { lindex [dict get $F $pf] 0 }] { | }] | winner |\n|---|---|---|---|[string repeat ---| [dict size $F]]---|\n"
     foreach suf $order {
         set cells {}; set best ""; set bs ""
         foreach pf [dict keys $F] {
@@ -357,7 +360,7 @@ proc ranking {} {
             lappend cells [expr {$verdict in {none printed stretch} ? $txt : "$txt $verdict"}]
             if {$verdict eq "pass" && ($bs eq "" || $score < $bs)} { set bs $score; set best $name }
         }
-        append md "| $suf | [dict get $kinds $suf] | [sheet::cell [dict get $figs $suf]] | [dict get $briefs $suf] | [join $cells { | }] | [expr {$best eq "" ? "-" : $best}] |\n"
+        append md "| $suf | [dict get $kinds $suf] | [sheet::cell [dict get $figs $suf]] | [dict get $specs $suf] | [join $cells { | }] | [expr {$best eq "" ? "-" : $best}] |\n"
     }
     spit $::out/ranking.md $md
 }

@@ -82,7 +82,7 @@ proc G_hand {iref} {
 # --- bias: the filter budget picks iref -------------------------------------------------
 # the targets are the table's: f0 the centre of the f0 row, the budget the supply-current row
 proc specrow {id} {
-    foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit brief lo hi reason}] {
+    foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit specification lo hi reason}] {
         if {[dict get [lindex $r 1] id] eq $id} { return [lindex $r 1] }
     }
     error "hand: spec/spec.tsv has no row $id"

@@ -77,12 +77,12 @@ append d "[join [lmap f $oscs { dict get $NAMES $f }] { and }] oscillate as draw
 append d "The reasons, from the model:\n\n"
 append d "- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near [fmt [v A $typ fosc] MHz], where the cell's excess phase (about [fmt [expr {-atan($F0*2.0/[dict get $mt n fp])*0 + [dict get $mt n ph]}] deg] at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near [fmt [v B $typ fosc] MHz] at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulator issue). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of [fmt [dict get $mt n gout_p] nS] and its input conductance of [fmt [dict get $mt n gin_p] uS], 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C [expr {[llength [lsearch -all -inline -not [lmap c $corners { expr {[v C $c osc] ? $c : ""} }] ""]] ? "oscillates at [join [lsearch -all -inline -not [lmap c $corners { expr {[v C $c osc] ? $c : ""} }] ""] {, }]" : "is stable at every corner run"}].\n"
 append d "- **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is [join [lmap f $four { lassign [maxsw $f $typ] s w; format {%s %s (%s)} $f [fmt $s mV] $w }] {, }]. The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of [join [lmap f $stab { format {%s %s} $f [fmt [v $f $typ thd_pct] pct] }] {, }] (the oscillating rivals have none: [join [lmap f $oscs { format {%s formally %s} $f [fmt [v $f $typ thd_formal] pct] }] {, }]).\n"
-append d "- **Current and area.** Cells: [join [lmap f $four { format {%s %d} $f [v $f $typ ncell] }] {, }]; supply [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ idd] uA] }] {, }] (limit [fmt [lindex [lim base_idd] 1] uA]). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): [fmt [v base $typ a_cell] mm2] a cell as the integ layout draws it, so the area estimate is [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ area_est] mm2] }] {, }] against the brief's [dict get [specrow base_area] brief] (the table now holds [fmt [lindex [lim base_area] 1] mm2]).\n"
+append d "- **Current and area.** Cells: [join [lmap f $four { format {%s %d} $f [v $f $typ ncell] }] {, }]; supply [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ idd] uA] }] {, }] (limit [fmt [lindex [lim base_idd] 1] uA]). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): [fmt [v base $typ a_cell] mm2] a cell as the integ layout draws it, so the area estimate is [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ area_est] mm2] }] {, }] against the specification's [dict get [specrow base_area] specification] (the table holds [fmt [lindex [lim base_area] 1] mm2]).\n"
 append d "- **Noise.** Output noise over the -3 dB band: [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ vn_out] uV] }] {, }]. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is [join [lmap f $stab { format {%s %s} $f [fmt [v $f $typ dr_db] dB] }] {, }], its figure of merit [join [lmap f $stab { format {%s %s} $f [fmt [v $f $typ fom_J] fJ] }] {, }] (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).\n\n"
-append d "Rows no rival is expected to meet at the brief's figure:\n\n"
+append d "Rows no rival is expected to meet at the specification's figure:\n\n"
 set miss {}
 foreach {id what unit} {area area_est mm2 thd thd_pct pct idd idd uA} {
-    regexp {<=\s*([0-9.]+)} [dict get [specrow base_$id] brief] -> hi
+    regexp {<=\s*([0-9.]+)} [dict get [specrow base_$id] specification] -> hi
     set hi [expr {$hi*[dict get {area 1e-6 thd 1 idd 1e-6} $id]}]
     set all 1; set txt {}
     foreach f $four {
@@ -92,10 +92,10 @@ foreach {id what unit} {area area_est mm2 thd thd_pct pct idd idd uA} {
         if {$x <= $hi} { set all 0 }
         lappend txt [format {%s %s (%.2fx)} $f [fmt $x $unit] [expr {$x/$hi}]]
     }
-    if {$all} { append d "- **$id <= [fmt $hi $unit] (the brief):** missed by every filter: [join $txt {, }]; the table now holds [fmt [lindex [lim base_$id] 1] $unit] (below).\n"; lappend miss $id }
+    if {$all} { append d "- **$id <= [fmt $hi $unit] (the specification):** missed by every filter: [join $txt {, }]; the table holds [fmt [lindex [lim base_$id] 1] $unit].\n"; lappend miss $id }
 }
 if {![llength $miss]} { append d "- none: each binding row is met by at least one filter in the model.\n" }
-append d "\nThe Monte Carlo row (f0 within +/-[expr {[dict get $mcs filter_f0_tol]*100}] %, [dict get $mcs filter_q_lo] <= Q <= [dict get $mcs filter_q_hi], none oscillating, at $mcc) is read about the corner's own no-mismatch f0 reached by the per-die bias trim (spec/mc.tsv filter_f0_ref = [dict get $mcs filter_f0_ref]): see 'The table' below.\n\n"
+append d "\nThe Monte Carlo row (f0 within +/-[expr {[dict get $mcs filter_f0_tol]*100}] %, [dict get $mcs filter_q_lo] <= Q <= [dict get $mcs filter_q_hi], none oscillating, at $mcc) is read as the specification writes it: about its 2.2 MHz (spec/mc.tsv filter_f0_ref = [dict get $mcs filter_f0_ref] Hz), every run at the block's nominal reference current (filter_bias = [dict get $mcs filter_bias]); the reading at a per-die trimmed bias is printed beside it. See 'The table' below.\n\n"
 
 # ---------------------------------------------------------------- the cell
 append d "## The cell model (measured)\n\n"
@@ -230,16 +230,16 @@ append d "The paper's cells run 50 to 200 uA each at +-0.75 V; ours run [fmt [di
 # ---------------------------------------------------------------- the table
 append d "## The table after this milestone\n\n"
 set revs {}
-foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit brief lo hi reason}] {
+foreach r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit specification lo hi reason}] {
     set r [lindex $r 1]
     if {[dict get $r kind] eq "binding" && [string match "*first milestone: revised*" [dict get $r reason]]} { lappend revs $r }
 }
 if {[llength $revs]} {
-    append d [hdr row brief limit reason]
-    foreach r $revs { append d [row [dict get $r id] [dict get $r brief] "[dict get $r lo] .. [dict get $r hi] [dict get $r unit]" [dict get $r reason]] }
+    append d [hdr row specification limit reason]
+    foreach r $revs { append d [row [dict get $r id] [dict get $r specification] "[dict get $r lo] .. [dict get $r hi] [dict get $r unit]" [dict get $r reason]] }
 } else { append d "No binding row was revised.\n" }
 append d "\nEvery binding row is frozen from here on: tests/cases/frozen/ holds a copy of them, of the corners and of the Monte Carlo settings, and `make selftest` (tests/frozen_table.tcl) fails when one differs.\n\n"
-append d "**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = [dict get $mcs filter_f0_ref]: [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_f0_ref] 2]. At $mcc the nominal bias puts the baseline's f0 at [format %+.0f%% [expr {100*[v base $mcc mc_f0_untrim_rel]}]] of 2.2 MHz; a window about 2.2 MHz at that bias would fail for reasons no mismatch is to blame for, and the brief names the trim as the next release. The predicted yields above give both readings.\n"
+append d "**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = [dict get $mcs filter_f0_ref] Hz and filter_bias = [dict get $mcs filter_bias]: [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_f0_ref] 2]; [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_bias] 2]. At $mcc the nominal bias puts the baseline's f0 at [format %+.0f%% [expr {100*[v base $mcc mc_f0_untrim_rel]}]] of 2.2 MHz in the model, so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.\n"
 
 spit $::root/docs/milestone1.md $d
 # the plot

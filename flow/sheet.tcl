@@ -8,7 +8,7 @@ namespace eval sheet {
     # the hand figures (the bounds' hand:KEY) and the hand sizing's bias (design.txt)
     variable hand [expr {[file exists $::hand_meas] ? [read_meas $::hand_meas] : {}}]
     variable hdes [expr {[file exists $::hand_design] ? [read_meas $::hand_design] : {}}]
-    variable rows [lmap r [spectab::read [file join $::root spec spec.tsv] {id block kind figure key corners unit brief lo hi reason}] { dict values [lindex $r 1] }]
+    variable rows [lmap r [spectab::read [file join $::root spec spec.tsv] {id block kind figure key corners unit specification lo hi reason}] { dict values [lindex $r 1] }]
     variable unmet {}
     foreach line [lrange [split [slurp [file join $::root spec unmet.tsv]] \n] 1 end] {
         if {$line ne "" && [string index $line 0] ne "#"} { lappend unmet [lindex [split $line \t] 0] }
@@ -79,9 +79,9 @@ proc sheet::head {title {by "make datasheet"} {script flow/datasheet.tcl}} {
 # the table of the spec rows of BLOCKS
 proc sheet::rows {blocks} {
     variable rows; variable unmet; variable errors
-    set md "| row | figure | corners run | min | typ | max | limit | brief | result |\n|---|---|---|---|---|---|---|---|---|\n"
+    set md "| row | figure | corners run | min | typ | max | limit | specification | result |\n|---|---|---|---|---|---|---|---|---|\n"
     foreach c $rows {
-        lassign $c id block kind figure key corners unit brief lo hi reason
+        lassign $c id block kind figure key corners unit specification lo hi reason
         if {$block ni $blocks} continue
         set figure [sheet::cell $figure]
         set cl [expr {$corners eq "all" ? $::all_corners : [split $corners ,]}]
@@ -92,7 +92,7 @@ proc sheet::rows {blocks} {
         }
         set lim [sheet::limit_text $lo $hi $unit]
         if {![llength $vals]} {
-            append md "| $id | $figure | 0 of [llength $cl] | - | - | - | $lim | $brief | not measured |\n"; continue
+            append md "| $id | $figure | 0 of [llength $cl] | - | - | - | $lim | $specification | not measured |\n"; continue
         }
         set srt [lsort -real -index 0 $vals]
         lassign [lindex $srt 0] mn mnk
@@ -104,7 +104,7 @@ proc sheet::rows {blocks} {
         foreach vk $vals { set v [lindex $vk 0]; if {($lo ne "-" && $v < $lob) || ($hi ne "-" && $v > $hib)} { set ok 0 } }
         set res [expr {$lim eq "-" ? "printed" : ($ok ? "pass" : "FAIL")}]
         if {$id in $unmet} { set res "unmet (on the list)" }
-        append md "| $id | $figure | [llength $vals] of [llength $cl] | [sheet::eng $mn $unit] ($mnk) | [expr {$typ eq "" ? "-" : [sheet::eng $typ $unit]}] | [sheet::eng $mx $unit] ($mxk) | $lim | $brief | $res |\n"
+        append md "| $id | $figure | [llength $vals] of [llength $cl] | [sheet::eng $mn $unit] ($mnk) | [expr {$typ eq "" ? "-" : [sheet::eng $typ $unit]}] | [sheet::eng $mx $unit] ($mxk) | $lim | $specification | $res |\n"
     }
     return $md
 }

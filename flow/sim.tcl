@@ -171,7 +171,8 @@ set TUNE_MULTS {0.4 0.5 0.7 0.85 1 1.2 1.5 2 3}
 
 # sim_z: the decade's and f0's figures again, from the 11 .tran runs (xc_t<j>: fundamentals by the
 # checker's DFT over the last 3 periods) or, for an element that runs away (second = rev), from the
-# .ac with the drive reversed (z_rev.dat); the 1 dB band by interpolation on the dense sweep
+# .ac with the drive reversed (z_rev.dat); the 1 dB band by interpolation on the dense sweep.
+# zdev_db, as the deck's: the worse of Z_tr and Z_gnd (a floating element must track its ideal both ways)
 proc second_sim_z {dir row} {
     lassign [slurp $dir/ideal.txt] - kid - zp - f0
     set pi [expr {acos(-1)}]
@@ -188,7 +189,8 @@ proc second_sim_z {dir row} {
             append out "val_f0 [value_of $ztr [expr {2*$pi*$fj}] $zp]\nflt_db [expr {20*log10($ratio)}]\ncsh_a $csh\n"
         }
     }
-    append out "zdev_db [dict get $worst tr]\nzdev_flt_db [dict get $worst flt]\nzdev_gnd_db [dict get $worst gnd]\n"
+    append out "zdev_db [expr {max([dict get $worst tr], [dict get $worst gnd])}]\nzdev_tr_db [dict get $worst tr]\n"
+    append out "zdev_flt_db [dict get $worst flt]\nzdev_gnd_db [dict get $worst gnd]\n"
     append out "idd [idd_second $dir [dict get $row second]]\n"
     append out [band_1db $dir $f0]
     spit $dir/xcheck.txt $out
@@ -233,7 +235,7 @@ proc idd_second {dir how} {
     set t [wave_col $w time $dir/xc_t5]
     lindex [dft $t [wave_col $w idd_t $dir/xc_t5] $f [expr {[lindex $t end] - 3.0/$f}] 3 0] 0 0
 }
-# the 1 dB band: the crossing of |dev| = 1 dB interpolated in log f on the dense sweep
+# the 1 dB band of Z_tr alone (dtr, as the deck): the crossing of |dev| = 1 dB interpolated in log f on the dense sweep
 proc band_1db {dir f0} {
     set w [read_wave $dir/z_dense.dat]
     set fr [wave_col $w frequency $dir/z_dense.dat]; set dv [wave_col $w dtr $dir/z_dense.dat]

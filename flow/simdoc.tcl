@@ -231,11 +231,11 @@ proc ideal_check {b r k c} {
 proc head {t ran} {
     set md "# Floating immittance simulators\n\nMade by \`tclsh flow/simdoc.tcl\` from run/. "
     append md "The five simulators of refs/000 (Figures 3-7) as listed in blocks/sims.tsv, in transistors (blocks/sim_*), through the benches bench/sim_*.sp (flow/sim.tcl). Every number below is read from run/ and carries the corner it was simulated at; what is not in run/ is said so.\n\n"
-    append md "- **Z_tr** = V(a) / I(out of b), terminal b held at the common mode: the floating element itself (refs/000 eq. 4, the series arm of the pi model; the terminals' shunts to ground are left out). zdev_db, the 1 dB band, the value and the phase at f0 are of Z_tr.\n"
-    append md "- **Z_gnd** = V(a) / I(into a), b held: what a grounded use of terminal a sees, its shunt included.\n"
+    append md "- **Z_tr** = V(a) / I(out of b), terminal b held at the common mode: the element between its terminals (eq. 4 of \"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", sec. 2.1: the series arm of the pi model; the terminals' shunts to ground, sec. 2.3, are left out). zdev_tr_db, the 1 dB band, the value and the phase at f0 are of Z_tr.\n"
+    append md "- **Z_gnd** = V(a) / I(into a), b held: what a grounded use of terminal a sees, its shunt included. A floating element's current into a equals its current out of b, so it tracks its ideal as Z_gnd too; one that tracks it only as Z_tr is not floating.\n"
     append md "- **Z_flt** = (V(a) - V(b)) / I(into a), both terminals floating (driven +/-1/2 about the common mode): the shunts of both terminals included.\n"
     append md "- **Z_ideal** = (jw)^zp (C_n1 C_n2)^sign(zp) G^ge, refs/000 eqs. 5-9, with G the cell's transconductance at f0 and C_n the total capacitance on each integrating node (its cap_cmim units plus one cell input and one cell output). G and the unit cap are measured at the same corner by a reference cell (biased as the block's first cell) and a reference unit cap, so the ideal moves with the corner and a deviation is the simulator's own error.\n\n"
-    append md "zdev_db is the worst |20 log10 |Z/Z_ideal|| over 11 points of the decade f0/sqrt(10) .. f0 sqrt(10) (shaded in the plots, f0 dotted); the 1 dB band is where |Z_tr| stays within 1 dB of the ideal around f0 on the dense sweep (10 kHz .. 100 MHz, 50 points a decade), its ends the first points outside.\n\n"
+    append md "zdev_db, the binding figure (rows sim_<X>_zdev of spec/spec.tsv), is the worse of Z_tr and Z_gnd: the worst |20 log10 |Z/Z_ideal|| of either over 11 points of the decade f0/sqrt(10) .. f0 sqrt(10) (shaded in the plots, f0 dotted). zdev_tr_db, zdev_gnd_db and zdev_flt_db are the same for Z_tr, Z_gnd and Z_flt alone (printed). The 1 dB band is of Z_tr alone: where |Z_tr| stays within 1 dB of the ideal around f0 on the dense sweep (10 kHz .. 100 MHz, 50 points a decade), its ends the first points outside.\n\n"
     append md "Corners (spec/corners.tsv) and the simulators with sim_z results there:\n\n[mdhead {corner MOS MIM VDD T sim_z}]"
     dict for {k d} [spectab::corners] {
         set bs [lmap b [dict keys $t] { expr {$k in [dict get $ran $b] ? $b : [continue]} }]
@@ -243,18 +243,63 @@ proc head {t ran} {
     }
     return $md
 }
-# one line per simulator: its ideal and zdev_db at every corner run, against the binding row
+# the binding figure at corner K: zdev_db, the worse of Z_tr and Z_gnd; "" (and a note) when sim_z did
+# not run there, or its meas.txt lacks zdev_tr_db (a run from before zdev_db took Z_gnd: Z_tr alone) or
+# its zdev_db is not the larger of zdev_tr_db and zdev_gnd_db
+proc zbind {b k} {
+    set d [M $b sim_z $k]
+    if {![dict size $d]} { return "" }
+    foreach key {zdev_db zdev_tr_db zdev_gnd_db} {
+        if {![dict exists $d $key] || ![string is double -strict [dict get $d $key]]} {
+            if {![info exists ::znoted($b,$k)]} { set ::znoted($b,$k) 1; note "$b $k: sim_z meas.txt has no number for $key (a run from before zdev_db became the worse of Z_tr and Z_gnd?): not reported as the binding figure" }
+            return ""
+        }
+    }
+    set z [dict get $d zdev_db]; set w [expr {max([dict get $d zdev_tr_db], [dict get $d zdev_gnd_db])}]
+    # meas.txt carries 6 digits
+    if {abs($z - $w) > 1e-5*abs($w) + 1e-9} {
+        if {![info exists ::znoted($b,$k)]} { set ::znoted($b,$k) 1; note "$b $k: zdev_db $z is not the worse of zdev_tr_db and zdev_gnd_db ($w): not reported as the binding figure" }
+        return ""
+    }
+    return $z
+}
+# KEY's range over corners KS, "-" where none ran
+proc zrange {b ks key} {
+    set v [lmap k $ks { set d [M $b sim_z $k]; expr {[dict exists $d $key] ? [dict get $d $key] : [continue]} }]
+    if {![llength $v]} { return - }
+    set lo [tcl::mathfunc::min {*}$v]; set hi [tcl::mathfunc::max {*}$v]
+    return [expr {$lo == $hi ? [eng $lo dB] : "[format %.4g $lo] .. [eng $hi dB]"}]
+}
+# a spec row's corners column as a list (all: every corner of spec/corners.tsv)
+proc row_corners {c} { expr {$c eq "all" ? $::all_corners : [split $c ,]} }
+# one line per simulator: the binding zdev_db at every corner run, Z_tr, Z_gnd, Z_flt alone beside it
+# (their range over the corners run), against the binding row at each of its corners
 proc summary {t ran} {
-    set md "\n## Summary\n\n[mdhead {simulator ideal {zdev_db of Z_tr (corner)} {binding row}}]"
+    set md "\n## Summary\n\nzdev_db is the binding figure, the worse of Z_tr and Z_gnd, at each corner run; beside it each of Z_tr, Z_gnd and Z_flt alone, its range over those corners.\n\n"
+    append md [mdhead {simulator ideal {zdev_db, the worse of Z_tr and Z_gnd (corner)} {Z_tr alone} {Z_gnd alone} {Z_flt alone} {binding row}}]
     dict for {b r} $t {
-        set z [lmap k [dict get $ran $b] { expr {"[val [M $b sim_z $k] zdev_db dB] ($k)"} }]
+        set ks [dict get $ran $b]
+        set z [lmap k $ks { set v [zbind $b $k]; expr {"[expr {$v eq "" ? "-" : [eng $v dB]}] ($k)"} }]
+        set zs [expr {[llength $z] ? [join $z {, }] : "not run"}]
+        set rg [lmap key {zdev_tr_db zdev_gnd_db zdev_flt_db} { zrange $b $ks $key }]
         set id ${b}_zdev
-        set lim [specval $id hi]; set kb [specval $id corners]
-        if {![string is double -strict $lim]} { append md [mdrow [list $b [formula $r] [join $z {, }] "no row $id"]]; continue }
-        set res "$id: <= $lim dB at $kb, "
-        set d [M $b sim_z $kb]
-        append res [expr {![dict exists $d zdev_db] ? "not run" : ([dict get $d zdev_db] <= $lim ? "met" : "**not met**")}]
-        append md [mdrow [list $b [formula $r] [expr {[llength $z] ? [join $z {, }] : "not run"}] $res]]
+        set lim [specval $id hi]
+        if {![string is double -strict $lim]} { append md [mdrow [list $b [formula $r] $zs {*}$rg "no row $id"]]; continue }
+        # every corner of the row: a corner not run or without the binding figure is not met
+        set kb [row_corners [specval $id corners]]
+        set past {}; set none {}
+        foreach k $kb {
+            set v [zbind $b $k]
+            if {$v eq ""} { lappend none $k } elseif {$v > $lim} { lappend past $k }
+        }
+        set res "$id: <= $lim dB at [expr {[specval $id corners] eq "all" ? "every corner" : [specval $id corners]}], "
+        if {![llength $past] && ![llength $none]} { append res "met" } else {
+            set why {}
+            if {[llength $past]} { lappend why "past at [join $past {, }]" }
+            if {[llength $none]} { lappend why "no figure at [join $none {, }]" }
+            append res "**not met** ([join $why {; }])"
+        }
+        append md [mdrow [list $b [formula $r] $zs {*}$rg $res]]
     }
     return $md
 }
@@ -290,12 +335,13 @@ proc band {b k d} {
 # the impedance figures at each corner
 proc sec_zfig {b r ks} {
     set u [dict get $r unit]
-    set md "\n[mdhead {corner {zdev_db Z_tr} {zdev_flt_db} {zdev_gnd_db} {1 dB band of Z_tr} {value at f0} {ideal} {value/ideal - 1} {phase error at f0} flt_db csh_a idd}]"
+    set md "\n[mdhead {corner {zdev_db, the worse of Z_tr and Z_gnd} {zdev_tr_db} {zdev_gnd_db} {zdev_flt_db} {1 dB band of Z_tr} {value at f0} {ideal} {value/ideal - 1} {phase error at f0} flt_db csh_a idd}]"
     foreach k $::all_corners {
-        if {$k ni $ks} { append md [crow 12 $k {}]; continue }
+        if {$k ni $ks} { append md [crow 13 $k {}]; continue }
         set d [M $b sim_z $k]; set c [zcomments $b $k]
         set rel [expr {[dict exists $d val_f0] && [dict exists $c val_id] ? [format "%+.2f %%" [expr {100*([dict get $d val_f0]/[dict get $c val_id] - 1)}]] : "-"}]
-        append md [crow 12 $k [list [val $d zdev_db dB] [val $d zdev_flt_db dB] [val $d zdev_gnd_db dB] [band $b $k $d] \
+        set zb [zbind $b $k]
+        append md [crow 13 $k [list [expr {$zb eq "" ? "-" : [eng $zb dB]}] [val $d zdev_tr_db dB] [val $d zdev_gnd_db dB] [val $d zdev_flt_db dB] [band $b $k $d] \
             [val $d val_f0 $u] [val $c val_id $u] $rel [val $d ph_err_f0 deg] [val $d flt_db dB] [val $d csh_a F] [val $d idd A]]]
     }
     append md "\nflt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.\n"
@@ -379,7 +425,7 @@ proc sec_paper {b r} {
     set u [dict get $r unit]
     foreach {lbl key unit row} [list "reference current" iref_3m A - "current amplitude" i_3m A ${b}_i3m \
             "phase of V over I (ideal [expr {90*[dict get $r zp]}] deg)" phase_3m deg ${b}_phase3m "element value from |V/I|" val_3m $u ${b}_val3m] {
-        set p [expr {$row eq "-" ? "-" : [specval $row brief]}]
+        set p [expr {$row eq "-" ? "-" : [specval $row specification]}]
         append md [mdrow [concat [list $lbl] [lmap k $ks { val [M $b sim_paper $k] $key $unit }] [list [expr {$p eq "-" ? "not stated" : $p}]]]]
     }
     append md [mdrow [concat [list "ideal value at ${mult}x (sim_tune, 2.2 MHz)"] [lmap k $ks { tune_ideal $b $k $mult $u }] [list -]]]

@@ -87,7 +87,7 @@ proc spectab::mc {{path ""}} {
 # one row of spec/spec.tsv -> dict of its columns (flow/milestone.tcl, flow/sim.tcl)
 proc spectab::row {id {path ""}} {
     if {$path eq ""} { set path [file join $spectab::dir spec.tsv] }
-    foreach r [spectab::read $path {id block kind figure key corners unit brief lo hi reason}] {
+    foreach r [spectab::read $path {id block kind figure key corners unit specification lo hi reason}] {
         if {[dict get [lindex $r 1] id] eq $id} { return [lindex $r 1] }
     }
     error "spec: $path has no row $id"

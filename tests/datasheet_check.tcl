@@ -91,20 +91,24 @@ proc check_sheet {md} {
             }
         }
     }
-    # each filter's Monte Carlo line: its yield recomputed from mc_runs.dat, the no-mismatch f0 at
-    # the trimmed bias (filt_tune's search for the table's f0 at that corner) and spec/mc.tsv's windows
-    foreach {whole blk y} [regexp -all -inline {# (filter_\w+) datasheet.*?Yield \(f0 within[^)]*\): \*\*([0-9.]+)\*\*} $md] {
+    # each filter's Monte Carlo line: its binding yield recomputed from mc_runs.dat (seed f0 q idd
+    # dcoff grow ...: the runs at spec/mc.tsv's bias) about spec/mc.tsv's f0 with its windows
+    foreach sh [split [string map [list "\n# filter_" "\x01# filter_"] $md] \x01] {
+        if {![regexp {^# (filter_\w+)[^\n]*: datasheet} $sh -> blk]} continue
+        if {![regexp {Yield \(the binding row[^)]*\): \*\*([0-9.]+)\*\*} $sh -> y]} {
+            if {[file exists $run/$blk/filt_mc/mc/meas.txt]} { lappend ::fails "FAIL datasheet $blk: no binding Monte Carlo yield line to hold against mc_runs.dat" }
+            continue
+        }
         incr ::n
-        set fs [lsearch -inline -regexp [split [slurp $run/$blk/filt_mc/mc/meas.txt] \n] {no-mismatch f0}]
-        regexp {no-mismatch f0 (\S+) Hz} $fs -> f0r
+        set f0r [dict get $mc filter_f0_ref]
         set good 0; set nr 0
         foreach l [split [slurp $run/$blk/filt_mc/$mcc/mc_runs.dat] \n] {
             if {![regexp {^\s*\d} $l]} continue
             incr nr
-            lassign $l - f0 q - - - - gr
+            lassign $l - f0 q - - gr
             if {abs($f0/$f0r - 1) <= [dict get $mc filter_f0_tol] && $q >= [dict get $mc filter_q_lo] && $q <= [dict get $mc filter_q_hi] && !$gr} { incr good }
         }
-        if {![same $y [expr {double($good)/$nr}]]} { lappend ::fails "FAIL datasheet $blk Monte Carlo yield: $y in the sheet, [expr {double($good)/$nr}] from mc_runs.dat" }
+        if {$nr == 0 || ![same $y [expr {double($good)/$nr}]]} { lappend ::fails "FAIL datasheet $blk Monte Carlo yield: $y in the sheet, [expr {$nr ? double($good)/$nr : "no runs"}] from mc_runs.dat" }
     }
     # what differs run to run: a date, a tool's run time
     foreach {what re} {date {\m[0-9]{4}-[0-9]{2}-[0-9]{2}\M} "run time" {[0-9.]+ s\)}} {

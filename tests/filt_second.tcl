@@ -2,7 +2,8 @@
 # tests/filt_second.tcl -- the arithmetic of flow/filt.tcl on inputs with known answers (written
 # here, no simulation): the ring's f0 and Q (zero crossings, linear prediction), the band-pass edges, the loop gain from Middlebrook's two
 # injections and its phase margin, the tuning ends within the limits, the Monte Carlo windows, the
-# THD curve's 1 % crossing. Each has a planted wrong input that must move the result.
+# THD curve's 1 % crossing, the output there and the largest drift. Each has a planted wrong input
+# that must move the result.
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow filt.tcl]
@@ -46,7 +47,7 @@ lassign [ring_fq $t $y 3e-7] f q
 near "ring f0 at Q 1.5 (wd and sigma combined)" [expr {$f/2.2e6}] 1.0 0.005
 differ "wd alone at Q 1.5" [expr {$f*sqrt(1 - 1/(4.0*$q*$q))/2.2e6}] 1.0 0.05
 # ring_prony: the same rings, and one after a burst: the output's DC under the signal is not its
-# DC once the input stops (filt_drift: 0.26 mV apart at tt_1v2 against a 50 mV ring); here 0.5 %
+# DC once the input stops (0.26 mV apart at tt_1v2 against a 50 mV ring after 400 periods); here 0.5 %
 # of the ring's start, and drifting on. ring_fq takes the level before TK as its baseline and reads
 # the crossings off; the linear prediction's c + d n terms take the step and the drift
 lassign [ring 2.2e6 4.0 3e-7] t y
@@ -120,23 +121,48 @@ near "tuning: no reversal" [dict get $d tune_rev] 0 0
 differ "the sweep's end for the limited end" [dict get $d fmax_tune] 4.1e6 1
 near "a reversal counts" [dict get [tune_ends $rows {1 2 1.9 3 4} {1 0}] tune_rev] 1 0
 near "at_f: log-log interpolation of iref at 1.8 MHz" [at_f $rows 1.8e6 1] [expr {exp(log(3e-7) + log(1.8/1.5)/log(2.2/1.5)*log(5/3.0))}] 1e-15
-# Monte Carlo windows (+/-15 % of f0ref, 2 <= Q <= 8 as spec/mc.tsv; the test reads them from there)
+# Monte Carlo windows (+/-15 %, 2 <= Q <= 8 as spec/mc.tsv; the test reads them from there) about
+# three references: the binding one (ref), the corner's own f0 (own, 10 % below) and the trimmed
+# bias's (trim); runs {seed f0 q grow dcoff f0t qt growt}
 set mc [spectab::mc]
 set tol [dict get $mc filter_f0_tol]; set qh [dict get $mc filter_q_hi]
-set runs [list [list 1 2.2e6 4 2.2e6 4 0 0.001] [list 2 [expr {2.2e6*(1 + $tol*0.99)}] 4 2.2e6 4 0 0.002] \
-    [list 3 [expr {2.2e6*(1 + $tol*1.01)}] 4 2.2e6 4 0 0.001] [list 4 2.2e6 [expr {$qh*1.01}] 2.2e6 4 0 0.001] [list 5 2.2e6 4 1.6e6 4 1 0.003]]
-set s [mc_summary $runs 2.2e6 2.2e6]
+set refs [dict create ref 2.2e6 own 1.98e6 trim 2.1e6]
+set runs [list [list 1 2.2e6 4 0 0.001 2.1e6 4 0] [list 2 [expr {2.2e6*(1 + $tol*0.99)}] 4 0 0.002 2.1e6 4 0] \
+    [list 3 [expr {2.2e6*(1 + $tol*1.01)}] 4 0 0.001 2.1e6 4 0] [list 4 2.2e6 [expr {$qh*1.01}] 0 0.001 2.1e6 4 0] \
+    [list 5 2.2e6 4 1 0.003 [expr {2.1e6*(1 - $tol*1.01)}] 4 1]]
+set s [mc_summary $runs $refs]
 near "MC yield: just inside the f0 window counts, just past it and past Q and a growing run do not" [dict get $s mc_yield] 0.4 1e-9
 near "MC growing runs" [dict get $s mc_osc] 1 0
-near "MC untrimmed yield (the growing run out, its f0u past the window too)" [dict get $s mc_yield_untrim] 0.8 1e-9
+near "MC yield about the corner's own f0 (1.98 MHz: run 2's f0 is past its window)" [dict get $s mc_yield_own] 0.2 1e-9
+near "MC trimmed yield (run 5 past the trimmed window and growing)" [dict get $s mc_yield_trim] 0.8 1e-9
+near "MC growing runs at the trimmed bias" [dict get $s mc_osc_trim] 1 0
 near "MC largest offset" [dict get $s dc_off_max] 0.003 0
-differ "min for max of Q" [dict get $s q_min] [dict get $s q_max] 1
-# the 1 % crossing of a THD curve and the dynamic range
-set pts {{0.025 0.1} {0.05 0.2} {0.1 0.5} {0.2 2.0}}
-set d [dr_figs $pts 1.0 1e-4 50e-6 1.2 2.2e6]
-near "1 % crossing, log-log between 100 and 200 mV" [dict get $d v1pct] [expr {0.1*2**(log(2)/log(4))}] 1e-9
-near "DR of the output at 1 % over the noise" [dict get $d dr_db] [expr {20*log10([dict get $d v1pct]/sqrt(2)/1e-4)}] 1e-9
+near "MC smallest Q" [dict get $s q_min] 4 0
+near "MC largest Q" [dict get $s q_max] [expr {$qh*1.01}] 1e-9
+# the same runs in the other order: the extremes must not follow the order
+set s2 [mc_summary [lreverse $runs] $refs]
+near "MC smallest Q, runs reversed" [dict get $s2 q_min] 4 0
+near "MC largest Q, runs reversed" [dict get $s2 q_max] [expr {$qh*1.01}] 1e-9
+near "MC largest offset, runs reversed" [dict get $s2 dc_off_max] 0.003 0
+# planted: the window about the corner's own f0 is not the binding one
+differ "own f0 for the specification's" [dict get $s mc_yield_own] [dict get $s mc_yield] 0.1
+# the 1 % crossing of a THD curve and the dynamic range at the measured output
+set pts {{0.05 0.2} {0.1 0.5} {0.15 0.9} {0.2 2.0}}
+set vouts {{0.05 0.055} {0.1 0.1} {0.15 0.13} {0.2 0.15}}
+set d [dr_figs $pts $vouts 1e-4 50e-6 1.2 2.2e6]
+set v1 [expr {exp(log(0.15) + (log(1.0) - log(0.9))*(log(0.2) - log(0.15))/(log(2.0) - log(0.9)))}]
+near "1 % crossing, log-log between 150 and 200 mV" [dict get $d v1pct] $v1 1e-12
+set vo1 [expr {exp(log(0.13) + (log($v1) - log(0.15))*(log(0.15) - log(0.13))/(log(0.2) - log(0.15)))}]
+near "output at the 1 % input, log-log on the measured outputs" [dict get $d vo1pct] $vo1 1e-12
+near "DR of the measured output at 1 % over the noise" [dict get $d dr_db] [expr {20*log10($vo1/sqrt(2)/1e-4)}] 1e-9
+differ "the input times a gain for the measured output" [dict get $d dr_db] [expr {20*log10($v1*1.1/sqrt(2)/1e-4)}] 0.5
 near "FOM with DR as a power ratio is FOM amplitude over DR" [expr {[dict get $d fom_pow_J]*pow(10, [dict get $d dr_db]/20.0)}] [dict get $d fom_amp_J] 1e-24
+near "at_loglog below the first point takes the first segment" [at_loglog {{1 1} {2 4}} 0.5] 0.25 1e-12
+# the largest drift over the curve's amplitudes, unequal inputs in both orders, signs mixed
+near "largest |drift|" [drift_max {drift50_pct 0.01 drift100_pct -0.2 drift150_pct 0.1 thd50_pct 0.3}] 0.2 1e-12
+near "largest |drift|, order reversed" [drift_max {drift150_pct 0.1 drift100_pct -0.2 drift50_pct 0.01 thd50_pct 0.3}] 0.2 1e-12
+differ "the smallest for the largest" [drift_max {drift50_pct 0.01 drift100_pct -0.2}] 0.01 0.05
+if {[catch {drift_max {thd50_pct 0.3}} err]} { incr npass; puts "ok   planted: no drift figure ($err)" } else { incr nfail; puts "FAIL planted: drift_max without a drift figure gave $err" }
 file delete -force $tmp
 puts "filt-second: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -11,7 +11,7 @@ set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow spectab.tcl]
 # the keys of spec/mc.tsv that the binding Monte Carlo row (mc_yield) is defined by
-set MCKEYS {corner filter_f0_tol filter_q_lo filter_q_hi filter_f0_ref}
+set MCKEYS {corner runs_full filter_f0_tol filter_q_lo filter_q_hi filter_f0_ref filter_bias}
 
 proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 proc spit {p s} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $s; close $f }

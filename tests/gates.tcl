@@ -16,7 +16,7 @@ source [file join $repo flow spectab.tcl]
 set spec  [file join $repo spec spec.tsv]
 set handf [file join $here cases check good hand hand [spectab::typical] meas.txt]
 set committed [file join $here cases gates]
-set COLS {id block kind figure key corners unit brief lo hi reason}
+set COLS {id block kind figure key corners unit specification lo hi reason}
 
 proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 proc spit {p s} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $s; close $f }

@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # tests/sim_second.tcl -- the second-value arithmetic of flow/sim.tcl on waveforms with known answers
 # (written here, no simulation): fundamentals and THD through a drift, the element value, the tuning
-# figures, the 1 dB band. Each case also has a planted wrong input that must move the result.
+# figures, the 1 dB band, sim_z's binding deviation (the worse of Z_tr and Z_gnd). Each case also has
+# a planted wrong input that must move the result.
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow sim.tcl]
@@ -63,6 +64,48 @@ regexp {f1db_hi (\S+)} $b -> hi
 near "1 dB band, upper edge (linear in f between log points)" [expr {$hi/(2*$f)}] 1.0 0.02
 regexp {f1db_lo (\S+)} $b -> lo
 near "1 dB band, lower edge: the sweep's first point" $lo 1e5 1
+# sim_z's deviations (second = rev: the reversed .ac): zdev_db is the worse of Z_tr and Z_gnd, each
+# alone beside it. An R of 1 kOhm over the decade: Z_tr off by 0.3 dB at the bottom point, Z_gnd by
+# GND dB at the top (a terminal shunt), Z_flt 0.2 dB.
+proc zcase {dir gnd} {
+    file mkdir $dir
+    set f0 2.2e6
+    spit $dir/ideal.txt "kid 1000 zp 0 f0 $f0\n"
+    spit $dir/idd_xf.txt "2e-05\n"
+    set h [open $dir/z_rev.dat w]
+    puts $h " frequency real(zr) imag(zr) mag(zgr) mag(zfr) real(ir) imag(ir) real(io) imag(io)"
+    for {set j 0} {$j <= 10} {incr j} {
+        set fj [expr {$f0*10**(($j - 5)/10.0)}]
+        set zt [expr {1000*10**(($j == 0 ? 0.3 : 0.1)/20.0)}]
+        set zg [expr {1000*10**(($j == 10 ? -$gnd : -0.05)/20.0)}]
+        puts $h " $fj $zt 0 $zg [expr {1000*10**(0.2/20)}] 1e-3 0 1e-3 1e-6"
+    }
+    close $h
+    set h [open $dir/z_dense.dat w]; puts $h " frequency dtr"
+    for {set k 0} {$k <= 40} {incr k} { puts $h " [expr {1e5*10**($k/10.0)}] 0.1" }
+    close $h
+    second_sim_z $dir {second rev}
+    return [read_meas $dir/xcheck.txt]
+}
+# the tolerance flow/xcheck.tcl holds zdev_db to (spec/xcheck.tsv), for the planted case
+set ztol ""
+foreach line [split [slurp [file join $repo spec xcheck.tsv]] \n] {
+    set c [split $line \t]
+    if {[lindex $c 0] eq "sim_z/zdev_db"} { set ztol [lindex $c 3] }
+}
+if {![string is double -strict $ztol]} { incr nfail; puts "FAIL no numeric tolerance for sim_z/zdev_db in spec/xcheck.tsv" } else {
+    set x [zcase $tmp/zg 1.5]
+    foreach k {zdev_db zdev_tr_db zdev_gnd_db zdev_flt_db} { if {![dict exists $x $k]} { dict set x $k NaN } }
+    near "Z_gnd past 1 dB, Z_tr within: zdev_tr_db is Z_tr alone" [dict get $x zdev_tr_db] 0.3 1e-9
+    near "Z_gnd past 1 dB, Z_tr within: zdev_gnd_db" [dict get $x zdev_gnd_db] 1.5 1e-9
+    near "Z_gnd past 1 dB, Z_tr within: zdev_db is the Z_gnd figure" [dict get $x zdev_db] 1.5 1e-9
+    near "zdev_flt_db, not in the binding figure" [dict get $x zdev_flt_db] 0.2 1e-9
+    # planted: a second value of Z_tr alone is caught at zdev_db's xcheck tolerance
+    if {abs([dict get $x zdev_tr_db] - [dict get $x zdev_db]) > $ztol} { incr npass; puts "ok   planted: Z_tr alone for zdev_db is [format %.3g [expr {[dict get $x zdev_db] - [dict get $x zdev_tr_db]}]] dB off, past the tolerance $ztol" } else {
+        incr nfail; puts "FAIL planted: Z_tr alone for zdev_db is within the tolerance $ztol" }
+    set x [zcase $tmp/zt 0.1]
+    near "Z_tr the worse: zdev_db is the Z_tr figure" [dict get $x zdev_db] 0.3 1e-9
+}
 file delete -force $tmp
 puts "sim-second: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

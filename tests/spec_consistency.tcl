@@ -52,9 +52,10 @@ foreach f $files {
 }
 
 # 3. kit sections, temperatures, supplies and Monte Carlo runs set outside spec/ (benches,
-#    flow): each would be a second source
+#    flow): each would be a second source (tests/spec_text.tcl names the specification's own
+#    corners, tt/ss/ff, to hold spec/ against its text: it reads spec/, it sets nothing)
 foreach f $files {
-    if {[string match */spec/* $f] || [string match *.md $f] || [string match */tests/spec_consistency.tcl $f]} continue
+    if {[string match */spec/* $f] || [string match *.md $f] || [string match */tests/spec_consistency.tcl $f] || [string match */tests/spec_text.tcl $f]} continue
     set ln 0
     foreach l [split [slurp $f] \n] {
         incr ln
@@ -73,10 +74,12 @@ set mcvtxt "[string index $mcv 0].[string range $mcv 1 end]"
 foreach l [split [slurp $repo/spec/spec.tsv] \n] {
     set c [split $l \t]
     if {[llength $c] != 11 || [string index $l 0] eq "#"} continue
-    lassign $c id block kind figure key corners unit brief lo hi reason
+    lassign $c id block kind figure key corners unit specification lo hi reason
     if {$key eq "mc_yield"} {
         if {[string match filter_* $block]} {
-            regexp {f0 \+/-([0-9.]+)%} $figure -> t; hold "spec.tsv $id figure" "f0 tolerance" [expr {$t / 100.0}] [expr {double([dict get $mc filter_f0_tol])}]
+            if {![regexp {f0 within \+/-([0-9.]+)% of ([0-9.]+) MHz} $figure -> t fr]} { puts "FAIL spec-consistency: spec.tsv $id figure names no 'f0 within +/-N% of F MHz': '$figure'"; incr bad; continue }
+            hold "spec.tsv $id figure" "f0 tolerance" [expr {$t / 100.0}] [expr {double([dict get $mc filter_f0_tol])}]
+            hold "spec.tsv $id figure" "f0 reference" [expr {$fr*1e6}] [expr {double([dict get $mc filter_f0_ref])}]
             regexp {([0-9.]+)<=Q<=([0-9.]+)} $figure -> ql qh
             hold "spec.tsv $id figure" "Q low" $ql [dict get $mc filter_q_lo]; hold "spec.tsv $id figure" "Q high" $qh [dict get $mc filter_q_hi]
             regexp {MC yield (\w+) ([0-9.]+) V} $figure -> fm fv

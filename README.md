@@ -1,27 +1,33 @@
 # ungyre
 
 Resistor-less, bias-tunable gm-C band-pass filters on IHP SG13G2 (1.2 V CMOS) for the
-2.2 MHz IF of an OOK wake-up receiver. The user's brief is `../shared/BRIEF.md`. Its
-specification table lives in `spec/spec.tsv`, and `spec/unmet.tsv` lists the rows not yet met.
+2.2 MHz IF of an OOK wake-up receiver. The user's specification is `../shared/SPECIFICATION.md`
+(its papers in `../shared/refs/`, cited here by title and section). Its binding table lives in
+`spec/spec.tsv`, every binding limit equal to the specification's figure (`flow/check.tcl` refuses
+any other, and `tests/spec_text.tcl` holds the table against the specification's own text);
+`spec/unmet.tsv` lists the gating rows not yet met, with the measured figure and the cause.
 
 **First milestone (docs/milestone1.md):** hand analysis of the three rivals and the baseline
-with the measured cell, and the table fixed. `flow/milestone.tcl` draws each filter with the
+with the measured cell. `flow/milestone.tcl` draws each filter with the
 cell's measured model (G, excess phase, port admittances, noise, supply, a polynomial fitted
 to its harmonics), trims its caps at the typical corner and predicts f0, Q, swings, THD, noise,
 DR, figure of merit, stability, sensitivities, the corner spread with the bias that brings f0
 back, and the Monte Carlo spread; ngspice runs the same models (`bench/m1_macro.sp`) for the
 second values. The binding rows are frozen in `tests/cases/frozen/` (`tests/frozen_table.tcl`).
 
-**The five floating immittance simulators (docs/simulators.md)** of refs/000 Figures 3-7 are built
-in transistors with the cell: `blocks/sim_R`, `sim_L`, `sim_C`, `sim_FDNC`, `sim_FDNR` (xschem, one
-reference-current pin mirrored inside to every cell; their ideal elements and bench settings in
-`blocks/sims.tsv`). One deck per bench kind serves all five (`bench/sim_*.sp` through
-`flow/sim.tcl`): impedance against the ideal over four decades, floating and grounded, the kicked
-ring with both terminals held, bias tuning, the first milestone's swing, refs/000's transient and a
-Monte Carlo of each element value. R and L track their ideal within 1 dB over the decade about f0 at
-every corner; C (the gyrator's own resonance), the FDNC (excess phase at the decade's top) and the
-FDNR (it oscillates with its terminals held) do not, and stand on the unmet list with the measured
-figure and the cause (each block's README).
+**The five floating immittance simulators (docs/simulators.md)** of the paper "Simple Topology of
+Tunable Floating Immittance Function Simulators without External Resistor" (Section 2.2, its
+Figures 3-7) are built in transistors with the cell: `blocks/sim_R`, `sim_L`, `sim_C`,
+`sim_FDNC`, `sim_FDNR` (xschem, one reference-current pin mirrored inside to every cell; their
+ideal elements and bench settings in `blocks/sims.tsv`). One deck per bench kind serves all five
+(`bench/sim_*.sp` through `flow/sim.tcl`): impedance against the ideal over four decades, floating
+and grounded, the kicked ring with both terminals held, bias tuning, the first milestone's swing,
+the paper's transient and a Monte Carlo of each element value. The specification's 1 dB row holds
+the worse of Z_tr (V(a) over the current out of b, b held) and Z_gnd (into a, b grounded) over the
+decade about f0 at every corner: only R meets it (0.45-0.83 dB); L (13-22 dB), C (4.9-7.3 dB) and
+the FDNC (13-22 dB) miss it through the 0.4 pF cell input at each terminal, the FDNR (22-34 dB) also
+because it oscillates with its terminals held. They stand on the unmet list with the measured
+figure and the cause (each block's README; make, run/sim_<X>/sim_z/<corner>).
 
 **The baseline in transistors (blocks/filter_base, docs/filter_base_datasheet.md):** the
 two-integrator gm-C biquad of the first milestone, the first filter built: G1 and G2 at the
@@ -29,16 +35,20 @@ nominal bias, Gi and Gq at an eighth of it, the milestone's caps as unit cap_cmi
 one reference-current pin mirrored inside. One deck per bench kind serves every filter of
 `blocks/filters.tsv` (`bench/filt_*.sp` through `flow/filt.tcl`): the response, noise, PSRR and
 every node's DC path (`filt_ac`), bias tuning 0.4x-3x with a search for 1.6, 2.2 and 3.0 MHz
-(`filt_tune`), THD against the input at f0 with the 1 % point, DR and figure of merit
-(`filt_thd`), a settling burst of 400 periods (`filt_drift`), kicks at three biases with the loop
-gain as second method (`filt_osc`) and mismatch at the trimmed bias (`filt_mc`). It meets every
-binding row but the area, which waits for its layout (issue 16). `flow/filtdoc.tcl` writes the
-filter's datasheet, holds the first milestone's model against the transistors figure by figure
-(the causes of the misses over 10 % in `blocks/filter_base/model.tsv`) and writes
-docs/ranking.md, the four filters on the brief's rows.
+(`filt_tune`), THD against the input at f0 in steady state with the 1 % point, DR at the measured
+output and figure of merit, and f0 after the 50 mV burst (`filt_thd`: each amplitude runs until
+the output amplitude settles, at least 400 periods), kicks at three biases with the loop gain as
+second method (`filt_osc`) and mismatch at the nominal bias with the trimmed reading beside it
+(`filt_mc`). It meets the f0, Q, supply and THD rows, the fmin row at every corner and fmax at five;
+it misses fmax at ss 1.08 V and the Monte Carlo row (its f0 there sits 20 % low at the nominal bias:
+issue 23 changes the cell) and the area (no layout yet; the estimate is over 0.04 mm2). The numbers
+are in the datasheet and on the unmet list. `flow/filtdoc.tcl` writes the filter's datasheet, holds
+the first milestone's model against the transistors figure by figure (the causes of the misses over
+10 % in `blocks/filter_base/model.tsv`) and writes docs/ranking.md, the four filters on the
+specification's rows.
 
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
-balanced class-AB transconductor: two of the brief's four-transistor cores on one shared
+balanced class-AB transconductor: two of the specification's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
 attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at about
 200 mV peak differential, CMRR above 50 dB (cells/gm/README.md, docs/gm_datasheet.md; the
@@ -79,7 +89,7 @@ What they print:
   `PINS good: ok (vdd vss vin vcm out iref)`, `NETGEN good: match`;
 - one `FAULT <name>: caught by <checks> (still passes <checks>)` line per planted fault;
 - the self-tests: `gates: N rows, M cases, all caught`, `badinput: ...`, `spec-consistency:`;
-- the checker's table per corner (measured, limit, brief's figure, verdict), then the
+- the checker's table per corner (measured, limit, the specification's figure, verdict), then the
   `UNMET (N rows)` list, then `check: N passed, M failed`;
 - one `xcheck <block>/<bench> KEY CORNER: a vs b (...) ok` line per figure, then
   `xcheck: N ok, 0 failed`.
@@ -94,8 +104,8 @@ A machine without the kit prints `nokit` and fails.
   (tcl, make, git) when missing and names any EDA tool missing from PATH.
 - HOME may be empty, missing or unset: the flow then gives the tools one in `run/home`
   (xschem fails without one).
-- Tools used, with the versions on this machine: ngspice 45, xschem 3.4.7 (the brief names
-  3.4), Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, tclsh 8.6.16. `make datasheet` also needs gnuplot
+- Tools used, with the versions on this machine: ngspice 45, xschem 3.4.7 (the specification
+  names 3.4), Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, tclsh 8.6.16. `make datasheet` also needs gnuplot
   (`apt-get install gnuplot-nox`); `make` installs it when it is missing and apt-get is
   there, and `make test` does not need it.
 - Nothing is downloaded. GDS, waveforms, extraction output and logs stay in `run/`, which
@@ -104,7 +114,7 @@ A machine without the kit prints `nokit` and fails.
 ## Layout of the tree
 
     Makefile            make | make test | make mc | make help
-    spec/               spec.tsv (brief figure, limit, reason), unmet.tsv, corners.tsv,
+    spec/               spec.tsv (the specification's figure, limit, reason), unmet.tsv, corners.tsv,
                         mc.tsv (Monte Carlo settings), xcheck.tsv (second methods), README
     cells/gm/           gm.sch, gm.sym, README (what was added to the core and why, the
                         candidates' table); candidates/ (the candidates as SPICE, their list)
@@ -124,7 +134,8 @@ A machine without the kit prints `nokit` and fails.
                         spectab/specq (spec/ readers);
                         ringcheck.py, conncheck.py (KLayout Python)
     tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
-                        DRC verdicts, datasheet) and their cases in tests/cases/, including
+                        the table against the specification's text, frozen table, DRC
+                        verdicts, datasheet) and their cases in tests/cases/, including
                         faults.tsv, the list of planted faults
     docs/               gm and integ datasheets with plots, the gm candidates, hand sizing,
                         milestone1.md (the four filters' hand analysis, the verdict, the table)

@@ -12,41 +12,49 @@ Tab-separated, first non-comment line the header, `#` lines are comments:
 |---------|---------|
 | id      | unique row name (`A_f0`, `gm_thd`, `pex_fu_tt`, ...) |
 | block   | measurement block: `filter_A` `filter_B` `filter_C` `filter_base`, `sim_L` `sim_C` `sim_R` `sim_FDNC` `sim_FDNR`, `gm`, `integ`, `integ_pex` |
-| kind    | `binding` (the brief's rows), `stretch` (measured, printed, gates nothing), `issue` (cell rows added by an issue; gate like binding) |
+| kind    | `binding` (the specification's rows), `stretch` (measured, printed, gates nothing), `issue` (rows added by an issue; they gate like binding where they have a bound) |
 | figure  | what is measured, in words |
 | key     | measurement name looked up in `meas.txt` |
 | corners | comma list of corners of `corners.tsv`, or `all` (every corner there), or `mc` (Monte Carlo summary) |
 | unit    | SI unit of value and bounds: A, Hz, S, V, V/rtHz, dB, deg, %, fraction, count, m2, 1 |
-| brief   | the brief's figure as text, or `-` |
+| specification | the specification's figure as text, or `-` |
 | lo, hi  | bounds in SI units, `-` for none, or `hand:KEY*F` = F x KEY from the hand file |
 | reason  | why the limit is what it is |
 
 A row without bounds prints its value (`print`); it must still be measured.
 
-**Brief column and revisions.** For a binding row the brief column must be
-one of `<= N u`, `>= N u`, `== N u`, `N u +/-T%` (u a prefixed unit such as
-`MHz`, `uA`, `mm2`, or `%` of a fraction). The checker converts it to the
-row's unit and refuses the table if a bound is dropped or added, or differs
-from the brief's by more than a factor of 2 (6 dB for dB rows, 10 deg for deg
-rows), or a +/- tolerance is widened or narrowed beyond 2x. The brief may be
-revised once, at the first milestone, from hand analysis, with the reason in
-the reason column; the brief's figure stays printed beside the limit.
+**The specification column.** For a binding row it must be one of `<= N u`, `>= N u`, `== N u`,
+`N u +/-T%` (u a prefixed unit such as `MHz`, `uA`, `mm2`, or `%` of a fraction). The checker
+converts it to the row's unit and refuses the table unless each of the row's bounds equals the
+specification's figure (to 1e-9 of it, the conversion's rounding): a binding limit never changes,
+whatever a text allows, and no bound may be dropped or added. `tests/spec_text.tcl` also holds that
+column, the bounds and the corners against `../shared/SPECIFICATION.md` itself.
 
 ## Frozen binding rows
 
 From the first milestone on the binding rows never change again. Frozen are every
-`kind = binding` row of `spec.tsv` (all columns: brief figure, limits, corners, reason, ...),
+`kind = binding` row of `spec.tsv` (all columns: specification figure, limits, corners, reason, ...),
 the whole corner table `corners.tsv` (the corners those rows name) and the `mc.tsv` settings
-that define the binding Monte Carlo row (`corner`, `filter_f0_tol`, `filter_q_lo`,
-`filter_q_hi`, `filter_f0_ref`: value and reason). The frozen copy is
+that define the binding Monte Carlo row (`corner`, `runs_full`, `filter_f0_tol`, `filter_q_lo`,
+`filter_q_hi`, `filter_f0_ref`, `filter_bias`: value and reason). The frozen copy is
 `tests/cases/frozen/{binding,corners,mc}.tsv`, written by
 
-    tclsh tests/frozen_table.tcl gen      # once, when the milestone fixes the table
+    tclsh tests/frozen_table.tcl gen
+
+It was written once more when issue 21 restored the table to the specification as written (the
+area at 0.04 mm2, the tuning and proof rows at every corner, the Monte Carlo at the nominal bias).
 
 `tests/frozen_table.tcl` (part of `make selftest`) fails on any difference: a binding cell
 edited (cells compare whitespace-trimmed), a binding row dropped, added or moved to another
 kind, a corner line changed, added, dropped or reordered, a frozen Monte Carlo setting changed
 or dropped. Comments and the stretch and issue rows stay free.
+
+## The specification's own text
+
+`tests/spec_text.tcl` (part of `make selftest`) reads the binding lines, the proof line, the corner
+list and the CI paragraph of `../shared/SPECIFICATION.md` itself and fails unless the binding rows
+of `spec.tsv` and of the frozen copy, `corners.tsv` and the Monte Carlo settings hold exactly the
+figures, units and corners that text states (a missing or garbled specification line also fails).
 
 ## unmet.tsv
 
@@ -82,10 +90,13 @@ place that names a corner, a Monte Carlo setting or a limit against them.
 ## The floating simulators (issue 8)
 
 Rows `sim_<X>_*` hold the five simulators of blocks/sim_* (bench/sim_*.sp through flow/sim.tcl):
-the brief's proof row `sim_<X>_zdev` (binding, tt_1v2) and its every-corner copy `_zdev_c` (issue),
-the first milestone's `_thd_sw`, `_zerr_sw`, `_osc`, the bias tuning's `_tune_rev` (issue, gating),
-the rest printed. `zdev_db` is of Z_tr = V(a)/I out of b with b held, the floating element (refs/000
-eq. 4); the terminal impedances with their shunts are printed beside it (`_zdev_flt`, `_zdev_gnd`).
+the specification's proof row `sim_<X>_zdev` (binding, every corner), the first milestone's
+`_thd_sw`, `_zerr_sw`, `_osc`, the bias tuning's `_tune_rev` (issue, gating), the rest printed.
+`zdev_db` is the worse of two readings over the decade: Z_tr = V(a)/I out of b with b held (the
+floating element of the paper "Simple Topology of Tunable Floating Immittance Function Simulators
+without External Resistor", Section 2.1) and Z_gnd = V(a)/I into a with b grounded: a floating
+element's current in at a equals its current out at b. Each reading is printed beside it
+(`_zdev_tr`, `_zdev_gnd`) with Z_flt, both terminals floating (`_zdev_flt`).
 Their ideal element, cap units, DC hold and large-signal bench are `blocks/sims.tsv` (held against the
 schematics by tests/spec_consistency.tcl); the Monte Carlo window of each is `<block>_val_f0_tol` in
 mc.tsv (printed, not gated).
@@ -122,15 +133,28 @@ input and damping cells, is measured as block `gm_q` by the gm benches (`bench.t
 ## The band-pass filters (issue 13: the baseline)
 
 Rows `base_*` hold blocks/filter_base through the benches every filter shares (bench/filt_*.sp,
-flow/filt.tcl, blocks/filters.tsv): the brief's binding rows, then the rows issue 13 added, most of
-them printed at every corner (response, noise, PSRR, the tuning search's points, the THD curve,
-DR and figure of merit, the settling burst, the Monte Carlo's spreads) and a few gating:
-`base_dc_off` and `base_mc_dc_off` (each filter node within 20 mV of vcm), `base_rdc` (each node's
-DC resistance to ground below 100 kOhm: a node with no DC path but the cells' output conductance
-fails it), `base_tune_rev` (f0 rises with the reference current), `base_f0_shift` (f0 after the
-settling burst within 5 % of the small-signal one) and `base_osc` (no growing ring at the nominal
-bias and the sweep's ends). The tuning ends count only sweep points within the supply row
-(`base_idd`) and the cell's headroom row (`gm_headroom`); headroom leaves out dummies,
-pseudo-resistors and diode-connected transistors (flow/bench.tcl). The Monte Carlo summary
-`run/<block>/filt_mc/mc` carries its own second values (each run's ring and loop gain), which
-flow/xcheck.tcl holds like any run's.
+flow/filt.tcl, blocks/filters.tsv): the specification's binding rows, then the rows the issues
+added, most of them printed at every corner (response, noise, PSRR, the tuning search's points, the
+steady-state THD curve, DR and figure of merit, the Monte Carlo's other readings and spreads) and a
+few gating: `base_dc_off` and `base_mc_dc_off` (each filter node within 20 mV of vcm), `base_rdc`
+(each node's DC resistance to ground below 100 kOhm: a node with no DC path but the cells' output
+conductance fails it), `base_tune_rev` (f0 rises with the reference current), `base_f0_shift` (f0
+after the 50 mV burst within 5 % of the small-signal one), `base_osc` (no growing ring at the
+nominal bias and the sweep's ends), `base_thd_drift` (every large-signal figure read in steady
+state: the output amplitude moves 0.25 % or less over the last 50 periods) and `base_vnoise_grid`
+(the noise integrals move 0.5 % or less when their grid is doubled).
+
+How the binding rows are read:
+- `base_thd`: the worse of the THD over the 12th period and the steady-state THD (bench/filt_thd.sp
+  runs each amplitude until the output amplitude settles, at least 400 periods).
+- `base_fmin_tune`, `base_fmax_tune`: at every corner, counting only sweep points within the supply
+  row (`base_idd`) and the cell's headroom row (`gm_headroom`); headroom leaves out dummies,
+  pseudo-resistors and diode-connected transistors (flow/bench.tcl).
+- `base_mc_yield`, `base_mc_osc`: every run at the block's nominal reference current
+  (spec/mc.tsv `filter_bias`), f0 within +/-15 % of 2.2 MHz (`filter_f0_ref`), the kick at that
+  bias. Printed beside them: the yield about the corner's own no-mismatch f0 (`base_mc_own`) and at
+  the bias filt_tune's search finds for 2.2 MHz at the corner (`base_mc_trim`, `base_mc_osc_trim`),
+  which a per-die trim would give; no trim exists yet (the f0 bias DAC is the next release's).
+
+The Monte Carlo summary `run/<block>/filt_mc/mc` carries its own second values (each run's rings and
+loop gain), which flow/xcheck.tcl holds like any run's.

@@ -63,16 +63,17 @@ A kick into out rings down at every corner, at the nominal bias and at both ends
 sweep (0.4x, 3x): base_osc 0. The loop gain, opened at G2's input (Middlebrook's two injections,
 blocks/filters.tsv brk), has 12-26 deg of phase margin over the corners and the three biases:
 about the two-integrator loop's 90 - atan(Q), since Q falls as the bias rises. Every Monte Carlo
-run is stable both ways (15-19 deg at the trimmed bias).
+run is stable both ways: its kicked ring decays and its loop gain keeps a positive phase margin at
+the nominal bias, and its ring decays at the trimmed bias too (make, run/filter_base/filt_mc).
 
 ## Benches
 
 One deck per bench kind (bench/filt_*.sp through flow/filt.tcl, blocks/filters.tsv) serves this
 block and will serve the rivals: `filt_ac` (op, node DC and DC resistance, response, PSRR, noise),
 `filt_tune` (0.4x-3x of iref, then a search for 1.6, 2.2 and 3.0 MHz), `filt_thd` (THD against the
-input at f0, 1 % point, DR, FOM), `filt_drift` (a 400-period burst: the settled THD and f0),
-`filt_osc` (kicks at three biases, loop gain), `filt_mc` (mismatch at ss_1v08, trimmed and
-untrimmed). Each figure has a second value by another analysis (`make xcheck`). The model of the
+input at f0 in steady state, the early reading at 50 mV, 1 % point, DR at the measured output, FOM,
+and the ring after the 50 mV burst), `filt_osc` (kicks at three biases, loop gain), `filt_mc`
+(mismatch at ss_1v08 at the nominal bias, the binding reading, and at the trimmed bias, printed). Each figure has a second value by another analysis (`make xcheck`). The model of the
 first milestone is held against these figures in the datasheet; where it misses by more than 10 %
 the cause is in `model.tsv` beside this file.
 

@@ -16,7 +16,7 @@ gyrator); C3 reads `y` and returns G3 V(y) from `a` to `b`. With equal cells C =
   stepping.
 - **Bias**: as sim_R; a common `iref` does not tune C (G1 G3/(G2 G4) stays 1): span 1.33 from 0.4x
   to 3x, all of it from the y resonance moving with G.
-- **Measured**: C = 1.13-1.45 pF at f0 (ideal 1.15 pF at tt); |Z_tr| 3.9-4.4 dB off over the decade,
+- **Measured**: C = 1.13-1.45 pF at f0 (ideal 1.15 pF at tt); |Z_tr| 3.9-4.4 dB off over the decade and |Z_gnd| (into a, b grounded; the binding row holds the worse) 4.9-7.3 dB (make, run/sim_C/sim_z/<corner>),
   1 dB band 0.32-2.4 MHz at tt_1v2 and none at four corners (**sim_C_zdev not met**, on
   spec/unmet.tsv). Cause: L = C_y/G^2 of the gyrator in series with C resonates near 6.9 MHz, inside
   the decade; by hand, pulling it above 20 MHz would need C_y C_xc below about 0.1 pF^2, with

@@ -11,7 +11,7 @@ G3 V(x2) from `a` to `b`. Pins `vdd vss a b vcm iref`.
   carried 30 uA (measured before the hold). The benches hold `x1` and `x2` at the common mode with a
   DC-only servo (blocks/sims.tsv `hold x1,x2`; bench/sim_dut.inc), as integ_ac holds its output; in
   rival B the loop through the terminals does this.
-- **Measured**: |Z_tr| 0.86-2.06 dB off over the decade (1.17 dB at tt_1v2; **sim_FDNC_zdev not
+- **Measured**: |Z_tr| 0.86-2.06 dB off over the decade and |Z_gnd| (into a, b grounded; the binding row holds the worse) 13.0-21.6 dB, as the 0.42 pF shunt at a takes over above 3-4 MHz (make, run/sim_FDNC/sim_z/<corner>; Z_tr 1.17 dB at tt_1v2; **sim_FDNC_zdev not
   met**); 1 dB band 0.25-0.29 MHz to 5.5-7.6 MHz: at the decade's top the three cells' excess phase
   takes |Z| down (-1.3 dB, +23 deg at 7 MHz, tt). Phase +3.5-3.9 deg at f0. Stable, monotonic in bias
   (span 31.6, 1/G^3). Supply 59-75 uA. Monte Carlo: sigma 7.2 %, 33 of 40 within +/-10 %.

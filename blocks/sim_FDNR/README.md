@@ -15,7 +15,7 @@ and F4 integrate `y` on `x1` (CM1, 16 units) and `x1` on `x2` (CM2, one unit); F
   comparable with its susceptance and moves |Z| by several dB: no damping keeps both the 1 dB and
   stability, so none is added. In rival C its terminals are not held and the outer loop through R
   damps it (issue 14 measures it there).
-- **Measured** (.ac, the linearization of an oscillating circuit): |Z_tr| 19-28 dB off over the
+- **Measured** (.ac, the linearization of an oscillating circuit): |Z_gnd| (into a, b grounded; the binding row holds the worse) 21.9-34.3 dB and |Z_tr| 19-28 dB off over the
   decade; its second values come from an .ac with the drive reversed, since every .tran runs away
   (blocks/sims.tsv `second rev`). No large-signal bench. Monte Carlo of the .ac value: sigma 6.5 %.
 

@@ -10,8 +10,10 @@ output and one cell input: 12.1 pF. Pins `vdd vss a b vcm iref`.
 - **DC**: `c` has no DC path but the cells' output conductance (0.2 uS): the benches hold it at the
   common mode with a DC-only servo (`hold c` in blocks/sims.tsv; a rival's loop does this). Without
   it a cell's offset current under mismatch (up to 0.5 uA) could take `c` to a rail.
-- **Measured**: |Z_tr| within 0.49-0.80 dB of ideal over the decade at every corner (**sim_L_zdev
-  met**); 1 dB band 55-87 kHz to 7.9-9.6 MHz, above that the cells' excess phase and port
+- **Measured** (make, run/sim_L/sim_z/<corner>): |Z_tr| within 0.49-0.80 dB of ideal over the
+  decade at every corner, but the binding row holds the worse of Z_tr and Z_gnd (into a, b grounded),
+  and Z_gnd is 13.2-21.5 dB off (**sim_L_zdev not met**, spec/unmet.tsv): the inductor resonates with
+  the 0.40-0.45 pF shunt at a at 2.4-3.3 MHz, inside the decade. 1 dB band of Z_tr 55-87 kHz to 7.9-9.6 MHz, above that the cells' excess phase and port
   capacitance. Phase +6.4-7.0 deg at f0: the inductor has a *negative* series resistance (Q
   enhancement by the two cells' excess phase), where the paper's has a positive loss (89.77 deg).
   Terminal shunt 0.40-0.45 pF to ground on each terminal: with both terminals floating |Z| is 13-30 dB

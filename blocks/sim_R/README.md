@@ -9,7 +9,9 @@ the cell here and kept so that the five share one symbol shape.
   with 2 um devices in weak inversion the two mirrors copied 1.47:1 from their drain voltages
   (measured: 0.73 uA for 0.5 uA); at 10 um the cell gets 0.49-0.51 uA over the corners.
 - **Measured** (run/, six corners): R = 22.7-27.0 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
-  |Z_tr| within 0.16-0.20 dB of ideal over the decade at every corner (**sim_R_zdev met**); 1 dB band
+  |Z_tr| within 0.16-0.20 dB of ideal over the decade at every corner and |Z_gnd| (into a, b grounded)
+  within 0.45-0.83 dB, the binding row holding the worse (**sim_R_zdev met**, make,
+  run/sim_R/sim_z/<corner>: the shunt at a is only 2-2.5 times R's |Z| at the decade's top); 1 dB band
   42-58 kHz to 29-32 MHz (below it the cell's G rises 2.4x towards DC: the pseudo-resistors bypass its
   attenuators). Phase +3.2-3.6 deg at f0 (the cell's excess phase). Terminal shunt 0.40-0.45 pF (one
   cell input). Supply 20-26 uA. Monotonic in bias, span 3.25 from 0.4x to 3x. Stable at every corner.

@@ -30,6 +30,17 @@ column in another row; selectors in a pattern stand for the row they chose. So n
 spec row, a corner or a figure, and a revision of the table needs only `gen`. The test fails
 unless every `fail` case fails with its patterns printed and every `pass` case passes.
 
+`spectext/<name>/case.txt` are the planted cases of `tests/spec_text.tcl`, which holds the binding
+rows, the corner table and the Monte Carlo settings (live and frozen copy) against the text of
+`../shared/SPECIFICATION.md`. Directives as in `frozen/planted/` (`expect`, `pattern`, `spec_set`,
+`spec_scale`, `spec_drop`, `spec_add_copy`, the same with `corner_` and `mc_`; `spec_scale` of a text
+cell scales its first number), plus `on live frozen` (the table edits applied to the live tables, then
+separately to the frozen copy), `spec_shift ID COLUMN D`, `spec_corner_drop ID` / `spec_corner_add ID`
+(a row's corner list one shorter or longer), `md_remove`, `md_delete REGEX` and `md_sub REGEX
+REPLACEMENT` (the specification file gone or garbled). A selector is `@COND&COND...` with `COL=V`,
+`COL!=V`, `COL~RE` or `COL!~RE` (`V = @typ`: the typical corner); in a pattern `@spec`, `@corners`,
+`@mc`, `@md` stand for the file the case edited.
+
 ## integ layout: planted faults (blocks/integ/integ_layout.tcl, env FAULT)
 
 Each variant is built in its own clean folder `run/integ/layout/<variant>/` with
