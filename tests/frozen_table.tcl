@@ -10,13 +10,11 @@
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow spectab.tcl]
+source [file join $here tablecase.tcl]
 # the keys of spec/mc.tsv that the binding Monte Carlo row (mc_yield) is defined by
 set MCKEYS {corner runs_full filter_f0_tol filter_q_lo filter_q_hi filter_f0_ref filter_bias}
 
-proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
-proc spit {p s} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $s; close $f }
 proc rel {p} { set p [file normalize $p]; return [expr {[string match $::repo/* $p] ? [string range $p [string length $::repo/] end] : $p}] }
-proc comment {l} { return [expr {[string trim $l] eq "" || [string index $l 0] eq "#"}] }
 
 # the header cells of a table, as written (spectab::read then refuses any other header)
 proc header {path} {
@@ -124,18 +122,6 @@ proc gen {dir spec corners mc} {
 # A row is named by its key or by a selector @COL=VALUE (the first row whose COL is VALUE) or
 # @COL=VALUE:COL2 (... whose COL2 is also a nonzero number); a value @other is the first
 # different value the column holds in another row.
-proc hidx {lines} { set i 0; foreach l $lines { if {![comment $l]} { return $i }; incr i }; error "no header" }
-proc rowsidx {lines} {
-    set h [hidx $lines]; set out {}
-    for {set i [expr {$h + 1}]} {$i < [llength $lines]} {incr i} { if {![comment [lindex $lines $i]]} { lappend out $i } }
-    return $out
-}
-proc cell {lines i c} { return [string trim [lindex [split [lindex $lines $i] \t] $c]] }
-proc col {lines name} {
-    set c [lsearch -exact [lmap x [split [lindex $lines [hidx $lines]] \t] { string trim $x }] $name]
-    if {$c < 0} { error "no column $name" }
-    return $c
-}
 proc find {lines k} {
     if {[regexp {^@(\w+)=([^:]*)(?::(\w+))?$} $k -> c v c2]} {
         foreach i [rowsidx $lines] {

@@ -9,6 +9,7 @@
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow spectab.tcl]
+source [file join $here tablecase.tcl]
 
 # The project's naming (its own, not the specification's): row prefix -> block of each rival,
 # and the floating simulators of the proof line
@@ -16,8 +17,6 @@ set FILTERS {A filter_A B filter_B C filter_C base filter_base}
 set SIMS {L C R FDNC FDNR}
 set SCOLS {id block kind figure key corners unit specification lo hi reason}
 
-proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
-proc spit {p s} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $s; close $f }
 # a path as the repository names it (the specification sits beside it, ../shared)
 proc rel {p} {
     set p [file normalize $p]; set up [file dirname $::repo]
@@ -25,7 +24,6 @@ proc rel {p} {
     if {[string match $up/shared/* $p]} { return ../[string range $p [string length $up/] end] }
     return $p
 }
-proc comment {l} { return [expr {[string trim $l] eq "" || [string index $l 0] eq "#"}] }
 proc regquote {s} { return [regsub -all {[][\\^$.|?*+(){}]} $s {\\&}] }
 proc num {x} { return [string is double -strict $x] }
 # equal up to the rounding of a unit conversion
@@ -349,18 +347,6 @@ proc holdall {F L} {
 # ---- planted cases: edits of scratch copies (see tests/cases/README.md, spectext/)
 # A row is named by its key or by a selector @COND&COND...: the first row where every COND holds,
 # COND = COL=V, COL!=V, COL~RE, COL!~RE; V = @typ is the typical corner of the copy edited.
-proc hidx {lines} { set i 0; foreach l $lines { if {![comment $l]} { return $i }; incr i }; error "no header" }
-proc rowsidx {lines} {
-    set out {}
-    for {set i [expr {[hidx $lines] + 1}]} {$i < [llength $lines]} {incr i} { if {![comment [lindex $lines $i]]} { lappend out $i } }
-    return $out
-}
-proc cell {lines i c} { return [string trim [lindex [split [lindex $lines $i] \t] $c]] }
-proc col {lines name} {
-    set c [lsearch -exact [lmap x [split [lindex $lines [hidx $lines]] \t] { string trim $x }] $name]
-    if {$c < 0} { error "no column $name" }
-    return $c
-}
 proc find {lines sel typ} {
     if {[string index $sel 0] ne "@"} {
         foreach i [rowsidx $lines] { if {[cell $lines $i 0] eq $sel} { return $i } }
