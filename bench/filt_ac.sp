@@ -10,9 +10,9 @@
 *              output conductance) reads megohms
 *   f0 gain_pk flo fhi  peak of |V(out)/V(in)| and its -3 dB edges (.ac); Q = f0/(fhi - flo)
 *   psrr_1m    20 log10 of |V(out)/V(in)| over |V(out)/V(vdd)|, both at 1 MHz
-*   vnoise_int output noise integrated over flo..fhi (.noise, 2 npd points a decade); vnoise_in the
-*              same at the input (ngspice's inoise_total: the output density over |H|^2, integrated)
-*   vnoise_grid_pct  how far the integrals move from npd to 2 npd points a decade, the larger, %
+*   vnoise_int output noise integrated over flo..fhi (.noise, 2 nlin points); vnoise_in the same at
+*              the input (ngspice's inoise_total: the output density over |H|^2, integrated)
+*   vnoise_grid_pct  how far the integrals move from nlin to 2 nlin points, the larger, %
 * Second values (xcheck.txt): f0, Q, flo, fhi from the ring after a current kick into out (.tran;
 * flow/filt.tcl: the frequency and decay of its zero crossings and peaks); gain_pk, idd, ivcm from a
 * sine at f0 through .tran (the checker's DFT and means), dc_off the same .tran's node means
@@ -26,7 +26,7 @@
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl
 .param xc_amp=5m xc_ppp=50 xc_nlead=6 xc_nwin=4 dinj=1u
-.param kper=8 fpsrr=1e6 vpsrr=10m npd=1000
+.param kper=8 fpsrr=1e6 vpsrr=10m nlin=100
 .include corner.inc
 .csparam xc_amp={xc_amp}
 .csparam xc_ppp={xc_ppp}
@@ -36,7 +36,7 @@
 .csparam kper={kper}
 .csparam fpsrr={fpsrr}
 .csparam vpsrr={vpsrr}
-.csparam npd={npd}
+.csparam nlin={nlin}
 *@include filt_dut.inc
 .control
 set num_threads=1
@@ -112,10 +112,13 @@ let psrr = 20*log10($h1m/hdd)
 echo "psrr_1m $&psrr" >> meas.txt
 alter vdd ac = 0
 alter vin ac = 1
-* ---- noise over the -3 dB band on two grids, npd and 2 npd points a decade: the figures from the
-* finer one, the grid's share printed and bounded (vnoise_grid_pct); a wide band for the density
-* (plot, second value). After noise the integrated plot is current, the densities' one the previous
-noise v(out) vin dec $&npd $flo $fhi
+* ---- noise over the -3 dB band on two linear grids, nlin and 2 nlin points, each with the band's
+* edges as its ends (a grid of points a decade stops short of fhi: 100 a decade read the band 2.9 %
+* low at ss_1v08, 1000 a decade still moved 0.25 % at tt_1v08 as its last point moved): the figures
+* from the finer one, the grid's share printed and bounded (vnoise_grid_pct); a wide band for the
+* density (plot, second value). After noise the integrated plot is current, the densities' one the
+* previous
+noise v(out) vin lin $&nlin $flo $fhi
 let vno1 = onoise_total
 let vni1 = inoise_total
 set vno1 = "$&vno1"
@@ -124,8 +127,8 @@ setplot previous
 let on = onoise_spectrum
 let inn = inoise_spectrum
 wrdata noise_band1.dat on inn
-let npd2 = 2*npd
-noise v(out) vin dec $&npd2 $flo $fhi
+let nlin2 = 2*nlin
+noise v(out) vin lin $&nlin2 $flo $fhi
 let vno = onoise_total
 let vni = inoise_total
 let gro = 100*abs($vno1/vno - 1)

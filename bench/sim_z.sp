@@ -8,7 +8,7 @@
 *   Z_gnd = V(a)/I(into a), b held;  Z_flt = (V(a)-V(b))/I(into a), both floating
 * A floating element's current into a equals its current out of b, so it must track its ideal both as
 * Z_tr and as Z_gnd: one that tracks it only as Z_tr is not floating. The binding figure is the worse.
-* The ideal element, refs/000 eqs. 5-9: Z = (j w)^zp (C_n1 C_n2)^sign(zp) G^gexp, with G the cell's
+* The ideal element, "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, equations 5-9: Z = (j w)^zp (C_n1 C_n2)^sign(zp) G^gexp, with G the cell's
 * transconductance at f0 and C_n the total capacitance on each integrating node: nc units of the
 * drawn cap_cmim plus one cell input and one cell output (the paper's C1 + C_P1 + C_+2). G, the
 * ports and the unit cap are measured here at the corner: a reference cell XR1 (inputs driven,

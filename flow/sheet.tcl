@@ -1,7 +1,7 @@
 # Shared by the generators of the datasheets (flow/datasheet.tcl: gm and integ; flow/filtdoc.tcl: the
 # filters): numbers with their unit, the limit of a spec row as text, a measured value from run/, the
 # head of a sheet and the table of a block's spec rows (min, typ and max over the corners the row
-# names and that were run, limit, brief, result). Sourced after flow/common.tcl.
+# names and that were run, limit, specification, result). Sourced after flow/common.tcl.
 namespace eval sheet {
     variable run [file join $::root run]
     variable errors 0

@@ -1,7 +1,7 @@
 # The floating immittance simulators' benches (blocks/sims.tsv): run one bench of one simulator at
 # one corner through flow/bench.tcl, then take its second values from the waveforms it wrote.
 # usage: tclsh flow/sim.tcl list                       the simulator blocks
-#        tclsh flow/sim.tcl paper                      those with refs/000's transient (bench sim_paper)
+#        tclsh flow/sim.tcl paper                      those with the transient of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 3) (bench sim_paper)
 #        tclsh flow/sim.tcl large                      those with a large-signal bench (sim_sw)
 #        tclsh flow/sim.tcl run BLOCK BENCH CORNER ?-param k=v ...?   bench/BENCH.sp with the block as
 #                                                     {DUT} (sim_mc: -param mc_runs=N -param seed_first=K)
@@ -21,7 +21,7 @@ proc sims {} {
     }
     return $t
 }
-# the brief's f0: the middle of the binding f0 row (the rivals' filters are trimmed to it)
+# the specification's f0: the middle of the binding f0 row (the rivals' filters are trimmed to it)
 proc f0 {} {
     set r [spectab::row A_f0]
     expr {([dict get $r lo] + [dict get $r hi])/2.0}

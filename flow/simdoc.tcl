@@ -203,7 +203,7 @@ proc plot_paper {b k f np png} {
 
 # ---------------------------------------------------------------- the ideal element
 proc pw {x p} { expr {$p == 1 ? $x : "$x^$p"} }
-# the value's exponents from blocks/sims.tsv: C_n1, C_n2 (0 or 1) and G (refs/000 eqs. 5-9)
+# the value's exponents from blocks/sims.tsv: C_n1, C_n2 (0 or 1) and G ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, equations 5-9)
 proc exps {r} {
     dict with r {}
     set c1 [expr {$zp != 0 && $nc1 > 0}]; set c2 [expr {$zp != 0 && $nc2 > 0}]
@@ -230,11 +230,11 @@ proc ideal_check {b r k c} {
 # ---------------------------------------------------------------- sections of the doc
 proc head {t ran} {
     set md "# Floating immittance simulators\n\nMade by \`tclsh flow/simdoc.tcl\` from run/. "
-    append md "The five simulators of refs/000 (Figures 3-7) as listed in blocks/sims.tsv, in transistors (blocks/sim_*), through the benches bench/sim_*.sp (flow/sim.tcl). Every number below is read from run/ and carries the corner it was simulated at; what is not in run/ is said so.\n\n"
+    append md "The five simulators of \"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\" (Section 2.2, Figures 3-7) as listed in blocks/sims.tsv, in transistors (blocks/sim_*), through the benches bench/sim_*.sp (flow/sim.tcl). Every number below is read from run/ and carries the corner it was simulated at; what is not in run/ is said so.\n\n"
     append md "- **Z_tr** = V(a) / I(out of b), terminal b held at the common mode: the element between its terminals (eq. 4 of \"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", sec. 2.1: the series arm of the pi model; the terminals' shunts to ground, sec. 2.3, are left out). zdev_tr_db, the 1 dB band, the value and the phase at f0 are of Z_tr.\n"
     append md "- **Z_gnd** = V(a) / I(into a), b held: what a grounded use of terminal a sees, its shunt included. A floating element's current into a equals its current out of b, so it tracks its ideal as Z_gnd too; one that tracks it only as Z_tr is not floating.\n"
     append md "- **Z_flt** = (V(a) - V(b)) / I(into a), both terminals floating (driven +/-1/2 about the common mode): the shunts of both terminals included.\n"
-    append md "- **Z_ideal** = (jw)^zp (C_n1 C_n2)^sign(zp) G^ge, refs/000 eqs. 5-9, with G the cell's transconductance at f0 and C_n the total capacitance on each integrating node (its cap_cmim units plus one cell input and one cell output). G and the unit cap are measured at the same corner by a reference cell (biased as the block's first cell) and a reference unit cap, so the ideal moves with the corner and a deviation is the simulator's own error.\n\n"
+    append md "- **Z_ideal** = (jw)^zp (C_n1 C_n2)^sign(zp) G^ge, \"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", Section 2.2, equations 5-9, with G the cell's transconductance at f0 and C_n the total capacitance on each integrating node (its cap_cmim units plus one cell input and one cell output). G and the unit cap are measured at the same corner by a reference cell (biased as the block's first cell) and a reference unit cap, so the ideal moves with the corner and a deviation is the simulator's own error.\n\n"
     append md "zdev_db, the binding figure (rows sim_<X>_zdev of spec/spec.tsv), is the worse of Z_tr and Z_gnd: the worst |20 log10 |Z/Z_ideal|| of either over 11 points of the decade f0/sqrt(10) .. f0 sqrt(10) (shaded in the plots, f0 dotted). zdev_tr_db, zdev_gnd_db and zdev_flt_db are the same for Z_tr, Z_gnd and Z_flt alone (printed). The 1 dB band is of Z_tr alone: where |Z_tr| stays within 1 dB of the ideal around f0 on the dense sweep (10 kHz .. 100 MHz, 50 points a decade), its ends the first points outside.\n\n"
     append md "Corners (spec/corners.tsv) and the simulators with sim_z results there:\n\n[mdhead {corner MOS MIM VDD T sim_z}]"
     dict for {k d} [spectab::corners] {
@@ -410,18 +410,18 @@ proc mc_plot {b kmc m mc n} {
     set i [expr {[dict exists $mc idd] ? ", the block's supply current on the right axis" : ""}]
     return "\n!\[$b: Monte Carlo at $kmc, each run's value at f0 against the no-mismatch value, from |Z_tr| (filled) and from the reactive part (open), the tolerance dotted$i\](${b}_mc.png)\n"
 }
-# refs/000's transient (sim_L, sim_C): the waveform and the measured figures beside the paper's
+# the transient of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 3) (sim_L, sim_C): the waveform and the measured figures beside the paper's
 proc sec_paper {b r} {
     if {[dict get $r paper] eq "-"} { return "" }
     lassign [split [dict get $r paper] ,] amp f mult
-    set md "\n### The paper's transient\n\nrefs/000 Section 3: a sine of [eng $amp V] peak at [eng $f Hz] across the element (b held), the current out of b, at ${mult}x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column brief).\n\n"
+    set md "\n### The paper's transient\n\n\"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", Section 3: a sine of [eng $amp V] peak at [eng $f Hz] across the element (b held), the current out of b, at ${mult}x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column brief).\n\n"
     set ks [lmap k $::all_corners { expr {[dict exists [M $b sim_paper $k] i_3m] ? $k : [continue]} }]
     if {![llength $ks]} { return "${md}Not run, or no figures yet (no i_3m in run/$b/sim_paper/*/meas.txt).\n" }
     set kp [expr {$::typ_corner in $ks ? $::typ_corner : [lindex $ks 0]}]
     if {[file exists $::run/$b/sim_paper/$kp/xc_paper.dat] && [plot_paper $b $kp $f 3 $::out/${b}_paper.png]} {
         append md "!\[$b at $kp: voltage across the element (left axis) and current out of b (right axis), last 3 periods\](${b}_paper.png)\n\n"
     }
-    append md [mdhead [concat figure [lmap k $ks { expr {"measured ($k)"} }] {{refs/000 (spec/spec.tsv)}}]]
+    append md [mdhead [concat figure [lmap k $ks { expr {"measured ($k)"} }] {{the paper (spec/spec.tsv)}}]]
     set u [dict get $r unit]
     foreach {lbl key unit row} [list "reference current" iref_3m A - "current amplitude" i_3m A ${b}_i3m \
             "phase of V over I (ideal [expr {90*[dict get $r zp]}] deg)" phase_3m deg ${b}_phase3m "element value from |V/I|" val_3m $u ${b}_val3m] {

@@ -69,15 +69,14 @@ just past its limit (`tests/gates.tcl`).
 
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
 one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `filters`, `signoff`, `pex`, `faults`,
-`candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores `make -j8`
-took 51 minutes from an empty run/ (issue 13: the longest single runs are the chosen candidate's
-400-period settling at each corner, about 15 minutes each, and the filter's 400-period burst).
-`make test` runs the short forms: three corners, Monte Carlo of 10, a 20-period burst for the
-filter, 40 periods for the candidates and the cell's drift bench (run/param/ keeps each length,
-so `make` after `make test` runs the long forms again). On 2 cores (`taskset -c 0,1`,
-empty HOME) `.ci/run` took 23 and 30 minutes on two clean-clone runs of issue 13 (44 and 57 CPU-minutes for
-the same work: the host's speed varied); the simulators' impedance, tuning and ring benches take about
-half of it, the planted faults a seventh. Corners, Monte Carlo settings and
+`candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores
+`make -j8` took 16 minutes from an empty run/ to the cross-check (issue 21's run; 115 CPU-minutes; the
+longest single runs are the gm candidates' 400-period settling and the filter's steady-state THD,
+about 4.5 minutes a corner). `make test` runs the short forms: three corners, Monte Carlo of 10, 40
+periods for the candidates and the cell's drift bench (run/param/ keeps each length, so `make`
+after `make test` runs the long forms again); the filter's THD runs to steady state in both.
+.ci/run's time on 2 cores is given in the last closing note of the issues it ran for (`issues stops`).
+Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
 

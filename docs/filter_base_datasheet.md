@@ -17,17 +17,17 @@ min and max are over the corners the row names and that were run, each with its 
 
 Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the bench drives vcm at VDD/2 and the reference current into iref (the block mirrors it to every cell; the supply current includes it). Design: blocks/filter_base/README.md. Benches: bench/filt_*.sp through flow/filt.tcl, the same for every filter.
 
-| row | figure | corners run | min | typ | max | limit | brief | result |
+| row | figure | corners run | min | typ | max | limit | specification | result |
 |---|---|---|---|---|---|---|---|---|
-| base_f0 | f0 | 1 of 1 | 2.228 MHz (tt_1v2) | 2.228 MHz | 2.228 MHz (tt_1v2) | 1.98 MHz .. 2.42 MHz | 2.2 MHz +/-10% | pass |
-| base_fmin_tune | tuning low end | 1 of 1 | 1.264 MHz (tt_1v2) | 1.264 MHz | 1.264 MHz (tt_1v2) | <= 1.6 MHz | <= 1.6 MHz | pass |
-| base_fmax_tune | tuning high end | 1 of 1 | 4.114 MHz (tt_1v2) | 4.114 MHz | 4.114 MHz (tt_1v2) | >= 3 MHz | >= 3.0 MHz | pass |
-| base_Q | Q | 1 of 1 | 3.903 (tt_1v2) | 3.903 | 3.903 (tt_1v2) | 3.2 .. 4.8 | 4 +/-20% | pass |
-| base_idd | supply current | 3 of 3 | 52.81 uA (ss_1v2) | 56.91 uA | 59.95 uA (ff_1v2) | <= 200 uA | <= 200 uA | pass |
-| base_thd | THD, 50 mV pk diff at f0 | 6 of 6 | 0.1412 % (tt_1v2) | 0.1412 % | 0.2927 % (ss_1v08) | <= 1 % | <= 1 % | pass |
-| base_mc_yield | MC yield ss 1.08 V (f0 +/-15% of the corner's trimmed f0, 2<=Q<=8) | 1 of 1 | 1 (mc) | - | 1 (mc) | >= 0.95 | >= 95 % | pass |
-| base_mc_osc | MC runs oscillating | 1 of 1 | 0 (mc) | - | 0 (mc) | == 0 | == 0 | pass |
-| base_area | area | 0 of 1 | - | - | - | <= 0.08 mm2 | <= 0.04 mm2 | not measured |
+| base_f0 | f0 at the nominal reference current | 1 of 1 | 2.228 MHz (tt_1v2) | 2.228 MHz | 2.228 MHz (tt_1v2) | 1.98 MHz .. 2.42 MHz | 2.2 MHz +/-10% | pass |
+| base_fmin_tune | tuning low end: lowest f0 of the bias sweep within the supply and headroom limits | 6 of 6 | 989 kHz (ss_1v08) | 1.264 MHz | 1.429 MHz (ff_1v2) | <= 1.6 MHz | <= 1.6 MHz | pass |
+| base_fmax_tune | tuning high end: highest f0 of the bias sweep within the supply and headroom limits | 6 of 6 | 1.772 MHz (ss_1v08) | 4.114 MHz | 4.657 MHz (ff_1v2) | >= 3 MHz | >= 3.0 MHz | unmet (on the list) |
+| base_Q | Q at the nominal reference current | 1 of 1 | 3.903 (tt_1v2) | 3.903 | 3.903 (tt_1v2) | 3.2 .. 4.8 | 4 +/-20% | pass |
+| base_idd | supply current, reference branch included | 3 of 3 | 52.81 uA (ss_1v2) | 56.91 uA | 59.95 uA (ff_1v2) | <= 200 uA | <= 200 uA | pass |
+| base_thd | THD at 50 mV pk diff at f0, the worse of the early and the steady-state reading | 6 of 6 | 0.1445 % (tt_1v2) | 0.1445 % | 0.3095 % (ss_1v08) | <= 1 % | <= 1 % | pass |
+| base_mc_yield | MC yield ss 1.08 V at the nominal reference current: f0 within +/-15% of 2.2 MHz, 2<=Q<=8, none growing | 1 of 1 | 0.05 (mc) | - | 0.05 (mc) | >= 0.95 | >= 95 % | unmet (on the list) |
+| base_mc_osc | MC runs whose kicked ring grows, at the nominal reference current | 1 of 1 | 0 (mc) | - | 0 (mc) | == 0 | == 0 | pass |
+| base_area | area | 0 of 1 | - | - | - | <= 0.04 mm2 | <= 0.04 mm2 | not measured |
 | base_f0_c | f0 (peak of \|H\|), every corner | 6 of 6 | 1.772 MHz (ss_1v08) | 2.228 MHz | 2.525 MHz (ff_1v2) | - | - | printed |
 | base_Q_c | Q (f0 over the -3 dB band), every corner | 6 of 6 | 3.643 (ss_1v08) | 3.903 | 4.258 (ff_1v2) | - | - | printed |
 | base_gain | peak gain \|V(out)/V(in)\| | 6 of 6 | 1.03 (ss_1v08) | 1.119 | 1.194 (ff_1v2) | - | - | printed |
@@ -37,12 +37,11 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | base_ivcm | current the block draws from its vcm pin | 6 of 6 | -181.5 nA (ff_1v2) | 11.98 nA | 310.4 nA (ss_1v08) | - | - | printed |
 | base_dc_off | largest \|V(node) - V(vcm)\| over the filter's nodes at the operating point | 6 of 6 | 74.26 uV (ff_1v08) | 307 uV | 1.329 mV (ss_1v08) | -20 mV .. 20 mV | - | pass |
 | base_rdc | largest DC resistance from a filter node to ground | 6 of 6 | 2.095 kOhm (ff_1v2) | 2.244 kOhm | 2.647 kOhm (ss_1v08) | <= 100 kOhm | - | pass |
-| base_vnoise_c | integrated output noise over the -3 dB band, every corner | 6 of 6 | 317.5 uV (ss_1v08) | 356.3 uV | 391.5 uV (ff_1v2) | - | - | printed |
-| base_vnoise_in | integrated input-referred noise over the -3 dB band | 6 of 6 | 337.2 uV (ss_1v2) | 360 uV | 376.2 uV (ff_1v08) | - | - | printed |
+| base_vnoise_c | integrated output noise over the -3 dB band, every corner | 6 of 6 | 326.7 uV (ss_1v08) | 357.9 uV | 394.5 uV (ff_1v2) | - | - | printed |
+| base_vnoise_in | integrated input-referred noise over the -3 dB band | 6 of 6 | 349.6 uV (ss_1v2) | 361 uV | 379.9 uV (ff_1v08) | - | - | printed |
+| base_vnoise_grid | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | 6 of 6 | 0.008069 % (ff_1v08) | 0.009083 % | 0.009755 % (ss_1v08) | <= 0.5 % | - | pass |
 | base_psrr_c | PSRR at 1 MHz, every corner | 6 of 6 | 11.55 dB (ff_1v08) | 12.73 dB | 12.99 dB (ss_1v2) | - | - | printed |
 | base_tune_rev | bias sweep 0.4x-3x: steps where f0 does not rise | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
-| base_fmin_c | lowest f0 of the sweep within the supply and headroom limits, every corner | 6 of 6 | 989 kHz (ss_1v08) | 1.264 MHz | 1.429 MHz (ff_1v2) | - | - | printed |
-| base_fmax_c | highest f0 of the sweep within the supply and headroom limits, every corner | 6 of 6 | 1.772 MHz (ss_1v08) | 4.114 MHz | 4.657 MHz (ff_1v2) | - | - | printed |
 | base_iref_16 | reference current for f0 = 1.6 MHz | 6 of 6 | 238 nA (ff_1v2) | 289.4 nA | 423.2 nA (ss_1v08) | - | - | printed |
 | base_f_16 | f0 reached by that search (1.6 MHz) | 6 of 6 | 1.6 MHz (tt_1v2) | 1.6 MHz | 1.6 MHz (ff_1v08) | - | - | printed |
 | base_q_16 | Q at f0 = 1.6 MHz | 6 of 6 | 3.768 (ss_1v08) | 4.327 | 4.847 (ff_1v2) | - | - | printed |
@@ -61,28 +60,32 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | base_idd_30 | supply current at f0 = 3.0 MHz | 6 of 6 | 76.57 uA (ff_1v2) | 87.12 uA | 101.3 uA (ss_1v08) | - | - | printed |
 | base_hr_30 | smallest Vds - vdss at f0 = 3.0 MHz (dummies, pseudo-resistors and diode-connected devices left out) | 6 of 6 | -35.92 mV (ss_1v08) | 113.3 mV | 113.3 mV (tt_1v2) | - | - | printed |
 | base_ok_30 | 3.0 MHz reached within the supply and headroom limits (1) or only by breaking one (0) | 6 of 6 | 0 (ss_1v08) | 1 | 1 (ff_1v08) | - | - | printed |
-| base_thd25 | THD at 25 mV pk diff, f0 | 6 of 6 | 0.07487 % (ff_1v2) | 0.07564 % | 0.1446 % (ss_1v08) | - | - | printed |
-| base_thd100 | THD at 100 mV pk diff, f0 | 6 of 6 | 0.3351 % (tt_1v2) | 0.3351 % | 0.7905 % (ss_1v08) | - | - | printed |
-| base_thd200 | THD at 200 mV pk diff, f0 | 6 of 6 | 1.087 % (ff_1v2) | 1.391 % | 2.216 % (ss_1v08) | - | - | printed |
-| base_thd400 | THD at 400 mV pk diff, f0 | 6 of 6 | 4.599 % (tt_1v2) | 4.599 % | 5.388 % (ss_1v08) | - | - | printed |
-| base_gain_vrow | \|V(out)/V(in)\| of the fundamentals at 50 mV | 6 of 6 | 1.007 (ss_1v08) | 1.104 | 1.171 (ff_1v2) | - | - | printed |
-| base_v1pct | peak differential input at 1 % THD of V(out), f0 | 6 of 6 | 117.1 mV (ss_1v08) | 170.3 mV | 190.4 mV (ff_1v2) | - | - | printed |
-| base_dr | dynamic range: the 1 % THD output (rms) over the output noise of the -3 dB band | 6 of 6 | 48.59 dB (ss_1v08) | 51.55 dB | 52.27 dB (ff_1v2) | - | - | printed |
-| base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 34.7 fJ (ff_1v2) | 40.54 fJ | 53.52 fJ (ss_1v08) | - | - | printed |
-| base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 84.53 aJ (ff_1v2) | 107.2 aJ | 199.1 aJ (ss_1v08) | - | - | printed |
-| base_thd_s | THD at 50 mV, f0, after the cells' gates settle under the signal (burst) | 6 of 6 | 0.1429 % (ff_1v2) | 0.1491 % | 0.3132 % (ss_1v08) | - | - | printed |
-| base_f0_s | f0 after the 50 mV burst (the ring after it) | 6 of 6 | 1.8 MHz (ss_1v08) | 2.282 MHz | 2.596 MHz (ff_1v2) | - | - | printed |
-| base_f0_shift | f0 after the 50 mV burst over the small-signal f0, both by the ring | 6 of 6 | 1.87 % (ss_1v08) | 2.57 % | 3.263 % (ff_1v08) | -5 % .. 5 % | - | pass |
+| base_thd_e | THD at 50 mV pk diff, f0, over the 12th period (before the cells' gates settle) | 6 of 6 | 0.1413 % (tt_1v2) | 0.1413 % | 0.2912 % (ss_1v08) | - | - | printed |
+| base_thd50 | THD at 50 mV pk diff, f0, in steady state | 6 of 6 | 0.1445 % (tt_1v2) | 0.1445 % | 0.3095 % (ss_1v08) | - | - | printed |
+| base_thd100 | THD at 100 mV pk diff, f0, in steady state | 6 of 6 | 0.2704 % (ff_1v2) | 0.3324 % | 0.7907 % (ss_1v08) | - | - | printed |
+| base_thd150 | THD at 150 mV pk diff, f0, in steady state | 6 of 6 | 1.587 % (ff_1v2) | 1.765 % | 2.055 % (ss_1v08) | - | - | printed |
+| base_thd200 | THD at 200 mV pk diff, f0, in steady state | 6 of 6 | 4.097 % (ss_1v08) | 4.709 % | 4.709 % (tt_1v2) | - | - | printed |
+| base_thd_drift | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | 6 of 6 | 0.1126 % (ff_1v2) | 0.1628 % | 0.2078 % (ss_1v08) | <= 0.25 % | - | pass |
+| base_gain_vrow | \|V(out)/V(in)\| of the fundamentals at 50 mV, steady state | 6 of 6 | 0.9988 (ss_1v08) | 1.067 | 1.113 (ff_1v2) | - | - | printed |
+| base_v1pct | peak differential input at 1 % THD of V(out), f0, steady state | 6 of 6 | 110.5 mV (ss_1v08) | 130.7 mV | 134.9 mV (ff_1v2) | - | - | printed |
+| base_vo1pct | V(out) fundamental amplitude at that input, steady state (measured) | 6 of 6 | 97.96 mV (ss_1v08) | 113.7 mV | 117 mV (ff_1v2) | - | - | printed |
+| base_dr | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | 6 of 6 | 46.33 dB (ff_1v08) | 47.03 dB | 47.51 dB (ss_1v2) | - | - | printed |
+| base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 60.98 fJ (ff_1v08) | 68.21 fJ | 68.52 fJ (ss_1v2) | - | - | printed |
+| base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 284.3 aJ (tt_1v08) | 303.5 aJ | 323.8 aJ (ff_1v2) | - | - | printed |
+| base_f0_s | f0 after the 50 mV burst in steady state (the ring after it) | 6 of 6 | 1.797 MHz (ss_1v08) | 2.276 MHz | 2.588 MHz (ff_1v2) | - | - | printed |
+| base_f0_shift | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | 6 of 6 | 1.63 % (ss_1v2) | 2.317 % | 2.886 % (ff_1v08) | -5 % .. 5 % | - | pass |
 | base_osc | kicked ring growing at the nominal bias and both tuning ends (0.4x, 3x) | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
 | base_ring_db | kicked ring, late over early rms, the worst of the three biases | 6 of 6 | -49.36 dB (ss_1v08) | -44.78 dB | -29.68 dB (ss_1v2) | - | - | printed |
-| base_mc_untrim | MC yield ss 1.08 V untrimmed: f0 within +/-15% of the table's f0 at the nominal bias, 2<=Q<=8, none growing | 1 of 1 | 0.05 (mc) | - | 0.05 (mc) | - | - | printed |
-| base_mc_f0_sigma | MC sigma/mean of f0 (trimmed bias) | 1 of 1 | 0.0275 (mc) | - | 0.0275 (mc) | - | - | printed |
-| base_mc_q_sigma | MC sigma/mean of Q (trimmed bias) | 1 of 1 | 0.05692 (mc) | - | 0.05692 (mc) | - | - | printed |
-| base_mc_q_min | MC smallest Q | 1 of 1 | 2.955 (mc) | - | 2.955 (mc) | - | - | printed |
-| base_mc_q_max | MC largest Q | 1 of 1 | 3.774 (mc) | - | 3.774 (mc) | - | - | printed |
-| base_mc_dc_off | MC largest \|V(node) - V(vcm)\| over the filter's nodes | 1 of 1 | 12.49 mV (mc) | - | 12.49 mV (mc) | -20 mV .. 20 mV | - | pass |
+| base_mc_own | MC yield ss 1.08 V at the nominal reference current, f0 within +/-15% of the corner's own no-mismatch f0, 2<=Q<=8, none growing | 1 of 1 | 1 (mc) | - | 1 (mc) | - | - | printed |
+| base_mc_trim | MC yield ss 1.08 V at the trimmed bias (filt_tune's search for 2.2 MHz at the corner), f0 within +/-15% of the no-mismatch f0 there, 2<=Q<=8, none growing | 1 of 1 | 1 (mc) | - | 1 (mc) | - | - | printed |
+| base_mc_osc_trim | MC runs whose kicked ring grows at the trimmed bias | 1 of 1 | 0 (mc) | - | 0 (mc) | - | - | printed |
+| base_mc_f0_sigma | MC sigma/mean of f0 (nominal bias) | 1 of 1 | 0.03089 (mc) | - | 0.03089 (mc) | - | - | printed |
+| base_mc_q_sigma | MC sigma/mean of Q (nominal bias) | 1 of 1 | 0.06491 (mc) | - | 0.06491 (mc) | - | - | printed |
+| base_mc_q_min | MC smallest Q (nominal bias) | 1 of 1 | 3.175 (mc) | - | 3.175 (mc) | - | - | printed |
+| base_mc_q_max | MC largest Q (nominal bias) | 1 of 1 | 4.223 (mc) | - | 4.223 (mc) | - | - | printed |
+| base_mc_dc_off | MC largest \|V(node) - V(vcm)\| over the filter's nodes (nominal bias) | 1 of 1 | 11.97 mV (mc) | - | 11.97 mV (mc) | -20 mV .. 20 mV | - | pass |
 | base_mc_runs | Monte Carlo runs | 1 of 1 | 40 (mc) | - | 40 (mc) | - | - | printed |
-| base_vnoise | integrated output noise over passband | 1 of 1 | 356.3 uV (tt_1v2) | 356.3 uV | 356.3 uV (tt_1v2) | - | - | printed |
+| base_vnoise | integrated output noise over passband | 1 of 1 | 357.9 uV (tt_1v2) | 357.9 uV | 357.9 uV (tt_1v2) | - | - | printed |
 | base_psrr | PSRR at 1 MHz | 1 of 1 | 12.73 dB (tt_1v2) | 12.73 dB | 12.73 dB (tt_1v2) | - | - | printed |
 
 ## Response
@@ -91,12 +94,12 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 
 | corner | f0 | Q | peak gain | -3 dB band | supply | output noise | PSRR 1 MHz |
 |---|---|---|---|---|---|---|---|
-| tt_1v2 | 2.228 MHz | 3.9 | 1.12 | 1.961 MHz .. 2.532 MHz | 56.91 uA | 356.3 uV | 12.7 dB |
-| tt_1v08 | 2.043 MHz | 3.89 | 1.09 | 1.797 MHz .. 2.322 MHz | 51.32 uA | 353.3 uV | 12.0 dB |
-| ss_1v2 | 1.948 MHz | 3.68 | 1.07 | 1.702 MHz .. 2.231 MHz | 52.81 uA | 322.4 uV | 13.0 dB |
-| ss_1v08 | 1.772 MHz | 3.64 | 1.03 | 1.545 MHz .. 2.032 MHz | 47.19 uA | 317.5 uV | 12.0 dB |
-| ff_1v2 | 2.525 MHz | 4.26 | 1.19 | 2.246 MHz .. 2.839 MHz | 59.95 uA | 391.5 uV | 12.2 dB |
-| ff_1v08 | 2.33 MHz | 4.24 | 1.16 | 2.072 MHz .. 2.621 MHz | 54.5 uA | 388.1 uV | 11.5 dB |
+| tt_1v2 | 2.228 MHz | 3.9 | 1.12 | 1.961 MHz .. 2.532 MHz | 56.91 uA | 357.9 uV | 12.7 dB |
+| tt_1v08 | 2.043 MHz | 3.89 | 1.09 | 1.797 MHz .. 2.322 MHz | 51.32 uA | 355.2 uV | 12.0 dB |
+| ss_1v2 | 1.948 MHz | 3.68 | 1.07 | 1.702 MHz .. 2.231 MHz | 52.81 uA | 330.5 uV | 13.0 dB |
+| ss_1v08 | 1.772 MHz | 3.64 | 1.03 | 1.545 MHz .. 2.032 MHz | 47.19 uA | 326.7 uV | 12.0 dB |
+| ff_1v2 | 2.525 MHz | 4.26 | 1.19 | 2.246 MHz .. 2.839 MHz | 59.95 uA | 394.5 uV | 12.2 dB |
+| ff_1v08 | 2.33 MHz | 4.24 | 1.16 | 2.072 MHz .. 2.621 MHz | 54.5 uA | 391.6 uV | 11.5 dB |
 
 ## Tuning by the reference current
 
@@ -131,16 +134,16 @@ The tuning ends are the lowest and highest f0 of the sweep whose supply stays wi
 
 ![The harmonics 2..9 at the THD row's amplitude, tt_1v2 (ngspice fourier of the last period)](filter_base_spectrum.png)
 
-| corner | THD at 50.0 mV | input at 1 % THD | DR | FOM (DR amplitude) | FOM (DR power) | THD after the burst | f0 after the burst | f0 shift |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v2 | 0.141 % | 170.3 mV | 51.6 dB | 40.54 fJ | 107.2 aJ | 0.149 % | 2.282 MHz | +2.57 % |
-| tt_1v08 | 0.182 % | 146.8 mV | 50.1 dB | 42.41 fJ | 132.6 aJ | 0.195 % | 2.09 MHz | +2.24 % |
-| ss_1v2 | 0.177 % | 148.2 mV | 50.8 dB | 46.88 fJ | 135.2 aJ | 0.197 % | 1.986 MHz | +1.99 % |
-| ss_1v08 | 0.293 % | 117.1 mV | 48.6 dB | 53.52 fJ | 199.1 aJ | 0.313 % | 1.8 MHz | +1.87 % |
-| ff_1v2 | 0.146 % | 190.4 mV | 52.3 dB | 34.7 fJ | 84.53 aJ | 0.143 % | 2.596 MHz | +3.13 % |
-| ff_1v08 | 0.163 % | 160.8 mV | 50.6 dB | 37.07 fJ | 108.8 aJ | 0.159 % | 2.394 MHz | +3.26 % |
+| corner | THD at 50.0 mV (row) | early | steady state | input at 1 % THD | output there | DR | FOM (DR amplitude) | FOM (DR power) | f0 after the burst | f0 shift | largest drift | periods run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v2 | 0.145 % | 0.141 % | 0.145 % | 130.7 mV | 113.7 mV | 47.0 dB | 68.21 fJ | 303.5 aJ | 2.276 MHz | +2.32 % | 0.163 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| tt_1v08 | 0.196 % | 0.183 % | 0.196 % | 126.2 mV | 109.7 mV | 46.8 dB | 62.11 fJ | 284.3 aJ | 2.081 MHz | +1.78 % | 0.203 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ss_1v2 | 0.196 % | 0.18 % | 0.196 % | 125 mV | 110.9 mV | 47.5 dB | 68.52 fJ | 288.7 aJ | 1.979 MHz | +1.63 % | 0.192 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ss_1v08 | 0.309 % | 0.291 % | 0.309 % | 110.5 mV | 97.96 mV | 46.5 dB | 67.83 fJ | 319.9 aJ | 1.797 MHz | +1.70 % | 0.208 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ff_1v2 | 0.145 % | 0.144 % | 0.145 % | 134.9 mV | 117 mV | 46.4 dB | 67.91 fJ | 323.8 aJ | 2.588 MHz | +2.80 % | 0.113 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ff_1v08 | 0.167 % | 0.162 % | 0.167 % | 133 mV | 114.7 mV | 46.3 dB | 60.98 fJ | 294.4 aJ | 2.385 MHz | +2.89 % | 0.125 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
 
-DR: the output at 1 % THD (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. The burst: 400 periods of the THD row's sine at f0, after which the cells' quasi-floating gates have followed the amplitude; f0 after it from the filter's own ring.
+Each amplitude is one .tran at f0 run until the output is in steady state (bench/filt_thd.sp): from 400 periods on, the output's fundamental is held against its value 50 periods before, and the run ends once it moved by no more than the drift row allows (largest drift: the largest such change of the amplitudes run). The THD row is the worse of the early reading (over the 12th period, before the cells' quasi-floating gates settle) and the steady-state one. DR: the measured output at the 1 % THD input (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. After the THD row's amplitude is in steady state the input stops at a zero crossing; f0 after the burst is the filter's own ring then.
 
 ## Noise
 
@@ -187,9 +190,9 @@ Every filter node's DC (a node with no DC path but the cells' output conductance
 
 ## Monte Carlo
 
-Mismatch at ss_1v08: 40 runs at ss_1v08, bias 1.441 x nominal (no-mismatch f0 2.2e+06 Hz there); seeds 1..40. Yield (f0 within +/-15 % of that f0, 2 <= Q <= 8, none growing): **1**; untrimmed (nominal bias, about the table's f0): 0.05; growing: 0; f0 sigma 2.75 %, Q sigma 5.69 %, Q 2.96 .. 3.77; largest node offset 12.49 mV.
+Mismatch at ss_1v08: 40 runs at ss_1v08, bias 1 x nominal (f0 window about 2.2e+06 Hz; the corner's own no-mismatch f0 1.7717e+06 Hz); trimmed reading at 1.441 x nominal (no-mismatch f0 2.2e+06 Hz); seeds 1..40. Yield (the binding row: every run at 1 x the nominal reference current, f0 within +/-15 % of 2.2 MHz, 2 <= Q <= 8, none growing): **0.05**, growing: 0; about the corner's own no-mismatch f0 at that bias: 1; at the trimmed bias about its no-mismatch f0 (a per-die trim, which does not exist yet): 1, growing: 0; f0 sigma 3.09 %, Q sigma 6.49 %, Q 3.17 .. 4.22; largest node offset 11.97 mV.
 
-![Monte Carlo histograms of f0 and Q at the trimmed bias](filter_base_mc.png)
+![Monte Carlo histograms of f0 and Q at the nominal bias](filter_base_mc.png)
 
 
 ## The first milestone's model against the transistors
@@ -228,42 +231,42 @@ The model of docs/milestone1.md (the measured cell as a macro model, run/m1_base
 | upper -3 dB edge | ss_1v08 | 2047000.0 | 2032000.0 | -0.7 % |
 | upper -3 dB edge | ff_1v2 | 2756000.0 | 2839000.0 | +3.0 % |
 | upper -3 dB edge | ff_1v08 | 2573000.0 | 2621000.0 | +1.9 % |
-| output noise, -3 dB band | tt_1v2 | 0.0003268 | 0.0003563 | +9.0 % |
-| output noise, -3 dB band | tt_1v08 | 0.0003187 | 0.0003533 | +10.9 % **(over 10 %)** |
-| output noise, -3 dB band | ss_1v2 | 0.0002963 | 0.0003224 | +8.8 % |
-| output noise, -3 dB band | ss_1v08 | 0.0002882 | 0.0003175 | +10.1 % **(over 10 %)** |
-| output noise, -3 dB band | ff_1v2 | 0.0003693 | 0.0003915 | +6.0 % |
-| output noise, -3 dB band | ff_1v08 | 0.0003589 | 0.0003881 | +8.1 % |
+| output noise, -3 dB band | tt_1v2 | 0.0003268 | 0.0003579 | +9.5 % |
+| output noise, -3 dB band | tt_1v08 | 0.0003187 | 0.0003552 | +11.4 % **(over 10 %)** |
+| output noise, -3 dB band | ss_1v2 | 0.0002963 | 0.0003305 | +11.5 % **(over 10 %)** |
+| output noise, -3 dB band | ss_1v08 | 0.0002882 | 0.0003267 | +13.3 % **(over 10 %)** |
+| output noise, -3 dB band | ff_1v2 | 0.0003693 | 0.0003945 | +6.8 % |
+| output noise, -3 dB band | ff_1v08 | 0.0003589 | 0.0003916 | +9.1 % |
 | supply current | tt_1v2 | 5.439e-5 | 5.691e-5 | +4.6 % |
 | supply current | tt_1v08 | 4.952e-5 | 5.132e-5 | +3.6 % |
 | supply current | ss_1v2 | 5.096e-5 | 5.281e-5 | +3.6 % |
 | supply current | ss_1v08 | 4.602e-5 | 4.719e-5 | +2.6 % |
 | supply current | ff_1v2 | 5.668e-5 | 5.995e-5 | +5.8 % |
 | supply current | ff_1v08 | 5.202e-5 | 5.45e-5 | +4.8 % |
-| THD at 50 mV, f0 | tt_1v2 | 0.1815 | 0.1412 | -22.2 % **(over 10 %)** |
-| THD at 50 mV, f0 | tt_1v08 | 0.1987 | 0.1817 | -8.6 % |
-| THD at 50 mV, f0 | ss_1v2 | 0.19 | 0.1768 | -6.9 % |
-| THD at 50 mV, f0 | ss_1v08 | 0.212 | 0.2927 | +38.1 % **(over 10 %)** |
-| THD at 50 mV, f0 | ff_1v2 | 0.1752 | 0.1458 | -16.8 % **(over 10 %)** |
-| THD at 50 mV, f0 | ff_1v08 | 0.189 | 0.1627 | -13.9 % **(over 10 %)** |
-| input at 1 % THD | tt_1v2 | 0.27 | 0.1703 | -36.9 % **(over 10 %)** |
-| input at 1 % THD | tt_1v08 | 0.2501 | 0.1468 | -41.3 % **(over 10 %)** |
-| input at 1 % THD | ss_1v2 | 0.262 | 0.1482 | -43.4 % **(over 10 %)** |
-| input at 1 % THD | ss_1v08 | 0.2348 | 0.1171 | -50.1 % **(over 10 %)** |
-| input at 1 % THD | ff_1v2 | 0.2666 | 0.1904 | -28.6 % **(over 10 %)** |
-| input at 1 % THD | ff_1v08 | 0.2567 | 0.1608 | -37.4 % **(over 10 %)** |
-| dynamic range | tt_1v2 | 56.3 dB | 51.6 dB | -4.74 dB **(over 10 %)** |
-| dynamic range | tt_1v08 | 55.4 dB | 50.1 dB | -5.28 dB **(over 10 %)** |
-| dynamic range | ss_1v2 | 56.2 dB | 50.8 dB | -5.37 dB **(over 10 %)** |
-| dynamic range | ss_1v08 | 55.0 dB | 48.6 dB | -6.37 dB **(over 10 %)** |
-| dynamic range | ff_1v2 | 56.1 dB | 52.3 dB | -3.87 dB **(over 10 %)** |
-| dynamic range | ff_1v08 | 55.5 dB | 50.6 dB | -4.89 dB **(over 10 %)** |
-| figure of merit (DR amplitude) | tt_1v2 | 2.274e-14 | 4.054e-14 | +78.3 % **(over 10 %)** |
-| figure of merit (DR amplitude) | tt_1v08 | 2.239e-14 | 4.241e-14 | +89.5 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ss_1v2 | 2.451e-14 | 4.688e-14 | +91.3 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ss_1v08 | 2.499e-14 | 5.352e-14 | +114.1 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ff_1v2 | 2.145e-14 | 3.47e-14 | +61.8 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ff_1v08 | 2.042e-14 | 3.707e-14 | +81.5 % **(over 10 %)** |
+| THD at 50 mV, f0 | tt_1v2 | 0.1815 | 0.1445 | -20.4 % **(over 10 %)** |
+| THD at 50 mV, f0 | tt_1v08 | 0.1987 | 0.1959 | -1.4 % |
+| THD at 50 mV, f0 | ss_1v2 | 0.19 | 0.1959 | +3.1 % |
+| THD at 50 mV, f0 | ss_1v08 | 0.212 | 0.3095 | +46.0 % **(over 10 %)** |
+| THD at 50 mV, f0 | ff_1v2 | 0.1752 | 0.1454 | -17.0 % **(over 10 %)** |
+| THD at 50 mV, f0 | ff_1v08 | 0.189 | 0.1666 | -11.9 % **(over 10 %)** |
+| input at 1 % THD | tt_1v2 | 0.27 | 0.1307 | -51.6 % **(over 10 %)** |
+| input at 1 % THD | tt_1v08 | 0.2501 | 0.1262 | -49.5 % **(over 10 %)** |
+| input at 1 % THD | ss_1v2 | 0.262 | 0.125 | -52.3 % **(over 10 %)** |
+| input at 1 % THD | ss_1v08 | 0.2348 | 0.1105 | -53.0 % **(over 10 %)** |
+| input at 1 % THD | ff_1v2 | 0.2666 | 0.1349 | -49.4 % **(over 10 %)** |
+| input at 1 % THD | ff_1v08 | 0.2567 | 0.133 | -48.2 % **(over 10 %)** |
+| dynamic range | tt_1v2 | 56.3 dB | 47.0 dB | -9.26 dB **(over 10 %)** |
+| dynamic range | tt_1v08 | 55.4 dB | 46.8 dB | -8.59 dB **(over 10 %)** |
+| dynamic range | ss_1v2 | 56.2 dB | 47.5 dB | -8.67 dB **(over 10 %)** |
+| dynamic range | ss_1v08 | 55.0 dB | 46.5 dB | -8.43 dB **(over 10 %)** |
+| dynamic range | ff_1v2 | 56.1 dB | 46.4 dB | -9.70 dB **(over 10 %)** |
+| dynamic range | ff_1v08 | 55.5 dB | 46.3 dB | -9.21 dB **(over 10 %)** |
+| figure of merit (DR amplitude) | tt_1v2 | 2.274e-14 | 6.821e-14 | +199.9 % **(over 10 %)** |
+| figure of merit (DR amplitude) | tt_1v08 | 2.239e-14 | 6.211e-14 | +177.4 % **(over 10 %)** |
+| figure of merit (DR amplitude) | ss_1v2 | 2.451e-14 | 6.852e-14 | +179.5 % **(over 10 %)** |
+| figure of merit (DR amplitude) | ss_1v08 | 2.499e-14 | 6.783e-14 | +171.4 % **(over 10 %)** |
+| figure of merit (DR amplitude) | ff_1v2 | 2.145e-14 | 6.791e-14 | +216.6 % **(over 10 %)** |
+| figure of merit (DR amplitude) | ff_1v08 | 2.042e-14 | 6.098e-14 | +198.6 % **(over 10 %)** |
 | oscillates (nominal bias) | tt_1v2 | no | no | agree |
 | oscillates (nominal bias) | tt_1v08 | no | no | agree |
 | oscillates (nominal bias) | ss_1v2 | no | no | agree |
@@ -292,25 +295,27 @@ The model of docs/milestone1.md (the measured cell as a macro model, run/m1_base
 | supply at 2.2 MHz | ss_1v08 | 6.493e-5 | 6.383e-5 | -1.7 % |
 | supply at 2.2 MHz | ff_1v2 | 4.716e-5 | 4.958e-5 | +5.1 % |
 | supply at 2.2 MHz | ff_1v08 | 4.859e-5 | 5.039e-5 | +3.7 % |
-| MC sigma of f0 | ss_1v08 | 0.02387 | 0.0275 | +15.2 % **(over 10 %)** |
-| MC sigma of Q | ss_1v08 | 0.06199 | 0.05692 | -8.2 % |
+| MC sigma of f0 | ss_1v08 | 0.02387 | 0.03089 | +29.4 % **(over 10 %)** |
+| MC sigma of Q | ss_1v08 | 0.06199 | 0.06491 | +4.7 % |
 | MC yield, trimmed | ss_1v08 | 1 | 1 | +3.31e-10 |
-| MC yield, untrimmed | ss_1v08 | 0.03706 | 0.05 | +0.0129 |
+| MC yield, nominal bias | ss_1v08 | 0.03706 | 0.05 | +0.0129 |
 
 Where the model misses by more than 10 % (blocks/filter_base/model.tsv):
 
-- **output noise, -3 dB band**: 6 to 11 % above the model, just past 10 % at tt_1v08 and ss_1v08. G1 and G2 give 82 % of the output noise power at f0 (ngspice .noise by device, tt_1v2); the filter's bias mirror, which the model leaves out, adds 0.9 % (the same netlist with ideal reference currents: 353.3 against 356.3 uV, tt_1v2). Both were one-off runs, not re-run by the flow. The rest sits in the cells themselves. The model takes each cell's noise from its own bench, where the outputs are held and the reference is ideal, as one flat input-referred density at 2.2 MHz; nothing here has located it further
-- **THD at 50 mV, f0**: The model draws each cell as a cubic (HD2, HD3) fitted to its 100 mV waveforms on the cell's bench. In the filter the THD is mostly HD2 (tt_1v2 at 50 mV: HD2 0.14 %, HD3 0.02 %, HD4-9 together 0.04 %), and it grows faster than the input: x2.4 from 50 to 100 mV and x4.1 from 100 to 200 mV, where a cubic's HD2 grows only as the input. So at 50 mV the THD lands 14-22 % under the model at five corners and 38 % over it at ss_1v08 (0.29 % against 0.21 %), where the cells at an eighth of the bias are weakest. The orders above three are the class-AB cores' exponential law in weak inversion and their quasi-floating gates, whose DC follows the amplitude (cells/gm/README.md); the fit leaves them out
-- **input at 1 % THD**: As thd: the model's HD2 grows as the input and reaches 1 % at 235-270 mV. The filter's THD grows x4 per doubling above 100 mV, so 1 % comes at 117-190 mV (29-50 % under the model). ss_1v08 is the lowest
-- **dynamic range**: Follows v1pct (the output at 1 % THD) and the noise (6-11 % above): 3.9-6.4 dB under the model
-- **figure of merit (DR amplitude)**: Follows dr: P/(N f0 DR) rises 62-114 % for a DR 3.9-6.4 dB lower. Supply (+3-6 %) and f0 (0-2 %) add little
+- **output noise, -3 dB band**: 7 to 13 % above the model (make, run/filter_base/filt_ac: the band's integral on a linear grid with the band's edges as its ends; on 100 points a decade it read 3-4 % lower, which hid part of this), over 10 % at tt_1v08, ss_1v2 and ss_1v08. G1 and G2 give 82 % of the output noise power at f0 (ngspice .noise by device, tt_1v2); the filter's bias mirror, which the model leaves out, adds 0.9 % (the same netlist with ideal reference currents: 353.3 against 356.3 uV, tt_1v2). Both were one-off runs, not re-run by the flow. The rest sits in the cells themselves. The model takes each cell's noise from its own bench, where the outputs are held and the reference is ideal, as one flat input-referred density at 2.2 MHz; nothing here has located it further
+- **THD at 50 mV, f0**: The model draws each cell as a cubic (HD2, HD3) fitted to its 100 mV waveforms on the cell's bench after 11 periods. In the filter the THD is mostly HD2 (tt_1v2 at 50 mV: HD2 0.14 %, HD3 0.02 %, HD4-9 together 0.04 %, a one-off reading), and in steady state it grows faster than the input: x2.3 from 50 to 100 mV and x14 from 100 to 200 mV at tt_1v2 (make, run/filter_base/filt_thd), where a cubic's HD2 grows only as the input. So at 50 mV the THD row lands 12-20 % under the model at tt_1v2, ff_1v2 and ff_1v08, within 3 % at tt_1v08 and ss_1v2, and 46 % over it at ss_1v08 (0.31 % against 0.21 %), where the cells at an eighth of the bias are weakest. The orders above three are the class-AB cores' exponential law in weak inversion and their quasi-floating gates, whose DC follows the amplitude over hundreds of periods (cells/gm/README.md); the fit leaves them out
+- **input at 1 % THD**: As thd: the model's HD2 grows as the input and reaches 1 % at 235-270 mV. In steady state the filter's THD grows x14 from 100 to 200 mV, so 1 % comes at 110-135 mV (48-53 % under the model; make, run/filter_base/filt_thd). ss_1v08 is the lowest
+- **dynamic range**: Follows v1pct and the noise (7-13 % above the model), and the dynamic range is now taken at the measured output there (0.86-0.89 of the input at the 1 % point, against the small-signal gain of 1.03-1.19 the model uses): 8.4-9.7 dB under the model
+- **figure of merit (DR amplitude)**: Follows dr: P/(N f0 DR) rises 171-217 % for a DR 8.4-9.7 dB lower. Supply (+3-6 %) and f0 (0-2 %) add little
 - **Q at 2.2 MHz**: At the bias that brings f0 back to 2.2 MHz, the model scales every cell's G alike. The transistor filter's Q falls as the bias rises: 4.6 at 0.4x, 3.9 at 1x and 3.2 at 3x on the tuning sweep at tt_1v2. Gi and Gq at an eighth of the bias sit deeper in weak inversion than G1 and G2, so their G follows the current more closely and G/Gq, which sets Q, shrinks. The slow corners need the most trim (1.23x at ss_1v2, 1.44x at ss_1v08), and there Q is 11 % and 19 % under the model (3.55 and 3.33 against 3.98 and 4.11)
-- **MC sigma of f0**: The trimmed f0 spread is 2.75 % against the 2.39 % predicted. The model draws each cell's G spread from the cell's own Monte Carlo, whose reference current is ideal (gm_mc), together with the kit's MIM mismatch. In the filter each cell's reference is also a copy of the block's mirror (eight PMOS units of 1u x 10u for G1 and G2, one for Gi and Gq, in weak inversion), and that copy's mismatch adds to every cell's G. The model leaves it out; it was not run apart here
+- **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 3.09 % (40 runs, make, run/filter_base/filt_mc); the model predicts the spread at the trimmed bias, 2.39 %, and the same runs at the trimmed bias spread 2.75 % (mc_runs.dat's f0t column). At the nominal bias the cells at ss 1.08 V run at less current, deeper in weak inversion, where the devices' threshold mismatch moves G more. The model draws each cell's G spread from the cell's own Monte Carlo, whose reference current is ideal (gm_mc), together with the kit's MIM mismatch. In the filter each cell's reference is also a copy of the block's mirror (eight PMOS units of 1u x 10u for G1 and G2, one for Gi and Gq, in weak inversion), and that copy's mismatch adds to every cell's G. The model leaves it out; it was not run apart here
 
 ## Area
 
-Not laid out yet. Pre-layout estimate: 0.05174 mm2 (4 gm cells at 0.01176 mm2, the cell as the integ layout draws it, and 0.004704 mm2 of cap_cmim units with their spacing) against the table's 0.08 mm2 (the brief's <= 0.04 mm2).
+Not laid out yet. Pre-layout estimate: 0.05174 mm2 (4 gm cells at 0.01176 mm2, the cell as the integ layout draws it, and 0.004704 mm2 of cap_cmim units with their spacing) against the specification's <= 0.04 mm2.
 
 ## Unmet rows of this block
 
-- base_area : issue 13: filter_base has no layout yet (issue 16). Pre-layout estimate 0.052 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing), printed beside the row in docs/filter_base_datasheet.md and docs/ranking.md
+- base_area : not laid out yet (issue 16). Pre-layout estimate 0.052 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing; docs/filter_base_datasheet.md, make datasheet); the cell's own layout must shrink (issue 26)
+- base_mc_yield : measured at the nominal reference current: 0.05, 2 of 40 runs within f0 1.87-2.53 MHz (2.2 MHz +/-15 %; make, run/filter_base/filt_mc/mc), their f0 1.66-1.89 MHz; 0 of the 10 runs make test draws (1.71-1.79 MHz); Q 3.17-4.22 and no run growing. Cause: at ss 1.08 V the block's f0 sits at 1.77 MHz (-19.5 %) with no mismatch, as base_fmax_tune, and mismatch spreads it by 3.1 % sigma. About the corner's own f0 the yield is 1, and at the trimmed bias 1 (the printed rows base_mc_own, base_mc_trim); issue 23 changes the cell
+- base_fmax_tune : measured at ss_1v08: 1.77 MHz within the supply and headroom limits (make, run/filter_base/filt_tune/ss_1v08); 3.28-4.66 MHz at the other five corners. Cause: the cell's bias follows the supply (its first mirror copy MB1 sits a PMOS Vsg below VDD), so at ss 1.08 V f0 starts 20 % low and the bias that would raise it takes the cell below its 30 mV headroom row (2.2 MHz needs 1.44x the nominal current and leaves 18 mV); issue 23 changes the cell

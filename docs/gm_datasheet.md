@@ -17,7 +17,7 @@ min and max are over the corners the row names and that were run, each with its 
 
 Pins vdd vss inp inn outp outn iref; I(outp) = -I(outn) = G (V(inp) - V(inn)), G tuned by the current into iref. Design: cells/gm/README.md; the candidates weighed against it: docs/gm_candidates.md.
 
-| row | figure | corners run | min | typ | max | limit | brief | result |
+| row | figure | corners run | min | typ | max | limit | specification | result |
 |---|---|---|---|---|---|---|---|---|
 | gm_G_nom | G at 2.2 MHz, nominal bias | 6 of 6 | 37.59 uS (ss_1v08) | 42.59 uS | 43.43 uS (ff_1v2) | - | - | printed |
 | gm_mono | G monotonic in bias | 6 of 6 | 1 (tt_1v2) | 1 | 1 (ff_1v08) | >= 1 | - | pass |
@@ -47,9 +47,9 @@ Pins vdd vss inp inn outp outn iref; I(outp) = -I(outn) = G (V(inp) - V(inn)), G
 | gm_mc_match | MC worst \|I(outp) + I(outn)\| / \|I(outp)\| | 1 of 1 | 5.64 % (mc) | - | 5.64 % (mc) | - | - | printed |
 | gm_mc_cmrr | MC worst CMRR at 2.2 MHz | 1 of 1 | 40.75 dB (mc) | - | 40.75 dB (mc) | - | - | printed |
 | gm_mc_ioff | MC largest DC output offset current \|I(outp)\| | 1 of 1 | 537.5 nA (mc) | - | 537.5 nA (mc) | - | - | printed |
-| gm_cin | input capacitance at inp, 2.2 MHz (C+ of refs/000 Fig. 8) | 6 of 6 | 364.1 fF (ff_1v08) | 392.1 fF | 420.4 fF (ss_1v2) | - | - | printed |
-| gm_cout | output capacitance at outp, 2.2 MHz (Cp of refs/000 Fig. 8) | 6 of 6 | 28.17 fF (ff_1v2) | 28.81 fF | 30.19 fF (ss_1v08) | - | - | printed |
-| gm_gout | output conductance at outp, 2.2 MHz (gp of refs/000 Fig. 8) | 6 of 6 | 176.9 nS (ff_1v08) | 187.6 nS | 188.2 nS (ss_1v2) | - | - | printed |
+| gm_cin | input capacitance at inp, 2.2 MHz (C+ of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, Figure 8) | 6 of 6 | 364.1 fF (ff_1v08) | 392.1 fF | 420.4 fF (ss_1v2) | - | - | printed |
+| gm_cout | output capacitance at outp, 2.2 MHz (Cp of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, Figure 8) | 6 of 6 | 28.17 fF (ff_1v2) | 28.81 fF | 30.19 fF (ss_1v08) | - | - | printed |
+| gm_gout | output conductance at outp, 2.2 MHz (gp of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, Figure 8) | 6 of 6 | 176.9 nS (ff_1v08) | 187.6 nS | 188.2 nS (ss_1v2) | - | - | printed |
 | gm_headroom | smallest Vds - Vdsat over the cell's transistors (dummies, gate pseudo-resistors and diode-connected ones left out) | 6 of 6 | 36.68 mV (ss_1v08) | 139.6 mV | 139.6 mV (tt_1v2) | >= 30 mV | - | pass |
 
 ## THD against amplitude

@@ -15,7 +15,7 @@ Corners (spec/corners.tsv; those run for this sheet are marked):
 
 min and max are over the corners the row names and that were run, each with its corner; typ is at the typical corner tt_1v2.
 
-| row | figure | corners run | min | typ | max | limit | brief | result |
+| row | figure | corners run | min | typ | max | limit | specification | result |
 |---|---|---|---|---|---|---|---|---|
 | integ_fu_tt | unity-gain frequency | 1 of 1 | 2.298 MHz (tt_1v2) | 2.298 MHz | 2.298 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.994 MHz .. 2.437 MHz | - | pass |
 | integ_fu_corners | unity-gain frequency | 5 of 5 | 1.85 MHz (ss_1v08) | - | 2.596 MHz (ff_1v2) | - | - | printed |
@@ -100,10 +100,13 @@ Planted faults (each must be caught by the check named):
 - C_mc_yield : filter_C not built yet
 - C_mc_osc : filter_C not built yet
 - C_area : filter_C not built yet
-- base_area : issue 13: filter_base has no layout yet (issue 16). Pre-layout estimate 0.052 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing), printed beside the row in docs/filter_base_datasheet.md and docs/ranking.md
-- sim_C_zdev : issue 8, measured: 3.9-4.4 dB at the six corners (4.3 dB tt_1v2; 1 dB band 0.32-2.4 MHz at tt, none at four corners, phase 22-29 deg off at f0). Cause: node y carries two cell inputs (~0.8 pF), so the gyrator puts L = C_y/G^2 in series with C (resonance near 6.9 MHz, inside the decade), and the damping cell it needs to be stable adds R = g_y/G^2
-- sim_FDNC_zdev : issue 8, measured: 0.86-2.06 dB at the six corners (1.17 dB tt_1v2; 1 dB band 0.26-6.9 MHz at tt, 0.26-5.5 MHz at ss_1v08). Cause: the three cells' excess phase at the top of the decade (|Z| -1.3 dB, phase +23 deg at 7 MHz, tt)
-- sim_FDNR_zdev : issue 8, measured: 18.9-27.7 dB. Cause: it oscillates with its terminals held (a limit cycle of about 26 uA rms at tt_1v2): the loop of three integrators around y (refs/000 eq. 19); by hand analysis (blocks/sim_FDNR/README.md) damping two of its nodes enough to hold it costs more than the 1 dB
+- base_area : not laid out yet (issue 16). Pre-layout estimate 0.052 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing; docs/filter_base_datasheet.md, make datasheet); the cell's own layout must shrink (issue 26)
+- base_mc_yield : measured at the nominal reference current: 0.05, 2 of 40 runs within f0 1.87-2.53 MHz (2.2 MHz +/-15 %; make, run/filter_base/filt_mc/mc), their f0 1.66-1.89 MHz; 0 of the 10 runs make test draws (1.71-1.79 MHz); Q 3.17-4.22 and no run growing. Cause: at ss 1.08 V the block's f0 sits at 1.77 MHz (-19.5 %) with no mismatch, as base_fmax_tune, and mismatch spreads it by 3.1 % sigma. About the corner's own f0 the yield is 1, and at the trimmed bias 1 (the printed rows base_mc_own, base_mc_trim); issue 23 changes the cell
+- base_fmax_tune : measured at ss_1v08: 1.77 MHz within the supply and headroom limits (make, run/filter_base/filt_tune/ss_1v08); 3.28-4.66 MHz at the other five corners. Cause: the cell's bias follows the supply (its first mirror copy MB1 sits a PMOS Vsg below VDD), so at ss 1.08 V f0 starts 20 % low and the bias that would raise it takes the cell below its 30 mV headroom row (2.2 MHz needs 1.44x the nominal current and leaves 18 mV); issue 23 changes the cell
+- sim_L_zdev : measured: 13.2-21.5 dB over the six corners, as Z_gnd; Z_tr alone 0.49-0.80 dB (make, run/sim_L/sim_z/<corner>). Cause: the element's L (5.6-9.6 mH over the corners) resonates with the 0.40-0.45 pF shunt at a (one cell input) at 2.4-3.3 MHz, inside the decade: Z_gnd peaks 18-22 dB over the ideal on the dense sweep
+- sim_C_zdev : measured: 4.9-7.3 dB over the six corners, as Z_gnd; Z_tr alone 3.9-4.4 dB (make, run/sim_C/sim_z/<corner>). Cause: node y carries two cell inputs (~0.8 pF), so the gyrator puts L = C_y/G^2 in series with C (Z_tr dips near its resonance, which enters the decade at ss_1v08), and the 0.42 pF shunt at a in parallel with C_n1 (1.15 pF) takes 3.5 dB off Z_gnd across the decade
+- sim_FDNC_zdev : measured: 13.0-21.6 dB over the six corners, as Z_gnd; Z_tr alone 0.86-2.06 dB (make, run/sim_FDNC/sim_z/<corner>). Cause: |Z| = w^2 D rises past the shunt's 1/(w C_sh) at 3.0-4.2 MHz, so into a the element is the 0.42 pF shunt at the decade's top; Z_tr adds the three cells' excess phase there
+- sim_FDNR_zdev : measured: 21.9-34.3 dB over the six corners, as Z_gnd; Z_tr alone 18.9-27.7 dB (make, run/sim_FDNR/sim_z/<corner>). Cause: it oscillates with its terminals held (sim_FDNR_osc: the loop of three integrators around y, the paper's Section 2.3, unstable with any capacitance there unless damped); the shunt at a adds 3-6 dB
 - sim_L_thd_sw : issue 8, measured: 0.86-1.18 % at 152 mV (the milestone's swing, b held), missed at ss_1v08 (1.18 %)
 - sim_C_thd_sw : issue 8, measured: 3.5-7.2 % at 135 mV
 - sim_R_thd_sw : issue 8, measured: 2.2-3.1 % at 229 mV with b held (the cell reads the swing with half of it in common mode; the milestone's largest use, rival C)
@@ -112,7 +115,4 @@ Planted faults (each must be caught by the check named):
 - sim_FDNR_thd_sw : issue 8, not measurable: the element oscillates with its terminals held (sim_FDNR_osc); taken with rival C (issue 14)
 - sim_FDNR_zerr_sw : issue 8, as sim_FDNR_thd_sw
 - sim_FDNR_osc : issue 8, measured: oscillates at all six corners (ring 13-30 uA rms, not decaying, after a 10 mV kick with both terminals held); the loop of three integrators around y; in rival C its outer loop through R damps it (issue 14)
-- sim_C_zdev_c : issue 8, as sim_C_zdev (every corner)
-- sim_FDNC_zdev_c : issue 8, as sim_FDNC_zdev (every corner)
-- sim_FDNR_zdev_c : issue 8, as sim_FDNR_zdev (every corner)
 - sim_FDNR_tune_rev : issue 8, measured: 2-5 reversals over 0.4x-3x: the .ac of an element that oscillates; as sim_FDNR_osc

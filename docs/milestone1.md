@@ -8,14 +8,14 @@ Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from r
 
 - **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.7 MHz, where the cell's excess phase (about -3.25 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near 6.46 MHz at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulator issue). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of 188 nS and its input conductance of 1.34 uS, 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C is stable at every corner run.
 - **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is A 152 mV (L1), B 275 mV (L2), C 271 mV (F2), base 55.8 mV (Gq). The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of C 1.93 %, base 0.182 % (the oscillating rivals have none: A formally 0.649 %, B formally 4.23 %).
-- **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 162 uA, B 139 uA, C 139 uA, base 54.4 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0118 mm2 a cell as the integ layout draws it, so the area estimate is A 0.0915 mm2, B 0.0803 mm2, C 0.0827 mm2, base 0.0508 mm2 against the brief's <= 0.04 mm2 (the table now holds 0.08 mm2).
+- **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 162 uA, B 139 uA, C 139 uA, base 54.4 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0118 mm2 a cell as the integ layout draws it, so the area estimate is A 0.0915 mm2, B 0.0803 mm2, C 0.0827 mm2, base 0.0508 mm2 against the specification's <= 0.04 mm2 (the table holds 0.04 mm2).
 - **Noise.** Output noise over the -3 dB band: A 124 uV, B 230 uV, C 225 uV, base 327 uV. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is C 43.2 dB, base 56.3 dB, its figure of merit C 262 fJ, base 22.7 fJ (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).
 
-Rows no rival is expected to meet at the brief's figure:
+Rows no rival is expected to meet at the specification's figure:
 
-- **area <= 0.04 mm2 (the brief):** missed by every filter: A 0.0915 mm2 (2.29x), B 0.0803 mm2 (2.01x), C 0.0827 mm2 (2.07x), base 0.0508 mm2 (1.27x); the table now holds 0.08 mm2 (below).
+- **area <= 0.04 mm2 (the specification):** missed by every filter: A 0.0915 mm2 (2.29x), B 0.0803 mm2 (2.01x), C 0.0827 mm2 (2.07x), base 0.0508 mm2 (1.27x); the table holds 0.04 mm2.
 
-The Monte Carlo row (f0 within +/-15.0 %, 2 <= Q <= 8, none oscillating, at ss_1v08) is read about the corner's own no-mismatch f0 reached by the per-die bias trim (spec/mc.tsv filter_f0_ref = trimmed): see 'The table' below.
+The Monte Carlo row (f0 within +/-15.0 %, 2 <= Q <= 8, none oscillating, at ss_1v08) is read as the specification writes it: about its 2.2 MHz (spec/mc.tsv filter_f0_ref = 2.2e6 Hz), every run at the block's nominal reference current (filter_bias = 1); the reading at a per-die trimmed bias is printed beside it. See 'The table' below.
 
 ## The cell model (measured)
 
@@ -186,7 +186,7 @@ Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their
 | cells (n / q) | 7 / 0 | 6 / 0 | 6 / 0 | 2 / 2 | - |
 | supply current | 162 uA | 139 uA | 139 uA | 54.4 uA | 200 uA |
 | MIM area | 0.00872 mm2 | 0.00923 mm2 | 0.0115 mm2 | 0.00343 mm2 | - |
-| area estimate | 0.0915 mm2 | 0.0803 mm2 | 0.0827 mm2 | 0.0508 mm2 | 0.08 mm2 |
+| area estimate | 0.0915 mm2 | 0.0803 mm2 | 0.0827 mm2 | 0.0508 mm2 | 0.04 mm2 |
 | f0 (model) | 1.343 MHz | 1.688 MHz | 2.2 MHz | 2.2 MHz | 1.98 MHz .. 2.42 MHz |
 | Q (model) | 2.92 | 5.42 | 4 | 4 | 3.2 .. 4.8 |
 | stability | oscillates (2 poles right, 11.7 MHz) | oscillates (2 poles right, 6.46 MHz) | stable | stable | none oscillating |
@@ -262,13 +262,8 @@ The paper's cells run 50 to 200 uA each at +-0.75 V; ours run 23.1 uA each, so o
 
 ## The table after this milestone
 
-| row | brief | limit | reason |
-| --- | --- | --- | --- |
-| A_area | <= 0.04 mm2 | - .. 8e-8 m2 | first milestone: revised from hand analysis, 2x: the cell that meets the linearity rows (capacitive attenuation with eight 300 fF MIM dividers, cascoded mirrors) takes about 0.012 mm2 in the integ layout, so even the four-cell baseline with its caps estimates above 0.04 mm2 (docs/milestone1.md) |
-| B_area | <= 0.04 mm2 | - .. 8e-8 m2 | first milestone: revised from hand analysis, 2x: the cell that meets the linearity rows (capacitive attenuation with eight 300 fF MIM dividers, cascoded mirrors) takes about 0.012 mm2 in the integ layout, so even the four-cell baseline with its caps estimates above 0.04 mm2 (docs/milestone1.md) |
-| C_area | <= 0.04 mm2 | - .. 8e-8 m2 | first milestone: revised from hand analysis, 2x: the cell that meets the linearity rows (capacitive attenuation with eight 300 fF MIM dividers, cascoded mirrors) takes about 0.012 mm2 in the integ layout, so even the four-cell baseline with its caps estimates above 0.04 mm2 (docs/milestone1.md) |
-| base_area | <= 0.04 mm2 | - .. 8e-8 m2 | first milestone: revised from hand analysis, 2x: the cell that meets the linearity rows (capacitive attenuation with eight 300 fF MIM dividers, cascoded mirrors) takes about 0.012 mm2 in the integ layout, so even the four-cell baseline with its caps estimates above 0.04 mm2 (docs/milestone1.md) |
+No binding row was revised.
 
 Every binding row is frozen from here on: tests/cases/frozen/ holds a copy of them, of the corners and of the Monte Carlo settings, and `make selftest` (tests/frozen_table.tcl) fails when one differs.
 
-**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = trimmed: the reading of the brief's "f0 within +/-15%" (first milestone, docs/milestone1.md): about the Monte Carlo corner's own no-mismatch f0, reached by the per-die bias trim of the next release (the f0 bias DAC); the runs draw mismatch only (the _mismatch sections), the corner's die-wide shift (MOS and MIM) is the trim's job. At ss_1v08 the nominal bias puts the baseline's f0 at -19% of 2.2 MHz; a window about 2.2 MHz at that bias would fail for reasons no mismatch is to blame for, and the brief names the trim as the next release. The predicted yields above give both readings.
+**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = 2.2e6 Hz and filter_bias = 1: the f0 the window is centred on: the specification's 2.2 MHz (Hz); the reference current of every run, a multiple of the block's nominal: the nominal (no trim exists yet; the f0 bias DAC of the next release will set it, and its issue moves the reading to the code its trim picks). At ss_1v08 the nominal bias puts the baseline's f0 at -19% of 2.2 MHz in the model, so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.

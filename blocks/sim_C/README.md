@@ -1,4 +1,4 @@
-# sim_C: floating capacitor (refs/000 Figure 4)
+# sim_C: floating capacitor ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 4)
 
 `C = G1 G3 C1/(G2 G4)`. Cell C1 reads `a - b` into the cap-less node `y`; C2 integrates `y` on node
 `xc` (CM1: one 22u x 22u unit, 0.73 pF, plus ports: 1.15 pF); C4 returns `xc` to `y` inverted (a
@@ -8,7 +8,7 @@ gyrator); C3 reads `y` and returns G3 V(y) from `a` to `b`. With equal cells C =
 - **Sizing**: rival A's floating C at the milestone's ideal value (C0/Q, one unit).
 - **Added: damping cell CD** (a gm wired as a conductance from `y` to `vcm`, at half the bias, its own
   mirror copy MP5 at half width). Without it the gyrator on `y` rings up: `y` carries two cell
-  inputs (~0.8 pF), the cells' excess phase undamps the loop (refs/000 eq. 15 with y_C = s C_y, and
+  inputs (~0.8 pF), the cells' excess phase undamps the loop ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 15 with y_C = s C_y, and
   the first milestone). Half bias is the floor issue 14 measured in the rival. Price: R = g_y/G^2 in
   series with C, 22-29 deg of phase at f0, and one more cell's supply.
 - **Newton start**: `y` and `xc` get a start at the common mode (blocks/sims.tsv `start`): with the
@@ -32,5 +32,5 @@ the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units,
 Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
 terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
 `sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
-`sim_mc` (mismatch at ss_1v08), `sim_paper` (refs/000's transient, tt_1v2). Every figure has its second value (`make xcheck`). The plots and
+`sim_mc` (mismatch at ss_1v08), `sim_paper` (the transient of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 3), tt_1v2). Every figure has its second value (`make xcheck`). The plots and
 the per-corner tables: `docs/simulators.md`.

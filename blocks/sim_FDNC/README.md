@@ -1,4 +1,4 @@
-# sim_FDNC: floating frequency-dependent negative conductance (refs/000 Figure 5)
+# sim_FDNC: floating frequency-dependent negative conductance ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 5)
 
 `Z = s^2 C1 C2/(G1 G2 G3)`. Cell F1 reads `a - b` and integrates it on `x1` (CM1, 16 units:
 12.1 pF with ports); F2 integrates `x1` on `x2` (CM2, one unit: 1.15 pF); F3 reads `x2` and returns

@@ -1,4 +1,4 @@
-# sim_FDNR: floating frequency-dependent negative resistance (refs/000 Figure 6)
+# sim_FDNR: floating frequency-dependent negative resistance ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 6)
 
 `Z = 1/(s^2 D)`, `D = G1 G3 C1 C2/(G2 G4 G5)`. Cell F1 reads `a - b` into the cap-less node `y`; F2
 and F4 integrate `y` on `x1` (CM1, 16 units) and `x1` on `x2` (CM2, one unit); F5 returns `x2` to
@@ -8,7 +8,7 @@ and F4 integrate `y` on `x1` (CM1, 16 units) and `x1` on `x2` (CM2, one unit); F
 - **Sizing**: rival C's FDNR at the milestone's ideal values (C1 = Q C0, C2 = C0/Q).
 - **It oscillates with its terminals held**, at every corner: after a 10 mV kick the current out of
   the held terminal rings at 13-30 uA rms (13.5 at ss_1v08, 25.6 at tt_1v2, 30.1 at ff_1v2; bench/sim_osc.sp at 5 ns steps) and does not decay (a limit cycle; sim_FDNR_osc on the
-  unmet list). `y`, `x1`, `x2` are a loop of three integrators with an inversion (refs/000 eq. 19):
+  unmet list). `y`, `x1`, `x2` are a loop of three integrators with an inversion ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19):
   with lossless nodes its characteristic polynomial s^3 C1 C2 C_y + G^3 has roots on the right for
   any C_y. Hand analysis (Routh, nodes `x2` and `y` lossy by k G each): stable for k^3 > C2 C_y/(C1
   (C2 + C_y)), about k > 0.34 here, but a loss of 0.34 G on `x2` (1.15 pF, w C = 16 uS at f0) is

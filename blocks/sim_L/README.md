@@ -1,4 +1,4 @@
-# sim_L: floating inductor (refs/000 Figure 3)
+# sim_L: floating inductor ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 3)
 
 `L = C1/(G1 G2)`. Cell L1 reads `a - b` and integrates it on node `c`; cell L2 reads `c` and returns
 G2 V(c) from `a` to `b`. `c` carries CM1, 16 unit cap_cmim of 22u x 22u (11.7 pF), plus one cell
@@ -33,5 +33,5 @@ the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units,
 Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
 terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
 `sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
-`sim_mc` (mismatch at ss_1v08), `sim_paper` (refs/000's transient, tt_1v2). Every figure has its second value (`make xcheck`). The plots and
+`sim_mc` (mismatch at ss_1v08), `sim_paper` (the transient of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 3), tt_1v2). Every figure has its second value (`make xcheck`). The plots and
 the per-corner tables: `docs/simulators.md`.

@@ -1,4 +1,4 @@
-# sim_R: floating resistor (refs/000 Figure 7)
+# sim_R: floating resistor ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 7)
 
 `R = 1/G1`. One gm cell reads `a - b` and returns its current from `a` to `b` (inp = a, inn = b,
 outp = b, outn = a). Pins `vdd vss a b vcm iref` (the order of every simulator); `vcm` is unused by
