@@ -12,7 +12,8 @@
 *   psrr_1m    20 log10 of |V(out)/V(in)| over |V(out)/V(vdd)|, both at 1 MHz
 *   vnoise_int output noise integrated over flo..fhi (.noise, 2 nlin points); vnoise_in the same at
 *              the input (ngspice's inoise_total: the output density over |H|^2, integrated)
-*   vnoise_grid_pct  how far the integrals move from nlin to 2 nlin points, the larger, %
+*   vnoise_grid_pct  how far the integrals move from nlin to 2 nlin points, the larger, % (flow/filt.tcl
+*              from noise_grid.txt, the nlin grid's integrals)
 * Second values (xcheck.txt): f0, Q, flo, fhi from the ring after a current kick into out (.tran;
 * flow/filt.tcl: the frequency and decay of its zero crossings and peaks); gain_pk, idd, ivcm from a
 * sine at f0 through .tran (the checker's DFT and means), dc_off the same .tran's node means
@@ -131,15 +132,10 @@ let nlin2 = 2*nlin
 noise v(out) vin lin $&nlin2 $flo $fhi
 let vno = onoise_total
 let vni = inoise_total
-let gro = 100*abs($vno1/vno - 1)
-let gri = 100*abs($vni1/vni - 1)
-let grid = gro
-if gri gt gro
-  let grid = gri
-end
 echo "vnoise_int $&vno" >> meas.txt
 echo "vnoise_in $&vni" >> meas.txt
-echo "vnoise_grid_pct $&grid" >> meas.txt
+* the coarse grid's integrals, for flow/filt.tcl's vnoise_grid_pct
+echo "$vno1 $vni1" > noise_grid.txt
 setplot previous
 let on = onoise_spectrum
 let inn = inoise_spectrum

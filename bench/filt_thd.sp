@@ -10,10 +10,10 @@
 *   drift<mV>_pct the change of V(out)'s fundamental over the last nchk periods, % (signed; its row bounds it)
 *   vout<mV>      V(out)'s fundamental amplitude in steady state, V (the dynamic range's output)
 *   thd_e_pct     THD at vrow over period xc_nset + xc_nwin, before the gates settle
-*   thd_pct       the THD row: the worse of thd_e_pct and the steady-state THD at vrow
 *   gain_vrow     |V(out)|/|V(in)| of the fundamentals at vrow, steady state
 * At vrow the input then stops at a zero crossing (whole periods: Vts) and the filter rings for
 * nring periods (burst.dat): flow/filt.tcl reads f0_s and f0_shift_pct from that ring.
+* flow/filt.tcl adds thd_pct, the THD row: the worse of thd_e_pct and the steady-state THD at vrow.
 * design.txt: the periods each amplitude ran (nper<mV>). spec.dat: the harmonics 2..9 at vrow.
 * Second values: the checker's own DFT over xc_nwin whole periods of the written waveforms
 * (xc_thd_<mV>.dat; the early window from xc_nset periods); flow/filt.tcl adds the drift over the
@@ -124,12 +124,7 @@ foreach a {AMPS}
   echo "thd{$mv}_pct @thd xc_thd_{$mv}.dat $f end $nw vo 9" >> xcheck.txt
   if isrow
     let g = fourier{$nf}1[1][1]/fourier{$nf}2[1][1]
-    let tmx = the
-    if t gt the
-      let tmx = t
-    end
     echo "thd_e_pct $&the" >> meas.txt
-    echo "thd_pct $&tmx" >> meas.txt
     echo "gain_vrow $&g" >> meas.txt
     echo "thd_e_pct @thd xc_thd_{$mv}.dat $f $t0e $nw vo 9" >> xcheck.txt
     echo "gain_vrow @ratio xc_thd_{$mv}.dat $f end $nw vi vo 1" >> xcheck.txt

@@ -8,14 +8,15 @@
 *   Z_gnd = V(a)/I(into a), b held;  Z_flt = (V(a)-V(b))/I(into a), both floating
 * A floating element's current into a equals its current out of b, so it must track its ideal both as
 * Z_tr and as Z_gnd: one that tracks it only as Z_tr is not floating. The binding figure is the worse.
-* The ideal element, "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, equations 5-9: Z = (j w)^zp (C_n1 C_n2)^sign(zp) G^gexp, with G the cell's
+* The ideal element, the same paper's Section 2.2, equations 5-9: Z = (j w)^zp (C_n1 C_n2)^sign(zp) G^gexp, with G the cell's
 * transconductance at f0 and C_n the total capacitance on each integrating node: nc units of the
 * drawn cap_cmim plus one cell input and one cell output (the paper's C1 + C_P1 + C_+2). G, the
 * ports and the unit cap are measured here at the corner: a reference cell XR1 (inputs driven,
 * outputs held) and XR2 (outp driven) biased at the current the block's mirror gives its first
 * cell, and a reference unit XCU.
 * Figures: zdev_db      worst over the decade (ac dec 10, f0/sqrt10 to f0 sqrt10, 11 points) of both
-*                       |20 log10 |Z_tr/Z_id|| and |20 log10 |Z_gnd/Z_id||: the binding figure
+*                       |20 log10 |Z_tr/Z_id|| and |20 log10 |Z_gnd/Z_id||: the binding figure, which
+*                       flow/sim.tcl writes from the two below
 *          zdev_tr_db, zdev_gnd_db, zdev_flt_db  the same for Z_tr, Z_gnd, Z_flt alone (printed)
 *          f1db_lo, f1db_hi  the band about f0 where |Z_tr| stays within 1 dB (dense sweep): of Z_tr
 *                       alone, the element between its terminals (Z_gnd is in zdev_db only)
@@ -128,9 +129,7 @@ let adfl = abs(db(zfl) - db(zid))
 let zdt = vecmax(adtr)
 let zdg = vecmax(adgn)
 let zdf = vecmax(adfl)
-* binding: the worse of Z_tr and Z_gnd (no ternary in let: comparisons give 1 or 0)
-let zd = (zdt ge zdg)*zdt + (zdt lt zdg)*zdg
-echo "zdev_db $&zd" >> meas.txt
+* (zdev_db, the worse of the two, is flow/sim.tcl's)
 echo "zdev_tr_db $&zdt" >> meas.txt
 echo "zdev_gnd_db $&zdg" >> meas.txt
 echo "zdev_flt_db $&zdf" >> meas.txt

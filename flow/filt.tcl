@@ -241,6 +241,13 @@ proc addx {dir txt} { set h [open $dir/xcheck.txt a]; puts -nonewline $h $txt; c
 proc addm {dir txt} { set h [open $dir/meas.txt a]; puts -nonewline $h $txt; close $h }
 
 # ---------------------------------------------------------------- second values per bench
+# how far integrals move from a grid to one twice as fine: the largest |coarse/fine - 1| of the
+# pairs, %
+proc grid_share {coarse fine} {
+    set g ""
+    foreach c $coarse f $fine { set d [expr {100*abs($c/$f - 1)}]; set g [expr {$g eq "" ? $d : max($g, $d)}] }
+    return $g
+}
 proc second_filt_ac {dir block} {
     set m [read_meas $dir/meas.txt]
     lassign [slurp $dir/xc_par.txt] f0 fps nwin
@@ -262,6 +269,8 @@ proc second_filt_ac {dir block} {
         set ro [expr {max($ro, abs([lindex $l 1]))}]; set ra [expr {max($ra, [lindex $l 2])}]
     }
     addm $dir "rdc_max $ro\n"
+    lassign [slurp $dir/noise_grid.txt] no1 ni1
+    addm $dir "vnoise_grid_pct [grid_share [list $no1 $ni1] [list [dict get $m vnoise_int] [dict get $m vnoise_in]]]\n"
     append x "rdc_max $ra\n"
     set hi [wave_dft1 $dir/psrr_in.dat $fps vo $nwin]; set vi [wave_dft1 $dir/psrr_in.dat $fps vi $nwin]
     set hd [wave_dft1 $dir/psrr_dd.dat $fps vo $nwin]; set vd [wave_dft1 $dir/psrr_dd.dat $fps vd $nwin]
@@ -269,13 +278,12 @@ proc second_filt_ac {dir block} {
     append x "vnoise_int [band_rms $dir/noise.dat on [dict get $m flo] [dict get $m fhi]]\n"
     append x "vnoise_in [band_rms $dir/noise.dat inn [dict get $m flo] [dict get $m fhi]]\n"
     # the grid's share by trapezoids over the two band grids' densities
-    set g 0.0
+    set cs {}; set fs {}
     foreach col {on inn} {
-        set a1 [band_rms $dir/noise_band1.dat $col [dict get $m flo] [dict get $m fhi]]
-        set a2 [band_rms $dir/noise_band.dat $col [dict get $m flo] [dict get $m fhi]]
-        set g [expr {max($g, 100*abs($a1/$a2 - 1))}]
+        lappend cs [band_rms $dir/noise_band1.dat $col [dict get $m flo] [dict get $m fhi]]
+        lappend fs [band_rms $dir/noise_band.dat $col [dict get $m flo] [dict get $m fhi]]
     }
-    append x "vnoise_grid_pct $g\n"
+    append x "vnoise_grid_pct [grid_share $cs $fs]\n"
     addx $dir $x
 }
 # the limits a tuning point must keep: the block's supply row and the cell's headroom row
@@ -380,6 +388,8 @@ proc xsecond {f key} {
     foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
     error "no second $key in $f"
 }
+# the THD row: the worse of the early and the steady-state reading
+proc thd_row {early steady} { expr {max($early, $steady)} }
 # the largest |drift<mV>_pct| of D (every amplitude of the curve must be in steady state)
 proc drift_max {d} {
     set m ""
@@ -397,7 +407,7 @@ proc second_filt_thd {dir block} {
     set vouts [lmap p $pts { set mv [expr {int(round([lindex $p 0]*1e3))}]; list [lindex $p 0] [dict get $m vout$mv] }]
     if {[lindex $pts end 1] < 1.0} { addm $dir "# 1 % THD not reached: v1pct is the largest amplitude, a lower bound; vo1pct, dr_db and fom_* follow from it\n" }
     addm $dir [join [lmap {k v} [dr_figs $pts $vouts [dict get $a vnoise_int] [dict get $a idd] $vdd [dict get $a f0]] { list $k $v }] \n]\n
-    addm $dir "drift_max_pct [drift_max $m]\n"
+    addm $dir "thd_pct [thd_row [dict get $m thd_e_pct] [dict get $m thd[expr {int(round([thd_amp $block]*1e3))}]_pct]]\ndrift_max_pct [drift_max $m]\n"
     # the ring after the burst at vrow against filt_ac's kicked ring, both by ring_prony (its baseline moves)
     set wa [read_wave $ac/ring.dat]
     set f0r [lindex [ring_prony [wave_col $wa time ring.dat] [wave_col $wa vo ring.dat] [xparam $ac tk0] $f] 0]
@@ -427,7 +437,7 @@ proc second_filt_thd {dir block} {
     set ts ""
     foreach p $pts2 { if {int(round([lindex $p 0]*1e3)) == $mv} { set ts [lindex $p 1] } }
     if {$ts eq ""} { error "the THD row's $mv mV is not on the curve" }
-    append x "thd_pct [expr {max([wave_thd $dir/$wf $fr $t0 $nper $col $nh], $ts)}]\n"
+    append x "thd_pct [thd_row [wave_thd $dir/$wf $fr $t0 $nper $col $nh] $ts]\n"
     # f0 after the burst: the driven phase at fin over the burst's last window against filt_ac's small
     # sine: a second-order band-pass moves its phase at f0 by 2Q ln(f0'/f0)
     set q [dict get $a Q]

@@ -1,7 +1,10 @@
 # The floating immittance simulators' benches (blocks/sims.tsv): run one bench of one simulator at
 # one corner through flow/bench.tcl, then take its second values from the waveforms it wrote.
 # usage: tclsh flow/sim.tcl list                       the simulator blocks
-#        tclsh flow/sim.tcl paper                      those with the transient of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 3) (bench sim_paper)
+#        tclsh flow/sim.tcl paper                      those with the paper's transient (bench sim_paper:
+#                                                     "Simple Topology of Tunable Floating Immittance
+#                                                     Function Simulators without External Resistor",
+#                                                     Section 3)
 #        tclsh flow/sim.tcl large                      those with a large-signal bench (sim_sw)
 #        tclsh flow/sim.tcl run BLOCK BENCH CORNER ?-param k=v ...?   bench/BENCH.sp with the block as
 #                                                     {DUT} (sim_mc: -param mc_runs=N -param seed_first=K)
@@ -172,8 +175,12 @@ set TUNE_MULTS {0.4 0.5 0.7 0.85 1 1.2 1.5 2 3}
 # sim_z: the decade's and f0's figures again, from the 11 .tran runs (xc_t<j>: fundamentals by the
 # checker's DFT over the last 3 periods) or, for an element that runs away (second = rev), from the
 # .ac with the drive reversed (z_rev.dat); the 1 dB band by interpolation on the dense sweep.
-# zdev_db, as the deck's: the worse of Z_tr and Z_gnd (a floating element must track its ideal both ways)
+# zdev_db, the binding figure: the worse of Z_tr's and Z_gnd's deviation (a floating element must
+# track its ideal both ways), from the deck's two (meas.txt) and again from the second values
+proc zdev_worse {tr gnd} { expr {max($tr, $gnd)} }
 proc second_sim_z {dir row} {
+    set m [read_meas $dir/meas.txt]
+    set h [open $dir/meas.txt a]; puts $h "zdev_db [zdev_worse [dict get $m zdev_tr_db] [dict get $m zdev_gnd_db]]"; close $h
     lassign [slurp $dir/ideal.txt] - kid - zp - f0
     set pi [expr {acos(-1)}]
     set pts [z_points $dir [dict get $row second]]
@@ -189,7 +196,7 @@ proc second_sim_z {dir row} {
             append out "val_f0 [value_of $ztr [expr {2*$pi*$fj}] $zp]\nflt_db [expr {20*log10($ratio)}]\ncsh_a $csh\n"
         }
     }
-    append out "zdev_db [expr {max([dict get $worst tr], [dict get $worst gnd])}]\nzdev_tr_db [dict get $worst tr]\n"
+    append out "zdev_db [zdev_worse [dict get $worst tr] [dict get $worst gnd]]\nzdev_tr_db [dict get $worst tr]\n"
     append out "zdev_flt_db [dict get $worst flt]\nzdev_gnd_db [dict get $worst gnd]\n"
     append out "idd [idd_second $dir [dict get $row second]]\n"
     append out [band_1db $dir $f0]

@@ -158,6 +158,14 @@ near "DR of the measured output at 1 % over the noise" [dict get $d dr_db] [expr
 differ "the input times a gain for the measured output" [dict get $d dr_db] [expr {20*log10($v1*1.1/sqrt(2)/1e-4)}] 0.5
 near "FOM with DR as a power ratio is FOM amplitude over DR" [expr {[dict get $d fom_pow_J]*pow(10, [dict get $d dr_db]/20.0)}] [dict get $d fom_amp_J] 1e-24
 near "at_loglog below the first point takes the first segment" [at_loglog {{1 1} {2 4}} 0.5] 0.25 1e-12
+# the THD row, the worse of the early and the steady-state reading, in both orders
+near "THD row: the steady state the worse" [thd_row 0.14 0.31] 0.31 0
+near "THD row: the early reading the worse" [thd_row 0.31 0.14] 0.31 0
+differ "the better reading for the THD row" [thd_row 0.14 0.31] 0.14 0.1
+# the noise grid's share: the larger of output's and input's, in both orders
+near "grid share: the input's the larger" [grid_share {1.001 2.02} {1.0 2.0}] 1.0 1e-9
+near "grid share: the output's the larger" [grid_share {1.01 2.002} {1.0 2.0}] 1.0 1e-9
+differ "the smaller share for the grid's" [grid_share {1.001 2.02} {1.0 2.0}] 0.1 0.5
 # the largest drift over the curve's amplitudes, unequal inputs in both orders, signs mixed
 near "largest |drift|" [drift_max {drift50_pct 0.01 drift100_pct -0.2 drift150_pct 0.1 thd50_pct 0.3}] 0.2 1e-12
 near "largest |drift|, order reversed" [drift_max {drift150_pct 0.1 drift100_pct -0.2 drift50_pct 0.01 thd50_pct 0.3}] 0.2 1e-12

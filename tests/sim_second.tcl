@@ -70,6 +70,8 @@ near "1 dB band, lower edge: the sweep's first point" $lo 1e5 1
 proc zcase {dir gnd} {
     file mkdir $dir
     set f0 2.2e6
+    # the deck's two figures (flow/sim.tcl adds zdev_db, the worse, to meas.txt)
+    spit $dir/meas.txt "zdev_tr_db 0.3\nzdev_gnd_db $gnd\n"
     spit $dir/ideal.txt "kid 1000 zp 0 f0 $f0\n"
     spit $dir/idd_xf.txt "2e-05\n"
     set h [open $dir/z_rev.dat w]
@@ -85,6 +87,7 @@ proc zcase {dir gnd} {
     for {set k 0} {$k <= 40} {incr k} { puts $h " [expr {1e5*10**($k/10.0)}] 0.1" }
     close $h
     second_sim_z $dir {second rev}
+    near "meas.txt's zdev_db, the worse of Z_tr 0.3 and Z_gnd $gnd dB" [dict get [read_meas $dir/meas.txt] zdev_db] [expr {max(0.3, $gnd)}] 1e-12
     return [read_meas $dir/xcheck.txt]
 }
 # the tolerance flow/xcheck.tcl holds zdev_db to (spec/xcheck.tsv), for the planted case
@@ -105,6 +108,9 @@ if {![string is double -strict $ztol]} { incr nfail; puts "FAIL no numeric toler
         incr nfail; puts "FAIL planted: Z_tr alone for zdev_db is within the tolerance $ztol" }
     set x [zcase $tmp/zt 0.1]
     near "Z_tr the worse: zdev_db is the Z_tr figure" [dict get $x zdev_db] 0.3 1e-9
+    # the worse in both orders (a min for the max reads 0.3)
+    near "zdev_worse, Z_tr the larger" [zdev_worse 1.5 0.3] 1.5 0
+    near "zdev_worse, Z_gnd the larger" [zdev_worse 0.3 1.5] 1.5 0
 }
 file delete -force $tmp
 puts "sim-second: $npass passed, $nfail failed"

@@ -39,7 +39,7 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | base_rdc | largest DC resistance from a filter node to ground | 6 of 6 | 2.095 kOhm (ff_1v2) | 2.244 kOhm | 2.647 kOhm (ss_1v08) | <= 100 kOhm | - | pass |
 | base_vnoise_c | integrated output noise over the -3 dB band, every corner | 6 of 6 | 326.7 uV (ss_1v08) | 357.9 uV | 394.5 uV (ff_1v2) | - | - | printed |
 | base_vnoise_in | integrated input-referred noise over the -3 dB band | 6 of 6 | 349.6 uV (ss_1v2) | 361 uV | 379.9 uV (ff_1v08) | - | - | printed |
-| base_vnoise_grid | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | 6 of 6 | 0.008069 % (ff_1v08) | 0.009083 % | 0.009755 % (ss_1v08) | <= 0.5 % | - | pass |
+| base_vnoise_grid | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | 6 of 6 | 0.008048 % (ff_1v2) | 0.009141 % | 0.009783 % (ss_1v08) | <= 0.5 % | - | pass |
 | base_psrr_c | PSRR at 1 MHz, every corner | 6 of 6 | 11.55 dB (ff_1v08) | 12.73 dB | 12.99 dB (ss_1v2) | - | - | printed |
 | base_tune_rev | bias sweep 0.4x-3x: steps where f0 does not rise | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
 | base_iref_16 | reference current for f0 = 1.6 MHz | 6 of 6 | 238 nA (ff_1v2) | 289.4 nA | 423.2 nA (ss_1v08) | - | - | printed |

@@ -26,7 +26,7 @@ Made by `make` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's
 | rdc | issue | largest DC resistance from a filter node to ground | - | 2.647 kOhm (ss_1v08) pass | - | - | - | baseline |
 | vnoise_c | issue | integrated output noise over the -3 dB band, every corner | - | 326.7 uV .. 394.5 uV | - | - | - | - |
 | vnoise_in | issue | integrated input-referred noise over the -3 dB band | - | 349.6 uV .. 379.9 uV | - | - | - | - |
-| vnoise_grid | issue | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | - | 0.009755 % (ss_1v08) pass | - | - | - | baseline |
+| vnoise_grid | issue | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | - | 0.009783 % (ss_1v08) pass | - | - | - | baseline |
 | psrr_c | issue | PSRR at 1 MHz, every corner | - | 11.55 dB .. 12.99 dB | - | - | - | - |
 | tune_rev | issue | bias sweep 0.4x-3x: steps where f0 does not rise | - | 0 (tt_1v2) pass | - | - | - | baseline |
 | iref_16 | issue | reference current for f0 = 1.6 MHz | - | 238 nA .. 423.2 nA | - | - | - | - |

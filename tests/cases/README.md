@@ -1,17 +1,21 @@
 # Test cases
 
-Folders: `check/` (the checker's self-test; its `good/` tree holds a run's measurements of the gm
-cell, integ, the five floating simulators (issue 8) and the baseline filter at six corners with its
-Monte Carlo summary (issue 13)), `gates/` (generated gate cases, see spec/README.md),
+Folders: `check/` (the checker's self-test; its `good/` tree holds measurements of the gm
+cell and integ, and a run's measurements of the five floating simulators and the baseline filter at
+six corners with its Monte Carlo summary: their filter and sim_z parts from issue 21's `make`), `gates/` (generated gate cases, see spec/README.md),
 `badinput/` (bad input: clear error, no other run folder touched), `drc/` (DRC verdicts),
 `datasheet/` (planted datasheet faults), `xcheck/` (second-measurement checker; the simulators'
 cases are `fault_sim_*`: a deviation, value, shunt, THD or sigma doubled, a phase, |Z| error or
 floating ratio with its sign swapped, the 1 dB band's edges or the tuning ends swapped, the
-oscillation flag flipped, the reversed-drive second value of the FDNR; the baseline filter's are
+oscillation flag flipped, the reversed-drive second value of the FDNR, a 1 dB figure of Z_tr alone
+where Z_gnd is the worse (`fault_sim_zdev_tr_only`); the baseline filter's are
 `fault_filt_*`: f0, Q, THD, the noise, the node offset or the Monte Carlo sigma scaled, the -3 dB
 edges or the tuning ends swapped, another target's bias or another node's DC resistance, the PSRR,
-the ring's late-over-early or the f0 shift with the sign swapped, DR in dB doubled, the smallest Q
-replaced by the largest, an oscillation flag flipped), and
+the ring's late-over-early, the f0 shift or an amplitude's drift with the sign swapped, DR in dB
+doubled, the input at 1 % THD for the output there, the noise grid's share a hundred times larger,
+the Monte Carlo yield about the corner's own f0 for the binding one, the smallest Q replaced by the
+largest, an oscillation flag flipped; the sim_z cases carry their own meas.txt and xcheck.txt from
+a tt_1v2 run), and
 `faults.tsv`, the one list of planted layout/extraction/schematic faults that `make faults`
 builds and `flow/fault.tcl` holds: each must fail every check of its `caught_by`, pass every
 check of its `must_pass`, and print its `expect` patterns (the reason it was planted). The
