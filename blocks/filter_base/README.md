@@ -66,6 +66,24 @@ about the two-integrator loop's 90 - atan(Q), since Q falls as the bias rises. E
 run is stable both ways: its kicked ring decays and its loop gain keeps a positive phase margin at
 the nominal bias, and its ring decays at the trimmed bias too (make, run/filter_base/filt_mc).
 
+## Linearity in steady state
+
+The cells' quasi-floating gates rectify the signal, and their DC, the cells' bias and the output
+amplitude move for hundreds of periods after a sine starts: at tt_1v2 the output at 100 mV falls
+from 105.5 to 94.1 mV over the first 400 periods. bench/filt_thd.sp runs each amplitude until the
+output's fundamental moves by no more than the drift row allows over 50 periods (base_thd_drift,
+0.25 %; at least 400 periods), and the THD row takes the worse of the reading over the 12th period
+and the steady-state one: 0.144-0.310 % at 50 mV over the six corners, the early reading 0.141-0.291 %
+(make, run/filter_base/filt_thd/<corner>). In steady state 1 % THD comes at 110-135 mV of input, the
+output there 98-117 mV, and the dynamic range at that output is 46.3-47.5 dB.
+
+What the drift row does not see: above 100 mV a slower mode remains. In one-off runs of this deck's
+settings at tt_1v2, extended to 1150-1450 periods (not re-run by the flow), the amplitude crept on by
+about 0.1 % every 50 periods while the THD kept moving: at 150 mV from 1.76 % after 400 periods to
+1.23 % after 1150, at 200 mV from 4.8 % to 3.0 % after 1450. The 1 % input printed here is read after
+400 periods; a longer settling puts it higher. At 50 and 100 mV the THD moved by up to 4 % over the same
+extension.
+
 ## Benches
 
 One deck per bench kind (bench/filt_*.sp through flow/filt.tcl, blocks/filters.tsv) serves this
