@@ -124,6 +124,12 @@ proc model_section {block} {
             if {![dict exists $causes $id]} { fail "$block: the model misses $id by more than 10 %: no cause in blocks/$block/model.tsv"; continue }
             append md "- **$label**: [dict get $causes $id]\n"
         } elseif {[dict exists $causes $id]} {
+            if {[lindex $tw 0] eq "mc"} {
+                # a Monte Carlo spread is a sample's: 10 runs (make test) or 40 (make) move it by more
+                # than 10 %, so a cause for it is neither needed nor stale by one run
+                append md "- **$label**: within 10 % in this Monte Carlo's runs; with other runs: [dict get $causes $id]\n"
+                continue
+            }
             # stale only when every corner was run (make test runs three: a miss at another corner is no news)
             if {[llength [corners_run $block]] == [llength $::all_corners]} { fail "$block: blocks/$block/model.tsv gives a cause for $id, which the model does not miss (stale)" }
             append md "- **$label**: within 10 % at the corners run ([join [corners_run $block] {, }]); at the others: [dict get $causes $id]\n"

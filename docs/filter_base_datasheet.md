@@ -308,7 +308,8 @@ Where the model misses by more than 10 % (blocks/filter_base/model.tsv):
 - **dynamic range**: Follows v1pct and the noise (7-13 % above the model), and the dynamic range is now taken at the measured output there (0.86-0.89 of the input at the 1 % point, against the small-signal gain of 1.03-1.19 the model uses): 8.4-9.7 dB under the model
 - **figure of merit (DR amplitude)**: Follows dr: P/(N f0 DR) rises 171-217 % for a DR 8.4-9.7 dB lower. Supply (+3-6 %) and f0 (0-2 %) add little
 - **Q at 2.2 MHz**: At the bias that brings f0 back to 2.2 MHz, the model scales every cell's G alike. The transistor filter's Q falls as the bias rises: 4.6 at 0.4x, 3.9 at 1x and 3.2 at 3x on the tuning sweep at tt_1v2. Gi and Gq at an eighth of the bias sit deeper in weak inversion than G1 and G2, so their G follows the current more closely and G/Gq, which sets Q, shrinks. The slow corners need the most trim (1.23x at ss_1v2, 1.44x at ss_1v08), and there Q is 11 % and 19 % under the model (3.55 and 3.33 against 3.98 and 4.11)
-- **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 3.09 % (40 runs, make, run/filter_base/filt_mc); the model predicts the spread at the trimmed bias, 2.39 %, and the same runs at the trimmed bias spread 2.75 % (mc_runs.dat's f0t column). At the nominal bias the cells at ss 1.08 V run at less current, deeper in weak inversion, where the devices' threshold mismatch moves G more. The model draws each cell's G spread from the cell's own Monte Carlo, whose reference current is ideal (gm_mc), together with the kit's MIM mismatch. In the filter each cell's reference is also a copy of the block's mirror (eight PMOS units of 1u x 10u for G1 and G2, one for Gi and Gq, in weak inversion), and that copy's mismatch adds to every cell's G. The model leaves it out; it was not run apart here
+- **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 3.09 % (40 runs, make, run/filter_base/filt_mc; make test's 10 runs read 1.58 % against a model of 1.97 % from the cell's 10-run Monte Carlo, a sample's spread as for mc_sq); the model predicts the spread at the trimmed bias, 2.39 %, and the same runs at the trimmed bias spread 2.75 % (mc_runs.dat's f0t column). At the nominal bias the cells at ss 1.08 V run at less current, deeper in weak inversion, where the devices' threshold mismatch moves G more. The model draws each cell's G spread from the cell's own Monte Carlo, whose reference current is ideal (gm_mc), together with the kit's MIM mismatch. In the filter each cell's reference is also a copy of the block's mirror (eight PMOS units of 1u x 10u for G1 and G2, one for Gi and Gq, in weak inversion), and that copy's mismatch adds to every cell's G. The model leaves it out; it was not run apart here
+- **MC sigma of Q**: within 10 % in this Monte Carlo's runs; with other runs: A spread from a sample: the model's comes from the cell's own Monte Carlo (gm_mc) and the filter's from its own runs, and a sigma from n runs is uncertain by about 1/sqrt(2(n - 1)) each, 24 % at 10 runs. make test's 10 runs read the Q spread 14 % over the model (5.86 % against 5.12 %, the model from the same 10-run cell Monte Carlo); make's 40 runs read it 5 % over (6.49 % against 6.20 %). Both are at the nominal bias, where the binding row reads the yield
 
 ## Area
 
