@@ -75,7 +75,9 @@ longest single runs are the gm candidates' 400-period settling and the filter's 
 about 4.5 minutes a corner). `make test` runs the short forms: three corners, Monte Carlo of 10, 40
 periods for the candidates and the cell's drift bench (run/param/ keeps each length, so `make`
 after `make test` runs the long forms again); the filter's THD runs to steady state in both.
-.ci/run's time on 2 cores is given in the last closing note of the issues it ran for (`issues stops`).
+On 2 cores (`taskset -c 0,1`, empty HOME) `.ci/run` took 19.1 minutes (36.7 CPU-minutes) on a clean
+clone of issue 21's commit 970e3ef; the filter's steady-state THD, about 4.5 minutes a corner, is its
+longest single run.
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
