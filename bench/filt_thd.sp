@@ -113,7 +113,7 @@ foreach a {AMPS}
       let aprev = amp
     end
   end
-  echo "thd $mv mV: steady state after $&k periods"
+  echo "thd $mv mV: $&k periods, the last $&nchk moved the output by $&drift %"
   let t = thd{$nf}1
   echo "thd{$mv}_pct $&t" >> meas.txt
   echo "drift{$mv}_pct $&drift" >> meas.txt

@@ -4,8 +4,9 @@
 #        tclsh flow/filt.tcl probe BLOCK             the block's netlist with the benches' probes
 #                                                    -> run/netlist/BLOCK_probe.spice
 #        tclsh flow/filt.tcl run BLOCK BENCH CORNER ?-param k=v ...?
-#        tclsh flow/filt.tcl dr BLOCK CORNER         dynamic range and figure of merit (filt_dr)
-#        tclsh flow/filt.tcl mc BLOCK                the Monte Carlo summary (filt_mc/mc)
+#                                                    then the bench's second values (second_BENCH):
+#                                                    filt_thd adds the 1 % input, DR and FOM, filt_mc
+#                                                    writes the Monte Carlo summary (filt_mc/mc)
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] dft.tcl]
 set pi [expr {acos(-1)}]

@@ -426,7 +426,8 @@ proc run_one {name corner} {
     }
     if {$corner eq [dict get [spectab::mc] corner]} {
         # Monte Carlo predicted from the cell's measured G spread and the kit's MIM mismatch, on the
-        # sensitivities at this corner, at the trimmed bias (reading of spec/mc.tsv filter_f0_ref)
+        # sensitivities at this corner: at the trimmed bias (a printed reading) and at the nominal one
+        # (the binding reading: spec/mc.tsv filter_bias, about filter_f0_ref)
         set mc [spectab::mc]
         # (the low-bias cells taken at the nominal cell's spread: the Monte Carlo ran at the nominal bias)
         set sg [dict get [read_meas $::root/run/gm/gm_mc/mc/meas.txt] G_nom_sigma_rel]
