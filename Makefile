@@ -66,18 +66,20 @@ help:
 	@echo "make faults     the planted faults of tests/cases/faults.tsv, each caught by its checks"
 	@echo "make milestone  the first milestone's hand analysis of the four filters at CORNERS (with the"
 	@echo "                cell again at $(QBIAS) of its bias); make milestone-doc: docs/milestone1.md"
-	@echo "make check      hold every measured figure against spec/spec.tsv, print the unmet list"
+	@echo "make check      hold every measured figure against spec/spec.tsv and every part of spec/parts.tsv"
+	@echo "                against its evidence; print the one unmet list (rows, parts, stretch rows)"
 	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv)"
 	@echo "make datasheet  docs/ from the results (needs gnuplot): the datasheets, docs/simulators.md, each"
 	@echo "                filter's datasheet with the first milestone's model against it, docs/ranking.md"
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table,"
-	@echo "                the simulators' second-value arithmetic"
+	@echo "                the table and the parts list against the specification, the filters' and"
+	@echo "                simulators' second-value arithmetic"
 	@echo "make runtests   DRC verdict cases and the datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
 	@echo "make candidates the gm candidates for linear range (cells/gm/candidates/) at every corner, same"
 	@echo "                supply current: docs/gm_candidates.md, the table in cells/gm/README.md, xcheck"
 
-# ---- transconductor candidates (issue items 5, 6): flow/cand.tcl, bench/gm_cand*.sp ---------
+# ---- transconductor candidates for a wider linear range: flow/cand.tcl, bench/gm_cand*.sp ---------
 # bias at the typical corner (the reference first: the others match its supply current), then one
 # run per candidate and corner, side by side under -j; the table and the second values at the end
 CANDS := $(shell $(TCL) flow/cand.tcl list)
@@ -269,6 +271,7 @@ selftest:
 	$(TCL) tests/spec_consistency.tcl
 	$(TCL) tests/frozen_table.tcl
 	$(TCL) tests/spec_text.tcl
+	$(TCL) tests/parts_text.tcl
 	$(TCL) tests/sim_second.tcl
 	$(TCL) tests/filt_second.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/

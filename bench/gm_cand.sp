@@ -1,4 +1,5 @@
-* gm_cand: one bench for every transconductor candidate of cells/gm/candidates/ (issue items 5, 6).
+* gm_cand: one bench for every transconductor candidate of cells/gm/candidates/, weighed for
+* linear range and noise at one supply current (docs/gm_candidates.md).
 * The candidate is the subckt `cand vdd vss inp inn outp outn iref vref`, given by flow/cand.tcl
 * (-dut cells/gm/candidates/NAME.spice) with its bias iref_a (found by bench/gm_cand_bias.sp).
 * Ideal drive: a differential source Vd splits +/- vd/2 onto inp/inn around the common mode cm

@@ -1,5 +1,6 @@
 * gm_cand_bias: the bias of a transconductor candidate (cells/gm/candidates/) at which its supply
-* current equals idd_target (issue item 6: every candidate at the same supply current).
+* current equals idd_target (every candidate at the same supply current, so that
+* docs/gm_candidates.md compares them at equal power).
 * idd_target = 0: only the supply current at iref_a (the reference candidate). Otherwise secant
 * steps on iref from iref_a (the first step proportional), at most nstep, until |idd/idd_target - 1|
 * < tol. Inputs and outputs at VDD/2 (ideal sources), vref at VDD/2, supply current -i(vdd)

@@ -1,4 +1,5 @@
-* gm-cell port admittances at 2.2 MHz, the transconductor's parasitic model of refs/000 section 2.3
+* gm-cell port admittances at 2.2 MHz, the transconductor's parasitic model (Figure 8) of
+* "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3
 * (C+ C- at the inputs, Cp Cn and gp gn at the outputs), for the hand analysis of the filters.
 * One port driven at a time, every other port held at the common mode through its 0 V source;
 * Y = current into the port over its voltage:

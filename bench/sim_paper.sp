@@ -1,7 +1,8 @@
-* refs/000's transient of a floating simulator (Section 3): a sine of pamp at pf across it (copy XA,
+* The transient of a floating simulator in "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor"
+* (Section 3, Figures 14 and 15): a sine of pamp at pf across it (copy XA,
 * b held), the current out of b, at pmult times the nominal iref. For the floating L the paper reads
 * 79.5 uA and 89.77 deg at 200 mV, 3 MHz with its bias set for 0.13 mH; for the floating C 87 uA at
-* 100 mV, 3 MHz (the stretch rows hold the brief's figures; flow/sim.tcl gives pamp, pf, pmult).
+* 100 mV, 3 MHz (the stretch rows hold the paper's figures; flow/sim.tcl gives pamp, pf, pmult).
 * Figures: i_3m       current amplitude (fundamental, ngspice fourier over the last period)
 *          phase_3m   angle of V(a) - V(b) over that of the current, deg (+90 an inductor, -90 a capacitor)
 *          val_3m     the element value from |V/I| at pf (H for L, F for C)

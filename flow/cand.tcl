@@ -1,5 +1,5 @@
-# flow/cand.tcl -- transconductor candidates for linear range, compared at the same supply current
-# (issue items 5 and 6). The candidates are cells/gm/candidates/NAME.spice (subckt `cand vdd vss
+# flow/cand.tcl -- transconductor candidates for linear range, compared at the same supply current.
+# The candidates are cells/gm/candidates/NAME.spice (subckt `cand vdd vss
 # inp inn outp outn iref vref`), listed with their bias rule in cells/gm/candidates/candidates.tsv.
 #
 # usage: tclsh flow/cand.tcl list | ref           the candidates' names | the reference's
@@ -402,6 +402,12 @@ proc do_table {} {
     set su [read_meas [file join $::outroot $::ref gm_cand $typ setup.txt]]
     set mhz {x {format %.4g [expr {$x/1e6}]}}
     set md "# gm candidates for linear range (measured)\n\n"
+    # the runs read: every candidate at every corner (make; make test runs the typical corner only and
+    # writes no table), at the THD settling length run/param/CAND_NPER_MAX kept (empty: make's own)
+    set pf [file join $::root run param CAND_NPER_MAX]
+    set cap [expr {[file exists $pf] ? [string trim [slurp $pf]] : ""}]
+    set runs "The runs read: run/cand/<candidate>/gm_cand/<corner>/ (meas.txt, settle.txt) at every corner, as the full `make` runs them (`make candidates`; `make test` runs the typical corner only and writes no table), and the bias search run/cand/<candidate>/gm_cand_bias/$typ/bias.txt"
+    append runs [expr {$cap eq "" ? "; the THD runs at their full length (no CAND_NPER_MAX)." : "; the THD runs capped at $cap periods (run/param/CAND_NPER_MAX: `make test`'s short form, not the full `make`'s)."}]
     append md "Written by `make candidates` (flow/cand.tcl table) from run/cand/; bench bench/gm_cand.sp, candidates\n"
     append md "cells/gm/candidates/ (list and notes in candidates.tsv). Each cell is biased for the same supply\n"
     append md "current as `$::ref` at its nominal iref, at $typ ([format %.4g [expr {$target*1e6}]] uA, bias by secant steps\n"
@@ -421,14 +427,15 @@ proc do_table {} {
     append md "output outp. DR = (V1%/sqrt 2) / (vn integrated over f0/Q = [format %.4g [expr {[dict get $su fbw]/1e3}]] kHz, mean power of the densities at\n"
     append md "[apply $mhz [dict get $su flo]], [apply $mhz [dict get $su fin]] and [apply $mhz [dict get $su fhi]] MHz). DR/uA = DR - 10 log10(idd / 1 uA). Headroom = smallest PSP vds - vdss over the\n"
     append md "cell's transistors (dummies MD*, pseudo-resistors MPR* and the triode MT* left out).\n\n"
+    append md "$runs\n\n"
     append md $tab
     append md "\n$btxt\n\n"
-    append md "Bias found (secant steps at $typ; the reference takes its own):\n\n| candidate | iref (uA) | idd at $typ (uA) | steps |\n|---|---|---|---|\n$irefs"
+    append md "Bias found (secant steps at $typ; the reference takes its own; run/cand/<candidate>/gm_cand_bias/$typ/bias.txt, idd from run/cand/<candidate>/gm_cand/$typ/meas.txt):\n\n| candidate | iref (uA) | idd at $typ (uA) | steps |\n|---|---|---|---|\n$irefs"
     spit [file join $::root docs gm_candidates.md] $md
     # the same table in the cell's README, between the markers (added under their heading once)
     set rf [file join $::root cells gm README.md]
     set rd [slurp $rf]
-    set block "<!-- candidates:begin -->\n$tab\n$btxt\nMethod, bias and corners: docs/gm_candidates.md.\n<!-- candidates:end -->"
+    set block "<!-- candidates:begin -->\n$tab\n$btxt\nFrom run/cand/<candidate>/gm_cand/<corner>/meas.txt (`make candidates`, part of `make`). Method, bias and corners: docs/gm_candidates.md.\n<!-- candidates:end -->"
     if {![regexp {<!-- candidates:begin -->.*<!-- candidates:end -->} $rd]} {
         set rd "[string trimright $rd \n]\n\n## Candidates (measured)\n\n$block\n"
     } else {

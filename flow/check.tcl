@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
 # flow/check.tcl -- hold every measured figure against the specification table.
 #
-# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-corners LIST?
+# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST?
 #
 #   DIR   (default <repo>/run) holds DIR/<block>/<bench>/<corner>/meas.txt,
 #         lines "key value" (SI units, '#' comments). Corner "mc" is the
 #         Monte Carlo summary. DIR/hand/hand/<typical corner>/meas.txt is the hand file
-#         that bounds written "hand:KEY*F" refer to.
-#   FILE  spec table (default spec/spec.tsv) and unmet list (spec/unmet.tsv).
+#         that bounds written "hand:KEY*F" refer to. A part's run:PATH evidence is DIR/PATH.
+#   FILE  spec table (default spec/spec.tsv), unmet list (spec/unmet.tsv) and the
+#         specification's parts that are not rows (spec/parts.tsv).
 #   LIST  comma list of the corners this run simulated (default all of spec/corners.tsv); rows are
 #         held only at those (the Monte Carlo summary, corner mc, always).
 #
@@ -17,16 +18,17 @@ set repo [file dirname [file dirname [file normalize [info script]]]]
 set opt(-root)  [file join $repo run]
 set opt(-spec)  [file join $repo spec spec.tsv]
 set opt(-unmet) [file join $repo spec unmet.tsv]
+set opt(-parts) [file join $repo spec parts.tsv]
 set opt(-corners) all
 foreach {k v} $argv {
     if {![info exists opt($k)] || $v eq ""} {
-        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-corners LIST?"
+        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST?"
         exit 2
     }
     set opt($k) $v
 }
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-corners LIST?"
+    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST?"
     exit 2
 }
 
@@ -254,11 +256,12 @@ proc bound {b} {
 # ---------------------------------------------------------------- evaluate
 set lines {}          ;# per corner: list of table lines
 set rowfails {}
+set rowstate {}; set stretchmiss {}
 foreach id $order {
     set r [dict get $spec $id]
     set kind [dict get $r kind]; set unit [dict get $r unit]
     set onunmet [dict exists $unmet $id]
-    set allmet 1
+    set allmet 1; set allhave 1; set nocorner {}; set nheld 0
     lassign [bound [dict get $r lo]] lok lo
     lassign [bound [dict get $r hi]] hok hi
     set lim [expr {$lok && $hok ? "[eng $lo $unit] .. [eng $hi $unit]" : "?"}]
@@ -266,11 +269,13 @@ foreach id $order {
     set gated [expr {$kind ne "stretch" && $lim ne "-"}]
     foreach c [dict get $r clist] {
         if {$opt(-corners) ne "all" && $c ne "mc" && $c ni [split $opt(-corners) ,]} continue
+        incr nheld
         set key "[dict get $r block],$c,[dict get $r key]"
         set have [info exists meas($key)]
         set v [expr {$have ? [lindex $meas($key) 0] : ""}]
         set mtxt [expr {$have ? [eng $v $unit] : "not measured"}]
         set note ""
+        if {!$have} { set allhave 0; lappend nocorner $c }
         if {$kind eq "stretch"} {
             set verdict stretch
         } elseif {!$have} {
@@ -299,6 +304,52 @@ foreach id $order {
         lappend rowfails "FAIL $id: met at all its corners: take it off the unmet list"
         incr nfail
     }
+    # what a part's evidence may ask of the row: measured / met at every corner held here (at
+    # least one: a row held nowhere in this run proves nothing)
+    set allhave [expr {$allhave && $nheld > 0}]
+    dict set rowstate $id [dict create gated $gated measured $allhave met [expr {$gated && $allhave && $allmet && !$onunmet}]]
+    if {$kind eq "stretch" && [llength $nocorner]} { dict set stretchmiss $id $nocorner }
+}
+
+# ---------------------------------------------------------------- the specification's parts
+# built: every evidence term found; unbuilt: printed on the unmet list. A part marked built
+# without its evidence fails, and so does an unbuilt part whose evidence is all found.
+set parts {}; set built {}
+if {[catch {spectab::parts $opt(-parts)} prows]} {
+    err "parts: $prows"; set prows {}
+}
+foreach r $prows {
+    lassign $r ln d
+    set id [dict get $d id]
+    if {[dict exists $spec $id]} { err "parts line $ln: '$id' is also a row of the spec table"; continue }
+    set missing {}; set bad 0
+    foreach t [dict get $d evidence] {
+        regexp {^(\w+):(.*)$} $t -> k a
+        switch -- $k {
+            row - meas {
+                if {![dict exists $rowstate $a]} { err "parts line $ln: $id evidence $t: no such row in the spec table"; set bad 1; continue }
+                set st [dict get $rowstate $a]
+                if {$k eq "row" && ![dict get $st gated]} {
+                    err "parts line $ln: $id evidence $t: $a is not a gating row (meas:$a says measured)"; set bad 1; continue
+                }
+                if {$k eq "row" && ![dict get $st met]} { lappend missing "row $a not met at every corner held" }
+                if {$k eq "meas" && ![dict get $st measured]} { lappend missing "row $a not measured at every corner held" }
+            }
+            file { if {![file isfile [file join $repo $a]] || [file size [file join $repo $a]] == 0} { lappend missing "no file $a" } }
+            run  { if {![file isfile [file join $opt(-root) $a]]} { lappend missing "no $a under the run root" } }
+        }
+    }
+    if {$bad} continue
+    set status [dict get $d status]
+    if {$status eq "built" && [llength $missing]} {
+        lappend rowfails "FAIL part $id: marked built, but its evidence is missing: [join $missing {; }]"; incr nfail
+    } elseif {$status eq "unbuilt" && ![llength $missing]} {
+        lappend rowfails "FAIL part $id: its evidence is all found ([dict get $d evidence]): mark it built"; incr nfail
+    } elseif {$status eq "built"} {
+        lappend built $id
+    } else {
+        dict set parts $id [dict get $d note]
+    }
 }
 
 # ---------------------------------------------------------------- report
@@ -315,7 +366,15 @@ foreach c $ALLCORNERS {
     foreach l [dict get $lines $c] { puts [string trimright [format $fmt {*}$l]] }
 }
 if {[llength $rowfails]} { puts ""; foreach l $rowfails { puts $l } }
-puts "\nUNMET ([dict size $unmet] rows)"
+# the one list: gating rows not met, parts not built, stretch rows not measured
+set nun [expr {[dict size $unmet] + [dict size $parts] + [dict size $stretchmiss]}]
+puts "\nUNMET ($nun in all: [dict size $unmet] rows, [dict size $parts] parts not built, [dict size $stretchmiss] stretch rows not measured)"
+puts "rows ([file tail $opt(-unmet)]):"
 dict for {id note} $unmet { puts "  $id\t$note" }
+puts "parts not built ([file tail $opt(-parts)]):"
+dict for {id note} $parts { puts "  $id\t$note" }
+puts "stretch rows not measured:"
+dict for {id cs} $stretchmiss { puts "  $id\tstretch row of [dict get $spec $id block], not measured at [join $cs {, }]" }
+puts "BUILT ([llength $built] parts, evidence found): [join $built {, }]"
 puts "check: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

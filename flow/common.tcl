@@ -128,3 +128,19 @@ proc ngspice_run {dir deck {out ""} {mc 0}} {
     if {$why eq "" && $out ne "" && (![file exists $dir/$out] || [file size $dir/$out] == 0)} { set why "no $out" }
     return $why
 }
+
+# the make target whose runs a document read, told by the corners run and the Monte Carlo summaries'
+# run counts: the full make (every corner, spec/mc.tsv's runs_full), make test (the ci corners,
+# runs_ci), or neither (flow/datasheet.tcl, filtdoc.tcl, simdoc.tcl, milestone_doc.tcl)
+proc made_by {corners mcruns {mcname "the Monte Carlo"}} {
+    set mc [spectab::mc]; set full [dict get $mc runs_full]; set ci [dict get $mc runs_ci]
+    set n [lsort -unique $mcruns]
+    set mctxt [expr {[llength $n] ? ", $mcname with [join $n { and }] runs" : ""}]
+    if {$corners eq $::all_corners && (![llength $n] || $n eq $full)} {
+        return "the full `make`: every corner of spec/corners.tsv$mctxt"
+    }
+    if {[lsort $corners] eq [lsort [spectab::corner_names ci]] && (![llength $n] || $n eq $ci)} {
+        return "`make test`, the CI subset: corners [join $corners {, }]$mctxt (the full `make` runs every corner and $full)"
+    }
+    return "neither the full `make` nor `make test` as a whole: corners [join $corners {, }]$mctxt (`make` runs every corner and $full, `make test` the corners [join [spectab::corner_names ci] {, }] and $ci)"
+}

@@ -4,7 +4,9 @@
 # Every number comes from run/ as it is now; a filter with no runs is "not built". The first
 # milestone's model is held against the transistors figure by figure (the model's table); a figure
 # that misses by more than 10 % at some corner needs its cause in blocks/<block>/model.tsv, and a
-# cause there for a figure that does not miss is stale: both fail.
+# cause there for a figure that does not miss is stale: both fail. Each sheet names the make target
+# whose runs it read (make or make test, told by the corners run and the Monte Carlo's run count),
+# and each table and plot the run folders its figures come from.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] sheet.tcl]
 source [file join [file dirname [info script]] filt.tcl]
@@ -30,6 +32,15 @@ proc mv {block bench corner key} {
     expr {[dict exists $d $key] ? [dict get $d $key] : ""}
 }
 proc corners_run {block} { lmap c $::all_corners { expr {[file exists $::run/$block/filt_ac/$c/meas.txt] ? $c : [continue]} } }
+# ---------------------------------------------------------------- which runs a sheet was made from
+proc mc_runs_of {block} {
+    set f $::run/$block/filt_mc/mc/meas.txt
+    expr {[file exists $f] && [dict exists [read_meas $f] mc_runs] ? [list [dict get [read_meas $f] mc_runs]] : {}}
+}
+# the filter benches' make targets (each a part of make and of make test)
+proc make_target {block bench} { expr {$bench eq "filt_mc" ? "make mc" : "make filters"} }
+# "From FILES (`target`)." under a table or plot
+proc from {files target} { return "From [join $files {, }] (`$target`).\n" }
 proc gp {name script} {
     spit $::run/plots/$name.gp "set terminal pngcairo size 800,520 font ',10' noenhanced\nset output '$::out/$name.png'\nset grid\n$script"
     exec gnuplot $::run/plots/$name.gp
@@ -140,6 +151,23 @@ proc model_section {block} {
     set ::model_note "[expr {[llength $::MODEL]/6}] figures of the model held against the transistors, [llength $missed] missing by more than 10 % somewhere ([join $missed {, }])"
     return $md
 }
+# the runs of the model's table: the model's folders, and the transistors' bench folder of each figure
+proc model_sources {block} {
+    set m1 [dict get [frow $block] m1]
+    set by {}
+    foreach {id label pw tw kind scale} $::MODEL {
+        set w [switch -- [lindex $tw 0] {
+            tune { format "run/%s/filt_tune/<corner>/tune.dat" $block }
+            oscnom { format "run/%s/filt_osc/<corner>/osc.dat" $block }
+            mc { format "run/%s/filt_mc/mc/meas.txt" $block }
+            default { format "run/%s/%s/<corner>/meas.txt" $block [lindex $tw 0] }
+        }]
+        dict lappend by $w [string map {", -3 dB band" " over the -3 dB band"} $label]
+    }
+    set md "The model from run/m1_$m1/hand/<corner>/meas.txt and run/m1_$m1/design/<corner>/design.txt (`make milestone`); the transistors from "
+    append md [join [lmap {w ls} $by { format "%s (%s)" $w [join $ls { / }] }] {; }]
+    return "$md (`make filters`, `make mc`).\n"
+}
 proc mfmt {v kind} { expr {$kind eq "db" ? [format "%.1f dB" $v] : ($kind eq "flag" ? ($v > 0 ? "yes" : "no") : [format %.4g $v])} }
 
 # ---------------------------------------------------------------- the datasheet of one filter
@@ -193,8 +221,13 @@ proc datasheet {block} {
     set title $block
     regexp -line {^# (.*)$} [slurp $::root/blocks/$block/README.md] -> title
     set md [sheet::head "$title: datasheet" "make datasheet" flow/filtdoc.tcl]
+    # the runs line after the head's first paragraph
+    set rl "The runs read: [made_by $cs [mc_runs_of $block]]. Under each table and plot, the run folders its figures come from and the make target that writes them (each a part of `make` and of `make test`); <corner> is the corner a value names, mc the Monte Carlo's summary. The bias and the hand figures some limits are written in: run/hand/hand/$::typ_corner/ (`make hand`).\n\n"
+    set i [string first "\n\n" $md [string first "Made by" $md]]
+    set md [expr {$i < 0 ? "$md$rl" : "[string range $md 0 [expr {$i + 1}]]$rl[string range $md [expr {$i + 2}] end]"}]
     append md "Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the bench drives vcm at VDD/2 and the reference current into iref (the block mirrors it to every cell; the supply current includes it). Design: blocks/$block/README.md. Benches: bench/filt_*.sp through flow/filt.tcl, the same for every filter.\n\n"
     append md [sheet::rows [list $block]]
+    append md "\nWhere each row was read (run folder, the make target that writes it, its corners):\n\n[sheet::sources [list $block] make_target]"
     set tc $::typ_corner
     append md "\n## Response\n\n"
     if {$::plots} {
@@ -206,6 +239,7 @@ proc datasheet {block} {
     foreach c $cs {
         append md "| $c | [fmt [mv $block filt_ac $c f0] Hz] | [ff %.3g [mv $block filt_ac $c Q]] | [ff %.3g [mv $block filt_ac $c gain_pk]] | [fmt [mv $block filt_ac $c flo] Hz] .. [fmt [mv $block filt_ac $c fhi] Hz] | [fmt [mv $block filt_ac $c idd] A] | [fmt [mv $block filt_ac $c vnoise_int] V] | [ff "%.1f dB" [mv $block filt_ac $c psrr_1m]] |\n"
     }
+    append md "\n[from [list run/$block/filt_ac/<corner>/meas.txt "the plot's run/$block/filt_ac/<corner>/resp.dat"] "make filters"]"
     append md "\n## Tuning by the reference current\n\n"
     if {$::plots} {
         set pl [lmap c $cs { format {'%s' using ($2*1e6):($3/1e6) with linespoints title '%s'} $::run/$block/filt_tune/$c/tune.dat $c }]
@@ -215,6 +249,7 @@ proc datasheet {block} {
     lassign [tune_limits $block] imax hmin
     append md "The tuning ends are the lowest and highest f0 of the sweep whose supply stays within [fmt $imax A] and whose headroom (smallest Vds - vdss of the block's transistors but dummies, pseudo-resistors and diodes) stays above [fmt $hmin V]. The reference current for the table's targets, found by a search at each corner:\n\n"
     append md [tune_table $block]
+    append md "\n[from [list run/$block/filt_tune/<corner>/meas.txt "the plot's run/$block/filt_tune/<corner>/tune.dat"] "make filters"]"
     append md "\n## Distortion and dynamic range\n\n"
     if {$::plots} {
         set pl [lmap c $cs { format {'%s' using ($1*1e3):2 with linespoints title '%s'} $::run/$block/filt_thd/$c/thd.dat $c }]
@@ -231,16 +266,20 @@ proc datasheet {block} {
         append md "| $c | [ff "%.3g %%" [mv $block filt_thd $c thd_pct]] | [ff "%.3g %%" [mv $block filt_thd $c thd_e_pct]] | [ff "%.3g %%" [mv $block filt_thd $c thd${mvr}_pct]] | [fmt [mv $block filt_thd $c v1pct] V] | [fmt [mv $block filt_thd $c vo1pct] V] | [ff "%.1f dB" [mv $block filt_thd $c dr_db]] | [fmt [mv $block filt_thd $c fom_amp_J] J] | [fmt [mv $block filt_thd $c fom_pow_J] J] | [fmt [mv $block filt_thd $c f0_s] Hz] | [ff "%+.2f %%" [mv $block filt_thd $c f0_shift_pct]] | [ff "%.3f %%" [mv $block filt_thd $c drift_max_pct]] | [expr {$np eq "" ? "-" : $np}] |\n"
     }
     append md "\nEach amplitude is one .tran at f0 run until the output is in steady state (bench/filt_thd.sp): from 400 periods on, the output's fundamental is held against its value 50 periods before, and the run ends once it moved by no more than the drift row allows (largest drift: the largest such change of the amplitudes run). The THD row is the worse of the early reading (over the 12th period, before the cells' quasi-floating gates settle) and the steady-state one. DR: the measured output at the 1 % THD input (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. After the THD row's amplitude is in steady state the input stops at a zero crossing; f0 after the burst is the filter's own ring then.\n"
+    append md "\n[from [list run/$block/filt_thd/<corner>/meas.txt "design.txt (periods run)" "the plots' thd.dat and, at $tc, spec.dat there" "the output noise and supply of run/$block/filt_ac/<corner>/meas.txt (DR, FOM)"] "make filters"]"
     append md "\n## Noise\n\n"
     if {$::plots} {
         set pl [lmap c $cs { format {'%s' using 1:2 with lines title '%s'} $::run/$block/filt_ac/$c/noise.dat $c }]
         gp ${block}_noise "set logscale xy\nset xlabel 'f (Hz)'\nset ylabel 'output noise (V/rtHz)'\nplot [join $pl ,]\n"
         append md "!\[Output noise density at every corner run\](${block}_noise.png)\n\n"
     }
+    append md "The density: run/$block/filt_ac/<corner>/noise.dat (`make filters`); its integral over the -3 dB band at each corner is the response table's output noise.\n"
     append md "\n## Stability\n\nA current kick into out with the input at rest, at the nominal bias and at the tuning sweep's ends; the loop gain (Middlebrook's injections where blocks/filters.tsv opens the loop) as the second method:\n\n"
     append md [osc_table $block]
+    append md "\n[from [list run/$block/filt_osc/<corner>/osc.dat pm.txt] "make filters"]"
     append md "\n## Operating point\n\nEvery filter node's DC (a node with no DC path but the cells' output conductance would read megohms to ground):\n\n"
     append md [dc_table $block]
+    append md "\n[from [list run/$block/filt_ac/<corner>/dc.dat meas.txt] "make filters"]"
     append md "\n## Monte Carlo\n\n"
     set mf $::run/$block/filt_mc/mc/meas.txt
     set mcc [dict get [spectab::mc] corner]
@@ -254,15 +293,22 @@ proc datasheet {block} {
             gp ${block}_mc "set multiplot layout 1,2 title '$block Monte Carlo, $mcc, [dict get $m mc_runs] runs'\nset style fill solid 0.5\nset ylabel 'runs'\nset xlabel 'f0 (MHz), nominal bias'\nbw = 0.01\nplot '$d' using (bw*floor(\$2/1e6/bw)):(1) smooth freq with boxes notitle\nset xlabel 'Q'\nbw = 0.05\nplot '$d' using (bw*floor(\$3/bw)):(1) smooth freq with boxes notitle\nunset multiplot\n"
             append md "!\[Monte Carlo histograms of f0 and Q at the nominal bias\](${block}_mc.png)\n\n"
         }
-    } else { append md "Not run.\n\n" }
+        set full [dict get $mcs runs_full]; set ci [dict get $mcs runs_ci]; set nm [dict get $m mc_runs]
+        append md "From run/$block/filt_mc/mc/meas.txt and its runs, run/$block/filt_mc/$mcc/mc_runs.dat (`make mc`); [expr {$nm == $full ? "$nm runs: the full `make`'s count" : ($nm == $ci ? "$nm runs: `make test`'s count, not the full `make`'s $full" : "$nm runs: neither the full `make`'s $full nor `make test`'s $ci")}].\n\n"
+    } else { append md "Not run (no run/$block/filt_mc/mc/meas.txt).\n\n" }
     append md "\n## The first milestone's model against the transistors\n\nThe model of docs/milestone1.md (the measured cell as a macro model, run/m1_[dict get $row m1]) beside this block's benches, per corner (its Monte Carlo at $mcc).\n\n"
     append md [model_section $block]
+    append md "\n[model_sources $block]"
     set e [area_est $block]
-    append md "\n## Area\n\nNot laid out yet. Pre-layout estimate: [expr {$e eq "" ? "-" : "[fmt [lindex $e 0] m2] ([lindex $e 1] gm cells at [fmt [lindex $e 2] m2], the cell as the integ layout draws it, and [fmt [lindex $e 3] m2] of cap_cmim units with their spacing)"}] against the specification's [dict get [spectab::row [dict get $row prefix]_area] specification].\n"
-    append md "\n## Unmet rows of this block\n\n"
+    append md "\n## Area\n\nNot laid out yet. Pre-layout estimate: [expr {$e eq "" ? "-" : "[fmt [lindex $e 0] m2] ([lindex $e 1] gm cells at [fmt [lindex $e 2] m2], the cell as the integ layout draws it, and [fmt [lindex $e 3] m2] of cap_cmim units with their spacing)"}] against the specification's [dict get [spectab::row [dict get $row prefix]_area] specification]. Computed here from run/m1_[dict get $row m1]/design/$::typ_corner/design.txt (the cell's area, `make milestone`) and the block's netlist run/netlist/$block.spice (`make netlist`).\n"
+    append md "\n## Unmet rows and parts of this block\n\nIts gating rows not met (spec/unmet.tsv) and its parts not built (spec/parts.tsv), as \`make check\` prints them.\n\n"
     set n 0
     foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
         if {[string match "${pf}_*" $line]} { append md "- [string map {\t { : }} $line]\n"; incr n }
+    }
+    foreach r [spectab::parts] {
+        set d [lindex $r 1]
+        if {[dict get $d status] eq "unbuilt" && [string match "${pf}_*" [dict get $d id]]} { append md "- [dict get $d id] (part) : [dict get $d note]\n"; incr n }
     }
     if {!$n} { append md "- none\n" }
     spit $::out/${block}_datasheet.md $md
@@ -354,7 +400,7 @@ proc ranking {} {
             if {$suf ni $order} { lappend order $suf; dict set kinds $suf $kind; dict set figs $suf [dict get $r figure]; dict set specs $suf [dict get $r specification] }
         }
     }
-    set md "# Ranking: the four filters on one table\n\nMade by \`make\` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is \"not built\"; \"-\": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).\n\n"
+    set md "# Ranking: the four filters on one table\n\nMade by \`make datasheet\` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is \"not built\"; \"-\": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).\n\n"
     append md "| row | kind | figure | specification | [join [lmap pf [dict keys $F] { lindex [dict get $F $pf] 0 }] { | }] | winner |\n|---|---|---|---|[string repeat ---| [dict size $F]]---|\n"
     foreach suf $order {
         set cells {}; set best ""; set bs ""
@@ -367,6 +413,14 @@ proc ranking {} {
             if {$verdict eq "pass" && ($bs eq "" || $score < $bs)} { set bs $score; set best $name }
         }
         append md "| $suf | [dict get $kinds $suf] | [sheet::cell [dict get $figs $suf]] | [dict get $specs $suf] | [join $cells { | }] | [expr {$best eq "" ? "-" : $best}] |\n"
+    }
+    # the runs each column was read from
+    append md "\nThe runs of each column:\n\n"
+    foreach pf [dict keys $F] {
+        lassign [dict get $F $pf] name block
+        if {![file exists $::run/$block/filt_ac/$::typ_corner/meas.txt]} { append md "- $name ($block): not built, no runs.\n"; continue }
+        set m1 [dict get [frow $block] m1]
+        append md "- $name ($block): run/$block/<bench>/<corner>/meas.txt (filt_ac, filt_tune, filt_thd, filt_osc: `make filters`) and run/$block/filt_mc/mc/meas.txt (`make mc`), from [made_by [corners_run $block] [mc_runs_of $block]]; the area estimate from run/m1_$m1/design/$::typ_corner/design.txt (`make milestone`) and run/netlist/$block.spice.\n"
     }
     spit $::out/ranking.md $md
 }

@@ -122,7 +122,8 @@ proc sim {} {
     foreach l [split [slurp $::root/spec/spec.tsv] \n] { if {[regexp {^id\t} $l] || [lindex [split $l \t] 1] eq "integ_pex"} { lappend spec $l } }
     spit $tree/spec.tsv [join $spec \n]\n
     spit $tree/unmet.tsv "id\tnote\n"
-    lassign [run tclsh $::root/flow/check.tcl -root $tree -spec $tree/spec.tsv -unmet $tree/unmet.tsv -corners $c] crc cout
+    spit $tree/parts.tsv "id\tstatus\tevidence\twhat\tspecification\tnote\n"
+    lassign [run tclsh $::root/flow/check.tcl -root $tree -spec $tree/spec.tsv -unmet $tree/unmet.tsv -parts $tree/parts.tsv -corners $c] crc cout
     set failed {}
     foreach l [split $cout \n] { if {[regexp {^(\w+)\s.*\sFAIL\M} $l -> id]} { lappend failed $id } }
     set m [read_meas $mf]

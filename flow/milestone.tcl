@@ -20,7 +20,7 @@ source [file join [file dirname [info script]] mna.tcl]
 source [file join [file dirname [info script]] dft.tcl]
 set pi [expr {acos(-1)}]
 set FILTERS {A B C base}
-set VIN 0.05                 ;# the brief's THD row: 50 mV peak differential input at f0
+set VIN 0.05                 ;# the specification's THD row: 50 mV peak differential input at f0
 set ORDER 2                  ;# every rival is a second-order band-pass (N of the figure of merit)
 
 # ---------------------------------------------------------------- the table's targets
@@ -118,7 +118,8 @@ proc iref_of_g {tab g} {
 # Each returns the drawing with equal cells: cells {NAME INP INN OUTP OUTN}, caps {NAME A B UNITS}
 # (UNITS of C0 = G/(2 pi f0), a function of the Q knob kq, ideal kq = Q), the output node, the
 # transfer function, the element formulas, and an ASCII figure. The floating simulators are
-# refs/000 Figures 3 to 7, wired as its parasitic analysis (section 2.3) has them.
+# those of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor"
+# (Section 2.2, Figures 3 to 7), wired as its parasitic analysis (Section 2.3) has them.
 # A cell injects G vd into OUTP and draws it from OUTN.
 proc sim_L {nm a b c} {
     # Figure 3: L = C1/(G1 G2); cell 1 integrates V(a) - V(b) on C1, cell 2 returns G V(C1)

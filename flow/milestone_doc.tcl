@@ -1,6 +1,8 @@
 # docs/milestone1.md from run/m1_* (sourced by flow/milestone.tcl doc, which has the filters, the
 # cell models and the spec readers). Every number is read from the run; the words around them
-# are the milestone's.
+# are the milestone's. The doc names the make target whose runs it read (make or make test, told by
+# the corners run and the cell's Monte Carlo run count), and each section the run folders of its
+# figures.
 set typ $::typ_corner
 set mcs [spectab::mc]
 set mcc [dict get $mcs corner]
@@ -45,6 +47,9 @@ proc thd_at {amps thds x} {
     expr {exp(log($t0) + (log($x) - log($a0))*(log($t1) - log($t0))/(log($a1) - log($a0)))}
 }
 proc row {args} { return "| [join $args { | }] |\n" }
+# "From ... ." under a section
+proc from {txt} { return "\nFrom $txt.\n" }
+set M1 "run/m1_<filter>/hand/<corner>/meas.txt, swing/<corner>/meas.txt and design/<corner>/design.txt (`make milestone`)"
 proc hdr {args} { return "[row {*}$args][row {*}[lrepeat [llength $args] ---]]" }
 proc osc {f c} { expr {[v $f $c osc] ? "oscillates ([v $f $c rhp] poles right, [fmt [v $f $c fosc] MHz])" : "stable"} }
 proc lim {id} { set r [specrow $id]; return [list [dict get $r lo] [dict get $r hi]] }
@@ -56,7 +61,10 @@ proc maxsw {f c {tag f0}} {
 set mt [models $typ]
 
 set d "# First milestone: hand analysis of the four filters, and the table fixed\n\n"
+set gmmc $::root/run/gm/gm_mc/mc/meas.txt
+set gmn [expr {[file exists $gmmc] && [dict exists [read_meas $gmmc] mc_runs] ? [list [dict get [read_meas $gmmc] mc_runs]] : {}}]
 append d "Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from run/; corners run: [join $corners {, }]. "
+append d "The runs read: [made_by $corners $gmn "the cell's Monte Carlo"]. The filters' figures come from $M1; the cell's from run/gm/<bench>/<corner>/meas.txt at the nominal bias (`make sim`) and run/gm_q/<bench>/<corner>/meas.txt at [expr {$QBIAS}] of it (`make milestone`), its mismatch from run/gm/gm_mc/mc/meas.txt (`make mc`), the bias from run/hand/hand/$typ/design.txt (`make hand`); each section names its own. "
 append d "Every filter is drawn with the measured cell (cells/gm, docs/gm_datasheet.md): its G at 2.2 MHz, its excess phase (one pole), its port capacitances and conductances (gm_port), its input noise, its supply current, and its nonlinearity as a polynomial per output fitted with sign to the harmonics of the 100 mV waveforms of gm_thd. "
 append d "The figures come from a nodal analysis of that model in Tcl (flow/mna.tcl); ngspice runs the same model as a netlist (bench/m1_macro.sp: .ac, .noise, a .tran with the polynomial cells, a kicked .tran for ringing) and `make xcheck` holds every figure against it. "
 append d "The design is made at $typ: ideal element values for f0 = [fmt $F0 MHz] and Q = [fmt $QT 1] with equal cells, then the caps trimmed on the model with the parasitics (two knobs: all caps, and the Q ratio) until f0 and Q are met there. A filter the model finds oscillating keeps its ideal values. The other corners keep those caps (MIM scaled by the kit's corner) and the nominal bias.\n\n"
@@ -75,11 +83,12 @@ append d "Of the three rivals built from the paper's floating simulators, "
 set oscs [lsearch -all -inline -not [lmap f $four { expr {[v $f $typ osc] ? $f : ""} }] ""]
 append d "[join [lmap f $oscs { dict get $NAMES $f }] { and }] oscillate as drawn with this cell ([join [lmap f $oscs { format {%s: %d natural frequencies in the right half plane, near %s} $f [v $f $typ rhp] [fmt [v $f $typ fosc] MHz] }] {; }]); the kicked .tran of ngspice rings up on the same models. "
 append d "The reasons, from the model:\n\n"
-append d "- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near [fmt [v A $typ fosc] MHz], where the cell's excess phase (about [fmt [expr {-atan($F0*2.0/[dict get $mt n fp])*0 + [dict get $mt n ph]}] deg] at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near [fmt [v B $typ fosc] MHz] at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulator issue). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of [fmt [dict get $mt n gout_p] nS] and its input conductance of [fmt [dict get $mt n gin_p] uS], 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C [expr {[llength [lsearch -all -inline -not [lmap c $corners { expr {[v C $c osc] ? $c : ""} }] ""]] ? "oscillates at [join [lsearch -all -inline -not [lmap c $corners { expr {[v C $c osc] ? $c : ""} }] ""] {, }]" : "is stable at every corner run"}].\n"
+append d "- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near [fmt [v A $typ fosc] MHz], where the cell's excess phase (about [fmt [expr {-atan($F0*2.0/[dict get $mt n fp])*0 + [dict get $mt n ph]}] deg] at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near [fmt [v B $typ fosc] MHz] at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulators' own benches, docs/simulators.md). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of [fmt [dict get $mt n gout_p] nS] and its input conductance of [fmt [dict get $mt n gin_p] uS], 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C [expr {[llength [lsearch -all -inline -not [lmap c $corners { expr {[v C $c osc] ? $c : ""} }] ""]] ? "oscillates at [join [lsearch -all -inline -not [lmap c $corners { expr {[v C $c osc] ? $c : ""} }] ""] {, }]" : "is stable at every corner run"}].\n"
 append d "- **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is [join [lmap f $four { lassign [maxsw $f $typ] s w; format {%s %s (%s)} $f [fmt $s mV] $w }] {, }]. The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of [join [lmap f $stab { format {%s %s} $f [fmt [v $f $typ thd_pct] pct] }] {, }] (the oscillating rivals have none: [join [lmap f $oscs { format {%s formally %s} $f [fmt [v $f $typ thd_formal] pct] }] {, }]).\n"
 append d "- **Current and area.** Cells: [join [lmap f $four { format {%s %d} $f [v $f $typ ncell] }] {, }]; supply [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ idd] uA] }] {, }] (limit [fmt [lindex [lim base_idd] 1] uA]). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): [fmt [v base $typ a_cell] mm2] a cell as the integ layout draws it, so the area estimate is [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ area_est] mm2] }] {, }] against the specification's [dict get [specrow base_area] specification] (the table holds [fmt [lindex [lim base_area] 1] mm2]).\n"
 append d "- **Noise.** Output noise over the -3 dB band: [join [lmap f $four { format {%s %s} $f [fmt [v $f $typ vn_out] uV] }] {, }]. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is [join [lmap f $stab { format {%s %s} $f [fmt [v $f $typ dr_db] dB] }] {, }], its figure of merit [join [lmap f $stab { format {%s %s} $f [fmt [v $f $typ fom_J] fJ] }] {, }] (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).\n\n"
-append d "Rows no rival is expected to meet at the specification's figure:\n\n"
+append d "From run/m1_<filter>/hand/$typ/meas.txt, swing/$typ/meas.txt and design/$typ/design.txt (`make milestone`).\n"
+append d "\nRows no rival is expected to meet at the specification's figure (the same runs):\n\n"
 set miss {}
 foreach {id what unit} {area area_est mm2 thd thd_pct pct idd idd uA} {
     regexp {<=\s*([0-9.]+)} [dict get [specrow base_$id] specification] -> hi
@@ -109,6 +118,7 @@ foreach c $corners {
         append d [row $c $k [fmt [dict get $m G] uS] [fmt [dict get $m ph] deg] [fmt [dict get $m fp] MHz] "[fmt [dict get $m cin_p] fF] / [fmt [dict get $m gin_p] uS]" "[fmt [dict get $m cout_p] fF] / [fmt [dict get $m gout_p] nS]" [fmt [dict get $m vn] nV] [fmt [dict get $m idd] uA] [format %.3g [dict get $m a2p]] [format %.3g [dict get $m a3p]] "[format %.3g $t50] / [format %.3g [lindex [dict get $m thd_meas] 2]] %" "[format %.3g $t200] / [format %.3g [lindex [dict get $m thd_meas] 4]] %"]
     }
 }
+append d [from "run/gm/<bench>/<corner>/meas.txt (n; `make sim`) and run/gm_q/<bench>/<corner>/meas.txt (q; `make milestone`): G, the supply and the THD curve from gm_tune and gm_thd, the excess phase from gm_ac, the ports from gm_port, the noise from gm_noise; the polynomial fitted here to gm_thd's harmonics"]
 append d "\nThe input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss the paper's parasitic model (its Figure 8) does not have; at every node where a cell reads, it damps. A cell at an eighth of the bias has G/[format %.2g [expr {[dict get $mt n G]/[dict get $mt q G]}]], [format %.2g [expr {[lindex [dict get $mt q thd_meas] 2]/[lindex [dict get $mt n thd_meas] 2]}]] times the THD at 50 mV and [fmt [dict get $mt q ph] deg] of phase: low-bias cells serve only where the resonator filters their harmonics (the baseline's Gi and Gq).\n\n"
 
 # ---------------------------------------------------------------- per filter
@@ -150,7 +160,9 @@ foreach f $four {
         for {set i 0} {$i < 60} {incr i} { set k [expr {sqrt($lo*$hi)}]; if {100*hypot([v $f $typ h2]/$k, [v $f $typ h3]/$k/$k) > $thdlim} { set lo $k } else { set hi $k } }
         append d [format ": this filter would need k = %.2f to meet %s, %.1f dB more input-referred noise" $hi [fmt $thdlim pct] [expr {20*log10($hi)}]]
     }
-    append d ".\n\n"
+    append d ".\n"
+    append d [from "run/m1_$f/hand/$typ/meas.txt, swing/$typ/meas.txt and design/$typ/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/$typ/ and run/gm_q/gm_thd/$typ/"]
+    append d "\n"
 }
 
 # ---------------------------------------------------------------- the four-way table
@@ -185,9 +197,10 @@ if {[dict exists $R base $mcc mc_sigma_f0]} {
     append d [row "predicted yield: trimmed / untrimmed reading" {*}$cells ">= [lindex [lim base_mc_yield] 0]"]
 }
 set hh [read_meas $::hand_design]
+append d [from "run/m1_<filter>/hand/$typ/meas.txt, swing/$typ/meas.txt and design/$typ/design.txt, the Monte Carlo lines from design/$mcc/design.txt (`make milestone`)"]
 append d "\nSupply current, branch by branch: each cell draws what its benches measured ([fmt [dict get $mt n idd] uA] at the nominal bias, [fmt [dict get $mt q idd] uA] at [expr {$QBIAS}] of it); by its mirror ratios that is [format %.0f [dict get $hh branches_hand]] iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin ([fmt [dict get $hh I0_hand] uA]).\n"
 append d "\nThe figure of merit is P/(N f0 DR) with P = VDD x supply, N = 2 and DR the amplitude ratio of the 1 % THD output (rms) to the integrated output noise, as for the anchors: an 18th-order 3 MHz Bluetooth gm-C IF filter, 6 mW at 58 dB, about 140 fJ; a 5th-order 1 MHz polyphase filter, 1 mW at 68 dB (simulated), about 78 fJ. At 240 uW and N = 2, 78 fJ needs 57 dB.\n\n"
-append d "!\[|H| of the four filters' models at $typ, for a 50 mV input; the dashed lines are the f0 row's limits\](milestone1_response.png)\n\n"
+append d "!\[|H| of the four filters' models at $typ, for a 50 mV input; the dashed lines are the f0 row's limits\](milestone1_response.png)\n\nThe plot from run/m1_<filter>/design/$typ/resp.dat (`make milestone`).\n\n"
 
 # ---------------------------------------------------------------- sensitivities
 append d "## Sensitivities at $typ\n\n"
@@ -203,6 +216,7 @@ foreach f $four {
     }
     append d "[join $parts {; }].\n\n"
 }
+append d "From run/m1_<filter>/design/$typ/sens.txt (`make milestone`).\n\n"
 append d "The ideal sensitivities are +-1/2 for f0 to every G and C of a two-integrator loop and 0 or +-1 for Q; the parasitics spread them. The excess phase raises Q (the phase of a two-integrator loop takes from its damping): that is why the trimmed Q ratios sit below their ideal values.\n\n"
 
 # ---------------------------------------------------------------- corners
@@ -216,6 +230,7 @@ foreach f $four {
         append d [row $f $c [fmt [v $f $c f0] MHz 4] [format %+.1f%% $rel] [fmt [v $f $c q] 1] [format %.2fx [v $f $c trim_iref_rel]] [fmt [v $f $c q_trim] 1] $in [fmt [v $f $c idd_trim] uA]]
     }
 }
+append d [from $M1]
 append d "\n"
 
 # ---------------------------------------------------------------- paper
@@ -225,7 +240,9 @@ set w0 [expr {2*$pi*$F0}]
 append d "- Series RLC (Figure 17): L = 0.13 mH, C = 40 pF, R = 2.7 kOhm give f0 = [fmt [dict get $h paper_f0] MHz] and Q = [format %.3f [dict get $h paper_Q]] (flow/hand.tcl; 200 mV / 79.5 uA at 3 MHz is [format %.4g [expr {[dict get $h paper_L]*1e3}]] mH). Ours for Q = 4 with one cell as R: R = 1/G = [format %.3g [expr {1/[v A $typ G]/1e3}]] kOhm, L = Q R/w0 = [format %.3g [expr {$QT/[v A $typ G]/$w0*1e3}]] mH, C = 1/(Q R w0) = [fmt [expr {[v A $typ G]/($QT*$w0)}] pF]: the paper's Q = 0.67 needs R = sqrt(L/C)/Q; ours is 6 times the impedance level at 6 times the Q.\n"
 append d "- FDNC band-pass (Figure 16a): M = 7.33 (the paper writes pF/s; as Z = s^2 M it is Ohm s^2), |Z| = w0^2 M = [format %.4g [expr {$w0*$w0*7.33e-12}]] Ohm at 2.2 MHz. Ours: M = R/w0^2 = [format %.3g [expr {1/[v B $typ G]/$w0/$w0}]] Ohm s^2, |Z(f0)| = R = [format %.3g [expr {1/[v B $typ G]/1e3}]] kOhm.\n"
 append d "- FDNR band-pass (Figure 16b): D = 3 aF s, |Z| = 1/(w0^2 D) = [format %.4g [expr {1/($w0*$w0*3e-18)}]] Ohm at 2.2 MHz. Ours: D = C1 C2/G = [format %.3g [expr {[v C $typ C0]**2/[v C $typ G]*1e18}]] aF s, |Z(f0)| = [format %.3g [expr {[v C $typ G]/($w0*[v C $typ C0])**2/1e3}]] kOhm.\n\n"
-append d "The paper's cells run 50 to 200 uA each at +-0.75 V; ours run [fmt [dict get $mt n idd] uA] each, so our impedance levels are 10 to 20 times higher and our caps a few pF.\n\n"
+append d "The paper's cells run 50 to 200 uA each at +-0.75 V; ours run [fmt [dict get $mt n idd] uA] each, so our impedance levels are 10 to 20 times higher and our caps a few pF.\n"
+append d "\nThe paper's values as the hand sizing computes them: run/hand/hand/$typ/design.txt (`make hand`); ours: run/m1_<filter>/hand/$typ/meas.txt and design/$typ/design.txt (`make milestone`).\n"
+append d "\n"
 
 # ---------------------------------------------------------------- the table
 append d "## The table after this milestone\n\n"
@@ -239,7 +256,7 @@ if {[llength $revs]} {
     foreach r $revs { append d [row [dict get $r id] [dict get $r specification] "[dict get $r lo] .. [dict get $r hi] [dict get $r unit]" [dict get $r reason]] }
 } else { append d "No binding row was revised.\n" }
 append d "\nEvery binding row is frozen from here on: tests/cases/frozen/ holds a copy of them, of the corners and of the Monte Carlo settings, and `make selftest` (tests/frozen_table.tcl) fails when one differs.\n\n"
-append d "**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = [dict get $mcs filter_f0_ref] Hz and filter_bias = [dict get $mcs filter_bias]: [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_f0_ref] 2]; [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_bias] 2]. At $mcc the nominal bias puts the baseline's f0 at [format %+.0f%% [expr {100*[v base $mcc mc_f0_untrim_rel]}]] of 2.2 MHz in the model, so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.\n"
+append d "**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = [dict get $mcs filter_f0_ref] Hz and filter_bias = [dict get $mcs filter_bias]: [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_f0_ref] 2]; [lindex [lsearch -inline -index 0 [lmap l [split [slurp $::root/spec/mc.tsv] \n] { split $l \t }] filter_bias] 2]. At $mcc the nominal bias puts the baseline's f0 at [format %+.0f%% [expr {100*[v base $mcc mc_f0_untrim_rel]}]] of 2.2 MHz in the model (run/m1_base/design/$mcc/design.txt, `make milestone`), so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.\n"
 
 spit $::root/docs/milestone1.md $d
 # the plot

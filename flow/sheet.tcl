@@ -110,3 +110,31 @@ proc sheet::rows {blocks} {
 }
 # a text for a Markdown table cell (a | of the text would end the cell)
 proc sheet::cell {t} { string map {| \\|} $t }
+
+# where the rows of BLOCKS were read: each row's key found in a run folder, grouped by bench folder ->
+# Markdown lines "- run/BLOCK/BENCH/<corner>/meas.txt (`target`; corners): rows"; TARGET is a command
+# that gives the make target of {block bench}
+proc sheet::sources {blocks target} {
+    variable rows
+    set src {}
+    foreach c $rows {
+        lassign $c id block kind figure key corners
+        if {$block ni $blocks} continue
+        foreach k [expr {$corners eq "all" ? $::all_corners : [split $corners ,]}] {
+            foreach f [glob -nocomplain $::root/run/$block/*/$k/meas.txt] {
+                if {![dict exists [read_meas $f] $key]} continue
+                dict set src "$block/[lindex [file split $f] end-2]" rows $id 1
+                dict set src "$block/[lindex [file split $f] end-2]" corners $k 1
+                break
+            }
+        }
+    }
+    set md ""
+    dict for {bb d} $src {
+        set ks [dict keys [dict get $d corners]]
+        set where [expr {$ks eq "mc" ? "run/$bb/mc/meas.txt" : "run/$bb/<corner>/meas.txt"}]
+        set kt [expr {$ks eq "mc" ? "[dict get [spectab::mc] corner], the summary of its runs" : [join [lmap k $::all_corners { expr {$k in $ks ? $k : [continue]} }] {, }]}]
+        append md "- $where (`[{*}$target {*}[split $bb /]]`; $kt): [join [dict keys [dict get $d rows]] {, }]\n"
+    }
+    return $md
+}

@@ -24,7 +24,7 @@ proc sims {} {
     }
     return $t
 }
-# the specification's f0: the middle of the binding f0 row (the rivals' filters are trimmed to it)
+# the specification's f0: the middle of the binding f0 row (the f0 the rivals are drawn for, docs/milestone1.md)
 proc f0 {} {
     set r [spectab::row A_f0]
     expr {([dict get $r lo] + [dict get $r hi])/2.0}

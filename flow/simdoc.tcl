@@ -3,6 +3,8 @@
 # usage: tclsh flow/simdoc.tcl ?-out DIR?        (default docs/)
 # Reads run/ only and runs no simulator: a corner, bench or Monte Carlo not in run/ is said so in the
 # doc, never filled in. Exits 1 when no simulator has a sim_z result at all (or gnuplot is missing).
+# The doc names the make target whose runs it read (make or make test, told by the corners run and the
+# Monte Carlo's run count), and each table and plot the run folders its figures come from.
 # flow/sim.tcl: the simulators' table (sims), common.tcl and dft.tcl
 source [file join [file dirname [info script]] sim.tcl]
 set out $::root/docs
@@ -228,8 +230,18 @@ proc ideal_check {b r k c} {
 }
 
 # ---------------------------------------------------------------- sections of the doc
+# the Monte Carlo run count of the summary (make mc) and how it compares with make's and make test's
+proc mc_count {n} {
+    set mc [spectab::mc]; set full [dict get $mc runs_full]; set ci [dict get $mc runs_ci]
+    expr {$n == $full ? "$n runs: the full `make`'s count" : ($n == $ci ? "$n runs: `make test`'s count, not the full `make`'s $full" : "$n runs: neither the full `make`'s $full nor `make test`'s $ci")}
+}
 proc head {t ran} {
-    set md "# Floating immittance simulators\n\nMade by \`tclsh flow/simdoc.tcl\` from run/. "
+    set ks [lmap k $::all_corners { expr {$k in [concat {*}[dict values $ran]] ? $k : [continue]} }]
+    set n {}
+    foreach b [dict keys $t] { set m [M $b sim_mc mc]; if {[dict exists $m mc_runs]} { lappend n [expr {int([dict get $m mc_runs])}] } }
+    set md "# Floating immittance simulators\n\nMade by \`make datasheet\` (flow/simdoc.tcl) from run/. "
+    append md "The runs read: [made_by $ks $n]; each written by \`make sims\` (the Monte Carlo by \`make mc\`), parts of \`make\` and of \`make test\`. Under each table and plot, the run folders its figures come from; <corner> is the corner a value names. "
+
     append md "The five simulators of \"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\" (Section 2.2, Figures 3-7) as listed in blocks/sims.tsv, in transistors (blocks/sim_*), through the benches bench/sim_*.sp (flow/sim.tcl). Every number below is read from run/ and carries the corner it was simulated at; what is not in run/ is said so.\n\n"
     append md "- **Z_tr** = V(a) / I(out of b), terminal b held at the common mode: the element between its terminals (eq. 4 of \"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", sec. 2.1: the series arm of the pi model; the terminals' shunts to ground, sec. 2.3, are left out). zdev_tr_db, the 1 dB band, the value and the phase at f0 are of Z_tr.\n"
     append md "- **Z_gnd** = V(a) / I(into a), b held: what a grounded use of terminal a sees, its shunt included. A floating element's current into a equals its current out of b, so it tracks its ideal as Z_gnd too; one that tracks it only as Z_tr is not floating.\n"
@@ -301,6 +313,7 @@ proc summary {t ran} {
         }
         append md [mdrow [list $b [formula $r] $zs {*}$rg $res]]
     }
+    append md "\nFrom run/<simulator>/sim_z/<corner>/meas.txt (\`make sims\`).\n"
     return $md
 }
 # a table row of corner K: its cells, or "not run" when the bench left nothing there
@@ -311,7 +324,7 @@ proc crow {n k cells {why "not run"}} {
 # the ideal's ingredients at each corner
 proc sec_ideal {b r ks} {
     set u [dict get $r unit]
-    set md "\nThe ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):\n\n[mdhead {corner {cell bias} G C_n1 C_n2 {ideal value} f0}]"
+    set md "\nThe ideal at each corner, from the reference cell and unit cap (run/$b/sim_z/<corner>/meas.txt):\n\n[mdhead {corner {cell bias} G C_n1 C_n2 {ideal value} f0}]"
     foreach k $::all_corners {
         if {$k ni $ks} { append md [crow 7 $k {}]; continue }
         set c [zcomments $b $k]
@@ -344,7 +357,7 @@ proc sec_zfig {b r ks} {
         append md [crow 13 $k [list [expr {$zb eq "" ? "-" : [eng $zb dB]}] [val $d zdev_tr_db dB] [val $d zdev_gnd_db dB] [val $d zdev_flt_db dB] [band $b $k $d] \
             [val $d val_f0 $u] [val $c val_id $u] $rel [val $d ph_err_f0 deg] [val $d flt_db dB] [val $d csh_a F] [val $d idd A]]]
     }
-    append md "\nflt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.\n"
+    append md "\nflt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/$b/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (\`make sims\`).\n"
     return $md
 }
 # stability after a kick and the element at its milestone swing
@@ -359,6 +372,7 @@ proc sec_stab {b r} {
         append md [crow 6 $k [concat $oc $wc]]
     }
     # an element that rings up with its terminals held has no large-signal bench (blocks/sims.tsv)
+    append md "\nFrom run/$b/sim_osc/<corner>/meas.txt[expr {[dget $r large ""] eq "yes" ? " and run/$b/sim_sw/<corner>/meas.txt" : ""}] (\`make sims\`).\n"
     if {[dget $r large ""] ne "yes"} { append md "\nblocks/sims.tsv gives $b no large-signal bench (column large = no: no steady state at large signal with its terminals held; its rival's loop holds it).\n" }
     if {[dget $r second ""] eq "rev"} { append md "\nIts .ac figures are checked by an .ac with the drive reversed (column second = rev: its .tran runs away with the terminals held).\n" }
     return $md
@@ -379,6 +393,7 @@ proc sec_tune {b r} {
         set isp [format %.4g [expr {[lindex $rs 0 3]/[lindex $rs end 3]}]]
         append md [crow 8 $k [list $bi [val $d val_lo $u] [val $d val_hi $u] [val $d tune_span 1] $isp [val $d tune_rev count] [val $d tune_dev_pct %]]]
     }
+    append md "\nFrom run/$b/sim_tune/<corner>/meas.txt and tune.dat there (\`make sims\`).\n"
     return $md
 }
 # Monte Carlo: the summary flow/mc.tcl wrote, its runs, and a run-by-run plot
@@ -393,6 +408,7 @@ proc sec_mc {b r} {
         append md "Mismatch only, at $kmc, [val $m mc_runs count] runs (seeds [val $m mc_seed_first count]..[val $m mc_seed_last count]): value at f0 from |Z_tr| mean [val $m val_f0_mean $u], "
         append md "sigma/mean [expr {[dict exists $m val_f0_sigma_rel] ? [format "%.2f %%" [expr {100*[dict get $m val_f0_sigma_rel]}]] : "-"}], "
         append md "yield within +/-[expr {[dict exists $m mc_tol] ? [format %g [expr {100*[dict get $m mc_tol]}]] : "?"}] % of the no-mismatch [val $m val_f0_nominal $u] ($kmc): [val $m mc_yield fraction].\n"
+        append md "\nFrom run/$b/sim_mc/mc/meas.txt and its runs, run/$b/sim_mc/$kmc/mc_runs.dat (\`make mc\`)[expr {[dict exists $m mc_runs] ? "; [mc_count [expr {int([dict get $m mc_runs])}]]" : ""}].\n"
     } else { append md "No summary (run/$b/sim_mc/mc/meas.txt missing or incomplete): $n runs in run/$b/sim_mc/$kmc/mc_runs.dat, not summed up here.\n" }
     if {[dict exists $m mc_runs] && $n != [dict get $m mc_runs]} {
         note "$b: Monte Carlo summary says [dict get $m mc_runs] runs, mc_runs.dat holds $n"
@@ -414,7 +430,7 @@ proc mc_plot {b kmc m mc n} {
 proc sec_paper {b r} {
     if {[dict get $r paper] eq "-"} { return "" }
     lassign [split [dict get $r paper] ,] amp f mult
-    set md "\n### The paper's transient\n\n\"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", Section 3: a sine of [eng $amp V] peak at [eng $f Hz] across the element (b held), the current out of b, at ${mult}x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column brief).\n\n"
+    set md "\n### The paper's transient\n\n\"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", Section 3: a sine of [eng $amp V] peak at [eng $f Hz] across the element (b held), the current out of b, at ${mult}x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column specification).\n\n"
     set ks [lmap k $::all_corners { expr {[dict exists [M $b sim_paper $k] i_3m] ? $k : [continue]} }]
     if {![llength $ks]} { return "${md}Not run, or no figures yet (no i_3m in run/$b/sim_paper/*/meas.txt).\n" }
     set kp [expr {$::typ_corner in $ks ? $::typ_corner : [lindex $ks 0]}]
@@ -429,6 +445,7 @@ proc sec_paper {b r} {
         append md [mdrow [concat [list $lbl] [lmap k $ks { val [M $b sim_paper $k] $key $unit }] [list [expr {$p eq "-" ? "not stated" : $p}]]]]
     }
     append md [mdrow [concat [list "ideal value at ${mult}x (sim_tune, 2.2 MHz)"] [lmap k $ks { tune_ideal $b $k $mult $u }] [list -]]]
+    append md "\nFrom run/$b/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/$b/sim_tune/<corner>/tune.dat (\`make sims\`).\n"
 }
 # the ideal value at bias multiple MULT from corner K's tuning sweep, "-" when not swept there
 proc tune_ideal {b k mult u} {
@@ -446,6 +463,7 @@ proc sec_zplots {b ks} {
     if {[plot_zmag $b $ks $f0 $::out/${b}_zmag.png]} { append md "!\[$b: |Z_tr| (solid) and |Z_ideal| (dashed) at every corner run; the decade about f0 shaded\](${b}_zmag.png)\n\n" }
     if {[plot_phase $b $ks $f0 $zp $::out/${b}_phase.png]} { append md "!\[$b: phase of Z_tr at every corner run and the ideal's [expr {90*$zp}] deg\](${b}_phase.png)\n\n" }
     if {[plot_dev $b $ks $kt $f0 $::out/${b}_dev.png]} { append md "!\[$b: deviation of |Z_tr| from the ideal at every corner run, of |Z_flt| (dashed) and |Z_gnd| (dash-dot) at $kt; +/-1 dB dotted\](${b}_dev.png)\n\n" }
+    if {$md ne ""} { append md "The plots from run/$b/sim_z/<corner>/z_dense.dat (\`make sims\`).\n\n" }
     return $md
 }
 proc sec_block {b r ks} {

@@ -92,3 +92,34 @@ proc spectab::row {id {path ""}} {
     }
     error "spec: $path has no row $id"
 }
+
+# The specification's parts that are not rows of spec.tsv (spec/parts.tsv): its layouts, sign-off
+# steps, planted faults, hand-over, next release and option. -> list of {line dict}. status is built or
+# unbuilt; evidence is one or more terms, each of them what flow/check.tcl must find for the part to
+# count as built: row:ID (a gating row met at every corner checked), meas:ID (a row measured at every
+# corner checked), file:PATH (a non-empty file of the repository), run:PATH (a file under the run
+# root, written only by a check that passed).
+proc spectab::parts {{path ""}} {
+    if {$path eq ""} { set path [file join $spectab::dir parts.tsv] }
+    set out {}; set seen {}
+    foreach r [spectab::read $path {id status evidence what specification note}] {
+        lassign $r ln d
+        set where "spec: $path line $ln"
+        set id [dict get $d id]
+        if {![regexp {^[A-Za-z0-9_]+$} $id]} { error "$where: part id '$id' (want letters, digits, _)" }
+        if {[dict exists $seen $id]} { error "$where: part $id twice" }
+        dict set seen $id 1
+        if {[dict get $d status] ni {built unbuilt}} { error "$where: $id status '[dict get $d status]' (want built or unbuilt)" }
+        set ev [dict get $d evidence]
+        if {![llength $ev]} { error "$where: $id names no evidence" }
+        foreach t $ev {
+            if {![regexp {^(row|meas|file|run):(\S+)$} $t -> k a]} { error "$where: $id evidence '$t' (want row:ID, meas:ID, file:PATH or run:PATH)" }
+            if {$k in {file run} && ([string index $a 0] eq "/" || ".." in [file split $a])} { error "$where: $id evidence '$t': a path relative to its root, without .." }
+        }
+        foreach c {what specification note} {
+            if {[dict get $d $c] in {"" -}} { error "$where: $id has no $c" }
+        }
+        lappend out $r
+    }
+    return $out
+}

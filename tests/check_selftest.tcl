@@ -16,6 +16,10 @@
 #   spec_scale ID lo|hi F                 multiply a spec bound by F
 #   spec_set ID COLUMN VALUE              overwrite a spec cell
 #   unmet_drop ID / unmet_add ID          edit the unmet list
+#   parts_set ID COLUMN VALUE             overwrite a cell of spec/parts.tsv (a copy)
+#   parts_dup ID                          list part ID twice
+#   parts missing|garble                  no parts table / its header garbled
+#   runfile PATH                          write a file PATH under the tree (a part's run: evidence)
 #   root missing|empty                    point the checker at no tree / an empty one
 # No figure is written here: every planted value is derived from the tree or
 # the table.
@@ -27,6 +31,7 @@ set cases  [file join $here cases check]
 set good   [file join $cases good]
 set spec0  [file join $repo spec spec.tsv]
 set unmet0 [file join $repo spec unmet.tsv]
+set parts0 [file join $repo spec parts.tsv]
 set tmp    [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] check_selftest.[pid]]
 file delete -force $tmp
 file mkdir $tmp
@@ -123,6 +128,10 @@ foreach line [split [slurp $unmet0] \n] {
     incr unmet_ids
 }
 incr unmet_ids -1 ;# header
+set unbuilt_ids 0
+foreach line [split [slurp $parts0] \n] {
+    if {[lindex [split $line \t] 1] eq "unbuilt"} { incr unbuilt_ids }
+}
 lassign [run_check -root $good] rc out
 set name good
 if {$rc != 0} {
@@ -133,8 +142,13 @@ if {$rc != 0} {
     bad $name "a FAIL line in a passing run"
 } elseif {[llength [regexp -all -inline -line {\spass$} $out]] != $np} {
     bad $name "pass lines do not add up to the $np counted"
-} elseif {![regexp "UNMET \\($unmet_ids rows\\)" $out]} {
-    bad $name "unmet list not printed with its $unmet_ids rows"
+} elseif {![regexp "UNMET \\((\\d+) in all: $unmet_ids rows, $unbuilt_ids parts not built, (\\d+) stretch rows not measured\\)" $out -> nall nst]
+          || $nall != $unmet_ids + $unbuilt_ids + $nst} {
+    bad $name "unmet list not printed with its $unmet_ids rows and $unbuilt_ids unbuilt parts, adding up"
+} elseif {![regexp -line {^  A_vnoise\tstretch row of filter_A, not measured} $out]} {
+    bad $name "a stretch row of an unbuilt filter (A_vnoise) is not on the printed list"
+} elseif {![regexp -line {^  A_layout\tnot built} $out]} {
+    bad $name "an unbuilt part (A_layout) is not on the printed list"
 } elseif {[regexp -line {^(gm|integ)\S*\s.*not measured} $out]} {
     bad $name "an issue row not measured in the good tree"
 } else {
@@ -152,6 +166,7 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
     file copy $good $root
     set spec [slurp $spec0]
     set unmet [slurp $unmet0]
+    set parts [slurp $parts0]; set partsfile [file join $tmp $name parts.tsv]
     set expect ""; set patterns {}
     set err [catch {
         foreach line [split [slurp $cf] \n] {
@@ -177,6 +192,13 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
                 spec_set   { lassign $a id col v; set spec [tsv_edit $spec $id $col $v] }
                 unmet_drop { set unmet [tsv_drop $unmet [lindex $a 0]] }
                 unmet_add  { append unmet "[lindex $a 0]\tplanted\n" }
+                parts_set  { lassign $a id col v; set parts [tsv_edit $parts $id $col $v] }
+                parts_dup  { foreach l [split $parts \n] { if {[lindex [split $l \t] 0] eq [lindex $a 0]} { append parts $l\n } } }
+                parts   { switch -- [lindex $a 0] {
+                              missing { set partsfile [file join $tmp $name no_parts.tsv] }
+                              garble  { set parts [regsub -line {^id\tstatus\t} $parts "id\tstate\t"] }
+                              default { error "parts [lindex $a 0]?" } } }
+                runfile { spit [file join $root [lindex $a 0]] "planted\n" }
                 root    { file delete -force $root
                           if {[lindex $a 0] eq "empty"} { file mkdir $root } }
                 default { error "unknown directive '[lindex $line 0]'" }
@@ -188,7 +210,8 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
     if {$expect eq "fail" && ![llength $patterns]} { bad $name "a fault case must name what catches it (pattern)"; continue }
     spit [file join $tmp $name spec.tsv] $spec
     spit [file join $tmp $name unmet.tsv] $unmet
-    lassign [run_check -root $root -spec [file join $tmp $name spec.tsv] -unmet [file join $tmp $name unmet.tsv]] rc out
+    spit [file join $tmp $name parts.tsv] $parts
+    lassign [run_check -root $root -spec [file join $tmp $name spec.tsv] -unmet [file join $tmp $name unmet.tsv] -parts $partsfile] rc out
     set why ""
     if {$expect eq "pass" && $rc != 0} { set why "expected pass, exit $rc" }
     if {$expect eq "fail" && $rc != 1} { set why "planted fault not caught (exit $rc)" }

@@ -109,7 +109,7 @@ foreach f $fresh {
         if {$l eq "" || [string index $l 0] eq "#" || [string match corner\t* $l]} continue
         lappend cases [split $l \t]
     }
-    # the row alone, no unmet list, the hand fixture
+    # the row alone, no unmet list, no parts, the hand fixture
     set rowline ""
     foreach line [split [slurp $spec] \n] { if {[string match "$id\t*" $line]} { set rowline $line } }
     set row {}; foreach c $COLS v [split $rowline \t] { dict set row $c $v }
@@ -121,12 +121,13 @@ foreach f $fresh {
         file delete -force $d
         spit $d/spec.tsv "[join $COLS \t]\n$rowline\n"
         spit $d/unmet.tsv "id\tnote\n"
+        spit $d/parts.tsv "id\tstatus\tevidence\twhat\tspecification\tnote\n"
         spit $d/run/hand/hand/[spectab::typical]/meas.txt [slurp $handf]
         foreach c $cl {
             set v [expr {$c eq $corner ? $value : [dict get $meta fill]}]
             spit $d/run/[dict get $meta block]/gate/$c/meas.txt "[dict get $meta key] $v\n"
         }
-        set rc [catch {exec [info nameofexecutable] $check -root $d/run -spec $d/spec.tsv -unmet $d/unmet.tsv 2>@1} out]
+        set rc [catch {exec [info nameofexecutable] $check -root $d/run -spec $d/spec.tsv -unmet $d/unmet.tsv -parts $d/parts.tsv 2>@1} out]
         # the verdict on the row's line in the case corner's section
         set verdict ""
         if {[regexp "== corner $corner ==\n(.*?)(\n\n|\$)" $out -> sec]} {

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sim_C: floating capacitor of refs/000 Figure 4, C = G1 G3 C1/(G2 G4). Cell C1 drives node y; C2 integrates y on node xc (CM1, one unit plus ports; not x, the cells' own source node); C4 returns xc to y (the gyrator); C3 returns G3 V(y) from a to b. Added: damping cell CD (a gm wired as a conductance from y to vcm at half bias): without it the gyrator on y rings up (the cells' excess phase). Bias: iref mirrored (long devices, L = 10u: in weak inversion a 2u mirror copied 1.47:1 from its drain voltage) to each cell, 1:1 (CD 1:2).} 0 -360 0 0 0.4 0.4 {}
+T {sim_C: floating capacitor of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 4, C = G1 G3 C1/(G2 G4). Cell C1 drives node y; C2 integrates y on node xc (CM1, one unit plus ports; not x, the cells' own source node); C4 returns xc to y (the gyrator); C3 returns G3 V(y) from a to b. Added: damping cell CD (a gm wired as a conductance from y to vcm at half bias): without it the gyrator on y rings up (the cells' excess phase). Bias: iref mirrored (long devices, L = 10u: in weak inversion a 2u mirror copied 1.47:1 from its drain voltage) to each cell, 1:1 (CD 1:2).} 0 -360 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MN0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -230 120 -260 {lab=iref}
 C {lab_pin.sym} 120 -260 0 1 {name=l1 sig_type=std_logic lab=iref}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sim_FDNR: floating FDNR of refs/000 Figure 6, Z = 1/(s^2 D), D = G1 G3 C1 C2/(G2 G4 G5). Cell F1 drives the cap-less node y; F2, F4 integrate y on x1 (C1, 16 units) and x1 on x2 (C2, one unit); F5 returns x2 to y (inverting); F3 returns G3 V(y) from a to b. Bias: iref mirrored (long devices, L = 10u: in weak inversion a 2u mirror copied 1.47:1 from its drain voltage) 1:1 to each cell.} 0 -360 0 0 0.4 0.4 {}
+T {sim_FDNR: floating FDNR of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 6, Z = 1/(s^2 D), D = G1 G3 C1 C2/(G2 G4 G5). Cell F1 drives the cap-less node y; F2, F4 integrate y on x1 (C1, 16 units) and x1 on x2 (C2, one unit); F5 returns x2 to y (inverting); F3 returns G3 V(y) from a to b. Bias: iref mirrored (long devices, L = 10u: in weak inversion a 2u mirror copied 1.47:1 from its drain voltage) 1:1 to each cell.} 0 -360 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MN0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -230 120 -260 {lab=iref}
 C {lab_pin.sym} 120 -260 0 1 {name=l1 sig_type=std_logic lab=iref}

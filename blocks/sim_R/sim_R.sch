@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sim_R: floating resistor of refs/000 Figure 7, R = 1/G1. Cell R1 reads a - b and returns its current from a to b. Bias: iref mirrored (long devices, L = 10u: in weak inversion a 2u mirror copied 1.47:1 from its drain voltage) 1:1 to the cell (MN0 -> MN1 -> MP0 -> MP1).} 0 -360 0 0 0.4 0.4 {}
+T {sim_R: floating resistor of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.2, Figure 7, R = 1/G1. Cell R1 reads a - b and returns its current from a to b. Bias: iref mirrored (long devices, L = 10u: in weak inversion a 2u mirror copied 1.47:1 from its drain voltage) 1:1 to the cell (MN0 -> MN1 -> MP0 -> MP1).} 0 -360 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MN0 l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -230 120 -260 {lab=iref}
 C {lab_pin.sym} 120 -260 0 1 {name=l1 sig_type=std_logic lab=iref}

@@ -1,4 +1,4 @@
-* Transconductor candidate 'att' for the linear-range comparison (issue item 6; bench/gm_cand.sp,
+* Transconductor candidate 'att' for the linear-range comparison (at the reference cell's supply current; bench/gm_cand.sp,
 * flow/cand.tcl, table in docs/gm_candidates.md). Pins of every candidate:
 *   vdd vss inp inn outp outn iref vref   (vref: a VDD/2 node, used only where noted)
 * The chosen cell, cells/gm/gm.sch, as `make netlist` writes it (run/netlist/gm.spice, included,

@@ -1,4 +1,4 @@
-* Transconductor candidate 'iso' for the linear-range comparison (issue item 6; bench/gm_cand.sp,
+* Transconductor candidate 'iso' for the linear-range comparison (at the reference cell's supply current; bench/gm_cand.sp,
 * flow/cand.tcl, table in docs/gm_candidates.md). Pins of every candidate:
 *   vdd vss inp inn outp outn iref vref   (vref: a VDD/2 node, used only where noted)
 * inversion with the cores in still more inversion (M1/M3 6u/1u, M2/M4 16u/1u) and the NMOS

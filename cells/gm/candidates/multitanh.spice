@@ -1,4 +1,4 @@
-* Transconductor candidate 'multitanh' for the linear-range comparison (issue item 6; bench/gm_cand.sp,
+* Transconductor candidate 'multitanh' for the linear-range comparison (at the reference cell's supply current; bench/gm_cand.sp,
 * flow/cand.tcl, table in docs/gm_candidates.md). Pins of every candidate:
 *   vdd vss inp inn outp outn iref vref   (vref: a VDD/2 node, used only where noted)
 * Multi-tanh style offset sub-cores on the inversion sizes: each half's M3/M4 split into two

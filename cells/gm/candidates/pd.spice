@@ -1,4 +1,4 @@
-* Transconductor candidate 'pd' for the linear-range comparison (issue item 6; bench/gm_cand.sp,
+* Transconductor candidate 'pd' for the linear-range comparison (at the reference cell's supply current; bench/gm_cand.sp,
 * flow/cand.tcl, table in docs/gm_candidates.md). Pins of every candidate:
 *   vdd vss inp inn outp outn iref vref   (vref: a VDD/2 node, used only where noted)
 * Pseudo-differential pair of the spine's old cell: gm1 below is the single-output

@@ -5,7 +5,11 @@ Resistor-less, bias-tunable gm-C band-pass filters on IHP SG13G2 (1.2 V CMOS) fo
 (its papers in `../shared/refs/`, cited here by title and section). Its binding table lives in
 `spec/spec.tsv`, every binding limit equal to the specification's figure (`flow/check.tcl` refuses
 any other, and `tests/spec_text.tcl` holds the table against the specification's own text);
-`spec/unmet.tsv` lists the gating rows not yet met, with the measured figure and the cause.
+`spec/unmet.tsv` lists the gating rows not yet met, with the measured figure and the cause;
+`spec/parts.tsv` the specification's parts that are not rows (each filter's layout, sign-off and
+planted faults, the ranking, the hand-over, the next release, the option), each with the evidence
+that proves it built. `make check` prints one unmet list: those rows, the parts not built and the
+stretch rows not measured (spec/README.md).
 
 **First milestone (docs/milestone1.md):** hand analysis of the three rivals and the baseline
 with the measured cell. `flow/milestone.tcl` draws each filter with the
@@ -39,10 +43,14 @@ every node's DC path (`filt_ac`), bias tuning 0.4x-3x with a search for 1.6, 2.2
 output and figure of merit, and f0 after the 50 mV burst (`filt_thd`: each amplitude runs until
 the output amplitude settles, at least 400 periods), kicks at three biases with the loop gain as
 second method (`filt_osc`) and mismatch at the nominal bias with the trimmed reading beside it
-(`filt_mc`). It meets the f0, Q, supply and THD rows, the fmin row at every corner and fmax at five;
-it misses fmax at ss 1.08 V and the Monte Carlo row (its f0 there sits 20 % low at the nominal bias:
-issue 23 changes the cell) and the area (no layout yet; the estimate is over 0.04 mm2). The numbers
-are in the datasheet and on the unmet list. `flow/filtdoc.tcl` writes the filter's datasheet, holds
+(`filt_mc`). It meets the f0, Q, supply and THD rows, the Monte Carlo's no-growing-ring row, the
+fmin row at every corner and fmax at five (make, run/filter_base/<bench>/<corner>); it misses fmax
+at ss 1.08 V, 1.77 MHz (make, run/filter_base/filt_tune/ss_1v08), the Monte Carlo yield, 0.05 (make,
+run/filter_base/filt_mc/mc), both because its f0 at ss 1.08 V sits 20 % low at the nominal bias (the
+cell's bias follows the supply, and the bias that would raise f0 there takes the cell below its
+headroom row), and the area (not laid out; the pre-layout estimate, 0.052 mm2 from make datasheet's
+flow/filtdoc.tcl, is over 0.04 mm2). The numbers are in the datasheet and on the unmet list.
+`flow/filtdoc.tcl` writes the filter's datasheet, holds
 the first milestone's model against the transistors figure by figure (the causes of the misses over
 10 % in `blocks/filter_base/model.tsv`) and writes docs/ranking.md, the four filters on the
 specification's rows.
@@ -50,9 +58,10 @@ specification's rows.
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
 balanced class-AB transconductor: two of the specification's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
-attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at about
-200 mV peak differential, CMRR above 50 dB (cells/gm/README.md, docs/gm_datasheet.md; the
-candidates it was chosen from: docs/gm_candidates.md). Both go through the full path:
+attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at 177-203 mV
+peak differential (make, run/gm/gm_thd/<corner>), CMRR 53-56 dB (make, run/gm/gm_ac/<corner>)
+(cells/gm/README.md, docs/gm_datasheet.md; the candidates it was chosen from:
+docs/gm_candidates.md). Both go through the full path:
 schematic, benches over corners and mismatch, the check against the table, Magic layout,
 KLayout DRC (antenna rules on) and LVS, a guard-ring check, a metal-only connectivity and
 finger check, Magic RC extraction (its pins asserted, netgen LVS of the very netlist
@@ -70,13 +79,14 @@ just past its limit (`tests/gates.tcl`).
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
 one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `filters`, `signoff`, `pex`, `faults`,
 `candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores
-`make -j8` took 16 minutes from an empty run/ to the cross-check (issue 21's run; 115 CPU-minutes; the
+`make -j8` took 16 minutes from an empty run/ to the cross-check (the full run made for commit
+f3de169; 115 CPU-minutes; the
 longest single runs are the gm candidates' 400-period settling and the filter's steady-state THD,
 about 4.5 minutes a corner). `make test` runs the short forms: three corners, Monte Carlo of 10, 40
 periods for the candidates and the cell's drift bench (run/param/ keeps each length, so `make`
 after `make test` runs the long forms again); the filter's THD runs to steady state in both.
 On 2 cores (`taskset -c 0,1`, empty HOME) `.ci/run` took 19.1 minutes (36.7 CPU-minutes) on a clean
-clone of issue 21's commit 970e3ef; the filter's steady-state THD, about 4.5 minutes a corner, is its
+clone of commit 970e3ef; the filter's steady-state THD, about 4.5 minutes a corner, is its
 longest single run.
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
@@ -91,7 +101,8 @@ What they print:
 - one `FAULT <name>: caught by <checks> (still passes <checks>)` line per planted fault;
 - the self-tests: `gates: N rows, M cases, all caught`, `badinput: ...`, `spec-consistency:`;
 - the checker's table per corner (measured, limit, the specification's figure, verdict), then the
-  `UNMET (N rows)` list, then `check: N passed, M failed`;
+  one unmet list, `UNMET (N in all: R rows, P parts not built, S stretch rows not measured)`,
+  then the parts built (`BUILT`), then `check: N passed, M failed`;
 - one `xcheck <block>/<bench> KEY CORNER: a vs b (...) ok` line per figure, then
   `xcheck: N ok, 0 failed`.
 
@@ -115,7 +126,7 @@ A machine without the kit prints `nokit` and fails.
 ## Layout of the tree
 
     Makefile            make | make test | make mc | make help
-    spec/               spec.tsv (the specification's figure, limit, reason), unmet.tsv, corners.tsv,
+    spec/               spec.tsv (the specification's figure, limit, reason), unmet.tsv, parts.tsv, corners.tsv,
                         mc.tsv (Monte Carlo settings), xcheck.tsv (second methods), README
     cells/gm/           gm.sch, gm.sym, README (what was added to the core and why, the
                         candidates' table); candidates/ (the candidates as SPICE, their list)

@@ -2,6 +2,8 @@
 
 Made by `make datasheet` (flow/filtdoc.tcl) from run/. Bias as the hand sizing picked it: 500 nA into the reference pin iref; the inputs at VDD/2.
 
+The runs read: the full `make`: every corner of spec/corners.tsv, the Monte Carlo with 40 runs. Under each table and plot, the run folders its figures come from and the make target that writes them (each a part of `make` and of `make test`); <corner> is the corner a value names, mc the Monte Carlo's summary. The bias and the hand figures some limits are written in: run/hand/hand/tt_1v2/ (`make hand`).
+
 Corners (spec/corners.tsv; those run for this sheet are marked):
 
 | corner | MOS | MIM | VDD | T | run |
@@ -88,6 +90,14 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | base_vnoise | integrated output noise over passband | 1 of 1 | 357.9 uV (tt_1v2) | 357.9 uV | 357.9 uV (tt_1v2) | - | - | printed |
 | base_psrr | PSRR at 1 MHz | 1 of 1 | 12.73 dB (tt_1v2) | 12.73 dB | 12.73 dB (tt_1v2) | - | - | printed |
 
+Where each row was read (run folder, the make target that writes it, its corners):
+
+- run/filter_base/filt_ac/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_f0, base_Q, base_idd, base_f0_c, base_Q_c, base_gain, base_flo, base_fhi, base_idd_1v08, base_ivcm, base_dc_off, base_rdc, base_vnoise_c, base_vnoise_in, base_vnoise_grid, base_psrr_c, base_vnoise, base_psrr
+- run/filter_base/filt_tune/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_fmin_tune, base_fmax_tune, base_tune_rev, base_iref_16, base_f_16, base_q_16, base_idd_16, base_hr_16, base_ok_16, base_iref_22, base_f_22, base_q_22, base_idd_22, base_hr_22, base_ok_22, base_iref_30, base_f_30, base_q_30, base_idd_30, base_hr_30, base_ok_30
+- run/filter_base/filt_thd/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_thd, base_thd_e, base_thd50, base_thd100, base_thd150, base_thd200, base_thd_drift, base_gain_vrow, base_v1pct, base_vo1pct, base_dr, base_fom_amp, base_fom_pow, base_f0_s, base_f0_shift
+- run/filter_base/filt_mc/mc/meas.txt (`make mc`; ss_1v08, the summary of its runs): base_mc_yield, base_mc_osc, base_mc_own, base_mc_trim, base_mc_osc_trim, base_mc_f0_sigma, base_mc_q_sigma, base_mc_q_min, base_mc_q_max, base_mc_dc_off, base_mc_runs
+- run/filter_base/filt_osc/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_osc, base_ring_db
+
 ## Response
 
 ![|H| at every corner run, nominal bias; dashed: the f0 row's window](filter_base_resp.png)
@@ -100,6 +110,8 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | ss_1v08 | 1.772 MHz | 3.64 | 1.03 | 1.545 MHz .. 2.032 MHz | 47.19 uA | 326.7 uV | 12.0 dB |
 | ff_1v2 | 2.525 MHz | 4.26 | 1.19 | 2.246 MHz .. 2.839 MHz | 59.95 uA | 394.5 uV | 12.2 dB |
 | ff_1v08 | 2.33 MHz | 4.24 | 1.16 | 2.072 MHz .. 2.621 MHz | 54.5 uA | 391.6 uV | 11.5 dB |
+
+From run/filter_base/filt_ac/<corner>/meas.txt, the plot's run/filter_base/filt_ac/<corner>/resp.dat (`make filters`).
 
 ## Tuning by the reference current
 
@@ -128,6 +140,8 @@ The tuning ends are the lowest and highest f0 of the sweep whose supply stays wi
 | ff_1v08 | 2.2 MHz | 454.8 nA | 2.2 MHz | 4.32 | 50.39 uA | 67.28 mV | yes |
 | ff_1v08 | 3.0 MHz | 767.5 nA | 3 MHz | 3.9 | 77.76 uA | 81.18 mV | yes |
 
+From run/filter_base/filt_tune/<corner>/meas.txt, the plot's run/filter_base/filt_tune/<corner>/tune.dat (`make filters`).
+
 ## Distortion and dynamic range
 
 ![THD of V(out) against the input at f0, every corner run; dotted: 1 %](filter_base_thd.png)
@@ -145,10 +159,13 @@ The tuning ends are the lowest and highest f0 of the sweep whose supply stays wi
 
 Each amplitude is one .tran at f0 run until the output is in steady state (bench/filt_thd.sp): from 400 periods on, the output's fundamental is held against its value 50 periods before, and the run ends once it moved by no more than the drift row allows (largest drift: the largest such change of the amplitudes run). The THD row is the worse of the early reading (over the 12th period, before the cells' quasi-floating gates settle) and the steady-state one. DR: the measured output at the 1 % THD input (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. After the THD row's amplitude is in steady state the input stops at a zero crossing; f0 after the burst is the filter's own ring then.
 
+From run/filter_base/filt_thd/<corner>/meas.txt, design.txt (periods run), the plots' thd.dat and, at tt_1v2, spec.dat there, the output noise and supply of run/filter_base/filt_ac/<corner>/meas.txt (DR, FOM) (`make filters`).
+
 ## Noise
 
 ![Output noise density at every corner run](filter_base_noise.png)
 
+The density: run/filter_base/filt_ac/<corner>/noise.dat (`make filters`); its integral over the -3 dB band at each corner is the response table's output noise.
 
 ## Stability
 
@@ -175,6 +192,8 @@ A current kick into out with the input at rest, at the nominal bias and at the t
 | ff_1v08 | 1 x | -50.2 dB | no | 13.6 deg |
 | ff_1v08 | 3 x | -57.1 dB | no | 17.0 deg |
 
+From run/filter_base/filt_osc/<corner>/osc.dat, pm.txt (`make filters`).
+
 ## Operating point
 
 Every filter node's DC (a node with no DC path but the cells' output conductance would read megohms to ground):
@@ -188,11 +207,15 @@ Every filter node's DC (a node with no DC path but the cells' output conductance
 | ff_1v2 | -290.7 uV | 246.7 uV | 2.095 kOhm | -181.5 nA |
 | ff_1v08 | -74.26 uV | -32.56 uV | 2.249 kOhm | -71.55 nA |
 
+From run/filter_base/filt_ac/<corner>/dc.dat, meas.txt (`make filters`).
+
 ## Monte Carlo
 
 Mismatch at ss_1v08: 40 runs at ss_1v08, bias 1 x nominal (f0 window about 2.2e+06 Hz; the corner's own no-mismatch f0 1.7717e+06 Hz); trimmed reading at 1.441 x nominal (no-mismatch f0 2.2e+06 Hz); seeds 1..40. Yield (the binding row: every run at 1 x the nominal reference current, f0 within +/-15 % of 2.2 MHz, 2 <= Q <= 8, none growing): **0.05**, growing: 0; about the corner's own no-mismatch f0 at that bias: 1; at the trimmed bias about its no-mismatch f0 (a per-die trim, which does not exist yet): 1, growing: 0; f0 sigma 3.09 %, Q sigma 6.49 %, Q 3.17 .. 4.22; largest node offset 11.97 mV.
 
 ![Monte Carlo histograms of f0 and Q at the nominal bias](filter_base_mc.png)
+
+From run/filter_base/filt_mc/mc/meas.txt and its runs, run/filter_base/filt_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
 
 ## The first milestone's model against the transistors
@@ -311,12 +334,30 @@ Where the model misses by more than 10 % (blocks/filter_base/model.tsv):
 - **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 3.09 % (40 runs, make, run/filter_base/filt_mc; make test's 10 runs read 1.58 % against a model of 1.97 % from the cell's 10-run Monte Carlo, a sample's spread as for mc_sq); the model predicts the spread at the trimmed bias, 2.39 %, and the same runs at the trimmed bias spread 2.75 % (mc_runs.dat's f0t column). At the nominal bias the cells at ss 1.08 V run at less current, deeper in weak inversion, where the devices' threshold mismatch moves G more. The model draws each cell's G spread from the cell's own Monte Carlo, whose reference current is ideal (gm_mc), together with the kit's MIM mismatch. In the filter each cell's reference is also a copy of the block's mirror (eight PMOS units of 1u x 10u for G1 and G2, one for Gi and Gq, in weak inversion), and that copy's mismatch adds to every cell's G. The model leaves it out; it was not run apart here
 - **MC sigma of Q**: within 10 % in this Monte Carlo's runs; with other runs: A spread from a sample: the model's comes from the cell's own Monte Carlo (gm_mc) and the filter's from its own runs, and a sigma from n runs is uncertain by about 1/sqrt(2(n - 1)) each, 24 % at 10 runs. make test's 10 runs read the Q spread 14 % over the model (5.86 % against 5.12 %, the model from the same 10-run cell Monte Carlo); make's 40 runs read it 5 % over (6.49 % against 6.20 %). Both are at the nominal bias, where the binding row reads the yield
 
+The model from run/m1_base/hand/<corner>/meas.txt and run/m1_base/design/<corner>/design.txt (`make milestone`); the transistors from run/filter_base/filt_ac/<corner>/meas.txt (f0 / Q / peak gain / lower -3 dB edge / upper -3 dB edge / output noise over the -3 dB band / supply current); run/filter_base/filt_thd/<corner>/meas.txt (THD at 50 mV, f0 / input at 1 % THD / dynamic range / figure of merit (DR amplitude)); run/filter_base/filt_osc/<corner>/osc.dat (oscillates (nominal bias)); run/filter_base/filt_tune/<corner>/tune.dat (f0 at half the bias / f0 at twice the bias); run/filter_base/filt_tune/<corner>/meas.txt (bias for 1.6 MHz (x nominal) / bias for 3.0 MHz (x nominal) / bias for 2.2 MHz (x nominal) / Q at 2.2 MHz / supply at 2.2 MHz); run/filter_base/filt_mc/mc/meas.txt (MC sigma of f0 / MC sigma of Q / MC yield, trimmed / MC yield, nominal bias) (`make filters`, `make mc`).
+
 ## Area
 
-Not laid out yet. Pre-layout estimate: 0.05174 mm2 (4 gm cells at 0.01176 mm2, the cell as the integ layout draws it, and 0.004704 mm2 of cap_cmim units with their spacing) against the specification's <= 0.04 mm2.
+Not laid out yet. Pre-layout estimate: 0.05174 mm2 (4 gm cells at 0.01176 mm2, the cell as the integ layout draws it, and 0.004704 mm2 of cap_cmim units with their spacing) against the specification's <= 0.04 mm2. Computed here from run/m1_base/design/tt_1v2/design.txt (the cell's area, `make milestone`) and the block's netlist run/netlist/filter_base.spice (`make netlist`).
 
-## Unmet rows of this block
+## Unmet rows and parts of this block
 
-- base_area : not laid out yet (issue 16). Pre-layout estimate 0.052 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing; docs/filter_base_datasheet.md, make datasheet); the cell's own layout must shrink (issue 26)
-- base_mc_yield : measured at the nominal reference current: 0.05, 2 of 40 runs within f0 1.87-2.53 MHz (2.2 MHz +/-15 %; make, run/filter_base/filt_mc/mc), their f0 1.66-1.89 MHz; 0 of the 10 runs make test draws (1.71-1.79 MHz); Q 3.17-4.22 and no run growing. Cause: at ss 1.08 V the block's f0 sits at 1.77 MHz (-19.5 %) with no mismatch, as base_fmax_tune, and mismatch spreads it by 3.1 % sigma. About the corner's own f0 the yield is 1, and at the trimmed bias 1 (the printed rows base_mc_own, base_mc_trim); issue 23 changes the cell
-- base_fmax_tune : measured at ss_1v08: 1.77 MHz within the supply and headroom limits (make, run/filter_base/filt_tune/ss_1v08); 3.28-4.66 MHz at the other five corners. Cause: the cell's bias follows the supply (its first mirror copy MB1 sits a PMOS Vsg below VDD), so at ss 1.08 V f0 starts 20 % low and the bias that would raise it takes the cell below its 30 mV headroom row (2.2 MHz needs 1.44x the nominal current and leaves 18 mV); issue 23 changes the cell
+Its gating rows not met (spec/unmet.tsv) and its parts not built (spec/parts.tsv), as `make check` prints them.
+
+- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.052 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.047 mm2, so the cell's own layout must shrink
+- base_mc_yield : measured at the nominal reference current: 0.05, 2 of 40 runs within f0 1.87-2.53 MHz (2.2 MHz +/-15 %; make, run/filter_base/filt_mc/mc), their f0 1.66-1.89 MHz; 0 of the 10 runs make test draws (1.71-1.79 MHz); Q 3.17-4.22 and no run growing. Cause: at ss 1.08 V the block's f0 sits at 1.77 MHz (-19.5 %) with no mismatch, as base_fmax_tune, and mismatch spreads it by 3.1 % sigma. About the corner's own f0 the yield is 1, and at the trimmed bias 1 (the printed rows base_mc_own, base_mc_trim); the cause to remove is the cell's bias following the supply
+- base_fmax_tune : measured at ss_1v08: 1.77 MHz within the supply and headroom limits (make, run/filter_base/filt_tune/ss_1v08); 3.28-4.66 MHz at the other five corners. Cause: the cell's bias follows the supply (its first mirror copy MB1 sits a PMOS Vsg below VDD), so at ss 1.08 V f0 starts 20 % low and the bias that would raise it takes the cell below its 30 mV headroom row (2.2 MHz needs 1.44x the nominal current and leaves 18 mV); the cause to remove is the cell's bias following the supply
+- base_layout (part) : not built: the baseline is not laid out
+- base_centroid (part) : not built: the baseline is not laid out
+- base_mim_array (part) : not built: the baseline is not laid out
+- base_ring (part) : not built: the baseline is not laid out
+- base_drc (part) : not built: no layout to check
+- base_lvs (part) : not built: no layout to check
+- base_pex (part) : not built: no layout to extract
+- base_resim (part) : not built: no extracted netlist
+- base_fault_cap_quarter (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_half_width (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_q_open (part) : not built: no layout of the baseline to plant it in
+- base_fault_spacing (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_ring (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_short (part) : not built: no layout of the baseline to plant it in; no planted short exists on any layout yet

@@ -16,6 +16,8 @@ output outp. DR = (V1%/sqrt 2) / (vn integrated over f0/Q = 550 kHz, mean power 
 1.925, 2.2 and 2.475 MHz). DR/uA = DR - 10 log10(idd / 1 uA). Headroom = smallest PSP vds - vdss over the
 cell's transistors (dummies MD*, pseudo-resistors MPR* and the triode MT* left out).
 
+The runs read: run/cand/<candidate>/gm_cand/<corner>/ (meas.txt, settle.txt) at every corner, as the full `make` runs them (`make candidates`; `make test` runs the typical corner only and writes no table), and the bias search run/cand/<candidate>/gm_cand_bias/tt_1v2/bias.txt; the THD runs at their full length (no CAND_NPER_MAX).
+
 | candidate | idd (uA) | G (uS) | CMRR (dB) | THD Ip 100 mV (%) | THD Ip 200 mV (%) | THD Ip-In 100 mV (%) | V1% (mV pk diff) | vn (nV/rtHz) | DR (dB) | DR/uA (dB) | headroom (mV) | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | pd | 26.29 (ff_1v2) / 23.06 | 52.33 (ss_1v08) / 70.53 | -6.0 (ff_1v2) / -6.0 | 9.67 (ff_1v2) / 8.76 | 18.62 (ff_1v08) / 17.94 | 6.14 (ss_1v08) / 5.35 | 11 (ff_1v2) / 13 | 53.7 (ss_1v08) / 48.5 | 47.0 (ff_1v2) / 48.1 | 32.8 (ff_1v2) / 34.5 | 19 (ff_1v08) / 57 | two old single-output cells, V- of both on the bench's ideal vref; nothing rejects a common-mode input: a fully-differential filter needs CMFB on its outputs and a low-impedance VDD/2 for V-; G(VDD 1.08 V)/G(VDD 1.2 V) 0.87 to 0.89 over the MOS corners |
@@ -28,7 +30,7 @@ cell's transistors (dummies MD*, pseudo-resistors MPR* and the triode MT* left o
 
 Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (56.5 dB).
 
-Bias found (secant steps at tt_1v2; the reference takes its own):
+Bias found (secant steps at tt_1v2; the reference takes its own; run/cand/<candidate>/gm_cand_bias/tt_1v2/bias.txt, idd from run/cand/<candidate>/gm_cand/tt_1v2/meas.txt):
 
 | candidate | iref (uA) | idd at tt_1v2 (uA) | steps |
 |---|---|---|---|

@@ -2,6 +2,8 @@
 
 Made by `make datasheet` (flow/datasheet.tcl) from run/. Bias as the hand sizing picked it: 500 nA into the reference pin iref; the inputs at VDD/2.
 
+The runs read: the full `make`: every corner of spec/corners.tsv, the Monte Carlo with 40 runs. Under each table and plot, the run folders its figures come from and the make target that writes them (each a part of `make` and of `make test`); <corner> is the corner a value names, mc the Monte Carlo's summary. The bias and the hand figures some limits are written in (fu_hand, idd_hand): run/hand/hand/tt_1v2/ (`make hand`).
+
 Corners (spec/corners.tsv; those run for this sheet are marked):
 
 | corner | MOS | MIM | VDD | T | run |
@@ -52,10 +54,25 @@ Pins vdd vss inp inn outp outn iref; I(outp) = -I(outn) = G (V(inp) - V(inn)), G
 | gm_gout | output conductance at outp, 2.2 MHz (gp of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, Figure 8) | 6 of 6 | 176.9 nS (ff_1v08) | 187.6 nS | 188.2 nS (ss_1v2) | - | - | printed |
 | gm_headroom | smallest Vds - Vdsat over the cell's transistors (dummies, gate pseudo-resistors and diode-connected ones left out) | 6 of 6 | 36.68 mV (ss_1v08) | 139.6 mV | 139.6 mV (tt_1v2) | >= 30 mV | - | pass |
 
+Where each row was read (run folder, the make target that writes it, its corners):
+
+- run/gm/gm_tune/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_G_nom, gm_mono, gm_tune_ratio, gm_idd, gm_iin, gm_headroom
+- run/gm/gm_thd/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_thd, gm_thd100, gm_thd10, gm_thd25, gm_thd200, gm_thd400, gm_thd_diff, gm_match
+- run/gm/gm_drift/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_thd100s, gm_gdrift
+- run/gm/gm_ac/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_cmrr, gm_gpgn, gm_ph
+- run/gm/gm_noise/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_vn, gm_vn_int
+- run/gm/gm_dr/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_v1pct, gm_dr, gm_dr_ua
+- run/gm/gm_mc/mc/meas.txt (`make mc`; ss_1v08, the summary of its runs): gm_mc_yield, gm_mc_G_sigma, gm_mc_match, gm_mc_cmrr, gm_mc_ioff
+- run/gm/gm_port/<corner>/meas.txt (`make sim`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): gm_cin, gm_cout, gm_gout
+
 ## THD against amplitude
 
 ![THD of I(outp) against the peak differential input at every corner run, and of I(outp) - I(outn) at tt_1v2; the dotted line is 1 %](gm_thd.png)
 
+From run/gm/gm_thd/<corner>/gm_thd.dat (`make sim`).
+
 ## G against bias
 
 ![G at 2.2 MHz against iref at every corner run, with the hand model](gm_tune.png)
+
+From run/gm/gm_tune/<corner>/gm_tune.dat (`make sim`) and the hand model's run/hand/hand_G.dat (`make hand`).

@@ -1,4 +1,6 @@
-# Hand sizing (made by flow/hand.tcl from run/hand/devchar and the netlist)
+# Hand sizing
+
+Made by `make hand` (flow/hand.tcl, part of `make` and `make test`) from run/hand/devchar/tt_1v2/meas.txt (the device bench) and the netlist run/netlist/integ_lvs.spice; its results in run/hand/hand/tt_1v2/ (meas.txt, design.txt). Copied to docs/ by `make datasheet`. No figure here is measured on the cell: the EKV model's n and Ispec are fitted to the device bench, the rest is computed.
 
 ## Device model (EKV, fitted at tt, 1.2 V)
 

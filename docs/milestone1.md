@@ -1,17 +1,19 @@
 # First milestone: hand analysis of the four filters, and the table fixed
 
-Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from run/; corners run: tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08. Every filter is drawn with the measured cell (cells/gm, docs/gm_datasheet.md): its G at 2.2 MHz, its excess phase (one pole), its port capacitances and conductances (gm_port), its input noise, its supply current, and its nonlinearity as a polynomial per output fitted with sign to the harmonics of the 100 mV waveforms of gm_thd. The figures come from a nodal analysis of that model in Tcl (flow/mna.tcl); ngspice runs the same model as a netlist (bench/m1_macro.sp: .ac, .noise, a .tran with the polynomial cells, a kicked .tran for ringing) and `make xcheck` holds every figure against it. The design is made at tt_1v2: ideal element values for f0 = 2.2 MHz and Q = 4 with equal cells, then the caps trimmed on the model with the parasitics (two knobs: all caps, and the Q ratio) until f0 and Q are met there. A filter the model finds oscillating keeps its ideal values. The other corners keep those caps (MIM scaled by the kit's corner) and the nominal bias.
+Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from run/; corners run: tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08. The runs read: the full `make`: every corner of spec/corners.tsv, the cell's Monte Carlo with 40 runs. The filters' figures come from run/m1_<filter>/hand/<corner>/meas.txt, swing/<corner>/meas.txt and design/<corner>/design.txt (`make milestone`); the cell's from run/gm/<bench>/<corner>/meas.txt at the nominal bias (`make sim`) and run/gm_q/<bench>/<corner>/meas.txt at 0.125 of it (`make milestone`), its mismatch from run/gm/gm_mc/mc/meas.txt (`make mc`), the bias from run/hand/hand/tt_1v2/design.txt (`make hand`); each section names its own. Every filter is drawn with the measured cell (cells/gm, docs/gm_datasheet.md): its G at 2.2 MHz, its excess phase (one pole), its port capacitances and conductances (gm_port), its input noise, its supply current, and its nonlinearity as a polynomial per output fitted with sign to the harmonics of the 100 mV waveforms of gm_thd. The figures come from a nodal analysis of that model in Tcl (flow/mna.tcl); ngspice runs the same model as a netlist (bench/m1_macro.sp: .ac, .noise, a .tran with the polynomial cells, a kicked .tran for ringing) and `make xcheck` holds every figure against it. The design is made at tt_1v2: ideal element values for f0 = 2.2 MHz and Q = 4 with equal cells, then the caps trimmed on the model with the parasitics (two knobs: all caps, and the Q ratio) until f0 and Q are met there. A filter the model finds oscillating keeps its ideal values. The other corners keep those caps (MIM scaled by the kit's corner) and the nominal bias.
 
 ## Verdict
 
 **Expected winner: baseline (biquad).** Of the three rivals built from the paper's floating simulators, A (series RLC) and B (FDNC) oscillate as drawn with this cell (A: 2 natural frequencies in the right half plane, near 11.7 MHz; B: 2 natural frequencies in the right half plane, near 6.46 MHz); the kicked .tran of ngspice rings up on the same models. The reasons, from the model:
 
-- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.7 MHz, where the cell's excess phase (about -3.25 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near 6.46 MHz at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulator issue). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of 188 nS and its input conductance of 1.34 uS, 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C is stable at every corner run.
+- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.7 MHz, where the cell's excess phase (about -3.25 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near 6.46 MHz at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulators' own benches, docs/simulators.md). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of 188 nS and its input conductance of 1.34 uS, 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C is stable at every corner run.
 - **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is A 152 mV (L1), B 275 mV (L2), C 271 mV (F2), base 55.8 mV (Gq). The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of C 1.93 %, base 0.182 % (the oscillating rivals have none: A formally 0.649 %, B formally 4.23 %).
 - **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 162 uA, B 139 uA, C 139 uA, base 54.4 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0118 mm2 a cell as the integ layout draws it, so the area estimate is A 0.0915 mm2, B 0.0803 mm2, C 0.0827 mm2, base 0.0508 mm2 against the specification's <= 0.04 mm2 (the table holds 0.04 mm2).
 - **Noise.** Output noise over the -3 dB band: A 124 uV, B 230 uV, C 225 uV, base 327 uV. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is C 43.2 dB, base 56.3 dB, its figure of merit C 262 fJ, base 22.7 fJ (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).
 
-Rows no rival is expected to meet at the specification's figure:
+From run/m1_<filter>/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`).
+
+Rows no rival is expected to meet at the specification's figure (the same runs):
 
 - **area <= 0.04 mm2 (the specification):** missed by every filter: A 0.0915 mm2 (2.29x), B 0.0803 mm2 (2.01x), C 0.0827 mm2 (2.07x), base 0.0508 mm2 (1.27x); the table holds 0.04 mm2.
 
@@ -35,6 +37,8 @@ Nominal bias (n, iref 0.5 uA) and 0.125 of it (q: the baseline's input and dampi
 | ff_1v2 | q | 9.7 uS | -8.22 deg | 15.2 MHz | 328 fF / 0.413 uS | 28.5 fF / 9 nS | 133 nV/rtHz | 3.95 uA | 0.305 | 2.59 | 0.78 / 0.85 % | 4 / 4.26 % |
 | ff_1v08 | n | 40.3 uS | -3.57 deg | 35.3 MHz | 364 fF / 1.36 uS | 28.6 fF / 177 nS | 73.3 nV/rtHz | 22.1 uA | 0.0813 | 0.706 | 0.208 / 0.222 % | 1.08 / 1.06 % |
 | ff_1v08 | q | 8.83 uS | -8.88 deg | 14.1 MHz | 327 fF / 0.415 uS | 28.9 fF / 8.95 nS | 139 nV/rtHz | 3.61 uA | 0.335 | 2.67 | 0.854 / 0.924 % | 4.28 / 4.58 % |
+
+From run/gm/<bench>/<corner>/meas.txt (n; `make sim`) and run/gm_q/<bench>/<corner>/meas.txt (q; `make milestone`): G, the supply and the THD curve from gm_tune and gm_thd, the excess phase from gm_ac, the ports from gm_port, the noise from gm_noise; the polynomial fitted here to gm_thd's harmonics.
 
 The input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss the paper's parasitic model (its Figure 8) does not have; at every node where a cell reads, it damps. A cell at an eighth of the bias has G/4.4, 3.9 times the THD at 50 mV and -8.01 deg of phase: low-bias cells serve only where the resonator filters their harmonics (the baseline's Gi and Gq).
 
@@ -77,6 +81,8 @@ Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 
 
 Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): none (the filter oscillates; formally 0.649 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
 
+From run/m1_A/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
+
 ### B: band-pass around a floating FDNC (the series RLC scaled by s: R -> L, L -> FDNC, C -> R)
 
 ```
@@ -111,6 +117,8 @@ Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 
 | CL | 275 mV | 213 mV | 177 mV | - |
 
 Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): none (the filter oscillates; formally 4.23 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
+
+From run/m1_B/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
 
 ### C: band-pass around a floating FDNR (the series RLC scaled by 1/s: R -> C', L -> R, C -> FDNR)
 
@@ -147,6 +155,8 @@ Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 
 
 Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): **1.93 %** (HD2 1.7 %, HD3 0.86 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays): this filter would need k = 1.79 to meet 1 %, 5.1 dB more input-referred noise.
 
+From run/m1_C/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
+
 ### baseline: two-integrator gm-C biquad
 
 ```
@@ -179,6 +189,8 @@ Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 
 
 Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): **0.182 %** (HD2 0.18 %, HD3 0.0069 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
 
+From run/m1_base/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
+
 ## Side by side at tt_1v2
 
 | figure | A (series RLC) | B (FDNC) | C (FDNR) | baseline (biquad) | table limit |
@@ -201,11 +213,15 @@ Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their
 | Monte Carlo sigma f0 / Q (ss_1v08, predicted) | 3.1 % / 7.4 % | 3.2 % / 20 % | 4.1 % / 18 % | 2.4 % / 6.2 % | - |
 | predicted yield: trimmed / untrimmed reading | 0 / 0 | 0 / 0 | 1 / 0.113 | 1 / 0.0371 | >= 0.95 |
 
+From run/m1_<filter>/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt, the Monte Carlo lines from design/ss_1v08/design.txt (`make milestone`).
+
 Supply current, branch by branch: each cell draws what its benches measured (23.1 uA at the nominal bias, 3.85 uA at 0.125 of it); by its mirror ratios that is 40 iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin (0.5 uA).
 
 The figure of merit is P/(N f0 DR) with P = VDD x supply, N = 2 and DR the amplitude ratio of the 1 % THD output (rms) to the integrated output noise, as for the anchors: an 18th-order 3 MHz Bluetooth gm-C IF filter, 6 mW at 58 dB, about 140 fJ; a 5th-order 1 MHz polyphase filter, 1 mW at 68 dB (simulated), about 78 fJ. At 240 uW and N = 2, 78 fJ needs 57 dB.
 
 ![|H| of the four filters' models at tt_1v2, for a 50 mV input; the dashed lines are the f0 row's limits](milestone1_response.png)
+
+The plot from run/m1_<filter>/design/tt_1v2/resp.dat (`make milestone`).
 
 ## Sensitivities at tt_1v2
 
@@ -218,6 +234,8 @@ S = (dX/X)/(dp/p) of f0 and Q on the model, each element moved by 1 %: each cell
 **C (FDNR)**: G_F1 -0.47 / -2.89; G_F2 +0.50 / +1.48; G_F4 +0.50 / +1.48; G_F5 +0.50 / +1.48; G_F3 -0.47 / -2.89; G_R1 +0.45 / +2.08; C_C1 -0.48 / -1.34; C_C2 -0.37 / -0.82; C_Cp -0.11 / +1.14; A0 -0.00 / -0.01; phase -0.00 / +0.47; gin -0.02 / -0.08.
 
 **baseline (biquad)**: G_Gi +0.00 / -0.00; G_Gq +0.02 / -1.11; G_G1 +0.49 / +0.97; G_G2 +0.49 / +0.97; C_C1 -0.35 / +0.25; C_C2 -0.44 / -0.76; A0 +0.00 / -0.04; phase +0.01 / +0.48; gin +0.00 / -0.30.
+
+From run/m1_<filter>/design/tt_1v2/sens.txt (`make milestone`).
 
 The ideal sensitivities are +-1/2 for f0 to every G and C of a two-integrator loop and 0 or +-1 for Q; the parasitics spread them. The excess phase raises Q (the phase of a two-integrator loop takes from its damping): that is why the trimmed Q ratios sit below their ideal values.
 
@@ -252,6 +270,8 @@ f0 of the model at each corner with the drawn caps (MIM at the kit's corner) and
 | base | ff_1v2 | 2.475 MHz | +12.5% | 4.62 | 0.83x | 4.12 | yes | 47.2 uA |
 | base | ff_1v08 | 2.3 MHz | +4.6% | 4.44 | 0.93x | 4.25 | yes | 48.6 uA |
 
+From run/m1_<filter>/hand/<corner>/meas.txt, swing/<corner>/meas.txt and design/<corner>/design.txt (`make milestone`).
+
 ## The paper's element values beside ours
 
 - Series RLC (Figure 17): L = 0.13 mH, C = 40 pF, R = 2.7 kOhm give f0 = 2.21 MHz and Q = 0.668 (flow/hand.tcl; 200 mV / 79.5 uA at 3 MHz is 0.1335 mH). Ours for Q = 4 with one cell as R: R = 1/G = 23.5 kOhm, L = Q R/w0 = 6.8 mH, C = 1/(Q R w0) = 0.77 pF: the paper's Q = 0.67 needs R = sqrt(L/C)/Q; ours is 6 times the impedance level at 6 times the Q.
@@ -260,10 +280,12 @@ f0 of the model at each corner with the drawn caps (MIM at the kit's corner) and
 
 The paper's cells run 50 to 200 uA each at +-0.75 V; ours run 23.1 uA each, so our impedance levels are 10 to 20 times higher and our caps a few pF.
 
+The paper's values as the hand sizing computes them: run/hand/hand/tt_1v2/design.txt (`make hand`); ours: run/m1_<filter>/hand/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`).
+
 ## The table after this milestone
 
 No binding row was revised.
 
 Every binding row is frozen from here on: tests/cases/frozen/ holds a copy of them, of the corners and of the Monte Carlo settings, and `make selftest` (tests/frozen_table.tcl) fails when one differs.
 
-**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = 2.2e6 Hz and filter_bias = 1: the f0 the window is centred on: the specification's 2.2 MHz (Hz); the reference current of every run, a multiple of the block's nominal: the nominal (no trim exists yet; the f0 bias DAC of the next release will set it, and its issue moves the reading to the code its trim picks). At ss_1v08 the nominal bias puts the baseline's f0 at -19% of 2.2 MHz in the model, so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.
+**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = 2.2e6 Hz and filter_bias = 1: the f0 the window is centred on: the specification's 2.2 MHz (Hz); the reference current of every run, a multiple of the block's nominal: the nominal (no trim exists yet; the f0 bias DAC of the next release will set it, and its issue moves the reading to the code its trim picks). At ss_1v08 the nominal bias puts the baseline's f0 at -19% of 2.2 MHz in the model (run/m1_base/design/ss_1v08/design.txt, `make milestone`), so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.

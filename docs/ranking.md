@@ -1,6 +1,6 @@
 # Ranking: the four filters on one table
 
-Made by `make` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is "not built"; "-": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).
+Made by `make datasheet` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is "not built"; "-": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).
 
 | row | kind | figure | specification | baseline | A | B | C | winner |
 |---|---|---|---|---|---|---|---|---|
@@ -72,3 +72,10 @@ Made by `make` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's
 | mc_q_max | issue | MC largest Q (nominal bias) | - | 4.223 | - | - | - | - |
 | mc_dc_off | issue | MC largest \|V(node) - V(vcm)\| over the filter's nodes (nominal bias) | - | 11.97 mV pass | - | - | - | baseline |
 | mc_runs | issue | Monte Carlo runs | - | 40 | - | - | - | - |
+
+The runs of each column:
+
+- baseline (filter_base): run/filter_base/<bench>/<corner>/meas.txt (filt_ac, filt_tune, filt_thd, filt_osc: `make filters`) and run/filter_base/filt_mc/mc/meas.txt (`make mc`), from the full `make`: every corner of spec/corners.tsv, the Monte Carlo with 40 runs; the area estimate from run/m1_base/design/tt_1v2/design.txt (`make milestone`) and run/netlist/filter_base.spice.
+- A (filter_A): not built, no runs.
+- B (filter_B): not built, no runs.
+- C (filter_C): not built, no runs.

@@ -1,6 +1,6 @@
 # Floating immittance simulators
 
-Made by `tclsh flow/simdoc.tcl` from run/. The five simulators of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 2.2, Figures 3-7) as listed in blocks/sims.tsv, in transistors (blocks/sim_*), through the benches bench/sim_*.sp (flow/sim.tcl). Every number below is read from run/ and carries the corner it was simulated at; what is not in run/ is said so.
+Made by `make datasheet` (flow/simdoc.tcl) from run/. The runs read: the full `make`: every corner of spec/corners.tsv, the Monte Carlo with 40 runs; each written by `make sims` (the Monte Carlo by `make mc`), parts of `make` and of `make test`. Under each table and plot, the run folders its figures come from; <corner> is the corner a value names. The five simulators of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 2.2, Figures 3-7) as listed in blocks/sims.tsv, in transistors (blocks/sim_*), through the benches bench/sim_*.sp (flow/sim.tcl). Every number below is read from run/ and carries the corner it was simulated at; what is not in run/ is said so.
 
 - **Z_tr** = V(a) / I(out of b), terminal b held at the common mode: the element between its terminals (eq. 4 of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", sec. 2.1: the series arm of the pi model; the terminals' shunts to ground, sec. 2.3, are left out). zdev_tr_db, the 1 dB band, the value and the phase at f0 are of Z_tr.
 - **Z_gnd** = V(a) / I(into a), b held: what a grounded use of terminal a sees, its shunt included. A floating element's current into a equals its current out of b, so it tracks its ideal as Z_gnd too; one that tracks it only as Z_tr is not floating.
@@ -32,6 +32,8 @@ zdev_db is the binding figure, the worse of Z_tr and Z_gnd, at each corner run; 
 | sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 15.88 dB (tt_1v2), 18.13 dB (tt_1v08), 19.09 dB (ss_1v2), 21.6 dB (ss_1v08), 13 dB (ff_1v2), 15.03 dB (ff_1v08) | 0.8558 .. 2.057 dB | 13 .. 21.6 dB | 8.023 .. 15.98 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
 | sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 25.6 dB (tt_1v2), 28.86 dB (tt_1v08), 30.12 dB (ss_1v2), 34.26 dB (ss_1v08), 21.86 dB (ff_1v2), 24.62 dB (ff_1v08) | 18.92 .. 27.72 dB | 21.86 .. 34.26 dB | 20.28 .. 30.43 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
 
+From run/<simulator>/sim_z/<corner>/meas.txt (`make sims`).
+
 ## sim_R: Z = X, X = 1/G (Ohm)
 
 sim_z run at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08; every corner run.
@@ -44,7 +46,9 @@ sim_z run at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08; every corner run
 
 ![sim_R: deviation of |Z_tr| from the ideal at every corner run, of |Z_flt| (dashed) and |Z_gnd| (dash-dot) at tt_1v2; +/-1 dB dotted](sim_R_dev.png)
 
-The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
+The plots from run/sim_R/sim_z/<corner>/z_dense.dat (`make sims`).
+
+The ideal at each corner, from the reference cell and unit cap (run/sim_R/sim_z/<corner>/meas.txt):
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -64,7 +68,7 @@ The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
 | ff_1v2 | 0.4527 dB | 0.1966 dB | 0.4527 dB | 0.2732 dB | 57.54 kHz .. 31.62 MHz | 22.7 kOhm | 22.65 kOhm | +0.21 % | 3.525 deg | -0.3311 dB | 395.5 fF | 25.72 uA |
 | ff_1v08 | 0.5278 dB | 0.2008 dB | 0.5278 dB | 0.2849 dB | 57.54 kHz .. 30.2 MHz | 24.68 kOhm | 24.62 kOhm | +0.24 % | 3.641 deg | -0.3674 dB | 395.8 fF | 23.38 uA |
 
-flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.
+flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_R/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
 Stability (sim_osc: kicked, terminals held by ideal sources) and the element at the swing its rival puts across it at the first milestone (sim_sw, 2.2 MHz):
 
@@ -76,6 +80,8 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 | ss_1v08 | 0 | 0 dB | 229.1 mV | 3.057 % | -0.4908 dB |
 | ff_1v2 | 0 | 0 dB | 229.1 mV | 2.243 % | -0.7063 dB |
 | ff_1v08 | 0 | 0 dB | 229.1 mV | 2.346 % | -0.7035 dB |
+
+From run/sim_R/sim_osc/<corner>/meas.txt and run/sim_R/sim_sw/<corner>/meas.txt (`make sims`).
 
 ### Tuning
 
@@ -92,9 +98,13 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 | ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 40.53 kOhm | 12.2 kOhm | 3.322 | 3.309 | 0 | 0.4515 % |
 | ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 44.64 kOhm | 13.7 kOhm | 3.258 | 3.245 | 0 | 0.5143 % |
 
+From run/sim_R/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
+
 ### Monte Carlo
 
 Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 26.96 kOhm, sigma/mean 3.98 %, yield within +/-10 % of the no-mismatch 26.99 kOhm (ss_1v08): 1.
+
+From run/sim_R/sim_mc/mc/meas.txt and its runs, run/sim_R/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
 ![sim_R: Monte Carlo at ss_1v08, each run's value at f0 against the no-mismatch value, from |Z_tr| (filled) and from the reactive part (open), the tolerance dotted, the block's supply current on the right axis](sim_R_mc.png)
 
@@ -110,7 +120,9 @@ sim_z run at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08; every corner run
 
 ![sim_L: deviation of |Z_tr| from the ideal at every corner run, of |Z_flt| (dashed) and |Z_gnd| (dash-dot) at tt_1v2; +/-1 dB dotted](sim_L_dev.png)
 
-The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
+The plots from run/sim_L/sim_z/<corner>/z_dense.dat (`make sims`).
+
+The ideal at each corner, from the reference cell and unit cap (run/sim_L/sim_z/<corner>/meas.txt):
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -130,7 +142,7 @@ The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
 | ff_1v2 | 21.47 dB | 0.486 dB | 21.47 dB | 15.54 dB | 87.1 kHz .. 9.55 MHz | 5.57 mH | 5.597 mH | -0.48 % | 6.706 deg | 4.84 dB | 395 fF | 50.42 uA |
 | ff_1v08 | 13.2 dB | 0.5208 dB | 13.2 dB | 29.44 dB | 83.18 kHz .. 9.12 MHz | 6.571 mH | 6.61 mH | -0.59 % | 7.014 deg | 6.074 dB | 395.3 fF | 45.75 uA |
 
-flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.
+flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_L/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
 Stability (sim_osc: kicked, terminals held by ideal sources) and the element at the swing its rival puts across it at the first milestone (sim_sw, 2.2 MHz):
 
@@ -142,6 +154,8 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 | ss_1v08 | 0 | -9.643e-16 dB | 152.2 mV | 1.181 % | -0.7389 dB |
 | ff_1v2 | 0 | -11.13 dB | 152.2 mV | 0.9311 % | -0.6376 dB |
 | ff_1v08 | 0 | -8.604 dB | 152.2 mV | 0.9639 % | -0.7112 dB |
+
+From run/sim_L/sim_osc/<corner>/meas.txt and run/sim_L/sim_sw/<corner>/meas.txt (`make sims`).
 
 ### Tuning
 
@@ -158,15 +172,19 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 | ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 17.44 mH | 1.623 mH | 10.75 | 10.91 | 0 | 1.609 % |
 | ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 21.07 mH | 2.044 mH | 10.31 | 10.49 | 0 | 1.89 % |
 
+From run/sim_L/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
+
 ### Monte Carlo
 
 Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 9.56 mH, sigma/mean 5.52 %, yield within +/-10 % of the no-mismatch 9.566 mH (ss_1v08): 0.95.
+
+From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
 ![sim_L: Monte Carlo at ss_1v08, each run's value at f0 against the no-mismatch value, from |Z_tr| (filled) and from the reactive part (open), the tolerance dotted, the block's supply current on the right axis](sim_L_mc.png)
 
 ### The paper's transient
 
-"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 3: a sine of 200 mV peak at 3 MHz across the element (b held), the current out of b, at 3x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column brief).
+"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 3: a sine of 200 mV peak at 3 MHz across the element (b held), the current out of b, at 3x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column specification).
 
 ![sim_L at tt_1v2: voltage across the element (left axis) and current out of b (right axis), last 3 periods](sim_L_paper.png)
 
@@ -177,6 +195,8 @@ Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 9
 | phase of V over I (ideal 90 deg) | 94.95 deg | 89.77 deg |
 | element value from \|V/I\| | 1.9 mH | not stated |
 | ideal value at 3x (sim_tune, 2.2 MHz) | 1.971 mH | - |
+
+From run/sim_L/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_L/sim_tune/<corner>/tune.dat (`make sims`).
 
 ## sim_C: Z = 1/((jw) X), X = C_n1 (F)
 
@@ -190,7 +210,9 @@ sim_z run at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08; every corner run
 
 ![sim_C: deviation of |Z_tr| from the ideal at every corner run, of |Z_flt| (dashed) and |Z_gnd| (dash-dot) at tt_1v2; +/-1 dB dotted](sim_C_dev.png)
 
-The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
+The plots from run/sim_C/sim_z/<corner>/z_dense.dat (`make sims`).
+
+The ideal at each corner, from the reference cell and unit cap (run/sim_C/sim_z/<corner>/meas.txt):
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -210,7 +232,7 @@ The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
 | ff_1v2 | 5.315 dB | 4.245 dB | 5.315 dB | 4.764 dB | 346.7 kHz .. 2.754 MHz | 1.133 pF | 1.05 pF | +7.88 % | 21.69 deg | -2.712 dB | 399.2 fF | 114.8 uA |
 | ff_1v08 | 5.138 dB | 4.413 dB | 5.138 dB | 4.739 dB | 346.7 kHz .. 2.512 MHz | 1.148 pF | 1.05 pF | +9.37 % | 23.53 deg | -2.678 dB | 399 fF | 104 uA |
 
-flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.
+flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_C/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
 Stability (sim_osc: kicked, terminals held by ideal sources) and the element at the swing its rival puts across it at the first milestone (sim_sw, 2.2 MHz):
 
@@ -222,6 +244,8 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 | ss_1v08 | 0 | 0 dB | 134.8 mV | 7.165 % | 0.4925 dB |
 | ff_1v2 | 0 | 0 dB | 134.8 mV | 3.525 % | 0.1759 dB |
 | ff_1v08 | 0 | 0 dB | 134.8 mV | 4.138 % | 0.2101 dB |
+
+From run/sim_C/sim_osc/<corner>/meas.txt and run/sim_C/sim_sw/<corner>/meas.txt (`make sims`).
 
 ### Tuning
 
@@ -238,15 +262,19 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 | ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.361 pF | 1.091 pF | 1.248 | 0.9657 | 0 | 31.74 % |
 | ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.438 pF | 1.093 pF | 1.316 | 0.9656 | 0 | 39.22 % |
 
+From run/sim_C/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
+
 ### Monte Carlo
 
 Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.463 pF, sigma/mean 7.45 %, yield within +/-10 % of the no-mismatch 1.454 pF (ss_1v08): 0.8.
+
+From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
 ![sim_C: Monte Carlo at ss_1v08, each run's value at f0 against the no-mismatch value, from |Z_tr| (filled) and from the reactive part (open), the tolerance dotted, the block's supply current on the right axis](sim_C_mc.png)
 
 ### The paper's transient
 
-"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 3: a sine of 100 mV peak at 3 MHz across the element (b held), the current out of b, at 1x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column brief).
+"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 3: a sine of 100 mV peak at 3 MHz across the element (b held), the current out of b, at 1x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column specification).
 
 ![sim_C at tt_1v2: voltage across the element (left axis) and current out of b (right axis), last 3 periods](sim_C_paper.png)
 
@@ -257,6 +285,8 @@ Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1
 | phase of V over I (ideal -90 deg) | -60.03 deg | not stated |
 | element value from \|V/I\| | 1.35 pF | not stated |
 | ideal value at 1x (sim_tune, 2.2 MHz) | 1.151 pF | - |
+
+From run/sim_C/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_C/sim_tune/<corner>/tune.dat (`make sims`).
 
 ## sim_FDNC: Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2)
 
@@ -270,7 +300,9 @@ sim_z run at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08; every corner run
 
 ![sim_FDNC: deviation of |Z_tr| from the ideal at every corner run, of |Z_flt| (dashed) and |Z_gnd| (dash-dot) at tt_1v2; +/-1 dB dotted](sim_FDNC_dev.png)
 
-The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
+The plots from run/sim_FDNC/sim_z/<corner>/z_dense.dat (`make sims`).
+
+The ideal at each corner, from the reference cell and unit cap (run/sim_FDNC/sim_z/<corner>/meas.txt):
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -290,7 +322,7 @@ The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
 | ff_1v2 | 13 dB | 0.8558 dB | 13 dB | 8.023 dB | 275.4 kHz .. 7.586 MHz | 1.336e-10 Ohm.s2 | 1.332e-10 Ohm.s2 | +0.33 % | 3.668 deg | 0.1735 dB | 398.3 fF | 75.12 uA |
 | ff_1v08 | 15.03 dB | 1.113 dB | 15.03 dB | 9.824 dB | 288.4 kHz .. 6.918 MHz | 1.713e-10 Ohm.s2 | 1.709e-10 Ohm.s2 | +0.26 % | 3.853 deg | 0.1979 dB | 397.8 fF | 68.12 uA |
 
-flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.
+flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNC/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
 Stability (sim_osc: kicked, terminals held by ideal sources) and the element at the swing its rival puts across it at the first milestone (sim_sw, 2.2 MHz):
 
@@ -302,6 +334,8 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 | ss_1v08 | 0 | -19.86 dB | sim_sw not run | - | - |
 | ff_1v2 | 0 | -16.58 dB | sim_sw not run | - | - |
 | ff_1v08 | 0 | -16.99 dB | sim_sw not run | - | - |
+
+From run/sim_FDNC/sim_osc/<corner>/meas.txt (`make sims`).
 
 blocks/sims.tsv gives sim_FDNC no large-signal bench (column large = no: no steady state at large signal with its terminals held; its rival's loop holds it).
 
@@ -320,9 +354,13 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 | ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 7.295e-10 Ohm.s2 | 2.166e-11 Ohm.s2 | 33.67 | 34.88 | 0 | 2.192 % |
 | ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 9.666e-10 Ohm.s2 | 3.06e-11 Ohm.s2 | 31.59 | 32.88 | 0 | 2.105 % |
 
+From run/sim_FDNC/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
+
 ### Monte Carlo
 
 Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.228e-10 Ohm.s2, sigma/mean 7.18 %, yield within +/-10 % of the no-mismatch 3.235e-10 Ohm.s2 (ss_1v08): 0.825.
+
+From run/sim_FDNC/sim_mc/mc/meas.txt and its runs, run/sim_FDNC/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
 ![sim_FDNC: Monte Carlo at ss_1v08, each run's value at f0 against the no-mismatch value, from |Z_tr| (filled) and from the reactive part (open), the tolerance dotted, the block's supply current on the right axis](sim_FDNC_mc.png)
 
@@ -338,7 +376,9 @@ sim_z run at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08; every corner run
 
 ![sim_FDNR: deviation of |Z_tr| from the ideal at every corner run, of |Z_flt| (dashed) and |Z_gnd| (dash-dot) at tt_1v2; +/-1 dB dotted](sim_FDNR_dev.png)
 
-The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
+The plots from run/sim_FDNR/sim_z/<corner>/z_dense.dat (`make sims`).
+
+The ideal at each corner, from the reference cell and unit cap (run/sim_FDNR/sim_z/<corner>/meas.txt):
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -358,7 +398,7 @@ The ideal at each corner, from the reference cell and unit cap (sim_z meas.txt):
 | ff_1v2 | 21.86 dB | 18.92 dB | 21.86 dB | 20.28 dB | 331.1 kHz .. 3.02 MHz | 2.658e-19 F.s | 2.594e-19 F.s | +2.47 % | -13.62 deg | 0.4372 dB | 396 fF | 124.5 uA |
 | ff_1v08 | 24.62 dB | 21.04 dB | 24.62 dB | 22.67 dB | 346.7 kHz .. 2.754 MHz | 2.859e-19 F.s | 2.819e-19 F.s | +1.42 % | -18.33 deg | 0.4847 dB | 395.1 fF | 112.8 uA |
 
-flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included.
+flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNR/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
 Stability (sim_osc: kicked, terminals held by ideal sources) and the element at the swing its rival puts across it at the first milestone (sim_sw, 2.2 MHz):
 
@@ -370,6 +410,8 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 | ss_1v08 | 1 | -0.9697 dB | sim_sw not run | - | - |
 | ff_1v2 | 1 | 0.7399 dB | sim_sw not run | - | - |
 | ff_1v08 | 1 | 0.3588 dB | sim_sw not run | - | - |
+
+From run/sim_FDNR/sim_osc/<corner>/meas.txt (`make sims`).
 
 blocks/sims.tsv gives sim_FDNR no large-signal bench (column large = no: no steady state at large signal with its terminals held; its rival's loop holds it).
 
@@ -390,8 +432,12 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 | ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.552e-19 F.s | 1.497e-19 F.s | 1.705 | 3.185 | 2 | 43.78 % |
 | ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.256e-19 F.s | 1.694e-19 F.s | 1.331 | 3.123 | 2 | 54.84 % |
 
+From run/sim_FDNR/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
+
 ### Monte Carlo
 
 Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.907e-19 F.s, sigma/mean 6.48 %, yield within +/-10 % of the no-mismatch 3.862e-19 F.s (ss_1v08): 0.875.
+
+From run/sim_FDNR/sim_mc/mc/meas.txt and its runs, run/sim_FDNR/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
 ![sim_FDNR: Monte Carlo at ss_1v08, each run's value at f0 against the no-mismatch value, from |Z_tr| (filled) and from the reactive part (open), the tolerance dotted, the block's supply current on the right axis](sim_FDNR_mc.png)

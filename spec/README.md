@@ -1,8 +1,11 @@
 # Specification table and unmet list
 
 `spec/spec.tsv` is the one specification table; `flow/check.tcl` holds every
-measured figure against it. `spec/unmet.tsv` is the one list of gating rows (binding and issue)
-not yet met.
+measured figure against it. `spec/parts.tsv` lists the specification's parts that are not rows
+(its layouts, sign-off steps, planted faults, hand-over, next release, option), each with the
+evidence that proves it built. The one unmet list that `make check` (and so CI) prints holds the
+gating rows of `spec/unmet.tsv`, the parts of `spec/parts.tsv` not built and the stretch rows not
+measured; it is empty only when all are met, built and measured.
 
 ## spec.tsv
 
@@ -12,7 +15,7 @@ Tab-separated, first non-comment line the header, `#` lines are comments:
 |---------|---------|
 | id      | unique row name (`A_f0`, `gm_thd`, `pex_fu_tt`, ...) |
 | block   | measurement block: `filter_A` `filter_B` `filter_C` `filter_base`, `sim_L` `sim_C` `sim_R` `sim_FDNC` `sim_FDNR`, `gm`, `integ`, `integ_pex` |
-| kind    | `binding` (the specification's rows), `stretch` (measured, printed, gates nothing), `issue` (rows added by an issue; they gate like binding where they have a bound) |
+| kind    | `binding` (the specification's rows), `stretch` (measured, printed, gates nothing), `issue` (rows the project added beyond the specification's; they gate like binding where they have a bound) |
 | figure  | what is measured, in words |
 | key     | measurement name looked up in `meas.txt` |
 | corners | comma list of corners of `corners.tsv`, or `all` (every corner there), or `mc` (Monte Carlo summary) |
@@ -41,7 +44,7 @@ that define the binding Monte Carlo row (`corner`, `runs_full`, `filter_f0_tol`,
 
     tclsh tests/frozen_table.tcl gen
 
-It was written once more when issue 21 restored the table to the specification as written (the
+It was written once more when the table was restored to the specification as written (the
 area at 0.04 mm2, the tuning and proof rows at every corner, the Monte Carlo at the nominal bias).
 
 `tests/frozen_table.tcl` (part of `make selftest`) fails on any difference: a binding cell
@@ -63,6 +66,32 @@ checker prints `unmet` instead of failing. Once a listed row is measured and
 met at all its corners the checker fails with "met: take it off the unmet
 list". A binding or issue row not on the list fails when it is missed or not
 measured. No release is cut while the list holds a row.
+
+## parts.tsv
+
+Columns `id`, `status` (`built` or `unbuilt`), `evidence`, `what`, `specification` (the
+specification's own words for the part), `note`. Evidence is one or more space-separated terms,
+all of which `flow/check.tcl` must find:
+
+| term | found when |
+|------|------------|
+| `row:ID`  | the gating row ID is measured and met at every corner the run held, and is not on the unmet list |
+| `meas:ID` | the row ID is measured at every corner the run held (met or not: a schematic that simulates) |
+| `file:PATH` | the repository file PATH exists and is not empty |
+| `run:PATH`  | the file PATH exists under the run root: a marker that a check writes only when it passes |
+
+A part marked `built` whose evidence is not all found fails the check; an `unbuilt` part whose
+evidence is all found fails too ("mark it built"), so a part leaves the list only through its
+evidence. An unbuilt part is printed on the unmet list with its note. A stretch row not measured
+at a corner the run held is printed there as well (it gates nothing, but it is not built).
+`tests/check_selftest.tcl` plants a part marked built without evidence, an unbuilt part with all
+its evidence, a built part whose row is missed or unmeasured or whose file is gone, and a missing,
+garbled or inconsistent table; each must fail. `tests/parts_text.tcl` holds the table against
+`../shared/SPECIFICATION.md`: every `specification` cell is found verbatim there, every item of
+the specification that is not a row (the cell, the rivals, first-release items 1, 2 and 5-8, the
+milestone, the next release, the option, the proof's extracted-figures line and planted faults,
+the CI paragraph's planted short) is quoted by a part, and every filter has each of its fourteen
+layout parts with evidence on its own block; its planted cases are `tests/cases/partstext/`.
 
 ## Measurements
 
@@ -87,7 +116,7 @@ the Monte Carlo settings: corner, runs (full and CI), first seed, and the yield 
 `flow/specq.tcl` prints them for the Makefile; `tests/spec_consistency.tcl` holds every other
 place that names a corner, a Monte Carlo setting or a limit against them.
 
-## The floating simulators (issue 8)
+## The floating simulators
 
 Rows `sim_<X>_*` hold the five simulators of blocks/sim_* (bench/sim_*.sp through flow/sim.tcl):
 the specification's proof row `sim_<X>_zdev` (binding, every corner), the first milestone's
@@ -126,14 +155,14 @@ of merit), `swing/` (each cell's input and each cap's voltage at f0 and both edg
 `design/CORNER/design.txt` (knobs, caps, bias trim, tuning, area estimate, sensitivities, Monte
 Carlo prediction: computed, not a meas.txt, so not an xcheck entry). The first two have second values from ngspice on the same model
 (bench/m1_macro.sp; rows `hand/*` and `m1_*/swing/*` of xcheck.tsv). These are predictions, not
-the filters' measurements: no spec row reads them (the filters' own rows wait for blocks
-filter_A ... filter_base). The cell at an eighth of the bias, which the baseline uses for its
+the filters' measurements: no spec row reads them (the filters' own rows read blocks
+filter_A ... filter_base, of which only filter_base is built). The cell at an eighth of the bias, which the baseline uses for its
 input and damping cells, is measured as block `gm_q` by the gm benches (`bench.tcl -bias`).
 
-## The band-pass filters (issue 13: the baseline)
+## The band-pass filters (so far the baseline)
 
 Rows `base_*` hold blocks/filter_base through the benches every filter shares (bench/filt_*.sp,
-flow/filt.tcl, blocks/filters.tsv): the specification's binding rows, then the rows the issues
+flow/filt.tcl, blocks/filters.tsv): the specification's binding rows, then the rows the project
 added, most of them printed at every corner (response, noise, PSRR, the tuning search's points, the
 steady-state THD curve, DR and figure of merit, the Monte Carlo's other readings and spreads) and a
 few gating: `base_dc_off` and `base_mc_dc_off` (each filter node within 20 mV of vcm), `base_rdc`

@@ -9,12 +9,17 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   the largest rival) and the cap count from G_hand (docs/hand_sizing.md).
 - Benches: `bench/integ_ac.sp` (f_u, phase at f_u, gain over loss at f_u = G(f_u)/gout,
   supply current; a 1 GH bench inductor holds the output DC), `bench/integ_mc.sp` (mismatch
-  Monte Carlo). The Bode plot (docs/integ_datasheet.md) shows a step below a few kHz: there the
-  gate pseudo-resistors bypass the cell's attenuators and G is about 2.4 times larger.
+  Monte Carlo). Each leaves its results in run/integ/<bench>/<corner>/ (the Monte Carlo's summary in
+  run/integ/integ_mc/mc/; `make`: six corners and 40 runs, `make test`: three corners and 10), and
+  docs/integ_datasheet.md names each row's run folder. The Bode plot there (make,
+  run/integ/integ_ac/tt_1v2/bode.dat) shows a step below a few kHz: there the gate
+  pseudo-resistors bypass the cell's attenuators and G is about 2.4 times larger (the cell's DC
+  slope over its G at 2.2 MHz, 2.42 in make's run/cand/att/gm_cand/tt_1v2).
 - Layout: `integ_layout.tcl` (Magic), sign-off and planted faults through `flow/layout.tcl`
   and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
-- Layout plan (132.7 x 106.0 um = 0.0141 mm2 inside its vss p-tap ring): at the bottom the
+- Layout plan (132.7 x 106.0 um = 0.0141 mm2 inside its vss p-tap ring, as the area step reads the
+  built layout: make, run/integ/layout/good/area.out, row integ_area): at the bottom the
   4 integrating units on one Metal5 sheet (vss), their TopMetal1 plates on a TopMetal1 bar
   to the `out` spine at the right; above them the 8 attenuator caps (g3 dividers left, g4
   dividers right, P and N halves mirrored) with TopMetal1/Metal5 tabs into a Metal4 channel;
@@ -30,4 +35,6 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   finger check (`flow/conncheck.py`: every tap and every source the schematic ties to a rail
   reaches its pin through metal, every device has the schematic's gate count and width per
   finger), the extraction's pin order (`flow/pinorder.tcl`) and netgen LVS of the
-  re-simulated netlist (`flow/lvs_netgen.tcl`). Planted faults: `tests/cases/faults.tsv`.
+  re-simulated netlist (`flow/lvs_netgen.tcl`). Planted faults: `tests/cases/faults.tsv`. Their
+  verdicts: run/integ/layout/good/*.out (`make signoff`, `make pex`) and
+  run/integ/layout/<fault>/fault.out (`make faults`), listed in docs/integ_datasheet.md.

@@ -2,29 +2,37 @@
 
 `L = C1/(G1 G2)`. Cell L1 reads `a - b` and integrates it on node `c`; cell L2 reads `c` and returns
 G2 V(c) from `a` to `b`. `c` carries CM1, 16 unit cap_cmim of 22u x 22u (11.7 pF), plus one cell
-output and one cell input: 12.1 pF. Pins `vdd vss a b vcm iref`.
+output and one cell input: 12.1 pF at tt_1v2 (make, run/sim_L/sim_z/tt_1v2, C_n1 of its meas.txt).
+Pins `vdd vss a b vcm iref`.
 
 - **Sizing**: rival A's floating L at the first milestone's ideal value (C_L = Q C0, docs/milestone1.md),
-  6.5 mH at tt_1v2 (5.6-9.6 mH over the corners, as 1/G^2).
+  6.6 mH at tt_1v2 (5.6-9.6 mH over the corners, as 1/G^2: the ideal from the measured G and C_n1,
+  make, run/sim_L/sim_z/<corner>).
 - **Bias**: as sim_R (long-device mirror from `iref`, one copy a cell).
-- **DC**: `c` has no DC path but the cells' output conductance (0.2 uS): the benches hold it at the
-  common mode with a DC-only servo (`hold c` in blocks/sims.tsv; a rival's loop does this). Without
-  it a cell's offset current under mismatch (up to 0.5 uA) could take `c` to a rail.
-- **Measured** (make, run/sim_L/sim_z/<corner>): |Z_tr| within 0.49-0.80 dB of ideal over the
-  decade at every corner, but the binding row holds the worse of Z_tr and Z_gnd (into a, b grounded),
-  and Z_gnd is 13.2-21.5 dB off (**sim_L_zdev not met**, spec/unmet.tsv): the inductor resonates with
-  the 0.40-0.45 pF shunt at a at 2.4-3.3 MHz, inside the decade. 1 dB band of Z_tr 55-87 kHz to 7.9-9.6 MHz, above that the cells' excess phase and port
+- **DC**: `c` has no DC path but the cells' output conductance (0.18-0.19 uS, make,
+  run/gm/gm_port/<corner>): the benches hold it at the common mode with a DC-only servo (`hold c` in
+  blocks/sims.tsv; a rival's loop does this). Without it a cell's offset current under mismatch (up to
+  0.54 uA, make, run/gm/gm_mc/mc) could take `c` to a rail.
+- **Measured** (make, run/sim_L/sim_z/<corner>, the six corners; every figure of this item is from
+  there unless it names another run): |Z_tr| within 0.49-0.80 dB of ideal over the decade at every
+  corner, but the binding row holds the worse of Z_tr and Z_gnd (into a, b grounded), and Z_gnd is
+  13.2-21.5 dB off (**sim_L_zdev not met**, spec/unmet.tsv): the inductor resonates with the
+  0.40-0.45 pF shunt at a at 2.4-3.4 MHz (1/(2 pi sqrt(L csh_a)) of the measured L and shunt), inside
+  the decade. 1 dB band of Z_tr 55-87 kHz to 7.9-9.6 MHz, above that the cells' excess phase and port
   capacitance. Phase +6.4-7.0 deg at f0: the inductor has a *negative* series resistance (Q
   enhancement by the two cells' excess phase), where the paper's has a positive loss (89.77 deg).
-  Terminal shunt 0.40-0.45 pF to ground on each terminal: with both terminals floating |Z| is 13-30 dB
-  off (6.5 mH resonates with the shunts within the decade), so a ladder must absorb them (rival A's
-  trim does). Stable at every corner; monotonic in bias, span 10.3 (1/G^2).
-  Monte Carlo: sigma 5.5 %, 38 of 40 within +/-10 %.
-- **The paper's transient** (200 mV, 3 MHz): the paper sets its bias for 0.13 mH. Here L = 12.1 pF/G^2
-  would need G = 305 uS, seven times the nominal: the bench runs at the top of the tuning range, 3x
-  iref, where L = 1.9 mH: 5.6 uA (paper 79.5 uA) at 94.9 deg (paper 89.77 deg). The current follows
-  from the L (200 mV over w L); the phase above 90 deg is the negative series resistance above.
-- **Not met**: THD at the milestone's 152 mV: 0.86-1.18 %, over 1 % at ss_1v08 (sim_L_thd_sw).
+  Terminal shunt 0.40-0.45 pF to ground on each terminal: with both terminals floating |Z| is 13.8-29.4
+  dB off (the inductor resonates with the shunts within the decade), so a ladder must absorb them
+  (rival A's trim does). Stable at every corner (make, run/sim_L/sim_osc/<corner>); monotonic in
+  bias, span 8.4-10.8 from 0.4x to 3x, 10.3 at tt_1v2 (1/G^2; make, run/sim_L/sim_tune/<corner>).
+  Monte Carlo (make, run/sim_L/sim_mc/mc: 40 runs at ss_1v08): sigma 5.5 %, 38 of 40 within +/-10 %.
+- **The paper's transient** (200 mV, 3 MHz; make, run/sim_L/sim_paper/tt_1v2): the paper sets its bias
+  for 0.13 mH. Here L = 12.1 pF/G^2 would need G = 305 uS, seven times the nominal: the bench runs at
+  the top of the tuning range, 3x iref, where L = 1.9 mH: 5.6 uA (paper 79.5 uA) at 95.0 deg (paper
+  89.77 deg). The current follows from the L (200 mV over w L); the phase above 90 deg is the
+  negative series resistance above.
+- **Not met**: THD at the milestone's 152 mV: 0.86-1.18 %, over 1 % at ss_1v08 (make,
+  run/sim_L/sim_sw/<corner>; sim_L_thd_sw).
 
 ## Benches and where the numbers are
 
@@ -33,5 +41,9 @@ the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units,
 Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
 terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
 `sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
-`sim_mc` (mismatch at ss_1v08), `sim_paper` (the transient of "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor" (Section 3), tt_1v2). Every figure has its second value (`make xcheck`). The plots and
-the per-corner tables: `docs/simulators.md`.
+`sim_mc` (mismatch at ss_1v08), `sim_paper` (the transient of "Simple Topology of Tunable Floating
+Immittance Function Simulators without External Resistor", Section 3, at tt_1v2). Each bench leaves
+its results in run/sim_L/<bench>/<corner>/ (the Monte Carlo's summary in run/sim_L/sim_mc/mc/);
+`make` runs the six corners and a Monte Carlo of 40, `make test` three corners and 10. Every figure
+has its second value (`make xcheck`). The plots and the per-corner tables, each naming its run
+folder: `docs/simulators.md`.

@@ -7,18 +7,23 @@ the cell here and kept so that the five share one symbol shape.
 - **Bias**: `iref` (nominal 0.5 uA, the cell's) into the NMOS diode MN0; MN1 copies it into the PMOS
   diode MP0; MP1 gives the cell its reference. All four are long (W/L 0.5u/10u NMOS, 1u/10u PMOS):
   with 2 um devices in weak inversion the two mirrors copied 1.47:1 from their drain voltages
-  (measured: 0.73 uA for 0.5 uA); at 10 um the cell gets 0.49-0.51 uA over the corners.
-- **Measured** (run/, six corners): R = 22.7-27.0 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
+  (0.73 uA for 0.5 uA, in a sizing run with 2 um devices, not re-run by the flow); at 10 um the cell
+  gets 0.49-0.51 uA over the corners (make, run/sim_R/sim_z/<corner>, the cell bias its meas.txt
+  notes).
+- **Measured** (make, run/sim_R/sim_z/<corner>, the six corners; every figure of this item is from
+  there unless it names another run): R = 22.7-27.0 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
   |Z_tr| within 0.16-0.20 dB of ideal over the decade at every corner and |Z_gnd| (into a, b grounded)
-  within 0.45-0.83 dB, the binding row holding the worse (**sim_R_zdev met**, make,
-  run/sim_R/sim_z/<corner>: the shunt at a is only 2-2.5 times R's |Z| at the decade's top); 1 dB band
-  42-58 kHz to 29-32 MHz (below it the cell's G rises 2.4x towards DC: the pseudo-resistors bypass its
-  attenuators). Phase +3.2-3.6 deg at f0 (the cell's excess phase). Terminal shunt 0.40-0.45 pF (one
-  cell input). Supply 20-26 uA. Monotonic in bias, span 3.25 from 0.4x to 3x. Stable at every corner.
-  Monte Carlo (40 runs, ss_1v08): sigma 4.0 %, every run within +/-10 %.
+  within 0.45-0.83 dB, the binding row holding the worse (**sim_R_zdev met**: the shunt at a is only
+  1.9-2.5 times R's |Z| at the decade's top, 1/(w csh_a) against R); 1 dB band 42-58 kHz to
+  29-32 MHz (below it the cell's G rises 2.4x towards DC, make, run/cand/att/gm_cand/tt_1v2: the
+  pseudo-resistors bypass its attenuators). Phase +3.2-3.6 deg at f0 (the cell's excess phase).
+  Terminal shunt 0.40-0.45 pF (one cell input). Supply 20-26 uA. Monotonic in bias, span 2.94-3.32
+  from 0.4x to 3x, 3.25 at tt_1v2 (make, run/sim_R/sim_tune/<corner>). Stable at every corner (make, run/sim_R/sim_osc/<corner>).
+  Monte Carlo (make, run/sim_R/sim_mc/mc: 40 runs at ss_1v08): sigma 4.0 %, every run within +/-10 %.
 - **Not met**: THD of the current at the milestone's 229 mV (the rival C swing) with `b` held,
-  2.2-3.1 % against 1 % (sim_R_thd_sw on spec/unmet.tsv): the cell reads the swing with half of it
-  as common mode; |Z| moves -0.5 to -0.7 dB there (sim_R_zerr_sw, met).
+  2.2-3.1 % against 1 % (make, run/sim_R/sim_sw/<corner>; sim_R_thd_sw on spec/unmet.tsv): the cell
+  reads the swing with half of it as common mode; |Z| moves -0.5 to -0.7 dB there (sim_R_zerr_sw,
+  met).
 
 ## Benches and where the numbers are
 
@@ -27,5 +32,7 @@ the block's row of `blocks/sims.tsv` gives the ideal's exponents, the cap units,
 Newton start): `sim_z` (impedance against the ideal over 10 kHz-100 MHz, the decade about f0, both
 terminals floating and one grounded, the floating ratio), `sim_osc` (a kick with both terminals held),
 `sim_tune` (the value against the reference current, 0.4x-3x), `sim_sw` (the milestone's swing),
-`sim_mc` (mismatch at ss_1v08). Every figure has its second value (`make xcheck`). The plots and
-the per-corner tables: `docs/simulators.md`.
+`sim_mc` (mismatch at ss_1v08). Each bench leaves its results in run/sim_R/<bench>/<corner>/ (the
+Monte Carlo's summary in run/sim_R/sim_mc/mc/); `make` runs the six corners and a Monte Carlo of 40,
+`make test` three corners and 10. Every figure has its second value (`make xcheck`). The plots and
+the per-corner tables, each naming its run folder: `docs/simulators.md`.

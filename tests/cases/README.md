@@ -2,7 +2,7 @@
 
 Folders: `check/` (the checker's self-test; its `good/` tree holds measurements of the gm
 cell and integ, and a run's measurements of the five floating simulators and the baseline filter at
-six corners with its Monte Carlo summary: their filter and sim_z parts from issue 21's `make`), `gates/` (generated gate cases, see spec/README.md),
+six corners with its Monte Carlo summary: their filter and sim_z parts from a full `make`; the first milestone's baseline file `m1_base/hand/tt_1v2/meas.txt`, the milestone part's evidence), `gates/` (generated gate cases, see spec/README.md),
 `badinput/` (bad input: clear error, no other run folder touched), `drc/` (DRC verdicts),
 `datasheet/` (planted datasheet faults), `xcheck/` (second-measurement checker; the simulators'
 cases are `fault_sim_*`: a deviation, value, shunt, THD or sigma doubled, a phase, |Z| error or
@@ -33,6 +33,18 @@ named by key or by selector, `@kind=binding:hi` = the first binding row with a n
 column in another row; selectors in a pattern stand for the row they chose. So no case names a
 spec row, a corner or a figure, and a revision of the table needs only `gen`. The test fails
 unless every `fail` case fails with its patterns printed and every `pass` case passes.
+
+`check/` cases for the parts list (spec/parts.tsv, spec/README.md): `fault_part_*` (a part marked
+built without its evidence, an unbuilt part with all of it, a built part whose row is missed or not
+measured or whose file is missing), `fault_parts_*` (the table missing, its header garbled, an
+evidence term of no kind, a row that does not exist or is not gating, a bad status, a part twice, a
+part named like a row) and `case_stretch_measured_leaves_list` (a stretch row, once measured, leaves
+the printed list). Their directives beside the others in tests/check_selftest.tcl: `parts_set ID
+COLUMN VALUE`, `parts_dup ID`, `parts missing|garble`, `runfile PATH`.
+
+`partstext/<name>/case.txt` are the planted cases of `tests/parts_text.tcl` (spec/parts.tsv against
+the specification's text): `parts_drop ID`, `parts_set ID COLUMN VALUE`, `parts_remove`, `md_sub
+REGEX REPLACEMENT`, `md_remove`, with `expect` and `pattern` as elsewhere.
 
 `spectext/<name>/case.txt` are the planted cases of `tests/spec_text.tcl`, which holds the binding
 rows, the corner table and the Monte Carlo settings (live and frozen copy) against the text of

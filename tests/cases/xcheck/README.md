@@ -1,7 +1,7 @@
 # flow/xcheck.tcl cases (tests/xcheck_selftest.tcl)
 
 `good/` is a small run tree copied from a run at tt_1v2 (plus integ_ac and the Monte Carlo
-runs at ss_1v08, the Monte Carlo corner; its filter_base and sim_z files from issue 21's `make`,
+runs at ss_1v08, the Monte Carlo corner; its filter_base and sim_z files from a full `make`,
 the filter's THD waveforms cut to the windows the DFT reads: periods 9-12 and the last 4): every bench's meas.txt and xcheck.txt, the waveforms
 and op dump the checker reads (the THD waveforms cut to the periods the DFT uses: the last 4
 of gm_thd at 50 and 100 mV, periods 10-11 and the last of gm_drift), and the gm netlist the
