@@ -78,16 +78,20 @@ just past its limit (`tests/gates.tcl`).
 
 Use `make -j$(nproc)`: every bench has a run folder of its own, and each ngspice run uses
 one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `filters`, `signoff`, `pex`, `faults`,
-`candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`). On 8 cores
-`make -j8` took 16 minutes from an empty run/ to the cross-check (the full run made for commit
-f3de169; 115 CPU-minutes; the
-longest single runs are the gm candidates' 400-period settling and the filter's steady-state THD,
-about 4.5 minutes a corner). `make test` runs the short forms: three corners, Monte Carlo of 10, 40
-periods for the candidates and the cell's drift bench (run/param/ keeps each length, so `make`
-after `make test` runs the long forms again); the filter's THD runs to steady state in both.
-On 2 cores (`taskset -c 0,1`, empty HOME) `.ci/run` took 19.1 minutes (36.7 CPU-minutes) on a clean
-clone of commit 970e3ef; the filter's steady-state THD, about 4.5 minutes a corner, is its
-longest single run.
+`candidates`, `milestone`, `milestone-doc`, `check`, `xcheck`, `datasheet`, `selftest`, `runtests`).
+The longest single runs are the gm candidates' 400-period settling and the filter's steady-state
+THD. `make test` runs the short forms: three corners, Monte Carlo of 10, 40 periods for the
+candidates and the cell's drift bench (run/param/ keeps each length, so `make` after `make test`
+runs the long forms again); the filter's THD runs to steady state in both.
+Times measured (they differ by machine):
+- `make -j8` on 8 cores, from an empty run/ to the cross-check: 16 minutes, 115 CPU-minutes (the
+  full run made for commit f3de169); the filter's THD about 4.5 minutes a corner. On `.ci/run` with
+  2 cores (`taskset -c 0,1`, empty HOME), a clean clone of commit 970e3ef: 19.1 minutes (36.7
+  CPU-minutes).
+- On a slower machine (the filter's THD 6.3-6.7 minutes a corner there): `make -j6` on 6 cores
+  (`taskset -c 2-7`) from an empty run/ through the self-tests: 34 minutes (the run whose results
+  commit d3e1138's docs hold); `.ci/run` on 2 cores (`taskset -c 0,1`, empty HOME), a clean clone of commit
+  d3e1138: 42.5 minutes, under the specification's 60.
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
