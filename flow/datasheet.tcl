@@ -129,10 +129,7 @@ append md "\n## Unmet list\n\nGating rows not met (spec/unmet.tsv) and parts of 
 foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
     if {$line ne "" && [string index $line 0] ne "#"} { append md "- [string map {\t { : }} $line]\n" }
 }
-foreach r [spectab::parts] {
-    set d [lindex $r 1]
-    if {[dict get $d status] eq "unbuilt"} { append md "- [dict get $d id] (part) : [dict get $d note]\n" }
-}
+foreach p [spectab::unbuilt] { append md "- [lindex $p 0] (part) : [lindex $p 1]\n" }
 spit $out/integ_datasheet.md $md
 spit $out/gm_datasheet.md $gmd
 # the hand sizing as flow/hand.tcl wrote it, its head naming the runs it read

@@ -306,10 +306,7 @@ proc datasheet {block} {
     foreach line [lrange [split [slurp $::root/spec/unmet.tsv] \n] 1 end] {
         if {[string match "${pf}_*" $line]} { append md "- [string map {\t { : }} $line]\n"; incr n }
     }
-    foreach r [spectab::parts] {
-        set d [lindex $r 1]
-        if {[dict get $d status] eq "unbuilt" && [string match "${pf}_*" [dict get $d id]]} { append md "- [dict get $d id] (part) : [dict get $d note]\n"; incr n }
-    }
+    foreach p [spectab::unbuilt ${pf}_] { append md "- [lindex $p 0] (part) : [lindex $p 1]\n"; incr n }
     if {!$n} { append md "- none\n" }
     spit $::out/${block}_datasheet.md $md
 }

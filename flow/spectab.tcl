@@ -123,3 +123,13 @@ proc spectab::parts {{path ""}} {
     }
     return $out
 }
+
+# the parts not built (status unbuilt) whose id starts with PREFIX -> list of {id note}
+proc spectab::unbuilt {{prefix ""} {path ""}} {
+    set out {}
+    foreach r [spectab::parts $path] {
+        set d [lindex $r 1]
+        if {[dict get $d status] eq "unbuilt" && [string match "${prefix}*" [dict get $d id]]} { lappend out [list [dict get $d id] [dict get $d note]] }
+    }
+    return $out
+}

@@ -7,7 +7,7 @@
 #     of the proof, its planted faults, and the CI paragraph's planted short (items 3 and 4, the
 #     benches, corners and Monte Carlo, are rows: tests/spec_text.tcl holds those);
 #   - every filter of spec/spec.tsv (a block with a binding f0 row) has each layout part, and its
-#     run: evidence names that filter's own block.
+#     run: evidence names that filter's own block and its row: or meas: evidence that filter's rows.
 #   tclsh tests/parts_text.tcl ?-parts F? ?-specfile F? ?-spec F?
 # then runs the planted cases tests/cases/partstext/*/case.txt on scratch copies.
 set here [file dirname [file normalize [info script]]]
@@ -20,20 +20,20 @@ set PERFILTER {layout centroid mim_array ring drc lvs pex resim
                fault_cap_quarter fault_half_width fault_q_open fault_spacing fault_ring fault_short}
 proc norm {s} { return [string trim [regsub -all {\s+} $s " "]] }
 
+# a heading line's list: its lines up to the next blank line ("- " bullets, "  - " nested, "N. " numbered)
+proc listunder {lines head} {
+    set i [lsearch -exact [lmap l $lines { string trim $l }] $head]
+    if {$i < 0} { error "the specification has no line '$head'" }
+    set body {}
+    foreach l [lrange $lines $i+1 end] { if {[string trim $l] eq ""} break; lappend body $l }
+    if {![llength $body]} { error "the specification lists nothing under '$head'" }
+    return $body
+}
 # the specification's items that parts must quote -> list of {label text}; an item not found is
 # an error (a garbled or reworded specification is never read as "nothing to quote")
 proc items {md} {
     set lines [split $md \n]
     set out {}
-    # a heading line, then its list: bullets "- " (or "  - " nested), numbered "N. ", to a blank line
-    proc listunder {lines head} {
-        set i [lsearch -exact [lmap l $lines { string trim $l }] $head]
-        if {$i < 0} { error "the specification has no line '$head'" }
-        set body {}
-        foreach l [lrange $lines $i+1 end] { if {[string trim $l] eq ""} break; lappend body $l }
-        if {![llength $body]} { error "the specification lists nothing under '$head'" }
-        return $body
-    }
     foreach l [listunder $lines "One spec, three rivals:"] {
         if {[regexp {^- (.*)$} $l -> t]} { lappend out [list "rival" $t] }
     }
@@ -105,6 +105,7 @@ proc hold {partsf mdf specf} {
             if {![dict exists $byid $id]} { lappend out "$blk has no part $id"; continue }
             foreach t [dict get $byid $id evidence] {
                 if {[regexp {^run:([^/]+)/} $t -> b] && $b ne $blk} { lappend out "part $id: evidence $t is not $blk's" }
+                if {[regexp {^(?:row|meas):(\w+)$} $t -> r] && ![string match ${pf}_* $r]} { lappend out "part $id: evidence $t is not a row of $blk" }
             }
         }
     }

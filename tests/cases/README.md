@@ -35,8 +35,8 @@ spec row, a corner or a figure, and a revision of the table needs only `gen`. Th
 unless every `fail` case fails with its patterns printed and every `pass` case passes.
 
 `check/` cases for the parts list (spec/parts.tsv, spec/README.md): `fault_part_*` (a part marked
-built without its evidence, an unbuilt part with all of it, a built part whose row is missed or not
-measured or whose file is missing), `fault_parts_*` (the table missing, its header garbled, an
+built without its evidence, an unbuilt part with all of it, a built part whose row is missed just past
+its upper or its lower limit at one corner, or not measured, or whose file is missing), `fault_parts_*` (the table missing, its header garbled, an
 evidence term of no kind, a row that does not exist or is not gating, a bad status, a part twice, a
 part named like a row) and `case_stretch_measured_leaves_list` (a stretch row, once measured, leaves
 the printed list). Their directives beside the others in tests/check_selftest.tcl: `parts_set ID
