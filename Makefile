@@ -24,7 +24,7 @@ MC_RUNS_CI := $(call SPECQ,mc runs_ci)
 MC_RUNS ?= $(MC_RUNS_FULL)
 MC_SEED := $(call SPECQ,mc seed_first)
 $(if $(and $(ALL_CORNERS),$(CI_CORNERS),$(PEX_CORNERS),$(TYP),$(MC_CORNER),$(MC_RUNS_FULL),$(MC_RUNS_CI)),,$(error spec/corners.tsv or spec/mc.tsv is unreadable: run tclsh flow/specq.tcl corners))
-GM_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_drift gm_port
+GM_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_drift gm_port gm_supply
 comma := ,
 empty :=
 space := $(empty) $(empty)
@@ -138,17 +138,22 @@ run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
 	$(TCL) flow/bench.tcl integ integ_ac $*
 
 # ---- first milestone: hand analysis of the four filters (flow/milestone.tcl, docs/milestone1.md) ----
-# the cell again at the low bias some filters use (block gm_q), then each filter at each corner: the
+# the cell again at the biases the baseline uses (blocks gm_q, gm_n), then each filter at each corner: the
 # design is made at the typical corner, the Monte Carlo prediction at the Monte Carlo corner
 M1_FILTERS := $(shell $(TCL) flow/milestone.tcl list)
 QBIAS := $(shell $(TCL) flow/milestone.tcl qbias)
+NBIAS := $(shell $(TCL) flow/milestone.tcl nbias)
 M1_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_port
+# the baseline's cells at its block's mirror ratios (blocks/filters.tsv): Gi, Gq at QBIAS (block gm_q),
+# G1, G2 at NBIAS (block gm_n)
 define gmqbench
-run/gm_q/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)
+run/gm_q/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND) blocks/filters.tsv
 	$(TCL) flow/bench.tcl gm_q $(1) $(2) -bias $(QBIAS)
+run/gm_n/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND) blocks/filters.tsv
+	$(TCL) flow/bench.tcl gm_n $(1) $(2) -bias $(NBIAS)
 endef
 $(foreach b,$(M1_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmqbench,$(b),$(c)))))
-M1_CELL = $(foreach b,$(M1_BENCHES),run/gm/$(b)/$(1)/meas.txt run/gm_q/$(b)/$(1)/meas.txt)
+M1_CELL = $(foreach b,$(M1_BENCHES),run/gm/$(b)/$(1)/meas.txt run/gm_q/$(b)/$(1)/meas.txt run/gm_n/$(b)/$(1)/meas.txt)
 define m1rule
 run/m1_$(1)/hand/$(2)/meas.txt: $(call M1_CELL,$(2)) $(call M1_CELL,$(TYP)) run/gm/gm_mc/mc/meas.txt run/integ/layout/good/signoff.ok flow/milestone.tcl flow/mna.tcl bench/m1_macro.sp
 	$(TCL) flow/milestone.tcl run $(1) $(2)
@@ -274,6 +279,7 @@ selftest:
 	$(TCL) tests/parts_text.tcl
 	$(TCL) tests/sim_second.tcl
 	$(TCL) tests/filt_second.tcl
+	$(TCL) tests/deck_largest.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/
 runtests:
 	$(TCL) tests/drc_selftest.tcl

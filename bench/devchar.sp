@@ -1,5 +1,5 @@
 * Device characterisation for the hand model: gm of one half's core devices as drawn in gm
-* (M3PA+M3PB: w=8u l=0.8u ng=2; M4PA+M4PB: w=40u l=0.8u ng=10; flow/hand.tcl holds these against
+* (M3PA+M3PB: w=8u l=0.8u ng=2; M4PA+M4PB: w=80u l=0.8u ng=20; flow/hand.tcl holds these against
 * the netlist) at a weak-inversion current and at the bias current, NMOS at the cell's Vsb, PMOS
 * bulk=source; and their gate capacitance at the bias current (it sets the attenuation at the gates).
 * Second measurements (xcheck.txt): gm as a central difference dI/dVgs of a copy of each device
@@ -8,7 +8,7 @@
 * copy's gate current in an .ac at xc_fc (i = 2 pi f Cgg v, every other terminal held).
 * dut: gm
 .param ibias=5u ilo=0.1u
-.param dwn=8u dln=0.8u dngn=2 dwp=40u dlp=0.8u dngp=10
+.param dwn=8u dln=0.8u dngn=2 dwp=80u dlp=0.8u dngp=20
 * gate step of the difference: UT/25, so the curvature error is far below 1 %
 .param xc_dv=1m xc_fc=1e6
 .include corner.inc

@@ -10,6 +10,8 @@
 *              output conductance) reads megohms
 *   f0 gain_pk flo fhi  peak of |V(out)/V(in)| and its -3 dB edges (.ac); Q = f0/(fhi - flo)
 *   psrr_1m    20 log10 of |V(out)/V(in)| over |V(out)/V(vdd)|, both at 1 MHz
+*   df0_vdd_pct  100 (f0 at vdd 1.08 V over f0 at vdd 1.2 V - 1), both at this corner's MOS and MIM,
+*              vcm at vdd/2 (.ac peaks)
 *   vnoise_int output noise integrated over flo..fhi (.noise, 2 nlin points); vnoise_in the same at
 *              the input (ngspice's inoise_total: the output density over |H|^2, integrated)
 *   vnoise_grid_pct  how far the integrals move from nlin to 2 nlin points, the larger, % (flow/filt.tcl
@@ -18,7 +20,8 @@
 * flow/filt.tcl: the frequency and decay of its zero crossings and peaks); gain_pk, idd, ivcm from a
 * sine at f0 through .tran (the checker's DFT and means), dc_off the same .tran's node means
 * (flow/filt.tcl); rdc_max from an .ac at 1 mHz of a 1 A current into each node; psrr_1m from two
-* .tran at 1 MHz (a sine on vdd, then one at the input); vnoise_int, vnoise_in by flow/filt.tcl's
+* .tran at 1 MHz (a sine on vdd, then one at the input); df0_vdd_pct from the kicked rings at the
+* two supplies (ring_v12.dat, ring_v108.dat; flow/filt.tcl); vnoise_int, vnoise_in by flow/filt.tcl's
 * trapezoids over the densities of a wide .noise (noise.dat, 400 a decade, also the datasheet's
 * plot), vnoise_grid_pct by its trapezoids over the two band grids' densities.
 * gmin ok: at the slow corners the DC-resistance probe's ops (1 uA into a node) and the 1 mHz .ac's
@@ -113,6 +116,24 @@ let psrr = 20*log10($h1m/hdd)
 echo "psrr_1m $&psrr" >> meas.txt
 alter vdd ac = 0
 alter vin ac = 1
+* ---- f0 against the supply: the response with vdd at 1.2 V and at 1.08 V, vcm at vdd/2
+let vh = vsup/2
+set vh = "$&vh"
+alter vdd dc = 1.2
+alter vc dc = 0.6
+op
+ac dec $acpts 100k 50Meg
+*@include filt_bp.inc
+set f12 = "$&fpk"
+alter vdd dc = 1.08
+alter vc dc = 0.54
+op
+ac dec $acpts 100k 50Meg
+*@include filt_bp.inc
+let df = 100*(fpk/$f12 - 1)
+echo "df0_vdd_pct $&df" >> meas.txt
+alter vdd dc = $&vsup
+alter vc dc = $vh
 * ---- noise over the -3 dB band on two linear grids, nlin and 2 nlin points, each with the band's
 * edges as its ends (a grid of points a decade stops short of fhi: 100 a decade read the band 2.9 %
 * low at ss_1v08, 1000 a decade still moved 0.25 % at tt_1v08 as its last point moved): the figures
@@ -145,9 +166,24 @@ setplot previous
 let on = onoise_spectrum
 let inn = inoise_spectrum
 wrdata noise.dat on inn
-* ---- second values: the kicked ring
+* ---- second values: the kicked ring, then the same at the two supplies (df0_vdd_pct)
 set ringf = ring.dat
 *@include filt_kick.inc
+* (the .tran's operating point takes vdd's dc value, its waveform the sine's offset: both move, or
+* the quasi-floating gates start from the other supply's operating point and the ring reads a mix)
+alter vdd dc = 1.2
+alter @vdd[sin] = [ 1.2 0 1 ]
+alter vc dc = 0.6
+set ringf = ring_v12.dat
+*@include filt_kick.inc
+alter vdd dc = 1.08
+alter @vdd[sin] = [ 1.08 0 1 ]
+alter vc dc = 0.54
+set ringf = ring_v108.dat
+*@include filt_kick.inc
+alter vdd dc = $&vsup
+alter @vdd[sin] = [ $&vsup 0 1 ]
+alter vc dc = $vh
 * ---- second values: a small sine at f0 (gain, supply and vcm currents, node means)
 let tstep = $tper/xc_ppp
 let tstop = (xc_nlead + xc_nwin)*$tper

@@ -18,6 +18,8 @@ Vdd vdd 0 dc {vsup} ac 0 sin({vsup} 0 1)
 .csparam vsup={vsup}
 Vc cm 0 {vsup/2}
 Ir vdd iref {ibias*bm}
+* the block's reference pin sits two NMOS Vgs up (MNC0 on MN0): about 0.5 V at every corner
+.nodeset v(iref)=0.5
 Vsa sa 0 sin(0 0 1)
 Vtr tra 0 1
 Vts tsb 0 1
@@ -27,6 +29,8 @@ Ik 0 out dc 0 pulse(0 0 0 1n 1n 10n 1)
 Vbrk by bx dc 0 ac 0
 Ibrk 0 by dc 0 ac 0
 XF vdd 0 in out cm iref bx by {DUT}
-* Newton start near the cells' diode nodes (flow/bench.tcl); the low-bias cells' lower by n UT ln(qbias)
-*@nodeset XF ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 skip={QCELLS}
-*@nodeset XF ap=0.35+nsd+qs an=0.35+nsd+qs g3p=0.35+nsd+qs g3n=0.35+nsd+qs bp=-0.35-nsd-qs bn=-0.35-nsd-qs g4p=-0.35-nsd-qs g4n=-0.35-nsd-qs x=0 only={QCELLS}
+* Newton start near the cells' diode nodes (flow/bench.tcl); the low-bias cells' lower by n UT ln(qbias/nbias);
+* the reference nodes set from vss (nref, rb, the cells' iref pins ir*: DV -vsup/2 + V makes the start V)
+* and from vdd (pb: vsup - 0.37); started from vsup/2 they sent the block's op at ss_1v08 to gmin stepping
+*@nodeset XF ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd ir*=-vsup/2+0.56+nsd rb=-vsup/2+0.31+nsd pb=vsup/2-0.37-nsd skip={QCELLS}
+*@nodeset XF ap=0.35+nsd+qs an=0.35+nsd+qs g3p=0.35+nsd+qs g3n=0.35+nsd+qs bp=-0.35-nsd-qs bn=-0.35-nsd-qs g4p=-0.35-nsd-qs g4n=-0.35-nsd-qs x=0 nref=-vsup/2+0.22+nsd+qs rb=-vsup/2+0.31+nsd+qs pb=vsup/2-0.37-nsd-qs only={QCELLS}

@@ -11,13 +11,20 @@
 *   vout<mV>      V(out)'s fundamental amplitude in steady state, V (the dynamic range's output)
 *   thd_e_pct     THD at vrow over period xc_nset + xc_nwin, before the gates settle
 *   gain_vrow     |V(out)|/|V(in)| of the fundamentals at vrow, steady state
+*   lsop.txt      the input level-shifters' current sources (MB3P/MB3N, PMOS from vdd to ap/an, and
+*                 MB4P/MB4N, NMOS from bp/bn to vss, of every cell {LSCELLS}): PSP's vds - vdss and
+*                 the node voltages' Vds at the operating point and, at vrow in steady state, the
+*                 smallest of each over the last xc_nwin periods (the signal's peaks); flow/filt.tcl
+*                 takes ls_static and ls_margin, the smallest PSP margins, from it
 * At vrow the input then stops at a zero crossing (whole periods: Vts) and the filter rings for
 * nring periods (burst.dat): flow/filt.tcl reads f0_s and f0_shift_pct from that ring.
 * flow/filt.tcl adds thd_pct, the THD row: the worse of thd_e_pct and the steady-state THD at vrow.
 * design.txt: the periods each amplitude ran (nper<mV>). spec.dat: the harmonics 2..9 at vrow.
 * Second values: the checker's own DFT over xc_nwin whole periods of the written waveforms
 * (xc_thd_<mV>.dat; the early window from xc_nset periods); flow/filt.tcl adds the drift over the
-* same nchk periods, the input at 1 % THD, the dynamic range and the figures of merit, f0_s.
+* same nchk periods, the input at 1 % THD, the dynamic range and the figures of merit, f0_s; and
+* for ls_static and ls_margin each source's Vds from node voltages (lsop.txt) minus the EKV Vdsat
+* of its op gm/Id.
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; fin, vrow, drift_tol by flow/filt.tcl
 * 50 points a period: measured at tt_1v2 after 400 periods (runs of this deck's settings, not
@@ -58,6 +65,39 @@ set t0e = "$&t0e"
 set nw = "$&xc_nwin"
 echo "# vpk_V thd_pct periods" > thd.dat
 echo "# the periods each amplitude ran to steady state (bench/filt_thd.sp)" > design.txt
+* the level-shifters' sources at the operating point: PSP's margin, and for the second value the
+* node voltages and the op's ids, gm, gmb
+set lscells = ( {LSCELLS} )
+op
+echo "# at: op (the operating point) or win (smallest over the steady window at vrow); cell source margin_psp vds_node ids gm gmb" > lsop.txt
+foreach c $lscells
+  let m = @n.{$c}.xmb3p.nsg13_lv_pmos[vds] - @n.{$c}.xmb3p.nsg13_lv_pmos[vdss]
+  let vn = v(vdd) - v({$c}.ap)
+  let ids = @n.{$c}.xmb3p.nsg13_lv_pmos[ids]
+  let gmv = @n.{$c}.xmb3p.nsg13_lv_pmos[gm]
+  let gmbv = @n.{$c}.xmb3p.nsg13_lv_pmos[gmb]
+  echo "op $c mb3p $&m $&vn $&ids $&gmv $&gmbv" >> lsop.txt
+  let m = @n.{$c}.xmb3n.nsg13_lv_pmos[vds] - @n.{$c}.xmb3n.nsg13_lv_pmos[vdss]
+  let vn = v(vdd) - v({$c}.an)
+  let ids = @n.{$c}.xmb3n.nsg13_lv_pmos[ids]
+  let gmv = @n.{$c}.xmb3n.nsg13_lv_pmos[gm]
+  let gmbv = @n.{$c}.xmb3n.nsg13_lv_pmos[gmb]
+  echo "op $c mb3n $&m $&vn $&ids $&gmv $&gmbv" >> lsop.txt
+  let m = @n.{$c}.xmb4p.nsg13_lv_nmos[vds] - @n.{$c}.xmb4p.nsg13_lv_nmos[vdss]
+  let vn = v({$c}.bp)
+  let ids = @n.{$c}.xmb4p.nsg13_lv_nmos[ids]
+  let gmv = @n.{$c}.xmb4p.nsg13_lv_nmos[gm]
+  let gmbv = @n.{$c}.xmb4p.nsg13_lv_nmos[gmb]
+  echo "op $c mb4p $&m $&vn $&ids $&gmv $&gmbv" >> lsop.txt
+  let m = @n.{$c}.xmb4n.nsg13_lv_nmos[vds] - @n.{$c}.xmb4n.nsg13_lv_nmos[vdss]
+  let vn = v({$c}.bn)
+  let ids = @n.{$c}.xmb4n.nsg13_lv_nmos[ids]
+  let gmv = @n.{$c}.xmb4n.nsg13_lv_nmos[gm]
+  let gmbv = @n.{$c}.xmb4n.nsg13_lv_nmos[gmb]
+  echo "op $c mb4n $&m $&vn $&ids $&gmv $&gmbv" >> lsop.txt
+end
+* back to the const plot: the loop's vectors (isrow) must outlive every .tran's plot
+setplot const
 * nf counts fourier's analyses: its vectors are fourier<nf>1 (vo) and fourier<nf>2 (vi)
 set nf = 0
 foreach a {AMPS}
@@ -69,6 +109,14 @@ foreach a {AMPS}
   alter @vsa[sin] = [ 0 $a $f ]
   alter vtr dc = $tsw
   alter vts dc = 1
+  if isrow
+    * the sources' own vds and vdss through the run at vrow, beside every node
+    save all
+    foreach c $lscells
+      save @n.{$c}.xmb3p.nsg13_lv_pmos[vds] @n.{$c}.xmb3p.nsg13_lv_pmos[vdss] @n.{$c}.xmb3n.nsg13_lv_pmos[vds] @n.{$c}.xmb3n.nsg13_lv_pmos[vdss]
+      save @n.{$c}.xmb4p.nsg13_lv_nmos[vds] @n.{$c}.xmb4p.nsg13_lv_nmos[vdss] @n.{$c}.xmb4n.nsg13_lv_nmos[vds] @n.{$c}.xmb4n.nsg13_lv_nmos[vdss]
+    end
+  end
   * the pauses: the early window's end, every nchk periods from nmin - nchk on, and at vrow the
   * ring's end after each
   stop when time = $te
@@ -123,6 +171,23 @@ foreach a {AMPS}
   set tn = "$&tn"
   echo "thd{$mv}_pct @thd xc_thd_{$mv}.dat $f end $nw vo 9" >> xcheck.txt
   if isrow
+    * the sources at the signal's peaks: the smallest margin over the last xc_nwin periods
+    let tw = time[length(time) - 1] - xc_nwin*tper
+    let off = 10*(time lt tw)
+    foreach c $lscells
+      let m = vecmin(@n.{$c}.xmb3p.nsg13_lv_pmos[vds] - @n.{$c}.xmb3p.nsg13_lv_pmos[vdss] + off)
+      let vn = vecmin(v(vdd) - v({$c}.ap) + off)
+      echo "win $c mb3p $&m $&vn" >> lsop.txt
+      let m = vecmin(@n.{$c}.xmb3n.nsg13_lv_pmos[vds] - @n.{$c}.xmb3n.nsg13_lv_pmos[vdss] + off)
+      let vn = vecmin(v(vdd) - v({$c}.an) + off)
+      echo "win $c mb3n $&m $&vn" >> lsop.txt
+      let m = vecmin(@n.{$c}.xmb4p.nsg13_lv_nmos[vds] - @n.{$c}.xmb4p.nsg13_lv_nmos[vdss] + off)
+      let vn = vecmin(v({$c}.bp) + off)
+      echo "win $c mb4p $&m $&vn" >> lsop.txt
+      let m = vecmin(@n.{$c}.xmb4n.nsg13_lv_nmos[vds] - @n.{$c}.xmb4n.nsg13_lv_nmos[vdss] + off)
+      let vn = vecmin(v({$c}.bn) + off)
+      echo "win $c mb4n $&m $&vn" >> lsop.txt
+    end
     let g = fourier{$nf}1[1][1]/fourier{$nf}2[1][1]
     echo "thd_e_pct $&the" >> meas.txt
     echo "gain_vrow $&g" >> meas.txt

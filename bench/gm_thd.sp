@@ -17,6 +17,8 @@
 .csparam xc_nper={xc_nper}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
+* the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
+.nodeset v(iref)={vsup/2}
 Vc cm 0 {vsup/2}
 Vp inp cm 0 sin(0 0 {fin})
 Vn inn cm 0 sin(0 0 {fin})
@@ -24,7 +26,7 @@ Vop outp cm 0
 Von outn cm 0
 X1 vdd 0 inp inn outp outn iref gm
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3
 .control
 set num_threads=1
 set nfreqs=10

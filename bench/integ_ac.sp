@@ -36,13 +36,15 @@ Vx lx cm 0
 Ix out cm 0
 X1 vdd 0 vin cm out iref integ
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3
 * the copy for G(f_u) and the output admittance: its own supply, its output held at the common mode
 Vdd2 vdd2 0 {vsup}
 Ir2 vdd2 iref2 {ibias}
+* the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
+.nodeset v(iref)={vsup/2} v(iref2)={vsup/2}
 Vsh2 sh2 cm 0
 X2 vdd2 0 vin cm sh2 iref2 integ
-*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3
 .control
 set num_threads=1
 op

@@ -12,12 +12,14 @@
 .csparam xc_f1={xc_f1}
 Vdd vdd 0 {vsup}
 Ir vdd iref {ibias}
+* the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
+.nodeset v(iref)={vsup/2}
 Vc cm 0 {vsup/2}
 Vi vin cm 0 ac 1
 Lsrv out cm 1G
 X1 vdd 0 vin cm out iref integ
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3
 .control
 set num_threads=1
 echo "# seed fu_Hz fu_slope_Hz" > mc_runs.dat

@@ -13,6 +13,8 @@ Vdd1 vdd1 0 {vsup}
 * nsd the shift of the cells' diode nodes with it (weak inversion: n UT ln(bm)) for the Newton start
 .param bm=1 nsd=0
 Ir1 vdd1 iref1 {ibias*bm}
+* the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
+.nodeset v(iref1)={vsup/2}
 * .tran drive: the sine of Vsa (zero amplitude until a deck sets it) switched on smoothly over the
 * time Vtr gives (a raised cosine): a sine switched on at once leaves an integrator with a DC offset
 * and a double integrator with a ramp (the FDNC), and the tran's op sees the source's value at t = 0.
@@ -32,4 +34,5 @@ Gh n ref l2 0 1m
 .ends
 Xha1 {HOLDA1} cm dchold
 Xha2 {HOLDA2} cm dchold
-*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 {START} skip=xcd
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-0.35+nsd ir*=-0.1+nsd rb=-0.3+nsd {START} skip=xcd
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-0.35+nsd rb=-0.3+nsd only=xcd

@@ -27,12 +27,15 @@ Vc cm 0 {vsup/2}
 *@include sim_dut.inc
 Vdd2 vdd2 0 {vsup}
 Ir2 vdd2 iref2 {ibias}
+* the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
+.nodeset v(iref2)={vsup/2}
 V1b a2 cm 0
 V2b b2 cm 0 pulse(0 {kick} 100n 1n 1n {tkick} 1)
 XB vdd2 0 a2 b2 cm iref2 {DUT}
 Xhb1 {HOLDB1} cm dchold
 Xhb2 {HOLDB2} cm dchold
-*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 {START} skip=xcd
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 ir*=-0.1 rb=-0.3 {START} skip=xcd
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3 only=xcd
 .control
 set num_threads=1
 let tend = t2 + twin

@@ -24,6 +24,8 @@ Vc cm 0 {vsup/2}
 *@include sim_dut.inc
 Vdd2 vdd2 0 {vsup}
 Ir2 vdd2 iref2 {ibias}
+* the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
+.nodeset v(iref2)={vsup/2}
 Vss ss 0 sin(0 0 1)
 Bs a2 a2x V={v(ss)*(time < v(tra) ? 0.5 - 0.5*cos(pi*time/v(tra)) : 1)}
 V1s a2x cm 0
@@ -31,7 +33,8 @@ V2s b2 cm 0
 XB vdd2 0 a2 b2 cm iref2 {DUT}
 Xhb1 {HOLDB1} cm dchold
 Xhb2 {HOLDB2} cm dchold
-*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 {START} skip=xcd
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 ir*=-0.1 rb=-0.3 {START} skip=xcd
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3 only=xcd
 .control
 set num_threads=1
 set nfreqs=10

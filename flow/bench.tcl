@@ -117,6 +117,15 @@ proc cell_nets {dut cell} {
     }
     return [list [lsort -unique [string tolower $nets]] $subs]
 }
+# the ports of CELL in the netlist DUT (lower case)
+proc cell_ports {dut cell} {
+    foreach line [split [slurp $dut] \n] {
+        if {[regexp -nocase {^\*?\s*\.subckt\s+(\S+)\s+(.*)$} [string trim $line] -> nm rest] && [string equal -nocase $nm $cell]} {
+            return [string tolower [lsearch -all -inline -not -regexp $rest {=}]]
+        }
+    }
+    return {}
+}
 # (a block of several cells gets the start in every cell instance that has the net)
 proc net_path {dut inst cell net} {
     lassign [cell_nets $dut $cell] nets subs
@@ -145,6 +154,15 @@ foreach line [split $deck \n] {
         set specs [lsearch -all -inline -not -exact $specs -]
         foreach sp $specs {
             lassign [split $sp =] net dv
+            # a glob (ir*=DV): every net of the instance's own cell that matches, its ports left out
+            # (a block's mirror outputs into its cells' iref pins)
+            if {[string first * $net] >= 0} {
+                set cell [lindex $rest end]
+                lassign [cell_nets $dut $cell] nets -
+                set ports [cell_ports $dut $cell]
+                foreach n $nets { if {[string match -nocase $net $n] && $n ni $ports} { append ns " v([string tolower $inst].$n)=\{vsup/2+$dv\}" } }
+                continue
+            }
             # a net the DUT does not have (another cell given with -dut) gets no start
             if {[catch {net_path $dut $inst [lindex $rest end] [string tolower $net]} ps]} { lappend out "* no start: $ps"; continue }
             foreach p $ps {

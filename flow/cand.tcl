@@ -179,12 +179,15 @@ proc do_bias {name} {
     if {[dict get $m bias_ok] != 1} { file delete $bd/bias.txt; die "$name: no iref within tolerance after [dict get $m bias_steps] steps" }
     # idd is measured again by gm_cand at the same iref and corner (flow/xcheck.tcl -root run/cand)
     spit $bd/xcheck.txt "idd @meas $name/gm_cand/$::typ_corner idd\n"
-    # the cell's own nodes at that bias: the starting point (.nodeset) of gm_cand at every corner
+    # the cell's own nodes at that bias, and its reference pin (two Vgs up in the chosen cell): the
+    # starting point (.nodeset) of gm_cand at every corner, each scaled by the corner's supply over
+    # this one's (a start 60-120 mV off the nodes that follow VDD sent the chosen cell's op at
+    # tt_1v08 to gmin stepping; scaled, plain Newton converges at all six corners)
     set ns "* written by flow/cand.tcl: $name's operating point at $::typ_corner, iref [dict get $m iref]\n"
     set nn 0
     foreach line [split [slurp [file join $::outroot $name gm_cand_bias $::typ_corner op_ic.txt]] \n] {
-        if {[regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)} $line -> node v] && [string match "[lindex [bench_inst] 0].*" $node]} {
-            append ns ".nodeset v($node)=$v\n"; incr nn
+        if {[regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)} $line -> node v] && ([string match "[lindex [bench_inst] 0].*" $node] || $node eq "iref")} {
+            append ns ".nodeset v($node)=\{$v/[lindex [corner $::typ_corner] 2]*vsup\}\n"; incr nn
         }
     }
     if {!$nn} { die "$name: no node voltages of the cell in op_ic.txt" }

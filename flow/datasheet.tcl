@@ -30,7 +30,7 @@ proc make_target {block bench} {
     if {$bench eq "layout_area"} { return "make signoff" }
     if {[string match *_mc $bench]} { return "make mc" }
     if {$block eq "integ_pex"} { return "make pex" }
-    if {$block eq "gm_q"} { return "make milestone" }
+    if {$block in {gm_q gm_n}} { return "make milestone" }
     return "make sim"
 }
 proc mc_runs_of {f} { expr {[file exists $f] && [dict exists [read_meas $f] mc_runs] ? [list [dict get [read_meas $f] mc_runs]] : {}} }
@@ -122,6 +122,29 @@ if {$plots} {
         append gmd "\n## THD against amplitude\n\n!\[THD of I(outp) against the peak differential input at every corner run, and of I(outp) - I(outn) at $::typ_corner; the dotted line is 1 %\](gm_thd.png)\n\nFrom run/gm/gm_thd/<corner>/gm_thd.dat (`make sim`).\n"
     }
     append gmd "\n## G against bias\n\n!\[G at 2.2 MHz against iref at every corner run, with the hand model\](gm_tune.png)\n\nFrom run/gm/gm_tune/<corner>/gm_tune.dat (`make sim`) and the hand model's run/hand/hand_G.dat (`make hand`).\n"
+    # G and the branches over the supply, each over its value at 1.2 V (its row of supply.dat), at the
+    # 1.2 V corners (their 1.08 V partners share the MOS)
+    set pl {}
+    foreach k $::all_corners {
+        set f $run/gm/gm_supply/$k/supply.dat
+        if {![string match *_1v2 $k] || ![file exists $f]} continue
+        set lines [split [string trim [slurp $f]] \n]
+        set head [lrange [lindex $lines 0] 1 end]
+        set rows [lmap l $lines { if {[string index $l 0] eq "#"} continue; set l }]
+        set ref [lsearch -inline -real -index 0 $rows 1.2]
+        if {$ref eq ""} { puts "datasheet: $f has no 1.2 V row"; exit 1 }
+        # the columns by their names in the header (gnuplot counts from 1)
+        foreach {key nm dt} {G_S G 1 mb4p_A MB4P 2 m3pa_A M3PA 3 mb1_A MB1 4} {
+            set col [expr {[lsearch -exact $head $key] + 1}]
+            if {$col == 0} { puts "datasheet: $f has no column $key"; exit 1 }
+            lappend pl "'$f' using 1:(100*(\$$col/[lindex $ref [expr {$col - 1}]] - 1)) with linespoints dashtype $dt title '$k $nm'"
+        }
+    }
+    if {[llength $pl]} {
+        spit $run/plots/supply.gp "${gp}set output '$out/gm_supply.png'\nset grid\nset xlabel 'VDD (V), inputs and outputs at VDD/2'\nset ylabel 'change from VDD = 1.2 V (%)'\nset key left top\nset arrow from 1.08, graph 0 to 1.08, graph 1 nohead dashtype 3\nplot [join $pl ,]\n"
+        exec gnuplot $run/plots/supply.gp
+        append gmd "\n## G and its currents against the supply\n\n!\[G at 2.2 MHz and the currents of MB4P (the level-shifter's sink), M3PA (the core) and MB1 (the reference's first copy) against VDD, each over its value at 1.2 V; the dotted line is 1.08 V\](gm_supply.png)\n\nFrom run/gm/gm_supply/<corner>/supply.dat (`make sim`).\n"
+    }
 }
 # the one unmet list as spec/ states it: gating rows not met (unmet.tsv), parts not built (parts.tsv);
 # make check prints it with each part's evidence held, and the stretch rows its run did not measure
@@ -141,5 +164,5 @@ if {[file exists $run/hand/hand_sizing.md]} {
     }
     spit $out/hand_sizing.md [join [concat [list $h1] [lrange $hs 1 end]] \n]
 }
-puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_tune.png, integ_bode.png" : ""}], hand_sizing.md"
+puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_tune.png, gm_supply.png, integ_bode.png" : ""}], hand_sizing.md"
 exit [expr {$errors + $sheet::errors > 0}]

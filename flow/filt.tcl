@@ -14,7 +14,7 @@ set pi [expr {acos(-1)}]
 # blocks/filters.tsv -> dict block -> dict of columns
 proc filters {} {
     set t {}
-    foreach r [spectab::read $::root/blocks/filters.tsv {block prefix m1 brk qcells qbias}] {
+    foreach r [spectab::read $::root/blocks/filters.tsv {block prefix m1 brk qcells qbias nbias}] {
         dict set t [dict get [lindex $r 1] block] [lindex $r 1]
     }
     return $t
@@ -83,7 +83,7 @@ proc probe {block} {
 
 # The block's mirror against blocks/filters.tsv: every cell's iref is the drain of one transistor of
 # the block, a copy of the diode on its gate; its W m/L over the diode's is qbias for the qcells and
-# 1 for the others (the row's Newton start and the reports take the ratio from the table)
+# nbias for the others (the row's Newton start and the reports take the ratios from the table)
 proc mirror_check {block src body} {
     set row [frow $block]
     set q [lmap c [split [dict get $row qcells] ,] { string tolower $c }]
@@ -108,7 +108,7 @@ proc mirror_check {block src body} {
         set dio [dict filter $mos script {k v} { expr {[lindex $v 0] eq $g && [lindex $v 1] eq $g} }]
         if {[dict size $dio] != 1} { error "$block: no one diode on $g (the gate of $inst's mirror)" }
         set r [expr {$s/[lindex [dict values $dio] 0 2]}]
-        set want [expr {$inst in $q ? [dict get $row qbias] : 1.0}]
+        set want [expr {$inst in $q ? [dict get $row qbias] : [dict get $row nbias]}]
         if {abs($r/$want - 1) > 1e-6} { error "$block: $inst's mirror copies [format %.4g $r] of its diode, blocks/filters.tsv says [format %.4g $want]" }
     }
 }
@@ -256,6 +256,13 @@ proc second_filt_ac {dir block} {
     lassign [ring_fq [wave_col $w time ring.dat] [wave_col $w vo ring.dat] [xparam $dir tk0]] fr qr
     lassign [edges $fr $qr] fl fh
     set x "f0 $fr\nQ $qr\nflo $fl\nfhi $fh\n"
+    # f0 against the supply: the kicked rings at 1.2 V and 1.08 V
+    set fv {}
+    foreach rf {ring_v12.dat ring_v108.dat} {
+        set wv [read_wave $dir/$rf]
+        lappend fv [lindex [ring_fq [wave_col $wv time $rf] [wave_col $wv vo $rf] [xparam $dir tk0]] 0]
+    }
+    append x "df0_vdd_pct [expr {100*([lindex $fv 1]/[lindex $fv 0] - 1)}]\n"
     # the nodes' DC: the op (dc.dat) against the sine .tran's means over the window
     set off 0.0
     foreach l [lrange [split [string trim [slurp $dir/dc.dat]] \n] 1 end] {
@@ -454,7 +461,57 @@ proc second_filt_thd {dir block} {
     set wi [read_wave $ac/$wf]
     set idd [lindex [dft [wave_col $wi time $wf] [wave_col $wi $col $wf] $fr $t0 $nper 0] 0 0]
     foreach {k v} [dr_figs $pts2 $vouts2 [lindex [xsecond $ac/xcheck.txt vnoise_int] 0] $idd $vdd [lindex [xsecond $ac/xcheck.txt f0] 0]] { append x "$k $v\n" }
+    # the gain at vrow in steady state over filt_ac's small-signal peak gain; second: both by the DFT
+    addm $dir "gain_settle [expr {[dict get $m gain_vrow]/[dict get $a gain_pk]}]\n"
+    lassign [xsecond $dir/xcheck.txt gain_vrow] - gf gfr - gnw gin gout
+    set wg [read_wave $dir/$gf]; set tg [wave_col $wg time $gf]
+    set gv [expr {[cabs [lindex [dft $tg [wave_col $wg $gout $gf] $gfr end $gnw 1] 0]]/[cabs [lindex [dft $tg [wave_col $wg $gin $gf] $gfr end $gnw 1] 0]]}]
+    set gp [expr {[cabs [lindex [dft $ts [wave_col $ws $sout $sf] $sfr end $snw 1] 0]]/[cabs [lindex [dft $ts [wave_col $ws $sin $sf] $sfr end $snw 1] 0]]}]
+    append x "gain_settle [expr {$gv/$gp}]\n"
+    lassign [ls_figs $dir/lsop.txt] lsp lsw lse lsew
+    addm $dir "ls_static $lsp\nls_margin $lsw\n"
+    append x "ls_static $lse\nls_margin $lsew\n"
     addx $dir $x
+}
+# The level-shifters' sources (bench/filt_thd.sp lsop.txt): the smallest margin at the op and over the
+# steady window at vrow, each by PSP's vds - vdss (the figures) and by the node voltages' Vds minus
+# the EKV Vdsat 2 UT sqrt(IC + 1/4) + 3 UT, IC from the op's gm/Id and n = 1 + gmb/gm (the second
+# values). Every source needs both readings. Returns {op_psp win_psp op_ekv win_ekv}.
+proc ekv_vdsat {ids gm gmb} {
+    set ut [expr {1.380649e-23*(27 + 273.15)/1.602176634e-19}]
+    set n [expr {1 + $gmb/$gm}]
+    set q [expr {$gm*$n*$ut/abs($ids)}]
+    set ic [expr {$q >= 1 ? 0.0 : ((2.0/$q - 1)**2 - 1)/4.0}]
+    return [expr {2*$ut*sqrt($ic + 0.25) + 3*$ut}]
+}
+proc ls_figs {f} {
+    set vd {}; set mins {}; set nwin 0
+    foreach l [split [slurp $f] \n] {
+        if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+        set dev [lindex $l 1].[lindex $l 2]
+        switch -- [lindex $l 0] {
+            op {
+                if {[llength $l] != 8} { error "$f: unparsed line '$l'" }
+                lassign [lrange $l 3 7] psp vn ids gm gmb
+                dict set vd $dev [ekv_vdsat $ids $gm $gmb]
+                lappend mins op_psp $psp op_ekv [expr {$vn - [dict get $vd $dev]}]
+            }
+            win {
+                if {[llength $l] != 5 || ![dict exists $vd $dev]} { error "$f: unparsed line '$l' (or no op line for $dev)" }
+                lappend mins win_psp [lindex $l 3] win_ekv [expr {[lindex $l 4] - [dict get $vd $dev]}]
+                incr nwin
+            }
+            default { error "$f: unparsed line '$l'" }
+        }
+    }
+    if {![dict size $vd] || $nwin != [dict size $vd]} { error "$f: [dict size $vd] sources at the op, $nwin in the window" }
+    set out {}
+    foreach k {op_psp win_psp op_ekv win_ekv} {
+        set m ""
+        foreach {kk v} $mins { if {$kk eq $k && ($m eq "" || $v < $m)} { set m $v } }
+        lappend out $m
+    }
+    return $out
 }
 # The loop gain from Middlebrook's two injections at the opened loop (bench/filt_dut.inc Vbrk, Ibrk):
 # Tv = -V(bx)/V(by) with Vbrk driven, Ti = i_x/i_y with Ibrk driven (i_x = i(vbrk), the current from
@@ -639,6 +696,21 @@ proc spice_num {v} {
     error "not a number: $v"
 }
 
+# the block's gm cells as the benches name them (xf.<instance>): filt_thd reads their level-shifters' sources
+proc lscells {block} {
+    set src $::root/run/netlist/$block.spice
+    set lines [split [slurp $src] \n]
+    set sub [lsearch -regexp $lines "(?i)^\\.subckt\\s+$block\\s"]
+    set end [lsearch -start $sub -regexp $lines {(?i)^\.ends}]
+    set cells {}
+    foreach l [lrange $lines $sub+1 $end-1] {
+        set toks [lsearch -all -inline -not -regexp $l {=}]
+        if {[regexp -nocase {^x} $l] && [lindex $toks end] eq "gm"} { lappend cells xf.[string tolower [lindex $toks 0]] }
+    }
+    if {$cells eq ""} { error "$block: no gm cell in $src" }
+    return $cells
+}
+
 # the bias multiples of the tuning sweep: at least 9, 0.4x to 3x
 set TUNE_MULTS {0.4 0.5 0.6 0.7 0.85 1 1.2 1.5 2 2.5 3}
 # the THD curve's peak differential inputs (V): the row's amplitude among them, 1 % inside them
@@ -681,13 +753,13 @@ switch -- $bench {
         if {![file exists $af]} { puts "filt $block/$bench/$cname: no $af (filt_ac first)"; exit 1 }
         set vrow [thd_amp $block]
         if {[lsearch -real $THD_AMPS $vrow] < 0} { puts "filt: the THD row's [expr {$vrow*1e3}] mV is not on the curve ($THD_AMPS)"; exit 2 }
-        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[rowb $block thd_drift hi] -sub AMPS=$THD_AMPS
+        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[rowb $block thd_drift hi] -sub AMPS=$THD_AMPS -sub LSCELLS=[lscells $block]
     }
 }
 set pf $::root/run/netlist/${block}_probe.spice
 if {![file exists $pf]} { puts "filt $block/$bench/$cname: no $pf (tclsh flow/filt.tcl probe $block)"; exit 1 }
 set nodes [string trim [slurp $::root/run/netlist/${block}_probe.nodes]]
-set qs [expr {1.2*0.02585*log([dict get $row qbias])}]
+set qs [expr {1.2*0.02585*log([dict get $row qbias]/[dict get $row nbias])}]
 lappend params -cell $block -dut $pf -sub NODES=$nodes -sub QCELLS=[string tolower [dict get $row qcells]] -sub QSHIFT=[format %.4f $qs]
 set rc [catch {exec tclsh $::root/flow/bench.tcl $block $bench $cname {*}$params {*}[lrange $argv 4 end] 2>@1} msg]
 puts $msg

@@ -135,7 +135,7 @@ spit $::hand_meas $m
 set r "# Hand sizing (made by flow/hand.tcl from run/hand/devchar and the netlist)\n\n"
 append r "## Device model (EKV, fitted at tt, 1.2 V)\n\n| | n | Ispec (as drawn) | gate C at 5 uA |\n|---|---|---|---|\n"
 append r [format "| NMOS M3PA+M3PB (8u/0.8u), Vsb = VDD/2 | %.3f | %.2f uA | %.1f fF |\n" $n_n [expr {$ispec_n*1e6}] [expr {$cgg_n*1e15}]]
-append r [format "| PMOS M4PA+M4PB (40u/0.8u), body on source | %.3f | %.2f uA | %.1f fF |\n\n" $n_p [expr {$ispec_p*1e6}] [expr {$cgg_p*1e15}]]
+append r [format "| PMOS M4PA+M4PB (80u/0.8u), body on source | %.3f | %.2f uA | %.1f fF |\n\n" $n_p [expr {$ispec_p*1e6}] [expr {$cgg_p*1e15}]]
 append r "## Bias from the budget\n\n"
 append r [format "Mirror ratios of the netlist, in units of iref: reference 1, PMOS reference %.2g, cascode biases %.2g + %.2g, and per half the input diodes %.2g, the core %.2g (M3/M1), the output %.2g: **%.1f iref** in all.\n\n" $r_pb $r_vcn $r_vcp $r_diode $r_core $r_out $branches]
 append r [format "%.0f uA over %d cells (rival A: floating L 2, floating C 4, floating R 1): %.2f uA a cell, iref <= %.3f uA; with 30%% kept (the core runs about 20%% above its mirror ratio, and the corner spread), **iref = %.2f uA** (%.1f uA by the ratios).\n\n" [expr {$budget*1e6}] $cells [expr {$budget/$cells*1e6}] [expr {$i0_max*1e6}] [expr {$I0*1e6}] [expr {$branches*$I0*1e6}]]

@@ -8,9 +8,9 @@
 # The cell is what its benches measured at the corner (run/gm/*/CORNER): G at 2.2 MHz, the excess
 # phase (as one pole), the port admittances (gm_port), the input noise, the supply current, and
 # its nonlinearity as a polynomial I = G (v + a2 v^2 + a3 v^3) per output, fitted with sign to the
-# harmonics of gm_thd's 100 mV waveforms. Every filter is drawn with that one cell at the nominal
-# bias (a cell at an eighth of it was 4.4x weaker and 4x less linear: README), f0 and Q set by
-# caps. The design is made at the typical corner (ideal element values, then the caps trimmed on
+# harmonics of gm_thd's 100 mV waveforms. Every rival is drawn with that one cell at the nominal
+# bias, f0 and Q set by caps; the baseline with its cells at the block's mirror ratios
+# (blocks/filters.tsv: G1, G2 at nbias of the nominal, block gm_n; Gi, Gq at qbias, block gm_q). The design is made at the typical corner (ideal element values, then the caps trimmed on
 # the nodal model with the cell's parasitics so that f0 = 2.2 MHz and Q = 4 there); the other
 # corners keep those caps (MIM scaled by the kit's corner) and the nominal bias.
 # Figures come from a nodal analysis of the model (flow/mna.tcl); ngspice runs the same model as
@@ -183,7 +183,7 @@ proc filt_base {kq} {
         fig {
   in o--[ Gi ]--> v1 ==+== C1 -- vcm        v1 --[ G1 ]--> v2 ==+== C2 -- vcm
                  [ Gq ]-+ (v1 to v1: damping)   v2 --[ G2 ]--> v1 (inverting)
-  (band-pass at v1; G1, G2 at the nominal bias, Gi = Gq at an eighth of it: Q from G/Gq and C1/C2)}
+  (band-pass at v1; G1, G2 and Gi = Gq at the block's mirror ratios, blocks/filters.tsv: Q from G/Gq and C1/C2)}
 }
 
 # the circuit for the nodal solver: cells with the corner's G (times gs), pole and port
@@ -332,8 +332,8 @@ proc gs_for_f0 {name kq m C0 kf} {
 # ---------------------------------------------------------------- one filter at one corner
 proc run_one {name corner} {
     set typ $::typ_corner
-    set mt [models $typ]
-    set m [models $corner]
+    set mt [models $typ $name]
+    set m [models $corner $name]
     set C0 [expr {[dict get $mt n G]/(2*$::pi*$::F0)}]
     # the design: ideal (kf 1, kq = Q) and trimmed at the typical corner; an oscillating
     # design keeps its ideal values (its response is formal)
@@ -368,7 +368,7 @@ proc run_one {name corner} {
     set v1pct [expr {$lo*$::VIN}]
     set vno [noise_int $topo $ckt $m $flo $fhi]
     set ncell [llength [dict get $topo cells]]
-    set iref [dict get [read_meas $::hand_design] I0_hand]
+    set iref [expr {[dict get [read_meas $::hand_design] I0_hand]*[nbias $name]}]
     set idd [filter_idd $topo $m]
     set dr [expr {20*log10($lo*$h1/sqrt(2)/$vno)}]
     set fom [expr {[dict get $m n vdd]*$idd/($::ORDER*$f0*pow(10.0, $dr/20))}]
@@ -468,11 +468,14 @@ proc run_one {name corner} {
     second $name $corner $topo $ckt $m $hand $sw $dir
     puts "milestone $name $corner: f0 [format %.4g [expr {$f0/1e6}]] MHz, Q [format %.3g $q], THD [expr {$rhp ? "- (oscillates, $rhp poles right at [format %.3g [expr {$fosc/1e6}]] MHz)" : [format %.3g%% $thd]}], noise [format %.3g [expr {$vno*1e6}]] uV, idd [format %.4g [expr {$idd*1e6}]] uA"
 }
-# the two cells of a filter: n at the nominal bias, q at QBIAS of it (block gm_q)
-proc models {corner} {
-    set n [cell_model $corner gm]
+# the two cells of a filter: n at the nominal bias (the baseline's at NBIAS of it, block gm_n), q at
+# QBIAS of it (block gm_q)
+proc models {corner {name A}} {
+    set n [cell_model $corner [expr {$name eq "base" ? "gm_n" : "gm"}]]
     dict create n $n q [cell_model $corner gm_q] vdd [dict get $n vdd] temp [dict get $n temp] capf [dict get $n capf]
 }
+# the n cells' bias over the nominal
+proc nbias {name} { expr {$name eq "base" ? $::NBIAS : 1.0} }
 proc kindof {c} { expr {[llength $c] > 5 ? [lindex $c 5] : "n"} }
 # the Q knob's start: Q from the cap ratio, times the G ratio of a damping cell at low bias
 proc kq0 {name m} { expr {$name eq "base" ? $::QT*[dict get $m q G]/[dict get $m n G] : $::QT} }
@@ -483,10 +486,10 @@ proc filter_idd {topo m} {
     return $i
 }
 # the same from the mirror ratios of the cell (flow/hand.tcl: branches x iref), no simulation
-proc filter_idd_ratios {topo} {
+proc filter_idd_ratios {topo name} {
     set h [read_meas $::hand_design]
     set i [dict get $h I0_hand]
-    foreach c [dict get $topo cells] { set i [expr {$i + [dict get $h branches_hand]*[dict get $h I0_hand]*([kindof $c] eq "q" ? $::QBIAS : 1.0)}] }
+    foreach c [dict get $topo cells] { set i [expr {$i + [dict get $h branches_hand]*[dict get $h I0_hand]*([kindof $c] eq "q" ? $::QBIAS : [nbias $name])}] }
     return $i
 }
 proc phi {x} { expr {0.5*(1 + [erf [expr {$x/sqrt(2)}]])} }
@@ -497,7 +500,13 @@ proc erf {x} {
     expr {$s*(1 - (((((1.061405429*$t - 1.453152027)*$t) + 1.421413741)*$t - 0.284496736)*$t + 0.254829592)*$t*exp(-$x*$x))}
 }
 proc dict2meas {d} { set s ""; dict for {k v} $d { append s "$k $v\n" }; return $s }
-set QBIAS 0.125   ;# the damping and input cells of the biquad: an eighth of the nominal bias (a 1:8 mirror)
+# the baseline's mirror ratios, as the block draws them (blocks/filters.tsv, the row whose m1 is base;
+# flow/filt.tcl holds them against the schematic): NBIAS for G1 and G2, QBIAS for the damping and
+# input cells Gi and Gq
+foreach r [spectab::read [file join $::root blocks filters.tsv] {block prefix m1 brk qcells qbias nbias}] {
+    if {[dict get [lindex $r 1] m1] eq "base"} { set QBIAS [dict get [lindex $r 1] qbias]; set NBIAS [dict get [lindex $r 1] nbias] }
+}
+if {![info exists QBIAS]} { puts "milestone: no row with m1 = base in blocks/filters.tsv"; exit 2 }
 set MIM_GAP 2.0   ;# um around each MIM square: plate spacing and the top-plate strap (an estimate)
 
 # ngspice: the netlist from mna::spice with the polynomial cells and noise resistors, the deck
@@ -523,7 +532,7 @@ proc second {name corner topo ckt m hand sw dir} {
     set x [read_meas $d/xc.txt]
     set xc ""
     foreach k {f0 q gain_pk flo fhi vn_out idd} {
-        if {$k eq "idd"} { append xc "idd [filter_idd_ratios $topo]\n"; continue }
+        if {$k eq "idd"} { append xc "idd [filter_idd_ratios $topo $name]\n"; continue }
         append xc "$k [dict get $x $k]\n"
     }
     append xc "osc [expr {[dict get $x grow] > 1.0 ? 1 : 0}]\n"
@@ -556,6 +565,7 @@ switch -- [lindex $argv 0] {
         if {[catch {run_one $name $corner} e]} { puts "milestone $name $corner: FAILED: $e"; exit 1 }
     }
     qbias { puts $QBIAS }
+    nbias { puts $NBIAS }
     doc { source [file join [file dirname [info script]] milestone_doc.tcl] }
     default { puts "usage: tclsh flow/milestone.tcl list | run FILTER CORNER | doc"; exit 2 }
 }

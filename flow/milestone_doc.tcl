@@ -64,10 +64,10 @@ set d "# First milestone: hand analysis of the four filters, and the table fixed
 set gmmc $::root/run/gm/gm_mc/mc/meas.txt
 set gmn [expr {[file exists $gmmc] && [dict exists [read_meas $gmmc] mc_runs] ? [list [dict get [read_meas $gmmc] mc_runs]] : {}}]
 append d "Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from run/; corners run: [join $corners {, }]. "
-append d "The runs read: [made_by $corners $gmn "the cell's Monte Carlo"]. The filters' figures come from $M1; the cell's from run/gm/<bench>/<corner>/meas.txt at the nominal bias (`make sim`) and run/gm_q/<bench>/<corner>/meas.txt at [expr {$QBIAS}] of it (`make milestone`), its mismatch from run/gm/gm_mc/mc/meas.txt (`make mc`), the bias from run/hand/hand/$typ/design.txt (`make hand`); each section names its own. "
+append d "The runs read: [made_by $corners $gmn "the cell's Monte Carlo"]. The filters' figures come from $M1; the cell's from run/gm/<bench>/<corner>/meas.txt at the nominal bias (`make sim`), run/gm_n/<bench>/<corner>/meas.txt at [expr {$NBIAS}] of it and run/gm_q/<bench>/<corner>/meas.txt at [expr {$QBIAS}] of it (the baseline's G1, G2 and Gi, Gq, at the block's mirror ratios, blocks/filters.tsv; `make milestone`), its mismatch from run/gm/gm_mc/mc/meas.txt (`make mc`), the bias from run/hand/hand/$typ/design.txt (`make hand`); each section names its own. "
 append d "Every filter is drawn with the measured cell (cells/gm, docs/gm_datasheet.md): its G at 2.2 MHz, its excess phase (one pole), its port capacitances and conductances (gm_port), its input noise, its supply current, and its nonlinearity as a polynomial per output fitted with sign to the harmonics of the 100 mV waveforms of gm_thd. "
 append d "The figures come from a nodal analysis of that model in Tcl (flow/mna.tcl); ngspice runs the same model as a netlist (bench/m1_macro.sp: .ac, .noise, a .tran with the polynomial cells, a kicked .tran for ringing) and `make xcheck` holds every figure against it. "
-append d "The design is made at $typ: ideal element values for f0 = [fmt $F0 MHz] and Q = [fmt $QT 1] with equal cells, then the caps trimmed on the model with the parasitics (two knobs: all caps, and the Q ratio) until f0 and Q are met there. A filter the model finds oscillating keeps its ideal values. The other corners keep those caps (MIM scaled by the kit's corner) and the nominal bias.\n\n"
+append d "The design is made at $typ: ideal element values for f0 = [fmt $F0 MHz] and Q = [fmt $QT 1] with equal cells, then the caps trimmed on the model with the parasitics (two knobs: all caps, and the Q ratio) until f0 and Q are met there. A filter the model finds oscillating keeps its ideal values. The other corners keep those caps (MIM scaled by the kit's corner) and the nominal bias. The rivals' cells sit at the nominal bias; the baseline's at its block's mirror ratios ([expr {$NBIAS}] of the nominal for G1 and G2, [expr {$QBIAS}] for Gi and Gq), which the block took to keep the cells' headroom at 3.0 MHz at ss 1.08 V (blocks/filter_base/README.md), so the model designs the block as drawn.\n\n"
 
 # ---------------------------------------------------------------- verdict
 set four {}
@@ -108,18 +108,19 @@ append d "\nThe Monte Carlo row (f0 within +/-[expr {[dict get $mcs filter_f0_to
 
 # ---------------------------------------------------------------- the cell
 append d "## The cell model (measured)\n\n"
-append d "Nominal bias (n, iref [fmt [dict get [read_meas $::hand_design] I0_hand] uA]) and [expr {$QBIAS}] of it (q: the baseline's input and damping cells, block gm_q). The polynomial is I = G (v + a2 v^2 + a3 v^3) into outp (and -In the same with its own a2, a3); its THD at 50 and 200 mV beside the measured curve shows the fit.\n\n"
+append d "Nominal bias (n, iref [fmt [dict get [read_meas $::hand_design] I0_hand] uA]; the rivals' cells), [expr {$NBIAS}] of it (n', the baseline's G1 and G2, block gm_n) and [expr {$QBIAS}] of it (q: the baseline's input and damping cells, block gm_q). The polynomial is I = G (v + a2 v^2 + a3 v^3) into outp (and -In the same with its own a2, a3); its THD at 50 and 200 mV beside the measured curve shows the fit.\n\n"
 append d [hdr corner cell G "excess phase" "pole fp" "C+ / G+" "Cout / Gout" "vn (2.2 MHz)" idd a2 a3 "THD 50 mV fit / meas" "THD 200 mV fit / meas"]
 foreach c $corners {
     set mm [models $c]
-    foreach k {n q} {
+    dict set mm n' [dict get [models $c base] n]
+    foreach k {n n' q} {
         set m [dict get $mm $k]
         set t50 [poly_thd [dict get $m a2p] [dict get $m a3p] 0.05]; set t200 [poly_thd [dict get $m a2p] [dict get $m a3p] 0.2]
         append d [row $c $k [fmt [dict get $m G] uS] [fmt [dict get $m ph] deg] [fmt [dict get $m fp] MHz] "[fmt [dict get $m cin_p] fF] / [fmt [dict get $m gin_p] uS]" "[fmt [dict get $m cout_p] fF] / [fmt [dict get $m gout_p] nS]" [fmt [dict get $m vn] nV] [fmt [dict get $m idd] uA] [format %.3g [dict get $m a2p]] [format %.3g [dict get $m a3p]] "[format %.3g $t50] / [format %.3g [lindex [dict get $m thd_meas] 2]] %" "[format %.3g $t200] / [format %.3g [lindex [dict get $m thd_meas] 4]] %"]
     }
 }
-append d [from "run/gm/<bench>/<corner>/meas.txt (n; `make sim`) and run/gm_q/<bench>/<corner>/meas.txt (q; `make milestone`): G, the supply and the THD curve from gm_tune and gm_thd, the excess phase from gm_ac, the ports from gm_port, the noise from gm_noise; the polynomial fitted here to gm_thd's harmonics"]
-append d "\nThe input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss the paper's parasitic model (its Figure 8) does not have; at every node where a cell reads, it damps. A cell at an eighth of the bias has G/[format %.2g [expr {[dict get $mt n G]/[dict get $mt q G]}]], [format %.2g [expr {[lindex [dict get $mt q thd_meas] 2]/[lindex [dict get $mt n thd_meas] 2]}]] times the THD at 50 mV and [fmt [dict get $mt q ph] deg] of phase: low-bias cells serve only where the resonator filters their harmonics (the baseline's Gi and Gq).\n\n"
+append d [from "run/gm/<bench>/<corner>/meas.txt (n; `make sim`), run/gm_n/<bench>/<corner>/meas.txt (n') and run/gm_q/<bench>/<corner>/meas.txt (q; both `make milestone`): G, the supply and the THD curve from gm_tune and gm_thd, the excess phase from gm_ac, the ports from gm_port, the noise from gm_noise; the polynomial fitted here to gm_thd's harmonics"]
+append d "\nThe input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss the paper's parasitic model (its Figure 8) does not have; at every node where a cell reads, it damps. A cell at [expr {$QBIAS}] of the bias has G/[format %.2g [expr {[dict get $mt n G]/[dict get $mt q G]}]], [format %.2g [expr {[lindex [dict get $mt q thd_meas] 2]/[lindex [dict get $mt n thd_meas] 2]}]] times the THD at 50 mV and [fmt [dict get $mt q ph] deg] of phase: low-bias cells serve only where the resonator filters their harmonics (the baseline's Gi and Gq).\n\n"
 
 # ---------------------------------------------------------------- per filter
 append d "## The four filters at $typ\n\n"
@@ -128,7 +129,7 @@ foreach f $four {
     append d "### [dict get $t title]\n\n```\n[string trim [dict get $t fig] \n]\n```\n\n"
     append d "Transfer function: `[dict get $t tf]`.\n\n"
     set C0 [v $f $typ C0]
-    append d "Element values (C0 = G/(2 pi f0) = [fmt $C0 pF], G = [fmt [v $f $typ G] uS], every cell at iref [fmt [dict get [read_meas $::hand_design] I0_hand] uA][expr {[v $f $typ nq] ? [format {, %d cells at %g of it (G %s)} [v $f $typ nq] $QBIAS [fmt [v $f $typ Gq] uS]] : ""}]):\n\n"
+    append d "Element values (C0 = G/(2 pi f0) = [fmt $C0 pF], G = [fmt [v $f $typ G] uS], every cell at iref [fmt [expr {[dict get [read_meas $::hand_design] I0_hand]*[nbias $f]}] uA][expr {[v $f $typ nq] ? [format {, %d cells at %g of it (G %s)} [v $f $typ nq] $QBIAS [fmt [v $f $typ Gq] uS]] : ""}]):\n\n"
     set G [v $f $typ G]
     append d [hdr element formula "ideal value" "as trimmed (f0, Q met with parasitics)"]
     set units {L H C F R Ohm M "Ohm s2" D "F s" C1 F C2 F}
@@ -198,7 +199,7 @@ if {[dict exists $R base $mcc mc_sigma_f0]} {
 }
 set hh [read_meas $::hand_design]
 append d [from "run/m1_<filter>/hand/$typ/meas.txt, swing/$typ/meas.txt and design/$typ/design.txt, the Monte Carlo lines from design/$mcc/design.txt (`make milestone`)"]
-append d "\nSupply current, branch by branch: each cell draws what its benches measured ([fmt [dict get $mt n idd] uA] at the nominal bias, [fmt [dict get $mt q idd] uA] at [expr {$QBIAS}] of it); by its mirror ratios that is [format %.0f [dict get $hh branches_hand]] iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin ([fmt [dict get $hh I0_hand] uA]).\n"
+append d "\nSupply current, branch by branch: each cell draws what its benches measured ([fmt [dict get $mt n idd] uA] at the nominal bias, [fmt [dict get [models $typ base] n idd] uA] at [expr {$NBIAS}] of it, [fmt [dict get $mt q idd] uA] at [expr {$QBIAS}] of it); by its mirror ratios that is [format %.0f [dict get $hh branches_hand]] iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin ([fmt [dict get $hh I0_hand] uA]).\n"
 append d "\nThe figure of merit is P/(N f0 DR) with P = VDD x supply, N = 2 and DR the amplitude ratio of the 1 % THD output (rms) to the integrated output noise, as for the anchors: an 18th-order 3 MHz Bluetooth gm-C IF filter, 6 mW at 58 dB, about 140 fJ; a 5th-order 1 MHz polyphase filter, 1 mW at 68 dB (simulated), about 78 fJ. At 240 uW and N = 2, 78 fJ needs 57 dB.\n\n"
 append d "!\[|H| of the four filters' models at $typ, for a 50 mV input; the dashed lines are the f0 row's limits\](milestone1_response.png)\n\nThe plot from run/m1_<filter>/design/$typ/resp.dat (`make milestone`).\n\n"
 

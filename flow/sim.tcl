@@ -87,7 +87,7 @@ proc tune_figs {rows} {
         if {abs($si) > 0.01 && ($v1/$v0 - 1)*$si <= 0} { incr rev }
     }
     set lo [lindex $rows 0 1]; set hi [lindex $rows end 1]
-    return [list val_lo $lo val_hi $hi tune_span [expr {$lo/$hi}] tune_rev $rev tune_dev_pct $dev]
+    return [list val_lo $lo val_hi $hi tune_span [expr {double($lo)/$hi}] tune_rev $rev tune_dev_pct $dev]
 }
 proc figs_text {d} { set s ""; dict for {k v} $d { append s "$k $v\n" }; return $s }
 # sim_tune: the figures from tune.dat (.ac), the second values from the .tran at each multiple (or

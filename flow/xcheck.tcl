@@ -272,11 +272,13 @@ foreach mf $metas {
                 fail "$where $key $corner: limiting device est $dev vs psp $pdev (est margin of $pdev [format %.4g $pest])"
                 continue
             }
-            # and the measured figure must be the PSP margin of that device, not another one's
+            # and the measured figure must be the PSP margin of that device, not another one's (a
+            # device whose margin ties the smallest within 1 uV is the same figure: the P and N halves
+            # of a symmetric pair differ in the last digits only)
             set near ""
             dict for {d v} $psp { if {$near eq "" || abs($v - $a) < abs([dict get $psp $near] - $a)} { set near $d } }
             append note ", meas is $near's"
-            if {$near ne $pdev} {
+            if {$near ne $pdev && abs([dict get $psp $near] - [dict get $psp $pdev]) > 1e-6} {
                 fail "$where $key $corner: [format %.6g $a] is the PSP margin of $near, the smallest is $pdev ([format %.6g [dict get $psp $pdev]])"
                 continue
             }

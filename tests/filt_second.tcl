@@ -2,8 +2,8 @@
 # tests/filt_second.tcl -- the arithmetic of flow/filt.tcl on inputs with known answers (written
 # here, no simulation): the ring's f0 and Q (zero crossings, linear prediction), the band-pass edges, the loop gain from Middlebrook's two
 # injections and its phase margin, the tuning ends within the limits, the Monte Carlo windows, the
-# THD curve's 1 % crossing, the output there and the largest drift. Each has a planted wrong input
-# that must move the result.
+# THD curve's 1 % crossing, the output there, the largest drift and the level-shifters' smallest
+# margins. Each has a planted wrong input that must move the result.
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow filt.tcl]
@@ -171,6 +171,31 @@ near "largest |drift|" [drift_max {drift50_pct 0.01 drift100_pct -0.2 drift150_p
 near "largest |drift|, order reversed" [drift_max {drift150_pct 0.1 drift100_pct -0.2 drift50_pct 0.01 thd50_pct 0.3}] 0.2 1e-12
 differ "the smallest for the largest" [drift_max {drift50_pct 0.01 drift100_pct -0.2}] 0.01 0.05
 if {[catch {drift_max {thd50_pct 0.3}} err]} { incr npass; puts "ok   planted: no drift figure ($err)" } else { incr nfail; puts "FAIL planted: drift_max without a drift figure gave $err" }
+# the level-shifters' sources (ls_figs): the smallest margin at the op and over the window, by PSP
+# and by node voltages minus the EKV Vdsat. EKV at weak inversion (gm n UT/Id = 1, IC 0) is
+# 2 UT sqrt(1/4) + 3 UT = 4 UT; moderate (q = 0.5: IC = ((2/q - 1)^2 - 1)/4 = 2) is 2 UT 1.5 + 3 UT
+set ut [expr {1.380649e-23*300.15/1.602176634e-19}]
+near "EKV Vdsat, weak inversion (4 UT)" [ekv_vdsat 1e-6 [expr {1e-6/$ut}] 0] [expr {4*$ut}] 1e-9
+near "EKV Vdsat, IC 2 (6 UT)" [ekv_vdsat -1e-6 [expr {0.5e-6/(1.25*$ut)}] [expr {0.25*0.5e-6/(1.25*$ut)}]] [expr {6*$ut}] 1e-9
+# two sources: the first with the larger margins, then the order reversed; a window line before
+# its op line and an unknown line are refused
+set wk [expr {1e-6/$ut}]
+proc lsfile {name lines} { set f [file join $::tmp $name]; set h [open $f w]; puts $h "# at cell source ..."; foreach l $lines { puts $h $l }; close $h; return $f }
+set A "op xf.xg1 mb3p 0.150 0.300 1e-6 $wk 0"
+set B "op xf.xg1 mb4p 0.050 0.200 1e-6 $wk 0"
+set Aw "win xf.xg1 mb3p 0.120 0.250"
+set Bw "win xf.xg1 mb4p 0.030 0.180"
+foreach {tag lines} [list "" [list $A $B $Aw $Bw] ", order reversed" [list $B $A $Bw $Aw]] {
+    lassign [ls_figs [lsfile ls$tag.txt $lines]] op win ope wine
+    near "ls: smallest PSP margin at the op$tag" $op 0.050 1e-12
+    near "ls: smallest PSP margin in the window$tag" $win 0.030 1e-12
+    near "ls: smallest node Vds - EKV at the op$tag" $ope [expr {0.200 - 4*$ut}] 1e-12
+    near "ls: smallest node Vds - EKV in the window$tag" $wine [expr {0.180 - 4*$ut}] 1e-12
+}
+differ "ls: the largest margin for the smallest" [lindex [ls_figs [lsfile ls1.txt [list $A $B $Aw $Bw]]] 0] 0.150 0.05
+foreach {name lines} [list "a window line without its op line" [list $A $Aw $Bw] "an unparsed line" [list $A $B $Aw $Bw "avg xf.xg1 mb3p 0.1 0.2"] "a source without its window" [list $A $B $Aw]] {
+    if {[catch {ls_figs [lsfile bad.txt $lines]} err]} { incr npass; puts "ok   planted: ls with $name ($err)" } else { incr nfail; puts "FAIL planted: ls with $name gave $err" }
+}
 file delete -force $tmp
 puts "filt-second: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

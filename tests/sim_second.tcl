@@ -54,6 +54,8 @@ near "tune reversals" [dict get $d tune_rev] 1 0
 near "tune span" [dict get $d tune_span] [expr {4.0/0.7}] 1e-9
 near "tune worst deviation" [dict get $d tune_dev_pct] [expr {100*(2.2/1.02 - 1)}] 1e-9
 near "flat ideal: no reversal" [dict get [tune_figs {{0.5 1.1 1.0} {1 1.0 1.0} {2 1.05 1.0}}] tune_rev] 0 0
+# ngspice prints a round value without a decimal point (45875): the span must not be an integer division
+near "tune span of values printed as integers" [dict get [tune_figs {{0.4 45875 45591} {3 12015 12007}}] tune_span] [expr {45875.0/12015}] 1e-9
 # the 1 dB band: |dev| = 0.5 f/f0 dB about f0 crosses 1 dB at 2 f0 (interpolated in log f)
 set h [open $tmp/zd.dat w]; puts $h " frequency dtr"
 for {set k 0} {$k <= 60} {incr k} { set fr [expr {1e5*10**($k/20.0)}]; puts $h " $fr [expr {0.5*$fr/$f}]" }

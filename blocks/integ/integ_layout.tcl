@@ -1,5 +1,5 @@
 # Magic layout generator for block `integ` (IHP SG13G2): the balanced class-AB gm
-# (cells/gm/gm.sch: 74 MOS, 8 cap_cmim 14u) and the 4-unit integrating array (cap_cmim 22u).
+# (cells/gm/gm.sch: 75 MOS, 8 cap_cmim 14u) and the 4-unit integrating array (cap_cmim 22u).
 # Run from inside a clean run folder:
 #   OUT=<path>/integ.gds FAULT=<fault|empty> \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
@@ -14,7 +14,7 @@
 #   ring_tie_cut via1 of the ring-to-vss-spine jog left out (ring reaches vss only via substrate)
 #   vss_via_cut  via2 of the bias row's vss track to the vss spine left out
 #   vdd_via_cut  via2 of the mirror row's vdd track to the vdd spine left out (its well floats)
-#   finger_split M2PA drawn 4 fingers, M2PB 6 (same total W of M2PA||M2PB, so LVS matches)
+#   finger_split M2PA drawn 8 fingers, M2PB 12 (same total W of M2PA||M2PB, so LVS matches)
 #
 # Structure (all dimensions in um), bottom to top inside a p-tap guard ring (vss):
 #   - Metal5 vss bar, 4 x cap_cmim 22u in a row on one Metal5 sheet (bottom plates, vss);
@@ -96,9 +96,10 @@ set BTAB [expr {$USMALL - 0.8}]    ;# x of the bottom-plate Metal5 tab in a smal
 set ROWS {}
 # 0: NMOS bias, long-L replicas MQ4/MPR4 (P and N halves mirrored)
 lappend ROWS n {
-    {tap vss} {dev MB0 2 1 4 iref iref vss} {dev MB1 2 1 4 rb iref vss} {dev MCB4 2 1 4 vcp iref vss}
-    {tap vss} {dev MR1 4 1 0.3 pb pb rb} {dev MCB2 0.5 1 1 vcn vcn cn} {dev MCB3 1 1 1 cn cn vss}
-    {tap vss} {dev MB4P 2 2 4 bp iref vss} {dev MB4N 2 2 4 bn iref vss}
+    {tap vss} {dev MBC0 4 1 1 iref iref nref} {dev MB0 2 1 4 nref nref vss} {dev MB1 2 1 4 rb nref vss}
+    {dev MBC1 2 1 4 pb iref rb} {dev MCB4 2 1 4 vcp nref vss}
+    {tap vss} {dev MCB2 0.5 1 1 vcn vcn cn} {dev MCB3 2 1 1 cn cn vss}
+    {tap vss} {dev MB4P 2 2 4 bp nref vss} {dev MB4N 2 2 4 bn nref vss}
     {tap vss} {dev MQ4P 2 1 0.5 r4p r4p bp} {dev MPR4P 32 1 0.3 g4p r4p bp}
     {tap vss} {dev MPR4N 32 1 0.3 g4n r4n bn} {dev MQ4N 2 1 0.5 r4n r4n bn} {tap vss}
 }
@@ -112,20 +113,21 @@ lappend ROWS n {
     {dev M7NA 1 1 4 d4n d4n vss} {dev M8NA 1 1 4 c8n d4n vss} {dev M8NB 1 1 4 c8n d4n vss}
     {dev M7NB 1 1 4 d4n d4n vss} {dev M8PB 1 1 4 c8p d4p vss} {dev M7PB 1 1 4 d4p d4p vss}
     {dev MDN7B 1 1 4 vss vdd vss}
-    {tap vss} {dev MS3P 25 1 0.5 r3p iref vss} {tap vss} {dev MS3N 25 1 0.5 r3n iref vss}
+    {tap vss} {dev MS3P 25 1 0.5 r3p nref vss} {tap vss} {dev MS3N 25 1 0.5 r3n nref vss}
     {tap vss} {dev MC8PA 0.5 1 4 out vcn c8p} {dev MC8NA 0.5 1 4 vcm vcn c8n} {dev MC8NB 0.5 1 4 vcm vcn c8n}
     {dev MC8PB 0.5 1 4 out vcn c8p} {tap vss}
 }
-# 2: PMOS core: M2 in wells on their sources (vin, vcm), M4 in the x well; MS4 (vdd well)
+# 2: PMOS core: M2 in wells on their sources (vin, vcm), M4 in the x well with a tap between its
+#    pairs (LU.a: P+ active within 20 um of its well's tie); MS4 (vdd well)
 lappend ROWS p {
     {well vdd} {tap vdd} {dev MDP2A 0.8 1 1 vdd vss vdd}
-    {well vin} {tap vin} {dev M2PA 0.8 5 1 bp bp vin}
-    {well vcm} {tap vcm} {dev M2NA 0.8 5 1 bn bn vcm} {dev M2NB 0.8 5 1 bn bn vcm} {tap vcm}
-    {well vin} {dev M2PB 0.8 5 1 bp bp vin} {tap vin}
+    {well vin} {tap vin} {dev M2PA 0.8 10 1 bp bp vin}
+    {well vcm} {tap vcm} {dev M2NA 0.8 10 1 bn bn vcm} {dev M2NB 0.8 10 1 bn bn vcm} {tap vcm}
+    {well vin} {dev M2PB 0.8 10 1 bp bp vin} {tap vin}
     {well vdd} {dev MDP2B 0.8 1 1 vdd vss vdd} {tap vdd} {dev MS4P 4.2 1 0.5 r4p pb vdd}
     {dev MS4N 4.2 1 0.5 r4n pb vdd} {tap vdd}
-    {well x} {tap x} {dev M4PA 0.8 5 4 d4p g4p x} {dev M4NA 0.8 5 4 d4n g4n x}
-    {dev M4NB 0.8 5 4 d4n g4n x} {dev M4PB 0.8 5 4 d4p g4p x} {tap x}
+    {well x} {tap x} {dev M4PA 0.8 10 4 d4p g4p x} {dev M4NA 0.8 10 4 d4n g4n x}
+    {tap x} {dev M4NB 0.8 10 4 d4n g4n x} {dev M4PB 0.8 10 4 d4p g4p x} {tap x}
 }
 # 3: PMOS mirrors M5/M6 common-centroid, diodes MQ3, cascodes MC6 at the out end
 lappend ROWS p {
@@ -142,12 +144,12 @@ lappend ROWS p {
     {well vdd} {tap vdd} {dev MPR3P 16 1 0.5 g3p r3p ap} {dev MPR3N 16 1 0.5 g3n r3n an}
     {tap vdd} {dev MB2 2 3 4 pb pb vdd} {dev MCB1 2 3 4 vcn pb vdd}
     {tap vdd} {dev MB3P 2 6 4 ap pb vdd} {dev MB3N 2 6 4 an pb vdd}
-    {tap vdd} {dev MCB5 0.5 1 3 vcp vcp cp} {dev MCB6 0.5 2 4 cp cp vdd} {tap vdd}
+    {tap vdd} {dev MCB5 0.5 1 3 vcp vcp cp} {dev MCB6 0.5 1 4 cp cp vdd} {tap vdd}
 }
 # planted variants of single devices: name -> {L NF WF}
 set TWEAK {}
 if {$FAULT eq "half_width"} { dict set TWEAK M3PA {0.8 1 2} }
-if {$FAULT eq "finger_split"} { dict set TWEAK M2PA {0.8 4 1}; dict set TWEAK M2PB {0.8 6 1} }
+if {$FAULT eq "finger_split"} { dict set TWEAK M2PA {0.8 8 1}; dict set TWEAK M2PB {0.8 12 1} }
 
 # 8 small caps {name top bottom}: the g3 dividers at the left (under the M3 group), the g4
 # dividers at the right (under M4), P and N halves mirrored in each

@@ -4,30 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {gm: balanced class-AB transconductor, I(outp) = -I(outn) = G (V(inp) - V(inn)). Two four-transistor cores (M1-M4) share the source node x; their gates are quasi-floating (MIM dividers CC/CP from the inputs, DC through pseudo-resistors MPR biased by replicas MQ); cascoded output mirrors M5-M8, MC6, MC8; bias from iref.} 0 -200 0 0 0.4 0.4 {}
+T {gm: balanced class-AB transconductor, I(outp) = -I(outn) = G (V(inp) - V(inn)). Two four-transistor cores (M1-M4) share the source node x; their gates are quasi-floating (MIM dividers CC/CP from the inputs, DC through pseudo-resistors MPR biased by replicas MQ); cascoded output mirrors M5-M8, MC6, MC8; bias from iref through a cascoded reference (MBC0 on MB0, MBC1 on MB1: the first copy sits at a drain voltage set from the reference, not from VDD).} 0 -440 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MB0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 120 -30 120 -60 {lab=iref}
-C {lab_pin.sym} 120 -60 1 0 {name=l1 sig_type=std_logic lab=iref}
-N 80 0 40 0 {lab=iref}
-C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+N 120 -30 120 -60 {lab=nref}
+C {lab_pin.sym} 120 -60 1 0 {name=l1 sig_type=std_logic lab=nref}
+N 80 0 40 0 {lab=nref}
+C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=nref}
 N 120 30 120 60 {lab=vss}
 C {lab_pin.sym} 120 60 3 0 {name=l3 sig_type=std_logic lab=vss}
 N 120 0 160 0 {lab=vss}
 C {lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -220 0 0 {name=MBC0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 120 -250 120 -280 {lab=iref}
+C {lab_pin.sym} 120 -280 1 0 {name=l313 sig_type=std_logic lab=iref}
+N 80 -220 40 -220 {lab=iref}
+C {lab_pin.sym} 40 -220 0 0 {name=l314 sig_type=std_logic lab=iref}
+N 120 -190 120 -160 {lab=nref}
+C {lab_pin.sym} 120 -160 3 0 {name=l315 sig_type=std_logic lab=nref}
+N 120 -220 160 -220 {lab=vss}
+C {lab_pin.sym} 160 -220 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 -30 380 -60 {lab=rb}
 C {lab_pin.sym} 380 -60 1 0 {name=l5 sig_type=std_logic lab=rb}
-N 340 0 300 0 {lab=iref}
-C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=iref}
+N 340 0 300 0 {lab=nref}
+C {lab_pin.sym} 300 0 0 0 {name=l6 sig_type=std_logic lab=nref}
 N 380 30 380 60 {lab=vss}
 C {lab_pin.sym} 380 60 3 0 {name=l7 sig_type=std_logic lab=vss}
 N 380 0 420 0 {lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MR1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MBC1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 -30 640 -60 {lab=pb}
 C {lab_pin.sym} 640 -60 1 0 {name=l9 sig_type=std_logic lab=pb}
-N 600 0 560 0 {lab=pb}
-C {lab_pin.sym} 560 0 0 0 {name=l10 sig_type=std_logic lab=pb}
+N 600 0 560 0 {lab=iref}
+C {lab_pin.sym} 560 0 0 0 {name=l10 sig_type=std_logic lab=iref}
 N 640 30 640 60 {lab=rb}
 C {lab_pin.sym} 640 60 3 0 {name=l11 sig_type=std_logic lab=rb}
 N 640 0 680 0 {lab=vss}
@@ -59,7 +68,7 @@ N 1420 30 1420 60 {lab=cn}
 C {lab_pin.sym} 1420 60 3 0 {name=l23 sig_type=std_logic lab=cn}
 N 1420 0 1460 0 {lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MCB3 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=MCB3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 190 120 160 {lab=cn}
 C {lab_pin.sym} 120 160 1 0 {name=l25 sig_type=std_logic lab=cn}
 N 80 220 40 220 {lab=cn}
@@ -71,8 +80,8 @@ C {lab_pin.sym} 160 220 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MCB4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 190 380 160 {lab=vcp}
 C {lab_pin.sym} 380 160 1 0 {name=l29 sig_type=std_logic lab=vcp}
-N 340 220 300 220 {lab=iref}
-C {lab_pin.sym} 300 220 0 0 {name=l30 sig_type=std_logic lab=iref}
+N 340 220 300 220 {lab=nref}
+C {lab_pin.sym} 300 220 0 0 {name=l30 sig_type=std_logic lab=nref}
 N 380 250 380 280 {lab=vss}
 C {lab_pin.sym} 380 280 3 0 {name=l31 sig_type=std_logic lab=vss}
 N 380 220 420 220 {lab=vss}
@@ -86,7 +95,7 @@ N 640 190 640 160 {lab=cp}
 C {lab_pin.sym} 640 160 1 0 {name=l35 sig_type=std_logic lab=cp}
 N 640 220 680 220 {lab=vdd}
 C {lab_pin.sym} 680 220 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 220 0 0 {name=MCB6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 220 0 0 {name=MCB6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 250 900 280 {lab=cp}
 C {lab_pin.sym} 900 280 3 0 {name=l37 sig_type=std_logic lab=cp}
 N 860 220 820 220 {lab=cp}
@@ -107,8 +116,8 @@ C {lab_pin.sym} 1200 220 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=MB4P l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 190 1420 160 {lab=bp}
 C {lab_pin.sym} 1420 160 1 0 {name=l45 sig_type=std_logic lab=bp}
-N 1380 220 1340 220 {lab=iref}
-C {lab_pin.sym} 1340 220 0 0 {name=l46 sig_type=std_logic lab=iref}
+N 1380 220 1340 220 {lab=nref}
+C {lab_pin.sym} 1340 220 0 0 {name=l46 sig_type=std_logic lab=nref}
 N 1420 250 1420 280 {lab=vss}
 C {lab_pin.sym} 1420 280 3 0 {name=l47 sig_type=std_logic lab=vss}
 N 1420 220 1460 220 {lab=vss}
@@ -122,7 +131,7 @@ N 120 470 120 500 {lab=inp}
 C {lab_pin.sym} 120 500 3 0 {name=l51 sig_type=std_logic lab=inp}
 N 120 440 160 440 {lab=vss}
 C {lab_pin.sym} 160 440 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 440 0 0 {name=M2PA l=0.8u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 440 0 0 {name=M2PA l=0.8u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 470 380 500 {lab=bp}
 C {lab_pin.sym} 380 500 3 0 {name=l53 sig_type=std_logic lab=bp}
 N 340 440 300 440 {lab=bp}
@@ -140,7 +149,7 @@ N 640 470 640 500 {lab=inp}
 C {lab_pin.sym} 640 500 3 0 {name=l59 sig_type=std_logic lab=inp}
 N 640 440 680 440 {lab=vss}
 C {lab_pin.sym} 680 440 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 440 0 0 {name=M2PB l=0.8u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 440 0 0 {name=M2PB l=0.8u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 470 900 500 {lab=bp}
 C {lab_pin.sym} 900 500 3 0 {name=l61 sig_type=std_logic lab=bp}
 N 860 440 820 440 {lab=bp}
@@ -158,7 +167,7 @@ N 1160 470 1160 500 {lab=x}
 C {lab_pin.sym} 1160 500 3 0 {name=l67 sig_type=std_logic lab=x}
 N 1160 440 1200 440 {lab=vss}
 C {lab_pin.sym} 1200 440 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 440 0 0 {name=M4PA l=0.8u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 440 0 0 {name=M4PA l=0.8u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 470 1420 500 {lab=d4p}
 C {lab_pin.sym} 1420 500 3 0 {name=l69 sig_type=std_logic lab=d4p}
 N 1380 440 1340 440 {lab=g4p}
@@ -230,7 +239,7 @@ N 120 910 120 940 {lab=x}
 C {lab_pin.sym} 120 940 3 0 {name=l99 sig_type=std_logic lab=x}
 N 120 880 160 880 {lab=vss}
 C {lab_pin.sym} 160 880 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 880 0 0 {name=M4PB l=0.8u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 880 0 0 {name=M4PB l=0.8u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 910 380 940 {lab=d4p}
 C {lab_pin.sym} 380 940 3 0 {name=l101 sig_type=std_logic lab=d4p}
 N 340 880 300 880 {lab=g4p}
@@ -325,8 +334,8 @@ C {lab_pin.sym} 160 1320 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1320 0 0 {name=MS3P l=25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 1290 380 1260 {lab=r3p}
 C {lab_pin.sym} 380 1260 1 0 {name=l141 sig_type=std_logic lab=r3p}
-N 340 1320 300 1320 {lab=iref}
-C {lab_pin.sym} 300 1320 0 0 {name=l142 sig_type=std_logic lab=iref}
+N 340 1320 300 1320 {lab=nref}
+C {lab_pin.sym} 300 1320 0 0 {name=l142 sig_type=std_logic lab=nref}
 N 380 1350 380 1380 {lab=vss}
 C {lab_pin.sym} 380 1380 3 0 {name=l143 sig_type=std_logic lab=vss}
 N 380 1320 420 1320 {lab=vss}
@@ -379,8 +388,8 @@ C {lab_pin.sym} 160 1540 0 1 {name=l164 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1540 0 0 {name=MB4N l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 1510 380 1480 {lab=bn}
 C {lab_pin.sym} 380 1480 1 0 {name=l165 sig_type=std_logic lab=bn}
-N 340 1540 300 1540 {lab=iref}
-C {lab_pin.sym} 300 1540 0 0 {name=l166 sig_type=std_logic lab=iref}
+N 340 1540 300 1540 {lab=nref}
+C {lab_pin.sym} 300 1540 0 0 {name=l166 sig_type=std_logic lab=nref}
 N 380 1570 380 1600 {lab=vss}
 C {lab_pin.sym} 380 1600 3 0 {name=l167 sig_type=std_logic lab=vss}
 N 380 1540 420 1540 {lab=vss}
@@ -394,7 +403,7 @@ N 640 1570 640 1600 {lab=inn}
 C {lab_pin.sym} 640 1600 3 0 {name=l171 sig_type=std_logic lab=inn}
 N 640 1540 680 1540 {lab=vss}
 C {lab_pin.sym} 680 1540 0 1 {name=l172 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1540 0 0 {name=M2NA l=0.8u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1540 0 0 {name=M2NA l=0.8u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 1570 900 1600 {lab=bn}
 C {lab_pin.sym} 900 1600 3 0 {name=l173 sig_type=std_logic lab=bn}
 N 860 1540 820 1540 {lab=bn}
@@ -412,7 +421,7 @@ N 1160 1570 1160 1600 {lab=inn}
 C {lab_pin.sym} 1160 1600 3 0 {name=l179 sig_type=std_logic lab=inn}
 N 1160 1540 1200 1540 {lab=vss}
 C {lab_pin.sym} 1200 1540 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1540 0 0 {name=M2NB l=0.8u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1540 0 0 {name=M2NB l=0.8u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 1570 1420 1600 {lab=bn}
 C {lab_pin.sym} 1420 1600 3 0 {name=l181 sig_type=std_logic lab=bn}
 N 1380 1540 1340 1540 {lab=bn}
@@ -430,7 +439,7 @@ N 120 1790 120 1820 {lab=x}
 C {lab_pin.sym} 120 1820 3 0 {name=l187 sig_type=std_logic lab=x}
 N 120 1760 160 1760 {lab=vss}
 C {lab_pin.sym} 160 1760 0 1 {name=l188 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1760 0 0 {name=M4NA l=0.8u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1760 0 0 {name=M4NA l=0.8u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 380 1790 380 1820 {lab=d4n}
 C {lab_pin.sym} 380 1820 3 0 {name=l189 sig_type=std_logic lab=d4n}
 N 340 1760 300 1760 {lab=g4n}
@@ -502,7 +511,7 @@ N 640 2010 640 2040 {lab=x}
 C {lab_pin.sym} 640 2040 3 0 {name=l219 sig_type=std_logic lab=x}
 N 640 1980 680 1980 {lab=vss}
 C {lab_pin.sym} 680 1980 0 1 {name=l220 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 880 1980 0 0 {name=M4NB l=0.8u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1980 0 0 {name=M4NB l=0.8u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 900 2010 900 2040 {lab=d4n}
 C {lab_pin.sym} 900 2040 3 0 {name=l221 sig_type=std_logic lab=d4n}
 N 860 1980 820 1980 {lab=g4n}
@@ -597,8 +606,8 @@ C {lab_pin.sym} 680 2420 0 1 {name=l260 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 2420 0 0 {name=MS3N l=25u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 900 2390 900 2360 {lab=r3n}
 C {lab_pin.sym} 900 2360 1 0 {name=l261 sig_type=std_logic lab=r3n}
-N 860 2420 820 2420 {lab=iref}
-C {lab_pin.sym} 820 2420 0 0 {name=l262 sig_type=std_logic lab=iref}
+N 860 2420 820 2420 {lab=nref}
+C {lab_pin.sym} 820 2420 0 0 {name=l262 sig_type=std_logic lab=nref}
 N 900 2450 900 2480 {lab=vss}
 C {lab_pin.sym} 900 2480 3 0 {name=l263 sig_type=std_logic lab=vss}
 N 900 2420 940 2420 {lab=vss}

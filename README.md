@@ -34,22 +34,24 @@ because it oscillates with its terminals held. They stand on the unmet list with
 figure and the cause (each block's README; make, run/sim_<X>/sim_z/<corner>).
 
 **The baseline in transistors (blocks/filter_base, docs/filter_base_datasheet.md):** the
-two-integrator gm-C biquad of the first milestone, the first filter built: G1 and G2 at the
-nominal bias, Gi and Gq at an eighth of it, the milestone's caps as unit cap_cmim arrays to vss,
-one reference-current pin mirrored inside. One deck per bench kind serves every filter of
-`blocks/filters.tsv` (`bench/filt_*.sp` through `flow/filt.tcl`): the response, noise, PSRR and
-every node's DC path (`filt_ac`), bias tuning 0.4x-3x with a search for 1.6, 2.2 and 3.0 MHz
-(`filt_tune`), THD against the input at f0 in steady state with the 1 % point, DR at the measured
-output and figure of merit, and f0 after the 50 mV burst (`filt_thd`: each amplitude runs until
+two-integrator gm-C biquad of the first milestone, the first filter built: G1 and G2 at 0.52 of the
+cell's nominal bias, Gi and Gq at 0.097 of it, unit cap_cmim arrays to vss, one reference-current pin
+mirrored inside through a cascoded NMOS reference. One deck per bench kind serves every filter of
+`blocks/filters.tsv` (`bench/filt_*.sp` through `flow/filt.tcl`): the response, noise, PSRR, f0 at
+1.2 and 1.08 V and every node's DC path (`filt_ac`), bias tuning 0.4x-3x with a search for 1.6, 2.2
+and 3.0 MHz (`filt_tune`), THD against the input at f0 in steady state with the 1 % point, DR at the
+measured output and figure of merit, f0 after the 50 mV burst, the gain there over the small-signal
+gain and the level-shifters' margins at the signal's peaks (`filt_thd`: each amplitude runs until
 the output amplitude settles, at least 400 periods), kicks at three biases with the loop gain as
 second method (`filt_osc`) and mismatch at the nominal bias with the trimmed reading beside it
-(`filt_mc`). It meets the f0, Q, supply and THD rows, the Monte Carlo's no-growing-ring row, the
-fmin row at every corner and fmax at five (make, run/filter_base/<bench>/<corner>); it misses fmax
-at ss 1.08 V, 1.77 MHz (make, run/filter_base/filt_tune/ss_1v08), the Monte Carlo yield, 0.05 (make,
-run/filter_base/filt_mc/mc), both because its f0 at ss 1.08 V sits 20 % low at the nominal bias (the
-cell's bias follows the supply, and the bias that would raise f0 there takes the cell below its
-headroom row), and the area (not laid out; the pre-layout estimate, 0.052 mm2 from make datasheet's
-flow/filtdoc.tcl, is over 0.04 mm2). The numbers are in the datasheet and on the unmet list.
+(`filt_mc`). It meets every binding row but the area at schematic level: f0 2.326 MHz and Q 3.63 at
+tt_1v2, supply, THD, tuning 1.6-3.0 MHz within the supply and headroom limits at all six corners,
+and the Monte Carlo at ss 1.08 V (make, run/filter_base/<bench>/<corner>; the Monte Carlo 40 of 40 runs in the window, f0 sigma 3.1 %, run/filter_base/filt_mc/mc); the area is not
+laid out (the pre-layout estimate from make datasheet's flow/filtdoc.tcl is over 0.04 mm2). The
+cell's bias no longer follows the supply through its first copy (cells/gm/README.md, "The supply");
+f0 still moves about 6 % from 1.2 to 1.08 V, and the cell's supply rows (2 %) and the filter's f0
+after a 50 mV burst (5 %) stand on the unmet list with the trade-off that set them. The numbers are
+in the datasheet and on the unmet list.
 `flow/filtdoc.tcl` writes the filter's datasheet, holds
 the first milestone's model against the transistors figure by figure (the causes of the misses over
 10 % in `blocks/filter_base/model.tsv`) and writes docs/ranking.md, the four filters on the

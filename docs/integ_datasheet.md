@@ -19,21 +19,21 @@ min and max are over the corners the row names and that were run, each with its 
 
 | row | figure | corners run | min | typ | max | limit | specification | result |
 |---|---|---|---|---|---|---|---|---|
-| integ_fu_tt | unity-gain frequency | 1 of 1 | 2.298 MHz (tt_1v2) | 2.298 MHz | 2.298 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.994 MHz .. 2.437 MHz | - | pass |
-| integ_fu_corners | unity-gain frequency | 5 of 5 | 1.85 MHz (ss_1v08) | - | 2.596 MHz (ff_1v2) | - | - | printed |
-| integ_ph_fu | phase at f_u | 6 of 6 | -93.5 deg (ff_1v2) | -93.06 deg | -92.71 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
-| integ_a0 | gain over loss at f_u: 20 log10(G(f_u)/gout) | 6 of 6 | 45.88 dB (ss_1v08) | 46.73 dB | 47.24 dB (ff_1v2) | >= 30 dB | - | pass |
-| integ_idd | supply current | 3 of 3 | 21.58 uA (ss_1v2) | 23.1 uA | 24.14 uA (ff_1v2) | <= 28.57 uA | - | pass |
-| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 of 1 | 1 (mc) | - | 1 (mc) | >= 0.95 | - | pass |
-| pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 2.078 MHz (tt_1v2) | 2.078 MHz | 2.078 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.994 MHz .. 2.437 MHz | - | pass |
-| pex_ph_fu | phase at f_u, extracted | 3 of 3 | -94.28 deg (ff_1v2) | -93.77 deg | -93.42 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
-| pex_a0 | gain over loss at f_u, extracted | 3 of 3 | 45.31 dB (ss_1v08) | 46.1 dB | 46.66 dB (ff_1v2) | >= 30 dB | - | pass |
-| pex_idd | supply current, extracted | 2 of 2 | 23 uA (tt_1v2) | 23 uA | 24.03 uA (ff_1v2) | <= 28.57 uA | - | pass |
-| integ_area | layout area (bounding box, guard ring included) | 1 of 1 | 0.01406 mm2 (tt_1v2) | 0.01406 mm2 | 0.01406 mm2 (tt_1v2) | - | - | printed |
+| integ_fu_tt | unity-gain frequency | 1 of 1 | 2.258 MHz (tt_1v2) | 2.258 MHz | 2.258 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.96 MHz .. 2.395 MHz | - | pass |
+| integ_fu_corners | unity-gain frequency | 5 of 5 | 1.948 MHz (ss_1v08) | - | 2.452 MHz (ff_1v2) | - | - | printed |
+| integ_ph_fu | phase at f_u | 6 of 6 | -93.67 deg (ff_1v2) | -93.25 deg | -92.97 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
+| integ_a0 | gain over loss at f_u: 20 log10(G(f_u)/gout) | 6 of 6 | 45.49 dB (ss_1v08) | 46.52 dB | 47.12 dB (ff_1v2) | >= 30 dB | - | pass |
+| integ_idd | supply current | 3 of 3 | 22.47 uA (ss_1v2) | 22.83 uA | 22.83 uA (tt_1v2) | <= 28.57 uA | - | pass |
+| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 of 1 | 0.975 (mc) | - | 0.975 (mc) | >= 0.95 | - | pass |
+| pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 2.008 MHz (tt_1v2) | 2.008 MHz | 2.008 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.96 MHz .. 2.395 MHz | - | pass |
+| pex_ph_fu | phase at f_u, extracted | 3 of 3 | -94.42 deg (ff_1v2) | -93.94 deg | -93.65 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
+| pex_a0 | gain over loss at f_u, extracted | 3 of 3 | 44.62 dB (ss_1v08) | 45.79 dB | 46.29 dB (ff_1v2) | >= 30 dB | - | pass |
+| pex_idd | supply current, extracted | 2 of 2 | 22.62 uA (ff_1v2) | 22.71 uA | 22.71 uA (tt_1v2) | <= 28.57 uA | - | pass |
+| integ_area | layout area (bounding box, guard ring included) | 1 of 1 | 0.01583 mm2 (tt_1v2) | 0.01583 mm2 | 0.01583 mm2 (tt_1v2) | - | - | printed |
 | integ_vout_dc | output DC at the held node, out - vcm | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | -1 mV .. 1 mV | - | pass |
-| integ_idd_alive | supply current, lower bound (block alive) | 6 of 6 | 19.47 uA (ss_1v08) | 23.1 uA | 24.14 uA (ff_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
+| integ_idd_alive | supply current, lower bound (block alive) | 6 of 6 | 21.13 uA (ss_1v08) | 22.83 uA | 22.83 uA (tt_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
 | pex_vout_dc | output DC at the held node, extracted | 3 of 3 | 0 (tt_1v2) | 0 | 0 (ff_1v2) | -1 mV .. 1 mV | - | pass |
-| pex_idd_alive | supply current, lower bound, extracted | 3 of 3 | 19.4 uA (ss_1v08) | 23 uA | 24.03 uA (ff_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
+| pex_idd_alive | supply current, lower bound, extracted | 3 of 3 | 21.02 uA (ss_1v08) | 22.71 uA | 22.71 uA (tt_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
 
 Where each row was read (run folder, the make target that writes it, its corners):
 
@@ -42,7 +42,7 @@ Where each row was read (run folder, the make target that writes it, its corners
 - run/integ_pex/integ_ac/<corner>/meas.txt (`make pex`; tt_1v2, ss_1v08, ff_1v2): pex_fu_tt, pex_ph_fu, pex_a0, pex_idd, pex_vout_dc, pex_idd_alive
 - run/integ/layout_area/<corner>/meas.txt (`make signoff`; tt_1v2): integ_area
 
-Monte Carlo (mismatch, ss_1v08, 40 runs, fixed seeds 1..40): f_u mean 1.84 MHz, sigma/mean 3.42 %, yield within +/-10 % of the no-mismatch 1.85 MHz: 1.
+Monte Carlo (mismatch, ss_1v08, 40 runs, fixed seeds 1..40): f_u mean 1.94 MHz, sigma/mean 3.45 %, yield within +/-10 % of the no-mismatch 1.948 MHz: 0.975.
 From run/integ/integ_mc/mc/meas.txt, its runs in run/integ/integ_mc/ss_1v08/mc_runs.dat and the no-mismatch f_u in run/integ/integ_ac/ss_1v08/meas.txt (`make mc`); 40 runs: the full `make`'s count.
 
 ## Sign-off of the integ layout
@@ -51,11 +51,14 @@ The verdict lines of run/integ/layout/good/*.out (`make signoff`: build, DRC, LV
 
 | step | verdict |
 |---|---|
-| area | AREA good: 132.66 x 106.01 um = 0.01406 mm2 |
-| conn | CONN good: ok (74 devices / 193 gates matched to 74 schematic MOS, 14 p-taps, 19 n-taps on their nets, no floating metal) |
+| area | AREA good: 149.32 x 106.01 um = 0.01583 mm2 |
+| conn | CONN good: ok (75 devices / 233 gates matched to 75 schematic MOS, 14 p-taps, 20 n-taps on their nets, no floating metal) |
 | drc | DRC good: 0 violations (deck verdict pass, antenna rules on, density off) |
 | lvs | LVS good: match |
-| ring | RING good: ok (closed p-tap ring 132.60 x 105.95 um, width 0.79 um, 1390 contacts, encloses devices bbox 126.1 x 98.3 um) |
+| netgen | NETGEN good: match (2060 R shorted, 1431 C dropped) |
+| pex | PEX good: integ_pex.spice |
+| pex | PINS good: ok (vdd vss vin vcm out iref) |
+| ring | RING good: ok (closed p-tap ring 149.26 x 105.95 um, width 0.79 um, 1488 contacts, encloses devices bbox 145.3 x 98.3 um) |
 
 Planted faults (each must be caught by the check named; `make faults`, run/integ/layout/<fault>/fault.out):
 
@@ -113,22 +116,23 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - C_mc_yield : filter_C not built yet
 - C_mc_osc : filter_C not built yet
 - C_area : filter_C not built yet
-- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.052 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0118 mm2 each, and its 24 cap_cmim units of 12u with 2 um spacing; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.047 mm2, so the cell's own layout must shrink
-- base_mc_yield : measured at the nominal reference current: 0.05, 2 of 40 runs within f0 1.87-2.53 MHz (2.2 MHz +/-15 %; make, run/filter_base/filt_mc/mc), their f0 1.66-1.89 MHz; 0 of the 10 runs make test draws (1.71-1.79 MHz); Q 3.17-4.22 and no run growing. Cause: at ss 1.08 V the block's f0 sits at 1.77 MHz (-19.5 %) with no mismatch, as base_fmax_tune, and mismatch spreads it by 3.1 % sigma. About the corner's own f0 the yield is 1, and at the trimmed bias 1 (the printed rows base_mc_own, base_mc_trim); the cause to remove is the cell's bias following the supply
-- base_fmax_tune : measured at ss_1v08: 1.77 MHz within the supply and headroom limits (make, run/filter_base/filt_tune/ss_1v08); 3.28-4.66 MHz at the other five corners. Cause: the cell's bias follows the supply (its first mirror copy MB1 sits a PMOS Vsg below VDD), so at ss 1.08 V f0 starts 20 % low and the bias that would raise it takes the cell below its 30 mV headroom row (2.2 MHz needs 1.44x the nominal current and leaves 18 mV); the cause to remove is the cell's bias following the supply
-- sim_L_zdev : measured: 13.2-21.5 dB over the six corners, as Z_gnd; Z_tr alone 0.49-0.80 dB (make, run/sim_L/sim_z/<corner>). Cause: the element's L (5.6-9.6 mH over the corners) resonates with the 0.40-0.45 pF shunt at a (one cell input) at 2.4-3.4 MHz, inside the decade: Z_gnd peaks 18-22 dB over the ideal on the dense sweep
-- sim_C_zdev : measured: 4.9-7.3 dB over the six corners, as Z_gnd; Z_tr alone 3.9-4.4 dB (make, run/sim_C/sim_z/<corner>). Cause: node y carries two cell inputs (~0.8 pF), so the gyrator puts L = C_y/G^2 in series with C (Z_tr's phase crosses 0 at that series resonance, 4.6-6.3 MHz over the corners, inside the decade), and the 0.40-0.45 pF shunt at a in parallel with C_n1 (1.15 pF) takes 3.5 dB off Z_gnd across the decade
-- sim_FDNC_zdev : measured: 13.0-21.6 dB over the six corners, as Z_gnd; Z_tr alone 0.86-2.06 dB (make, run/sim_FDNC/sim_z/<corner>). Cause: |Z| = w^2 D rises past the shunt's 1/(w C_sh) at 3.0-4.2 MHz, so into a the element is the 0.40-0.45 pF shunt at the decade's top; Z_tr adds the three cells' excess phase there
-- sim_FDNR_zdev : measured: 21.9-34.3 dB over the six corners, as Z_gnd; Z_tr alone 18.9-27.7 dB (make, run/sim_FDNR/sim_z/<corner>). Cause: it oscillates with its terminals held (sim_FDNR_osc: the loop of three integrators around y, "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19: unstable with any capacitance there unless damped); the shunt at a adds 3-6 dB
-- sim_L_thd_sw : measured: 0.86-1.18 % at 152 mV, the milestone's swing, b held (make, run/sim_L/sim_sw/<corner>); missed at ss_1v08 (1.18 %)
-- sim_C_thd_sw : measured: 3.5-7.2 % at 135 mV, the milestone's swing, b held (make, run/sim_C/sim_sw/<corner>)
-- sim_R_thd_sw : measured: 2.2-3.1 % at 229 mV with b held (make, run/sim_R/sim_sw/<corner>; the cell reads the swing with half of it in common mode; the milestone's largest use, rival C)
+- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.056 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0135 mm2 each, and its 12 cap_cmim units of 12u with their spacing, 0.0024 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.054 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs)
+- sim_L_zdev : measured: 13.1-20.1 dB over the six corners, as Z_gnd; Z_tr alone 1.09-1.61 dB (make, run/sim_L/sim_z/<corner>). Cause: the element's L (6.3-8.8 mH over the corners) resonates with the 0.40-0.46 pF shunt at a (one cell input) at 2.5-3.2 MHz, inside the decade: Z_gnd peaks 18.6-23.9 dB over the ideal on the dense sweep; Z_tr alone leaves its 1 dB band at 5.8-6.9 MHz, below the decade's top (7.0 MHz), rising above the ideal with the cells' excess phase and port capacitance
+- sim_C_zdev : measured: 5.4-6.1 dB over the six corners, as Z_gnd; Z_tr alone 4.4-5.0 dB (make, run/sim_C/sim_z/<corner>). Cause: node y carries two cell inputs (~0.8 pF), so the gyrator puts L = C_y/G^2 in series with C (Z_tr's phase crosses 0 at that series resonance, 4.6-5.9 MHz over the corners, inside the decade), and the 0.40-0.46 pF shunt at a in parallel with C_n1 (1.16 pF) takes 3.2-3.6 dB off Z_gnd over the decade's lower half
+- sim_FDNC_zdev : measured: 14.7-20.8 dB over the six corners, as Z_gnd; Z_tr alone 1.32-2.34 dB (make, run/sim_FDNC/sim_z/<corner>). Cause: |Z| = w^2 D rises past the shunt's 1/(w C_sh) at 3.2-4.0 MHz, so into a the element is the 0.40-0.46 pF shunt at the decade's top; Z_tr adds the three cells' excess phase there
+- sim_FDNR_zdev : measured: 24.3-33.1 dB over the six corners, as Z_gnd; Z_tr alone 20.7-26.9 dB (make, run/sim_FDNR/sim_z/<corner>). Cause: it oscillates with its terminals held (sim_FDNR_osc: the loop of three integrators around y, "Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19: unstable with any capacitance there unless damped); the shunt at a adds 3.6-6.2 dB
+- sim_L_thd_sw : measured: 0.79-1.09 % at 153 mV, the milestone's swing, b held (make, run/sim_L/sim_sw/<corner>); missed at ss_1v08 (1.09 %)
+- sim_C_thd_sw : measured: 4.3-10.5 % at 135 mV, the milestone's swing, b held (make, run/sim_C/sim_sw/<corner>)
+- sim_R_thd_sw : measured: 1.9-3.3 % at 233 mV with b held (make, run/sim_R/sim_sw/<corner>; the cell reads the swing with half of it in common mode; the milestone's largest use, rival C)
 - sim_FDNC_thd_sw : not measurable on the element alone: with its terminals held its two integrators in cascade have no DC path but the cells' output conductance, and the cells' rectified current charges them, so there is no steady state at large signal (blocks/sims.tsv large = no: sim_sw is not run; blocks/sim_FDNC/README.md); rival B, whose loop would hold them, is not built
 - sim_FDNC_zerr_sw : as sim_FDNC_thd_sw
 - sim_FDNR_thd_sw : not measurable on the element alone: it oscillates with its terminals held (sim_FDNR_osc; blocks/sims.tsv large = no: sim_sw is not run); rival C, where its terminals are not held, is not built
 - sim_FDNR_zerr_sw : as sim_FDNR_thd_sw
-- sim_FDNR_osc : measured: osc = 1 at all six corners after a 10 mV kick with both terminals held, the ring not dying out (late over early -0.97 to +0.74 dB; make, run/sim_FDNR/sim_osc/<corner>). Cause: y, x1, x2 are a loop of three integrators, unstable for any capacitance at y unless damped ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19). The milestone's model of rival C is stable at every corner, its cells' port conductances damping the loop (docs/milestone1.md); rival C is not built
-- sim_FDNR_tune_rev : measured: 2-5 reversals over 0.4x-3x (make, run/sim_FDNR/sim_tune/<corner>): the .ac of an element that oscillates; as sim_FDNR_osc
+- sim_FDNR_osc : measured: osc = 1 at all six corners after a 10 mV kick with both terminals held, the ring not dying out (late over early -0.31 to +0.73 dB; make, run/sim_FDNR/sim_osc/<corner>). Cause: y, x1, x2 are a loop of three integrators, unstable for any capacitance at y unless damped ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19). The milestone's model of rival C is stable at every corner, its cells' port conductances damping the loop (docs/milestone1.md); rival C is not built
+- sim_FDNR_tune_rev : measured: 2-4 reversals over 0.4x-3x (make, run/sim_FDNR/sim_tune/<corner>): the .ac of an element that oscillates; as sim_FDNR_osc
+- gm_dG_vdd : measured: G moves -5.35 % (tt), -5.79 % (ss), -5.13 % (ff) from 1.2 to 1.08 V (make, run/gm/gm_supply/<corner>; -7.6, -8.4, -7.1 % before the reference was cascoded). Cause: the level-shifter's sinks MB4 copy 4.8 % less as their drain, V(in) - Vsg(M2), falls with the common mode, and the core's M3 loses 3.7 % to its own drain-induced Vth shift (its Vds = VDD/2 - Vsg(M5)); NMOS in this kit copy 5.5-11 % more per 0.1 V of drain at L = 8u-0.8u, and the 1.08 V stack has no room for a cascode on either. Attempts (sizing runs, cells/gm/README.md): a reference whose drain follows the sinks' (G -2.2 to -2.5 %, its cascode in triode at the low biases a filter's cells run at), the same with L = 1u or 0.8u bias devices (-1.8 to -2.2 %, the sinks' matching halved), self-cascoded sinks (need 0.16 V at a drain that sits at 0.15 V at ss 1.08 V)
+- gm_dI_vdd : measured: the cell's largest branch change from 1.2 to 1.08 V is the core's and the output mirror's, -6.5 % (tt), -7.0 % (ss), -6.2 % (ff) (make, run/gm/gm_supply/<corner>, branches.dat; the reference's copy MB1 moves -0.2 %, was -7.2 %). Cause and attempts: as gm_dG_vdd; holding G against the core's DIBL moves the level-shifters' currents instead (attempt 1 moved MB1 by +4.6 %), so G and every current within 2 % together need a core whose Vds does not follow VDD/2
+- base_f0_shift : measured: f0 after the 50 mV burst in steady state sits 5.2 % (ss_1v2) to 7.0 % (ff_1v08) above the small-signal f0, over 5 % at every corner (make, run/filter_base/filt_thd/<corner>). Cause: the cells' quasi-floating gates rectify the signal (G +4-5 % after 400 periods of 100 mV on the cell alone, gm_gdrift), and the block's small caps and low cell bias, which keep 30 mV of headroom at 3.0 MHz at ss 1.08 V (base_fmax_tune), make that a larger share of f0. Attempts at tt_1v2, the same bench at 50 mV (sizing runs): the milestone's caps (C1 8, C2 16 units) with G1, G2 at the nominal bias and Gi, Gq at 0.125: 2.5 %, but f0 at ss 1.08 V 1.78 MHz and 3.0 MHz out of reach there; the same caps with the cells at 0.64 and 0.12: 3.4 %, f0 1.56 MHz at tt_1v2 (base_f0 missed); C1 4, C2 10 with the cells at 1 and 0.125: 4.6 %, f0 3.2 MHz at tt_1v2; C1 4, C2 10 at 0.64 and 0.12: 5.7 %, and 3.0 MHz at ss 1.08 V not on the tuning sweep's points within the headroom; a core re-ratio (M1 1.5x, M2 0.75x) to free the headroom larger caps would spend lost G and needed 2.4x the bias for 3.0 MHz at ss 1.08 V
 - sch_A (part) : not built: no schematic of rival A yet (its simulators are drawn alone, blocks/sim_*)
 - sch_B (part) : not built: no schematic of rival B yet (its simulators are drawn alone, blocks/sim_*)
 - sch_C (part) : not built: no schematic of rival C yet (its simulators are drawn alone, blocks/sim_*)

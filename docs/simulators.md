@@ -26,11 +26,11 @@ zdev_db is the binding figure, the worse of Z_tr and Z_gnd, at each corner run; 
 
 | simulator | ideal | zdev_db, the worse of Z_tr and Z_gnd (corner) | Z_tr alone | Z_gnd alone | Z_flt alone | binding row |
 | --- | --- | --- | --- | --- | --- | --- |
-| sim_R | Z = X, X = 1/G (Ohm) | 0.5666 dB (tt_1v2), 0.6604 dB (tt_1v08), 0.7004 dB (ss_1v2), 0.8324 dB (ss_1v08), 0.4527 dB (ff_1v2), 0.5278 dB (ff_1v08) | 0.1574 .. 0.2008 dB | 0.4527 .. 0.8324 dB | 0.2542 .. 0.2849 dB | sim_R_zdev: <= 1 dB at every corner, met |
-| sim_L | Z = (jw) X, X = C_n1/G^2 (H) | 15.15 dB (tt_1v2), 19.95 dB (tt_1v08), 17.72 dB (ss_1v2), 16.9 dB (ss_1v08), 21.47 dB (ff_1v2), 13.2 dB (ff_1v08) | 0.486 .. 0.7981 dB | 13.2 .. 21.47 dB | 13.76 .. 29.44 dB | sim_L_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_C | Z = 1/((jw) X), X = C_n1 (F) | 4.949 dB (tt_1v2), 5.094 dB (tt_1v08), 5.053 dB (ss_1v2), 7.291 dB (ss_1v08), 5.315 dB (ff_1v2), 5.138 dB (ff_1v08) | 3.893 .. 4.413 dB | 4.949 .. 7.291 dB | 4.486 .. 5.281 dB | sim_C_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 15.88 dB (tt_1v2), 18.13 dB (tt_1v08), 19.09 dB (ss_1v2), 21.6 dB (ss_1v08), 13 dB (ff_1v2), 15.03 dB (ff_1v08) | 0.8558 .. 2.057 dB | 13 .. 21.6 dB | 8.023 .. 15.98 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 25.6 dB (tt_1v2), 28.86 dB (tt_1v08), 30.12 dB (ss_1v2), 34.26 dB (ss_1v08), 21.86 dB (ff_1v2), 24.62 dB (ff_1v08) | 18.92 .. 27.72 dB | 21.86 .. 34.26 dB | 20.28 .. 30.43 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_R | Z = X, X = 1/G (Ohm) | 0.5987 dB (tt_1v2), 0.678 dB (tt_1v08), 0.6984 dB (ss_1v2), 0.8082 dB (ss_1v08), 0.5109 dB (ff_1v2), 0.5772 dB (ff_1v08) | 0.1582 .. 0.204 dB | 0.5109 .. 0.8082 dB | 0.2544 .. 0.2854 dB | sim_R_zdev: <= 1 dB at every corner, met |
+| sim_L | Z = (jw) X, X = C_n1/G^2 (H) | 18.02 dB (tt_1v2), 20.12 dB (tt_1v08), 18.98 dB (ss_1v2), 16.27 dB (ss_1v08), 13.07 dB (ff_1v2), 16.97 dB (ff_1v08) | 1.086 .. 1.614 dB | 13.07 .. 20.12 dB | 15.05 .. 36.37 dB | sim_L_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_C | Z = 1/((jw) X), X = C_n1 (F) | 5.362 dB (tt_1v2), 5.515 dB (tt_1v08), 5.509 dB (ss_1v2), 6.126 dB (ss_1v08), 5.691 dB (ff_1v2), 5.359 dB (ff_1v08) | 4.399 .. 4.969 dB | 5.359 .. 6.126 dB | 4.911 .. 5.283 dB | sim_C_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 16.67 dB (tt_1v2), 18.37 dB (tt_1v08), 18.88 dB (ss_1v2), 20.76 dB (ss_1v08), 14.71 dB (ff_1v2), 16.3 dB (ff_1v08) | 1.324 .. 2.344 dB | 14.71 .. 20.76 dB | 9.657 .. 15.28 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 26.85 dB (tt_1v2), 29.4 dB (tt_1v08), 29.97 dB (ss_1v2), 33.07 dB (ss_1v08), 24.28 dB (ff_1v2), 26.54 dB (ff_1v08) | 20.72 .. 26.91 dB | 24.28 .. 33.07 dB | 22.37 .. 29.51 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
 
 From run/<simulator>/sim_z/<corner>/meas.txt (`make sims`).
 
@@ -52,21 +52,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_R/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 506.9 nA | 42.91 uS | - (no node) | - (no node) | 23.31 kOhm | 2.2 MHz |
-| tt_1v08 | 498.7 nA | 39.23 uS | - (no node) | - (no node) | 25.49 kOhm | 2.2 MHz |
-| ss_1v2 | 500.3 nA | 41 uS | - (no node) | - (no node) | 24.39 kOhm | 2.2 MHz |
-| ss_1v08 | 491.6 nA | 37.16 uS | - (no node) | - (no node) | 26.91 kOhm | 2.2 MHz |
-| ff_1v2 | 513.9 nA | 44.14 uS | - (no node) | - (no node) | 22.65 kOhm | 2.2 MHz |
-| ff_1v08 | 506.1 nA | 40.62 uS | - (no node) | - (no node) | 24.62 kOhm | 2.2 MHz |
+| tt_1v2 | 505.4 nA | 42.12 uS | - (no node) | - (no node) | 23.74 kOhm | 2.2 MHz |
+| tt_1v08 | 496.8 nA | 39.39 uS | - (no node) | - (no node) | 25.38 kOhm | 2.2 MHz |
+| ss_1v2 | 498.3 nA | 41.9 uS | - (no node) | - (no node) | 23.87 kOhm | 2.2 MHz |
+| ss_1v08 | 488.9 nA | 38.95 uS | - (no node) | - (no node) | 25.67 kOhm | 2.2 MHz |
+| ff_1v2 | 512.7 nA | 41.69 uS | - (no node) | - (no node) | 23.99 kOhm | 2.2 MHz |
+| ff_1v08 | 504.6 nA | 39.11 uS | - (no node) | - (no node) | 25.57 kOhm | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.5666 dB | 0.1711 dB | 0.5666 dB | 0.2624 dB | 47.86 kHz .. 31.62 MHz | 23.36 kOhm | 23.31 kOhm | +0.22 % | 3.295 deg | -0.3542 dB | 423.2 fF | 24.37 uA |
-| tt_1v08 | 0.6604 dB | 0.1763 dB | 0.6604 dB | 0.2734 dB | 45.71 kHz .. 30.2 MHz | 25.56 kOhm | 25.49 kOhm | +0.26 % | 3.421 deg | -0.3946 dB | 423.5 fF | 21.97 uA |
-| ss_1v2 | 0.7004 dB | 0.1574 dB | 0.7004 dB | 0.2542 dB | 43.65 kHz .. 31.62 MHz | 24.45 kOhm | 24.39 kOhm | +0.24 % | 3.189 deg | -0.3817 dB | 451.5 fF | 22.59 uA |
-| ss_1v08 | 0.8324 dB | 0.165 dB | 0.8324 dB | 0.269 dB | 41.69 kHz .. 28.84 MHz | 26.99 kOhm | 26.91 kOhm | +0.29 % | 3.338 deg | -0.4371 dB | 452.1 fF | 20.19 uA |
-| ff_1v2 | 0.4527 dB | 0.1966 dB | 0.4527 dB | 0.2732 dB | 57.54 kHz .. 31.62 MHz | 22.7 kOhm | 22.65 kOhm | +0.21 % | 3.525 deg | -0.3311 dB | 395.5 fF | 25.72 uA |
-| ff_1v08 | 0.5278 dB | 0.2008 dB | 0.5278 dB | 0.2849 dB | 57.54 kHz .. 30.2 MHz | 24.68 kOhm | 24.62 kOhm | +0.24 % | 3.641 deg | -0.3674 dB | 395.8 fF | 23.38 uA |
+| tt_1v2 | 0.5987 dB | 0.1734 dB | 0.5987 dB | 0.2615 dB | 47.86 kHz .. 30.2 MHz | 23.8 kOhm | 23.74 kOhm | +0.24 % | 3.411 deg | -0.3567 dB | 436.7 fF | 24.07 uA |
+| tt_1v08 | 0.678 dB | 0.1783 dB | 0.678 dB | 0.2735 dB | 47.86 kHz .. 28.84 MHz | 25.45 kOhm | 25.38 kOhm | +0.25 % | 3.532 deg | -0.3911 dB | 437.8 fF | 22.43 uA |
+| ss_1v2 | 0.6984 dB | 0.1582 dB | 0.6984 dB | 0.2544 dB | 45.71 kHz .. 30.2 MHz | 23.92 kOhm | 23.87 kOhm | +0.23 % | 3.273 deg | -0.373 dB | 465.6 fF | 23.4 uA |
+| ss_1v08 | 0.8082 dB | 0.1646 dB | 0.8082 dB | 0.2721 dB | 43.65 kHz .. 28.84 MHz | 25.74 kOhm | 25.67 kOhm | +0.25 % | 3.407 deg | -0.4231 dB | 467.7 fF | 21.68 uA |
+| ff_1v2 | 0.5109 dB | 0.1979 dB | 0.5109 dB | 0.2751 dB | 54.95 kHz .. 28.84 MHz | 24.04 kOhm | 23.99 kOhm | +0.23 % | 3.677 deg | -0.3442 dB | 408.4 fF | 24.28 uA |
+| ff_1v08 | 0.5772 dB | 0.204 dB | 0.5772 dB | 0.2854 dB | 54.95 kHz .. 27.54 MHz | 25.63 kOhm | 25.57 kOhm | +0.26 % | 3.793 deg | -0.3759 dB | 409.4 fF | 22.73 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_R/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -74,12 +74,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | 0 dB | 229.1 mV | 2.266 % | -0.7254 dB |
-| tt_1v08 | 0 | 0 dB | 229.1 mV | 2.425 % | -0.6815 dB |
-| ss_1v2 | 0 | 0 dB | 229.1 mV | 2.357 % | -0.7054 dB |
-| ss_1v08 | 0 | 0 dB | 229.1 mV | 3.057 % | -0.4908 dB |
-| ff_1v2 | 0 | 0 dB | 229.1 mV | 2.243 % | -0.7063 dB |
-| ff_1v08 | 0 | 0 dB | 229.1 mV | 2.346 % | -0.7035 dB |
+| tt_1v2 | 0 | 0 dB | 232.6 mV | 2.005 % | -0.7471 dB |
+| tt_1v08 | 0 | 0 dB | 232.6 mV | 2.241 % | -0.7176 dB |
+| ss_1v2 | 0 | 0 dB | 232.6 mV | 2.197 % | -0.7516 dB |
+| ss_1v08 | 0 | 0 dB | 232.6 mV | 3.265 % | -0.5237 dB |
+| ff_1v2 | 0 | 0 dB | 232.6 mV | 1.925 % | -0.7423 dB |
+| ff_1v08 | 0 | 0 dB | 232.6 mV | 2.054 % | -0.7338 dB |
 
 From run/sim_R/sim_osc/<corner>/meas.txt and run/sim_R/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -91,18 +91,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 41.5 kOhm | 12.77 kOhm | 3.25 | 3.238 | 0 | 0.4648 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 46.04 kOhm | 14.83 kOhm | 3.104 | 3.092 | 0 | 0.5293 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 43.47 kOhm | 13.68 kOhm | 3.178 | 3.166 | 0 | 0.485 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.64 kOhm | 16.56 kOhm | 2.936 | 2.926 | 0 | 0.5516 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 40.53 kOhm | 12.2 kOhm | 3.322 | 3.309 | 0 | 0.4515 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 44.64 kOhm | 13.7 kOhm | 3.258 | 3.245 | 0 | 0.5143 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.12 kOhm | 12.18 kOhm | 3.704 | 3.685 | 0 | 0.5894 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.88 kOhm | 14.08 kOhm | 3.471 | 3.453 | 0 | 0.623 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.32 kOhm | 12.72 kOhm | 3.563 | 3.546 | 0 | 0.5542 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.31 kOhm | 15.47 kOhm | 3.188 | 3.176 | 0 | 0.59 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.88 kOhm | 12.02 kOhm | 3.818 | 3.797 | 0 | 0.6227 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.5 kOhm | 13.36 kOhm | 3.704 | 3.683 | 0 | 0.6638 % |
 
 From run/sim_R/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 26.96 kOhm, sigma/mean 3.98 %, yield within +/-10 % of the no-mismatch 26.99 kOhm (ss_1v08): 1.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 25.7 kOhm, sigma/mean 3.75 %, yield within +/-10 % of the no-mismatch 25.74 kOhm (ss_1v08): 1.
 
 From run/sim_R/sim_mc/mc/meas.txt and its runs, run/sim_R/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -126,21 +126,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_L/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 506.9 nA | 42.91 uS | 12.09 pF | - (no node) | 6.569 mH | 2.2 MHz |
-| tt_1v08 | 498.7 nA | 39.22 uS | 12.09 pF | - (no node) | 7.862 mH | 2.2 MHz |
-| ss_1v2 | 500.3 nA | 41 uS | 13.28 pF | - (no node) | 7.903 mH | 2.2 MHz |
-| ss_1v08 | 491.6 nA | 37.16 uS | 13.28 pF | - (no node) | 9.621 mH | 2.2 MHz |
-| ff_1v2 | 513.8 nA | 44.14 uS | 10.9 pF | - (no node) | 5.597 mH | 2.2 MHz |
-| ff_1v08 | 506 nA | 40.62 uS | 10.9 pF | - (no node) | 6.61 mH | 2.2 MHz |
+| tt_1v2 | 505.4 nA | 42.12 uS | 12.1 pF | - (no node) | 6.822 mH | 2.2 MHz |
+| tt_1v08 | 496.7 nA | 39.39 uS | 12.11 pF | - (no node) | 7.801 mH | 2.2 MHz |
+| ss_1v2 | 498.3 nA | 41.9 uS | 13.3 pF | - (no node) | 7.573 mH | 2.2 MHz |
+| ss_1v08 | 488.9 nA | 38.95 uS | 13.3 pF | - (no node) | 8.764 mH | 2.2 MHz |
+| ff_1v2 | 512.6 nA | 41.68 uS | 10.91 pF | - (no node) | 6.284 mH | 2.2 MHz |
+| ff_1v08 | 504.5 nA | 39.1 uS | 10.91 pF | - (no node) | 7.137 mH | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 15.15 dB | 0.5773 dB | 15.15 dB | 25.33 dB | 69.18 kHz .. 8.71 MHz | 6.539 mH | 6.569 mH | -0.46 % | 6.424 deg | 6.612 dB | 422.6 fF | 47.73 uA |
-| tt_1v08 | 19.95 dB | 0.6354 dB | 19.95 dB | 13.76 dB | 63.1 kHz .. 8.71 MHz | 7.817 mH | 7.862 mH | -0.57 % | 6.792 deg | 8.715 dB | 422.8 fF | 42.96 uA |
-| ss_1v2 | 17.72 dB | 0.7263 dB | 17.72 dB | 16.7 dB | 60.26 kHz .. 7.943 MHz | 7.869 mH | 7.903 mH | -0.43 % | 6.415 deg | 9.814 dB | 450.8 fF | 44.18 uA |
-| ss_1v08 | 16.9 dB | 0.7981 dB | 16.9 dB | 27.52 dB | 54.95 kHz .. 7.943 MHz | 9.566 mH | 9.621 mH | -0.57 % | 6.868 deg | 14.07 dB | 451.4 fF | 39.38 uA |
-| ff_1v2 | 21.47 dB | 0.486 dB | 21.47 dB | 15.54 dB | 87.1 kHz .. 9.55 MHz | 5.57 mH | 5.597 mH | -0.48 % | 6.706 deg | 4.84 dB | 395 fF | 50.42 uA |
-| ff_1v08 | 13.2 dB | 0.5208 dB | 13.2 dB | 29.44 dB | 83.18 kHz .. 9.12 MHz | 6.571 mH | 6.61 mH | -0.59 % | 7.014 deg | 6.074 dB | 395.3 fF | 45.75 uA |
+| tt_1v2 | 18.02 dB | 1.259 dB | 18.02 dB | 17.27 dB | 66.07 kHz .. 6.607 MHz | 6.841 mH | 6.822 mH | +0.28 % | 6.949 deg | 7.236 dB | 428 fF | 47.12 uA |
+| tt_1v08 | 20.12 dB | 1.367 dB | 20.12 dB | 15.05 dB | 66.07 kHz .. 6.31 MHz | 7.825 mH | 7.801 mH | +0.31 % | 7.264 deg | 8.979 dB | 428.7 fF | 43.86 uA |
+| ss_1v2 | 18.98 dB | 1.492 dB | 18.98 dB | 16.69 dB | 63.1 kHz .. 6.026 MHz | 7.612 mH | 7.573 mH | +0.51 % | 6.807 deg | 9.527 dB | 456.7 fF | 45.8 uA |
+| ss_1v08 | 16.27 dB | 1.614 dB | 16.27 dB | 36.37 dB | 60.26 kHz .. 5.754 MHz | 8.81 mH | 8.764 mH | +0.53 % | 7.161 deg | 12.45 dB | 458.5 fF | 42.38 uA |
+| ff_1v2 | 13.07 dB | 1.086 dB | 13.07 dB | 26.39 dB | 79.43 kHz .. 6.918 MHz | 6.289 mH | 6.284 mH | +0.08 % | 7.345 deg | 5.825 dB | 399.9 fF | 47.54 uA |
+| ff_1v08 | 16.97 dB | 1.168 dB | 16.97 dB | 19.04 dB | 79.43 kHz .. 6.607 MHz | 7.144 mH | 7.137 mH | +0.09 % | 7.638 deg | 7.022 dB | 400.5 fF | 44.45 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_L/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -148,12 +148,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | -6.503 dB | 152.2 mV | 0.958 % | -0.7401 dB |
-| tt_1v08 | 0 | -4.011 dB | 152.2 mV | 0.9093 % | -0.7768 dB |
-| ss_1v2 | 0 | -3.311 dB | 152.2 mV | 0.8646 % | -0.7846 dB |
-| ss_1v08 | 0 | -9.643e-16 dB | 152.2 mV | 1.181 % | -0.7389 dB |
-| ff_1v2 | 0 | -11.13 dB | 152.2 mV | 0.9311 % | -0.6376 dB |
-| ff_1v08 | 0 | -8.604 dB | 152.2 mV | 0.9639 % | -0.7112 dB |
+| tt_1v2 | 0 | -5.231 dB | 153.1 mV | 0.896 % | -0.7406 dB |
+| tt_1v08 | 0 | -3.923 dB | 153.1 mV | 0.8084 % | -0.7672 dB |
+| ss_1v2 | 0 | -3.951 dB | 153.1 mV | 0.7911 % | -0.8 dB |
+| ss_1v08 | 0 | -2.137 dB | 153.1 mV | 1.092 % | -0.82 dB |
+| ff_1v2 | 0 | -9.001 dB | 153.1 mV | 0.8379 % | -0.6512 dB |
+| ff_1v08 | 0 | -7.218 dB | 153.1 mV | 0.8809 % | -0.6885 dB |
 
 From run/sim_L/sim_osc/<corner>/meas.txt and run/sim_L/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -165,18 +165,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 20.3 mH | 1.969 mH | 10.31 | 10.45 | 0 | 1.479 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 24.89 mH | 2.652 mH | 9.386 | 9.531 | 0 | 1.726 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 24.5 mH | 2.481 mH | 9.878 | 9.995 | 0 | 1.31 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 30.57 mH | 3.62 mH | 8.445 | 8.533 | 0 | 1.514 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 17.44 mH | 1.623 mH | 10.75 | 10.91 | 0 | 1.609 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 21.07 mH | 2.044 mH | 10.31 | 10.49 | 0 | 1.89 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 24.54 mH | 1.801 mH | 13.63 | 13.53 | 0 | 0.9083 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 28.83 mH | 2.404 mH | 11.99 | 11.88 | 0 | 1.083 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 27.41 mH | 2.156 mH | 12.71 | 12.53 | 0 | 1.6 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 32.52 mH | 3.171 mH | 10.26 | 10.05 | 0 | 1.914 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 22.72 mH | 1.579 mH | 14.39 | 14.36 | 0 | 0.3086 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 26.45 mH | 1.952 mH | 13.55 | 13.51 | 0 | 0.3822 % |
 
 From run/sim_L/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 9.56 mH, sigma/mean 5.52 %, yield within +/-10 % of the no-mismatch 9.566 mH (ss_1v08): 0.95.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 8.885 mH, sigma/mean 5.67 %, yield within +/-10 % of the no-mismatch 8.81 mH (ss_1v08): 0.875.
 
 From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -191,10 +191,10 @@ From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs
 | figure | measured (tt_1v2) | the paper (spec/spec.tsv) |
 | --- | --- | --- |
 | reference current | 1.5 uA | not stated |
-| current amplitude | 5.585 uA | 79.5 uA |
-| phase of V over I (ideal 90 deg) | 94.95 deg | 89.77 deg |
-| element value from \|V/I\| | 1.9 mH | not stated |
-| ideal value at 3x (sim_tune, 2.2 MHz) | 1.971 mH | - |
+| current amplitude | 6.09 uA | 79.5 uA |
+| phase of V over I (ideal 90 deg) | 95.22 deg | 89.77 deg |
+| element value from \|V/I\| | 1.742 mH | not stated |
+| ideal value at 3x (sim_tune, 2.2 MHz) | 1.797 mH | - |
 
 From run/sim_L/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_L/sim_tune/<corner>/tune.dat (`make sims`).
 
@@ -216,21 +216,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_C/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 506.8 nA | 42.9 uS | 1.151 pF | - (no node) | 1.151 pF | 2.2 MHz |
-| tt_1v08 | 498.6 nA | 39.22 uS | 1.151 pF | - (no node) | 1.151 pF | 2.2 MHz |
-| ss_1v2 | 500.2 nA | 41 uS | 1.252 pF | - (no node) | 1.252 pF | 2.2 MHz |
-| ss_1v08 | 491.5 nA | 37.16 uS | 1.252 pF | - (no node) | 1.252 pF | 2.2 MHz |
-| ff_1v2 | 513.6 nA | 44.13 uS | 1.05 pF | - (no node) | 1.05 pF | 2.2 MHz |
-| ff_1v08 | 505.9 nA | 40.61 uS | 1.05 pF | - (no node) | 1.05 pF | 2.2 MHz |
+| tt_1v2 | 505.3 nA | 42.12 uS | 1.162 pF | - (no node) | 1.162 pF | 2.2 MHz |
+| tt_1v08 | 496.7 nA | 39.39 uS | 1.162 pF | - (no node) | 1.162 pF | 2.2 MHz |
+| ss_1v2 | 498.3 nA | 41.9 uS | 1.264 pF | - (no node) | 1.264 pF | 2.2 MHz |
+| ss_1v08 | 488.8 nA | 38.95 uS | 1.265 pF | - (no node) | 1.265 pF | 2.2 MHz |
+| ff_1v2 | 512.4 nA | 41.67 uS | 1.06 pF | - (no node) | 1.06 pF | 2.2 MHz |
+| ff_1v08 | 504.4 nA | 39.1 uS | 1.06 pF | - (no node) | 1.06 pF | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 4.949 dB | 4.318 dB | 4.949 dB | 4.565 dB | 316.2 kHz .. 2.399 MHz | 1.266 pF | 1.151 pF | +10.03 % | 23.53 deg | -2.589 dB | 426.2 fF | 108.4 uA |
-| tt_1v08 | 5.094 dB | 3.893 dB | 5.094 dB | 4.486 dB | 2.291 MHz .. 2.291 MHz | 1.29 pF | 1.151 pF | +12.12 % | 25.83 deg | -2.538 dB | 425.8 fF | 97.39 uA |
-| ss_1v2 | 5.053 dB | 3.996 dB | 5.053 dB | 4.509 dB | 2.291 MHz .. 2.291 MHz | 1.417 pF | 1.252 pF | +13.19 % | 26.15 deg | -2.452 dB | 453.5 fF | 100.1 uA |
-| ss_1v08 | 7.291 dB | 3.995 dB | 7.291 dB | 5.281 dB | 2.291 MHz .. 2.291 MHz | 1.454 pF | 1.252 pF | +16.08 % | 29.44 deg | -2.384 dB | 453.4 fF | 89.04 uA |
-| ff_1v2 | 5.315 dB | 4.245 dB | 5.315 dB | 4.764 dB | 346.7 kHz .. 2.754 MHz | 1.133 pF | 1.05 pF | +7.88 % | 21.69 deg | -2.712 dB | 399.2 fF | 114.8 uA |
-| ff_1v08 | 5.138 dB | 4.413 dB | 5.138 dB | 4.739 dB | 346.7 kHz .. 2.512 MHz | 1.148 pF | 1.05 pF | +9.37 % | 23.53 deg | -2.678 dB | 399 fF | 104 uA |
+| tt_1v2 | 5.362 dB | 4.828 dB | 5.362 dB | 4.945 dB | 2.291 MHz .. 2.291 MHz | 1.299 pF | 1.162 pF | +11.81 % | 23.44 deg | -2.547 dB | 430.8 fF | 106.4 uA |
+| tt_1v08 | 5.515 dB | 4.399 dB | 5.515 dB | 4.939 dB | 2.291 MHz .. 2.291 MHz | 1.323 pF | 1.162 pF | +13.80 % | 25.36 deg | -2.507 dB | 431.9 fF | 98.93 uA |
+| ss_1v2 | 5.509 dB | 4.474 dB | 5.509 dB | 4.973 dB | 2.291 MHz .. 2.291 MHz | 1.448 pF | 1.264 pF | +14.50 % | 25.17 deg | -2.435 dB | 460.3 fF | 103.2 uA |
+| ss_1v08 | 6.126 dB | 4.572 dB | 6.126 dB | 4.911 dB | 2.291 MHz .. 2.291 MHz | 1.48 pF | 1.265 pF | +16.92 % | 27.85 deg | -2.394 dB | 462.5 fF | 95.38 uA |
+| ff_1v2 | 5.691 dB | 4.969 dB | 5.691 dB | 5.283 dB | 331.1 kHz .. 2.512 MHz | 1.164 pF | 1.06 pF | +9.80 % | 22.26 deg | -2.655 dB | 402 fF | 107.6 uA |
+| ff_1v08 | 5.359 dB | 4.905 dB | 5.359 dB | 5.045 dB | 2.291 MHz .. 2.291 MHz | 1.181 pF | 1.06 pF | +11.41 % | 23.91 deg | -2.623 dB | 402.9 fF | 100.5 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_C/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -238,12 +238,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | 0 dB | 134.8 mV | 4.137 % | 0.2078 dB |
-| tt_1v08 | 0 | 0 dB | 134.8 mV | 5.63 % | 0.289 dB |
-| ss_1v2 | 0 | 0 dB | 134.8 mV | 5.499 % | 0.2863 dB |
-| ss_1v08 | 0 | 0 dB | 134.8 mV | 7.165 % | 0.4925 dB |
-| ff_1v2 | 0 | 0 dB | 134.8 mV | 3.525 % | 0.1759 dB |
-| ff_1v08 | 0 | 0 dB | 134.8 mV | 4.138 % | 0.2101 dB |
+| tt_1v2 | 0 | 0 dB | 135.4 mV | 4.507 % | 0.2312 dB |
+| tt_1v08 | 0 | 0 dB | 135.4 mV | 6.333 % | 0.298 dB |
+| ss_1v2 | 0 | 0 dB | 135.4 mV | 5.982 % | 0.3004 dB |
+| ss_1v08 | 0 | 0 dB | 135.4 mV | 10.53 % | 0.4613 dB |
+| ff_1v2 | 0 | 0 dB | 135.4 mV | 4.284 % | 0.1914 dB |
+| ff_1v08 | 0 | 0 dB | 135.4 mV | 4.594 % | 0.229 dB |
 
 From run/sim_C/sim_osc/<corner>/meas.txt and run/sim_C/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -255,18 +255,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.594 pF | 1.196 pF | 1.333 | 0.9688 | 0 | 40.56 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.705 pF | 1.202 pF | 1.419 | 0.9686 | 0 | 50.43 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.89 pF | 1.306 pF | 1.447 | 0.9712 | 0 | 52.95 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.02 pF | 1.31 pF | 1.542 | 0.968 | 0 | 63.59 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.361 pF | 1.091 pF | 1.248 | 0.9657 | 0 | 31.74 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.438 pF | 1.093 pF | 1.316 | 0.9656 | 0 | 39.22 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.755 pF | 1.222 pF | 1.436 | 0.9647 | 0 | 53.52 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.868 pF | 1.229 pF | 1.52 | 0.9642 | 0 | 63.44 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.052 pF | 1.335 pF | 1.537 | 0.9666 | 0 | 64.73 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.169 pF | 1.347 pF | 1.611 | 0.9605 | 0 | 74.12 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.507 pF | 1.113 pF | 1.354 | 0.9612 | 0 | 44.76 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.596 pF | 1.117 pF | 1.429 | 0.9613 | 0 | 53.31 % |
 
 From run/sim_C/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.463 pF, sigma/mean 7.45 %, yield within +/-10 % of the no-mismatch 1.454 pF (ss_1v08): 0.8.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.466 pF, sigma/mean 7.57 %, yield within +/-10 % of the no-mismatch 1.48 pF (ss_1v08): 0.8.
 
 From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -281,10 +281,10 @@ From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs
 | figure | measured (tt_1v2) | the paper (spec/spec.tsv) |
 | --- | --- | --- |
 | reference current | 500 nA | not stated |
-| current amplitude | 2.544 uA | 87 uA |
-| phase of V over I (ideal -90 deg) | -60.03 deg | not stated |
-| element value from \|V/I\| | 1.35 pF | not stated |
-| ideal value at 1x (sim_tune, 2.2 MHz) | 1.151 pF | - |
+| current amplitude | 2.63 uA | 87 uA |
+| phase of V over I (ideal -90 deg) | -60.09 deg | not stated |
+| element value from \|V/I\| | 1.395 pF | not stated |
+| ideal value at 1x (sim_tune, 2.2 MHz) | 1.162 pF | - |
 
 From run/sim_C/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_C/sim_tune/<corner>/tune.dat (`make sims`).
 
@@ -306,21 +306,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_FDNC/sim
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 506.8 nA | 42.9 uS | 12.09 pF | 1.151 pF | 1.762e-10 Ohm.s2 | 2.2 MHz |
-| tt_1v08 | 498.6 nA | 39.22 uS | 12.09 pF | 1.151 pF | 2.307e-10 Ohm.s2 | 2.2 MHz |
-| ss_1v2 | 500.2 nA | 41 uS | 13.28 pF | 1.252 pF | 2.413e-10 Ohm.s2 | 2.2 MHz |
-| ss_1v08 | 491.5 nA | 37.16 uS | 13.28 pF | 1.252 pF | 3.243e-10 Ohm.s2 | 2.2 MHz |
-| ff_1v2 | 513.7 nA | 44.14 uS | 10.9 pF | 1.05 pF | 1.332e-10 Ohm.s2 | 2.2 MHz |
-| ff_1v08 | 505.9 nA | 40.61 uS | 10.9 pF | 1.05 pF | 1.709e-10 Ohm.s2 | 2.2 MHz |
+| tt_1v2 | 505.3 nA | 42.12 uS | 12.1 pF | 1.162 pF | 1.882e-10 Ohm.s2 | 2.2 MHz |
+| tt_1v08 | 496.7 nA | 39.39 uS | 12.11 pF | 1.162 pF | 2.302e-10 Ohm.s2 | 2.2 MHz |
+| ss_1v2 | 498.3 nA | 41.9 uS | 13.3 pF | 1.264 pF | 2.285e-10 Ohm.s2 | 2.2 MHz |
+| ss_1v08 | 488.8 nA | 38.95 uS | 13.3 pF | 1.265 pF | 2.847e-10 Ohm.s2 | 2.2 MHz |
+| ff_1v2 | 512.5 nA | 41.67 uS | 10.91 pF | 1.06 pF | 1.598e-10 Ohm.s2 | 2.2 MHz |
+| ff_1v08 | 504.5 nA | 39.1 uS | 10.91 pF | 1.06 pF | 1.935e-10 Ohm.s2 | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 15.88 dB | 1.17 dB | 15.88 dB | 10.58 dB | 263 kHz .. 6.918 MHz | 1.765e-10 Ohm.s2 | 1.762e-10 Ohm.s2 | +0.15 % | 3.532 deg | 0.1773 dB | 424.9 fF | 71.1 uA |
-| tt_1v08 | 18.13 dB | 1.51 dB | 18.13 dB | 12.68 dB | 275.4 kHz .. 6.31 MHz | 2.307e-10 Ohm.s2 | 2.307e-10 Ohm.s2 | +0.03 % | 3.791 deg | 0.1608 dB | 424.5 fF | 63.93 uA |
-| ss_1v2 | 19.09 dB | 1.573 dB | 19.09 dB | 13.57 dB | 251.2 kHz .. 6.026 MHz | 2.412e-10 Ohm.s2 | 2.413e-10 Ohm.s2 | -0.06 % | 3.736 deg | 0.09567 dB | 452.3 fF | 65.76 uA |
-| ss_1v08 | 21.6 dB | 2.057 dB | 21.6 dB | 15.98 dB | 263 kHz .. 5.495 MHz | 3.235e-10 Ohm.s2 | 3.243e-10 Ohm.s2 | -0.25 % | 3.94 deg | -0.02952 dB | 452.5 fF | 58.58 uA |
-| ff_1v2 | 13 dB | 0.8558 dB | 13 dB | 8.023 dB | 275.4 kHz .. 7.586 MHz | 1.336e-10 Ohm.s2 | 1.332e-10 Ohm.s2 | +0.33 % | 3.668 deg | 0.1735 dB | 398.3 fF | 75.12 uA |
-| ff_1v08 | 15.03 dB | 1.113 dB | 15.03 dB | 9.824 dB | 288.4 kHz .. 6.918 MHz | 1.713e-10 Ohm.s2 | 1.709e-10 Ohm.s2 | +0.26 % | 3.853 deg | 0.1979 dB | 397.8 fF | 68.12 uA |
+| tt_1v2 | 16.67 dB | 1.583 dB | 16.67 dB | 11.43 dB | 263 kHz .. 6.31 MHz | 1.883e-10 Ohm.s2 | 1.882e-10 Ohm.s2 | +0.10 % | 4.438 deg | 0.1495 dB | 424.4 fF | 70.18 uA |
+| tt_1v08 | 18.37 dB | 1.907 dB | 18.37 dB | 13.02 dB | 263 kHz .. 5.754 MHz | 2.303e-10 Ohm.s2 | 2.302e-10 Ohm.s2 | +0.03 % | 4.677 deg | 0.1311 dB | 425.2 fF | 65.29 uA |
+| ss_1v2 | 18.88 dB | 1.911 dB | 18.88 dB | 13.49 dB | 251.2 kHz .. 5.754 MHz | 2.284e-10 Ohm.s2 | 2.285e-10 Ohm.s2 | -0.03 % | 4.552 deg | 0.07922 dB | 453.5 fF | 68.2 uA |
+| ss_1v08 | 20.76 dB | 2.344 dB | 20.76 dB | 15.28 dB | 263 kHz .. 5.495 MHz | 2.844e-10 Ohm.s2 | 2.847e-10 Ohm.s2 | -0.10 % | 4.656 deg | 0.02447 dB | 455.5 fF | 63.07 uA |
+| ff_1v2 | 14.71 dB | 1.324 dB | 14.71 dB | 9.657 dB | 275.4 kHz .. 6.607 MHz | 1.602e-10 Ohm.s2 | 1.598e-10 Ohm.s2 | +0.22 % | 4.655 deg | 0.1669 dB | 395.8 fF | 70.8 uA |
+| ff_1v08 | 16.3 dB | 1.592 dB | 16.3 dB | 11.1 dB | 275.4 kHz .. 6.31 MHz | 1.939e-10 Ohm.s2 | 1.935e-10 Ohm.s2 | +0.18 % | 4.86 deg | 0.1751 dB | 396.5 fF | 66.16 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNC/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -328,12 +328,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | -18.41 dB | sim_sw not run | - | - |
-| tt_1v08 | 0 | -18.86 dB | sim_sw not run | - | - |
-| ss_1v2 | 0 | -18.64 dB | sim_sw not run | - | - |
-| ss_1v08 | 0 | -19.86 dB | sim_sw not run | - | - |
-| ff_1v2 | 0 | -16.58 dB | sim_sw not run | - | - |
-| ff_1v08 | 0 | -16.99 dB | sim_sw not run | - | - |
+| tt_1v2 | 0 | -16.56 dB | sim_sw not run | - | - |
+| tt_1v08 | 0 | -17.68 dB | sim_sw not run | - | - |
+| ss_1v2 | 0 | -18.02 dB | sim_sw not run | - | - |
+| ss_1v08 | 0 | -18.67 dB | sim_sw not run | - | - |
+| ff_1v2 | 0 | -15.33 dB | sim_sw not run | - | - |
+| ff_1v08 | 0 | -15.66 dB | sim_sw not run | - | - |
 
 From run/sim_FDNC/sim_osc/<corner>/meas.txt (`make sims`).
 
@@ -347,18 +347,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 9.473e-10 Ohm.s2 | 2.998e-11 Ohm.s2 | 31.6 | 32.79 | 0 | 1.877 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.28e-09 Ohm.s2 | 4.687e-11 Ohm.s2 | 27.31 | 28.55 | 0 | 2.672 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.292e-09 Ohm.s2 | 4.388e-11 Ohm.s2 | 29.44 | 30.73 | 0 | 2.667 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.784e-09 Ohm.s2 | 7.849e-11 Ohm.s2 | 22.72 | 24.16 | 0 | 3.81 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 7.295e-10 Ohm.s2 | 2.166e-11 Ohm.s2 | 33.67 | 34.88 | 0 | 2.192 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 9.666e-10 Ohm.s2 | 3.06e-11 Ohm.s2 | 31.59 | 32.88 | 0 | 2.105 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.21e-09 Ohm.s2 | 2.642e-11 Ohm.s2 | 45.78 | 48.1 | 0 | 3.019 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.523e-09 Ohm.s2 | 4.079e-11 Ohm.s2 | 37.35 | 39.56 | 0 | 3.81 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.461e-09 Ohm.s2 | 3.59e-11 Ohm.s2 | 40.69 | 42.97 | 0 | 3.572 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.861e-09 Ohm.s2 | 6.525e-11 Ohm.s2 | 28.52 | 30.64 | 0 | 4.518 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.046e-09 Ohm.s2 | 2.095e-11 Ohm.s2 | 49.95 | 52.41 | 0 | 2.656 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.304e-09 Ohm.s2 | 2.879e-11 Ohm.s2 | 45.3 | 47.85 | 0 | 3.324 % |
 
 From run/sim_FDNC/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.228e-10 Ohm.s2, sigma/mean 7.18 %, yield within +/-10 % of the no-mismatch 3.235e-10 Ohm.s2 (ss_1v08): 0.825.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 2.886e-10 Ohm.s2, sigma/mean 8.62 %, yield within +/-10 % of the no-mismatch 2.844e-10 Ohm.s2 (ss_1v08): 0.8.
 
 From run/sim_FDNC/sim_mc/mc/meas.txt and its runs, run/sim_FDNC/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -382,21 +382,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_FDNR/sim
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 506.8 nA | 42.9 uS | 12.09 pF | 1.151 pF | 3.244e-19 F.s | 2.2 MHz |
-| tt_1v08 | 498.6 nA | 39.22 uS | 12.09 pF | 1.151 pF | 3.548e-19 F.s | 2.2 MHz |
-| ss_1v2 | 500.2 nA | 41 uS | 13.28 pF | 1.252 pF | 4.057e-19 F.s | 2.2 MHz |
-| ss_1v08 | 491.5 nA | 37.16 uS | 13.28 pF | 1.252 pF | 4.477e-19 F.s | 2.2 MHz |
-| ff_1v2 | 513.6 nA | 44.13 uS | 10.9 pF | 1.05 pF | 2.594e-19 F.s | 2.2 MHz |
-| ff_1v08 | 505.8 nA | 40.61 uS | 10.9 pF | 1.05 pF | 2.819e-19 F.s | 2.2 MHz |
+| tt_1v2 | 505.3 nA | 42.12 uS | 12.1 pF | 1.162 pF | 3.339e-19 F.s | 2.2 MHz |
+| tt_1v08 | 496.6 nA | 39.39 uS | 12.11 pF | 1.162 pF | 3.572e-19 F.s | 2.2 MHz |
+| ss_1v2 | 498.3 nA | 41.9 uS | 13.3 pF | 1.264 pF | 4.012e-19 F.s | 2.2 MHz |
+| ss_1v08 | 488.8 nA | 38.95 uS | 13.3 pF | 1.265 pF | 4.32e-19 F.s | 2.2 MHz |
+| ff_1v2 | 512.4 nA | 41.66 uS | 10.91 pF | 1.06 pF | 2.776e-19 F.s | 2.2 MHz |
+| ff_1v08 | 504.4 nA | 39.09 uS | 10.91 pF | 1.06 pF | 2.96e-19 F.s | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 25.6 dB | 21.89 dB | 25.6 dB | 23.57 dB | 316.2 kHz .. 2.63 MHz | 3.246e-19 F.s | 3.244e-19 F.s | +0.07 % | -20.6 deg | 0.4712 dB | 422 fF | 117.8 uA |
-| tt_1v08 | 28.86 dB | 24.2 dB | 28.86 dB | 26.25 dB | 316.2 kHz .. 2.512 MHz | 3.43e-19 F.s | 3.548e-19 F.s | -3.34 % | -27.41 deg | 0.5347 dB | 421.1 fF | 105.9 uA |
-| ss_1v2 | 30.12 dB | 25.16 dB | 30.12 dB | 27.32 dB | 288.4 kHz .. 2.399 MHz | 3.806e-19 F.s | 4.057e-19 F.s | -6.18 % | -30.56 deg | 0.5354 dB | 448.9 fF | 108.9 uA |
-| ss_1v08 | 34.26 dB | 27.72 dB | 34.26 dB | 30.43 dB | 2.291 MHz .. 2.291 MHz | 3.862e-19 F.s | 4.477e-19 F.s | -13.74 % | -39.91 deg | 0.6287 dB | 449.5 fF | 96.97 uA |
-| ff_1v2 | 21.86 dB | 18.92 dB | 21.86 dB | 20.28 dB | 331.1 kHz .. 3.02 MHz | 2.658e-19 F.s | 2.594e-19 F.s | +2.47 % | -13.62 deg | 0.4372 dB | 396 fF | 124.5 uA |
-| ff_1v08 | 24.62 dB | 21.04 dB | 24.62 dB | 22.67 dB | 346.7 kHz .. 2.754 MHz | 2.859e-19 F.s | 2.819e-19 F.s | +1.42 % | -18.33 deg | 0.4847 dB | 395.1 fF | 112.8 uA |
+| tt_1v2 | 26.85 dB | 22.72 dB | 26.85 dB | 24.59 dB | 316.2 kHz .. 2.63 MHz | 3.282e-19 F.s | 3.339e-19 F.s | -1.69 % | -22.63 deg | 0.5124 dB | 418.4 fF | 116.3 uA |
+| tt_1v08 | 29.4 dB | 24.47 dB | 29.4 dB | 26.64 dB | 331.1 kHz .. 2.399 MHz | 3.414e-19 F.s | 3.572e-19 F.s | -4.41 % | -27.94 deg | 0.5617 dB | 416.8 fF | 108.1 uA |
+| ss_1v2 | 29.97 dB | 24.98 dB | 29.97 dB | 27.17 dB | 302 kHz .. 2.399 MHz | 3.765e-19 F.s | 4.012e-19 F.s | -6.15 % | -29.59 deg | 0.5439 dB | 443.9 fF | 113 uA |
+| ss_1v08 | 33.07 dB | 26.91 dB | 33.07 dB | 29.51 dB | 2.291 MHz .. 2.291 MHz | 3.852e-19 F.s | 4.32e-19 F.s | -10.83 % | -36.46 deg | 0.6125 dB | 443.8 fF | 104.4 uA |
+| ff_1v2 | 24.28 dB | 20.72 dB | 24.28 dB | 22.37 dB | 331.1 kHz .. 2.754 MHz | 2.792e-19 F.s | 2.776e-19 F.s | +0.58 % | -17.4 deg | 0.5018 dB | 393 fF | 117.3 uA |
+| ff_1v08 | 26.54 dB | 22.37 dB | 26.54 dB | 24.27 dB | 331.1 kHz .. 2.63 MHz | 2.937e-19 F.s | 2.96e-19 F.s | -0.78 % | -21.6 deg | 0.5426 dB | 391.6 fF | 109.6 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNR/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -404,12 +404,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 1 | 0.09202 dB | sim_sw not run | - | - |
-| tt_1v08 | 1 | 0.02108 dB | sim_sw not run | - | - |
-| ss_1v2 | 1 | -0.3449 dB | sim_sw not run | - | - |
-| ss_1v08 | 1 | -0.9697 dB | sim_sw not run | - | - |
-| ff_1v2 | 1 | 0.7399 dB | sim_sw not run | - | - |
-| ff_1v08 | 1 | 0.3588 dB | sim_sw not run | - | - |
+| tt_1v2 | 1 | 0.3498 dB | sim_sw not run | - | - |
+| tt_1v08 | 1 | 0.4189 dB | sim_sw not run | - | - |
+| ss_1v2 | 1 | 0.019 dB | sim_sw not run | - | - |
+| ss_1v08 | 1 | -0.3072 dB | sim_sw not run | - | - |
+| ff_1v2 | 1 | 0.7342 dB | sim_sw not run | - | - |
+| ff_1v08 | 1 | 0.5526 dB | sim_sw not run | - | - |
 
 From run/sim_FDNR/sim_osc/<corner>/meas.txt (`make sims`).
 
@@ -425,18 +425,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.452e-19 F.s | 1.912e-19 F.s | 1.283 | 3.128 | 2 | 56.66 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.079e-19 F.s | 2.256e-19 F.s | 0.9215 | 2.986 | 3 | 66.84 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.191e-19 F.s | 2.478e-19 F.s | 0.8844 | 3.066 | 4 | 69.1 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.792e-19 F.s | 3.245e-19 F.s | 0.5523 | 2.823 | 5 | 77.38 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.552e-19 F.s | 1.497e-19 F.s | 1.705 | 3.185 | 2 | 43.78 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.256e-19 F.s | 1.694e-19 F.s | 1.331 | 3.123 | 2 | 54.84 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.099e-19 F.s | 1.844e-19 F.s | 1.139 | 3.543 | 3 | 66.13 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.827e-19 F.s | 2.169e-19 F.s | 0.842 | 3.318 | 3 | 72.78 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.985e-19 F.s | 2.334e-19 F.s | 0.8505 | 3.417 | 4 | 73.38 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.7e-19 F.s | 3.074e-19 F.s | 0.553 | 3.039 | 4 | 79.04 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.121e-19 F.s | 1.491e-19 F.s | 1.423 | 3.635 | 2 | 58.99 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.876e-19 F.s | 1.673e-19 F.s | 1.122 | 3.527 | 3 | 66.36 % |
 
 From run/sim_FDNR/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.907e-19 F.s, sigma/mean 6.48 %, yield within +/-10 % of the no-mismatch 3.862e-19 F.s (ss_1v08): 0.875.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.86e-19 F.s, sigma/mean 7.23 %, yield within +/-10 % of the no-mismatch 3.852e-19 F.s (ss_1v08): 0.8.
 
 From run/sim_FDNR/sim_mc/mc/meas.txt and its runs, run/sim_FDNR/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 

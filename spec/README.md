@@ -156,8 +156,9 @@ of merit), `swing/` (each cell's input and each cap's voltage at f0 and both edg
 Carlo prediction: computed, not a meas.txt, so not an xcheck entry). The first two have second values from ngspice on the same model
 (bench/m1_macro.sp; rows `hand/*` and `m1_*/swing/*` of xcheck.tsv). These are predictions, not
 the filters' measurements: no spec row reads them (the filters' own rows read blocks
-filter_A ... filter_base, of which only filter_base is built). The cell at an eighth of the bias, which the baseline uses for its
-input and damping cells, is measured as block `gm_q` by the gm benches (`bench.tcl -bias`).
+filter_A ... filter_base, of which only filter_base is built). The cell at the baseline's mirror ratios (blocks/filters.tsv: nbias for G1 and G2, qbias
+for the input and damping cells) is measured as blocks `gm_n` and `gm_q` by the gm benches
+(`bench.tcl -bias`).
 
 ## The band-pass filters (so far the baseline)
 

@@ -1,6 +1,6 @@
 # integ: gm-C integrator
 
-One `gm` (cells/gm: balanced class-AB cell, 74 MOS and 8 cap_cmim 14u x 14u) driving
+One `gm` (cells/gm: balanced class-AB cell, 75 MOS and 8 cap_cmim 14u x 14u) driving
 4 unit `cap_cmim` (22u x 22u) from `out` to `vss`: f_u = G/(2 pi C).
 Pins `vdd vss vin vcm out iref` (gm: inp = vin, inn = vcm, outp = out, outn = vcm). `vcm`
 must be a low-impedance common-mode reference: it takes the cell's complementary output.
@@ -13,19 +13,21 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   run/integ/integ_mc/mc/; `make`: six corners and 40 runs, `make test`: three corners and 10), and
   docs/integ_datasheet.md names each row's run folder. The Bode plot there (make,
   run/integ/integ_ac/tt_1v2/bode.dat) shows a step below a few kHz: there the gate
-  pseudo-resistors bypass the cell's attenuators and G is about 2.4 times larger (the cell's DC
-  slope over its G at 2.2 MHz, 2.42 in make's run/cand/att/gm_cand/tt_1v2).
+  pseudo-resistors bypass the cell's attenuators and G is about 2.6 times larger (the cell's DC
+  slope over its G at 2.2 MHz, 2.63 in make's run/cand/att/gm_cand/tt_1v2).
 - Layout: `integ_layout.tcl` (Magic), sign-off and planted faults through `flow/layout.tcl`
   and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
-- Layout plan (132.7 x 106.0 um = 0.0141 mm2 inside its vss p-tap ring, as the area step reads the
-  built layout: make, run/integ/layout/good/area.out, row integ_area): at the bottom the
+- Layout plan (149.32 x 106.01 um = 0.01583 mm2 inside its vss p-tap ring, as the area step reads
+  the built layout: make signoff, run/integ/layout/good/area.out, row integ_area): at the bottom the
   4 integrating units on one Metal5 sheet (vss), their TopMetal1 plates on a TopMetal1 bar
   to the `out` spine at the right; above them the 8 attenuator caps (g3 dividers left, g4
   dividers right, P and N halves mirrored) with TopMetal1/Metal5 tabs into a Metal4 channel;
-  then 5 device rows: NMOS bias (+ MQ4/MPR4), NMOS core (M1, M3, M7/M8, MS3, MC8), PMOS core
-  (M2 in wells on vin/vcm, M4 in the x well, MS4), PMOS mirrors (M5/M6, MQ3, MC6), PMOS
-  bias (MPR3, MB2, MCB1, MB3, MCB5/6). Matched groups are drawn P A, N A, N B, P B (M5/M6
+  then 5 device rows: NMOS bias (the stacked reference MBC0/MB0, MB1 under its cascode MBC1,
+  MCB2-4, the sinks MB4, MQ4/MPR4), NMOS core (M1, M3, M7/M8, MS3, MC8), PMOS core (M2 in wells on
+  vin/vcm; M4 in the x well with an n-tap between its pairs, as KLayout rule LU.a wants P+ active
+  within 20 um of its well tie; MS4), PMOS mirrors (M5/M6, MQ3, MC6), PMOS bias (MPR3, MB2, MCB1,
+  MB3, MCB5/6). Matched groups are drawn P A, N A, N B, P B (M5/M6
   and M7/M8 interleaved common-centroid) with the schematic's dummies MDN1, MDP2, MDP5, MDN7
   at the group ends. Each net has one Metal3 spine; between rows Metal2 channels whose
   tracks are packed per channel. The quasi-floating gates g3p/g4p/g3n/g4n keep 2.1 um of

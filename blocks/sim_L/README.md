@@ -6,32 +6,33 @@ output and one cell input: 12.1 pF at tt_1v2 (make, run/sim_L/sim_z/tt_1v2, C_n1
 Pins `vdd vss a b vcm iref`.
 
 - **Sizing**: rival A's floating L at the first milestone's ideal value (C_L = Q C0, docs/milestone1.md),
-  6.6 mH at tt_1v2 (5.6-9.6 mH over the corners, as 1/G^2: the ideal from the measured G and C_n1,
+  6.8 mH at tt_1v2 (6.3-8.8 mH over the corners, as 1/G^2: the ideal from the measured G and C_n1,
   make, run/sim_L/sim_z/<corner>).
 - **Bias**: as sim_R (long-device mirror from `iref`, one copy a cell).
-- **DC**: `c` has no DC path but the cells' output conductance (0.18-0.19 uS, make,
+- **DC**: `c` has no DC path but the cells' output conductance (0.17-0.20 uS, make,
   run/gm/gm_port/<corner>): the benches hold it at the common mode with a DC-only servo (`hold c` in
   blocks/sims.tsv; a rival's loop does this). Without it a cell's offset current under mismatch (up to
-  0.54 uA, make, run/gm/gm_mc/mc) could take `c` to a rail.
+  0.68 uA, make, run/gm/gm_mc/mc) could take `c` to a rail.
 - **Measured** (make, run/sim_L/sim_z/<corner>, the six corners; every figure of this item is from
-  there unless it names another run): |Z_tr| within 0.49-0.80 dB of ideal over the decade at every
-  corner, but the binding row holds the worse of Z_tr and Z_gnd (into a, b grounded), and Z_gnd is
-  13.2-21.5 dB off (**sim_L_zdev not met**, spec/unmet.tsv): the inductor resonates with the
-  0.40-0.45 pF shunt at a at 2.4-3.4 MHz (1/(2 pi sqrt(L csh_a)) of the measured L and shunt), inside
-  the decade. 1 dB band of Z_tr 55-87 kHz to 7.9-9.6 MHz, above that the cells' excess phase and port
-  capacitance. Phase +6.4-7.0 deg at f0: the inductor has a *negative* series resistance (Q
-  enhancement by the two cells' excess phase), where the paper's has a positive loss (89.77 deg).
-  Terminal shunt 0.40-0.45 pF to ground on each terminal: with both terminals floating |Z| is 13.8-29.4
+  there unless it names another run): |Z_tr| 1.09-1.61 dB off ideal over the decade, over 1 dB at
+  every corner, and the binding row holds the worse of Z_tr and Z_gnd (into a, b grounded): Z_gnd is
+  13.1-20.1 dB off (**sim_L_zdev not met**, spec/unmet.tsv): the inductor resonates with the
+  0.40-0.46 pF shunt at a at 2.5-3.2 MHz (1/(2 pi sqrt(L csh_a)) of the measured L and shunt), inside
+  the decade. 1 dB band of Z_tr 60-79 kHz to 5.8-6.9 MHz: its top lies inside the decade (whose top
+  is 7.0 MHz), where |Z_tr| rises above the ideal with the cells' excess phase and port capacitance. Phase +6.8-7.6 deg at f0:
+  the inductor has a *negative* series resistance (Q enhancement by the two cells' excess phase),
+  where the paper's has a positive loss (89.77 deg).
+  Terminal shunt 0.40-0.46 pF to ground on each terminal: with both terminals floating |Z| is 15.1-36.4
   dB off (the inductor resonates with the shunts within the decade), so a ladder must absorb them
   (rival A's trim does). Stable at every corner (make, run/sim_L/sim_osc/<corner>); monotonic in
-  bias, span 8.4-10.8 from 0.4x to 3x, 10.3 at tt_1v2 (1/G^2; make, run/sim_L/sim_tune/<corner>).
-  Monte Carlo (make, run/sim_L/sim_mc/mc: 40 runs at ss_1v08): sigma 5.5 %, 38 of 40 within +/-10 %.
+  bias, span 10.3-14.4 from 0.4x to 3x, 13.6 at tt_1v2 (1/G^2; make, run/sim_L/sim_tune/<corner>).
+  Monte Carlo (make, run/sim_L/sim_mc/mc: 40 runs at ss_1v08): sigma 5.7 %, 35 of 40 within +/-10 %.
 - **The paper's transient** (200 mV, 3 MHz; make, run/sim_L/sim_paper/tt_1v2): the paper sets its bias
   for 0.13 mH. Here L = 12.1 pF/G^2 would need G = 305 uS, seven times the nominal: the bench runs at
-  the top of the tuning range, 3x iref, where L = 1.9 mH: 5.6 uA (paper 79.5 uA) at 95.0 deg (paper
+  the top of the tuning range, 3x iref, where L = 1.74 mH: 6.1 uA (paper 79.5 uA) at 95.2 deg (paper
   89.77 deg). The current follows from the L (200 mV over w L); the phase above 90 deg is the
   negative series resistance above.
-- **Not met**: THD at the milestone's 152 mV: 0.86-1.18 %, over 1 % at ss_1v08 (make,
+- **Not met**: THD at the milestone's 153 mV: 0.79-1.09 %, over 1 % at ss_1v08 (make,
   run/sim_L/sim_sw/<corner>; sim_L_thd_sw).
 
 ## Benches and where the numbers are

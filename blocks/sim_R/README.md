@@ -11,18 +11,18 @@ the cell here and kept so that the five share one symbol shape.
   gets 0.49-0.51 uA over the corners (make, run/sim_R/sim_z/<corner>, the cell bias its meas.txt
   notes).
 - **Measured** (make, run/sim_R/sim_z/<corner>, the six corners; every figure of this item is from
-  there unless it names another run): R = 22.7-27.0 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
+  there unless it names another run): R = 23.8-25.7 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
   |Z_tr| within 0.16-0.20 dB of ideal over the decade at every corner and |Z_gnd| (into a, b grounded)
-  within 0.45-0.83 dB, the binding row holding the worse (**sim_R_zdev met**: the shunt at a is only
-  1.9-2.5 times R's |Z| at the decade's top, 1/(w csh_a) against R); 1 dB band 42-58 kHz to
-  29-32 MHz (below it the cell's G rises 2.4x towards DC, make, run/cand/att/gm_cand/tt_1v2: the
-  pseudo-resistors bypass its attenuators). Phase +3.2-3.6 deg at f0 (the cell's excess phase).
-  Terminal shunt 0.40-0.45 pF (one cell input). Supply 20-26 uA. Monotonic in bias, span 2.94-3.32
-  from 0.4x to 3x, 3.25 at tt_1v2 (make, run/sim_R/sim_tune/<corner>). Stable at every corner (make, run/sim_R/sim_osc/<corner>).
-  Monte Carlo (make, run/sim_R/sim_mc/mc: 40 runs at ss_1v08): sigma 4.0 %, every run within +/-10 %.
-- **Not met**: THD of the current at the milestone's 229 mV (the rival C swing) with `b` held,
-  2.2-3.1 % against 1 % (make, run/sim_R/sim_sw/<corner>; sim_R_thd_sw on spec/unmet.tsv): the cell
-  reads the swing with half of it as common mode; |Z| moves -0.5 to -0.7 dB there (sim_R_zerr_sw,
+  within 0.51-0.81 dB, the binding row holding the worse (**sim_R_zdev met**: the shunt at a is only
+  1.9-2.3 times R's |Z| at the decade's top, 1/(w csh_a) against R); 1 dB band 44-55 kHz to
+  27.5-30.2 MHz (below it the cell's G rises 2.6x towards DC, make, run/cand/att/gm_cand/tt_1v2: the
+  pseudo-resistors bypass its attenuators). Phase +3.3-3.8 deg at f0 (the cell's excess phase).
+  Terminal shunt 0.41-0.47 pF (one cell input). Supply 22-24 uA. Monotonic in bias, span 3.00-3.70
+  from 0.4x to 3x, 3.70 at tt_1v2 (make, run/sim_R/sim_tune/<corner>). Stable at every corner (make, run/sim_R/sim_osc/<corner>).
+  Monte Carlo (make, run/sim_R/sim_mc/mc: 40 runs at ss_1v08): sigma 3.7 %, every run within +/-10 %.
+- **Not met**: THD of the current at the milestone's 233 mV (the rival C swing) with `b` held,
+  1.9-3.3 % against 1 % (make, run/sim_R/sim_sw/<corner>; sim_R_thd_sw on spec/unmet.tsv): the cell
+  reads the swing with half of it as common mode; |Z| moves -0.52 to -0.75 dB there (sim_R_zerr_sw,
   met).
 
 ## Benches and where the numbers are
