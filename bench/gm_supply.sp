@@ -5,7 +5,7 @@
 *   dI_vdd_pct  the same change of the cell's currents, the one of largest magnitude (signed): the
 *               supply current and the branches MB1 (the reference's first copy), MB3P (the input
 *               level-shifter's top source), MB4P (its sink), M3PA (the core), M6PA (the output
-*               mirror); supply.dat names each one's change (op)
+*               mirror); branches.dat lists each one's change and its partner's (op)
 *   psrr_1m     20 log10 of G over |I(outp)| per volt of vdd, both at 1 MHz, at this corner's supply
 * supply.dat: G and those currents from vdd 1.0 to 1.3 V in 50 mV steps (the datasheet's plot).
 * Second measurements (xcheck.txt): dG_vdd_pct from a .tran at each supply (a 1 mV sine: peak-to-peak

@@ -57,12 +57,12 @@ reads megohms and fails base_rdc's kind of row.
 
 Headroom is the smallest Vds - vdss over the block's transistors, dummies, pseudo-resistors and
 diode-connected transistors left out (flow/bench.tcl). Diodes were counted before: at a few tens
-of nA (the cells at an eighth of the bias, at 0.6x of the nominal iref) PSP's vdss of a diode sits
+of nA (the low-bias cells, then at an eighth of the bias, at 0.6x of the nominal iref) PSP's vdss of a diode sits
 a few UT below its own Vgs, which read as 18 mV of "headroom" at 1.6 MHz though a diode cannot leave
 saturation (its Vds is its Vgs; what the small margin costs is a copy error of its mirror,
 e^(-Vds/UT), about 1 %). That 18 mV was read by this bench before the change (a run the flow no
 longer makes). Counting only the transistors whose drain the circuit sets, the typical filter keeps
-100 mV or more from 1.6 to 3.0 MHz (make, run/filter_base/filt_tune/tt_1v2).
+80 mV or more from 1.6 to 3.0 MHz (make, run/filter_base/filt_tune/tt_1v2).
 
 The ends of the tuning are where the headroom runs out, at opposite corners. At ss 1.08 V the top:
 3.0 MHz takes 1.77x the nominal bias and leaves 39 mV (the output cascodes MC6, the level-shifter's
