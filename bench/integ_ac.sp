@@ -14,8 +14,11 @@
 * dut: integ
 * tran check: sine amplitude, quiet periods before it, periods in the DFT window, points a period
 .param xc_amp=5m xc_nlead=1 xc_nwin=2 xc_ppp=48
-* DC-slope step for the a0 check (small against the 26 mV thermal voltage)
-.param xc_dv=1m xc_fg=1e3
+* DC-slope step for gout: +/-25 mV moves the output current by about 10 nA, far above the DC
+* solution's accuracy (ngspice's reltol of the branch currents); a +/-1 mV step read 0.156 to
+* 0.199 uS at tt_1v2 as reltol went 1e-3..1e-6, against 0.198 uS small-signal, and +/-50 mV reads
+* +/-25 mV's within 0.3 % (the cascoded output is linear over that range)
+.param xc_dv=25m xc_fg=1e3
 .include corner.inc
 .csparam xc_amp={xc_amp}
 .csparam xc_nlead={xc_nlead}
@@ -36,7 +39,7 @@ Vx lx cm 0
 Ix out cm 0
 X1 vdd 0 vin cm out iref integ
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
 * the copy for G(f_u) and the output admittance: its own supply, its output held at the common mode
 Vdd2 vdd2 0 {vsup}
 Ir2 vdd2 iref2 {ibias}
@@ -44,7 +47,7 @@ Ir2 vdd2 iref2 {ibias}
 .nodeset v(iref)={vsup/2} v(iref2)={vsup/2}
 Vsh2 sh2 cm 0
 X2 vdd2 0 vin cm sh2 iref2 integ
-*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-0.35 rb=-0.3
+*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
 .control
 set num_threads=1
 op

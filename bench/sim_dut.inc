@@ -34,5 +34,5 @@ Gh n ref l2 0 1m
 .ends
 Xha1 {HOLDA1} cm dchold
 Xha2 {HOLDA2} cm dchold
-*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-0.35+nsd ir*=-0.1+nsd rb=-0.3+nsd {START} skip=xcd
-*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-0.35+nsd rb=-0.3+nsd only=xcd
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd ir*=-vsup/2+0.56+nsd rb=-vsup/2+0.31+nsd {START} skip=xcd
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd only=xcd

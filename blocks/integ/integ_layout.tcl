@@ -96,10 +96,10 @@ set BTAB [expr {$USMALL - 0.8}]    ;# x of the bottom-plate Metal5 tab in a smal
 set ROWS {}
 # 0: NMOS bias, long-L replicas MQ4/MPR4 (P and N halves mirrored)
 lappend ROWS n {
-    {tap vss} {dev MBC0 4 1 1 iref iref nref} {dev MB0 2 1 4 nref nref vss} {dev MB1 2 1 4 rb nref vss}
-    {dev MBC1 2 1 4 pb iref rb} {dev MCB4 2 1 4 vcp nref vss}
+    {tap vss} {dev MBC0 8 1 1 iref iref nref} {dev MB0 4 2 4 nref nref vss} {dev MB1 4 2 4 rb nref vss}
+    {dev MBC1 2 1 4 pb iref rb} {dev MCB4 4 2 4 vcp nref vss}
     {tap vss} {dev MCB2 0.5 1 1 vcn vcn cn} {dev MCB3 2 1 1 cn cn vss}
-    {tap vss} {dev MB4P 2 2 4 bp nref vss} {dev MB4N 2 2 4 bn nref vss}
+    {tap vss} {dev MB4P 4 4 4 bp nref vss} {dev MB4N 4 4 4 bn nref vss}
     {tap vss} {dev MQ4P 2 1 0.5 r4p r4p bp} {dev MPR4P 32 1 0.3 g4p r4p bp}
     {tap vss} {dev MPR4N 32 1 0.3 g4n r4n bn} {dev MQ4N 2 1 0.5 r4n r4n bn} {tap vss}
 }

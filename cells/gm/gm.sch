@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {gm: balanced class-AB transconductor, I(outp) = -I(outn) = G (V(inp) - V(inn)). Two four-transistor cores (M1-M4) share the source node x; their gates are quasi-floating (MIM dividers CC/CP from the inputs, DC through pseudo-resistors MPR biased by replicas MQ); cascoded output mirrors M5-M8, MC6, MC8; bias from iref through a cascoded reference (MBC0 on MB0, MBC1 on MB1: the first copy sits at a drain voltage set from the reference, not from VDD).} 0 -440 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MB0 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=MB0 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -30 120 -60 {lab=nref}
 C {lab_pin.sym} 120 -60 1 0 {name=l1 sig_type=std_logic lab=nref}
 N 80 0 40 0 {lab=nref}
@@ -14,7 +14,7 @@ N 120 30 120 60 {lab=vss}
 C {lab_pin.sym} 120 60 3 0 {name=l3 sig_type=std_logic lab=vss}
 N 120 0 160 0 {lab=vss}
 C {lab_pin.sym} 160 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -220 0 0 {name=MBC0 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -220 0 0 {name=MBC0 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 120 -250 120 -280 {lab=iref}
 C {lab_pin.sym} 120 -280 1 0 {name=l313 sig_type=std_logic lab=iref}
 N 80 -220 40 -220 {lab=iref}
@@ -23,7 +23,7 @@ N 120 -190 120 -160 {lab=nref}
 C {lab_pin.sym} 120 -160 3 0 {name=l315 sig_type=std_logic lab=nref}
 N 120 -220 160 -220 {lab=vss}
 C {lab_pin.sym} 160 -220 0 1 {name=l316 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB1 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=MB1 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 -30 380 -60 {lab=rb}
 C {lab_pin.sym} 380 -60 1 0 {name=l5 sig_type=std_logic lab=rb}
 N 340 0 300 0 {lab=nref}
@@ -77,7 +77,7 @@ N 120 250 120 280 {lab=vss}
 C {lab_pin.sym} 120 280 3 0 {name=l27 sig_type=std_logic lab=vss}
 N 120 220 160 220 {lab=vss}
 C {lab_pin.sym} 160 220 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MCB4 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 220 0 0 {name=MCB4 l=4u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 190 380 160 {lab=vcp}
 C {lab_pin.sym} 380 160 1 0 {name=l29 sig_type=std_logic lab=vcp}
 N 340 220 300 220 {lab=nref}
@@ -113,7 +113,7 @@ N 1160 190 1160 160 {lab=vdd}
 C {lab_pin.sym} 1160 160 1 0 {name=l43 sig_type=std_logic lab=vdd}
 N 1160 220 1200 220 {lab=vdd}
 C {lab_pin.sym} 1200 220 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=MB4P l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 220 0 0 {name=MB4P l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1420 190 1420 160 {lab=bp}
 C {lab_pin.sym} 1420 160 1 0 {name=l45 sig_type=std_logic lab=bp}
 N 1380 220 1340 220 {lab=nref}
@@ -385,7 +385,7 @@ N 120 1510 120 1480 {lab=vdd}
 C {lab_pin.sym} 120 1480 1 0 {name=l163 sig_type=std_logic lab=vdd}
 N 120 1540 160 1540 {lab=vdd}
 C {lab_pin.sym} 160 1540 0 1 {name=l164 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1540 0 0 {name=MB4N l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1540 0 0 {name=MB4N l=4u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 380 1510 380 1480 {lab=bn}
 C {lab_pin.sym} 380 1480 1 0 {name=l165 sig_type=std_logic lab=bn}
 N 340 1540 300 1540 {lab=nref}

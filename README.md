@@ -93,7 +93,7 @@ Times measured (they differ by machine):
 - On a slower machine (the filter's THD 6.3-6.7 minutes a corner there): `make -j6` on 6 cores
   (`taskset -c 2-7`) from an empty run/ through the self-tests: 34 minutes (the run whose results
   commit d3e1138's docs hold); `.ci/run` on 2 cores (`taskset -c 0,1`, empty HOME), a clean clone of commit
-  d3e1138: 42.5 minutes, under the specification's 60.
+  d3e1138: 42.5 minutes, within the 60 minutes `.ci/run` may take.
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).

@@ -19,21 +19,21 @@ min and max are over the corners the row names and that were run, each with its 
 
 | row | figure | corners run | min | typ | max | limit | specification | result |
 |---|---|---|---|---|---|---|---|---|
-| integ_fu_tt | unity-gain frequency | 1 of 1 | 2.258 MHz (tt_1v2) | 2.258 MHz | 2.258 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.96 MHz .. 2.395 MHz | - | pass |
-| integ_fu_corners | unity-gain frequency | 5 of 5 | 1.948 MHz (ss_1v08) | - | 2.452 MHz (ff_1v2) | - | - | printed |
-| integ_ph_fu | phase at f_u | 6 of 6 | -93.67 deg (ff_1v2) | -93.25 deg | -92.97 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
-| integ_a0 | gain over loss at f_u: 20 log10(G(f_u)/gout) | 6 of 6 | 45.49 dB (ss_1v08) | 46.52 dB | 47.12 dB (ff_1v2) | >= 30 dB | - | pass |
-| integ_idd | supply current | 3 of 3 | 22.47 uA (ss_1v2) | 22.83 uA | 22.83 uA (tt_1v2) | <= 28.57 uA | - | pass |
-| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 of 1 | 0.975 (mc) | - | 0.975 (mc) | >= 0.95 | - | pass |
-| pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 2.008 MHz (tt_1v2) | 2.008 MHz | 2.008 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.96 MHz .. 2.395 MHz | - | pass |
-| pex_ph_fu | phase at f_u, extracted | 3 of 3 | -94.42 deg (ff_1v2) | -93.94 deg | -93.65 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
-| pex_a0 | gain over loss at f_u, extracted | 3 of 3 | 44.62 dB (ss_1v08) | 45.79 dB | 46.29 dB (ff_1v2) | >= 30 dB | - | pass |
-| pex_idd | supply current, extracted | 2 of 2 | 22.62 uA (ff_1v2) | 22.71 uA | 22.71 uA (tt_1v2) | <= 28.57 uA | - | pass |
-| integ_area | layout area (bounding box, guard ring included) | 1 of 1 | 0.01583 mm2 (tt_1v2) | 0.01583 mm2 | 0.01583 mm2 (tt_1v2) | - | - | printed |
+| integ_fu_tt | unity-gain frequency | 1 of 1 | 2.266 MHz (tt_1v2) | 2.266 MHz | 2.266 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.96 MHz .. 2.395 MHz | - | pass |
+| integ_fu_corners | unity-gain frequency | 5 of 5 | 1.971 MHz (ss_1v08) | - | 2.448 MHz (ff_1v2) | - | - | printed |
+| integ_ph_fu | phase at f_u | 6 of 6 | -93.57 deg (ff_1v2) | -93.15 deg | -92.86 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
+| integ_a0 | gain over loss at f_u: 20 log10(G(f_u)/gout) | 6 of 6 | 45.54 dB (ss_1v08) | 46.53 dB | 47.06 dB (ff_1v2) | >= 30 dB | - | pass |
+| integ_idd | supply current | 3 of 3 | 22.73 uA (ff_1v2) | 22.96 uA | 22.96 uA (tt_1v2) | <= 28.57 uA | - | pass |
+| integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 of 1 | 1 (mc) | - | 1 (mc) | >= 0.95 | - | pass |
+| pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 2.019 MHz (tt_1v2) | 2.019 MHz | 2.019 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.96 MHz .. 2.395 MHz | - | pass |
+| pex_ph_fu | phase at f_u, extracted | 3 of 3 | -94.29 deg (ff_1v2) | -93.8 deg | -93.49 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
+| pex_a0 | gain over loss at f_u, extracted | 3 of 3 | 44.84 dB (ss_1v08) | 45.8 dB | 46.25 dB (ff_1v2) | >= 30 dB | - | pass |
+| pex_idd | supply current, extracted | 2 of 2 | 22.6 uA (ff_1v2) | 22.83 uA | 22.83 uA (tt_1v2) | <= 28.57 uA | - | pass |
+| integ_area | layout area (bounding box, guard ring included) | 1 of 1 | 0.01736 mm2 (tt_1v2) | 0.01736 mm2 | 0.01736 mm2 (tt_1v2) | - | - | printed |
 | integ_vout_dc | output DC at the held node, out - vcm | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | -1 mV .. 1 mV | - | pass |
-| integ_idd_alive | supply current, lower bound (block alive) | 6 of 6 | 21.13 uA (ss_1v08) | 22.83 uA | 22.83 uA (tt_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
+| integ_idd_alive | supply current, lower bound (block alive) | 6 of 6 | 21.47 uA (ss_1v08) | 22.96 uA | 22.96 uA (tt_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
 | pex_vout_dc | output DC at the held node, extracted | 3 of 3 | 0 (tt_1v2) | 0 | 0 (ff_1v2) | -1 mV .. 1 mV | - | pass |
-| pex_idd_alive | supply current, lower bound, extracted | 3 of 3 | 21.02 uA (ss_1v08) | 22.71 uA | 22.71 uA (tt_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
+| pex_idd_alive | supply current, lower bound, extracted | 3 of 3 | 21.36 uA (ss_1v08) | 22.83 uA | 22.83 uA (tt_1v2) | >= 0.6 idd_hand = >= 12 uA | - | pass |
 
 Where each row was read (run folder, the make target that writes it, its corners):
 
@@ -42,7 +42,7 @@ Where each row was read (run folder, the make target that writes it, its corners
 - run/integ_pex/integ_ac/<corner>/meas.txt (`make pex`; tt_1v2, ss_1v08, ff_1v2): pex_fu_tt, pex_ph_fu, pex_a0, pex_idd, pex_vout_dc, pex_idd_alive
 - run/integ/layout_area/<corner>/meas.txt (`make signoff`; tt_1v2): integ_area
 
-Monte Carlo (mismatch, ss_1v08, 40 runs, fixed seeds 1..40): f_u mean 1.94 MHz, sigma/mean 3.45 %, yield within +/-10 % of the no-mismatch 1.948 MHz: 0.975.
+Monte Carlo (mismatch, ss_1v08, 40 runs, fixed seeds 1..40): f_u mean 1.965 MHz, sigma/mean 2.60 %, yield within +/-10 % of the no-mismatch 1.971 MHz: 1.
 From run/integ/integ_mc/mc/meas.txt, its runs in run/integ/integ_mc/ss_1v08/mc_runs.dat and the no-mismatch f_u in run/integ/integ_ac/ss_1v08/meas.txt (`make mc`); 40 runs: the full `make`'s count.
 
 ## Sign-off of the integ layout
@@ -51,14 +51,14 @@ The verdict lines of run/integ/layout/good/*.out (`make signoff`: build, DRC, LV
 
 | step | verdict |
 |---|---|
-| area | AREA good: 149.32 x 106.01 um = 0.01583 mm2 |
-| conn | CONN good: ok (75 devices / 233 gates matched to 75 schematic MOS, 14 p-taps, 20 n-taps on their nets, no floating metal) |
+| area | AREA good: 165.62 x 104.81 um = 0.01736 mm2 |
+| conn | CONN good: ok (75 devices / 240 gates matched to 75 schematic MOS, 14 p-taps, 20 n-taps on their nets, no floating metal) |
 | drc | DRC good: 0 violations (deck verdict pass, antenna rules on, density off) |
 | lvs | LVS good: match |
-| netgen | NETGEN good: match (2060 R shorted, 1431 C dropped) |
+| netgen | NETGEN good: match (2107 R shorted, 1452 C dropped) |
 | pex | PEX good: integ_pex.spice |
 | pex | PINS good: ok (vdd vss vin vcm out iref) |
-| ring | RING good: ok (closed p-tap ring 149.26 x 105.95 um, width 0.79 um, 1488 contacts, encloses devices bbox 145.3 x 98.3 um) |
+| ring | RING good: ok (closed p-tap ring 165.56 x 104.75 um, width 0.80 um, 1578 contacts, encloses devices bbox 160.0 x 97.1 um) |
 
 Planted faults (each must be caught by the check named; `make faults`, run/integ/layout/<fault>/fault.out):
 

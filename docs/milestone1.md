@@ -6,16 +6,16 @@ Made by `make milestone-doc` (flow/milestone.tcl, flow/milestone_doc.tcl) from r
 
 **Expected winner: baseline (biquad).** Of the three rivals built from the paper's floating simulators, A (series RLC) and B (FDNC) oscillate as drawn with this cell (A: 2 natural frequencies in the right half plane, near 11.2 MHz; B: 2 natural frequencies in the right half plane, near 6.27 MHz); the kicked .tran of ngspice rings up on the same models. The reasons, from the model:
 
-- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.2 MHz, where the cell's excess phase (about -3.39 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near 6.27 MHz at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulators' own benches, docs/simulators.md). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of 189 nS and its input conductance of 1.34 uS, 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C is stable at every corner run.
-- **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is A 153 mV (L1), B 282 mV (L2), C 278 mV (F2), base 60.3 mV (Gq). The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of C 2.02 %, base 0.292 % (the oscillating rivals have none: A formally 0.662 %, B formally 4.44 %).
-- **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 160 uA, B 138 uA, C 138 uA, base 30.7 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0135 mm2 a cell as the integ layout draws it, so the area estimate is A 0.104 mm2, B 0.0908 mm2, C 0.0927 mm2, base 0.0561 mm2 against the specification's <= 0.04 mm2 (the table holds 0.04 mm2).
-- **Noise.** Output noise over the -3 dB band: A 125 uV, B 237 uV, C 235 uV, base 404 uV. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is C 43.1 dB, base 51.1 dB, its figure of merit C 262 fJ, base 23.2 fJ (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).
+- **Stability.** The floating C (Figure 4, in rival A) closes a gyrator loop through its cap-less node y: cell 2 integrates y onto C1, cell 4 feeds it back. With only the cells' port capacitance on y its resonance sits near 11.2 MHz, where the cell's excess phase (about -3.3 deg at 2.2 MHz, growing with frequency) gives more negative damping than the output and input conductances give positive: it oscillates. Rival B's FDNC (Figure 5) has no inner loop, yet the whole filter has a pair of natural frequencies on the right near 6.27 MHz at every corner and for every cap ratio tried (its two integrators in cascade between the terminals loop back through the chain's nodes; which loop undamps is left to the simulators' own benches, docs/simulators.md). The FDNR (Figure 6) is a loop of three integrators around its cap-less node y, unstable for any capacitance at y in the paper's own equation (19) (G^3 + s^3 Cy C1 C2 has roots on the right); this cell's port conductances damp it enough (its output conductance of 190 nS and its input conductance of 1.21 uS, 3 % of G, which the paper's Figure 8 has not; with both set to zero the model has a root on the right): rival C is stable at every corner run.
+- **Swing.** A series ladder driven by a voltage puts Q times its input across every element but the output one, and the first cell of each floating simulator reads its terminals: the largest cell input at f0 for 50 mV in is A 163 mV (L1), B 302 mV (L2), C 280 mV (F2), base 61.1 mV (Gq). The baseline drives its resonator with a current (Gi), so every node sits near the input's level. With the cell's measured polynomial that gives THD at 50 mV of C 2.03 %, base 0.303 % (the oscillating rivals have none: A formally 0.693 %, B formally 4.69 %).
+- **Current and area.** Cells: A 7, B 6, C 6, base 4; supply A 161 uA, B 138 uA, C 138 uA, base 30.6 uA (limit 200 uA). The cell that meets its THD rows is large (eight 300 fF attenuator caps, cascoded mirrors): 0.0151 mm2 a cell as the integ layout draws it, so the area estimate is A 0.114 mm2, B 0.1 mm2, C 0.102 mm2, base 0.0622 mm2 against the specification's <= 0.04 mm2 (the table holds 0.04 mm2).
+- **Noise.** Output noise over the -3 dB band: A 128 uV, B 244 uV, C 236 uV, base 409 uV. The baseline's damping cell is about a quarter of G, so the resonator turns the other cells' noise currents into voltage at G/Gq times their input noise; its DR at 1 % THD is C 43.2 dB, base 50.8 dB, its figure of merit C 262 fJ, base 24.1 fJ (anchors: 140 fJ and 78 fJ; 57 dB at 240 uW).
 
 From run/m1_<filter>/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`).
 
 Rows no rival is expected to meet at the specification's figure (the same runs):
 
-- **area <= 0.04 mm2 (the specification):** missed by every filter: A 0.104 mm2 (2.59x), B 0.0908 mm2 (2.27x), C 0.0927 mm2 (2.32x), base 0.0561 mm2 (1.40x); the table holds 0.04 mm2.
+- **area <= 0.04 mm2 (the specification):** missed by every filter: A 0.114 mm2 (2.86x), B 0.1 mm2 (2.50x), C 0.102 mm2 (2.55x), base 0.0622 mm2 (1.56x); the table holds 0.04 mm2.
 
 The Monte Carlo row (f0 within +/-15.0 %, 2 <= Q <= 8, none oscillating, at ss_1v08) is read as the specification writes it: about its 2.2 MHz (spec/mc.tsv filter_f0_ref = 2.2e6 Hz), every run at the block's nominal reference current (filter_bias = 1); the reading at a per-die trimmed bias is printed beside it. See 'The table' below.
 
@@ -25,28 +25,28 @@ Nominal bias (n, iref 0.5 uA; the rivals' cells), 0.516129 of it (n', the baseli
 
 | corner | cell | G | excess phase | pole fp | C+ / G+ | Cout / Gout | vn (2.2 MHz) | idd | a2 | a3 | THD 50 mV fit / meas | THD 200 mV fit / meas |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | n | 41.8 uS | -3.39 deg | 37.1 MHz | 402 fF / 1.34 uS | 29.5 fF / 189 nS | 72.9 nV/rtHz | 22.8 uA | 0.0796 | 0.803 | 0.205 / 0.221 % | 1.13 / 1.12 % |
-| tt_1v2 | n' | 25.9 uS | -4.06 deg | 31 MHz | 389 fF / 0.887 uS | 28.8 fF / 103 nS | 88.1 nV/rtHz | 12.4 uA | 0.117 | 1.42 | 0.305 / 0.342 % | 1.84 / 1.79 % |
-| tt_1v2 | q | 6.59 uS | -11.6 deg | 10.7 MHz | 360 fF / 0.335 uS | 30.2 fF / 9.59 nS | 162 nV/rtHz | 2.65 uA | 0.464 | 2.12 | 1.17 / 1.35 % | 5.1 / 5.95 % |
-| tt_1v08 | n | 39.6 uS | -3.5 deg | 36 MHz | 403 fF / 1.39 uS | 30.1 fF / 192 nS | 74.6 nV/rtHz | 21.6 uA | 0.0814 | 0.835 | 0.21 / 0.226 % | 1.17 / 1.15 % |
-| tt_1v08 | n' | 24.4 uS | -4.24 deg | 29.7 MHz | 389 fF / 0.906 uS | 29.2 fF / 103 nS | 90.6 nV/rtHz | 11.7 uA | 0.12 | 1.49 | 0.313 / 0.354 % | 1.91 / 1.86 % |
-| tt_1v08 | q | 6.11 uS | -12.4 deg | 10 MHz | 360 fF / 0.336 uS | 30.6 fF / 10.4 nS | 169 nV/rtHz | 2.48 uA | 0.494 | 2.15 | 1.24 / 1.42 % | 5.39 / 6.24 % |
-| ss_1v2 | n | 42 uS | -3.27 deg | 38.5 MHz | 432 fF / 1.37 uS | 30.1 fF / 197 nS | 72.3 nV/rtHz | 22.5 uA | 0.081 | 0.886 | 0.21 / 0.221 % | 1.2 / 1.15 % |
-| ss_1v2 | n' | 26.1 uS | -3.95 deg | 31.9 MHz | 419 fF / 0.893 uS | 29.3 fF / 109 nS | 87.4 nV/rtHz | 12.3 uA | 0.117 | 1.57 | 0.309 / 0.339 % | 1.96 / 1.86 % |
-| ss_1v2 | q | 6.74 uS | -11.3 deg | 11 MHz | 390 fF / 0.334 uS | 30.8 fF / 11.2 nS | 160 nV/rtHz | 2.64 uA | 0.445 | 2.46 | 1.12 / 1.27 % | 5.08 / 5.87 % |
-| ss_1v08 | n | 39.6 uS | -3.38 deg | 37.3 MHz | 433 fF / 1.49 uS | 31.3 fF / 199 nS | 74.1 nV/rtHz | 21.1 uA | 0.0839 | 0.844 | 0.216 / 0.229 % | 1.19 / 1.12 % |
-| ss_1v08 | n' | 24.5 uS | -4.14 deg | 30.4 MHz | 419 fF / 0.917 uS | 29.9 fF / 109 nS | 89.9 nV/rtHz | 11.5 uA | 0.121 | 1.63 | 0.319 / 0.351 % | 2.02 / 1.91 % |
-| ss_1v08 | q | 6.22 uS | -12.1 deg | 10.3 MHz | 391 fF / 0.335 uS | 31.3 fF / 12.3 nS | 166 nV/rtHz | 2.46 uA | 0.476 | 2.49 | 1.2 / 1.35 % | 5.37 / 6.18 % |
-| ff_1v2 | n | 41 uS | -3.64 deg | 34.6 MHz | 374 fF / 1.31 uS | 28.8 fF / 173 nS | 74.1 nV/rtHz | 22.7 uA | 0.0772 | 0.686 | 0.198 / 0.22 % | 1.03 / 1.08 % |
-| ff_1v2 | n' | 25.2 uS | -4.32 deg | 29.1 MHz | 360 fF / 0.883 uS | 28.1 fF / 90.8 nS | 89.7 nV/rtHz | 12.3 uA | 0.115 | 1.26 | 0.297 / 0.351 % | 1.7 / 1.74 % |
-| ff_1v2 | q | 6.37 uS | -12.2 deg | 10.2 MHz | 330 fF / 0.341 uS | 29.4 fF / 6.93 nS | 166 nV/rtHz | 2.64 uA | 0.492 | 1.69 | 1.23 / 1.47 % | 5.2 / 6.12 % |
-| ff_1v08 | n | 38.9 uS | -3.74 deg | 33.6 MHz | 374 fF / 1.36 uS | 29.2 fF / 176 nS | 75.7 nV/rtHz | 21.5 uA | 0.0791 | 0.732 | 0.203 / 0.226 % | 1.08 / 1.12 % |
-| ff_1v08 | n' | 23.8 uS | -4.49 deg | 28 MHz | 360 fF / 0.904 uS | 28.4 fF / 92.2 nS | 92.2 nV/rtHz | 11.6 uA | 0.118 | 1.32 | 0.306 / 0.364 % | 1.77 / 1.82 % |
-| ff_1v08 | q | 5.91 uS | -13 deg | 9.56 MHz | 331 fF / 0.344 uS | 29.8 fF / 7.53 nS | 172 nV/rtHz | 2.47 uA | 0.524 | 1.73 | 1.31 / 1.54 % | 5.52 / 6.42 % |
+| tt_1v2 | n | 42 uS | -3.3 deg | 38.1 MHz | 407 fF / 1.21 uS | 29.5 fF / 190 nS | 72.7 nV/rtHz | 23 uA | 0.0782 | 0.828 | 0.202 / 0.217 % | 1.14 / 1.1 % |
+| tt_1v2 | n' | 25.9 uS | -3.98 deg | 31.6 MHz | 391 fF / 0.821 uS | 28.8 fF / 103 nS | 88 nV/rtHz | 12.4 uA | 0.116 | 1.39 | 0.301 / 0.338 % | 1.8 / 1.78 % |
+| tt_1v2 | q | 6.53 uS | -11.7 deg | 10.6 MHz | 362 fF / 0.298 uS | 30.3 fF / 10.5 nS | 163 nV/rtHz | 2.62 uA | 0.468 | 2.12 | 1.18 / 1.36 % | 5.14 / 6 % |
+| tt_1v08 | n | 39.9 uS | -3.4 deg | 37 MHz | 407 fF / 1.27 uS | 30.2 fF / 194 nS | 74.3 nV/rtHz | 21.8 uA | 0.0799 | 0.852 | 0.207 / 0.223 % | 1.17 / 1.13 % |
+| tt_1v08 | n' | 24.5 uS | -4.15 deg | 30.3 MHz | 392 fF / 0.841 uS | 29.2 fF / 104 nS | 90.3 nV/rtHz | 11.8 uA | 0.119 | 1.45 | 0.31 / 0.35 % | 1.87 / 1.84 % |
+| tt_1v08 | q | 6.08 uS | -12.4 deg | 9.97 MHz | 363 fF / 0.301 uS | 30.7 fF / 11.6 nS | 169 nV/rtHz | 2.47 uA | 0.497 | 2.15 | 1.25 / 1.42 % | 5.41 / 6.28 % |
+| ss_1v2 | n | 42.4 uS | -3.16 deg | 39.9 MHz | 436 fF / 1.25 uS | 30.2 fF / 200 nS | 71.9 nV/rtHz | 22.7 uA | 0.0794 | 0.903 | 0.206 / 0.218 % | 1.2 / 1.13 % |
+| ss_1v2 | n' | 26.3 uS | -3.85 deg | 32.7 MHz | 421 fF / 0.824 uS | 29.3 fF / 110 nS | 87 nV/rtHz | 12.4 uA | 0.116 | 1.52 | 0.306 / 0.334 % | 1.91 / 1.83 % |
+| ss_1v2 | q | 6.72 uS | -11.3 deg | 11 MHz | 393 fF / 0.294 uS | 30.9 fF / 12.4 nS | 160 nV/rtHz | 2.63 uA | 0.446 | 2.45 | 1.13 / 1.27 % | 5.09 / 5.89 % |
+| ss_1v08 | n | 40.1 uS | -3.26 deg | 38.6 MHz | 436 fF / 1.37 uS | 31.4 fF / 202 nS | 73.6 nV/rtHz | 21.5 uA | 0.0824 | 0.847 | 0.213 / 0.225 % | 1.18 / 1.1 % |
+| ss_1v08 | n' | 24.7 uS | -4.02 deg | 31.3 MHz | 421 fF / 0.85 uS | 30 fF / 110 nS | 89.4 nV/rtHz | 11.6 uA | 0.12 | 1.57 | 0.315 / 0.345 % | 1.97 / 1.89 % |
+| ss_1v08 | q | 6.24 uS | -12 deg | 10.3 MHz | 393 fF / 0.297 uS | 31.4 fF / 13.6 nS | 166 nV/rtHz | 2.47 uA | 0.475 | 2.48 | 1.2 / 1.34 % | 5.36 / 6.18 % |
+| ff_1v2 | n | 40.9 uS | -3.57 deg | 35.2 MHz | 378 fF / 1.18 uS | 28.8 fF / 173 nS | 74 nV/rtHz | 22.7 uA | 0.0758 | 0.72 | 0.195 / 0.216 % | 1.05 / 1.06 % |
+| ff_1v2 | n' | 25.1 uS | -4.27 deg | 29.5 MHz | 362 fF / 0.822 uS | 28.1 fF / 89.9 nS | 89.8 nV/rtHz | 12.2 uA | 0.114 | 1.24 | 0.294 / 0.348 % | 1.68 / 1.73 % |
+| ff_1v2 | q | 6.33 uS | -12.2 deg | 10.2 MHz | 333 fF / 0.309 uS | 29.6 fF / 7.59 nS | 166 nV/rtHz | 2.62 uA | 0.493 | 1.69 | 1.24 / 1.47 % | 5.21 / 6.14 % |
+| ff_1v08 | n | 38.9 uS | -3.67 deg | 34.3 MHz | 379 fF / 1.23 uS | 29.3 fF / 177 nS | 75.6 nV/rtHz | 21.6 uA | 0.0777 | 0.759 | 0.2 / 0.222 % | 1.09 / 1.1 % |
+| ff_1v08 | n' | 23.7 uS | -4.43 deg | 28.4 MHz | 363 fF / 0.843 uS | 28.5 fF / 91.8 nS | 92.1 nV/rtHz | 11.6 uA | 0.117 | 1.3 | 0.303 / 0.359 % | 1.75 / 1.8 % |
+| ff_1v08 | q | 5.9 uS | -13 deg | 9.55 MHz | 333 fF / 0.312 uS | 30 fF / 8.44 nS | 172 nV/rtHz | 2.47 uA | 0.523 | 1.73 | 1.31 / 1.54 % | 5.51 / 6.42 % |
 
 From run/gm/<bench>/<corner>/meas.txt (n; `make sim`), run/gm_n/<bench>/<corner>/meas.txt (n') and run/gm_q/<bench>/<corner>/meas.txt (q; both `make milestone`): G, the supply and the THD curve from gm_tune and gm_thd, the excess phase from gm_ac, the ports from gm_port, the noise from gm_noise; the polynomial fitted here to gm_thd's harmonics.
 
-The input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss the paper's parasitic model (its Figure 8) does not have; at every node where a cell reads, it damps. A cell at 0.0967742 of the bias has G/6.3, 6.1 times the THD at 50 mV and -11.6 deg of phase: low-bias cells serve only where the resonator filters their harmonics (the baseline's Gi and Gq).
+The input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss the paper's parasitic model (its Figure 8) does not have; at every node where a cell reads, it damps. A cell at 0.0967742 of the bias has G/6.4, 6.3 times the THD at 50 mV and -11.7 deg of phase: low-bias cells serve only where the resonator filters their harmonics (the baseline's Gi and Gq).
 
 ## The four filters at tt_1v2
 
@@ -61,31 +61,31 @@ The input conductance (a quarter of the input susceptance at 2.2 MHz) is a loss 
 
 Transfer function: `V(out)/V(in) = (s R/L) / (s^2 + s R/L + 1/(L C)),  w0 = 1/sqrt(L C) = G/sqrt(C_L C_C),  Q = sqrt(L/C)/R = sqrt(C_L/C_C)`.
 
-Element values (C0 = G/(2 pi f0) = 3.03 pF, G = 41.8 uS, every cell at iref 0.5 uA):
+Element values (C0 = G/(2 pi f0) = 3.04 pF, G = 42 uS, every cell at iref 0.5 uA):
 
 | element | formula | ideal value | as trimmed (f0, Q met with parasitics) |
 | --- | --- | --- | --- |
-| L | `C_L/G^2` | 0.006917 H | 0.006917 H |
-| C | `C_C (G1 G3/(G2 G4) = 1)` | 7.567e-13 F | 7.567e-13 F |
-| R | `1/G` | 2.39e+04 Ohm | 2.39e+04 Ohm |
+| L | `C_L/G^2` | 0.006892 H | 0.006892 H |
+| C | `C_C (G1 G3/(G2 G4) = 1)` | 7.593e-13 F | 7.593e-13 F |
+| R | `1/G` | 2.382e+04 Ohm | 2.382e+04 Ohm |
 
-Caps drawn: CL 12.1 pF, CC 0.757 pF (knobs kf 1.000, kq 4.000). Model response at tt_1v2: f0 1.325 MHz, Q 2.93, peak gain 0.624, -3 dB band 1.116 MHz to 1.568 MHz; oscillates (2 poles right, 11.2 MHz). Ideal cells: f0 2.2 MHz, Q 4.
+Caps drawn: CL 12.1 pF, CC 0.759 pF (knobs kf 1.000, kq 4.000). Model response at tt_1v2: f0 1.322 MHz, Q 3.14, peak gain 0.673, -3 dB band 1.127 MHz to 1.547 MHz; oscillates (2 poles right, 11.2 MHz). Ideal cells: f0 2.2 MHz, Q 4.
 
 Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 dB edges, and the cell's measured THD of I(outp) at that amplitude (interpolated on its curve):
 
 | cell / cap | f0 | lower edge | upper edge | cell THD at the f0 swing |
 | --- | --- | --- | --- | --- |
-| L1 (n) | 153 mV | 91.9 mV | 128 mV | 0.8 % |
-| L2 (n) | 61.4 mV | 43.7 mV | 43.2 mV | 0.28 % |
-| C1 (n) | 135 mV | 114 mV | 80 mV | 0.69 % |
-| C2 (n) | 33.8 mV | 23.8 mV | 23.9 mV | 0.15 % |
-| C4 (n) | 141 mV | 117 mV | 84.7 mV | 0.72 % |
-| C3 (n) | 33.8 mV | 23.8 mV | 23.9 mV | 0.15 % |
-| R1 (n) | 31.2 mV | 22.1 mV | 22.1 mV | 0.14 % |
-| CL | 61.4 mV | 43.7 mV | 43.2 mV | - |
-| CC | 141 mV | 117 mV | 84.7 mV | - |
+| L1 (n) | 163 mV | 98.8 mV | 135 mV | 0.85 % |
+| L2 (n) | 65.5 mV | 46.5 mV | 46.2 mV | 0.29 % |
+| C1 (n) | 145 mV | 121 mV | 86.9 mV | 0.74 % |
+| C2 (n) | 36.2 mV | 25.5 mV | 25.7 mV | 0.16 % |
+| C4 (n) | 151 mV | 125 mV | 92 mV | 0.78 % |
+| C3 (n) | 36.2 mV | 25.5 mV | 25.7 mV | 0.16 % |
+| R1 (n) | 33.7 mV | 23.8 mV | 23.8 mV | 0.14 % |
+| CL | 65.5 mV | 46.5 mV | 46.2 mV | - |
+| CC | 151 mV | 125 mV | 92 mV | - |
 
-Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): none (the filter oscillates; formally 0.662 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
+Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): none (the filter oscillates; formally 0.693 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
 
 From run/m1_A/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
 
@@ -98,31 +98,31 @@ From run/m1_A/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/desi
 
 Transfer function: `V(out)/V(in) = s L/(s^2 M + s L + R) = (s L/M)/(s^2 + s L/M + R/M),  w0 = sqrt(R/M) = G/sqrt(C1 C2),  Q = sqrt(R M)/L = sqrt(C1 C2)/C_L`.
 
-Element values (C0 = G/(2 pi f0) = 3.03 pF, G = 41.8 uS, every cell at iref 0.5 uA):
+Element values (C0 = G/(2 pi f0) = 3.04 pF, G = 42 uS, every cell at iref 0.5 uA):
 
 | element | formula | ideal value | as trimmed (f0, Q met with parasitics) |
 | --- | --- | --- | --- |
-| R | `1/G` | 2.39e+04 Ohm | 2.39e+04 Ohm |
-| M | `C1 C2/G^3` | 1.251e-10 Ohm s2 | 1.251e-10 Ohm s2 |
-| L | `C_L/G^2` | 0.0004323 H | 0.0004323 H |
+| R | `1/G` | 2.382e+04 Ohm | 2.382e+04 Ohm |
+| M | `C1 C2/G^3` | 1.247e-10 Ohm s2 | 1.247e-10 Ohm s2 |
+| L | `C_L/G^2` | 0.0004308 H | 0.0004308 H |
 
-Caps drawn: C1 12.1 pF, C2 0.757 pF, CL 0.757 pF (knobs kf 1.000, kq 4.000). Model response at tt_1v2: f0 1.671 MHz, Q 5.55, peak gain 1.7, -3 dB band 1.529 MHz to 1.83 MHz; oscillates (2 poles right, 6.27 MHz). Ideal cells: f0 2.2 MHz, Q 4.
+Caps drawn: C1 12.1 pF, C2 0.759 pF, CL 0.759 pF (knobs kf 1.000, kq 4.000). Model response at tt_1v2: f0 1.669 MHz, Q 5.93, peak gain 1.82, -3 dB band 1.536 MHz to 1.817 MHz; oscillates (2 poles right, 6.27 MHz). Ideal cells: f0 2.2 MHz, Q 4.
 
 Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 dB edges, and the cell's measured THD of I(outp) at that amplitude (interpolated on its curve):
 
 | cell / cap | f0 | lower edge | upper edge | cell THD at the f0 swing |
 | --- | --- | --- | --- | --- |
-| R1 (n) | 232 mV | 184 mV | 147 mV | 1.4 % |
-| F1 (n) | 250 mV | 164 mV | 191 mV | 1.5 % |
-| F2 (n) | 79.3 mV | 56.8 mV | 55.3 mV | 0.37 % |
-| F3 (n) | 264 mV | 206 mV | 168 mV | 1.6 % |
-| L1 (n) | 84.8 mV | 60 mV | 60 mV | 0.39 % |
-| L2 (n) | 282 mV | 218 mV | 182 mV | 1.7 % |
-| C1 | 79.3 mV | 56.8 mV | 55.3 mV | - |
-| C2 | 264 mV | 206 mV | 168 mV | - |
-| CL | 282 mV | 218 mV | 182 mV | - |
+| R1 (n) | 251 mV | 197 mV | 160 mV | 1.5 % |
+| F1 (n) | 268 mV | 176 mV | 203 mV | 1.6 % |
+| F2 (n) | 85 mV | 60.8 mV | 59.3 mV | 0.39 % |
+| F3 (n) | 283 mV | 219 mV | 181 mV | 1.7 % |
+| L1 (n) | 90.9 mV | 64.3 mV | 64.3 mV | 0.42 % |
+| L2 (n) | 302 mV | 232 mV | 196 mV | 1.9 % |
+| C1 | 85 mV | 60.8 mV | 59.3 mV | - |
+| C2 | 283 mV | 219 mV | 181 mV | - |
+| CL | 302 mV | 232 mV | 196 mV | - |
 
-Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): none (the filter oscillates; formally 4.44 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
+Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): none (the filter oscillates; formally 4.69 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
 
 From run/m1_B/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
 
@@ -135,31 +135,31 @@ From run/m1_B/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/desi
 
 Transfer function: `V(out)/V(in) = (s/(R C'))/(s^2 + s/(R C') + 1/(R D)),  w0 = 1/sqrt(R D) = G/sqrt(C1 C2),  Q = w0 R C' = C'/C0`.
 
-Element values (C0 = G/(2 pi f0) = 3.03 pF, G = 41.8 uS, every cell at iref 0.5 uA):
+Element values (C0 = G/(2 pi f0) = 3.04 pF, G = 42 uS, every cell at iref 0.5 uA):
 
 | element | formula | ideal value | as trimmed (f0, Q met with parasitics) |
 | --- | --- | --- | --- |
-| D | `C1 C2/G` | 2.19e-19 F s | 1.967e-19 F s |
-| R | `1/G` | 2.39e+04 Ohm | 2.39e+04 Ohm |
-| C | `C'` | 1.211e-11 F | 7.616e-12 F |
+| D | `C1 C2/G` | 2.197e-19 F s | 1.977e-19 F s |
+| R | `1/G` | 2.382e+04 Ohm | 2.382e+04 Ohm |
+| C | `C'` | 1.215e-11 F | 7.683e-12 F |
 
-Caps drawn: C1 7.62 pF, C2 1.08 pF, Cp 7.62 pF (knobs kf 0.948, kq 2.655). Model response at tt_1v2: f0 2.2 MHz, Q 4, peak gain 1.75, -3 dB band 1.945 MHz to 2.495 MHz; stable. Ideal cells: f0 2.2 MHz, Q 4.
+Caps drawn: C1 7.68 pF, C2 1.08 pF, Cp 7.68 pF (knobs kf 0.948, kq 2.667). Model response at tt_1v2: f0 2.2 MHz, Q 4, peak gain 1.76, -3 dB band 1.945 MHz to 2.495 MHz; stable. Ideal cells: f0 2.2 MHz, Q 4.
 
 Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 dB edges, and the cell's measured THD of I(outp) at that amplitude (interpolated on its curve):
 
 | cell / cap | f0 | lower edge | upper edge | cell THD at the f0 swing |
 | --- | --- | --- | --- | --- |
-| F1 (n) | 211 mV | 162 mV | 143 mV | 1.2 % |
-| F2 (n) | 278 mV | 173 mV | 224 mV | 1.7 % |
-| F4 (n) | 104 mV | 73.4 mV | 74 mV | 0.5 % |
-| F5 (n) | 208 mV | 165 mV | 130 mV | 1.2 % |
-| F3 (n) | 278 mV | 173 mV | 224 mV | 1.7 % |
-| R1 (n) | 233 mV | 145 mV | 187 mV | 1.4 % |
-| C1 | 104 mV | 73.4 mV | 74 mV | - |
-| C2 | 208 mV | 165 mV | 130 mV | - |
-| Cp | 87.3 mV | 61.8 mV | 61.8 mV | - |
+| F1 (n) | 214 mV | 164 mV | 146 mV | 1.2 % |
+| F2 (n) | 280 mV | 174 mV | 225 mV | 1.7 % |
+| F4 (n) | 104 mV | 73.6 mV | 74.2 mV | 0.49 % |
+| F5 (n) | 208 mV | 166 mV | 131 mV | 1.2 % |
+| F3 (n) | 280 mV | 174 mV | 225 mV | 1.7 % |
+| R1 (n) | 235 mV | 147 mV | 189 mV | 1.4 % |
+| C1 | 104 mV | 73.6 mV | 74.2 mV | - |
+| C2 | 208 mV | 166 mV | 131 mV | - |
+| Cp | 87.9 mV | 62.1 mV | 62.1 mV | - |
 
-Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): **2.02 %** (HD2 1.7 %, HD3 1 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays): this filter would need k = 1.83 to meet 1 %, 5.3 dB more input-referred noise.
+Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): **2.03 %** (HD2 1.7 %, HD3 1.1 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays): this filter would need k = 1.83 to meet 1 %, 5.2 dB more input-referred noise.
 
 From run/m1_C/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
 
@@ -173,27 +173,27 @@ From run/m1_C/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/desi
 
 Transfer function: `V(v1)/V(in) = (s Gi/C1)/(s^2 + s Gq/C1 + G^2/(C1 C2)),  w0 = G/sqrt(C1 C2),  Q = (G/Gq) sqrt(C1/C2),  gain at f0 = Gi/Gq = 1`.
 
-Element values (C0 = G/(2 pi f0) = 1.88 pF, G = 25.9 uS, every cell at iref 0.258 uA, 2 cells at 0.0967742 of it (G 6.59 uS)):
+Element values (C0 = G/(2 pi f0) = 1.88 pF, G = 25.9 uS, every cell at iref 0.258 uA, 2 cells at 0.0967742 of it (G 6.53 uS)):
 
 | element | formula | ideal value | as trimmed (f0, Q met with parasitics) |
 | --- | --- | --- | --- |
-| C1 | `C0 Q Gq/G` | 1.183e-12 F | 7.782e-13 F |
-| C2 | `C0 G/(Q Gq)` | 2.977e-12 F | 1.89e-12 F |
+| C1 | `C0 Q Gq/G` | 1.167e-12 F | 7.396e-13 F |
+| C2 | `C0 G/(Q Gq)` | 3.019e-12 F | 1.94e-12 F |
 
-Caps drawn: C1 0.778 pF, C2 1.89 pF (knobs kf 0.646, kq 0.642). Model response at tt_1v2: f0 2.2 MHz, Q 4, peak gain 1.21, -3 dB band 1.941 MHz to 2.491 MHz; stable. Ideal cells: f0 2.2 MHz, Q 4.
+Caps drawn: C1 0.74 pF, C2 1.94 pF (knobs kf 0.638, kq 0.617). Model response at tt_1v2: f0 2.2 MHz, Q 4, peak gain 1.22, -3 dB band 1.941 MHz to 2.491 MHz; stable. Ideal cells: f0 2.2 MHz, Q 4.
 
 Swing for 50 mV peak at the input (cell: |V+ - V-|; cap: |V|), at f0 and the -3 dB edges, and the cell's measured THD of I(outp) at that amplitude (interpolated on its curve):
 
 | cell / cap | f0 | lower edge | upper edge | cell THD at the f0 swing |
 | --- | --- | --- | --- | --- |
-| Gi (q) | 50 mV | 50 mV | 50 mV | 1.3 % |
-| Gq (q) | 60.3 mV | 42.7 mV | 42.7 mV | 1.6 % |
-| G1 (n) | 60.3 mV | 42.7 mV | 42.7 mV | 0.27 % |
-| G2 (n) | 48.9 mV | 39.2 mV | 30.5 mV | 0.22 % |
-| C1 | 60.3 mV | 42.7 mV | 42.7 mV | - |
-| C2 | 48.9 mV | 39.2 mV | 30.5 mV | - |
+| Gi (q) | 50 mV | 50 mV | 50 mV | 1.4 % |
+| Gq (q) | 61.1 mV | 43.2 mV | 43.2 mV | 1.7 % |
+| G1 (n) | 61.1 mV | 43.2 mV | 43.2 mV | 0.27 % |
+| G2 (n) | 48.4 mV | 38.8 mV | 30.2 mV | 0.21 % |
+| C1 | 61.1 mV | 43.2 mV | 43.2 mV | - |
+| C2 | 48.4 mV | 38.8 mV | 30.2 mV | - |
 
-Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): **0.292 %** (HD2 0.29 %, HD3 0.0093 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
+Predicted THD at 50 mV, f0 (each cell's 2nd and 3rd harmonic currents with their phases through the filter): **0.303 %** (HD2 0.3 %, HD3 0.0093 %). No input attenuator or node scaling beyond the cap ratios is used; an attenuator of 1/k in front would divide every swing and the THD's HD2 by k and multiply the input-referred noise by k (the DR at 1 % THD stays).
 
 From run/m1_base/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`); the cells' THD curves from run/gm/gm_thd/tt_1v2/ and run/gm_q/gm_thd/tt_1v2/.
 
@@ -202,26 +202,26 @@ From run/m1_base/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/d
 | figure | A (series RLC) | B (FDNC) | C (FDNR) | baseline (biquad) | table limit |
 | --- | --- | --- | --- | --- | --- |
 | cells (n / q) | 7 / 0 | 6 / 0 | 6 / 0 | 2 / 2 | - |
-| supply current | 160 uA | 138 uA | 138 uA | 30.7 uA | 200 uA |
-| MIM area | 0.00856 mm2 | 0.00907 mm2 | 0.0109 mm2 | 0.00177 mm2 | - |
-| area estimate | 0.104 mm2 | 0.0908 mm2 | 0.0927 mm2 | 0.0561 mm2 | 0.04 mm2 |
-| f0 (model) | 1.325 MHz | 1.671 MHz | 2.2 MHz | 2.2 MHz | 1.98 MHz .. 2.42 MHz |
-| Q (model) | 2.93 | 5.55 | 4 | 4 | 3.2 .. 4.8 |
+| supply current | 161 uA | 138 uA | 138 uA | 30.6 uA | 200 uA |
+| MIM area | 0.00859 mm2 | 0.0091 mm2 | 0.0109 mm2 | 0.00178 mm2 | - |
+| area estimate | 0.114 mm2 | 0.1 mm2 | 0.102 mm2 | 0.0622 mm2 | 0.04 mm2 |
+| f0 (model) | 1.322 MHz | 1.669 MHz | 2.2 MHz | 2.2 MHz | 1.98 MHz .. 2.42 MHz |
+| Q (model) | 3.14 | 5.93 | 4 | 4 | 3.2 .. 4.8 |
 | stability | oscillates (2 poles right, 11.2 MHz) | oscillates (2 poles right, 6.27 MHz) | stable | stable | none oscillating |
-| largest cell swing at f0 | 153 mV (L1) | 282 mV (L2) | 278 mV (F2) | 60.3 mV (Gq) | - |
-| THD at 50 mV, f0 | - | - | 2.02 % | 0.292 % | 1 % |
-| output noise, -3 dB band | 125 uV | 237 uV | 235 uV | 404 uV | stretch |
-| input at 1 % THD | - | - | 27.3 mV | 171 mV | - |
-| DR at 1 % THD | - | - | 43.1 dB | 51.1 dB | - |
-| FOM P/(N f0 DR) | - | - | 262 fJ | 23.2 fJ | 78 fJ anchor |
-| tuning, half and twice the bias | 0.802 MHz .. 2.11 MHz | 1.01 MHz .. 2.66 MHz | 1.31 MHz .. 3.53 MHz | 1.28 MHz .. 3.63 MHz | <= 1.6 MHz, >= 3 MHz |
-| bias for 1.6 / 3.0 MHz | 1.32 / 3.44 x | 0.94 / 2.40 x | 0.65 / 1.57 x | 0.66 / 1.52 x | - |
-| Monte Carlo sigma f0 / Q (ss_1v08, predicted) | 3.1 % / 7.5 % | 3.2 % / 21 % | 4.1 % / 19 % | 2.4 % / 7.1 % | - |
-| predicted yield: trimmed / untrimmed reading | 0 / 0 | 0 / 0 | 0.999 / 0.577 | 1 / 0.718 | >= 0.95 |
+| largest cell swing at f0 | 163 mV (L1) | 302 mV (L2) | 280 mV (F2) | 61.1 mV (Gq) | - |
+| THD at 50 mV, f0 | - | - | 2.03 % | 0.303 % | 1 % |
+| output noise, -3 dB band | 128 uV | 244 uV | 236 uV | 409 uV | stretch |
+| input at 1 % THD | - | - | 27.3 mV | 164 mV | - |
+| DR at 1 % THD | - | - | 43.2 dB | 50.8 dB | - |
+| FOM P/(N f0 DR) | - | - | 262 fJ | 24.1 fJ | 78 fJ anchor |
+| tuning, half and twice the bias | 0.798 MHz .. 2.11 MHz | 1.01 MHz .. 2.67 MHz | 1.31 MHz .. 3.54 MHz | 1.27 MHz .. 3.65 MHz | <= 1.6 MHz, >= 3 MHz |
+| bias for 1.6 / 3.0 MHz | 1.32 / 3.43 x | 0.94 / 2.40 x | 0.65 / 1.56 x | 0.66 / 1.52 x | - |
+| Monte Carlo sigma f0 / Q (ss_1v08, predicted) | 2.3 % / 5.8 % | 2.4 % / 16 % | 3.1 % / 14 % | 1.8 % / 5.2 % | - |
+| predicted yield: trimmed / untrimmed reading | 0 / 0 | 0 / 0 | 1 / 0.694 | 1 / 0.904 | >= 0.95 |
 
 From run/m1_<filter>/hand/tt_1v2/meas.txt, swing/tt_1v2/meas.txt and design/tt_1v2/design.txt, the Monte Carlo lines from design/ss_1v08/design.txt (`make milestone`).
 
-Supply current, branch by branch: each cell draws what its benches measured (22.8 uA at the nominal bias, 12.4 uA at 0.516129 of it, 2.65 uA at 0.0967742 of it); by its mirror ratios that is 40 iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin (0.5 uA).
+Supply current, branch by branch: each cell draws what its benches measured (23 uA at the nominal bias, 12.4 uA at 0.516129 of it, 2.62 uA at 0.0967742 of it); by its mirror ratios that is 40 iref (the reference, the PMOS reference, the two cascode biases, and per half the input diodes, the core and the output mirror: flow/hand.tcl, docs/hand_sizing.md), the measured core running about 15 % above its ratio. The filter adds one branch: its reference input mirrored to every cell's iref pin (0.5 uA).
 
 The figure of merit is P/(N f0 DR) with P = VDD x supply, N = 2 and DR the amplitude ratio of the 1 % THD output (rms) to the integrated output noise, as for the anchors: an 18th-order 3 MHz Bluetooth gm-C IF filter, 6 mW at 58 dB, about 140 fJ; a 5th-order 1 MHz polyphase filter, 1 mW at 68 dB (simulated), about 78 fJ. At 240 uW and N = 2, 78 fJ needs 57 dB.
 
@@ -233,13 +233,13 @@ The plot from run/m1_<filter>/design/tt_1v2/resp.dat (`make milestone`).
 
 S = (dX/X)/(dp/p) of f0 and Q on the model, each element moved by 1 %: each cell's G, each drawn cap, the cells' output conductance (A0 = G/gout, so S to A0 is minus that to gout), their excess phase, their input conductance.
 
-**A (series RLC)**: G_L1 +0.50 / +0.34; G_L2 +0.50 / +0.34; G_C1 -0.26 / -0.49; G_C2 +0.27 / +0.52; G_C4 +0.27 / +0.52; G_C3 -0.26 / -0.49; G_R1 -0.03 / +0.28; C_CL -0.49 / -0.29; C_CC -0.18 / -0.18; A0 +0.00 / -0.10; phase -0.00 / +0.21; gin +0.00 / -0.72.
+**A (series RLC)**: G_L1 +0.50 / +0.32; G_L2 +0.50 / +0.32; G_C1 -0.26 / -0.52; G_C2 +0.27 / +0.56; G_C4 +0.27 / +0.56; G_C3 -0.26 / -0.52; G_R1 -0.03 / +0.30; C_CL -0.49 / -0.27; C_CC -0.18 / -0.20; A0 +0.00 / -0.11; phase -0.00 / +0.22; gin +0.00 / -0.69.
 
-**B (FDNC)**: G_R1 -0.38 / -2.67; G_F1 +0.48 / +0.06; G_F2 +0.48 / +0.06; G_F3 +0.48 / +0.06; G_L1 -0.03 / +1.95; G_L2 -0.03 / +1.95; C_C1 -0.47 / -0.01; C_C2 -0.31 / +0.38; C_CL +0.01 / -1.25; A0 -0.00 / -0.11; phase -0.00 / +0.51; gin -0.00 / -0.76.
+**B (FDNC)**: G_R1 -0.39 / -2.84; G_F1 +0.48 / +0.03; G_F2 +0.48 / +0.03; G_F3 +0.48 / +0.03; G_L1 -0.03 / +2.09; G_L2 -0.03 / +2.09; C_C1 -0.47 / +0.02; C_C2 -0.31 / +0.39; C_CL +0.01 / -1.33; A0 -0.00 / -0.11; phase -0.00 / +0.53; gin -0.00 / -0.74.
 
-**C (FDNR)**: G_F1 -0.47 / -3.08; G_F2 +0.50 / +1.57; G_F4 +0.50 / +1.57; G_F5 +0.50 / +1.57; G_F3 -0.47 / -3.08; G_R1 +0.44 / +2.21; C_C1 -0.48 / -1.42; C_C2 -0.37 / -0.90; C_Cp -0.12 / +1.17; A0 -0.00 / -0.01; phase -0.00 / +0.49; gin -0.02 / -0.07.
+**C (FDNR)**: G_F1 -0.47 / -3.10; G_F2 +0.50 / +1.56; G_F4 +0.50 / +1.56; G_F5 +0.50 / +1.56; G_F3 -0.47 / -3.10; G_R1 +0.45 / +2.25; C_C1 -0.48 / -1.41; C_C2 -0.37 / -0.91; C_Cp -0.12 / +1.18; A0 -0.00 / -0.01; phase -0.00 / +0.48; gin -0.02 / -0.06.
 
-**baseline (biquad)**: G_Gi -0.00 / -0.00; G_Gq +0.04 / -1.19; G_G1 +0.49 / +1.10; G_G2 +0.49 / +1.10; C_C1 -0.25 / +0.17; C_C2 -0.40 / -0.80; A0 +0.00 / -0.03; phase +0.01 / +0.65; gin +0.01 / -0.33.
+**baseline (biquad)**: G_Gi +0.00 / +0.00; G_Gq +0.04 / -1.21; G_G1 +0.49 / +1.09; G_G2 +0.49 / +1.09; C_C1 -0.25 / +0.16; C_C2 -0.40 / -0.81; A0 +0.00 / -0.03; phase +0.02 / +0.64; gin +0.01 / -0.31.
 
 From run/m1_<filter>/design/tt_1v2/sens.txt (`make milestone`).
 
@@ -251,40 +251,40 @@ f0 of the model at each corner with the drawn caps (MIM at the kit's corner) and
 
 | filter | corner | f0 at nominal bias | vs 2.2 MHz | Q | bias to 2.2 MHz | Q there | inside the tuning range | supply there |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| A | tt_1v2 | 1.325 MHz | -39.8% | 2.93 | 2.13x | 5.49 | yes | 342 uA |
-| A | tt_1v08 | 1.253 MHz | -43.0% | 2.71 | 2.30x | 5.42 | yes | 348 uA |
-| A | ss_1v2 | 1.221 MHz | -44.5% | 2.79 | 2.43x | 5.58 | yes | 384 uA |
-| A | ss_1v08 | 1.149 MHz | -47.8% | 2.5 | 2.71x | 5.36 | yes | 402 uA |
-| A | ff_1v2 | 1.425 MHz | -35.2% | 3.09 | 1.90x | 5.5 | yes | 303 uA |
-| A | ff_1v08 | 1.352 MHz | -38.6% | 2.85 | 2.03x | 5.43 | yes | 307 uA |
-| B | tt_1v2 | 1.671 MHz | -24.0% | 5.55 | 1.50x | 8.79 | yes | 206 uA |
-| B | tt_1v08 | 1.581 MHz | -28.2% | 5.07 | 1.62x | 8.76 | yes | 210 uA |
-| B | ss_1v2 | 1.536 MHz | -30.2% | 5.08 | 1.70x | 8.81 | yes | 231 uA |
-| B | ss_1v08 | 1.446 MHz | -34.3% | 4.52 | 1.88x | 8.52 | yes | 239 uA |
-| B | ff_1v2 | 1.803 MHz | -18.1% | 6.19 | 1.33x | 9.07 | yes | 183 uA |
-| B | ff_1v08 | 1.709 MHz | -22.3% | 5.62 | 1.43x | 9.03 | yes | 186 uA |
+| A | tt_1v2 | 1.322 MHz | -39.9% | 3.14 | 2.13x | 5.88 | yes | 344 uA |
+| A | tt_1v08 | 1.255 MHz | -43.0% | 2.9 | 2.29x | 5.78 | yes | 350 uA |
+| A | ss_1v2 | 1.225 MHz | -44.3% | 2.98 | 2.41x | 5.9 | yes | 385 uA |
+| A | ss_1v08 | 1.157 MHz | -47.4% | 2.66 | 2.68x | 5.61 | yes | 404 uA |
+| A | ff_1v2 | 1.414 MHz | -35.7% | 3.31 | 1.91x | 5.97 | yes | 304 uA |
+| A | ff_1v08 | 1.345 MHz | -38.9% | 3.06 | 2.04x | 5.88 | yes | 309 uA |
+| B | tt_1v2 | 1.669 MHz | -24.1% | 5.93 | 1.50x | 9.43 | yes | 207 uA |
+| B | tt_1v08 | 1.584 MHz | -28.0% | 5.41 | 1.61x | 9.34 | yes | 211 uA |
+| B | ss_1v2 | 1.543 MHz | -29.8% | 5.4 | 1.69x | 9.27 | yes | 231 uA |
+| B | ss_1v08 | 1.458 MHz | -33.7% | 4.79 | 1.86x | 8.87 | yes | 240 uA |
+| B | ff_1v2 | 1.791 MHz | -18.6% | 6.64 | 1.34x | 9.94 | yes | 184 uA |
+| B | ff_1v08 | 1.703 MHz | -22.6% | 6.03 | 1.44x | 9.86 | yes | 187 uA |
 | C | tt_1v2 | 2.2 MHz | -0.0% | 4 | 1.00x | 4 | yes | 138 uA |
-| C | tt_1v08 | 2.078 MHz | -5.5% | 3.93 | 1.08x | 4.06 | yes | 141 uA |
-| C | ss_1v2 | 2.01 MHz | -8.7% | 3.71 | 1.14x | 3.88 | yes | 154 uA |
-| C | ss_1v08 | 1.888 MHz | -14.2% | 3.64 | 1.24x | 3.93 | yes | 158 uA |
-| C | ff_1v2 | 2.392 MHz | +8.7% | 4.48 | 0.89x | 4.24 | yes | 122 uA |
-| C | ff_1v08 | 2.265 MHz | +2.9% | 4.38 | 0.96x | 4.29 | yes | 125 uA |
-| base | tt_1v2 | 2.2 MHz | -0.0% | 4 | 1.00x | 4 | yes | 30.7 uA |
-| base | tt_1v08 | 2.066 MHz | -6.1% | 3.9 | 1.09x | 4.16 | yes | 31.4 uA |
-| base | ss_1v2 | 2.03 MHz | -7.7% | 3.67 | 1.11x | 3.95 | yes | 33.8 uA |
-| base | ss_1v08 | 1.901 MHz | -13.6% | 3.59 | 1.21x | 4.12 | yes | 34.5 uA |
-| base | ff_1v2 | 2.354 MHz | +7.0% | 4.42 | 0.92x | 4.09 | yes | 27.9 uA |
-| base | ff_1v08 | 2.217 MHz | +0.8% | 4.3 | 0.99x | 4.26 | yes | 28.4 uA |
+| C | tt_1v08 | 2.085 MHz | -5.2% | 3.94 | 1.08x | 4.05 | yes | 141 uA |
+| C | ss_1v2 | 2.02 MHz | -8.2% | 3.71 | 1.13x | 3.86 | yes | 155 uA |
+| C | ss_1v08 | 1.905 MHz | -13.4% | 3.65 | 1.23x | 3.9 | yes | 159 uA |
+| C | ff_1v2 | 2.38 MHz | +8.2% | 4.48 | 0.90x | 4.26 | yes | 123 uA |
+| C | ff_1v08 | 2.26 MHz | +2.7% | 4.39 | 0.96x | 4.32 | yes | 126 uA |
+| base | tt_1v2 | 2.2 MHz | -0.0% | 4 | 1.00x | 4 | yes | 30.6 uA |
+| base | tt_1v08 | 2.074 MHz | -5.7% | 3.91 | 1.08x | 4.15 | yes | 31.3 uA |
+| base | ss_1v2 | 2.044 MHz | -7.1% | 3.68 | 1.10x | 3.92 | yes | 33.6 uA |
+| base | ss_1v08 | 1.922 MHz | -12.6% | 3.6 | 1.20x | 4.07 | yes | 34.4 uA |
+| base | ff_1v2 | 2.34 MHz | +6.3% | 4.34 | 0.92x | 4.05 | yes | 27.9 uA |
+| base | ff_1v08 | 2.211 MHz | +0.5% | 4.24 | 0.99x | 4.21 | yes | 28.5 uA |
 
 From run/m1_<filter>/hand/<corner>/meas.txt, swing/<corner>/meas.txt and design/<corner>/design.txt (`make milestone`).
 
 ## The paper's element values beside ours
 
-- Series RLC (Figure 17): L = 0.13 mH, C = 40 pF, R = 2.7 kOhm give f0 = 2.21 MHz and Q = 0.668 (flow/hand.tcl; 200 mV / 79.5 uA at 3 MHz is 0.1335 mH). Ours for Q = 4 with one cell as R: R = 1/G = 23.9 kOhm, L = Q R/w0 = 6.92 mH, C = 1/(Q R w0) = 0.757 pF: the paper's Q = 0.67 needs R = sqrt(L/C)/Q; ours is 6 times the impedance level at 6 times the Q.
-- FDNC band-pass (Figure 16a): M = 7.33 (the paper writes pF/s; as Z = s^2 M it is Ohm s^2), |Z| = w0^2 M = 1401 Ohm at 2.2 MHz. Ours: M = R/w0^2 = 1.25e-10 Ohm s^2, |Z(f0)| = R = 23.9 kOhm.
-- FDNR band-pass (Figure 16b): D = 3 aF s, |Z| = 1/(w0^2 D) = 1745 Ohm at 2.2 MHz. Ours: D = C1 C2/G = 0.219 aF s, |Z(f0)| = 23.9 kOhm.
+- Series RLC (Figure 17): L = 0.13 mH, C = 40 pF, R = 2.7 kOhm give f0 = 2.21 MHz and Q = 0.668 (flow/hand.tcl; 200 mV / 79.5 uA at 3 MHz is 0.1335 mH). Ours for Q = 4 with one cell as R: R = 1/G = 23.8 kOhm, L = Q R/w0 = 6.89 mH, C = 1/(Q R w0) = 0.759 pF: the paper's Q = 0.67 needs R = sqrt(L/C)/Q; ours is 6 times the impedance level at 6 times the Q.
+- FDNC band-pass (Figure 16a): M = 7.33 (the paper writes pF/s; as Z = s^2 M it is Ohm s^2), |Z| = w0^2 M = 1401 Ohm at 2.2 MHz. Ours: M = R/w0^2 = 1.25e-10 Ohm s^2, |Z(f0)| = R = 23.8 kOhm.
+- FDNR band-pass (Figure 16b): D = 3 aF s, |Z| = 1/(w0^2 D) = 1745 Ohm at 2.2 MHz. Ours: D = C1 C2/G = 0.22 aF s, |Z(f0)| = 23.8 kOhm.
 
-The paper's cells run 50 to 200 uA each at +-0.75 V; ours run 22.8 uA each, so our impedance levels are 10 to 20 times higher and our caps a few pF.
+The paper's cells run 50 to 200 uA each at +-0.75 V; ours run 23 uA each, so our impedance levels are 10 to 20 times higher and our caps a few pF.
 
 The paper's values as the hand sizing computes them: run/hand/hand/tt_1v2/design.txt (`make hand`); ours: run/m1_<filter>/hand/tt_1v2/meas.txt and design/tt_1v2/design.txt (`make milestone`).
 
@@ -294,4 +294,4 @@ No binding row was revised.
 
 Every binding row is frozen from here on: tests/cases/frozen/ holds a copy of them, of the corners and of the Monte Carlo settings, and `make selftest` (tests/frozen_table.tcl) fails when one differs.
 
-**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = 2.2e6 Hz and filter_bias = 1: the f0 the window is centred on: the specification's 2.2 MHz (Hz); the reference current of every run, a multiple of the block's nominal: the nominal (no trim exists yet; the f0 bias DAC of the next release will set it, and its issue moves the reading to the code its trim picks). At ss_1v08 the nominal bias puts the baseline's f0 at -14% of 2.2 MHz in the model (run/m1_base/design/ss_1v08/design.txt, `make milestone`), so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.
+**The Monte Carlo row's reading.** spec/mc.tsv filter_f0_ref = 2.2e6 Hz and filter_bias = 1: the f0 the window is centred on: the specification's 2.2 MHz (Hz); the reference current of every run, a multiple of the block's nominal: the nominal (no trim exists yet; the f0 bias DAC of the next release will set it, and its issue moves the reading to the code its trim picks). At ss_1v08 the nominal bias puts the baseline's f0 at -13% of 2.2 MHz in the model (run/m1_base/design/ss_1v08/design.txt, `make milestone`), so the binding reading (the untrimmed one above) needs a cell whose f0 holds over supply and process; the trimmed reading is printed beside it.

@@ -26,11 +26,11 @@ zdev_db is the binding figure, the worse of Z_tr and Z_gnd, at each corner run; 
 
 | simulator | ideal | zdev_db, the worse of Z_tr and Z_gnd (corner) | Z_tr alone | Z_gnd alone | Z_flt alone | binding row |
 | --- | --- | --- | --- | --- | --- | --- |
-| sim_R | Z = X, X = 1/G (Ohm) | 0.5987 dB (tt_1v2), 0.678 dB (tt_1v08), 0.6984 dB (ss_1v2), 0.8082 dB (ss_1v08), 0.5109 dB (ff_1v2), 0.5772 dB (ff_1v08) | 0.1582 .. 0.204 dB | 0.5109 .. 0.8082 dB | 0.2544 .. 0.2854 dB | sim_R_zdev: <= 1 dB at every corner, met |
-| sim_L | Z = (jw) X, X = C_n1/G^2 (H) | 18.02 dB (tt_1v2), 20.12 dB (tt_1v08), 18.98 dB (ss_1v2), 16.27 dB (ss_1v08), 13.07 dB (ff_1v2), 16.97 dB (ff_1v08) | 1.086 .. 1.614 dB | 13.07 .. 20.12 dB | 15.05 .. 36.37 dB | sim_L_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_C | Z = 1/((jw) X), X = C_n1 (F) | 5.362 dB (tt_1v2), 5.515 dB (tt_1v08), 5.509 dB (ss_1v2), 6.126 dB (ss_1v08), 5.691 dB (ff_1v2), 5.359 dB (ff_1v08) | 4.399 .. 4.969 dB | 5.359 .. 6.126 dB | 4.911 .. 5.283 dB | sim_C_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 16.67 dB (tt_1v2), 18.37 dB (tt_1v08), 18.88 dB (ss_1v2), 20.76 dB (ss_1v08), 14.71 dB (ff_1v2), 16.3 dB (ff_1v08) | 1.324 .. 2.344 dB | 14.71 .. 20.76 dB | 9.657 .. 15.28 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 26.85 dB (tt_1v2), 29.4 dB (tt_1v08), 29.97 dB (ss_1v2), 33.07 dB (ss_1v08), 24.28 dB (ff_1v2), 26.54 dB (ff_1v08) | 20.72 .. 26.91 dB | 24.28 .. 33.07 dB | 22.37 .. 29.51 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_R | Z = X, X = 1/G (Ohm) | 0.5874 dB (tt_1v2), 0.6633 dB (tt_1v08), 0.6829 dB (ss_1v2), 0.7886 dB (ss_1v08), 0.5005 dB (ff_1v2), 0.5649 dB (ff_1v08) | 0.1492 .. 0.1984 dB | 0.5005 .. 0.7886 dB | 0.239 .. 0.2691 dB | sim_R_zdev: <= 1 dB at every corner, met |
+| sim_L | Z = (jw) X, X = C_n1/G^2 (H) | 18.5 dB (tt_1v2), 21.6 dB (tt_1v08), 20.55 dB (ss_1v2), 16.06 dB (ss_1v08), 13.06 dB (ff_1v2), 17.66 dB (ff_1v08) | 1.197 .. 1.681 dB | 13.06 .. 21.6 dB | 14.62 .. 29.81 dB | sim_L_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_C | Z = 1/((jw) X), X = C_n1 (F) | 5.423 dB (tt_1v2), 5.591 dB (tt_1v08), 5.581 dB (ss_1v2), 5.635 dB (ss_1v08), 5.81 dB (ff_1v2), 5.443 dB (ff_1v08) | 4.468 .. 5.12 dB | 5.423 .. 5.81 dB | 5.008 .. 5.411 dB | sim_C_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 16.66 dB (tt_1v2), 18.28 dB (tt_1v08), 18.72 dB (ss_1v2), 20.52 dB (ss_1v08), 14.84 dB (ff_1v2), 16.36 dB (ff_1v08) | 1.58 .. 2.596 dB | 14.84 .. 20.52 dB | 9.825 .. 15.08 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 26.77 dB (tt_1v2), 29.2 dB (tt_1v08), 29.66 dB (ss_1v2), 32.59 dB (ss_1v08), 24.39 dB (ff_1v2), 26.57 dB (ff_1v08) | 20.82 .. 26.63 dB | 24.39 .. 32.59 dB | 22.49 .. 29.18 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
 
 From run/<simulator>/sim_z/<corner>/meas.txt (`make sims`).
 
@@ -52,21 +52,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_R/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.4 nA | 42.12 uS | - (no node) | - (no node) | 23.74 kOhm | 2.2 MHz |
-| tt_1v08 | 496.8 nA | 39.39 uS | - (no node) | - (no node) | 25.38 kOhm | 2.2 MHz |
-| ss_1v2 | 498.3 nA | 41.9 uS | - (no node) | - (no node) | 23.87 kOhm | 2.2 MHz |
-| ss_1v08 | 488.9 nA | 38.95 uS | - (no node) | - (no node) | 25.67 kOhm | 2.2 MHz |
-| ff_1v2 | 512.7 nA | 41.69 uS | - (no node) | - (no node) | 23.99 kOhm | 2.2 MHz |
-| ff_1v08 | 504.6 nA | 39.11 uS | - (no node) | - (no node) | 25.57 kOhm | 2.2 MHz |
+| tt_1v2 | 505.4 nA | 42.26 uS | - (no node) | - (no node) | 23.66 kOhm | 2.2 MHz |
+| tt_1v08 | 496.6 nA | 39.65 uS | - (no node) | - (no node) | 25.22 kOhm | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 42.26 uS | - (no node) | - (no node) | 23.67 kOhm | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 39.42 uS | - (no node) | - (no node) | 25.37 kOhm | 2.2 MHz |
+| ff_1v2 | 512.5 nA | 41.61 uS | - (no node) | - (no node) | 24.03 kOhm | 2.2 MHz |
+| ff_1v08 | 504.4 nA | 39.15 uS | - (no node) | - (no node) | 25.54 kOhm | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.5987 dB | 0.1734 dB | 0.5987 dB | 0.2615 dB | 47.86 kHz .. 30.2 MHz | 23.8 kOhm | 23.74 kOhm | +0.24 % | 3.411 deg | -0.3567 dB | 436.7 fF | 24.07 uA |
-| tt_1v08 | 0.678 dB | 0.1783 dB | 0.678 dB | 0.2735 dB | 47.86 kHz .. 28.84 MHz | 25.45 kOhm | 25.38 kOhm | +0.25 % | 3.532 deg | -0.3911 dB | 437.8 fF | 22.43 uA |
-| ss_1v2 | 0.6984 dB | 0.1582 dB | 0.6984 dB | 0.2544 dB | 45.71 kHz .. 30.2 MHz | 23.92 kOhm | 23.87 kOhm | +0.23 % | 3.273 deg | -0.373 dB | 465.6 fF | 23.4 uA |
-| ss_1v08 | 0.8082 dB | 0.1646 dB | 0.8082 dB | 0.2721 dB | 43.65 kHz .. 28.84 MHz | 25.74 kOhm | 25.67 kOhm | +0.25 % | 3.407 deg | -0.4231 dB | 467.7 fF | 21.68 uA |
-| ff_1v2 | 0.5109 dB | 0.1979 dB | 0.5109 dB | 0.2751 dB | 54.95 kHz .. 28.84 MHz | 24.04 kOhm | 23.99 kOhm | +0.23 % | 3.677 deg | -0.3442 dB | 408.4 fF | 24.28 uA |
-| ff_1v08 | 0.5772 dB | 0.204 dB | 0.5772 dB | 0.2854 dB | 54.95 kHz .. 27.54 MHz | 25.63 kOhm | 25.57 kOhm | +0.26 % | 3.793 deg | -0.3759 dB | 409.4 fF | 22.73 uA |
+| tt_1v2 | 0.5874 dB | 0.1648 dB | 0.5874 dB | 0.2469 dB | 45.71 kHz .. 30.2 MHz | 23.73 kOhm | 23.66 kOhm | +0.27 % | 3.35 deg | -0.3404 dB | 441.1 fF | 24.19 uA |
+| tt_1v08 | 0.6633 dB | 0.1709 dB | 0.6633 dB | 0.2574 dB | 45.71 kHz .. 28.84 MHz | 25.3 kOhm | 25.22 kOhm | +0.29 % | 3.466 deg | -0.3736 dB | 442.3 fF | 22.63 uA |
+| ss_1v2 | 0.6829 dB | 0.1492 dB | 0.6829 dB | 0.239 dB | 43.65 kHz .. 31.62 MHz | 23.73 kOhm | 23.67 kOhm | +0.27 % | 3.192 deg | -0.356 dB | 469.5 fF | 23.66 uA |
+| ss_1v08 | 0.7886 dB | 0.1565 dB | 0.7886 dB | 0.2558 dB | 43.65 kHz .. 28.84 MHz | 25.44 kOhm | 25.37 kOhm | +0.30 % | 3.321 deg | -0.4052 dB | 471.7 fF | 22.01 uA |
+| ff_1v2 | 0.5005 dB | 0.1923 dB | 0.5005 dB | 0.2593 dB | 54.95 kHz .. 30.2 MHz | 24.1 kOhm | 24.03 kOhm | +0.29 % | 3.637 deg | -0.3291 dB | 413.4 fF | 24.27 uA |
+| ff_1v08 | 0.5649 dB | 0.1984 dB | 0.5649 dB | 0.2691 dB | 52.48 kHz .. 27.54 MHz | 25.62 kOhm | 25.54 kOhm | +0.31 % | 3.749 deg | -0.3592 dB | 414.5 fF | 22.8 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_R/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -74,12 +74,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | 0 dB | 232.6 mV | 2.005 % | -0.7471 dB |
-| tt_1v08 | 0 | 0 dB | 232.6 mV | 2.241 % | -0.7176 dB |
-| ss_1v2 | 0 | 0 dB | 232.6 mV | 2.197 % | -0.7516 dB |
-| ss_1v08 | 0 | 0 dB | 232.6 mV | 3.265 % | -0.5237 dB |
-| ff_1v2 | 0 | 0 dB | 232.6 mV | 1.925 % | -0.7423 dB |
-| ff_1v08 | 0 | 0 dB | 232.6 mV | 2.054 % | -0.7338 dB |
+| tt_1v2 | 0 | 0 dB | 251.1 mV | 2.137 % | -0.7912 dB |
+| tt_1v08 | 0 | 0 dB | 251.1 mV | 2.339 % | -0.7421 dB |
+| ss_1v2 | 0 | 0 dB | 251.1 mV | 2.302 % | -0.7752 dB |
+| ss_1v08 | 0 | 0 dB | 251.1 mV | 3.551 % | -0.4997 dB |
+| ff_1v2 | 0 | 0 dB | 251.1 mV | 2.066 % | -0.7792 dB |
+| ff_1v08 | 0 | 0 dB | 251.1 mV | 2.181 % | -0.779 dB |
 
 From run/sim_R/sim_osc/<corner>/meas.txt and run/sim_R/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -91,18 +91,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.12 kOhm | 12.18 kOhm | 3.704 | 3.685 | 0 | 0.5894 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.88 kOhm | 14.08 kOhm | 3.471 | 3.453 | 0 | 0.623 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.32 kOhm | 12.72 kOhm | 3.563 | 3.546 | 0 | 0.5542 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.31 kOhm | 15.47 kOhm | 3.188 | 3.176 | 0 | 0.59 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.88 kOhm | 12.02 kOhm | 3.818 | 3.797 | 0 | 0.6227 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.5 kOhm | 13.36 kOhm | 3.704 | 3.683 | 0 | 0.6638 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.22 kOhm | 12.16 kOhm | 3.718 | 3.692 | 0 | 0.7598 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.8 kOhm | 14.12 kOhm | 3.455 | 3.431 | 0 | 0.7998 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.04 kOhm | 12.71 kOhm | 3.542 | 3.525 | 0 | 0.5734 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.85 kOhm | 15.53 kOhm | 3.147 | 3.129 | 0 | 0.7521 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 46.26 kOhm | 12 kOhm | 3.854 | 3.825 | 0 | 0.8102 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.59 kOhm | 13.38 kOhm | 3.705 | 3.684 | 0 | 0.7035 % |
 
 From run/sim_R/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 25.7 kOhm, sigma/mean 3.75 %, yield within +/-10 % of the no-mismatch 25.74 kOhm (ss_1v08): 1.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 25.4 kOhm, sigma/mean 3.62 %, yield within +/-10 % of the no-mismatch 25.44 kOhm (ss_1v08): 0.925.
 
 From run/sim_R/sim_mc/mc/meas.txt and its runs, run/sim_R/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -126,21 +126,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_L/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.4 nA | 42.12 uS | 12.1 pF | - (no node) | 6.822 mH | 2.2 MHz |
-| tt_1v08 | 496.7 nA | 39.39 uS | 12.11 pF | - (no node) | 7.801 mH | 2.2 MHz |
-| ss_1v2 | 498.3 nA | 41.9 uS | 13.3 pF | - (no node) | 7.573 mH | 2.2 MHz |
-| ss_1v08 | 488.9 nA | 38.95 uS | 13.3 pF | - (no node) | 8.764 mH | 2.2 MHz |
-| ff_1v2 | 512.6 nA | 41.68 uS | 10.91 pF | - (no node) | 6.284 mH | 2.2 MHz |
-| ff_1v08 | 504.5 nA | 39.1 uS | 10.91 pF | - (no node) | 7.137 mH | 2.2 MHz |
+| tt_1v2 | 505.2 nA | 42.25 uS | 12.11 pF | - (no node) | 6.783 mH | 2.2 MHz |
+| tt_1v08 | 496.5 nA | 39.64 uS | 12.11 pF | - (no node) | 7.706 mH | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 42.25 uS | 13.3 pF | - (no node) | 7.449 mH | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 39.42 uS | 13.3 pF | - (no node) | 8.56 mH | 2.2 MHz |
+| ff_1v2 | 512.4 nA | 41.6 uS | 10.92 pF | - (no node) | 6.31 mH | 2.2 MHz |
+| ff_1v08 | 504.3 nA | 39.14 uS | 10.92 pF | - (no node) | 7.126 mH | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 18.02 dB | 1.259 dB | 18.02 dB | 17.27 dB | 66.07 kHz .. 6.607 MHz | 6.841 mH | 6.822 mH | +0.28 % | 6.949 deg | 7.236 dB | 428 fF | 47.12 uA |
-| tt_1v08 | 20.12 dB | 1.367 dB | 20.12 dB | 15.05 dB | 66.07 kHz .. 6.31 MHz | 7.825 mH | 7.801 mH | +0.31 % | 7.264 deg | 8.979 dB | 428.7 fF | 43.86 uA |
-| ss_1v2 | 18.98 dB | 1.492 dB | 18.98 dB | 16.69 dB | 63.1 kHz .. 6.026 MHz | 7.612 mH | 7.573 mH | +0.51 % | 6.807 deg | 9.527 dB | 456.7 fF | 45.8 uA |
-| ss_1v08 | 16.27 dB | 1.614 dB | 16.27 dB | 36.37 dB | 60.26 kHz .. 5.754 MHz | 8.81 mH | 8.764 mH | +0.53 % | 7.161 deg | 12.45 dB | 458.5 fF | 42.38 uA |
-| ff_1v2 | 13.07 dB | 1.086 dB | 13.07 dB | 26.39 dB | 79.43 kHz .. 6.918 MHz | 6.289 mH | 6.284 mH | +0.08 % | 7.345 deg | 5.825 dB | 399.9 fF | 47.54 uA |
-| ff_1v08 | 16.97 dB | 1.168 dB | 16.97 dB | 19.04 dB | 79.43 kHz .. 6.607 MHz | 7.144 mH | 7.137 mH | +0.09 % | 7.638 deg | 7.022 dB | 400.5 fF | 44.45 uA |
+| tt_1v2 | 18.5 dB | 1.355 dB | 18.5 dB | 17.2 dB | 66.07 kHz .. 6.31 MHz | 6.779 mH | 6.783 mH | -0.06 % | 6.873 deg | 7.31 dB | 434.3 fF | 47.37 uA |
+| tt_1v08 | 21.6 dB | 1.461 dB | 21.6 dB | 14.62 dB | 66.07 kHz .. 6.026 MHz | 7.7 mH | 7.706 mH | -0.08 % | 7.174 deg | 9 dB | 435.1 fF | 44.26 uA |
+| ss_1v2 | 20.55 dB | 1.565 dB | 20.55 dB | 15.89 dB | 63.1 kHz .. 6.026 MHz | 7.458 mH | 7.449 mH | +0.13 % | 6.674 deg | 9.436 dB | 462.4 fF | 46.33 uA |
+| ss_1v08 | 16.06 dB | 1.681 dB | 16.06 dB | 29.81 dB | 60.26 kHz .. 5.754 MHz | 8.568 mH | 8.56 mH | +0.08 % | 7.011 deg | 12.23 dB | 464.4 fF | 43.03 uA |
+| ff_1v2 | 13.06 dB | 1.197 dB | 13.06 dB | 24.86 dB | 83.18 kHz .. 6.607 MHz | 6.295 mH | 6.31 mH | -0.24 % | 7.327 deg | 5.977 dB | 406.9 fF | 47.52 uA |
+| ff_1v08 | 17.66 dB | 1.28 dB | 17.66 dB | 18.39 dB | 79.43 kHz .. 6.31 MHz | 7.106 mH | 7.126 mH | -0.27 % | 7.61 deg | 7.164 dB | 407.5 fF | 44.58 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_L/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -148,12 +148,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | -5.231 dB | 153.1 mV | 0.896 % | -0.7406 dB |
-| tt_1v08 | 0 | -3.923 dB | 153.1 mV | 0.8084 % | -0.7672 dB |
-| ss_1v2 | 0 | -3.951 dB | 153.1 mV | 0.7911 % | -0.8 dB |
-| ss_1v08 | 0 | -2.137 dB | 153.1 mV | 1.092 % | -0.82 dB |
-| ff_1v2 | 0 | -9.001 dB | 153.1 mV | 0.8379 % | -0.6512 dB |
-| ff_1v08 | 0 | -7.218 dB | 153.1 mV | 0.8809 % | -0.6885 dB |
+| tt_1v2 | 0 | -5.569 dB | 163.1 mV | 1.093 % | -0.8854 dB |
+| tt_1v08 | 0 | -4.259 dB | 163.1 mV | 1.049 % | -0.9072 dB |
+| ss_1v2 | 0 | -3.252 dB | 163.1 mV | 1 % | -0.9506 dB |
+| ss_1v08 | 0 | -2.229 dB | 163.1 mV | 1.445 % | -0.9374 dB |
+| ff_1v2 | 0 | -8.496 dB | 163.1 mV | 1.072 % | -0.791 dB |
+| ff_1v08 | 0 | -6.96 dB | 163.1 mV | 1.065 % | -0.8311 dB |
 
 From run/sim_L/sim_osc/<corner>/meas.txt and run/sim_L/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -165,18 +165,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 24.54 mH | 1.801 mH | 13.63 | 13.53 | 0 | 0.9083 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 28.83 mH | 2.404 mH | 11.99 | 11.88 | 0 | 1.083 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 27.41 mH | 2.156 mH | 12.71 | 12.53 | 0 | 1.6 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 32.52 mH | 3.171 mH | 10.26 | 10.05 | 0 | 1.914 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 22.72 mH | 1.579 mH | 14.39 | 14.36 | 0 | 0.3086 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 26.45 mH | 1.952 mH | 13.55 | 13.51 | 0 | 0.3822 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 24.49 mH | 1.794 mH | 13.65 | 13.58 | 0 | 0.5639 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 28.51 mH | 2.416 mH | 11.8 | 11.73 | 0 | 0.6357 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 26.93 mH | 2.152 mH | 12.51 | 12.38 | 0 | 1.12 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 31.63 mH | 3.192 mH | 9.909 | 9.751 | 0 | 1.296 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 22.96 mH | 1.576 mH | 14.57 | 14.57 | 0 | 0.3272 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 26.53 mH | 1.958 mH | 13.55 | 13.55 | 0 | 0.3776 % |
 
 From run/sim_L/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 8.885 mH, sigma/mean 5.67 %, yield within +/-10 % of the no-mismatch 8.81 mH (ss_1v08): 0.875.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 8.681 mH, sigma/mean 4.55 %, yield within +/-10 % of the no-mismatch 8.568 mH (ss_1v08): 0.925.
 
 From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -191,10 +191,10 @@ From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs
 | figure | measured (tt_1v2) | the paper (spec/spec.tsv) |
 | --- | --- | --- |
 | reference current | 1.5 uA | not stated |
-| current amplitude | 6.09 uA | 79.5 uA |
-| phase of V over I (ideal 90 deg) | 95.22 deg | 89.77 deg |
-| element value from \|V/I\| | 1.742 mH | not stated |
-| ideal value at 3x (sim_tune, 2.2 MHz) | 1.797 mH | - |
+| current amplitude | 6.136 uA | 79.5 uA |
+| phase of V over I (ideal 90 deg) | 94.78 deg | 89.77 deg |
+| element value from \|V/I\| | 1.729 mH | not stated |
+| ideal value at 3x (sim_tune, 2.2 MHz) | 1.793 mH | - |
 
 From run/sim_L/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_L/sim_tune/<corner>/tune.dat (`make sims`).
 
@@ -216,21 +216,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_C/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.3 nA | 42.12 uS | 1.162 pF | - (no node) | 1.162 pF | 2.2 MHz |
-| tt_1v08 | 496.7 nA | 39.39 uS | 1.162 pF | - (no node) | 1.162 pF | 2.2 MHz |
-| ss_1v2 | 498.3 nA | 41.9 uS | 1.264 pF | - (no node) | 1.264 pF | 2.2 MHz |
-| ss_1v08 | 488.8 nA | 38.95 uS | 1.265 pF | - (no node) | 1.265 pF | 2.2 MHz |
-| ff_1v2 | 512.4 nA | 41.67 uS | 1.06 pF | - (no node) | 1.06 pF | 2.2 MHz |
-| ff_1v08 | 504.4 nA | 39.1 uS | 1.06 pF | - (no node) | 1.06 pF | 2.2 MHz |
+| tt_1v2 | 505.1 nA | 42.25 uS | 1.166 pF | - (no node) | 1.166 pF | 2.2 MHz |
+| tt_1v08 | 496.4 nA | 39.64 uS | 1.166 pF | - (no node) | 1.166 pF | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 42.25 uS | 1.268 pF | - (no node) | 1.268 pF | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 39.42 uS | 1.269 pF | - (no node) | 1.269 pF | 2.2 MHz |
+| ff_1v2 | 512.3 nA | 41.59 uS | 1.064 pF | - (no node) | 1.064 pF | 2.2 MHz |
+| ff_1v08 | 504.2 nA | 39.14 uS | 1.065 pF | - (no node) | 1.065 pF | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 5.362 dB | 4.828 dB | 5.362 dB | 4.945 dB | 2.291 MHz .. 2.291 MHz | 1.299 pF | 1.162 pF | +11.81 % | 23.44 deg | -2.547 dB | 430.8 fF | 106.4 uA |
-| tt_1v08 | 5.515 dB | 4.399 dB | 5.515 dB | 4.939 dB | 2.291 MHz .. 2.291 MHz | 1.323 pF | 1.162 pF | +13.80 % | 25.36 deg | -2.507 dB | 431.9 fF | 98.93 uA |
-| ss_1v2 | 5.509 dB | 4.474 dB | 5.509 dB | 4.973 dB | 2.291 MHz .. 2.291 MHz | 1.448 pF | 1.264 pF | +14.50 % | 25.17 deg | -2.435 dB | 460.3 fF | 103.2 uA |
-| ss_1v08 | 6.126 dB | 4.572 dB | 6.126 dB | 4.911 dB | 2.291 MHz .. 2.291 MHz | 1.48 pF | 1.265 pF | +16.92 % | 27.85 deg | -2.394 dB | 462.5 fF | 95.38 uA |
-| ff_1v2 | 5.691 dB | 4.969 dB | 5.691 dB | 5.283 dB | 331.1 kHz .. 2.512 MHz | 1.164 pF | 1.06 pF | +9.80 % | 22.26 deg | -2.655 dB | 402 fF | 107.6 uA |
-| ff_1v08 | 5.359 dB | 4.905 dB | 5.359 dB | 5.045 dB | 2.291 MHz .. 2.291 MHz | 1.181 pF | 1.06 pF | +11.41 % | 23.91 deg | -2.623 dB | 402.9 fF | 100.5 uA |
+| tt_1v2 | 5.423 dB | 4.988 dB | 5.423 dB | 5.097 dB | 2.291 MHz .. 2.291 MHz | 1.305 pF | 1.166 pF | +11.93 % | 22.68 deg | -2.56 dB | 437.7 fF | 106.9 uA |
+| tt_1v08 | 5.591 dB | 4.468 dB | 5.591 dB | 5.008 dB | 2.291 MHz .. 2.291 MHz | 1.328 pF | 1.166 pF | +13.85 % | 24.52 deg | -2.522 dB | 438.7 fF | 99.78 uA |
+| ss_1v2 | 5.581 dB | 4.528 dB | 5.581 dB | 5.033 dB | 2.291 MHz .. 2.291 MHz | 1.45 pF | 1.268 pF | +14.40 % | 24.31 deg | -2.451 dB | 466.5 fF | 104.4 uA |
+| ss_1v08 | 5.635 dB | 4.664 dB | 5.635 dB | 5.019 dB | 2.291 MHz .. 2.291 MHz | 1.481 pF | 1.269 pF | +16.68 % | 26.88 deg | -2.413 dB | 468.6 fF | 96.83 uA |
+| ff_1v2 | 5.81 dB | 5.12 dB | 5.81 dB | 5.411 dB | 288.4 kHz .. 2.399 MHz | 1.172 pF | 1.064 pF | +10.07 % | 21.56 deg | -2.667 dB | 409.6 fF | 107.5 uA |
+| ff_1v08 | 5.443 dB | 5.064 dB | 5.443 dB | 5.187 dB | 2.291 MHz .. 2.291 MHz | 1.189 pF | 1.065 pF | +11.66 % | 23.14 deg | -2.636 dB | 410.4 fF | 100.7 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_C/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -238,12 +238,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | 0 dB | 135.4 mV | 4.507 % | 0.2312 dB |
-| tt_1v08 | 0 | 0 dB | 135.4 mV | 6.333 % | 0.298 dB |
-| ss_1v2 | 0 | 0 dB | 135.4 mV | 5.982 % | 0.3004 dB |
-| ss_1v08 | 0 | 0 dB | 135.4 mV | 10.53 % | 0.4613 dB |
-| ff_1v2 | 0 | 0 dB | 135.4 mV | 4.284 % | 0.1914 dB |
-| ff_1v08 | 0 | 0 dB | 135.4 mV | 4.594 % | 0.229 dB |
+| tt_1v2 | 0 | 0 dB | 145.4 mV | 4.554 % | 0.2469 dB |
+| tt_1v08 | 0 | 0 dB | 145.4 mV | 7.226 % | 0.3179 dB |
+| ss_1v2 | 0 | 0 dB | 145.4 mV | 6.787 % | 0.318 dB |
+| ss_1v08 | 0 | 0 dB | 145.4 mV | 11.17 % | 0.4694 dB |
+| ff_1v2 | 0 | 0 dB | 145.4 mV | 4.2 % | 0.2041 dB |
+| ff_1v08 | 0 | 0 dB | 145.4 mV | 4.694 % | 0.2545 dB |
 
 From run/sim_C/sim_osc/<corner>/meas.txt and run/sim_C/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -255,18 +255,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.755 pF | 1.222 pF | 1.436 | 0.9647 | 0 | 53.52 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.868 pF | 1.229 pF | 1.52 | 0.9642 | 0 | 63.44 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.052 pF | 1.335 pF | 1.537 | 0.9666 | 0 | 64.73 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.169 pF | 1.347 pF | 1.611 | 0.9605 | 0 | 74.12 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.507 pF | 1.113 pF | 1.354 | 0.9612 | 0 | 44.76 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.596 pF | 1.117 pF | 1.429 | 0.9613 | 0 | 53.31 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.779 pF | 1.225 pF | 1.452 | 0.962 | 0 | 55.34 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.894 pF | 1.233 pF | 1.536 | 0.9618 | 0 | 65.35 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.07 pF | 1.338 pF | 1.548 | 0.9643 | 0 | 65.97 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.193 pF | 1.349 pF | 1.626 | 0.9585 | 0 | 75.8 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.533 pF | 1.116 pF | 1.373 | 0.958 | 0 | 46.98 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.624 pF | 1.12 pF | 1.449 | 0.9583 | 0 | 55.65 % |
 
 From run/sim_C/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.466 pF, sigma/mean 7.57 %, yield within +/-10 % of the no-mismatch 1.48 pF (ss_1v08): 0.8.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.472 pF, sigma/mean 6.30 %, yield within +/-10 % of the no-mismatch 1.481 pF (ss_1v08): 0.925.
 
 From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -281,10 +281,10 @@ From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs
 | figure | measured (tt_1v2) | the paper (spec/spec.tsv) |
 | --- | --- | --- |
 | reference current | 500 nA | not stated |
-| current amplitude | 2.63 uA | 87 uA |
-| phase of V over I (ideal -90 deg) | -60.09 deg | not stated |
-| element value from \|V/I\| | 1.395 pF | not stated |
-| ideal value at 1x (sim_tune, 2.2 MHz) | 1.162 pF | - |
+| current amplitude | 2.649 uA | 87 uA |
+| phase of V over I (ideal -90 deg) | -60.84 deg | not stated |
+| element value from \|V/I\| | 1.406 pF | not stated |
+| ideal value at 1x (sim_tune, 2.2 MHz) | 1.166 pF | - |
 
 From run/sim_C/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_C/sim_tune/<corner>/tune.dat (`make sims`).
 
@@ -306,21 +306,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_FDNC/sim
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.3 nA | 42.12 uS | 12.1 pF | 1.162 pF | 1.882e-10 Ohm.s2 | 2.2 MHz |
-| tt_1v08 | 496.7 nA | 39.39 uS | 12.11 pF | 1.162 pF | 2.302e-10 Ohm.s2 | 2.2 MHz |
-| ss_1v2 | 498.3 nA | 41.9 uS | 13.3 pF | 1.264 pF | 2.285e-10 Ohm.s2 | 2.2 MHz |
-| ss_1v08 | 488.8 nA | 38.95 uS | 13.3 pF | 1.265 pF | 2.847e-10 Ohm.s2 | 2.2 MHz |
-| ff_1v2 | 512.5 nA | 41.67 uS | 10.91 pF | 1.06 pF | 1.598e-10 Ohm.s2 | 2.2 MHz |
-| ff_1v08 | 504.5 nA | 39.1 uS | 10.91 pF | 1.06 pF | 1.935e-10 Ohm.s2 | 2.2 MHz |
+| tt_1v2 | 505.2 nA | 42.25 uS | 12.11 pF | 1.166 pF | 1.872e-10 Ohm.s2 | 2.2 MHz |
+| tt_1v08 | 496.5 nA | 39.64 uS | 12.11 pF | 1.166 pF | 2.268e-10 Ohm.s2 | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 42.25 uS | 13.3 pF | 1.268 pF | 2.235e-10 Ohm.s2 | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 39.42 uS | 13.3 pF | 1.269 pF | 2.756e-10 Ohm.s2 | 2.2 MHz |
+| ff_1v2 | 512.4 nA | 41.59 uS | 10.92 pF | 1.064 pF | 1.615e-10 Ohm.s2 | 2.2 MHz |
+| ff_1v08 | 504.3 nA | 39.14 uS | 10.92 pF | 1.065 pF | 1.939e-10 Ohm.s2 | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 16.67 dB | 1.583 dB | 16.67 dB | 11.43 dB | 263 kHz .. 6.31 MHz | 1.883e-10 Ohm.s2 | 1.882e-10 Ohm.s2 | +0.10 % | 4.438 deg | 0.1495 dB | 424.4 fF | 70.18 uA |
-| tt_1v08 | 18.37 dB | 1.907 dB | 18.37 dB | 13.02 dB | 263 kHz .. 5.754 MHz | 2.303e-10 Ohm.s2 | 2.302e-10 Ohm.s2 | +0.03 % | 4.677 deg | 0.1311 dB | 425.2 fF | 65.29 uA |
-| ss_1v2 | 18.88 dB | 1.911 dB | 18.88 dB | 13.49 dB | 251.2 kHz .. 5.754 MHz | 2.284e-10 Ohm.s2 | 2.285e-10 Ohm.s2 | -0.03 % | 4.552 deg | 0.07922 dB | 453.5 fF | 68.2 uA |
-| ss_1v08 | 20.76 dB | 2.344 dB | 20.76 dB | 15.28 dB | 263 kHz .. 5.495 MHz | 2.844e-10 Ohm.s2 | 2.847e-10 Ohm.s2 | -0.10 % | 4.656 deg | 0.02447 dB | 455.5 fF | 63.07 uA |
-| ff_1v2 | 14.71 dB | 1.324 dB | 14.71 dB | 9.657 dB | 275.4 kHz .. 6.607 MHz | 1.602e-10 Ohm.s2 | 1.598e-10 Ohm.s2 | +0.22 % | 4.655 deg | 0.1669 dB | 395.8 fF | 70.8 uA |
-| ff_1v08 | 16.3 dB | 1.592 dB | 16.3 dB | 11.1 dB | 275.4 kHz .. 6.31 MHz | 1.939e-10 Ohm.s2 | 1.935e-10 Ohm.s2 | +0.18 % | 4.86 deg | 0.1751 dB | 396.5 fF | 66.16 uA |
+| tt_1v2 | 16.66 dB | 1.835 dB | 16.66 dB | 11.46 dB | 218.8 kHz .. 5.754 MHz | 1.871e-10 Ohm.s2 | 1.872e-10 Ohm.s2 | -0.05 % | 4.549 deg | 0.1006 dB | 432.5 fF | 70.55 uA |
+| tt_1v08 | 18.28 dB | 2.17 dB | 18.28 dB | 12.97 dB | 229.1 kHz .. 5.495 MHz | 2.265e-10 Ohm.s2 | 2.268e-10 Ohm.s2 | -0.12 % | 4.723 deg | 0.07873 dB | 433.1 fF | 65.88 uA |
+| ss_1v2 | 18.72 dB | 2.157 dB | 18.72 dB | 13.38 dB | 218.8 kHz .. 5.495 MHz | 2.231e-10 Ohm.s2 | 2.235e-10 Ohm.s2 | -0.17 % | 4.518 deg | 0.03489 dB | 460.7 fF | 68.99 uA |
+| ss_1v08 | 20.52 dB | 2.596 dB | 20.52 dB | 15.08 dB | 239.9 kHz .. 5.012 MHz | 2.75e-10 Ohm.s2 | 2.756e-10 Ohm.s2 | -0.24 % | 4.533 deg | -0.01208 dB | 462.6 fF | 64.04 uA |
+| ff_1v2 | 14.84 dB | 1.58 dB | 14.84 dB | 9.825 dB | 229.1 kHz .. 6.026 MHz | 1.616e-10 Ohm.s2 | 1.615e-10 Ohm.s2 | +0.05 % | 4.902 deg | 0.1212 dB | 404.8 fF | 70.77 uA |
+| ff_1v08 | 16.36 dB | 1.863 dB | 16.36 dB | 11.2 dB | 239.9 kHz .. 5.754 MHz | 1.939e-10 Ohm.s2 | 1.939e-10 Ohm.s2 | -0.00 % | 5.059 deg | 0.1217 dB | 405.2 fF | 66.36 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNC/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -328,12 +328,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | -16.56 dB | sim_sw not run | - | - |
-| tt_1v08 | 0 | -17.68 dB | sim_sw not run | - | - |
-| ss_1v2 | 0 | -18.02 dB | sim_sw not run | - | - |
-| ss_1v08 | 0 | -18.67 dB | sim_sw not run | - | - |
-| ff_1v2 | 0 | -15.33 dB | sim_sw not run | - | - |
-| ff_1v08 | 0 | -15.66 dB | sim_sw not run | - | - |
+| tt_1v2 | 0 | -17.63 dB | sim_sw not run | - | - |
+| tt_1v08 | 0 | -18.05 dB | sim_sw not run | - | - |
+| ss_1v2 | 0 | -18.46 dB | sim_sw not run | - | - |
+| ss_1v08 | 0 | -19.36 dB | sim_sw not run | - | - |
+| ff_1v2 | 0 | -15.45 dB | sim_sw not run | - | - |
+| ff_1v08 | 0 | -15.85 dB | sim_sw not run | - | - |
 
 From run/sim_FDNC/sim_osc/<corner>/meas.txt (`make sims`).
 
@@ -347,18 +347,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.21e-09 Ohm.s2 | 2.642e-11 Ohm.s2 | 45.78 | 48.1 | 0 | 3.019 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.523e-09 Ohm.s2 | 4.079e-11 Ohm.s2 | 37.35 | 39.56 | 0 | 3.81 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.461e-09 Ohm.s2 | 3.59e-11 Ohm.s2 | 40.69 | 42.97 | 0 | 3.572 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.861e-09 Ohm.s2 | 6.525e-11 Ohm.s2 | 28.52 | 30.64 | 0 | 4.518 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.046e-09 Ohm.s2 | 2.095e-11 Ohm.s2 | 49.95 | 52.41 | 0 | 2.656 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.304e-09 Ohm.s2 | 2.879e-11 Ohm.s2 | 45.3 | 47.85 | 0 | 3.324 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.203e-09 Ohm.s2 | 2.634e-11 Ohm.s2 | 45.66 | 48.24 | 0 | 3.89 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.495e-09 Ohm.s2 | 4.121e-11 Ohm.s2 | 36.28 | 38.7 | 0 | 4.812 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.422e-09 Ohm.s2 | 3.587e-11 Ohm.s2 | 39.63 | 42.1 | 0 | 4.456 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.785e-09 Ohm.s2 | 6.598e-11 Ohm.s2 | 27.05 | 29.25 | 0 | 5.532 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.06e-09 Ohm.s2 | 2.094e-11 Ohm.s2 | 50.64 | 53.38 | 0 | 3.516 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.306e-09 Ohm.s2 | 2.898e-11 Ohm.s2 | 45.06 | 47.91 | 0 | 4.322 % |
 
 From run/sim_FDNC/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 2.886e-10 Ohm.s2, sigma/mean 8.62 %, yield within +/-10 % of the no-mismatch 2.844e-10 Ohm.s2 (ss_1v08): 0.8.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 2.802e-10 Ohm.s2, sigma/mean 7.09 %, yield within +/-10 % of the no-mismatch 2.75e-10 Ohm.s2 (ss_1v08): 0.9.
 
 From run/sim_FDNC/sim_mc/mc/meas.txt and its runs, run/sim_FDNC/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -382,21 +382,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_FDNR/sim
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.3 nA | 42.12 uS | 12.1 pF | 1.162 pF | 3.339e-19 F.s | 2.2 MHz |
-| tt_1v08 | 496.6 nA | 39.39 uS | 12.11 pF | 1.162 pF | 3.572e-19 F.s | 2.2 MHz |
-| ss_1v2 | 498.3 nA | 41.9 uS | 13.3 pF | 1.264 pF | 4.012e-19 F.s | 2.2 MHz |
-| ss_1v08 | 488.8 nA | 38.95 uS | 13.3 pF | 1.265 pF | 4.32e-19 F.s | 2.2 MHz |
-| ff_1v2 | 512.4 nA | 41.66 uS | 10.91 pF | 1.06 pF | 2.776e-19 F.s | 2.2 MHz |
-| ff_1v08 | 504.4 nA | 39.09 uS | 10.91 pF | 1.06 pF | 2.96e-19 F.s | 2.2 MHz |
+| tt_1v2 | 505.1 nA | 42.25 uS | 12.11 pF | 1.166 pF | 3.342e-19 F.s | 2.2 MHz |
+| tt_1v08 | 496.4 nA | 39.63 uS | 12.11 pF | 1.166 pF | 3.564e-19 F.s | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 42.25 uS | 13.3 pF | 1.268 pF | 3.99e-19 F.s | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 39.42 uS | 13.3 pF | 1.269 pF | 4.283e-19 F.s | 2.2 MHz |
+| ff_1v2 | 512.2 nA | 41.59 uS | 10.92 pF | 1.064 pF | 2.795e-19 F.s | 2.2 MHz |
+| ff_1v08 | 504.2 nA | 39.13 uS | 10.92 pF | 1.065 pF | 2.971e-19 F.s | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 26.85 dB | 22.72 dB | 26.85 dB | 24.59 dB | 316.2 kHz .. 2.63 MHz | 3.282e-19 F.s | 3.339e-19 F.s | -1.69 % | -22.63 deg | 0.5124 dB | 418.4 fF | 116.3 uA |
-| tt_1v08 | 29.4 dB | 24.47 dB | 29.4 dB | 26.64 dB | 331.1 kHz .. 2.399 MHz | 3.414e-19 F.s | 3.572e-19 F.s | -4.41 % | -27.94 deg | 0.5617 dB | 416.8 fF | 108.1 uA |
-| ss_1v2 | 29.97 dB | 24.98 dB | 29.97 dB | 27.17 dB | 302 kHz .. 2.399 MHz | 3.765e-19 F.s | 4.012e-19 F.s | -6.15 % | -29.59 deg | 0.5439 dB | 443.9 fF | 113 uA |
-| ss_1v08 | 33.07 dB | 26.91 dB | 33.07 dB | 29.51 dB | 2.291 MHz .. 2.291 MHz | 3.852e-19 F.s | 4.32e-19 F.s | -10.83 % | -36.46 deg | 0.6125 dB | 443.8 fF | 104.4 uA |
-| ff_1v2 | 24.28 dB | 20.72 dB | 24.28 dB | 22.37 dB | 331.1 kHz .. 2.754 MHz | 2.792e-19 F.s | 2.776e-19 F.s | +0.58 % | -17.4 deg | 0.5018 dB | 393 fF | 117.3 uA |
-| ff_1v08 | 26.54 dB | 22.37 dB | 26.54 dB | 24.27 dB | 331.1 kHz .. 2.63 MHz | 2.937e-19 F.s | 2.96e-19 F.s | -0.78 % | -21.6 deg | 0.5426 dB | 391.6 fF | 109.6 uA |
+| tt_1v2 | 26.77 dB | 22.68 dB | 26.77 dB | 24.55 dB | 263 kHz .. 2.512 MHz | 3.249e-19 F.s | 3.342e-19 F.s | -2.78 % | -22.86 deg | 0.5045 dB | 427 fF | 116.9 uA |
+| tt_1v08 | 29.2 dB | 24.35 dB | 29.2 dB | 26.5 dB | 275.4 kHz .. 2.399 MHz | 3.372e-19 F.s | 3.564e-19 F.s | -5.39 % | -27.79 deg | 0.554 dB | 425.5 fF | 109.1 uA |
+| ss_1v2 | 29.66 dB | 24.78 dB | 29.66 dB | 26.94 dB | 263 kHz .. 2.399 MHz | 3.719e-19 F.s | 3.99e-19 F.s | -6.80 % | -29.14 deg | 0.5337 dB | 452 fF | 114.3 uA |
+| ss_1v08 | 32.59 dB | 26.63 dB | 32.59 dB | 29.18 dB | 2.291 MHz .. 2.291 MHz | 3.812e-19 F.s | 4.283e-19 F.s | -10.99 % | -35.49 deg | 0.6016 dB | 451.9 fF | 106.1 uA |
+| ff_1v2 | 24.39 dB | 20.82 dB | 24.39 dB | 22.49 dB | 275.4 kHz .. 2.754 MHz | 2.778e-19 F.s | 2.795e-19 F.s | -0.61 % | -18.13 deg | 0.495 dB | 401.9 fF | 117.3 uA |
+| ff_1v08 | 26.57 dB | 22.4 dB | 26.57 dB | 24.3 dB | 288.4 kHz .. 2.63 MHz | 2.909e-19 F.s | 2.971e-19 F.s | -2.08 % | -22.09 deg | 0.537 dB | 400.6 fF | 109.9 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNR/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -404,12 +404,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 1 | 0.3498 dB | sim_sw not run | - | - |
-| tt_1v08 | 1 | 0.4189 dB | sim_sw not run | - | - |
-| ss_1v2 | 1 | 0.019 dB | sim_sw not run | - | - |
-| ss_1v08 | 1 | -0.3072 dB | sim_sw not run | - | - |
-| ff_1v2 | 1 | 0.7342 dB | sim_sw not run | - | - |
-| ff_1v08 | 1 | 0.5526 dB | sim_sw not run | - | - |
+| tt_1v2 | 1 | 0.4845 dB | sim_sw not run | - | - |
+| tt_1v08 | 1 | 0.303 dB | sim_sw not run | - | - |
+| ss_1v2 | 1 | -0.01564 dB | sim_sw not run | - | - |
+| ss_1v08 | 1 | -0.2362 dB | sim_sw not run | - | - |
+| ff_1v2 | 1 | 0.5882 dB | sim_sw not run | - | - |
+| ff_1v08 | 1 | 0.5123 dB | sim_sw not run | - | - |
 
 From run/sim_FDNR/sim_osc/<corner>/meas.txt (`make sims`).
 
@@ -425,18 +425,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.099e-19 F.s | 1.844e-19 F.s | 1.139 | 3.543 | 3 | 66.13 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.827e-19 F.s | 2.169e-19 F.s | 0.842 | 3.318 | 3 | 72.78 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.985e-19 F.s | 2.334e-19 F.s | 0.8505 | 3.417 | 4 | 73.38 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.7e-19 F.s | 3.074e-19 F.s | 0.553 | 3.039 | 4 | 79.04 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.121e-19 F.s | 1.491e-19 F.s | 1.423 | 3.635 | 2 | 58.99 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.876e-19 F.s | 1.673e-19 F.s | 1.122 | 3.527 | 3 | 66.36 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.086e-19 F.s | 1.834e-19 F.s | 1.138 | 3.539 | 3 | 66.43 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.828e-19 F.s | 2.163e-19 F.s | 0.845 | 3.288 | 3 | 72.73 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2e-19 F.s | 2.319e-19 F.s | 0.8623 | 3.388 | 3 | 73.04 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.728e-19 F.s | 3.044e-19 F.s | 0.5677 | 2.987 | 4 | 78.5 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.085e-19 F.s | 1.485e-19 F.s | 1.404 | 3.649 | 2 | 60.03 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.854e-19 F.s | 1.669e-19 F.s | 1.111 | 3.52 | 3 | 66.95 % |
 
 From run/sim_FDNR/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.86e-19 F.s, sigma/mean 7.23 %, yield within +/-10 % of the no-mismatch 3.852e-19 F.s (ss_1v08): 0.8.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.825e-19 F.s, sigma/mean 6.01 %, yield within +/-10 % of the no-mismatch 3.812e-19 F.s (ss_1v08): 0.875.
 
 From run/sim_FDNR/sim_mc/mc/meas.txt and its runs, run/sim_FDNR/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 

@@ -52,7 +52,7 @@ touches, so
 | M2, M4 in their own n-wells (M2 body on its input, M4 on `x`) | no PMOS body effect (0.6 V of Vsb otherwise) |
 | input diodes M1/M2 at a quarter of the core's width (M3/M1 = 4), diode branch 2 iref | the diodes only set DC now: less current there (the core runs 8 iref a half) |
 | **cascoded output mirrors** M5/M6 + MC6 (PMOS), M7/M8 + MC8 (NMOS); gates `vcp`/`vcn` from replica stacks MCB1-6 that copy M5 and M7 | the attenuation divides G, not the output current, so plain mirrors (about 2 uS out) left an integrator only 27 dB of gain over loss (sizing run); with cascodes G(f_u)/gout = 45.5-47.1 dB (integ_a0, >= 30 dB). The replicas put Vds(M6) near Vsg(M5) and Vds(M8) near Vgs(M7), a little above since MCB3 is 1u/2u and MCB6 4u/0.5u (the supply section below), so the mirrors copy 1:1 within 0.5 % (M6PA over M3PA at 1.2 V: make, run/gm/gm_supply/<corner>, branches.dat) |
-| transistor bias from `iref`: two stacked NMOS diodes, MBC0 (gate and drain on `iref`) over MB0 (on the internal net `nref`), so `iref` stands two Vgs up, about VDD/2; the first copy MB1 (gate `nref`) under its cascode MBC1 (gate `iref`, drain `pb`); the NMOS copies MB4P/N, MCB4 and MS3P/N on `nref`; PMOS MB2 (pb), MB3P/N | transistor current sources, long (L = 2u) for output resistance. The cascode holds MB1's drain about 90 mV above MB0's Vgs whatever VDD: from 1.2 to 1.08 V MB1 moves -0.2 to -0.3 % and the PMOS copies through `pb` (MB3P) -0.6 to -1.1 % (make, run/gm/gm_supply/<corner>, branches.dat; the supply section below). The input current is what a diode branch's top (MB3) and bottom (MB4) copies differ by: 0.24-0.27 uA at each input in a sizing run of an earlier reference (MB1's drain set by a 4u/0.5u NMOS), -46 to +122 nA now (gm_iin) |
+| transistor bias from `iref`: two stacked NMOS diodes, MBC0 (gate and drain on `iref`) over MB0 (on the internal net `nref`), so `iref` stands two Vgs up, about VDD/2; the first copy MB1 (gate `nref`) under its cascode MBC1 (gate `iref`, drain `pb`); the NMOS copies MB4P/N, MCB4 and MS3P/N on `nref`; PMOS MB2 (pb), MB3P/N | transistor current sources, long (L = 4u, W/L 2 per unit) for output resistance and matching: the reference pair MB0/MB1 sets every current of the cell, so its area sets most of G's mismatch (the mismatch section below). The cascode holds MB1's drain about 90 mV above MB0's Vgs whatever VDD: from 1.2 to 1.08 V MB1 moves -0.2 to -0.3 % and the PMOS copies through `pb` (MB3P) -0.6 to -1.1 % (make, run/gm/gm_supply/<corner>, branches.dat; the supply section below). The input current is what a diode branch's top (MB3) and bottom (MB4) copies differ by: 0.24-0.27 uA at each input in a sizing run of an earlier reference (MB1's drain set by a 4u/0.5u NMOS), -46 to +122 nA now (gm_iin) |
 | matched parts split in A/B halves (M1-M8, MC6, MC8) and dummies MD* | common-centroid rows in the layout (P A, N A, N B, P B); the dummies' gates sit on the opposite rail because KLayout LVS drops a device whose four terminals share one net |
 
 Supply current 22.5-22.8 uA at 1.2 V (gm_idd, <= 200 uA / 7 = 28.57 uA: rival A has seven
@@ -100,10 +100,14 @@ The cause is the NMOS output resistance of this kit, not the length: a 4u/L NMOS
 
 What changed:
 
-- **the reference**: the diode MB0 sits under a second diode MBC0 (1u/4u, so `iref` stands two
+- **the reference**: the diode MB0 sits under a second diode MBC0 (1u/8u, so `iref` stands two
   Vgs up, about VDD/2), and the first copy MB1 under a cascode MBC1 (4u/2u, gate on `iref`): MB1's
-  drain is MB0's Vgs plus the difference of the two cascodes' Vgs (MBC0 at an eighth of MBC1's
-  W/L: about 90 mV at tt and ss, sizing run), whatever VDD. MB1 now moves -0.2 to -0.3 % from 1.2
+  drain is MB0's Vgs plus the difference of the two cascodes' Vgs (MBC0 at a sixteenth of MBC1's
+  W/L), whatever VDD. MBC0 was 1u/4u (about 90 mV of difference at tt and ss, sizing run) until
+  MB0/MB1 went to L = 4u for matching (the mismatch section): the longer MB1 has a larger vdss,
+  and the baseline's tuning at ff_1v2 then read 24.7 mV of headroom at half the bias, on MB1 of
+  its low-bias cells, under gm_headroom's 30 mV; at 1u/8u it read 32.3 mV there (sizing runs of
+  the baseline's filt_tune in a copy of the repository, not re-run by the flow). MB1 now moves -0.2 to -0.3 % from 1.2
   to 1.08 V (make, run/gm/gm_supply/<corner>, branches.dat; was -7.2 %); MR1 is gone. MBC0's
   narrow W/L keeps MB1 out of the diode's few-UT margin in the cells a filter runs at a tenth of
   the bias.
@@ -212,14 +216,14 @@ input).
 <!-- candidates:begin -->
 | candidate | idd (uA) | G (uS) | CMRR (dB) | THD Ip 100 mV (%) | THD Ip 200 mV (%) | THD Ip-In 100 mV (%) | V1% (mV pk diff) | vn (nV/rtHz) | DR (dB) | DR/uA (dB) | headroom (mV) | notes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| pd | 25.99 (ff_1v2) / 22.80 | 51.79 (ss_1v08) / 69.82 | -6.0 (ff_1v2) / -6.0 | 9.72 (ff_1v2) / 8.80 | 18.69 (ff_1v08) / 18.01 | 6.17 (ss_1v08) / 5.37 | 11 (ff_1v2) / 13 | 54.0 (ss_1v08) / 48.7 | 46.9 (ff_1v2) / 48.0 | 32.7 (ff_1v2) / 34.5 | 19 (ff_1v2) / 57 | two old single-output cells, V- of both on the bench's ideal vref; nothing rejects a common-mode input: a fully-differential filter needs CMFB on its outputs and a low-impedance VDD/2 for V-; G(VDD 1.08 V)/G(VDD 1.2 V) 0.87 to 0.89 over the MOS corners |
-| xtie | 25.30 (ff_1v2) / 22.83 | 65.94 (ss_1v08) / 86.65 | 45.2 (ss_1v08) / 46.5 | 5.35 (ss_1v08) / 4.70 | 13.09 (ss_1v2) / 12.46 | 5.17 (ss_1v08) / 4.60 | 38 (ss_1v08) / 43 | 38.2 (ss_1v08) / 34.1 | 59.6 (ss_1v08) / 61.5 | 46.9 (ss_1v08) / 47.9 | 28 (ff_1v2) / 66 | both halves' M3/M4 sources on one floating node x (Ip = -In by KCL, self common-mode rejection); the spine's sizes; G(VDD 1.08 V)/G(VDD 1.2 V) 0.88 to 0.90 over the MOS corners |
-| inversion | 25.03 (ff_1v2) / 22.83 | 58.18 (ss_1v08) / 73.05 | 47.7 (ss_1v08) / 49.0 | 2.16 (ss_1v08) / 1.90 | 6.62 (ss_1v2) / 6.26 | 2.10 (ss_1v08) / 1.86 | 65 (ss_1v08) / 71 | 42.8 (ss_1v08) / 39.0 | 63.2 (ss_1v08) / 64.8 | 50.4 (ss_1v08) / 51.2 | 29 (ff_1v08) / 67 | xtie with the core W/L 4x smaller (more inversion); G(VDD 1.08 V)/G(VDD 1.2 V) 0.90 to 0.92 over the MOS corners |
-| iso | 24.91 (ff_1v2) / 22.83 | 48.57 (ss_1v08) / 59.88 | 48.9 (ss_1v08) / 50.4 | 1.02 (ss_1v2) / 0.93 | 3.45 (ss_1v2) / 3.35 | 0.95 (ss_1v2) / 0.87 | 99 (ss_1v2) / 104 | 51.3 (ss_1v08) / 47.3 | 65.6 (ss_1v2) / 66.4 | 52.4 (ss_1v2) / 52.8 | 16 (ss_1v08) / 67 | inversion with W/L 2x smaller again and the NMOS bodies on their sources: needs isolated p-wells (triple well), simulation only; G(VDD 1.08 V)/G(VDD 1.2 V) 0.91 to 0.93 over the MOS corners |
-| degen | 25.30 (ff_1v2) / 22.83 | 29.31 (ss_1v08) / 44.90 | 40.2 (ss_1v08) / 42.8 | 0.81 (ss_1v2) / 0.78 | 2.16 (ss_1v2) / 2.14 | 0.65 (ff_1v2) / 0.64 | 116 (ss_1v2) / 119 | 73.3 (ss_1v08) / 56.4 | 63.7 (ss_1v08) / 66.0 | 51.0 (ss_1v08) / 52.5 | 28 (ff_1v2) / 66 | xtie with x split, triode NMOS MT1 (gate on vdd) between the halves for about 2x degeneration at the typical corner; G(VDD 1.08 V)/G(VDD 1.2 V) 0.80 to 0.86 over the MOS corners |
-| multitanh | 25.14 (ff_1v2) / 22.83 | 56.74 (ss_1v08) / 71.79 | 47.8 (ss_1v08) / 49.1 | 2.22 (ss_1v08) / 1.94 | 6.77 (ss_1v2) / 6.35 | 2.16 (ss_1v08) / 1.90 | 64 (ss_1v08) / 70 | 43.1 (ss_1v08) / 39.2 | 63.0 (ss_1v08) / 64.7 | 50.3 (ss_1v08) / 51.1 | 30 (ff_1v08) / 67 | inversion sizes, M3/M4 split in two sub-cores skewed +/-30 %; an expansive (sinh-like) core gains nothing from offsets; G(VDD 1.08 V)/G(VDD 1.2 V) 0.90 to 0.92 over the MOS corners |
-| att | 22.83 (tt_1v2) / 22.83 | 38.87 (ff_1v08) / 41.84 | 50.1 (ss_1v08) / 51.0 | 0.47 (ss_1v08) / 0.45 | 0.88 (ff_1v08) / 0.87 | 0.21 (ss_1v2) / 0.19 | 242 (ss_1v08) / > 400 | 75.7 (ff_1v08) / 72.9 | 69.9 (ss_1v08) / > 74.4 | 56.6 (ss_1v08) / > 60.8 | 37 (ss_1v08) / 97 | the chosen cell (cells/gm/gm.sch): capacitive attenuation at the core gates, quasi-floating gates (pseudo-resistors), cascoded outputs; the reference bias; 1 % THD not reached at the largest amplitude at 2 corner(s); settled after 400 periods: in the first 12 periods V1% is 178 mV (ss_1v2) / 183 mV; DC slope G_dc = 2.63 x G (tt_1v2); G(VDD 1.08 V)/G(VDD 1.2 V) 0.94 to 0.95 over the MOS corners; THD(Ip) still moves 11.1 % over the last quarter of the run (ss_1v2) |
+| pd | 26.14 (ff_1v2) / 22.93 | 52.05 (ss_1v08) / 70.16 | -6.0 (ff_1v2) / -6.0 | 9.70 (ff_1v2) / 8.78 | 18.66 (ff_1v08) / 17.97 | 6.16 (ss_1v08) / 5.36 | 11 (ff_1v2) / 13 | 53.8 (ss_1v08) / 48.6 | 46.9 (ff_1v2) / 48.1 | 32.8 (ff_1v2) / 34.5 | 19 (ff_1v2) / 57 | two old single-output cells, V- of both on the bench's ideal vref; nothing rejects a common-mode input: a fully-differential filter needs CMFB on its outputs and a low-impedance VDD/2 for V-; G(VDD 1.08 V)/G(VDD 1.2 V) 0.87 to 0.89 over the MOS corners |
+| xtie | 25.45 (ff_1v2) / 22.96 | 66.26 (ss_1v08) / 87.07 | 45.3 (ss_1v08) / 46.5 | 5.33 (ss_1v08) / 4.68 | 13.05 (ss_1v2) / 12.43 | 5.16 (ss_1v08) / 4.59 | 38 (ss_1v08) / 43 | 38.1 (ss_1v08) / 34.0 | 59.7 (ss_1v08) / 61.6 | 46.9 (ss_1v08) / 48.0 | 28 (ff_1v2) / 66 | both halves' M3/M4 sources on one floating node x (Ip = -In by KCL, self common-mode rejection); the spine's sizes; G(VDD 1.08 V)/G(VDD 1.2 V) 0.88 to 0.90 over the MOS corners |
+| inversion | 25.17 (ff_1v2) / 22.95 | 58.44 (ss_1v08) / 73.35 | 47.8 (ss_1v08) / 49.1 | 2.15 (ss_1v08) / 1.89 | 6.59 (ss_1v2) / 6.23 | 2.09 (ss_1v08) / 1.85 | 65 (ss_1v08) / 71 | 42.7 (ss_1v08) / 38.9 | 63.3 (ss_1v08) / 64.8 | 50.4 (ss_1v08) / 51.2 | 29 (ff_1v08) / 67 | xtie with the core W/L 4x smaller (more inversion); G(VDD 1.08 V)/G(VDD 1.2 V) 0.90 to 0.92 over the MOS corners |
+| iso | 25.05 (ff_1v2) / 22.96 | 48.76 (ss_1v08) / 60.11 | 49.0 (ss_1v08) / 50.4 | 1.02 (ss_1v2) / 0.93 | 3.42 (ss_1v2) / 3.33 | 0.94 (ss_1v2) / 0.86 | 99 (ss_1v2) / 104 | 51.2 (ss_1v08) / 47.2 | 65.6 (ss_1v2) / 66.5 | 52.4 (ss_1v2) / 52.9 | 15 (ss_1v08) / 67 | inversion with W/L 2x smaller again and the NMOS bodies on their sources: needs isolated p-wells (triple well), simulation only; G(VDD 1.08 V)/G(VDD 1.2 V) 0.91 to 0.93 over the MOS corners |
+| degen | 25.45 (ff_1v2) / 22.96 | 29.37 (ss_1v08) / 45.01 | 40.2 (ss_1v08) / 42.8 | 0.80 (ss_1v2) / 0.77 | 2.14 (ss_1v2) / 2.12 | 0.64 (ff_1v2) / 0.63 | 117 (ss_1v2) / 119 | 73.3 (ss_1v08) / 56.4 | 63.8 (ss_1v08) / 66.1 | 51.1 (ss_1v08) / 52.5 | 28 (ff_1v2) / 66 | xtie with x split, triode NMOS MT1 (gate on vdd) between the halves for about 2x degeneration at the typical corner; G(VDD 1.08 V)/G(VDD 1.2 V) 0.80 to 0.86 over the MOS corners |
+| multitanh | 25.28 (ff_1v2) / 22.96 | 56.99 (ss_1v08) / 72.09 | 47.8 (ss_1v08) / 49.1 | 2.21 (ss_1v08) / 1.93 | 6.74 (ss_1v2) / 6.33 | 2.15 (ss_1v08) / 1.89 | 64 (ss_1v08) / 70 | 43.0 (ss_1v08) / 39.1 | 63.1 (ss_1v08) / 64.7 | 50.3 (ss_1v08) / 51.1 | 30 (ff_1v08) / 68 | inversion sizes, M3/M4 split in two sub-cores skewed +/-30 %; an expansive (sinh-like) core gains nothing from offsets; G(VDD 1.08 V)/G(VDD 1.2 V) 0.90 to 0.92 over the MOS corners |
+| att | 22.96 (tt_1v2) / 22.96 | 38.93 (ff_1v08) / 41.98 | 51.3 (ss_1v08) / 52.1 | 0.45 (tt_1v08) / 0.44 | 0.81 (ff_1v08) / 0.79 | 0.21 (ss_1v2) / 0.19 | 252 (ss_1v08) / > 400 | 75.5 (ff_1v08) / 72.7 | 70.3 (ss_1v08) / > 74.4 | 56.9 (ss_1v08) / > 60.8 | 36 (ss_1v08) / 82 | the chosen cell (cells/gm/gm.sch): capacitive attenuation at the core gates, quasi-floating gates (pseudo-resistors), cascoded outputs; the reference bias; 1 % THD not reached at the largest amplitude at 2 corner(s); settled after 400 periods: in the first 12 periods V1% is 181 mV (ss_1v2) / 185 mV; DC slope G_dc = 2.64 x G (tt_1v2); G(VDD 1.08 V)/G(VDD 1.2 V) 0.95 to 0.95 over the MOS corners; THD(Ip) still moves 18.6 % over the last quarter of the run (ss_1v2) |
 
-Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (56.6 dB).
+Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (56.9 dB).
 From run/cand/<candidate>/gm_cand/<corner>/meas.txt (`make candidates`, part of `make`). Method, bias and corners: docs/gm_candidates.md.
 <!-- candidates:end -->
