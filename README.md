@@ -60,8 +60,8 @@ specification's rows.
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
 balanced class-AB transconductor: two of the specification's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
-attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at 177-203 mV
-peak differential (make, run/gm/gm_thd/<corner>), CMRR 53-56 dB (make, run/gm/gm_ac/<corner>)
+attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at 181-190 mV
+peak differential (make, run/gm/gm_dr/<corner>), CMRR 51-53 dB (make, run/gm/gm_ac/<corner>)
 (cells/gm/README.md, docs/gm_datasheet.md; the candidates it was chosen from:
 docs/gm_candidates.md). Both go through the full path:
 schematic, benches over corners and mismatch, the check against the table, Magic layout,

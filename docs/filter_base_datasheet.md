@@ -337,7 +337,7 @@ Where the model misses by more than 10 % (blocks/filter_base/model.tsv):
 - **Q at 2.2 MHz**: At the bias that brings f0 to 2.2 MHz the model scales every cell's G alike. The transistor filter's Q falls as the bias rises (3.93 at 1.6 MHz, 3.56 at 3.0 MHz at tt_1v2, make, run/filter_base/filt_tune/tt_1v2): Gi and Gq at a tenth of the nominal bias sit deeper in weak inversion than G1 and G2, so their G follows the current more closely and G/Gq, which sets Q, shrinks. The slow corners and tt_1v08 need the most bias there, and Q reads 11-16 % under the model at tt_1v08, ss_1v2 and ss_1v08 (3.42-3.69 against 3.92-4.15)
 - **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 2.37 % (40 runs, make, run/filter_base/filt_mc) against the model's 1.81 %. The model draws each cell's G spread from the cell's own Monte Carlo at the nominal bias (gm_mc, ideal reference current) and the kit's MIM mismatch; in the filter G1 and G2 run at half that bias, and every cell's reference is also a copy of the block's mirror (16 PMOS units of 1u x 10u for G1 and G2, 3 for Gi and Gq, and MN0/MN1 at 16u x 16u), whose mismatch adds to every G. The model leaves the mirror out; it was not run apart here beyond the sizing runs that set MN0/MN1 (blocks/filter_base/README.md)
 - **MC sigma of Q**: within 10 % in this Monte Carlo's runs; with other runs: A spread from a sample: the model's comes from the cell's own Monte Carlo (gm_mc) and the filter's from its own runs, and a sigma from n runs is uncertain by about 1/sqrt(2(n - 1)) each, 24 % at 10 runs. make's 40 runs read the Q spread 6 % over the model (5.56 % against 5.24 %); make test's 10 runs may land further off
-- **MC yield, nominal bias**: within 10 % in this Monte Carlo's runs; with other runs: The model places f0 at ss 1.08 V at 1.922 MHz, the transistors at 2.019 MHz (+5.0 %: the block draws C1 as 3 units, 0.65 pF, against the model's trimmed 0.78 pF, so that f0 sits above 2.2 MHz at tt_1v2, blocks/filter_base/README.md), so the model's yield about 2.2 MHz +/-15 % is 0.90 where the 40 runs read 1.0 (make, run/filter_base/filt_mc/mc); the window's low edge, 1.87 MHz, sits 2.7 % under the model's f0 and 7.4 % under the transistors'
+- **MC yield, nominal bias**: within 10 % in this Monte Carlo's runs; with other runs: The model places f0 at ss 1.08 V at 1.922 MHz, the transistors at 2.019 MHz (+5.0 %: the block draws C1 as 3 units, 0.65 pF, against the model's trimmed 0.74 pF, so that f0 sits above 2.2 MHz at tt_1v2, blocks/filter_base/README.md), so the model's yield about 2.2 MHz +/-15 % is 0.90 where the 40 runs read 1.0 (make, run/filter_base/filt_mc/mc); the window's low edge, 1.87 MHz, sits 2.7 % under the model's f0 and 7.4 % under the transistors'
 
 The model from run/m1_base/hand/<corner>/meas.txt and run/m1_base/design/<corner>/design.txt (`make milestone`); the transistors from run/filter_base/filt_ac/<corner>/meas.txt (f0 / Q / peak gain / lower -3 dB edge / upper -3 dB edge / output noise over the -3 dB band / supply current); run/filter_base/filt_thd/<corner>/meas.txt (THD at 50 mV, f0 / input at 1 % THD / dynamic range / figure of merit (DR amplitude)); run/filter_base/filt_osc/<corner>/osc.dat (oscillates (nominal bias)); run/filter_base/filt_tune/<corner>/tune.dat (f0 at half the bias / f0 at twice the bias); run/filter_base/filt_tune/<corner>/meas.txt (bias for 1.6 MHz (x nominal) / bias for 3.0 MHz (x nominal) / bias for 2.2 MHz (x nominal) / Q at 2.2 MHz / supply at 2.2 MHz); run/filter_base/filt_mc/mc/meas.txt (MC sigma of f0 / MC sigma of Q / MC yield, trimmed / MC yield, nominal bias) (`make filters`, `make mc`).
 
@@ -349,8 +349,8 @@ Not laid out yet. Pre-layout estimate: 0.06257 mm2 (4 gm cells at 0.01505 mm2, t
 
 Its gating rows not met (spec/unmet.tsv) and its parts not built (spec/parts.tsv), as `make check` prints them.
 
-- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.056 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0135 mm2 each, and its 12 cap_cmim units of 12u with their spacing, 0.0024 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.054 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs)
-- base_f0_shift : measured: f0 after the 50 mV burst in steady state sits 5.2 % (ss_1v2) to 7.0 % (ff_1v08) above the small-signal f0, over 5 % at every corner (make, run/filter_base/filt_thd/<corner>). Cause: the cells' quasi-floating gates rectify the signal (G +4-5 % after 400 periods of 100 mV on the cell alone, gm_gdrift), and the block's small caps and low cell bias, which keep 30 mV of headroom at 3.0 MHz at ss 1.08 V (base_fmax_tune), make that a larger share of f0. Attempts at tt_1v2, the same bench at 50 mV (sizing runs): the milestone's caps (C1 8, C2 16 units) with G1, G2 at the nominal bias and Gi, Gq at 0.125: 2.5 %, but f0 at ss 1.08 V 1.78 MHz and 3.0 MHz out of reach there; the same caps with the cells at 0.64 and 0.12: 3.4 %, f0 1.56 MHz at tt_1v2 (base_f0 missed); C1 4, C2 10 with the cells at 1 and 0.125: 4.6 %, f0 3.2 MHz at tt_1v2; C1 4, C2 10 at 0.64 and 0.12: 5.7 %, and 3.0 MHz at ss 1.08 V not on the tuning sweep's points within the headroom; a core re-ratio (M1 1.5x, M2 0.75x) to free the headroom larger caps would spend lost G and needed 2.4x the bias for 3.0 MHz at ss 1.08 V
+- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.063 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0151 mm2 each, and its 12 cap_cmim units of 12u with their spacing, 0.0024 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.060 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs, and the 4x larger reference pair and sinks its matching needs)
+- base_f0_shift : measured: f0 after the 50 mV burst in steady state sits 6.3 % (ss_1v2) to 7.7 % (ff_1v08) above the small-signal f0, over 5 % at every corner (make, run/filter_base/filt_thd/<corner>). Cause: the cells' quasi-floating gates rectify the signal (G +6.2-7.0 % after 400 periods of 100 mV on the cell alone, gm_gdrift), and the block's small caps and low cell bias, which keep 30 mV of headroom at 3.0 MHz at ss 1.08 V (base_fmax_tune), make that a larger share of f0. Attempts at tt_1v2, the same bench at 50 mV (sizing runs): the milestone's caps (C1 8, C2 16 units) with G1, G2 at the nominal bias and Gi, Gq at 0.125: 2.5 %, but f0 at ss 1.08 V 1.78 MHz and 3.0 MHz out of reach there; the same caps with the cells at 0.64 and 0.12: 3.4 %, f0 1.56 MHz at tt_1v2 (base_f0 missed); C1 4, C2 10 with the cells at 1 and 0.125: 4.6 %, f0 3.2 MHz at tt_1v2; C1 4, C2 10 at 0.64 and 0.12: 5.7 %, and 3.0 MHz at ss 1.08 V not on the tuning sweep's points within the headroom; a core re-ratio (M1 1.5x, M2 0.75x) to free the headroom larger caps would spend lost G and needed 2.4x the bias for 3.0 MHz at ss 1.08 V; the pseudo-resistors' bias sinks MS3 at 12u instead of 25u (twice their current; sizing runs of make's benches in a copy of the repository with the reference pair at 8u/4u): the cell's 400-period drift at tt_1v2 6.75 -> 3.51 % (8u: 2.03 %), but the filter's shift only 7.53 -> 6.57 % (tt_1v2) and 7.68 -> 6.41 % (ff_1v08), with THD at 50 mV 15-20 % higher (0.171 %, 0.244 %): the cells' own drift is not what holds the filter's shift
 - base_layout (part) : not built: the baseline is not laid out
 - base_centroid (part) : not built: the baseline is not laid out
 - base_mim_array (part) : not built: the baseline is not laid out

@@ -116,7 +116,7 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - C_mc_yield : filter_C not built yet
 - C_mc_osc : filter_C not built yet
 - C_area : filter_C not built yet
-- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.056 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0135 mm2 each, and its 12 cap_cmim units of 12u with their spacing, 0.0024 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.054 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs)
+- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.063 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0151 mm2 each, and its 12 cap_cmim units of 12u with their spacing, 0.0024 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.060 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs, and the 4x larger reference pair and sinks its matching needs)
 - sim_L_zdev : measured: 13.1-20.1 dB over the six corners, as Z_gnd; Z_tr alone 1.09-1.61 dB (make, run/sim_L/sim_z/<corner>). Cause: the element's L (6.3-8.8 mH over the corners) resonates with the 0.40-0.46 pF shunt at a (one cell input) at 2.5-3.2 MHz, inside the decade: Z_gnd peaks 18.6-23.9 dB over the ideal on the dense sweep; Z_tr alone leaves its 1 dB band at 5.8-6.9 MHz, below the decade's top (7.0 MHz), rising above the ideal with the cells' excess phase and port capacitance
 - sim_C_zdev : measured: 5.4-6.1 dB over the six corners, as Z_gnd; Z_tr alone 4.4-5.0 dB (make, run/sim_C/sim_z/<corner>). Cause: node y carries two cell inputs (~0.8 pF), so the gyrator puts L = C_y/G^2 in series with C (Z_tr's phase crosses 0 at that series resonance, 4.6-5.9 MHz over the corners, inside the decade), and the 0.40-0.46 pF shunt at a in parallel with C_n1 (1.16 pF) takes 3.2-3.6 dB off Z_gnd over the decade's lower half
 - sim_FDNC_zdev : measured: 14.7-20.8 dB over the six corners, as Z_gnd; Z_tr alone 1.32-2.34 dB (make, run/sim_FDNC/sim_z/<corner>). Cause: |Z| = w^2 D rises past the shunt's 1/(w C_sh) at 3.2-4.0 MHz, so into a the element is the 0.40-0.46 pF shunt at the decade's top; Z_tr adds the three cells' excess phase there
@@ -130,9 +130,9 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - sim_FDNR_zerr_sw : as sim_FDNR_thd_sw
 - sim_FDNR_osc : measured: osc = 1 at all six corners after a 10 mV kick with both terminals held, the ring not dying out (late over early -0.31 to +0.73 dB; make, run/sim_FDNR/sim_osc/<corner>). Cause: y, x1, x2 are a loop of three integrators, unstable for any capacitance at y unless damped ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19). The milestone's model of rival C is stable at every corner, its cells' port conductances damping the loop (docs/milestone1.md); rival C is not built
 - sim_FDNR_tune_rev : measured: 2-4 reversals over 0.4x-3x (make, run/sim_FDNR/sim_tune/<corner>): the .ac of an element that oscillates; as sim_FDNR_osc
-- gm_dG_vdd : measured: G moves -5.35 % (tt), -5.79 % (ss), -5.13 % (ff) from 1.2 to 1.08 V (make, run/gm/gm_supply/<corner>; -7.6, -8.4, -7.1 % before the reference was cascoded). Cause: the level-shifter's sinks MB4 copy 4.8 % less as their drain, V(in) - Vsg(M2), falls with the common mode, and the core's M3 loses 3.7 % to its own drain-induced Vth shift (its Vds = VDD/2 - Vsg(M5)); NMOS in this kit copy 5.5-11 % more per 0.1 V of drain at L = 8u-0.8u, and the 1.08 V stack has no room for a cascode on either. Attempts (sizing runs, cells/gm/README.md): a reference whose drain follows the sinks' (G -2.2 to -2.5 %, its cascode in triode at the low biases a filter's cells run at), the same with L = 1u or 0.8u bias devices (-1.8 to -2.2 %, the sinks' matching halved), self-cascoded sinks (need 0.16 V at a drain that sits at 0.15 V at ss 1.08 V)
-- gm_dI_vdd : measured: the cell's largest branch change from 1.2 to 1.08 V is the core's and the output mirror's, -6.5 % (tt), -7.0 % (ss), -6.2 % (ff) (make, run/gm/gm_supply/<corner>, branches.dat; the reference's copy MB1 moves -0.2 %, was -7.2 %). Cause and attempts: as gm_dG_vdd; holding G against the core's DIBL moves the level-shifters' currents instead (attempt 1 moved MB1 by +4.6 %), so G and every current within 2 % together need a core whose Vds does not follow VDD/2
-- base_f0_shift : measured: f0 after the 50 mV burst in steady state sits 5.2 % (ss_1v2) to 7.0 % (ff_1v08) above the small-signal f0, over 5 % at every corner (make, run/filter_base/filt_thd/<corner>). Cause: the cells' quasi-floating gates rectify the signal (G +4-5 % after 400 periods of 100 mV on the cell alone, gm_gdrift), and the block's small caps and low cell bias, which keep 30 mV of headroom at 3.0 MHz at ss 1.08 V (base_fmax_tune), make that a larger share of f0. Attempts at tt_1v2, the same bench at 50 mV (sizing runs): the milestone's caps (C1 8, C2 16 units) with G1, G2 at the nominal bias and Gi, Gq at 0.125: 2.5 %, but f0 at ss 1.08 V 1.78 MHz and 3.0 MHz out of reach there; the same caps with the cells at 0.64 and 0.12: 3.4 %, f0 1.56 MHz at tt_1v2 (base_f0 missed); C1 4, C2 10 with the cells at 1 and 0.125: 4.6 %, f0 3.2 MHz at tt_1v2; C1 4, C2 10 at 0.64 and 0.12: 5.7 %, and 3.0 MHz at ss 1.08 V not on the tuning sweep's points within the headroom; a core re-ratio (M1 1.5x, M2 0.75x) to free the headroom larger caps would spend lost G and needed 2.4x the bias for 3.0 MHz at ss 1.08 V
+- gm_dG_vdd : measured: G moves -5.02 % (tt), -5.37 % (ss), -4.82 % (ff) from 1.2 to 1.08 V (make, run/gm/gm_supply/<corner>; -7.6, -8.4, -7.1 % before the reference was cascoded). Cause: the level-shifter's sinks MB4 copy 4.0 % less (tt) as their drain, V(in) - Vsg(M2), falls with the common mode, and the core's M3 loses 3.7 % to its own drain-induced Vth shift (its Vds = VDD/2 - Vsg(M5)); NMOS in this kit copy 5.5-11 % more per 0.1 V of drain at L = 8u-0.8u, and the 1.08 V stack has no room for a cascode on either. Attempts (sizing runs, cells/gm/README.md): a reference whose drain follows the sinks' (G -2.2 to -2.5 %, its cascode in triode at the low biases a filter's cells run at), the same with L = 1u or 0.8u bias devices (-1.8 to -2.2 %, the sinks' matching halved), self-cascoded sinks (need 0.16 V at a drain that sits at 0.15 V at ss 1.08 V)
+- gm_dI_vdd : measured: the cell's largest branch change from 1.2 to 1.08 V is the core's and the output mirror's, -6.1 % (tt), -6.4 % (ss), -5.8 % (ff) (make, run/gm/gm_supply/<corner>, branches.dat; the reference's copy MB1 moves -0.2 %, was -7.2 %). Cause and attempts: as gm_dG_vdd; holding G against the core's DIBL moves the level-shifters' currents instead (attempt 1 moved MB1 by +4.6 %), so G and every current within 2 % together need a core whose Vds does not follow VDD/2
+- base_f0_shift : measured: f0 after the 50 mV burst in steady state sits 6.3 % (ss_1v2) to 7.7 % (ff_1v08) above the small-signal f0, over 5 % at every corner (make, run/filter_base/filt_thd/<corner>). Cause: the cells' quasi-floating gates rectify the signal (G +6.2-7.0 % after 400 periods of 100 mV on the cell alone, gm_gdrift), and the block's small caps and low cell bias, which keep 30 mV of headroom at 3.0 MHz at ss 1.08 V (base_fmax_tune), make that a larger share of f0. Attempts at tt_1v2, the same bench at 50 mV (sizing runs): the milestone's caps (C1 8, C2 16 units) with G1, G2 at the nominal bias and Gi, Gq at 0.125: 2.5 %, but f0 at ss 1.08 V 1.78 MHz and 3.0 MHz out of reach there; the same caps with the cells at 0.64 and 0.12: 3.4 %, f0 1.56 MHz at tt_1v2 (base_f0 missed); C1 4, C2 10 with the cells at 1 and 0.125: 4.6 %, f0 3.2 MHz at tt_1v2; C1 4, C2 10 at 0.64 and 0.12: 5.7 %, and 3.0 MHz at ss 1.08 V not on the tuning sweep's points within the headroom; a core re-ratio (M1 1.5x, M2 0.75x) to free the headroom larger caps would spend lost G and needed 2.4x the bias for 3.0 MHz at ss 1.08 V; the pseudo-resistors' bias sinks MS3 at 12u instead of 25u (twice their current; sizing runs of make's benches in a copy of the repository with the reference pair at 8u/4u): the cell's 400-period drift at tt_1v2 6.75 -> 3.51 % (8u: 2.03 %), but the filter's shift only 7.53 -> 6.57 % (tt_1v2) and 7.68 -> 6.41 % (ff_1v08), with THD at 50 mV 15-20 % higher (0.171 %, 0.244 %): the cells' own drift is not what holds the filter's shift
 - sch_A (part) : not built: no schematic of rival A yet (its simulators are drawn alone, blocks/sim_*)
 - sch_B (part) : not built: no schematic of rival B yet (its simulators are drawn alone, blocks/sim_*)
 - sch_C (part) : not built: no schematic of rival C yet (its simulators are drawn alone, blocks/sim_*)

@@ -18,7 +18,7 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
 - Layout: `integ_layout.tcl` (Magic), sign-off and planted faults through `flow/layout.tcl`
   and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
-- Layout plan (149.32 x 106.01 um = 0.01583 mm2 inside its vss p-tap ring, as the area step reads
+- Layout plan (165.62 x 104.81 um = 0.01736 mm2 inside its vss p-tap ring, as the area step reads
   the built layout: make signoff, run/integ/layout/good/area.out, row integ_area): at the bottom the
   4 integrating units on one Metal5 sheet (vss), their TopMetal1 plates on a TopMetal1 bar
   to the `out` spine at the right; above them the 8 attenuator caps (g3 dividers left, g4

@@ -29,16 +29,16 @@ source node, so V- had to carry the output current and came out 5 % stronger tha
 Here both halves put their M3/M4 sources on **one shared node `x`** that nothing else
 touches, so
 
-- both inputs are alike (gate-side, high impedance): G from V+ over G from V- is 0.999 at
+- both inputs are alike (gate-side, high impedance): G from V+ over G from V- is 0.998 at
   every corner (row gm_gpgn; spine cell: 0.95);
 - by KCL at `x` the two halves' core currents are equal and opposite; each half's output
   mirror gives one output, so `Ip = -In` is built in: |I1(outp) + I1(outn)| / |I1(outp)| is
-  0.010-0.012 % at 50 mV (gm_match, <= 1 %). Only mirror mismatch is left: 4.6 % in the
+  0.010-0.012 % at 50 mV (gm_match, <= 1 %). Only mirror mismatch is left: 4.7 % in the
   worst of 40 Monte Carlo runs (gm_mc_match; the mirrors' A/B halves are 4 to 16 um2);
-- a common-mode input moves `x` with it and no current flows: CMRR 50.1-51.3 dB at 2.2 MHz
+- a common-mode input moves `x` with it and no current flows: CMRR 51.3-52.5 dB at 2.2 MHz
   (gm_cmrr, >= 40 dB; spine cell: 26 dB). What is left is the charge of `x`'s own
   capacitance (M4's wells are on `x`), shared equally by the two outputs. With mismatch the
-  worst of 40 runs is 42.2 dB (gm_mc_cmrr): the halves' G then differ by about 1 %;
+  worst of 40 runs is 42.0 dB (gm_mc_cmrr): the halves' G then differ by about 1 %;
 - the differential input splits +-v/2 over the halves, and the N/P asymmetry of each half
   (its HD2) cancels in `Ip - In` (gm_thd_diff).
 
@@ -46,29 +46,29 @@ touches, so
 
 | addition | why (measured) |
 |---|---|
-| **quasi-floating core gates**: MIM dividers CC3/CP3 (in -> g3 -> vss) and CC4/CP4 (in -> g4 -> vss), 14u x 14u = 300 fF each | the linear range. A four-transistor class-AB core in weak or moderate inversion follows an exponential (sinh): 1 % THD at about 10 mV on the spine cell. More inversion cancels the square law but does not fit 1.08 V (candidate `inversion` below, make candidates, run/cand/inversion/gm_cand/<corner>: 1.8-2.2 % at 100 mV, 29 mV of headroom). The gates take k = CC/(CC + CP + Cgate) of the input (hand sizing, run/hand/hand/tt_1v2: 0.48 for the NMOS, 0.33 for the PMOS), so the cores see about 0.4 of the swing: 0.46-0.49 % THD at 100 mV (gm_thd100, <= 1 %), 1 % at 179-189 mV (gm_v1pct). The caps couple **from the inputs**, not from the diode nodes `a`/`b`: the diodes then only set the gates' DC and their poles leave the signal path (excess phase -3.3 to -3.7 deg at 2.2 MHz, gm_ph; about -5 deg from `a`/`b` in a sizing run). 300 fF rather than 200 fF: the gate nodes' routing adds 30-48 fF (the extracted layout, sizing run); with 200 fF it put the extracted integrator 11 % below the schematic (sizing run of an earlier cell and layout); the present cell and layout with 300 fF read 11 % as well (make, pex_fu_tt in run/integ_pex/integ_ac/tt_1v2 against integ_fu_tt in run/integ/integ_ac/tt_1v2; pex_fu_tt is -7.8 % of the hand value, run/hand/hand/tt_1v2) |
-| gate DC through **pseudo-resistors** MPR3 (PMOS a -> g3) and MPR4 (NMOS b -> g4), biased by replica diodes MQ3/MQ4 at about 15 nA from sinks MS3/MS4 | the gates need the DC of `a` and `b` (the class-AB quiescent current) without a signal path. A pseudo-resistor must sit well above 1/(2 pi 2.2 MHz C), so the divider is capacitive at f0, and well below ~1 GOhm, so the thin oxide's gate leakage (8 pA seen on a 12 um2 NMOS, sizing run) does not move the gate's DC. The replica gives it a Vgs that tracks the process; its value came out 1e7 to 6e7 Ohm over the corners (sizing runs). Below that corner the dividers are bypassed: G at DC is about 2.6 x G at 2.2 MHz (2.63, make candidates, run/cand/att/gm_cand/tt_1v2), so every G of this cell is taken at 2.2 MHz (gm_tune) |
+| **quasi-floating core gates**: MIM dividers CC3/CP3 (in -> g3 -> vss) and CC4/CP4 (in -> g4 -> vss), 14u x 14u = 300 fF each | the linear range. A four-transistor class-AB core in weak or moderate inversion follows an exponential (sinh): 1 % THD at about 10 mV on the spine cell. More inversion cancels the square law but does not fit 1.08 V (candidate `inversion` below, make candidates, run/cand/inversion/gm_cand/<corner>: 1.8-2.2 % at 100 mV, 29 mV of headroom). The gates take k = CC/(CC + CP + Cgate) of the input (hand sizing, run/hand/hand/tt_1v2: 0.48 for the NMOS, 0.33 for the PMOS), so the cores see about 0.4 of the swing: 0.45-0.48 % THD at 100 mV (gm_thd100, <= 1 %), 1 % at 181-190 mV (gm_v1pct). The caps couple **from the inputs**, not from the diode nodes `a`/`b`: the diodes then only set the gates' DC and their poles leave the signal path (excess phase -3.2 to -3.7 deg at 2.2 MHz, gm_ph; about -5 deg from `a`/`b` in a sizing run). 300 fF rather than 200 fF: the gate nodes' routing adds 30-48 fF (the extracted layout, sizing run); with 200 fF it put the extracted integrator 11 % below the schematic (sizing run of an earlier cell and layout); the present cell and layout with 300 fF read 11 % as well (make, pex_fu_tt in run/integ_pex/integ_ac/tt_1v2 against integ_fu_tt in run/integ/integ_ac/tt_1v2; pex_fu_tt is -7.3 % of the hand value, run/hand/hand/tt_1v2) |
+| gate DC through **pseudo-resistors** MPR3 (PMOS a -> g3) and MPR4 (NMOS b -> g4), biased by replica diodes MQ3/MQ4 from sinks MS3/MS4 (MS3 a 0.5u/25u copy on `nref`: 9.5 nA at tt_1v2 since the reference went to L = 4u, 13.3 nA before; MS4 15 nA; one-off op points) | the gates need the DC of `a` and `b` (the class-AB quiescent current) without a signal path. A pseudo-resistor must sit well above 1/(2 pi 2.2 MHz C), so the divider is capacitive at f0, and well below ~1 GOhm, so the thin oxide's gate leakage (8 pA seen on a 12 um2 NMOS, sizing run) does not move the gate's DC. The replica gives it a Vgs that tracks the process; its value came out 1e7 to 6e7 Ohm over the corners (sizing runs). Below that corner the dividers are bypassed: G at DC is about 2.6 x G at 2.2 MHz (2.63, make candidates, run/cand/att/gm_cand/tt_1v2), so every G of this cell is taken at 2.2 MHz (gm_tune) |
 | **balanced pair on one source node** (above) | two outputs, Ip = -In, CMRR, both inputs alike |
 | M2, M4 in their own n-wells (M2 body on its input, M4 on `x`) | no PMOS body effect (0.6 V of Vsb otherwise) |
 | input diodes M1/M2 at a quarter of the core's width (M3/M1 = 4), diode branch 2 iref | the diodes only set DC now: less current there (the core runs 8 iref a half) |
 | **cascoded output mirrors** M5/M6 + MC6 (PMOS), M7/M8 + MC8 (NMOS); gates `vcp`/`vcn` from replica stacks MCB1-6 that copy M5 and M7 | the attenuation divides G, not the output current, so plain mirrors (about 2 uS out) left an integrator only 27 dB of gain over loss (sizing run); with cascodes G(f_u)/gout = 45.5-47.1 dB (integ_a0, >= 30 dB). The replicas put Vds(M6) near Vsg(M5) and Vds(M8) near Vgs(M7), a little above since MCB3 is 1u/2u and MCB6 4u/0.5u (the supply section below), so the mirrors copy 1:1 within 0.5 % (M6PA over M3PA at 1.2 V: make, run/gm/gm_supply/<corner>, branches.dat) |
-| transistor bias from `iref`: two stacked NMOS diodes, MBC0 (gate and drain on `iref`) over MB0 (on the internal net `nref`), so `iref` stands two Vgs up, about VDD/2; the first copy MB1 (gate `nref`) under its cascode MBC1 (gate `iref`, drain `pb`); the NMOS copies MB4P/N, MCB4 and MS3P/N on `nref`; PMOS MB2 (pb), MB3P/N | transistor current sources, long (L = 4u, W/L 2 per unit) for output resistance and matching: the reference pair MB0/MB1 sets every current of the cell, so its area sets most of G's mismatch (the mismatch section below). The cascode holds MB1's drain about 90 mV above MB0's Vgs whatever VDD: from 1.2 to 1.08 V MB1 moves -0.2 to -0.3 % and the PMOS copies through `pb` (MB3P) -0.6 to -1.1 % (make, run/gm/gm_supply/<corner>, branches.dat; the supply section below). The input current is what a diode branch's top (MB3) and bottom (MB4) copies differ by: 0.24-0.27 uA at each input in a sizing run of an earlier reference (MB1's drain set by a 4u/0.5u NMOS), -46 to +122 nA now (gm_iin) |
+| transistor bias from `iref`: two stacked NMOS diodes, MBC0 (gate and drain on `iref`) over MB0 (on the internal net `nref`), so `iref` stands two Vgs up, about VDD/2; the first copy MB1 (gate `nref`) under its cascode MBC1 (gate `iref`, drain `pb`); the NMOS copies MB4P/N, MCB4 and MS3P/N on `nref`; PMOS MB2 (pb), MB3P/N | transistor current sources, long (L = 4u, W/L 2 per unit) for output resistance and matching: the reference pair MB0/MB1 sets every current of the cell, so its area sets most of G's mismatch (the mismatch section below). The cascode holds MB1's drain 125-132 mV above MB0's Vgs (ss_1v08, tt_1v2; one-off op points of integ_ac's deck) whatever VDD: from 1.2 to 1.08 V MB1 moves -0.2 % and the PMOS copies through `pb` (MB3P) -0.6 to -1.1 % (make, run/gm/gm_supply/<corner>, branches.dat; the supply section below). The input current is what a diode branch's top (MB3) and bottom (MB4) copies differ by: 0.24-0.27 uA at each input in a sizing run of an earlier reference (MB1's drain set by a 4u/0.5u NMOS), -16 to +111 nA now (gm_iin) |
 | matched parts split in A/B halves (M1-M8, MC6, MC8) and dummies MD* | common-centroid rows in the layout (P A, N A, N B, P B); the dummies' gates sit on the opposite rail because KLayout LVS drops a device whose four terminals share one net |
 
-Supply current 22.5-22.8 uA at 1.2 V (gm_idd, <= 200 uA / 7 = 28.57 uA: rival A has seven
+Supply current 22.7-23.0 uA at 1.2 V (gm_idd, <= 200 uA / 7 = 28.57 uA: rival A has seven
 transconductors, floating L 2 + floating C 4 + floating R 1, and a cell counts both halves and
 its bias branches). By the mirror ratios the cell takes 40 iref = 20 uA (the hand sizing's count,
-run/hand/hand/tt_1v2); at tt_1v2 it draws 14 % more (gm_idd), the core running above its ratio
+run/hand/hand/tt_1v2); at tt_1v2 it draws 15 % more (gm_idd), the core running above its ratio
 because M3 sits at a lower Vds than the M1 diode it copies.
 
-G at 2.2 MHz is 38.9-42.0 uS at the nominal bias (gm_G_nom) and rises monotonically with it, by
-2.62-2.71 x from half to twice the nominal iref (gm_mono, gm_tune_ratio >= 1.875;
+G at 2.2 MHz is 38.9-42.4 uS at the nominal bias (gm_G_nom) and rises monotonically with it, by
+2.63-2.73 x from half to twice the nominal iref (gm_mono, gm_tune_ratio >= 1.875;
 docs/gm_datasheet.md plots it with the hand model).
 
 Headroom is a row (gm_headroom: the smallest Vds - vdss of every transistor but the dummies,
 the pseudo-resistors, which sit at Vds = 0 by design, and the diode-connected transistors, whose
-Vds is their Vgs): 36.9 mV at ss/1.08 V (the output cascodes MC6; the core's M3 40 mV, the sinks
-MB4 62 mV; run/gm/gm_tune/ss_1v08, opdev.txt), 74-137 mV at the other corners. Counted
+Vds is their Vgs): 36.0 mV at ss/1.08 V (the output cascodes MC6; the core's M3 39 mV, the sinks
+MB4 61 mV; run/gm/gm_tune/ss_1v08, opdev.txt), 75-138 mV at the other corners. Counted
 with the diodes it read 52.6 mV at ff/1.08 V (a run from before the diodes were left out, not
 re-run by the flow), where the NMOS replica diode MQ4 runs at a few nA: a diode cannot leave
 saturation, and what a few UT of margin costs it is a copy error of its mirror, e^(-Vds/UT). It
@@ -120,7 +120,7 @@ What changed:
 - the block's reference mirror gets the same cascoded reference (blocks/filter_base).
 
 What is left is the sinks and the core (rows gm_dG_vdd and gm_dI_vdd, both on the unmet list):
-G moves -5.1 to -5.8 % and the core current -6.2 to -7.0 % from 1.2 to 1.08 V (make,
+G moves -4.8 to -5.4 % and the core current -5.8 to -6.4 % from 1.2 to 1.08 V (make,
 run/gm/gm_supply/<corner>). Three attempts at them, sizing runs of the cell alone:
 
 1. a reference whose drain follows the sinks' (MB0 under a cascode with its gate on `x`, its gate
@@ -136,8 +136,8 @@ run/gm/gm_supply/<corner>). Three attempts at them, sizing runs of the cell alon
 Holding G flat against the core's own DIBL means moving the level-shifter currents the other way
 (attempt 1 moves MB1 by 4.6 %), so "G and every current within 2 %" asks for a core whose Vds does
 not move: a cascode there does not fit 1.08 V (VDD - VDD/2 = 0.54 V against Vsg(M5) + two Vdsat).
-The filter meets its binding rows with the rest: f0 moves -6.05 to -6.65 % (row base_df0_vdd), and its
-slow corner at 1.08 V sits at 2.000 MHz, 9 % under 2.2 MHz, at the nominal bias (blocks/filter_base/README.md).
+The filter meets its binding rows with the rest: f0 moves -5.8 to -6.3 % (row base_df0_vdd), and its
+slow corner at 1.08 V sits at 2.019 MHz, 8 % under 2.2 MHz, at the nominal bias (blocks/filter_base/README.md).
 
 ## Linearity (docs/gm_datasheet.md plots THD against amplitude at every corner)
 
@@ -151,14 +151,17 @@ The best and worst corner of rows gm_thd10, gm_thd25, gm_thd, gm_thd100, gm_thd2
 
 The single output's THD grows about linearly with amplitude: HD2 of the output mirrors,
 whose N and P halves do not copy alike. In `Ip - In` that cancels and HD3 is left:
-0.18-0.22 % at 100 mV (gm_thd_diff). Rows: gm_thd (50 mV) and gm_thd100 (100 mV), both
+0.18-0.23 % at 100 mV (gm_thd_diff). Rows: gm_thd (50 mV) and gm_thd100 (100 mV), both
 <= 1 % at all six corners.
 
 **The gates' DC follows the amplitude.** The pseudo-resistors rectify the part of the swing
 across them (about 0.6 of each input's swing), so under a large signal the gates' DC, the
 quiescent current and G move, with the gate nodes' R C of tens of us. gm_drift holds a
-100 mV sine for 400 periods (182 us): G rises 4.1-4.7 % (gm_gdrift) and THD settles
-slightly lower, 0.44-0.47 % (gm_thd100s). At 200 mV the gates move about 20 mV and G about
+100 mV sine for 400 periods (182 us): G rises 6.2-7.0 % (gm_gdrift) and THD settles
+slightly lower, 0.43-0.45 % (gm_thd100s). The drift follows the pseudo-resistors' bias: it read
+4.1-4.7 % with MS3 at 13 nA (make at commit 918af2f), and at tt_1v2 MS3 at 12u (about twice the
+present current) reads 3.5 %, 8u 2.0 % (sizing runs of gm_drift in a copy of the repository);
+the baseline's f0 shift moves less with it (spec/unmet.tsv, base_f0_shift). At 200 mV the gates move about 20 mV and G about
 20 % (sizing run, ss/1.08 V). The rows above are taken after 11 periods, before this
 settles (the settled THD is lower: conservative). After 400 periods (candidate att, make
 candidates, run/cand/att/gm_cand/<corner>; the candidates table below) 1 % comes at 242-330 mV at
@@ -176,16 +179,16 @@ part of `make`): block gm_n at 0.52 (run/gm_n/<bench>/<corner>), block gm_q at 0
 
 | tt_1v2 | nominal (gm) | 0.52 (gm_n) | 0.097 (gm_q) |
 |---|---|---|---|
-| G at 2.2 MHz (gm_tune) | 41.8 uS | 25.9 uS, 1.61 x smaller | 6.59 uS, 6.3 x smaller |
-| G from half to twice the bias (gm_tune) | 2.64 x | 2.83 x | 3.44 x |
-| THD of I(outp) at 50 mV (gm_thd) | 0.22 % | 0.34 %, 1.55 x larger | 1.35 %, 6.1 x larger |
-| THD of I(outp) at 100 mV (gm_thd) | 0.47 % | 0.74 % | 2.72 % |
-| excess phase at 2.2 MHz (gm_ac) | -3.4 deg | -4.1 deg | -11.6 deg |
-| CMRR at 2.2 MHz (gm_ac) | 51.0 dB | 47.3 dB | 31.8 dB |
-| input noise at 2.2 MHz (gm_noise) | 73 nV/rtHz | 88 nV/rtHz | 162 nV/rtHz |
-| output conductance (gm_port) | 189 nS | 103 nS | 9.6 nS |
-| supply current, its own bias branches included (gm_tune) | 22.8 uA | 12.4 uA | 2.65 uA |
-| headroom without the diodes (gm_tune) | 129 mV (MC6) | 153 mV (M8) | 95 mV (M8) |
+| G at 2.2 MHz (gm_tune) | 42.0 uS | 25.9 uS, 1.62 x smaller | 6.53 uS, 6.4 x smaller |
+| G from half to twice the bias (gm_tune) | 2.65 x | 2.85 x | 3.45 x |
+| THD of I(outp) at 50 mV (gm_thd) | 0.22 % | 0.34 %, 1.56 x larger | 1.36 %, 6.3 x larger |
+| THD of I(outp) at 100 mV (gm_thd) | 0.46 % | 0.73 % | 2.75 % |
+| excess phase at 2.2 MHz (gm_ac) | -3.3 deg | -4.0 deg | -11.7 deg |
+| CMRR at 2.2 MHz (gm_ac) | 52.1 dB | 49.9 dB | 31.1 dB |
+| input noise at 2.2 MHz (gm_noise) | 73 nV/rtHz | 88 nV/rtHz | 163 nV/rtHz |
+| output conductance (gm_port) | 190 nS | 103 nS | 10.5 nS |
+| supply current, its own bias branches included (gm_tune) | 23.0 uA | 12.4 uA | 2.62 uA |
+| headroom without the diodes (gm_tune) | 131 mV (MC6) | 154 mV (M8) | 93 mV (MB1) |
 
 At 0.097 the CMRR is below the 40 dB that row gm_cmrr holds the cell to at its nominal bias.
 Counted with the diodes, the headroom at an eighth of the bias read 32 mV at tt_1v2 (a run from
@@ -200,16 +203,34 @@ The price of the attenuation is noise: 72-76 nV/rtHz input-referred at 2.2 MHz (
 about 4.6 times the spine cell's 16 nV/rtHz. Most of it is the output mirrors' channel
 noise, which the attenuation does not divide while it divides G. Over f0/Q (550 kHz) that is
 54-56 uV (gm_vn_int). With the input at 1 % THD (after 11 periods) the cell's dynamic range is
-67.1-67.6 dB (gm_dr), 53.8-54.1 dB per microampere (gm_dr_ua = DR - 10 log10(idd/1 uA)).
+67.3-67.7 dB (gm_dr), 53.9-54.2 dB per microampere (gm_dr_ua = DR - 10 log10(idd/1 uA)).
 The spine cell: about 10 mV at 1 % over 11.7 uV at 30 uA, about 55.6 dB, 40.8 dB per
 microampere.
 
 ## Mismatch (make, run/gm/gm_mc/mc: 40 runs at ss 1.08 V)
 
-G sigma/mean 3.5 % (gm_mc_G_sigma), 39 of 40 runs within +/-10 % of the no-mismatch G
-(gm_mc_yield 0.975); worst output match 4.6 % (gm_mc_match), worst CMRR 42.2 dB (gm_mc_cmrr),
-largest DC output offset 0.68 uA (gm_mc_ioff; over G at DC, about 2.6 x 40 uS, some 7 mV at the
-input).
+G sigma/mean 2.6 % (gm_mc_G_sigma), all 40 runs within +/-10 % of the no-mismatch G
+(gm_mc_yield 1.0); worst output match 4.7 % (gm_mc_match), worst CMRR 42.0 dB (gm_mc_cmrr),
+largest DC output offset 0.66 uA (gm_mc_ioff; over G at DC, about 2.6 x 40 uS, some 6 mV at the
+input). The integrator (integ_mc_yield, run/integ/integ_mc/mc): f_u sigma 2.6 %, all 40 runs
+within +/-10 %, the widest -5.9 % (seed 10) and +5.5 % (seed 21) of the no-mismatch f_u.
+
+What sets the spread: with the reference pair at 4u/2u, G's sigma was 3.5 % and one run in 40
+(seed 6, one of the ten `make test` draws) put the integrator's f_u 10.01 % under its no-mismatch
+value. Each device's draws (Vth, mobility factor, W, L) set back to nominal one at a time in
+that run, with integ's f_u measured again each time (ngspice `alter` of the instance parameters;
+a one-off run, not re-run by the flow): the reference diode MB0 (Vth -2.5 mV, 1.8 sigma) gave
+4.7 points of the 10, its first copy MB1 (+3.7 mV, 2.7 sigma) 3.6, an input diode M1PB (-9.3 mV,
+1u x 0.8u) 1.7, the cores' M3PA and M3NA 0.8 and 0.7, every other device under 0.3. MB0 and MB1
+set every current of the cell, and the kit's Vth sigma is 3.9 mV um / sqrt(W L) for NMOS: at
+8 um2 they were 1.4 mV each. Both went to 8u/4u (32 um2, 0.7 mV), and the NMOS copies on `nref`
+with them to L = 4u (MB4P/N 16u/4u, MCB4 8u/4u), so that each still copies its reference at its
+own length. The mismatch draws keep their order, so the same seeds land on half the Vth offsets
+there: seed 6 now reads -1.5 %, and the integrator's sigma went from 3.45 % to 2.61 %. The cost
+is area: the integrator's layout grew from 0.01583 to 0.01736 mm2 (make signoff,
+run/integ/layout/good/area.out), and MB1's larger vdss took the headroom of the baseline's
+low-bias cells under 30 mV at the fast corner until MBC0 went to 1u/8u (the reference bullet
+above).
 
 ## Candidates (measured)
 
