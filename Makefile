@@ -63,7 +63,8 @@ help:
 	@echo "make signoff    layout of integ: DRC (with antenna rules), LVS, guard ring, metal-only"
 	@echo "                connectivity and fingers, area; pins after a KLayout round trip"
 	@echo "make pex        extraction (pins asserted, netgen LVS) and re-simulation at $(PEX_CORNERS)"
-	@echo "make faults     the planted faults of tests/cases/faults.tsv, each caught by its checks"
+	@echo "make faults     the planted faults of tests/faults/faults.tsv (patches applied to a copy),"
+	@echo "                each caught by its checks, and the fault harness's own cases"
 	@echo "make milestone  the first milestone's hand analysis of the four filters at CORNERS (with the"
 	@echo "                cell again at $(QBIAS) of its bias); make milestone-doc: docs/milestone1.md"
 	@echo "make check      hold every measured figure against spec/spec.tsv and every part of spec/parts.tsv"
@@ -74,7 +75,8 @@ help:
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table,"
 	@echo "                the table and the parts list against the specification, the filters' and"
 	@echo "                simulators' second-value arithmetic"
-	@echo "make runtests   DRC verdict cases and the datasheet against run/ (after a run)"
+	@echo "make runtests   DRC verdict cases, the sign-off checkers on garbled inputs and the"
+	@echo "                datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
 	@echo "make candidates the gm candidates for linear range (cells/gm/candidates/) at every corner, same"
 	@echo "                supply current: docs/gm_candidates.md, the table in cells/gm/README.md, xcheck"
@@ -243,7 +245,7 @@ run/integ/layout/good/signoff.ok: $(LAYOUT_DEPS)
 	touch $@
 # the good layout after a KLayout round trip: the extraction's pins must still be the schematic's
 run/integ/layout/roundtrip/signoff.ok: $(LAYOUT_DEPS) flow/extract.tcl flow/pinorder.tcl flow/lvs_netgen.tcl
-	$(TCL) flow/layout.tcl roundtrip build pex netgen
+	$(TCL) flow/layout.tcl roundtrip build roundtrip pex netgen
 	touch $@
 pex: run/integ/layout/good/pex.ok $(foreach c,$(PEX_CORNERS),run/integ_pex/integ_ac/$(c)/meas.txt)
 # extraction (its pins asserted against the schematic) and netgen LVS of that very netlist
@@ -253,11 +255,14 @@ run/integ/layout/good/pex.ok: run/integ/layout/good/signoff.ok flow/extract.tcl 
 run/integ_pex/integ_ac/%/meas.txt: run/integ/layout/good/pex.ok bench/integ_ac.sp $(HAND)
 	$(TCL) flow/bench.tcl integ_pex integ_ac $* -dut run/integ/layout/good/integ_pex.spice
 
-# the planted faults of tests/cases/faults.tsv, one target each so that -j runs them side by side
-FAULTS := $(shell $(TCL) flow/fault.tcl -list)
-faults: $(foreach f,$(FAULTS),fault-$(f))
+# the planted faults of tests/faults/faults.tsv, one target each so that -j runs them side by
+# side; each is a patch that tests/fault.tcl applies to a copy in run/faults/<fault>/
+PLANTED := $(shell $(TCL) tests/fault.tcl -list)
+faults: $(foreach f,$(PLANTED),fault-$(f)) fault-harness
 fault-%: $(NET) $(HAND)
-	$(TCL) flow/fault.tcl $*
+	$(TCL) tests/fault.tcl $*
+fault-harness: $(NET) $(HAND)
+	$(TCL) tests/fault_selftest.tcl
 
 # ---- the checks ----------------------------------------------------------------------
 CHECK_CORNERS ?= all
@@ -283,6 +288,7 @@ selftest:
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/
 runtests:
 	$(TCL) tests/drc_selftest.tcl
+	$(TCL) tests/signoff_selftest.tcl
 	$(TCL) tests/datasheet_check.tcl
 
 # ---- CI subset --------------------------------------------------------------------------

@@ -79,8 +79,8 @@ foreach f [lsort [glob -nocomplain -directory $run/integ/layout/good *.out]] {
         if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|AREA) } $l]} { append md "| [file rootname [file tail $f]] | [no_time [string map [list $::root/ {} | /] $l]] |\n" }
     }
 }
-append md "\nPlanted faults (each must be caught by the check named; `make faults`, run/integ/layout/<fault>/fault.out):\n\n| fault | verdict |\n|---|---|\n"
-foreach f [lsort [glob -nocomplain -directory $run/integ/layout -type d *]] {
+append md "\nPlanted faults and the checks' own cases (patches of a copy, tests/faults/faults.tsv; each must be caught by the checks named, a just-inside case must pass them; `make faults`, run/faults/<fault>/fault.out):\n\n| fault | verdict |\n|---|---|\n"
+foreach f [lsort [glob -nocomplain -directory $run/faults -type d *]] {
     if {![file exists $f/fault.out]} continue
     set v [lmap l [split [string trim [slurp $f/fault.out]] \n] { no_time [string map [list $::root/ {} | /] $l] }]
     append md "| [file tail $f] | [join $v {; }] |\n"

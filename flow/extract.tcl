@@ -7,9 +7,7 @@
 # Output: subckt `integ` with exactly the schematic's pins, in the schematic's order
 # (devices come out as the kit's subckts sg13_lv_nmos/sg13_lv_pmos/cap_cmim).
 # Env:
-#   SCHEM=<lvs netlist>  the pin list is read from its `.subckt integ ...` line, or
-#   PINS="p1 p2 ..."     the pin list itself (wins over SCHEM). One of them is required.
-#   PORTFIX=0  take the GDS's ports on trust (the old behaviour; only for the planted fault)
+#   SCHEM=<lvs netlist>  required: the pin list is read from its `.subckt integ ...` line
 #   RES=1      also extract wire resistance (ext2sim + extresist, tolerance 10)
 # Prints the extra parasitic C on `out`.
 set GDS integ.gds
@@ -19,15 +17,12 @@ if {[info exists env(OUT)]} { set OUT $env(OUT) }
 set TOP integ
 # the pin list comes from the schematic, never from the GDS
 source [file join [file dirname [file normalize [info script]]] spicepins.tcl]
-if {[info exists env(PINS)] && [string trim $env(PINS)] ne ""} {
-    set PINS $env(PINS)
-} elseif {[info exists env(SCHEM)]} {
-    set PINS [subckt_pins $env(SCHEM) $TOP]
-} else { set PINS {} }
-if {![llength $PINS]} { puts stderr "extract: no pin list (set SCHEM or PINS)"; quit -noprompt }
+set PINS {}
+if {[info exists env(SCHEM)]} { set PINS [subckt_pins $env(SCHEM) $TOP] }
+if {![llength $PINS]} { puts "Error parsing extract: no pin list (SCHEM unset, or no .subckt $TOP in it)"; quit -noprompt }
 puts "extract: pins from schematic: $PINS"
 
-if {![file exists $GDS]} { puts stderr "extract: no $GDS"; quit -noprompt }
+if {![file exists $GDS]} { puts "Error parsing extract: no $GDS"; quit -noprompt }
 drc off
 gds read $GDS
 # keep the hierarchical cell under another name, flatten it into `integ`
@@ -47,30 +42,26 @@ proc port_list {} {
     return $l
 }
 puts "extract: ports as read from the GDS: [port_list]"
-if {!([info exists env(PORTFIX)] && $env(PORTFIX) eq "0")} {
-    # GDS has no port index and Magic's guess depends on the element order (a KLayout
-    # round trip turned internal labels into ports): drop every port, then make exactly
-    # the schematic's pins ports, indexed 1..n in the schematic's order.
-    foreach pi [port_list] {
-        set n [lindex $pi 0]
-        if {[lsearch -exact $PINS $n] < 0} { catch {port $n remove} }
-    }
-    set i 1
-    foreach p $PINS {
-        if {[catch {port $p index} old] || $old eq ""} {
-            # a plain label: make it a port (findlabel leaves the box on that label only)
-            if {[catch {findlabel $p; port make $i} e]} { puts stderr "extract: no label $p ($e)" }
-        }
-        catch {port $p index $i}
-        incr i
-    }
-    set got [port_list]
-    set want {}; set i 1
-    foreach p $PINS { lappend want [list $p $i]; incr i }
-    if {$got ne $want} { puts "extract: PORT FIX FAILED: ports $got, wanted $want" }
-} else {
-    puts "extract: PORTFIX=0: ports taken from the GDS as they are"
+# GDS has no port index and Magic's guess depends on the element order (a KLayout round trip
+# turned internal labels into ports): drop every port, then make exactly the schematic's pins
+# ports, indexed 1..n in the schematic's order.
+foreach pi [port_list] {
+    set n [lindex $pi 0]
+    if {[lsearch -exact $PINS $n] < 0} { catch {port $n remove} }
 }
+set i 1
+foreach p $PINS {
+    if {[catch {port $p index} old] || $old eq ""} {
+        # a plain label: make it a port (findlabel leaves the box on that label only)
+        if {[catch {findlabel $p; port make $i} e]} { puts stderr "extract: no label $p ($e)" }
+    }
+    catch {port $p index $i}
+    incr i
+}
+set got [port_list]
+set want {}; set i 1
+foreach p $PINS { lappend want [list $p $i]; incr i }
+if {$got ne $want} { puts "extract: PORT FIX FAILED: ports $got, wanted $want" }
 puts "extract: ports for extraction: [port_list]"
 select clear
 

@@ -1,34 +1,31 @@
-# Build one layout variant of integ in its own clean run folder and run one sign-off check.
+# Build the integ layout in its own clean run folder and run the sign-off checks on it.
 # usage: tclsh flow/layout.tcl VARIANT ?STEP ...?
-#   VARIANT good | cap_quarter | half_width | out_open | spacing | ring_removed | ring_gap |
-#           island | ring_tie_cut | vss_via_cut | vdd_via_cut | finger_split
-#           ng_change        the good layout against the schematic with M3PA ng=2 (same w)
-#           roundtrip        the good layout, its GDS read and written once by KLayout (which
-#                            reorders elements): the extraction's pins must still be right
-#           pin_order        planted fault: the good layout extracted with a permuted pin list
-#           roundtrip_trust  planted fault: the round-tripped GDS extracted with the port fix
-#                            off (PORTFIX=0, the old behaviour): internal labels become pins
-#   STEP    build drc lvs ring conn pex pins netgen sim area (build runs first, also when the GDS is missing)
+#   VARIANT  the run folder's name, run/integ/layout/VARIANT (good: the sign-off build); the
+#            flow builds the same layout whatever the name
+#   STEP     build drc lvs ring conn pex pins netgen sim area roundtrip
+#            (build runs first, also when the GDS is missing)
+#           roundtrip  the GDS read and written once by KLayout (which reorders elements): the
+#                      extraction's pins must still be the schematic's
 #           pex     R+C extraction, pins from the schematic LVS netlist; also asserts the pins
 #           pins    extracted .subckt pins == schematic pins, in order   (PINS ... line)
 #           netgen  netgen LVS of the re-simulated (R+C) netlist          (NETGEN ... line)
 #           sim     the extracted netlist re-simulated at the typical corner, its rows checked (SIM)
 #           pins and netgen extract first when integ_pex.spice is missing or older than the GDS
 # Each step prints its verdict line; the exit code is that of the first failing step.
+# Planted faults run this unchanged script in a patched copy of the repository (tests/fault.tcl).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] spicepins.tcl]
 set kit [kit_check]
 set variant [lindex $argv 0]
 set steps [lrange $argv 1 end]
+if {$variant eq "" || ![regexp {^[A-Za-z0-9_.-]+$} $variant]} {
+    puts "usage: tclsh flow/layout.tcl VARIANT ?STEP ...? (VARIANT: a folder name)"; exit 2
+}
 set dir $::root/run/integ/layout/$variant
 set gds $dir/integ.gds
 set magicrc $kit/libs.tech/magic/ihp-sg13g2.magicrc
 set schem $::root/run/netlist/integ_lvs.spice
-# ng_change: the good layout against a schematic whose M3PA has ng=2 (same w), netlisted here
-if {$variant eq "ng_change"} { set schem $dir/net/integ_lvs.spice }
 set pexnet $dir/integ_pex.spice
-# variants that are the good layout, altered after the build or at extraction
-set post [dict create roundtrip roundtrip roundtrip_trust roundtrip pin_order "" ng_change ""]
 proc run {args} {
     # stream the tool's verdict lines; keep the full output in the folder
     set rc [catch {exec {*}$args < /dev/null 2>@1} out]
@@ -39,12 +36,8 @@ proc build {} {
     file delete -force $dir; file mkdir $dir
     cd $dir
     set ::env(OUT) $gds
-    set ::env(FAULT) [expr {$variant eq "good" || [dict exists $::post $variant] ? "" : $variant}]
     set t0 [clock milliseconds]
-    # LAYOUT_SCRIPT: another generator (the bad-input case feeds a broken one)
-    set script $::root/blocks/integ/integ_layout.tcl
-    if {[info exists ::env(LAYOUT_SCRIPT)] && $::env(LAYOUT_SCRIPT) ne ""} { set script [file normalize $::env(LAYOUT_SCRIPT)] }
-    lassign [run magic -dnull -noconsole -rcfile $magicrc $script] rc out
+    lassign [run magic -dnull -noconsole -rcfile $magicrc $::root/blocks/integ/integ_layout.tcl] rc out
     spit $dir/magic_build.log $out
     # Magic reports a Tcl error in its script and still exits 0
     if {[regexp -line {^Error parsing .*$} $out err]} {
@@ -52,23 +45,16 @@ proc build {} {
         puts "BUILD $variant: Magic script error: $err (see run/integ/layout/$variant/magic_build.log)"; exit 1
     }
     if {![file exists $gds]} { puts "BUILD $variant: no GDS (see run/integ/layout/$variant/magic_build.log)"; exit 1 }
-    if {[dict exists $::post $variant] && [dict get $::post $variant] eq "roundtrip"} {
-        # read and write once with klayout.db: same shapes, KLayout's element order
-        file rename -force $gds $dir/integ_magic.gds
-        set py "import klayout.db as db; l=db.Layout(); l.read('$dir/integ_magic.gds'); l.write('$gds')"
-        lassign [run [klayout_python] -c $py] rc out
-        if {$rc || ![file exists $gds]} { puts "BUILD $variant: KLayout round trip failed: $out"; exit 1 }
-    }
-    if {$variant eq "ng_change"} {
-        set src $dir/src
-        foreach f {cells/gm/gm.sch cells/gm/gm.sym blocks/integ/integ.sch blocks/integ/integ.sym} { file mkdir [file dirname $src/$f]; file copy $::root/$f $src/$f }
-        set t [slurp $src/cells/gm/gm.sch]
-        if {![regsub {(name=M3PA\s[^\n]*\mng=)1\M} $t {\12} t]} { puts "BUILD $variant: M3PA ng=1 not found in cells/gm/gm.sch"; exit 1 }
-        spit $src/cells/gm/gm.sch $t
-        lassign [run tclsh $::root/flow/netlist.tcl $dir/net $src] rc out
-        if {$rc} { puts "BUILD $variant: netlist of the changed schematic failed: $out"; exit 1 }
-    }
     puts "BUILD $variant: [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s"
+}
+proc roundtrip {} {
+    # read and write once with klayout.db: same shapes, KLayout's element order
+    global dir gds variant
+    file rename -force $gds $dir/integ_magic.gds
+    set py "import klayout.db as db; l=db.Layout(); l.read('$dir/integ_magic.gds'); l.write('$gds')"
+    lassign [run [klayout_python] -c $py] rc out
+    if {$rc || ![file exists $gds]} { return [list 1 "ROUNDTRIP $variant: FAIL KLayout round trip: $out"] }
+    return [list 0 "ROUNDTRIP $variant: GDS read and written by KLayout"]
 }
 proc pex {} {
     global dir gds variant magicrc schem pexnet
@@ -77,20 +63,20 @@ proc pex {} {
     set ::env(GDS) $gds; set ::env(OUT) $pexnet; set ::env(RES) 1
     # the pins come from the schematic LVS netlist, never from the GDS
     set ::env(SCHEM) $schem
-    unset -nocomplain ::env(PINS) ::env(PORTFIX)
-    if {$variant eq "pin_order"} {
-        # planted fault: the schematic's pins rotated by one (vss vin ... iref vdd)
-        set pins [subckt_pins $schem integ]
-        set ::env(PINS) [concat [lrange $pins 1 end] [lindex $pins 0]]
-    }
-    if {$variant eq "roundtrip_trust"} { set ::env(PORTFIX) 0 }
     file delete -force $pexnet
     set t0 [clock milliseconds]
     lassign [run magic -dnull -noconsole -rcfile $magicrc $::root/flow/extract.tcl] rc out
     set dt [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]]
-    if {[regexp -line {^Error parsing .*$} $out err]} { file delete -force $pexnet; return [list 1 "$out\nPEX $variant: Magic script error: $err"] }
-    if {![file exists $pexnet]} { return [list 1 "$out\nPEX $variant: no integ_pex.spice"] }
-    append out "\nPEX $variant: integ_pex.spice ($dt s)"
+    if {[regexp -line {^Error parsing .*$} $out err]} { file delete -force $pexnet; return [list 1 "$out\nPEX $variant: FAIL Magic script error: $err"] }
+    # a crash (Magic has segfaulted on shorted layouts) is a verdict of its own
+    if {$rc && [regexp -line {^child (killed|exited abnormally).*$} $out why]} {
+        file delete -force $pexnet; return [list 1 "$out\nPEX $variant: FAIL Magic did not finish ($why)"]
+    }
+    if {![file exists $pexnet]} { return [list 1 "$out\nPEX $variant: FAIL no integ_pex.spice"] }
+    # an extraction without devices would compare clean against nothing
+    set ndev [regexp -all -line {^X\S*\s.*\m(sg13_lv_nmos|sg13_lv_pmos|cap_cmim)\M} [slurp $pexnet]]
+    if {$ndev == 0} { return [list 1 "$out\nPEX $variant: FAIL no devices in integ_pex.spice"] }
+    append out "\nPEX $variant: integ_pex.spice, $ndev devices ($dt s)"
     # the pin assertion is part of the extraction: a bench instantiates the DUT by position
     lassign [run tclsh $::root/flow/pinorder.tcl $pexnet $schem $variant] rc2 out2
     return [list $rc2 "$out\n$out2"]
@@ -108,7 +94,7 @@ proc pex_fresh {} {
 proc sim {} {
     global variant pexnet
     set c $::typ_corner
-    set blk fault_$variant
+    set blk integ_pex_$variant
     lassign [run tclsh $::root/flow/bench.tcl $blk integ_ac $c -dut $pexnet] brc bout
     set out $bout
     set mf $::root/run/$blk/integ_ac/$c/meas.txt
@@ -140,6 +126,7 @@ foreach s $steps {
         lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $schem $variant] rc out }
         ring { lassign [run [klayout_python] $::root/flow/ringcheck.py $gds $variant] rc out }
         conn { lassign [run [klayout_python] $::root/flow/conncheck.py $gds $schem $variant] rc out }
+        roundtrip { lassign [roundtrip] rc out }
         pex    { lassign [pex] rc out }
         pins   { pex_fresh; lassign [run tclsh $::root/flow/pinorder.tcl $pexnet $schem $variant] rc out }
         netgen { pex_fresh; lassign [run tclsh $::root/flow/lvs_netgen.tcl $pexnet $schem $variant $dir/netgen] rc out }
@@ -165,7 +152,7 @@ foreach s $steps {
     # echo only the verdict lines
     set nl 0
     foreach l [split $out \n] {
-        if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|SIM|AREA|nokit)} $l]} { puts $l }
+        if {[regexp {^(DRC|LVS|RING|CONN|PEX|PINS|NETGEN|SIM|AREA|ROUNDTRIP|nokit)} $l]} { puts $l }
         # conn: its first reasons too (the rest stay in conn.out)
         if {$s eq "conn" && [string match "  *" $l] && [incr nl] <= 8} { puts $l }
     }

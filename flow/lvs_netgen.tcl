@@ -99,6 +99,8 @@ spit $rundir/netgen.log $log
 set rep [expr {[file exists $report] ? [slurp $report] : ""}]
 set all "$log\n$rep"
 set why {}
+# a crash is a verdict of its own, not a mismatch read from a partial report
+if {$rc && [regexp -line {^child killed.*$} $log crash]} { lappend why "netgen crashed ($crash)" }
 if {[regexp {Netlists do not match} $all] || ![regexp {(Netlists|Circuits) match uniquely} $all]} { lappend why "netlists do not match" }
 if {[regexp -nocase {property errors} $all]} { lappend why "property errors" }
 if {[regexp {failed pin matching} $all]} { lappend why "pins do not match" }

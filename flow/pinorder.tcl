@@ -12,9 +12,13 @@ lassign $argv ext sch variant top
 if {$top eq ""} { set top integ }
 
 source [file join [file dirname [info script]] spicepins.tcl]
+foreach {what f} [list extracted $ext schematic $sch] {
+    if {![file readable $f]} { puts "PINS $variant: FAIL (no $what netlist $f)"; exit 2 }
+}
 set got [subckt_pins $ext $top]
 set want [subckt_pins $sch $top]
 if {![llength $want]} { puts "PINS $variant: FAIL (no .subckt $top in schematic $sch)"; exit 1 }
+if {![llength $got]} { puts "PINS $variant: FAIL (no .subckt $top in extracted $ext)"; exit 1 }
 if {$got eq $want} {
     puts "PINS $variant: ok ($want)"
     exit 0

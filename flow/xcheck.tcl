@@ -234,8 +234,9 @@ proc second {dir spec} {
 }
 
 # ---------------------------------------------------------------- walk the run tree
-# planted-fault and bad-input runs (fault_*, badinput*) are judged by their own checks
-set metas [lsort [lsearch -all -inline -not -regexp [glob -nocomplain -directory $opt(-root) */*/*/meas.txt] {/(fault_|badinput)[^/]*/[^/]+/[^/]+/meas.txt$}]]
+# (planted faults and patched test cases run in copies under run/faults/ and run/tests/, four
+# levels and more down: no meas.txt of theirs sits at <block>/<bench>/<corner>/)
+set metas [lsort [glob -nocomplain -directory $opt(-root) */*/*/meas.txt]]
 if {[llength $metas] == 0} { fail "no meas.txt under $opt(-root)" }
 set mcdecl {}
 foreach mf $metas {

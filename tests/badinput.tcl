@@ -5,7 +5,8 @@
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 set cases [file join $here cases badinput]
-proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
+source [file join $repo flow common.tcl]
+source [file join $here tree.tcl]
 
 # path -> "mtime size" of every file under run/, "dir" for a folder (run/home excluded: tools' scratch)
 proc snapshot {} {
@@ -27,15 +28,30 @@ cd $repo
 set pass 0; set fail 0
 foreach c [lsort [glob -nocomplain -directory $cases -type d *]] {
     set name [file tail $c]
-    set cmd ""; set pat ""; set own ""
+    set cmd ""; set pat ""; set own ""; set patch ""
     foreach l [split [slurp $c/case.txt] \n] {
-        if {[regexp {^cmd (.*)$} $l -> cmd]} { set cmd [string map [list @CASE@ $c] $cmd] }
+        regexp {^cmd (.*)$} $l -> cmd
         regexp {^pattern (.*)$} $l -> pat
         if {[regexp {^own (.*)$} $l -> o]} { set own [file join $repo $o] }
+        if {[regexp {^patch (.*)$} $l -> pf]} { set patch [file join $c $pf] }
     }
     if {$cmd eq "" || $pat eq ""} { puts "FAIL $name: case.txt wants cmd and pattern"; incr fail; continue }
+    if {$patch ne "" && $own eq ""} { puts "FAIL $name: a patch needs an own folder for the copy"; incr fail; continue }
     if {$own ne ""} { file delete -force $own }
     set before [snapshot]
+    # a patched case runs in a copy of the repository inside its own folder (@TREE@)
+    if {$patch ne ""} {
+        set tree $own/tree
+        tree_copy $tree
+        if {![regexp {DELIBERATE TEST BUG} [join [lrange [split [slurp $patch] \n] 0 2] \n]]} {
+            puts "FAIL $name: [file tail $patch] does not say in its first lines that it is a deliberate test bug"; incr fail; continue
+        }
+        if {[catch {exec patch -p1 -F0 --no-backup-if-mismatch -d $tree -i $patch} msg]} {
+            puts "FAIL $name: [file tail $patch] does not apply: $msg"; incr fail; continue
+        }
+        set cmd [string map [list @TREE@ $tree] $cmd]
+    }
+    set cmd [string map [list @CASE@ $c] $cmd]
     set rc [catch {exec {*}$cmd < /dev/null 2>@1} out]
     set after [snapshot]
     set touched {}

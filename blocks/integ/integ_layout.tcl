@@ -1,20 +1,10 @@
 # Magic layout generator for block `integ` (IHP SG13G2): the balanced class-AB gm
 # (cells/gm/gm.sch: 75 MOS, 8 cap_cmim 14u) and the 4-unit integrating array (cap_cmim 22u).
 # Run from inside a clean run folder:
-#   OUT=<path>/integ.gds FAULT=<fault|empty> \
+#   OUT=<path>/integ.gds \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 #         <repo>/blocks/integ/integ_layout.tcl
-# FAULT: "" (good), cap_quarter, half_width, out_open, spacing, ring_removed, ring_gap,
-#        island, ring_tie_cut, vss_via_cut, vdd_via_cut, finger_split
-#   cap_quarter  the 4 integrating units drawn 11u x 11u (a quarter of the area)
-#   half_width   M3PA finger 2 um instead of 4, fully wired (LVS must fail on W only, not on nets)
-#   out_open     TopMetal1 bar cut between the out spine stack and the array
-#   spacing      Metal2 bump 0.10 um from the next track (another net)
-#   island       floating Metal3 strip over an `out` track (touches nothing)
-#   ring_tie_cut via1 of the ring-to-vss-spine jog left out (ring reaches vss only via substrate)
-#   vss_via_cut  via2 of the bias row's vss track to the vss spine left out
-#   vdd_via_cut  via2 of the mirror row's vdd track to the vdd spine left out (its well floats)
-#   finger_split M2PA drawn 8 fingers, M2PB 12 (same total W of M2PA||M2PB, so LVS matches)
+# Planted faults are patches of a copy of this file (tests/faults/), never switches in it.
 #
 # Structure (all dimensions in um), bottom to top inside a p-tap guard ring (vss):
 #   - Metal5 vss bar, 4 x cap_cmim 22u in a row on one Metal5 sheet (bottom plates, vss);
@@ -31,17 +21,9 @@
 #     near their terminals, over the rows); via2/via3 where the spine crosses its own tracks. Net labels
 #     on the spines, the six pins as ports.
 
-set FAULT ""
-if {[info exists env(FAULT)]} { set FAULT $env(FAULT) }
 set OUT "integ.gds"
 if {[info exists env(OUT)]} { set OUT $env(OUT) }
-set known {"" cap_quarter half_width out_open spacing ring_removed ring_gap island ring_tie_cut vss_via_cut vdd_via_cut finger_split}
-if {[lsearch -exact $known $FAULT] < 0} {
-    puts stderr "integ_layout: unknown FAULT '$FAULT'"
-    quit -noprompt
-    exit 2
-}
-puts "integ_layout: FAULT='$FAULT' OUT='$OUT'"
+puts "integ_layout: OUT='$OUT'"
 
 units microns
 snap internal
@@ -146,10 +128,6 @@ lappend ROWS p {
     {tap vdd} {dev MB3P 2 6 4 ap pb vdd} {dev MB3N 2 6 4 an pb vdd}
     {tap vdd} {dev MCB5 0.5 1 3 vcp vcp cp} {dev MCB6 0.5 1 4 cp cp vdd} {tap vdd}
 }
-# planted variants of single devices: name -> {L NF WF}
-set TWEAK {}
-if {$FAULT eq "half_width"} { dict set TWEAK M3PA {0.8 1 2} }
-if {$FAULT eq "finger_split"} { dict set TWEAK M2PA {0.8 8 1}; dict set TWEAK M2PB {0.8 12 1} }
 
 # 8 small caps {name top bottom}: the g3 dividers at the left (under the M3 group), the g4
 # dividers at the right (under M4), P and N halves mirrored in each
@@ -202,7 +180,6 @@ foreach {rt items} $ROWS {
             }
             dev {
                 lassign $it - name l nf wf d g s
-                if {[dict exists $TWEAK $name]} { lassign [dict get $TWEAK $name] l nf wf }
                 if {$prev eq "tap"} { set x [expr {$lastr + $TAPG}] } elseif {$prev eq "dev"} {
                     set x [expr {$lastr + ($rt eq "n" ? $GAPN : $GAPP)}]
                 }
@@ -381,9 +358,6 @@ for {set R 0} {$R < $NR} {incr R} {
 }
 
 # ------------------------------------------------------------ draw: M2 tracks, via2 to spines
-set VIACUT {}
-if {$FAULT eq "vss_via_cut"} { set VIACUT [list 0,up vss] }
-if {$FAULT eq "vdd_via_cut"} { set VIACUT [list 3,up vdd] }
 for {set c 0} {$c <= $NR} {incr c} {
     foreach part {lo up} {
         set pt $c,$part
@@ -393,8 +367,6 @@ for {set c 0} {$c <= $NR} {incr c} {
             pnt m2 $lo [expr {$ty - $TRW / 2.0}] $hi [expr {$ty + $TRW / 2.0}]
             lappend SEGS [list $pt $n $lo $hi $ty]
             spine_touch $n $ty
-            # planted: the track's only via to its supply spine left out
-            if {$VIACUT eq [list $pt $n]} continue
             via via2 $SPX($n) $ty
         }
     }
@@ -402,7 +374,6 @@ for {set c 0} {$c <= $NR} {incr c} {
 
 # ------------------------------------------------------------ draw: integrating array (4 x 22u, out - vss)
 set ub $UBIG
-if {$FAULT eq "cap_quarter"} { set ub [expr {$UBIG / 2.0}] }
 for {set i 0} {$i < 4} {incr i} {
     set xc [expr {$XC + ($UBIG + 1.2) / 2.0 + $i * $UPITCH}]
     set yc [expr {$Yb + ($UBIG + 1.2) / 2.0}]
@@ -423,12 +394,7 @@ via via3 $xv $ys
 spine_touch vss $ys
 # TopMetal1 bar above the units, to a stack on the out spine
 set xo $SPX(out)
-if {$FAULT eq "out_open"} {
-    pnt m6 $XC $TB0 [expr {$xarr1 + 0.3}] $TB1
-    pnt m6 [expr {$xarr1 + 2.3}] $TB0 [expr {$xo + 1.0}] $TB1
-} else {
-    pnt m6 $XC $TB0 [expr {$xo + 1.0}] $TB1
-}
+pnt m6 $XC $TB0 [expr {$xo + 1.0}] $TB1
 set ys [expr {($TB0 + $TB1) / 2.0}]
 pnt m5 [expr {$xo - 0.5}] [expr {$ys - 0.5}] [expr {$xo + 0.5}] [expr {$ys + 0.5}]
 via via5 $xo $ys 0.31
@@ -463,49 +429,6 @@ dict for {n v} $TRK(cap) {
     spine_touch $n $ty
 }
 
-# ------------------------------------------------------------ planted: spacing, island
-if {$FAULT eq "spacing"} {
-    # Metal2 bump on one track reaching to 0.10 um of the next track (another net)
-    set done 0
-    foreach a $SEGS {
-        lassign $a pa na loa hia ya
-        foreach b $SEGS {
-            lassign $b pb nb lob hib yb
-            if {$pa ne $pb || $na eq $nb || abs($yb - $ya - $TRP) > 0.01} continue
-            set x1 [max2 $loa $lob]; set x2 [min2 $hia $hib]
-            if {$x2 - $x1 < 2.0} continue
-            set xb [expr {($x1 + $x2) / 2.0 - 0.3}]
-            pnt m2 $xb [expr {$ya + $TRW / 2.0}] [expr {$xb + 0.6}] [expr {$yb - $TRW / 2.0 - 0.10}]
-            puts "integ_layout: spacing bump at x $xb between $na and $nb ($pa)"
-            set done 1; break
-        }
-        if {$done} break
-    }
-    if {!$done} { bail "spacing: no two overlapping tracks of different nets" }
-}
-if {$FAULT eq "island"} {
-    # floating Metal3 strip (5 x 0.3) over an out track, clear of every spine
-    set done 0
-    foreach a $SEGS {
-        lassign $a pt n lo hi ty
-        if {$n ne "out"} continue
-        for {set xa [expr {$hi - 5.5}]} {$xa > $lo + 0.5} {set xa [expr {$xa - 0.1}]} {
-            set ok 1
-            foreach m [dict keys $NETX] {
-                if {$SPYLO($m) - 0.3 > $ty || $SPYHI($m) + 0.3 < $ty} continue
-                if {$SPX($m) + 0.5 > $xa && $SPX($m) - 0.5 < $xa + 5.0} { set ok 0; break }
-            }
-            if {$ok} {
-                pnt m3 $xa [expr {$ty - 0.15}] [expr {$xa + 5.0}] [expr {$ty + 0.15}]
-                puts "integ_layout: island at x $xa y $ty ($pt)"
-                set done 1; break
-            }
-        }
-        if {$done} break
-    }
-    if {!$done} { bail "island: no out track with 5 um clear of spines" }
-}
-
 # ------------------------------------------------------------ guard ring (p-tap, vss)
 set xmax $XMAX
 foreach s $SEGS { if {[lindex $s 3] > $xmax} { set xmax [lindex $s 3] } }
@@ -518,26 +441,13 @@ proc ring_side {x1 y1 x2 y2} {
     pnt psd $x1 $y1 $x2 $y2
     pnt psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
 }
-if {$FAULT ne "ring_removed"} {
-    ring_side $rx0 $ry0 $rx1 [expr {$ry0 + $RW}]
-    ring_side $rx0 [expr {$ry1 - $RW}] $rx1 $ry1
-    ring_side $rx0 $ry0 [expr {$rx0 + $RW}] $ry1
-    ring_side [expr {$rx1 - $RW}] $ry0 $rx1 $ry1
-    if {$FAULT eq "ring_gap"} {
-        # contacts cut back 0.3 beyond the gap (a cut at the diffusion end breaks Cnt.c)
-        set gx0 [expr {($rx0 + $rx1) / 2.0}]
-        set gy0 [expr {$ry1 - $RW}]
-        bx [expr {$gx0 - 0.3}] [expr {$gy0 - 0.01}] [expr {$gx0 + 3.3}] [expr {$ry1 + 0.01}]
-        erase psc
-        pnt psd [expr {$gx0 - 0.3}] $gy0 [expr {$gx0 + 3.3}] $ry1
-        pnt m1 [expr {$gx0 - 0.3}] [expr {$gy0 + 0.1}] [expr {$gx0 + 3.3}] [expr {$ry1 - 0.1}]
-        bx $gx0 [expr {$gy0 - 0.01}] [expr {$gx0 + 3.0}] [expr {$ry1 + 0.01}]
-        erase psd; erase m1
-    }
-}
+ring_side $rx0 $ry0 $rx1 [expr {$ry0 + $RW}]
+ring_side $rx0 [expr {$ry1 - $RW}] $rx1 $ry1
+ring_side $rx0 $ry0 [expr {$rx0 + $RW}] $ry1
+ring_side [expr {$rx1 - $RW}] $ry0 $rx1 $ry1
 # vss spine lands on the ring (bottom side): via1 on the ring, M2 jog, via2 on the spine
 pnt m2 [expr {$xv - 0.2}] 0.25 [expr {$xv + 0.2}] 1.55
-if {$FAULT ne "ring_tie_cut"} { via via1 $xv 0.4 }
+via via1 $xv 0.4
 via via2 $xv 1.3
 spine_touch vss 1.3
 

@@ -67,7 +67,8 @@ docs/gm_candidates.md). Both go through the full path:
 schematic, benches over corners and mismatch, the check against the table, Magic layout,
 KLayout DRC (antenna rules on) and LVS, a guard-ring check, a metal-only connectivity and
 finger check, Magic RC extraction (its pins asserted, netgen LVS of the very netlist
-re-simulated) and re-simulation. Every step has planted faults that must be caught (`tests/cases/faults.tsv`),
+re-simulated) and re-simulation. Every step has planted faults that must be caught: patches that the tests apply to a copy of
+the repository (`tests/faults/faults.tsv`, `tests/faults/README.md`),
 every figure is measured a second way (`make xcheck`), and every gate of the table is tested
 just past its limit (`tests/gates.tcl`).
 
@@ -104,7 +105,9 @@ What they print:
 - `DRC good: 0 violations (deck verdict pass, antenna rules on, ...)`, `LVS good: match`,
   `RING good: ok`, `CONN good: ok ...` (metal-only supply and finger check), `PEX good: ...`,
   `PINS good: ok (vdd vss vin vcm out iref)`, `NETGEN good: match`;
-- one `FAULT <name>: caught by <checks> (still passes <checks>)` line per planted fault;
+- one `FAULT <name>: caught by <checks> (still passes <checks>)` line per planted fault (or
+  `FAULT <name>: just inside, passes <checks>` for a case that must pass), and the fault
+  harness's own cases (`ok   harness null_comment: FAULT null_comment: NOT CAUGHT by ring`);
 - the self-tests: `gates: N rows, M cases, all caught`, `badinput: ...`, `spec-consistency:`;
 - the checker's table per corner (measured, limit, the specification's figure, verdict), then the
   one unmet list, `UNMET (N in all: R rows, P parts not built, S stretch rows not measured)`,
@@ -146,14 +149,16 @@ A machine without the kit prints `nokit` and fails.
     flow/               tclsh: netlist, bench, hand, milestone (+ milestone_doc, mna: the nodal
                         solver), mc, dr (dynamic range), cand (candidates), sim (the simulators'
                         benches and second values) and simdoc (docs/simulators.md),
-                        layout, drc, lvs, lvs_netgen, extract, pinorder, fault, check, xcheck,
+                        layout, drc, lvs, lvs_netgen, extract, pinorder, check, xcheck,
                         dft (the one DFT), datasheet and sheet (its tables), filt (the filters'
                         benches and second values) and filtdoc (their datasheets, the ranking),
                         spectab/specq (spec/ readers);
                         ringcheck.py, conncheck.py (KLayout Python)
     tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
                         the table against the specification's text, frozen table, DRC
-                        verdicts, datasheet) and their cases in tests/cases/, including
-                        faults.tsv, the list of planted faults
+                        verdicts, the sign-off checkers' own cases, datasheet) and their
+                        cases in tests/cases/; tests/faults/ the planted faults as patches
+                        (faults.tsv, the one list) and fault.tcl, the harness that applies
+                        them to a copy
     docs/               gm and integ datasheets with plots, the gm candidates, hand sizing,
                         milestone1.md (the four filters' hand analysis, the verdict, the table)

@@ -359,9 +359,9 @@ Its gating rows not met (spec/unmet.tsv) and its parts not built (spec/parts.tsv
 - base_lvs (part) : not built: no layout to check
 - base_pex (part) : not built: no layout to extract
 - base_resim (part) : not built: no extracted netlist
-- base_fault_cap_quarter (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- base_fault_half_width (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_cap_quarter (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- base_fault_half_width (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - base_fault_q_open (part) : not built: no layout of the baseline to plant it in
-- base_fault_spacing (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- base_fault_ring (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_spacing (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- base_fault_ring (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - base_fault_short (part) : not built: no layout of the baseline to plant it in; no planted short exists on any layout yet

@@ -144,11 +144,11 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - A_lvs (part) : not built: no layout to check
 - A_pex (part) : not built: no layout to extract
 - A_resim (part) : not built: no extracted netlist
-- A_fault_cap_quarter (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- A_fault_half_width (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- A_fault_cap_quarter (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- A_fault_half_width (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - A_fault_q_open (part) : not built: no layout of rival A to plant it in
-- A_fault_spacing (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- A_fault_ring (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- A_fault_spacing (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- A_fault_ring (part) : not built: no layout of rival A to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - A_fault_short (part) : not built: no layout of rival A to plant it in; no planted short exists on any layout yet
 - B_layout (part) : not built: rival B is not laid out
 - B_centroid (part) : not built: rival B is not laid out
@@ -158,11 +158,11 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - B_lvs (part) : not built: no layout to check
 - B_pex (part) : not built: no layout to extract
 - B_resim (part) : not built: no extracted netlist
-- B_fault_cap_quarter (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- B_fault_half_width (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- B_fault_cap_quarter (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- B_fault_half_width (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - B_fault_q_open (part) : not built: no layout of rival B to plant it in
-- B_fault_spacing (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- B_fault_ring (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- B_fault_spacing (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- B_fault_ring (part) : not built: no layout of rival B to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - B_fault_short (part) : not built: no layout of rival B to plant it in; no planted short exists on any layout yet
 - C_layout (part) : not built: rival C is not laid out
 - C_centroid (part) : not built: rival C is not laid out
@@ -172,11 +172,11 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - C_lvs (part) : not built: no layout to check
 - C_pex (part) : not built: no layout to extract
 - C_resim (part) : not built: no extracted netlist
-- C_fault_cap_quarter (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- C_fault_half_width (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- C_fault_cap_quarter (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- C_fault_half_width (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - C_fault_q_open (part) : not built: no layout of rival C to plant it in
-- C_fault_spacing (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- C_fault_ring (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- C_fault_spacing (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- C_fault_ring (part) : not built: no layout of rival C to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - C_fault_short (part) : not built: no layout of rival C to plant it in; no planted short exists on any layout yet
 - base_layout (part) : not built: the baseline is not laid out
 - base_centroid (part) : not built: the baseline is not laid out
@@ -186,11 +186,11 @@ Gating rows not met (spec/unmet.tsv) and parts of the specification not built (s
 - base_lvs (part) : not built: no layout to check
 - base_pex (part) : not built: no layout to extract
 - base_resim (part) : not built: no extracted netlist
-- base_fault_cap_quarter (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- base_fault_half_width (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_cap_quarter (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- base_fault_half_width (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - base_fault_q_open (part) : not built: no layout of the baseline to plant it in
-- base_fault_spacing (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
-- base_fault_ring (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/cases/faults.tsv)
+- base_fault_spacing (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
+- base_fault_ring (part) : not built: no layout of the baseline to plant it in (the integrator's layout has its own, tests/faults/faults.tsv)
 - base_fault_short (part) : not built: no layout of the baseline to plant it in; no planted short exists on any layout yet
 - ranking (part) : not built: docs/ranking.md holds the baseline alone, before extraction; the rivals are not built
 - handover_symbol (part) : not built: no winner before the rivals are built and ranked

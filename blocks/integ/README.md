@@ -15,8 +15,8 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   run/integ/integ_ac/tt_1v2/bode.dat) shows a step below a few kHz: there the gate
   pseudo-resistors bypass the cell's attenuators and G is about 2.6 times larger (the cell's DC
   slope over its G at 2.2 MHz, 2.63 in make's run/cand/att/gm_cand/tt_1v2).
-- Layout: `integ_layout.tcl` (Magic), sign-off and planted faults through `flow/layout.tcl`
-  and `flow/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
+- Layout: `integ_layout.tcl` (Magic), sign-off through `flow/layout.tcl`, planted faults as
+  patches on a copy through `tests/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
 - Layout plan (165.62 x 104.81 um = 0.01736 mm2 inside its vss p-tap ring, as the area step reads
   the built layout: make signoff, run/integ/layout/good/area.out, row integ_area): at the bottom the
@@ -33,10 +33,10 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   tracks are packed per channel. The quasi-floating gates g3p/g4p/g3n/g4n keep 2.1 um of
   clearance to other spines: every fF there moves the CC/CP divider, hence G.
 - Sign-off of the layout: KLayout DRC with antenna rules (`flow/drc.tcl`), KLayout LVS
-  (`flow/lvs.tcl`), the guard-ring check (`flow/ringcheck.py`), the metal-only supply and
+  (`flow/lvs.tcl`, which also holds the netlist's `.subckt` pin order against the symbol's), the guard-ring check (`flow/ringcheck.py`), the metal-only supply and
   finger check (`flow/conncheck.py`: every tap and every source the schematic ties to a rail
   reaches its pin through metal, every device has the schematic's gate count and width per
   finger), the extraction's pin order (`flow/pinorder.tcl`) and netgen LVS of the
-  re-simulated netlist (`flow/lvs_netgen.tcl`). Planted faults: `tests/cases/faults.tsv`. Their
+  re-simulated netlist (`flow/lvs_netgen.tcl`). Planted faults: `tests/faults/faults.tsv` (patches, tests/faults/README.md). Their
   verdicts: run/integ/layout/good/*.out (`make signoff`, `make pex`) and
-  run/integ/layout/<fault>/fault.out (`make faults`), listed in docs/integ_datasheet.md.
+  run/faults/<fault>/fault.out (`make faults`), listed in docs/integ_datasheet.md.

@@ -8,3 +8,6 @@ outside it).
     cmd ARGS...     the command, run from the repository root; @CASE@ is this case's folder
     pattern REGEX   the output must match it (the message names the fault)
     own PATH        the one run folder the command may create or change (optional)
+    patch FILE      a patch in this folder (first lines: a deliberate test bug), applied with
+                    patch -p1 to a copy of the repository in OWN/tree; @TREE@ is that copy, so the
+                    unchanged flow runs on the patched sources (needs own)
