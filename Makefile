@@ -74,7 +74,8 @@ help:
 	@echo "                filter's datasheet with the first milestone's model against it, docs/ranking.md"
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table,"
 	@echo "                the table and the parts list against the specification, the filters' and"
-	@echo "                simulators' second-value arithmetic"
+	@echo "                simulators' second-value arithmetic, every min and max the flow judges or reports"
+	@echo "                on planted inputs in both orders (tests/minmax.tcl)"
 	@echo "make runtests   DRC verdict cases, the sign-off checkers on garbled inputs and the"
 	@echo "                datasheet against run/ (after a run)"
 	@echo "make clean      remove run/"
@@ -285,6 +286,7 @@ selftest:
 	$(TCL) tests/sim_second.tcl
 	$(TCL) tests/filt_second.tcl
 	$(TCL) tests/deck_largest.tcl
+	$(TCL) tests/minmax.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/
 runtests:
 	$(TCL) tests/drc_selftest.tcl

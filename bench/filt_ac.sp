@@ -53,6 +53,7 @@ let idd = -i(vdd)
 let ivcm = -i(vc)
 echo "idd $&idd" > meas.txt
 echo "ivcm $&ivcm" >> meas.txt
+* minmax:filt_ac_dc_off:begin
 let dco = 0
 foreach n $nodes
   let d = abs(v($n) - v(cm))
@@ -60,6 +61,7 @@ foreach n $nodes
     let dco = d
   end
 end
+* minmax:filt_ac_dc_off:end
 echo "dc_off $&dco" >> meas.txt
 echo "# node V(node)-V(vcm) (op)" > dc.dat
 foreach n $nodes

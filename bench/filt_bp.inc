@@ -2,6 +2,7 @@
 * band-pass figures of |V(out)| against a 1 V input: fpk and gpk the peak (the vertex of the parabola in
 * log f through the grid's largest point and its two neighbours: the grid alone is 0.6 % a point at 400
 * a decade), fl and fh the -3 dB crossings (first rising, last falling), qq = fpk/(fh - fl).
+* minmax:filt_bp:begin
 let h = mag(v(out))
 meas ac fg max_at h
 let rg = 10^(1/$acpts)
@@ -18,3 +19,4 @@ set lv = "$&lvl"
 meas ac fl when h=$lv rise=1
 meas ac fh when h=$lv fall=last
 let qq = fpk/(fh - fl)
+* minmax:filt_bp:end

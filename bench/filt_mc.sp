@@ -54,6 +54,7 @@ while k le mc_runs
   op
   let idd = -i(vdd)
   set idd = "$&idd"
+  * minmax:filt_mc_dcoff:begin
   let dco = 0
   foreach n $nodes
     let d = abs(v($n) - v(cm))
@@ -61,6 +62,7 @@ while k le mc_runs
       let dco = d
     end
   end
+  * minmax:filt_mc_dcoff:end
   set dco = "$&dco"
   set acpts = 200
   ac dec $acpts 200k 20Meg
@@ -76,6 +78,7 @@ while k le mc_runs
   set grn = $gr
   set rdbn = $rdb
   * the nodes' DC again, as the .tran's means before the kick (the second value of dcoff)
+  * minmax:filt_mc_dcoff_tr:begin
   let dct = 0
   foreach n $nodes
     meas tran vm avg v($n) from=$tb to=$&tk0
@@ -85,6 +88,7 @@ while k le mc_runs
       let dct = d
     end
   end
+  * minmax:filt_mc_dcoff_tr:end
   set dct = "$&dct"
   * the same die at the trimmed bias
   setseed $sd

@@ -27,7 +27,9 @@ set wr_singlescale
 set wr_vecnames
 echo "# k mult f0 ring_db grows" > osc.dat
 set nosc = 0
+* minmax:filt_osc_ring_init:begin
 set rmax = -1000
+* minmax:filt_osc_ring_init:end
 set k = 0
 foreach m {MULTS}
   let nsdv = 1.2*0.02585*ln($m)
@@ -47,9 +49,11 @@ foreach m {MULTS}
   echo "$k $m $f0 $rdb $gr" >> osc.dat
   let no = $nosc + $gr
   set nosc = "$&no"
+  * minmax:filt_osc_ring:begin
   if $rdb gt $rmax
     set rmax = $rdb
   end
+  * minmax:filt_osc_ring:end
   let kn = $k + 1
   set k = "$&kn"
   destroy all

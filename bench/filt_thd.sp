@@ -172,6 +172,7 @@ foreach a {AMPS}
   echo "thd{$mv}_pct @thd xc_thd_{$mv}.dat $f end $nw vo 9" >> xcheck.txt
   if isrow
     * the sources at the signal's peaks: the smallest margin over the last xc_nwin periods
+    * minmax:filt_thd_win:begin
     let tw = time[length(time) - 1] - xc_nwin*tper
     let off = 10*(time lt tw)
     foreach c $lscells
@@ -188,6 +189,7 @@ foreach a {AMPS}
       let vn = vecmin(v({$c}.bn) + off)
       echo "win $c mb4n $&m $&vn" >> lsop.txt
     end
+    * minmax:filt_thd_win:end
     let g = fourier{$nf}1[1][1]/fourier{$nf}2[1][1]
     echo "thd_e_pct $&the" >> meas.txt
     echo "gain_vrow $&g" >> meas.txt

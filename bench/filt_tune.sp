@@ -74,6 +74,7 @@ while const.j lt length(const.tgt)
   if const.kb eq 0
     echo "$ft 0 0 0 0 0 0 0" >> pts.dat
   else
+    * minmax:filt_tune_nearer:begin
     let ma = const.sm[const.kb - 1]
     let mb = const.sm[const.kb]
     let fa = const.sf[const.kb - 1]
@@ -87,6 +88,7 @@ while const.j lt length(const.tgt)
       set smn = "$&mb"
       set sfn = "$&fb"
     end
+    * minmax:filt_tune_nearer:end
     foreach pass 1 2
       let nsdv = 1.2*0.02585*ln($smc)
       alterparam bm = $smc

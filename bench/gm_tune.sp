@@ -77,6 +77,7 @@ while k < 7
   destroy all
   let k = k + 1
 end
+* minmax:gm_tune_ends:begin
 let mono = 1
 let monot = 1
 let k = 1
@@ -91,6 +92,7 @@ while k < 7
 end
 let ratio = g[6]/g[0]
 let ratiot = gt[6]/gt[0]
+* minmax:gm_tune_ends:end
 let gnom = g[3]
 let gnomt = gt[3]
 echo "G_nom $&gnom" > meas.txt

@@ -23,6 +23,7 @@ set f_lo = "@FLO@"
 set f_hi = "@FHI@"
 ac dec 4000 300k 30Meg
 let h = mag(v(@OUT@))/@VIN@
+* minmax:m1_peak:begin
 meas ac gpk max h
 meas ac fpk max_at h
 let lvl = gpk/sqrt(2)
@@ -30,6 +31,7 @@ set lv = "$&lvl"
 meas ac fl when h=$lv rise=1
 meas ac fh when h=$lv fall=last
 let qq = fpk/(fh - fl)
+* minmax:m1_peak:end
 echo "f0 $&fpk" > xc.txt
 echo "q $&qq" >> xc.txt
 echo "gain_pk $&gpk" >> xc.txt

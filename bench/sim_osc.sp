@@ -81,9 +81,11 @@ end
 let osca = ((ra2 gt ra1)*(ra2 gt ith) + (ra2 gt ilc)) gt 0
 let oscb = ((rb2 gt rb1)*(rb2 gt ith) + (rb2 gt ilc)) gt 0
 * (a window below the floor reads as the floor: a ratio of two numerical noises means nothing)
+* minmax:sim_osc_floor:begin
 let fa2 = (ra2 + ith + abs(ra2 - ith))/2
 let fa1 = (ra1 + ith + abs(ra1 - ith))/2
 let rdb = 20*log10(fa2/fa1)
+* minmax:sim_osc_floor:end
 echo "osc $&osca" > meas.txt
 echo "ring_db $&rdb" >> meas.txt
 echo "osc $&oscb" > xcheck.txt

@@ -98,6 +98,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata z_dense.dat mag(ztr) ptr mag(zid) mag(zgn) mag(zfl) dtr dgn dfl
 * contiguous band within 1 dB about f0: walk out from f0
+* minmax:sim_z_band:begin
 let nf = length(frequency)
 let k0 = 0
 while real(frequency[k0]) < f0
@@ -115,6 +116,7 @@ end
 let fhi1 = real(frequency[k])
 echo "f1db_lo $&flo1" >> meas.txt
 echo "f1db_hi $&fhi1" >> meas.txt
+* minmax:sim_z_band:end
 * ---- the decade about f0, 11 points
 let fl = f0/sqrt(10)
 let fh = f0*sqrt(10)
@@ -126,12 +128,14 @@ let ztr = 1/i(v2a)
 let zgn = 1/(-i(v1a))
 let zfl = 1/(-i(v1f))
 let zid = $kid * exp(zp*ln(w))
+* minmax:sim_z_zdev:begin
 let adtr = abs(db(ztr) - db(zid))
 let adgn = abs(db(zgn) - db(zid))
 let adfl = abs(db(zfl) - db(zid))
 let zdt = vecmax(adtr)
 let zdg = vecmax(adgn)
 let zdf = vecmax(adfl)
+* minmax:sim_z_zdev:end
 * (zdev_db, the worse of the two, is flow/sim.tcl's)
 echo "zdev_tr_db $&zdt" >> meas.txt
 echo "zdev_gnd_db $&zdg" >> meas.txt

@@ -86,6 +86,14 @@ proc inst_mos {deck dut inst} {
     if {![llength $devs]} { error "no transistor in subckt [lindex $rest end] of $dut" }
     return $devs
 }
+# the control lines of *@margin (WHAT margin: KEY to meas.txt) and *@minmargin (minmargin: vector KEY):
+# the smallest Vds - vdss over the op paths DEVS
+proc margin_lines {what devs key} {
+    set out [list "let opm_min = 10"]
+    foreach d $devs { lappend out "let opm = $d\[vds\] - $d\[vdss\]" "if opm < opm_min" "  let opm_min = opm" "end" }
+    lappend out [expr {$what eq "margin" ? "echo \"$key \$&opm_min\" >> meas.txt" : "let $key = opm_min"}]
+    return $out
+}
 # the transistors of CELL and of the cells it instantiates (a filter's gm cells), as op paths under PATH
 proc cell_mos {dut cell path} {
     set devs {}
@@ -179,9 +187,7 @@ foreach line [split $deck \n] {
     # *@minmargin INST VEC: the same smallest margin into vector VEC (a sweep keeps one a point)
     if {[regexp {^\*@(margin|minmargin)\s+(\S+)\s+(\S+)} $line -> what inst key]} {
         if {[catch {inst_mos $deck $dut $inst} devs]} { usage "bench/$bench.sp: $devs" }
-        lappend out "let opm_min = 10"
-        foreach d $devs { lappend out "let opm = $d\[vds\] - $d\[vdss\]" "if opm < opm_min" "  let opm_min = opm" "end" }
-        lappend out [expr {$what eq "margin" ? "echo \"$key \$&opm_min\" >> meas.txt" : "let $key = opm_min"}]
+        lappend out {*}[margin_lines $what $devs $key]
         continue
     }
     if {[regexp {^\*@opdump\s+(\S+)\s+(\S+)} $line -> inst f]} {

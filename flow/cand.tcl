@@ -200,6 +200,10 @@ proc do_bias {name} {
 
 proc mkey {a} { return "[expr {round($a*1000)}]m" }
 
+# make test's short form: at most NPER_MAX periods ("": PERIODS, the settling att needs 400, run by make)
+proc cap_periods {periods nper_max} { expr {$nper_max eq "" ? $periods : min($periods, $nper_max)} }
+# the largest relative THD drift of a run, 0 for none
+proc largest_drift {drift} { expr {[llength $drift] ? [tcl::mathfunc::max {*}$drift] : 0} }
 proc do_run {name corner {nper_max ""}} {
     set cands [candidates]
     if {![dict exists $cands $name]} { die "unknown candidate '$name' ([join [dict keys $cands] {, }])" }
@@ -212,8 +216,7 @@ proc do_run {name corner {nper_max ""}} {
     }
     set t0 [clock milliseconds]
     set periods [lindex [dict get $cands $name] 2]
-    # make test's short form: at most nper_max periods (the settling att needs 400, run by make)
-    if {$nper_max ne ""} { set periods [expr {min($periods, $nper_max)}] }
+    set periods [cap_periods $periods $nper_max]
     set m [bench $name gm_cand $corner [list iref_a=[dict get $b iref] nper=$periods]]
     set dir [file join $::outroot $name gm_cand $corner]
     set su [read_meas $dir/setup.txt]
@@ -256,7 +259,7 @@ proc do_run {name corner {nper_max ""}} {
     set inf "# THD(Ip) in the first 12 periods (periods 8 to 11), V1 % from it; drift_max: largest relative\n"
     append inf "# change of THD(Ip) over the last quarter of the .tran ($periods periods) where THD >= 0.1 %\n"
     foreach a $amps e $tpe { append inf "thd_early_[mkey $a] $e\n" }
-    append inf "drift_max [expr {[llength $drift] ? [tcl::mathfunc::max {*}$drift] : 0}]\nv1pct_early $v1e\nv1pct_early_bound $v1fe\nperiods $periods\n"
+    append inf "drift_max [largest_drift $drift]\nv1pct_early $v1e\nv1pct_early_bound $v1fe\nperiods $periods\n"
     spit $dir/settle.txt $inf
     # idd's second (mean over whole periods of the smallest-amplitude .tran), for DR/uA's second
     append xc "idd @mean xc_tran_0.dat $fin end $nper iddt\n"
@@ -297,6 +300,17 @@ proc corners_by_mos {} {
     }
     return $out
 }
+# the worst {corner value} of PAIRS {corner value}: HOW max the largest, min the smallest; the first of equals
+proc worst_of {pairs how} {
+    set w ""
+    foreach p $pairs {
+        lassign $p c v
+        if {$w eq "" || ($how eq "max" ? $v > [lindex $w 1] : $v < [lindex $w 1])} { set w [list $c $v] }
+    }
+    return $w
+}
+# {smallest largest} of XS
+proc range_of {xs} { list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] }
 # column: title, key, unit scale, format, worst is min|max
 set ::cols {
     {"idd (uA)"            idd        1e6 %.2f max}
@@ -314,7 +328,7 @@ set ::cols {
 proc do_table {} {
     set cands [candidates]
     set typ $::typ_corner
-    set rows {}; set best ""; set irefs ""
+    set rows {}; set fit {}; set irefs ""
     set r [bias_of $::ref]
     set target [dict get $r idd]
     foreach name [dict keys $cands] {
@@ -332,11 +346,7 @@ proc do_table {} {
         set row "| $name |"
         foreach col $::cols {
             lassign $col title key sc fmt how
-            set wc ""; set wv ""
-            foreach c $::all_corners {
-                set v [dict get $res $c $key]
-                if {$wc eq "" || ($how eq "max" ? $v > $wv : $v < $wv)} { set wc $c; set wv $v }
-            }
+            lassign [worst_of [lmap c $::all_corners { list $c [dict get $res $c $key] }] $how] wc wv
             set pre ""; set tpre ""
             if {$key in {v1pct dr_db dr_ua_db}} {
                 set bw [dict get $res $wc v1pct_bound]; set bt [dict get $res $typ v1pct_bound]
@@ -358,14 +368,9 @@ proc do_table {} {
         set nb [llength [lsearch -all -exact [lmap c $::all_corners {dict get $res $c v1pct_bound}] 1]]
         if {$nb} { append notes "; 1 % THD not reached at the largest amplitude at $nb corner(s)" }
         # settling: V1 % in the first 12 periods against the settled one, and what still drifts
-        set ew ""; set dw ""
-        foreach c $::all_corners {
-            set st [read_meas [file join $::outroot $name gm_cand $c settle.txt]]
-            dict set set_ $c $st
-            set e [dict get $st v1pct_early]
-            if {$ew eq "" || $e < [lindex $ew 1]} { set ew [list $c $e] }
-            if {$dw eq "" || [dict get $st drift_max] > [lindex $dw 1]} { set dw [list $c [dict get $st drift_max]] }
-        }
+        foreach c $::all_corners { dict set set_ $c [read_meas [file join $::outroot $name gm_cand $c settle.txt]] }
+        set ew [worst_of [lmap c $::all_corners { list $c [dict get $set_ $c v1pct_early] }] min]
+        set dw [worst_of [lmap c $::all_corners { list $c [dict get $set_ $c drift_max] }] max]
         set et [dict get $set_ $typ v1pct_early]
         if {abs($et/[dict get $res $typ v1pct] - 1) > 0.05 || abs([lindex $ew 1]/[dict get $worst $name v1pct] - 1) > 0.05} {
             append notes [format "; settled after %d periods: in the first 12 periods V1%% is %.0f mV (%s) / %.0f mV" \
@@ -383,18 +388,16 @@ proc do_table {} {
         }
         if {[llength $gv]} {
             append notes [format "; G(VDD %s V)/G(VDD %s V) %.2f to %.2f over the MOS corners" [dict get [spectab::corners] $lo vdd] \
-                [dict get [spectab::corners] $hi vdd] [tcl::mathfunc::min {*}$gv] [tcl::mathfunc::max {*}$gv]]
+                [dict get [spectab::corners] $hi vdd] {*}[range_of $gv]]
         }
         if {[lindex $dw 1] > 0.02} {
             append notes [format "; THD(Ip) still moves %.1f %% over the last quarter of the run (%s)" [expr {[lindex $dw 1]*100}] [lindex $dw 0]]
         }
         append row " $notes |"
         lappend rows $row
-        if {![llength $sat]} {
-            set s [dict get $worst $name dr_ua_db]
-            if {$best eq "" || $s > [lindex $best 1]} { set best [list $name $s] }
-        }
+        if {![llength $sat]} { lappend fit [list $name [dict get $worst $name dr_ua_db]] }
     }
+    set best [worst_of $fit max]
     set hdr "| candidate |"; set sep "|---|"
     foreach col $::cols { append hdr " [lindex $col 0] |"; append sep "---|" }
     append hdr " notes |"; append sep "---|"

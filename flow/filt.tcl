@@ -249,6 +249,25 @@ proc grid_share {coarse fine} {
     foreach c $coarse f $fine { set d [expr {100*abs($c/$f - 1)}]; set g [expr {$g eq "" ? $d : max($g, $d)}] }
     return $g
 }
+# the largest |mean| over the window of each node's V - V(vcm) in the sine .tran (dc_<node>.dat, the
+# nodes those of dc.dat)
+proc dc_off_second {dir f0 nwin} {
+    set off 0.0
+    foreach l [lrange [split [string trim [slurp $dir/dc.dat]] \n] 1 end] {
+        set n [lindex $l 0]
+        set mean [lindex [wave_dft1 $dir/dc_$n.dat $f0 vn $nwin 0] 0]
+        set off [expr {max($off, abs($mean))}]
+    }
+    return $off
+}
+# rdc.dat {node rdc_op rdc_ac} -> {largest |rdc_op| largest rdc_ac}
+proc rdc_max {f} {
+    set ro 0.0; set ra 0.0
+    foreach l [lrange [split [string trim [slurp $f]] \n] 1 end] {
+        set ro [expr {max($ro, abs([lindex $l 1]))}]; set ra [expr {max($ra, [lindex $l 2])}]
+    }
+    list $ro $ra
+}
 proc second_filt_ac {dir block} {
     set m [read_meas $dir/meas.txt]
     lassign [slurp $dir/xc_par.txt] f0 fps nwin
@@ -264,18 +283,9 @@ proc second_filt_ac {dir block} {
     }
     append x "df0_vdd_pct [expr {100*([lindex $fv 1]/[lindex $fv 0] - 1)}]\n"
     # the nodes' DC: the op (dc.dat) against the sine .tran's means over the window
-    set off 0.0
-    foreach l [lrange [split [string trim [slurp $dir/dc.dat]] \n] 1 end] {
-        set n [lindex $l 0]
-        set mean [lindex [wave_dft1 $dir/dc_$n.dat $f0 vn $nwin 0] 0]
-        set off [expr {max($off, abs($mean))}]
-    }
-    append x "dc_off $off\n"
+    append x "dc_off [dc_off_second $dir $f0 $nwin]\n"
     # DC resistance: the op's shift (figure) and the .ac at 1 mHz (second), largest of each
-    set ro 0.0; set ra 0.0
-    foreach l [lrange [split [string trim [slurp $dir/rdc.dat]] \n] 1 end] {
-        set ro [expr {max($ro, abs([lindex $l 1]))}]; set ra [expr {max($ra, [lindex $l 2])}]
-    }
+    lassign [rdc_max $dir/rdc.dat] ro ra
     addm $dir "rdc_max $ro\n"
     lassign [slurp $dir/noise_grid.txt] no1 ni1
     addm $dir "vnoise_grid_pct [grid_share [list $no1 $ni1] [list [dict get $m vnoise_int] [dict get $m vnoise_in]]]\n"
@@ -329,6 +339,8 @@ proc at_f {rows ft col} {
     }
     return ""
 }
+# the sweep's row at the end nearer FT, for a target outside it: the lowest f0's below, the highest's above
+proc sweep_end {rows ft} { expr {$ft < [lindex $rows 0 2] ? [lindex $rows 0] : [lindex $rows end]} }
 proc second_filt_tune {dir block} {
     set rows [tune_rows $dir]
     set lim [tune_limits $block]
@@ -349,8 +361,7 @@ proc second_filt_tune {dir block} {
         set k [tkey $ft]
         if {$mult == 0} {
             # outside the sweep: the values at its nearer end, flagged
-            set e [expr {$ft < [lindex $rows 0 2] ? [lindex $rows 0] : [lindex $rows end]}]
-            lassign $e mult ir f0 q g idd hr
+            lassign [sweep_end $rows $ft] mult ir f0 q g idd hr
             lappend m iref_$k $ir f_$k $f0 q_$k $q idd_$k $idd hr_$k $hr ok_$k 0
             lappend x iref_$k $ir f_$k $f0 q_$k $q idd_$k $idd hr_$k $hr ok_$k 0
             continue
@@ -405,6 +416,12 @@ proc drift_max {d} {
     if {$m eq ""} { error "no drift<mV>_pct figure" }
     return $m
 }
+# the largest |x| of XS, 0 for none
+proc largest_abs {xs} {
+    set m 0.0
+    foreach x $xs { set m [expr {max($m, abs($x))}] }
+    return $m
+}
 proc second_filt_thd {dir block} {
     set m [read_meas $dir/meas.txt]
     set ac [file join [file dirname [file dirname $dir]] filt_ac [file tail $dir]]
@@ -425,7 +442,7 @@ proc second_filt_thd {dir block} {
     addm $dir "f0_s $f0s\nf0_shift_pct [expr {100*($f0s/$f0r - 1)}]\n"
     # second values: each amplitude's waveform by the checker's DFT over xc_nwin whole periods: THD,
     # output amplitude, and its change against the window nchk periods before
-    set pts2 {}; set vouts2 {}; set x ""; set dmax 0.0
+    set pts2 {}; set vouts2 {}; set x ""; set ds {}
     foreach p $pts {
         set mv [expr {int(round([lindex $p 0]*1e3))}]
         lassign [xsecond $dir/xcheck.txt thd${mv}_pct] - wf fr t0 nper col nh
@@ -436,9 +453,9 @@ proc second_filt_thd {dir block} {
         set d [expr {100*($ve/[cabs [lindex [dft $tt $yy $fr $te $nper 1] 0]] - 1)}]
         lappend vouts2 [list [lindex $p 0] $ve]
         append x "vout$mv $ve\ndrift${mv}_pct $d\n"
-        set dmax [expr {max($dmax, abs($d))}]
+        lappend ds $d
     }
-    append x "drift_max_pct $dmax\n"
+    append x "drift_max_pct [largest_abs $ds]\n"
     # the THD row: the worse of the early and the steady-state windows, both by the DFT
     lassign [xsecond $dir/xcheck.txt thd_e_pct] - wf fr t0 nper col nh
     set mv [expr {int(round([thd_amp $block]*1e3))}]
@@ -555,10 +572,16 @@ proc phase_margin {rows} {
     }
     return $pm
 }
+# the largest late-over-early ring of the biases, dB (-1000 for none, as bench/filt_osc.sp starts it)
+proc ring_db_max {dbs} {
+    set r -1000.0
+    foreach d $dbs { set r [expr {max($r, $d)}] }
+    return $r
+}
 proc second_filt_osc {dir block} {
     set tk [xparam $dir tk0]
     foreach w {ew1 ew2 lw1 lw2} { set $w [xparam $dir $w] }
-    set nosc 0; set rmax -1000.0; set pms {}
+    set nosc 0; set dbs {}; set pms {}
     foreach l [split [slurp $dir/osc.dat] \n] {
         if {[llength $l] != 5 || ![string is integer -strict [lindex $l 0]]} continue
         lassign $l k m f0
@@ -568,14 +591,14 @@ proc second_filt_osc {dir block} {
         set b [wmean_sq $t $y [expr {$tk/4}] $tk ""]
         set re [wmean_sq $t $y [expr {$tk + $ew1*$T}] [expr {$tk + $ew2*$T}] $b]
         set rl [wmean_sq $t $y [expr {$tk + $lw1*$T}] [expr {$tk + $lw2*$T}] $b]
-        set rmax [expr {max($rmax, 20*log10($rl/$re))}]
+        lappend dbs [expr {20*log10($rl/$re)}]
         set pm [phase_margin [loop_gain $dir/lgv_$k.dat $dir/lgi_$k.dat]]
         if {$pm eq ""} { error "bias $m: the loop gain never crosses 1" }
         lappend pms $m $pm
         if {$pm <= 0} { incr nosc }
     }
     spit $dir/pm.txt "# mult phase_margin_deg (loop gain at blocks/filters.tsv's brk)\n[join [lmap {m p} $pms { list $m $p }] \n]\n"
-    addx $dir "osc $nosc\nring_db $rmax\n"
+    addx $dir "osc $nosc\nring_db [ring_db_max $dbs]\n"
 }
 # over [A, B] of a waveform: the time-weighted mean (BASE "") or the rms about BASE (trapezoids)
 proc wmean_sq {t y a b base} {

@@ -383,6 +383,16 @@ proc rank_cell {r built} {
     set txt "[fmt [lindex $worst 0] $unit][expr {[llength $vals] > 1 ? " ([lindex $worst 1])" : ""}]"
     return [list $txt $verdict $wscore]
 }
+# the winner of a row from {name verdict score} of each filter: the passing one with the most margin
+# (the smallest score), the first of equals; "" when none passes
+proc rank_winner {scored} {
+    set best ""; set bs ""
+    foreach c $scored {
+        lassign $c name verdict score
+        if {$verdict eq "pass" && ($bs eq "" || $score < $bs)} { set bs $score; set best $name }
+    }
+    return $best
+}
 proc ranking {} {
     set F [ranked]
     set rows [lmap r [spectab::read $::root/spec/spec.tsv {id block kind figure key corners unit specification lo hi reason}] { lindex $r 1 }]
@@ -400,15 +410,16 @@ proc ranking {} {
     set md "# Ranking: the four filters on one table\n\nMade by \`make datasheet\` (flow/filtdoc.tcl) from run/ and spec/. Rows: the specification's (binding), then its stretch rows, then the rows the issues added; a cell is the decisive value over the corners the row names (the one farthest past, or nearest to, its limit, with its corner), a printed row its range. A filter without runs is \"not built\"; \"-\": the filter has no such row. The winner of a row is the passing filter with the most margin (gated rows only).\n\n"
     append md "| row | kind | figure | specification | [join [lmap pf [dict keys $F] { lindex [dict get $F $pf] 0 }] { | }] | winner |\n|---|---|---|---|[string repeat ---| [dict size $F]]---|\n"
     foreach suf $order {
-        set cells {}; set best ""; set bs ""
+        set cells {}; set scored {}
         foreach pf [dict keys $F] {
             lassign [dict get $F $pf] name block
             if {[catch {spectab::row ${pf}_$suf} r]} { lappend cells "-"; continue }
             set built [file exists $::run/$block/filt_ac/$::typ_corner/meas.txt]
             lassign [rank_cell $r $built] txt verdict score
             lappend cells [expr {$verdict in {none printed stretch} ? $txt : "$txt $verdict"}]
-            if {$verdict eq "pass" && ($bs eq "" || $score < $bs)} { set bs $score; set best $name }
+            lappend scored [list $name $verdict $score]
         }
+        set best [rank_winner $scored]
         append md "| $suf | [dict get $kinds $suf] | [sheet::cell [dict get $figs $suf]] | [dict get $specs $suf] | [join $cells { | }] | [expr {$best eq "" ? "-" : $best}] |\n"
     }
     # the runs each column was read from

@@ -102,6 +102,13 @@ proc vsat_estimate {dir opfile inst} {
     return [list [lindex $best 0] [lindex $best 1] [lindex $pbest 1] [lindex $pbest 0] [dict get $est [lindex $pbest 1]] $psp]
 }
 
+# the key of dict D whose value is nearest to A (the first of equals)
+proc nearest {d a} {
+    set near ""
+    dict for {k v} $d { if {$near eq "" || abs($v - $a) < abs([dict get $d $near] - $a)} { set near $k } }
+    return $near
+}
+
 # ---------------------------------------------------------------- tolerance table
 set rows {}
 if {![file readable $opt(-table)]} { fail "table: cannot read $opt(-table)"; puts "xcheck: 0 ok, 1 failed"; exit 1 }
@@ -276,8 +283,7 @@ foreach mf $metas {
             # and the measured figure must be the PSP margin of that device, not another one's (a
             # device whose margin ties the smallest within 1 uV is the same figure: the P and N halves
             # of a symmetric pair differ in the last digits only)
-            set near ""
-            dict for {d v} $psp { if {$near eq "" || abs($v - $a) < abs([dict get $psp $near] - $a)} { set near $d } }
+            set near [nearest $psp $a]
             append note ", meas is $near's"
             if {$near ne $pdev && abs([dict get $psp $near] - [dict get $psp $pdev]) > 1e-6} {
                 fail "$where $key $corner: [format %.6g $a] is the PSP margin of $near, the smallest is $pdev ([format %.6g [dict get $psp $pdev]])"

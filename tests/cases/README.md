@@ -57,6 +57,20 @@ REPLACEMENT` (the specification file gone or garbled). A selector is `@COND&COND
 `COL!=V`, `COL~RE` or `COL!~RE` (`V = @typ`: the typical corner); in a pattern `@spec`, `@corners`,
 `@mc`, `@md` stand for the file the case edited.
 
+`minmax/` holds the cases of `tests/minmax.tcl` (part of `make selftest`, no run needed): `cases.tcl`,
+one `mcase` per worst, least or greatest value the flow judges or reports, each run on unequal planted
+inputs in both orders (the extreme first, the extreme last), and its `NAME.bug` files. A bug file is a
+deliberate test bug (its first line says so): `file PATH`, then `- OLD` (exactly once in that file) or
+`-all OLD` (every occurrence), each followed by `+ NEW`; the test applies it to a copy of flow/, bench/,
+spec/, blocks/ and the Makefile, runs the case again and fails unless the case then fails (a bug that
+no longer applies fails too). Tcl procedures are called from their file; a deck's reduction is the
+text between `* minmax:TAG:begin` and `* minmax:TAG:end` in the deck, run by ngspice on planted
+vectors (filt_thd's PSP op vectors read as stand-in node voltages); flow/mc.tcl (with the Makefile's
+arguments), flow/xcheck.tcl (with bench/gm_mc.sp's `@mc` line) and `flow/cand.tcl table` run whole on
+trees written there. Not held there: the pivot choices of flow/filt.tcl's `lsq` and flow/mna.tcl's
+solver and the step limit of flow/milestone.tcl's `trim` (they set no reported value), `quad` of
+flow/milestone.tcl (never written out), ngspice's own `pp`.
+
 ## LVS reference
 
 The xschem netlist of `cells/gm/gm.sch`, whose dummies have the gate on the
