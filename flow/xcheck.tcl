@@ -2,10 +2,12 @@
 # flow/xcheck.tcl -- every measured figure measured twice: hold each key of every bench's
 # meas.txt against a second value found by another method, with the tolerance of spec/xcheck.tsv.
 #
-# usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE?
+# usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-values OUT?
 #   DIR    run tree (default <repo>/run): DIR/<block>/<bench>/<corner>/meas.txt; corner "mc" is
 #          a Monte Carlo summary (flow/mc.tcl).
 #   FILE   tolerance table (default spec/xcheck.tsv).
+#   OUT    also write every pair held to OUT, one Tcl list a line: block/bench key corner a b kind
+#          tol, a and b to 17 digits (tests/xcheck_selftest.tcl plants its tolerance edges from it).
 # The Monte Carlo yield window is <block>_<key>_tol of spec/mc.tsv, as flow/mc.tcl uses it.
 #
 # The second value of a key comes from xcheck.txt beside meas.txt, one line per key:
@@ -35,11 +37,14 @@
 source [file join [file dirname [info script]] common.tcl]
 set opt(-root)  [file join $::root run]
 set opt(-table) [file join $::root spec xcheck.tsv]
-if {[llength $argv] % 2} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE?"; exit 2 }
+set opt(-values) ""
+set usage "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE? ?-values OUT?"
+if {[llength $argv] % 2} { puts stderr $usage; exit 2 }
 foreach {k v} $argv {
-    if {![info exists opt($k)]} { puts stderr "usage: tclsh flow/xcheck.tcl ?-root DIR? ?-table FILE?"; exit 2 }
+    if {![info exists opt($k)]} { puts stderr $usage; exit 2 }
     set opt($k) $v
 }
+set valf [expr {$opt(-values) eq "" ? "" : [open $opt(-values) w]}]
 
 set nok 0; set nfail 0
 proc fail {msg} { incr ::nfail; puts "xcheck $msg FAIL" }
@@ -166,6 +171,7 @@ proc hold {where key corner a b row {note ""}} {
             set txt [format "ratio %s, band x%g" [expr {[isnum $r] ? [format %.3g $r] : $r}] $tol]
         }
     }
+    if {$::valf ne ""} { puts $::valf [list $where $key $corner [format %.17g $a] [format %.17g $b] $kind $tol] }
     set line "$head [format %.6g $a] vs [format %.6g $b] ($txt)"
     if {$note ne ""} { append line " $note" }
     if {$ok} { incr ::nok; puts "xcheck $line ok" } else { fail "$line \[second: $method\]" }
@@ -356,5 +362,6 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
 }
 
 foreach k [dict keys $rows] { if {$k ni $used} { puts "xcheck note: row $k not used by this run tree" } }
+if {$valf ne ""} { close $valf }
 puts "xcheck: $nok ok, $nfail failed"
 exit [expr {$nfail > 0}]

@@ -69,8 +69,10 @@ KLayout DRC (antenna rules on) and LVS, a guard-ring check, a metal-only connect
 finger check, Magic RC extraction (its pins asserted, netgen LVS of the very netlist
 re-simulated) and re-simulation. Every step has planted faults that must be caught: patches that the tests apply to a copy of
 the repository (`tests/faults/faults.tsv`, `tests/faults/README.md`),
-every figure is measured a second way (`make xcheck`), and every gate of the table is tested
-just past its limit (`tests/gates.tcl`).
+every figure is measured a second way (`make xcheck`), every gate of the table is tested
+just past its limit (`tests/gates.tcl`), and every kind of second value that the xcheck
+self-test's run tree holds at 1.01 and 0.99 of its tolerance on both sides
+(`tests/xcheck_selftest.tcl`, tests/cases/xcheck/README.md).
 
 ## The two commands
 

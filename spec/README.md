@@ -139,6 +139,13 @@ transistor-level measurement (`KEY @meas RUNPATH KEY2` in xcheck.txt: KEY2 of th
 `block/bench/corner` under the run root, e.g. the hand sizing's `fu_hand` against
 `integ/integ_ac/<typical corner>` `fu`), or it is not in meas.txt.
 
+`tests/xcheck_selftest.tcl` holds the tolerances at their edges: for each kind of second value
+that its good tree holds, one key 1.01 of the tolerance past it on either side (must fail) and 0.99
+inside it (must pass), the same for every key at once, and the limiting device's tie, the Monte
+Carlo yield window and one corner past while the others pass. Its cases are generated from this
+table (`tests/cases/xcheck/edges.tsv`, `tclsh tests/xcheck_selftest.tcl gen`), so a tolerance
+revision needs no edit.
+
 ## Gate cases
 
 `tests/cases/gates/<id>.tsv` holds, for every gating row and each of its bounds, a value just

@@ -4,7 +4,9 @@ Folders: `check/` (the checker's self-test; its `good/` tree holds measurements 
 cell and integ, and a run's measurements of the five floating simulators and the baseline filter at
 six corners with its Monte Carlo summary: their filter and sim_z parts from a full `make`; the first milestone's baseline file `m1_base/hand/tt_1v2/meas.txt`, the milestone part's evidence), `gates/` (generated gate cases, see spec/README.md),
 `badinput/` (bad input: clear error, no other run folder touched), `drc/` (DRC verdicts),
-`datasheet/` (planted datasheet faults), `xcheck/` (second-measurement checker; the simulators'
+`datasheet/` (planted datasheet faults), `xcheck/` (second-measurement checker, its README; the
+good tree's waveforms are written by tests/xcheck_waves.tcl from `waves.tsv`, its tolerance edges
+generated into `edges.tsv`; the simulators'
 cases are `fault_sim_*`: a deviation, value, shunt, THD or sigma doubled, a phase, |Z| error or
 floating ratio with its sign swapped, the 1 dB band's edges or the tuning ends swapped, the
 oscillation flag flipped, the reversed-drive second value of the FDNR, a 1 dB figure of Z_tr alone
