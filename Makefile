@@ -76,8 +76,8 @@ help:
 	@echo "                the table and the parts list against the specification, the filters' and"
 	@echo "                simulators' second-value arithmetic, every min and max the flow judges or reports"
 	@echo "                on planted inputs in both orders (tests/minmax.tcl)"
-	@echo "make runtests   DRC verdict cases, the sign-off checkers on garbled inputs and the"
-	@echo "                datasheet against run/ (after a run)"
+	@echo "make runtests   DRC verdict cases, the sign-off checkers on garbled inputs, the datasheet"
+	@echo "                against run/ and the report generators on a run lacking a file (after a run)"
 	@echo "make clean      remove run/"
 	@echo "make candidates the gm candidates for linear range (cells/gm/candidates/) at every corner, same"
 	@echo "                supply current: docs/gm_candidates.md, the table in cells/gm/README.md, xcheck"
@@ -287,11 +287,13 @@ selftest:
 	$(TCL) tests/filt_second.tcl
 	$(TCL) tests/deck_largest.tcl
 	$(TCL) tests/minmax.tcl
-# the checks that need a run: DRC verdicts on the good run, the datasheet against run/
+# the checks that need a run: DRC verdicts on the good run, the datasheet against run/, the report
+# generators on a view of run/ lacking a file
 runtests:
 	$(TCL) tests/drc_selftest.tcl
 	$(TCL) tests/signoff_selftest.tcl
 	$(TCL) tests/datasheet_check.tcl
+	$(TCL) tests/docgen_missing.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
 ci-run: sim mc signoff pex faults candidates-ci milestone

@@ -10,7 +10,8 @@
 #   FILE  spec table (default spec/spec.tsv), unmet list (spec/unmet.tsv) and the
 #         specification's parts that are not rows (spec/parts.tsv).
 #   LIST  comma list of the corners this run simulated (default all of spec/corners.tsv); rows are
-#         held only at those (the Monte Carlo summary, corner mc, always).
+#         held only at those (the Monte Carlo summary, corner mc, always); the report names the
+#         corners left out, and a name that is not a corner fails.
 #
 # Exit 0 when nothing failed, 1 otherwise. Format and rules: spec/README.md.
 
@@ -35,6 +36,10 @@ if {[llength $argv] % 2} {
 source [file join $repo flow spectab.tcl]
 if {[catch {set CORNERS [spectab::corner_names]; set TYP [spectab::typical]} msg]} { puts "check: $msg"; exit 2 }
 set ALLCORNERS [concat $CORNERS mc]
+# the corners this run simulated (-corners); a row is judged only there, the rest are named in the
+# report as not judged, and a name spec/corners.tsv does not hold fails
+set HELD [expr {$opt(-corners) eq "all" ? $CORNERS : [split $opt(-corners) ,]}]
+set NOTHELD [lmap c $CORNERS { expr {$c in $HELD ? [continue] : $c} }]
 set KINDS {binding stretch issue}
 set COLS {id block kind figure key corners unit specification lo hi reason}
 # units with an engineering prefix when printed
@@ -44,6 +49,7 @@ set npass 0
 set nfail 0
 set errors {}
 proc err {msg} { lappend ::errors $msg; incr ::nfail }
+foreach c $HELD { if {$c ni $CORNERS} { err "-corners: unknown corner '$c' (spec/corners.tsv has [join $CORNERS {, }])" } }
 
 proc isnum {s} {
     if {![string is double -strict $s]} { return 0 }
@@ -268,7 +274,7 @@ foreach id $order {
     if {$lo eq "-" && $hi eq "-"} { set lim "-" }
     set gated [expr {$kind ne "stretch" && $lim ne "-"}]
     foreach c [dict get $r clist] {
-        if {$opt(-corners) ne "all" && $c ne "mc" && $c ni [split $opt(-corners) ,]} continue
+        if {$c ne "mc" && $c ni $HELD} continue
         incr nheld
         set key "[dict get $r block],$c,[dict get $r key]"
         set have [info exists meas($key)]
@@ -355,6 +361,7 @@ foreach r $prows {
 # ---------------------------------------------------------------- report
 set fmt "%-18s %-12s %-14s %-26s %-16s %-7s %s"
 puts "check: spec [file tail $opt(-spec)], unmet [file tail $opt(-unmet)], measurements $opt(-root) ($nfiles files)"
+if {[llength $NOTHELD]} { puts "check: corners not judged: [join $NOTHELD {, }] (not in -corners: this run did not simulate them, so no row is held there)" }
 if {[llength $errors]} {
     puts "\nERRORS ([llength $errors])"
     foreach e $errors { puts "  FAIL $e" }

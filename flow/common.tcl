@@ -55,6 +55,22 @@ set ::hand_design [file join $::root run hand hand $::typ_corner design.txt]
 proc slurp {f} { set h [open $f]; set d [read $h]; close $h; return $d }
 proc spit {f d} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $d; close $h }
 
+# a file of run/ a report wanted and did not find: noted (file and corners), then printed by
+# missing_report, one line per file with the corners it lacks, so that a report says what it left
+# out and why ("not run" or "-" in the report where it stood)
+set ::missing {}
+proc missing {f} {
+    set p [file split [string range $f [string length $::root/] end]]
+    set k [join [lmap x $p { expr {$x in $::all_corners ? "<corner>" : $x} }] /]
+    set c [lmap x $p { expr {$x in $::all_corners ? $x : [continue]} }]
+    if {![dict exists $::missing $k] || [lindex $c 0] ni [dict get $::missing $k]} { dict lappend ::missing $k {*}$c }
+}
+proc missing_report {who} {
+    dict for {k cs} $::missing {
+        puts "$who: not in run/: $k[expr {[llength $cs] ? " at [join $cs {, }]" : ""}] (not run there: the report says so where it stood)"
+    }
+}
+
 # key value file (meas.txt) -> dict
 proc read_meas {f} {
     set d {}

@@ -81,7 +81,12 @@ foreach f [lsort [glob -nocomplain -directory $run/integ/layout/good *.out]] {
 }
 append md "\nPlanted faults and the checks' own cases (patches of a copy, tests/faults/faults.tsv; each must be caught by the checks named, a just-inside case must pass them; `make faults`, run/faults/<fault>/fault.out):\n\n| fault | verdict |\n|---|---|\n"
 foreach f [lsort [glob -nocomplain -directory $run/faults -type d *]] {
-    if {![file exists $f/fault.out]} continue
+    # a fault folder without its verdict (the fault did not finish): a row that says so, never left out
+    if {![file exists $f/fault.out]} {
+        puts "datasheet: run/faults/[file tail $f] has no fault.out (the fault did not finish): its row says no verdict"
+        append md "| [file tail $f] | no verdict: no run/faults/[file tail $f]/fault.out (the fault did not finish) |\n"
+        continue
+    }
     set v [lmap l [split [string trim [slurp $f/fault.out]] \n] { no_time [string map [list $::root/ {} | /] $l] }]
     append md "| [file tail $f] | [join $v {; }] |\n"
 }

@@ -1,7 +1,8 @@
 # The filters' reports from run/: docs/<block>_datasheet.md (with PNG plots) for every filter of
 # blocks/filters.tsv that has runs, and docs/ranking.md (the specification's rows down, the filters across).
 # usage: tclsh flow/filtdoc.tcl ?-out DIR? ?-noplots?
-# Every number comes from run/ as it is now; a filter with no runs is "not built". The first
+# Every number comes from run/ as it is now; a filter with no runs is "not built", and each file of
+# a built filter's run that it lacks ("-" or left out where it stood) is printed at the end. The first
 # milestone's model is held against the transistors figure by figure (the model's table); a figure
 # that misses by more than 10 % at some corner needs its cause in blocks/<block>/model.tsv, and a
 # cause there for a figure that does not miss is stale: both fail. Each sheet names the make target
@@ -27,7 +28,7 @@ proc ff {f v} { expr {$v eq "" ? "-" : [format $f $v]} }
 # a key of a bench of BLOCK at CORNER, "" when not run
 proc mv {block bench corner key} {
     set f $::run/$block/$bench/$corner/meas.txt
-    if {![file exists $f]} { return "" }
+    if {![file exists $f]} { missing $f; return "" }
     set d [read_meas $f]
     expr {[dict exists $d $key] ? [dict get $d $key] : ""}
 }
@@ -78,7 +79,7 @@ set MODEL {
 proc model_val {m1 where corner} {
     lassign $where fold key
     set f $::run/m1_$m1/$fold/$corner/[expr {$fold eq "hand" ? "meas.txt" : "design.txt"}]
-    if {![file exists $f]} { return "" }
+    if {![file exists $f]} { missing $f; return "" }
     set d [read_meas $f]
     expr {[dict exists $d $key] ? [dict get $d $key] : ""}
 }
@@ -87,14 +88,14 @@ proc trans_val {block where corner scale} {
     switch -- $bench {
         tune {
             set f $::run/$block/filt_tune/$corner/tune.dat
-            if {![file exists $f]} { return "" }
+            if {![file exists $f]} { missing $f; return "" }
             foreach r [tune_rows [file dirname $f]] { if {abs([lindex $r 0] - $key) < 1e-9} { return [lindex $r 2] } }
             return ""
         }
         mc { set v [mv $block filt_mc mc $key] }
         oscnom {
             set f $::run/$block/filt_osc/$corner/osc.dat
-            if {![file exists $f]} { return "" }
+            if {![file exists $f]} { missing $f; return "" }
             set v ""
             foreach l [split [slurp $f] \n] { if {[llength $l] == 5 && [string is double -strict [lindex $l 1]] && abs([lindex $l 1] - $key) < 1e-9} { set v [lindex $l 4] } }
         }
@@ -201,7 +202,7 @@ proc osc_table {block} {
     set md "| corner | bias | ring, late over early | grows | loop-gain phase margin |\n|---|---|---|---|---|\n"
     foreach c [corners_run $block] {
         set f $::run/$block/filt_osc/$c/osc.dat
-        if {![file exists $f]} continue
+        if {![file exists $f]} { missing $f; continue }
         set pm {}
         foreach l [split [slurp $::run/$block/filt_osc/$c/pm.txt] \n] { if {[llength $l] == 2 && [string is double -strict [lindex $l 0]]} { dict set pm [lindex $l 0] [lindex $l 1] } }
         foreach l [split [slurp $f] \n] {
@@ -295,7 +296,7 @@ proc datasheet {block} {
         }
         set full [dict get $mcs runs_full]; set ci [dict get $mcs runs_ci]; set nm [dict get $m mc_runs]
         append md "From run/$block/filt_mc/mc/meas.txt and its runs, run/$block/filt_mc/$mcc/mc_runs.dat (`make mc`); [expr {$nm == $full ? "$nm runs: the full `make`'s count" : ($nm == $ci ? "$nm runs: `make test`'s count, not the full `make`'s $full" : "$nm runs: neither the full `make`'s $full nor `make test`'s $ci")}].\n\n"
-    } else { append md "Not run (no run/$block/filt_mc/mc/meas.txt).\n\n" }
+    } else { missing $mf; append md "Not run (no run/$block/filt_mc/mc/meas.txt).\n\n" }
     append md "\n## The first milestone's model against the transistors\n\nThe model of docs/milestone1.md (the measured cell as a macro model, run/m1_[dict get $row m1]) beside this block's benches, per corner (its Monte Carlo at $mcc).\n\n"
     append md [model_section $block]
     append md "\n[model_sources $block]"
@@ -318,6 +319,7 @@ proc datasheet {block} {
 proc area_est {block} {
     set f $::run/m1_[dict get [frow $block] m1]/design/$::typ_corner/design.txt
     set nl $::run/netlist/$block.spice
+    foreach x [list $f $nl] { if {![file exists $x]} { missing $x } }
     if {![file exists $f] || ![file exists $nl]} { return "" }
     set acell [dict get [read_meas $f] a_cell]
     set lines [split [slurp $nl] \n]
@@ -444,5 +446,6 @@ foreach block [dict keys [filters]] {
     puts "filtdoc $block: $::model_note"
 }
 ranking
+missing_report filtdoc
 puts "filtdoc: [join $made {, }], docs/ranking.md"
 exit [expr {$errors > 0}]

@@ -9,7 +9,8 @@
 # file, so a match here is a match of that file, not of a second, C-only extraction.
 # Plain R/C lines (two nodes and a value) are parasitics; the kit's devices come out as X.
 #
-# netgen prints "match uniquely" even when W or area differ, so property errors fail too.
+# netgen prints "match uniquely" even when W or area differ, so property errors fail too; two pins
+# joined by the extraction's R are a short and fail as well.
 # prints "NETGEN <variant>: match" or "NETGEN <variant>: MISMATCH ..."; exit 0 only on match.
 source [file join [file dirname [info script]] common.tcl]
 lassign [deck_args $argv "tclsh flow/lvs_netgen.tcl <extracted.spice> <schematic_lvs.spice> <variant> \[rundir\] \[topcell\]" netgen] ext sch variant rundir top
@@ -52,7 +53,7 @@ foreach l $lines {
         set up($ra) $w; set up($rb) $w
     }
 }
-set out {}
+set out {}; set shorted {}
 set insub 0
 foreach l $lines {
     if {[parasitic $l]} continue
@@ -63,7 +64,7 @@ foreach l $lines {
         set toks {}
         foreach x $t { lappend toks [expr {[info exists up($x)] ? [find $x] : $x}] }
         if {[llength [lsort -unique [lrange $toks 2 end]]] != [llength [lrange $toks 2 end]]} {
-            puts "NETGEN $variant: note: pins shorted through parasitic R: $t -> $toks"
+            lappend shorted "$t -> $toks"
         }
         lappend out [join $toks " "]
         continue
@@ -99,6 +100,8 @@ spit $rundir/netgen.log $log
 set rep [expr {[file exists $report] ? [slurp $report] : ""}]
 set all "$log\n$rep"
 set why {}
+# two pins on one net through the extraction's R: a short, whatever netgen makes of the merged net
+if {[llength $shorted]} { lappend why "pins shorted through parasitic R: [join $shorted {; }]" }
 # a crash is a verdict of its own, not a mismatch read from a partial report
 if {$rc && [regexp -line {^child killed.*$} $log crash]} { lappend why "netgen crashed ($crash)" }
 if {[regexp {Netlists do not match} $all] || ![regexp {(Netlists|Circuits) match uniquely} $all]} { lappend why "netlists do not match" }

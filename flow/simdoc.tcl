@@ -2,7 +2,8 @@
 # their results in run/ (benches sim_z, sim_tune, sim_osc, sim_sw, sim_paper, sim_mc through flow/sim.tcl).
 # usage: tclsh flow/simdoc.tcl ?-out DIR?        (default docs/)
 # Reads run/ only and runs no simulator: a corner, bench or Monte Carlo not in run/ is said so in the
-# doc, never filled in. Exits 1 when no simulator has a sim_z result at all (or gnuplot is missing).
+# doc, never filled in, and each file it lacked is printed; a meas.txt it cannot read fails it.
+# Exits 1 when no simulator has a sim_z result at all (or gnuplot is missing).
 # The doc names the make target whose runs it read (make or make test, told by the corners run and the
 # Monte Carlo's run count), and each table and plot the run folders its figures come from.
 # flow/sim.tcl: the simulators' table (sims), common.tcl and dft.tcl
@@ -17,7 +18,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 set out [file normalize $out]
 set run $::root/run
-set warnings {}
+set warnings {}; set unread 0
 
 # ---------------------------------------------------------------- numbers and tables
 # engineering form as flow/datasheet.tcl; compound units (Ohm.s2, F.s) stay plain, a prefix there misleads
@@ -38,10 +39,12 @@ proc mdrow {cells} { return "| [join [lmap c $cells { string map {| \\|} $c }] {
 proc mdhead {cells} { return "[mdrow $cells][mdrow [lrepeat [llength $cells] ---]]" }
 
 # ---------------------------------------------------------------- reading run/
-# meas.txt of BLOCK/BENCH/CORNER -> dict, {} when that bench did not run there
+# meas.txt of BLOCK/BENCH/CORNER -> dict, {} when that bench did not run there (noted); one that
+# cannot be read fails the doc
 proc M {b bench k} {
     set f $::run/$b/$bench/$k/meas.txt
-    if {![file exists $f] || [catch {read_meas $f} d]} { return {} }
+    if {![file exists $f]} { missing $f; return {} }
+    if {[catch {read_meas $f} d]} { puts "simdoc: cannot read $f: $d"; incr ::unread; return {} }
     return $d
 }
 # the ideal's ingredients, written as comments in sim_z's meas.txt (# G .. cin .., # val_id, # icell)
@@ -56,7 +59,9 @@ proc zcomments {b k} {
 proc zcorners {b} {
     lmap k $::all_corners {
         set d $::run/$b/sim_z/$k
-        expr {[file exists $d/z_dense.dat] && [file exists $d/ideal.txt] && [file exists $d/meas.txt] ? $k : [continue]}
+        set gone [lmap f {z_dense.dat ideal.txt meas.txt} { expr {[file exists $d/$f] ? [continue] : "$d/$f"} }]
+        foreach f $gone { missing $f }
+        expr {![llength $gone] ? $k : [continue]}
     }
 }
 proc ideal {b k} { lassign [slurp $::run/$b/sim_z/$k/ideal.txt] - kid - zp - f0; return [list $kid $zp $f0] }
@@ -180,7 +185,7 @@ proc plot_mc {b mc nom tol kmc png} {
 # without a number for val are left out
 proc mc_read {f} {
     set d {}
-    if {![file exists $f]} { return $d }
+    if {![file exists $f]} { missing $f; return $d }
     set names [regsub {^\s*#\s*} [lindex [split [slurp $f] \n] 0] ""]
     foreach n $names { dict set d $n {} }
     foreach x [rows $f [llength $names]] {
@@ -365,7 +370,8 @@ proc sec_stab {b r} {
     set md "\nStability (sim_osc: kicked, terminals held by ideal sources) and the element at the swing its rival puts across it at the first milestone (sim_sw, 2.2 MHz):\n\n"
     append md [mdhead {corner {osc (growing rings)} {ring_db late/early} {swing vsw} {thd_sw_pct} {zerr_sw_db}}]
     foreach k $::all_corners {
-        set o [M $b sim_osc $k]; set w [M $b sim_sw $k]
+        # the large-signal bench runs only where blocks/sims.tsv gives one (large = yes)
+        set o [M $b sim_osc $k]; set w [expr {[dget $r large ""] eq "yes" ? [M $b sim_sw $k] : {}}]
         if {![dict size $o] && ![dict size $w]} { append md [crow 6 $k {}]; continue }
         set oc [expr {[dict size $o] ? [list [val $o osc count] [val $o ring_db dB]] : {{sim_osc not run} -}}]
         set wc [expr {[dict size $w] ? [list [val $w vsw V] [val $w thd_sw_pct %] [val $w zerr_sw_db dB]] : {{sim_sw not run} - -}}]
@@ -380,7 +386,11 @@ proc sec_stab {b r} {
 # tuning: the plot and the figures of each corner with a sweep
 proc sec_tune {b r} {
     set u [dict get $r unit]
-    set ks [lmap k $::all_corners { expr {[file exists $::run/$b/sim_tune/$k/tune.dat] && [llength [rows $::run/$b/sim_tune/$k/tune.dat 5]] ? $k : [continue]} }]
+    set ks {}
+    foreach k $::all_corners {
+        set f $::run/$b/sim_tune/$k/tune.dat
+        if {![file exists $f]} { missing $f } elseif {[llength [rows $f 5]]} { lappend ks $k }
+    }
     set md "\n### Tuning\n\n"
     if {![llength $ks]} { return "${md}Not run at any corner (no run/$b/sim_tune/*/tune.dat).\n" }
     if {[plot_tune $b $ks $u $::out/${b}_tune.png]} { append md "!\[$b: element value (solid) and ideal (dashed) against the reference current, every corner run\](${b}_tune.png)\n\n" }
@@ -431,9 +441,12 @@ proc sec_paper {b r} {
     if {[dict get $r paper] eq "-"} { return "" }
     lassign [split [dict get $r paper] ,] amp f mult
     set md "\n### The paper's transient\n\n\"Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor\", Section 3: a sine of [eng $amp V] peak at [eng $f Hz] across the element (b held), the current out of b, at ${mult}x the nominal reference current (blocks/sims.tsv). Figures from the fundamentals of the last periods; the paper's as spec/spec.tsv states them (column specification).\n\n"
-    set ks [lmap k $::all_corners { expr {[dict exists [M $b sim_paper $k] i_3m] ? $k : [continue]} }]
+    # make runs it at the typical corner (noted when missing there); any other corner run is shown too
+    M $b sim_paper $::typ_corner
+    set ks [lmap k $::all_corners { expr {[file exists $::run/$b/sim_paper/$k/meas.txt] && [dict exists [M $b sim_paper $k] i_3m] ? $k : [continue]} }]
     if {![llength $ks]} { return "${md}Not run, or no figures yet (no i_3m in run/$b/sim_paper/*/meas.txt).\n" }
     set kp [expr {$::typ_corner in $ks ? $::typ_corner : [lindex $ks 0]}]
+    if {![file exists $::run/$b/sim_paper/$kp/xc_paper.dat]} { missing $::run/$b/sim_paper/$kp/xc_paper.dat }
     if {[file exists $::run/$b/sim_paper/$kp/xc_paper.dat] && [plot_paper $b $kp $f 3 $::out/${b}_paper.png]} {
         append md "!\[$b at $kp: voltage across the element (left axis) and current out of b (right axis), last 3 periods\](${b}_paper.png)\n\n"
     }
@@ -450,7 +463,7 @@ proc sec_paper {b r} {
 # the ideal value at bias multiple MULT from corner K's tuning sweep, "-" when not swept there
 proc tune_ideal {b k mult u} {
     set f $::run/$b/sim_tune/$k/tune.dat
-    if {![file exists $f]} { return - }
+    if {![file exists $f]} { missing $f; return - }
     foreach x [rows $f 5] { if {abs([lindex $x 0] - $mult) < 1e-9} { return [eng [lindex $x 3] $u] } }
     return -
 }
@@ -491,4 +504,6 @@ set md "[head $t $ran][summary $t $ran]"
 dict for {b r} $t { append md [sec_block $b $r [dict get $ran $b]] }
 if {[llength $warnings]} { append md "\n## Inconsistencies found in run/\n\n[join [lmap w $warnings { expr {"- $w"} }] \n]\n" }
 spit $out/simulators.md $md
+missing_report simdoc
 puts "simdoc: $out/simulators.md and [llength [glob -nocomplain -directory $out sim_*.png]] plots ([llength $warnings] inconsistencies)"
+if {$unread} { puts "simdoc: $unread meas.txt files could not be read"; exit 1 }

@@ -251,12 +251,13 @@ proc second {dir spec} {
 # levels and more down: no meas.txt of theirs sits at <block>/<bench>/<corner>/)
 set metas [lsort [glob -nocomplain -directory $opt(-root) */*/*/meas.txt]]
 if {[llength $metas] == 0} { fail "no meas.txt under $opt(-root)" }
-set mcdecl {}
+set mcdecl {}; set wrote {}
 foreach mf $metas {
     set dir [file dirname $mf]
     set corner [file tail $dir]; set bench [file tail [file dirname $dir]]; set block [file tail [file dirname [file dirname $dir]]]
     set where $block/$bench
     set meas [read_meas $mf]
+    foreach key [dict keys $meas] { dict set wrote $block/$bench $key 1 }
     # a Monte Carlo summary is held by its run's @mc line, unless it carries second values of its
     # own (a summary made from each run's second readings: the filters' filt_mc)
     if {$corner eq "mc" && ![file exists $dir/xcheck.txt]} { lappend mcsum [list $dir $block $bench $meas]; continue }
@@ -361,7 +362,17 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
     }
 }
 
-foreach k [dict keys $rows] { if {$k ni $used} { puts "xcheck note: row $k not used by this run tree" } }
+# why a row of the table held nothing in this run tree (printed: a row is never left out unsaid)
+proc unused_why {k} {
+    set p [split $k /]; set key [lindex $p end]
+    # the bench folders (block/bench) the row names
+    set bb [dict keys $::wrote [expr {[llength $p] == 3 ? "[lindex $p 0]/[lindex $p 1]" : ([llength $p] == 2 ? "*/[lindex $p 0]" : "*")}]]
+    set where [expr {[llength $p] == 1 ? "any bench" : [join [lrange $p 0 end-1] /]}]
+    if {![llength $bb]} { return "$where did not run in this tree" }
+    if {$key ne "*" && ![llength [lmap b $bb { expr {[dict exists $::wrote $b $key] ? $b : [continue]} }]]} { return "$where ran here but wrote no $key" }
+    return "a more specific row holds what $where wrote"
+}
+foreach k [dict keys $rows] { if {$k ni $used} { puts "xcheck: row $k held nothing here: [unused_why $k]" } }
 if {$valf ne ""} { close $valf }
 puts "xcheck: $nok ok, $nfail failed"
 exit [expr {$nfail > 0}]

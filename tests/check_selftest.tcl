@@ -21,6 +21,7 @@
 #   parts missing|garble                  no parts table / its header garbled
 #   runfile PATH                          write a file PATH under the tree (a part's run: evidence)
 #   root missing|empty                    point the checker at no tree / an empty one
+#   corners LIST                          pass -corners LIST (@ci: the ci corners, @typ: the typical one)
 # No figure is written here: every planted value is derived from the tree or
 # the table.
 
@@ -29,6 +30,7 @@ set repo   [file dirname $here]
 set check  [file join $repo flow check.tcl]
 set cases  [file join $here cases check]
 set good   [file join $cases good]
+source [file join $repo flow spectab.tcl]
 set spec0  [file join $repo spec spec.tsv]
 set unmet0 [file join $repo spec unmet.tsv]
 set parts0 [file join $repo spec parts.tsv]
@@ -167,7 +169,7 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
     set spec [slurp $spec0]
     set unmet [slurp $unmet0]
     set parts [slurp $parts0]; set partsfile [file join $tmp $name parts.tsv]
-    set expect ""; set patterns {}
+    set expect ""; set patterns {}; set cargs {}
     set err [catch {
         foreach line [split [slurp $cf] \n] {
             set line [string trim $line]
@@ -199,6 +201,8 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
                               garble  { set parts [regsub -line {^id\tstatus\t} $parts "id\tstate\t"] }
                               default { error "parts [lindex $a 0]?" } } }
                 runfile { spit [file join $root [lindex $a 0]] "planted\n" }
+                corners { set cl [string map [list @ci [join [spectab::corner_names ci] ,] @typ [spectab::typical]] [lindex $a 0]]
+                          set cargs [list -corners $cl] }
                 root    { file delete -force $root
                           if {[lindex $a 0] eq "empty"} { file mkdir $root } }
                 default { error "unknown directive '[lindex $line 0]'" }
@@ -211,7 +215,7 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
     spit [file join $tmp $name spec.tsv] $spec
     spit [file join $tmp $name unmet.tsv] $unmet
     spit [file join $tmp $name parts.tsv] $parts
-    lassign [run_check -root $root -spec [file join $tmp $name spec.tsv] -unmet [file join $tmp $name unmet.tsv] -parts $partsfile] rc out
+    lassign [run_check -root $root -spec [file join $tmp $name spec.tsv] -unmet [file join $tmp $name unmet.tsv] -parts $partsfile {*}$cargs] rc out
     set why ""
     if {$expect eq "pass" && $rc != 0} { set why "expected pass, exit $rc" }
     if {$expect eq "fail" && $rc != 1} { set why "planted fault not caught (exit $rc)" }

@@ -1,6 +1,8 @@
 # Planted faults of the flow itself: each must make its step fail.
 #  - no kit: a bench and the netlister say nokit and stop non-zero
 #  - a schematic whose symbol is missing: the netlister fails (xschem itself exits 0)
+#  - flow/mc.tcl: a line of mc_runs.dat it cannot read, or a worst case over a column with a run
+#    missing its number, fails; a run without a number is printed and counted outside the window
 set root [file normalize [file join [file dirname [info script]] ..]]
 set pass 0; set fail 0
 proc expect_fail {name pattern args} {
@@ -47,5 +49,35 @@ expect stamp_lengths [llength $lens] "make test's ci-run line not found in make'
 foreach var $lens {
     expect stamp_$var [regexp -line "^run/\[^:\]*:.* run/param/${var}( |\$)" $db] "no rule depends on run/param/$var: make after make test keeps its short-form results"
 }
+# flow/mc.tcl on a copy of flow/ and spec/ with a planted mc_runs.dat: a line it cannot read fails the
+# summary; a run without a number is said and counted outside the window; a worst case over a column
+# with a run missing its number fails
+proc expect_rc {name want pattern args} {
+    global pass fail
+    set rc [catch {exec {*}$args 2>@1} out]
+    if {($want eq "fail") == ($rc != 0) && [regexp -- $pattern $out]} { puts "ok   $name: [lindex [regexp -inline -line -- ".*$pattern.*" $out] 0]"; incr pass; return 1 }
+    puts "FAIL $name: wanted [expr {$want eq "fail" ? "a failure" : "exit 0"}] printing '$pattern', got exit [expr {$rc ? "non-zero" : 0}]: [string range $out 0 300]"; incr fail
+    return 0
+}
+set mt $tmp/mctree
+file mkdir $mt
+foreach d {flow spec} { file copy $root/$d $mt/$d }
+source $root/flow/spectab.tcl
+set mcc [dict get [spectab::mc] corner]
+proc mcdat {rows} {
+    file mkdir $::mt/run/integ/integ_ac/$::mcc $::mt/run/integ/integ_mc/$::mcc
+    set h [open $::mt/run/integ/integ_ac/$::mcc/meas.txt w]; puts $h "fu 1.0"; close $h
+    set h [open $::mt/run/integ/integ_mc/$::mcc/mc_runs.dat w]; puts $h "# seed fu_Hz fu_slope_Hz\n[join $rows \n]"; close $h
+}
+set mccmd [list tclsh $mt/flow/mc.tcl integ integ_mc integ_ac $mcc fu integ_fu_tol]
+mcdat {{1 1.0 1.0} {2} {3 1.0 1.0}}
+expect_rc mc_unparsed_line fail {line 3: unparsed line '2'} {*}$mccmd
+mcdat {{1 1.0 1.0} {2 nan 1.0} {3 1.0 1.0}}
+if {[expect_rc mc_run_no_number pass {seed 2 gave 'nan', no number: counted outside the window} {*}$mccmd]} {
+    set h [open $mt/run/integ/integ_mc/mc/meas.txt]; set m [read $h]; close $h
+    expect mc_run_no_number_yield [regexp -line {^mc_yield 0\.666} $m] "the run without a number not counted as a miss: $m"
+}
+mcdat {{1 1.0 1.0} {2 1.0 failed} {3 1.0 1.0}}
+expect_rc mc_extra_no_number fail {seed 2 has no number in column fu_slope_Hz} {*}$mccmd fu_slope_Hz:max:fu_slope_max
 puts "flow_selftest: $pass passed, $fail failed"
 exit [expr {$fail > 0}]

@@ -6,6 +6,7 @@
 #   tclsh tests/frozen_table.tcl ?-spec F? ?-corners F? ?-mc F? ?-frozen DIR?
 #       fail on any difference between the live tables and the frozen copy (one line each),
 #       then run the planted cases DIR/planted/*/case.txt on scratch copies of the live tables
+#       and of the frozen copy (a frozen table missing or garbled fails)
 # Cells compare whitespace-trimmed; comments and non-binding rows of spec.tsv are free.
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
@@ -175,6 +176,26 @@ proc edit {words} {
     lset cells $c $new
     lset lines $i [join $cells \t]
 }
+# frozen_remove T, frozen_garble T header|row: the scratch frozen copy DIR/T.tsv gone, or its header's
+# first two names run together, or its first row's last cell cut off
+proc frozen_edit {dir words} {
+    lassign $words verb t what
+    set f $dir/$t.tsv
+    if {$t ni {binding corners mc} || ![file exists $f]} { error "$verb: no frozen table '$t'" }
+    switch -- $verb {
+        frozen_remove { file delete $f; return }
+        frozen_garble {
+            set lines [split [slurp $f] \n]
+            switch -- $what {
+                header { set i [hidx $lines]; lset lines $i [regsub {\t} [lindex $lines $i] " "] }
+                row    { set i [lindex [rowsidx $lines] 0]; lset lines $i [join [lrange [split [lindex $lines $i] \t] 0 end-1] \t] }
+                default { error "frozen_garble $t '$what' (want header or row)" }
+            }
+            spit $f [join $lines \n]
+        }
+        default { error "unknown edit $verb" }
+    }
+}
 proc regquote {s} { return [regsub -all {[][\\^$.|?*+(){}]} $s {\\&}] }
 
 # run every planted case against the frozen copy -> number not caught
@@ -194,14 +215,17 @@ proc planted {frozen live} {
         set spec [split [slurp [dict get $live spec]] \n]
         set corner [split [slurp [dict get $live corners]] \n]
         set mc [split [slurp [dict get $live mc]] \n]
-        if {$expect eq "" || ![llength $edits] || [catch { foreach e $edits { edit $e } } err]} {
+        # a scratch copy of the frozen tables, for the cases that garble or remove one
+        set fz $tmp/frozen
+        file delete -force $tmp; file mkdir $fz
+        foreach t {binding corners mc} { file copy $frozen/$t.tsv $fz/$t.tsv }
+        if {$expect eq "" || ![llength $edits] || [catch { foreach e $edits { if {[string match frozen_* $e]} { frozen_edit $fz $e } else { edit $e } } } err]} {
             puts "FAIL frozen-table planted $name: bad case.txt ([expr {$expect eq "" ? "no expect line" : ([llength $edits] ? $err : "no edit")}])"
             incr bad; continue
         }
         dict incr nexp $expect
-        file delete -force $tmp; file mkdir $tmp
         spit $tmp/spec.tsv [join $spec \n]; spit $tmp/corners.tsv [join $corner \n]; spit $tmp/mc.tsv [join $mc \n]
-        set out [lindex [compare $tmp/spec.tsv $tmp/corners.tsv $tmp/mc.tsv $frozen] 0]
+        set out [lindex [compare $tmp/spec.tsv $tmp/corners.tsv $tmp/mc.tsv $fz] 0]
         set got [expr {[llength $out] ? "fail" : "pass"}]
         set text [join $out \n]
         set miss {}

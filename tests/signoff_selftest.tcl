@@ -43,6 +43,11 @@ case conn_missing_schematic fail {CONN conn_missing_schematic: FAIL cannot read 
 
 # ---- netgen: a missing input, and a netgen that crashes
 case netgen_missing_input fail {NETGEN netgen_missing_input: MISMATCH \(missing input} tclsh $::root/flow/lvs_netgen.tcl $out/no_such.spice $net netgen_missing_input $out/netgen_missing_input
+# a copy of the extracted netlist with one more parasitic R joining two pins (vin, vcm): a short is a
+# verdict of its own, never a note beside a match
+file mkdir $out/netgen_pins_shorted
+spit $out/netgen_pins_shorted/integ_pex.spice "[slurp $good/integ_pex.spice]\n* DELIBERATE TEST BUG planted by tests/signoff_selftest.tcl: vin and vcm joined\nRplanted_short vin vcm 1\n"
+case netgen_pins_shorted fail {NETGEN netgen_pins_shorted: MISMATCH \(.*pins shorted through parasitic R} tclsh $::root/flow/lvs_netgen.tcl $out/netgen_pins_shorted/integ_pex.spice $net netgen_pins_shorted $out/netgen_pins_shorted/run
 case netgen_crash fail {NETGEN netgen_crash: MISMATCH \(netgen crashed} env PATH=$cases/bin:$::env(PATH) tclsh $::root/flow/lvs_netgen.tcl $good/integ_pex.spice $net netgen_crash $out/netgen_crash
 
 # ---- the extraction: Magic crashing, writing nothing, writing no devices (a copy of the repository

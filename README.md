@@ -111,10 +111,12 @@ What they print:
   `FAULT <name>: just inside, passes <checks>` for a case that must pass), and the fault
   harness's own cases (`ok   harness null_comment: FAULT null_comment: NOT CAUGHT by ring`);
 - the self-tests: `gates: N rows, M cases, all caught`, `badinput: ...`, `spec-consistency:`;
-- the checker's table per corner (measured, limit, the specification's figure, verdict), then the
-  one unmet list, `UNMET (N in all: R rows, P parts not built, S stretch rows not measured)`,
-  then the parts built (`BUILT`), then `check: N passed, M failed`;
-- one `xcheck <block>/<bench> KEY CORNER: a vs b (...) ok` line per figure, then
+- under `make test`, `check: corners not judged: ... (not in -corners: ...)`; the checker's table
+  per corner (measured, limit, the specification's figure, verdict), then the one unmet list,
+  `UNMET (N in all: R rows, P parts not built, S stretch rows not measured)`, then the parts
+  built (`BUILT`), then `check: N passed, M failed`;
+- one `xcheck <block>/<bench> KEY CORNER: a vs b (...) ok` line per figure, one `xcheck: row KEY
+  held nothing here: <why>` per table row the run tree did not use, then
   `xcheck: N ok, 0 failed`.
 
 A machine without the kit prints `nokit` and fails.
@@ -158,7 +160,8 @@ A machine without the kit prints `nokit` and fails.
                         ringcheck.py, conncheck.py (KLayout Python)
     tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
                         the table against the specification's text, frozen table, DRC
-                        verdicts, the sign-off checkers' own cases, datasheet) and their
+                        verdicts, the sign-off checkers' own cases, datasheet, the report
+                        generators on a run lacking a file) and their
                         cases in tests/cases/; tests/faults/ the planted faults as patches
                         (faults.tsv, the one list) and fault.tcl, the harness that applies
                         them to a copy

@@ -114,7 +114,9 @@ extracted netlist is re-simulated there) and `typ` (the one typical corner). `mc
 the Monte Carlo settings: corner, runs (full and CI), first seed, and the yield windows
 (integrator f_u, filter f0 and Q). `flow/spectab.tcl` reads both for every script;
 `flow/specq.tcl` prints them for the Makefile; `tests/spec_consistency.tcl` holds every other
-place that names a corner, a Monte Carlo setting or a limit against them.
+place that names a corner, a Monte Carlo setting or a limit against them (a place whose text it
+cannot read fails), then runs its planted cases on copies of the repository
+(`tests/cases/consistency/`).
 
 ## The floating simulators
 

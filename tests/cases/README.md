@@ -4,7 +4,7 @@ Folders: `check/` (the checker's self-test; its `good/` tree holds measurements 
 cell and integ, and a run's measurements of the five floating simulators and the baseline filter at
 six corners with its Monte Carlo summary: their filter and sim_z parts from a full `make`; the first milestone's baseline file `m1_base/hand/tt_1v2/meas.txt`, the milestone part's evidence), `gates/` (generated gate cases, see spec/README.md),
 `badinput/` (bad input: clear error, no other run folder touched), `drc/` (DRC verdicts),
-`datasheet/` (planted datasheet faults), `xcheck/` (second-measurement checker, its README; the
+`datasheet/` (planted datasheet faults, below), `consistency/` (tests/spec_consistency.tcl, below), `xcheck/` (second-measurement checker, its README; the
 good tree's waveforms are written by tests/xcheck_waves.tcl from `waves.tsv`, its tolerance edges
 generated into `edges.tsv`; the simulators'
 cases are `fault_sim_*`: a deviation, value, shunt, THD or sigma doubled, a phase, |Z| error or
@@ -17,7 +17,7 @@ the ring's late-over-early, the f0 shift or an amplitude's drift with the sign s
 doubled, the input at 1 % THD for the output there, the noise grid's share a hundred times larger,
 the Monte Carlo yield about the corner's own f0 for the binding one, the smallest Q replaced by the
 largest, an oscillation flag flipped; the sim_z cases carry their own meas.txt and xcheck.txt from
-a tt_1v2 run), and
+a tt_1v2 run; `unused_row_reason`: each table row the good tree leaves unused is printed with why), and
 `signoff/`, the inputs of tests/signoff_selftest.tcl (the sign-off checkers on garbled or missing
 inputs: pins fixtures, a netgen and a Magic that crash, in `bin/`). The planted faults of the
 layout, the extraction, the schematic and the LVS netlist are patches under tests/faults/ (its
@@ -33,8 +33,34 @@ same with `corner_` and `mc_`; `mc_set KEY VALUE` and `mc_scale KEY F` edit the 
 named by key or by selector, `@kind=binding:hi` = the first binding row with a nonzero numeric
 `hi`, `@typ=yes` = the typical corner; a value `@other` is the first different value of that
 column in another row; selectors in a pattern stand for the row they chose. So no case names a
-spec row, a corner or a figure, and a revision of the table needs only `gen`. The test fails
+spec row, a corner or a figure, and a revision of the table needs only `gen`. `frozen_remove T` and
+`frozen_garble T header|row` (T: binding, corners or mc) edit a scratch copy of the frozen copy
+instead: the table gone, its header's first two names run together, its first row's last cell cut
+off. The cases hold each side of each limit column just past (`hi_up_1pct`, `hi_down_1pct`,
+`lo_up_1pct`, `lo_down_1pct`, x1.01 and x0.99), both Q bounds of the Monte Carlo row
+(`mc_q_lo_up` ... `mc_q_hi_down`, `mc_q_lo_dropped`) and the frozen copy missing or garbled
+(`frozen_*`). The test fails
 unless every `fail` case fails with its patterns printed and every `pass` case passes.
+
+`consistency/<name>/case.txt` are the planted cases of `tests/spec_consistency.tcl`, each run on a
+copy of the repository (Makefile, README.md, .ci, flow, bench, blocks, cells, spec, docs/*.md,
+tests/*.tcl, tests/faults): `expect fail|pass`, `pattern REGEX` lines its output must hold, and
+edits: `makevar VAR OP` (the Makefile's line `VAR := ...` replaced by the value make resolves,
+changed by OP: `+N`, `-N`, `*F`, or `drop` its last word), `num FILE REGEX OP` (the number in group 1
+of REGEX's first match changed by OP), `sub FILE REGEX REPLACEMENT`, `append FILE TEXT`, `remove
+FILE`. Where a number is compared, one case on each side just past (`+1`/`-1` for counts, `*1.01` /
+`*0.99` otherwise); each input missing or garbled once (a pattern that no longer matches fails, a
+schematic's cap units that cannot be read fail, never counted as 0).
+
+`datasheet/<name>/case.txt` are the planted sheet faults of `tests/datasheet_check.tcl`, applied to
+the sheet's text: `swap_minmax ID`, `typ_from_max ID`, `date_head`, `signoff_times`, `mc_runs_times
+K`, `off_by SIGN F` (the min of the first row whose figures have sign SIGN, + or -, set to run/'s
+value at its corner times 1+F, beyond the digits the sheet prints), `sub {REGEX} {REPLACEMENT}`,
+`drop_lines REGEX`; or to a view of run/ (symlinks, nothing written under run/):
+`run_remove PATH` and `run_garble PATH` (PATH under run/ left out, or with a line that is not 'key
+value' added; `@mc` the Monte Carlo corner, `@typ` the typical one). `expect REGEX` (the failure
+printed) or `expect_pass`. The 1e-3 agreement is held just past and just inside on both sides, for a
+positive and a negative figure (`agree_past_*` fail, `agree_inside_*` pass).
 
 `check/` cases for the parts list (spec/parts.tsv, spec/README.md): `fault_part_*` (a part marked
 built without its evidence, an unbuilt part with all of it, a built part whose row is missed just past
@@ -42,7 +68,9 @@ its upper or its lower limit at one corner, or not measured, or whose file is mi
 evidence term of no kind, a row that does not exist or is not gating, a bad status, a part twice, a
 part named like a row) and `case_stretch_measured_leaves_list` (a stretch row, once measured, leaves
 the printed list). Their directives beside the others in tests/check_selftest.tcl: `parts_set ID
-COLUMN VALUE`, `parts_dup ID`, `parts missing|garble`, `runfile PATH`.
+COLUMN VALUE`, `parts_dup ID`, `parts missing|garble`, `runfile PATH`; `corners LIST` (`-corners`,
+`@ci` the CI corners, `@typ` the typical one): `case_corners_not_judged` (the corners left out are
+printed with the reason), `fault_corners_unknown` (a name that is no corner fails).
 
 `partstext/<name>/case.txt` are the planted cases of `tests/parts_text.tcl` (spec/parts.tsv against
 the specification's text): `parts_drop ID`, `parts_set ID COLUMN VALUE`, `parts_remove`, `md_sub
