@@ -267,8 +267,9 @@ fault-harness: $(NET) $(HAND)
 
 # ---- the checks ----------------------------------------------------------------------
 CHECK_CORNERS ?= all
+# the unmet list (flow/check.tcl) and the listed misses (tests/misses.tcl), both printed whichever fails
 check:
-	$(TCL) flow/check.tcl -corners $(CHECK_CORNERS)
+	@$(TCL) flow/check.tcl -corners $(CHECK_CORNERS); c=$$?; $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
 # every figure measured twice
 xcheck:
 	$(TCL) flow/xcheck.tcl
@@ -287,6 +288,7 @@ selftest:
 	$(TCL) tests/filt_second.tcl
 	$(TCL) tests/deck_largest.tcl
 	$(TCL) tests/minmax.tcl
+	$(TCL) tests/misses_selftest.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/, the report
 # generators on a view of run/ lacking a file
 runtests:
@@ -294,6 +296,7 @@ runtests:
 	$(TCL) tests/signoff_selftest.tcl
 	$(TCL) tests/datasheet_check.tcl
 	$(TCL) tests/docgen_missing.tcl
+	$(TCL) tests/pex_repeat.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
 ci-run: sim mc signoff pex faults candidates-ci milestone

@@ -71,12 +71,19 @@ proc missing_report {who} {
     }
 }
 
-# key value file (meas.txt) -> dict
+# key value file (meas.txt, design.txt) -> dict of each key's first value. A line that is not a
+# Tcl list of a key and a value is an error, never passed over; in a meas.txt, whose lines the
+# checker reads as figures, so is a line with more than one value (a design.txt line may carry
+# settings after its first value)
 proc read_meas {f} {
     set d {}
+    set n 0
+    set strict [expr {[file tail $f] eq "meas.txt"}]
     foreach line [split [slurp $f] \n] {
+        incr n
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {llength $line} len] || $len < 2 || ($strict && $len != 2)} { error "$f line $n: not 'key value': $line" }
         dict set d [lindex $line 0] [lindex $line 1]
     }
     return $d

@@ -80,22 +80,25 @@ foreach f [lsort [glob -nocomplain -directory $run/integ/layout/good *.out]] {
     }
 }
 append md "\nPlanted faults and the checks' own cases (patches of a copy, tests/faults/faults.tsv; each must be caught by the checks named, a just-inside case must pass them; `make faults`, run/faults/<fault>/fault.out):\n\n| fault | verdict |\n|---|---|\n"
-foreach f [lsort [glob -nocomplain -directory $run/faults -type d *]] {
-    # a fault folder without its verdict (the fault did not finish): a row that says so, never left out
+# every fault of the one list, run or not: a fault without its verdict gets a row that says so
+if {[catch {spectab::read $::root/tests/faults/faults.tsv {fault patch prep caught_by must_pass expect what}} frows]} { puts "datasheet: $frows"; exit 1 }
+foreach r $frows {
+    set name [dict get [lindex $r 1] fault]
+    set f $run/faults/$name
     if {![file exists $f/fault.out]} {
-        puts "datasheet: run/faults/[file tail $f] has no fault.out (the fault did not finish): its row says no verdict"
-        append md "| [file tail $f] | no verdict: no run/faults/[file tail $f]/fault.out (the fault did not finish) |\n"
+        puts "datasheet: no run/faults/$name/fault.out (the fault did not run or did not finish): its row says no verdict"
+        append md "| $name | no verdict: no run/faults/$name/fault.out (the fault did not run or did not finish) |\n"
         continue
     }
     set v [lmap l [split [string trim [slurp $f/fault.out]] \n] { no_time [string map [list $::root/ {} | /] $l] }]
-    append md "| [file tail $f] | [join $v {; }] |\n"
+    append md "| $name | [join $v {; }] |\n"
 }
 if {$plots} {
     if {[catch {exec gnuplot --version}]} { puts "datasheet: gnuplot missing (apt-get install gnuplot-nox)"; exit 1 }
     set gp "set terminal pngcairo size 800,520 font ',10' noenhanced\n"
     set bode {}
     foreach {lbl f} [list "schematic" $run/integ/integ_ac/$::typ_corner/bode.dat "extracted layout" $run/integ_pex/integ_ac/$::typ_corner/bode.dat] {
-        if {[file exists $f]} { lappend bode $lbl $f }
+        if {[file exists $f]} { lappend bode $lbl $f } else { missing $f }
     }
     if {[llength $bode]} {
         set p "${gp}set output '$out/integ_bode.png'\nset multiplot layout 2,1 title 'integ, $::typ_corner'\nset logscale x\nset grid\nset ylabel '|out/in| (dB)'\n"
@@ -109,7 +112,7 @@ if {$plots} {
     set pl {}
     foreach k $::all_corners {
         set f $run/gm/gm_tune/$k/gm_tune.dat
-        if {[file exists $f]} { lappend pl "'$f' using (\$1*1e6):(\$2*1e6) with linespoints title '$k'" }
+        if {[file exists $f]} { lappend pl "'$f' using (\$1*1e6):(\$2*1e6) with linespoints title '$k'" } else { missing $f }
     }
     lappend pl "'$run/hand/hand_G.dat' using (\$1*1e6):(\$2*1e6) with lines dashtype 2 lw 2 title 'hand (EKV)'"
     spit $run/plots/gm.gp "${gp}set output '$out/gm_tune.png'\nset grid\nset xlabel 'iref (uA)'\nset ylabel 'G at 2.2 MHz (uS)'\nset key left top\nplot [join $pl ,]\n"
@@ -117,7 +120,7 @@ if {$plots} {
     set pl {}
     foreach k $::all_corners {
         set f $run/gm/gm_thd/$k/gm_thd.dat
-        if {[file exists $f]} { lappend pl "'$f' using (\$1*1e3):2 with linespoints title '$k'" }
+        if {[file exists $f]} { lappend pl "'$f' using (\$1*1e3):2 with linespoints title '$k'" } else { missing $f }
     }
     set f $run/gm/gm_thd/$::typ_corner/gm_thd.dat
     if {[file exists $f]} { lappend pl "'$f' using (\$1*1e3):3 with linespoints dashtype 2 title '$::typ_corner, outp - outn'" }
@@ -132,7 +135,8 @@ if {$plots} {
     set pl {}
     foreach k $::all_corners {
         set f $run/gm/gm_supply/$k/supply.dat
-        if {![string match *_1v2 $k] || ![file exists $f]} continue
+        if {![string match *_1v2 $k]} continue
+        if {![file exists $f]} { missing $f; continue }
         set lines [split [string trim [slurp $f]] \n]
         set head [lrange [lindex $lines 0] 1 end]
         set rows [lmap l $lines { if {[string index $l 0] eq "#"} continue; set l }]
@@ -161,7 +165,9 @@ foreach p [spectab::unbuilt] { append md "- [lindex $p 0] (part) : [lindex $p 1]
 spit $out/integ_datasheet.md $md
 spit $out/gm_datasheet.md $gmd
 # the hand sizing as flow/hand.tcl wrote it, its head naming the runs it read
-if {[file exists $run/hand/hand_sizing.md]} {
+if {![file exists $run/hand/hand_sizing.md]} {
+    missing $run/hand/hand_sizing.md
+} else {
     set hs [split [slurp $run/hand/hand_sizing.md] \n]
     set h1 [lindex $hs 0]
     if {[regexp {^# Hand sizing} $h1]} {
@@ -169,5 +175,6 @@ if {[file exists $run/hand/hand_sizing.md]} {
     }
     spit $out/hand_sizing.md [join [concat [list $h1] [lrange $hs 1 end]] \n]
 }
-puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_tune.png, gm_supply.png, integ_bode.png" : ""}], hand_sizing.md"
+missing_report datasheet
+puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_tune.png, gm_supply.png, integ_bode.png" : ""}][expr {[file exists $run/hand/hand_sizing.md] ? ", hand_sizing.md" : " (hand_sizing.md not written: no run/hand/hand_sizing.md)"}]"
 exit [expr {$errors + $sheet::errors > 0}]

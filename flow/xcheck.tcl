@@ -319,10 +319,19 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
         set names [regsub {^#\s*} [lindex $lines 0] ""]
         set ci [lsearch -exact $names $colname]
         if {$ci < 0} { error "no column $colname in $f" }
+        # every data row is a run (as flow/mc.tcl counts them): one without a number in the column
+        # counts outside the window; a row that does not reach the column is unparsed and fails
+        set mcrows {}
+        foreach l [lrange $lines 1 end] {
+            set s [string trim $l]
+            if {$s eq "" || [string index $s 0] eq "#"} continue
+            if {[catch {llength $s} nl] || $nl <= $ci} { error "unparsed line in $f: $s" }
+            lappend mcrows $s
+        }
         set vals {}
-        foreach l [lrange $lines 1 end] { if {[llength $l] > $ci && [isnum [lindex $l $ci]]} { lappend vals [lindex $l $ci] } }
-        set n [llength $vals]
-        if {$n == 0} { error "no runs in $f" }
+        foreach l $mcrows { if {[isnum [lindex $l $ci]]} { lappend vals [lindex $l $ci] } }
+        set n [llength $mcrows]
+        if {![llength $vals]} { error "no runs with a number in $f" }
         # the nominal's second value at the Monte Carlo corner
         set ndir $opt(-root)/$block/$nomb/[file tail $rdir]
         set nxc {}
@@ -333,23 +342,25 @@ foreach item [expr {[info exists mcsum] ? $mcsum : {}}] {
         if {![dict exists $mcs ${block}_${nomkey}_tol]} { error "no Monte Carlo tolerance ${block}_${nomkey}_tol in spec/mc.tsv" }
         set tol [dict get $mcs ${block}_${nomkey}_tol]
         # the seeds as the data file has them (first column)
-        set seeds {}
-        foreach l [lrange $lines 1 end] { if {[llength $l] > $ci && [isnum [lindex $l $ci]]} { lappend seeds [lindex $l 0] } }
+        set seeds [lmap l $mcrows { lindex $l 0 }]
         set good 0; set sum 0.0
         foreach v $vals { if {abs($v/$nom - 1.0) <= $tol} { incr good }; set sum [expr {$sum + $v}] }
-        set mean [expr {$sum/$n}]
+        set nv [llength $vals]
+        set mean [expr {$sum/$nv}]
         set sq 0.0
         foreach v $vals { set sq [expr {$sq + ($v-$mean)**2}] }
         set sec [dict create mc_yield [expr {double($good)/$n}] mc_runs $n ${nomkey}_mean $mean \
-                     ${nomkey}_sigma_rel [expr {sqrt($sq/$n)/$mean}] ${nomkey}_nominal $nom \
+                     ${nomkey}_sigma_rel [expr {sqrt($sq/$nv)/$mean}] ${nomkey}_nominal $nom \
                      mc_tol $tol mc_seed_first [lindex $seeds 0] mc_seed_last [lindex $seeds end]]
         foreach x $extras {
             lassign [split $x :] col stat xkey
             set xi [lsearch -exact $names $col]
             if {$xi < 0 || $stat ni {min max absmax}} { error "bad statistic $x" }
             set vs {}
-            foreach l [lrange $lines 1 end] { if {[llength $l] > $xi && [isnum [lindex $l $xi]]} { lappend vs [expr {$stat eq "absmax" ? abs([lindex $l $xi]) : [lindex $l $xi]}] } }
-            if {![llength $vs]} { error "no numbers in column $col" }
+            foreach l $mcrows {
+                if {[llength $l] <= $xi || ![isnum [lindex $l $xi]]} { error "run [lindex $l 0] has no number in column $col: its $stat cannot be taken" }
+                lappend vs [expr {$stat eq "absmax" ? abs([lindex $l $xi]) : [lindex $l $xi]}]
+            }
             dict set sec $xkey [expr {$stat eq "min" ? [tcl::mathfunc::min {*}$vs] : [tcl::mathfunc::max {*}$vs]}]
         }
     } msg]

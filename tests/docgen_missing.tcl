@@ -23,7 +23,7 @@ proc tree {name path {content ""}} {
     set d $::tmp/$name
     file mkdir $d
     file copy $::repo/flow $d/flow
-    foreach s {spec blocks cells bench} { file link -symbolic $d/$s $::repo/$s }
+    foreach s {spec blocks cells bench tests} { file link -symbolic $d/$s $::repo/$s }
     run_view $::run $d/run $path $content {tests plots}
     return $d
 }
@@ -49,7 +49,7 @@ proc first {what glob} {
 if {[set p [first "planted fault's verdict" faults/*/fault.out]] ne ""} {
     set fault [lindex [file split $p] 1]
     set d [tree datasheet_fault_no_verdict $p]
-    if {[case datasheet_fault_no_verdict pass "run/faults/$fault has no fault.out" tclsh $d/flow/datasheet.tcl -out $d/out -noplots]} {
+    if {[case datasheet_fault_no_verdict pass "no run/faults/$fault/fault.out" tclsh $d/flow/datasheet.tcl -out $d/out -noplots]} {
         if {[string first "| $fault | no verdict" [slurp $d/out/integ_datasheet.md]] < 0} { puts "FAIL docgen datasheet_fault_no_verdict: the sheet has no 'no verdict' row for $fault"; incr pass -1; incr fail }
     }
 }

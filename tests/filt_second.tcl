@@ -125,25 +125,38 @@ near "at_f: log-log interpolation of iref at 1.8 MHz" [at_f $rows 1.8e6 1] [expr
 # three references: the binding one (ref), the corner's own f0 (own, 10 % below) and the trimmed
 # bias's (trim); runs {seed f0 q grow dcoff f0t qt growt}
 set mc [spectab::mc]
-set tol [dict get $mc filter_f0_tol]; set qh [dict get $mc filter_q_hi]
+set tol [dict get $mc filter_f0_tol]; set qh [dict get $mc filter_q_hi]; set ql [dict get $mc filter_q_lo]
 set refs [dict create ref 2.2e6 own 1.98e6 trim 2.1e6]
+# each edge of each window just inside (0.99 of the way) and just past (1.01): f0 above and below,
+# Q at its upper and its lower bound; run 5 grows at the binding row's bias (inside both windows)
 set runs [list [list 1 2.2e6 4 0 0.001 2.1e6 4 0] [list 2 [expr {2.2e6*(1 + $tol*0.99)}] 4 0 0.002 2.1e6 4 0] \
     [list 3 [expr {2.2e6*(1 + $tol*1.01)}] 4 0 0.001 2.1e6 4 0] [list 4 2.2e6 [expr {$qh*1.01}] 0 0.001 2.1e6 4 0] \
-    [list 5 2.2e6 4 1 0.003 [expr {2.1e6*(1 - $tol*1.01)}] 4 1]]
+    [list 5 2.2e6 4 1 0.003 [expr {2.1e6*(1 - $tol*1.01)}] 4 1] \
+    [list 6 [expr {2.2e6*(1 - $tol*0.99)}] 4 0 0.001 2.1e6 4 0] [list 7 [expr {2.2e6*(1 - $tol*1.01)}] 4 0 0.001 2.1e6 4 0] \
+    [list 8 2.2e6 [expr {$ql*0.99}] 0 0.001 2.1e6 4 0] [list 9 2.3e6 [expr {$ql*1.01}] 0 0.001 2.1e6 4 0] \
+    [list 10 2.3e6 [expr {$qh*0.99}] 0 0.001 2.1e6 4 0]]
 set s [mc_summary $runs $refs]
-near "MC yield: just inside the f0 window counts, just past it and past Q and a growing run do not" [dict get $s mc_yield] 0.4 1e-9
+near "MC yield: just inside each f0 and Q edge counts (runs 1, 2, 6, 9, 10); just past each edge (3, 7, 8, 4) and a run growing at the binding bias (5) do not" [dict get $s mc_yield] 0.5 1e-9
 near "MC growing runs" [dict get $s mc_osc] 1 0
-near "MC yield about the corner's own f0 (1.98 MHz: run 2's f0 is past its window)" [dict get $s mc_yield_own] 0.2 1e-9
-near "MC trimmed yield (run 5 past the trimmed window and growing)" [dict get $s mc_yield_trim] 0.8 1e-9
+near "MC yield about the corner's own f0 (1.98 MHz: runs 2, 3, 9 and 10 past its window, 6 and 7 inside it)" [dict get $s mc_yield_own] 0.3 1e-9
+near "MC trimmed yield (run 5 past the trimmed window and growing)" [dict get $s mc_yield_trim] 0.9 1e-9
 near "MC growing runs at the trimmed bias" [dict get $s mc_osc_trim] 1 0
 near "MC largest offset" [dict get $s dc_off_max] 0.003 0
-near "MC smallest Q" [dict get $s q_min] 4 0
+near "MC smallest Q" [dict get $s q_min] [expr {$ql*0.99}] 1e-9
 near "MC largest Q" [dict get $s q_max] [expr {$qh*1.01}] 1e-9
 # the same runs in the other order: the extremes must not follow the order
 set s2 [mc_summary [lreverse $runs] $refs]
-near "MC smallest Q, runs reversed" [dict get $s2 q_min] 4 0
+near "MC smallest Q, runs reversed" [dict get $s2 q_min] [expr {$ql*0.99}] 1e-9
 near "MC largest Q, runs reversed" [dict get $s2 q_max] [expr {$qh*1.01}] 1e-9
 near "MC largest offset, runs reversed" [dict get $s2 dc_off_max] 0.003 0
+near "MC yield, runs reversed" [dict get $s2 mc_yield] 0.5 1e-9
+# each edge alone: a set of runs all inside but for one just past it reads (n-1)/n
+foreach {edge run} [list "f0 above" [list 11 [expr {2.2e6*(1 + $tol*1.01)}] 4 0 0 2.1e6 4 0] "f0 below" [list 11 [expr {2.2e6*(1 - $tol*1.01)}] 4 0 0 2.1e6 4 0] \
+        "Q above" [list 11 2.2e6 [expr {$qh*1.01}] 0 0 2.1e6 4 0] "Q below" [list 11 2.2e6 [expr {$ql*1.01*0.98}] 0 0 2.1e6 4 0] \
+        "growing" [list 11 2.2e6 4 1 0 2.1e6 4 0]] {
+    set one [list [list 1 2.2e6 4 0 0 2.1e6 4 0] [list 2 2.1e6 3 0 0 2.1e6 4 0] [list 3 2.3e6 5 0 0 2.1e6 4 0] $run]
+    near "MC yield, only one run past: $edge" [dict get [mc_summary $one $refs] mc_yield] 0.75 1e-9
+}
 # planted: the window about the corner's own f0 is not the binding one
 differ "own f0 for the specification's" [dict get $s mc_yield_own] [dict get $s mc_yield] 0.1
 # the 1 % crossing of a THD curve and the dynamic range at the measured output

@@ -79,5 +79,17 @@ if {[expect_rc mc_run_no_number pass {seed 2 gave 'nan', no number: counted outs
 }
 mcdat {{1 1.0 1.0} {2 1.0 failed} {3 1.0 1.0}}
 expect_rc mc_extra_no_number fail {seed 2 has no number in column fu_slope_Hz} {*}$mccmd fu_slope_Hz:max:fu_slope_max
+# read_meas (flow/common.tcl): one key and one value a line; a third word or an unbalanced brace
+# fails the reader instead of being passed over, and a plain file reads whole
+foreach {name text} {meas_extra_word "fu 2.2e6\nph_fu -93.1 deg\n" meas_brace "fu 2.2e6\nph_fu \{-93.1\n" meas_good "# a comment\nfu 2.2e6\n\nph_fu -93.1\n"} {
+    set f $tmp/$name/meas.txt; file mkdir $tmp/$name; set h [open $f w]; puts -nonewline $h [subst -nocommands -novariables $text]; close $h
+    set s $tmp/$name.tcl; set h [open $s w]; puts $h "source $root/flow/common.tcl; puts \[read_meas $f\]"; close $h
+    set rc [catch {exec tclsh $s 2>@1} out]
+    if {$name eq "meas_good"} {
+        expect $name [expr {!$rc && $out eq "fu 2.2e6 ph_fu -93.1"}] "exit $rc: $out"
+    } else {
+        expect $name [expr {$rc && [regexp {not 'key value'} $out]}] "exit $rc: $out"
+    }
+}
 puts "flow_selftest: $pass passed, $fail failed"
 exit [expr {$fail > 0}]

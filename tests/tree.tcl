@@ -9,6 +9,9 @@ proc tree_copy {dest} {
     file delete -force $dest
     file mkdir $dest
     foreach d {flow bench blocks cells spec} { file copy $::root/$d $dest/$d }
+    # the fault list, which the datasheet lists
+    file mkdir $dest/tests
+    file copy $::root/tests/faults $dest/tests/faults
     set hand [file dirname $::hand_meas]
     if {[file isdirectory $hand]} {
         set rel [string range $hand [string length $::root/] end]

@@ -365,7 +365,7 @@ mcase xcheck_rel "flow/xcheck.tcl hold: a rel tolerance over the larger magnitud
     "larger first" {1.1 1.0} {0 1}
 } {
     tcl_in $T {} {flow/xcheck.tcl hold flow/xcheck.tcl isnum} [list apply {{a b} {
-        set ::nok 0; set ::nfail 0
+        set ::nok 0; set ::nfail 0; set ::valf ""
         proc fail {msg} { incr ::nfail }
         proc puts {args} {}
         hold w k c $a $b {x rel 0.095 r}

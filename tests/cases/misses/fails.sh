@@ -1,0 +1,3 @@
+#!/bin/sh
+# a test case that fails (the listed miss of the planted tables)
+exit 1

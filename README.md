@@ -97,6 +97,11 @@ Times measured (they differ by machine):
   (`taskset -c 2-7`) from an empty run/ through the self-tests: 34 minutes (the run whose results
   commit d3e1138's docs hold); `.ci/run` on 2 cores (`taskset -c 0,1`, empty HOME), a clean clone of commit
   d3e1138: 42.5 minutes, within the 60 minutes `.ci/run` may take.
+- On the machine of commit b3874f4 (the filter's THD about 7 minutes a corner with other jobs on the
+  other cores): `make -k -j6` on 6 cores (`taskset -c 2-7`) from a run/ of the previous design: 27
+  minutes, 157 CPU-minutes (the run whose results that commit's docs hold); `.ci/run` on 2 cores
+  (`taskset -c 0,1`, empty HOME), a clean clone of commit b3874f4: 30.1 minutes (57.6 CPU-minutes),
+  with two other `.ci/run` on four of the other cores.
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
@@ -114,7 +119,16 @@ What they print:
 - under `make test`, `check: corners not judged: ... (not in -corners: ...)`; the checker's table
   per corner (measured, limit, the specification's figure, verdict), then the one unmet list,
   `UNMET (N in all: R rows, P parts not built, S stretch rows not measured)`, then the parts
-  built (`BUILT`), then `check: N passed, M failed`;
+  built (`BUILT`), then `check: N passed, M failed`, then the listed misses
+  (`MISSES (N listed: C failing cases, F findings; misses.tsv)`: self-made test cases that fail,
+  kept in with their reason, and what a check's author found in a file they could not change;
+  tests/misses.tsv, printed by `tests/misses.tcl`, never failing the run unless a listed case
+  now passes: "passes: take it off");
+- the self-tests of the checkers: every min and max the flow judges or reports on planted inputs
+  in both orders, each shown to fail on its swap (`minmax: N passed`), the extraction and its
+  re-simulation twice on the same GDS (`pex_repeat:`: the same devices and per-net parasitics,
+  the same figures to the datasheet's 4 digits; Magic names sub-nodes and orders elements
+  differently run to run);
 - one `xcheck <block>/<bench> KEY CORNER: a vs b (...) ok` line per figure, one `xcheck: row KEY
   held nothing here: <why>` per table row the run tree did not use, then
   `xcheck: N ok, 0 failed`.

@@ -65,31 +65,31 @@ Planted faults and the checks' own cases (patches of a copy, tests/faults/faults
 | fault | verdict |
 |---|---|
 | cap_quarter | FAULT cap_quarter: caught by lvs, netgen, sim (still passes drc, ring, conn) |
-| conn_w_inside | FAULT conn_w_inside: caught by lvs (still passes ring, conn, pins, netgen) |
-| conn_w_past | FAULT conn_w_past: caught by conn, lvs (still passes ring, pins, netgen) |
-| finger_split | FAULT finger_split: caught by conn (still passes drc, lvs, ring) |
 | half_width | FAULT half_width: caught by lvs, conn, netgen (still passes drc, ring) |
-| island | FAULT island: caught by conn, sim (still passes drc, lvs, ring) |
-| lvs_port_swap | FAULT lvs_port_swap: caught by lvs (still passes drc, ring, conn, pins, netgen) |
-| lvs_w_inside_netgen | FAULT lvs_w_inside_netgen: caught by lvs (still passes ring, conn, pins, netgen) |
-| lvs_w_klayout | FAULT lvs_w_klayout: caught by lvs (still passes drc, ring, conn, pins, netgen) |
-| lvs_w_netgen | FAULT lvs_w_netgen: caught by lvs, netgen (still passes ring, conn, pins) |
-| ng_change | FAULT ng_change: caught by conn (still passes lvs) |
 | out_open | FAULT out_open: caught by lvs, conn, netgen (still passes drc, ring) |
-| pin_order | FAULT pin_order: caught by pins (still passes netgen) |
-| ring_contact_gap_2p9 | FAULT ring_contact_gap_2p9: just inside, passes drc, lvs, ring, conn |
-| ring_contact_gap_3p1 | FAULT ring_contact_gap_3p1: caught by ring (still passes drc, lvs, conn) |
-| ring_contacts_thinned | FAULT ring_contacts_thinned: caught by ring (still passes drc, lvs, conn) |
-| ring_gap | FAULT ring_gap: caught by ring (still passes drc, lvs, conn) |
-| ring_m1_break | FAULT ring_m1_break: caught by ring (still passes drc, lvs, conn) |
-| ring_removed | FAULT ring_removed: caught by ring (still passes drc, lvs, conn) |
-| ring_tie_cut | FAULT ring_tie_cut: caught by conn (still passes drc, lvs, ring, sim) |
-| roundtrip_trust | FAULT roundtrip_trust: caught by pins, netgen |
 | spacing | FAULT spacing: caught by drc (still passes lvs, ring, conn) |
 | spacing_0p205 | FAULT spacing_0p205: caught by drc (still passes lvs, ring, conn) |
 | spacing_0p210 | FAULT spacing_0p210: just inside, passes drc |
-| vdd_via_cut | FAULT vdd_via_cut: caught by lvs, conn (still passes drc, ring) |
+| ring_removed | FAULT ring_removed: caught by ring (still passes drc, lvs, conn) |
+| ring_gap | FAULT ring_gap: caught by ring (still passes drc, lvs, conn) |
+| island | FAULT island: caught by conn, sim (still passes drc, lvs, ring) |
+| ring_tie_cut | FAULT ring_tie_cut: caught by conn (still passes drc, lvs, ring, sim) |
 | vss_via_cut | FAULT vss_via_cut: caught by conn (still passes drc, lvs, ring) |
+| vdd_via_cut | FAULT vdd_via_cut: caught by lvs, conn (still passes drc, ring) |
+| finger_split | FAULT finger_split: caught by conn (still passes drc, lvs, ring) |
+| ng_change | FAULT ng_change: caught by conn (still passes lvs) |
+| pin_order | FAULT pin_order: caught by pins (still passes netgen) |
+| roundtrip_trust | FAULT roundtrip_trust: caught by pins, netgen |
+| lvs_w_klayout | FAULT lvs_w_klayout: caught by lvs (still passes drc, ring, conn, pins, netgen) |
+| lvs_w_netgen | FAULT lvs_w_netgen: caught by lvs, netgen (still passes ring, conn, pins) |
+| lvs_w_inside_netgen | FAULT lvs_w_inside_netgen: caught by lvs (still passes ring, conn, pins, netgen) |
+| lvs_port_swap | FAULT lvs_port_swap: caught by lvs (still passes drc, ring, conn, pins, netgen) |
+| conn_w_past | FAULT conn_w_past: caught by conn, lvs (still passes ring, pins, netgen) |
+| conn_w_inside | FAULT conn_w_inside: caught by lvs (still passes ring, conn, pins, netgen) |
+| ring_contact_gap_2p9 | FAULT ring_contact_gap_2p9: just inside, passes drc, lvs, ring, conn |
+| ring_contact_gap_3p1 | FAULT ring_contact_gap_3p1: caught by ring (still passes drc, lvs, conn) |
+| ring_m1_break | FAULT ring_m1_break: caught by ring (still passes drc, lvs, conn) |
+| ring_contacts_thinned | FAULT ring_contacts_thinned: caught by ring (still passes drc, lvs, conn) |
 
 ## Bode plot
 

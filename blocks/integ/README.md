@@ -16,7 +16,12 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   pseudo-resistors bypass the cell's attenuators and G is about 2.6 times larger (the cell's DC
   slope over its G at 2.2 MHz, 2.63 in make's run/cand/att/gm_cand/tt_1v2).
 - Layout: `integ_layout.tcl` (Magic), sign-off through `flow/layout.tcl`, planted faults as
-  patches on a copy through `tests/fault.tcl`; extraction and re-simulation as block `integ_pex`. The LVS
+  patches on a copy through `tests/fault.tcl`; extraction and re-simulation as block `integ_pex`. Magic names an extracted net's sub-nodes and
+  orders the elements differently from run to run (the same devices and per-net parasitics), which
+  moves the re-simulated a0 by about 0.0005 dB; `tests/pex_repeat.tcl` (make runtests) extracts and
+  re-simulates twice and holds every figure to the datasheet's 4 digits. Two clean runs once wrote
+  pex_a0 0.01 dB apart: gout was then a DC slope over +/-1 mV, within the DC solution's tolerance
+  (bench/integ_ac.sp now takes +/-25 mV). The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
 - Layout plan (165.62 x 104.81 um = 0.01736 mm2 inside its vss p-tap ring, as the area step reads
   the built layout: make signoff, run/integ/layout/good/area.out, row integ_area): at the bottom the

@@ -27,6 +27,9 @@ error); `fault_hand_G_doubled` and `fault_meas_*` (a run or key that is not ther
 against itself) prove the `@meas` second value.
 `fault_mc_extra_*` take the largest for the smallest and the signed maximum for the largest
 magnitude in the @mc extras.
+`fault_mc_unparsed_row` cuts a run table's row short (the reader fails on it); in
+`fault_mc_run_without_number` a run has no numbers: it counts as a run outside the window, as
+flow/mc.tcl counts it, and an extra over a column it has no number in fails.
 `fault_*` must fail with the named key; `pass_within_tol` (G 5 % off) must still pass.
 
 `edges.tsv` lists the tolerance edges, generated from spec/xcheck.tsv and the good tree
