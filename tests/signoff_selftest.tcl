@@ -84,6 +84,19 @@ case lvs_truncated_db fail {LVS lvs_truncated_db: MISMATCH .*the .lvsdb could no
 set d [lvscopy lvs_missing_db]
 file delete {*}[glob -directory $d *.lvsdb]
 case lvs_missing_db fail {LVS lvs_missing_db: MISMATCH .*the deck wrote no .lvsdb} tclsh $::root/flow/lvs.tcl -read $d $net lvs_missing_db
+# the pin order's reference: a copy of the repository without the block's symbol, or with a symbol
+# that has no pins, cannot check the order and fails
+foreach {name edit pat} {
+    lvs_no_symbol   drop  {LVS lvs_no_symbol: MISMATCH .*no symbol for integ under blocks/ or cells/}
+    lvs_symbol_pins strip {LVS lvs_symbol_pins: MISMATCH .*no pins read from}
+} {
+    set tree $out/$name/tree
+    tree_copy $tree
+    set sym $tree/blocks/integ/integ.sym
+    if {$edit eq "drop"} { file delete $sym } else { spit $sym [join [lsearch -all -inline -not -regexp [split [slurp $sym] \n] {^B 5 }] \n] }
+    set d [lvscopy $name]
+    case $name fail $pat tclsh $tree/flow/lvs.tcl -read $d $net $name
+}
 # an empty layout (one Metal1 box, the top cell's name) against an empty .subckt: the kit deck runs
 set d $out/lvs_empty
 file mkdir $d

@@ -63,6 +63,6 @@ nothing must be reported NOT CAUGHT, a fault caught without its expected words o
 check it should pass must be reported so, and a patch without its header or whose context is
 not in the product must be refused. `harness/verdicts.tsv` holds what each must print.
 
-The other sign-off checkers' garbled and missing inputs (the LVS verdict reader, pins, ring,
+The other sign-off checkers' garbled and missing inputs (the LVS verdict reader and its pin-order reference, pins, ring,
 conn, netgen, the extraction) are in `tests/signoff_selftest.tcl` with their inputs in
 `tests/cases/signoff/`.
