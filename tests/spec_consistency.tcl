@@ -40,9 +40,9 @@ proc makefile_vars {root} {
         TYP [spectab::typical] MC_CORNER [dict get $mc corner] MC_RUNS_FULL [dict get $mc runs_full] MC_RUNS_CI [dict get $mc runs_ci] \
         MC_SEED [dict get $mc seed_first]]
     # make's stderr (a $(shell) that failed) apart from the values, named when they do not come;
-    # -j1: under a parent make -j (make test) the print targets would run and print in any order
+    # without the parent's MAKEFLAGS: under make -j (make test) the print targets ran and printed in any order
     set errf [file join [tmpdir] spec_consistency_make.[pid]]
-    set rc [catch {exec make -j1 -s -C $root --no-print-directory {*}[lmap {v -} $want { string cat print- $v }] 2> $errf} got]
+    set rc [catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C $root --no-print-directory {*}[lmap {v -} $want { string cat print- $v }] 2> $errf} got]
     set err [string trim [slurp $errf]]; file delete $errf
     if {$rc} { fail "Makefile: make failed: [lindex [split "$err\n$got" \n] 0]"; return }
     set got [split $got \n]
@@ -235,7 +235,7 @@ proc plant {tree words} {
         makevar {
             # the Makefile holds its own copy of VAR: the value make resolves, changed by OP
             lassign $args var op
-            set old [string trim [exec make -j1 -s -C $tree --no-print-directory print-$var 2>/dev/null]]
+            set old [string trim [exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C $tree --no-print-directory print-$var 2>/dev/null]]
             set new [expr {$op eq "drop" ? [join [lrange $old 0 end-1]] : [numop $old $op]}]
             set t [slurp $tree/Makefile]
             if {![regsub -line "^$var :?= .*\$" $t "$var := $new" t]} { error "no line '$var := ...' in the Makefile" }
