@@ -43,12 +43,9 @@ foreach c [lsort [glob -nocomplain -directory $cases -type d *]] {
     if {$patch ne ""} {
         set tree $own/tree
         tree_copy $tree
-        if {![regexp {DELIBERATE TEST BUG} [join [lrange [split [slurp $patch] \n] 0 2] \n]]} {
-            puts "FAIL $name: [file tail $patch] does not say in its first lines that it is a deliberate test bug"; incr fail; continue
-        }
-        if {[catch {exec patch -p1 -F0 --no-backup-if-mismatch -d $tree -i $patch} msg]} {
-            puts "FAIL $name: [file tail $patch] does not apply: $msg"; incr fail; continue
-        }
+        set why [tree_header $patch]
+        if {$why eq ""} { set why [tree_patch $tree $patch] }
+        if {$why ne ""} { puts "FAIL $name: $why"; incr fail; continue }
         set cmd [string map [list @TREE@ $tree] $cmd]
     }
     set cmd [string map [list @CASE@ $c] $cmd]

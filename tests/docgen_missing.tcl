@@ -27,17 +27,7 @@ proc tree {name path {content ""}} {
     run_view $::run $d/run $path $content {tests plots}
     return $d
 }
-# one case: NAME, WANT (pass: exit 0, fail: non-zero, any: either), PATTERN its output must show,
-# the command
-proc case {name want pat args} {
-    set rc [catch {exec {*}$args 2>@1} o]
-    set line [lindex [regexp -inline -line -- "^.*$pat.*$" $o] 0]
-    if {$line ne "" && ($want eq "any" || ($want eq "pass") == ($rc == 0))} { puts "ok   docgen $name: $line"; incr ::pass; return 1 }
-    puts "FAIL docgen $name: wanted [dict get {pass "exit 0" fail "a failure" any "either exit"} $want] printing '$pat', got exit $rc:"
-    puts [join [lrange [split $o \n] 0 10] \n]
-    incr ::fail
-    return 0
-}
+set case_tag docgen
 # the first of GLOB under run/ (relative to run/), or a failure when the run holds none
 proc first {what glob} {
     set f [lindex [lsort [glob -nocomplain -directory $::run $glob]] 0]

@@ -50,16 +50,14 @@ proc run {args} {
 set pf [file join [file dirname $table] $patch]
 if {![file exists $pf]} { say "FAULT $fault: no patch $patch"; done 1 }
 if {![regexp {\.(patch|gds\.py|net\.tcl)$} $patch -> kind]} { say "FAULT $fault: $patch is none of .patch, .gds.py, .net.tcl"; done 1 }
-set head [join [lrange [split [slurp $pf] \n] 0 2] \n]
-if {![regexp {DELIBERATE TEST BUG} $head]} { say "FAULT $fault: $patch does not say in its first lines that it is a deliberate test bug"; done 1 }
+if {[set why [tree_header $pf]] ne ""} { say "FAULT $fault: $why"; done 1 }
 
 file delete -force $top
 file mkdir $top
 set netlist_again 0
 tree_copy $tree
 if {$kind eq "patch"} {
-    lassign [run patch -p1 -F0 --no-backup-if-mismatch -d $tree -i $pf] rc out
-    if {$rc} { say "FAULT $fault: $patch does not apply: [string trim $out]"; done 1 }
+    if {[set why [tree_patch $tree $pf]] ne ""} { say "FAULT $fault: $why"; done 1 }
     set netlist_again [regexp -line {^\+\+\+ \S+\.(sch|sym)\s} [slurp $pf]]
 }
 if {$netlist_again} {

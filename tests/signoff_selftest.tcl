@@ -14,16 +14,7 @@ set out $::root/run/tests/signoff
 file delete -force $out
 set pass 0; set fail 0
 proc run {args} { set rc [catch {exec {*}$args < /dev/null 2>@1} o]; return [list $rc $o] }
-# one case: NAME, WANT (pass: exit 0; fail: non-zero), PATTERN its output must show, the command
-proc case {name want pat args} {
-    lassign [run {*}$args] rc o
-    set line [lindex [regexp -inline -line -- "^.*$pat.*$" $o] 0]
-    set good [expr {($want eq "pass") == ($rc == 0) && $line ne ""}]
-    if {$good} { puts "ok   signoff $name: [string range $line 0 160]"; incr ::pass; return }
-    puts "FAIL signoff $name: wanted [expr {$want eq "pass" ? "exit 0" : "a failure"}] printing '$pat', got exit $rc:"
-    puts [join [lrange [split $o \n] 0 10] \n]
-    incr ::fail
-}
+set case_tag signoff
 foreach f [list $good/integ.gds $good/lvs $net] {
     if {![file exists $f]} { puts "signoff_selftest: no $f (run make signoff first)"; exit 2 }
 }

@@ -49,3 +49,31 @@ proc run_view {src dest path {content ""} {fresh {}}} {
     foreach e $fresh { file mkdir $dest/$e }
     if {$content ne ""} { set h [open $d w]; puts -nonewline $h $content; close $h }
 }
+
+# a planted bug's file must say in its first three lines that it is one: "" when it does, else why not
+proc tree_header {pf} {
+    if {[regexp {DELIBERATE TEST BUG} [join [lrange [split [slurp $pf] \n] 0 2] \n]]} { return "" }
+    return "[file tail $pf] does not say in its first lines that it is a deliberate test bug"
+}
+# a unified diff applied to the copy DEST, exactly (no fuzz): "" when it applied, else why not
+proc tree_patch {dest pf} {
+    if {[catch {exec patch -p1 -F0 --no-backup-if-mismatch -d $dest -i $pf < /dev/null 2>@1} out]} {
+        return "[file tail $pf] does not apply: [string trim $out]"
+    }
+    return ""
+}
+
+# one command case of a checker's self-test: NAME, WANT (pass: exit 0, fail: non-zero, any:
+# either), PATTERN its output must show, the command (stdin closed); counts ::pass / ::fail and
+# prints "ok|FAIL <::case_tag> NAME: ..."; returns 1 when the case behaved
+proc case {name want pat args} {
+    set rc [catch {exec {*}$args < /dev/null 2>@1} o]
+    set line [lindex [regexp -inline -line -- "^.*$pat.*$" $o] 0]
+    if {$line ne "" && ($want eq "any" || ($want eq "pass") == ($rc == 0))} {
+        puts "ok   $::case_tag $name: [string range $line 0 160]"; incr ::pass; return 1
+    }
+    puts "FAIL $::case_tag $name: wanted [dict get {pass "exit 0" fail "a failure" any "either exit"} $want] printing '$pat', got exit $rc:"
+    puts [join [lrange [split $o \n] 0 10] \n]
+    incr ::fail
+    return 0
+}
