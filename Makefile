@@ -29,6 +29,8 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
+# the plots (datasheets, the milestone, the report generators' own cases): gnuplot, installed when missing
+NEED_GNUPLOT = @command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
 NET := run/netlist/integ.spice
 # the hand sizing: what the benches measure again (meas.txt), and its bias and computed values (design.txt)
 HAND := run/hand/hand/$(TYP)/meas.txt run/hand/hand/$(TYP)/design.txt
@@ -165,7 +167,7 @@ $(foreach f,$(M1_FILTERS),$(foreach c,$(ALL_CORNERS),$(eval $(call m1rule,$(f),$
 .PHONY: milestone milestone-doc
 milestone: $(foreach f,$(M1_FILTERS),$(foreach c,$(CORNERS),run/m1_$(f)/hand/$(c)/meas.txt))
 milestone-doc: milestone
-	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	$(NEED_GNUPLOT)
 	$(TCL) flow/milestone.tcl doc
 
 # ---- the five floating immittance simulators (blocks/sims.tsv, flow/sim.tcl): one deck per bench
@@ -292,6 +294,7 @@ selftest:
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/, the report
 # generators on a view of run/ lacking a file
 runtests:
+	$(NEED_GNUPLOT)
 	$(TCL) tests/drc_selftest.tcl
 	$(TCL) tests/signoff_selftest.tcl
 	$(TCL) tests/datasheet_check.tcl
@@ -309,7 +312,7 @@ test: kit
 	@echo "test: all passed"
 
 datasheet:
-	@command -v gnuplot >/dev/null || { command -v apt-get >/dev/null && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; }
+	$(NEED_GNUPLOT)
 	$(TCL) flow/datasheet.tcl
 	$(TCL) flow/simdoc.tcl
 	$(TCL) flow/filtdoc.tcl

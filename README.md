@@ -140,13 +140,14 @@ A machine without the kit prints `nokit` and fails.
 - The kit: `$PDK_ROOT/ihp-sg13g2` (the recipes export `PDK=ihp-sg13g2` themselves).
   `$PYTHON_EXE` must have the klayout module; `.ci/run` falls back to `python3` and installs
   the module from PyPI when it is missing. `.ci/run` installs the Debian packages it uses
-  (tcl, make, git) when missing and names any EDA tool missing from PATH.
+  (tcl, make, git, patch, gnuplot-nox) when missing and names any EDA tool missing from PATH.
 - HOME may be empty, missing or unset: the flow then gives the tools one in `run/home`
   (xschem fails without one).
 - Tools used, with the versions on this machine: ngspice 45, xschem 3.4.7 (the specification
-  names 3.4), Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, tclsh 8.6.16. `make datasheet` also needs gnuplot
-  (`apt-get install gnuplot-nox`); `make` installs it when it is missing and apt-get is
-  there, and `make test` does not need it.
+  names 3.4), Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, tclsh 8.6.16. `make datasheet`, `make milestone-doc` and
+  `make runtests` (part of `make` and `make test`: the report generators' own cases draw
+  plots) also need gnuplot (`apt-get install gnuplot-nox`); each installs it when it is
+  missing and apt-get is there.
 - Nothing is downloaded. GDS, waveforms, extraction output and logs stay in `run/`, which
   is not committed.
 
