@@ -51,8 +51,9 @@ help:
 	@echo "                re-simulation, planted faults, the gm candidates, the check against spec/,"
 	@echo "                datasheets in docs/"
 	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
-	@echo "                sign-off, every planted fault, the candidates at $(TYP), check, xcheck and"
-	@echo "                every self-test"
+	@echo "                sign-off, every planted fault, the candidates at $(TYP), the filters marked ci in"
+	@echo "                blocks/filters.tsv ($(FILTERS_CI); not run: $(or $(FILTERS_UNRUN),none)), check,"
+	@echo "                xcheck and every self-test"
 	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset,"
 	@echo "                each simulator's element value, each filter's f0, Q and stability (nominal bias;"
 	@echo "                the trimmed reading printed)"
@@ -196,6 +197,9 @@ sims: $(SIM_RUNS)
 # spec/mc.tsv's f0 and the corner's own (filt_ac there), and its printed trimmed reading takes the bias
 # of filt_tune's search at its corner
 FILTERS := $(shell $(TCL) flow/filt.tcl list)
+# make test runs only the filters blocks/filters.tsv marks ci = yes; check names the others as not judged
+FILTERS_CI := $(shell $(TCL) flow/filt.tcl list ci)
+FILTERS_UNRUN := $(shell $(TCL) flow/filt.tcl list unrun)
 FILT_BENCHES := filt_ac filt_tune filt_osc filt_thd
 # make test's short forms of the 400-period runs: the candidates' THD (the settling att) and the
 # cell's drift bench (gm_drift's nrun) cut to this many periods
@@ -269,9 +273,10 @@ fault-harness: $(NET) $(HAND)
 
 # ---- the checks ----------------------------------------------------------------------
 CHECK_CORNERS ?= all
+CHECK_UNRUN ?=
 # the unmet list (flow/check.tcl) and the listed misses (tests/misses.tcl), both printed whichever fails
 check:
-	@$(TCL) flow/check.tcl -corners $(CHECK_CORNERS); c=$$?; $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
+	@$(TCL) flow/check.tcl -corners $(CHECK_CORNERS)$(if $(CHECK_UNRUN), -unrun $(CHECK_UNRUN)); c=$$?; $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
 # every figure measured twice
 xcheck:
 	$(TCL) flow/xcheck.tcl
@@ -305,8 +310,8 @@ runtests:
 ci-run: sim mc signoff pex faults candidates-ci milestone
 test: kit
 	$(MAKE) selftest
-	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI)
-	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))"
+	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI) FILTERS="$(FILTERS_CI)"
+	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))" CHECK_UNRUN="$(subst $(space),$(comma),$(FILTERS_UNRUN))"
 	$(MAKE) xcheck
 	$(MAKE) runtests
 	@echo "test: all passed"

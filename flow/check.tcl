@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # flow/check.tcl -- hold every measured figure against the specification table.
 #
-# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST?
+# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS?
 #
 #   DIR   (default <repo>/run) holds DIR/<block>/<bench>/<corner>/meas.txt,
 #         lines "key value" (SI units, '#' comments). Corner "mc" is the
@@ -12,6 +12,10 @@
 #   LIST  comma list of the corners this run simulated (default all of spec/corners.tsv); rows are
 #         held only at those (the Monte Carlo summary, corner mc, always); the report names the
 #         corners left out, and a name that is not a corner fails.
+#   BLOCKS comma list of filters this run did not simulate (make test: those blocks/filters.tsv marks
+#         ci = no); their rows are not judged and the report names them; their rows on the unmet
+#         list stay there, and a part whose evidence asks for one of their rows is not judged
+#         either. A block that is not a filter marked ci = no fails (the baseline is always judged).
 #
 # Exit 0 when nothing failed, 1 otherwise. Format and rules: spec/README.md.
 
@@ -21,15 +25,16 @@ set opt(-spec)  [file join $repo spec spec.tsv]
 set opt(-unmet) [file join $repo spec unmet.tsv]
 set opt(-parts) [file join $repo spec parts.tsv]
 set opt(-corners) all
+set opt(-unrun) -
 foreach {k v} $argv {
     if {![info exists opt($k)] || $v eq ""} {
-        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST?"
+        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS?"
         exit 2
     }
     set opt($k) $v
 }
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST?"
+    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS?"
     exit 2
 }
 
@@ -50,6 +55,15 @@ set nfail 0
 set errors {}
 proc err {msg} { lappend ::errors $msg; incr ::nfail }
 foreach c $HELD { if {$c ni $CORNERS} { err "-corners: unknown corner '$c' (spec/corners.tsv has [join $CORNERS {, }])" } }
+# the filters this run did not simulate (-unrun): only those blocks/filters.tsv leaves out of make test
+set UNRUN [expr {$opt(-unrun) eq "-" ? {} : [split $opt(-unrun) ,]}]
+if {[llength $UNRUN]} {
+    if {[catch {spectab::filters [file join $repo blocks filters.tsv]} FT]} { err "-unrun: $FT"; set FT {} }
+    foreach b $UNRUN {
+        if {![dict exists $FT $b]} { err "-unrun: '$b' is not a filter of blocks/filters.tsv"
+        } elseif {[dict get $FT $b ci] ne "no"} { err "-unrun: $b is marked ci = [dict get $FT $b ci] in blocks/filters.tsv: make test runs it, so it is judged" }
+    }
+}
 
 proc isnum {s} {
     if {![string is double -strict $s]} { return 0 }
@@ -262,7 +276,7 @@ proc bound {b} {
 # ---------------------------------------------------------------- evaluate
 set lines {}          ;# per corner: list of table lines
 set rowfails {}
-set rowstate {}; set stretchmiss {}
+set rowstate {}; set stretchmiss {}; set nunrun 0
 foreach id $order {
     set r [dict get $spec $id]
     set kind [dict get $r kind]; set unit [dict get $r unit]
@@ -273,6 +287,13 @@ foreach id $order {
     set lim [expr {$lok && $hok ? "[eng $lo $unit] .. [eng $hi $unit]" : "?"}]
     if {$lo eq "-" && $hi eq "-"} { set lim "-" }
     set gated [expr {$kind ne "stretch" && $lim ne "-"}]
+    if {[dict get $r block] in $UNRUN} {
+        # not simulated by this run: not judged; a stretch row is not measured here
+        dict set rowstate $id [dict create gated $gated measured 0 met 0 unrun 1]
+        incr nunrun
+        if {$kind eq "stretch"} { dict set stretchmiss $id [lmap c [dict get $r clist] { expr {$c eq "mc" || $c in $HELD ? $c : [continue]} }] }
+        continue
+    }
     foreach c [dict get $r clist] {
         if {$c ne "mc" && $c ni $HELD} continue
         incr nheld
@@ -313,7 +334,7 @@ foreach id $order {
     # what a part's evidence may ask of the row: measured / met at every corner held here (at
     # least one: a row held nowhere in this run proves nothing)
     set allhave [expr {$allhave && $nheld > 0}]
-    dict set rowstate $id [dict create gated $gated measured $allhave met [expr {$gated && $allhave && $allmet && !$onunmet}]]
+    dict set rowstate $id [dict create gated $gated measured $allhave met [expr {$gated && $allhave && $allmet && !$onunmet}] unrun 0]
     if {$kind eq "stretch" && [llength $nocorner]} { dict set stretchmiss $id $nocorner }
 }
 
@@ -328,7 +349,7 @@ foreach r $prows {
     lassign $r ln d
     set id [dict get $d id]
     if {[dict exists $spec $id]} { err "parts line $ln: '$id' is also a row of the spec table"; continue }
-    set missing {}; set bad 0
+    set missing {}; set unjudged {}; set bad 0
     foreach t [dict get $d evidence] {
         regexp {^(\w+):(.*)$} $t -> k a
         switch -- $k {
@@ -338,6 +359,7 @@ foreach r $prows {
                 if {$k eq "row" && ![dict get $st gated]} {
                     err "parts line $ln: $id evidence $t: $a is not a gating row (meas:$a says measured)"; set bad 1; continue
                 }
+                if {[dict get $st unrun]} { lappend unjudged $a; continue }
                 if {$k eq "row" && ![dict get $st met]} { lappend missing "row $a not met at every corner held" }
                 if {$k eq "meas" && ![dict get $st measured]} { lappend missing "row $a not measured at every corner held" }
             }
@@ -349,10 +371,10 @@ foreach r $prows {
     set status [dict get $d status]
     if {$status eq "built" && [llength $missing]} {
         lappend rowfails "FAIL part $id: marked built, but its evidence is missing: [join $missing {; }]"; incr nfail
-    } elseif {$status eq "unbuilt" && ![llength $missing]} {
+    } elseif {$status eq "unbuilt" && ![llength $missing] && ![llength $unjudged]} {
         lappend rowfails "FAIL part $id: its evidence is all found ([dict get $d evidence]): mark it built"; incr nfail
     } elseif {$status eq "built"} {
-        lappend built $id
+        lappend built [expr {[llength $unjudged] ? "$id (rows not judged here: [join $unjudged {, }])" : $id}]
     } else {
         dict set parts $id [dict get $d note]
     }
@@ -362,6 +384,7 @@ foreach r $prows {
 set fmt "%-18s %-12s %-14s %-26s %-16s %-7s %s"
 puts "check: spec [file tail $opt(-spec)], unmet [file tail $opt(-unmet)], measurements $opt(-root) ($nfiles files)"
 if {[llength $NOTHELD]} { puts "check: corners not judged: [join $NOTHELD {, }] (not in -corners: this run did not simulate them, so no row is held there)" }
+if {[llength $UNRUN]} { puts "check: blocks not judged: [join $UNRUN {, }] ($nunrun rows; -unrun: this run did not simulate them, make does; their rows on the unmet list stay on it)" }
 if {[llength $errors]} {
     puts "\nERRORS ([llength $errors])"
     foreach e $errors { puts "  FAIL $e" }

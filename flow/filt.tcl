@@ -1,6 +1,7 @@
 # The band-pass filters' benches (blocks/filters.tsv): one deck per bench kind (bench/filt_*.sp)
 # serves every filter; this runs one of them through flow/bench.tcl and takes its second values.
-# usage: tclsh flow/filt.tcl list                    the filter blocks
+# usage: tclsh flow/filt.tcl list ?ci|unrun?          the filter blocks (ci: those make test runs,
+#                                                    unrun: those it does not; blocks/filters.tsv ci)
 #        tclsh flow/filt.tcl probe BLOCK             the block's netlist with the benches' probes
 #                                                    -> run/netlist/BLOCK_probe.spice
 #        tclsh flow/filt.tcl run BLOCK BENCH CORNER ?-param k=v ...?
@@ -12,13 +13,7 @@ source [file join [file dirname [info script]] dft.tcl]
 set pi [expr {acos(-1)}]
 
 # blocks/filters.tsv -> dict block -> dict of columns
-proc filters {} {
-    set t {}
-    foreach r [spectab::read $::root/blocks/filters.tsv {block prefix m1 brk qcells qbias nbias}] {
-        dict set t [dict get [lindex $r 1] block] [lindex $r 1]
-    }
-    return $t
-}
+proc filters {} { spectab::filters $::root/blocks/filters.tsv }
 proc frow {block} {
     set t [filters]
     if {![dict exists $t $block]} { error "no filter '$block' in blocks/filters.tsv ([dict keys $t])" }
@@ -745,7 +740,13 @@ set THD_AMPS {0.05 0.1 0.15 0.2}
 if {[file normalize [info script]] ne [file normalize $::argv0]} return
 set cmd [lindex $argv 0]
 switch -- $cmd {
-    list { puts [dict keys [filters]]; exit 0 }
+    list {
+        set which [lindex $argv 1]
+        if {$which ni {"" ci unrun}} { puts "usage: tclsh flow/filt.tcl list ?ci|unrun?"; exit 2 }
+        set want [dict get {"" * ci yes unrun no} $which]
+        puts [dict keys [dict filter [filters] script {b r} { string match $want [dict get $r ci] }]]
+        exit 0
+    }
     probe {
         set block [lindex $argv 1]
         if {[catch {probe $block} nodes]} { puts "filt probe $block: $nodes"; exit 1 }

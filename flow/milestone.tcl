@@ -503,8 +503,8 @@ proc dict2meas {d} { set s ""; dict for {k v} $d { append s "$k $v\n" }; return 
 # the baseline's mirror ratios, as the block draws them (blocks/filters.tsv, the row whose m1 is base;
 # flow/filt.tcl holds them against the schematic): NBIAS for G1 and G2, QBIAS for the damping and
 # input cells Gi and Gq
-foreach r [spectab::read [file join $::root blocks filters.tsv] {block prefix m1 brk qcells qbias nbias}] {
-    if {[dict get [lindex $r 1] m1] eq "base"} { set QBIAS [dict get [lindex $r 1] qbias]; set NBIAS [dict get [lindex $r 1] nbias] }
+dict for {b r} [spectab::filters [file join $::root blocks filters.tsv]] {
+    if {[dict get $r m1] eq "base"} { set QBIAS [dict get $r qbias]; set NBIAS [dict get $r nbias] }
 }
 if {![info exists QBIAS]} { puts "milestone: no row with m1 = base in blocks/filters.tsv"; exit 2 }
 set MIM_GAP 2.0   ;# um around each MIM square: plate spacing and the top-plate strap (an estimate)

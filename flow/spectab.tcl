@@ -133,3 +133,17 @@ proc spectab::unbuilt {{prefix ""} {path ""}} {
     }
     return $out
 }
+
+# blocks/filters.tsv -> dict block -> its columns, in table order (flow/filt.tcl reads the columns'
+# meaning; ci must be yes or no)
+proc spectab::filters {{path ""}} {
+    if {$path eq ""} { set path [file join $spectab::dir .. blocks filters.tsv] }
+    set t {}
+    foreach r [spectab::read $path {block prefix m1 brk qcells qbias nbias ci}] {
+        lassign $r ln d
+        if {[dict get $d ci] ni {yes no}} { error "spec: $path line $ln: ci '[dict get $d ci]' (want yes or no)" }
+        if {[dict exists $t [dict get $d block]]} { error "spec: $path line $ln: [dict get $d block] twice" }
+        dict set t [dict get $d block] $d
+    }
+    return $t
+}

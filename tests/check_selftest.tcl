@@ -22,6 +22,7 @@
 #   runfile PATH                          write a file PATH under the tree (a part's run: evidence)
 #   root missing|empty                    point the checker at no tree / an empty one
 #   corners LIST                          pass -corners LIST (@ci: the ci corners, @typ: the typical one)
+#   unrun BLOCKS                          pass -unrun BLOCKS (filters the run did not simulate)
 # No figure is written here: every planted value is derived from the tree or
 # the table.
 
@@ -202,7 +203,8 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
                               default { error "parts [lindex $a 0]?" } } }
                 runfile { spit [file join $root [lindex $a 0]] "planted\n" }
                 corners { set cl [string map [list @ci [join [spectab::corner_names ci] ,] @typ [spectab::typical]] [lindex $a 0]]
-                          set cargs [list -corners $cl] }
+                          lappend cargs -corners $cl }
+                unrun   { lappend cargs -unrun [lindex $a 0] }
                 root    { file delete -force $root
                           if {[lindex $a 0] eq "empty"} { file mkdir $root } }
                 default { error "unknown directive '[lindex $line 0]'" }

@@ -52,7 +52,7 @@ if {[set p [first "built filter" filter_*/filt_ac/$typ/meas.txt]] ne ""} {
         case filtdoc_kick_missing any "filtdoc: not in run/: run/$blk/filt_osc/<corner>/osc.dat at $typ" tclsh $d/flow/filtdoc.tcl -out $d/out -noplots
     }
     # the block's model (blocks/filters.tsv column m1)
-    set m1 [lindex [lmap r [spectab::read $repo/blocks/filters.tsv {block prefix m1 brk qcells qbias nbias}] { expr {[dict get [lindex $r 1] block] eq $blk ? [dict get [lindex $r 1] m1] : [continue]} }] 0]
+    set m1 [dict get [spectab::filters $repo/blocks/filters.tsv] $blk m1]
     set p [first "first milestone model of $blk" m1_$m1/hand/$typ/meas.txt]
     if {$p ne ""} {
         set d [tree filtdoc_model_missing $p]

@@ -116,7 +116,10 @@ What they print:
   `FAULT <name>: just inside, passes <checks>` for a case that must pass), and the fault
   harness's own cases (`ok   harness null_comment: FAULT null_comment: NOT CAUGHT by ring`);
 - the self-tests: `gates: N rows, M cases, all caught`, `badinput: ...`, `spec-consistency:`;
-- under `make test`, `check: corners not judged: ... (not in -corners: ...)`; the checker's table
+- under `make test`, `check: corners not judged: ... (not in -corners: ...)` and, when
+  blocks/filters.tsv marks a filter `ci no`, `check: blocks not judged: ... (-unrun: ...)`: make
+  test does not run that filter's benches and its rows are judged by `make` alone (each such
+  filter's benches take tens of CPU-minutes a corner, the THD in steady state most); the checker's table
   per corner (measured, limit, the specification's figure, verdict), then the one unmet list,
   `UNMET (N in all: R rows, P parts not built, S stretch rows not measured)`, then the parts
   built (`BUILT`), then `check: N passed, M failed`, then the listed misses
