@@ -26,6 +26,12 @@ proc frow {block} {
 }
 # a bound of a spec row of the block (the tuning targets and limits come from the table)
 proc rowb {block suffix b} { dict get [spectab::row [dict get [frow $block] prefix]_$suffix] $b }
+# the steady-state bound of bench/filt_thd.sp, a bench setting shared by every filter: the block's own
+# thd_drift row, or the baseline's where the table has none for the block yet (the rivals)
+proc drift_tol {block} {
+    if {![catch {rowb $block thd_drift hi} v]} { return $v }
+    dict get [spectab::row base_thd_drift] hi
+}
 
 # ---------------------------------------------------------------- the probed netlist
 # The block's subckt with what the benches need inside it: the loop opened at the cell port brk (new
@@ -776,7 +782,7 @@ switch -- $bench {
         if {![file exists $af]} { puts "filt $block/$bench/$cname: no $af (filt_ac first)"; exit 1 }
         set vrow [thd_amp $block]
         if {[lsearch -real $THD_AMPS $vrow] < 0} { puts "filt: the THD row's [expr {$vrow*1e3}] mV is not on the curve ($THD_AMPS)"; exit 2 }
-        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[rowb $block thd_drift hi] -sub AMPS=$THD_AMPS -sub LSCELLS=[lscells $block]
+        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[drift_tol $block] -sub AMPS=$THD_AMPS -sub LSCELLS=[lscells $block]
     }
 }
 set pf $::root/run/netlist/${block}_probe.spice
