@@ -12,8 +12,9 @@
 *   psrr_1m    20 log10 of |V(out)/V(in)| over |V(out)/V(vdd)|, both at 1 MHz
 *   df0_vdd_pct  100 (f0 at vdd 1.08 V over f0 at vdd 1.2 V - 1), both at this corner's MOS and MIM,
 *              vcm at vdd/2 (.ac peaks)
-*   vnoise_int output noise integrated over flo..fhi (.noise, 2 nlin points); vnoise_in the same at
-*              the input (ngspice's inoise_total: the output density over |H|^2, integrated)
+*   vnoise_int output noise integrated over flo..fhi (.noise, 2 nlin points, trapezoids over the
+*              density); vnoise_in the same at the input (ngspice's inoise_spectrum: the output density
+*              over |H|^2, integrated)
 *   vnoise_grid_pct  how far the integrals move from nlin to 2 nlin points, the larger, % (flow/filt.tcl
 *              from noise_grid.txt, the nlin grid's integrals)
 * Second values (xcheck.txt): f0, Q, flo, fhi from the ring after a current kick into out (.tran;
@@ -141,27 +142,38 @@ alter vc dc = $vh
 * low at ss_1v08, 1000 a decade still moved 0.25 % at tt_1v08 as its last point moved): the figures
 * from the finer one, the grid's share printed and bounded (vnoise_grid_pct); a wide band for the
 * density (plot, second value). After noise the integrated plot is current, the densities' one the
-* previous
+* previous. The integrals are trapezoids over the densities (integ), not ngspice's onoise_total and
+* inoise_total: those integrate each device's density as a power law between points, which overflows
+* to NaN where one contribution has a deep notch between two points (seen on rival A at ss_1v2: the
+* pseudo-resistor of one cell, its notch near f0; the spectrum itself was finite)
 noise v(out) vin lin $&nlin $flo $fhi
-let vno1 = onoise_total
-let vni1 = inoise_total
-set vno1 = "$&vno1"
-set vni1 = "$&vni1"
 setplot previous
 let on = onoise_spectrum
 let inn = inoise_spectrum
+let pon = on*on
+let pin = inn*inn
+let ion = integ(pon)
+let iin = integ(pin)
+let vno1 = sqrt(ion[length(ion) - 1])
+let vni1 = sqrt(iin[length(iin) - 1])
+set vno1 = "$&vno1"
+set vni1 = "$&vni1"
 wrdata noise_band1.dat on inn
 let nlin2 = 2*nlin
 noise v(out) vin lin $&nlin2 $flo $fhi
-let vno = onoise_total
-let vni = inoise_total
+setplot previous
+let on = onoise_spectrum
+let inn = inoise_spectrum
+let pon = on*on
+let pin = inn*inn
+let ion = integ(pon)
+let iin = integ(pin)
+let vno = sqrt(ion[length(ion) - 1])
+let vni = sqrt(iin[length(iin) - 1])
 echo "vnoise_int $&vno" >> meas.txt
 echo "vnoise_in $&vni" >> meas.txt
 * the coarse grid's integrals, for flow/filt.tcl's vnoise_grid_pct
 echo "$vno1 $vni1" > noise_grid.txt
-setplot previous
-let on = onoise_spectrum
-let inn = inoise_spectrum
 wrdata noise_band.dat on inn
 noise v(out) vin dec 400 100k 50Meg
 setplot previous
