@@ -123,8 +123,10 @@ proc mirror_check {block src body} {
 # f0 and Q of the ring in Y after the kick at TK: the baseline is Y's mean before the kick, the
 # damped period the slope of the zero crossings' times against their count, the decay rate the
 # slope of the half-cycles' log peaks against time (half-cycles down to FLOOR of the first, from
-# half a period after the kick). w0 = sqrt(wd^2 + sigma^2), Q = w0/(2 sigma).
-proc ring_fq {t y tk {floor 0.01}} {
+# half a period after the kick). w0 = sqrt(wd^2 + sigma^2), Q = w0/(2 sigma). SKIP: the crossings
+# start that long after the kick (the callers give one period of the .ac's f0): a faster mode the kick
+# also rings (rival A's node y, near 3.5 f0) has decayed by then; a second-order ring reads the same
+proc ring_fq {t y tk {floor 0.01} {skip 0}} {
     set s 0.0; set n 0
     foreach tt $t yy $y { if {$tt >= 0.25*$tk && $tt < $tk} { set s [expr {$s + $yy}]; incr n } }
     if {$n == 0} { error "no samples before the kick" }
@@ -132,7 +134,7 @@ proc ring_fq {t y tk {floor 0.01}} {
     set tc {}; set pk {}; set tp {}
     set best 0.0; set bt 0.0; set prev ""
     foreach tt $t yy $y {
-        if {$tt < $tk} continue
+        if {$tt < $tk + $skip} continue
         set d [expr {$yy - $b}]
         if {$prev ne "" && $pd*$d < 0} {
             set x [expr {$pt + ($tt - $pt)*$pd/($pd - $d)}]
@@ -278,14 +280,14 @@ proc second_filt_ac {dir block} {
     set m [read_meas $dir/meas.txt]
     lassign [slurp $dir/xc_par.txt] f0 fps nwin
     set w [read_wave $dir/ring.dat]
-    lassign [ring_fq [wave_col $w time ring.dat] [wave_col $w vo ring.dat] [xparam $dir tk0]] fr qr
+    lassign [ring_fq [wave_col $w time ring.dat] [wave_col $w vo ring.dat] [xparam $dir tk0] 0.01 [expr {1.0/$f0}]] fr qr
     lassign [edges $fr $qr] fl fh
     set x "f0 $fr\nQ $qr\nflo $fl\nfhi $fh\n"
     # f0 against the supply: the kicked rings at 1.2 V and 1.08 V
     set fv {}
     foreach rf {ring_v12.dat ring_v108.dat} {
         set wv [read_wave $dir/$rf]
-        lappend fv [lindex [ring_fq [wave_col $wv time $rf] [wave_col $wv vo $rf] [xparam $dir tk0]] 0]
+        lappend fv [lindex [ring_fq [wave_col $wv time $rf] [wave_col $wv vo $rf] [xparam $dir tk0] 0.01 [expr {1.0/$f0}]] 0]
     }
     append x "df0_vdd_pct [expr {100*([lindex $fv 1]/[lindex $fv 0] - 1)}]\n"
     # the nodes' DC: the op (dc.dat) against the sine .tran's means over the window
@@ -356,7 +358,7 @@ proc second_filt_tune {dir block} {
     foreach r $rows {
         set f $dir/ring_[llength $rf].dat
         set w [read_wave $f]
-        lappend rf [lindex [ring_fq [wave_col $w time $f] [wave_col $w vo $f] $tk] 0]
+        lappend rf [lindex [ring_fq [wave_col $w time $f] [wave_col $w vo $f] $tk 0.01 [expr {1.0/[lindex $r 2]}]] 0]
     }
     set m [tune_ends $rows [lmap r $rows {lindex $r 2}] $lim]
     set x [tune_ends $rows $rf $lim]
@@ -680,8 +682,8 @@ proc second_filt_mc {dir block} {
         if {[llength $l] != 11 || ![string is integer -strict [lindex $l 0]]} continue
         lassign $l sd f0 q idd dco gr rdb dct f0t qt grt
         lappend runs [list $sd $f0 $q $gr $dco $f0t $qt $grt]
-        set rn [ring_fq {*}[ring_file $dir ring_$sd.dat] $tk]
-        set rt [ring_fq {*}[ring_file $dir ringt_$sd.dat] $tk]
+        set rn [ring_fq {*}[ring_file $dir ring_$sd.dat] $tk 0.01 [expr {1.0/$f0}]]
+        set rt [ring_fq {*}[ring_file $dir ringt_$sd.dat] $tk 0.01 [expr {1.0/$f0t}]]
         set pm [phase_margin [loop_gain $dir/lgv_$sd.dat $dir/lgi_$sd.dat]]
         if {$pm eq ""} { error "seed $sd: the loop gain never crosses 1" }
         # growth a second way: the loop gain's phase margin at the binding bias, the sign of the
