@@ -125,17 +125,39 @@ proc mirror_check {block src body} {
 # slope of the half-cycles' log peaks against time (half-cycles down to FLOOR of the first, from
 # half a period after the kick). w0 = sqrt(wd^2 + sigma^2), Q = w0/(2 sigma). SKIP: the crossings
 # start that long after the kick (the callers give one period of the .ac's f0): a faster mode the kick
-# also rings (rival A's node y, near 3.5 f0) has decayed by then; a second-order ring reads the same
+# also rings (rival A's node y, near 3.5 f0) has decayed by then; a second-order ring reads the same.
+# When fewer than 4 half-cycles stand above the floor about the level before the kick, the baseline is
+# taken again as a least-squares line over the samples after the skip: rival A's kick into out rings
+# its passband mode weakly (the series LC shunts out near f0) on a slow tail of a few tens of uV that
+# ends the crossings about the old level
 proc ring_fq {t y tk {floor 0.01} {skip 0}} {
     set s 0.0; set n 0
     foreach tt $t yy $y { if {$tt >= 0.25*$tk && $tt < $tk} { set s [expr {$s + $yy}]; incr n } }
     if {$n == 0} { error "no samples before the kick" }
-    set b [expr {$s/$n}]
+    set ta [expr {$tk + $skip}]
+    set r [ring_half $t $y $ta [list [expr {$s/$n}] 0.0] $floor]
+    if {[lindex $r 0] < 3} {
+        set tw {}; set yw {}
+        foreach tt $t yy $y { if {$tt >= $ta} { lappend tw [expr {$tt - $ta}]; lappend yw $yy } }
+        set r [ring_half $t $y $ta [linfit $tw $yw] $floor]
+    }
+    lassign $r keep tc pk tp
+    if {$keep < 3} { error "ring: [expr {$keep + 1}] half-cycles above the floor (want 4)" }
+    set half [lindex [linfit [lsearch -all $tc *] $tc] 1]
+    set sig [expr {-[lindex [linfit $tp [lmap p $pk { expr {log($p)}}]] 1]}]
+    set wd [expr {$::pi/$half}]
+    set w0 [expr {hypot($wd, $sig)}]
+    return [list [expr {$w0/(2*$::pi)}] [expr {$w0/(2*$sig)}]]
+}
+# the half-cycles of Y from TA about the baseline line {a b} (a + b (t - TA)): {keep crossings peaks
+# peak-times}, kept from the first full half-cycle whose peak follows a crossing down to FLOOR of it
+proc ring_half {t y ta line floor} {
+    lassign $line ba bb
     set tc {}; set pk {}; set tp {}
     set best 0.0; set bt 0.0; set prev ""
     foreach tt $t yy $y {
-        if {$tt < $tk + $skip} continue
-        set d [expr {$yy - $b}]
+        if {$tt < $ta} continue
+        set d [expr {$yy - $ba - $bb*($tt - $ta)}]
         if {$prev ne "" && $pd*$d < 0} {
             set x [expr {$pt + ($tt - $pt)*$pd/($pd - $d)}]
             if {[llength $tc]} { lappend pk $best; lappend tp $bt }
@@ -145,16 +167,9 @@ proc ring_fq {t y tk {floor 0.01} {skip 0}} {
         if {[llength $tc] && abs($d) > $best} { set best [expr {abs($d)}]; set bt $tt }
         set prev $tt; set pt $tt; set pd $d
     }
-    # from the first full half-cycle whose peak follows a crossing; down to the floor
     set keep 0
     for {set k 0} {$k < [llength $pk]} {incr k} { if {[lindex $pk $k] >= $floor*[lindex $pk 0]} { set keep $k } else break }
-    if {$keep < 3} { error "ring: [expr {$keep + 1}] half-cycles above the floor (want 4)" }
-    set tc [lrange $tc 0 $keep+1]; set pk [lrange $pk 0 $keep]; set tp [lrange $tp 0 $keep]
-    set half [lindex [linfit [lsearch -all $tc *] $tc] 1]
-    set sig [expr {-[lindex [linfit $tp [lmap p $pk { expr {log($p)}}]] 1]}]
-    set wd [expr {$::pi/$half}]
-    set w0 [expr {hypot($wd, $sig)}]
-    return [list [expr {$w0/(2*$::pi)}] [expr {$w0/(2*$sig)}]]
+    list $keep [lrange $tc 0 $keep+1] [lrange $pk 0 $keep] [lrange $tp 0 $keep]
 }
 # f0 and Q of the ring in Y after TK by a two-pole linear prediction (Prony): Y resampled NS points
 # a period of F over NPER periods from half a period after TK, u[n] = a1 u[n-1] + a2 u[n-2] + c + d n
