@@ -103,8 +103,9 @@ re-run by the flow; Q_y from the width of |Z| seen by a current into `y`, the bu
 XCD on the cells' own ratio was kept: at half of it (0.25 of the nominal, the current of the sim_C
 block's damping cell relative to its other cells) the y-mode keeps a Q near 9-11, a ring that a
 kick reads as a second resonance and a bump 4.4 dB under the passband at ff_1v2; on the cells' ratio
-the y-mode's Q stays at 3.1-4.9 over tt, ss and ff and over 0.4x-3x of the bias (sizing runs on the
-.ac, not re-run by the flow).
+the y-mode's Q is 3.1-4.0 at ss_1v2, tt_1v2 and ff_1v2 at the nominal bias, and was 3.6-4.9 at
+ff_1v2 from 0.4x to 3x of the bias in the first sizing (cells on 16 of 31 units) (sizing runs on
+the .ac, not re-run by the flow).
 
 **Price of the repair** (each figure from the runs named):
 
@@ -179,9 +180,16 @@ ones the rows hold.
 
 **The THD row is missed.** At tt_1v2, 50 mV peak at f0: 2.87 % over the 12th period and 2.66 % in
 steady state after 650 periods (HD2 2.62 %, HD3 0.44 %; make, run/filter_A/filt_thd/tt_1v2,
-thd_e_pct, thd50_pct and spec.dat); 4.46 % at 100 mV after 800 periods, still drifting.
-At ss_1v08: 8.10 % early and 4.45 % in steady state at 50 mV (HD2 3.92 %, HD3 2.04 %; make,
-run/filter_A/filt_thd/ss_1v08).
+thd_e_pct, thd50_pct and spec.dat); 4.46 %, 8.87 % and 17.5 % at 100, 150 and 200 mV after 800 periods, the output's fundamental
+still moving 0.22-0.38 % over the last 50 (the 0.25 % bound the deck borrows from the baseline's
+drift row, flow/filt.tcl). 1 % is not reached on the curve: v1pct prints its lowest point, 50 mV,
+and the dynamic range there, 40.9 dB, is an upper bound. The ring after the burst (f0_s,
+f0_shift_pct -50.7 %) is read against filt_ac's kicked ring by the two-pole fit, which takes the
+y-mode there (Stability): not a figure of this filter's f0 shift.
+At ss_1v08: 8.10 % early and 4.45 % in steady state at 50 mV (HD2 3.92 %, HD3 2.04 %), 15.4, 27.6
+and 32.7 % at 100, 150 and 200 mV, and the gain at f0 under 50 mV 0.60 of the small-signal one; there
+the input level-shifters' sources leave saturation at the signal's peaks (ls_margin -45 mV against 69
+mV static; at tt_1v2 54 mV against 170 mV) (make, run/filter_A/filt_thd/ss_1v08 and tt_1v2).
 
 The cause is the topology, not the repair. At resonance a series RLC puts about Q times the input
 across its L and its C, and the cells that read those elements take it at their inputs: at 50 mV of
