@@ -112,17 +112,41 @@ proc mirror_check {block src body} {
 # f0 and Q of the ring in Y after the kick at TK: the baseline is Y's mean before the kick, the
 # damped period the slope of the zero crossings' times against their count, the decay rate the
 # slope of the half-cycles' log peaks against time (half-cycles down to FLOOR of the first, from
-# half a period after the kick). w0 = sqrt(wd^2 + sigma^2), Q = w0/(2 sigma).
-proc ring_fq {t y tk {floor 0.01}} {
+# half a period after the kick). w0 = sqrt(wd^2 + sigma^2), Q = w0/(2 sigma). SKIP: the crossings
+# start that long after the kick (the callers give one period of the .ac's f0): a faster mode the kick
+# also rings (rival A's node y, near 3.5 f0) has decayed by then; a second-order ring reads the same.
+# When fewer than 4 half-cycles stand above the floor about the level before the kick, the baseline is
+# taken again as a least-squares line over the samples after the skip: rival A's kick into out rings
+# its passband mode weakly (the series LC shunts out near f0) on a slow tail of a few tens of uV that
+# ends the crossings about the old level
+proc ring_fq {t y tk {floor 0.01} {skip 0}} {
     set s 0.0; set n 0
     foreach tt $t yy $y { if {$tt >= 0.25*$tk && $tt < $tk} { set s [expr {$s + $yy}]; incr n } }
     if {$n == 0} { error "no samples before the kick" }
-    set b [expr {$s/$n}]
+    set ta [expr {$tk + $skip}]
+    set r [ring_half $t $y $ta [list [expr {$s/$n}] 0.0] $floor]
+    if {[lindex $r 0] < 3} {
+        set tw {}; set yw {}
+        foreach tt $t yy $y { if {$tt >= $ta} { lappend tw [expr {$tt - $ta}]; lappend yw $yy } }
+        set r [ring_half $t $y $ta [linfit $tw $yw] $floor]
+    }
+    lassign $r keep tc pk tp
+    if {$keep < 3} { error "ring: [expr {$keep + 1}] half-cycles above the floor (want 4)" }
+    set half [lindex [linfit [lsearch -all $tc *] $tc] 1]
+    set sig [expr {-[lindex [linfit $tp [lmap p $pk { expr {log($p)}}]] 1]}]
+    set wd [expr {$::pi/$half}]
+    set w0 [expr {hypot($wd, $sig)}]
+    return [list [expr {$w0/(2*$::pi)}] [expr {$w0/(2*$sig)}]]
+}
+# the half-cycles of Y from TA about the baseline line {a b} (a + b (t - TA)): {keep crossings peaks
+# peak-times}, kept from the first full half-cycle whose peak follows a crossing down to FLOOR of it
+proc ring_half {t y ta line floor} {
+    lassign $line ba bb
     set tc {}; set pk {}; set tp {}
     set best 0.0; set bt 0.0; set prev ""
     foreach tt $t yy $y {
-        if {$tt < $tk} continue
-        set d [expr {$yy - $b}]
+        if {$tt < $ta} continue
+        set d [expr {$yy - $ba - $bb*($tt - $ta)}]
         if {$prev ne "" && $pd*$d < 0} {
             set x [expr {$pt + ($tt - $pt)*$pd/($pd - $d)}]
             if {[llength $tc]} { lappend pk $best; lappend tp $bt }
@@ -132,16 +156,9 @@ proc ring_fq {t y tk {floor 0.01}} {
         if {[llength $tc] && abs($d) > $best} { set best [expr {abs($d)}]; set bt $tt }
         set prev $tt; set pt $tt; set pd $d
     }
-    # from the first full half-cycle whose peak follows a crossing; down to the floor
     set keep 0
     for {set k 0} {$k < [llength $pk]} {incr k} { if {[lindex $pk $k] >= $floor*[lindex $pk 0]} { set keep $k } else break }
-    if {$keep < 3} { error "ring: [expr {$keep + 1}] half-cycles above the floor (want 4)" }
-    set tc [lrange $tc 0 $keep+1]; set pk [lrange $pk 0 $keep]; set tp [lrange $tp 0 $keep]
-    set half [lindex [linfit [lsearch -all $tc *] $tc] 1]
-    set sig [expr {-[lindex [linfit $tp [lmap p $pk { expr {log($p)}}]] 1]}]
-    set wd [expr {$::pi/$half}]
-    set w0 [expr {hypot($wd, $sig)}]
-    return [list [expr {$w0/(2*$::pi)}] [expr {$w0/(2*$sig)}]]
+    list $keep [lrange $tc 0 $keep+1] [lrange $pk 0 $keep] [lrange $tp 0 $keep]
 }
 # f0 and Q of the ring in Y after TK by a two-pole linear prediction (Prony): Y resampled NS points
 # a period of F over NPER periods from half a period after TK, u[n] = a1 u[n-1] + a2 u[n-2] + c + d n
@@ -267,14 +284,14 @@ proc second_filt_ac {dir block} {
     set m [read_meas $dir/meas.txt]
     lassign [slurp $dir/xc_par.txt] f0 fps nwin
     set w [read_wave $dir/ring.dat]
-    lassign [ring_fq [wave_col $w time ring.dat] [wave_col $w vo ring.dat] [xparam $dir tk0]] fr qr
+    lassign [ring_fq [wave_col $w time ring.dat] [wave_col $w vo ring.dat] [xparam $dir tk0] 0.01 [expr {1.0/$f0}]] fr qr
     lassign [edges $fr $qr] fl fh
     set x "f0 $fr\nQ $qr\nflo $fl\nfhi $fh\n"
     # f0 against the supply: the kicked rings at 1.2 V and 1.08 V
     set fv {}
     foreach rf {ring_v12.dat ring_v108.dat} {
         set wv [read_wave $dir/$rf]
-        lappend fv [lindex [ring_fq [wave_col $wv time $rf] [wave_col $wv vo $rf] [xparam $dir tk0]] 0]
+        lappend fv [lindex [ring_fq [wave_col $wv time $rf] [wave_col $wv vo $rf] [xparam $dir tk0] 0.01 [expr {1.0/$f0}]] 0]
     }
     append x "df0_vdd_pct [expr {100*([lindex $fv 1]/[lindex $fv 0] - 1)}]\n"
     # the nodes' DC: the op (dc.dat) against the sine .tran's means over the window
@@ -345,7 +362,7 @@ proc second_filt_tune {dir block} {
     foreach r $rows {
         set f $dir/ring_[llength $rf].dat
         set w [read_wave $f]
-        lappend rf [lindex [ring_fq [wave_col $w time $f] [wave_col $w vo $f] $tk] 0]
+        lappend rf [lindex [ring_fq [wave_col $w time $f] [wave_col $w vo $f] $tk 0.01 [expr {1.0/[lindex $r 2]}]] 0]
     }
     set m [tune_ends $rows [lmap r $rows {lindex $r 2}] $lim]
     set x [tune_ends $rows $rf $lim]
@@ -669,8 +686,8 @@ proc second_filt_mc {dir block} {
         if {[llength $l] != 11 || ![string is integer -strict [lindex $l 0]]} continue
         lassign $l sd f0 q idd dco gr rdb dct f0t qt grt
         lappend runs [list $sd $f0 $q $gr $dco $f0t $qt $grt]
-        set rn [ring_fq {*}[ring_file $dir ring_$sd.dat] $tk]
-        set rt [ring_fq {*}[ring_file $dir ringt_$sd.dat] $tk]
+        set rn [ring_fq {*}[ring_file $dir ring_$sd.dat] $tk 0.01 [expr {1.0/$f0}]]
+        set rt [ring_fq {*}[ring_file $dir ringt_$sd.dat] $tk 0.01 [expr {1.0/$f0t}]]
         set pm [phase_margin [loop_gain $dir/lgv_$sd.dat $dir/lgi_$sd.dat]]
         if {$pm eq ""} { error "seed $sd: the loop gain never crosses 1" }
         # growth a second way: the loop gain's phase margin at the binding bias, the sign of the

@@ -4,7 +4,8 @@
 #
 # tests/cases/check/good/ is a measurement tree (DIR/<block>/<bench>/<corner>/meas.txt)
 # in which every issue row is measured and met, the baseline filter's rows as a run left them, and
-# the rivals' rows absent (so they stand on the unmet list). Every other directory there holds a
+# the rivals' rows absent: every run here passes -unrun with the filters blocks/filters.tsv leaves out
+# of make test (as make test's check does), unless a case says `unrun -`. Every other directory there holds a
 # case.txt that derives one case from copies of that tree, spec/spec.tsv and
 # spec/unmet.tsv:
 #   expect pass|fail
@@ -22,7 +23,7 @@
 #   runfile PATH                          write a file PATH under the tree (a part's run: evidence)
 #   root missing|empty                    point the checker at no tree / an empty one
 #   corners LIST                          pass -corners LIST (@ci: the ci corners, @typ: the typical one)
-#   unrun BLOCKS                          pass -unrun BLOCKS (filters the run did not simulate)
+#   unrun BLOCKS                          pass -unrun BLOCKS (filters the run did not simulate; - none)
 # No figure is written here: every planted value is derived from the tree or
 # the table.
 
@@ -135,7 +136,10 @@ set unbuilt_ids 0
 foreach line [split [slurp $parts0] \n] {
     if {[lindex [split $line \t] 1] eq "unbuilt"} { incr unbuilt_ids }
 }
-lassign [run_check -root $good] rc out
+# the filters make test does not run (blocks/filters.tsv ci = no): not judged here, as under make test
+set unrun0 [join [dict keys [dict filter [spectab::filters] script {b r} { expr {[dict get $r ci] eq "no"} }]] ,]
+set cargs0 [expr {$unrun0 eq "" ? {} : [list -unrun $unrun0]}]
+lassign [run_check -root $good {*}$cargs0] rc out
 set name good
 if {$rc != 0} {
     bad $name "checker exit $rc on the good tree:\n$out"
@@ -149,7 +153,7 @@ if {$rc != 0} {
           || $nall != $unmet_ids + $unbuilt_ids + $nst} {
     bad $name "unmet list not printed with its $unmet_ids rows and $unbuilt_ids unbuilt parts, adding up"
 } elseif {![regexp -line {^  A_vnoise\tstretch row of filter_A, not measured} $out]} {
-    bad $name "a stretch row of an unbuilt filter (A_vnoise) is not on the printed list"
+    bad $name "a stretch row of a filter this tree does not hold (A_vnoise) is not on the printed list"
 } elseif {![regexp -line {^  A_layout\tnot built} $out]} {
     bad $name "an unbuilt part (A_layout) is not on the printed list"
 } elseif {[regexp -line {^(gm|integ)\S*\s.*not measured} $out]} {
@@ -170,7 +174,7 @@ foreach dir [lsort [glob -type d -directory $cases *]] {
     set spec [slurp $spec0]
     set unmet [slurp $unmet0]
     set parts [slurp $parts0]; set partsfile [file join $tmp $name parts.tsv]
-    set expect ""; set patterns {}; set cargs {}
+    set expect ""; set patterns {}; set cargs $cargs0
     set err [catch {
         foreach line [split [slurp $cf] \n] {
             set line [string trim $line]
