@@ -40,11 +40,12 @@ exec make -s -C $root run/param/SELFTEST_STAMP SELFTEST_STAMP=8 2>@1
 set h [open $st]; set v [string trim [read $h]]; close $h
 expect stamp_changed [expr {[file mtime $st] > $t0 && $v eq "8"}] "a new value left the stamp at '$v'"
 file delete $st
-# ...and every length make test passes to ci-run (other than the corners, and the Monte Carlo's
-# runs, which always re-run) is one some rule depends on
+# ...and every length make test passes to ci-run (other than the corners and the filters, which
+# select what runs and leave make the rest, and the Monte Carlo's runs, which always re-run) is one
+# some rule depends on
 catch {exec make -s -p -q -C $root print-TYP 2>/dev/null} db
 set line ""; regexp {\$\(MAKE\) ci-run ([^\n]*)} $db - line
-set lens [lmap {- v} [regexp -all -inline {([A-Z_]+)=} $line] { if {$v in {CORNERS MC_RUNS}} continue; set v }]
+set lens [lmap {- v} [regexp -all -inline {([A-Z_]+)=} $line] { if {$v in {CORNERS FILTERS MC_RUNS}} continue; set v }]
 expect stamp_lengths [llength $lens] "make test's ci-run line not found in make's database, or it sets no run length"
 foreach var $lens {
     expect stamp_$var [regexp -line "^run/\[^:\]*:.* run/param/${var}( |\$)" $db] "no rule depends on run/param/$var: make after make test keeps its short-form results"

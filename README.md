@@ -57,6 +57,19 @@ the first milestone's model against the transistors figure by figure (the causes
 10 % in `blocks/filter_base/model.tsv`) and writes docs/ranking.md, the four filters on the
 specification's rows.
 
+**The rivals in transistors (blocks/filter_A, filter_B, filter_C):** A (series RLC of floating L, C
+and R), B (floating R, floating FDNC, grounded L) and C (floating FDNR, floating R, grounded cap),
+drawn flat from the simulators' cells with the baseline's reference mirror, each with the repair
+its README explains (A: a damping cell on the floating C's node y; B: two cells' second outputs
+put into the filter; C: a damping cell as the FDNR terminals' DC path and its G3 doubled). On their
+branches' runs (`make` in each branch's worktree, the same decks) each is stable at six corners,
+both tuning ends and 40 Monte Carlo runs, and meets f0, Q, supply, tuning and the Monte Carlo rows;
+THD misses on all three (A 2.8-8.1 %, B 1.06 % at ff_1v2, C 10.7-12.9 %). Main's `make` does not
+run them yet: the benches' second values (the kicked ring at out) do not hold on these topologies
+(blocks/filters.tsv keeps their rows as comments), so their rows stand on the unmet list with the
+branch's figures. `make test` runs the filters blocks/filters.tsv marks `ci yes`; a filter marked
+`ci no` would be run by `make` alone, and make test's check would name it as not judged.
+
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
 balanced class-AB transconductor: two of the specification's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive

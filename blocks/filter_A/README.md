@@ -1,5 +1,12 @@
 # filter_A: rival A, the series RLC of floating L, C and R in transistors
 
+> **Status on main.** This block is drawn and its figures below come from runs on its branch
+> (rival-A, merged), made there by `make run/filter_A/<bench>/<corner>/meas.txt` with the decks and
+> bounds main has. Main's `make` does not run it yet: on the rivals the benches' second values
+> (`make xcheck`) do not hold, most of them the kicked ring at out, which is no second-order ring in
+> this topology, so blocks/filters.tsv keeps its row as a comment and its rows stand on
+> spec/unmet.tsv until the second methods are mended.
+
 Rival A of the specification: the series RLC of "Simple Topology of Tunable Floating Immittance
 Function Simulators without External Resistor" (Section 3, Figure 17; its elements from Section 2.2:
 the floating L of Figure 3, the floating C of Figure 4 and the floating R of Figure 7), drawn flat from the simulator blocks (blocks/sim_L,
@@ -181,7 +188,7 @@ ones the rows hold.
 **The THD row is missed.** At tt_1v2, 50 mV peak at f0: 2.87 % over the 12th period and 2.66 % in
 steady state after 650 periods (HD2 2.62 %, HD3 0.44 %; make, run/filter_A/filt_thd/tt_1v2,
 thd_e_pct, thd50_pct and spec.dat); 4.46 %, 8.87 % and 17.5 % at 100, 150 and 200 mV after 800 periods, the output's fundamental
-still moving 0.22-0.38 % over the last 50 (the 0.25 % bound the deck borrows from the baseline's
+still moving 0.22-0.38 % over the last 50 (the 0.25 % bound the deck took from the baseline's
 drift row, flow/filt.tcl). 1 % is not reached on the curve: v1pct prints its lowest point, 50 mV,
 and the dynamic range there, 40.9 dB, is an upper bound. The ring after the burst (f0_s,
 f0_shift_pct -50.7 %) is read against filt_ac's kicked ring by the two-pole fit, which takes the
@@ -189,7 +196,11 @@ y-mode there (Stability): not a figure of this filter's f0 shift.
 At ss_1v08: 8.10 % early and 4.45 % in steady state at 50 mV (HD2 3.92 %, HD3 2.04 %), 15.4, 27.6
 and 32.7 % at 100, 150 and 200 mV, and the gain at f0 under 50 mV 0.60 of the small-signal one; there
 the input level-shifters' sources leave saturation at the signal's peaks (ls_margin -45 mV against 69
-mV static; at tt_1v2 54 mV against 170 mV) (make, run/filter_A/filt_thd/ss_1v08 and tt_1v2).
+mV static; at tt_1v2 54 mV against 170 mV) (make, run/filter_A/filt_thd/ss_1v08 and tt_1v2). At ff_1v2: 2.15 % early and 2.79 % in steady state at
+50 mV, 4.70, 8.30 and 9.34 % at 100, 150 and 200 mV (make, run/filter_A/filt_thd/ff_1v2).
+At ss_1v2: 4.83 % early and 2.71 % in steady state at 50 mV, 5.74, 17.3 and 28.2 % at 100, 150 and 200 mV
+(make, run/filter_A/filt_thd/ss_1v2). filt_thd ran at these four corners; tt_1v08 and ff_1v08 were
+not run (about 50 minutes a corner on this machine for this block's eight cells).
 
 The cause is the topology, not the repair. At resonance a series RLC puts about Q times the input
 across its L and its C, and the cells that read those elements take it at their inputs: at 50 mV of
@@ -228,14 +239,16 @@ blocks/filters.tsv): `filt_ac` (op, node DC and DC resistance, response, PSRR, n
 1.08 V), `filt_tune` (0.4x-3x of iref, then a search for 1.6, 2.2 and 3.0 MHz), `filt_thd` (THD
 against the input at f0 in steady state), `filt_osc` (kicks at three biases, loop gain), `filt_mc`
 (mismatch at ss_1v08 at the nominal bias and at the trimmed one). Three changes to the flow were
-needed to run this block, each general: filt_thd's steady-state bound falls back to the baseline's
-drift row where the table has none for the block; filt_ac's band-noise integrals are trapezoids over
+needed to run this block, each general: filt_thd's steady-state bound fell back to the baseline's
+drift row where the table had none for the block (on the branch only: main keeps no fallback, and
+the block's thd_drift row comes with its issue rows); filt_ac's band-noise integrals are trapezoids over
 the densities (ngspice's power-law integration gave NaN at ss_1v2 and ss_1v08 here, one cell's
 pseudo-resistor contribution having a notch near f0); the kicked-ring reading starts one period
 after the kick and refits its baseline when the crossings run out (above).
 
 ## Not yet
 
+- filt_thd at tt_1v08 and ff_1v08 (Linearity above); the row is missed at the four corners run.
 - Layout: not laid out, so A_area stays unmet; the first milestone's estimate for this topology
   is 0.114 mm2 for seven cells at the nominal bias (docs/milestone1.md), over the 0.04 mm2 row.
 - The first milestone's model of A (run/m1_A) still holds the paper's element values with the

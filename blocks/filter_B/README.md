@@ -1,5 +1,12 @@
 # filter_B: rival B, the band-pass around a floating FDNC
 
+> **Status on main.** This block is drawn and its figures below come from runs on its branch
+> (rival-B, merged), made there by `make run/filter_B/<bench>/<corner>/meas.txt` with the decks and
+> bounds main has. Main's `make` does not run it yet: on the rivals the benches' second values
+> (`make xcheck`) do not hold, most of them the kicked ring at out, which is no second-order ring in
+> this topology, so blocks/filters.tsv keeps its row as a comment and its rows stand on
+> spec/unmet.tsv until the second methods are mended.
+
 Rival B of the specification: the band-pass of "Simple Topology of Tunable Floating Immittance
 Function Simulators without External Resistor" (Section 3, Figure 16a) built from its floating
 simulators (Section 2.2): a floating R (Figure 7), a floating FDNC (Figure 5) and a grounded L
@@ -233,10 +240,9 @@ response, PSRR, noise, f0 at 1.2 and 1.08 V), `filt_tune` (0.4x-3x of iref, then
 Run with `make run/filter_B/<bench>/<corner>/meas.txt` and `make run/filter_B/filt_mc/mc/meas.txt`
 (MC_RUNS=40, the full flow's count).
 
-filt_thd reads its steady-state tolerance from the block's thd_drift row; spec/spec.tsv has the
-binding rows for B but not yet the issue rows the baseline has (B_thd_drift among them), so
-flow/filt.tcl takes the strictest thd_drift row of the table when a block has none (0.25 %, the
-baseline's).
+filt_thd reads its steady-state tolerance from the block's thd_drift row, which the table does not
+have for B yet; these runs took the strictest thd_drift row of the table (0.25 %, the baseline's)
+through a change on the rival's branch that main does not keep.
 
 ## Not yet
 

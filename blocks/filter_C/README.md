@@ -1,5 +1,12 @@
 # filter_C: rival C, the band-pass around the floating FDNR
 
+> **Status on main.** This block is drawn and its figures below come from runs on its branch
+> (rival-C, merged), made there by `make run/filter_C/<bench>/<corner>/meas.txt` with the decks and
+> bounds main has. Main's `make` does not run it yet: on the rivals the benches' second values
+> (`make xcheck`) do not hold, most of them the kicked ring at out, which is no second-order ring in
+> this topology, so blocks/filters.tsv keeps its row as a comment and its rows stand on
+> spec/unmet.tsv until the second methods are mended.
+
 Rival C of the specification: the band-pass of "Simple Topology of Tunable Floating Immittance
 Function Simulators without External Resistor" (Section 3, its Figure 16b) built from that paper's
 floating FDNR (Section 2.2, Figure 6) and floating R (Figure 7) and a grounded cap, in transistors
@@ -240,14 +247,15 @@ block as it serves the baseline: `filt_ac` (op, node DC and DC resistance, respo
 f0 at 1.2 and 1.08 V), `filt_tune` (0.4x-3x of iref, then a search for 1.6, 2.2 and 3.0 MHz),
 `filt_thd` (THD against the input at f0 in steady state), `filt_osc` (kicks at three biases, loop
 gain at XF2.inp), `filt_mc` (mismatch at ss_1v08 at the nominal bias, the trimmed reading beside
-it). Two general changes to flow/filt.tcl were needed to run this block, each its own commit:
-filt_thd's settling tolerance falls back to the first filter's thd_drift row when the block has
-none in spec/spec.tsv (the rivals' issue rows are not there), and when ngspice's .noise band
-integral comes out nan, filt_ac's noise figures are the trapezoid of the same grid's densities,
-and meas.txt says so. The nan came with XGd on out (the same deck without XGd integrated, sizing
-runs): by a reading of ngspice's noise integration, its power-law step between two grid points
-overflows when one source's density changes by more than about 6 % from point to point on the
-200-point grid, as XGd's does near the notch that the series resonance puts on out.
+it). These runs were made on the rival's branch before it was merged: filt_thd's settling bound
+came from the baseline's thd_drift row (0.25 %; the table has no C_thd_drift row yet), and where
+ngspice's .noise band integral came out nan (ss_1v2, ss_1v08), filt_ac's noise figures are the
+trapezoid of the same grid's densities (meas.txt says so). On main the noise integrals are always
+trapezoids over the densities (bench/filt_ac.sp). The nan came with XGd on out (the same deck without
+XGd integrated, sizing runs): by a reading of ngspice's noise integration, its power-law step
+between two grid points overflows when one source's density changes by more than about 6 % from
+point to point on the 200-point grid, as XGd's does near the notch that the series resonance puts
+on out.
 
 ## Not yet
 
