@@ -200,12 +200,23 @@ proc sims {root} {
     }
 }
 
+# 8. the filters' table (blocks/filters.tsv): it reads (ci yes or no, no block twice), every block it
+#    names is drawn, and make test runs exactly the filters it marks ci yes
+proc filters {root} {
+    set t [spectab::filters $root/blocks/filters.tsv]
+    foreach b [dict keys $t] { incr ::nchk; if {![file exists $root/blocks/$b/$b.sch]} { fail "blocks/filters.tsv: $b is not drawn (no blocks/$b/$b.sch)" } }
+    set want [dict keys [dict filter $t script {b r} { expr {[dict get $r ci] eq "yes"} }]]
+    set got [string trim [exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C $root --no-print-directory print-FILTERS_CI 2>/dev/null]]
+    incr ::nchk
+    if {$got ne $want} { fail "Makefile: make test runs the filters '$got', blocks/filters.tsv marks '$want' ci yes" }
+}
+
 # every check on the tree ROOT (spec/ read from ROOT/spec) -> FAIL lines; ::nchk counts the uses held
 proc consistency {root} {
     set ::fails {}; set ::nchk 0
     set keep $spectab::dir
     set spectab::dir $root/spec
-    foreach step {makefile_vars corner_names set_outside spec_figures readme datasheets sims} {
+    foreach step {makefile_vars corner_names set_outside spec_figures readme datasheets sims filters} {
         if {[catch {$step $root} err]} { fail "$step: cannot run: [lindex [split $err \n] 0]" }
     }
     set spectab::dir $keep
