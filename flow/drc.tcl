@@ -73,5 +73,7 @@ if {$rundir eq ""} { set rundir [file join [file dirname $gds] drc] }
 set rundir [file normalize $rundir]
 kit_check
 if {![file exists $gds]} { puts "DRC $variant: no GDS ($gds)"; exit 2 }
-lassign [run_kit_deck drc $rundir --path=$gds --topcell=$top --no_density --antenna] log dt
+# one worker, one thread: the deck's default is a process per core (os.cpu_count(), which ignores
+# taskset), and make runs DRCs side by side
+lassign [run_kit_deck drc $rundir --path=$gds --topcell=$top --no_density --antenna --mp=1 --density_thr=1] log dt
 report $variant $rundir $dt
