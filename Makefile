@@ -137,6 +137,10 @@ run/gm/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)$(if $(filter gm_
 	$(TCL) flow/bench.tcl gm $(1) $(2)$(if $(and $(filter gm_drift,$(1)),$(GM_DRIFT_NRUN)), -param nrun=$(GM_DRIFT_NRUN))
 endef
 $(foreach b,$(GM_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmbench,$(b),$(c)))))
+# the cell as the filters drive it (bench/gm_se.sp: inp alone and balanced, each amplitude in steady
+# state); flow/gmse.tcl runs it with row gm_se_drift's bound and adds the 1 % inputs and the largest drift
+run/gm/gm_se/%/meas.txt: bench/gm_se.sp flow/gmse.tcl flow/bench.tcl flow/dft.tcl spec/spec.tsv $(HAND)
+	$(TCL) flow/gmse.tcl $*
 # the cell's dynamic range, from its THD curve, noise and supply current at the same corner
 run/gm/gm_dr/%/meas.txt: run/gm/gm_thd/%/meas.txt run/gm/gm_noise/%/meas.txt run/gm/gm_tune/%/meas.txt flow/dr.tcl flow/dft.tcl
 	$(TCL) flow/dr.tcl $*
@@ -226,7 +230,7 @@ FILT_RUNS = $(foreach f,$(FILTERS),$(foreach b,$(FILT_BENCHES),$(foreach c,$(COR
 filters: $(FILT_RUNS) $(foreach f,$(FILTERS),run/$(f)/filt_mc/mc/meas.txt)
 
 # every bench at CORNERS (after the simulators' and filters' lists: a rule's prerequisites are expanded where it stands)
-SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt) $(SIM_RUNS) $(FILT_RUNS)
+SIM_OUT = $(foreach c,$(CORNERS),$(foreach b,$(GM_BENCHES) gm_dr gm_se,run/gm/$(b)/$(c)/meas.txt) run/integ/integ_ac/$(c)/meas.txt) $(SIM_RUNS) $(FILT_RUNS)
 sim: $(SIM_OUT)
 
 mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt $(foreach s,$(SIMS),run/$(s)/sim_mc/mc/meas.txt) $(foreach f,$(FILTERS),run/$(f)/filt_mc/mc/meas.txt)

@@ -32,5 +32,5 @@ XF vdd 0 in out cm iref bx by {DUT}
 * Newton start near the cells' diode nodes (flow/bench.tcl); the low-bias cells' lower by n UT ln(qbias/nbias);
 * the reference nodes set from vss (nref, rb, the cells' iref pins ir*: DV -vsup/2 + V makes the start V)
 * and from vdd (pb: vsup - 0.37); started from vsup/2 they sent the block's op at ss_1v08 to gmin stepping
-*@nodeset XF ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd ir*=-vsup/2+0.56+nsd rb=-vsup/2+0.31+nsd pb=vsup/2-0.37-nsd skip={QCELLS}
-*@nodeset XF ap=0.35+nsd+qs an=0.35+nsd+qs g3p=0.35+nsd+qs g3n=0.35+nsd+qs bp=-0.35-nsd-qs bn=-0.35-nsd-qs g4p=-0.35-nsd-qs g4n=-0.35-nsd-qs x=0 nref=-vsup/2+0.22+nsd+qs rb=-vsup/2+0.31+nsd+qs pb=vsup/2-0.37-nsd-qs only={QCELLS}
+*@nodeset XF ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd r3p=0.05+nsd r3n=0.05+nsd r4p=-0.11-nsd r4n=-0.11-nsd x=0 nref=-vsup/2+0.22+nsd ir*=-vsup/2+0.56+nsd rb=-vsup/2+0.31+nsd pb=vsup/2-0.37-nsd skip={QCELLS}
+*@nodeset XF ap=0.35+nsd+qs an=0.35+nsd+qs g3p=0.35+nsd+qs g3n=0.35+nsd+qs bp=-0.35-nsd-qs bn=-0.35-nsd-qs g4p=-0.35-nsd-qs g4n=-0.35-nsd-qs r3p=0.05+nsd+qs r3n=0.05+nsd+qs r4p=-0.11-nsd-qs r4n=-0.11-nsd-qs x=0 nref=-vsup/2+0.22+nsd+qs rb=-vsup/2+0.31+nsd+qs pb=vsup/2-0.37-nsd-qs only={QCELLS}

@@ -11,6 +11,8 @@
 *   vout<mV>      V(out)'s fundamental amplitude in steady state, V (the dynamic range's output)
 *   thd_e_pct     THD at vrow over period xc_nset + xc_nwin, before the gates settle
 *   gain_vrow     |V(out)|/|V(in)| of the fundamentals at vrow, steady state
+*   idd_sig       supply current (the reference current included) at vrow in steady state, averaged
+*                 over the last period (fourier's harmonic 0): a supply limit holds in operation
 *   lsop.txt      the input level-shifters' current sources (MB3P/MB3N, PMOS from vdd to ap/an, and
 *                 MB4P/MB4N, NMOS from bp/bn to vss, of every cell {LSCELLS}): PSP's vds - vdss and
 *                 the node voltages' Vds at the operating point and, at vrow in steady state, the
@@ -202,7 +204,15 @@ foreach a {AMPS}
       echo "$&h $&hr" >> spec.dat
       let h = h + 1
     end
-    wrdata xc_thd_{$mv}.dat vi vo
+    * the supply in operation, after the fourier vectors above are read
+    let ivdd = -i(vdd)
+    fourier $f ivdd
+    let nn = $nf + 1
+    set nf = "$&nn"
+    let isig = fourier{$nf}1[1][0]
+    echo "idd_sig $&isig" >> meas.txt
+    echo "idd_sig @mean xc_thd_{$mv}.dat $f end $nw ivdd" >> xcheck.txt
+    wrdata xc_thd_{$mv}.dat vi vo ivdd
     * the burst ends at a zero of the input (whole periods) and the filter rings
     alter vts dc = $tn
     resume

@@ -25,7 +25,7 @@ Vop outp cm 0
 Von outn cm 0
 X1 vdd 0 inp inn outp outn iref gm
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
 .control
 set num_threads=1
 set f = "$&fin"

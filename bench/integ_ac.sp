@@ -39,7 +39,7 @@ Vx lx cm 0
 Ix out cm 0
 X1 vdd 0 vin cm out iref integ
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
 * the copy for G(f_u) and the output admittance: its own supply, its output held at the common mode
 Vdd2 vdd2 0 {vsup}
 Ir2 vdd2 iref2 {ibias}
@@ -47,7 +47,7 @@ Ir2 vdd2 iref2 {ibias}
 .nodeset v(iref)={vsup/2} v(iref2)={vsup/2}
 Vsh2 sh2 cm 0
 X2 vdd2 0 vin cm sh2 iref2 integ
-*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
+*@nodeset X2 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
 .control
 set num_threads=1
 op

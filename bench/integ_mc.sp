@@ -19,7 +19,7 @@ Vi vin cm 0 ac 1
 Lsrv out cm 1G
 X1 vdd 0 vin cm out iref integ
 * a Newton start near the cell's diode nodes (flow/bench.tcl: the quasi-floating gates)
-*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
+*@nodeset X1 ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31
 .control
 set num_threads=1
 echo "# seed fu_Hz fu_slope_Hz" > mc_runs.dat

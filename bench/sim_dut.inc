@@ -34,5 +34,5 @@ Gh n ref l2 0 1m
 .ends
 Xha1 {HOLDA1} cm dchold
 Xha2 {HOLDA2} cm dchold
-*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd ir*=-vsup/2+0.56+nsd rb=-vsup/2+0.31+nsd {START} skip=xcd
-*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd only=xcd
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd r3p=0.05+nsd r3n=0.05+nsd r4p=-0.11-nsd r4n=-0.11-nsd x=0 nref=-vsup/2+0.22+nsd ir*=-vsup/2+0.56+nsd rb=-vsup/2+0.31+nsd {START} skip=xcd
+*@nodeset XA ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd r3p=0.05+nsd r3n=0.05+nsd r4p=-0.11-nsd r4n=-0.11-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd only=xcd

@@ -16,5 +16,5 @@ XR2 vdd3 0 cm cm so sq iref4 gm
 Vsq sq cm 0
 Vcu cu 0 {vsup/2} ac 1
 XCU cu 0 cap_cmim w=22e-6 l=22e-6 m=1
-*@nodeset XR1 ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd
-*@nodeset XR2 ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd
+*@nodeset XR1 ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd r3p=0.05+nsd r3n=0.05+nsd r4p=-0.11-nsd r4n=-0.11-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd
+*@nodeset XR2 ap=0.35+nsd an=0.35+nsd g3p=0.35+nsd g3n=0.35+nsd bp=-0.35-nsd bn=-0.35-nsd g4p=-0.35-nsd g4n=-0.35-nsd r3p=0.05+nsd r3n=0.05+nsd r4p=-0.11-nsd r4n=-0.11-nsd x=0 nref=-vsup/2+0.22+nsd rb=-vsup/2+0.31+nsd

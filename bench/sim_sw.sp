@@ -33,8 +33,8 @@ V2s b2 cm 0
 XB vdd2 0 a2 b2 cm iref2 {DUT}
 Xhb1 {HOLDB1} cm dchold
 Xhb2 {HOLDB2} cm dchold
-*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 ir*=-vsup/2+0.56 rb=-vsup/2+0.31 {START} skip=xcd
-*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31 only=xcd
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 ir*=-vsup/2+0.56 rb=-vsup/2+0.31 {START} skip=xcd
+*@nodeset XB ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31 only=xcd
 .control
 set num_threads=1
 set nfreqs=10

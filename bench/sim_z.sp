@@ -61,8 +61,8 @@ Xhf1 {HOLDF1} cm dchold
 Xhf2 {HOLDF2} cm dchold
 *@include sim_ref.inc
 * a Newton start near the cells' diode nodes (flow/bench.tcl: every cell of the block)
-*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 ir*=-vsup/2+0.56 rb=-vsup/2+0.31 {START} skip=xcd
-*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31 only=xcd
+*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 ir*=-vsup/2+0.56 rb=-vsup/2+0.31 {START} skip=xcd
+*@nodeset XF ap=0.35 an=0.35 g3p=0.35 g3n=0.35 bp=-0.35 bn=-0.35 g4p=-0.35 g4n=-0.35 r3p=0.05 r3n=0.05 r4p=-0.11 r4n=-0.11 x=0 nref=-vsup/2+0.22 rb=-vsup/2+0.31 only=xcd
 .control
 set num_threads=1
 * the first cell's bias current from the block's mirror (MP1 feeds the first cell)

@@ -1,7 +1,7 @@
 # flow/dft.tcl -- the one DFT of the flow, the waveform reader it works on, and the THD helpers
-# (THD of a waveform, the amplitude where a THD curve crosses a level). Sourced by
-# flow/xcheck.tcl (second values @gain, @phase, @ratio, @db, @grow, @mean, @thd), flow/dr.tcl and
-# flow/cand.tcl (the THD curves measured a second way).
+# (THD of a waveform, the amplitude where a THD curve crosses a level, the largest drift). Sourced by
+# flow/xcheck.tcl (second values @gain, @phase, @ratio, @db, @grow, @mean, @thd), flow/dr.tcl,
+# flow/gmse.tcl, flow/filt.tcl and flow/cand.tcl (the THD curves measured a second way).
 # Fourier coefficients of y(t) at harmonics HARMS of F over NPER whole periods from T0.
 # The samples (any time step) are interpolated linearly onto PPP points a period, so the
 # window holds a whole number of periods (coherent: no leakage). Returns {re im} per harmonic:
@@ -93,4 +93,11 @@ proc crossing {amps thds level} {
         }
     }
     return [list [lindex $amps end] 1]
+}
+
+# the largest |x| of XS, 0 for none
+proc largest_abs {xs} {
+    set m 0.0
+    foreach x $xs { set m [expr {max($m, abs($x))}] }
+    return $m
 }

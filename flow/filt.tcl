@@ -428,12 +428,6 @@ proc drift_max {d} {
     if {$m eq ""} { error "no drift<mV>_pct figure" }
     return $m
 }
-# the largest |x| of XS, 0 for none
-proc largest_abs {xs} {
-    set m 0.0
-    foreach x $xs { set m [expr {max($m, abs($x))}] }
-    return $m
-}
 proc second_filt_thd {dir block} {
     set m [read_meas $dir/meas.txt]
     set ac [file join [file dirname [file dirname $dir]] filt_ac [file tail $dir]]

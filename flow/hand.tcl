@@ -139,7 +139,7 @@ append r [format "| PMOS M4PA+M4PB (80u/0.8u), body on source | %.3f | %.2f uA |
 append r "## Bias from the budget\n\n"
 append r [format "Mirror ratios of the netlist, in units of iref: reference 1, PMOS reference %.2g, cascode biases %.2g + %.2g, and per half the input diodes %.2g, the core %.2g (M3/M1), the output %.2g: **%.1f iref** in all.\n\n" $r_pb $r_vcn $r_vcp $r_diode $r_core $r_out $branches]
 append r [format "%.0f uA over %d cells (rival A: floating L 2, floating C 4, floating R 1): %.2f uA a cell, iref <= %.3f uA; with 30%% kept (the core runs about 20%% above its mirror ratio, and the corner spread), **iref = %.2f uA** (%.1f uA by the ratios).\n\n" [expr {$budget*1e6}] $cells [expr {$budget/$cells*1e6}] [expr {$i0_max*1e6}] [expr {$I0*1e6}] [expr {$branches*$I0*1e6}]]
-append r [format "Gate attenuation: k3 = CC/(CC + CP + Cg_n) = %.3f, k4 = %.3f (CC = CP = %.0f fF).\n\n" $k3 $k4 [expr {$cc3*1e15}]]
+append r [format "Gate attenuation: k3 = CC3/(CC3 + CP3 + Cg_n) = %.3f, k4 = CC4/(CC4 + CP4 + Cg_p) = %.3f (CC3 %.0f fF, CP3 %.0f fF, CC4 %.0f fF, CP4 %.0f fF).\n\n" $k3 $k4 [expr {$cc3*1e15}] [expr {$cp3*1e15}] [expr {$cc4*1e15}] [expr {$cp4*1e15}]]
 append r [format "G = (k3 gm_n + k4 gm_p)/2 at Icore = %.2g iref = %.2f uA: **%.1f uS**.\n\n" $r_core [expr {$r_core*$I0*1e6}] [expr {$G*1e6}]]
 append r "## Integrator cap\n\n"
 append r [format "C = G/(2 pi 2.2 MHz) = %.3f pF; unit cap_cmim %gu x %gu = %.4f pF -> %d units.\n" [expr {$C_need*1e12}] {*}$unit [expr {$c_unit*1e12}] $n_units]

@@ -151,7 +151,7 @@ N 200 470 240 470 {lab=out}
 C {lab_pin.sym} 240 470 0 1 {name=l57 sig_type=std_logic lab=out}
 N 200 530 240 530 {lab=vss}
 C {lab_pin.sym} 240 530 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CM2 model=cap_cmim w=12e-6 l=12e-6 m=9 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 500 0 0 {name=CM2 model=cap_cmim w=12e-6 l=12e-6 m=8 spiceprefix=X}
 N 500 470 540 470 {lab=v2}
 C {lab_pin.sym} 540 470 0 1 {name=l59 sig_type=std_logic lab=v2}
 N 500 530 540 530 {lab=vss}

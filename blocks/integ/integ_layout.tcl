@@ -1,5 +1,6 @@
 # Magic layout generator for block `integ` (IHP SG13G2): the balanced class-AB gm
-# (cells/gm/gm.sch: 75 MOS, 8 cap_cmim 14u) and the 4-unit integrating array (cap_cmim 22u).
+# (cells/gm/gm.sch: 75 MOS, 12 cap_cmim: CC3/CP3/CC4 14u, CP4 15.5u, CB3 8.2u, CB4 5.5u, P and N)
+# and the 4-unit integrating array (cap_cmim 22u).
 # Run from inside a clean run folder:
 #   OUT=<path>/integ.gds \
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
@@ -9,8 +10,8 @@
 # Structure (all dimensions in um), bottom to top inside a p-tap guard ring (vss):
 #   - Metal5 vss bar, 4 x cap_cmim 22u in a row on one Metal5 sheet (bottom plates, vss);
 #     top plates strapped by TopMetal1 tabs to a TopMetal1 bar that runs right to the `out` spine
-#   - 8 x cap_cmim 14u in a row; TopMetal1 and Metal5 tabs up into a Metal4 track channel
-#     (TopVia1/Via4 stacks), each track on its net's Metal3 spine (Via3)
+#   - 12 small cap_cmim in a row (each its own size, bottom-aligned); TopMetal1 and Metal5 tabs
+#     up into a Metal4 track channel (TopVia1/Via4 stacks), each track on its net's Metal3 spine (Via3)
 #   - 5 device rows (NMOS bias, NMOS core, PMOS core, PMOS mirror, PMOS bias). Matched
 #     groups in P A, N A, N B, P B order (mirrors common-centroid), dummies at group ends.
 #     Devices bottom-aligned, fingers vertical, gate bar on top. Below each row an M2 channel:
@@ -66,9 +67,8 @@ set XSP [expr {$XC + 0.5}]          ;# other spines start here
 # caps
 set UBIG 22.0
 set UPITCH 23.3                     ;# TopMetal1 plates 1.7 apart (TM1.b 1.64)
-set USMALL 14
-set SPITCH [expr {$USMALL + 1.8}]   ;# Metal5 plates 0.6 apart (Mn.f, wide metal)
-set BTAB [expr {$USMALL - 0.8}]    ;# x of the bottom-plate Metal5 tab in a small cap
+set SGAP 1.8          ;# small caps' MIMs apart: their Metal5 plates 0.6 apart (Mn.f, wide metal)
+set STAB 2.0          ;# a small cap's tabs this far in from its cell's edges (TopMetal1 left, Metal5 right)
 
 # ------------------------------------------------------------ device rows (bottom to top)
 # {tap NET}  {well NET} (PMOS rows: opens an n-well group)  {dev NAME L NF WF D G S}
@@ -129,14 +129,20 @@ lappend ROWS p {
     {tap vdd} {dev MCB5 0.5 1 3 vcp vcp cp} {dev MCB6 0.5 1 4 cp cp vdd} {tap vdd}
 }
 
-# 8 small caps {name top bottom}: the g3 dividers at the left (under the M3 group), the g4
-# dividers at the right (under M4), P and N halves mirrored in each
+# 12 small caps {name size top bottom} in one row: the g3 dividers at the left (under the M3
+# group), the g4 dividers at the right (under M4), P and N halves mirrored in each. The r3/r4
+# bootstraps (top plates on those high-impedance gates) sit near their r spines for short
+# tracks: CB3P, CB3N, CB4P between the groups (below MS3/MQ3/MQ4P), CB4N at the right end
+# (below MQ4N)
 set SCAPS {
-    {CC3P vin g3p} {CP3P g3p vss} {CP3N g3n vss} {CC3N vcm g3n}
-    {CC4P vin g4p} {CP4P g4p vss} {CP4N g4n vss} {CC4N vcm g4n}
+    {CC3P 14 vin g3p} {CP3P 14 g3p vss} {CP3N 14 g3n vss} {CC3N 14 vcm g3n}
+    {CB3P 8.2 r3p ap} {CB3N 8.2 r3n an} {CB4P 5.5 r4p bp}
+    {CC4P 14 vin g4p} {CP4P 15.5 g4p vss} {CP4N 15.5 g4n vss} {CC4N 14 vcm g4n}
+    {CB4N 5.5 r4n bn}
 }
-# the quasi-floating gates: every fF on them moves the divider, so their spines keep clear
-set QUIET {g3p g4p g3n g4n}
+# the quasi-floating gates (every fF moves the divider) and the bootstrapped pseudo-resistor
+# gates (every fF lowers the bootstrap ratio): their spines keep clear of the others
+set QUIET {g3p g4p g3n g4n r3p r3n r4p r4n}
 set QCLR 2.1
 
 # ------------------------------------------------------------ pass 1: devices and x placement
@@ -204,16 +210,17 @@ foreach {rt items} $ROWS {
     incr R
 }
 
-# small caps: x of each cap, its TopMetal1 tab (top net) and Metal5 tab (bottom net)
-set i 0
+# small caps: x of each cap (each steps by its own size), of its TopMetal1 tab (top net) and
+# of its Metal5 tab (bottom net); the row is as tall as its largest cap
+set x0 $XC; set SMAX 0
 foreach c $SCAPS {
-    lassign $c name top bot
-    set x0 [expr {$XC + $i * $SPITCH}]
-    set SCX($name) $x0
-    lappend TERM(cap) [list $top [expr {$x0 + 2.0}] tm1] [list $bot [expr {$x0 + $BTAB}] m5]
-    incr i
+    lassign $c name w top bot
+    set SCX($name) [list $x0 [expr {$x0 + $STAB}] [expr {$x0 + $w + 1.2 - $STAB}]]
+    lappend TERM(cap) [list $top [lindex $SCX($name) 1] tm1] [list $bot [lindex $SCX($name) 2] m5]
+    set x0 [expr {$x0 + $w + $SGAP}]
+    set SMAX [max2 $SMAX $w]
 }
-set xcapend [expr {$XC + ([llength $SCAPS] - 1) * $SPITCH + $USMALL + 1.2}]
+set xcapend [expr {$x0 - $SGAP + 1.2}]
 set xarr1 [expr {$XC + 3 * $UPITCH + $UBIG + 1.2}]
 set SPX(out) [expr {[max2 $xcapend $xarr1] + 0.9}]
 if {$SPX(out) + 1.0 > $XMAX} { set XMAX [expr {$SPX(out) + 1.0}] }
@@ -289,7 +296,7 @@ set Ybt [expr {$Yb + $UBIG + 1.2}]  ;# sheet top
 set TB0 [expr {$Yb + 0.8 + $UBIG - 0.4 + 1.7}]   ;# TopMetal1 bar 1.7 above the plates
 set TB1 [expr {$TB0 + 2.0}]
 set Ys [expr {$TB1 + 1.0}]          ;# small caps (Metal5) bottom
-set Yst [expr {$Ys + $USMALL + 1.2}]
+set Yst [expr {$Ys + $SMAX + 1.2}]
 # cap channel: track 0 lowest
 set CY0 [expr {$Yst + 1.0}]
 set T [expr {$CY0 + ($NTR(cap) - 1) * $CTP + 1.0}]
@@ -404,21 +411,20 @@ via via3 $xo $ys
 spine_touch out $ys
 
 # ------------------------------------------------------------ draw: small caps and their M4 channel
+# bottom-aligned at Ys; a smaller cap's tabs start lower, at its own plates' top edges
 foreach c $SCAPS {
-    lassign $c name top bot
-    set x0 $SCX($name)
+    lassign $c name w top bot
+    lassign $SCX($name) x0 xt xb
     bx $x0 $Ys $x0 $Ys
-    magic::gencell sg13g2::cap_cmim $name w $USMALL l $USMALL nx 1 ny 1 bconnect 1 tconnect 1 doports 0
+    magic::gencell sg13g2::cap_cmim $name w $w l $w nx 1 ny 1 bconnect 1 tconnect 1 doports 0
     # top plate: TopMetal1 tab, TopVia1 + Via4 onto the M4 track
-    set xt [expr {$x0 + 2.0}]
     set ty $TY(cap,[lindex [dict get $TRK(cap) $top] 0])
-    pnt m6 [expr {$xt - 0.82}] [expr {$Ys + $USMALL}] [expr {$xt + 0.82}] [expr {$ty + 0.82}]
+    pnt m6 [expr {$xt - 0.82}] [expr {$Ys + $w}] [expr {$xt + 0.82}] [expr {$ty + 0.82}]
     via via5 $xt $ty 0.31
     via via4 $xt $ty
     # bottom plate: Metal5 tab, Via4 onto the M4 track
-    set xb [expr {$x0 + $BTAB}]
     set ty $TY(cap,[lindex [dict get $TRK(cap) $bot] 0])
-    pnt m5 [expr {$xb - 0.3}] [expr {$Yst - 0.2}] [expr {$xb + 0.3}] [expr {$ty + 0.3}]
+    pnt m5 [expr {$xb - 0.3}] [expr {$Ys + $w + 1.0}] [expr {$xb + 0.3}] [expr {$ty + 0.3}]
     via via4 $xb $ty
 }
 dict for {n v} $TRK(cap) {

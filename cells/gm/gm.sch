@@ -317,7 +317,7 @@ N 1140 1070 1180 1070 {lab=inp}
 C {lab_pin.sym} 1180 1070 0 1 {name=l133 sig_type=std_logic lab=inp}
 N 1140 1130 1180 1130 {lab=g4p}
 C {lab_pin.sym} 1180 1130 0 1 {name=l134 sig_type=std_logic lab=g4p}
-C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CP4P model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1100 0 0 {name=CP4P model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 N 1400 1070 1440 1070 {lab=g4p}
 C {lab_pin.sym} 1440 1070 0 1 {name=l135 sig_type=std_logic lab=g4p}
 N 1400 1130 1440 1130 {lab=vss}
@@ -589,7 +589,7 @@ N 100 2390 140 2390 {lab=inn}
 C {lab_pin.sym} 140 2390 0 1 {name=l253 sig_type=std_logic lab=inn}
 N 100 2450 140 2450 {lab=g4n}
 C {lab_pin.sym} 140 2450 0 1 {name=l254 sig_type=std_logic lab=g4n}
-C {sg13g2_pr/cap_cmim.sym} 360 2420 0 0 {name=CP4N model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 360 2420 0 0 {name=CP4N model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 N 360 2390 400 2390 {lab=g4n}
 C {lab_pin.sym} 400 2390 0 1 {name=l255 sig_type=std_logic lab=g4n}
 N 360 2450 400 2450 {lab=vss}
@@ -720,6 +720,26 @@ N 900 2890 900 2920 {lab=vss}
 C {lab_pin.sym} 900 2920 3 0 {name=l311 sig_type=std_logic lab=vss}
 N 900 2860 940 2860 {lab=vss}
 C {lab_pin.sym} 940 2860 0 1 {name=l312 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 100 3080 0 0 {name=CB3P model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+N 100 3050 140 3050 {lab=r3p}
+C {lab_pin.sym} 140 3050 0 1 {name=l400 sig_type=std_logic lab=r3p}
+N 100 3110 140 3110 {lab=ap}
+C {lab_pin.sym} 140 3110 0 1 {name=l401 sig_type=std_logic lab=ap}
+C {sg13g2_pr/cap_cmim.sym} 360 3080 0 0 {name=CB4P model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+N 360 3050 400 3050 {lab=r4p}
+C {lab_pin.sym} 400 3050 0 1 {name=l402 sig_type=std_logic lab=r4p}
+N 360 3110 400 3110 {lab=bp}
+C {lab_pin.sym} 400 3110 0 1 {name=l403 sig_type=std_logic lab=bp}
+C {sg13g2_pr/cap_cmim.sym} 620 3080 0 0 {name=CB3N model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+N 620 3050 660 3050 {lab=r3n}
+C {lab_pin.sym} 660 3050 0 1 {name=l404 sig_type=std_logic lab=r3n}
+N 620 3110 660 3110 {lab=an}
+C {lab_pin.sym} 660 3110 0 1 {name=l405 sig_type=std_logic lab=an}
+C {sg13g2_pr/cap_cmim.sym} 880 3080 0 0 {name=CB4N model=cap_cmim w=5.5e-6 l=5.5e-6 m=1 spiceprefix=X}
+N 880 3050 920 3050 {lab=r4n}
+C {lab_pin.sym} 920 3050 0 1 {name=l406 sig_type=std_logic lab=r4n}
+N 880 3110 920 3110 {lab=bn}
+C {lab_pin.sym} 920 3110 0 1 {name=l407 sig_type=std_logic lab=bn}
 C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=inp}

@@ -27,10 +27,10 @@ mcase filt_drift_max "flow/filt.tcl drift_max: drift_max_pct, the largest |drift
     "largest last" {drift50_pct 0.01 drift100_pct 0.1 drift150_pct -0.2 thd50_pct 0.3} 0.2
     "largest first" {drift150_pct -0.2 drift100_pct 0.1 drift50_pct 0.01 thd50_pct 0.3} 0.2
 } { tcl_in $T flow/filt.tcl {} [list drift_max $in] }
-mcase filt_largest_abs "flow/filt.tcl largest_abs: drift_max_pct's second value (second_filt_thd)" filt_largest_abs {
+mcase filt_largest_abs "flow/dft.tcl largest_abs: drift_max_pct's second value (flow/filt.tcl second_filt_thd), gm_se's drift_max_pct and its second (flow/gmse.tcl)" filt_largest_abs {
     "largest last" {0.01 0.05 -0.2} 0.2
     "largest first" {-0.2 0.05 0.01} 0.2
-} { tcl_in $T flow/filt.tcl {} [list largest_abs $in] }
+} { tcl_in $T flow/dft.tcl {} [list largest_abs $in] }
 mcase filt_grid_share "flow/filt.tcl grid_share: vnoise_grid_pct, the larger grid share of output and input noise" filt_grid_share {
     "input's the larger" {{1.001 2.02} {1.0 2.0}} 1.0
     "output's the larger" {{2.02 1.001} {2.0 1.0}} 1.0

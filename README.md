@@ -44,14 +44,16 @@ measured output and figure of merit, f0 after the 50 mV burst, the gain there ov
 gain and the level-shifters' margins at the signal's peaks (`filt_thd`: each amplitude runs until
 the output amplitude settles, at least 400 periods), kicks at three biases with the loop gain as
 second method (`filt_osc`) and mismatch at the nominal bias with the trimmed reading beside it
-(`filt_mc`). It meets every binding row but the area at schematic level: f0 2.326 MHz and Q 3.63 at
+(`filt_mc`). It meets every binding row but the area at schematic level: f0 2.316 MHz and Q 4.04 at
 tt_1v2, supply, THD, tuning 1.6-3.0 MHz within the supply and headroom limits at all six corners,
-and the Monte Carlo at ss 1.08 V (make, run/filter_base/<bench>/<corner>; the Monte Carlo 40 of 40 runs in the window, f0 sigma 3.1 %, run/filter_base/filt_mc/mc); the area is not
-laid out (the pre-layout estimate from make datasheet's flow/filtdoc.tcl is over 0.04 mm2). The
-cell's bias no longer follows the supply through its first copy (cells/gm/README.md, "The supply");
-f0 still moves about 6 % from 1.2 to 1.08 V, and the cell's supply rows (2 %) and the filter's f0
-after a 50 mV burst (5 %) stand on the unmet list with the trade-off that set them. The numbers are
-in the datasheet and on the unmet list.
+and the Monte Carlo at ss 1.08 V (make, run/filter_base/<bench>/<corner>; the Monte Carlo 40 of 40 runs in the window, f0 sigma 2.5 %, run/filter_base/filt_mc/mc); the area is not
+laid out (the pre-layout estimate from make datasheet's flow/filtdoc.tcl is over 0.04 mm2). Under
+its 50 mV input in steady state it also holds f0 within 0.9 % and the gain within 1.5 % of their
+small-signal values (base_f0_shift, base_gain_settle) and draws 32.6-32.9 uA at 1.2 V (base_idd_sig,
+<= 200 uA): the cell's pseudo-resistors no longer rectify the signal (below). The cell's bias no
+longer follows the supply through its first copy (cells/gm/README.md, "The supply"); f0 still moves
+about 6 % from 1.2 to 1.08 V, and the cell's supply rows (2 %) stand on the unmet list with the
+trade-off that set them. The numbers are in the datasheet and on the unmet list.
 `flow/filtdoc.tcl` writes the filter's datasheet, holds
 the first milestone's model against the transistors figure by figure (the causes of the misses over
 10 % in `blocks/filter_base/model.tsv`) and writes docs/ranking.md, the four filters on the
@@ -73,8 +75,14 @@ branch's figures. `make test` runs the filters blocks/filters.tsv marks `ci yes`
 Built so far: the shared cell `gm` and `integ` (one gm driving a MIM cap array). `gm` is a
 balanced class-AB transconductor: two of the specification's four-transistor cores on one shared
 source node, with two outputs (`I(outp) = -I(outn) = G (V(inp) - V(inn))`), capacitive
-attenuation at the core gates for linear range and cascoded output mirrors; 1 % THD at 181-190 mV
-peak differential (make, run/gm/gm_dr/<corner>), CMRR 51-53 dB (make, run/gm/gm_ac/<corner>)
+attenuation at the core gates for linear range, pseudo-resistors whose gates are bootstrapped so
+that they do not rectify the signal, and cascoded output mirrors; 1 % THD at 189-199 mV peak
+differential after 11 periods (make, run/gm/gm_dr/<corner>), CMRR 53-55 dB (make,
+run/gm/gm_ac/<corner>). Driven as every filter drives it, on one input with the other on vcm, in
+steady state (bench/gm_se.sp): 1 % THD at 183-227 mV, its gates' DC within 1.7 mV, G within 0.4 %
+and the supply within 1.03x of their values at rest at 100 mV (make, run/gm/gm_se/<corner>; before
+the bootstraps, at the make test corners: 86-113 mV, 26-29 mV, +12 %, 1.2x, sizing runs listed in
+cells/gm/README.md)
 (cells/gm/README.md, docs/gm_datasheet.md; the candidates it was chosen from:
 docs/gm_candidates.md). Both go through the full path:
 schematic, benches over corners and mismatch, the check against the table, Magic layout,

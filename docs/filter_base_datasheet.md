@@ -21,84 +21,86 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 
 | row | figure | corners run | min | typ | max | limit | specification | result |
 |---|---|---|---|---|---|---|---|---|
-| base_f0 | f0 at the nominal reference current | 1 of 1 | 2.321 MHz (tt_1v2) | 2.321 MHz | 2.321 MHz (tt_1v2) | 1.98 MHz .. 2.42 MHz | 2.2 MHz +/-10% | pass |
-| base_fmin_tune | tuning low end: lowest f0 of the bias sweep within the supply and headroom limits | 6 of 6 | 989 kHz (ss_1v08) | 1.137 MHz | 1.443 MHz (ff_1v2) | <= 1.6 MHz | <= 1.6 MHz | pass |
-| base_fmax_tune | tuning high end: highest f0 of the bias sweep within the supply and headroom limits | 6 of 6 | 3.301 MHz (ss_1v08) | 4.955 MHz | 5.332 MHz (ff_1v2) | >= 3 MHz | >= 3.0 MHz | pass |
-| base_Q | Q at the nominal reference current | 1 of 1 | 3.728 (tt_1v2) | 3.728 | 3.728 (tt_1v2) | 3.2 .. 4.8 | 4 +/-20% | pass |
+| base_f0 | f0 at the nominal reference current | 1 of 1 | 2.316 MHz (tt_1v2) | 2.316 MHz | 2.316 MHz (tt_1v2) | 1.98 MHz .. 2.42 MHz | 2.2 MHz +/-10% | pass |
+| base_fmin_tune | tuning low end: lowest f0 of the bias sweep within the supply and headroom limits | 6 of 6 | 980.2 kHz (ss_1v08) | 1.128 MHz | 1.436 MHz (ff_1v2) | <= 1.6 MHz | <= 1.6 MHz | pass |
+| base_fmax_tune | tuning high end: highest f0 of the bias sweep within the supply and headroom limits | 6 of 6 | 3.304 MHz (ss_1v08) | 4.986 MHz | 5.379 MHz (ff_1v2) | >= 3 MHz | >= 3.0 MHz | pass |
+| base_Q | Q at the nominal reference current | 1 of 1 | 4.042 (tt_1v2) | 4.042 | 4.042 (tt_1v2) | 3.2 .. 4.8 | 4 +/-20% | pass |
 | base_idd | supply current, reference branch included | 3 of 3 | 31.96 uA (ff_1v2) | 32.34 uA | 32.34 uA (tt_1v2) | <= 200 uA | <= 200 uA | pass |
-| base_thd | THD at 50 mV pk diff at f0, the worse of the early and the steady-state reading | 6 of 6 | 0.1482 % (ss_1v2) | 0.1485 % | 0.2214 % (ss_1v08) | <= 1 % | <= 1 % | pass |
+| base_thd | THD at 50 mV pk diff at f0, the worse of the early and the steady-state reading | 6 of 6 | 0.2573 % (ss_1v08) | 0.3192 % | 0.3524 % (ff_1v2) | <= 1 % | <= 1 % | pass |
 | base_mc_yield | MC yield ss 1.08 V at the nominal reference current: f0 within +/-15% of 2.2 MHz, 2<=Q<=8, none growing | 1 of 1 | 1 (mc) | - | 1 (mc) | >= 0.95 | >= 95 % | pass |
 | base_mc_osc | MC runs whose kicked ring grows, at the nominal reference current | 1 of 1 | 0 (mc) | - | 0 (mc) | == 0 | == 0 | pass |
 | base_area | area | 0 of 1 | - | - | - | <= 0.04 mm2 | <= 0.04 mm2 | not measured |
-| base_f0_c | f0 (peak of \|H\|), every corner | 6 of 6 | 2.019 MHz (ss_1v08) | 2.321 MHz | 2.473 MHz (ff_1v2) | - | - | printed |
-| base_Q_c | Q (f0 over the -3 dB band), every corner | 6 of 6 | 3.471 (ss_1v08) | 3.728 | 3.956 (ff_1v2) | - | - | printed |
-| base_gain | peak gain \|V(out)/V(in)\| | 6 of 6 | 1.154 (ss_1v08) | 1.233 | 1.303 (ff_1v2) | - | - | printed |
-| base_flo | lower -3 dB edge | 6 of 6 | 1.748 MHz (ss_1v08) | 2.03 MHz | 2.179 MHz (ff_1v2) | - | - | printed |
-| base_fhi | upper -3 dB edge | 6 of 6 | 2.33 MHz (ss_1v08) | 2.653 MHz | 2.805 MHz (ff_1v2) | - | - | printed |
+| base_f0_c | f0 (peak of \|H\|), every corner | 6 of 6 | 2.011 MHz (ss_1v08) | 2.316 MHz | 2.473 MHz (ff_1v2) | - | - | printed |
+| base_Q_c | Q (f0 over the -3 dB band), every corner | 6 of 6 | 3.754 (ss_1v08) | 4.042 | 4.299 (ff_1v2) | - | - | printed |
+| base_gain | peak gain \|V(out)/V(in)\| | 6 of 6 | 1.168 (ss_1v08) | 1.251 | 1.327 (ff_1v2) | - | - | printed |
+| base_flo | lower -3 dB edge | 6 of 6 | 1.76 MHz (ss_1v08) | 2.047 MHz | 2.201 MHz (ff_1v2) | - | - | printed |
+| base_fhi | upper -3 dB edge | 6 of 6 | 2.296 MHz (ss_1v08) | 2.62 MHz | 2.776 MHz (ff_1v2) | - | - | printed |
 | base_idd_1v08 | supply current at 1.08 V, reference included | 3 of 3 | 30.25 uA (ss_1v08) | - | 30.54 uA (tt_1v08) | - | - | printed |
+| base_idd_sig | supply current, reference branch included, under the 50 mV sine at f0 in steady state (averaged over a period) | 3 of 3 | 32.58 uA (ff_1v2) | 32.85 uA | 32.85 uA (tt_1v2) | <= 200 uA | - | pass |
+| base_idd_sig_1v08 | supply current under the 50 mV sine at f0 in steady state at 1.08 V | 3 of 3 | 30.67 uA (ss_1v08) | - | 31.04 uA (tt_1v08) | - | - | printed |
 | base_ivcm | current the block draws from its vcm pin | 6 of 6 | 176.4 nA (ss_1v08) | 403.9 nA | 520.6 nA (ff_1v2) | - | - | printed |
 | base_dc_off | largest \|V(node) - V(vcm)\| over the filter's nodes at the operating point | 6 of 6 | 1.011 mV (ss_1v08) | 1.92 mV | 2.45 mV (ff_1v2) | -20 mV .. 20 mV | - | pass |
 | base_rdc | largest DC resistance from a filter node to ground | 6 of 6 | 3.752 kOhm (tt_1v2) | 3.752 kOhm | 4.091 kOhm (ss_1v08) | <= 100 kOhm | - | pass |
-| base_vnoise_c | integrated output noise over the -3 dB band, every corner | 6 of 6 | 417.5 uV (ss_1v08) | 452.8 uV | 490.8 uV (ff_1v2) | - | - | printed |
-| base_vnoise_in | integrated input-referred noise over the -3 dB band | 6 of 6 | 401.6 uV (ss_1v2) | 414.4 uV | 432.3 uV (ff_1v08) | - | - | printed |
-| base_vnoise_grid | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | 6 of 6 | 0.007767 % (ff_1v2) | 0.008446 % | 0.009307 % (ss_1v08) | <= 0.5 % | - | pass |
-| base_psrr_c | PSRR at 1 MHz, every corner | 6 of 6 | 12.24 dB (ff_1v08) | 13.3 dB | 13.72 dB (ss_1v2) | - | - | printed |
-| base_df0_vdd | f0 change from vdd 1.2 V to 1.08 V at the corner's MOS and MIM (vcm at vdd/2), nominal bias | 3 of 3 | -6.263 % (ss_1v2) | -5.977 % | -5.758 % (ff_1v2) | - | - | printed |
+| base_vnoise_c | integrated output noise over the -3 dB band, every corner | 6 of 6 | 426 uV (ss_1v08) | 461.9 uV | 500.8 uV (ff_1v2) | - | - | printed |
+| base_vnoise_in | integrated input-referred noise over the -3 dB band | 6 of 6 | 404.6 uV (ss_1v2) | 416.6 uV | 433.3 uV (ff_1v08) | - | - | printed |
+| base_vnoise_grid | how far the band's noise integrals (output and input-referred) move when their frequency grid is doubled, the larger | 6 of 6 | 0.0006521 % (tt_1v08) | 0.000866 % | 0.000939 % (ss_1v08) | <= 0.5 % | - | pass |
+| base_psrr_c | PSRR at 1 MHz, every corner | 6 of 6 | 11.57 dB (ff_1v08) | 12.56 dB | 12.93 dB (ss_1v2) | - | - | printed |
+| base_df0_vdd | f0 change from vdd 1.2 V to 1.08 V at the corner's MOS and MIM (vcm at vdd/2), nominal bias | 3 of 3 | -6.293 % (ss_1v2) | -6.016 % | -5.804 % (ff_1v2) | - | - | printed |
 | base_tune_rev | bias sweep 0.4x-3x: steps where f0 does not rise | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
-| base_iref_16 | reference current for f0 = 1.6 MHz | 6 of 6 | 284.6 nA (ff_1v2) | 306.5 nA | 367.3 nA (ss_1v08) | - | - | printed |
-| base_f_16 | f0 reached by that search (1.6 MHz) | 6 of 6 | 1.6 MHz (tt_1v2) | 1.6 MHz | 1.6 MHz (ss_1v2) | - | - | printed |
-| base_q_16 | Q at f0 = 1.6 MHz | 6 of 6 | 3.6 (ss_1v08) | 3.925 | 3.973 (ff_1v2) | - | - | printed |
-| base_idd_16 | supply current at f0 = 1.6 MHz | 6 of 6 | 19.01 uA (ff_1v2) | 20.52 uA | 22.74 uA (ss_1v08) | - | - | printed |
-| base_hr_16 | smallest Vds - vdss at f0 = 1.6 MHz (dummies, pseudo-resistors and diode-connected devices left out) | 6 of 6 | 36.14 mV (ff_1v2) | 75.86 mV | 111.4 mV (ss_1v2) | - | - | printed |
+| base_iref_16 | reference current for f0 = 1.6 MHz | 6 of 6 | 286 nA (ff_1v2) | 308.6 nA | 370 nA (ss_1v08) | - | - | printed |
+| base_f_16 | f0 reached by that search (1.6 MHz) | 6 of 6 | 1.6 MHz (ss_1v2) | 1.6 MHz | 1.6 MHz (ss_1v08) | - | - | printed |
+| base_q_16 | Q at f0 = 1.6 MHz | 6 of 6 | 3.906 (ss_1v08) | 4.282 | 4.358 (ff_1v2) | - | - | printed |
+| base_idd_16 | supply current at f0 = 1.6 MHz | 6 of 6 | 19.1 uA (ff_1v2) | 20.65 uA | 22.9 uA (ss_1v08) | - | - | printed |
+| base_hr_16 | smallest Vds - vdss at f0 = 1.6 MHz (dummies, pseudo-resistors and diode-connected devices left out) | 6 of 6 | 36.29 mV (ff_1v2) | 76.1 mV | 111.6 mV (ss_1v2) | - | - | printed |
 | base_ok_16 | 1.6 MHz reached within the supply and headroom limits (1) or only by breaking one (0) | 6 of 6 | 1 (tt_1v2) | 1 | 1 (ff_1v08) | - | - | printed |
-| base_iref_22 | reference current for f0 = 2.2 MHz | 6 of 6 | 428.3 nA (ff_1v2) | 465.1 nA | 562 nA (ss_1v08) | - | - | printed |
-| base_f_22 | f0 reached by that search (2.2 MHz) | 6 of 6 | 2.2 MHz (tt_1v2) | 2.2 MHz | 2.2 MHz (ss_1v2) | - | - | printed |
-| base_q_22 | Q at f0 = 2.2 MHz | 6 of 6 | 3.419 (ss_1v08) | 3.761 | 3.982 (ff_1v2) | - | - | printed |
-| base_idd_22 | supply current at f0 = 2.2 MHz | 6 of 6 | 27.69 uA (ff_1v2) | 30.24 uA | 33.7 uA (ss_1v08) | - | - | printed |
-| base_hr_22 | smallest Vds - vdss at f0 = 2.2 MHz (dummies, pseudo-resistors and diode-connected devices left out) | 6 of 6 | 48.51 mV (ff_1v2) | 91.41 mV | 114.9 mV (ss_1v2) | - | - | printed |
+| base_iref_22 | reference current for f0 = 2.2 MHz | 6 of 6 | 429 nA (ff_1v2) | 466.7 nA | 564.3 nA (ss_1v08) | - | - | printed |
+| base_f_22 | f0 reached by that search (2.2 MHz) | 6 of 6 | 2.2 MHz (ss_1v2) | 2.2 MHz | 2.2 MHz (tt_1v08) | - | - | printed |
+| base_q_22 | Q at f0 = 2.2 MHz | 6 of 6 | 3.689 (ss_1v08) | 4.079 | 4.338 (ff_1v2) | - | - | printed |
+| base_idd_22 | supply current at f0 = 2.2 MHz | 6 of 6 | 27.73 uA (ff_1v2) | 30.34 uA | 33.83 uA (ss_1v08) | - | - | printed |
+| base_hr_22 | smallest Vds - vdss at f0 = 2.2 MHz (dummies, pseudo-resistors and diode-connected devices left out) | 6 of 6 | 48.56 mV (ff_1v2) | 91.55 mV | 114.8 mV (ss_1v2) | - | - | printed |
 | base_ok_22 | 2.2 MHz reached within the supply and headroom limits (1) or only by breaking one (0) | 6 of 6 | 1 (tt_1v2) | 1 | 1 (ff_1v08) | - | - | printed |
-| base_iref_30 | reference current for f0 = 3.0 MHz | 6 of 6 | 649.7 nA (ff_1v2) | 713.1 nA | 869.3 nA (ss_1v08) | - | - | printed |
+| base_iref_30 | reference current for f0 = 3.0 MHz | 6 of 6 | 648.1 nA (ff_1v2) | 712.8 nA | 869.4 nA (ss_1v08) | - | - | printed |
 | base_f_30 | f0 reached by that search (3.0 MHz) | 6 of 6 | 3 MHz (ss_1v08) | 3 MHz | 3 MHz (ss_1v2) | - | - | printed |
-| base_q_30 | Q at f0 = 3.0 MHz | 6 of 6 | 3.201 (ss_1v08) | 3.56 | 3.88 (ff_1v2) | - | - | printed |
-| base_idd_30 | supply current at f0 = 3.0 MHz | 6 of 6 | 40.77 uA (ff_1v2) | 44.94 uA | 50.42 uA (ss_1v08) | - | - | printed |
+| base_q_30 | Q at f0 = 3.0 MHz | 6 of 6 | 3.433 (ss_1v08) | 3.842 | 4.202 (ff_1v2) | - | - | printed |
+| base_idd_30 | supply current at f0 = 3.0 MHz | 6 of 6 | 40.67 uA (ff_1v2) | 44.92 uA | 50.42 uA (ss_1v08) | - | - | printed |
 | base_hr_30 | smallest Vds - vdss at f0 = 3.0 MHz (dummies, pseudo-resistors and diode-connected devices left out) | 6 of 6 | 38.84 mV (ss_1v08) | 107.8 mV | 107.8 mV (tt_1v2) | - | - | printed |
 | base_ok_30 | 3.0 MHz reached within the supply and headroom limits (1) or only by breaking one (0) | 6 of 6 | 1 (tt_1v2) | 1 | 1 (ff_1v08) | - | - | printed |
-| base_thd_e | THD at 50 mV pk diff, f0, over the 12th period (before the cells' gates settle) | 6 of 6 | 0.1066 % (tt_1v2) | 0.1066 % | 0.1893 % (ss_1v08) | - | - | printed |
-| base_thd50 | THD at 50 mV pk diff, f0, in steady state | 6 of 6 | 0.1482 % (ss_1v2) | 0.1485 % | 0.2214 % (ss_1v08) | - | - | printed |
-| base_thd100 | THD at 100 mV pk diff, f0, in steady state | 6 of 6 | 0.6134 % (ff_1v08) | 0.8223 % | 1.016 % (ss_1v08) | - | - | printed |
-| base_thd150 | THD at 150 mV pk diff, f0, in steady state | 6 of 6 | 3.324 % (ff_1v2) | 3.744 % | 4.451 % (ss_1v2) | - | - | printed |
-| base_thd200 | THD at 200 mV pk diff, f0, in steady state | 6 of 6 | 7.736 % (ff_1v2) | 8.465 % | 11.06 % (ss_1v2) | - | - | printed |
-| base_thd_drift | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | 6 of 6 | 0.214 % (ss_1v08) | 0.2384 % | 0.2493 % (ff_1v08) | <= 0.25 % | - | pass |
-| base_gain_vrow | \|V(out)/V(in)\| of the fundamentals at 50 mV, steady state | 6 of 6 | 1.029 (ss_1v08) | 1.065 | 1.097 (ff_1v2) | - | - | printed |
-| base_gain_settle | gain at f0 under 50 mV pk diff in steady state over the small-signal peak gain | 6 of 6 | 0.8416 (ff_1v2) | 0.8643 | 0.8921 (ss_1v08) | - | - | printed |
+| base_thd_e | THD at 50 mV pk diff, f0, over the 12th period (before the cells' gates settle) | 6 of 6 | 0.2573 % (ss_1v08) | 0.319 % | 0.3524 % (ff_1v2) | - | - | printed |
+| base_thd50 | THD at 50 mV pk diff, f0, in steady state | 6 of 6 | 0.2571 % (ss_1v08) | 0.3192 % | 0.3473 % (ff_1v2) | - | - | printed |
+| base_thd100 | THD at 100 mV pk diff, f0, in steady state | 6 of 6 | 0.435 % (tt_1v08) | 0.5188 % | 0.5498 % (ff_1v2) | - | - | printed |
+| base_thd150 | THD at 150 mV pk diff, f0, in steady state | 6 of 6 | 0.4485 % (tt_1v08) | 0.5755 % | 0.8961 % (ss_1v08) | - | - | printed |
+| base_thd200 | THD at 200 mV pk diff, f0, in steady state | 6 of 6 | 0.7208 % (tt_1v2) | 0.7208 % | 1.287 % (ss_1v08) | - | - | printed |
+| base_thd_drift | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | 6 of 6 | 0.01234 % (ss_1v08) | 0.1205 % | 0.2439 % (ff_1v08) | <= 0.25 % | - | pass |
+| base_gain_vrow | \|V(out)/V(in)\| of the fundamentals at 50 mV, steady state | 6 of 6 | 1.156 (ss_1v08) | 1.24 | 1.308 (ff_1v2) | - | - | printed |
+| base_gain_settle | gain at f0 under 50 mV pk diff in steady state over the small-signal peak gain | 6 of 6 | 0.9854 (ff_1v08) | 0.991 | 0.9937 (ss_1v2) | 0.95 .. 1.05 | - | pass |
 | base_ls_static | smallest Vds - vdss of the cells' input level-shifter sources (MB3P/N, MB4P/N) at the operating point | 6 of 6 | 68.57 mV (ss_1v08) | 171.4 mV | 218.7 mV (ff_1v2) | - | - | printed |
-| base_ls_margin | smallest Vds - vdss of the cells' input level-shifter sources at the signal's peaks, 50 mV pk diff in steady state | 6 of 6 | 17.27 mV (ss_1v08) | 118.5 mV | 164.7 mV (ff_1v2) | - | - | printed |
-| base_v1pct | peak differential input at 1 % THD of V(out), f0, steady state | 6 of 6 | 99.29 mV (ss_1v08) | 105.4 mV | 112.1 mV (ff_1v08) | - | - | printed |
-| base_vo1pct | V(out) fundamental amplitude at that input, steady state (measured) | 6 of 6 | 82.3 mV (ss_1v08) | 86.59 mV | 91.22 mV (ff_1v2) | - | - | printed |
-| base_dr | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | 6 of 6 | 42.33 dB (ff_1v08) | 42.62 dB | 43.03 dB (ss_1v2) | - | - | printed |
-| base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 53.64 fJ (ff_1v08) | 61.81 fJ | 63.19 fJ (ss_1v2) | - | - | printed |
-| base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 410.3 aJ (ff_1v08) | 457.1 aJ | 457.1 aJ (tt_1v2) | - | - | printed |
-| base_f0_s | f0 after the 50 mV burst in steady state (the ring after it) | 6 of 6 | 2.149 MHz (ss_1v08) | 2.483 MHz | 2.654 MHz (ff_1v2) | - | - | printed |
-| base_f0_shift | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | 6 of 6 | 6.305 % (ss_1v2) | 7.532 % | 7.683 % (ff_1v08) | -5 % .. 5 % | - | unmet (on the list) |
+| base_ls_margin | smallest Vds - vdss of the cells' input level-shifter sources at the signal's peaks, 50 mV pk diff in steady state | 6 of 6 | 5.798 mV (ss_1v08) | 104 mV | 148 mV (ff_1v2) | - | - | printed |
+| base_v1pct | peak differential input at 1 % THD of V(out), f0, steady state | 6 of 6 | 163.7 mV (ss_1v08) | 200 mV | 200 mV (ff_1v2) | - | - | printed |
+| base_vo1pct | V(out) fundamental amplitude at that input, steady state (measured) | 6 of 6 | 160.3 mV (ss_1v08) | 214.9 mV | 214.9 mV (tt_1v2) | - | - | printed |
+| base_dr | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | 6 of 6 | 48.5 dB (ss_1v08) | 50.34 dB | 50.7 dB (ss_1v2) | - | - | printed |
+| base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 24.4 fJ (tt_1v08) | 25.47 fJ | 30.53 fJ (ss_1v08) | - | - | printed |
+| base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 76.55 aJ (ss_1v2) | 77.43 aJ | 114.8 aJ (ss_1v08) | - | - | printed |
+| base_f0_s | f0 after the 50 mV burst in steady state (the ring after it) | 6 of 6 | 2.011 MHz (ss_1v08) | 2.318 MHz | 2.481 MHz (ff_1v2) | - | - | printed |
+| base_f0_shift | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | 6 of 6 | -0.35 % (ss_1v2) | 0.5954 % | 0.9141 % (ff_1v08) | -5 % .. 5 % | - | pass |
 | base_osc | kicked ring growing at the nominal bias and both tuning ends (0.4x, 3x) | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
-| base_ring_db | kicked ring, late over early rms, the worst of the three biases | 6 of 6 | -56.35 dB (ss_1v08) | -53.48 dB | -53.48 dB (tt_1v2) | - | - | printed |
+| base_ring_db | kicked ring, late over early rms, the worst of the three biases | 6 of 6 | -51.67 dB (ss_1v08) | -48.75 dB | -48.75 dB (tt_1v2) | - | - | printed |
 | base_mc_own | MC yield ss 1.08 V at the nominal reference current, f0 within +/-15% of the corner's own no-mismatch f0, 2<=Q<=8, none growing | 1 of 1 | 1 (mc) | - | 1 (mc) | - | - | printed |
 | base_mc_trim | MC yield ss 1.08 V at the trimmed bias (filt_tune's search for 2.2 MHz at the corner), f0 within +/-15% of the no-mismatch f0 there, 2<=Q<=8, none growing | 1 of 1 | 1 (mc) | - | 1 (mc) | - | - | printed |
 | base_mc_osc_trim | MC runs whose kicked ring grows at the trimmed bias | 1 of 1 | 0 (mc) | - | 0 (mc) | - | - | printed |
-| base_mc_f0_sigma | MC sigma/mean of f0 (nominal bias) | 1 of 1 | 0.02367 (mc) | - | 0.02367 (mc) | - | - | printed |
-| base_mc_q_sigma | MC sigma/mean of Q (nominal bias) | 1 of 1 | 0.05564 (mc) | - | 0.05564 (mc) | - | - | printed |
-| base_mc_q_min | MC smallest Q (nominal bias) | 1 of 1 | 2.915 (mc) | - | 2.915 (mc) | - | - | printed |
-| base_mc_q_max | MC largest Q (nominal bias) | 1 of 1 | 3.87 (mc) | - | 3.87 (mc) | - | - | printed |
-| base_mc_dc_off | MC largest \|V(node) - V(vcm)\| over the filter's nodes (nominal bias) | 1 of 1 | 7.795 mV (mc) | - | 7.795 mV (mc) | -20 mV .. 20 mV | - | pass |
+| base_mc_f0_sigma | MC sigma/mean of f0 (nominal bias) | 1 of 1 | 0.02515 (mc) | - | 0.02515 (mc) | - | - | printed |
+| base_mc_q_sigma | MC sigma/mean of Q (nominal bias) | 1 of 1 | 0.06201 (mc) | - | 0.06201 (mc) | - | - | printed |
+| base_mc_q_min | MC smallest Q (nominal bias) | 1 of 1 | 3.222 (mc) | - | 3.222 (mc) | - | - | printed |
+| base_mc_q_max | MC largest Q (nominal bias) | 1 of 1 | 4.162 (mc) | - | 4.162 (mc) | - | - | printed |
+| base_mc_dc_off | MC largest \|V(node) - V(vcm)\| over the filter's nodes (nominal bias) | 1 of 1 | 8.569 mV (mc) | - | 8.569 mV (mc) | -20 mV .. 20 mV | - | pass |
 | base_mc_runs | Monte Carlo runs | 1 of 1 | 40 (mc) | - | 40 (mc) | - | - | printed |
-| base_vnoise | integrated output noise over passband | 1 of 1 | 452.8 uV (tt_1v2) | 452.8 uV | 452.8 uV (tt_1v2) | - | - | printed |
-| base_psrr | PSRR at 1 MHz | 1 of 1 | 13.3 dB (tt_1v2) | 13.3 dB | 13.3 dB (tt_1v2) | - | - | printed |
+| base_vnoise | integrated output noise over passband | 1 of 1 | 461.9 uV (tt_1v2) | 461.9 uV | 461.9 uV (tt_1v2) | - | - | printed |
+| base_psrr | PSRR at 1 MHz | 1 of 1 | 12.56 dB (tt_1v2) | 12.56 dB | 12.56 dB (tt_1v2) | - | - | printed |
 
 Where each row was read (run folder, the make target that writes it, its corners):
 
 - run/filter_base/filt_ac/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_f0, base_Q, base_idd, base_f0_c, base_Q_c, base_gain, base_flo, base_fhi, base_idd_1v08, base_ivcm, base_dc_off, base_rdc, base_vnoise_c, base_vnoise_in, base_vnoise_grid, base_psrr_c, base_df0_vdd, base_vnoise, base_psrr
 - run/filter_base/filt_tune/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_fmin_tune, base_fmax_tune, base_tune_rev, base_iref_16, base_f_16, base_q_16, base_idd_16, base_hr_16, base_ok_16, base_iref_22, base_f_22, base_q_22, base_idd_22, base_hr_22, base_ok_22, base_iref_30, base_f_30, base_q_30, base_idd_30, base_hr_30, base_ok_30
-- run/filter_base/filt_thd/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_thd, base_thd_e, base_thd50, base_thd100, base_thd150, base_thd200, base_thd_drift, base_gain_vrow, base_gain_settle, base_ls_static, base_ls_margin, base_v1pct, base_vo1pct, base_dr, base_fom_amp, base_fom_pow, base_f0_s, base_f0_shift
+- run/filter_base/filt_thd/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_thd, base_idd_sig, base_idd_sig_1v08, base_thd_e, base_thd50, base_thd100, base_thd150, base_thd200, base_thd_drift, base_gain_vrow, base_gain_settle, base_ls_static, base_ls_margin, base_v1pct, base_vo1pct, base_dr, base_fom_amp, base_fom_pow, base_f0_s, base_f0_shift
 - run/filter_base/filt_mc/mc/meas.txt (`make mc`; ss_1v08, the summary of its runs): base_mc_yield, base_mc_osc, base_mc_own, base_mc_trim, base_mc_osc_trim, base_mc_f0_sigma, base_mc_q_sigma, base_mc_q_min, base_mc_q_max, base_mc_dc_off, base_mc_runs
 - run/filter_base/filt_osc/<corner>/meas.txt (`make filters`; tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08): base_osc, base_ring_db
 
@@ -108,12 +110,12 @@ Where each row was read (run folder, the make target that writes it, its corners
 
 | corner | f0 | Q | peak gain | -3 dB band | supply | output noise | PSRR 1 MHz |
 |---|---|---|---|---|---|---|---|
-| tt_1v2 | 2.321 MHz | 3.73 | 1.23 | 2.03 MHz .. 2.653 MHz | 32.34 uA | 452.8 uV | 13.3 dB |
-| tt_1v08 | 2.183 MHz | 3.7 | 1.21 | 1.907 MHz .. 2.497 MHz | 30.54 uA | 450.9 uV | 12.7 dB |
-| ss_1v2 | 2.154 MHz | 3.5 | 1.18 | 1.867 MHz .. 2.483 MHz | 32.16 uA | 419.4 uV | 13.7 dB |
-| ss_1v08 | 2.019 MHz | 3.47 | 1.15 | 1.748 MHz .. 2.33 MHz | 30.25 uA | 417.5 uV | 13.0 dB |
-| ff_1v2 | 2.473 MHz | 3.96 | 1.3 | 2.179 MHz .. 2.805 MHz | 31.96 uA | 490.8 uV | 12.8 dB |
-| ff_1v08 | 2.331 MHz | 3.92 | 1.28 | 2.052 MHz .. 2.646 MHz | 30.27 uA | 489 uV | 12.2 dB |
+| tt_1v2 | 2.316 MHz | 4.04 | 1.25 | 2.047 MHz .. 2.62 MHz | 32.34 uA | 461.9 uV | 12.6 dB |
+| tt_1v08 | 2.177 MHz | 4.01 | 1.23 | 1.921 MHz .. 2.465 MHz | 30.54 uA | 460 uV | 11.9 dB |
+| ss_1v2 | 2.146 MHz | 3.78 | 1.19 | 1.881 MHz .. 2.448 MHz | 32.16 uA | 427.9 uV | 12.9 dB |
+| ss_1v08 | 2.011 MHz | 3.75 | 1.17 | 1.76 MHz .. 2.296 MHz | 30.25 uA | 426 uV | 12.2 dB |
+| ff_1v2 | 2.473 MHz | 4.3 | 1.33 | 2.201 MHz .. 2.776 MHz | 31.96 uA | 500.8 uV | 12.1 dB |
+| ff_1v08 | 2.329 MHz | 4.26 | 1.3 | 2.071 MHz .. 2.617 MHz | 30.27 uA | 499 uV | 11.6 dB |
 
 From run/filter_base/filt_ac/<corner>/meas.txt, the plot's run/filter_base/filt_ac/<corner>/resp.dat (`make filters`).
 
@@ -125,24 +127,24 @@ The tuning ends are the lowest and highest f0 of the sweep whose supply stays wi
 
 | corner | target | iref | f0 reached | Q | supply | headroom | within the limits |
 |---|---|---|---|---|---|---|---|
-| tt_1v2 | 1.6 MHz | 306.5 nA | 1.6 MHz | 3.93 | 20.52 uA | 75.86 mV | yes |
-| tt_1v2 | 2.2 MHz | 465.1 nA | 2.2 MHz | 3.76 | 30.24 uA | 91.41 mV | yes |
-| tt_1v2 | 3.0 MHz | 713.1 nA | 3 MHz | 3.56 | 44.94 uA | 107.8 mV | yes |
-| tt_1v08 | 1.6 MHz | 333.4 nA | 1.6 MHz | 3.85 | 20.93 uA | 76.89 mV | yes |
-| tt_1v08 | 2.2 MHz | 505.3 nA | 2.2 MHz | 3.69 | 30.84 uA | 92.46 mV | yes |
-| tt_1v08 | 3.0 MHz | 773.4 nA | 3 MHz | 3.5 | 45.83 uA | 82.43 mV | yes |
-| ss_1v2 | 1.6 MHz | 336.1 nA | 1.6 MHz | 3.67 | 22.29 uA | 111.4 mV | yes |
-| ss_1v2 | 2.2 MHz | 514.8 nA | 2.2 MHz | 3.49 | 33.04 uA | 114.9 mV | yes |
-| ss_1v2 | 3.0 MHz | 796.6 nA | 3 MHz | 3.29 | 49.38 uA | 97.59 mV | yes |
-| ss_1v08 | 1.6 MHz | 367.3 nA | 1.6 MHz | 3.6 | 22.74 uA | 71.46 mV | yes |
-| ss_1v08 | 2.2 MHz | 562 nA | 2.2 MHz | 3.42 | 33.7 uA | 56.04 mV | yes |
-| ss_1v08 | 3.0 MHz | 869.3 nA | 3 MHz | 3.2 | 50.42 uA | 38.84 mV | yes |
-| ff_1v2 | 1.6 MHz | 284.6 nA | 1.6 MHz | 3.97 | 19.01 uA | 36.14 mV | yes |
-| ff_1v2 | 2.2 MHz | 428.3 nA | 2.2 MHz | 3.98 | 27.69 uA | 48.51 mV | yes |
-| ff_1v2 | 3.0 MHz | 649.7 nA | 3 MHz | 3.88 | 40.77 uA | 61.72 mV | yes |
-| ff_1v08 | 1.6 MHz | 308.4 nA | 1.6 MHz | 3.95 | 19.34 uA | 38.33 mV | yes |
-| ff_1v08 | 2.2 MHz | 463.5 nA | 2.2 MHz | 3.94 | 28.2 uA | 50.68 mV | yes |
-| ff_1v08 | 3.0 MHz | 702.1 nA | 3 MHz | 3.83 | 41.54 uA | 63.9 mV | yes |
+| tt_1v2 | 1.6 MHz | 308.6 nA | 1.6 MHz | 4.28 | 20.65 uA | 76.1 mV | yes |
+| tt_1v2 | 2.2 MHz | 466.7 nA | 2.2 MHz | 4.08 | 30.34 uA | 91.55 mV | yes |
+| tt_1v2 | 3.0 MHz | 712.8 nA | 3 MHz | 3.84 | 44.92 uA | 107.8 mV | yes |
+| tt_1v08 | 1.6 MHz | 335.6 nA | 1.6 MHz | 4.2 | 21.07 uA | 77.13 mV | yes |
+| tt_1v08 | 2.2 MHz | 507.1 nA | 2.2 MHz | 4 | 30.94 uA | 92.59 mV | yes |
+| tt_1v08 | 3.0 MHz | 772.8 nA | 3 MHz | 3.77 | 45.79 uA | 82.46 mV | yes |
+| ss_1v2 | 1.6 MHz | 338.7 nA | 1.6 MHz | 3.98 | 22.45 uA | 111.6 mV | yes |
+| ss_1v2 | 2.2 MHz | 517.1 nA | 2.2 MHz | 3.77 | 33.17 uA | 114.8 mV | yes |
+| ss_1v2 | 3.0 MHz | 797 nA | 3 MHz | 3.54 | 49.4 uA | 97.57 mV | yes |
+| ss_1v08 | 1.6 MHz | 370 nA | 1.6 MHz | 3.91 | 22.9 uA | 71.21 mV | yes |
+| ss_1v08 | 2.2 MHz | 564.3 nA | 2.2 MHz | 3.69 | 33.83 uA | 55.89 mV | yes |
+| ss_1v08 | 3.0 MHz | 869.4 nA | 3 MHz | 3.43 | 50.42 uA | 38.84 mV | yes |
+| ff_1v2 | 1.6 MHz | 286 nA | 1.6 MHz | 4.36 | 19.1 uA | 36.29 mV | yes |
+| ff_1v2 | 2.2 MHz | 429 nA | 2.2 MHz | 4.34 | 27.73 uA | 48.56 mV | yes |
+| ff_1v2 | 3.0 MHz | 648.1 nA | 3 MHz | 4.2 | 40.67 uA | 61.64 mV | yes |
+| ff_1v08 | 1.6 MHz | 309.9 nA | 1.6 MHz | 4.34 | 19.42 uA | 38.47 mV | yes |
+| ff_1v08 | 2.2 MHz | 464.2 nA | 2.2 MHz | 4.29 | 28.25 uA | 50.73 mV | yes |
+| ff_1v08 | 3.0 MHz | 700.3 nA | 3 MHz | 4.14 | 41.45 uA | 63.81 mV | yes |
 
 From run/filter_base/filt_tune/<corner>/meas.txt, the plot's run/filter_base/filt_tune/<corner>/tune.dat (`make filters`).
 
@@ -154,12 +156,12 @@ From run/filter_base/filt_tune/<corner>/meas.txt, the plot's run/filter_base/fil
 
 | corner | THD at 50.0 mV (row) | early | steady state | input at 1 % THD | output there | DR | FOM (DR amplitude) | FOM (DR power) | f0 after the burst | f0 shift | largest drift | periods run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v2 | 0.148 % | 0.107 % | 0.148 % | 105.4 mV | 86.59 mV | 42.6 dB | 61.81 fJ | 457.1 aJ | 2.483 MHz | +7.53 % | 0.238 % | 50 mV: 450, 100 mV: 500, 150 mV: 500, 200 mV: 500 |
-| tt_1v08 | 0.177 % | 0.122 % | 0.177 % | 105.3 mV | 85.69 mV | 42.6 dB | 56.22 fJ | 418.3 aJ | 2.334 MHz | +6.74 % | 0.232 % | 50 mV: 450, 100 mV: 450, 150 mV: 500, 200 mV: 450 |
-| ss_1v2 | 0.148 % | 0.117 % | 0.148 % | 101.1 mV | 84.1 mV | 43.0 dB | 63.19 fJ | 445.7 aJ | 2.296 MHz | +6.31 % | 0.249 % | 50 mV: 500, 100 mV: 500, 150 mV: 600, 200 mV: 650 |
-| ss_1v08 | 0.221 % | 0.189 % | 0.221 % | 99.29 mV | 82.3 mV | 42.9 dB | 58.06 fJ | 416.6 aJ | 2.149 MHz | +6.35 % | 0.214 % | 50 mV: 450, 100 mV: 500, 150 mV: 600, 200 mV: 550 |
-| ff_1v2 | 0.192 % | 0.123 % | 0.192 % | 111.9 mV | 91.22 mV | 42.4 dB | 59 fJ | 449 aJ | 2.654 MHz | +7.64 % | 0.229 % | 50 mV: 450, 100 mV: 450, 150 mV: 450, 200 mV: 450 |
-| ff_1v08 | 0.203 % | 0.124 % | 0.203 % | 112.1 mV | 90.41 mV | 42.3 dB | 53.64 fJ | 410.3 aJ | 2.498 MHz | +7.68 % | 0.249 % | 50 mV: 400, 100 mV: 400, 150 mV: 450, 200 mV: 450 |
+| tt_1v2 | 0.319 % | 0.319 % | 0.319 % | 200 mV | 214.9 mV | 50.3 dB | 25.47 fJ | 77.43 aJ | 2.318 MHz | +0.60 % | 0.121 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| tt_1v08 | 0.3 % | 0.3 % | 0.296 % | 200 mV | 202 mV | 49.8 dB | 24.4 fJ | 78.59 aJ | 2.18 MHz | +0.02 % | 0.078 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ss_1v2 | 0.298 % | 0.294 % | 0.298 % | 200 mV | 207.4 mV | 50.7 dB | 26.23 fJ | 76.55 aJ | 2.144 MHz | -0.35 % | 0.022 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ss_1v08 | 0.257 % | 0.257 % | 0.257 % | 163.7 mV | 160.3 mV | 48.5 dB | 30.53 fJ | 114.8 aJ | 2.011 MHz | -0.09 % | 0.012 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ff_1v2 | 0.352 % | 0.352 % | 0.347 % | 200 mV | 213.2 mV | 49.6 dB | 25.76 fJ | 85.57 aJ | 2.481 MHz | +0.65 % | 0.173 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 450 |
+| ff_1v08 | 0.338 % | 0.338 % | 0.328 % | 192.5 mV | 200.1 mV | 49.1 dB | 24.75 fJ | 87.29 aJ | 2.339 MHz | +0.91 % | 0.244 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
 
 Each amplitude is one .tran at f0 run until the output is in steady state (bench/filt_thd.sp): from 400 periods on, the output's fundamental is held against its value 50 periods before, and the run ends once it moved by no more than the drift row allows (largest drift: the largest such change of the amplitudes run). The THD row is the worse of the early reading (over the 12th period, before the cells' quasi-floating gates settle) and the steady-state one. DR: the measured output at the 1 % THD input (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. After the THD row's amplitude is in steady state the input stops at a zero crossing; f0 after the burst is the filter's own ring then.
 
@@ -177,24 +179,24 @@ A current kick into out with the input at rest, at the nominal bias and at the t
 
 | corner | bias | ring, late over early | grows | loop-gain phase margin |
 |---|---|---|---|---|
-| tt_1v2 | 0.4 x | -53.5 dB | no | 14.2 deg |
-| tt_1v2 | 1 x | -57.5 dB | no | 15.3 deg |
-| tt_1v2 | 3 x | -59.1 dB | no | 17.9 deg |
-| tt_1v08 | 0.4 x | -54.3 dB | no | 14.4 deg |
-| tt_1v08 | 1 x | -57.4 dB | no | 15.5 deg |
-| tt_1v08 | 3 x | -58.4 dB | no | 18.1 deg |
-| ss_1v2 | 0.4 x | -55.6 dB | no | 14.8 deg |
-| ss_1v2 | 1 x | -60.8 dB | no | 16.3 deg |
-| ss_1v2 | 3 x | -60.1 dB | no | 19.1 deg |
-| ss_1v08 | 0.4 x | -56.4 dB | no | 15.0 deg |
-| ss_1v08 | 1 x | -61.1 dB | no | 16.5 deg |
-| ss_1v08 | 3 x | -56.8 dB | no | 20.4 deg |
-| ff_1v2 | 0.4 x | -55.8 dB | no | 14.8 deg |
-| ff_1v2 | 1 x | -54.3 dB | no | 14.5 deg |
-| ff_1v2 | 3 x | -55.3 dB | no | 16.5 deg |
-| ff_1v08 | 0.4 x | -56.0 dB | no | 14.9 deg |
-| ff_1v08 | 1 x | -54.4 dB | no | 14.6 deg |
-| ff_1v08 | 3 x | -56.0 dB | no | 16.6 deg |
+| tt_1v2 | 0.4 x | -48.7 dB | no | 12.9 deg |
+| tt_1v2 | 1 x | -53.4 dB | no | 14.2 deg |
+| tt_1v2 | 3 x | -63.1 dB | no | 16.8 deg |
+| tt_1v08 | 0.4 x | -49.4 dB | no | 13.1 deg |
+| tt_1v08 | 1 x | -53.8 dB | no | 14.3 deg |
+| tt_1v08 | 3 x | -63.7 dB | no | 17.0 deg |
+| ss_1v2 | 0.4 x | -51.1 dB | no | 13.5 deg |
+| ss_1v2 | 1 x | -56.9 dB | no | 15.1 deg |
+| ss_1v2 | 3 x | -66.4 dB | no | 17.9 deg |
+| ss_1v08 | 0.4 x | -51.7 dB | no | 13.7 deg |
+| ss_1v08 | 1 x | -57.4 dB | no | 15.3 deg |
+| ss_1v08 | 3 x | -63.7 dB | no | 19.3 deg |
+| ff_1v2 | 0.4 x | -50.6 dB | no | 13.4 deg |
+| ff_1v2 | 1 x | -50.2 dB | no | 13.4 deg |
+| ff_1v2 | 3 x | -57.5 dB | no | 15.4 deg |
+| ff_1v08 | 0.4 x | -50.8 dB | no | 13.5 deg |
+| ff_1v08 | 1 x | -50.6 dB | no | 13.5 deg |
+| ff_1v08 | 3 x | -57.8 dB | no | 15.5 deg |
 
 From run/filter_base/filt_osc/<corner>/osc.dat, pm.txt (`make filters`).
 
@@ -205,17 +207,17 @@ Every filter node's DC (a node with no DC path but the cells' output conductance
 | corner | V(out) - V(vcm) | V(xf.v2) - V(vcm) | largest DC resistance to ground | vcm current |
 |---|---|---|---|---|
 | tt_1v2 | 1.082 mV | -1.92 mV | 3.752 kOhm | 403.9 nA |
-| tt_1v08 | 831.9 uV | -1.573 mV | 3.975 kOhm | 302.5 nA |
-| ss_1v2 | 716.3 uV | -1.399 mV | 3.845 kOhm | 279.5 nA |
-| ss_1v08 | 441.3 uV | -1.011 mV | 4.091 kOhm | 176.4 nA |
-| ff_1v2 | 1.451 mV | -2.45 mV | 3.783 kOhm | 520.6 nA |
-| ff_1v08 | 1.227 mV | -2.146 mV | 4.002 kOhm | 423.4 nA |
+| tt_1v08 | 831.8 uV | -1.573 mV | 3.975 kOhm | 302.5 nA |
+| ss_1v2 | 716.4 uV | -1.399 mV | 3.845 kOhm | 279.5 nA |
+| ss_1v08 | 441.4 uV | -1.011 mV | 4.091 kOhm | 176.4 nA |
+| ff_1v2 | 1.451 mV | -2.45 mV | 3.784 kOhm | 520.6 nA |
+| ff_1v08 | 1.227 mV | -2.146 mV | 4.004 kOhm | 423.4 nA |
 
 From run/filter_base/filt_ac/<corner>/dc.dat, meas.txt (`make filters`).
 
 ## Monte Carlo
 
-Mismatch at ss_1v08: 40 runs at ss_1v08, bias 1 x nominal (f0 window about 2.2e+06 Hz; the corner's own no-mismatch f0 2.0188e+06 Hz); trimmed reading at 1.124 x nominal (no-mismatch f0 2.2e+06 Hz); seeds 1..40. Yield (the binding row: every run at 1 x the nominal reference current, f0 within +/-15 % of 2.2 MHz, 2 <= Q <= 8, none growing): **1**, growing: 0; about the corner's own no-mismatch f0 at that bias: 1; at the trimmed bias about its no-mismatch f0 (a per-die trim, which does not exist yet): 1, growing: 0; f0 sigma 2.37 %, Q sigma 5.56 %, Q 2.91 .. 3.87; largest node offset 7.795 mV.
+Mismatch at ss_1v08: 40 runs at ss_1v08, bias 1 x nominal (f0 window about 2.2e+06 Hz; the corner's own no-mismatch f0 2.0111e+06 Hz); trimmed reading at 1.129 x nominal (no-mismatch f0 2.2e+06 Hz); seeds 1..40. Yield (the binding row: every run at 1 x the nominal reference current, f0 within +/-15 % of 2.2 MHz, 2 <= Q <= 8, none growing): **1**, growing: 0; about the corner's own no-mismatch f0 at that bias: 1; at the trimmed bias about its no-mismatch f0 (a per-die trim, which does not exist yet): 1, growing: 0; f0 sigma 2.51 %, Q sigma 6.20 %, Q 3.22 .. 4.16; largest node offset 8.569 mV.
 
 ![Monte Carlo histograms of f0 and Q at the nominal bias](filter_base_mc.png)
 
@@ -228,129 +230,127 @@ The model of docs/milestone1.md (the measured cell as a macro model, run/m1_base
 
 | figure | corner | model | transistors | difference |
 |---|---|---|---|---|
-| f0 | tt_1v2 | 2200000.0 | 2321000.0 | +5.5 % |
-| f0 | tt_1v08 | 2074000.0 | 2183000.0 | +5.2 % |
-| f0 | ss_1v2 | 2044000.0 | 2154000.0 | +5.3 % |
-| f0 | ss_1v08 | 1922000.0 | 2019000.0 | +5.0 % |
-| f0 | ff_1v2 | 2340000.0 | 2473000.0 | +5.7 % |
-| f0 | ff_1v08 | 2211000.0 | 2331000.0 | +5.4 % |
-| Q | tt_1v2 | 4 | 3.728 | -6.8 % |
-| Q | tt_1v08 | 3.91 | 3.697 | -5.4 % |
-| Q | ss_1v2 | 3.678 | 3.498 | -4.9 % |
-| Q | ss_1v08 | 3.605 | 3.471 | -3.7 % |
-| Q | ff_1v2 | 4.341 | 3.956 | -8.9 % |
-| Q | ff_1v08 | 4.238 | 3.924 | -7.4 % |
-| peak gain | tt_1v2 | 1.221 | 1.233 | +0.9 % |
-| peak gain | tt_1v08 | 1.178 | 1.208 | +2.5 % |
-| peak gain | ss_1v2 | 1.149 | 1.178 | +2.5 % |
-| peak gain | ss_1v08 | 1.11 | 1.154 | +3.9 % |
-| peak gain | ff_1v2 | 1.317 | 1.303 | -1.0 % |
-| peak gain | ff_1v08 | 1.266 | 1.276 | +0.8 % |
-| lower -3 dB edge | tt_1v2 | 1941000.0 | 2030000.0 | +4.6 % |
-| lower -3 dB edge | tt_1v08 | 1824000.0 | 1907000.0 | +4.5 % |
-| lower -3 dB edge | ss_1v2 | 1784000.0 | 1867000.0 | +4.7 % |
-| lower -3 dB edge | ss_1v08 | 1672000.0 | 1748000.0 | +4.6 % |
-| lower -3 dB edge | ff_1v2 | 2084000.0 | 2179000.0 | +4.6 % |
-| lower -3 dB edge | ff_1v08 | 1963000.0 | 2052000.0 | +4.5 % |
-| upper -3 dB edge | tt_1v2 | 2491000.0 | 2653000.0 | +6.5 % |
-| upper -3 dB edge | tt_1v08 | 2354000.0 | 2497000.0 | +6.1 % |
-| upper -3 dB edge | ss_1v2 | 2340000.0 | 2483000.0 | +6.1 % |
-| upper -3 dB edge | ss_1v08 | 2205000.0 | 2330000.0 | +5.6 % |
-| upper -3 dB edge | ff_1v2 | 2623000.0 | 2805000.0 | +6.9 % |
-| upper -3 dB edge | ff_1v08 | 2485000.0 | 2646000.0 | +6.5 % |
-| output noise, -3 dB band | tt_1v2 | 0.0004095 | 0.0004528 | +10.6 % **(over 10 %)** |
-| output noise, -3 dB band | tt_1v08 | 0.0004029 | 0.0004509 | +11.9 % **(over 10 %)** |
-| output noise, -3 dB band | ss_1v2 | 0.0003764 | 0.0004194 | +11.4 % **(over 10 %)** |
-| output noise, -3 dB band | ss_1v08 | 0.0003706 | 0.0004175 | +12.7 % **(over 10 %)** |
-| output noise, -3 dB band | ff_1v2 | 0.0004467 | 0.0004908 | +9.9 % |
-| output noise, -3 dB band | ff_1v08 | 0.0004393 | 0.000489 | +11.3 % **(over 10 %)** |
+| f0 | tt_1v2 | 2200000.0 | 2316000.0 | +5.3 % |
+| f0 | tt_1v08 | 2073000.0 | 2177000.0 | +5.0 % |
+| f0 | ss_1v2 | 2042000.0 | 2146000.0 | +5.1 % |
+| f0 | ss_1v08 | 1918000.0 | 2011000.0 | +4.8 % |
+| f0 | ff_1v2 | 2344000.0 | 2473000.0 | +5.5 % |
+| f0 | ff_1v08 | 2213000.0 | 2329000.0 | +5.2 % |
+| Q | tt_1v2 | 4 | 4.042 | +1.0 % |
+| Q | tt_1v08 | 3.925 | 4.008 | +2.1 % |
+| Q | ss_1v2 | 3.686 | 3.783 | +2.6 % |
+| Q | ss_1v08 | 3.623 | 3.754 | +3.6 % |
+| Q | ff_1v2 | 4.327 | 4.299 | -0.6 % |
+| Q | ff_1v08 | 4.241 | 4.265 | +0.6 % |
+| peak gain | tt_1v2 | 1.216 | 1.251 | +2.9 % |
+| peak gain | tt_1v08 | 1.177 | 1.226 | +4.2 % |
+| peak gain | ss_1v2 | 1.147 | 1.193 | +4.0 % |
+| peak gain | ss_1v08 | 1.111 | 1.168 | +5.1 % |
+| peak gain | ff_1v2 | 1.307 | 1.327 | +1.6 % |
+| peak gain | ff_1v08 | 1.262 | 1.299 | +3.0 % |
+| lower -3 dB edge | tt_1v2 | 1940000.0 | 2047000.0 | +5.5 % |
+| lower -3 dB edge | tt_1v08 | 1824000.0 | 1921000.0 | +5.4 % |
+| lower -3 dB edge | ss_1v2 | 1782000.0 | 1881000.0 | +5.5 % |
+| lower -3 dB edge | ss_1v08 | 1670000.0 | 1760000.0 | +5.4 % |
+| lower -3 dB edge | ff_1v2 | 2087000.0 | 2201000.0 | +5.5 % |
+| lower -3 dB edge | ff_1v08 | 1966000.0 | 2071000.0 | +5.4 % |
+| upper -3 dB edge | tt_1v2 | 2490000.0 | 2620000.0 | +5.2 % |
+| upper -3 dB edge | tt_1v08 | 2352000.0 | 2465000.0 | +4.8 % |
+| upper -3 dB edge | ss_1v2 | 2336000.0 | 2448000.0 | +4.8 % |
+| upper -3 dB edge | ss_1v08 | 2200000.0 | 2296000.0 | +4.4 % |
+| upper -3 dB edge | ff_1v2 | 2629000.0 | 2776000.0 | +5.6 % |
+| upper -3 dB edge | ff_1v08 | 2488000.0 | 2617000.0 | +5.2 % |
+| output noise, -3 dB band | tt_1v2 | 0.0004194 | 0.0004619 | +10.1 % **(over 10 %)** |
+| output noise, -3 dB band | tt_1v08 | 0.0004133 | 0.00046 | +11.3 % **(over 10 %)** |
+| output noise, -3 dB band | ss_1v2 | 0.0003865 | 0.0004279 | +10.7 % **(over 10 %)** |
+| output noise, -3 dB band | ss_1v08 | 0.0003809 | 0.000426 | +11.8 % **(over 10 %)** |
+| output noise, -3 dB band | ff_1v2 | 0.0004562 | 0.0005008 | +9.8 % |
+| output noise, -3 dB band | ff_1v08 | 0.0004495 | 0.000499 | +11.0 % **(over 10 %)** |
 | supply current | tt_1v2 | 3.063e-5 | 3.234e-5 | +5.6 % |
 | supply current | tt_1v08 | 2.896e-5 | 3.054e-5 | +5.4 % |
 | supply current | ss_1v2 | 3.05e-5 | 3.216e-5 | +5.4 % |
 | supply current | ss_1v08 | 2.873e-5 | 3.025e-5 | +5.3 % |
 | supply current | ff_1v2 | 3.024e-5 | 3.196e-5 | +5.7 % |
 | supply current | ff_1v08 | 2.867e-5 | 3.027e-5 | +5.6 % |
-| THD at 50 mV, f0 | tt_1v2 | 0.3029 | 0.1485 | -51.0 % **(over 10 %)** |
-| THD at 50 mV, f0 | tt_1v08 | 0.3205 | 0.1768 | -44.8 % **(over 10 %)** |
-| THD at 50 mV, f0 | ss_1v2 | 0.2991 | 0.1482 | -50.5 % **(over 10 %)** |
-| THD at 50 mV, f0 | ss_1v08 | 0.3182 | 0.2214 | -30.4 % **(over 10 %)** |
-| THD at 50 mV, f0 | ff_1v2 | 0.3174 | 0.192 | -39.5 % **(over 10 %)** |
-| THD at 50 mV, f0 | ff_1v08 | 0.3337 | 0.2035 | -39.0 % **(over 10 %)** |
-| input at 1 % THD | tt_1v2 | 0.1643 | 0.1054 | -35.9 % **(over 10 %)** |
-| input at 1 % THD | tt_1v08 | 0.1556 | 0.1053 | -32.3 % **(over 10 %)** |
-| input at 1 % THD | ss_1v2 | 0.1667 | 0.1011 | -39.3 % **(over 10 %)** |
-| input at 1 % THD | ss_1v08 | 0.157 | 0.09929 | -36.7 % **(over 10 %)** |
-| input at 1 % THD | ff_1v2 | 0.1567 | 0.1119 | -28.6 % **(over 10 %)** |
-| input at 1 % THD | ff_1v08 | 0.1494 | 0.1121 | -24.9 % **(over 10 %)** |
-| dynamic range | tt_1v2 | 50.8 dB | 42.6 dB | -8.17 dB **(over 10 %)** |
-| dynamic range | tt_1v08 | 50.2 dB | 42.6 dB | -7.58 dB **(over 10 %)** |
-| dynamic range | ss_1v2 | 51.1 dB | 43.0 dB | -8.09 dB **(over 10 %)** |
-| dynamic range | ss_1v08 | 50.4 dB | 42.9 dB | -7.55 dB **(over 10 %)** |
-| dynamic range | ff_1v2 | 50.3 dB | 42.4 dB | -7.91 dB **(over 10 %)** |
-| dynamic range | ff_1v08 | 49.7 dB | 42.3 dB | -7.34 dB **(over 10 %)** |
-| figure of merit (DR amplitude) | tt_1v2 | 2.411e-14 | 6.181e-14 | +156.4 % **(over 10 %)** |
-| figure of merit (DR amplitude) | tt_1v08 | 2.343e-14 | 5.622e-14 | +139.9 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ss_1v2 | 2.487e-14 | 6.319e-14 | +154.1 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ss_1v08 | 2.427e-14 | 5.806e-14 | +139.2 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ff_1v2 | 2.374e-14 | 5.9e-14 | +148.5 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ff_1v08 | 2.301e-14 | 5.364e-14 | +133.2 % **(over 10 %)** |
+| THD at 50 mV, f0 | tt_1v2 | 0.3141 | 0.3192 | +1.6 % |
+| THD at 50 mV, f0 | tt_1v08 | 0.3329 | 0.3005 | -9.8 % |
+| THD at 50 mV, f0 | ss_1v2 | 0.3112 | 0.2976 | -4.4 % |
+| THD at 50 mV, f0 | ss_1v08 | 0.332 | 0.2573 | -22.5 % **(over 10 %)** |
+| THD at 50 mV, f0 | ff_1v2 | 0.3289 | 0.3524 | +7.2 % |
+| THD at 50 mV, f0 | ff_1v08 | 0.3464 | 0.3375 | -2.6 % |
+| input at 1 % THD | tt_1v2 | 0.1589 | 0.2 | +25.9 % **(over 10 %)** |
+| input at 1 % THD | tt_1v08 | 0.15 | 0.2 | +33.3 % **(over 10 %)** |
+| input at 1 % THD | ss_1v2 | 0.1605 | 0.2 | +24.6 % **(over 10 %)** |
+| input at 1 % THD | ss_1v08 | 0.1505 | 0.1637 | +8.7 % |
+| input at 1 % THD | ff_1v2 | 0.1517 | 0.2 | +31.8 % **(over 10 %)** |
+| input at 1 % THD | ff_1v08 | 0.1442 | 0.1925 | +33.6 % **(over 10 %)** |
+| dynamic range | tt_1v2 | 50.3 dB | 50.3 dB | +0.09 dB |
+| dynamic range | tt_1v08 | 49.6 dB | 49.8 dB | +0.24 dB |
+| dynamic range | ss_1v2 | 50.5 dB | 50.7 dB | +0.15 dB |
+| dynamic range | ss_1v08 | 49.8 dB | 48.5 dB | -1.34 dB **(over 10 %)** |
+| dynamic range | ff_1v2 | 49.7 dB | 49.6 dB | -0.18 dB |
+| dynamic range | ff_1v08 | 49.1 dB | 49.1 dB | -0.08 dB |
+| figure of merit (DR amplitude) | tt_1v2 | 2.566e-14 | 2.547e-14 | -0.7 % |
+| figure of merit (DR amplitude) | tt_1v08 | 2.498e-14 | 2.44e-14 | -2.3 % |
+| figure of merit (DR amplitude) | ss_1v2 | 2.661e-14 | 2.623e-14 | -1.4 % |
+| figure of merit (DR amplitude) | ss_1v08 | 2.605e-14 | 3.053e-14 | +17.2 % **(over 10 %)** |
+| figure of merit (DR amplitude) | ff_1v2 | 2.52e-14 | 2.576e-14 | +2.2 % |
+| figure of merit (DR amplitude) | ff_1v08 | 2.445e-14 | 2.475e-14 | +1.2 % |
 | oscillates (nominal bias) | tt_1v2 | no | no | agree |
 | oscillates (nominal bias) | tt_1v08 | no | no | agree |
 | oscillates (nominal bias) | ss_1v2 | no | no | agree |
 | oscillates (nominal bias) | ss_1v08 | no | no | agree |
 | oscillates (nominal bias) | ff_1v2 | no | no | agree |
 | oscillates (nominal bias) | ff_1v08 | no | no | agree |
-| f0 at half the bias | tt_1v2 | 1274000.0 | 1362000.0 | +6.9 % |
-| f0 at twice the bias | tt_1v2 | 3649000.0 | 3790000.0 | +3.9 % |
-| bias for 1.6 MHz (x nominal) | tt_1v2 | 0.6642 | 0.6129 | -7.7 % |
-| bias for 3.0 MHz (x nominal) | tt_1v2 | 1.519 | 1.426 | -6.1 % |
-| bias for 2.2 MHz (x nominal) | tt_1v2 | 1 | 0.9301 | -7.0 % |
-| bias for 2.2 MHz (x nominal) | tt_1v08 | 1.08 | 1.011 | -6.4 % |
-| bias for 2.2 MHz (x nominal) | ss_1v2 | 1.103 | 1.03 | -6.7 % |
-| bias for 2.2 MHz (x nominal) | ss_1v08 | 1.196 | 1.124 | -6.0 % |
-| bias for 2.2 MHz (x nominal) | ff_1v2 | 0.9241 | 0.8566 | -7.3 % |
-| bias for 2.2 MHz (x nominal) | ff_1v08 | 0.9939 | 0.927 | -6.7 % |
-| Q at 2.2 MHz | tt_1v2 | 4 | 3.761 | -6.0 % |
-| Q at 2.2 MHz | tt_1v08 | 4.148 | 3.693 | -11.0 % **(over 10 %)** |
-| Q at 2.2 MHz | ss_1v2 | 3.916 | 3.485 | -11.0 % **(over 10 %)** |
-| Q at 2.2 MHz | ss_1v08 | 4.068 | 3.419 | -16.0 % **(over 10 %)** |
-| Q at 2.2 MHz | ff_1v2 | 4.055 | 3.982 | -1.8 % |
-| Q at 2.2 MHz | ff_1v08 | 4.215 | 3.938 | -6.6 % |
-| supply at 2.2 MHz | tt_1v2 | 3.063e-5 | 3.024e-5 | -1.3 % |
-| supply at 2.2 MHz | tt_1v08 | 3.129e-5 | 3.084e-5 | -1.4 % |
-| supply at 2.2 MHz | ss_1v2 | 3.365e-5 | 3.304e-5 | -1.8 % |
-| supply at 2.2 MHz | ss_1v08 | 3.436e-5 | 3.37e-5 | -1.9 % |
-| supply at 2.2 MHz | ff_1v2 | 2.795e-5 | 2.769e-5 | -0.9 % |
-| supply at 2.2 MHz | ff_1v08 | 2.849e-5 | 2.82e-5 | -1.0 % |
-| MC sigma of f0 | ss_1v08 | 0.01805 | 0.02367 | +31.1 % **(over 10 %)** |
-| MC sigma of Q | ss_1v08 | 0.05242 | 0.05564 | +6.2 % |
+| f0 at half the bias | tt_1v2 | 1271000.0 | 1353000.0 | +6.5 % |
+| f0 at twice the bias | tt_1v2 | 3653000.0 | 3802000.0 | +4.1 % |
+| bias for 1.6 MHz (x nominal) | tt_1v2 | 0.6653 | 0.6171 | -7.2 % |
+| bias for 3.0 MHz (x nominal) | tt_1v2 | 1.518 | 1.426 | -6.1 % |
+| bias for 2.2 MHz (x nominal) | tt_1v2 | 1 | 0.9335 | -6.7 % |
+| bias for 2.2 MHz (x nominal) | tt_1v08 | 1.081 | 1.014 | -6.2 % |
+| bias for 2.2 MHz (x nominal) | ss_1v2 | 1.105 | 1.034 | -6.4 % |
+| bias for 2.2 MHz (x nominal) | ss_1v08 | 1.198 | 1.129 | -5.8 % |
+| bias for 2.2 MHz (x nominal) | ff_1v2 | 0.9221 | 0.858 | -7.0 % |
+| bias for 2.2 MHz (x nominal) | ff_1v08 | 0.9924 | 0.9285 | -6.4 % |
+| Q at 2.2 MHz | tt_1v2 | 4 | 4.079 | +2.0 % |
+| Q at 2.2 MHz | tt_1v08 | 4.151 | 4.001 | -3.6 % |
+| Q at 2.2 MHz | ss_1v2 | 3.915 | 3.765 | -3.8 % |
+| Q at 2.2 MHz | ss_1v08 | 4.069 | 3.689 | -9.3 % |
+| Q at 2.2 MHz | ff_1v2 | 4.055 | 4.338 | +7.0 % |
+| Q at 2.2 MHz | ff_1v08 | 4.214 | 4.285 | +1.7 % |
+| supply at 2.2 MHz | tt_1v2 | 3.063e-5 | 3.034e-5 | -1.0 % |
+| supply at 2.2 MHz | tt_1v08 | 3.131e-5 | 3.094e-5 | -1.2 % |
+| supply at 2.2 MHz | ss_1v2 | 3.369e-5 | 3.317e-5 | -1.5 % |
+| supply at 2.2 MHz | ss_1v08 | 3.442e-5 | 3.383e-5 | -1.7 % |
+| supply at 2.2 MHz | ff_1v2 | 2.789e-5 | 2.773e-5 | -0.5 % |
+| supply at 2.2 MHz | ff_1v08 | 2.845e-5 | 2.825e-5 | -0.7 % |
+| MC sigma of f0 | ss_1v08 | 0.01811 | 0.02515 | +38.9 % **(over 10 %)** |
+| MC sigma of Q | ss_1v08 | 0.0516 | 0.06201 | +20.2 % **(over 10 %)** |
 | MC yield, trimmed | ss_1v08 | 1 | 1 | +0 |
-| MC yield, nominal bias | ss_1v08 | 0.9041 | 1 | +0.0959 |
+| MC yield, nominal bias | ss_1v08 | 0.8881 | 1 | +0.112 **(over 10 %)** |
 
 Where the model misses by more than 10 % (blocks/filter_base/model.tsv):
 
-- **output noise, -3 dB band**: 10-13 % above the model at five corners and 9.9 % at ff_1v2 (make, run/filter_base/filt_ac: the band's integral on a linear grid with the band's edges as its ends). The model takes each cell's noise from its own bench at its bias, where the outputs are held and the reference is ideal, as one flat input-referred density at 2.2 MHz; on the block before this change G1 and G2 gave 82 % of the output noise power at f0 and the block's bias mirror 0.9 % (one-off .noise runs, not re-run by the flow). Nothing here has located the rest further
-- **THD at 50 mV, f0**: The model draws each cell as a cubic (HD2, HD3) fitted to its 100 mV waveforms on the cell's bench after 11 periods; the filter's THD is read in steady state, after at least 400 periods, where the cells' quasi-floating gates have moved with the amplitude (cells/gm/README.md). At 50 mV the THD row lands 30-51 % under the model at every corner (0.148-0.221 % against 0.30-0.33 %; make, run/filter_base/filt_thd), and it grows faster than the input above 100 mV, where a cubic's HD2 grows only as the input: the orders above three (the class-AB cores' exponential law in weak inversion) are left out of the fit
-- **input at 1 % THD**: As thd: the model's HD2 grows as the input and reaches 1 % at 149-167 mV. In steady state the filter's THD grows x4.6 from 100 to 150 mV at tt_1v2, so 1 % comes at 99-112 mV (25-39 % under the model; make, run/filter_base/filt_thd). ss_1v08 is the lowest
-- **dynamic range**: Follows v1pct and the noise (10-13 % above the model), and the dynamic range is taken at the measured output there (82-91 mV at the 1 % point, against the small-signal gain the model uses): 7.3-8.2 dB under the model
-- **figure of merit (DR amplitude)**: Follows dr: P/(N f0 DR) rises 133-156 % for a DR 7.3-8.2 dB lower; supply and f0 add little
-- **Q at 2.2 MHz**: At the bias that brings f0 to 2.2 MHz the model scales every cell's G alike. The transistor filter's Q falls as the bias rises (3.93 at 1.6 MHz, 3.56 at 3.0 MHz at tt_1v2, make, run/filter_base/filt_tune/tt_1v2): Gi and Gq at a tenth of the nominal bias sit deeper in weak inversion than G1 and G2, so their G follows the current more closely and G/Gq, which sets Q, shrinks. The slow corners and tt_1v08 need the most bias there, and Q reads 11-16 % under the model at tt_1v08, ss_1v2 and ss_1v08 (3.42-3.69 against 3.92-4.15)
-- **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 2.37 % (40 runs, make, run/filter_base/filt_mc) against the model's 1.81 %. The model draws each cell's G spread from the cell's own Monte Carlo at the nominal bias (gm_mc, ideal reference current) and the kit's MIM mismatch; in the filter G1 and G2 run at half that bias, and every cell's reference is also a copy of the block's mirror (16 PMOS units of 1u x 10u for G1 and G2, 3 for Gi and Gq, and MN0/MN1 at 16u x 16u), whose mismatch adds to every G. The model leaves the mirror out; it was not run apart here beyond the sizing runs that set MN0/MN1 (blocks/filter_base/README.md)
-- **MC sigma of Q**: within 10 % in this Monte Carlo's runs; with other runs: A spread from a sample: the model's comes from the cell's own Monte Carlo (gm_mc) and the filter's from its own runs, and a sigma from n runs is uncertain by about 1/sqrt(2(n - 1)) each, 24 % at 10 runs. make's 40 runs read the Q spread 6 % over the model (5.56 % against 5.24 %); make test's 10 runs may land further off
-- **MC yield, nominal bias**: within 10 % in this Monte Carlo's runs; with other runs: The model places f0 at ss 1.08 V at 1.922 MHz, the transistors at 2.019 MHz (+5.0 %: the block draws C1 as 3 units, 0.65 pF, against the model's trimmed 0.74 pF, so that f0 sits above 2.2 MHz at tt_1v2, blocks/filter_base/README.md), so the model's yield about 2.2 MHz +/-15 % is 0.90 where the 40 runs read 1.0 (make, run/filter_base/filt_mc/mc); the window's low edge, 1.87 MHz, sits 2.7 % under the model's f0 and 7.4 % under the transistors'
+- **output noise, -3 dB band**: 10.1-11.8 % above the model at five corners and 9.8 % at ff_1v2 (make, run/filter_base/filt_ac: the band's integral on a linear grid with the band's edges as its ends). The model takes each cell's noise from its own bench at its bias, where the outputs are held and the reference is ideal, as one flat input-referred density at 2.2 MHz; on the block before this change G1 and G2 gave 82 % of the output noise power at f0 and the block's bias mirror 0.9 % (one-off .noise runs, not re-run by the flow). Nothing here has located the rest further
+- **THD at 50 mV, f0**: The model draws each cell as a cubic (HD2, HD3) fitted to its 100 mV waveforms on the cell's balanced bench (gm_thd at the block's biases, blocks gm_n and gm_q); the filter drives its input and damping cells on one input, and its THD is read in steady state. At 50 mV the two agree within 10 % at five corners; at ss_1v08 the THD row reads 0.257 % against the model's 0.332 % (-22.5 %; make, run/filter_base/filt_thd/ss_1v08). The cell read the same way at its nominal bias differs as much there: driven on one input at ss_1v08 its THD at 50 mV is 0.167 % against 0.215 % balanced (-22 %; gm_se_thd50, gm_bal_thd50, make, run/gm/gm_se/ss_1v08), within 10 % of each other at the other corners
+- **input at 1 % THD**: The model's cubic reaches 1 % at 144-161 mV. The transistors' steady-state curve stays under 1 % up to its largest amplitude, 200 mV, at tt_1v2, tt_1v08, ss_1v2 and ff_1v2 (0.72-0.99 % there; v1pct is then that amplitude, a lower bound: 25-34 % over the model), and reaches it at 164 mV at ss_1v08 and 193 mV at ff_1v08 (make, run/filter_base/filt_thd/<corner>): the orders above three that the cubic leaves out lower the filter's THD at large signal
+- **dynamic range**: Follows v1pct and the noise: where 1 % is not reached the dynamic range is a lower bound and agrees with the model within 0.25 dB; at ss_1v08 it is 1.34 dB under it, the noise 11.8 % above the model (-0.97 dB) and the output at the 1 % point 160 mV against the model's 166 mV (-0.3 dB; make, run/filter_base/filt_thd/ss_1v08)
+- **figure of merit (DR amplitude)**: Follows dr: P/(N f0 DR) is 17.2 % over the model at ss_1v08, where the DR is 1.34 dB lower; within 2.3 % elsewhere
+- **MC sigma of f0**: The measured f0 spread is at the nominal bias, as the binding row reads it: 2.52 % (40 runs, make, run/filter_base/filt_mc) against the model's 1.81 %. The model draws each cell's G spread from the cell's own Monte Carlo at the nominal bias (gm_mc, ideal reference current) and the kit's MIM mismatch; in the filter G1 and G2 run at half that bias, and every cell's reference is also a copy of the block's mirror (16 PMOS units of 1u x 10u for G1 and G2, 3 for Gi and Gq, and MN0/MN1 at 16u x 16u), whose mismatch adds to every G. The model leaves the mirror out; it was not run apart here beyond the sizing runs that set MN0/MN1 (blocks/filter_base/README.md)
+- **MC sigma of Q**: A spread from a sample: the model's comes from the cell's own Monte Carlo (gm_mc) and the filter's from its own runs, and a sigma from n runs is uncertain by about 1/sqrt(2(n - 1)) each, 11 % at 40 runs and 24 % at 10. make's 40 runs read the Q spread 20 % over the model (6.20 % against 5.16 %; make, run/filter_base/filt_mc/mc); make test's 10 runs may land further off
+- **MC yield, nominal bias**: The model places f0 at ss 1.08 V at 1.918 MHz, the transistors at 2.011 MHz (+4.8 %: the block draws C2 as 8 units, about 1.74 pF, against the model's trimmed 1.85 pF, so that f0 sits above 2.2 MHz at tt_1v2, blocks/filter_base/README.md), so the model's yield about 2.2 MHz +/-15 % is 0.89 where the 40 runs read 1.0 (make, run/filter_base/filt_mc/mc); the window's low edge, 1.87 MHz, sits 2.5 % under the model's f0 and 7.0 % under the transistors'
 
 The model from run/m1_base/hand/<corner>/meas.txt and run/m1_base/design/<corner>/design.txt (`make milestone`); the transistors from run/filter_base/filt_ac/<corner>/meas.txt (f0 / Q / peak gain / lower -3 dB edge / upper -3 dB edge / output noise over the -3 dB band / supply current); run/filter_base/filt_thd/<corner>/meas.txt (THD at 50 mV, f0 / input at 1 % THD / dynamic range / figure of merit (DR amplitude)); run/filter_base/filt_osc/<corner>/osc.dat (oscillates (nominal bias)); run/filter_base/filt_tune/<corner>/tune.dat (f0 at half the bias / f0 at twice the bias); run/filter_base/filt_tune/<corner>/meas.txt (bias for 1.6 MHz (x nominal) / bias for 3.0 MHz (x nominal) / bias for 2.2 MHz (x nominal) / Q at 2.2 MHz / supply at 2.2 MHz); run/filter_base/filt_mc/mc/meas.txt (MC sigma of f0 / MC sigma of Q / MC yield, trimmed / MC yield, nominal bias) (`make filters`, `make mc`).
 
 ## Area
 
-Not laid out yet. Pre-layout estimate: 0.06257 mm2 (4 gm cells at 0.01505 mm2, the cell as the integ layout draws it, and 0.002352 mm2 of cap_cmim units with their spacing) against the specification's <= 0.04 mm2. Computed here from run/m1_base/design/tt_1v2/design.txt (the cell's area, `make milestone`) and the block's netlist run/netlist/filter_base.spice (`make netlist`).
+Not laid out yet. Pre-layout estimate: 0.06725 mm2 (4 gm cells at 0.01627 mm2, the cell as the integ layout draws it, and 0.002156 mm2 of cap_cmim units with their spacing) against the specification's <= 0.04 mm2. Computed here from run/m1_base/design/tt_1v2/design.txt (the cell's area, `make milestone`) and the block's netlist run/netlist/filter_base.spice (`make netlist`).
 
 ## Unmet rows and parts of this block
 
 Its gating rows not met (spec/unmet.tsv) and its parts not built (spec/parts.tsv), as `make check` prints them.
 
-- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.063 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0151 mm2 each, and its 12 cap_cmim units of 12u with their spacing, 0.0024 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.060 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs, and the 4x larger reference pair and sinks its matching needs)
-- base_f0_shift : measured: f0 after the 50 mV burst in steady state sits 6.3 % (ss_1v2) to 7.7 % (ff_1v08) above the small-signal f0, over 5 % at every corner (make, run/filter_base/filt_thd/<corner>). Cause: the cells' quasi-floating gates rectify the signal (G +6.2-7.0 % after 400 periods of 100 mV on the cell alone, gm_gdrift), and the block's small caps and low cell bias, which keep 30 mV of headroom at 3.0 MHz at ss 1.08 V (base_fmax_tune), make that a larger share of f0. Attempts at tt_1v2, the same bench at 50 mV (sizing runs): the milestone's caps (C1 8, C2 16 units) with G1, G2 at the nominal bias and Gi, Gq at 0.125: 2.5 %, but f0 at ss 1.08 V 1.78 MHz and 3.0 MHz out of reach there; the same caps with the cells at 0.64 and 0.12: 3.4 %, f0 1.56 MHz at tt_1v2 (base_f0 missed); C1 4, C2 10 with the cells at 1 and 0.125: 4.6 %, f0 3.2 MHz at tt_1v2; C1 4, C2 10 at 0.64 and 0.12: 5.7 %, and 3.0 MHz at ss 1.08 V not on the tuning sweep's points within the headroom; a core re-ratio (M1 1.5x, M2 0.75x) to free the headroom larger caps would spend lost G and needed 2.4x the bias for 3.0 MHz at ss 1.08 V; the pseudo-resistors' bias sinks MS3 at 12u instead of 25u (twice their current; sizing runs of make's benches in a copy of the repository with the reference pair at 8u/4u): the cell's 400-period drift at tt_1v2 6.75 -> 3.51 % (8u: 2.03 %), but the filter's shift only 7.53 -> 6.57 % (tt_1v2) and 7.68 -> 6.41 % (ff_1v08), with THD at 50 mV 15-20 % higher (0.171 %, 0.244 %): the cells' own drift is not what holds the filter's shift
+- base_area : not laid out yet: the one layout drawn is the integrator's (blocks/integ). Pre-layout estimate 0.067 mm2 against the specification's 0.04 mm2 (flow/filtdoc.tcl: its 4 gm cells as the integ layout draws the cell, 0.0163 mm2 each, and its 11 cap_cmim units of 12u with their spacing, 0.0022 mm2; docs/filter_base_datasheet.md, make datasheet); the 4 cells alone take 0.065 mm2, so the cell's own layout must shrink (it grew from 0.0118 mm2 with the wider M2 and M4 the cell's headroom at ss 1.08 V needs, the 4x larger reference pair and sinks its matching needs, and the pseudo-resistors' bootstrap caps)
 - base_layout (part) : not built: the baseline is not laid out
 - base_centroid (part) : not built: the baseline is not laid out
 - base_mim_array (part) : not built: the baseline is not laid out

@@ -26,9 +26,9 @@ The runs read: run/cand/<candidate>/gm_cand/<corner>/ (meas.txt, settle.txt) at 
 | iso | 25.05 (ff_1v2) / 22.96 | 48.76 (ss_1v08) / 60.11 | 49.0 (ss_1v08) / 50.4 | 1.02 (ss_1v2) / 0.93 | 3.42 (ss_1v2) / 3.33 | 0.94 (ss_1v2) / 0.86 | 99 (ss_1v2) / 104 | 51.2 (ss_1v08) / 47.2 | 65.6 (ss_1v2) / 66.5 | 52.4 (ss_1v2) / 52.9 | 15 (ss_1v08) / 67 | inversion with W/L 2x smaller again and the NMOS bodies on their sources: needs isolated p-wells (triple well), simulation only; G(VDD 1.08 V)/G(VDD 1.2 V) 0.91 to 0.93 over the MOS corners |
 | degen | 25.45 (ff_1v2) / 22.96 | 29.37 (ss_1v08) / 45.01 | 40.2 (ss_1v08) / 42.8 | 0.80 (ss_1v2) / 0.77 | 2.14 (ss_1v2) / 2.12 | 0.64 (ff_1v2) / 0.63 | 117 (ss_1v2) / 119 | 73.3 (ss_1v08) / 56.4 | 63.8 (ss_1v08) / 66.1 | 51.1 (ss_1v08) / 52.5 | 28 (ff_1v2) / 66 | xtie with x split, triode NMOS MT1 (gate on vdd) between the halves for about 2x degeneration at the typical corner; G(VDD 1.08 V)/G(VDD 1.2 V) 0.80 to 0.86 over the MOS corners |
 | multitanh | 25.28 (ff_1v2) / 22.96 | 56.99 (ss_1v08) / 72.09 | 47.8 (ss_1v08) / 49.1 | 2.21 (ss_1v08) / 1.93 | 6.74 (ss_1v2) / 6.33 | 2.15 (ss_1v08) / 1.89 | 64 (ss_1v08) / 70 | 43.0 (ss_1v08) / 39.1 | 63.1 (ss_1v08) / 64.7 | 50.3 (ss_1v08) / 51.1 | 30 (ff_1v08) / 68 | inversion sizes, M3/M4 split in two sub-cores skewed +/-30 %; an expansive (sinh-like) core gains nothing from offsets; G(VDD 1.08 V)/G(VDD 1.2 V) 0.90 to 0.92 over the MOS corners |
-| att | 22.96 (tt_1v2) / 22.96 | 38.93 (ff_1v08) / 41.98 | 51.3 (ss_1v08) / 52.1 | 0.45 (tt_1v08) / 0.44 | 0.81 (ff_1v08) / 0.79 | 0.21 (ss_1v2) / 0.19 | 252 (ss_1v08) / > 400 | 75.5 (ff_1v08) / 72.7 | 70.3 (ss_1v08) / > 74.4 | 56.9 (ss_1v08) / > 60.8 | 36 (ss_1v08) / 82 | the chosen cell (cells/gm/gm.sch): capacitive attenuation at the core gates, quasi-floating gates (pseudo-resistors), cascoded outputs; the reference bias; 1 % THD not reached at the largest amplitude at 2 corner(s); settled after 400 periods: in the first 12 periods V1% is 181 mV (ss_1v2) / 185 mV; DC slope G_dc = 2.64 x G (tt_1v2); G(VDD 1.08 V)/G(VDD 1.2 V) 0.95 to 0.95 over the MOS corners; THD(Ip) still moves 18.6 % over the last quarter of the run (ss_1v2) |
+| att | 22.96 (tt_1v2) / 22.96 | 38.01 (ff_1v08) / 40.94 | 53.5 (ss_1v08) / 55.2 | 0.45 (ss_1v08) / 0.43 | 1.06 (ss_1v08) / 1.02 | 0.17 (ss_1v2) / 0.15 | 190 (ss_1v08) / 196 | 77.2 (ff_1v08) / 74.4 | 67.6 (ss_1v08) / 68.0 | 54.3 (tt_1v08) / 54.4 | 36 (ss_1v08) / 82 | the chosen cell (cells/gm/gm.sch): capacitive attenuation at the core gates, quasi-floating gates (pseudo-resistors), cascoded outputs; the reference bias; DC slope G_dc = 2.70 x G (tt_1v2); G(VDD 1.08 V)/G(VDD 1.2 V) 0.95 to 0.95 over the MOS corners |
 
-Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (56.9 dB).
+Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (54.3 dB).
 
 Bias found (secant steps at tt_1v2; the reference takes its own; run/cand/<candidate>/gm_cand_bias/tt_1v2/bias.txt, idd from run/cand/<candidate>/gm_cand/tt_1v2/meas.txt):
 

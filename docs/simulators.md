@@ -26,11 +26,11 @@ zdev_db is the binding figure, the worse of Z_tr and Z_gnd, at each corner run; 
 
 | simulator | ideal | zdev_db, the worse of Z_tr and Z_gnd (corner) | Z_tr alone | Z_gnd alone | Z_flt alone | binding row |
 | --- | --- | --- | --- | --- | --- | --- |
-| sim_R | Z = X, X = 1/G (Ohm) | 0.5874 dB (tt_1v2), 0.6633 dB (tt_1v08), 0.6829 dB (ss_1v2), 0.7886 dB (ss_1v08), 0.5005 dB (ff_1v2), 0.5649 dB (ff_1v08) | 0.1492 .. 0.1984 dB | 0.5005 .. 0.7886 dB | 0.239 .. 0.2691 dB | sim_R_zdev: <= 1 dB at every corner, met |
-| sim_L | Z = (jw) X, X = C_n1/G^2 (H) | 18.5 dB (tt_1v2), 21.6 dB (tt_1v08), 20.55 dB (ss_1v2), 16.06 dB (ss_1v08), 13.06 dB (ff_1v2), 17.66 dB (ff_1v08) | 1.197 .. 1.681 dB | 13.06 .. 21.6 dB | 14.62 .. 29.81 dB | sim_L_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_C | Z = 1/((jw) X), X = C_n1 (F) | 5.423 dB (tt_1v2), 5.591 dB (tt_1v08), 5.581 dB (ss_1v2), 5.635 dB (ss_1v08), 5.81 dB (ff_1v2), 5.443 dB (ff_1v08) | 4.468 .. 5.12 dB | 5.423 .. 5.81 dB | 5.008 .. 5.411 dB | sim_C_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 16.66 dB (tt_1v2), 18.28 dB (tt_1v08), 18.72 dB (ss_1v2), 20.52 dB (ss_1v08), 14.84 dB (ff_1v2), 16.36 dB (ff_1v08) | 1.58 .. 2.596 dB | 14.84 .. 20.52 dB | 9.825 .. 15.08 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
-| sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 26.77 dB (tt_1v2), 29.2 dB (tt_1v08), 29.66 dB (ss_1v2), 32.59 dB (ss_1v08), 24.39 dB (ff_1v2), 26.57 dB (ff_1v08) | 20.82 .. 26.63 dB | 24.39 .. 32.59 dB | 22.49 .. 29.18 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_R | Z = X, X = 1/G (Ohm) | 0.691 dB (tt_1v2), 0.7779 dB (tt_1v08), 0.7974 dB (ss_1v2), 0.9185 dB (ss_1v08), 0.6 dB (ff_1v2), 0.6729 dB (ff_1v08) | 0.1155 .. 0.1436 dB | 0.6 .. 0.9185 dB | 0.1579 .. 0.1906 dB | sim_R_zdev: <= 1 dB at every corner, met |
+| sim_L | Z = (jw) X, X = C_n1/G^2 (H) | 24.65 dB (tt_1v2), 16.85 dB (tt_1v08), 15.74 dB (ss_1v2), 17.18 dB (ss_1v08), 16.24 dB (ff_1v2), 23.47 dB (ff_1v08) | 0.938 .. 1.392 dB | 15.74 .. 24.65 dB | 13.13 .. 23.28 dB | sim_L_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_C | Z = 1/((jw) X), X = C_n1 (F) | 5.836 dB (tt_1v2), 5.887 dB (tt_1v08), 5.818 dB (ss_1v2), 8.795 dB (ss_1v08), 5.791 dB (ff_1v2), 5.858 dB (ff_1v08) | 4.83 .. 5.423 dB | 5.791 .. 8.795 dB | 5.222 .. 6.115 dB | sim_C_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_FDNC | Z = (jw)^2 X, X = C_n1 C_n2/G^3 (Ohm.s2) | 17.91 dB (tt_1v2), 19.55 dB (tt_1v08), 20.03 dB (ss_1v2), 21.84 dB (ss_1v08), 16.02 dB (ff_1v2), 17.56 dB (ff_1v08) | 1.784 .. 2.797 dB | 16.02 .. 21.84 dB | 10.86 .. 16.31 dB | sim_FDNC_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
+| sim_FDNR | Z = 1/((jw)^2 X), X = C_n1 C_n2/G (F.s) | 28.88 dB (tt_1v2), 31.57 dB (tt_1v08), 32.13 dB (ss_1v2), 35.49 dB (ss_1v08), 26.21 dB (ff_1v2), 28.58 dB (ff_1v08) | 21.9 .. 27.88 dB | 26.21 .. 35.49 dB | 23.89 .. 31 dB | sim_FDNR_zdev: <= 1 dB at every corner, **not met** (past at tt_1v2, tt_1v08, ss_1v2, ss_1v08, ff_1v2, ff_1v08) |
 
 From run/<simulator>/sim_z/<corner>/meas.txt (`make sims`).
 
@@ -52,21 +52,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_R/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.4 nA | 42.26 uS | - (no node) | - (no node) | 23.66 kOhm | 2.2 MHz |
-| tt_1v08 | 496.6 nA | 39.65 uS | - (no node) | - (no node) | 25.22 kOhm | 2.2 MHz |
-| ss_1v2 | 498.2 nA | 42.26 uS | - (no node) | - (no node) | 23.67 kOhm | 2.2 MHz |
-| ss_1v08 | 488.6 nA | 39.42 uS | - (no node) | - (no node) | 25.37 kOhm | 2.2 MHz |
-| ff_1v2 | 512.5 nA | 41.61 uS | - (no node) | - (no node) | 24.03 kOhm | 2.2 MHz |
-| ff_1v08 | 504.4 nA | 39.15 uS | - (no node) | - (no node) | 25.54 kOhm | 2.2 MHz |
+| tt_1v2 | 505.4 nA | 41.26 uS | - (no node) | - (no node) | 24.24 kOhm | 2.2 MHz |
+| tt_1v08 | 496.6 nA | 38.7 uS | - (no node) | - (no node) | 25.84 kOhm | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 41.19 uS | - (no node) | - (no node) | 24.28 kOhm | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 38.42 uS | - (no node) | - (no node) | 26.03 kOhm | 2.2 MHz |
+| ff_1v2 | 512.5 nA | 40.67 uS | - (no node) | - (no node) | 24.59 kOhm | 2.2 MHz |
+| ff_1v08 | 504.4 nA | 38.27 uS | - (no node) | - (no node) | 26.13 kOhm | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.5874 dB | 0.1648 dB | 0.5874 dB | 0.2469 dB | 45.71 kHz .. 30.2 MHz | 23.73 kOhm | 23.66 kOhm | +0.27 % | 3.35 deg | -0.3404 dB | 441.1 fF | 24.19 uA |
-| tt_1v08 | 0.6633 dB | 0.1709 dB | 0.6633 dB | 0.2574 dB | 45.71 kHz .. 28.84 MHz | 25.3 kOhm | 25.22 kOhm | +0.29 % | 3.466 deg | -0.3736 dB | 442.3 fF | 22.63 uA |
-| ss_1v2 | 0.6829 dB | 0.1492 dB | 0.6829 dB | 0.239 dB | 43.65 kHz .. 31.62 MHz | 23.73 kOhm | 23.67 kOhm | +0.27 % | 3.192 deg | -0.356 dB | 469.5 fF | 23.66 uA |
-| ss_1v08 | 0.7886 dB | 0.1565 dB | 0.7886 dB | 0.2558 dB | 43.65 kHz .. 28.84 MHz | 25.44 kOhm | 25.37 kOhm | +0.30 % | 3.321 deg | -0.4052 dB | 471.7 fF | 22.01 uA |
-| ff_1v2 | 0.5005 dB | 0.1923 dB | 0.5005 dB | 0.2593 dB | 54.95 kHz .. 30.2 MHz | 24.1 kOhm | 24.03 kOhm | +0.29 % | 3.637 deg | -0.3291 dB | 413.4 fF | 24.27 uA |
-| ff_1v08 | 0.5649 dB | 0.1984 dB | 0.5649 dB | 0.2691 dB | 52.48 kHz .. 27.54 MHz | 25.62 kOhm | 25.54 kOhm | +0.31 % | 3.749 deg | -0.3592 dB | 414.5 fF | 22.8 uA |
+| tt_1v2 | 0.691 dB | 0.1215 dB | 0.691 dB | 0.1658 dB | 43.65 kHz .. 31.62 MHz | 24.31 kOhm | 24.24 kOhm | +0.29 % | 2.953 deg | -0.3164 dB | 462 fF | 24.19 uA |
+| tt_1v08 | 0.7779 dB | 0.1298 dB | 0.7779 dB | 0.1762 dB | 43.65 kHz .. 30.2 MHz | 25.92 kOhm | 25.84 kOhm | +0.32 % | 3.082 deg | -0.3504 dB | 463.7 fF | 22.63 uA |
+| ss_1v2 | 0.7974 dB | 0.1155 dB | 0.7974 dB | 0.1579 dB | 41.69 kHz .. 31.62 MHz | 24.35 kOhm | 24.28 kOhm | +0.29 % | 2.847 deg | -0.3353 dB | 493 fF | 23.66 uA |
+| ss_1v08 | 0.9185 dB | 0.1245 dB | 0.9185 dB | 0.1754 dB | 39.81 kHz .. 30.2 MHz | 26.11 kOhm | 26.03 kOhm | +0.32 % | 2.987 deg | -0.3863 dB | 495.7 fF | 22.01 uA |
+| ff_1v2 | 0.6 dB | 0.1353 dB | 0.6 dB | 0.1812 dB | 52.48 kHz .. 30.2 MHz | 24.67 kOhm | 24.59 kOhm | +0.31 % | 3.18 deg | -0.3032 dB | 431.2 fF | 24.27 uA |
+| ff_1v08 | 0.6729 dB | 0.1436 dB | 0.6729 dB | 0.1906 dB | 50.12 kHz .. 28.84 MHz | 26.22 kOhm | 26.13 kOhm | +0.33 % | 3.303 deg | -0.3337 dB | 432.7 fF | 22.8 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_R/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -74,12 +74,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | 0 dB | 251.1 mV | 2.137 % | -0.7912 dB |
-| tt_1v08 | 0 | 0 dB | 251.1 mV | 2.339 % | -0.7421 dB |
-| ss_1v2 | 0 | 0 dB | 251.1 mV | 2.302 % | -0.7752 dB |
-| ss_1v08 | 0 | 0 dB | 251.1 mV | 3.551 % | -0.4997 dB |
-| ff_1v2 | 0 | 0 dB | 251.1 mV | 2.066 % | -0.7792 dB |
-| ff_1v08 | 0 | 0 dB | 251.1 mV | 2.181 % | -0.779 dB |
+| tt_1v2 | 0 | 0 dB | 260.5 mV | 1.268 % | -0.2809 dB |
+| tt_1v08 | 0 | 0 dB | 260.5 mV | 1.027 % | -0.2095 dB |
+| ss_1v2 | 0 | 0 dB | 260.5 mV | 1.114 % | -0.2366 dB |
+| ss_1v08 | 0 | 0 dB | 260.5 mV | 1.151 % | 0.08832 dB |
+| ff_1v2 | 0 | 0 dB | 260.5 mV | 1.372 % | -0.286 dB |
+| ff_1v08 | 0 | 0 dB | 260.5 mV | 1.292 % | -0.2651 dB |
 
 From run/sim_R/sim_osc/<corner>/meas.txt and run/sim_R/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -91,18 +91,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.22 kOhm | 12.16 kOhm | 3.718 | 3.692 | 0 | 0.7598 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.8 kOhm | 14.12 kOhm | 3.455 | 3.431 | 0 | 0.7998 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 45.04 kOhm | 12.71 kOhm | 3.542 | 3.525 | 0 | 0.5734 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 48.85 kOhm | 15.53 kOhm | 3.147 | 3.129 | 0 | 0.7521 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 46.26 kOhm | 12 kOhm | 3.854 | 3.825 | 0 | 0.8102 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.59 kOhm | 13.38 kOhm | 3.705 | 3.684 | 0 | 0.7035 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 46.32 kOhm | 12.52 kOhm | 3.701 | 3.674 | 0 | 0.8133 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 49.99 kOhm | 14.52 kOhm | 3.442 | 3.417 | 0 | 0.8568 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 46.23 kOhm | 13.1 kOhm | 3.53 | 3.511 | 0 | 0.6339 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 50.15 kOhm | 15.98 kOhm | 3.138 | 3.12 | 0 | 0.8097 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 47.29 kOhm | 12.34 kOhm | 3.831 | 3.801 | 0 | 0.8641 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 50.86 kOhm | 13.75 kOhm | 3.698 | 3.668 | 0 | 0.9156 % |
 
 From run/sim_R/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 25.4 kOhm, sigma/mean 3.62 %, yield within +/-10 % of the no-mismatch 25.44 kOhm (ss_1v08): 0.925.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 26.06 kOhm, sigma/mean 3.54 %, yield within +/-10 % of the no-mismatch 26.11 kOhm (ss_1v08): 1.
 
 From run/sim_R/sim_mc/mc/meas.txt and its runs, run/sim_R/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -126,21 +126,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_L/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.2 nA | 42.25 uS | 12.11 pF | - (no node) | 6.783 mH | 2.2 MHz |
-| tt_1v08 | 496.5 nA | 39.64 uS | 12.11 pF | - (no node) | 7.706 mH | 2.2 MHz |
-| ss_1v2 | 498.2 nA | 42.25 uS | 13.3 pF | - (no node) | 7.449 mH | 2.2 MHz |
-| ss_1v08 | 488.6 nA | 39.42 uS | 13.3 pF | - (no node) | 8.56 mH | 2.2 MHz |
-| ff_1v2 | 512.4 nA | 41.6 uS | 10.92 pF | - (no node) | 6.31 mH | 2.2 MHz |
-| ff_1v08 | 504.3 nA | 39.14 uS | 10.92 pF | - (no node) | 7.126 mH | 2.2 MHz |
+| tt_1v2 | 505.2 nA | 41.24 uS | 12.13 pF | - (no node) | 7.129 mH | 2.2 MHz |
+| tt_1v08 | 496.5 nA | 38.69 uS | 12.13 pF | - (no node) | 8.1 mH | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 41.18 uS | 13.32 pF | - (no node) | 7.853 mH | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 38.42 uS | 13.32 pF | - (no node) | 9.025 mH | 2.2 MHz |
+| ff_1v2 | 512.4 nA | 40.66 uS | 10.93 pF | - (no node) | 6.614 mH | 2.2 MHz |
+| ff_1v08 | 504.3 nA | 38.26 uS | 10.93 pF | - (no node) | 7.47 mH | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 18.5 dB | 1.355 dB | 18.5 dB | 17.2 dB | 66.07 kHz .. 6.31 MHz | 6.779 mH | 6.783 mH | -0.06 % | 6.873 deg | 7.31 dB | 434.3 fF | 47.37 uA |
-| tt_1v08 | 21.6 dB | 1.461 dB | 21.6 dB | 14.62 dB | 66.07 kHz .. 6.026 MHz | 7.7 mH | 7.706 mH | -0.08 % | 7.174 deg | 9 dB | 435.1 fF | 44.26 uA |
-| ss_1v2 | 20.55 dB | 1.565 dB | 20.55 dB | 15.89 dB | 63.1 kHz .. 6.026 MHz | 7.458 mH | 7.449 mH | +0.13 % | 6.674 deg | 9.436 dB | 462.4 fF | 46.33 uA |
-| ss_1v08 | 16.06 dB | 1.681 dB | 16.06 dB | 29.81 dB | 60.26 kHz .. 5.754 MHz | 8.568 mH | 8.56 mH | +0.08 % | 7.011 deg | 12.23 dB | 464.4 fF | 43.03 uA |
-| ff_1v2 | 13.06 dB | 1.197 dB | 13.06 dB | 24.86 dB | 83.18 kHz .. 6.607 MHz | 6.295 mH | 6.31 mH | -0.24 % | 7.327 deg | 5.977 dB | 406.9 fF | 47.52 uA |
-| ff_1v08 | 17.66 dB | 1.28 dB | 17.66 dB | 18.39 dB | 79.43 kHz .. 6.31 MHz | 7.106 mH | 7.126 mH | -0.27 % | 7.61 deg | 7.164 dB | 407.5 fF | 44.58 uA |
+| tt_1v2 | 24.65 dB | 1.099 dB | 24.65 dB | 13.27 dB | 60.26 kHz .. 6.918 MHz | 7.103 mH | 7.129 mH | -0.37 % | 6.096 deg | 8.509 dB | 457 fF | 47.37 uA |
+| tt_1v08 | 16.85 dB | 1.188 dB | 16.85 dB | 19.25 dB | 60.26 kHz .. 6.607 MHz | 8.066 mH | 8.1 mH | -0.43 % | 6.423 deg | 10.69 dB | 458 fF | 44.26 uA |
+| ss_1v2 | 15.74 dB | 1.3 dB | 15.74 dB | 22.23 dB | 57.54 kHz .. 6.607 MHz | 7.836 mH | 7.853 mH | -0.21 % | 5.998 deg | 11.39 dB | 487.5 fF | 46.32 uA |
+| ss_1v08 | 17.18 dB | 1.392 dB | 17.18 dB | 23.28 dB | 54.95 kHz .. 6.31 MHz | 8.997 mH | 9.025 mH | -0.32 % | 6.361 deg | 15.31 dB | 489.7 fF | 43.03 uA |
+| ff_1v2 | 16.24 dB | 0.938 dB | 16.24 dB | 20.41 dB | 75.86 kHz .. 7.244 MHz | 6.58 mH | 6.614 mH | -0.51 % | 6.433 deg | 6.79 dB | 426.6 fF | 47.52 uA |
+| ff_1v08 | 23.47 dB | 1.007 dB | 23.47 dB | 13.13 dB | 72.44 kHz .. 7.244 MHz | 7.426 mH | 7.47 mH | -0.59 % | 6.74 deg | 8.232 dB | 427.4 fF | 44.58 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_L/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -148,14 +148,16 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | -5.569 dB | 163.1 mV | 1.093 % | -0.8854 dB |
-| tt_1v08 | 0 | -4.259 dB | 163.1 mV | 1.049 % | -0.9072 dB |
-| ss_1v2 | 0 | -3.252 dB | 163.1 mV | 1 % | -0.9506 dB |
-| ss_1v08 | 0 | -2.229 dB | 163.1 mV | 1.445 % | -0.9374 dB |
-| ff_1v2 | 0 | -8.496 dB | 163.1 mV | 1.072 % | -0.791 dB |
-| ff_1v08 | 0 | -6.96 dB | 163.1 mV | 1.065 % | -0.8311 dB |
+| tt_1v2 | 0 | -4.222 dB | sim_sw not run | - | - |
+| tt_1v08 | 0 | -3.384 dB | sim_sw not run | - | - |
+| ss_1v2 | 0 | -2.458 dB | sim_sw not run | - | - |
+| ss_1v08 | 0 | -1.521 dB | sim_sw not run | - | - |
+| ff_1v2 | 0 | -7.432 dB | sim_sw not run | - | - |
+| ff_1v08 | 0 | -6.401 dB | sim_sw not run | - | - |
 
-From run/sim_L/sim_osc/<corner>/meas.txt and run/sim_L/sim_sw/<corner>/meas.txt (`make sims`).
+From run/sim_L/sim_osc/<corner>/meas.txt (`make sims`).
+
+blocks/sims.tsv gives sim_L no large-signal bench (column large = no: no steady state at large signal with its terminals held; its rival's loop holds it).
 
 ### Tuning
 
@@ -165,18 +167,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 24.49 mH | 1.794 mH | 13.65 | 13.58 | 0 | 0.5639 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 28.51 mH | 2.416 mH | 11.8 | 11.73 | 0 | 0.6357 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 26.93 mH | 2.152 mH | 12.51 | 12.38 | 0 | 1.12 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 31.63 mH | 3.192 mH | 9.909 | 9.751 | 0 | 1.296 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 22.96 mH | 1.576 mH | 14.57 | 14.57 | 0 | 0.3272 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 26.53 mH | 1.958 mH | 13.55 | 13.55 | 0 | 0.3776 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 25.48 mH | 1.899 mH | 13.42 | 13.47 | 0 | 0.5672 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 29.64 mH | 2.553 mH | 11.61 | 11.65 | 0 | 0.6465 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 28.11 mH | 2.282 mH | 12.32 | 12.3 | 0 | 0.3151 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 32.97 mH | 3.377 mH | 9.764 | 9.705 | 0 | 0.5159 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 23.82 mH | 1.665 mH | 14.3 | 14.41 | 0 | 0.8786 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 27.5 mH | 2.066 mH | 13.31 | 13.42 | 0 | 1.006 % |
 
 From run/sim_L/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 8.681 mH, sigma/mean 4.55 %, yield within +/-10 % of the no-mismatch 8.568 mH (ss_1v08): 0.925.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 9.065 mH, sigma/mean 4.60 %, yield within +/-10 % of the no-mismatch 8.997 mH (ss_1v08): 0.95.
 
 From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -191,10 +193,10 @@ From run/sim_L/sim_mc/mc/meas.txt and its runs, run/sim_L/sim_mc/ss_1v08/mc_runs
 | figure | measured (tt_1v2) | the paper (spec/spec.tsv) |
 | --- | --- | --- |
 | reference current | 1.5 uA | not stated |
-| current amplitude | 6.136 uA | 79.5 uA |
-| phase of V over I (ideal 90 deg) | 94.78 deg | 89.77 deg |
-| element value from \|V/I\| | 1.729 mH | not stated |
-| ideal value at 3x (sim_tune, 2.2 MHz) | 1.793 mH | - |
+| current amplitude | 5.596 uA | 79.5 uA |
+| phase of V over I (ideal 90 deg) | 95.08 deg | 89.77 deg |
+| element value from \|V/I\| | 1.896 mH | not stated |
+| ideal value at 3x (sim_tune, 2.2 MHz) | 1.899 mH | - |
 
 From run/sim_L/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_L/sim_tune/<corner>/tune.dat (`make sims`).
 
@@ -216,21 +218,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_C/sim_z/
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.1 nA | 42.25 uS | 1.166 pF | - (no node) | 1.166 pF | 2.2 MHz |
-| tt_1v08 | 496.4 nA | 39.64 uS | 1.166 pF | - (no node) | 1.166 pF | 2.2 MHz |
-| ss_1v2 | 498.2 nA | 42.25 uS | 1.268 pF | - (no node) | 1.268 pF | 2.2 MHz |
-| ss_1v08 | 488.6 nA | 39.42 uS | 1.269 pF | - (no node) | 1.269 pF | 2.2 MHz |
-| ff_1v2 | 512.3 nA | 41.59 uS | 1.064 pF | - (no node) | 1.064 pF | 2.2 MHz |
-| ff_1v08 | 504.2 nA | 39.14 uS | 1.065 pF | - (no node) | 1.065 pF | 2.2 MHz |
+| tt_1v2 | 505.1 nA | 41.24 uS | 1.185 pF | - (no node) | 1.185 pF | 2.2 MHz |
+| tt_1v08 | 496.4 nA | 38.69 uS | 1.186 pF | - (no node) | 1.186 pF | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 41.18 uS | 1.289 pF | - (no node) | 1.289 pF | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 38.42 uS | 1.291 pF | - (no node) | 1.291 pF | 2.2 MHz |
+| ff_1v2 | 512.3 nA | 40.65 uS | 1.08 pF | - (no node) | 1.08 pF | 2.2 MHz |
+| ff_1v08 | 504.2 nA | 38.25 uS | 1.081 pF | - (no node) | 1.081 pF | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 5.423 dB | 4.988 dB | 5.423 dB | 5.097 dB | 2.291 MHz .. 2.291 MHz | 1.305 pF | 1.166 pF | +11.93 % | 22.68 deg | -2.56 dB | 437.7 fF | 106.9 uA |
-| tt_1v08 | 5.591 dB | 4.468 dB | 5.591 dB | 5.008 dB | 2.291 MHz .. 2.291 MHz | 1.328 pF | 1.166 pF | +13.85 % | 24.52 deg | -2.522 dB | 438.7 fF | 99.78 uA |
-| ss_1v2 | 5.581 dB | 4.528 dB | 5.581 dB | 5.033 dB | 2.291 MHz .. 2.291 MHz | 1.45 pF | 1.268 pF | +14.40 % | 24.31 deg | -2.451 dB | 466.5 fF | 104.4 uA |
-| ss_1v08 | 5.635 dB | 4.664 dB | 5.635 dB | 5.019 dB | 2.291 MHz .. 2.291 MHz | 1.481 pF | 1.269 pF | +16.68 % | 26.88 deg | -2.413 dB | 468.6 fF | 96.83 uA |
-| ff_1v2 | 5.81 dB | 5.12 dB | 5.81 dB | 5.411 dB | 288.4 kHz .. 2.399 MHz | 1.172 pF | 1.064 pF | +10.07 % | 21.56 deg | -2.667 dB | 409.6 fF | 107.5 uA |
-| ff_1v08 | 5.443 dB | 5.064 dB | 5.443 dB | 5.187 dB | 2.291 MHz .. 2.291 MHz | 1.189 pF | 1.065 pF | +11.66 % | 23.14 deg | -2.636 dB | 410.4 fF | 100.7 uA |
+| tt_1v2 | 5.836 dB | 4.83 dB | 5.836 dB | 5.23 dB | 2.291 MHz .. 2.291 MHz | 1.35 pF | 1.185 pF | +13.96 % | 23 deg | -2.548 dB | 456.1 fF | 106.9 uA |
+| tt_1v08 | 5.887 dB | 5.013 dB | 5.887 dB | 5.396 dB | 2.291 MHz .. 2.291 MHz | 1.378 pF | 1.186 pF | +16.20 % | 24.97 deg | -2.502 dB | 457.7 fF | 99.78 uA |
+| ss_1v2 | 5.818 dB | 5.025 dB | 5.818 dB | 5.369 dB | 2.291 MHz .. 2.291 MHz | 1.507 pF | 1.289 pF | +16.90 % | 24.91 deg | -2.433 dB | 487.4 fF | 104.4 uA |
+| ss_1v08 | 8.795 dB | 4.895 dB | 8.795 dB | 6.115 dB | 2.291 MHz .. 2.291 MHz | 1.544 pF | 1.291 pF | +19.61 % | 27.69 deg | -2.384 dB | 490.2 fF | 96.83 uA |
+| ff_1v2 | 5.791 dB | 5.423 dB | 5.791 dB | 5.521 dB | 2.291 MHz .. 2.291 MHz | 1.207 pF | 1.08 pF | +11.73 % | 21.68 deg | -2.657 dB | 425 fF | 107.5 uA |
+| ff_1v08 | 5.858 dB | 5.004 dB | 5.858 dB | 5.222 dB | 2.291 MHz .. 2.291 MHz | 1.228 pF | 1.081 pF | +13.56 % | 23.35 deg | -2.62 dB | 426.3 fF | 100.7 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_C/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -238,12 +240,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | 0 dB | 145.4 mV | 4.554 % | 0.2469 dB |
-| tt_1v08 | 0 | 0 dB | 145.4 mV | 7.226 % | 0.3179 dB |
-| ss_1v2 | 0 | 0 dB | 145.4 mV | 6.787 % | 0.318 dB |
-| ss_1v08 | 0 | 0 dB | 145.4 mV | 11.17 % | 0.4694 dB |
-| ff_1v2 | 0 | 0 dB | 145.4 mV | 4.2 % | 0.2041 dB |
-| ff_1v08 | 0 | 0 dB | 145.4 mV | 4.694 % | 0.2545 dB |
+| tt_1v2 | 0 | 0 dB | 154.5 mV | 2.979 % | 0.09524 dB |
+| tt_1v08 | 0 | 0 dB | 154.5 mV | 5.286 % | 0.1759 dB |
+| ss_1v2 | 0 | 0 dB | 154.5 mV | 4.812 % | 0.1782 dB |
+| ss_1v08 | 0 | 0 dB | 154.5 mV | 8.277 % | 0.3843 dB |
+| ff_1v2 | 0 | 0 dB | 154.5 mV | 3.306 % | 0.05604 dB |
+| ff_1v08 | 0 | 0 dB | 154.5 mV | 3.054 % | 0.09548 dB |
 
 From run/sim_C/sim_osc/<corner>/meas.txt and run/sim_C/sim_sw/<corner>/meas.txt (`make sims`).
 
@@ -255,18 +257,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.779 pF | 1.225 pF | 1.452 | 0.962 | 0 | 55.34 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.894 pF | 1.233 pF | 1.536 | 0.9618 | 0 | 65.35 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.07 pF | 1.338 pF | 1.548 | 0.9643 | 0 | 65.97 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.193 pF | 1.349 pF | 1.626 | 0.9585 | 0 | 75.8 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.533 pF | 1.116 pF | 1.373 | 0.958 | 0 | 46.98 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.624 pF | 1.12 pF | 1.449 | 0.9583 | 0 | 55.65 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.977 pF | 1.235 pF | 1.6 | 0.9773 | 0 | 68.67 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.108 pF | 1.246 pF | 1.692 | 0.9764 | 0 | 79.77 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.301 pF | 1.352 pF | 1.703 | 0.9783 | 0 | 80.26 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.396 pF | 1.367 pF | 1.753 | 0.9713 | 0 | 87.59 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.688 pF | 1.124 pF | 1.503 | 0.974 | 0 | 58.26 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.802 pF | 1.129 pF | 1.596 | 0.9742 | 0 | 68.8 % |
 
 From run/sim_C/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.472 pF, sigma/mean 6.30 %, yield within +/-10 % of the no-mismatch 1.481 pF (ss_1v08): 0.925.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 1.556 pF, sigma/mean 5.08 %, yield within +/-10 % of the no-mismatch 1.544 pF (ss_1v08): 0.925.
 
 From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -281,10 +283,10 @@ From run/sim_C/sim_mc/mc/meas.txt and its runs, run/sim_C/sim_mc/ss_1v08/mc_runs
 | figure | measured (tt_1v2) | the paper (spec/spec.tsv) |
 | --- | --- | --- |
 | reference current | 500 nA | not stated |
-| current amplitude | 2.649 uA | 87 uA |
-| phase of V over I (ideal -90 deg) | -60.84 deg | not stated |
-| element value from \|V/I\| | 1.406 pF | not stated |
-| ideal value at 1x (sim_tune, 2.2 MHz) | 1.166 pF | - |
+| current amplitude | 2.854 uA | 87 uA |
+| phase of V over I (ideal -90 deg) | -58.16 deg | not stated |
+| element value from \|V/I\| | 1.514 pF | not stated |
+| ideal value at 1x (sim_tune, 2.2 MHz) | 1.185 pF | - |
 
 From run/sim_C/sim_paper/<corner>/meas.txt and xc_paper.dat there, the ideal from run/sim_C/sim_tune/<corner>/tune.dat (`make sims`).
 
@@ -306,21 +308,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_FDNC/sim
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.2 nA | 42.25 uS | 12.11 pF | 1.166 pF | 1.872e-10 Ohm.s2 | 2.2 MHz |
-| tt_1v08 | 496.5 nA | 39.64 uS | 12.11 pF | 1.166 pF | 2.268e-10 Ohm.s2 | 2.2 MHz |
-| ss_1v2 | 498.2 nA | 42.25 uS | 13.3 pF | 1.268 pF | 2.235e-10 Ohm.s2 | 2.2 MHz |
-| ss_1v08 | 488.6 nA | 39.42 uS | 13.3 pF | 1.269 pF | 2.756e-10 Ohm.s2 | 2.2 MHz |
-| ff_1v2 | 512.4 nA | 41.59 uS | 10.92 pF | 1.064 pF | 1.615e-10 Ohm.s2 | 2.2 MHz |
-| ff_1v08 | 504.3 nA | 39.14 uS | 10.92 pF | 1.065 pF | 1.939e-10 Ohm.s2 | 2.2 MHz |
+| tt_1v2 | 505.2 nA | 41.24 uS | 12.13 pF | 1.185 pF | 2.048e-10 Ohm.s2 | 2.2 MHz |
+| tt_1v08 | 496.5 nA | 38.69 uS | 12.13 pF | 1.186 pF | 2.482e-10 Ohm.s2 | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 41.18 uS | 13.32 pF | 1.289 pF | 2.458e-10 Ohm.s2 | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 38.42 uS | 13.32 pF | 1.291 pF | 3.032e-10 Ohm.s2 | 2.2 MHz |
+| ff_1v2 | 512.4 nA | 40.66 uS | 10.93 pF | 1.08 pF | 1.757e-10 Ohm.s2 | 2.2 MHz |
+| ff_1v08 | 504.3 nA | 38.26 uS | 10.93 pF | 1.081 pF | 2.111e-10 Ohm.s2 | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 16.66 dB | 1.835 dB | 16.66 dB | 11.46 dB | 218.8 kHz .. 5.754 MHz | 1.871e-10 Ohm.s2 | 1.872e-10 Ohm.s2 | -0.05 % | 4.549 deg | 0.1006 dB | 432.5 fF | 70.55 uA |
-| tt_1v08 | 18.28 dB | 2.17 dB | 18.28 dB | 12.97 dB | 229.1 kHz .. 5.495 MHz | 2.265e-10 Ohm.s2 | 2.268e-10 Ohm.s2 | -0.12 % | 4.723 deg | 0.07873 dB | 433.1 fF | 65.88 uA |
-| ss_1v2 | 18.72 dB | 2.157 dB | 18.72 dB | 13.38 dB | 218.8 kHz .. 5.495 MHz | 2.231e-10 Ohm.s2 | 2.235e-10 Ohm.s2 | -0.17 % | 4.518 deg | 0.03489 dB | 460.7 fF | 68.99 uA |
-| ss_1v08 | 20.52 dB | 2.596 dB | 20.52 dB | 15.08 dB | 239.9 kHz .. 5.012 MHz | 2.75e-10 Ohm.s2 | 2.756e-10 Ohm.s2 | -0.24 % | 4.533 deg | -0.01208 dB | 462.6 fF | 64.04 uA |
-| ff_1v2 | 14.84 dB | 1.58 dB | 14.84 dB | 9.825 dB | 229.1 kHz .. 6.026 MHz | 1.616e-10 Ohm.s2 | 1.615e-10 Ohm.s2 | +0.05 % | 4.902 deg | 0.1212 dB | 404.8 fF | 70.77 uA |
-| ff_1v08 | 16.36 dB | 1.863 dB | 16.36 dB | 11.2 dB | 239.9 kHz .. 5.754 MHz | 1.939e-10 Ohm.s2 | 1.939e-10 Ohm.s2 | -0.00 % | 5.059 deg | 0.1217 dB | 405.2 fF | 66.36 uA |
+| tt_1v2 | 17.91 dB | 2.024 dB | 17.91 dB | 12.59 dB | 229.1 kHz .. 5.495 MHz | 2.044e-10 Ohm.s2 | 2.048e-10 Ohm.s2 | -0.19 % | 3.822 deg | 0.05524 dB | 453.7 fF | 70.55 uA |
+| tt_1v08 | 19.55 dB | 2.369 dB | 19.55 dB | 14.13 dB | 239.9 kHz .. 5.248 MHz | 2.475e-10 Ohm.s2 | 2.482e-10 Ohm.s2 | -0.28 % | 4.019 deg | 0.001044 dB | 454.8 fF | 65.88 uA |
+| ss_1v2 | 20.03 dB | 2.343 dB | 20.03 dB | 14.58 dB | 229.1 kHz .. 5.248 MHz | 2.451e-10 Ohm.s2 | 2.458e-10 Ohm.s2 | -0.30 % | 3.879 deg | -0.05672 dB | 484.6 fF | 68.99 uA |
+| ss_1v08 | 21.84 dB | 2.797 dB | 21.84 dB | 16.31 dB | 251.2 kHz .. 4.786 MHz | 3.02e-10 Ohm.s2 | 3.032e-10 Ohm.s2 | -0.42 % | 3.907 deg | -0.1574 dB | 487 fF | 64.04 uA |
+| ff_1v2 | 16.02 dB | 1.784 dB | 16.02 dB | 10.86 dB | 239.9 kHz .. 5.754 MHz | 1.756e-10 Ohm.s2 | 1.757e-10 Ohm.s2 | -0.09 % | 4.049 deg | 0.1032 dB | 422.8 fF | 70.77 uA |
+| ff_1v08 | 17.56 dB | 2.075 dB | 17.56 dB | 12.28 dB | 251.2 kHz .. 5.495 MHz | 2.108e-10 Ohm.s2 | 2.111e-10 Ohm.s2 | -0.16 % | 4.233 deg | 0.08409 dB | 423.7 fF | 66.36 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNC/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -328,12 +330,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0 | -17.63 dB | sim_sw not run | - | - |
-| tt_1v08 | 0 | -18.05 dB | sim_sw not run | - | - |
-| ss_1v2 | 0 | -18.46 dB | sim_sw not run | - | - |
-| ss_1v08 | 0 | -19.36 dB | sim_sw not run | - | - |
-| ff_1v2 | 0 | -15.45 dB | sim_sw not run | - | - |
-| ff_1v08 | 0 | -15.85 dB | sim_sw not run | - | - |
+| tt_1v2 | 0 | -17.42 dB | sim_sw not run | - | - |
+| tt_1v08 | 0 | -17.87 dB | sim_sw not run | - | - |
+| ss_1v2 | 0 | -18.33 dB | sim_sw not run | - | - |
+| ss_1v08 | 0 | -18.88 dB | sim_sw not run | - | - |
+| ff_1v2 | 0 | -15.29 dB | sim_sw not run | - | - |
+| ff_1v08 | 0 | -15.68 dB | sim_sw not run | - | - |
 
 From run/sim_FDNC/sim_osc/<corner>/meas.txt (`make sims`).
 
@@ -347,18 +349,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.203e-09 Ohm.s2 | 2.634e-11 Ohm.s2 | 45.66 | 48.24 | 0 | 3.89 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.495e-09 Ohm.s2 | 4.121e-11 Ohm.s2 | 36.28 | 38.7 | 0 | 4.812 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.422e-09 Ohm.s2 | 3.587e-11 Ohm.s2 | 39.63 | 42.1 | 0 | 4.456 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.785e-09 Ohm.s2 | 6.598e-11 Ohm.s2 | 27.05 | 29.25 | 0 | 5.532 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.06e-09 Ohm.s2 | 2.094e-11 Ohm.s2 | 50.64 | 53.38 | 0 | 3.516 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.306e-09 Ohm.s2 | 2.898e-11 Ohm.s2 | 45.06 | 47.91 | 0 | 4.322 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.316e-09 Ohm.s2 | 2.889e-11 Ohm.s2 | 45.58 | 48.35 | 0 | 4.423 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.636e-09 Ohm.s2 | 4.514e-11 Ohm.s2 | 36.25 | 38.86 | 0 | 5.459 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.564e-09 Ohm.s2 | 3.95e-11 Ohm.s2 | 39.59 | 42.26 | 0 | 5.064 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.962e-09 Ohm.s2 | 7.254e-11 Ohm.s2 | 27.05 | 29.41 | 0 | 6.271 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.153e-09 Ohm.s2 | 2.286e-11 Ohm.s2 | 50.44 | 53.36 | 0 | 3.998 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.421e-09 Ohm.s2 | 3.163e-11 Ohm.s2 | 44.91 | 47.95 | 0 | 4.9 % |
 
 From run/sim_FDNC/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 2.802e-10 Ohm.s2, sigma/mean 7.09 %, yield within +/-10 % of the no-mismatch 2.75e-10 Ohm.s2 (ss_1v08): 0.9.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.049e-10 Ohm.s2, sigma/mean 6.28 %, yield within +/-10 % of the no-mismatch 3.02e-10 Ohm.s2 (ss_1v08): 0.925.
 
 From run/sim_FDNC/sim_mc/mc/meas.txt and its runs, run/sim_FDNC/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 
@@ -382,21 +384,21 @@ The ideal at each corner, from the reference cell and unit cap (run/sim_FDNR/sim
 
 | corner | cell bias | G | C_n1 | C_n2 | ideal value | f0 |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 505.1 nA | 42.25 uS | 12.11 pF | 1.166 pF | 3.342e-19 F.s | 2.2 MHz |
-| tt_1v08 | 496.4 nA | 39.63 uS | 12.11 pF | 1.166 pF | 3.564e-19 F.s | 2.2 MHz |
-| ss_1v2 | 498.2 nA | 42.25 uS | 13.3 pF | 1.268 pF | 3.99e-19 F.s | 2.2 MHz |
-| ss_1v08 | 488.6 nA | 39.42 uS | 13.3 pF | 1.269 pF | 4.283e-19 F.s | 2.2 MHz |
-| ff_1v2 | 512.2 nA | 41.59 uS | 10.92 pF | 1.064 pF | 2.795e-19 F.s | 2.2 MHz |
-| ff_1v08 | 504.2 nA | 39.13 uS | 10.92 pF | 1.065 pF | 2.971e-19 F.s | 2.2 MHz |
+| tt_1v2 | 505.1 nA | 41.24 uS | 12.13 pF | 1.185 pF | 3.483e-19 F.s | 2.2 MHz |
+| tt_1v08 | 496.4 nA | 38.69 uS | 12.13 pF | 1.186 pF | 3.717e-19 F.s | 2.2 MHz |
+| ss_1v2 | 498.2 nA | 41.18 uS | 13.32 pF | 1.289 pF | 4.169e-19 F.s | 2.2 MHz |
+| ss_1v08 | 488.6 nA | 38.42 uS | 13.32 pF | 1.291 pF | 4.476e-19 F.s | 2.2 MHz |
+| ff_1v2 | 512.2 nA | 40.65 uS | 10.93 pF | 1.08 pF | 2.905e-19 F.s | 2.2 MHz |
+| ff_1v08 | 504.2 nA | 38.25 uS | 10.93 pF | 1.081 pF | 3.09e-19 F.s | 2.2 MHz |
 
 | corner | zdev_db, the worse of Z_tr and Z_gnd | zdev_tr_db | zdev_gnd_db | zdev_flt_db | 1 dB band of Z_tr | value at f0 | ideal | value/ideal - 1 | phase error at f0 | flt_db | csh_a | idd |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 26.77 dB | 22.68 dB | 26.77 dB | 24.55 dB | 263 kHz .. 2.512 MHz | 3.249e-19 F.s | 3.342e-19 F.s | -2.78 % | -22.86 deg | 0.5045 dB | 427 fF | 116.9 uA |
-| tt_1v08 | 29.2 dB | 24.35 dB | 29.2 dB | 26.5 dB | 275.4 kHz .. 2.399 MHz | 3.372e-19 F.s | 3.564e-19 F.s | -5.39 % | -27.79 deg | 0.554 dB | 425.5 fF | 109.1 uA |
-| ss_1v2 | 29.66 dB | 24.78 dB | 29.66 dB | 26.94 dB | 263 kHz .. 2.399 MHz | 3.719e-19 F.s | 3.99e-19 F.s | -6.80 % | -29.14 deg | 0.5337 dB | 452 fF | 114.3 uA |
-| ss_1v08 | 32.59 dB | 26.63 dB | 32.59 dB | 29.18 dB | 2.291 MHz .. 2.291 MHz | 3.812e-19 F.s | 4.283e-19 F.s | -10.99 % | -35.49 deg | 0.6016 dB | 451.9 fF | 106.1 uA |
-| ff_1v2 | 24.39 dB | 20.82 dB | 24.39 dB | 22.49 dB | 275.4 kHz .. 2.754 MHz | 2.778e-19 F.s | 2.795e-19 F.s | -0.61 % | -18.13 deg | 0.495 dB | 401.9 fF | 117.3 uA |
-| ff_1v08 | 26.57 dB | 22.4 dB | 26.57 dB | 24.3 dB | 288.4 kHz .. 2.63 MHz | 2.909e-19 F.s | 2.971e-19 F.s | -2.08 % | -22.09 deg | 0.537 dB | 400.6 fF | 109.9 uA |
+| tt_1v2 | 28.88 dB | 23.85 dB | 28.88 dB | 26.1 dB | 263 kHz .. 2.399 MHz | 3.302e-19 F.s | 3.483e-19 F.s | -5.21 % | -26.03 deg | 0.5527 dB | 452.7 fF | 116.9 uA |
+| tt_1v08 | 31.57 dB | 25.54 dB | 31.57 dB | 28.15 dB | 2.291 MHz .. 2.291 MHz | 3.391e-19 F.s | 3.717e-19 F.s | -8.77 % | -31.33 deg | 0.6123 dB | 452.5 fF | 109.1 uA |
+| ss_1v2 | 32.13 dB | 26.02 dB | 32.13 dB | 28.65 dB | 2.291 MHz .. 2.291 MHz | 3.731e-19 F.s | 4.169e-19 F.s | -10.51 % | -32.91 deg | 0.597 dB | 481.8 fF | 114.3 uA |
+| ss_1v08 | 35.49 dB | 27.88 dB | 35.49 dB | 31 dB | 2.291 MHz .. 2.291 MHz | 3.765e-19 F.s | 4.476e-19 F.s | -15.89 % | -39.58 deg | 0.6781 dB | 483.3 fF | 106.1 uA |
+| ff_1v2 | 26.21 dB | 21.9 dB | 26.21 dB | 23.89 dB | 263 kHz .. 2.63 MHz | 2.844e-19 F.s | 2.905e-19 F.s | -2.10 % | -20.68 deg | 0.5294 dB | 423.2 fF | 117.3 uA |
+| ff_1v08 | 28.58 dB | 23.5 dB | 28.58 dB | 25.78 dB | 275.4 kHz .. 2.512 MHz | 2.959e-19 F.s | 3.09e-19 F.s | -4.26 % | -25.01 deg | 0.5794 dB | 423 fF | 109.9 uA |
 
 flt_db: 20 log10 |I out of b / I into a| at f0, b held (0 dB floating ideally); csh_a: capacitance from a to ground at f0, Im(Y11 + Y21)/w; idd: the block's supply current, reference branch included. From run/sim_FDNR/sim_z/<corner>/meas.txt, the 1 dB band's ends against the sweep of z_dense.dat there (`make sims`).
 
@@ -404,12 +406,12 @@ Stability (sim_osc: kicked, terminals held by ideal sources) and the element at 
 
 | corner | osc (growing rings) | ring_db late/early | swing vsw | thd_sw_pct | zerr_sw_db |
 | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 1 | 0.4845 dB | sim_sw not run | - | - |
-| tt_1v08 | 1 | 0.303 dB | sim_sw not run | - | - |
-| ss_1v2 | 1 | -0.01564 dB | sim_sw not run | - | - |
-| ss_1v08 | 1 | -0.2362 dB | sim_sw not run | - | - |
-| ff_1v2 | 1 | 0.5882 dB | sim_sw not run | - | - |
-| ff_1v08 | 1 | 0.5123 dB | sim_sw not run | - | - |
+| tt_1v2 | 1 | -1.684 dB | sim_sw not run | - | - |
+| tt_1v08 | 1 | -1.58 dB | sim_sw not run | - | - |
+| ss_1v2 | 1 | -1.8 dB | sim_sw not run | - | - |
+| ss_1v08 | 1 | -2.317 dB | sim_sw not run | - | - |
+| ff_1v2 | 1 | -1.303 dB | sim_sw not run | - | - |
+| ff_1v08 | 1 | -1.448 dB | sim_sw not run | - | - |
 
 From run/sim_FDNR/sim_osc/<corner>/meas.txt (`make sims`).
 
@@ -425,18 +427,18 @@ Element value from |Z_tr| at 2.2 MHz (.ac) and its ideal against the bias, by mu
 
 | corner | biases | value, lowest bias | value, highest bias | span | ideal span | reversals | worst value/ideal - 1 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.086e-19 F.s | 1.834e-19 F.s | 1.138 | 3.539 | 3 | 66.43 % |
-| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.828e-19 F.s | 2.163e-19 F.s | 0.845 | 3.288 | 3 | 72.73 % |
-| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2e-19 F.s | 2.319e-19 F.s | 0.8623 | 3.388 | 3 | 73.04 % |
-| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.728e-19 F.s | 3.044e-19 F.s | 0.5677 | 2.987 | 4 | 78.5 % |
-| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 2.085e-19 F.s | 1.485e-19 F.s | 1.404 | 3.649 | 2 | 60.03 % |
-| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.854e-19 F.s | 1.669e-19 F.s | 1.111 | 3.52 | 3 | 66.95 % |
+| tt_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.898e-19 F.s | 1.908e-19 F.s | 0.9945 | 3.582 | 3 | 70.91 % |
+| tt_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.654e-19 F.s | 2.254e-19 F.s | 0.7338 | 3.329 | 4 | 76.52 % |
+| ss_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.808e-19 F.s | 2.421e-19 F.s | 0.7466 | 3.428 | 4 | 76.84 % |
+| ss_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.551e-19 F.s | 3.19e-19 F.s | 0.4864 | 3.022 | 5 | 81.66 % |
+| ff_1v2 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.919e-19 F.s | 1.541e-19 F.s | 1.245 | 3.693 | 3 | 64.89 % |
+| ff_1v08 | 0.4x .. 3x (200 nA .. 1.5 uA) | 1.695e-19 F.s | 1.733e-19 F.s | 0.9778 | 3.564 | 3 | 71.17 % |
 
 From run/sim_FDNR/sim_tune/<corner>/meas.txt and tune.dat there (`make sims`).
 
 ### Monte Carlo
 
-Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.825e-19 F.s, sigma/mean 6.01 %, yield within +/-10 % of the no-mismatch 3.812e-19 F.s (ss_1v08): 0.875.
+Mismatch only, at ss_1v08, 40 runs (seeds 1..40): value at f0 from |Z_tr| mean 3.791e-19 F.s, sigma/mean 6.19 %, yield within +/-10 % of the no-mismatch 3.765e-19 F.s (ss_1v08): 0.875.
 
 From run/sim_FDNR/sim_mc/mc/meas.txt and its runs, run/sim_FDNR/sim_mc/ss_1v08/mc_runs.dat (`make mc`); 40 runs: the full `make`'s count.
 

@@ -118,6 +118,20 @@ place that names a corner, a Monte Carlo setting or a limit against them (a plac
 cannot read fails), then runs its planted cases on copies of the repository
 (`tests/cases/consistency/`).
 
+## The cell as the filters drive it (gm_se_*, gm_bal_*)
+
+bench/gm_se.sp (through flow/gmse.tcl, at every corner) drives the cell on inp alone with inn on the
+common mode, as every filter drives its cells (rows `gm_se_*`), and with +/-v/2 on both inputs
+(`gm_bal_*`), each amplitude until I(outp)'s fundamental moves by 0.25 % or less over 50 periods
+(`gm_se_drift`, which fails a run that reaches its last period unsettled). Gating, driven on inp
+alone: THD of I(outp) at 100 mV <= 1 % (`gm_se_thd100`), the input at 1 % THD >= 150 mV
+(`gm_se_v1pct`), G at f0 under 100 mV within 5 % of the small-signal G (`gm_se_g100`), the supply
+under 100 mV within 1.5x of its rest value (`gm_se_idd100`) and each of the four core gates' DC
+within 10 mV of its rest value (`gm_se_dg3p100`, `_dg4p100`, `_dg3n100`, `_dg4n100`); the rest is
+printed. The filters' own rows under signal: `base_idd_sig` holds the supply under the THD row's
+50 mV in steady state to the specification's 200 uA at every 1.2 V corner, `base_gain_settle` the
+gain at f0 there within 5 % of the small-signal gain, as `base_f0_shift` holds f0.
+
 ## The floating simulators
 
 Rows `sim_<X>_*` hold the five simulators of blocks/sim_* (bench/sim_*.sp through flow/sim.tcl):

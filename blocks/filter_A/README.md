@@ -1,11 +1,13 @@
 # filter_A: rival A, the series RLC of floating L, C and R in transistors
 
-> **Status on main.** This block is drawn and its figures below come from runs on its branch
-> (rival-A, merged), made there by `make run/filter_A/<bench>/<corner>/meas.txt` with the decks and
-> bounds main has. Main's `make` does not run it yet: on the rivals the benches' second values
-> (`make xcheck`) do not hold, most of them the kicked ring at out, which is no second-order ring in
-> this topology, so blocks/filters.tsv keeps its row as a comment and its rows stand on
-> spec/unmet.tsv until the second methods are mended.
+> **Status on main.** This block is drawn. Main's `make` does not run it yet: on the rivals the
+> benches' second values (`make xcheck`) do not hold, most of them the kicked ring at out, which is no
+> second-order ring in this topology, so blocks/filters.tsv keeps its row as a comment and its rows
+> stand on spec/unmet.tsv until the second methods are mended. The section "On the bootstrapped cell"
+> gives its figures on the shared cell as it is now, from the runs it names; the sections after it
+> come from runs on its branch (rival-A, merged) with the cell before its pseudo-resistors were
+> bootstrapped, made there by `make run/filter_A/<bench>/<corner>/meas.txt` with the decks and
+> bounds main had then.
 
 Rival A of the specification: the series RLC of "Simple Topology of Tunable Floating Immittance
 Function Simulators without External Resistor" (Section 3, Figure 17; its elements from Section 2.2:
@@ -27,6 +29,59 @@ filt_thd; filt_mc/mc for the Monte Carlo). A number from a run the flow does not
   in --(L = C_L/G^2)-- n1 --(C = C_C G1 G3/(G2 G4))-- out --(R = 1/G)-- vcm ;  output across R
   ideal:  V(out)/V(in - vcm) = (s R/L)/(s^2 + s R/L + 1/(L C)),  w0 = G/sqrt(C_L C_C),  Q = sqrt(C_L/C_C)
 ```
+
+## On the bootstrapped cell: THD, gain, f0 and supply under signal
+The shared cell changed under this block: its pseudo-resistors' gates are bootstrapped, so its
+quasi-floating gates no longer rectify the signal, and its CP4 is larger, which balances a half driven
+on one input (cells/gm/README.md, "Driven as the filters drive it"). The block was run again on it
+with the same decks at the three corners make test runs, in a copy of the repository at this change
+with blocks/filters.tsv's filter_A row active (ci no):
+`make run/filter_A/filt_thd/<corner>/meas.txt`, which runs filt_ac first (run/filter_A/filt_ac/<corner>
+and run/filter_A/filt_thd/<corner> of that copy; not re-run by the flow, whose make leaves the rivals
+out). Its tuning, stability and Monte Carlo were not run again: the sections after this one give the
+branch's figures on the cell before the bootstrap.
+
+| corner | f0 | Q | peak gain | supply at rest | THD at 50 mV: 12th period, steady | HD2, HD3 (steady) | gain at f0 in steady state over small-signal | supply under 50 mV, steady | largest drift over 50 periods |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v2 | 2.172 MHz | 4.17 | 1.113 | 101.5 uA | 3.95 %, 3.49 % | 2.39 %, 2.51 % | 0.949 | 110.5 uA | 0.210 % |
+| ss_1v08 | 1.894 MHz | 3.87 | 1.016 | 94.7 uA | 7.29 %, 7.24 % | 4.60 %, 5.57 % | 0.751 | 98.7 uA | 0.186 % |
+| ff_1v2 | 2.305 MHz | 4.33 | 1.168 | 100.0 uA | 3.98 %, 2.88 % | 2.30 %, 1.70 % | 0.932 | 110.5 uA | 0.231 % |
+**The THD row is still missed, for another reason.** On the cell before the bootstrap its HD2 ruled
+(2.62 % of 2.66 % at tt_1v2, the branch's run below); now HD2 and HD3 are about equal, 2.3-4.6 % and
+1.7-5.6 %. The series RLC puts about Q times the input on one terminal of the cells that read the
+floating L and C ("Linearity in steady state" below): with the quasi-floating gates' DC fixed, those
+cells no longer run hotter with the signal (the cell alone drew 1.2x its rest current at 100 mV before
+the bootstrap, cells/gm/README.md), and their odd-order distortion shows: HD3 0.44 % before, 2.5 % now
+at tt_1v2. The input level-shifters' sources leave saturation at the
+signal's peaks at tt_1v2 and ss_1v08 (ls_margin -43 and -77 mV against 170 and 69 mV static, -1.6 mV at
+ff_1v2; the same runs). The gain at f0 under 50 mV in steady state is 0.75-0.95 of the small-signal
+gain; the supply under 50 mV 98.7-110.5 uA, within the specification's 200 uA (row A_idd_sig). f0
+after the burst is not read: flow/filt.tcl's two-pole fit of the ring after the burst reads -55 to
+-58 %, the y-mode again (Stability below), not this filter's f0.
+
+Three attempts at the THD row (each at tt_1v2, sizing runs not re-run by the flow):
+
+1. **This cell, as drawn**: the table above; 2.9-7.3 % at 50 mV over the three corners.
+2. **The cells at twice the bias** (the same copy, `tclsh flow/filt.tcl run filter_A filt_ac tt_1v2
+   -param ibias=1e-6`, then filt_thd the same way; f0 moves to 3.57 MHz, the caps not trimmed again):
+   4.26 % at 50 mV, worse, at 192 uA at rest and 203 uA under the signal. The cells run in weak to
+   moderate inversion, where the class-AB core's linear range is set by the thermal voltage over the
+   gates' attenuation, not by the current.
+3. **Two copies driven in antiphase, read differentially** (a deck of two filter_A instances with
+   +/-25 mV on their inputs, 600 periods, the last one's fourier): 0.56 % (HD3 0.56 %, HD2 0.001 %),
+   each copy's own output 1.24 %, at 208 uA, over the specification's 200 uA. HD2 cancels, and each
+   copy sees half the swing.
+
+**The balanced form is not drawn** (the shared balanced cell, one per single-ended cell, each node a
+pair, the common mode held on every pair). Of A's eight cells only XC3 drives two signal nodes (out
+and n1), so it would take 9 cells, about the single-ended current. HD2 would cancel as in attempt 3;
+HD3 would fall only where a cell's swing halves: the cells that read two signal nodes (XL1 on in and
+n1, XC1 on n1 and out) would see half their swing on each input, those that read one node against
+vcm (XL2 on c, XC2 and XC4 on y and xc, XC3 and XCD on y, XR1 on out) the whole differential swing as
+now. Whether HD3 falls under 1 % is not known without drawing it, and each of its five node pairs
+(n1, c, y, xc, out) needs its common mode held: a block of its own, with benches for a differential
+input and output, not built in this change. The miss stays on the unmet list (A_thd) with these
+figures.
 
 ## What is drawn
 

@@ -1,11 +1,13 @@
 # filter_B: rival B, the band-pass around a floating FDNC
 
-> **Status on main.** This block is drawn and its figures below come from runs on its branch
-> (rival-B, merged), made there by `make run/filter_B/<bench>/<corner>/meas.txt` with the decks and
-> bounds main has. Main's `make` does not run it yet: on the rivals the benches' second values
-> (`make xcheck`) do not hold, most of them the kicked ring at out, which is no second-order ring in
-> this topology, so blocks/filters.tsv keeps its row as a comment and its rows stand on
-> spec/unmet.tsv until the second methods are mended.
+> **Status on main.** This block is drawn. Main's `make` does not run it yet: on the rivals the
+> benches' second values (`make xcheck`) do not hold, most of them the kicked ring at out, which is no
+> second-order ring in this topology, so blocks/filters.tsv keeps its row as a comment and its rows
+> stand on spec/unmet.tsv until the second methods are mended. The section "On the bootstrapped cell"
+> gives its figures on the shared cell as it is now, from the runs it names; the sections after it
+> come from runs on its branch (rival-B, merged) with the cell before its pseudo-resistors were
+> bootstrapped, made there by `make run/filter_B/<bench>/<corner>/meas.txt` with the decks and
+> bounds main had then.
 
 Rival B of the specification: the band-pass of "Simple Topology of Tunable Floating Immittance
 Function Simulators without External Resistor" (Section 3, Figure 16a) built from its floating
@@ -27,6 +29,51 @@ repeat says so ("sizing run, not re-run by the flow").
   as drawn (repair below, ideal cells): H = s C_L G^2/(s^3 C1 C2 C_L + s^2 G C2 (C1 + C_L)
                                                      + s G^2 (C2 + 2 C_L) + G^3)
 ```
+
+## On the bootstrapped cell: THD, gain, f0 and supply under signal
+The shared cell changed under this block: its pseudo-resistors' gates are bootstrapped, so its
+quasi-floating gates no longer rectify the signal, and its CP4 is larger, which balances a half driven
+on one input (cells/gm/README.md, "Driven as the filters drive it"). The block was run again on it
+with the same decks at the three corners make test runs, in a copy of the repository at this change
+with blocks/filters.tsv's filter_B row active (ci no):
+`make run/filter_B/filt_thd/<corner>/meas.txt`, which runs filt_ac first (run/filter_B/filt_ac/<corner>
+and run/filter_B/filt_thd/<corner> of that copy; not re-run by the flow, whose make leaves the rivals
+out). Its tuning, stability and Monte Carlo were not run again: the sections after this one give the
+branch's figures on the cell before the bootstrap.
+
+| corner | f0 | Q | peak gain | supply at rest | THD at 50 mV: 12th period, steady | HD2, HD3 (steady) | gain at f0 in steady state over small-signal | supply under 50 mV, steady | largest drift over 50 periods |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v2 | 2.235 MHz | 3.60 | 1.547 | 78.7 uA | 1.27 %, 1.23 % | 1.22 %, 0.10 % | 1.019 | 81.7 uA | 0.147 % |
+| ss_1v08 | 1.927 MHz | 3.26 | 1.408 | 73.4 uA | 0.93 %, 0.91 % | 0.89 %, 0.19 % | 0.998 | 75.6 uA | 0.225 % |
+| ff_1v2 | 2.398 MHz | 3.96 | 1.690 | 77.7 uA | 1.64 %, 1.54 % | 1.54 %, 0.10 % | 1.019 | 81.5 uA | 0.213 % |
+**The THD row is missed at tt_1v2 and ff_1v2 and met at ss_1v08.** On the cell before the bootstrap the
+branch read 0.35-1.06 % (below); now 0.93-1.64 %, nearly all HD2 (0.89-1.54 %; HD3 0.10-0.19 %). The
+cell no longer runs hotter with the signal (its gates' DC and bias held), which the old cell did and
+which lowered its distortion in steady state. The gain at f0 under 50 mV in steady state is 0.998-1.019
+of the small-signal gain, f0 after the burst 0.6-2.2 % under the small-signal f0 (base_f0_shift's
++/-5 % would hold; flow/filt.tcl's two-pole fit of the ring after the burst), and the supply under
+50 mV 75.6-81.7 uA (row B_idd_sig, <= 200 uA). The input level-shifters' sources leave saturation
+at the signal's peaks at ss_1v08 (ls_margin -32 mV against 66 mV static).
+
+Three attempts at the THD row (each at tt_1v2, sizing runs not re-run by the flow):
+
+1. **This cell, as drawn**: the table above; 0.93-1.64 % at 50 mV over the three corners.
+2. **The cells at twice the bias** (the same copy, `tclsh flow/filt.tcl run filter_B filt_ac tt_1v2
+   -param ibias=1e-6`, then filt_thd the same way; f0 moves to 3.66 MHz, the caps not trimmed again):
+   0.94 % (HD2 0.92 %) at 149 uA at rest, 153 uA under the signal: the HD2 falls by a quarter for
+   twice the current.
+3. **Two copies driven in antiphase, read differentially** (a deck of two filter_B instances with
+   +/-25 mV on their inputs, 600 periods, the last one's fourier): 0.026 % (HD3 0.026 %, HD2 0.001 %),
+   each copy's own output 0.62 %, at 159 uA, within the specification's 200 uA, at twice the area.
+
+**The balanced form is not drawn.** Attempt 3 shows what it would buy: B's distortion is HD2, which a
+balanced drive cancels. Drawn with the shared balanced cell, one per single-ended cell, each node a
+pair: the cells that drive one signal node (XR1, XF1, XL2) map to one balanced cell each, but
+those whose two outputs drive two signal nodes (XF2 on x2 and x1, XF3 on out and n1, XL1 on xl and out)
+take two, so about 9 cells for 6 (some 120 uA), every grounded cap becomes a floating one between its
+pair's nodes, and each of its five node pairs (n1, x1, x2, xl, out) needs its common mode held: a
+block of its own, with its own benches (a differential input and output), not built in this change.
+The miss stays on the unmet list (B_thd) with these figures.
 
 ## What is drawn
 
@@ -251,7 +298,9 @@ through a change on the rival's branch that main does not keep.
   around it), with the cell's area taken from docs/milestone1.md's B column (0.1 mm2 for six cells
   and 0.0091 mm2 of MIM, about 0.015 mm2 a cell): six cells 0.090 mm2 and 34 units of 14 x 14 um2,
   0.0067 mm2, so about 0.097 mm2 against 0.04 mm2 (a hand calculation; make datasheet prints the
-  flow's once run/m1_B is made). The cells are 93 % of it: the repair added no cell.
+  flow's once run/m1_B is made). The cells are 93 % of it: the repair added no cell. With the
+  bootstrapped cell (0.01627 mm2 as the integ layout now draws it, docs/filter_base_datasheet.md)
+  the six cells take 0.098 mm2, about 0.104 mm2 in all.
 - The first milestone's model (run/m1_B) draws the paper's B at the nominal bias without the
   repair (it oscillates there): its figures are not this block's, and no model.tsv is written
   beside this file until the model draws the block as built.

@@ -1,11 +1,13 @@
 # filter_C: rival C, the band-pass around the floating FDNR
 
-> **Status on main.** This block is drawn and its figures below come from runs on its branch
-> (rival-C, merged), made there by `make run/filter_C/<bench>/<corner>/meas.txt` with the decks and
-> bounds main has. Main's `make` does not run it yet: on the rivals the benches' second values
-> (`make xcheck`) do not hold, most of them the kicked ring at out, which is no second-order ring in
-> this topology, so blocks/filters.tsv keeps its row as a comment and its rows stand on
-> spec/unmet.tsv until the second methods are mended.
+> **Status on main.** This block is drawn. Main's `make` does not run it yet: on the rivals the
+> benches' second values (`make xcheck`) do not hold, most of them the kicked ring at out, which is no
+> second-order ring in this topology, so blocks/filters.tsv keeps its row as a comment and its rows
+> stand on spec/unmet.tsv until the second methods are mended. The section "On the bootstrapped cell"
+> gives its figures on the shared cell as it is now, from the runs it names; the sections after it
+> come from runs on its branch (rival-C, merged) with the cell before its pseudo-resistors were
+> bootstrapped, made there by `make run/filter_C/<bench>/<corner>/meas.txt` with the decks and
+> bounds main had then.
 
 Rival C of the specification: the band-pass of "Simple Topology of Tunable Floating Immittance
 Function Simulators without External Resistor" (Section 3, its Figure 16b) built from that paper's
@@ -30,6 +32,70 @@ and corners, an .ac, a .noise or a .tran at 50 points a period).
   Z_FDNR(in, n1) = 1/(s^2 D),  D = G1 G3 C1 C2/(G2 G4 G5),  G3 = 2 G (two cells)
   V(out)/V(in - vcm) = (s/(R CMO))/(s^2 + s/(R CMO) + 1/(R D)),  w0 = 1/sqrt(R D),  Q = w0 R CMO (ideal)
 ```
+
+## On the bootstrapped cell: THD, gain, f0 and supply under signal
+The shared cell changed under this block: its pseudo-resistors' gates are bootstrapped, so its
+quasi-floating gates no longer rectify the signal, and its CP4 is larger, which balances a half driven
+on one input (cells/gm/README.md, "Driven as the filters drive it"). The block was run again on it
+with the same decks at the three corners make test runs, in a copy of the repository at this change
+with blocks/filters.tsv's filter_C row active (ci no):
+`make run/filter_C/filt_thd/<corner>/meas.txt`, which runs filt_ac first (run/filter_C/filt_ac/<corner>
+and run/filter_C/filt_thd/<corner> of that copy; not re-run by the flow, whose make leaves the rivals
+out). Its tuning, stability and Monte Carlo were not run again: the sections after this one give the
+branch's figures on the cell before the bootstrap.
+
+| corner | f0 | Q | peak gain | supply at rest | THD at 50 mV: 12th period, steady | HD2, HD3 (steady) | gain at f0 in steady state over small-signal | supply under 50 mV, steady | largest drift over 50 periods |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v2 | 2.326 MHz | 4.09 | 1.794 | 98.5 uA | 2.91 %, 2.95 % | 2.33 %, 1.80 % | 0.941 | 121.8 uA | 0.432 % |
+| ss_1v08 | 2.006 MHz | 3.82 | 1.634 | 91.9 uA | 3.04 %, no steady state (3.27 % after 800 periods) | - | - (1.467 over 1.634 after 800 periods) | 100.6 uA after 800 periods | 25.5 % (50 mV) |
+| ff_1v2 | 2.500 MHz | 4.58 | 2.038 | 97.0 uA | 2.92 %, 3.76 % | 3.57 %, 1.13 % | 0.843 | 123.8 uA | 0.247 % |
+**The THD row is still missed, and at ss_1v08 there is no steady state.** On the cell before the
+bootstrap the branch read 10.7-12.9 %, nearly all HD2 (below); now 2.95 % (tt_1v2) and 3.76 %
+(ff_1v2) at 50 mV, HD2 2.33 and 3.57 %, HD3 1.80 and 1.13 %. The FDNR puts Q times the
+input on the cells that read it; the cell's own HD2 under a one-sided drive, which CP4 now balances,
+and the rectification, which the bootstraps removed, were most of the old figure, and what is left
+is the cells' distortion at those swings with their bias fixed. The gain at f0 under 50 mV in steady
+state is 0.941 (tt_1v2) and 0.843 (ff_1v2) of the small-signal gain; the supply under 50 mV
+121.8 and 123.8 uA, up from 98.5 and 97.0 uA at rest, within the specification's 200 uA (row
+C_idd_sig). At tt_1v2 the 100 mV point of the curve did not settle within its 800 periods (0.43 %
+over the last 50, over row C_thd_drift's 0.25 %). The input level-shifters' sources leave saturation
+at the signal's peaks (ls_margin -100 mV at tt_1v2 and -86 mV at ff_1v2, against 174 and 221 mV
+static). f0 after the burst is not read: flow/filt.tcl's two-pole fit of the ring after the burst
+reads +39 and +37 %, no second-order ring (the reason the rivals' second values fail, the status
+above), not this filter's f0.
+
+At ss_1v08 the output under 50 mV creeps from 75.2 to 89.2 mV of fundamental over periods 50-650, falls
+to 40 mV by period 700 and climbs again (the fundamental of each 50th period of xc_thd_50.dat in that
+run): a slow large-signal mode, not a steady state; after 800 periods the THD reads 3.27 % with the
+output moving 25.5 % over the last 50. The deck then fails on the next amplitude: when the row's
+amplitude ends at its last period, the next amplitude's .tran pauses at its first step
+(bench/filt_thd.sp; ngspice "wavelength longer than time span"), so no curve, 1 % point, f0 after the
+burst or second value was read there, and the run was stopped.
+
+Three attempts at the THD row (each at tt_1v2, sizing runs not re-run by the flow):
+
+1. **This cell, as drawn**: the table above; 2.95 and 3.76 % at 50 mV, no steady state at ss_1v08.
+2. **The cells at twice the bias** (the same copy, `tclsh flow/filt.tcl run filter_C filt_ac tt_1v2
+   -param ibias=1e-6`, then filt_thd the same way; f0 moves to 3.83 MHz, the caps not trimmed again):
+   3.01 % over the 12th period, and after 800 periods 3.49 % with the output still moving 19.9 % over
+   the last 50 (no steady state; the deck then failed on the next amplitude as above), at 187 uA at
+   rest and 221 uA under the signal, over the specification's 200 uA. The cells run in weak to
+   moderate inversion, where the class-AB core's linear range is set by the thermal voltage over the
+   gates' attenuation, not by the current.
+3. **Two copies driven in antiphase, read differentially** (a deck of two filter_C instances with
+   +/-25 mV on their inputs, 600 periods, the last one's fourier): 0.35 % (HD3 0.35 %, HD2 0.001 %),
+   each copy's own output 1.92 %, at 212 uA under the signal, over the specification's 200 uA. HD2
+   cancels, and each copy sees half the swing.
+
+**The balanced form is not drawn** (the shared balanced cell, one per single-ended cell, each node a
+pair, the common mode held on every pair). Of C's eight cells only XR1 drives two signal nodes (out
+and n1), so it would take 9 cells, about the single-ended current. HD2 would cancel as in attempt 3;
+HD3 would fall only where a cell's swing halves: XF1 and XR1, which read two signal nodes, would see
+half their swing on each input, the cells that read one node against vcm (XF2, XF3, XF3b on y, XF4 on
+x1, XF5 on x2, XGd on out) the whole differential swing as now. Whether HD3 falls under 1 % is not
+known without drawing it, and each of its five node pairs (n1, y, x1, x2, out) needs its common mode
+held: a block of its own, with benches for a differential input and output, not built in this change.
+The miss stays on the unmet list (C_thd) with these figures.
 
 ## What is drawn
 
@@ -260,6 +326,7 @@ on out.
 ## Not yet
 
 - Layout: not laid out, so C_area stays unmet; by flow/filtdoc.tcl's method (eight cells at
-  0.0151 mm2 each and 36 MIM units with their 2 um spacing) the pre-layout estimate is about
-  0.128 mm2 against the specification's 0.04 mm2.
+  0.0151 mm2 each and 36 MIM units with their 2 um spacing) the pre-layout estimate was about
+  0.128 mm2 against the specification's 0.04 mm2; with the bootstrapped cell (0.01627 mm2 as the
+  integ layout now draws it, docs/filter_base_datasheet.md) about 0.137 mm2.
 - The THD row (above), and filt_thd at tt_1v08, ss_1v2 and ff_1v08.

@@ -1,6 +1,7 @@
 # integ: gm-C integrator
 
-One `gm` (cells/gm: balanced class-AB cell, 75 MOS and 8 cap_cmim 14u x 14u) driving
+One `gm` (cells/gm: balanced class-AB cell, 75 MOS and 12 cap_cmim: CC3, CP3, CC4 14u x 14u,
+CP4 15.5u x 15.5u, the bootstraps CB3 8.2u x 8.2u and CB4 5.5u x 5.5u, each P and N) driving
 4 unit `cap_cmim` (22u x 22u) from `out` to `vss`: f_u = G/(2 pi C).
 Pins `vdd vss vin vcm out iref` (gm: inp = vin, inn = vcm, outp = out, outn = vcm). `vcm`
 must be a low-impedance common-mode reference: it takes the cell's complementary output.
@@ -23,11 +24,17 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   pex_a0 0.01 dB apart: gout was then a DC slope over +/-1 mV, within the DC solution's tolerance
   (bench/integ_ac.sp now takes +/-25 mV). The LVS
   reference is the netlist xschem makes (`run/netlist/integ_lvs.spice`).
-- Layout plan (165.62 x 104.81 um = 0.01736 mm2 inside its vss p-tap ring, as the area step reads
-  the built layout: make signoff, run/integ/layout/good/area.out, row integ_area): at the bottom the
+- Layout plan (170.26 x 109.11 um = 0.01858 mm2 inside its vss p-tap ring, as the area step reads
+  the built layout: make signoff, run/integ/layout/good/area.out, row integ_area; 0.01736 mm2
+  before the bootstrap caps: the row of 12 caps is now wider than the device rows, the 15.5u CP4
+  set its height, and the Metal4 channel above it went from 4 to 8 tracks, the bootstraps' nets
+  joining vss, vin and vcm there and bn running from its spine at x 45 to CB4N at the right
+  end): at the bottom the
   4 integrating units on one Metal5 sheet (vss), their TopMetal1 plates on a TopMetal1 bar
-  to the `out` spine at the right; above them the 8 attenuator caps (g3 dividers left, g4
-  dividers right, P and N halves mirrored) with TopMetal1/Metal5 tabs into a Metal4 channel;
+  to the `out` spine at the right; above them the 12 small caps in one row, each its own size,
+  bottom-aligned (g3 dividers left, g4 dividers right, P and N halves mirrored; the bootstraps
+  CB3P, CB3N, CB4P between them and CB4N at the right end, each below its r3/r4 spine) with
+  TopMetal1 (top plate) and Metal5 (bottom plate) tabs into a Metal4 channel;
   then 5 device rows: NMOS bias (the stacked reference MBC0/MB0, MB1 under its cascode MBC1,
   MCB2-4, the sinks MB4, MQ4/MPR4), NMOS core (M1, M3, M7/M8, MS3, MC8), PMOS core (M2 in wells on
   vin/vcm; M4 in the x well with an n-tap between its pairs, as KLayout rule LU.a wants P+ active
@@ -35,8 +42,14 @@ must be a low-impedance common-mode reference: it takes the cell's complementary
   MB3, MCB5/6). Matched groups are drawn P A, N A, N B, P B (M5/M6
   and M7/M8 interleaved common-centroid) with the schematic's dummies MDN1, MDP2, MDP5, MDN7
   at the group ends. Each net has one Metal3 spine; between rows Metal2 channels whose
-  tracks are packed per channel. The quasi-floating gates g3p/g4p/g3n/g4n keep 2.1 um of
-  clearance to other spines: every fF there moves the CC/CP divider, hence G.
+  tracks are packed per channel. The quasi-floating gates g3p/g4p/g3n/g4n and the bootstrapped
+  pseudo-resistor gates r3p/r3n/r4p/r4n keep 2.1 um of clearance to other spines: every fF on
+  g moves the CC/CP divider, hence G; every fF on r lowers the CB bootstrap ratio. Their
+  extracted capacitance, all C elements on the net summed (make pex,
+  run/integ/layout/good/integ_pex.spice): r3p 67 fF, r3n 73 fF, r4p 36 fF, r4n 50 fF (of
+  which r3p-r3n 8.3 fF, mostly their side-by-side Metal2 tracks from MPR3P/MPR3N's gates at
+  the left of the PMOS bias row); g3p 33 fF, g3n 51 fF, g4p 66 fF, g4n 71 fF; most of each
+  to vss.
 - Sign-off of the layout: KLayout DRC with antenna rules (`flow/drc.tcl`), KLayout LVS
   (`flow/lvs.tcl`, which also holds the netlist's `.subckt` pin order against the symbol's), the guard-ring check (`flow/ringcheck.py`), the metal-only supply and
   finger check (`flow/conncheck.py`: every tap and every source the schematic ties to a rail

@@ -7,21 +7,22 @@ and F4 integrate `y` on `x1` (CM1, 16 units) and `x1` on `x2` (CM2, one unit); F
 
 - **Sizing**: rival C's FDNR at the milestone's ideal values (C1 = Q C0, C2 = C0/Q).
 - **It oscillates with its terminals held**, at every corner (make, run/sim_FDNR/sim_osc/<corner>):
-  after a 10 mV kick the current out of the held terminal rings at 15-29 uA rms (15.5 at ss_1v08,
-  26.7 at tt_1v2, 29.2 at ff_1v2: the late window's rms of its ring.dat, read as flow/sim.tcl's
-  ring_rms reads it; bench/sim_osc.sp at 5 ns steps) and does not decay (a limit cycle;
-  sim_FDNR_osc on the unmet list). `y`, `x1`, `x2` are a loop of three integrators with an inversion ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19):
+  after a 10 mV kick the current out of the held terminal rings at 11-21 uA rms in the late window,
+  12-14 us (11.4 at ss_1v08, 18.9 at tt_1v2, 20.6 at ff_1v2: the late window's rms of its ring.dat,
+  read as flow/sim.tcl's ring_rms reads it; bench/sim_osc.sp at 5 ns steps), 1.3-2.3 dB below the
+  early window, 2-4 us (ring_db -2.32 to -1.30 dB): it shrinks slowly but stays far above the bench's
+  1 uA limit-cycle bound, which flags it (osc = 1; sim_FDNR_osc on the unmet list). `y`, `x1`, `x2` are a loop of three integrators with an inversion ("Simple Topology of Tunable Floating Immittance Function Simulators without External Resistor", Section 2.3, equation 19):
   with lossless nodes its characteristic polynomial s^3 C1 C2 C_y + G^3 has roots on the right for
   any C_y. Hand analysis (Routh, nodes `x2` and `y` lossy by k G each): stable for k^3 > C2 C_y/(C1
-  (C2 + C_y)), about k > 0.34 here, but a loss of 0.34 G on `x2` (1.16 pF, w C = 16 uS at f0) is
+  (C2 + C_y)), about k > 0.34 here, but a loss of 0.34 G on `x2` (1.18 pF, w C = 16 uS at f0) is
   comparable with its susceptance and moves |Z| by several dB: no damping keeps both the 1 dB and
   stability, so none is added. In rival C its terminals are not held and the outer loop through R
   is expected to damp it; rival C is not built yet, so that is not measured.
 - **Measured** (.ac, the linearization of an oscillating circuit; make, run/sim_FDNR/sim_z/<corner>):
-  |Z_gnd| (into a, b grounded; the binding row holds the worse) 24.3-33.1 dB and |Z_tr| 21-27 dB off
+  |Z_gnd| (into a, b grounded; the binding row holds the worse) 26.2-35.5 dB and |Z_tr| 22-28 dB off
   over the decade; its second values come from an .ac with the drive reversed, since every .tran
   runs away (blocks/sims.tsv `second rev`). No large-signal bench. Monte Carlo of the .ac value
-  (make, run/sim_FDNR/sim_mc/mc: 40 runs at ss_1v08): sigma 7.2 %.
+  (make, run/sim_FDNR/sim_mc/mc: 40 runs at ss_1v08): sigma 6.2 %, 35 of 40 within +/-10 %.
 
 ## Benches and where the numbers are
 

@@ -11,19 +11,19 @@ the cell here and kept so that the five share one symbol shape.
   gets 0.49-0.51 uA over the corners (make, run/sim_R/sim_z/<corner>, the cell bias its meas.txt
   notes).
 - **Measured** (make, run/sim_R/sim_z/<corner>, the six corners; every figure of this item is from
-  there unless it names another run): R = 23.8-25.7 kOhm at 2.2 MHz, the ideal 1/G within 0.3 %;
-  |Z_tr| within 0.16-0.20 dB of ideal over the decade at every corner and |Z_gnd| (into a, b grounded)
-  within 0.51-0.81 dB, the binding row holding the worse (**sim_R_zdev met**: the shunt at a is only
-  1.9-2.3 times R's |Z| at the decade's top, 1/(w csh_a) against R); 1 dB band 44-55 kHz to
-  27.5-30.2 MHz (below it the cell's G rises 2.6x towards DC, make, run/cand/att/gm_cand/tt_1v2: the
-  pseudo-resistors bypass its attenuators). Phase +3.3-3.8 deg at f0 (the cell's excess phase).
-  Terminal shunt 0.41-0.47 pF (one cell input). Supply 22-24 uA. Monotonic in bias, span 3.00-3.70
+  there unless it names another run): R = 24.3-26.2 kOhm at 2.2 MHz, 0.29-0.33 % above the ideal
+  1/G; |Z_tr| within 0.12-0.14 dB of ideal over the decade at every corner and |Z_gnd| (into a, b
+  grounded) within 0.60-0.92 dB, the binding row holding the worse (**sim_R_zdev met**: the shunt at a
+  is only 1.8-2.2 times R's |Z| at the decade's top, 1/(w csh_a) against R); 1 dB band 40-52 kHz to
+  28.8-31.6 MHz (below it the cell's G rises 2.7x towards DC, make, run/cand/att/gm_cand/tt_1v2: the
+  pseudo-resistors bypass its attenuators). Phase +2.8-3.3 deg at f0 (the cell's excess phase).
+  Terminal shunt 0.43-0.50 pF (one cell input). Supply 22-24 uA. Monotonic in bias, span 3.14-3.83
   from 0.4x to 3x, 3.70 at tt_1v2 (make, run/sim_R/sim_tune/<corner>). Stable at every corner (make, run/sim_R/sim_osc/<corner>).
-  Monte Carlo (make, run/sim_R/sim_mc/mc: 40 runs at ss_1v08): sigma 3.7 %, every run within +/-10 %.
-- **Not met**: THD of the current at the milestone's 233 mV (the rival C swing) with `b` held,
-  1.9-3.3 % against 1 % (make, run/sim_R/sim_sw/<corner>; sim_R_thd_sw on spec/unmet.tsv): the cell
-  reads the swing with half of it as common mode; |Z| moves -0.52 to -0.75 dB there (sim_R_zerr_sw,
-  met).
+  Monte Carlo (make, run/sim_R/sim_mc/mc: 40 runs at ss_1v08): sigma 3.5 %, every run within +/-10 %.
+- **Not met**: THD of the current at the milestone's 260.5 mV (rival B's swing across R1, the largest
+  of the three uses in blocks/sims.tsv; make, run/m1_B/swing/tt_1v2) with `b` held, 1.03-1.37 %
+  against 1 % (make, run/sim_R/sim_sw/<corner>; sim_R_thd_sw on spec/unmet.tsv): the cell reads the
+  swing with half of it as common mode; |Z| moves -0.29 to +0.09 dB there (sim_R_zerr_sw, met).
 
 ## Benches and where the numbers are
 

@@ -9,9 +9,10 @@ datasheet is `docs/gm_datasheet.md`, the candidates it was chosen from `docs/gm_
 Every number below is from `make`, and each names its row of spec/spec.tsv or its run. The rows
 gm_* come from the cell's benches at the six corners of spec/corners.tsv, run/gm/<bench>/<corner>/
 (gm_tune: G and its tuning, supply, input current, headroom; gm_thd: THD after 11 periods and the
-output match; gm_drift: the 400-period drift; gm_ac: CMRR, excess phase, G from V+ over V-;
+output match; gm_drift: 400 periods of 100 mV; gm_ac: CMRR, excess phase, G from V+ over V-;
 gm_noise: noise; gm_port: port capacitances and conductances; gm_dr: the input at 1 % THD and the
-dynamic range; gm_supply: G, the branch currents and PSRR against VDD), the rows gm_mc_* from the
+dynamic range; gm_supply: G, the branch currents and PSRR against VDD; gm_se: the cell driven on one
+input and balanced, in steady state), the rows gm_mc_* from the
 Monte Carlo at ss 1.08 V with 40 runs, run/gm/gm_mc/mc/; docs/gm_datasheet.md names each row's run
 folder. The integrator's rows are from run/integ/integ_ac/<corner>/ and, extracted,
 run/integ_pex/integ_ac/<corner>/; the hand sizing from run/hand/hand/tt_1v2/; the candidates from run/cand/<candidate>/gm_cand/<corner>/. A number marked
@@ -29,16 +30,16 @@ source node, so V- had to carry the output current and came out 5 % stronger tha
 Here both halves put their M3/M4 sources on **one shared node `x`** that nothing else
 touches, so
 
-- both inputs are alike (gate-side, high impedance): G from V+ over G from V- is 0.998 at
-  every corner (row gm_gpgn; spine cell: 0.95);
+- both inputs are alike (gate-side, high impedance): G from V+ over G from V- is 1.000-1.001
+  over the corners (row gm_gpgn; spine cell: 0.95);
 - by KCL at `x` the two halves' core currents are equal and opposite; each half's output
   mirror gives one output, so `Ip = -In` is built in: |I1(outp) + I1(outn)| / |I1(outp)| is
-  0.010-0.012 % at 50 mV (gm_match, <= 1 %). Only mirror mismatch is left: 4.7 % in the
+  0.011-0.013 % at 50 mV (gm_match, <= 1 %). Only mirror mismatch is left: 4.5 % in the
   worst of 40 Monte Carlo runs (gm_mc_match; the mirrors' A/B halves are 4 to 16 um2);
-- a common-mode input moves `x` with it and no current flows: CMRR 51.3-52.5 dB at 2.2 MHz
+- a common-mode input moves `x` with it and no current flows: CMRR 53.5-55.2 dB at 2.2 MHz
   (gm_cmrr, >= 40 dB; spine cell: 26 dB). What is left is the charge of `x`'s own
   capacitance (M4's wells are on `x`), shared equally by the two outputs. With mismatch the
-  worst of 40 runs is 42.0 dB (gm_mc_cmrr): the halves' G then differ by about 1 %;
+  worst of 40 runs is 46.1 dB (gm_mc_cmrr): the halves' G then differ by about 1 %;
 - the differential input splits +-v/2 over the halves, and the N/P asymmetry of each half
   (its HD2) cancels in `Ip - In` (gm_thd_diff).
 
@@ -46,8 +47,8 @@ touches, so
 
 | addition | why (measured) |
 |---|---|
-| **quasi-floating core gates**: MIM dividers CC3/CP3 (in -> g3 -> vss) and CC4/CP4 (in -> g4 -> vss), 14u x 14u = 300 fF each | the linear range. A four-transistor class-AB core in weak or moderate inversion follows an exponential (sinh): 1 % THD at about 10 mV on the spine cell. More inversion cancels the square law but does not fit 1.08 V (candidate `inversion` below, make candidates, run/cand/inversion/gm_cand/<corner>: 1.8-2.2 % at 100 mV, 29 mV of headroom). The gates take k = CC/(CC + CP + Cgate) of the input (hand sizing, run/hand/hand/tt_1v2: 0.48 for the NMOS, 0.33 for the PMOS), so the cores see about 0.4 of the swing: 0.45-0.48 % THD at 100 mV (gm_thd100, <= 1 %), 1 % at 181-190 mV (gm_v1pct). The caps couple **from the inputs**, not from the diode nodes `a`/`b`: the diodes then only set the gates' DC and their poles leave the signal path (excess phase -3.2 to -3.7 deg at 2.2 MHz, gm_ph; about -5 deg from `a`/`b` in a sizing run). 300 fF rather than 200 fF: the gate nodes' routing adds 30-48 fF (the extracted layout, sizing run); with 200 fF it put the extracted integrator 11 % below the schematic (sizing run of an earlier cell and layout); the present cell and layout with 300 fF read 11 % as well (make, pex_fu_tt in run/integ_pex/integ_ac/tt_1v2 against integ_fu_tt in run/integ/integ_ac/tt_1v2; pex_fu_tt is -7.3 % of the hand value, run/hand/hand/tt_1v2) |
-| gate DC through **pseudo-resistors** MPR3 (PMOS a -> g3) and MPR4 (NMOS b -> g4), biased by replica diodes MQ3/MQ4 from sinks MS3/MS4 (MS3 a 0.5u/25u copy on `nref`: 9.5 nA at tt_1v2 since the reference went to L = 4u, 13.3 nA before; MS4 15 nA; one-off op points) | the gates need the DC of `a` and `b` (the class-AB quiescent current) without a signal path. A pseudo-resistor must sit well above 1/(2 pi 2.2 MHz C), so the divider is capacitive at f0, and well below ~1 GOhm, so the thin oxide's gate leakage (8 pA seen on a 12 um2 NMOS, sizing run) does not move the gate's DC. The replica gives it a Vgs that tracks the process; its value came out 1e7 to 6e7 Ohm over the corners (sizing runs). Below that corner the dividers are bypassed: G at DC is about 2.6 x G at 2.2 MHz (2.63, make candidates, run/cand/att/gm_cand/tt_1v2), so every G of this cell is taken at 2.2 MHz (gm_tune) |
+| **quasi-floating core gates**: MIM dividers CC3/CP3 (in -> g3 -> vss) and CC4/CP4 (in -> g4 -> vss), 14u x 14u = 300 fF each but CP4, 15.5u x 15.5u = 360 fF | the linear range. A four-transistor class-AB core in weak or moderate inversion follows an exponential (sinh): 1 % THD at about 10 mV on the spine cell. More inversion cancels the square law but does not fit 1.08 V (candidate `inversion` below, make candidates, run/cand/inversion/gm_cand/<corner>: 1.8-2.2 % at 100 mV, 29 mV of headroom). The gates take k = CC/(CC + CP + Cgate) of the input (hand sizing, run/hand/hand/tt_1v2: 0.48 for the NMOS, 0.31 for the PMOS: CP4 is larger than CP3 so that a one-sided drive moves the driven half's N and P devices alike, the section on single-ended drive below), so the cores see about 0.4 of the swing: 0.44-0.46 % THD at 100 mV (gm_thd100, <= 1 %), 1 % at 189-199 mV (gm_v1pct). The caps couple **from the inputs**, not from the diode nodes `a`/`b`: the diodes then only set the gates' DC and their poles leave the signal path (excess phase -2.8 to -3.2 deg at 2.2 MHz, gm_ph; about -5 deg from `a`/`b` in a sizing run). 300 fF rather than 200 fF: the gate nodes' routing adds 30-48 fF (the extracted layout, sizing run); with 200 fF it put the extracted integrator 11 % below the schematic (sizing run of an earlier cell and layout); the present cell and layout with 300 fF read 10.4 % (make, pex_fu_tt in run/integ_pex/integ_ac/tt_1v2 against integ_fu_tt in run/integ/integ_ac/tt_1v2; pex_fu_tt is -6.0 % of the hand value, run/hand/hand/tt_1v2) |
+| gate DC through **pseudo-resistors** MPR3 (PMOS a -> g3) and MPR4 (NMOS b -> g4), biased by replica diodes MQ3/MQ4 from sinks MS3/MS4 (MS3 a 0.5u/25u copy on `nref`: 9.5 nA at tt_1v2 since the reference went to L = 4u, 13.3 nA before; MS4 15 nA; one-off op points); their gates **bootstrapped** by CB3 (8.2u x 8.2u, a -> r3) and CB4 (5.5u x 5.5u, b -> r4) | the gates need the DC of `a` and `b` (the class-AB quiescent current) without a signal path. A pseudo-resistor must sit well above 1/(2 pi 2.2 MHz C), so the divider is capacitive at f0, and well below ~1 GOhm, so the thin oxide's gate leakage (8 pA seen on a 12 um2 NMOS, sizing run) does not move the gate's DC. The replica gives it a Vgs that tracks the process; its value came out 1e7 to 6e7 Ohm over the corners (sizing runs). Below that corner the dividers are bypassed: G at DC is about 2.7 x G at 2.2 MHz (2.70, make candidates, run/cand/att/gm_cand/tt_1v2), so every G of this cell is taken at 2.2 MHz (gm_tune). The bootstraps make each pseudo-resistor's gate follow its far end at f0 by the share that leaves its I-V odd over the swing, so it does not rectify the signal (the section on single-ended drive below) |
 | **balanced pair on one source node** (above) | two outputs, Ip = -In, CMRR, both inputs alike |
 | M2, M4 in their own n-wells (M2 body on its input, M4 on `x`) | no PMOS body effect (0.6 V of Vsb otherwise) |
 | input diodes M1/M2 at a quarter of the core's width (M3/M1 = 4), diode branch 2 iref | the diodes only set DC now: less current there (the core runs 8 iref a half) |
@@ -61,8 +62,8 @@ its bias branches). By the mirror ratios the cell takes 40 iref = 20 uA (the han
 run/hand/hand/tt_1v2); at tt_1v2 it draws 15 % more (gm_idd), the core running above its ratio
 because M3 sits at a lower Vds than the M1 diode it copies.
 
-G at 2.2 MHz is 38.9-42.4 uS at the nominal bias (gm_G_nom) and rises monotonically with it, by
-2.63-2.73 x from half to twice the nominal iref (gm_mono, gm_tune_ratio >= 1.875;
+G at 2.2 MHz is 38.0-41.3 uS at the nominal bias (gm_G_nom) and rises monotonically with it, by
+2.62-2.72 x from half to twice the nominal iref (gm_mono, gm_tune_ratio >= 1.875;
 docs/gm_datasheet.md plots it with the hand model).
 
 Headroom is a row (gm_headroom: the smallest Vds - vdss of every transistor but the dummies,
@@ -146,28 +147,106 @@ The best and worst corner of rows gm_thd10, gm_thd25, gm_thd, gm_thd100, gm_thd2
 
 | THD of I(outp), after 11 periods | 10 mV | 25 mV | 50 mV | 100 mV | 200 mV | 400 mV |
 |---|---|---|---|---|---|---|
-| best corner | 0.044 % | 0.109 % | 0.22 % | 0.46 % | 1.08 % | 2.1 % |
-| worst corner | 0.045 % | 0.112 % | 0.23 % | 0.49 % | 1.15 % | 2.8 % |
+| best corner | 0.041 % | 0.103 % | 0.21 % | 0.44 % | 1.01 % | 2.4 % |
+| worst corner | 0.044 % | 0.109 % | 0.22 % | 0.46 % | 1.07 % | 3.0 % |
 
 The single output's THD grows about linearly with amplitude: HD2 of the output mirrors,
 whose N and P halves do not copy alike. In `Ip - In` that cancels and HD3 is left:
-0.18-0.23 % at 100 mV (gm_thd_diff). Rows: gm_thd (50 mV) and gm_thd100 (100 mV), both
+0.12-0.17 % at 100 mV (gm_thd_diff). Rows: gm_thd (50 mV) and gm_thd100 (100 mV), both
 <= 1 % at all six corners.
 
-**The gates' DC follows the amplitude.** The pseudo-resistors rectify the part of the swing
-across them (about 0.6 of each input's swing), so under a large signal the gates' DC, the
-quiescent current and G move, with the gate nodes' R C of tens of us. gm_drift holds a
-100 mV sine for 400 periods (182 us): G rises 6.2-7.0 % (gm_gdrift) and THD settles
-slightly lower, 0.43-0.45 % (gm_thd100s). The drift follows the pseudo-resistors' bias: it read
-4.1-4.7 % with MS3 at 13 nA (make at commit 918af2f), and at tt_1v2 MS3 at 12u (about twice the
-present current) reads 3.5 %, 8u 2.0 % (sizing runs of gm_drift in a copy of the repository);
-the baseline's f0 shift moves less with it (spec/unmet.tsv, base_f0_shift). At 200 mV the gates move about 20 mV and G about
-20 % (sizing run, ss/1.08 V). The rows above are taken after 11 periods, before this
-settles (the settled THD is lower: conservative). After 400 periods (candidate att, make
-candidates, run/cand/att/gm_cand/<corner>; the candidates table below) 1 % comes at 242-330 mV at
-ss_1v2, ss_1v08 and ff_1v08 and is not reached by 400 mV at tt_1v2 and ff_1v2. For the filters
-this means f0 moves with the signal level over tens of microseconds: the first milestone
-has to weigh it against the swing each cell sees.
+**The gates' DC no longer follows the amplitude.** Before the pseudo-resistors' gates were
+bootstrapped (the next section) they rectified the part of the swing across them, so under a
+large signal the gates' DC, the quiescent current and G moved, with the gate nodes' R C of tens of
+us: gm_drift's 100 mV for 400 periods raised G by 6.2-7.0 % (gm_gdrift, make at commit 4d3f980).
+gm_drift still holds that sine for 400 periods: G moves -0.04 to -0.41 % (gm_gdrift) and THD
+settles at 0.43-0.45 % (gm_thd100s; make, run/gm/gm_drift/<corner>); bench/gm_se.sp now reads
+every large-signal figure of the cell in steady state, driven both ways (next section). The rows
+above are taken after 11 periods.
+
+## Driven as the filters drive it: the pseudo-resistors bootstrapped (bench/gm_se.sp)
+
+Every filter drives its cells on one input with the other on vcm or a quiet node, and the rivals'
+floating simulators put 150-325 mV on one terminal of the cells that read them. The rows above read
+the cell with balanced drive. bench/gm_se.sp drives it both ways at 50, 100, 180 and 250 mV, each
+amplitude until the fundamental of I(outp) moves by 0.25 % or less over 50 periods (row
+gm_se_drift), and reads in steady state THD of I(outp), G at f0 over the small-signal G, the supply
+over its rest value and each core gate's DC shift (rows gm_se_* for inp alone, the filters' drive,
+gm_bal_* for +/-v/2; flow/gmse.tcl adds the input at 1 % THD, gm_se_v1pct and gm_bal_v1pct).
+
+**What moved the gates.** A pseudo-resistor (MPR3: PMOS from `a` to g3, its gate `r3` a replica
+diode MQ3 below `a`) sees `a`'s whole swing at one end (a = V(in) + Vgs(M1)) and k times it at the
+other (g3, the divider's tap). Its gate hangs on a diode at a few nA, whose 1/gm (several MOhm) is
+larger than the gate node's capacitance at 2.2 MHz, so `r3` stays nearly still: the device conducts
+exponentially in whichever terminal is higher and charges g3 toward `a`'s peaks, a peak detector.
+In weak inversion (EKV, bulk fixed) its mean current is zero when g3's DC sits
+UT ln(I0(|1 - r/n| V/UT) / I0(|k - r/n| V/UT)) above `a`'s (I0 the modified Bessel function, V the
+input's peak, r the share of it the gate follows, n the slope factor): with r near 0 that is +84 mV
+at k = 0.475 and 180 mV, which the cell alone at 0.48 of its bias read (g3p +84 mV after 1200
+periods, sizing run); and it is zero for every amplitude when r/n = (1 + k)/2, the gate following
+the mean of its two terminals (r about 0.9 for g3, 0.8 for g4). A shift of g3 up and g4 down turns
+the driven half's core on harder, so its quiescent current, its G and the supply grow with the
+signal, and the two halves end at different currents: HD2 in the differential output too.
+
+**The second cause: the halves' N/P balance.** With the four pseudo-resistors replaced by linear
+100 MOhm resistors (a question put to the simulator, not a circuit), the cell at 0.48 of its bias
+driven on inp alone still read HD2 2.0 % at 180 mV in (I(outp) - I(outn))/2, balanced drive 0.01 %.
+By KCL at `x` a single-ended drive would split evenly over the halves if each half's current were
+a function of one voltage, but the driven half's NMOS gate takes k3 = 0.475 of the input and its
+PMOS gate k4 = 0.33, and the two devices' exponentials do not match. Sweeping CP4 (linear
+resistors, 30 periods, sizing runs): 11u 5.9 %, 12.5u 3.9 %, 14u 2.0 %, 15.5u 0.2 %, 16u 0.4 %,
+18u 2.6 %, 20u 4.6 % of HD2, a minimum near 15.5u; equal attenuation (k3 = k4 = 0.4: CP3 16.6u,
+CP4 10u) read 9.8 %).
+
+**What changed.** CB3P/N (8.2u x 8.2u MIM, about 100 fF) from `a` to `r3`, CB4P/N (5.5u x 5.5u,
+about 46 fF) from `b` to `r4`: each pseudo-resistor's gate now follows its far end by the ratio of
+CB to the gate node's own capacitance (MQ3's and MPR3's gate capacitance), near the (1 + k) n/2 that
+cancels the rectification, and its DC is still the replica's. CP4P/N went from 14u to 15.5u, k4 from
+0.33 to 0.31 (hand sizing, run/hand/hand/tt_1v2), which balances the driven half's N and P drive.
+Every bias, size and the small-signal path are unchanged: the bootstraps load `a` and `b` (diode
+nodes of tens of kOhm) and not the inputs. The sizes came from sweeps of CB3 and CB4 at 180 mV
+(inp alone, 600 periods, the cell at 0.1 to 1.5 of its bias at tt_1v2, ss_1v08 and ff_1v2; sizing
+runs): at 0.48 of the bias at tt the gate shifts pass through zero near CB3 = 8.5u and CB4 = 5.7u,
+the slow corner (MIM at cap_wcs, larger against the MOS capacitance) reads g3 lower than the fast
+one, and a larger bias moves g3 down and g4 up (the replica's gm adds to the bootstrap). At
+8.2u/5.5u the largest shift at 180 mV over 0.48, 1 and 1.5 of the bias at the three corners was
+-10.8 mV (g3p, ss_1v08 at 1.5x).
+
+**Three attempts** (bench/gm_se.sp through `tclsh flow/gmse.tcl CORNER att/vN NETLIST`, the cell's
+netlist edited for each, at the three corners make test runs; sizing runs in run/att/, not re-run
+by the flow). Inp alone: the input at 1 % THD of I(outp), the shift of g3p and g4p, G and the supply
+under 100 mV over their values at rest; the range over tt_1v2, ss_1v08, ff_1v2:
+
+| cell | 1 % THD | g3p shift | g4p shift | G under 100 mV | supply under 100 mV |
+|---|---|---|---|---|---|
+| before (commit 4d3f980) | 86-113 mV | +26 to +29 mV | -4 to -8 mV | +11.6 to +12.9 % | 1.21-1.23x |
+| 1: the replicas' sinks MS3, MS4 10x wider, so that MQ3/MQ4's gm makes `r` follow `a`/`b` | 128-145 mV | -12.6 to -12.8 mV | +6.0 to +7.2 mV | -7.7 to -8.3 % | 0.95-0.96x |
+| 2: the bootstraps CB3, CB4 alone (CP4 14u) | 141-189 mV | -0.7 to +0.9 mV | +0.2 to +1.0 mV | +0.1 to +0.4 % | 1.03x |
+| 3: CP4 15.5u alone (pseudo-resistors as before) | 116-164 mV | +26 to +30 mV | -4 to -8 mV | +12.0 to +13.6 % | 1.21-1.23x |
+| 2 and 3: the cell as drawn now | 183-227 mV | -0.8 to +0.9 mV | +0.9 to +1.6 mV | -0.3 to 0.0 % | 1.02-1.03x |
+
+Attempt 1 overshoots (r = 1 > the 0.9 that cancels, by the model above) and costs 10x the replicas'
+current; attempt 2 removes the rectification but the core's own HD2 under a one-sided drive keeps
+ss_1v08 at 141 mV; attempt 3 alone leaves the rectification. Both together meet the aims at every
+corner: the input at 1 % THD 150 mV or more (gm_se_v1pct), the gates within 10 mV (gm_se_dg*100),
+G within 5 % (gm_se_g100) and the supply within 1.5x (gm_se_idd100) at 100 mV.
+
+At the six corners (make, run/gm/gm_se/<corner>), driven on inp alone: THD of I(outp) 0.17-0.21 %
+at 50 mV, 0.35-0.47 % at 100 mV (gm_se_thd100, <= 1 %) and 0.64-0.98 % at 180 mV; 1 % at 183-227 mV
+(gm_se_v1pct, >= 150 mV); the four gates' shifts within -0.75 to +1.63 mV at 100 mV (gm_se_dg*100,
++/-10 mV) and -7.0 to +4.0 mV at 180 mV; G at f0 0.997-1.002 of its small-signal value at 100 mV
+(gm_se_g100, 0.95-1.05) and 0.967-1.021 at 180 mV; the supply 1.024-1.030x its rest value at 100 mV
+(gm_se_idd100, <= 1.5x) and 1.05-1.11x at 180 mV. Balanced: 1 % at 192-202 mV (gm_bal_v1pct), the
+gates within 1.0 mV at 100 mV. Every amplitude settled to 0.25 % over 50 periods within 150-350
+periods (gm_se_drift; run/gm/gm_se/<corner>/design.txt). Driven on one input the cell now reads
+less THD than balanced at 50 mV at five corners (1.6-22 % less, the most at ss_1v08) and 0.7 %
+more at ff_1v2.
+
+The cost: 4 MIM caps and 2 larger ones, about 280 um2 of MIM more (row integ_area: the integrator's
+layout went from 0.01736 to 0.01858 mm2, make signoff, run/integ/layout/good/area.out). The
+bootstrap ratio counts the routing's capacitance on `r3`/`r4` (the integrator's extraction puts
+36-73 fF on them, blocks/integ/README.md); the cell's rows are not yet re-simulated on its own
+extraction (the cell's layout is a later step).
 
 ## At the baseline's biases (blocks gm_n and gm_q, for the first milestone)
 
@@ -179,13 +258,13 @@ part of `make`): block gm_n at 0.52 (run/gm_n/<bench>/<corner>), block gm_q at 0
 
 | tt_1v2 | nominal (gm) | 0.52 (gm_n) | 0.097 (gm_q) |
 |---|---|---|---|
-| G at 2.2 MHz (gm_tune) | 42.0 uS | 25.9 uS, 1.62 x smaller | 6.53 uS, 6.4 x smaller |
-| G from half to twice the bias (gm_tune) | 2.65 x | 2.85 x | 3.45 x |
-| THD of I(outp) at 50 mV (gm_thd) | 0.22 % | 0.34 %, 1.56 x larger | 1.36 %, 6.3 x larger |
-| THD of I(outp) at 100 mV (gm_thd) | 0.46 % | 0.73 % | 2.75 % |
-| excess phase at 2.2 MHz (gm_ac) | -3.3 deg | -4.0 deg | -11.7 deg |
-| CMRR at 2.2 MHz (gm_ac) | 52.1 dB | 49.9 dB | 31.1 dB |
-| input noise at 2.2 MHz (gm_noise) | 73 nV/rtHz | 88 nV/rtHz | 163 nV/rtHz |
+| G at 2.2 MHz (gm_tune) | 40.9 uS | 25.3 uS, 1.62 x smaller | 6.35 uS, 6.4 x smaller |
+| G from half to twice the bias (gm_tune) | 2.64 x | 2.85 x | 3.47 x |
+| THD of I(outp) at 50 mV (gm_thd) | 0.21 % | 0.34 %, 1.65 x larger | 1.47 %, 7.0 x larger |
+| THD of I(outp) at 100 mV (gm_thd) | 0.44 % | 0.73 % | 2.93 % |
+| excess phase at 2.2 MHz (gm_ac) | -2.9 deg | -3.7 deg | -11.8 deg |
+| CMRR at 2.2 MHz (gm_ac) | 55.2 dB | 48.2 dB | 30.3 dB |
+| input noise at 2.2 MHz (gm_noise) | 74 nV/rtHz | 90 nV/rtHz | 168 nV/rtHz |
 | output conductance (gm_port) | 190 nS | 103 nS | 10.5 nS |
 | supply current, its own bias branches included (gm_tune) | 23.0 uA | 12.4 uA | 2.62 uA |
 | headroom without the diodes (gm_tune) | 131 mV (MC6) | 154 mV (M8) | 93 mV (MB1) |
@@ -199,21 +278,21 @@ input and damping cells).
 
 ## Noise and dynamic range
 
-The price of the attenuation is noise: 72-76 nV/rtHz input-referred at 2.2 MHz (gm_vn),
+The price of the attenuation is noise: 74-77 nV/rtHz input-referred at 2.2 MHz (gm_vn),
 about 4.6 times the spine cell's 16 nV/rtHz. Most of it is the output mirrors' channel
 noise, which the attenuation does not divide while it divides G. Over f0/Q (550 kHz) that is
-54-56 uV (gm_vn_int). With the input at 1 % THD (after 11 periods) the cell's dynamic range is
-67.3-67.7 dB (gm_dr), 53.9-54.2 dB per microampere (gm_dr_ua = DR - 10 log10(idd/1 uA)).
+55-58 uV (gm_vn_int). With the input at 1 % THD (after 11 periods) the cell's dynamic range is
+67.5-67.9 dB (gm_dr), 54.1-54.4 dB per microampere (gm_dr_ua = DR - 10 log10(idd/1 uA)).
 The spine cell: about 10 mV at 1 % over 11.7 uV at 30 uA, about 55.6 dB, 40.8 dB per
 microampere.
 
 ## Mismatch (make, run/gm/gm_mc/mc: 40 runs at ss 1.08 V)
 
 G sigma/mean 2.6 % (gm_mc_G_sigma), all 40 runs within +/-10 % of the no-mismatch G
-(gm_mc_yield 1.0); worst output match 4.7 % (gm_mc_match), worst CMRR 42.0 dB (gm_mc_cmrr),
-largest DC output offset 0.66 uA (gm_mc_ioff; over G at DC, about 2.6 x 40 uS, some 6 mV at the
+(gm_mc_yield 1.0); worst output match 4.5 % (gm_mc_match), worst CMRR 46.1 dB (gm_mc_cmrr),
+largest DC output offset 0.66 uA (gm_mc_ioff; over G at DC, about 2.7 x 40 uS, some 6 mV at the
 input). The integrator (integ_mc_yield, run/integ/integ_mc/mc): f_u sigma 2.6 %, all 40 runs
-within +/-10 %, the widest -5.9 % (seed 10) and +5.5 % (seed 21) of the no-mismatch f_u.
+within +/-10 %, the widest -5.8 % (seed 10) and +5.7 % (seed 21) of the no-mismatch f_u.
 
 What sets the spread: with the reference pair at 4u/2u, G's sigma was 3.5 % and one run in 40
 (seed 6, one of the ten `make test` draws) put the integrator's f_u 10.01 % under its no-mismatch
@@ -226,9 +305,9 @@ set every current of the cell, and the kit's Vth sigma is 3.9 mV um / sqrt(W L) 
 8 um2 they were 1.4 mV each. Both went to 8u/4u (32 um2, 0.7 mV), and the NMOS copies on `nref`
 with them to L = 4u (MB4P/N 16u/4u, MCB4 8u/4u), so that each still copies its reference at its
 own length. The mismatch draws keep their order, so the same seeds land on half the Vth offsets
-there: seed 6 now reads -1.5 %, and the integrator's sigma went from 3.45 % to 2.61 %. The cost
-is area: the integrator's layout grew from 0.01583 to 0.01736 mm2 (make signoff,
-run/integ/layout/good/area.out), and MB1's larger vdss took the headroom of the baseline's
+there: seed 6 then read -1.5 %, and the integrator's sigma went from 3.45 % to 2.61 % (make at commit
+b3874f4). The cost was area: the integrator's layout grew from 0.01583 to 0.01736 mm2 (make signoff at that
+commit, run/integ/layout/good/area.out), and MB1's larger vdss took the headroom of the baseline's
 low-bias cells under 30 mV at the fast corner until MBC0 went to 1u/8u (the reference bullet
 above).
 
@@ -243,8 +322,8 @@ above).
 | iso | 25.05 (ff_1v2) / 22.96 | 48.76 (ss_1v08) / 60.11 | 49.0 (ss_1v08) / 50.4 | 1.02 (ss_1v2) / 0.93 | 3.42 (ss_1v2) / 3.33 | 0.94 (ss_1v2) / 0.86 | 99 (ss_1v2) / 104 | 51.2 (ss_1v08) / 47.2 | 65.6 (ss_1v2) / 66.5 | 52.4 (ss_1v2) / 52.9 | 15 (ss_1v08) / 67 | inversion with W/L 2x smaller again and the NMOS bodies on their sources: needs isolated p-wells (triple well), simulation only; G(VDD 1.08 V)/G(VDD 1.2 V) 0.91 to 0.93 over the MOS corners |
 | degen | 25.45 (ff_1v2) / 22.96 | 29.37 (ss_1v08) / 45.01 | 40.2 (ss_1v08) / 42.8 | 0.80 (ss_1v2) / 0.77 | 2.14 (ss_1v2) / 2.12 | 0.64 (ff_1v2) / 0.63 | 117 (ss_1v2) / 119 | 73.3 (ss_1v08) / 56.4 | 63.8 (ss_1v08) / 66.1 | 51.1 (ss_1v08) / 52.5 | 28 (ff_1v2) / 66 | xtie with x split, triode NMOS MT1 (gate on vdd) between the halves for about 2x degeneration at the typical corner; G(VDD 1.08 V)/G(VDD 1.2 V) 0.80 to 0.86 over the MOS corners |
 | multitanh | 25.28 (ff_1v2) / 22.96 | 56.99 (ss_1v08) / 72.09 | 47.8 (ss_1v08) / 49.1 | 2.21 (ss_1v08) / 1.93 | 6.74 (ss_1v2) / 6.33 | 2.15 (ss_1v08) / 1.89 | 64 (ss_1v08) / 70 | 43.0 (ss_1v08) / 39.1 | 63.1 (ss_1v08) / 64.7 | 50.3 (ss_1v08) / 51.1 | 30 (ff_1v08) / 68 | inversion sizes, M3/M4 split in two sub-cores skewed +/-30 %; an expansive (sinh-like) core gains nothing from offsets; G(VDD 1.08 V)/G(VDD 1.2 V) 0.90 to 0.92 over the MOS corners |
-| att | 22.96 (tt_1v2) / 22.96 | 38.93 (ff_1v08) / 41.98 | 51.3 (ss_1v08) / 52.1 | 0.45 (tt_1v08) / 0.44 | 0.81 (ff_1v08) / 0.79 | 0.21 (ss_1v2) / 0.19 | 252 (ss_1v08) / > 400 | 75.5 (ff_1v08) / 72.7 | 70.3 (ss_1v08) / > 74.4 | 56.9 (ss_1v08) / > 60.8 | 36 (ss_1v08) / 82 | the chosen cell (cells/gm/gm.sch): capacitive attenuation at the core gates, quasi-floating gates (pseudo-resistors), cascoded outputs; the reference bias; 1 % THD not reached at the largest amplitude at 2 corner(s); settled after 400 periods: in the first 12 periods V1% is 181 mV (ss_1v2) / 185 mV; DC slope G_dc = 2.64 x G (tt_1v2); G(VDD 1.08 V)/G(VDD 1.2 V) 0.95 to 0.95 over the MOS corners; THD(Ip) still moves 18.6 % over the last quarter of the run (ss_1v2) |
+| att | 22.96 (tt_1v2) / 22.96 | 38.01 (ff_1v08) / 40.94 | 53.5 (ss_1v08) / 55.2 | 0.45 (ss_1v08) / 0.43 | 1.06 (ss_1v08) / 1.02 | 0.17 (ss_1v2) / 0.15 | 190 (ss_1v08) / 196 | 77.2 (ff_1v08) / 74.4 | 67.6 (ss_1v08) / 68.0 | 54.3 (tt_1v08) / 54.4 | 36 (ss_1v08) / 82 | the chosen cell (cells/gm/gm.sch): capacitive attenuation at the core gates, quasi-floating gates (pseudo-resistors), cascoded outputs; the reference bias; DC slope G_dc = 2.70 x G (tt_1v2); G(VDD 1.08 V)/G(VDD 1.2 V) 0.95 to 0.95 over the MOS corners |
 
-Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (56.9 dB).
+Best on the worst-corner DR per microampere among the candidates whose transistors all stay in saturation at every corner: **att** (54.3 dB).
 From run/cand/<candidate>/gm_cand/<corner>/meas.txt (`make candidates`, part of `make`). Method, bias and corners: docs/gm_candidates.md.
 <!-- candidates:end -->
