@@ -1,12 +1,24 @@
 # The extraction and its re-simulation twice on the same GDS, in two copies of the repository:
 # the extracted netlists must hold the same devices and parasitics, and every figure of the
 # re-simulated integrator (integ_ac at the typical corner) must agree to the precision the
-# datasheet prints (4 significant digits). A clean-clone run once wrote other extracted figures
+# datasheet prints (4 significant digits), or within 2e-5 of the value where it sits on a rounding
+# edge (same_figure, with its own cases first). A clean-clone run once wrote other extracted figures
 # than the committed ones (pex_a0 45.30 against 45.31 dB); this holds the flow to one answer.
 # Needs the good layout (make signoff). Runs in run/tests/pex_repeat/{a,b}/.
 source [file join [file dirname [info script]] .. flow common.tcl]
 source [file join [file dirname [info script]] tree.tcl]
 kit_check
+# the same figure twice: the same 4 printed digits, or within 2e-5 of the value. Magic numbers the
+# extraction's sub-nodes differently run to run, so the matrix is ordered differently and a figure
+# moves in its fifth digit (integ's a0 by 1e-5 of it); one on a rounding edge of the sheet's 4
+# digits then prints either way
+proc same_figure {x y} {
+    expr {[format %.4g $x] eq [format %.4g $y] || abs($x - $y) <= 2e-5*max(abs($x), abs($y))}
+}
+# its cases: on the rounding edge inside 2e-5, and just past it, both orders; digits alike
+foreach {x y want} {45.6753 45.6748 1  45.6748 45.6753 1  45.6753 45.6744 1  45.6753 45.6743 0  45.6743 45.6753 0  45.30 45.31 0  45.301 45.304 1} {
+    if {[same_figure $x $y] != $want} { puts "FAIL pex_repeat: same_figure $x $y gave [same_figure $x $y], want $want"; exit 1 }
+}
 set gds $::root/run/integ/layout/good/integ.gds
 if {![file exists $gds]} { puts "pex_repeat: no $gds (run make signoff first)"; exit 2 }
 set top $::root/run/tests/pex_repeat
@@ -64,7 +76,7 @@ foreach k $keys {
     if {![dict exists $m(b) $k]} { bad "$k missing from the second re-simulation"; continue }
     set x [dict get $m(a) $k]; set y [dict get $m(b) $k]
     if {![string is double -strict $x] || ![string is double -strict $y]} { bad "$k: unparsed ($x, $y)"; continue }
-    if {[format %.4g $x] ne [format %.4g $y]} { bad "$k: [format %.6g $x] against [format %.6g $y] (the sheet's 4 digits differ)" } else {
+    if {![same_figure $x $y]} { bad "$k: [format %.6g $x] against [format %.6g $y] (the sheet's 4 digits differ, by more than 2e-5 of the value)" } else {
         puts "ok   pex_repeat: $k [format %.6g $x] twice (to [format %.3g [expr {abs($x - $y)}]])"
     }
 }
