@@ -71,6 +71,12 @@ proc missing_report {who} {
     }
 }
 
+# the words after KEY on its line of an xcheck.txt F (its second value, or the method and the
+# arguments by which flow/xcheck.tcl measures it)
+proc xsecond {f key} {
+    foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
+    error "no second $key in $f"
+}
 # key value file (meas.txt, design.txt) -> dict of each key's first value. A line that is not a
 # Tcl list of a key and a value is an error, never passed over; in a meas.txt, whose lines the
 # checker reads as figures, so is a line with more than one value (a design.txt line may carry

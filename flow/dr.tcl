@@ -27,10 +27,6 @@ proc v1pct {pts} {
     if {[llength $pts] < 2} { error "fewer than two points on the THD curve" }
     return [lindex [crossing [lmap p $pts {lindex $p 0}] [lmap p $pts {lindex $p 1}] 1.0] 0]
 }
-proc xsecond {f key} {
-    foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
-    error "no second $key in $f"
-}
 set pts [curve $thd]
 set v1 [v1pct $pts]
 set reached [expr {[lindex $pts end 1] >= 1.0}]

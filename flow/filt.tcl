@@ -415,10 +415,6 @@ proc dr_figs {pts vouts vno idd vdd f0} {
     set p [expr {$vdd*$idd}]
     list v1pct $v1 vo1pct $vo1 dr_db $dr fom_amp_J [expr {$p/(2*$f0*pow(10, $dr/20.0))}] fom_pow_J [expr {$p/(2*$f0*pow(10, $dr/10.0))}]
 }
-proc xsecond {f key} {
-    foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
-    error "no second $key in $f"
-}
 # the THD row: the worse of the early and the steady-state reading
 proc thd_row {early steady} { expr {max($early, $steady)} }
 # the largest |drift<mV>_pct| of D (every amplitude of the curve must be in steady state)

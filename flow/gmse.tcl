@@ -21,10 +21,6 @@ set rc [catch {exec tclsh $::root/flow/bench.tcl $block gm_se $c {*}$dopt -param
 puts $out
 if {$rc} { exit 1 }
 set dir $::root/run/$block/gm_se/$c
-proc xsecond {f key} {
-    foreach l [split [slurp $f] \n] { if {[lindex $l 0] eq $key} { return [lrange $l 1 end] } }
-    error "no second $key in $f"
-}
 # the curve of MODE from meas dict M: {amplitude thd} sorted by amplitude
 proc curve {m mode} {
     set pts {}
