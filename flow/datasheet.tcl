@@ -129,6 +129,19 @@ if {$plots} {
         exec gnuplot $run/plots/thd.gp
         append gmd "\n## THD against amplitude\n\n!\[THD of I(outp) against the peak differential input at every corner run, and of I(outp) - I(outn) at $::typ_corner; the dotted line is 1 %\](gm_thd.png)\n\nFrom run/gm/gm_thd/<corner>/gm_thd.dat (`make sim`).\n"
     }
+    # the cell as the filters drive it: THD in steady state, inp alone (solid) and balanced (dashed)
+    set pl {}
+    foreach k $::all_corners {
+        set f $run/gm/gm_se/$k/gm_se.dat
+        if {![file exists $f]} { missing $f; continue }
+        lappend pl "'$f' using (\$2*1e3):(strcol(1) eq \"se\" ? \$3 : NaN) with linespoints title '$k, inp alone'"
+        lappend pl "'$f' using (\$2*1e3):(strcol(1) eq \"bal\" ? \$3 : NaN) with linespoints dashtype 2 title '$k, balanced'"
+    }
+    if {[llength $pl]} {
+        spit $run/plots/se.gp "${gp}set output '$out/gm_se.png'\nset grid\nset logscale xy\nset xlabel 'peak input (mV), 2.2 MHz'\nset ylabel 'THD of I(outp), steady state (%)'\nset key left top\nset arrow from graph 0, first 1 to graph 1, first 1 nohead dashtype 3\nplot [join $pl ,]\n"
+        exec gnuplot $run/plots/se.gp
+        append gmd "\n## THD as the filters drive it\n\n!\[THD of I(outp) in steady state against the peak input at every corner run, driven on inp alone with inn on the common mode (solid) and balanced (dashed); the dotted line is 1 %\](gm_se.png)\n\nFrom run/gm/gm_se/<corner>/gm_se.dat (`make sim`, bench/gm_se.sp).\n"
+    }
     append gmd "\n## G against bias\n\n!\[G at 2.2 MHz against iref at every corner run, with the hand model\](gm_tune.png)\n\nFrom run/gm/gm_tune/<corner>/gm_tune.dat (`make sim`) and the hand model's run/hand/hand_G.dat (`make hand`).\n"
     # G and the branches over the supply, each over its value at 1.2 V (its row of supply.dat), at the
     # 1.2 V corners (their 1.08 V partners share the MOS)
@@ -176,5 +189,5 @@ if {![file exists $run/hand/hand_sizing.md]} {
     spit $out/hand_sizing.md [join [concat [list $h1] [lrange $hs 1 end]] \n]
 }
 missing_report datasheet
-puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_tune.png, gm_supply.png, integ_bode.png" : ""}][expr {[file exists $run/hand/hand_sizing.md] ? ", hand_sizing.md" : " (hand_sizing.md not written: no run/hand/hand_sizing.md)"}]"
+puts "datasheet: $out/gm_datasheet.md, integ_datasheet.md[expr {$plots ? ", gm_thd.png, gm_se.png, gm_tune.png, gm_supply.png, integ_bode.png" : ""}][expr {[file exists $run/hand/hand_sizing.md] ? ", hand_sizing.md" : " (hand_sizing.md not written: no run/hand/hand_sizing.md)"}]"
 exit [expr {$errors + $sheet::errors > 0}]

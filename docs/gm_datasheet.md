@@ -109,6 +109,12 @@ Where each row was read (run folder, the make target that writes it, its corners
 
 From run/gm/gm_thd/<corner>/gm_thd.dat (`make sim`).
 
+## THD as the filters drive it
+
+![THD of I(outp) in steady state against the peak input at every corner run, driven on inp alone with inn on the common mode (solid) and balanced (dashed); the dotted line is 1 %](gm_se.png)
+
+From run/gm/gm_se/<corner>/gm_se.dat (`make sim`, bench/gm_se.sp).
+
 ## G against bias
 
 ![G at 2.2 MHz against iref at every corner run, with the hand model](gm_tune.png)

@@ -164,7 +164,7 @@ settles at 0.43-0.45 % (gm_thd100s; make, run/gm/gm_drift/<corner>); bench/gm_se
 every large-signal figure of the cell in steady state, driven both ways (next section). The rows
 above are taken after 11 periods.
 
-## Driven as the filters drive it: the pseudo-resistors bootstrapped (bench/gm_se.sp)
+## Driven as the filters drive it: the pseudo-resistors bootstrapped (bench/gm_se.sp; docs/gm_datasheet.md plots it)
 
 Every filter drives its cells on one input with the other on vcm or a quiet node, and the rivals'
 floating simulators put 150-325 mV on one terminal of the cells that read them. The rows above read
