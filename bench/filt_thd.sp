@@ -56,7 +56,9 @@ set f = "$&fin"
 let tper = 1/fin
 let tstep = tper/xc_ppp
 let tsw = 2*tper
-let tstop = (nmax + nring)*tper
+* one period past the last pause: a .tran that ends on a pause (an amplitude that reaches nmax,
+* its ring's pause at nmax + nring) left the next amplitude's .tran paused at its first step
+let tstop = (nmax + nring + 1)*tper
 let te = (xc_nset + xc_nwin)*tper
 let t0e = xc_nset*tper
 set tstep = "$&tstep"
