@@ -67,10 +67,12 @@ above), not this filter's f0.
 At ss_1v08 the output under 50 mV creeps from 75.2 to 89.2 mV of fundamental over periods 50-650, falls
 to 40 mV by period 700 and climbs again (the fundamental of each 50th period of xc_thd_50.dat in that
 run): a slow large-signal mode, not a steady state; after 800 periods the THD reads 3.27 % with the
-output moving 25.5 % over the last 50. The deck then fails on the next amplitude: when the row's
-amplitude ends at its last period, the next amplitude's .tran pauses at its first step
-(bench/filt_thd.sp; ngspice "wavelength longer than time span"), so no curve, 1 % point, f0 after the
-burst or second value was read there, and the run was stopped.
+output moving 25.5 % over the last 50. The deck then failed on the next amplitude: when the row's
+amplitude ended at its last period, the next amplitude's .tran paused at its first step (ngspice
+"wavelength longer than time span"), so no curve, 1 % point, f0 after the burst or second value was
+read there, and the run was stopped. bench/filt_thd.sp now ends its .tran one period past its last
+pause, which mends that (the baseline run with nmax 100 at tt_1v2, and its six corners reading the same
+figures as before); this corner was not run again.
 
 Three attempts at the THD row (each at tt_1v2, sizing runs not re-run by the flow):
 
