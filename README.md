@@ -123,6 +123,10 @@ Times measured (they differ by machine):
   minutes, 157 CPU-minutes (the run whose results that commit's docs hold); `.ci/run` on 2 cores
   (`taskset -c 0,1`, empty HOME), a clean clone of commit b3874f4: 30.1 minutes (57.6 CPU-minutes),
   with two other `.ci/run` on four of the other cores.
+- On the machine of commit 84b6870 (the cell's pseudo-resistors bootstrapped; 8 cores): `make -k -j6 sim
+  mc signoff pex faults candidates` from a run/ of the previous design: 27.7 minutes, 141 CPU-minutes
+  (the run whose results that commit's docs hold, then `make milestone-doc datasheet`); `.ci/run` on 2
+  cores (`taskset -c 0,1`, HOME unset), a clean clone of commit 4bf74bc: 31.9 minutes.
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
