@@ -68,11 +68,17 @@ proc probe {block} {
     set k 0
     foreach n $nodes { incr k; lappend out "Iinj$k 0 $n dc 0 ac 0" }
     lappend out {*}[lrange $lines $end end]
-    spit $::root/run/netlist/${block}_probe.spice [join $out \n]
+    # written whole or not at all (a .part renamed): tests/tree.tcl tree_netlists copies every
+    # run/netlist/*.spice, and under make -j a planted fault's copy is made while the probes are written
+    set pf $::root/run/netlist/${block}_probe.spice
+    spit $pf.part [join $out \n]
+    file rename -force $pf.part $pf
     # the nodes as the benches name them (XF vdd 0 in out cm iref bx by: pins by position)
     set bench {vdd 0 in out cm iref}
     set bn [lmap n $nodes { set i [lsearch -exact $pins $n]; expr {$i >= 0 ? [lindex $bench $i] : "xf.$n"} }]
-    spit $::root/run/netlist/${block}_probe.nodes "$bn\n"
+    set nf $::root/run/netlist/${block}_probe.nodes
+    spit $nf.part "$bn\n"
+    file rename -force $nf.part $nf
     return $bn
 }
 
