@@ -10,6 +10,12 @@ set rc $kit/libs.tech/xschem/xschemrc
 # xschem resolves gm.sym from the schematic's folder: netlist from a staging copy
 set stage $out/stage
 file delete -force $stage; file mkdir $stage
+# xschem writes ~/.xschem (recent_files, a copy of its rc) and reads it back at start: each run
+# gets a HOME of its own in its staging folder, so that netlists made side by side (make -j: a
+# planted fault's patched schematics, tests/flow_selftest.tcl, make netlist) share no file, and a
+# user's ~/.xschem takes no part in the netlists
+set ::env(HOME) $stage/home
+file mkdir $::env(HOME)
 # every cell and block with a schematic: cells/gm, blocks/<name>/<name>.sch
 set cells {gm}
 foreach d [lsort [glob -nocomplain -directory $src/blocks -type d *]] {

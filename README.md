@@ -169,8 +169,9 @@ A machine without the kit prints `nokit` and fails.
   `$PYTHON_EXE` must have the klayout module; `.ci/run` falls back to `python3` and installs
   the module from PyPI when it is missing. `.ci/run` installs the Debian packages it uses
   (tcl, make, git, patch, gnuplot-nox) when missing and names any EDA tool missing from PATH.
-- HOME may be empty, missing or unset: the flow then gives the tools one in `run/home`
-  (xschem fails without one).
+- HOME may be empty, missing or unset: the flow then gives the tools one in `run/home`.
+  xschem (which fails without one, and writes ~/.xschem) always runs with a HOME of its own in
+  the netlist's staging folder (`run/netlist/stage/home`), so netlists made side by side share no file.
 - Tools used, with the versions on this machine: ngspice 45, xschem 3.4.7 (the specification
   names 3.4), Magic 8.3.629, KLayout 0.30.8, netgen 1.5.321, tclsh 8.6.16. `make datasheet`, `make milestone-doc` and
   `make runtests` (part of `make` and `make test`: the report generators' own cases draw
