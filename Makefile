@@ -284,7 +284,11 @@ check:
 # every figure measured twice
 xcheck:
 	$(TCL) flow/xcheck.tcl
-# the checks of the checks (no simulation): checker, gates, flow, bad input, xcheck, spec/
+# the checks of the checks (no simulation): checker, gates, flow, bad input, xcheck, spec/.
+# `make` runs runtests beside selftest (make -j): every test writes only folders of its own
+# (run/tests/<test>, run/selftest_flow, run/datasheet_check, run/param/SELFTEST_STAMP, or TMPDIR
+# with its pid), and tests/badinput.tcl compares each case's own copy of the repository, never
+# the shared run/ (its guard case concurrent_writer writes run/ beside a case to hold it so)
 selftest:
 	$(TCL) tests/check_selftest.tcl
 	$(TCL) tests/gates.tcl
