@@ -173,3 +173,40 @@ proc made_by {corners mcruns {mcname "the Monte Carlo"}} {
     }
     return "neither the full `make` nor `make test` as a whole: corners [join $corners {, }]$mctxt (`make` runs every corner and $full, `make test` the corners [join [spectab::corner_names ci] {, }] and $ci)"
 }
+
+# CPU-budget records of steps run inside this process (flow/layout.tcl), the same files that
+# flow/timed.sh writes for a command: budget_begin before a step, budget_end RC after it (an exit
+# in between ends it with exit's code). A step's CPU is this process's user + system and that of
+# the children it waited for (/proc/self/stat), counted from the end of the step before (from the
+# process's start for the first). Under a timed command (UNGYRE_BUDGET_IN) nothing is written: its
+# record counts this process already. UNGYRE_BUDGET_DIR overrides run/budget, as for timed.sh.
+proc budget_cpu {} {
+    set s [slurp /proc/self/stat]
+    # after the command's name in parentheses: field 3 on; utime stime cutime cstime are 14-17
+    set f [string trim [string range $s [string last ")" $s]+1 end]]
+    if {![info exists ::budget_hz]} { set ::budget_hz [exec getconf CLK_TCK] }
+    return [expr {([lindex $f 11] + [lindex $f 12] + [lindex $f 13] + [lindex $f 14]) / double($::budget_hz)}]
+}
+proc budget_begin {section kind block corner} {
+    if {[info exists ::env(UNGYRE_BUDGET_IN)] && $::env(UNGYRE_BUDGET_IN) ne ""} return
+    set t [clock microseconds]
+    set start [format %d.%06d [expr {$t / 1000000}] [expr {$t % 1000000}]]
+    set dir [expr {[info exists ::env(UNGYRE_BUDGET_DIR)] && $::env(UNGYRE_BUDGET_DIR) ne "" ? $::env(UNGYRE_BUDGET_DIR) : [file join $::root run budget]}]
+    set f [file join $dir rec $t.[pid]]
+    spit $f.run "target $kind:$block/$corner\nstart $start\n"
+    if {![info exists ::budget_cpu0]} { set ::budget_cpu0 0.0; trace add execution exit enter budget_exit }
+    set ::budget_open [list $f $section $kind $block $corner $start $t]
+}
+proc budget_end {rc} {
+    if {![info exists ::budget_open]} return
+    lassign $::budget_open f section kind block corner start t
+    unset ::budget_open
+    set c [budget_cpu]
+    set wall [expr {([clock microseconds] - $t) / 1e6}]
+    spit $f.tmp [format "section %s\nkind %s\nblock %s\ncorner %s\ncpu_s %.3f\nwall_s %.3f\nrc %d\nstart %s\ntarget %s\n" \
+        $section $kind $block $corner [expr {$c - $::budget_cpu0}] $wall $rc $start $kind:$block/$corner]
+    file rename -force $f.tmp $f.rec
+    file delete $f.run
+    set ::budget_cpu0 $c
+}
+proc budget_exit {cmd op} { budget_end [expr {[llength $cmd] > 1 ? [lindex $cmd 1] : 0}] }

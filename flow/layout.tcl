@@ -22,6 +22,8 @@ if {$variant eq "" || ![regexp {^[A-Za-z0-9_.-]+$} $variant]} {
     puts "usage: tclsh flow/layout.tcl VARIANT ?STEP ...? (VARIANT: a folder name)"; exit 2
 }
 set dir $::root/run/integ/layout/$variant
+# the block of the CPU-budget records (run/BLOCK/layout/VARIANT)
+set block [file tail [file dirname [file dirname $dir]]]
 set gds $dir/integ.gds
 set magicrc $kit/libs.tech/magic/ihp-sg13g2.magicrc
 set schem $::root/run/netlist/integ_lvs.spice
@@ -117,10 +119,11 @@ proc sim {} {
     append out "\n$cout\nSIM $variant: $c: $fig; " [expr {$crc ? "checker fails [join $failed {, }]" : "the integ_pex rows pass"}]
     return [list [expr {$brc || $crc}] $out]
 }
-if {"build" in $steps || ![file exists $gds]} { build }
+if {"build" in $steps || ![file exists $gds]} { budget_begin signoff build $block $variant; build; budget_end 0 }
 set first 0
 foreach s $steps {
     if {$s eq "build"} continue
+    budget_begin signoff $s $block $variant
     switch -- $s {
         drc  { lassign [run tclsh $::root/flow/drc.tcl $gds $variant] rc out }
         lvs  { lassign [run tclsh $::root/flow/lvs.tcl $gds $schem $variant] rc out }
@@ -157,5 +160,6 @@ foreach s $steps {
         if {$s eq "conn" && [string match "  *" $l] && [incr nl] <= 8} { puts $l }
     }
     if {$rc && !$first} { set first $rc }
+    budget_end $rc
 }
 exit $first
