@@ -11,6 +11,9 @@ export HOME := $(CURDIR)/run/home
 endif
 $(shell mkdir -p $(HOME) 2>/dev/null)
 TCL := tclsh
+# a recipe line prefixed with it writes one CPU-budget record (flow/timed.sh, named by the target;
+# in a define: $$(TIMED)); flow/budget.tcl prints the table at the end of make and make test
+TIMED = flow/timed.sh $@
 # corners and Monte Carlo settings come from spec/ (corners.tsv, mc.tsv), never from here
 SPECQ = $(shell $(TCL) flow/specq.tcl $(1))
 ALL_CORNERS := $(call SPECQ,corners all)
@@ -38,12 +41,14 @@ SCH := cells/gm/gm.sch cells/gm/gm.sym $(wildcard blocks/*/*.sch blocks/*/*.sym)
 
 .PHONY: all help kit netlist hand sim mc signoff pex faults check xcheck test ci-run datasheet selftest runtests clean
 all: kit
+	@$(TCL) flow/budget.tcl -start
 	$(MAKE) sim mc signoff pex faults candidates
 	$(MAKE) milestone-doc
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CORNERS))"
 	$(MAKE) xcheck
 	$(MAKE) datasheet
 	$(MAKE) runtests selftest
+	@$(TCL) flow/budget.tcl -make $$PPID
 
 help:
 	@echo "make            whole flow: netlists, hand sizing, benches at $(words $(CORNERS)) corners,"
@@ -78,9 +83,13 @@ help:
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table,"
 	@echo "                the table and the parts list against the specification, the filters' and"
 	@echo "                simulators' second-value arithmetic, every min and max the flow judges or reports"
-	@echo "                on planted inputs in both orders (tests/minmax.tcl)"
+	@echo "                on planted inputs in both orders (tests/minmax.tcl), the CPU budget's records"
 	@echo "make runtests   DRC verdict cases, the sign-off checkers on garbled inputs, the datasheet"
 	@echo "                against run/ and the report generators on a run lacking a file (after a run)"
+	@echo "make and make test end with the CPU budget (flow/budget.tcl, from the records each timed"
+	@echo "                recipe line and each sign-off step wrote in run/budget/): CPU and wall seconds"
+	@echo "                per bench kind x block over its corners, sign-off step x block, planted fault,"
+	@echo "                self-test line, check and xcheck, the total, and make's whole process tree"
 	@echo "make clean      remove run/"
 	@echo "make candidates the gm candidates for linear range (cells/gm/candidates/) at every corner, same"
 	@echo "                supply current: docs/gm_candidates.md, the table in cells/gm/README.md, xcheck"
@@ -94,18 +103,18 @@ CAND_REF := $(shell $(TCL) flow/cand.tcl ref)
 CAND_BIAS = run/cand/$(1)/gm_cand_bias/$(TYP)/bias.txt
 define candrules
 $(call CAND_BIAS,$(1)): cells/gm/candidates/$(1).spice cells/gm/candidates/candidates.tsv bench/gm_cand_bias.sp flow/cand.tcl flow/bench.tcl $(NET) $(if $(filter $(1),$(CAND_REF)),,$(call CAND_BIAS,$(CAND_REF)))
-	$(TCL) flow/cand.tcl bias $(1)
+	$$(TIMED) $(TCL) flow/cand.tcl bias $(1)
 $(foreach k,$(ALL_CORNERS),run/cand/$(1)/gm_cand/$(k)/cand.ok): run/cand/$(1)/gm_cand/%/cand.ok: $(call CAND_BIAS,$(1)) bench/gm_cand.sp flow/dft.tcl run/param/CAND_NPER_MAX
-	$(TCL) flow/cand.tcl run $(1) $$*$(if $(CAND_NPER_MAX), -nper_max $(CAND_NPER_MAX))
+	$$(TIMED) $(TCL) flow/cand.tcl run $(1) $$*$(if $(CAND_NPER_MAX), -nper_max $(CAND_NPER_MAX))
 endef
 $(foreach c,$(CANDS),$(eval $(call candrules,$(c))))
 .PHONY: candidates candidates-ci
 candidates: $(foreach c,$(CANDS),$(foreach k,$(ALL_CORNERS),run/cand/$(c)/gm_cand/$(k)/cand.ok))
-	$(TCL) flow/cand.tcl table
-	$(TCL) flow/xcheck.tcl -root run/cand
+	$(TIMED) $(TCL) flow/cand.tcl table
+	$(TIMED) $(TCL) flow/xcheck.tcl -root run/cand
 # CI: every candidate at the typical corner and its second values (the table wants all corners)
 candidates-ci: $(foreach c,$(CANDS),run/cand/$(c)/gm_cand/$(TYP)/cand.ok)
-	$(TCL) flow/xcheck.tcl -root run/cand
+	$(TIMED) $(TCL) flow/xcheck.tcl -root run/cand
 
 # a run length that make and make test set differently, kept as a file (run/param/NAME holds the
 # value, rewritten only when it changes): a result made with the other length is out of date, so
@@ -122,30 +131,30 @@ kit:
 # ---- netlists and hand sizing ------------------------------------------------------
 netlist: $(NET)
 $(NET): $(SCH) flow/netlist.tcl | kit
-	$(TCL) flow/netlist.tcl run/netlist
+	$(TIMED) $(TCL) flow/netlist.tcl run/netlist
 
 run/hand/devchar/$(TYP)/meas.txt: bench/devchar.sp flow/bench.tcl $(NET)
 	rm -f $(HAND)
-	$(TCL) flow/bench.tcl hand devchar $(TYP)
+	$(TIMED) $(TCL) flow/bench.tcl hand devchar $(TYP)
 hand: $(HAND)
 $(HAND) &: run/hand/devchar/$(TYP)/meas.txt flow/hand.tcl
-	$(TCL) flow/hand.tcl
+	$(TIMED) $(TCL) flow/hand.tcl
 
 # ---- benches: one run folder per block/bench/corner --------------------------------
 define gmbench
 run/gm/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND)$(if $(filter gm_drift,$(1)), run/param/GM_DRIFT_NRUN)
-	$(TCL) flow/bench.tcl gm $(1) $(2)$(if $(and $(filter gm_drift,$(1)),$(GM_DRIFT_NRUN)), -param nrun=$(GM_DRIFT_NRUN))
+	$$(TIMED) $(TCL) flow/bench.tcl gm $(1) $(2)$(if $(and $(filter gm_drift,$(1)),$(GM_DRIFT_NRUN)), -param nrun=$(GM_DRIFT_NRUN))
 endef
 $(foreach b,$(GM_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmbench,$(b),$(c)))))
 # the cell as the filters drive it (bench/gm_se.sp: inp alone and balanced, each amplitude in steady
 # state); flow/gmse.tcl runs it with row gm_se_drift's bound and adds the 1 % inputs and the largest drift
 run/gm/gm_se/%/meas.txt: bench/gm_se.sp flow/gmse.tcl flow/bench.tcl flow/dft.tcl spec/spec.tsv $(HAND)
-	$(TCL) flow/gmse.tcl $*
+	$(TIMED) $(TCL) flow/gmse.tcl $*
 # the cell's dynamic range, from its THD curve, noise and supply current at the same corner
 run/gm/gm_dr/%/meas.txt: run/gm/gm_thd/%/meas.txt run/gm/gm_noise/%/meas.txt run/gm/gm_tune/%/meas.txt flow/dr.tcl flow/dft.tcl
-	$(TCL) flow/dr.tcl $*
+	$(TIMED) $(TCL) flow/dr.tcl $*
 run/integ/integ_ac/%/meas.txt: bench/integ_ac.sp flow/bench.tcl $(HAND)
-	$(TCL) flow/bench.tcl integ integ_ac $*
+	$(TIMED) $(TCL) flow/bench.tcl integ integ_ac $*
 
 # ---- first milestone: hand analysis of the four filters (flow/milestone.tcl, docs/milestone1.md) ----
 # the cell again at the biases the baseline uses (blocks gm_q, gm_n), then each filter at each corner: the
@@ -158,22 +167,22 @@ M1_BENCHES := gm_tune gm_thd gm_ac gm_noise gm_port
 # G1, G2 at NBIAS (block gm_n)
 define gmqbench
 run/gm_q/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND) blocks/filters.tsv
-	$(TCL) flow/bench.tcl gm_q $(1) $(2) -bias $(QBIAS)
+	$$(TIMED) $(TCL) flow/bench.tcl gm_q $(1) $(2) -bias $(QBIAS)
 run/gm_n/$(1)/$(2)/meas.txt: bench/$(1).sp flow/bench.tcl $(HAND) blocks/filters.tsv
-	$(TCL) flow/bench.tcl gm_n $(1) $(2) -bias $(NBIAS)
+	$$(TIMED) $(TCL) flow/bench.tcl gm_n $(1) $(2) -bias $(NBIAS)
 endef
 $(foreach b,$(M1_BENCHES),$(foreach c,$(ALL_CORNERS),$(eval $(call gmqbench,$(b),$(c)))))
 M1_CELL = $(foreach b,$(M1_BENCHES),run/gm/$(b)/$(1)/meas.txt run/gm_q/$(b)/$(1)/meas.txt run/gm_n/$(b)/$(1)/meas.txt)
 define m1rule
 run/m1_$(1)/hand/$(2)/meas.txt: $(call M1_CELL,$(2)) $(call M1_CELL,$(TYP)) run/gm/gm_mc/mc/meas.txt run/integ/layout/good/signoff.ok flow/milestone.tcl flow/mna.tcl bench/m1_macro.sp
-	$(TCL) flow/milestone.tcl run $(1) $(2)
+	$$(TIMED) $(TCL) flow/milestone.tcl run $(1) $(2)
 endef
 $(foreach f,$(M1_FILTERS),$(foreach c,$(ALL_CORNERS),$(eval $(call m1rule,$(f),$(c)))))
 .PHONY: milestone milestone-doc
 milestone: $(foreach f,$(M1_FILTERS),$(foreach c,$(CORNERS),run/m1_$(f)/hand/$(c)/meas.txt))
 milestone-doc: milestone
 	$(NEED_GNUPLOT)
-	$(TCL) flow/milestone.tcl doc
+	$(TIMED) $(TCL) flow/milestone.tcl doc
 
 # ---- the five floating immittance simulators (blocks/sims.tsv, flow/sim.tcl): one deck per bench
 # kind for all five; sim_sw reads the milestone's swings (typical corner); the paper's transient runs
@@ -186,7 +195,7 @@ SIM_DEPS := flow/sim.tcl flow/bench.tcl flow/dft.tcl blocks/sims.tsv bench/sim_d
 M1_SWING := $(foreach f,$(M1_FILTERS),run/m1_$(f)/hand/$(TYP)/meas.txt)
 define simrule
 run/$(1)/$(2)/%/meas.txt: bench/$(2).sp $(SIM_DEPS) $(if $(filter sim_sw,$(2)),$$(M1_SWING))
-	$(TCL) flow/sim.tcl run $(1) $(2) $$*
+	$$(TIMED) $(TCL) flow/sim.tcl run $(1) $(2) $$*
 endef
 $(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES) sim_sw sim_paper,$(eval $(call simrule,$(s),$(b)))))
 SIM_RUNS = $(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES),$(foreach c,$(CORNERS),run/$(s)/$(b)/$(c)/meas.txt))) \
@@ -211,18 +220,18 @@ CAND_NPER_CI := 40
 GM_DRIFT_NRUN_CI := 40
 FILT_DEPS := flow/filt.tcl flow/bench.tcl flow/dft.tcl flow/common.tcl blocks/filters.tsv bench/filt_dut.inc bench/filt_bp.inc spec/spec.tsv $(HAND)
 run/netlist/%_probe.spice: $(NET) flow/filt.tcl blocks/filters.tsv
-	$(TCL) flow/filt.tcl probe $*
+	$(TIMED) $(TCL) flow/filt.tcl probe $*
 define filtrule
 run/$(1)/filt_ac/%/meas.txt: bench/filt_ac.sp $(FILT_DEPS) run/netlist/$(1)_probe.spice
-	$(TCL) flow/filt.tcl run $(1) filt_ac $$*
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_ac $$*
 run/$(1)/filt_tune/%/meas.txt: bench/filt_tune.sp $(FILT_DEPS) run/netlist/$(1)_probe.spice
-	$(TCL) flow/filt.tcl run $(1) filt_tune $$*
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_tune $$*
 run/$(1)/filt_osc/%/meas.txt: bench/filt_osc.sp $(FILT_DEPS) run/netlist/$(1)_probe.spice
-	$(TCL) flow/filt.tcl run $(1) filt_osc $$*
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_osc $$*
 run/$(1)/filt_thd/%/meas.txt: bench/filt_thd.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt
-	$(TCL) flow/filt.tcl run $(1) filt_thd $$*
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_thd $$*
 run/$(1)/filt_mc/mc/meas.txt: bench/filt_mc.sp $(FILT_DEPS) run/$(1)/filt_tune/$(MC_CORNER)/meas.txt run/$(1)/filt_ac/$(MC_CORNER)/meas.txt FORCE_MC
-	$(TCL) flow/filt.tcl run $(1) filt_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
 endef
 $(foreach f,$(FILTERS),$(eval $(call filtrule,$(f))))
 FILT_RUNS = $(foreach f,$(FILTERS),$(foreach b,$(FILT_BENCHES),$(foreach c,$(CORNERS),run/$(f)/$(b)/$(c)/meas.txt)))
@@ -236,15 +245,15 @@ sim: $(SIM_OUT)
 mc: run/integ/integ_mc/mc/meas.txt run/gm/gm_mc/mc/meas.txt $(foreach s,$(SIMS),run/$(s)/sim_mc/mc/meas.txt) $(foreach f,$(FILTERS),run/$(f)/filt_mc/mc/meas.txt)
 # each simulator's element value under mismatch (spread printed, yield within sim_val_tol)
 run/%/sim_mc/mc/meas.txt: run/%/sim_z/$(MC_CORNER)/meas.txt bench/sim_mc.sp $(SIM_DEPS) FORCE_MC
-	$(TCL) flow/sim.tcl run $* sim_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
-	$(TCL) flow/mc.tcl $* sim_mc sim_z $(MC_CORNER) val_f0 $*_val_f0_tol
+	$(TIMED) $(TCL) flow/sim.tcl run $* sim_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
+	$(TIMED) $(TCL) flow/mc.tcl $* sim_mc sim_z $(MC_CORNER) val_f0 $*_val_f0_tol
 run/integ/integ_mc/mc/meas.txt: bench/integ_mc.sp flow/mc.tcl run/integ/integ_ac/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
-	$(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
-	$(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu integ_fu_tol
+	$(TIMED) $(TCL) flow/bench.tcl integ integ_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
+	$(TIMED) $(TCL) flow/mc.tcl integ integ_mc integ_ac $(MC_CORNER) fu integ_fu_tol
 # the cell's mismatch spread: G (yield within gm_G_nom_tol), worst output match, CMRR, DC offset
 run/gm/gm_mc/mc/meas.txt: bench/gm_mc.sp flow/mc.tcl run/gm/gm_tune/$(MC_CORNER)/meas.txt $(HAND) FORCE_MC
-	$(TCL) flow/bench.tcl gm gm_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
-	$(TCL) flow/mc.tcl gm gm_mc gm_tune $(MC_CORNER) G_nom gm_G_nom_tol match_pct:max:match_max_pct cmrr_db:min:cmrr_min_db ioff_A:absmax:ioff_max_A
+	$(TIMED) $(TCL) flow/bench.tcl gm gm_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
+	$(TIMED) $(TCL) flow/mc.tcl gm gm_mc gm_tune $(MC_CORNER) G_nom gm_G_nom_tol match_pct:max:match_max_pct cmrr_db:min:cmrr_min_db ioff_A:absmax:ioff_max_A
 .PHONY: FORCE_MC
 FORCE_MC:
 
@@ -264,67 +273,70 @@ run/integ/layout/good/pex.ok: run/integ/layout/good/signoff.ok flow/extract.tcl 
 	$(TCL) flow/layout.tcl good pex netgen
 	touch $@
 run/integ_pex/integ_ac/%/meas.txt: run/integ/layout/good/pex.ok bench/integ_ac.sp $(HAND)
-	$(TCL) flow/bench.tcl integ_pex integ_ac $* -dut run/integ/layout/good/integ_pex.spice
+	$(TIMED) $(TCL) flow/bench.tcl integ_pex integ_ac $* -dut run/integ/layout/good/integ_pex.spice
 
 # the planted faults of tests/faults/faults.tsv, one target each so that -j runs them side by
 # side; each is a patch that tests/fault.tcl applies to a copy in run/faults/<fault>/
 PLANTED := $(shell $(TCL) tests/fault.tcl -list)
 faults: $(foreach f,$(PLANTED),fault-$(f)) fault-harness
 fault-%: $(NET) $(HAND)
-	$(TCL) tests/fault.tcl $*
+	$(TIMED) $(TCL) tests/fault.tcl $*
 fault-harness: $(NET) $(HAND)
-	$(TCL) tests/fault_selftest.tcl
+	$(TIMED) $(TCL) tests/fault_selftest.tcl
 
 # ---- the checks ----------------------------------------------------------------------
 CHECK_CORNERS ?= all
 CHECK_UNRUN ?=
 # the unmet list (flow/check.tcl) and the listed misses (tests/misses.tcl), both printed whichever fails
 check:
-	@$(TCL) flow/check.tcl -corners $(CHECK_CORNERS)$(if $(CHECK_UNRUN), -unrun $(CHECK_UNRUN)); c=$$?; $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
+	@$(TIMED) $(TCL) flow/check.tcl -corners $(CHECK_CORNERS)$(if $(CHECK_UNRUN), -unrun $(CHECK_UNRUN)); c=$$?; $(TIMED) $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
 # every figure measured twice
 xcheck:
-	$(TCL) flow/xcheck.tcl
+	$(TIMED) $(TCL) flow/xcheck.tcl
 # the checks of the checks (no simulation): checker, gates, flow, bad input, xcheck, spec/
 selftest:
-	$(TCL) tests/check_selftest.tcl
-	$(TCL) tests/gates.tcl
-	$(TCL) tests/flow_selftest.tcl
-	$(TCL) tests/badinput.tcl
-	$(TCL) tests/xcheck_selftest.tcl
-	$(TCL) tests/spec_consistency.tcl
-	$(TCL) tests/frozen_table.tcl
-	$(TCL) tests/spec_text.tcl
-	$(TCL) tests/parts_text.tcl
-	$(TCL) tests/sim_second.tcl
-	$(TCL) tests/filt_second.tcl
-	$(TCL) tests/deck_largest.tcl
-	$(TCL) tests/minmax.tcl
-	$(TCL) tests/misses_selftest.tcl
+	$(TIMED) $(TCL) tests/check_selftest.tcl
+	$(TIMED) $(TCL) tests/gates.tcl
+	$(TIMED) $(TCL) tests/flow_selftest.tcl
+	$(TIMED) $(TCL) tests/badinput.tcl
+	$(TIMED) $(TCL) tests/xcheck_selftest.tcl
+	$(TIMED) $(TCL) tests/spec_consistency.tcl
+	$(TIMED) $(TCL) tests/frozen_table.tcl
+	$(TIMED) $(TCL) tests/spec_text.tcl
+	$(TIMED) $(TCL) tests/parts_text.tcl
+	$(TIMED) $(TCL) tests/sim_second.tcl
+	$(TIMED) $(TCL) tests/filt_second.tcl
+	$(TIMED) $(TCL) tests/deck_largest.tcl
+	$(TIMED) $(TCL) tests/minmax.tcl
+	$(TIMED) $(TCL) tests/misses_selftest.tcl
+	$(TIMED) $(TCL) tests/budget_selftest.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/, the report
 # generators on a view of run/ lacking a file
 runtests:
 	$(NEED_GNUPLOT)
-	$(TCL) tests/drc_selftest.tcl
-	$(TCL) tests/signoff_selftest.tcl
-	$(TCL) tests/datasheet_check.tcl
-	$(TCL) tests/docgen_missing.tcl
-	$(TCL) tests/pex_repeat.tcl
+	$(TIMED) $(TCL) tests/drc_selftest.tcl
+	$(TIMED) $(TCL) tests/signoff_selftest.tcl
+	$(TIMED) $(TCL) tests/datasheet_check.tcl
+	$(TIMED) $(TCL) tests/docgen_missing.tcl
+	$(TIMED) $(TCL) tests/pex_repeat.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
 ci-run: sim mc signoff pex faults candidates-ci milestone
 test: kit
+	@$(TCL) flow/budget.tcl -start
 	$(MAKE) selftest
 	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI) FILTERS="$(FILTERS_CI)"
 	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))" CHECK_UNRUN="$(subst $(space),$(comma),$(FILTERS_UNRUN))"
 	$(MAKE) xcheck
 	$(MAKE) runtests
 	@echo "test: all passed"
+	@$(TCL) flow/budget.tcl -make $$PPID
 
 datasheet:
 	$(NEED_GNUPLOT)
-	$(TCL) flow/datasheet.tcl
-	$(TCL) flow/simdoc.tcl
-	$(TCL) flow/filtdoc.tcl
+	$(TIMED) $(TCL) flow/datasheet.tcl
+	$(TIMED) $(TCL) flow/simdoc.tcl
+	$(TIMED) $(TCL) flow/filtdoc.tcl
 
 clean:
 	rm -rf run

@@ -576,7 +576,8 @@ set gmruns {{1 1.00e-5 0.5 60 1e-9 1.01e-5 0.6 59 1.1e-9} {2 1.05e-5 1.0 52 2e-9
 proc mc_corner {T} { tcl_in $T flow/common.tcl {} {dict get [spectab::mc] corner} }
 mcase gm_mc_stats "Makefile + flow/mc.tcl: match_max_pct, cmrr_min_db, ioff_max_A of the cell's Monte Carlo" {gm_mc_make_args mc_tcl_stat} [list \
     "extremes last" $gmruns {2.5 45 4e-9} "extremes first" [lreverse $gmruns] {2.5 45 4e-9}] {
-    if {![regexp {\n\t\$\(TCL\) flow/mc.tcl gm gm_mc (\S+) \$\(MC_CORNER\) ([^\n]*)} [slurp $T/Makefile] -> nomb rest]} { error "no flow/mc.tcl line of gm_mc in the Makefile" }
+    # the recipe line may carry the CPU-budget recorder $(TIMED) before $(TCL)
+    if {![regexp {\n\t(?:\$\(TIMED\) )?\$\(TCL\) flow/mc.tcl gm gm_mc (\S+) \$\(MC_CORNER\) ([^\n]*)} [slurp $T/Makefile] -> nomb rest]} { error "no flow/mc.tcl line of gm_mc in the Makefile" }
     set mcc [mc_corner $T]
     set r [fresh]
     foreach d {flow spec} { file copy $T/$d $r/$d }

@@ -163,6 +163,28 @@ What they print:
 
 A machine without the kit prints `nokit` and fails.
 
+## The CPU budget
+
+`make test` and `make` end with one table of where the CPU went, from the run's own timing:
+each timed recipe line (`$(TIMED)` in the Makefile: `flow/timed.sh`, CPU = user + system of
+the command's process tree from bash's `times`, wall = its elapsed time) and each sign-off step
+of `flow/layout.tcl` (`/proc/self/stat`, its children waited for) writes one record in
+`run/budget/rec/`; `flow/budget.tcl` reads those since the run's stamp (`run/budget/stamp`,
+written at the start) and prints CPU and wall seconds per bench kind x block summed over its
+corners (`filt_thd x filter_base`, with the corner count), per sign-off step x block (build, drc,
+lvs, ring, conn, area, roundtrip, pex, netgen of `integ`, with its variants), per planted fault,
+per self-test line (`selftest: gates`, `runtests: pex_repeat`), check and xcheck, each section's
+subtotal, the total and the largest row; then the CPU of make's whole process tree and the part
+in no record (make itself, its `$(shell)` calls, `kit`, `touch`). A recursive `$(MAKE)` line is
+not timed, and a command timed inside a timed one writes no record of its own (its outer record
+counts it), so nothing is counted twice; the records adding up to more than make's tree fail the
+table. So do a record that does not read, a command that started and wrote none (killed), and a
+run without records. `tclsh flow/budget.tcl` prints the table again, also after a failed run
+(its failed commands marked). The cases: `tests/budget_selftest.tcl` (`make selftest`) on
+`tests/cases/budget/`.
+
+The table of a `make test` (2 cores): to be filled in.
+
 ## Set-up
 
 - The kit: `$PDK_ROOT/ihp-sg13g2` (the recipes export `PDK=ihp-sg13g2` themselves).
@@ -199,7 +221,7 @@ A machine without the kit prints `nokit` and fails.
                         layout, drc, lvs, lvs_netgen, extract, pinorder, check, xcheck,
                         dft (the one DFT), datasheet and sheet (its tables), filt (the filters'
                         benches and second values) and filtdoc (their datasheets, the ranking),
-                        spectab/specq (spec/ readers);
+                        spectab/specq (spec/ readers), budget (the CPU table) and timed.sh (its recorder);
                         ringcheck.py, conncheck.py (KLayout Python)
     tests/              self-tests (checker, gates, flow, bad input, xcheck, spec consistency,
                         the table against the specification's text, frozen table, DRC
