@@ -147,3 +147,34 @@ proc spectab::filters {{path ""}} {
     }
     return $t
 }
+
+# make test's short forms held against make's long forms (spec/short.tsv) -> list of {line dict}.
+# Columns bench key kind tol why: kind rel (|a-b| <= tol max(|a|,|b|)) or abs (|a-b| <= tol) for a
+# key both forms measure, makeonly (tol -) for a key only the long form measures (flow/check.tcl
+# under make test prints its rows as "make only (long form)"). A malformed table is an error.
+proc spectab::short {{path ""}} {
+    if {$path eq ""} { set path [file join $spectab::dir short.tsv] }
+    set out {}; set seen {}
+    foreach r [spectab::read $path {bench key kind tol why}] {
+        lassign $r ln d
+        set where "spec: $path line $ln"
+        dict with d {}
+        if {![regexp {^[a-z][a-z0-9_]*$} $bench]} { error "$where: bench '$bench' (want a bench name such as sim_z)" }
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $key]} { error "$where: key '$key'" }
+        if {[dict exists $seen $bench/$key]} { error "$where: $bench $key twice" }
+        dict set seen $bench/$key 1
+        switch -- $kind {
+            rel - abs {
+                if {![string is double -strict $tol] || [regexp -nocase {nan|inf} $tol] || $tol < 0} { error "$where: $bench $key: tol '$tol' (want a number >= 0)" }
+                # a relative tolerance of 1 or more holds nothing (a factor 2 is 0.5)
+                if {$kind eq "rel" && $tol >= 0.5} { error "$where: $bench $key: rel tol $tol would pass a factor 2" }
+            }
+            makeonly { if {$tol ne "-"} { error "$where: $bench $key: a makeonly row has tol '-', not '$tol'" } }
+            default { error "$where: $bench $key: kind '$kind' (want rel, abs or makeonly)" }
+        }
+        if {$why in {"" -}} { error "$where: $bench $key has no why" }
+        lappend out $r
+    }
+    if {![llength $out]} { error "spec: $path has no row" }
+    return $out
+}
