@@ -9,15 +9,20 @@
 *          tune_dev_pct  the largest |value/ideal - 1| over the multiples, %
 * Second values (flow/sim.tcl writes xcheck.txt): a .tran with a small sine at f0 at every multiple,
 * |Z_tr| by the checker's DFT, the same figures from it (an element that runs away, blocks/sims.tsv
-* second = rev: the .ac with the drive reversed, column valrev of tune.dat).
+* second = rev: the .ac with the drive reversed, column valrev of tune.dat). xcall 1 (make): the .tran
+* at every multiple; 0 (make test's short form, flow/sim.tcl): at the sweep's ends xclo and xchi only.
 * gmin ok: the sweep takes the cells to 3x their bias, far from the .nodeset start (sim_C at 3x found
 * its op, 255 uA and every node within 4 mV of 2.5x's, only by gmin stepping at tt_1v2)
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
 * flow/sim.tcl
 *@include sim_xc.inc
+.param xcall=1 xclo=0 xchi=0
 .include corner.inc
 .csparam ibias={ibias}
+.csparam xcall={xcall}
+.csparam xclo={xclo}
+.csparam xchi={xchi}
 .csparam f0={f0}
 .csparam zp={zp}
 .csparam gexp={gexp}
@@ -67,7 +72,7 @@ foreach m {MULTS}
   echo "$m $ir $vf $vid $gv $&vr" >> tune.dat
   alter V1a ac = 1
   alter V2a ac = 0
-  if dotran
+  if dotran & (xcall | ($m eq xclo) | ($m eq xchi))
     alter @vsa[sin] = [ 0 $amp $f ]
     alter vtr dc = $tr
     tran $tstep $tstop 0 $tstep

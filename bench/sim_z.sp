@@ -28,12 +28,13 @@
 * frequencies (switched on over xc_nramp periods, sim_dut.inc), fundamentals by the checker's DFT, for
 * every figure of the decade and of f0 (second = rev: the .ac with the drive reversed); the 1 dB band by
 * log interpolation of the 1 dB crossing on the dense sweep; idd as the .tran's mean (rev: copy XF's
-* supply at the op).
+* supply at the op). xcall 1 (make): the .tran at all 11 points; 0 (make test's short form, flow/sim.tcl):
+* at f0 and at the points where Z_tr, Z_gnd and Z_flt are worst, whose second values need them.
 * dut: {DUT}
 * ibias: the hand sizing's reference current, given by flow/bench.tcl; zp gexp nc1 nc2 f0 dotran by
 * flow/sim.tcl (dotran 0: no .tran, for an element that runs away: blocks/sims.tsv second = rev)
 *@include sim_xc.inc
-.param npd=50
+.param npd=50 xcall=1
 .include corner.inc
 .csparam f0={f0}
 .csparam zp={zp}
@@ -42,6 +43,7 @@
 .csparam nc2={nc2}
 .csparam npd={npd}
 .csparam dotran={dotran}
+.csparam xcall={xcall}
 Vdd vdd 0 {vsup}
 Ir2 vdd iref2 {ibias}
 * the reference pin sits two NMOS Vgs up (the cells' MBC0 on MB0): about vsup/2
@@ -137,6 +139,27 @@ let zdg = vecmax(adgn)
 let zdf = vecmax(adfl)
 * minmax:sim_z_zdev:end
 * (zdev_db, the worse of the two, is flow/sim.tcl's)
+* the worst point of each, where the short form runs its .tran (its own loop: a planted min for max
+* in the figure above still finds the .tran at the true worst)
+let jtr = 0
+let jgn = 0
+let jfl = 0
+let kx = 1
+while kx < length(adtr)
+  if adtr[kx] > adtr[jtr]
+    let jtr = kx
+  end
+  if adgn[kx] > adgn[jgn]
+    let jgn = kx
+  end
+  if adfl[kx] > adfl[jfl]
+    let jfl = kx
+  end
+  let kx = kx + 1
+end
+set jtr = "$&jtr"
+set jgn = "$&jgn"
+set jfl = "$&jfl"
 echo "zdev_tr_db $&zdt" >> meas.txt
 echo "zdev_gnd_db $&zdg" >> meas.txt
 echo "zdev_flt_db $&zdf" >> meas.txt
@@ -184,6 +207,7 @@ set nwin = "$&xc_nwin"
 set ppp = "$&xc_ppp"
 if dotran
 foreach jj 0 1 2 3 4 5 6 7 8 9 10
+if xcall | ($jj eq 5) | ($jj eq $jtr) | ($jj eq $jgn) | ($jj eq $jfl)
   let fj = $fl*10^($jj/10)
   let tper = 1/fj
   let tstop = ($nlead + $nwin)*tper
@@ -206,6 +230,7 @@ foreach jj 0 1 2 3 4 5 6 7 8 9 10
   wrdata xc_t$jj va ib ia vd iaf idd_t
   echo "$jj $fj" >> xc_freqs.txt
   destroy all
+end
 end
 end
 .endc

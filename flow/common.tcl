@@ -173,3 +173,24 @@ proc made_by {corners mcruns {mcname "the Monte Carlo"}} {
     }
     return "neither the full `make` nor `make test` as a whole: corners [join $corners {, }]$mctxt (`make` runs every corner and $full, `make test` the corners [join [spectab::corner_names ci] {, }] and $ci)"
 }
+
+# a short form's run folder DIR of BENCH without the keys spec/short.tsv (or PATH) gives to the long
+# form alone (kind makeonly): their lines out of meas.txt and xcheck.txt. A table that cannot be
+# read is an error (the short form is not written without it).
+proc short_drop {dir bench {path ""}} {
+    set drop [lmap r [spectab::short $path] { expr {[dict get [lindex $r 1] bench] eq $bench && [dict get [lindex $r 1] kind] eq "makeonly" ? [dict get [lindex $r 1] key] : [continue]} }]
+    if {![llength $drop]} return
+    foreach f {meas.txt xcheck.txt} {
+        if {![file exists $dir/$f]} continue
+        set keep [lmap l [split [slurp $dir/$f] \n] { expr {[catch {lindex $l 0} k] || $k ni $drop ? $l : [continue]} }]
+        spit $dir/$f [join $keep \n]
+    }
+}
+# form.txt in a run folder: which form wrote it (long: make's; short: make test's, flow/short.tcl
+# holds one against the other) and its seconds: ngspice's (flow/bench.tcl's line in MSG) and the
+# whole run's since TSTART (clock milliseconds), second values included
+proc form_mark {dir form tstart msg} {
+    set tng -
+    regexp {figures in (\S+) s} $msg -> tng
+    spit $dir/form.txt "form $form\nseconds_ngspice $tng\nseconds [expr {([clock milliseconds] - $tstart)/1000.0}]\n"
+}

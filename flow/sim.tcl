@@ -6,8 +6,12 @@
 #                                                     Function Simulators without External Resistor",
 #                                                     Section 3)
 #        tclsh flow/sim.tcl large                      those with a large-signal bench (sim_sw)
-#        tclsh flow/sim.tcl run BLOCK BENCH CORNER ?-param k=v ...?   bench/BENCH.sp with the block as
-#                                                     {DUT} (sim_mc: -param mc_runs=N -param seed_first=K)
+#        tclsh flow/sim.tcl shorts                     the benches with a short form (make test's)
+#        tclsh flow/sim.tcl run BLOCK BENCH CORNER ?-form long|short? ?-under DIR? ?-param k=v ...?
+#                                                     bench/BENCH.sp with the block as {DUT} (sim_mc:
+#                                                     -param mc_runs=N -param seed_first=K) into
+#                                                     run/?DIR/?BLOCK/BENCH/CORNER; -form short: the
+#                                                     short form (SHORT_FORM below), form.txt says which
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] dft.tcl]
 
@@ -92,14 +96,18 @@ proc tune_figs {rows} {
 proc figs_text {d} { set s ""; dict for {k v} $d { append s "$k $v\n" }; return $s }
 # sim_tune: the figures from tune.dat (.ac), the second values from the .tran at each multiple (or
 # the reversed .ac, second = rev)
-proc second_sim_tune {dir row} {
+proc second_sim_tune {dir row {form long}} {
     set pi [expr {acos(-1)}]; set f0 [f0]; set zp [dict get $row zp]
     set ac {}; set tr {}
+    # the multiples with a .tran: all in the long form, the sweep's ends in the short one
+    set xcm [expr {$form eq "short" ? [list [lindex $::TUNE_MULTS 0] [lindex $::TUNE_MULTS end]] : $::TUNE_MULTS}]
     foreach line [lsort -real -index 0 [lsearch -all -inline -not -regexp [split [slurp $dir/tune.dat] \n] {^#|^\s*$}]] {
         if {[llength $line] < 6} continue
         lassign $line m ir v id g vr
         lappend ac [list $m $v $id]
         if {[dict get $row second] eq "rev"} { lappend tr [list $m $vr $id]; continue }
+        # short form, between the ends: the reversed .ac (as second = rev)
+        if {![llength [lmap x $xcm { expr {$x == $m ? $x : [continue]} }]]} { lappend tr [list $m $vr $id]; continue }
         lassign [fund_last $dir/xc_m$m $f0 3 {va ib}] xv xi
         lappend tr [list $m [value_of [expr {[cabs $xv]/[cabs $xi]}] [expr {2*$pi*$f0}] $zp] $id]
     }
@@ -109,7 +117,7 @@ proc second_sim_tune {dir row} {
 }
 # sim_osc: ring_db again: in each window the rms left after a straight line fitted by least squares
 # (time-weighted, as ngspice's avg), from the written samples, at least the floor
-proc second_sim_osc {dir row} {
+proc second_sim_osc {dir row {form long}} {
     lassign [slurp $dir/windows.txt] t1 t2 tw ith
     set w [read_wave $dir/ring.dat]
     set t [wave_col $w time $dir/ring.dat]; set y [wave_col $w ia $dir/ring.dat]
@@ -139,7 +147,7 @@ proc wmean {seg fn} {
     expr {$s/$w}
 }
 # sim_sw: THD and zerr_sw_db by the checker's DFT over the last 4 periods (drift out); vsw read again
-proc second_sim_sw {dir row} {
+proc second_sim_sw {dir row {form long}} {
     lassign [fund_last $dir/xc_sw.dat [f0] 4 {ib va is vs} 9] hb va is vs
     set ib [lindex $hb 0]
     set s 0.0; foreach x [lrange $hb 1 end] { set s [expr {$s + [cabs $x]**2}] }
@@ -147,7 +155,7 @@ proc second_sim_sw {dir row} {
     spit $dir/xcheck.txt "thd_sw_pct [expr {100*sqrt($s)/[cabs $ib]}]\nzerr_sw_db [expr {20*log10($z)}]\nvsw [swing $row]\n"
 }
 # sim_paper: current, phase and value by the checker's DFT; the reference current from the hand file
-proc second_sim_paper {dir row} {
+proc second_sim_paper {dir row {form long}} {
     lassign [split [dict get $row paper] ,] amp f mult
     lassign [fund_last $dir/xc_paper.dat $f 4 {va ib}] va ib
     set zm [expr {[cabs $va]/[cabs $ib]}]
@@ -172,18 +180,39 @@ proc swing {row} {
 # the bias multiples of the tuning sweep (at least 9, 0.4x to 3x as the filters' tuning benches)
 set TUNE_MULTS {0.4 0.5 0.7 0.85 1 1.2 1.5 2 3}
 
+# ---------------------------------------------------------------- make test's short forms
+# -form short: make test's form (SHORT=yes). make runs both, the short one under run/short/, and
+# flow/short.tcl holds its every figure against the long one (spec/short.tsv). What each keeps and cuts:
+#   sim_z    keeps the .ac, so every figure; cuts the .tran second values to f0 and the decade's
+#            worst points of Z_tr, Z_gnd, Z_flt (xcall 0), from 11 points
+#   sim_tune keeps the nine biases' .ac (tune_rev counts steps, tune_dev takes the worst); cuts the
+#            .tran second values to the sweep's ends, the reversed .ac between them
+#   sim_osc  the ring over 4 us, not 14: windows 1-2 us and 3-4 us for osc; ring_db (12-14 us over
+#            2-4 us) is make's only
+#   sim_sw   4 periods before the 4-period window, not 8, at 100 points a period, not 200
+# Not shortened: sim_paper (one run at the typical corner: the paper's transient as published),
+# sim_mc (its length is spec/mc.tsv's runs, which make test already cuts).
+set SHORT_FORM [dict create \
+    sim_z    {-param xcall=0} \
+    sim_tune [list -param xcall=0 -param xclo=[lindex $TUNE_MULTS 0] -param xchi=[lindex $TUNE_MULTS end]] \
+    sim_osc  {-param t1=1u -param t2=3u -param twin=1u} \
+    sim_sw   {-param nlead=4 -param ppp=100}]
+
 # sim_z: the decade's and f0's figures again, from the 11 .tran runs (xc_t<j>: fundamentals by the
 # checker's DFT over the last 3 periods) or, for an element that runs away (second = rev), from the
 # .ac with the drive reversed (z_rev.dat); the 1 dB band by interpolation on the dense sweep.
 # zdev_db, the binding figure: the worse of Z_tr's and Z_gnd's deviation (a floating element must
 # track its ideal both ways), from the deck's two (meas.txt) and again from the second values
 proc zdev_worse {tr gnd} { expr {max($tr, $gnd)} }
-proc second_sim_z {dir row} {
+proc second_sim_z {dir row {form long}} {
     set m [read_meas $dir/meas.txt]
     set h [open $dir/meas.txt a]; puts $h "zdev_db [zdev_worse [dict get $m zdev_tr_db] [dict get $m zdev_gnd_db]]"; close $h
     lassign [slurp $dir/ideal.txt] - kid - zp - f0
     set pi [expr {acos(-1)}]
     set pts [z_points $dir [dict get $row second]]
+    # the long form's .tran at every decade point; the short form's at f0 and the worst points
+    if {[dict get $row second] ne "rev" && $form eq "long" && [llength $pts] != 11} { error "[llength $pts] .tran points, want the decade's 11" }
+    if {[lsearch -index 0 -exact $pts 5] < 0} { error "no .tran at f0 (decade point 5)" }
     set worst {tr 0.0 flt 0.0 gnd 0.0}
     foreach p $pts {
         lassign $p j fj ztr ptr zflt zgnd ratio csh
@@ -237,7 +266,8 @@ proc cdiv {a b} {
 # the block's supply current again: the mean over the .tran at f0, or copy XF's supply at the op
 proc idd_second {dir how} {
     if {$how eq "rev"} { return [string trim [slurp $dir/idd_xf.txt]] }
-    set f [lindex [split [string trim [slurp $dir/xc_freqs.txt]] \n] 5 1]
+    set f [lindex [lsearch -inline -index 0 -exact [split [string trim [slurp $dir/xc_freqs.txt]] \n] 5] 1]
+    if {$f eq ""} { error "no .tran at f0 in xc_freqs.txt" }
     set w [read_wave $dir/xc_t5]
     set t [wave_col $w time $dir/xc_t5]
     lindex [dft $t [wave_col $w idd_t $dir/xc_t5] $f [expr {[lindex $t end] - 3.0/$f}] 3 0] 0 0
@@ -271,10 +301,22 @@ switch -- $cmd {
     paper { puts [dict keys [dict filter [sims] script {k r} {expr {[dict get $r paper] ne "-"}}]]; exit 0 }
     large { puts [dict keys [dict filter [sims] script {k r} {expr {[dict get $r large] eq "yes"}}]]; exit 0 }
     f0 { puts [f0]; exit 0 }
+    shorts { puts [dict keys $SHORT_FORM]; exit 0 }
     run {}
-    default { puts "usage: tclsh flow/sim.tcl list | run BLOCK BENCH CORNER"; exit 2 }
+    default { puts "usage: tclsh flow/sim.tcl list | paper | large | shorts | run BLOCK BENCH CORNER ?-form long|short? ?-under DIR? ..."; exit 2 }
 }
+set tstart [clock milliseconds]
 lassign [lrange $argv 1 end] block bench cname
+# -form and -under are this script's; the other options go to flow/bench.tcl
+set form long; set under ""; set rest {}
+foreach {k v} [lrange $argv 4 end] {
+    switch -- $k {
+        -form { if {$v ni {long short}} { puts "sim: -form '$v' (want long or short)"; exit 2 }; set form $v }
+        -under { if {![regexp {^[A-Za-z0-9_]+$} $v]} { puts "sim: -under '$v' (want one folder name)"; exit 2 }; set under $v }
+        default { lappend rest $k $v }
+    }
+}
+if {$form eq "short" && ![dict exists $SHORT_FORM $bench]} { puts "sim: $bench has no short form (flow/sim.tcl SHORT_FORM: [dict keys $SHORT_FORM])"; exit 2 }
 set t [sims]
 if {![dict exists $t $block]} { puts "sim: no simulator '$block' in blocks/sims.tsv ([dict keys $t])"; exit 2 }
 set row [dict get $t $block]
@@ -309,10 +351,15 @@ switch -- $bench {
     }
 }
 lappend params -sub START=[dict get $row start]
-set rc [catch {exec tclsh $::root/flow/bench.tcl $block $bench $cname -cell $block {*}$params {*}[lrange $argv 4 end] 2>@1} msg]
+if {$form eq "short"} { lappend params {*}[dict get $SHORT_FORM $bench] }
+set rb [expr {$under eq "" ? $block : "$under/$block"}]
+set rc [catch {exec tclsh $::root/flow/bench.tcl $rb $bench $cname -cell $block {*}$params {*}$rest 2>@1} msg]
 puts $msg
 if {$rc} { exit 1 }
-set dir $::root/run/$block/$bench/$cname
+set dir $::root/run/$rb/$bench/$cname
 if {[info commands second_$bench] ne ""} {
-    if {[catch {second_$bench $dir $row} err]} { puts "sim $block/$bench/$cname: second values failed: $err"; exit 1 }
+    if {[catch {second_$bench $dir $row $form} err]} { puts "sim $rb/$bench/$cname: second values failed: $err"; exit 1 }
 }
+# the short form leaves out the keys spec/short.tsv gives to make alone
+if {$form eq "short" && [catch {short_drop $dir $bench} err]} { puts "sim $rb/$bench/$cname: $err"; exit 1 }
+form_mark $dir $form $tstart $msg
