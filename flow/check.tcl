@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # flow/check.tcl -- hold every measured figure against the specification table.
 #
-# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS?
+# usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS? ?-short TABLE?
 #
 #   DIR   (default <repo>/run) holds DIR/<block>/<bench>/<corner>/meas.txt,
 #         lines "key value" (SI units, '#' comments). Corner "mc" is the
@@ -16,6 +16,10 @@
 #         ci = no); their rows are not judged and the report names them; their rows on the unmet
 #         list stay there, and a part whose evidence asks for one of their rows is not judged
 #         either. A block that is not a filter marked ci = no fails (the baseline is always judged).
+#   TABLE spec/short.tsv under make test, whose benches ran in their short forms: a row not measured at
+#         a corner is printed "make only (long form)" and not judged there when the table gives its key
+#         to make alone (kind makeonly) for a bench whose short run of the row's block is at that corner
+#         (form.txt: short); any other row not measured fails as ever. A table that cannot be read fails.
 #
 # Exit 0 when nothing failed, 1 otherwise. Format and rules: spec/README.md.
 
@@ -26,15 +30,16 @@ set opt(-unmet) [file join $repo spec unmet.tsv]
 set opt(-parts) [file join $repo spec parts.tsv]
 set opt(-corners) all
 set opt(-unrun) -
+set opt(-short) -
 foreach {k v} $argv {
     if {![info exists opt($k)] || $v eq ""} {
-        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS?"
+        puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS? ?-short TABLE?"
         exit 2
     }
     set opt($k) $v
 }
 if {[llength $argv] % 2} {
-    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS?"
+    puts stderr "usage: tclsh flow/check.tcl ?-root DIR? ?-spec FILE? ?-unmet FILE? ?-parts FILE? ?-corners LIST? ?-unrun BLOCKS? ?-short TABLE?"
     exit 2
 }
 
@@ -64,6 +69,24 @@ if {[llength $UNRUN]} {
         } elseif {[dict get $FT $b ci] ne "no"} { err "-unrun: $b is marked ci = [dict get $FT $b ci] in blocks/filters.tsv: make test runs it, so it is judged" }
     }
 }
+
+# the keys make alone measures (-short TABLE): key -> the benches whose short forms leave it out
+set MAKEONLY {}
+if {$opt(-short) ne "-"} {
+    if {[catch {spectab::short $opt(-short)} SR]} { err "-short: $SR"; set SR {} }
+    foreach r $SR { set d [lindex $r 1]; if {[dict get $d kind] eq "makeonly"} { dict lappend MAKEONLY [dict get $d key] [dict get $d bench] } }
+}
+# a row of BLOCK not measured at corner C whose KEY the table gives to make alone: the bench's short
+# form ran there (its form.txt says so)
+proc makeonly {block c key} {
+    if {![dict exists $::MAKEONLY $key]} { return 0 }
+    foreach b [dict get $::MAKEONLY $key] {
+        set f [file join $::opt(-root) $block $b $c form.txt]
+        if {[file readable $f] && [regexp -line {^form short$} [string trim [slurp_f $f]]] && [file exists [file join $::opt(-root) $block $b $c meas.txt]]} { return 1 }
+    }
+    return 0
+}
+proc slurp_f {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 
 proc isnum {s} {
     if {![string is double -strict $s]} { return 0 }
@@ -276,12 +299,12 @@ proc bound {b} {
 # ---------------------------------------------------------------- evaluate
 set lines {}          ;# per corner: list of table lines
 set rowfails {}
-set rowstate {}; set stretchmiss {}; set nunrun 0
+set rowstate {}; set stretchmiss {}; set nunrun 0; set nmakeonly 0
 foreach id $order {
     set r [dict get $spec $id]
     set kind [dict get $r kind]; set unit [dict get $r unit]
     set onunmet [dict exists $unmet $id]
-    set allmet 1; set allhave 1; set nocorner {}; set nheld 0
+    set allmet 1; set allhave 1; set nocorner {}; set nheld 0; set nmo 0
     lassign [bound [dict get $r lo]] lok lo
     lassign [bound [dict get $r hi]] hok hi
     set lim [expr {$lok && $hok ? "[eng $lo $unit] .. [eng $hi $unit]" : "?"}]
@@ -299,6 +322,12 @@ foreach id $order {
         incr nheld
         set key "[dict get $r block],$c,[dict get $r key]"
         set have [info exists meas($key)]
+        if {!$have && [makeonly [dict get $r block] $c [dict get $r key]]} {
+            # make test's short form leaves the key to make (spec/short.tsv): not judged here
+            incr nheld -1; incr nmo; incr ::nmakeonly
+            dict lappend lines $c [list $id [dict get $r block] "make only (long form)" $lim [dict get $r specification] make-only ""]
+            continue
+        }
         set v [expr {$have ? [lindex $meas($key) 0] : ""}]
         set mtxt [expr {$have ? [eng $v $unit] : "not measured"}]
         set note ""
@@ -327,14 +356,15 @@ foreach id $order {
         if {$verdict eq "FAIL"} { incr nfail }
         dict lappend lines $c [list $id [dict get $r block] $mtxt $lim [dict get $r specification] $verdict $note]
     }
-    if {$onunmet && $gated && $allmet} {
+    if {$onunmet && $gated && $allmet && $nheld > 0} {
         lappend rowfails "FAIL $id: met at all its corners: take it off the unmet list"
         incr nfail
     }
     # what a part's evidence may ask of the row: measured / met at every corner held here (at
     # least one: a row held nowhere in this run proves nothing)
     set allhave [expr {$allhave && $nheld > 0}]
-    dict set rowstate $id [dict create gated $gated measured $allhave met [expr {$gated && $allhave && $allmet && !$onunmet}] unrun 0]
+    # a row left to make at every corner held is not judged here, as a block not run
+    dict set rowstate $id [dict create gated $gated measured $allhave met [expr {$gated && $allhave && $allmet && !$onunmet}] unrun [expr {$nheld == 0 && $nmo > 0}]]
     if {$kind eq "stretch" && [llength $nocorner]} { dict set stretchmiss $id $nocorner }
 }
 
@@ -384,6 +414,7 @@ foreach r $prows {
 set fmt "%-18s %-12s %-14s %-26s %-16s %-7s %s"
 puts "check: spec [file tail $opt(-spec)], unmet [file tail $opt(-unmet)], measurements $opt(-root) ($nfiles files)"
 if {[llength $NOTHELD]} { puts "check: corners not judged: [join $NOTHELD {, }] (not in -corners: this run did not simulate them, so no row is held there)" }
+if {$nmakeonly} { puts "check: $nmakeonly row-corners make only (long form): their keys are make's alone ([file tail $opt(-short)] makeonly), not measured by make test's short forms" }
 if {[llength $UNRUN]} { puts "check: blocks not judged: [join $UNRUN {, }] ($nunrun rows; -unrun: this run did not simulate them, make does; their rows on the unmet list stay on it)" }
 if {[llength $errors]} {
     puts "\nERRORS ([llength $errors])"
