@@ -53,7 +53,8 @@ help:
 	@echo "make test       the CI subset: corners $(CI_CORNERS), Monte Carlo of $(MC_RUNS_CI) runs, the whole"
 	@echo "                sign-off, every planted fault, the candidates at $(TYP), the filters marked ci in"
 	@echo "                blocks/filters.tsv ($(FILTERS_CI); not run: $(or $(FILTERS_UNRUN),none)), check,"
-	@echo "                xcheck and every self-test"
+	@echo "                xcheck and every self-test; the simulators' benches in short forms (SHORT=yes,"
+	@echo "                flow/sim.tcl SHORT_FORM), which make runs beside the long ones"
 	@echo "make mc         Monte Carlo at $(MC_CORNER) (MC_RUNS=$(MC_RUNS)): integ f_u, gm G, match, CMRR, offset,"
 	@echo "                each simulator's element value, each filter's f0, Q and stability (nominal bias;"
 	@echo "                the trimmed reading printed)"
@@ -72,7 +73,8 @@ help:
 	@echo "                cell again at $(QBIAS) of its bias); make milestone-doc: docs/milestone1.md"
 	@echo "make check      hold every measured figure against spec/spec.tsv and every part of spec/parts.tsv"
 	@echo "                against its evidence; print the one unmet list (rows, parts, stretch rows)"
-	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv)"
+	@echo "make xcheck     every figure against its second measurement (spec/xcheck.tsv); after make, also"
+	@echo "                make test's short forms (run/short/) against the long ones (spec/short.tsv)"
 	@echo "make datasheet  docs/ from the results (needs gnuplot): the datasheets, docs/simulators.md, each"
 	@echo "                filter's datasheet with the first milestone's model against it, docs/ranking.md"
 	@echo "make selftest   checks of the checks: checker, gates, flow, bad input, xcheck, spec/, frozen table,"
@@ -184,13 +186,21 @@ SIM_PAPER := $(shell $(TCL) flow/sim.tcl paper)
 SIM_LARGE := $(shell $(TCL) flow/sim.tcl large)
 SIM_DEPS := flow/sim.tcl flow/bench.tcl flow/dft.tcl blocks/sims.tsv bench/sim_dut.inc bench/sim_ref.inc bench/sim_ideal.inc bench/sim_xc.inc $(NET) $(HAND)
 M1_SWING := $(foreach f,$(M1_FILTERS),run/m1_$(f)/hand/$(TYP)/meas.txt)
+# make test's short forms (SHORT=yes; flow/sim.tcl SHORT_FORM) go where the long forms go; make writes
+# both, the short ones under run/short/, which flow/short.tcl holds against the long (make xcheck)
+SHORT ?=
+SIM_SHORTS := $(shell $(TCL) flow/sim.tcl shorts)
 define simrule
-run/$(1)/$(2)/%/meas.txt: bench/$(2).sp $(SIM_DEPS) $(if $(filter sim_sw,$(2)),$$(M1_SWING))
-	$(TCL) flow/sim.tcl run $(1) $(2) $$*
+run/$(1)/$(2)/%/meas.txt: bench/$(2).sp $(SIM_DEPS) $(if $(filter sim_sw,$(2)),$$(M1_SWING))$(if $(filter $(2),$(SIM_SHORTS)), run/param/SHORT$(if $(SHORT), spec/short.tsv))
+	$(TCL) flow/sim.tcl run $(1) $(2) $$*$(if $(and $(SHORT),$(filter $(2),$(SIM_SHORTS))), -form short)
+run/short/$(1)/$(2)/%/meas.txt: bench/$(2).sp $(SIM_DEPS) spec/short.tsv $(if $(filter sim_sw,$(2)),$$(M1_SWING))
+	$(TCL) flow/sim.tcl run $(1) $(2) $$* -form short -under short
 endef
 $(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES) sim_sw sim_paper,$(eval $(call simrule,$(s),$(b)))))
 SIM_RUNS = $(foreach s,$(SIMS),$(foreach b,$(SIM_BENCHES),$(foreach c,$(CORNERS),run/$(s)/$(b)/$(c)/meas.txt))) \
-	$(foreach s,$(SIM_LARGE),$(foreach c,$(CORNERS),run/$(s)/sim_sw/$(c)/meas.txt)) $(foreach s,$(SIM_PAPER),run/$(s)/sim_paper/$(TYP)/meas.txt)
+	$(foreach s,$(SIM_LARGE),$(foreach c,$(CORNERS),run/$(s)/sim_sw/$(c)/meas.txt)) $(foreach s,$(SIM_PAPER),run/$(s)/sim_paper/$(TYP)/meas.txt) \
+	$(if $(SHORT),,$(foreach s,$(SIMS),$(foreach b,$(filter $(SIM_SHORTS),$(SIM_BENCHES)),$(foreach c,$(CORNERS),run/short/$(s)/$(b)/$(c)/meas.txt))) \
+	$(if $(filter sim_sw,$(SIM_SHORTS)),$(foreach s,$(SIM_LARGE),$(foreach c,$(CORNERS),run/short/$(s)/sim_sw/$(c)/meas.txt))))
 .PHONY: sims
 sims: $(SIM_RUNS)
 
@@ -280,10 +290,12 @@ CHECK_CORNERS ?= all
 CHECK_UNRUN ?=
 # the unmet list (flow/check.tcl) and the listed misses (tests/misses.tcl), both printed whichever fails
 check:
-	@$(TCL) flow/check.tcl -corners $(CHECK_CORNERS)$(if $(CHECK_UNRUN), -unrun $(CHECK_UNRUN)); c=$$?; $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
-# every figure measured twice
+	@$(TCL) flow/check.tcl -corners $(CHECK_CORNERS)$(if $(CHECK_UNRUN), -unrun $(CHECK_UNRUN))$(if $(SHORT), -short spec/short.tsv); c=$$?; $(TCL) tests/misses.tcl; m=$$?; [ $$c -eq 0 ] && [ $$m -eq 0 ]
+# every figure measured twice; in make, the short forms' too and each against its long form
 xcheck:
 	$(TCL) flow/xcheck.tcl
+	$(if $(SHORT),,$(TCL) flow/short.tcl)
+	$(if $(SHORT),,$(TCL) flow/xcheck.tcl -root run/short)
 # the checks of the checks (no simulation): checker, gates, flow, bad input, xcheck, spec/
 selftest:
 	$(TCL) tests/check_selftest.tcl
@@ -300,6 +312,7 @@ selftest:
 	$(TCL) tests/deck_largest.tcl
 	$(TCL) tests/minmax.tcl
 	$(TCL) tests/misses_selftest.tcl
+	$(TCL) tests/short_selftest.tcl
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/, the report
 # generators on a view of run/ lacking a file
 runtests:
@@ -314,9 +327,9 @@ runtests:
 ci-run: sim mc signoff pex faults candidates-ci milestone
 test: kit
 	$(MAKE) selftest
-	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI) FILTERS="$(FILTERS_CI)"
-	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))" CHECK_UNRUN="$(subst $(space),$(comma),$(FILTERS_UNRUN))"
-	$(MAKE) xcheck
+	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI) FILTERS="$(FILTERS_CI)" SHORT=yes
+	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))" CHECK_UNRUN="$(subst $(space),$(comma),$(FILTERS_UNRUN))" SHORT=yes
+	$(MAKE) xcheck SHORT=yes
 	$(MAKE) runtests
 	@echo "test: all passed"
 
