@@ -211,12 +211,44 @@ proc filters {root} {
     if {$got ne $want} { fail "Makefile: make test runs the filters '$got', blocks/filters.tsv marks '$want' ci yes" }
 }
 
+# 9. make test's short forms (spec/short.tsv): the table reads; its benches are those the flows
+#    give a short form (flow/sim.tcl shorts); every key it names is a figure of its bench (a row
+#    BENCH/KEY or KEY of spec/xcheck.tsv) and every BENCH/KEY row there of its benches has a row in
+#    it; no binding row's key is left to make alone (make test judges the specification's limits)
+proc short {root} {
+    set tab {}
+    foreach r [spectab::short $root/spec/short.tsv] { set d [lindex $r 1]; dict set tab [dict get $d bench] [dict get $d key] [dict get $d kind] }
+    set forms [string trim [exec tclsh $root/flow/sim.tcl shorts]]
+    incr ::nchk
+    if {[lsort [dict keys $tab]] ne [lsort $forms]} { fail "spec/short.tsv: its benches '[lsort [dict keys $tab]]' are not the flows' short forms '[lsort $forms]' (flow/sim.tcl shorts)" }
+    set xk {}
+    foreach r [spectab::read $root/spec/xcheck.tsv {key method kind tol reason}] { dict set xk [dict get [lindex $r 1] key] 1 }
+    dict for {b ks} $tab {
+        dict for {k kind} $ks {
+            incr ::nchk
+            if {![dict exists $xk $b/$k] && ![dict exists $xk $k]} { fail "spec/short.tsv: $b $k is no figure of $b (no row $b/$k or $k in spec/xcheck.tsv)" }
+        }
+        foreach x [dict keys $xk $b/*] {
+            incr ::nchk
+            if {![dict exists $ks [lindex [split $x /] 1]]} { fail "spec/short.tsv: $b writes [lindex [split $x /] 1] (spec/xcheck.tsv $x) and has no row for it" }
+        }
+    }
+    foreach r [spectab::read $root/spec/spec.tsv {id block kind figure key corners unit specification lo hi reason}] {
+        set d [lindex $r 1]
+        if {[dict get $d kind] ne "binding"} continue
+        dict for {b ks} $tab {
+            incr ::nchk
+            if {[dict exists $ks [dict get $d key]] && [dict get $ks [dict get $d key]] eq "makeonly"} { fail "spec/short.tsv: $b [dict get $d key] is make only, and it is the figure of binding row [dict get $d id]: make test must judge it" }
+        }
+    }
+}
+
 # every check on the tree ROOT (spec/ read from ROOT/spec) -> FAIL lines; ::nchk counts the uses held
 proc consistency {root} {
     set ::fails {}; set ::nchk 0
     set keep $spectab::dir
     set spectab::dir $root/spec
-    foreach step {makefile_vars corner_names set_outside spec_figures readme datasheets sims filters} {
+    foreach step {makefile_vars corner_names set_outside spec_figures readme datasheets sims filters short} {
         if {[catch {$step $root} err]} { fail "$step: cannot run: [lindex [split $err \n] 0]" }
     }
     set spectab::dir $keep
