@@ -162,6 +162,25 @@ Carlo yield window and one corner past while the others pass. Its cases are gene
 table (`tests/cases/xcheck/edges.tsv`, `tclsh tests/xcheck_selftest.tcl gen`), so a tolerance
 revision needs no edit.
 
+## short.tsv
+
+`make test` runs some benches in a short form (`SHORT=yes`; the simulators' settings are
+`flow/sim.tcl` SHORT_FORM, which says what each keeps and cuts). Its figures are written where the
+long forms go, so `make check` judges the same rows with the same limits. `make` runs both, the
+short form into `run/short/<block>/<bench>/<corner>/` (four levels down: neither checker reads it as
+a result), and `make xcheck` runs `flow/short.tcl`, which holds every figure of each short run
+against the long run of the same block, bench and corner. One row per bench and key: `rel` or
+`abs` with a tolerance tight enough to catch a factor 2, a swapped edge or sense and a min for max,
+or `makeonly` (tolerance `-`) for a key only the long form measures: the short form must not write
+it, and `flow/check.tcl -short spec/short.tsv` (make test) prints its rows "make only (long form)"
+where the short form ran, and fails any other row not measured. A long run with no short one, a
+short figure missing, a key of the table neither form has, a key with no row, or a run whose
+`form.txt` does not say its form fails. Each run folder's `form.txt` names its form and seconds;
+`flow/short.tcl` prints each form's seconds per bench kind. `tests/short_selftest.tcl` holds every
+tolerance just past and just inside on both sides (from this table), and
+`tests/spec_consistency.tcl` holds the table against `xcheck.tsv` (every figure of its benches a
+row, every row a figure) and against the binding rows (none left to make alone).
+
 ## Gate cases
 
 `tests/cases/gates/<id>.tsv` holds, for every gating row and each of its bounds, a value just
