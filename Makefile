@@ -238,13 +238,17 @@ run/$(1)/filt_tune/%/meas.txt: bench/filt_tune.sp $(FILT_DEPS) run/netlist/$(1)_
 	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_tune $$*
 run/$(1)/filt_osc/%/meas.txt: bench/filt_osc.sp $(FILT_DEPS) run/netlist/$(1)_probe.spice
 	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_osc $$*
-run/$(1)/filt_thd/%/meas.txt: bench/filt_thd.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt
-	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_thd $$*
+run/$(1)/filt_thd/%/meas.txt: bench/filt_thd.sp $(FILT_DEPS) run/$(1)/filt_ac/%/meas.txt run/param/SHORT$(if $(SHORT), spec/short.tsv)
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_thd $$*$(if $(SHORT), -form short)
+run/short/$(1)/filt_thd/%/meas.txt: bench/filt_thd.sp $(FILT_DEPS) spec/short.tsv run/$(1)/filt_ac/%/meas.txt
+	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_thd $$* -form short -under short
 run/$(1)/filt_mc/mc/meas.txt: bench/filt_mc.sp $(FILT_DEPS) run/$(1)/filt_tune/$(MC_CORNER)/meas.txt run/$(1)/filt_ac/$(MC_CORNER)/meas.txt FORCE_MC
 	$$(TIMED) $(TCL) flow/filt.tcl run $(1) filt_mc $(MC_CORNER) -param mc_runs=$(MC_RUNS) -param seed_first=$(MC_SEED)
 endef
 $(foreach f,$(FILTERS),$(eval $(call filtrule,$(f))))
-FILT_RUNS = $(foreach f,$(FILTERS),$(foreach b,$(FILT_BENCHES),$(foreach c,$(CORNERS),run/$(f)/$(b)/$(c)/meas.txt)))
+# make runs filt_thd's short form (make test's: the THD row's amplitude alone) beside the long one
+FILT_RUNS = $(foreach f,$(FILTERS),$(foreach b,$(FILT_BENCHES),$(foreach c,$(CORNERS),run/$(f)/$(b)/$(c)/meas.txt))) \
+	$(if $(SHORT),,$(foreach f,$(FILTERS),$(foreach c,$(CORNERS),run/short/$(f)/filt_thd/$(c)/meas.txt)))
 .PHONY: filters
 filters: $(FILT_RUNS) $(foreach f,$(FILTERS),run/$(f)/filt_mc/mc/meas.txt)
 

@@ -3,9 +3,15 @@
 * The cells' quasi-floating gates rectify the signal and their DC, the cells' bias and the output
 * amplitude move over hundreds of periods (cells/gm/README.md). So each amplitude is one .tran,
 * paused (ngspice stop) after xc_nset + xc_nwin periods for the early reading, then every nchk
-* periods: from nmin periods on, the output's fundamental over the last period is held against the
-* one nchk periods before, and the run ends in steady state once they differ by drift_tol % or less
-* (drift_tol from the drift row of spec/spec.tsv, through flow/filt.tcl), or at nmax periods.
+* periods from nmin - nset nchk on. From nmin periods on the run ends in steady state when three
+* things hold: the output's fundamental over the last period differs from the one nchk periods
+* before by drift_tol % or less (drift_tol from the drift row of spec/spec.tsv, through
+* flow/filt.tcl); its largest minus smallest over the last nset + 1 pauses (nset nchk periods) is
+* drift_tol % of it or less; and so is the THD's spread over the same pauses, within thd_tol % of
+* it. The spread is what an undershoot cannot pass: at its bottom the change over nchk periods is
+* small, but the fall before it is inside the span. A run that reaches nmax unsettled writes
+* settled<mV> 0 (design.txt) and flow/filt.tcl fails the bench. make test's short form runs vrow
+* alone with nmin, nset of flow/filt.tcl (held against this long form by make xcheck).
 *   thd<mV>_pct   THD of V(out), harmonics 2..9, over the last period in steady state (ngspice fourier)
 *   drift<mV>_pct the change of V(out)'s fundamental over the last nchk periods, % (signed; its row bounds it)
 *   vout<mV>      V(out)'s fundamental amplitude in steady state, V (the dynamic range's output)
@@ -33,7 +39,7 @@
 * re-run by the flow), THD at 100 mV read 0.334 % at 50 points, 0.344 % at 100; at 200 mV 4.60 % and
 * 4.64 %. Harmonics of 1e-4 of the fundamental need reltol 1e-4 (a 100 mV THD read 0.377 % at
 * ngspice's 1e-3, 0.335 % at 1e-4 and 1e-5).
-.param xc_nset=8 xc_nwin=4 xc_ppp=50 nmin=400 nchk=50 nmax=800 nring=6
+.param xc_nset=8 xc_nwin=4 xc_ppp=50 nmin=400 nchk=50 nmax=800 nring=6 nset=4 thd_tol=2
 .options reltol=1e-4
 .include corner.inc
 .csparam fin={fin}
@@ -46,6 +52,8 @@
 .csparam nchk={nchk}
 .csparam nmax={nmax}
 .csparam nring={nring}
+.csparam nset={nset}
+.csparam thd_tol={thd_tol}
 *@include filt_dut.inc
 .control
 set num_threads=1
@@ -121,10 +129,10 @@ foreach a {AMPS}
       save @n.{$c}.xmb4p.nsg13_lv_nmos[vds] @n.{$c}.xmb4p.nsg13_lv_nmos[vdss] @n.{$c}.xmb4n.nsg13_lv_nmos[vds] @n.{$c}.xmb4n.nsg13_lv_nmos[vdss]
     end
   end
-  * the pauses: the early window's end, every nchk periods from nmin - nchk on, and at vrow the
+  * the pauses: the early window's end, every nchk periods from nmin - nset nchk on, and at vrow the
   * ring's end after each
   stop when time = $te
-  let j = nmin - nchk
+  let j = nmin - nset*nchk
   while j le nmax
     let tj = j*tper
     set tj = "$&tj"
@@ -145,7 +153,11 @@ foreach a {AMPS}
   let the = thd{$nf}1
   let aprev = 0
   let done = 0
+  let settled = 0
   let k = 0
+  * the last nset + 1 pauses' fundamental and THD (a ring: pause i in slot i mod (nset + 1))
+  let ah = vector(nset + 1)*0
+  let th = vector(nset + 1)*0
   while done eq 0
     resume
     let tn = time[length(time) - 1]
@@ -158,19 +170,28 @@ foreach a {AMPS}
       let nn = $nf + 1
       set nf = "$&nn"
       let amp = fourier{$nf}1[1][1]
+      let ia = r + nset
+      let ia = ia - (nset + 1)*floor(ia/(nset + 1))
+      let ah[ia] = amp
+      let th[ia] = thd{$nf}1
       if k ge nmin
         let drift = 100*(amp/aprev - 1)
-        let done = (abs(drift) le drift_tol) or (k ge nmax)
+        let spread = 100*(vecmax(ah) - vecmin(ah))/amp
+        let tspread = 100*(vecmax(th) - vecmin(th))/th[ia]
+        let settled = (abs(drift) le drift_tol) and (spread le drift_tol) and (tspread le thd_tol)
+        let done = settled or (k ge nmax)
       end
       let aprev = amp
     end
   end
-  echo "thd $mv mV: $&k periods, the last $&nchk moved the output by $&drift %"
+  echo "thd $mv mV: $&k periods, the last $&nchk moved the output by $&drift %, the last $&nset pauses spread it by $&spread % and the THD by $&tspread %"
   let t = thd{$nf}1
   echo "thd{$mv}_pct $&t" >> meas.txt
   echo "drift{$mv}_pct $&drift" >> meas.txt
   echo "vout{$mv} $&amp" >> meas.txt
   echo "nper{$mv} $&k" >> design.txt
+  echo "settled{$mv} $&settled" >> design.txt
+  echo "spread{$mv}_pct $&spread $&tspread" >> design.txt
   echo "$a $&t $&k" >> thd.dat
   set tn = "$&tn"
   echo "thd{$mv}_pct @thd xc_thd_{$mv}.dat $f end $nw vo 9" >> xcheck.txt
@@ -227,7 +248,7 @@ foreach a {AMPS}
   end
   destroy all
 end
-echo "# vrow drift_tol nmin nchk nmax" >> design.txt
-echo "settings $&vrow $&drift_tol $&nmin $&nchk $&nmax" >> design.txt
+echo "# vrow drift_tol nmin nchk nmax nset thd_tol xc_ppp" >> design.txt
+echo "settings $&vrow $&drift_tol $&nmin $&nchk $&nmax $&nset $&thd_tol $&xc_ppp" >> design.txt
 .endc
 .end

@@ -430,16 +430,33 @@ proc drift_max {d} {
     if {$m eq ""} { error "no drift<mV>_pct figure" }
     return $m
 }
+# filt_thd's design.txt F: every amplitude of the run settled (settled<mV> 1, bench/filt_thd.sp), or an error
+proc settle_check {f} {
+    if {![file readable $f]} { error "no $f" }
+    set n 0; set uns {}
+    foreach l [split [slurp $f] \n] {
+        if {![string match settled* $l]} continue
+        if {![regexp {^settled([0-9]+) ([01])$} $l -> mv ok]} { error "unparsed line '$l' in [file tail $f]" }
+        incr n
+        if {!$ok} { lappend uns "$mv mV" }
+    }
+    if {!$n} { error "no settled<mV> line in [file tail $f]" }
+    if {[llength $uns]} { error "not in steady state at nmax periods: [join $uns {, }] ([file tail $f])" }
+}
 proc second_filt_thd {dir block} {
     set m [read_meas $dir/meas.txt]
-    set ac [file join [file dirname [file dirname $dir]] filt_ac [file tail $dir]]
+    # filt_ac of the same corner in the main run tree (a short form's folder may lie elsewhere)
+    set ac [file join $::root run $block filt_ac [file tail $dir]]
     set a [read_meas $ac/meas.txt]
     set vdd [lindex [corner [file tail $dir]] 2]
     lassign [slurp $dir/xc_par.txt] f tb nwin nchk
     set pts [thd_curve $m]
     set vouts [lmap p $pts { set mv [expr {int(round([lindex $p 0]*1e3))}]; list [lindex $p 0] [dict get $m vout$mv] }]
-    if {[lindex $pts end 1] < 1.0} { addm $dir "# 1 % THD not reached: v1pct is the largest amplitude, a lower bound; vo1pct, dr_db and fom_* follow from it\n" }
-    addm $dir [join [lmap {k v} [dr_figs $pts $vouts [dict get $a vnoise_int] [dict get $a idd] $vdd [dict get $a f0]] { list $k $v }] \n]\n
+    # the short form reads the row's amplitude alone: no curve, so no 1 % input nor dynamic range
+    if {!$::short} {
+        if {[lindex $pts end 1] < 1.0} { addm $dir "# 1 % THD not reached: v1pct is the largest amplitude, a lower bound; vo1pct, dr_db and fom_* follow from it\n" }
+        addm $dir [join [lmap {k v} [dr_figs $pts $vouts [dict get $a vnoise_int] [dict get $a idd] $vdd [dict get $a f0]] { list $k $v }] \n]\n
+    }
     addm $dir "thd_pct [thd_row [dict get $m thd_e_pct] [dict get $m thd[expr {int(round([thd_amp $block]*1e3))}]_pct]]\ndrift_max_pct [drift_max $m]\n"
     # the ring after the burst at vrow against filt_ac's kicked ring, both by ring_prony (its baseline moves)
     set wa [read_wave $ac/ring.dat]
@@ -485,7 +502,9 @@ proc second_filt_thd {dir block} {
     lassign [xsecond $ac/xcheck.txt idd] - wf fr t0 nper col
     set wi [read_wave $ac/$wf]
     set idd [lindex [dft [wave_col $wi time $wf] [wave_col $wi $col $wf] $fr $t0 $nper 0] 0 0]
-    foreach {k v} [dr_figs $pts2 $vouts2 [lindex [xsecond $ac/xcheck.txt vnoise_int] 0] $idd $vdd [lindex [xsecond $ac/xcheck.txt f0] 0]] { append x "$k $v\n" }
+    if {!$::short} {
+        foreach {k v} [dr_figs $pts2 $vouts2 [lindex [xsecond $ac/xcheck.txt vnoise_int] 0] $idd $vdd [lindex [xsecond $ac/xcheck.txt f0] 0]] { append x "$k $v\n" }
+    }
     # the gain at vrow in steady state over filt_ac's small-signal peak gain; second: both by the DFT
     addm $dir "gain_settle [expr {[dict get $m gain_vrow]/[dict get $a gain_pk]}]\n"
     lassign [xsecond $dir/xcheck.txt gain_vrow] - gf gfr - gnw gin gout
@@ -747,6 +766,14 @@ set TUNE_MULTS {0.4 0.5 0.6 0.7 0.85 1 1.2 1.5 2 2.5 3}
 # the THD curve's peak differential inputs (V): the row's amplitude among them, 1 % inside them
 # (at tt_1v2 in steady state 0.34 % at 100 mV and about 4 % at 200 mV)
 set THD_AMPS {0.05 0.1 0.15 0.2}
+# make test's short form of filt_thd (-form short): the THD row's amplitude alone, its steady state
+# judged from period SHORT_NMIN over SHORT_NSET pauses (bench/filt_thd.sp nmin, nset; the long form
+# 400 and 4); make runs it too (-under short) and make xcheck holds it against the long form
+# (spec/short.tsv). The curve, the 1 % input and the dynamic range are the long form's alone.
+set SHORT_NMIN 200
+set SHORT_NSET 3
+# 1 while a short form runs (second_filt_thd reads it; tests that source this file get 0)
+set ::short 0
 
 # ---------------------------------------------------------------- main
 # (sourced by tests for its procedures: then nothing runs)
@@ -766,11 +793,29 @@ switch -- $cmd {
         puts "filt probe $block: run/netlist/${block}_probe.spice, nodes $nodes"
         exit 0
     }
+    shorts { puts filt_thd; exit 0 }
     run {}
-    default { puts "usage: tclsh flow/filt.tcl list | probe BLOCK | run BLOCK BENCH CORNER"; exit 2 }
+    default { puts "usage: tclsh flow/filt.tcl list | shorts | probe BLOCK | run BLOCK BENCH CORNER ?-form long|short? ?-under DIR? ..."; exit 2 }
 }
 lassign [lrange $argv 1 end] block bench cname
 if {[catch {frow $block} row]} { puts "filt: $row"; exit 2 }
+# -form short: the bench's short form (make test's); -under DIR: its run folder under run/DIR/ (make
+# keeps both forms: flow/short.tcl holds one against the other); other options go to flow/bench.tcl
+set form long; set under ""; set rest {}
+set more [lrange $argv 4 end]
+while {[llength $more]} {
+    set more [lassign $more o]
+    switch -- $o {
+        -form { set more [lassign $more form]; if {$form ni {long short}} { puts "filt: -form '$form' (want long or short)"; exit 2 } }
+        -under { set more [lassign $more under]; if {![regexp {^[A-Za-z0-9_]+$} $under]} { puts "filt: -under '$under' (want one folder name)"; exit 2 } }
+        default { lappend rest $o }
+    }
+}
+if {$form eq "short" && $bench ne "filt_thd"} { puts "filt: $bench has no short form (-form short: filt_thd)"; exit 2 }
+set ::short [expr {$form eq "short"}]
+set short $::short
+set tstart [clock milliseconds]
+set rblock [expr {$under eq "" ? $block : "$under/$block"}]
 set params {}
 switch -- $bench {
     filt_tune {
@@ -790,7 +835,12 @@ switch -- $bench {
         if {![file exists $af]} { puts "filt $block/$bench/$cname: no $af (filt_ac first)"; exit 1 }
         set vrow [thd_amp $block]
         if {[lsearch -real $THD_AMPS $vrow] < 0} { puts "filt: the THD row's [expr {$vrow*1e3}] mV is not on the curve ($THD_AMPS)"; exit 2 }
-        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[rowb $block thd_drift hi] -sub AMPS=$THD_AMPS -sub LSCELLS=[lscells $block]
+        lappend params -param fin=[dict get [read_meas $af] f0] -param vrow=$vrow -param drift_tol=[rowb $block thd_drift hi] -sub LSCELLS=[lscells $block]
+        if {$short} {
+            lappend params -sub AMPS=$vrow -param nmin=$SHORT_NMIN -param nset=$SHORT_NSET
+        } else {
+            lappend params -sub AMPS=$THD_AMPS
+        }
     }
 }
 set pf $::root/run/netlist/${block}_probe.spice
@@ -798,11 +848,16 @@ if {![file exists $pf]} { puts "filt $block/$bench/$cname: no $pf (tclsh flow/fi
 set nodes [string trim [slurp $::root/run/netlist/${block}_probe.nodes]]
 set qs [expr {1.2*0.02585*log([dict get $row qbias]/[dict get $row nbias])}]
 lappend params -cell $block -dut $pf -sub NODES=$nodes -sub QCELLS=[string tolower [dict get $row qcells]] -sub QSHIFT=[format %.4f $qs]
-set rc [catch {exec tclsh $::root/flow/bench.tcl $block $bench $cname {*}$params {*}[lrange $argv 4 end] 2>@1} msg]
+set rc [catch {exec tclsh $::root/flow/bench.tcl $rblock $bench $cname {*}$params {*}$rest 2>@1} msg]
 puts $msg
 if {$rc} { exit 1 }
-set dir $::root/run/$block/$bench/$cname
-if {[info commands second_$bench] ne ""} {
-    if {[catch {second_$bench $dir $block} err]} { file delete -force $dir/meas.txt; puts "filt $block/$bench/$cname: second values failed: $err"; exit 1 }
+set dir $::root/run/$rblock/$bench/$cname
+# a THD amplitude that reached nmax unsettled is no steady-state reading: no figures
+if {$bench eq "filt_thd" && [catch {settle_check $dir/design.txt} err]} {
+    file delete -force $dir/meas.txt; puts "filt $rblock/$bench/$cname: $err"; exit 1
 }
-puts "filt $block/$bench/$cname: [dict size [read_meas $dir/meas.txt]] figures, [dict size [read_meas $dir/xcheck.txt]] second values"
+if {[info commands second_$bench] ne ""} {
+    if {[catch {second_$bench $dir $block} err]} { file delete -force $dir/meas.txt; puts "filt $rblock/$bench/$cname: second values failed: $err"; exit 1 }
+}
+form_mark $dir $form $tstart $msg
+puts "filt $rblock/$bench/$cname: [dict size [read_meas $dir/meas.txt]] figures, [dict size [read_meas $dir/xcheck.txt]] second values"

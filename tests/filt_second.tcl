@@ -209,6 +209,19 @@ differ "ls: the largest margin for the smallest" [lindex [ls_figs [lsfile ls1.tx
 foreach {name lines} [list "a window line without its op line" [list $A $Aw $Bw] "an unparsed line" [list $A $B $Aw $Bw "avg xf.xg1 mb3p 0.1 0.2"] "a source without its window" [list $A $B $Aw]] {
     if {[catch {ls_figs [lsfile bad.txt $lines]} err]} { incr npass; puts "ok   planted: ls with $name ($err)" } else { incr nfail; puts "FAIL planted: ls with $name gave $err" }
 }
+# settle_check: every amplitude settled passes; one unsettled amplitude among settled ones (either
+# order), no settled line, a garbled one and a missing file each fail
+proc settle_case {name lines want} {
+    set f [file join $::tmp design_$name.txt]; set h [open $f w]; puts $h "# periods"; foreach l $lines { puts $h $l }; close $h
+    set bad [catch {settle_check $f} err]
+    if {$bad == $want} { incr ::npass; puts "ok   settle: $name ([expr {$bad ? $err : "passes"}])" } else { incr ::nfail; puts "FAIL settle: $name: [expr {$bad ? "failed: $err" : "passed"}]" }
+}
+settle_case all_settled {"nper50 400" "settled50 1" "settled100 1"} 0
+settle_case last_unsettled {"settled50 1" "settled100 1" "settled150 0"} 1
+settle_case first_unsettled {"settled50 0" "settled100 1" "settled150 1"} 1
+settle_case no_line {"nper50 800"} 1
+settle_case garbled {"settled50 1" "settled100 yes"} 1
+if {[catch {settle_check [file join $tmp no_such_design.txt]} err]} { incr npass; puts "ok   settle: missing file ($err)" } else { incr nfail; puts "FAIL settle: a missing design.txt passed" }
 file delete -force $tmp
 puts "filt-second: $npass passed, $nfail failed"
 exit [expr {$nfail > 0}]

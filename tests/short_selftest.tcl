@@ -2,7 +2,7 @@
 # tests/short_selftest.tcl -- make test's short forms: flow/short.tcl (each short figure against the
 # long one, spec/short.tsv) and flow/check.tcl -short (a key make alone measures) on committed cases.
 #
-# tests/cases/short/good/run/ holds a tt_1v2 run of both forms (long at <block>/<bench>/<corner>/,
+# tests/cases/short/good/runs/ (copied to run/ in the scratch: .gitignore hides run/) holds a tt_1v2 run of both forms (long at <block>/<bench>/<corner>/,
 # short under short/): meas.txt and form.txt of sim_C's sim_z, sim_tune, sim_osc, sim_sw and
 # sim_FDNR's sim_osc. check/ holds a small spec table of their rows (with an empty unmet list and
 # parts list) for the check cases, which see the short forms where make test writes them.
@@ -39,7 +39,7 @@ proc verdict {ok name msg} {
 # writes them), D/short.tsv (the live table)
 proc scratch {d} {
     file delete -force $d; file mkdir $d
-    file copy $::cases/good/run $d/run
+    file copy $::cases/good/runs $d/run
     file mkdir $d/test
     foreach b [glob -directory $d/run/short *] { file copy $b $d/test/[file tail $b] }
     file copy $::repo/spec/short.tsv $d/short.tsv

@@ -212,15 +212,15 @@ proc filters {root} {
 }
 
 # 9. make test's short forms (spec/short.tsv): the table reads; its benches are those the flows
-#    give a short form (flow/sim.tcl shorts); every key it names is a figure of its bench (a row
+#    give a short form (flow/sim.tcl shorts, flow/filt.tcl shorts); every key it names is a figure of its bench (a row
 #    BENCH/KEY or KEY of spec/xcheck.tsv) and every BENCH/KEY row there of its benches has a row in
 #    it; no binding row's key is left to make alone (make test judges the specification's limits)
 proc short {root} {
     set tab {}
     foreach r [spectab::short $root/spec/short.tsv] { set d [lindex $r 1]; dict set tab [dict get $d bench] [dict get $d key] [dict get $d kind] }
-    set forms [string trim [exec tclsh $root/flow/sim.tcl shorts]]
+    set forms [concat [string trim [exec tclsh $root/flow/sim.tcl shorts]] [string trim [exec tclsh $root/flow/filt.tcl shorts]]]
     incr ::nchk
-    if {[lsort [dict keys $tab]] ne [lsort $forms]} { fail "spec/short.tsv: its benches '[lsort [dict keys $tab]]' are not the flows' short forms '[lsort $forms]' (flow/sim.tcl shorts)" }
+    if {[lsort [dict keys $tab]] ne [lsort $forms]} { fail "spec/short.tsv: its benches '[lsort [dict keys $tab]]' are not the flows' short forms '[lsort $forms]' (flow/sim.tcl shorts, flow/filt.tcl shorts)" }
     set xk {}
     foreach r [spectab::read $root/spec/xcheck.tsv {key method kind tol reason}] { dict set xk [dict get [lindex $r 1] key] 1 }
     dict for {b ks} $tab {
