@@ -314,42 +314,33 @@ xcheck:
 # (run/tests/<test>, run/selftest_flow, run/datasheet_check, run/param/SELFTEST_STAMP, or TMPDIR
 # with its pid), and tests/badinput.tcl compares each case's own copy of the repository, never
 # the shared run/ (its guard case concurrent_writer writes run/ beside a case to hold it so)
-selftest:
-	$(TIMED) $(TCL) tests/check_selftest.tcl
-	$(TIMED) $(TCL) tests/gates.tcl
-	$(TIMED) $(TCL) tests/flow_selftest.tcl
-	$(TIMED) $(TCL) tests/badinput.tcl
-	$(TIMED) $(TCL) tests/xcheck_selftest.tcl
-	$(TIMED) $(TCL) tests/spec_consistency.tcl
-	$(TIMED) $(TCL) tests/frozen_table.tcl
-	$(TIMED) $(TCL) tests/spec_text.tcl
-	$(TIMED) $(TCL) tests/parts_text.tcl
-	$(TIMED) $(TCL) tests/sim_second.tcl
-	$(TIMED) $(TCL) tests/filt_second.tcl
-	$(TIMED) $(TCL) tests/deck_largest.tcl
-	$(TIMED) $(TCL) tests/minmax.tcl
-	$(TIMED) $(TCL) tests/misses_selftest.tcl
-	$(TIMED) $(TCL) tests/budget_selftest.tcl
-	$(TIMED) $(TCL) tests/short_selftest.tcl
+# one target a test, so that make -j runs them side by side (each writes only folders of its own,
+# above); timed under the group's name (selftest: gates, runtests: pex_repeat)
+SELFTESTS := check_selftest gates flow_selftest badinput xcheck_selftest spec_consistency frozen_table spec_text \
+	parts_text sim_second filt_second deck_largest minmax misses_selftest budget_selftest short_selftest
+RUNTESTS := drc_selftest signoff_selftest datasheet_check docgen_missing pex_repeat
+.PHONY: need-gnuplot $(addprefix selftest-,$(SELFTESTS)) $(addprefix runtests-,$(RUNTESTS))
+selftest: $(addprefix selftest-,$(SELFTESTS))
+$(addprefix selftest-,$(SELFTESTS)): selftest-%:
+	flow/timed.sh selftest $(TCL) tests/$*.tcl
+need-gnuplot:
+	$(NEED_GNUPLOT)
 # the checks that need a run: DRC verdicts on the good run, the datasheet against run/, the report
 # generators on a view of run/ lacking a file
-runtests:
-	$(NEED_GNUPLOT)
-	$(TIMED) $(TCL) tests/drc_selftest.tcl
-	$(TIMED) $(TCL) tests/signoff_selftest.tcl
-	$(TIMED) $(TCL) tests/datasheet_check.tcl
-	$(TIMED) $(TCL) tests/docgen_missing.tcl
-	$(TIMED) $(TCL) tests/pex_repeat.tcl
+runtests: $(addprefix runtests-,$(RUNTESTS))
+$(addprefix runtests-,$(RUNTESTS)): runtests-%: | need-gnuplot
+	flow/timed.sh runtests $(TCL) tests/$*.tcl
 
 # ---- CI subset --------------------------------------------------------------------------
+# the netlists and the hand sizing first (tests/badinput.tcl copies them into its cases' trees),
+# then the self-tests beside the CI's benches, then check, xcheck and runtests side by side (-O:
+# each target's output in one piece)
 ci-run: sim mc signoff pex faults candidates-ci milestone
 test: kit
 	@$(TCL) flow/budget.tcl -start
-	$(MAKE) selftest
-	$(MAKE) ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI) FILTERS="$(FILTERS_CI)" SHORT=yes
-	$(MAKE) check CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))" CHECK_UNRUN="$(subst $(space),$(comma),$(FILTERS_UNRUN))" SHORT=yes
-	$(MAKE) xcheck SHORT=yes
-	$(MAKE) runtests
+	$(MAKE) netlist hand
+	$(MAKE) -O selftest ci-run CORNERS="$(CI_CORNERS)" MC_RUNS=$(MC_RUNS_CI) CAND_NPER_MAX=$(CAND_NPER_CI) GM_DRIFT_NRUN=$(GM_DRIFT_NRUN_CI) FILTERS="$(FILTERS_CI)" SHORT=yes
+	$(MAKE) -O check xcheck runtests CHECK_CORNERS="$(subst $(space),$(comma),$(CI_CORNERS))" CHECK_UNRUN="$(subst $(space),$(comma),$(FILTERS_UNRUN))" SHORT=yes
 	@echo "test: all passed"
 	@$(TCL) flow/budget.tcl -make $$PPID
 

@@ -44,7 +44,7 @@ file delete $st
 # select what runs and leave make the rest, and the Monte Carlo's runs, which always re-run) is one
 # some rule depends on
 catch {exec make -s -p -q -C $root print-TYP 2>/dev/null} db
-set line ""; regexp {\$\(MAKE\) ci-run ([^\n]*)} $db - line
+set line ""; regexp {\$\(MAKE\) (?:-O )?(?:selftest )?ci-run ([^\n]*)} $db - line
 set lens [lmap {- v} [regexp -all -inline {([A-Z_]+)=} $line] { if {$v in {CORNERS FILTERS MC_RUNS}} continue; set v }]
 expect stamp_lengths [llength $lens] "make test's ci-run line not found in make's database, or it sets no run length"
 foreach var $lens {
