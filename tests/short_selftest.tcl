@@ -2,10 +2,11 @@
 # tests/short_selftest.tcl -- make test's short forms: flow/short.tcl (each short figure against the
 # long one, spec/short.tsv) and flow/check.tcl -short (a key make alone measures) on committed cases.
 #
-# tests/cases/short/good/run/ holds a tt_1v2 run of both forms (long at <block>/<bench>/<corner>/,
-# short under short/): meas.txt and form.txt of sim_C's sim_z, sim_tune, sim_osc, sim_sw and
-# sim_FDNR's sim_osc. check/ holds a small spec table of their rows (with an empty unmet list and
-# parts list) for the check cases, which see the short forms where make test writes them.
+# tests/cases/short/good/tree/ (a run tree: .gitignore leaves out folders named run) holds a tt_1v2
+# run of both forms (long at <block>/<bench>/<corner>/, short under short/): meas.txt and form.txt of
+# sim_C's sim_z, sim_tune, sim_osc and sim_FDNR's sim_osc. check/ holds a small spec table of their
+# rows (with an empty unmet list and parts list) for the check cases, which see the short forms where
+# make test writes them.
 #
 # Tolerance edges, from the live spec/short.tsv: for every rel and abs row whose key the good tree
 # holds, the short figure set just past the tolerance on each side (the checker's own measure 1.01
@@ -39,7 +40,7 @@ proc verdict {ok name msg} {
 # writes them), D/short.tsv (the live table)
 proc scratch {d} {
     file delete -force $d; file mkdir $d
-    file copy $::cases/good/run $d/run
+    file copy $::cases/good/tree $d/run
     file mkdir $d/test
     foreach b [glob -directory $d/run/short *] { file copy $b $d/test/[file tail $b] }
     file copy $::repo/spec/short.tsv $d/short.tsv

@@ -18,7 +18,7 @@ doubled, the input at 1 % THD for the output there, the noise grid's share a hun
 the Monte Carlo yield about the corner's own f0 for the binding one, the smallest Q replaced by the
 largest, an oscillation flag flipped; the sim_z cases carry their own meas.txt and xcheck.txt from
 a tt_1v2 run; `unused_row_reason`: each table row the good tree leaves unused is printed with why), and
-`short/` (tests/short_selftest.tcl: `good/run/` a tt_1v2 run of both forms of sim_C's four
+`short/` (tests/short_selftest.tcl: `good/tree/` a tt_1v2 run of both forms of sim_C's three
 short benches and sim_FDNR's sim_osc, `check/` a small spec table of their rows; each other folder's
 case.txt says the tool, `short` or `check ?-short?`, the edits of a scratch copy and the expected
 exit and patterns, spec/README.md "short.tsv"), and
