@@ -189,14 +189,15 @@ set TUNE_MULTS {0.4 0.5 0.7 0.85 1 1.2 1.5 2 3}
 #            .tran second values to the sweep's ends, the reversed .ac between them
 #   sim_osc  the ring over 4 us, not 14: windows 1-2 us and 3-4 us for osc; ring_db (12-14 us over
 #            2-4 us) is make's only
-#   sim_sw   4 periods before the 4-period window, not 8, at 100 points a period, not 200
 # Not shortened: sim_paper (one run at the typical corner: the paper's transient as published),
-# sim_mc (its length is spec/mc.tsv's runs, which make test already cuts).
+# sim_mc (its length is spec/mc.tsv's runs, which make test already cuts), sim_sw (the figures need
+# the 8 lead periods at 200 points a period: 4 lead periods at 100 points read zerr_sw_db 0.035 dB
+# against 0.088 at sim_R ss_1v08 and the THD 7.6 % off, and 8 at 100 points still 0.056 dB off at
+# sim_R ff_1v2, past what holds a factor 2 of the figure; make, both forms at the six corners).
 set SHORT_FORM [dict create \
     sim_z    {-param xcall=0} \
     sim_tune [list -param xcall=0 -param xclo=[lindex $TUNE_MULTS 0] -param xchi=[lindex $TUNE_MULTS end]] \
-    sim_osc  {-param t1=1u -param t2=3u -param twin=1u} \
-    sim_sw   {-param nlead=4 -param ppp=100}]
+    sim_osc  {-param t1=1u -param t2=3u -param twin=1u}]
 
 # sim_z: the decade's and f0's figures again, from the 11 .tran runs (xc_t<j>: fundamentals by the
 # checker's DFT over the last 3 periods) or, for an element that runs away (second = rev), from the
