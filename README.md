@@ -108,7 +108,15 @@ one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `filters`,
 The longest single runs are the gm candidates' 400-period settling and the filter's steady-state
 THD. `make test` runs the short forms: three corners, Monte Carlo of 10, 40 periods for the
 candidates and the cell's drift bench (run/param/ keeps each length, so `make` after `make test`
-runs the long forms again); the filter's THD runs to steady state in both.
+runs the long forms again); the filter's THD runs to steady state in both. The simulators' sim_z,
+sim_tune and sim_osc run short forms in `make test` too (`SHORT=yes`, flow/sim.tcl SHORT_FORM: the
+.tran second values of sim_z at f0 and the decade's worst points only, of sim_tune at the sweep's
+ends; sim_osc over 4 us, its ring_db left to `make`), every figure `make test` judges the long
+form's; `make` runs both, the short ones under run/short/, and `make xcheck` holds each short figure
+against the long one (flow/short.tcl, spec/short.tsv). On this machine, CPU over the CI corners:
+sim_z 480 s long, 151 s short; sim_tune 326 s, 187 s; sim_osc 262 s, 90 s; sim_sw (not shortened)
+82 s: the simulators' 1151 s down to 510 s (44 %); every short figure equal to the long one's at
+all six corners (both forms run by flow/sim.tcl at the six corners, three at a time).
 Times measured (they differ by machine):
 - `make -j8` on 8 cores, from an empty run/ to the cross-check: 16 minutes, 115 CPU-minutes (the
   full run made for commit f3de169); the filter's THD about 4.5 minutes a corner. On `.ci/run` with
