@@ -218,7 +218,9 @@ proc filters {root} {
 proc short {root} {
     set tab {}
     foreach r [spectab::short $root/spec/short.tsv] { set d [lindex $r 1]; dict set tab [dict get $d bench] [dict get $d key] [dict get $d kind] }
-    set forms [string trim [exec tclsh $root/flow/sim.tcl shorts]]
+    # the flows with short forms, each answering `shorts` (a flow given short forms joins this list)
+    set forms {}
+    foreach fl {flow/sim.tcl} { lappend forms {*}[string trim [exec tclsh $root/$fl shorts]] }
     incr ::nchk
     if {[lsort [dict keys $tab]] ne [lsort $forms]} { fail "spec/short.tsv: its benches '[lsort [dict keys $tab]]' are not the flows' short forms '[lsort $forms]' (flow/sim.tcl shorts)" }
     set xk {}
