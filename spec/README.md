@@ -165,7 +165,9 @@ revision needs no edit.
 ## short.tsv
 
 `make test` runs some benches in a short form (`SHORT=yes`; the simulators' settings are
-`flow/sim.tcl` SHORT_FORM, which says what each keeps and cuts). Its figures are written where the
+`flow/sim.tcl` SHORT_FORM, which says what each keeps and cuts; the filters' THD bench, filt_thd,
+runs the THD row's amplitude alone and judges it steady from period 200 over 3 pauses, against the
+long form's four amplitudes from period 400 over 4 pauses: `flow/filt.tcl` SHORT_NMIN, SHORT_NSET). Its figures are written where the
 long forms go, so `make check` judges the same rows with the same limits. `make` runs both, the
 short form into `run/short/<block>/<bench>/<corner>/` (four levels down: neither checker reads it as
 a result), and `make xcheck` runs `flow/short.tcl`, which holds every figure of each short run
