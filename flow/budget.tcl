@@ -111,7 +111,7 @@ foreach {sec title} $titles {
     set scpu 0.0; set swall 0.0; set sruns 0
     foreach lb $labels {
         dict with rows $sec $lb {}
-        set where [expr {$sec eq "bench" ? [llength $corners] : $sec eq "signoff" ? [join $corners ,] : "-"}]
+        set where [expr {$sec eq "bench" ? [llength $corners] : $sec eq "signoff" ? [join [lsort $corners] ,] : "-"}]
         line "  $lb" $runs $where [format %.1f $cpu] [format %.1f $wall] [expr {$failed ? "  ($failed failed)" : ""}]
         set scpu [expr {$scpu + $cpu}]; set swall [expr {$swall + $wall}]; incr sruns $runs
         if {![llength $big] || $cpu > [lindex $big 1]} { set big [list "$lb ($sec)" $cpu] }

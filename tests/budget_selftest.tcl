@@ -19,7 +19,8 @@ proc table {out} { join [lsearch -all -inline -not -regexp [split $out \n] {^(BU
 # the sums: every row, subtotal, total and the largest row as worked out by hand in expect.txt
 lassign [budget -dir $cases/good] rc out
 verdict good_sums [expr {!$rc && "[table $out]\n" eq [slurp $cases/good/expect.txt]}] "exit $rc, the table differs from good/expect.txt:\n$out"
-# two unequal records, each read first once: the same rows, the same largest
+# two unequal records and two variants of a step, each read first once: the same rows, the same
+# largest, the same list of variants
 foreach c {order_a order_b} {
     lassign [budget -dir $cases/$c] rc out
     verdict $c [expr {!$rc && "[table $out]\n" eq [slurp $cases/order.expect]}] "exit $rc, the table differs from order.expect:\n$out"

@@ -3,7 +3,7 @@
 Folders: `check/` (the checker's self-test; its `good/` tree holds measurements of the gm
 cell and integ, and a run's measurements of the five floating simulators and the baseline filter at
 six corners with its Monte Carlo summary: their filter and sim_z parts from a full `make`; the first milestone's baseline file `m1_base/hand/tt_1v2/meas.txt`, the milestone part's evidence), `gates/` (generated gate cases, see spec/README.md),
-`badinput/` (bad input: clear error, no other run folder touched), `budget/` (record sets of the CPU budget, tests/budget_selftest.tcl: `good` with its sums worked out in `expect.txt`, `order_a`/`order_b` the same two records read in either order, and sets that must fail), `drc/` (DRC verdicts),
+`badinput/` (bad input: clear error, no other run folder touched), `budget/` (record sets of the CPU budget, tests/budget_selftest.tcl: `good` with its sums worked out in `expect.txt`, `order_a`/`order_b` the same records read in either order, and sets that must fail), `drc/` (DRC verdicts),
 `datasheet/` (planted datasheet faults, below), `consistency/` (tests/spec_consistency.tcl, below), `xcheck/` (second-measurement checker, its README; the
 good tree's waveforms are written by tests/xcheck_waves.tcl from `waves.tsv`, its tolerance edges
 generated into `edges.tsv`; the simulators'
