@@ -108,7 +108,13 @@ one thread. `make help` lists the other targets (`mc`, `sim`, `sims`, `filters`,
 The longest single runs are the gm candidates' 400-period settling and the filter's steady-state
 THD. `make test` runs the short forms: three corners, Monte Carlo of 10, 40 periods for the
 candidates and the cell's drift bench (run/param/ keeps each length, so `make` after `make test`
-runs the long forms again); the filter's THD runs to steady state in both. The simulators' sim_z,
+runs the long forms again). The filter's THD runs to steady state in both forms (bench/filt_thd.sp:
+the output's fundamental and its THD must hold still over the last pauses, which an undershoot
+cannot pass; an amplitude unsettled at nmax fails the bench); `make test` runs the THD row's
+amplitude alone from period 200 (`-form short`, flow/filt.tcl SHORT_NMIN), `make` the curve of four
+amplitudes from period 400 and the short form beside it, whose figures `make xcheck` holds against
+the long ones (spec/short.tsv; the curve, the 1 % input and the dynamic range are `make`'s alone,
+and make test's check prints their rows "make only (long form)"). The simulators' sim_z,
 sim_tune and sim_osc run short forms in `make test` too (`SHORT=yes`, flow/sim.tcl SHORT_FORM: the
 .tran second values of sim_z at f0 and the decade's worst points only, of sim_tune at the sweep's
 ends; sim_osc over 4 us, its ring_db left to `make`), every figure `make test` judges the long
@@ -135,6 +141,13 @@ Times measured (they differ by machine):
   mc signoff pex faults candidates` from a run/ of the previous design: 27.7 minutes, 141 CPU-minutes
   (the run whose results that commit's docs hold, then `make milestone-doc datasheet`); `.ci/run` on 2
   cores (`taskset -c 0,1`, HOME unset), a clean clone of commit 4bf74bc: 31.9 minutes.
+- On the machine of commit fb26609 (short forms in `make test`, self-tests beside the benches;
+  8 cores): `make -j8` from a clean clone (`taskset -c 2-7`, HOME unset), green in 2002 s (33.4
+  minutes, 185 CPU-minutes in make's process tree; docs/short_forms.md holds its short-against-long
+  comparison); `.ci/run` on 2 cores (`taskset -c 0,1`, HOME unset), a clean clone of fb26609: green
+  in 1107 s (18.5 minutes, 36.0 CPU-minutes; its table in docs/budget.md), with that `make -j8` on
+  the other six cores; `make -j8 test` from a clean clone of commit 43d75b8 on 2 cores (`taskset
+  -c 0,1`, HOME unset, the same make on the other cores): green in 1204 s (20.1 minutes).
 Corners, Monte Carlo settings and
 the extraction corners come from `spec/corners.tsv` and `spec/mc.tsv`, never from the
 Makefile (`tests/spec_consistency.tcl` holds every other use against them).
@@ -191,7 +204,38 @@ run without records. `tclsh flow/budget.tcl` prints the table again, also after 
 (its failed commands marked). The cases: `tests/budget_selftest.tcl` (`make selftest`) on
 `tests/cases/budget/`.
 
-The table of a `make test` (2 cores): to be filled in.
+The table of the `.ci/run` of commit fb26609 (a clean clone, `taskset -c 0,1`, HOME unset: green
+in 1107 s, 18.5 minutes) is in `docs/budget.md`, whole; its sections (CPU seconds over the three CI
+corners, the records of that run's `run/budget/`):
+
+| section | CPU s | largest rows |
+|---|---|---|
+| benches (171 runs) | 1502 | gm_se x gm 205, filt_thd x filter_base 137, filt_tune x filter_base 76, sim_sw x sim_C 60, sim_tune x sim_C 59, sim_z x sim_C 58, filt_mc x filter_base 48 |
+| sign-off steps of integ (12 runs) | 25 | drc 18, lvs 4 |
+| planted faults (27) | 487 | island 32, cap_quarter 30, ring_tie_cut 29; most 21-24 each (each builds and signs off its copy) |
+| self-tests, checks, runtests | 147 | xcheck_selftest 57, spec_consistency 35, pex_repeat 16 |
+| total | 2162 (36.0 CPU-minutes) | 2165 in make's process tree, 1106 s elapsed: the two cores 98 % busy |
+
+The baseline filter's benches at the three CI corners: filt_thd 137 s (978 s before its short
+form), filt_tune 76 s, filt_ac 37 s, filt_osc 29 s: 279 s, within the 300 s this issue set; its
+Monte Carlo of 10 48 s more, and its milestone analysis (hand x m1_base) 17 s.
+
+What comes, projected from these rows (a projection, not a run; the scalings are assumptions):
+- One more filter of the baseline's size in `make test`: benches 279 s, Monte Carlo 48 s, milestone
+  17 s. A rival has six to eight cells against the baseline's four: about 1.5 to 2 times that,
+  520-690 s.
+- One more laid-out block: integ's sign-off costs 25 s, its extraction and re-simulation (integ_pex
+  at three corners) 20 s, and its 27 planted faults 487 s, so the faults are 90 % of a layout's
+  CPU. A whole filter (up to the specification's 0.04 mm2, about 2.2 times integ's 0.0186 mm2) would
+  cost about 55 s of sign-off, 280 s to re-simulate its four benches on the extraction at three
+  corners, and about 1070 s of faults if every fault runs the whole sign-off on it: about 1400 s.
+- Four filters and six laid-out blocks (integ, the cell, the four filters) on 2 cores: today's
+  2162 s, plus the three rivals' benches (about 1560 s), the cell's layout (about 530 s) and four
+  filter layouts (about 5600 s): about 9900 CPU-seconds, 83 minutes on 2 cores, over the 60 minutes
+  `.ci/run` may take. The planted faults would be 5300 s of it. Each already runs only the checks its row
+  names (tests/fault.tcl), and the kit's DRC deck over the whole copy is most of each; the next
+  saving is there (DRC of a fault's copy over a window about its change, not built here), then
+  the filters' re-simulation on their extraction in short forms.
 
 ## Set-up
 
