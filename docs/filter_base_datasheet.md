@@ -67,21 +67,21 @@ Pins vdd vss in out vcm iref: the band-pass from V(in) - V(vcm) to V(out); the b
 | base_ok_30 | 3.0 MHz reached within the supply and headroom limits (1) or only by breaking one (0) | 6 of 6 | 1 (tt_1v2) | 1 | 1 (ff_1v08) | - | - | printed |
 | base_thd_e | THD at 50 mV pk diff, f0, over the 12th period (before the cells' gates settle) | 6 of 6 | 0.2573 % (ss_1v08) | 0.319 % | 0.3524 % (ff_1v2) | - | - | printed |
 | base_thd50 | THD at 50 mV pk diff, f0, in steady state | 6 of 6 | 0.2571 % (ss_1v08) | 0.3192 % | 0.3473 % (ff_1v2) | - | - | printed |
-| base_thd100 | THD at 100 mV pk diff, f0, in steady state | 6 of 6 | 0.435 % (tt_1v08) | 0.5188 % | 0.5498 % (ff_1v2) | - | - | printed |
-| base_thd150 | THD at 150 mV pk diff, f0, in steady state | 6 of 6 | 0.4485 % (tt_1v08) | 0.5755 % | 0.8961 % (ss_1v08) | - | - | printed |
-| base_thd200 | THD at 200 mV pk diff, f0, in steady state | 6 of 6 | 0.7208 % (tt_1v2) | 0.7208 % | 1.287 % (ss_1v08) | - | - | printed |
-| base_thd_drift | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | 6 of 6 | 0.01234 % (ss_1v08) | 0.1205 % | 0.2439 % (ff_1v08) | <= 0.25 % | - | pass |
+| base_thd100 | THD at 100 mV pk diff, f0, in steady state | 6 of 6 | 0.4353 % (tt_1v08) | 0.5188 % | 0.5529 % (ff_1v2) | - | - | printed |
+| base_thd150 | THD at 150 mV pk diff, f0, in steady state | 6 of 6 | 0.448 % (tt_1v08) | 0.5784 % | 0.8961 % (ss_1v08) | - | - | printed |
+| base_thd200 | THD at 200 mV pk diff, f0, in steady state | 6 of 6 | 0.7218 % (tt_1v2) | 0.7218 % | 1.295 % (ss_1v08) | - | - | printed |
+| base_thd_drift | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | 6 of 6 | 0.01818 % (ss_1v2) | 0.03145 % | 0.04049 % (tt_1v08) | <= 0.25 % | - | pass |
 | base_gain_vrow | \|V(out)/V(in)\| of the fundamentals at 50 mV, steady state | 6 of 6 | 1.156 (ss_1v08) | 1.24 | 1.308 (ff_1v2) | - | - | printed |
 | base_gain_settle | gain at f0 under 50 mV pk diff in steady state over the small-signal peak gain | 6 of 6 | 0.9854 (ff_1v08) | 0.991 | 0.9937 (ss_1v2) | 0.95 .. 1.05 | - | pass |
 | base_ls_static | smallest Vds - vdss of the cells' input level-shifter sources (MB3P/N, MB4P/N) at the operating point | 6 of 6 | 68.57 mV (ss_1v08) | 171.4 mV | 218.7 mV (ff_1v2) | - | - | printed |
 | base_ls_margin | smallest Vds - vdss of the cells' input level-shifter sources at the signal's peaks, 50 mV pk diff in steady state | 6 of 6 | 5.798 mV (ss_1v08) | 104 mV | 148 mV (ff_1v2) | - | - | printed |
-| base_v1pct | peak differential input at 1 % THD of V(out), f0, steady state | 6 of 6 | 163.7 mV (ss_1v08) | 200 mV | 200 mV (ff_1v2) | - | - | printed |
-| base_vo1pct | V(out) fundamental amplitude at that input, steady state (measured) | 6 of 6 | 160.3 mV (ss_1v08) | 214.9 mV | 214.9 mV (tt_1v2) | - | - | printed |
-| base_dr | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | 6 of 6 | 48.5 dB (ss_1v08) | 50.34 dB | 50.7 dB (ss_1v2) | - | - | printed |
-| base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 24.4 fJ (tt_1v08) | 25.47 fJ | 30.53 fJ (ss_1v08) | - | - | printed |
-| base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 76.55 aJ (ss_1v2) | 77.43 aJ | 114.8 aJ (ss_1v08) | - | - | printed |
+| base_v1pct | peak differential input at 1 % THD of V(out), f0, steady state | 6 of 6 | 163.4 mV (ss_1v08) | 200 mV | 200 mV (ff_1v2) | - | - | printed |
+| base_vo1pct | V(out) fundamental amplitude at that input, steady state (measured) | 6 of 6 | 160.1 mV (ss_1v08) | 214.4 mV | 214.4 mV (tt_1v2) | - | - | printed |
+| base_dr | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | 6 of 6 | 48.49 dB (ss_1v08) | 50.32 dB | 50.7 dB (ss_1v2) | - | - | printed |
+| base_fom_amp | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | 6 of 6 | 24.44 fJ (tt_1v08) | 25.53 fJ | 30.57 fJ (ss_1v08) | - | - | printed |
+| base_fom_pow | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | 6 of 6 | 76.55 aJ (ss_1v2) | 77.78 aJ | 115 aJ (ss_1v08) | - | - | printed |
 | base_f0_s | f0 after the 50 mV burst in steady state (the ring after it) | 6 of 6 | 2.011 MHz (ss_1v08) | 2.318 MHz | 2.481 MHz (ff_1v2) | - | - | printed |
-| base_f0_shift | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | 6 of 6 | -0.35 % (ss_1v2) | 0.5954 % | 0.9141 % (ff_1v08) | -5 % .. 5 % | - | pass |
+| base_f0_shift | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | 6 of 6 | -0.3499 % (ss_1v2) | 0.5956 % | 0.9143 % (ff_1v08) | -5 % .. 5 % | - | pass |
 | base_osc | kicked ring growing at the nominal bias and both tuning ends (0.4x, 3x) | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | <= 0 | - | pass |
 | base_ring_db | kicked ring, late over early rms, the worst of the three biases | 6 of 6 | -51.67 dB (ss_1v08) | -48.75 dB | -48.75 dB (tt_1v2) | - | - | printed |
 | base_mc_own | MC yield ss 1.08 V at the nominal reference current, f0 within +/-15% of the corner's own no-mismatch f0, 2<=Q<=8, none growing | 1 of 1 | 1 (mc) | - | 1 (mc) | - | - | printed |
@@ -156,12 +156,12 @@ From run/filter_base/filt_tune/<corner>/meas.txt, the plot's run/filter_base/fil
 
 | corner | THD at 50.0 mV (row) | early | steady state | input at 1 % THD | output there | DR | FOM (DR amplitude) | FOM (DR power) | f0 after the burst | f0 shift | largest drift | periods run |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v2 | 0.319 % | 0.319 % | 0.319 % | 200 mV | 214.9 mV | 50.3 dB | 25.47 fJ | 77.43 aJ | 2.318 MHz | +0.60 % | 0.121 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
-| tt_1v08 | 0.3 % | 0.3 % | 0.296 % | 200 mV | 202 mV | 49.8 dB | 24.4 fJ | 78.59 aJ | 2.18 MHz | +0.02 % | 0.078 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
-| ss_1v2 | 0.298 % | 0.294 % | 0.298 % | 200 mV | 207.4 mV | 50.7 dB | 26.23 fJ | 76.55 aJ | 2.144 MHz | -0.35 % | 0.022 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
-| ss_1v08 | 0.257 % | 0.257 % | 0.257 % | 163.7 mV | 160.3 mV | 48.5 dB | 30.53 fJ | 114.8 aJ | 2.011 MHz | -0.09 % | 0.012 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
-| ff_1v2 | 0.352 % | 0.352 % | 0.347 % | 200 mV | 213.2 mV | 49.6 dB | 25.76 fJ | 85.57 aJ | 2.481 MHz | +0.65 % | 0.173 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 450 |
-| ff_1v08 | 0.338 % | 0.338 % | 0.328 % | 192.5 mV | 200.1 mV | 49.1 dB | 24.75 fJ | 87.29 aJ | 2.339 MHz | +0.91 % | 0.244 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| tt_1v2 | 0.319 % | 0.319 % | 0.319 % | 200 mV | 214.4 mV | 50.3 dB | 25.53 fJ | 77.78 aJ | 2.318 MHz | +0.60 % | 0.031 % | 50 mV: 400, 100 mV: 400, 150 mV: 500, 200 mV: 600 |
+| tt_1v08 | 0.3 % | 0.3 % | 0.296 % | 200 mV | 201.7 mV | 49.8 dB | 24.44 fJ | 78.84 aJ | 2.18 MHz | +0.02 % | 0.040 % | 50 mV: 400, 100 mV: 450, 150 mV: 550, 200 mV: 550 |
+| ss_1v2 | 0.298 % | 0.294 % | 0.298 % | 200 mV | 207.4 mV | 50.7 dB | 26.23 fJ | 76.55 aJ | 2.144 MHz | -0.35 % | 0.018 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 400 |
+| ss_1v08 | 0.257 % | 0.257 % | 0.257 % | 163.4 mV | 160.1 mV | 48.5 dB | 30.57 fJ | 115 aJ | 2.011 MHz | -0.09 % | 0.022 % | 50 mV: 400, 100 mV: 400, 150 mV: 400, 200 mV: 500 |
+| ff_1v2 | 0.352 % | 0.352 % | 0.347 % | 200 mV | 212.5 mV | 49.5 dB | 25.84 fJ | 86.11 aJ | 2.481 MHz | +0.65 % | 0.023 % | 50 mV: 400, 100 mV: 550, 150 mV: 600, 200 mV: 700 |
+| ff_1v08 | 0.338 % | 0.338 % | 0.328 % | 192.4 mV | 199.1 mV | 49.0 dB | 24.87 fJ | 88.16 aJ | 2.339 MHz | +0.91 % | 0.023 % | 50 mV: 400, 100 mV: 550, 150 mV: 650, 200 mV: 700 |
 
 Each amplitude is one .tran at f0 run until the output is in steady state (bench/filt_thd.sp): from 400 periods on, the output's fundamental is held against its value 50 periods before, and the run ends once it moved by no more than the drift row allows (largest drift: the largest such change of the amplitudes run). The THD row is the worse of the early reading (over the 12th period, before the cells' quasi-floating gates settle) and the steady-state one. DR: the measured output at the 1 % THD input (rms) over the output noise of the -3 dB band. FOM = P/(N f0 DR) with P = VDD x supply, N = 2: once with DR as an amplitude ratio (the convention of docs/milestone1.md's anchors), once as a power ratio. After the THD row's amplitude is in steady state the input stops at a zero crossing; f0 after the burst is the filter's own ring then.
 
@@ -281,21 +281,21 @@ The model of docs/milestone1.md (the measured cell as a macro model, run/m1_base
 | input at 1 % THD | tt_1v2 | 0.1589 | 0.2 | +25.9 % **(over 10 %)** |
 | input at 1 % THD | tt_1v08 | 0.15 | 0.2 | +33.3 % **(over 10 %)** |
 | input at 1 % THD | ss_1v2 | 0.1605 | 0.2 | +24.6 % **(over 10 %)** |
-| input at 1 % THD | ss_1v08 | 0.1505 | 0.1637 | +8.7 % |
+| input at 1 % THD | ss_1v08 | 0.1505 | 0.1634 | +8.6 % |
 | input at 1 % THD | ff_1v2 | 0.1517 | 0.2 | +31.8 % **(over 10 %)** |
-| input at 1 % THD | ff_1v08 | 0.1442 | 0.1925 | +33.6 % **(over 10 %)** |
-| dynamic range | tt_1v2 | 50.3 dB | 50.3 dB | +0.09 dB |
-| dynamic range | tt_1v08 | 49.6 dB | 49.8 dB | +0.24 dB |
+| input at 1 % THD | ff_1v08 | 0.1442 | 0.1924 | +33.5 % **(over 10 %)** |
+| dynamic range | tt_1v2 | 50.3 dB | 50.3 dB | +0.07 dB |
+| dynamic range | tt_1v08 | 49.6 dB | 49.8 dB | +0.22 dB |
 | dynamic range | ss_1v2 | 50.5 dB | 50.7 dB | +0.15 dB |
-| dynamic range | ss_1v08 | 49.8 dB | 48.5 dB | -1.34 dB **(over 10 %)** |
-| dynamic range | ff_1v2 | 49.7 dB | 49.6 dB | -0.18 dB |
-| dynamic range | ff_1v08 | 49.1 dB | 49.1 dB | -0.08 dB |
-| figure of merit (DR amplitude) | tt_1v2 | 2.566e-14 | 2.547e-14 | -0.7 % |
-| figure of merit (DR amplitude) | tt_1v08 | 2.498e-14 | 2.44e-14 | -2.3 % |
+| dynamic range | ss_1v08 | 49.8 dB | 48.5 dB | -1.35 dB **(over 10 %)** |
+| dynamic range | ff_1v2 | 49.7 dB | 49.5 dB | -0.20 dB |
+| dynamic range | ff_1v08 | 49.1 dB | 49.0 dB | -0.12 dB |
+| figure of merit (DR amplitude) | tt_1v2 | 2.566e-14 | 2.553e-14 | -0.5 % |
+| figure of merit (DR amplitude) | tt_1v08 | 2.498e-14 | 2.444e-14 | -2.2 % |
 | figure of merit (DR amplitude) | ss_1v2 | 2.661e-14 | 2.623e-14 | -1.4 % |
-| figure of merit (DR amplitude) | ss_1v08 | 2.605e-14 | 3.053e-14 | +17.2 % **(over 10 %)** |
-| figure of merit (DR amplitude) | ff_1v2 | 2.52e-14 | 2.576e-14 | +2.2 % |
-| figure of merit (DR amplitude) | ff_1v08 | 2.445e-14 | 2.475e-14 | +1.2 % |
+| figure of merit (DR amplitude) | ss_1v08 | 2.605e-14 | 3.057e-14 | +17.3 % **(over 10 %)** |
+| figure of merit (DR amplitude) | ff_1v2 | 2.52e-14 | 2.584e-14 | +2.6 % |
+| figure of merit (DR amplitude) | ff_1v08 | 2.445e-14 | 2.487e-14 | +1.7 % |
 | oscillates (nominal bias) | tt_1v2 | no | no | agree |
 | oscillates (nominal bias) | tt_1v08 | no | no | agree |
 | oscillates (nominal bias) | ss_1v2 | no | no | agree |

@@ -27,7 +27,7 @@ min and max are over the corners the row names and that were run, each with its 
 | integ_mc_yield | MC yield ss_1v08: f_u within +/-10% of no-mismatch f_u | 1 of 1 | 1 (mc) | - | 1 (mc) | >= 0.95 | - | pass |
 | pex_fu_tt | unity-gain frequency, extracted | 1 of 1 | 1.981 MHz (tt_1v2) | 1.981 MHz | 1.981 MHz (tt_1v2) | 0.9 fu_hand .. 1.1 fu_hand = 1.897 MHz .. 2.319 MHz | - | pass |
 | pex_ph_fu | phase at f_u, extracted | 3 of 3 | -93.95 deg (ff_1v2) | -93.49 deg | -93.19 deg (ss_1v08) | -100 deg .. -80 deg | - | pass |
-| pex_a0 | gain over loss at f_u, extracted | 3 of 3 | 44.69 dB (ss_1v08) | 45.67 dB | 46.14 dB (ff_1v2) | >= 30 dB | - | pass |
+| pex_a0 | gain over loss at f_u, extracted | 3 of 3 | 44.69 dB (ss_1v08) | 45.68 dB | 46.14 dB (ff_1v2) | >= 30 dB | - | pass |
 | pex_idd | supply current, extracted | 2 of 2 | 22.61 uA (ff_1v2) | 22.83 uA | 22.83 uA (tt_1v2) | <= 28.57 uA | - | pass |
 | integ_area | layout area (bounding box, guard ring included) | 1 of 1 | 0.01858 mm2 (tt_1v2) | 0.01858 mm2 | 0.01858 mm2 (tt_1v2) | - | - | printed |
 | integ_vout_dc | output DC at the held node, out - vcm | 6 of 6 | 0 (tt_1v2) | 0 | 0 (ff_1v08) | -1 mV .. 1 mV | - | pass |

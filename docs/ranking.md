@@ -52,21 +52,21 @@ Made by `make datasheet` (flow/filtdoc.tcl) from run/ and spec/. Rows: the speci
 | ok_30 | issue | 3.0 MHz reached within the supply and headroom limits (1) or only by breaking one (0) | - | 1 .. 1 | - | - | - | - |
 | thd_e | issue | THD at 50 mV pk diff, f0, over the 12th period (before the cells' gates settle) | - | 0.2573 % .. 0.3524 % | - | - | - | - |
 | thd50 | issue | THD at 50 mV pk diff, f0, in steady state | - | 0.2571 % .. 0.3473 % | - | - | - | - |
-| thd100 | issue | THD at 100 mV pk diff, f0, in steady state | - | 0.435 % .. 0.5498 % | - | - | - | - |
-| thd150 | issue | THD at 150 mV pk diff, f0, in steady state | - | 0.4485 % .. 0.8961 % | - | - | - | - |
-| thd200 | issue | THD at 200 mV pk diff, f0, in steady state | - | 0.7208 % .. 1.287 % | - | - | - | - |
-| thd_drift | issue | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | - | 0.2439 % (ff_1v08) pass | not built | not built | not built | baseline |
+| thd100 | issue | THD at 100 mV pk diff, f0, in steady state | - | 0.4353 % .. 0.5529 % | - | - | - | - |
+| thd150 | issue | THD at 150 mV pk diff, f0, in steady state | - | 0.448 % .. 0.8961 % | - | - | - | - |
+| thd200 | issue | THD at 200 mV pk diff, f0, in steady state | - | 0.7218 % .. 1.295 % | - | - | - | - |
+| thd_drift | issue | largest change of V(out)'s fundamental over the last 50 periods of the runs the curve is read from (any amplitude), in steady state | - | 0.04049 % (tt_1v08) pass | not built | not built | not built | baseline |
 | gain_vrow | issue | \|V(out)/V(in)\| of the fundamentals at 50 mV, steady state | - | 1.156 .. 1.308 | - | - | - | - |
 | gain_settle | issue | gain at f0 under 50 mV pk diff in steady state over the small-signal peak gain | - | 0.9854 (ff_1v08) pass | - | - | - | baseline |
 | ls_static | issue | smallest Vds - vdss of the cells' input level-shifter sources (MB3P/N, MB4P/N) at the operating point | - | 68.57 mV .. 218.7 mV | - | - | - | - |
 | ls_margin | issue | smallest Vds - vdss of the cells' input level-shifter sources at the signal's peaks, 50 mV pk diff in steady state | - | 5.798 mV .. 148 mV | - | - | - | - |
-| v1pct | issue | peak differential input at 1 % THD of V(out), f0, steady state | - | 163.7 mV .. 200 mV | - | - | - | - |
-| vo1pct | issue | V(out) fundamental amplitude at that input, steady state (measured) | - | 160.3 mV .. 214.9 mV | - | - | - | - |
-| dr | issue | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | - | 48.5 dB .. 50.7 dB | - | - | - | - |
-| fom_amp | issue | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | - | 24.4 fJ .. 30.53 fJ | - | - | - | - |
-| fom_pow | issue | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | - | 76.55 aJ .. 114.8 aJ | - | - | - | - |
+| v1pct | issue | peak differential input at 1 % THD of V(out), f0, steady state | - | 163.4 mV .. 200 mV | - | - | - | - |
+| vo1pct | issue | V(out) fundamental amplitude at that input, steady state (measured) | - | 160.1 mV .. 214.4 mV | - | - | - | - |
+| dr | issue | dynamic range: the output at the 1 % THD input (measured, rms) over the output noise of the -3 dB band | - | 48.49 dB .. 50.7 dB | - | - | - | - |
+| fom_amp | issue | figure of merit P/(N f0 DR), N = 2, DR as an amplitude ratio | - | 24.44 fJ .. 30.57 fJ | - | - | - | - |
+| fom_pow | issue | figure of merit P/(N f0 DR), N = 2, DR as a power ratio | - | 76.55 aJ .. 115 aJ | - | - | - | - |
 | f0_s | issue | f0 after the 50 mV burst in steady state (the ring after it) | - | 2.011 MHz .. 2.481 MHz | - | - | - | - |
-| f0_shift | issue | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | - | 0.9141 % (ff_1v08) pass | - | - | - | baseline |
+| f0_shift | issue | f0 after the 50 mV burst in steady state over the small-signal f0, both by the ring | - | 0.9143 % (ff_1v08) pass | - | - | - | baseline |
 | osc | issue | kicked ring growing at the nominal bias and both tuning ends (0.4x, 3x) | - | 0 (tt_1v2) pass | - | - | - | baseline |
 | ring_db | issue | kicked ring, late over early rms, the worst of the three biases | - | -51.67 dB .. -48.75 dB | - | - | - | - |
 | mc_own | issue | MC yield ss 1.08 V at the nominal reference current, f0 within +/-15% of the corner's own no-mismatch f0, 2<=Q<=8, none growing | - | 1 | - | - | - | - |
