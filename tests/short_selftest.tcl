@@ -28,6 +28,11 @@ set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $repo flow spectab.tcl]
 set cases [file join $here cases short]
+# -good NAME: the good tree tests/cases/short/good/NAME (default tree); good/filt adds the baseline's
+# filt_thd at tt_1v2 (both forms) to it, run by tests/misses.tsv's short_filt_doubled while that miss stands
+set good tree
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-good" && [regexp {^[a-z]+$} [lindex $argv 1]]} { set good [lindex $argv 1] } elseif {[llength $argv]} { puts "usage: tclsh tests/short_selftest.tcl ?-good NAME?"; exit 2 }
+if {![file isdirectory $cases/good/$good]} { puts "short_selftest: no good tree $cases/good/$good"; exit 2 }
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] short_selftest.[pid]]
 proc slurp {p} { set f [open $p]; set s [read $f]; close $f; return $s }
 proc spit {p s} { file mkdir [file dirname $p]; set f [open $p w]; puts -nonewline $f $s; close $f }
@@ -40,7 +45,7 @@ proc verdict {ok name msg} {
 # writes them), D/short.tsv (the live table)
 proc scratch {d} {
     file delete -force $d; file mkdir $d
-    file copy $::cases/good/tree $d/run
+    file copy $::cases/good/$::good $d/run
     file mkdir $d/test
     foreach b [glob -directory $d/run/short *] { file copy $b $d/test/[file tail $b] }
     file copy $::repo/spec/short.tsv $d/short.tsv

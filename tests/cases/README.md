@@ -21,7 +21,8 @@ the Monte Carlo yield about the corner's own f0 for the binding one, the smalles
 largest, an oscillation flag flipped; the sim_z cases carry their own meas.txt and xcheck.txt from
 a tt_1v2 run; `unused_row_reason`: each table row the good tree leaves unused is printed with why), and
 `short/` (tests/short_selftest.tcl: `good/tree/` a tt_1v2 run of both forms of sim_C's three
-short benches and sim_FDNR's sim_osc, `check/` a small spec table of their rows; each other folder's
+short benches and sim_FDNR's sim_osc, `good/filt/` the same with the baseline's filt_thd added (`-good filt`,
+the listed miss short_filt_doubled), `check/` a small spec table of their rows; each other folder's
 case.txt says the tool, `short` or `check ?-short?`, the edits of a scratch copy and the expected
 exit and patterns, spec/README.md "short.tsv"), and
 `signoff/`, the inputs of tests/signoff_selftest.tcl (the sign-off checkers on garbled or missing
