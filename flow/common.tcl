@@ -222,6 +222,21 @@ proc short_drop {dir bench {path ""}} {
         spit $dir/$f [join $keep \n]
     }
 }
+# a bench flow's own options -form long|short and -under DIR (its run folder under run/DIR/) out of
+# OPTS (option value pairs); returns {form under rest}, rest the pairs for flow/bench.tcl; an error
+# names a bad value
+proc form_opts {opts} {
+    set form long; set under ""; set rest {}
+    if {[llength $opts] % 2} { error "option [lindex $opts end] without a value" }
+    foreach {k v} $opts {
+        switch -- $k {
+            -form { if {$v ni {long short}} { error "-form '$v' (want long or short)" }; set form $v }
+            -under { if {![regexp {^[A-Za-z0-9_]+$} $v]} { error "-under '$v' (want one folder name)" }; set under $v }
+            default { lappend rest $k $v }
+        }
+    }
+    list $form $under $rest
+}
 # form.txt in a run folder: which form wrote it (long: make's; short: make test's, flow/short.tcl
 # holds one against the other) and its seconds: ngspice's (flow/bench.tcl's line in MSG) and the
 # whole run's since TSTART (clock milliseconds), second values included

@@ -801,19 +801,10 @@ lassign [lrange $argv 1 end] block bench cname
 if {[catch {frow $block} row]} { puts "filt: $row"; exit 2 }
 # -form short: the bench's short form (make test's); -under DIR: its run folder under run/DIR/ (make
 # keeps both forms: flow/short.tcl holds one against the other); other options go to flow/bench.tcl
-set form long; set under ""; set rest {}
-set more [lrange $argv 4 end]
-while {[llength $more]} {
-    set more [lassign $more o]
-    switch -- $o {
-        -form { set more [lassign $more form]; if {$form ni {long short}} { puts "filt: -form '$form' (want long or short)"; exit 2 } }
-        -under { set more [lassign $more under]; if {![regexp {^[A-Za-z0-9_]+$} $under]} { puts "filt: -under '$under' (want one folder name)"; exit 2 } }
-        default { lappend rest $o }
-    }
-}
+if {[catch {form_opts [lrange $argv 4 end]} fo]} { puts "filt: $fo"; exit 2 }
+lassign $fo form under rest
 if {$form eq "short" && $bench ne "filt_thd"} { puts "filt: $bench has no short form (-form short: filt_thd)"; exit 2 }
-set ::short [expr {$form eq "short"}]
-set short $::short
+set short [set ::short [expr {$form eq "short"}]]
 set tstart [clock milliseconds]
 set rblock [expr {$under eq "" ? $block : "$under/$block"}]
 set params {}

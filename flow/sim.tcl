@@ -309,14 +309,8 @@ switch -- $cmd {
 set tstart [clock milliseconds]
 lassign [lrange $argv 1 end] block bench cname
 # -form and -under are this script's; the other options go to flow/bench.tcl
-set form long; set under ""; set rest {}
-foreach {k v} [lrange $argv 4 end] {
-    switch -- $k {
-        -form { if {$v ni {long short}} { puts "sim: -form '$v' (want long or short)"; exit 2 }; set form $v }
-        -under { if {![regexp {^[A-Za-z0-9_]+$} $v]} { puts "sim: -under '$v' (want one folder name)"; exit 2 }; set under $v }
-        default { lappend rest $k $v }
-    }
-}
+if {[catch {form_opts [lrange $argv 4 end]} fo]} { puts "sim: $fo"; exit 2 }
+lassign $fo form under rest
 if {$form eq "short" && ![dict exists $SHORT_FORM $bench]} { puts "sim: $bench has no short form (flow/sim.tcl SHORT_FORM: [dict keys $SHORT_FORM])"; exit 2 }
 set t [sims]
 if {![dict exists $t $block]} { puts "sim: no simulator '$block' in blocks/sims.tsv ([dict keys $t])"; exit 2 }
